@@ -1,0 +1,50 @@
+PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+export PDK_ROOT
+
+LEAVES := coarse fine1 fine2 bias pfd tdc divider outbuf
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+VENV := build/venv
+PY := $(VENV)/bin/python
+
+.PHONY: all netlists venv test pytest signoff loop dco clean
+
+all: netlists logic
+
+-include mk/logic.mk
+
+# xschem exits 1 without a netlist when HOME has no .xschem folder
+netlists: $(LEAVES:%=build/xschem/%.spice)
+
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(abspath $(@D)) $<
+	@test -s $@ && ! grep -q 'IS MISSING' $@
+
+venv: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
+clean:
+	rm -rf build
+
+pytest: venv netlists logic
+	$(PY) -m pytest -q tests
+
+# the sign-off: only a last line of SIGNOFF PASS is signed off
+signoff: venv netlists logic
+	signoff run signoff/cauvet.toml -j $$(nproc)
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+
+test: pytest signoff
+
+# transistor loop at typ with its lock transient plot
+loop: venv netlists logic
+	$(PY) -m cauvet.loop_bench --plot doc/img/lock_transient.png
+
+dco: venv netlists
+	$(PY) -m cauvet.dco_bench --plot doc/img/tuning.png

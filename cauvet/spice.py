@@ -1,0 +1,110 @@
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+KIT = PDK_ROOT / "ihp-sg13g2"
+STDCELLS = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+LEAVES = ["coarse", "fine1", "fine2", "bias", "pfd", "tdc", "divider", "outbuf"]
+
+# hand runs outside signoff use the same corners as signoff/cauvet.limits.toml
+CORNERS = {
+    "typ": ("tt", 1.2, 25, "typ"),
+    "slow": ("ss", 1.14, 125, "wcs"),
+    "fast": ("ff", 1.26, -40, "bcs"),
+}
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corner():
+    return os.environ.get("SIGNOFF_CORNER", "typ")
+
+
+def vdd():
+    if "SIGNOFF_VDD" in os.environ:
+        return float(os.environ["SIGNOFF_VDD"])
+    return CORNERS[corner()][1]
+
+
+def temperature():
+    if "SIGNOFF_TEMP" in os.environ:
+        return float(os.environ["SIGNOFF_TEMP"])
+    return CORNERS[corner()][2]
+
+
+def header_lines():
+    """Model, temperature and supply lines for a deck."""
+    if "SIGNOFF_HEADER" in os.environ:
+        return [f'.include "{os.environ["SIGNOFF_HEADER"]}"']
+    process, supply, temp, rc = CORNERS[corner()]
+    models = KIT / "libs.tech/ngspice/models"
+    return [
+        f".lib {models}/cornerMOSlv.lib mos_{process}",
+        f".lib {models}/cornerRES.lib res_{rc}",
+        f".lib {models}/cornerCAP.lib cap_{rc}",
+        f".temp {temp}",
+        f".param vdd={supply}",
+    ]
+
+
+def netlist_lines():
+    """The leaf cells: signoff's netlist, or the local xschem netlists for hand runs."""
+    if "SIGNOFF_NETLIST" in os.environ:
+        return [f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
+    lines = []
+    for leaf in LEAVES:
+        path = ROOT / "build/xschem" / f"{leaf}.spice"
+        if not path.exists():
+            raise SimulationError(f"missing netlist {path}: run make netlists")
+        lines.append(f'.include "{path}"')
+    return lines
+
+
+def run_folder(name):
+    base = Path(os.environ["SIGNOFF_DIR"]) if "SIGNOFF_DIR" in os.environ else ROOT / "build/runs" / corner()
+    folder = base / name
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(KIT / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
+    return folder
+
+
+def run(deck, folder, name, timeout=None):
+    """Run one ngspice deck in batch mode; raise SimulationError on any error."""
+    folder = Path(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT))
+    proc = subprocess.run(
+        ["ngspice", "-b", path.name],
+        cwd=folder, env=env, capture_output=True, text=True, timeout=timeout,
+    )
+    log = proc.stdout + proc.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = [line for line in log.splitlines()
+           if line.lower().startswith(("error", "fatal"))
+           or "simulation interrupted" in line.lower()
+           or "timestep too small" in line.lower()]
+    if proc.returncode != 0 or bad:
+        raise SimulationError(f"{name}: ngspice failed in {folder}: " + "; ".join(bad[:5]))
+    return log
+
+
+def read_wrdata(path, names):
+    """Read an ngspice wrdata file (time/value column pairs) into arrays keyed by name."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"no waveform file {path}")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * len(names):
+        raise SimulationError(f"{path}: {data.shape[1]} columns for {len(names)} signals")
+    out = {"time": data[:, 0]}
+    for k, name in enumerate(names):
+        out[name] = data[:, 2 * k + 1]
+    return out

@@ -7,11 +7,13 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 VENV := build/venv
 PY := $(VENV)/bin/python
 
-.PHONY: all netlists venv test pytest signoff loop dco clean
+.PHONY: all netlists logic venv test pytest signoff loop dco clean
 
 all: netlists logic
 
--include mk/logic.mk
+include mk/logic.mk
+
+logic: build/logic/loop_cosim.vvp
 
 # xschem exits 1 without a netlist when HOME has no .xschem folder
 netlists: $(LEAVES:%=build/xschem/%.spice)

@@ -1,0 +1,214 @@
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from cauvet import measure, spice
+from cauvet.spice import ROOT, SimulationError
+
+N = 5
+T_REF = 10e-9
+T_TARGET = T_REF / N
+TAU_NOMINAL = 20e-12
+INITIAL_ERROR = 300e-12
+RELEASE = 10e-9
+SETTLE_CYCLES = 24
+LOCK_CYCLES = 32
+STEP = 10e-12
+VVP = ROOT / "build/logic/loop_cosim.vvp"
+
+# default filter gains, from model.design_gains with g measured at typ
+KP_REGISTER = 39
+KI_REGISTER = 17
+
+BANDS = [f"c_{k}" for k in range(15)]
+FINE = [f"f1a_{k}" for k in range(8)] + [f"f1b_{k}" for k in range(8)] + [f"f2_{k}" for k in range(8)]
+TDC = [f"q_{k}" for k in range(32)] + ["sign"]
+
+
+def fine_lines(code):
+    m, l = divmod(code, 8)
+    return ([int(k < m) for k in range(8)] + [int(k < m + 1) for k in range(8)]
+            + [int(k < l) for k in range(8)])
+
+
+def decode_fine(levels):
+    """Fine code from the 24 thermometer lines (f1a, f1b, f2 order)."""
+    f1a, f2 = levels[:8], levels[16:]
+    return 8 * int(sum(f1a)) + int(sum(f2))
+
+
+def loop_deck(band, fine, ref_on, ref_start, stop):
+    vdd = spice.vdd()
+    lines = ["cauvet transistor loop"]
+    lines += spice.header_lines()
+    lines += spice.netlist_lines()
+    lines += [
+        f'.include "{ROOT / "spice/dco.spice"}"',
+        f'.include "{ROOT / "spice/cauvet_analog.spice"}"',
+        f'.include "{spice.STDCELLS}"',
+        "",
+        "* the macro and its code drivers are measured on vdda",
+        f"vdda vdda 0 {vdd}",
+        f"vio vio 0 {vdd}",
+        "",
+        "* reference through a kit buffer",
+    ]
+    if ref_on:
+        lines.append(f"vref ref_source 0 pulse(0 {vdd} {ref_start:.6e} 80p 80p 4.92n 10n)")
+    else:
+        lines.append("vref ref_source 0 0")
+    lines += [
+        "rref ref_source ref_in 50",
+        "xref_buffer ref ref_in vio 0 sg13g2_buf_2",
+        "",
+        "* bench levels: enable, reset, ratio 5",
+        f"ven en_source 0 pwl(0 0 1n 0 1.1n {vdd})",
+        "ren en_source en 1k",
+        f"vrst rst_source 0 pwl(0 0 {RELEASE:.6e} 0 {RELEASE + 100e-12:.6e} {vdd})",
+        "rrst rst_source rst_n 1k",
+        "rn2 vdda n_2 1k",
+        "rn1 n_1 0 1k",
+        "rn0 vdda n_0 1k",
+        "",
+        "xmacro vdda 0 ref en " + " ".join(BANDS),
+        "+ " + " ".join(FINE),
+        "+ n_0 n_1 n_2 rst_n clr " + " ".join(TDC),
+        "+ fb dith_clk clk_out cauvet_analog",
+        "cload clk_out 0 200f",
+        "",
+        "* logic inputs through kit buffers",
+    ]
+    for name in TDC + ["dith_clk"]:
+        lines.append(f"xin_{name} {name}_b {name} vio 0 sg13g2_buf_2")
+    lines += [
+        f"ainputs [ref rst_n " + " ".join(f"{n}_b" for n in ["dith_clk"] + TDC) + "]",
+        "+ [ref_d rst_d " + " ".join(f"{n}_d" for n in ["dith_clk"] + TDC) + "] input_bridge",
+        f".model input_bridge adc_bridge(in_low={vdd / 2:.4f} in_high={vdd / 2:.4f}"
+        " rise_delay=10p fall_delay=10p)",
+        "",
+        "* logic: all inputs in one vector and all outputs in another, msb first",
+        "acosim [ref_d dith_clk_d rst_d sign_d " + " ".join(f"q_{k}_d" for k in range(31, -1, -1)) + "]",
+        "+ [clr_d " + " ".join(f"c_{k}_d" for k in range(14, -1, -1)),
+        "+ " + " ".join(f"{n}_d" for n in _fine_msb_first()) + "] logic",
+        f'.model logic d_cosim simulation="ivlng" delay=150p',
+        f'+ sim_args=["{VVP}" "+band={band}" "+fine={fine}" "+kp={KP_REGISTER}" "+ki={KI_REGISTER}"]',
+        "",
+        "* code lines through kit buffers",
+        "aoutputs [clr_d " + " ".join(f"{n}_d" for n in BANDS + FINE) + "]",
+        "+ [clr_a " + " ".join(f"{n}_a" for n in BANDS + FINE) + "] code_bridge",
+        f".model code_bridge dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2:.4f}"
+        " input_load=1f t_rise=30p t_fall=30p)",
+    ]
+    for name in ["clr"] + BANDS + FINE:
+        lines.append(f"xout_{name} {name} {name}_a vdda 0 sg13g2_buf_2")
+    saves = ["ref", "fb", "vdda#branch"] + FINE + BANDS
+    lines += [
+        "",
+        ".control",
+        "set num_threads=1",
+        "save " + " ".join(saves),
+        f"tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}",
+        "wrdata loop.dat " + " ".join(f"v({s})" if s != "vdda#branch" else "i(vdda)" for s in saves),
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines), saves
+
+
+def _fine_msb_first():
+    return ([f"f1a_{k}" for k in range(7, -1, -1)] + [f"f1b_{k}" for k in range(7, -1, -1)]
+            + [f"f2_{k}" for k in range(7, -1, -1)])
+
+
+def run_loop(folder, name, band, fine, ref_on, ref_start, stop):
+    deck, saves = loop_deck(band, fine, ref_on, ref_start, stop)
+    spice.run(deck, folder, name)
+    data = spice.read_wrdata(folder / "loop.dat", saves)
+    (folder / "loop.dat").rename(folder / f"{name}.dat")
+    return data
+
+
+def preset_codes(folder):
+    """Band and fine code whose period lies nearest T_TARGET, from this corner's DCO."""
+    from cauvet import dco_bench
+    bands = list(range(2, 11))
+    coarse = dco_bench.measure_points([(b, c) for b in bands for c in (0, 63)], folder, "preset_bands")
+    best = None
+    for b in bands:
+        low, high = coarse[(b, 0)], coarse[(b, 63)]
+        if low <= T_TARGET <= high:
+            code = 63 * (T_TARGET - low) / (high - low)
+            if best is None or abs(code - 31.5) < abs(best[1] - 31.5):
+                best = (b, code)
+    if best is None:
+        raise SimulationError("no band of the DCO covers the 500 MHz period")
+    band, estimate = best
+    codes = [c for c in range(int(round(estimate)) - 3, int(round(estimate)) + 4) if 0 <= c <= 63]
+    fine = dco_bench.measure_points([(band, c) for c in codes], folder, "preset_codes")
+    code = min(codes, key=lambda c: abs(fine[(band, c)] - T_TARGET))
+    return band, code, fine[(band, code)]
+
+
+def rising_edges(data, node):
+    return measure.crossings(data["time"], data[node], spice.vdd() / 2, "rise")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="transistor loop at N = 5")
+    parser.add_argument("--plot", help="write the lock transient to this PNG")
+    args = parser.parse_args(argv)
+
+    folder = spice.run_folder("loop")
+    band, fine, period = preset_codes(folder)
+    print(f"preset_band = {band}")
+    print(f"preset_fine = {fine}")
+    print(f"preset_period_ps = {period * 1e12:.3f}")
+
+    # feedback edges with the reference held low
+    quiet = run_loop(folder, "loop_quiet", band, fine, False, 0.0, 60e-9)
+    fb_quiet = rising_edges(quiet, "fb")
+    later = fb_quiet[fb_quiet > RELEASE + 25e-9]
+    if later.size == 0:
+        raise SimulationError("the divider gave no feedback edge with the reference held low")
+    ref_start = later[0] - T_REF - INITIAL_ERROR
+
+    # closed loop
+    stop = ref_start + (SETTLE_CYCLES + LOCK_CYCLES + 2.5) * T_REF
+    data = run_loop(folder, "loop_closed", band, fine, True, ref_start, stop)
+    ref = rising_edges(data, "ref")
+    fb = rising_edges(data, "fb")
+    ref = ref[ref > ref_start + 0.5 * T_REF]
+    errors = measure.edge_errors(ref, fb)
+    if errors.size < LOCK_CYCLES + 1:
+        raise SimulationError(f"only {errors.size} comparisons in the closed-loop run")
+    verdict = measure.lock(errors)
+    window = (ref[-LOCK_CYCLES - 1], ref[-1])
+    power = measure.average_power(data["time"], data["vdda#branch"], spice.vdd(), *window)
+
+    print(f"initial_error_ps = {errors[0] * 1e12:.2f}")
+    print(f"worst_error_ps = {verdict['worst'] * 1e12:.2f}")
+    print(f"drift_ps = {verdict['drift'] * 1e12:.2f}")
+    print(f"cycles = {errors.size}")
+    print(f"locked = {int(verdict['locked'])}")
+    print(f"phase_error_ps = {verdict['phase_error'] * 1e12:.2f}")
+    print(f"power_mw = {power * 1e3:.4f}")
+
+    np.savetxt(folder / "phase_error.txt", np.column_stack([ref[:errors.size], errors]))
+    if args.plot:
+        from cauvet import plots
+        levels = np.vstack([data[n] > spice.vdd() / 2 for n in FINE]).T
+        codes = np.array([decode_fine(row) for row in levels])
+        plots.lock_transient(args.plot, ref[:errors.size], errors, data["time"], codes,
+                             title=f"Transistor loop, {spice.corner()}, N = {N}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (SimulationError, measure.MeasureError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,242 @@
+import numpy as np
+
+CODES = 64
+BANDS = 16
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def _series(name, values, minimum=1):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"{name} is not numeric: {error}") from None
+    if array.ndim != 1:
+        raise MeasureError(f"{name} must be one-dimensional, got shape {array.shape}")
+    if array.size < minimum:
+        raise MeasureError(f"{name} has {array.size} values, at least {minimum} needed")
+    if not np.all(np.isfinite(array)):
+        raise MeasureError(f"{name} contains non-finite values")
+    return array
+
+
+def _scalar(name, value):
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{name} is not a number: {value!r}") from None
+    if not np.isfinite(number):
+        raise MeasureError(f"{name} is not finite: {value!r}")
+    return number
+
+
+def _increasing(name, array):
+    if np.any(np.diff(array) <= 0):
+        raise MeasureError(f"{name} is not strictly increasing")
+
+
+def _waveform(time, value):
+    time = _series("time", time, minimum=2)
+    value = _series("value", value, minimum=2)
+    if time.size != value.size:
+        raise MeasureError(f"time has {time.size} samples but value has {value.size}")
+    _increasing("time", time)
+    return time, value
+
+
+def crossings(time, value, level, edge="rise"):
+    """Times at which value crosses level, linearly interpolated between samples."""
+    time, value = _waveform(time, value)
+    level = _scalar("level", level)
+    if edge not in ("rise", "fall", "both"):
+        raise MeasureError(f"edge must be 'rise', 'fall' or 'both', not {edge!r}")
+
+    # a sample exactly on the level counts as high, so rises and falls alternate
+    high = value >= level
+    before, after = high[:-1], high[1:]
+    if edge == "rise":
+        index = np.flatnonzero(~before & after)
+    elif edge == "fall":
+        index = np.flatnonzero(before & ~after)
+    else:
+        index = np.flatnonzero(before != after)
+
+    v0, v1 = value[index], value[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def period_duty(time, value, level, start=None, stop=None):
+    """Mean period (s) and duty (high time over period) of the whole cycles in the window."""
+    time, value = _waveform(time, value)
+    start = time[0] if start is None else _scalar("start", start)
+    stop = time[-1] if stop is None else _scalar("stop", stop)
+    if stop <= start or stop < time[0] or start > time[-1]:
+        raise MeasureError(f"empty window {start:g} to {stop:g} s on data from {time[0]:g} to {time[-1]:g} s")
+
+    rises = crossings(time, value, level, "rise")
+    falls = crossings(time, value, level, "fall")
+    rises = rises[(rises >= start) & (rises <= stop)]
+    if rises.size < 2:
+        raise MeasureError(f"{rises.size} rising edges in the window, at least 2 needed for a whole cycle")
+
+    # first fall after each rise, which must come before the next rise
+    cycle_rises = rises[:-1]
+    position = np.searchsorted(falls, cycle_rises, side="right")
+    if np.any(position >= falls.size):
+        raise MeasureError("a cycle in the window has no falling edge")
+    cycle_falls = falls[position]
+    if np.any(cycle_falls >= rises[1:]):
+        raise MeasureError("a cycle in the window has no falling edge")
+
+    span = rises[-1] - rises[0]
+    period = span / (rises.size - 1)
+    duty = float(np.sum(cycle_falls - cycle_rises) / span)
+    return float(period), duty
+
+
+def _sweep(periods, name="periods"):
+    periods = _series(name, periods)
+    if periods.size != CODES:
+        raise MeasureError(f"{name} has {periods.size} values, a sweep has {CODES}")
+    return periods
+
+
+def fine_steps(periods):
+    """The 63 period steps of a 64-code sweep, in the unit of periods."""
+    return np.diff(_sweep(periods))
+
+
+def step_stats(periods):
+    """Mean step, largest step over the mean, and steps that do not lengthen the period."""
+    steps = fine_steps(periods)
+    mean = float(np.mean(steps))
+    # a sweep that does not lengthen overall has no meaningful ratio, so it reports the worst one
+    max_ratio = float(np.max(steps) / mean) if mean > 0 else float("inf")
+    return dict(mean=mean, max_ratio=max_ratio, reversals=int(np.count_nonzero(steps <= 0)))
+
+
+def _band_curves(table, sweeps):
+    curves = np.empty((BANDS, CODES))
+    swept = np.array(sorted(sweeps))
+    ramp = np.arange(CODES) / (CODES - 1)
+    for band in range(BANDS):
+        nearest = swept[np.argmin(np.abs(swept - band))]
+        curve = sweeps[nearest]
+        if band == nearest:
+            curves[band] = curve
+            continue
+
+        # an unswept band takes the nearest sweep's shape between its own end points
+        span = curve[-1] - curve[0]
+        shape = (curve - curve[0]) / span if span > 0 else ramp
+        curves[band] = table[band, 0] + shape * (table[band, 1] - table[band, 0])
+    return curves
+
+
+def dco_figures(coarse, sweeps):
+    """DCO bench figures from a 16 x 2 table of code 0 and code 63 periods (s) and sweeps {band: 64 periods}."""
+    try:
+        table = np.asarray(coarse, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"coarse table is not numeric: {error}") from None
+    if table.shape != (BANDS, 2):
+        raise MeasureError(f"coarse table has shape {table.shape}, expected ({BANDS}, 2)")
+    if not np.all(np.isfinite(table)) or np.any(table <= 0):
+        raise MeasureError("coarse table holds a non-finite or non-positive period")
+    if not isinstance(sweeps, dict) or not sweeps:
+        raise MeasureError("no band was swept")
+
+    checked = {}
+    for band, periods in sweeps.items():
+        if isinstance(band, bool) or not isinstance(band, (int, np.integer)) or not 0 <= band < BANDS:
+            raise MeasureError(f"sweep key {band!r} is not a band number 0 to {BANDS - 1}")
+        checked[int(band)] = _sweep(periods, f"sweep of band {band}")
+        if np.any(checked[int(band)] <= 0):
+            raise MeasureError(f"sweep of band {band} holds a non-positive period")
+
+    code0, code63 = table[:, 0], table[:, 1]
+    coarse_step = np.append(code0[1:] - code0[:-1], code0[-1] - code0[-2])
+    if np.any(coarse_step == 0):
+        band = int(np.flatnonzero(coarse_step == 0)[0])
+        raise MeasureError(f"band {band} has no coarse step to its neighbour")
+
+    curves = _band_curves(table, checked)
+    overlap = [int(np.count_nonzero(curves[band] >= code0[band + 1])) for band in range(BANDS - 1)]
+    stats = [step_stats(checked[band]) for band in sorted(checked)]
+
+    return dict(
+        f_min_mhz=float(1e-6 / code63[-1]),
+        f_max_mhz=float(1e-6 / code0[0]),
+        band_overlap_min_codes=min(overlap),
+        fine_span_min_steps=float(np.min((code63 - code0) / coarse_step)),
+        fine_reversals=sum(item["reversals"] for item in stats),
+        fine_step_mean_max_ps=float(np.max(code63 - code0) / (CODES - 1) * 1e12),
+        fine_step_ratio_max=max(item["max_ratio"] for item in stats),
+    )
+
+
+def _edges(name, edges, minimum):
+    edges = _series(name, edges, minimum)
+    _increasing(name, edges)
+    return edges
+
+
+def edge_errors(ref_edges, fb_edges):
+    """Nearest feedback edge minus each reference edge (s), for pairs closer than half a reference period."""
+    ref = _edges("reference edges", ref_edges, 2)
+    fb = _edges("feedback edges", fb_edges, 1)
+    half_period = 0.5 * np.median(np.diff(ref))
+
+    after = np.clip(np.searchsorted(fb, ref), 0, fb.size - 1)
+    before = np.clip(after - 1, 0, fb.size - 1)
+    later, earlier = fb[after] - ref, fb[before] - ref
+    nearest = np.where(np.abs(earlier) < np.abs(later), earlier, later)
+    return nearest[np.abs(nearest) < half_period]
+
+
+def lock(errors, window=150e-12, count=32, drift=10e-12):
+    """Lock figures over the last count edge errors (s)."""
+    errors = _series("edge errors", errors)
+    window = _scalar("window", window)
+    drift = _scalar("drift", drift)
+    if isinstance(count, bool) or int(count) != count or count < 2 or count % 2:
+        raise MeasureError(f"count must be an even number of at least 2, not {count!r}")
+    if window <= 0 or drift <= 0:
+        raise MeasureError("window and drift must be positive")
+    count = int(count)
+    if errors.size < count:
+        raise MeasureError(f"{errors.size} edge errors, at least {count} needed")
+
+    last = errors[-count:]
+    half = count // 2
+    wander = abs(float(np.mean(last[:half]) - np.mean(last[half:])))
+    worst = float(np.max(np.abs(last)))
+    return dict(
+        locked=bool(worst <= window and wander < drift),
+        phase_error=float(np.mean(last)),
+        drift=wander,
+        worst=worst,
+    )
+
+
+def average_power(time, current, vdd, start, stop, sign=-1.0):
+    """Mean power (W) from vdd and a supply current whose sign is -1 for ngspice's current through a delivering source."""
+    time, current = _waveform(time, current)
+    vdd = _scalar("vdd", vdd)
+    start = _scalar("start", start)
+    stop = _scalar("stop", stop)
+    if sign not in (1, -1):
+        raise MeasureError(f"sign must be +1 or -1, not {sign!r}")
+    if stop <= start:
+        raise MeasureError(f"empty window {start:g} to {stop:g} s")
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the data ({time[0]:g} to {time[-1]:g} s)")
+
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    i = np.concatenate(([np.interp(start, time, current)], current[inside], [np.interp(stop, time, current)]))
+    charge = np.trapezoid(i, t)
+    return float(sign * vdd * charge / (stop - start))

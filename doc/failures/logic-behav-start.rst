@@ -1,0 +1,4 @@
+Start phase of the behavioural loop
+===================================
+
+The first comparison of the behavioural loop was set by the dco model's start phase. Moving the phase from 88 to 70 degrees put one dco edge on the other side of the divider's release at 13 ns, so the feedback moved a whole dco period and the first error became 875 ps instead of about 300 ps. The phase stays at 88 degrees, where the first error was 257 ps, and the reference is 50 ps earlier, which gives 307 ps (15 TDC steps).

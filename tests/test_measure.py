@@ -1,0 +1,458 @@
+import math
+
+import numpy as np
+import pytest
+
+from cauvet import measure
+from cauvet.measure import MeasureError
+
+VDD = 1.2
+PERIOD = 2.000e-9
+DUTY = 0.40
+EDGE = 50e-12
+
+
+def clock(period=PERIOD, duty=DUTY, cycles=20, delay=0.3e-9, step=5e-12):
+    knots_t, knots_v = [], []
+    for k in range(-2, cycles + 1):
+        rise = delay + k * period
+        fall = rise + duty * period
+        knots_t += [rise, rise + EDGE, fall, fall + EDGE]
+        knots_v += [0.0, VDD, VDD, 0.0]
+    time = np.arange(0.0, delay + cycles * period, step)
+    return time, np.interp(time, knots_t, knots_v)
+
+
+def staircase(first=2.0e-9, step=4.1e-12):
+    return first + step * np.arange(64)
+
+
+# crossings
+
+def test_crossings_rise_and_fall_times():
+    time, value = clock()
+    rises = measure.crossings(time, value, VDD / 2, "rise")
+    falls = measure.crossings(time, value, VDD / 2, "fall")
+    expected_rises = 0.3e-9 + EDGE / 2 + PERIOD * np.arange(rises.size)
+    assert rises.size == 20
+    assert np.allclose(rises, expected_rises, rtol=0, atol=1e-16)
+    assert np.allclose(falls, expected_rises[: falls.size] + DUTY * PERIOD, rtol=0, atol=1e-16)
+
+
+def test_crossings_inverted_signal_swaps_edges():
+    time, value = clock()
+    inverted = VDD - value
+    assert np.array_equal(measure.crossings(time, inverted, VDD / 2, "rise"),
+                          measure.crossings(time, value, VDD / 2, "fall"))
+    assert np.array_equal(measure.crossings(time, inverted, VDD / 2, "fall"),
+                          measure.crossings(time, value, VDD / 2, "rise"))
+
+
+def test_crossings_both_is_sorted_union():
+    time, value = clock()
+    both = measure.crossings(time, value, VDD / 2, "both")
+    union = np.sort(np.concatenate([measure.crossings(time, value, VDD / 2, edge) for edge in ("rise", "fall")]))
+    assert np.array_equal(both, union)
+
+
+def test_crossings_sample_on_level_alternates():
+    time = np.arange(5.0)
+    value = np.array([0.0, 0.6, 0.0, 0.6, 1.2])
+    assert np.array_equal(measure.crossings(time, value, 0.6, "rise"), [1.0, 3.0])
+    assert np.array_equal(measure.crossings(time, value, 0.6, "fall"), [1.0])
+
+
+@pytest.mark.parametrize("time, value, message", [
+    ([0, 1, 2], [0, 1], "samples"),
+    ([0, 1, 1, 2], [0, 1, 0, 1], "strictly increasing"),
+    ([0, 2, 1, 3], [0, 1, 0, 1], "strictly increasing"),
+    ([0, 1, 2], [0, math.nan, 1], "non-finite"),
+    ([0, math.inf, 2], [0, 1, 0], "non-finite"),
+    ([0], [0], "at least 2"),
+    ([], [], "at least 2"),
+    (["a", "b"], [0, 1], "not numeric"),
+    ([[0, 1], [2, 3]], [0, 1], "one-dimensional"),
+])
+def test_crossings_garbled_input(time, value, message):
+    with pytest.raises(MeasureError, match=message):
+        measure.crossings(time, value, 0.5)
+
+
+def test_crossings_bad_edge_and_level():
+    with pytest.raises(MeasureError, match="edge"):
+        measure.crossings([0, 1], [0, 1], 0.5, "up")
+    with pytest.raises(MeasureError, match="level"):
+        measure.crossings([0, 1], [0, 1], math.nan)
+
+
+# period and duty
+
+def test_period_duty_known_clock():
+    period, duty = measure.period_duty(*clock(), VDD / 2)
+    assert period == pytest.approx(PERIOD, rel=1e-9)
+    assert duty == pytest.approx(DUTY, abs=1e-9)
+
+
+def test_period_duty_both_polarities():
+    time, value = clock(duty=0.47)
+    assert measure.period_duty(time, value, VDD / 2)[1] == pytest.approx(0.47, abs=1e-9)
+    assert measure.period_duty(time, VDD - value, VDD / 2)[1] == pytest.approx(0.53, abs=1e-9)
+
+
+def test_period_duty_starting_high_or_low():
+    low = measure.period_duty(*clock(delay=0.3e-9), VDD / 2)
+    high = measure.period_duty(*clock(delay=-0.5e-9), VDD / 2)
+    assert low == pytest.approx(high, rel=1e-9)
+    assert high[0] == pytest.approx(PERIOD, rel=1e-9)
+
+
+def test_period_duty_other_period_and_window():
+    time, value = clock(period=4.0e-9, duty=0.25, cycles=12)
+    period, duty = measure.period_duty(time, value, VDD / 2, start=10e-9, stop=40e-9)
+    assert period == pytest.approx(4.0e-9, rel=1e-9)
+    assert duty == pytest.approx(0.25, abs=1e-9)
+
+
+def test_period_duty_too_few_edges():
+    time = np.linspace(0, 1e-9, 100)
+    with pytest.raises(MeasureError, match="rising edges"):
+        measure.period_duty(time, np.zeros_like(time), VDD / 2)
+    time, value = clock()
+    with pytest.raises(MeasureError, match="rising edges"):
+        measure.period_duty(time, value, VDD / 2, start=1e-9, stop=2.5e-9)
+
+
+@pytest.mark.parametrize("start, stop", [(5e-9, 5e-9), (8e-9, 2e-9), (100e-9, 200e-9), (-9e-9, -1e-9)])
+def test_period_duty_empty_window(start, stop):
+    with pytest.raises(MeasureError, match="empty window"):
+        measure.period_duty(*clock(), VDD / 2, start=start, stop=stop)
+
+
+def test_period_duty_garbled():
+    time, value = clock()
+    with pytest.raises(MeasureError, match="samples"):
+        measure.period_duty(time, value[:-1], VDD / 2)
+    value = value.copy()
+    value[100] = math.nan
+    with pytest.raises(MeasureError, match="non-finite"):
+        measure.period_duty(time, value, VDD / 2)
+
+
+# fine steps
+
+def test_fine_steps_staircase():
+    steps = measure.fine_steps(staircase())
+    assert steps.size == 63
+    assert np.allclose(steps, 4.1e-12, rtol=1e-6)
+
+
+def test_step_stats_planted_reversal():
+    periods = staircase()
+    periods[40] -= 6e-12
+    stats = measure.step_stats(periods)
+    assert stats["reversals"] == 1
+    assert stats["mean"] == pytest.approx(4.1e-12, rel=1e-9)
+    assert stats["max_ratio"] == pytest.approx(10.1 / 4.1, rel=1e-6)
+
+
+def test_step_stats_reversed_staircase():
+    periods = staircase()
+    periods[40] -= 6e-12
+    stats = measure.step_stats(periods[::-1])
+    assert stats["reversals"] == 62
+    assert stats["mean"] == pytest.approx(-4.1e-12, rel=1e-9)
+    assert stats["max_ratio"] == math.inf
+
+
+def test_step_stats_flat_step_is_a_reversal():
+    periods = staircase()
+    periods[10:] -= 4.1e-12
+    stats = measure.step_stats(periods)
+    assert stats["reversals"] == 1
+    assert stats["max_ratio"] == pytest.approx(4.1 / (4.1 * 62 / 63), rel=1e-6)
+
+
+@pytest.mark.parametrize("code", [3, 60])
+def test_step_stats_large_step_early_or_late(code):
+    periods = staircase()
+    periods[code:] += 4.1e-12
+    stats = measure.step_stats(periods)
+    assert stats["reversals"] == 0
+    assert stats["max_ratio"] == pytest.approx(8.2 / (4.1 * 64 / 63), rel=1e-6)
+
+
+@pytest.mark.parametrize("periods, message", [
+    (staircase()[:63], "63 values"),
+    (np.append(staircase(), 3e-9), "65 values"),
+    (np.where(np.arange(64) == 7, math.nan, staircase()), "non-finite"),
+    ([], "0 values"),
+])
+def test_fine_steps_garbled(periods, message):
+    with pytest.raises(MeasureError, match=message):
+        measure.step_stats(periods)
+    with pytest.raises(MeasureError, match=message):
+        measure.fine_steps(periods)
+
+
+# dco figures
+
+T0 = 0.8e-9
+STEP = 200e-12
+FINE = 1.32 * STEP / 64
+
+
+def band_table(shift=None):
+    code0 = T0 + STEP * np.arange(16)
+    if shift:
+        band, amount = shift
+        code0[band] += amount
+    return np.column_stack([code0, code0 + 63 * FINE])
+
+
+def linear_sweep(table, band):
+    return table[band, 0] + FINE * np.arange(64)
+
+
+def test_dco_figures_uniform_ladder():
+    table = band_table()
+    figures = measure.dco_figures(table, {6: linear_sweep(table, 6)})
+    assert figures["f_max_mhz"] == pytest.approx(1250.0, rel=1e-9)
+    assert figures["f_min_mhz"] == pytest.approx(1e3 / (0.8 + 3.0 + 63 * FINE * 1e9), rel=1e-9)
+    assert figures["band_overlap_min_codes"] == 15
+    assert figures["fine_span_min_steps"] == pytest.approx(63 * 1.32 / 64, rel=1e-9)
+    assert figures["fine_reversals"] == 0
+    assert figures["fine_step_mean_max_ps"] == pytest.approx(FINE * 1e12, rel=1e-9)
+    assert figures["fine_step_ratio_max"] == pytest.approx(1.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("band", [3, 13])
+def test_dco_figures_planted_wide_step(band):
+    table = band_table((band, 30e-12))
+    figures = measure.dco_figures(table, {6: linear_sweep(table, 6)})
+    # 230 ps step below the shifted band, 170 ps above it
+    assert figures["band_overlap_min_codes"] == 64 - math.ceil(230e-12 / FINE)
+    assert figures["fine_span_min_steps"] == pytest.approx(63 * FINE / 230e-12, rel=1e-9)
+
+
+@pytest.mark.parametrize("shift, overlap, span", [
+    (30e-12, 64 - math.ceil(230e-12 / FINE), 63 * FINE / 230e-12),
+    (-30e-12, 15, 63 * 1.32 / 64),
+])
+def test_dco_figures_last_band_uses_step_below(shift, overlap, span):
+    table = band_table((15, shift))
+    figures = measure.dco_figures(table, {15: linear_sweep(table, 15)})
+    assert figures["band_overlap_min_codes"] == overlap
+    assert figures["fine_span_min_steps"] == pytest.approx(span, rel=1e-9)
+
+
+def test_dco_figures_unswept_bands_take_swept_shape():
+    table = band_table()
+    shape = (np.arange(64) / 63) ** 2
+    sweep = table[6, 0] + 63 * FINE * shape
+    figures = measure.dco_figures(table, {6: sweep})
+    needed = math.ceil(63 * math.sqrt(STEP / (63 * FINE)))
+    assert figures["band_overlap_min_codes"] == 64 - needed
+
+
+@pytest.mark.parametrize("convex_band, concave_band, shifted", [(12, 2, 11), (2, 12, 4)])
+def test_dco_figures_nearest_sweep_is_used(convex_band, concave_band, shifted):
+    table = band_table((shifted, 30e-12))
+    convex = 63 * FINE * (np.arange(64) / 63) ** 2
+    concave = 63 * FINE * np.sqrt(np.arange(64) / 63)
+    sweeps = {convex_band: table[convex_band, 0] + convex, concave_band: table[concave_band, 0] + concave}
+    figures = measure.dco_figures(table, sweeps)
+    # the 230 ps pair lies in the unswept band next to the convex sweep
+    assert figures["band_overlap_min_codes"] == 64 - math.ceil(63 * math.sqrt(230e-12 / (63 * FINE)))
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_dco_figures_worst_sweep_either_order(swap):
+    table = band_table()
+    small, large = linear_sweep(table, 3), linear_sweep(table, 12)
+    small[20] -= 2e-12
+    large[50] -= 6e-12
+    bands = (12, 3) if swap else (3, 12)
+    sweeps = {bands[0]: small - table[3, 0] + table[bands[0], 0], bands[1]: large - table[12, 0] + table[bands[1], 0]}
+    figures = measure.dco_figures(table, sweeps)
+    assert figures["fine_reversals"] == 1
+    assert figures["fine_step_ratio_max"] == pytest.approx((FINE + 6e-12) / FINE, rel=1e-6)
+
+
+@pytest.mark.parametrize("band", [1, 14])
+def test_dco_figures_largest_mean_step(band):
+    table = band_table()
+    table[band, 1] += 63e-12
+    figures = measure.dco_figures(table, {6: linear_sweep(table, 6)})
+    assert figures["fine_step_mean_max_ps"] == pytest.approx(FINE * 1e12 + 1.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("table, sweeps, message", [
+    (band_table()[:15], {6: staircase()}, "shape"),
+    (band_table().T, {6: staircase()}, "shape"),
+    (np.where(np.eye(16, 2) > 0, math.nan, band_table()), {6: staircase()}, "non-finite"),
+    (-band_table(), {6: staircase()}, "non-positive"),
+    (band_table(), {}, "no band"),
+    (band_table(), [staircase()], "no band"),
+    (band_table(), {16: staircase()}, "band number"),
+    (band_table(), {"6": staircase()}, "band number"),
+    (band_table(), {6: staircase()[:40]}, "40 values"),
+    (band_table(), {6: -staircase()}, "non-positive"),
+    (band_table((5, -STEP)), {6: staircase()}, "no coarse step"),
+])
+def test_dco_figures_garbled(table, sweeps, message):
+    with pytest.raises(MeasureError, match=message):
+        measure.dco_figures(table, sweeps)
+
+
+# edge errors
+
+REF_PERIOD = 10e-9
+
+
+def reference_edges(count=60):
+    return 3e-9 + REF_PERIOD * np.arange(count)
+
+
+def test_edge_errors_late_feedback():
+    ref = reference_edges()
+    errors = measure.edge_errors(ref, ref + 120e-12)
+    assert errors.size == ref.size
+    assert np.allclose(errors, 120e-12, rtol=0, atol=1e-18)
+
+
+def test_edge_errors_swapped_lists_flip_sign():
+    ref = reference_edges()
+    fb = ref - 70e-12 + 5e-12 * np.sin(np.arange(ref.size))
+    forward = measure.edge_errors(ref, fb)
+    backward = measure.edge_errors(fb, ref)
+    assert np.all(forward < 0)
+    assert np.allclose(forward, -backward, rtol=0, atol=1e-18)
+
+
+def test_edge_errors_drop_distant_pairs():
+    ref = reference_edges()
+    fb = np.delete(ref + 200e-12, [10, 11, 12])
+    errors = measure.edge_errors(ref[:30], fb[:27])
+    assert errors.size == 27
+    assert np.allclose(errors, 200e-12, rtol=0, atol=1e-18)
+
+
+def test_edge_errors_nearest_edge_either_side():
+    ref = reference_edges()
+    errors = measure.edge_errors(ref, ref + 6e-9)
+    assert np.allclose(errors, -4e-9, rtol=0, atol=1e-18)
+    assert errors.size == ref.size - 1
+
+
+@pytest.mark.parametrize("ref, fb, message", [
+    (reference_edges()[::-1], reference_edges(), "strictly increasing"),
+    (reference_edges(), reference_edges()[::-1], "strictly increasing"),
+    (reference_edges()[:1], reference_edges(), "at least 2"),
+    (reference_edges(), [], "at least 1"),
+    (np.append(reference_edges(), math.nan), reference_edges(), "non-finite"),
+])
+def test_edge_errors_garbled(ref, fb, message):
+    with pytest.raises(MeasureError, match=message):
+        measure.edge_errors(ref, fb)
+
+
+# lock
+
+def settled(value=40e-12, count=64):
+    return value + 3e-12 * (-1.0) ** np.arange(count)
+
+
+def test_lock_settled_run():
+    result = measure.lock(settled())
+    assert result["locked"] is True
+    assert result["phase_error"] == pytest.approx(40e-12, abs=1e-18)
+    assert result["drift"] == pytest.approx(0.0, abs=1e-18)
+    assert result["worst"] == pytest.approx(43e-12, abs=1e-18)
+
+
+@pytest.mark.parametrize("slope, drift, locked", [(0.6e-12, 9.6e-12, True), (0.7e-12, 11.2e-12, False),
+                                                  (-0.7e-12, 11.2e-12, False)])
+def test_lock_planted_drift(slope, drift, locked):
+    errors = np.concatenate([np.zeros(20), slope * np.arange(32)])
+    result = measure.lock(errors)
+    assert result["drift"] == pytest.approx(drift, rel=1e-9)
+    assert result["locked"] is locked
+
+
+@pytest.mark.parametrize("position", [0, 31])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_lock_worst_either_order(position, sign):
+    errors = np.full(32, 100e-12)
+    errors[position] = sign * 149e-12
+    result = measure.lock(errors, drift=1e-9)
+    assert result["worst"] == pytest.approx(149e-12, rel=1e-12)
+    assert result["locked"] is True
+    errors[31 - position] = sign * 151e-12
+    result = measure.lock(errors, drift=1e-9)
+    assert result["worst"] == pytest.approx(151e-12, rel=1e-12)
+    assert result["locked"] is False
+
+
+def test_lock_only_last_count_matter():
+    errors = np.concatenate([[900e-12, -900e-12], np.full(32, -20e-12)])
+    result = measure.lock(errors)
+    assert result["locked"] is True
+    assert result["phase_error"] == pytest.approx(-20e-12, rel=1e-12)
+
+
+def test_lock_garbled():
+    with pytest.raises(MeasureError, match="at least 32"):
+        measure.lock(settled(count=31))
+    with pytest.raises(MeasureError, match="non-finite"):
+        measure.lock(np.append(settled(), math.nan))
+    with pytest.raises(MeasureError, match="even"):
+        measure.lock(settled(), count=31)
+    with pytest.raises(MeasureError, match="positive"):
+        measure.lock(settled(), window=-150e-12)
+
+
+# power
+
+def test_average_power_constant_current():
+    time = np.linspace(0, 100e-9, 1001)
+    current = np.full_like(time, -2.5e-3)
+    assert measure.average_power(time, current, 1.2, 10e-9, 90e-9) == pytest.approx(3.0e-3, rel=1e-12)
+    assert measure.average_power(time, current, 1.2, 10e-9, 90e-9, sign=1) == pytest.approx(-3.0e-3, rel=1e-12)
+
+
+def test_average_power_ramp_between_samples():
+    time = np.array([0.0, 7e-9, 31e-9, 60e-9, 100e-9])
+    current = -1e5 * time
+    power = measure.average_power(time, current, 1.2, 12.5e-9, 52.5e-9)
+    assert power == pytest.approx(1.2 * 1e5 * 32.5e-9, rel=1e-12)
+
+
+def test_average_power_time_weighted():
+    time = np.array([0.0, 1e-9, 1.001e-9, 10e-9])
+    current = np.array([-10e-3, -10e-3, 0.0, 0.0])
+    power = measure.average_power(time, current, 1.0, 0.0, 10e-9)
+    assert power == pytest.approx(1.0005e-3, rel=1e-9)
+
+
+@pytest.mark.parametrize("start, stop, message", [
+    (5e-9, 5e-9, "empty window"),
+    (8e-9, 2e-9, "empty window"),
+    (-1e-9, 5e-9, "outside"),
+    (5e-9, 101e-9, "outside"),
+])
+def test_average_power_bad_window(start, stop, message):
+    time = np.linspace(0, 100e-9, 11)
+    with pytest.raises(MeasureError, match=message):
+        measure.average_power(time, -np.ones_like(time), 1.2, start, stop)
+
+
+def test_average_power_garbled():
+    time = np.linspace(0, 100e-9, 11)
+    with pytest.raises(MeasureError, match="samples"):
+        measure.average_power(time, np.ones(10), 1.2, 0, 50e-9)
+    with pytest.raises(MeasureError, match="non-finite"):
+        measure.average_power(time, np.full(11, math.nan), 1.2, 0, 50e-9)
+    with pytest.raises(MeasureError, match="sign"):
+        measure.average_power(time, np.ones(11), 1.2, 0, 50e-9, sign=0)
+    with pytest.raises(MeasureError, match="vdd"):
+        measure.average_power(time, np.ones(11), None, 0, 50e-9)

@@ -1,0 +1,43 @@
+* bias start-up, operating point and off state, loaded by fine1 and fine2
+
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.temp 25
+.param vdd=1.2
+.include ../build/xschem/coarse_cell.spice
+.include ../build/xschem/fine1.spice
+.include ../build/xschem/fine2.spice
+.include ../build/xschem/bias.spice
+
+vdd vdd 0 {vdd}
+vbias vdd_bias 0 {vdd}
+vss vss 0 0
+
+* en high from 10 ns to 160 ns
+ven en_drive 0 pwl(0 0 10n 0 10.05n {vdd} 160n {vdd} 160.05n 0)
+ren en_drive en 1k
+xbias vdd_bias vss en vbn vbp bias
+
+* static loads: every tri-state source gate of fine1 and fine2
+xfine1 vdd vss vss vss vss vss vss vss vss vss vss vdd vss vss vss vss vss vss vss vbn vbp p1a p1b fine1
+xfine2 vdd vss p1a p1b vss vss vss vss vss vss vss vss vbn vbp dco_out fine2
+
+.save v(vbn) v(vbp) i(vbias)
+.tran 100p 240n 0 100p
+
+.control
+set num_threads=1
+run
+meas tran vbn_on find v(vbn) at=150n
+meas tran vbp_on find v(vbp) at=150n
+meas tran current_on find i(vbias) at=150n
+meas tran current_off find i(vbias) at=235n
+meas tran vbn_off find v(vbn) at=235n
+meas tran vbp_off find v(vbp) at=235n
+let vbn_settled = vbn_on * 0.95
+meas tran start_time trig at=10n targ v(vbn) val=$&vbn_settled rise=1
+let power_uw = -current_on * 1.2e6
+let off_na = -current_off * 1e9
+let start_ns = start_time * 1e9
+print vbn_on vbp_on power_uw start_ns vbn_off vbp_off off_na
+.endc
+.end

@@ -240,3 +240,43 @@ def average_power(time, current, vdd, start, stop, sign=-1.0):
     i = np.concatenate(([np.interp(start, time, current)], current[inside], [np.interp(stop, time, current)]))
     charge = np.trapezoid(i, t)
     return float(sign * vdd * charge / (stop - start))
+
+
+def tdc_transfer(delay, count, sign, stages=32):
+    """Tau, range and offset (ps), INL (counts) and reversals of a TDC from its delay sweep (ps, fb minus ref)."""
+    delay = _series("delay", delay, minimum=4)
+    count = _series("count", count, minimum=4)
+    sign = _series("sign", sign, minimum=4)
+    if not delay.size == count.size == sign.size:
+        raise MeasureError(f"delay, count and sign have {delay.size}, {count.size} and {sign.size} values")
+    if np.any(count != np.round(count)) or np.any(count < 0) or np.any(count > stages):
+        raise MeasureError(f"count must hold whole numbers from 0 to {stages}")
+    if np.any((sign != 0) & (sign != 1)):
+        raise MeasureError("sign must hold only 0 and 1")
+
+    order = np.argsort(delay, kind="stable")
+    delay, count, sign = delay[order], count[order], sign[order]
+    if np.any(np.diff(delay) == 0):
+        raise MeasureError("a delay appears twice in the sweep")
+
+    # counts near either end are left out of the fit, because the chain start and saturation bend them
+    signed = np.where(sign == 1, count, -count)
+    linear = (count >= 2) & (count <= stages - 2)
+    if np.count_nonzero(linear) < 4:
+        raise MeasureError(f"{np.count_nonzero(linear)} unsaturated points, at least 4 needed for a fit")
+    if np.ptp(signed[linear]) == 0:
+        raise MeasureError("the count does not change with delay")
+    slope, intercept = np.polyfit(delay[linear], signed[linear], 1)
+    tau = 1.0 / slope
+
+    saturated = np.abs(delay[count >= stages])
+    wrong = (np.abs(delay) > abs(tau)) & ((sign == 1) != (delay > 0))
+    return dict(
+        tau_ps=float(tau),
+        range_ps=float(saturated.min()) if saturated.size else float("nan"),
+        offset_ps=float(-intercept * tau),
+        count_at_zero=float(count[np.argmin(np.abs(delay))]),
+        inl_lsb=float(np.max(np.abs(signed[linear] - (slope * delay[linear] + intercept)))),
+        nonmonotonic=int(np.count_nonzero(np.diff(signed) < 0)),
+        sign_errors=int(np.count_nonzero(wrong)),
+    )

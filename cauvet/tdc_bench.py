@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from cauvet import spice
+from cauvet import measure, spice
 
 DECK = spice.ROOT / "bench/tdc_tb.sp"
 CHAIN = 32
@@ -39,39 +39,6 @@ def read_lines(log, key, width):
     return np.array(rows, dtype=float).T
 
 
-def crossings(t, v, level, rising):
-    above = v > level
-    index = np.where(above[1:] != above[:-1])[0]
-    index = index[(v[index + 1] > v[index]) == rising]
-    return t[index] + (level - v[index]) * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
-
-
-def transfer(delay, count, sign):
-    """Fit of the signed count against delay, ps a count, with range and linearity."""
-    signed = np.where(sign > 0.5, count, -count)
-    linear = (count >= 2) & (count <= CHAIN - 2)
-    if linear.sum() < 4:
-        raise spice.SimulationError("too few unsaturated points for a fit")
-    slope, intercept = np.polyfit(delay[linear], signed[linear], 1)
-    tau = 1.0 / slope
-    inl = np.abs(signed[linear] - (slope * delay[linear] + intercept)).max()
-    saturated = np.abs(delay[count >= CHAIN])
-    range_ps = saturated.min() if saturated.size else float("nan")
-    order = np.argsort(delay)
-    steps = np.diff(signed[order])
-    zero = np.argmin(np.abs(delay))
-    wrong = (np.abs(delay) > tau) & ((sign > 0.5) != (delay > 0))
-    return {
-        "tau_ps": tau,
-        "range_ps": range_ps,
-        "offset_ps": -intercept * tau,
-        "count_at_zero": count[zero],
-        "inl_lsb": inl,
-        "nonmonotonic": int((steps < 0).sum()),
-        "sign_errors": int(wrong.sum()),
-    }
-
-
 def sweep(folder, step, first, cycles):
     text = deck_text("3n", step, first, cycles)
     start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
@@ -80,7 +47,7 @@ def sweep(folder, step, first, cycles):
         raise spice.SimulationError("a .meas failed in tdc_sweep")
     delay, count, sign, count_late, sign_late = read_lines(log, "point", 5)
     pulse = read_lines(log, "pulse", 6)
-    figures = transfer(delay, count, sign)
+    figures = measure.tdc_transfer(delay, count, sign, CHAIN)
     figures["hold_errors"] = int(((count != count_late) | (sign != sign_late)).sum())
     names = ["zero_delay_ps", "ref_to_up_ps", "fb_to_dn_ps", "up_width_ps", "dn_width_ps", "reset_delay_ps"]
     figures.update({name: float(values[0]) for name, values in zip(names, pulse)})
@@ -93,10 +60,12 @@ def capture(folder, delay_ps):
     log = spice.run(text, folder, "tdc_capture")
     delay, count, sign, count_late, sign_late = read_lines(log, "point", 5)
     data = np.loadtxt(folder / "tdc_taps.txt", ndmin=2)
+    # wrdata can write a breakpoint time twice, and crossings rejects time that does not advance
+    data = data[np.concatenate(([True], np.diff(data[:, 0]) > 0))]
     t = data[:, 0]
     half = spice.vdd() / 2
-    clkb_edges = crossings(t, data[:, 1], half, False)
-    clk_edges = crossings(t, data[:, 3], half, True)
+    clkb_edges = measure.crossings(t, data[:, 1], half, "fall")
+    clk_edges = measure.crossings(t, data[:, 3], half, "rise")
     if len(clk_edges) < 3 or len(clkb_edges) < 3:
         raise spice.SimulationError("fewer than three samples in tdc_capture")
 
@@ -104,7 +73,7 @@ def capture(folder, delay_ps):
         total = 0
         for k in range(CHAIN):
             v = data[:, 2 * (k + 2) + 1]
-            edges = np.concatenate([crossings(t, v, half, True), crossings(t, v, half, False)])
+            edges = measure.crossings(t, v, half, "both")
             total += bool(np.any((edges < when) & (edges > when - 2e-9)))
         return total
 

@@ -456,3 +456,110 @@ def test_average_power_garbled():
         measure.average_power(time, np.ones(11), 1.2, 0, 50e-9, sign=0)
     with pytest.raises(MeasureError, match="vdd"):
         measure.average_power(time, np.ones(11), None, 0, 50e-9)
+
+
+# tdc transfer
+
+TAU = 20.0
+OFFSET = 3.0
+
+
+def tdc_sweep(tau=TAU, offset=OFFSET, first=-800.0, last=800.0, step=7.0):
+    delay = np.arange(first, last + step / 2, step)
+    late = delay - offset
+    count = np.minimum(np.floor(np.abs(late) / tau + 0.5), 32)
+    sign = (late > 0).astype(float)
+    return delay, count, sign
+
+
+def test_tdc_transfer_staircase():
+    figures = measure.tdc_transfer(*tdc_sweep())
+    assert figures["tau_ps"] == pytest.approx(TAU, rel=0.005)
+    assert figures["offset_ps"] == pytest.approx(OFFSET, abs=0.5)
+    assert figures["inl_lsb"] <= 0.55
+    assert figures["nonmonotonic"] == 0
+    assert figures["sign_errors"] == 0
+    assert figures["count_at_zero"] == 0
+    # the negative side saturates first, 31.5 tau below the offset
+    assert abs(figures["range_ps"] - (31.5 * TAU - OFFSET)) <= 7.0
+
+
+def test_tdc_transfer_other_tau_and_offset():
+    figures = measure.tdc_transfer(*tdc_sweep(tau=13.0, offset=-11.0, first=-500.0, last=500.0, step=3.0))
+    assert figures["tau_ps"] == pytest.approx(13.0, rel=0.005)
+    assert figures["offset_ps"] == pytest.approx(-11.0, abs=0.5)
+
+
+def test_tdc_transfer_reverse_order():
+    delay, count, sign = tdc_sweep()
+    forward = measure.tdc_transfer(delay, count, sign)
+    backward = measure.tdc_transfer(delay[::-1], count[::-1], sign[::-1])
+    assert backward == pytest.approx(forward, rel=1e-9)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_tdc_transfer_planted_reversal(reverse):
+    delay, count, sign = tdc_sweep()
+    k = int(np.argmin(np.abs(delay - 300.0)))
+    count[k] = count[k - 1] - 1
+    if reverse:
+        delay, count, sign = delay[::-1], count[::-1], sign[::-1]
+    figures = measure.tdc_transfer(delay, count, sign)
+    assert figures["nonmonotonic"] == 1
+    assert figures["inl_lsb"] > 1.0
+
+
+def test_tdc_transfer_swapped_sign_convention():
+    delay, count, sign = tdc_sweep()
+    figures = measure.tdc_transfer(delay, count, sign)
+    mirrored = measure.tdc_transfer(-delay, count, 1 - sign)
+    assert mirrored["offset_ps"] == pytest.approx(-figures["offset_ps"], rel=1e-9)
+    assert mirrored["tau_ps"] == pytest.approx(figures["tau_ps"], rel=1e-9)
+    assert figures["offset_ps"] > 2.0
+
+
+def test_tdc_transfer_inverted_sign_bit_shows():
+    delay, count, sign = tdc_sweep()
+    figures = measure.tdc_transfer(delay, count, 1 - sign)
+    assert figures["tau_ps"] == pytest.approx(-TAU, rel=0.005)
+    assert figures["sign_errors"] > 50
+
+
+def test_tdc_transfer_no_saturation():
+    figures = measure.tdc_transfer(*tdc_sweep(first=-300.0, last=300.0))
+    assert math.isnan(figures["range_ps"])
+
+
+def garbled_sweep(change):
+    delay, count, sign = (list(values) for values in tdc_sweep())
+    change(delay, count, sign)
+    return delay, count, sign
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda d, c, s: d.pop(), "have"),
+    (lambda d, c, s: s.append(1.0), "have"),
+    (lambda d, c, s: d.__setitem__(40, math.nan), "non-finite"),
+    (lambda d, c, s: c.__setitem__(40, math.nan), "non-finite"),
+    (lambda d, c, s: s.__setitem__(40, math.inf), "non-finite"),
+    (lambda d, c, s: c.__setitem__(40, 2.5), "whole numbers"),
+    (lambda d, c, s: c.__setitem__(40, 33), "whole numbers"),
+    (lambda d, c, s: c.__setitem__(40, -1), "whole numbers"),
+    (lambda d, c, s: s.__setitem__(40, 0.5), "only 0 and 1"),
+    (lambda d, c, s: d.__setitem__(41, d[40]), "twice"),
+    (lambda d, c, s: d.__setitem__(40, "x"), "not numeric"),
+])
+def test_tdc_transfer_garbled(change, message):
+    with pytest.raises(MeasureError, match=message):
+        measure.tdc_transfer(*garbled_sweep(change))
+
+
+@pytest.mark.parametrize("delay, count, sign, message", [
+    ([1.0, 2.0, 3.0], [2, 3, 4], [1, 1, 1], "at least 4"),
+    ([], [], [], "at least 4"),
+    ([-900.0, -850.0, 850.0, 900.0, 950.0], [32, 32, 32, 32, 32], [0, 0, 1, 1, 1], "unsaturated points"),
+    ([10.0, 20.0, 30.0, 40.0, 50.0], [5, 5, 5, 5, 5], [1, 1, 1, 1, 1], "does not change"),
+])
+def test_tdc_transfer_unusable_sweep(delay, count, sign, message):
+    with pytest.raises(MeasureError, match=message):
+        measure.tdc_transfer(delay, count, sign)

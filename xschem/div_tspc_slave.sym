@@ -7,25 +7,25 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -60 -80 60 -80 {}
-L 4 60 -80 60 80 {}
-L 4 60 80 -60 80 {}
-L 4 -60 80 -60 -80 {}
-B 5 -42.5 -102.5 -37.5 -97.5 {name=vdd dir=inout}
-B 5 -42.5 97.5 -37.5 102.5 {name=vss dir=inout}
-B 5 -82.5 -42.5 -77.5 -37.5 {name=ck dir=in}
-B 5 -82.5 -2.5 -77.5 2.5 {name=rst dir=in}
-B 5 -82.5 37.5 -77.5 42.5 {name=x dir=in}
-B 5 77.5 -42.5 82.5 -37.5 {name=q dir=out}
-L 4 -40 -100 -40 -80 {}
-L 4 -40 80 -40 100 {}
-L 4 -80 -40 -60 -40 {}
-T {ck} -55 -47 0 0 0.15 0.15 {}
-L 4 -80 0 -60 0 {}
-T {rst} -55 -7 0 0 0.15 0.15 {}
-L 4 -80 40 -60 40 {}
-T {x} -55 33 0 0 0.15 0.15 {}
-L 4 60 -40 80 -40 {}
-T {q} 15 -47 0 0 0.15 0.15 {}
-T {@name} -40 -15 0 0 0.2 0.2 {}
-T {@symname} -40 5 0 0 0.2 0.2 {}
+B 5 -2.5 -82.5 2.5 -77.5 {name=vdd dir=inout}
+B 5 -2.5 77.5 2.5 82.5 {name=vss dir=inout}
+B 5 -102.5 -42.5 -97.5 -37.5 {name=ck dir=in}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=rst dir=in}
+B 5 -102.5 -2.5 -97.5 2.5 {name=x dir=in}
+B 5 97.5 -42.5 102.5 -37.5 {name=q dir=out}
+L 4 -80 -60 80 -60 {}
+L 4 80 -60 80 60 {}
+L 4 80 60 -80 60 {}
+L 4 -80 60 -80 -60 {}
+L 4 0 -80 0 -60 {}
+L 4 0 60 0 80 {}
+L 4 -100 -40 -80 -40 {}
+T {ck} -75 -46 0 0 0.15 0.15 {}
+L 4 -100 -20 -80 -20 {}
+T {rst} -75 -26 0 0 0.15 0.15 {}
+L 4 -100 0 -80 0 {}
+T {x} -75 -6 0 0 0.15 0.15 {}
+L 4 80 -40 100 -40 {}
+T {q} 75 -46 0 1 0.15 0.15 {}
+T {@name} -75 -58 0 0 0.2 0.2 {}
+T {@symname} -40 36 0 0 0.2 0.2 {}

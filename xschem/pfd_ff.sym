@@ -7,22 +7,22 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -60 -40 60 -40 {}
-L 4 60 -40 60 40 {}
-L 4 60 40 -60 40 {}
-L 4 -60 40 -60 -40 {}
 B 5 -2.5 -62.5 2.5 -57.5 {name=vdd dir=inout}
 B 5 -2.5 57.5 2.5 62.5 {name=vss dir=inout}
-B 5 -82.5 -22.5 -77.5 -17.5 {name=clk dir=in}
-B 5 -82.5 -2.5 -77.5 2.5 {name=rst dir=in}
-B 5 77.5 -22.5 82.5 -17.5 {name=q dir=out}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=clk dir=in}
+B 5 -102.5 -2.5 -97.5 2.5 {name=rst dir=in}
+B 5 97.5 -22.5 102.5 -17.5 {name=q dir=out}
+L 4 -80 -40 80 -40 {}
+L 4 80 -40 80 40 {}
+L 4 80 40 -80 40 {}
+L 4 -80 40 -80 -40 {}
 L 4 0 -60 0 -40 {}
 L 4 0 40 0 60 {}
-L 4 -80 -20 -60 -20 {}
-T {clk} -55 -27 0 0 0.15 0.15 {}
-L 4 -80 0 -60 0 {}
-T {rst} -55 -7 0 0 0.15 0.15 {}
-L 4 60 -20 80 -20 {}
-T {q} 55 -27 0 1 0.15 0.15 {}
-T {@name} -55 -38 0 0 0.2 0.2 {}
-T {@symname} -55 20 0 0 0.2 0.2 {}
+L 4 -100 -20 -80 -20 {}
+T {clk} -75 -26 0 0 0.15 0.15 {}
+L 4 -100 0 -80 0 {}
+T {rst} -75 -6 0 0 0.15 0.15 {}
+L 4 80 -20 100 -20 {}
+T {q} 75 -26 0 1 0.15 0.15 {}
+T {@name} -75 -38 0 0 0.2 0.2 {}
+T {@symname} -40 16 0 0 0.2 0.2 {}

@@ -20,8 +20,8 @@ module loop_cosim (
     int value;
     band        = 4'd6;
     fine_preset = 6'd32;
-    kp          = 8'd31;
-    ki          = 8'd25;
+    kp          = 8'd70;
+    ki          = 8'd40;
     if ($value$plusargs("band=%d", value)) band = value[3:0];
     if ($value$plusargs("fine=%d", value)) fine_preset = value[5:0];
     if ($value$plusargs("kp=%d", value)) kp = value[7:0];

@@ -1,4 +1,6 @@
 import argparse
+import json
+import resource
 import sys
 from pathlib import Path
 
@@ -10,21 +12,21 @@ from cauvet.spice import ROOT, SimulationError
 N = 5
 T_REF = 10e-9
 T_TARGET = T_REF / N
-TAU_NOMINAL = 20e-12
-INITIAL_ERROR = 300e-12
-RELEASE = 10e-9
-SETTLE_CYCLES = 24
+INITIAL_ERROR = 400e-12
+RELEASE = 6e-9
+SETTLE_CYCLES = 14
 LOCK_CYCLES = 32
-STEP = 10e-12
+STEP = 20e-12
 VVP = ROOT / "build/logic/loop_cosim.vvp"
 
 # default filter gains, from model.design_gains with g measured at typ
-KP_REGISTER = 39
-KI_REGISTER = 17
+KP_REGISTER = 70
+KI_REGISTER = 40
 
 BANDS = [f"c_{k}" for k in range(15)]
 FINE = [f"f1a_{k}" for k in range(8)] + [f"f1b_{k}" for k in range(8)] + [f"f2_{k}" for k in range(8)]
 TDC = [f"q_{k}" for k in range(32)] + ["sign"]
+SAVES = ["ref", "fb", "vdda#branch"] + FINE + BANDS
 
 
 def fine_lines(code):
@@ -103,13 +105,14 @@ def loop_deck(band, fine, ref_on, ref_start, stop):
     ]
     for name in ["clr"] + BANDS + FINE:
         lines.append(f"xout_{name} {name} {name}_a vdda 0 sg13g2_buf_2")
-    saves = ["ref", "fb", "vdda#branch"] + FINE + BANDS
+    saves = SAVES
     lines += [
         "",
         ".control",
         "set num_threads=1",
         "save " + " ".join(saves),
         f"tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}",
+        "rusage all",
         "wrdata loop.dat " + " ".join(f"v({s})" if s != "vdda#branch" else "i(vdda)" for s in saves),
         ".endc",
         ".end",
@@ -126,67 +129,101 @@ def _fine_msb_first():
 def run_loop(folder, name, band, fine, ref_on, ref_start, stop):
     deck, saves = loop_deck(band, fine, ref_on, ref_start, stop)
     spice.run(deck, folder, name)
-    data = spice.read_wrdata(folder / "loop.dat", saves)
     (folder / "loop.dat").rename(folder / f"{name}.dat")
-    return data
+    return spice.read_wrdata(folder / f"{name}.dat", saves)
 
 
-def preset_codes(folder):
-    """Band and fine code whose period lies nearest T_TARGET, from this corner's DCO."""
+def code_periods(band, codes, guess, latency):
+    """Periods of the bare DCO at one band and a run of fine codes, two periods a code."""
     from cauvet import dco_bench
-    bands = list(range(2, 11))
-    coarse = dco_bench.measure_points([(b, c) for b in bands for c in (0, 63)], folder, "preset_bands")
-    best = None
-    for b in bands:
-        low, high = coarse[(b, 0)], coarse[(b, 63)]
-        if low <= T_TARGET <= high:
-            code = 63 * (T_TARGET - low) / (high - low)
-            if best is None or abs(code - 31.5) < abs(best[1] - 31.5):
-                best = (b, code)
-    if best is None:
+    schedule = dco_bench.Schedule(band, codes[0])
+    en_rise = 0.3e-9
+    schedule.set(en_rise, en=1)
+    rise = en_rise + dco_bench.first_rise(latency, band) + 2 * guess
+    bounds = [en_rise]
+    for code in codes[1:]:
+        change = rise + 0.5 * guess
+        schedule.set(change, **dco_bench.code_levels(code))
+        bounds.append(change)
+        rise += 2 * guess
+    stop = rise + 0.3 * guess
+    bounds.append(stop)
+    waves = dco_bench.simulate(f"preset_band{band}_{codes[0]}_{codes[-1]}", schedule, stop, ["dco_out"])
+    periods = {}
+    for index, code in enumerate(codes):
+        r1, r2 = dco_bench.clean_period(waves, bounds[index], bounds[index + 1], 0 if index else 1,
+                                        f"band {band} code {code}")
+        periods[code] = r2 - r1
+    return periods
+
+
+def preset_codes():
+    """Band and fine code whose period lies nearest T_TARGET, from this corner's own DCO."""
+    from cauvet import dco_bench
+    period0, step, latency = dco_bench.calibrate()
+    band = int(np.clip(round((T_TARGET - period0) / step - 0.66), 0, 15))
+    for _ in range(3):
+        ends = code_periods(band, [0, 63], period0 + band * step, latency)
+        if T_TARGET < ends[0] and band > 0:
+            band -= 1
+        elif T_TARGET > ends[63] and band < 15:
+            band += 1
+        else:
+            break
+    else:
         raise SimulationError("no band of the DCO covers the 500 MHz period")
-    band, estimate = best
-    codes = [c for c in range(int(round(estimate)) - 3, int(round(estimate)) + 4) if 0 <= c <= 63]
-    fine = dco_bench.measure_points([(band, c) for c in codes], folder, "preset_codes")
-    code = min(codes, key=lambda c: abs(fine[(band, c)] - T_TARGET))
-    return band, code, fine[(band, code)]
+    estimate = int(round(63 * (T_TARGET - ends[0]) / (ends[63] - ends[0])))
+    codes = list(range(max(0, estimate - 3), min(63, estimate + 3) + 1))
+    periods = code_periods(band, codes, T_TARGET, latency)
+    code = min(codes, key=lambda c: abs(periods[c] - T_TARGET))
+    return band, code, periods[code]
+
+
+def reference_delay(folder):
+    """Delay from the reference source's start to its edge at the PFD, through the kit buffer."""
+    vdd = spice.vdd()
+    lines = ["cauvet reference path"] + spice.header_lines() + spice.netlist_lines() + [
+        f'.include "{spice.STDCELLS}"',
+        f"vio vio 0 {vdd}",
+        f"vref ref_source 0 pulse(0 {vdd} 1n 80p 80p 4.92n 10n)",
+        "rref ref_source ref_in 50",
+        "xref_buffer ref ref_in vio 0 sg13g2_buf_2",
+        f"vclr clr 0 {vdd}",
+        "xpfd vio 0 ref 0 clr up dn pfd",
+        ".control",
+        "set num_threads=1",
+        "save ref",
+        f"tran {STEP:.3e} 3n 0 {STEP:.3e}",
+        "wrdata ref.dat v(ref)",
+        ".endc",
+        ".end",
+        "",
+    ]
+    spice.run("\n".join(lines), folder, "reference_delay")
+    data = spice.read_wrdata(folder / "ref.dat", ["ref"])
+    edges = measure.crossings(data["time"], data["ref"], vdd / 2, "rise")
+    if edges.size != 1:
+        raise SimulationError(f"reference path gave {edges.size} rising edges in 3 ns")
+    return edges[0] - 1e-9
 
 
 def rising_edges(data, node):
     return measure.crossings(data["time"], data[node], spice.vdd() / 2, "rise")
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="transistor loop at N = 5")
-    parser.add_argument("--plot", help="write the lock transient to this PNG")
-    args = parser.parse_args(argv)
-
-    folder = spice.run_folder("loop")
-    band, fine, period = preset_codes(folder)
-    print(f"preset_band = {band}")
-    print(f"preset_fine = {fine}")
-    print(f"preset_period_ps = {period * 1e12:.3f}")
-
-    # feedback edges with the reference held low
-    quiet = run_loop(folder, "loop_quiet", band, fine, False, 0.0, 60e-9)
-    fb_quiet = rising_edges(quiet, "fb")
-    later = fb_quiet[fb_quiet > RELEASE + 25e-9]
-    if later.size == 0:
-        raise SimulationError("the divider gave no feedback edge with the reference held low")
-    ref_start = later[0] - T_REF - INITIAL_ERROR
-
-    # closed loop
-    stop = ref_start + (SETTLE_CYCLES + LOCK_CYCLES + 2.5) * T_REF
-    data = run_loop(folder, "loop_closed", band, fine, True, ref_start, stop)
+def analyse(folder, plot=None):
+    """Lock, phase error and power of a finished closed-loop run in folder."""
+    setup = json.loads((folder / "loop.json").read_text())
+    data = spice.read_wrdata(folder / "loop_closed.dat", SAVES)
     ref = rising_edges(data, "ref")
     fb = rising_edges(data, "fb")
-    ref = ref[ref > ref_start + 0.5 * T_REF]
+    ref = ref[ref > setup["ref_start"] + 0.5 * T_REF]
     errors = measure.edge_errors(ref, fb)
     if errors.size < LOCK_CYCLES + 1:
         raise SimulationError(f"only {errors.size} comparisons in the closed-loop run")
     verdict = measure.lock(errors)
     window = (ref[-LOCK_CYCLES - 1], ref[-1])
-    power = measure.average_power(data["time"], data["vdda#branch"], spice.vdd(), *window)
+    power = measure.average_power(data["time"], data["vdda#branch"], setup["vdd"], *window)
 
     print(f"initial_error_ps = {errors[0] * 1e12:.2f}")
     print(f"worst_error_ps = {verdict['worst'] * 1e12:.2f}")
@@ -197,12 +234,46 @@ def main(argv=None):
     print(f"power_mw = {power * 1e3:.4f}")
 
     np.savetxt(folder / "phase_error.txt", np.column_stack([ref[:errors.size], errors]))
-    if args.plot:
+    if plot:
         from cauvet import plots
-        levels = np.vstack([data[n] > spice.vdd() / 2 for n in FINE]).T
+        levels = np.vstack([data[n] > setup["vdd"] / 2 for n in FINE]).T
         codes = np.array([decode_fine(row) for row in levels])
-        plots.lock_transient(args.plot, ref[:errors.size], errors, data["time"], codes,
-                             title=f"Transistor loop, {spice.corner()}, N = {N}")
+        plots.lock_transient(plot, ref[:errors.size], errors, data["time"], codes,
+                             title=f"Transistor loop, {setup['corner']}, N = {N}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="transistor loop at N = 5")
+    parser.add_argument("--plot", help="write the lock transient to this PNG")
+    parser.add_argument("--analyse", metavar="FOLDER", help="only analyse the finished run in FOLDER")
+    args = parser.parse_args(argv)
+    if args.analyse:
+        analyse(Path(args.analyse), args.plot)
+        return 0
+
+    folder = spice.run_folder("loop")
+    band, fine, period = preset_codes()
+    print(f"preset_band = {band}")
+    print(f"preset_fine = {fine}")
+    print(f"preset_period_ps = {period * 1e12:.3f}")
+
+    # feedback edges with the reference held low
+    quiet = run_loop(folder, "loop_quiet", band, fine, False, 0.0, RELEASE + 30e-9)
+    fb_quiet = rising_edges(quiet, "fb")
+    later = fb_quiet[fb_quiet > RELEASE + 16e-9]
+    if later.size == 0:
+        raise SimulationError("the divider gave no feedback edge with the reference held low")
+    delay = reference_delay(folder)
+    ref_start = later[0] - T_REF - INITIAL_ERROR - delay
+
+    # closed loop
+    stop = ref_start + (SETTLE_CYCLES + LOCK_CYCLES + 2.5) * T_REF
+    run_loop(folder, "loop_closed", band, fine, True, ref_start, stop)
+    (folder / "loop.json").write_text(json.dumps(dict(
+        corner=spice.corner(), vdd=spice.vdd(), band=band, fine=fine, ref_start=ref_start)))
+    analyse(folder, args.plot)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    print(f"cpu_s = {cpu:.0f}")
     return 0
 
 

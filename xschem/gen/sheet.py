@@ -81,10 +81,12 @@ class Sheet:
             self.label(x + 20, y - 30, s)
             self.label(x + 20, y + 30, d)
 
-    def cap(self, x, y, net, value, why):
-        self.caps += 1
+    def cap(self, x, y, net, value, why, name=None):
+        if name is None:
+            self.caps += 1
+            name = f"C{self.caps}"
         self.text(why, x + 30, y - 10)
-        self.lines.append(f"C {{capa.sym}} {x} {y} 0 0 {{name=C{self.caps} m=1 value={value}}}")
+        self.lines.append(f"C {{capa.sym}} {x} {y} 0 0 {{name={name} m=1 value={value}}}")
         self.label(x, y - 30, net)
         self.label(x, y + 30, "vss")
 

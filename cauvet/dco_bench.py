@@ -1,3 +1,4 @@
+import argparse
 import os
 import resource
 import subprocess
@@ -10,16 +11,24 @@ from cauvet.measure import MeasureError, crossings, dco_figures, period_duty
 
 BANDS = 16
 CODES = 64
-SOURCE_OHMS = 100
+STEP = 10e-12
+LINE_OHMS = 1000
+BIAS_SOURCE_OHMS = 100
 CODE_WIRE = "2f"
 TARGET_PERIOD = 2e-9
+SETTLE = 0.15e-9
 
 COARSE_LINES = [f"c_{k}" for k in range(15)]
 FINE_LINES = [f"f1a_{k}" for k in range(8)] + [f"f1b_{k}" for k in range(8)] + [f"f2_{k}" for k in range(8)]
 LINES = ["en"] + COARSE_LINES + FINE_LINES
 PROBES = ["dco_out", "clk_out"]
-INTERPOLATOR_PROBES = ["xdco.ca", "xdco.xfine1.cb", "xdco.xfine1.mix_a", "xdco.xfine1.mix_b",
+INTERPOLATOR_PROBES = ["xdco.xfine1.ca_ramp", "xdco.xfine1.cb_ramp", "xdco.xfine1.mix_a",
                        "xdco.p1a", "xdco.p1b", "xdco.xfine2.mix"]
+
+# delay of a gate over its typical value, for the first guess of a band
+CORNER_DELAY = {"typ": 1.0, "slow": 1.5, "fast": 0.65}
+T0_ESTIMATE = 1.1e-9
+COARSE_STEP_ESTIMATE = 200e-12
 
 
 def band_levels(band):
@@ -45,16 +54,18 @@ def deck(title, sources, control, probes):
     lines.append(f'.include "{spice.ROOT / "spice/dco.spice"}"')
     lines += ["", f"vdd vdd 0 {supply}", "vss vss 0 0"]
 
-    lines += ["", "* code lines from the logic, each through a kit buffer and 20 um of wire"]
+    # The lines only change while the ring is stopped or just after an edge of dco_out, so a source
+    # resistance near a buf_2's own output stands in for the 40 kit buffers (160 devices). The loop
+    # bench keeps the buffers, because there the code edges matter.
+    lines += ["", "* enable and code lines, 20 um of wire each"]
     for line in LINES:
         lines.append(f"v{line} {line}_source 0 {sources[line]}")
-        lines.append(f"r{line} {line}_source {line}_drive {SOURCE_OHMS}")
-        lines.append(f"xdrive_{line} {line} {line}_drive vdd vss sg13g2_buf_2")
+        lines.append(f"r{line} {line}_source {line} {LINE_OHMS}")
         lines.append(f"cwire_{line} {line} vss {CODE_WIRE}")
 
     lines += ["", "* bias enable, held high"]
     lines.append(f"vbias_en bias_en_source 0 {supply}")
-    lines.append(f"rbias_en bias_en_source bias_en_drive {SOURCE_OHMS}")
+    lines.append(f"rbias_en bias_en_source bias_en_drive {BIAS_SOURCE_OHMS}")
     lines.append("xdrive_bias_en bias_en bias_en_drive vdd vss sg13g2_buf_2")
     lines.append("xbias vdd vss bias_en vbn vbp bias")
 
@@ -116,26 +127,69 @@ def run_deck(name, sources, control, probes):
     return {name: values[keep] for name, values in waves.items()}, log
 
 
-def rises(waves, probe, start, stop):
-    edges = crossings(waves["time"], waves[probe], spice.vdd() / 2, "rise")
-    return edges[(edges > start) & (edges < stop)]
+def opposite(kind):
+    return "fall" if kind == "rise" else "rise"
 
 
-def clean_period(waves, start, stop, skip, label):
-    """Period between rising edges skip and skip+1 of dco_out after start, both before stop."""
-    edges = rises(waves, "dco_out", start, stop)
-    if edges.size < skip + 2:
-        raise MeasureError(f"{label}: {edges.size} rising edges between {start:g} and {stop:g} s")
-    return edges[skip], edges[skip + 1]
+def code_cycles(time, value, level, bounds, guard=20e-12):
+    """Last whole period of value before each bound after the first, as (first edge, second edge, kind).
+
+    The marks come from ngspice with six digits, so every window is shifted late by guard to keep
+    the edge just before a mark inside the window that the mark closes."""
+    try:
+        bounds = np.asarray(bounds, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"bounds are not numeric: {error}") from None
+    if bounds.ndim != 1 or bounds.size < 2:
+        raise MeasureError("at least two bounds are needed for one code")
+    if not np.all(np.isfinite(bounds)) or np.any(np.diff(bounds) <= 0):
+        raise MeasureError("bounds must be finite and strictly increasing")
+
+    rises = crossings(time, value, level, "rise")
+    falls = crossings(time, value, level, "fall")
+    times = np.concatenate([rises, falls])
+    kinds = np.array(["rise"] * rises.size + ["fall"] * falls.size)
+    order = np.argsort(times, kind="stable")
+    times, kinds = times[order], kinds[order]
+
+    cycles = []
+    for start, stop in zip(bounds[:-1] + guard, bounds[1:] + guard):
+        inside = (times > start) & (times <= stop)
+        edge_times, edge_kinds = times[inside][-3:], kinds[inside][-3:]
+        if edge_times.size < 3:
+            raise MeasureError(f"{edge_times.size} edges between {start:g} and {stop:g} s, 3 needed")
+        if edge_kinds[0] != edge_kinds[2] or edge_kinds[1] == edge_kinds[0]:
+            raise MeasureError(f"edges between {start:g} and {stop:g} s do not alternate")
+        cycles.append((float(edge_times[0]), float(edge_times[2]), str(edge_kinds[2])))
+    return cycles
+
+
+def check_stopped(time, value, level, stopped, changed, started, lead=0.15e-9, guard=20e-12):
+    """The ring is stopped across a band change: one edge after en drops, before the change, and none
+    from then until lead after en rises again, with dco_out resting high. The marks are rounded as in
+    code_cycles, so the edge that en follows is kept out by guard."""
+    if not stopped < changed < started:
+        raise MeasureError(f"marks out of order: {stopped:g}, {changed:g}, {started:g} s")
+    edges = crossings(time, value, level, "both")
+    after = edges[(edges > stopped + guard) & (edges <= started + lead)]
+    if after.size != 1 or after[0] >= changed:
+        raise MeasureError(f"ring still running at {changed:g} s ({after.size} edges after en dropped)")
+    if np.interp(changed, time, value) < level:
+        raise MeasureError(f"dco_out rests low at {changed:g} s")
 
 
 class Control:
-    """ngspice commands that pause the transient on dco_out's own edges and switch the code lines there."""
+    """ngspice commands that pause the transient on dco_out's own edges and switch the lines there."""
 
     def __init__(self, band, code):
         self.initial = dict(en=0, **band_levels(band), **code_levels(code))
         self.levels = dict(self.initial)
         self.lines = []
+        self.band = band
+        self.last = None
+        self.stops = 0
+        self.labels = {}
+        self.restarts = []
 
     def sources(self):
         return {line: f"dc {level * spice.vdd():g}" for line, level in self.initial.items()}
@@ -153,53 +207,79 @@ class Control:
         half = spice.vdd() / 2
         for kind in kinds:
             self.lines += ["delete all", f"stop when v(dco_out) {'>' if kind == 'rise' else '<'} {half:g}", "resume"]
+        self.stops += len(kinds)
+        self.last = kinds[-1]
 
     def wait(self, seconds):
         self.lines += ["delete all", f"let later = now + {seconds:.6g}", "stop when time > $&later", "resume"]
 
-    def restart(self, band):
-        """Drop en, let the ring stop, change the band, raise en."""
-        self.set(en=0)
-        self.mark(f"stop {self.band}")
-
-        # the last edge reaches osc_in about half a period after en drops; now - change is 1.5 periods
-        self.lines += ["delete all", "let later = now + 0.75 * (now - change) + 0.1n",
-                       "stop when time > $&later", "resume"]
-        self.set(**band_levels(band), **code_levels(0))
-        self.mark(f"changed {band}")
-        self.wait(0.2e-9)
-        self.start(band)
-
     def start(self, band):
         self.band = band
         self.set(en=1)
-        self.mark(f"start {band}")
+        label = f"start {band}"
+        self.mark(label)
+        self.labels[band] = [label]
 
-    def run(self, name, stop, probes):
-        self.lines[:0] = ["stop when time > 0.3n", f"tran 10p {stop:.6g} 0 10p"]
+        # dco_out rests high, so start-up gives a fall first and the first rise opens a clean period
+        self.edges("fall", "rise", "fall", "rise")
+
+    def change(self, code):
+        """New code just after an edge, then the period of the other edge type, which is clean."""
+        self.set(**code_levels(code))
+        label = f"code {self.band} {code}"
+        self.mark(label)
+        self.labels[self.band].append(label)
+        self.edges(opposite(self.last), self.last, opposite(self.last))
+
+    def stop(self):
+        # drop en only after a fall, because a rising fin against a falling en can leave a runt at cell 0
+        if self.last == "rise":
+            self.edges("fall")
         self.set(en=0)
-        self.mark(f"stop {self.band}")
+        label = f"stop {self.band}"
+        self.mark(label)
+        self.labels[self.band].append(label)
+
+    def restart(self, band):
+        """Drop en, let the edge in flight leave the ring, change the band, raise en."""
+        self.stop()
+        stopped = f"stop {self.band}"
+        self.edges("rise")
+        self.mark(f"quiet {self.band}")
+        self.wait(SETTLE)
+        self.set(**band_levels(band), **code_levels(0))
+        changed = f"changed {band}"
+        self.mark(changed)
+        self.wait(0.2e-9)
+        self.start(band)
+        self.restarts.append((stopped, changed, f"start {band}"))
+
+    def run(self, name, probes, step=STEP):
+        # every pause waits for at most half a period of band 15 at the slow corner
+        stop = 1e-9 + 3e-9 * self.stops
+        # the last wait lets clk_out follow the last edge, which the duty window needs
         self.wait(0.3e-9)
-        self.lines.append("delete all")
-        waves, log = run_deck(name, self.sources(), self.lines, probes)
+        lines = ["stop when time > 0.2n", f"tran {step:.3g} {stop:.6g} 0 {step:.3g}"] + self.lines + ["delete all"]
+        waves, log = run_deck(name, self.sources(), lines, probes)
 
         marks = {}
         for line in log.splitlines():
             if line.startswith("mark "):
                 *label, value = line.split()[1:]
                 marks[" ".join(label)] = float(value)
+        for labels in list(self.labels.values()) + self.restarts:
+            missing = [label for label in labels if label not in marks]
+            if missing:
+                raise MeasureError(f"{name}: the run did not reach {missing[0]}")
 
-        edges = crossings(waves["time"], waves["dco_out"], spice.vdd() / 2, "both")
-        for label, time in marks.items():
-            if label.startswith("changed") and np.any((edges > time - 0.05e-9) & (edges < time + 0.2e-9)):
-                raise MeasureError(f"ring still running at {label}")
+        level = spice.vdd() / 2
+        for stopped, changed, started in self.restarts:
+            check_stopped(waves["time"], waves["dco_out"], level, marks[stopped], marks[changed], marks[started])
         return waves, marks
 
-
-def window(marks, start, stop):
-    if start not in marks or stop not in marks:
-        raise MeasureError(f"the run did not reach {start if start not in marks else stop}")
-    return marks[start], marks[stop] + 20e-12
+    def cycles(self, waves, marks, band):
+        bounds = [marks[label] for label in self.labels[band]]
+        return code_cycles(waves["time"], waves["dco_out"], spice.vdd() / 2, bounds)
 
 
 def band_ends():
@@ -210,77 +290,66 @@ def band_ends():
             control.restart(band)
         else:
             control.start(band)
-
-        # dco_out rests high, so start-up gives a fall first; the first rise opens a clean period
-        control.edges("fall", "rise", "fall", "rise", "fall")
-        control.set(**code_levels(CODES - 1))
-        control.mark(f"code {band} {CODES - 1}")
-        control.lines.append("let change = now")
-        control.edges("rise", "fall", "rise")
-    waves, marks = control.run("band_ends", 1e-6, PROBES + INTERPOLATOR_PROBES)
+        control.change(CODES - 1)
+    control.stop()
+    waves, marks = control.run("band_ends", PROBES + INTERPOLATOR_PROBES)
 
     table = np.zeros((BANDS, 2))
     cycles = []
     for band in range(BANDS):
-        start, change = window(marks, f"start {band}", f"code {band} {CODES - 1}")
-        r1, r2 = clean_period(waves, start, change, 0, f"band {band} code 0")
-        change, stop = window(marks, f"code {band} {CODES - 1}", f"stop {band}")
-        r3, r4 = clean_period(waves, change, stop, 0, f"band {band} code {CODES - 1}")
-        table[band] = r2 - r1, r4 - r3
-        cycles += [(r1, r2), (r3, r4)]
+        low, high = control.cycles(waves, marks, band)
+        table[band] = low[1] - low[0], high[1] - high[0]
+        cycles += [low, high]
     return table, waves, cycles
 
 
-def sweeps(bands, table):
-    """Run (b): two periods a code, each change made just after a falling edge of dco_out."""
-    control = Control(bands[0], 0)
-    for index, band in enumerate(bands):
-        if index:
-            control.restart(band)
-        else:
-            control.start(band)
+def code_periods(band, codes, step=STEP):
+    """Period of the bare DCO at one band for each fine code in codes, 1.5 periods a code."""
+    codes = [int(code) for code in codes]
+    control = Control(band, codes[0])
+    control.start(band)
+    for code in codes[1:]:
+        control.change(code)
+    control.stop()
+    name = f"periods_band{band}_{codes[0]}_{codes[-1]}_{len(codes)}"
+    waves, marks = control.run(name, ["dco_out"], step)
+    cycles = control.cycles(waves, marks, band)
+    return {code: second - first for code, (first, second, _) in zip(codes, cycles)}
 
-        # code 0 runs two whole periods after start-up, every later code one mixed and one clean
-        control.edges("fall", "rise", "fall", "rise", "fall", "rise", "fall")
-        for code in range(1, CODES):
-            control.set(**code_levels(code))
-            control.mark(f"code {band} {code}")
-            control.lines.append("let change = now")
-            control.edges("rise", "fall", "rise")
-            if code < CODES - 1:
-                control.edges("fall")
-    waves, marks = control.run("sweeps", 2e-6, PROBES)
 
-    result = {band: np.zeros(CODES) for band in bands}
-    cycles = []
-    for band in bands:
-        labels = [f"start {band}"] + [f"code {band} {code}" for code in range(1, CODES)] + [f"stop {band}"]
-        for code in range(CODES):
-            start, stop = window(marks, labels[code], labels[code + 1])
-            r1, r2 = clean_period(waves, start, stop, 0 if code else 1, f"band {band} code {code}")
-            result[band][code] = r2 - r1
-            cycles.append((r1, r2))
-    return result, waves, cycles
+def sweep(band):
+    """Run (b): all 64 codes in one band."""
+    control = Control(band, 0)
+    control.start(band)
+    for code in range(1, CODES):
+        control.change(code)
+    control.stop()
+    waves, marks = control.run("sweep", PROBES)
+    cycles = control.cycles(waves, marks, band)
+    return np.array([second - first for first, second, _ in cycles]), waves, cycles
 
 
 def duties(runs):
     """Duty cycle at clk_out over the clean cycles that lie in 400 to 600 MHz."""
-    level = spice.vdd() / 2
+    supply = spice.vdd()
     values = []
     for waves, cycles in runs:
-        for r1, r2 in cycles:
-            period = r2 - r1
+        for first, second, kind in cycles:
+            period = second - first
             if 1 / 600e6 <= period <= 1 / 400e6:
+                # a fall-to-fall cycle is measured on the inverted output and gives the low share
+                signal = waves["clk_out"] if kind == "rise" else supply - waves["clk_out"]
+
                 # outbuf's edges lag dco_out's, so the window runs on to just short of the next cycle
-                duty = period_duty(waves["time"], waves["clk_out"], level, r1 - 0.02 * period, r2 + 0.98 * period)[1]
-                values.append(duty)
+                share = period_duty(waves["time"], signal, supply / 2, first - 0.02 * period, second + 0.98 * period)[1]
+                values.append(share if kind == "rise" else 1 - share)
     if not values:
         raise MeasureError("no measured code lies in 400 to 600 MHz")
     return 100 * min(values), 100 * max(values)
 
 
 def transition(time, value, start, stop, supply):
-    """Mean 20-80 % transition time of the edges of value in the window."""
+    """Mean 20-80 % transition time of the edges of value that begin in the window."""
     times = []
     for edge in ("rise", "fall"):
         low = crossings(time, value, 0.2 * supply, edge)
@@ -296,7 +365,7 @@ def transition(time, value, start, stop, supply):
 
 
 def spacing(time, early, late, start, stop, supply):
-    """Mean delay from each mid-level crossing of early to the next like crossing of late."""
+    """Mean delay from each mid-level crossing of early in the window to the next like crossing of late."""
     delays = []
     for edge in ("rise", "fall"):
         first = crossings(time, early, supply / 2, edge)
@@ -311,43 +380,53 @@ def spacing(time, early, late, start, stop, supply):
 
 
 def slew_ratios(waves, cycles):
-    """Interpolator output slew over the delay between its two inputs, mean over run (a)'s clean cycles."""
+    """Slew over input spacing of fine1's ramps, fine1's output and fine2's mixing node, mean over the cycles."""
     supply = spice.vdd()
     time = waves["time"]
-    fine1, fine2 = [], []
-    for r1, r2 in cycles:
-        gap1 = spacing(time, waves["xdco.ca"], waves["xdco.xfine1.cb"], r1, r2, supply)
-        gap2 = spacing(time, waves["xdco.p1a"], waves["xdco.p1b"], r1, r2, supply)
-        slew1 = 0.5 * (transition(time, waves["xdco.xfine1.mix_a"], r1, r2, supply)
-                       + transition(time, waves["xdco.xfine1.mix_b"], r1, r2, supply))
-        slew2 = transition(time, waves["xdco.xfine2.mix"], r1, r2, supply)
-        fine1.append(slew1 / gap1)
-        fine2.append(slew2 / gap2)
-    return float(np.mean(fine1)), float(np.mean(fine2))
+    ratios = {"slew_ratio_fine1": [], "slew_ratio_fine1_out": [], "slew_ratio_fine2": []}
+    for first, second, _ in cycles:
+        gap1 = spacing(time, waves["xdco.xfine1.ca_ramp"], waves["xdco.xfine1.cb_ramp"], first, second, supply)
+        gap2 = spacing(time, waves["xdco.p1a"], waves["xdco.p1b"], first, second, supply)
+        ramps = 0.5 * (transition(time, waves["xdco.xfine1.ca_ramp"], first, second, supply)
+                       + transition(time, waves["xdco.xfine1.cb_ramp"], first, second, supply))
+        ratios["slew_ratio_fine1"].append(ramps / gap1)
+        ratios["slew_ratio_fine1_out"].append(transition(time, waves["xdco.xfine1.mix_a"], first, second, supply) / gap1)
+        ratios["slew_ratio_fine2"].append(transition(time, waves["xdco.xfine2.mix"], first, second, supply) / gap2)
+    return {name: float(np.mean(values)) for name, values in ratios.items()}
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="dco tuning at one corner")
+    parser.add_argument("--plot", help="write the tuning curves to this PNG")
+    args = parser.parse_args(argv)
+
     table, end_waves, end_cycles = band_ends()
 
-    # The fine stages see the same drive from cell 0's mux in every band, so the steps of the
-    # unswept bands are taken from the swept ones. Band 0 has the shortest period and gives the
-    # interpolators the least time to settle.
+    # Only the band nearest 500 MHz is swept, because the fine stages see the same drive from cell 0's
+    # mux in every band and that band is the operating point. The other bands take its shape.
     middle = table.mean(axis=1)
     target = int(np.argmin(np.abs(middle - TARGET_PERIOD)))
-    bands = [0] if target == 0 else [0, target]
-    swept, sweep_waves, sweep_cycles = sweeps(bands, table)
+    periods, sweep_waves, sweep_cycles = sweep(target)
 
-    figures = dco_figures(table, swept)
+    figures = dco_figures(table, {target: periods})
     figures["duty_min_pct"], figures["duty_max_pct"] = duties([(end_waves, end_cycles), (sweep_waves, sweep_cycles)])
     figures["t0_ps"] = table[0, 0] * 1e12
     figures["coarse_step_ps"] = float(np.mean(np.diff(table[:, 0]))) * 1e12
-    figures["fine_step_ps"] = float(np.mean([(p[-1] - p[0]) / (CODES - 1) for p in swept.values()])) * 1e12
+    figures["fine_step_ps"] = (periods[-1] - periods[0]) / (CODES - 1) * 1e12
     figures["sweep_band"] = target
-    figures["slew_ratio_fine1"], figures["slew_ratio_fine2"] = slew_ratios(end_waves, end_cycles)
+    figures.update(slew_ratios(end_waves, end_cycles))
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_s"] = usage.ru_utime + usage.ru_stime
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    print(f"ngspice cpu {cpu:.0f} s", file=sys.stderr)
+
+    folder = spice.run_folder("dco")
+    np.savetxt(folder / "band_ends.txt", table, header="period at code 0 and code 63, s, one row a band")
+    np.savetxt(folder / f"sweep_band{target}.txt", periods, header=f"period of band {target} by fine code, s")
+    if args.plot:
+        from cauvet import plots
+        plots.tuning_curves(args.plot, {target: periods}, table,
+                            title=f"DCO tuning, {spice.corner()}, schematic")
 
 
 if __name__ == "__main__":

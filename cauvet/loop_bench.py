@@ -133,78 +133,36 @@ def run_loop(folder, name, band, fine, ref_on, ref_start, stop):
     return spice.read_wrdata(folder / f"{name}.dat", saves)
 
 
-def code_periods(band, codes, guess, latency):
-    """Periods of the bare DCO at one band and a run of fine codes, two periods a code."""
-    from cauvet import dco_bench
-    schedule = dco_bench.Schedule(band, codes[0])
-    en_rise = 0.3e-9
-    schedule.set(en_rise, en=1)
-    rise = en_rise + dco_bench.first_rise(latency, band) + 2 * guess
-    bounds = [en_rise]
-    for code in codes[1:]:
-        change = rise + 0.5 * guess
-        schedule.set(change, **dco_bench.code_levels(code))
-        bounds.append(change)
-        rise += 2 * guess
-    stop = rise + 0.3 * guess
-    bounds.append(stop)
-    waves = dco_bench.simulate(f"preset_band{band}_{codes[0]}_{codes[-1]}", schedule, stop, ["dco_out"])
-    periods = {}
-    for index, code in enumerate(codes):
-        r1, r2 = dco_bench.clean_period(waves, bounds[index], bounds[index + 1], 0 if index else 1,
-                                        f"band {band} code {code}")
-        periods[code] = r2 - r1
-    return periods
-
-
 def preset_codes():
     """Band and fine code whose period lies nearest T_TARGET, from this corner's own DCO."""
     from cauvet import dco_bench
-    period0, step, latency = dco_bench.calibrate()
-    band = int(np.clip(round((T_TARGET - period0) / step - 0.66), 0, 15))
+    delay = dco_bench.CORNER_DELAY.get(spice.corner(), 1.0)
+    first, coarse = delay * dco_bench.T0_ESTIMATE, delay * dco_bench.COARSE_STEP_ESTIMATE
+    band = int(np.clip(round((T_TARGET - first) / coarse - 0.65), 0, 15))
+
+    # one band at a time until codes 0 and 63 bracket the target
     for _ in range(3):
-        ends = code_periods(band, [0, 63], period0 + band * step, latency)
+        ends = dco_bench.code_periods(band, [0, 63], step=STEP)
         if T_TARGET < ends[0] and band > 0:
             band -= 1
         elif T_TARGET > ends[63] and band < 15:
             band += 1
         else:
             break
-    else:
-        raise SimulationError("no band of the DCO covers the 500 MHz period")
+    if not ends[0] <= T_TARGET <= ends[63]:
+        raise SimulationError(f"no band brackets the {T_TARGET * 1e9:.3f} ns period after three tries")
+
+    # the curve bows within a group of eight codes, so a nearest code on the edge of the set moves it once
     estimate = int(round(63 * (T_TARGET - ends[0]) / (ends[63] - ends[0])))
-    codes = list(range(max(0, estimate - 3), min(63, estimate + 3) + 1))
-    periods = code_periods(band, codes, T_TARGET, latency)
-    code = min(codes, key=lambda c: abs(periods[c] - T_TARGET))
+    periods = {}
+    for _ in range(2):
+        codes = [code for code in range(estimate - 3, estimate + 4) if 0 <= code <= 63 and code not in periods]
+        periods.update(dco_bench.code_periods(band, codes, step=STEP))
+        code = min(periods, key=lambda c: abs(periods[c] - T_TARGET))
+        if code not in (min(periods), max(periods)) or code in (0, 63):
+            break
+        estimate = code + (3 if code == max(periods) else -3)
     return band, code, periods[code]
-
-
-def reference_delay(folder):
-    """Delay from the reference source's start to its edge at the PFD, through the kit buffer."""
-    vdd = spice.vdd()
-    lines = ["cauvet reference path"] + spice.header_lines() + spice.netlist_lines() + [
-        f'.include "{spice.STDCELLS}"',
-        f"vio vio 0 {vdd}",
-        f"vref ref_source 0 pulse(0 {vdd} 1n 80p 80p 4.92n 10n)",
-        "rref ref_source ref_in 50",
-        "xref_buffer ref ref_in vio 0 sg13g2_buf_2",
-        f"vclr clr 0 {vdd}",
-        "xpfd vio 0 ref 0 clr up dn pfd",
-        ".control",
-        "set num_threads=1",
-        "save ref",
-        f"tran {STEP:.3e} 3n 0 {STEP:.3e}",
-        "wrdata ref.dat v(ref)",
-        ".endc",
-        ".end",
-        "",
-    ]
-    spice.run("\n".join(lines), folder, "reference_delay")
-    data = spice.read_wrdata(folder / "ref.dat", ["ref"])
-    edges = measure.crossings(data["time"], data["ref"], vdd / 2, "rise")
-    if edges.size != 1:
-        raise SimulationError(f"reference path gave {edges.size} rising edges in 3 ns")
-    return edges[0] - 1e-9
 
 
 def rising_edges(data, node):

@@ -76,3 +76,57 @@ Findings of the first review
      - Threatens the monotonic and step ratio rows.
      - A replica bias of the coarse cell's drive, so the interpolators' slew tracks t_c.
      - The dco bench prints slew over spacing for both interpolators at each corner.
+
+Cases from the second reading
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P-1
+     - The crossing of the filter's word into the dith_clk domain adds most of a
+       reference period of delay, which a model with the filter's one sample alone
+       omits. The same gains then give a wider loop with less phase margin.
+     - Breaks the bandwidth and agreement rows.
+     - The model carries the crossing at dith_clk resolution (two whole dith_clk periods
+       after the first edge at or past the reference edge, as the logic does), and the
+       default gains are designed with it.
+     - ``tests/test_model.py`` (the crossing delay and its cost in margin). The
+       bandwidth rows come with the model bench.
+   * - P-2
+     - A band change in a running ring can launch extra edges, and a ring with three
+       edges runs near three times its frequency while its count still passes.
+     - Breaks band search and lock.
+     - Every band change is made with en low: drop en, let the ring stop, change the
+       code, raise en. The DCO stops with every node static while en is low.
+     - The dco bench changes band only this way and fails if the ring still runs while
+       the code changes. Not built yet: the band search and a transistor run of band
+       moves in the loop (``band-change-run`` in the pending list).
+   * - P-3
+     - At the slow corner after extraction band 0 can count fewer than 16 edges at code
+       32 while it still reaches 600 MHz at a lower code, so the search ends with no
+       band.
+     - Breaks lock at the slow corner.
+     - When band 0 counts fewer than 16, band 0 is taken and acquisition starts;
+       search_fail is set only if the code then stays at 0 without lock.
+     - Not built yet: the band search and its logic bench case.
+   * - P-4
+     - A fine span over 1.2 coarse steps leaves lock points with no band whose code lies
+       in 8 to 55, so the calibration moves band back and forth or clips.
+     - Breaks calibration and the bandwidth rows.
+     - The calibration steps by +-4 codes and accepts codes 4 to 59, wider than the
+       largest band step, with more pairs averaged.
+     - Not built yet: the gain calibration and a logic bench sweep of the lock code.
+   * - P-5
+     - The two readings of a +8/-8 pair differ by 8 g, since phase accumulates, so logic
+       that takes the difference as 16 g halves g and doubles the gains.
+     - Breaks the bandwidth rows.
+     - The pair's difference is defined as 8 g, and the bandwidth row is computed from
+       the gains that the simulated calibration produces.
+     - Not built yet: the gain calibration, with CALRES checked against the plant's g.

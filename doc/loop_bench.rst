@@ -11,16 +11,22 @@ Set-up
 
 The bench runs in three steps, each on the corner's own models.
 
-1. The DCO (bias, dco, outbuf and the divider's input as load) is measured at codes 0
-   and 63 of the bands near 500 MHz, and then at the codes around the interpolated lock
-   code. The band and integer fine code whose period lies nearest 2.000 ns become the
-   preset codes.
+1. The DCO (bias, dco, outbuf and the divider as load) is measured at codes 0 and 63 of
+   the bands near 500 MHz, and then at the codes around the interpolated lock code, with
+   the loop's own time step. The band and integer fine code whose period lies nearest
+   2.000 ns become the preset codes.
 2. The whole macro ``cauvet_analog`` runs with the logic for 60 ns with the reference
    held low, so the PFD stays cleared and the codes stay at their presets. This gives
    the feedback edge times of the loop as it will start.
 3. The same deck runs with the reference on. Its phase is placed so that the first
-   comparison sees the feedback edge late by 300 ps (15 TDC steps at typ), and the
-   loop runs for the settling time and 32 more reference cycles.
+   comparison sees the feedback edge late by 400 ps (11 TDC steps at typ), counting the
+   delay of the reference's kit buffer, which a short run of that buffer into the PFD
+   gives. The loop then runs for 14 reference cycles of settling and 32 more.
+
+The loop deck contains 1,567 transistors and runs with a 20 ps maximum step (100 points
+in a DCO period), which keeps it under 30 minutes of CPU (see :doc:`cpu_time`). The
+default filter gains (kp = 70, ki = 40) come from ``cauvet.model.design_gains`` for the
+loop gain g = N dT / tau measured at typ on the dco and TDC benches.
 
 Code lines leave the bridge through kit buffers (``sg13g2_buf_2``) into the macro, the
 TDC outputs reach the bridge through the same buffer, and the reference enters through a

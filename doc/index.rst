@@ -1,0 +1,12 @@
+Cauvet
+======
+
+.. toctree::
+   :maxdepth: 1
+
+   blocks
+   dco_bench
+   loop_bench
+   cpu_time
+   design_review
+   failures/index

@@ -1,0 +1,236 @@
+import math
+
+import numpy as np
+import pytest
+
+from cauvet import dco_bench
+from cauvet.measure import MeasureError
+
+VDD = 1.2
+LEVEL = VDD / 2
+EDGE = 40e-12
+SAMPLE = 5e-12
+
+
+def waveform(edges, start_high=True, stop=None):
+    """Piecewise-linear clock whose mid-level crossings fall exactly on the given edge times."""
+    level = VDD if start_high else 0.0
+    knots_t, knots_v = [0.0], [level]
+    for t in edges:
+        knots_t += [t - EDGE / 2, t + EDGE / 2]
+        knots_v += [level, VDD - level]
+        level = VDD - level
+    stop = edges[-1] + 1e-9 if stop is None else stop
+    knots_t.append(stop)
+    knots_v.append(level)
+    time = np.arange(0.0, stop, SAMPLE)
+    return time, np.interp(time, knots_t, knots_v)
+
+
+def paced(periods, first=0.6e-9, lead=3e-12, skew=0.0):
+    """Edges of a ring paced like the bench: a change just after an edge, then 1.5 periods a code.
+
+    skew lengthens the half period that follows each change, which the bench must not measure."""
+    edges = [first, first + periods[0] / 2, first + periods[0], first + 1.5 * periods[0]]
+    bounds = [0.3e-9]
+    for period in periods[1:]:
+        bounds.append(edges[-1] + lead)
+        edges.append(edges[-1] + period / 2 + skew)
+        edges.append(edges[-1] + period / 2)
+        edges.append(edges[-1] + period / 2)
+    bounds.append(edges[-1] + lead)
+    return edges, bounds
+
+
+PERIODS = [2.000e-9, 2.004e-9, 2.011e-9, 2.013e-9, 2.020e-9]
+
+
+# code_cycles
+
+@pytest.mark.parametrize("start_high", [True, False])
+def test_code_cycles_periods_and_kinds(start_high):
+    edges, bounds = paced(PERIODS)
+    time, value = waveform(edges, start_high)
+    cycles = dco_bench.code_cycles(time, value, LEVEL, bounds)
+    periods = [second - first for first, second, _ in cycles]
+    assert np.allclose(periods, PERIODS, rtol=0, atol=1e-16)
+
+    first_kind = "rise" if start_high else "fall"
+    kinds = [kind for _, _, kind in cycles]
+    assert kinds == [first_kind, dco_bench.opposite(first_kind)] * 2 + [first_kind]
+
+
+def test_code_cycles_skips_mixed_half_period():
+    edges, bounds = paced(PERIODS, skew=30e-12)
+    time, value = waveform(edges)
+    cycles = dco_bench.code_cycles(time, value, LEVEL, bounds)
+    assert np.allclose([second - first for first, second, _ in cycles], PERIODS, rtol=0, atol=1e-16)
+
+
+def test_code_cycles_marks_rounded_early():
+    edges, bounds = paced(PERIODS)
+    time, value = waveform(edges)
+    early = [bound - 10e-12 for bound in bounds]
+    cycles = dco_bench.code_cycles(time, value, LEVEL, early)
+    assert np.allclose([second - first for first, second, _ in cycles], PERIODS, rtol=0, atol=1e-16)
+
+
+def test_code_cycles_takes_last_period_of_long_window():
+    edges, bounds = paced([2e-9, 2.01e-9])
+    edges = edges[:4] + [edges[3] + 1e-9, edges[3] + 2e-9] + [t + 2e-9 for t in edges[4:]]
+    bounds = [bounds[0], bounds[1] + 2e-9, bounds[2] + 2e-9]
+    time, value = waveform(edges)
+    cycles = dco_bench.code_cycles(time, value, LEVEL, bounds)
+    assert np.allclose([second - first for first, second, _ in cycles], [2e-9, 2.01e-9], rtol=0, atol=1e-16)
+
+
+@pytest.mark.parametrize("bounds, message", [
+    ([0.3e-9], "two bounds"),
+    ([], "two bounds"),
+    ([0.3e-9, 0.2e-9], "strictly increasing"),
+    ([0.3e-9, math.nan], "finite"),
+    (["a", "b"], "not numeric"),
+    ([0.3e-9, 1.2e-9], "3 needed"),
+])
+def test_code_cycles_garbled_bounds(bounds, message):
+    edges, _ = paced(PERIODS)
+    time, value = waveform(edges)
+    with pytest.raises(MeasureError, match=message):
+        dco_bench.code_cycles(time, value, LEVEL, bounds)
+
+
+def test_code_cycles_garbled_waveform():
+    edges, bounds = paced(PERIODS)
+    time, value = waveform(edges)
+    with pytest.raises(MeasureError, match="strictly increasing"):
+        dco_bench.code_cycles(time[::-1], value[::-1], LEVEL, bounds)
+    value[100] = math.nan
+    with pytest.raises(MeasureError, match="non-finite"):
+        dco_bench.code_cycles(time, value, LEVEL, bounds)
+
+
+def test_code_cycles_missing_edge():
+    edges, bounds = paced(PERIODS)
+    del edges[8:10]
+    time, value = waveform(edges)
+    with pytest.raises(MeasureError, match="edges between"):
+        dco_bench.code_cycles(time, value, LEVEL, bounds)
+
+
+# check_stopped
+
+def stop_case(extra=None):
+    edges = [1.0e-9, 2.0e-9, 3.0e-9]
+    if extra is not None:
+        edges.append(extra)
+    edges.append(5.0e-9)
+    return waveform(edges, start_high=False, stop=6e-9)
+
+
+def test_check_stopped_passes_quiet_ring():
+    time, value = stop_case()
+    dco_bench.check_stopped(time, value, LEVEL, 2.05e-9, 3.3e-9, 3.6e-9)
+
+
+@pytest.mark.parametrize("stopped, changed, started, message", [
+    (2.05e-9, 2.9e-9, 3.6e-9, "still running"),
+    (1.05e-9, 3.3e-9, 3.6e-9, "still running"),
+    (3.3e-9, 2.05e-9, 3.6e-9, "out of order"),
+])
+def test_check_stopped_rejects(stopped, changed, started, message):
+    time, value = stop_case()
+    with pytest.raises(MeasureError, match=message):
+        dco_bench.check_stopped(time, value, LEVEL, stopped, changed, started)
+
+
+def test_check_stopped_rejects_edge_after_change():
+    time, value = stop_case(extra=3.5e-9)
+    with pytest.raises(MeasureError, match="still running"):
+        dco_bench.check_stopped(time, value, LEVEL, 2.05e-9, 3.3e-9, 3.6e-9)
+
+
+def test_check_stopped_rejects_low_rest():
+    time, value = stop_case()
+    with pytest.raises(MeasureError, match="rests low"):
+        dco_bench.check_stopped(time, VDD - value, LEVEL, 2.05e-9, 3.3e-9, 3.6e-9)
+
+
+# transition and spacing
+
+def ramps(edges, rise, fall, start_high=False, stop=6e-9):
+    """Clock whose rising ramps last rise and falling ramps fall, each centred on its edge time."""
+    level = VDD if start_high else 0.0
+    knots_t, knots_v = [0.0], [level]
+    for t in edges:
+        length = fall if level else rise
+        knots_t += [t - length / 2, t + length / 2]
+        knots_v += [level, VDD - level]
+        level = VDD - level
+    knots_t.append(stop)
+    knots_v.append(level)
+    time = np.arange(0.0, stop, 1e-12)
+    return time, np.interp(time, knots_t, knots_v)
+
+
+@pytest.mark.parametrize("start_high", [False, True])
+def test_transition_mean_of_both_edges(start_high):
+    time, value = ramps([1e-9, 2e-9, 3e-9, 4e-9], 100e-12, 200e-12, start_high)
+    result = dco_bench.transition(time, value, 0.5e-9, 4.5e-9, VDD)
+    assert result == pytest.approx(0.6 * 150e-12, rel=1e-6)
+
+
+def test_transition_counts_only_edges_that_begin_in_window():
+    time, value = ramps([1e-9, 2e-9, 3e-9], 100e-12, 300e-12)
+    assert dco_bench.transition(time, value, 0.5e-9, 1.5e-9, VDD) == pytest.approx(60e-12, rel=1e-6)
+    assert dco_bench.transition(time, value, 1.5e-9, 2.5e-9, VDD) == pytest.approx(180e-12, rel=1e-6)
+
+
+@pytest.mark.parametrize("start_high", [False, True])
+def test_spacing_known_delay(start_high):
+    edges = [1e-9, 2e-9, 3e-9, 4e-9]
+    time, early = ramps(edges, 100e-12, 100e-12, start_high)
+    _, late = ramps([t + 33e-12 for t in edges], 100e-12, 100e-12, start_high)
+    assert dco_bench.spacing(time, early, late, 0.5e-9, 4.5e-9, VDD) == pytest.approx(33e-12, abs=1e-16)
+
+
+def test_transition_and_spacing_empty_window():
+    time, value = ramps([1e-9, 2e-9], 100e-12, 100e-12)
+    with pytest.raises(MeasureError, match="no interpolator transition"):
+        dco_bench.transition(time, value, 3e-9, 4e-9, VDD)
+    with pytest.raises(MeasureError, match="no interpolator input edges"):
+        dco_bench.spacing(time, value, value, 3e-9, 4e-9, VDD)
+
+
+def test_slew_ratios_known_answer():
+    edges = [1e-9, 2e-9, 3e-9, 4e-9]
+    time, ca_ramp = ramps(edges, 100e-12, 100e-12)
+    waves = {"time": time, "xdco.xfine1.ca_ramp": ca_ramp,
+             "xdco.xfine1.cb_ramp": ramps([t + 50e-12 for t in edges], 100e-12, 100e-12)[1],
+             "xdco.xfine1.mix_a": ramps([t + 150e-12 for t in edges], 200e-12, 200e-12)[1],
+             "xdco.p1a": ramps([t + 200e-12 for t in edges], 50e-12, 50e-12)[1],
+             "xdco.p1b": ramps([t + 210e-12 for t in edges], 50e-12, 50e-12)[1],
+             "xdco.xfine2.mix": ramps([t + 300e-12 for t in edges], 30e-12, 30e-12)[1]}
+    ratios = dco_bench.slew_ratios(waves, [(0.9e-9, 2.9e-9, "rise"), (1.9e-9, 3.9e-9, "fall")])
+    assert ratios["slew_ratio_fine1"] == pytest.approx(60e-12 / 50e-12, rel=1e-6)
+    assert ratios["slew_ratio_fine1_out"] == pytest.approx(120e-12 / 50e-12, rel=1e-6)
+    assert ratios["slew_ratio_fine2"] == pytest.approx(18e-12 / 10e-12, rel=1e-4)
+
+
+# duty over both kinds of cycle
+
+def test_duties_rise_and_fall_cycles():
+    period, lag = 2e-9, 150e-12
+    rises = [0.5e-9 + k * period for k in range(6)]
+    edges = sorted(rises + [t + 0.48 * period for t in rises])
+    time, clk_out = waveform([t + lag for t in edges], start_high=False, stop=14e-9)
+    waves = {"time": time, "clk_out": clk_out}
+    cycles = [(rises[1], rises[2], "rise"), (rises[2] + 0.48 * period, rises[3] + 0.48 * period, "fall")]
+    low, high = dco_bench.duties([(waves, cycles)])
+    assert low == pytest.approx(48.0, abs=1e-9)
+    assert high == pytest.approx(48.0, abs=1e-9)
+
+
+def test_duties_without_cycle_in_range():
+    time, clk_out = waveform([1e-9, 2e-9, 3e-9])
+    with pytest.raises(MeasureError, match="400 to 600 MHz"):
+        dco_bench.duties([({"time": time, "clk_out": clk_out}, [(1e-9, 2e-9, "rise")])])

@@ -3,6 +3,7 @@ import os
 import resource
 import subprocess
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -395,10 +396,24 @@ def slew_ratios(waves, cycles):
     return {name: float(np.mean(values)) for name, values in ratios.items()}
 
 
+def replot(folder, path):
+    """Tuning curves from the tables that a finished run left in folder."""
+    from cauvet import plots
+    table = np.loadtxt(folder / "band_ends.txt", ndmin=2)
+    sweeps = {int(p.stem.removeprefix("sweep_band")): np.loadtxt(p) for p in folder.glob("sweep_band*.txt")}
+    if table.shape != (BANDS, 2) or not sweeps:
+        raise MeasureError(f"{folder} holds no complete run")
+    plots.tuning_curves(path, sweeps, table, title="DCO tuning, schematic")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="dco tuning at one corner")
     parser.add_argument("--plot", help="write the tuning curves to this PNG")
+    parser.add_argument("--replot", metavar="FOLDER", help="only plot the tables of a finished run in FOLDER")
     args = parser.parse_args(argv)
+    if args.replot:
+        replot(Path(args.replot), args.plot)
+        return
 
     table, end_waves, end_cycles = band_ends()
 

@@ -29,14 +29,11 @@ TDC = [f"q_{k}" for k in range(32)] + ["sign"]
 SAVES = ["ref", "fb", "vdda#branch"] + FINE + BANDS
 
 
-def fine_lines(code):
-    m, l = divmod(code, 8)
-    return ([int(k < m) for k in range(8)] + [int(k < m + 1) for k in range(8)]
-            + [int(k < l) for k in range(8)])
-
-
 def decode_fine(levels):
     """Fine code from the 24 thermometer lines (f1a, f1b, f2 order)."""
+    levels = list(levels)
+    if len(levels) != len(FINE) or any(level not in (0, 1) for level in levels):
+        raise ValueError(f"expected {len(FINE)} code lines of 0 or 1, got {levels!r}")
     f1a, f2 = levels[:8], levels[16:]
     return 8 * int(sum(f1a)) + int(sum(f2))
 
@@ -163,6 +160,34 @@ def preset_codes():
             break
         estimate = code + (3 if code == max(periods) else -3)
     return band, code, periods[code]
+
+
+def reference_delay(folder):
+    """Delay from the reference source's start to its edge at the PFD, through the kit buffer."""
+    vdd = spice.vdd()
+    lines = ["cauvet reference path"] + spice.header_lines() + spice.netlist_lines() + [
+        f'.include "{spice.STDCELLS}"',
+        f"vio vio 0 {vdd}",
+        f"vref ref_source 0 pulse(0 {vdd} 1n 80p 80p 4.92n 10n)",
+        "rref ref_source ref_in 50",
+        "xref_buffer ref ref_in vio 0 sg13g2_buf_2",
+        f"vclr clr 0 {vdd}",
+        "xpfd vio 0 ref 0 clr up dn pfd",
+        ".control",
+        "set num_threads=1",
+        "save ref",
+        f"tran {STEP:.3e} 3n 0 {STEP:.3e}",
+        "wrdata ref.dat v(ref)",
+        ".endc",
+        ".end",
+        "",
+    ]
+    spice.run("\n".join(lines), folder, "reference_delay")
+    data = spice.read_wrdata(folder / "ref.dat", ["ref"])
+    edges = measure.crossings(data["time"], data["ref"], vdd / 2, "rise")
+    if edges.size != 1:
+        raise SimulationError(f"reference path gave {edges.size} rising edges in 3 ns")
+    return edges[0] - 1e-9
 
 
 def rising_edges(data, node):

@@ -131,7 +131,11 @@ def run_loop(folder, name, band, fine, ref_on, ref_start, stop):
 
 
 def preset_codes():
-    """Band and fine code whose period lies nearest T_TARGET, from this corner's own DCO."""
+    """Band and fine code whose period lies nearest T_TARGET, from this corner's own DCO.
+
+    The bare DCO is measured with the dco bench's 10 ps step, not the loop's 20 ps: the loop
+    deck's many events keep its actual step near 10 ps, and a 20 ps preset came 3 codes low.
+    """
     from cauvet import dco_bench
     delay = dco_bench.CORNER_DELAY.get(spice.corner(), 1.0)
     first, coarse = delay * dco_bench.T0_ESTIMATE, delay * dco_bench.COARSE_STEP_ESTIMATE
@@ -139,7 +143,7 @@ def preset_codes():
 
     # one band at a time until codes 0 and 63 bracket the target
     for _ in range(3):
-        ends = dco_bench.code_periods(band, [0, 63], step=STEP)
+        ends = dco_bench.code_periods(band, [0, 63])
         if T_TARGET < ends[0] and band > 0:
             band -= 1
         elif T_TARGET > ends[63] and band < 15:
@@ -154,7 +158,7 @@ def preset_codes():
     periods = {}
     for _ in range(2):
         codes = [code for code in range(estimate - 3, estimate + 4) if 0 <= code <= 63 and code not in periods]
-        periods.update(dco_bench.code_periods(band, codes, step=STEP))
+        periods.update(dco_bench.code_periods(band, codes))
         code = min(periods, key=lambda c: abs(periods[c] - T_TARGET))
         if code not in (min(periods), max(periods)) or code in (0, 63):
             break

@@ -13,7 +13,7 @@ The bench runs in three steps, each on the corner's own models.
 
 1. The DCO (bias, dco, outbuf and the divider as load) is measured at codes 0 and 63 of
    the bands near 500 MHz, and then at the codes around the interpolated lock code, with
-   the loop's own time step. The band and integer fine code whose period lies nearest
+   the dco bench's 10 ps step. The band and integer fine code whose period lies nearest
    2.000 ns become the preset codes.
 2. The whole macro ``cauvet_analog`` runs with the logic for 60 ns with the reference
    held low, so the PFD stays cleared and the codes stay at their presets. This gives

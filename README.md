@@ -26,18 +26,35 @@ wired by hand-written SPICE levels.
 
 ## Results
 
-Every figure below comes from the schematic (transistor netlists with estimated wire
-loads), at the typical corner (tt, 1.2 V, 25 C), from the run named beside it. No block
-is drawn yet, so no figure comes from an extracted layout.
+Every figure below comes from the schematic (transistor netlists with junction areas and
+estimated wire loads). No block is drawn yet, so no figure comes from an extracted layout.
+The sign-off run is `.ci/run` in a clean clone of commit 0939a13 (`signoff run
+signoff/cauvet.toml`); its dco figures span the 15 runs of 5 mismatch samples at typ
+(tt, 1.2 V, 25 C), slow (ss, 1.14 V, 125 C) and fast (ff, 1.26 V, -40 C).
 
-| figure | value | run |
-|---|---|---|
-| loop.locked | 1 | loop bench at typ, hand run of commit 76e536a |
-| loop.phase_error_ps | -18.1 | loop bench at typ, hand run of commit 76e536a |
-| loop.power_mw | 0.91 | loop bench at typ, hand run of commit 76e536a |
+| figure | value | limit | run |
+|---|---|---|---|
+| loop.locked, typ | 0 (settling not finished, pending) | 1 | sign-off run, loop bench at typ |
+| loop.phase_error_ps, typ | -49.7 (worst cycle -86) | +-150 | sign-off run, loop bench at typ |
+| loop.power_mw, typ | 0.91 | 8 | sign-off run, loop bench at typ |
+| dco.f_min_mhz | 162 to 314 | at most 400 | sign-off run, dco bench |
+| dco.f_max_mhz | 636 to 1285 | at least 600 | sign-off run, dco bench |
+| dco.band_overlap_min_codes | 11 to 18 | at least 1 | sign-off run, dco bench |
+| dco.fine_span_min_steps | 1.19 to 1.31 | at least 1.2 (missed once, pending) | sign-off run, dco bench |
+| dco.fine_reversals | 0 to 3 | 0 (missed at slow, pending) | sign-off run, dco bench |
+| dco.fine_step_mean_max_ps | 3.0 to 5.9 | at most 8 | sign-off run, dco bench |
+| dco.fine_step_ratio_max | 1.46 to 2.77 | under 2 (missed with mismatch, pending) | sign-off run, dco bench |
+| dco.duty_min_pct, dco.duty_max_pct | 47.6 to 49.7 | 45 to 55 | sign-off run, dco bench |
+| TDC step (tau) and range, typ | 35.0 ps, +-1.09 ns | | `cauvet.tdc_bench` sweep of `bench/tdc_tb.sp` |
+| divider, counts right at 900 MHz, N = 4, 5, 6 | typ, slow, fast | 900 MHz | `bench/divider_tb.sp` at each corner |
 
-The specification's limits that are not met yet, and the parts not built yet, are listed in
-`signoff/pending`, which every CI run prints.
+The transistor loop at typ starts 400 ps (11 TDC steps) late and settles to within
++-86 ps, but its integrator's tail is still moving at the end of the run, so it misses the
+lock definition's 10 ps limit on drift. A hand run of commit 76e536a, started 280 ps late,
+locked at -18 ps. The loop at slow and fast, the model's rows, the logic's bench and flow, the layout and
+the faults are not done yet. They are listed, with the rows above that miss, in
+`signoff/pending`, which every CI run prints. The lock transient at typ is
+`doc/img/lock_transient.png` and the tuning curves are `doc/img/tuning.png`.
 
 ## Commands
 

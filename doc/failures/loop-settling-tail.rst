@@ -6,7 +6,8 @@ undershot to -86 ps and then crept back at about 3 ps a cycle, so over the last 
 the means of the two halves differed by 42 ps against the 10 ps of the lock definition.
 The integrator winds up while the large initial error decays, and with the crossing delay
 the designed ki is only 0.028 of kp, so its tail outlasts the 46 cycles that fit in 30 CPU
-minutes. A hand run started 280 ps late locked with a drift of 1.9 ps. The cause is the
+minutes. A hand run started 280 ps late (8 TDC steps, short of the required 10) locked with a
+drift of 1.9 ps. The cause is the
 integrator's slow tail, and the fix belongs to the loop design (a filter that holds its
 integrator while the TDC reads far from zero, or gains with a faster integral path and
 their margin checked in the model), not to a longer run; the row stays pending until then.

@@ -50,8 +50,8 @@ signoff/cauvet.toml`); its dco figures span the 15 runs of 5 mismatch samples at
 
 The transistor loop at typ starts 400 ps (11 TDC steps) late and settles to within
 +-86 ps, but its integrator's tail is still moving at the end of the run, so it misses the
-lock definition's 10 ps limit on drift. A hand run of commit 76e536a, started 280 ps late,
-locked at -18 ps. The loop at slow and fast, the model's rows, the logic's bench and flow, the layout and
+lock definition's 10 ps limit on drift. A hand run of commit 76e536a, started 280 ps late
+(8 TDC steps, short of the 10 that the bench requires), locked at -18 ps. The loop at slow and fast, the model's rows, the logic's bench and flow, the layout and
 the faults are not done yet. They are listed, with the rows above that miss, in
 `signoff/pending`, which every CI run prints. The lock transient at typ is
 `doc/img/lock_transient.png` and the tuning curves are `doc/img/tuning.png`.

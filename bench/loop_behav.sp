@@ -1,9 +1,17 @@
 cauvet loop on behavioural blocks
 
-.param vdd=1.2 tref=10n tdelay=1.95n trelease=13n cycles=100
+* plant at typ
+* tau from the tdc bench on the first-cut TDC, which never reads zero and reads one
+* step from -70 to +60 ps (doc/failures/tdc-start-stop), taken here as 65 ps either
+* side. The TDC with balanced start and stop paths is to have zero_bin = one_bin = tau.
+* The fine step is the dco bench's mean step at typ on the first-cut fine stages.
+.param tau=35p zero_bin=0 one_bin=65p fine_step=4.3p
+
+.param vdd=1.2 tref=10n tdelay=1.80n trelease=13n cycles=100
 .csparam tref={tref}
 .csparam tdelay={tdelay}
 .csparam cycles={cycles}
+.csparam tau={tau}
 
 .include models/dco_behav.sp
 .include models/pfd_tdc_behav.sp
@@ -27,8 +35,8 @@ ainputs [ref_pin rst_pin vdd 0] [ref rst_n one zero] input_bridge
 * logic
 * d_cosim takes one bracket of inputs and one of outputs. The shim deals the bits
 * out to the module's ports in declared order, msb first.
-* Band 6 starts at 2.05 ns with T0 = 0.85 ns, so 2.000 ns lies in band 5 near
-* code 36.6 and the preset is band 5, code 37.
+* With T0 = 0.85 ns 2.000 ns lies in band 5 at code 150/4.3 = 34.884, and the
+* preset is 35721/1024 codes. The preset must follow fine_step.
 acosim [ref dith_clk rst_n sign
 + q_31 q_30 q_29 q_28 q_27 q_26 q_25 q_24 q_23 q_22 q_21 q_20 q_19 q_18 q_17 q_16
 + q_15 q_14 q_13 q_12 q_11 q_10 q_9 q_8 q_7 q_6 q_5 q_4 q_3 q_2 q_1 q_0]
@@ -37,7 +45,7 @@ acosim [ref dith_clk rst_n sign
 + f1b_7_d f1b_6_d f1b_5_d f1b_4_d f1b_3_d f1b_2_d f1b_1_d f1b_0_d
 + f2_7_d f2_6_d f2_5_d f2_4_d f2_3_d f2_2_d f2_1_d f2_0_d] logic
 .model logic d_cosim simulation="ivlng" delay=150p
-+ sim_args=["loop_cosim.vvp" "+band=5" "+fine=37" "+kp=48" "+ki=25"]
++ sim_args=["loop_cosim.vvp" "+band=5" "+fine=35721" "+kp=70" "+ki=40" "+gear=32"]
 
 * code lines
 acodes [c_14_d c_13_d c_12_d c_11_d c_10_d c_9_d c_8_d c_7_d c_6_d c_5_d c_4_d c_3_d c_2_d c_1_d c_0_d
@@ -52,20 +60,20 @@ acodes [c_14_d c_13_d c_12_d c_11_d c_10_d c_9_d c_8_d c_7_d c_6_d c_5_d c_4_d c
 + t_rise=30p t_fall=30p)
 
 * behavioural blocks
-* The dco phase and the reference delay put the first comparison about 300 ps
-* (15 steps) late.
+* The dco phase and the reference delay put the first comparison about 400 ps
+* (11 steps) late.
 xdco vdd 0 vdd c_0 c_1 c_2 c_3 c_4 c_5 c_6 c_7 c_8 c_9 c_10 c_11 c_12 c_13 c_14
 + f1a_0 f1a_1 f1a_2 f1a_3 f1a_4 f1a_5 f1a_6 f1a_7
 + f1b_0 f1b_1 f1b_2 f1b_3 f1b_4 f1b_5 f1b_6 f1b_7
 + f2_0 f2_1 f2_2 f2_3 f2_4 f2_5 f2_6 f2_7
-+ vbn vbp dco dco_behav phase=88
++ vbn vbp dco dco_behav fine={fine_step} phase=88
 rvbn vbn 0 1g
 rvbp vbp 0 1g
 xdivider dco rst_n fb dith_clk divider_behav ratio=5
 xpfd one zero ref fb clr up dn
 + q_0 q_1 q_2 q_3 q_4 q_5 q_6 q_7 q_8 q_9 q_10 q_11 q_12 q_13 q_14 q_15
 + q_16 q_17 q_18 q_19 q_20 q_21 q_22 q_23 q_24 q_25 q_26 q_27 q_28 q_29 q_30 q_31
-+ sign pfd_tdc_behav
++ sign pfd_tdc_behav tau={tau} zero_bin={zero_bin} one_bin={one_bin}
 
 * measurement probes
 * The 1 ps ramps keep the interpolated crossing within 1 ps of the event.
@@ -104,11 +112,11 @@ let late = x[cycles - 16, cycles - 1]
 let worst = vecmax(abs(last))
 let drift = abs(mean(late) - mean(early))
 let spread = sqrt(mean((last - mean(last))^2))
-* settled from the cycle after the last one outside 2 TDC steps (40 ps)
+* settled from the cycle after the last one outside 2 TDC steps
 let settle = 0
 let n = 0
 while n < cycles
-  if abs(x[n]) > 40p
+  if abs(x[n]) > 2*tau
     let settle = n + 1
   end
   let n = n + 1

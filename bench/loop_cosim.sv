@@ -10,23 +10,26 @@ module loop_cosim (
   output logic [23:0] fine
 );
 
-  logic [3:0] band;
-  logic [5:0] fine_preset;
-  logic [7:0] kp;
-  logic [7:0] ki;
+  logic [3:0]  band;
+  logic [15:0] fine_preset;
+  logic [7:0]  kp;
+  logic [7:0]  ki;
+  logic [5:0]  gear_cycles;
 
-  // presets from plusargs
+  // presets from plusargs, fine in 2^-10 codes
   initial begin
     int value;
     band        = 4'd6;
-    fine_preset = 6'd32;
+    fine_preset = 16'd32768;
     kp          = 8'd70;
     ki          = 8'd40;
+    gear_cycles = 6'd32;
     if ($value$plusargs("band=%d", value)) band = value[3:0];
-    if ($value$plusargs("fine=%d", value)) fine_preset = value[5:0];
+    if ($value$plusargs("fine=%d", value)) fine_preset = value[15:0];
     if ($value$plusargs("kp=%d", value)) kp = value[7:0];
     if ($value$plusargs("ki=%d", value)) ki = value[7:0];
-    $display("loop_cosim: band %0d fine %0d kp %0d ki %0d", band, fine_preset, kp, ki);
+    if ($value$plusargs("gear=%d", value)) gear_cycles = value[5:0];
+    $display("loop_cosim: band %0d fine %0d/1024 kp %0d ki %0d gear %0d", band, fine_preset, kp, ki, gear_cycles);
   end
 
   logic [14:0] c;
@@ -45,6 +48,7 @@ module loop_cosim (
     .fine_preset (fine_preset),
     .kp          (kp),
     .ki          (ki),
+    .gear_cycles (gear_cycles),
     .c           (c),
     .f1a         (f1a),
     .f1b         (f1b),

@@ -3,9 +3,13 @@ LOGIC_RTL := rtl/cauvet_tdc_decode.sv rtl/cauvet_filter.sv rtl/cauvet_sdm.sv rtl
 LOGIC_BUILD ?= build/logic
 LOOP_BEHAV_RUN := $(LOGIC_BUILD)/loop_behav
 
-.PHONY: test-logic lint-logic loop-behav
+.PHONY: test-logic test-crossing lint-logic loop-behav
 
 $(LOGIC_BUILD)/tb_logic.vvp: $(LOGIC_RTL) tests/rtl/tb_logic.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+$(LOGIC_BUILD)/tb_crossing.vvp: $(LOGIC_RTL) tests/rtl/tb_crossing.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
 
@@ -16,7 +20,12 @@ $(LOGIC_BUILD)/loop_cosim.vvp: $(LOGIC_RTL) bench/loop_cosim.sv
 test-logic: $(LOGIC_BUILD)/tb_logic.vvp
 	vvp -n $< > $(LOGIC_BUILD)/tb_logic.log 2>&1 || true
 	@cat $(LOGIC_BUILD)/tb_logic.log
-	@grep -q '^logic test: 0 failures' $(LOGIC_BUILD)/tb_logic.log
+	@tail -n 1 $(LOGIC_BUILD)/tb_logic.log | grep -qx 'logic test: 0 failures'
+
+test-crossing: $(LOGIC_BUILD)/tb_crossing.vvp
+	vvp -n $< > $(LOGIC_BUILD)/tb_crossing.log 2>&1 || true
+	@cat $(LOGIC_BUILD)/tb_crossing.log
+	@tail -n 1 $(LOGIC_BUILD)/tb_crossing.log | grep -qx 'crossing test: 0 failures'
 
 # yosys abc hangs with a long TMPDIR
 lint-logic:

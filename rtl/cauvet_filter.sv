@@ -3,9 +3,10 @@ module cauvet_filter (
   input  logic              rst_n,
   input  logic              valid,
   input  logic signed [6:0] e,
-  input  logic [5:0]        fine_preset,
+  input  logic [15:0]       fine_preset,
   input  logic [7:0]        kp,
   input  logic [7:0]        ki,
+  input  logic [5:0]        gear_cycles,
   output logic [15:0]       y
 );
 
@@ -15,6 +16,8 @@ module cauvet_filter (
   logic signed [6:0]  error;
   logic [17:0]        integrator;
   logic               loaded;
+  logic [5:0]         elapsed;
+  logic               hold;
   logic signed [21:0] base;
   logic signed [21:0] proportional;
   logic signed [21:0] integral;
@@ -31,32 +34,37 @@ module cauvet_filter (
       clamp = value[17:0];
   endfunction
 
-  // capture the tdc word on the falling edge
-  always_ff @(negedge ref_clk or negedge rst_n)
-    if (!rst_n)
-      error <= '0;
-    else
-      error <= valid ? e : 7'sd0;
+  assign error = valid ? e : 7'sd0;
 
   // the preset stands in for the integrator until the first update, so every flop resets to a constant
-  assign base = loaded ? $signed({4'd0, integrator}) : $signed({4'd0, fine_preset, 12'd0});
+  assign base = loaded ? $signed({4'd0, integrator}) : $signed({4'd0, fine_preset, 2'd0});
+
+  // gear shift
+  // The window counts falling edges from the release edge (elapsed = 0 there). Inside
+  // it a large error moves the code through kp alone.
+  assign hold = (elapsed < gear_cycles) && (error >= 7'sd3 || error <= -7'sd3);
 
   // kp in 2^-8 codes a step, ki in 2^-12 codes a step
   assign proportional    = $signed({14'd0, kp}) * error * 22'sd16;
-  assign integral        = $signed({14'd0, ki}) * error;
+  assign integral        = hold ? 22'sd0 : $signed({14'd0, ki}) * error;
   assign output_value    = base - proportional;
   assign next_integrator = base - integral;
 
-  always_ff @(posedge ref_clk or negedge rst_n)
+  // Timing path for the flow: q and sign settle after the rising reference edge and
+  // reach the integrator and the hold words through the decode and y by the falling
+  // edge, half a reference period.
+  always_ff @(negedge ref_clk or negedge rst_n)
     if (!rst_n) begin
       integrator <= '0;
       loaded     <= 1'b0;
+      elapsed    <= '0;
     end else begin
       integrator <= clamp(next_integrator);
       loaded     <= 1'b1;
+      if (elapsed != 6'd63)
+        elapsed <= elapsed + 6'd1;
     end
 
-  // y settles after the falling edge and is registered by the sdm on the rising edge
   assign output_clamped = clamp(output_value);
   assign y = output_clamped[17:2];
 

@@ -5,9 +5,10 @@ module cauvet_loop (
   input  logic [31:0] q,
   input  logic        sign,
   input  logic [3:0]  band,
-  input  logic [5:0]  fine_preset,
+  input  logic [15:0] fine_preset,
   input  logic [7:0]  kp,
   input  logic [7:0]  ki,
+  input  logic [5:0]  gear_cycles,
   output logic [14:0] c,
   output logic [7:0]  f1a,
   output logic [7:0]  f1b,
@@ -22,8 +23,9 @@ module cauvet_loop (
 
   // pfd release
   // clr falls on the first falling ref edge after reset, and the filter takes
-  // e = 0 on that edge because the pfd has made no comparison yet. The flop
-  // resets to 0 and is inverted because the kit has no flop with an async set.
+  // e = 0 on that edge because the pfd has made no comparison yet, so the edge
+  // writes the preset and opens the gear window. The flop resets to 0 and is
+  // inverted because the kit has no flop with an async set.
   always_ff @(negedge ref_clk or negedge rst_n)
     if (!rst_n)
       released <= 1'b0;
@@ -46,6 +48,7 @@ module cauvet_loop (
     .fine_preset (fine_preset),
     .kp          (kp),
     .ki          (ki),
+    .gear_cycles (gear_cycles),
     .y           (y)
   );
 

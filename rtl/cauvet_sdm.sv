@@ -3,60 +3,86 @@ module cauvet_sdm (
   input  logic        dith_clk,
   input  logic        rst_n,
   input  logic [15:0] y,
-  input  logic [5:0]  fine_preset,
+  input  logic [15:0] fine_preset,
   output logic [5:0]  code
 );
 
+  // johnson states 000 001 011 111 110 100 name slots 0 1 2 0 1 2
+  function automatic logic [1:0] slot_of(input logic [2:0] state);
+    case (state)
+      3'b000, 3'b111: slot_of = 2'd0;
+      3'b001, 3'b110: slot_of = 2'd1;
+      default:        slot_of = 2'd2;
+    endcase
+  endfunction
+
   // ref side
-  // Two hold words are written in turn and the strobe names the newer one. The
-  // synchroniser needs up to three dith_clk periods (15 ns at 200 MHz), longer than
-  // one reference period, so a single hold word would change while it is read.
+  // Three hold words are written in turn on the falling edge, and the pointer names
+  // the newest. A word is read until at most three dith_clk periods after the next
+  // write (25 ns after its own at 200 MHz) and rewritten 30 ns after its own write.
   logic [15:0] word_0;
   logic [15:0] word_1;
-  logic        strobe;
+  logic [15:0] word_2;
+  logic [2:0]  pointer;
+  logic [2:0]  next_pointer;
 
-  always_ff @(posedge ref_clk or negedge rst_n)
+  assign next_pointer = {pointer[1:0], ~pointer[2]};
+
+  always_ff @(negedge ref_clk or negedge rst_n)
     if (!rst_n) begin
-      word_0 <= '0;
-      word_1 <= '0;
-      strobe <= 1'b0;
+      word_0  <= '0;
+      word_1  <= '0;
+      word_2  <= '0;
+      pointer <= '0;
     end else begin
-      if (strobe)
-        word_0 <= y;
-      else
-        word_1 <= y;
-      strobe <= ~strobe;
+      case (slot_of(next_pointer))
+        2'd0:    word_0 <= y;
+        2'd1:    word_1 <= y;
+        default: word_2 <= y;
+      endcase
+      pointer <= next_pointer;
     end
 
   // dith side
-  // A new word first sets the code on the third dith_clk rising edge after the
-  // ref_clk edge that wrote it, 2 to 3 dith_clk periods later since the phase
-  // between the clocks is free.
-  logic [2:0]  sync;
+  // Each pointer bit passes two flops. One bit changes a write, so a metastable first
+  // flop resolves to the old or the new state and never names a third slot.
+  logic [2:0]  capture;
+  logic [2:0]  synchronised;
+  logic [1:0]  read_slot;
   logic [15:0] word;
   logic [10:0] sum;
   logic [9:0]  accumulator;
   logic [5:0]  code_reg;
   logic        running;
 
-  assign word = sync[1] ? word_1 : word_0;
-  assign sum  = {1'b0, accumulator} + {1'b0, word[9:0]};
+  assign read_slot = slot_of(synchronised);
+
+  always_comb
+    case (read_slot)
+      2'd0:    word = word_0;
+      2'd1:    word = word_1;
+      default: word = word_2;
+    endcase
+
+  assign sum = {1'b0, accumulator} + {1'b0, word[9:0]};
 
   always_ff @(posedge dith_clk or negedge rst_n)
     if (!rst_n) begin
-      sync        <= '0;
-      accumulator <= '0;
-      code_reg    <= '0;
-      running     <= 1'b0;
+      capture      <= '0;
+      synchronised <= '0;
+      accumulator  <= '0;
+      code_reg     <= '0;
+      running      <= 1'b0;
     end else begin
-      sync        <= {sync[1:0], strobe};
-      accumulator <= sum[9:0];
-      code_reg    <= (word[15:10] == 6'd63) ? 6'd63 : word[15:10] + {5'd0, sum[10]};
-      running     <= running | sync[2];
+      capture      <= pointer;
+      synchronised <= capture;
+      accumulator  <= sum[9:0];
+      code_reg     <= (word[15:10] == 6'd63) ? 6'd63 : word[15:10] + {5'd0, sum[10]};
+      running      <= running | (|synchronised);
     end
 
-  // the preset drives the code until the first word has arrived; running rises one
-  // edge after code_reg has taken that word, and the word equals the preset then
-  assign code = running ? code_reg : fine_preset;
+  // the preset drives the code until code_reg has taken the first word, which in the
+  // loop is the preset itself
+  assign code = running ? code_reg : fine_preset[15:10];
 
 endmodule

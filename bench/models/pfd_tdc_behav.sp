@@ -1,7 +1,7 @@
 * behavioural pfd and tdc for the loop bench
 
 .subckt pfd_tdc_behav one zero ref fb clr up dn
-+ q_0 q_1 q_2 q_3 q_4 q_5 q_6 q_7 q_8 q_9 q_10 q_11 q_12 q_13 q_14 q_15 q_16 q_17 q_18 q_19 q_20 q_21 q_22 q_23 q_24 q_25 q_26 q_27 q_28 q_29 q_30 q_31 sign params: tau=20p reset=150p
++ q_0 q_1 q_2 q_3 q_4 q_5 q_6 q_7 q_8 q_9 q_10 q_11 q_12 q_13 q_14 q_15 q_16 q_17 q_18 q_19 q_20 q_21 q_22 q_23 q_24 q_25 q_26 q_27 q_28 q_29 q_30 q_31 sign params: tau=35p zero_bin=35p one_bin=35p reset=150p
 
 * tri-state pfd
 aup one ref zero pfd_reset up up_n flop
@@ -9,15 +9,17 @@ adn one fb zero pfd_reset dn dn_n flop
 aboth [up dn] both_delayed reset_gate
 aclear [both_delayed clr] pfd_reset gate
 
-* The start path is half a step faster than the stop path, so the count rounds
-* to the nearest step instead of truncating.
+* The stop path is 10 ps slower than the start path, and the first two taps are
+* set so that the count is 0 within zero_bin/2 of zero delay, 1 for the next
+* one_bin, and one more for every tau after that. zero_bin = one_bin = tau rounds
+* to the nearest step.
 astart [up dn] start start_gate
 astop [up dn] stop stop_gate
 asign up dn zero zero sign sign_n flop
 
 * delay line and samplers
-atap0 start tap_0 tap
-atap1 tap_0 tap_1 tap
+atap0 start tap_0 first_tap
+atap1 tap_0 tap_1 second_tap
 atap2 tap_1 tap_2 tap
 atap3 tap_2 tap_3 tap
 atap4 tap_3 tap_4 tap
@@ -85,6 +87,8 @@ asample31 tap_31 stop zero zero q_31 q_31_n flop
 .model reset_gate d_and(rise_delay={reset} fall_delay=10p)
 .model gate d_or(rise_delay=10p fall_delay=10p)
 .model start_gate d_or(rise_delay=10p fall_delay=10p)
-.model stop_gate d_and(rise_delay={10p + tau/2} fall_delay=10p)
+.model stop_gate d_and(rise_delay=20p fall_delay=10p)
+.model first_tap d_buffer(rise_delay={zero_bin/2 + 10p} fall_delay={zero_bin/2 + 10p})
+.model second_tap d_buffer(rise_delay={one_bin} fall_delay={one_bin})
 .model tap d_buffer(rise_delay={tau} fall_delay={tau})
 .ends

@@ -43,7 +43,7 @@ module tb_logic;
   logic        dith_clk = 1'b0;
   logic        rst_n;
   logic [15:0] y = '0;
-  logic [5:0]  preset = 6'd37;
+  logic [15:0] preset = 16'd38195;
   logic [5:0]  code;
 
   always #5000 ref_clk = ~ref_clk;
@@ -55,37 +55,73 @@ module tb_logic;
   );
 
   // filter, checked against an integer model of y = I - Kp*e and I <= I - Ki*e
+  logic              filter_rst_n;
   logic signed [6:0] filter_error = '0;
   logic              filter_valid = 1'b0;
+  logic [15:0]       filter_preset = '0;
   logic [7:0]        kp = 8'd48;
   logic [7:0]        ki = 8'd25;
+  logic [5:0]        gear = '0;
   logic [15:0]       filter_y;
 
   cauvet_filter filter (
-    .ref_clk(ref_clk), .rst_n(rst_n), .valid(filter_valid), .e(filter_error),
-    .fine_preset(preset), .kp(kp), .ki(ki), .y(filter_y)
+    .ref_clk(ref_clk), .rst_n(filter_rst_n), .valid(filter_valid), .e(filter_error),
+    .fine_preset(filter_preset), .kp(kp), .ki(ki), .gear_cycles(gear), .y(filter_y)
   );
 
   function automatic int clamp_model(input int value);
     return (value < 0) ? 0 : (value > 262143) ? 262143 : value;
   endfunction
 
-  int integrator_model = 37 * 4096;
-  int pending_step = 0;
+  function automatic int y_model(input int integrator, input int step);
+    return clamp_model(integrator - int'(kp) * step * 16) >> 2;
+  endfunction
 
-  // the model integrates on the rising edge with the gain in force there, like the filter
-  task automatic check_filter(input int step);
-    int expected;
+  int integrator_model;
+  int elapsed_model;
+  int held_cycles;
+  int window_updates;
+
+  task automatic reset_filter(input int preset_word, input int window);
+    @(negedge ref_clk);
+    #1000;
+    filter_rst_n = 1'b0;
+    filter_valid = 1'b0;
+    filter_preset = 16'(preset_word);
+    gear = 6'(window);
+    integrator_model = preset_word * 4;
+    elapsed_model = 0;
+    #1000;
+    filter_rst_n = 1'b1;
+  endtask
+
+  // y is checked before and after each falling edge, so the edge's own update shows at once
+  task automatic check_filter(input int step, input bit valid);
+    int used;
+    bit held;
     @(posedge ref_clk);
-    integrator_model = clamp_model(integrator_model - int'(ki) * pending_step);
     #100;
     filter_error = 7'(step);
+    filter_valid = valid;
+    used = valid ? step : 0;
+    #900;
+    check(filter_y == 16'(y_model(integrator_model, used)),
+          $sformatf("filter e=%0d before the edge gave y=%0d, expected %0d", used, filter_y, y_model(integrator_model, used)));
     @(negedge ref_clk);
+    held = elapsed_model < int'(gear) && (used >= 3 || used <= -3);
+    if (held)
+      held_cycles++;
+    else begin
+      integrator_model = clamp_model(integrator_model - int'(ki) * used);
+      if (valid && elapsed_model < int'(gear))
+        window_updates++;
+    end
+    if (elapsed_model < 63)
+      elapsed_model++;
     #100;
-    expected = clamp_model(integrator_model - int'(kp) * step * 16) >> 2;
-    check(filter_y == 16'(expected),
-          $sformatf("filter e=%0d gave y=%0d, expected %0d", step, filter_y, expected));
-    pending_step = step;
+    check(filter_y == 16'(y_model(integrator_model, used)),
+          $sformatf("filter e=%0d after the edge (cycle %0d, gear %0d) gave y=%0d, expected %0d",
+                    used, elapsed_model - 1, gear, filter_y, y_model(integrator_model, used)));
   endtask
 
   // whole loop, for reset and release
@@ -97,14 +133,18 @@ module tb_logic;
 
   cauvet_loop loop (
     .ref_clk(ref_clk), .dith_clk(dith_clk), .rst_n(rst_n), .q(32'h0000_00ff), .sign(1'b1),
-    .band(4'd5), .fine_preset(preset), .kp(kp), .ki(ki),
+    .band(4'd5), .fine_preset(preset), .kp(8'd48), .ki(8'd25), .gear_cycles(6'd32),
     .c(loop_c), .f1a(loop_f1a), .f1b(loop_f1b), .f2(loop_f2), .clr(loop_clr)
   );
 
   // rst_n starts unknown and falls at 100 ps, so the async resets see an edge.
   // The reduction idiom stands in for $isunknown, which Icarus 13 gets wrong on a
   // concatenation.
-  initial #100 rst_n = 1'b0;
+  initial begin
+    #100;
+    rst_n = 1'b0;
+    filter_rst_n = 1'b0;
+  end
 
   always @(loop_c or loop_f1a or loop_f1b or loop_f2 or loop_clr or rst_n)
     if ($time > 100)
@@ -116,7 +156,7 @@ module tb_logic;
     int expected;
     int low;
     int high;
-    @(negedge ref_clk);
+    @(posedge ref_clk);
     y = 16'(whole * 1024 + fraction);
     repeat (8) @(posedge ref_clk);
     total = 0;
@@ -136,6 +176,7 @@ module tb_logic;
           $sformatf("sdm y=%0d+%0d/1024 left its two codes (%0d..%0d)", whole, fraction, low, high));
   endtask
 
+  int window_steps[5] = '{15, 2, -3, 3, -2};
   int small_steps[12] = '{15, 15, 12, 7, 3, 0, -2, -1, 0, 32, -32, 5};
   int large_steps[19] = '{-32, -32, -32, -32, -32, -32, -32, -32, 1, 1,
                           32, 32, 32, 32, 32, 32, 32, 32, -1};
@@ -172,7 +213,7 @@ module tb_logic;
 
     // reset: preset codes, pfd held, every output known
     #20000;
-    check(code == preset, $sformatf("sdm gave %0d in reset, expected the preset %0d", code, preset));
+    check(code == preset[15:10], $sformatf("sdm gave %0d in reset, expected the preset %0d", code, preset[15:10]));
     check(loop_clr === 1'b1, "clr low in reset");
     check(loop_c === 15'h001f && loop_f1a === 8'h0f && loop_f1b === 8'h1f && loop_f2 === 8'h1f,
           "loop lines in reset differ from band 5 and fine 37");
@@ -183,17 +224,43 @@ module tb_logic;
     @(negedge ref_clk);
     #1;
     check(loop_clr === 1'b0, "clr still high after the first falling edge");
+    check(loop.sdm.word_1 === preset, $sformatf("release edge wrote %0d, expected the preset %0d", loop.sdm.word_1, preset));
 
-    // filter, then both clamps with the largest gains
-    filter_valid = 1'b1;
+    // filter: preset with a fraction and a gear window of 6 cycles, then both clamps with the largest gains
+    held_cycles = 0;
+    window_updates = 0;
+    reset_filter(38195, 6);
+    check_filter(20, 1'b0);
+    foreach (window_steps[n])
+      check_filter(window_steps[n], 1'b1);
     foreach (small_steps[n])
-      check_filter(small_steps[n]);
+      check_filter(small_steps[n], 1'b1);
     kp = 8'd255;
     ki = 8'd255;
     foreach (large_steps[n])
-      check_filter(large_steps[n]);
+      check_filter(large_steps[n], 1'b1);
     kp = 8'd48;
     ki = 8'd25;
+    check(held_cycles == 3 && window_updates == 2,
+          $sformatf("gear window held %0d and updated %0d cycles, expected 3 and 2", held_cycles, window_updates));
+
+    // gear off, preset at the top
+    held_cycles = 0;
+    reset_filter(65535, 0);
+    check_filter(0, 1'b0);
+    check_filter(-4, 1'b1);
+    check_filter(5, 1'b1);
+    check_filter(-3, 1'b1);
+    check_filter(9, 1'b1);
+    check(held_cycles == 0, $sformatf("gear 0 held the integrator in %0d cycles", held_cycles));
+
+    // longest window, a constant error of 3 steps
+    held_cycles = 0;
+    reset_filter(20736, 63);
+    check_filter(0, 1'b0);
+    repeat (66)
+      check_filter(3, 1'b1);
+    check(held_cycles == 62, $sformatf("gear 63 held the integrator in %0d cycles, expected 62", held_cycles));
 
     // modulator
     repeat (4) @(posedge ref_clk);
@@ -208,7 +275,7 @@ module tb_logic;
     $display("logic test: %0d failures", failures);
     if (failures != 0)
       $fatal(1, "logic test failed");
-    $finish;
+    $finish(0);
   end
 
 endmodule

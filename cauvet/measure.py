@@ -184,22 +184,42 @@ def _edges(name, edges, minimum):
     return edges
 
 
-def edge_errors(ref_edges, fb_edges):
-    """Nearest feedback edge minus each reference edge (s), for pairs closer than half a reference period."""
+def edge_errors(ref_edges, fb_edges, end=None):
+    """Feedback minus reference edge time (s) for each reference cycle.
+
+    A reference edge at r owns the feedback edges in [r - T/2, r + T/2), with T the median
+    reference period. A cycle with no feedback edge (a slip) or with more than one (an extra
+    edge) gives NaN, so it fails lock rather than dropping out of the window. Reference edges
+    whose window runs past end (s, the end of the record) are left out.
+    """
     ref = _edges("reference edges", ref_edges, 2)
     fb = _edges("feedback edges", fb_edges, 1)
     half_period = 0.5 * np.median(np.diff(ref))
+    if end is not None:
+        end = _scalar("end", end)
+        ref = ref[ref + half_period <= end]
+        if ref.size == 0:
+            raise MeasureError("no reference cycle ends before the end of the record")
 
-    after = np.clip(np.searchsorted(fb, ref), 0, fb.size - 1)
-    before = np.clip(after - 1, 0, fb.size - 1)
-    later, earlier = fb[after] - ref, fb[before] - ref
-    nearest = np.where(np.abs(earlier) < np.abs(later), earlier, later)
-    return nearest[np.abs(nearest) < half_period]
+    first = np.searchsorted(fb, ref - half_period, side="left")
+    last = np.searchsorted(fb, ref + half_period, side="left")
+    count = last - first
+    errors = np.full(ref.size, np.nan)
+    single = count == 1
+    errors[single] = fb[first[single]] - ref[single]
+    return errors
 
 
 def lock(errors, window=150e-12, count=32, drift=10e-12):
-    """Lock figures over the last count edge errors (s)."""
-    errors = _series("edge errors", errors)
+    """Lock figures over the last count cycle errors (s); a NaN cycle is a slip and fails lock."""
+    try:
+        errors = np.asarray(errors, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"edge errors are not numeric: {error}") from None
+    if errors.ndim != 1:
+        raise MeasureError(f"edge errors must be one-dimensional, got shape {errors.shape}")
+    if np.any(np.isinf(errors)):
+        raise MeasureError("edge errors contain an infinite value")
     window = _scalar("window", window)
     drift = _scalar("drift", drift)
     if isinstance(count, bool) or int(count) != count or count < 2 or count % 2:
@@ -212,13 +232,21 @@ def lock(errors, window=150e-12, count=32, drift=10e-12):
 
     last = errors[-count:]
     half = count // 2
-    wander = abs(float(np.mean(last[:half]) - np.mean(last[half:])))
-    worst = float(np.max(np.abs(last)))
+    slips = int(np.count_nonzero(np.isnan(last)))
+    if slips == count:
+        raise MeasureError(f"every one of the last {count} cycles slipped")
+    first_half, second_half = last[:half], last[half:]
+    if np.all(np.isnan(first_half)) or np.all(np.isnan(second_half)):
+        wander = float("inf")
+    else:
+        wander = abs(float(np.nanmean(first_half) - np.nanmean(second_half)))
+    worst = float(np.nanmax(np.abs(last)))
     return dict(
-        locked=bool(worst <= window and wander < drift),
-        phase_error=float(np.mean(last)),
+        locked=bool(slips == 0 and worst <= window and wander < drift),
+        phase_error=float(np.nanmean(last)),
         drift=wander,
         worst=worst,
+        slips=slips,
     )
 
 

@@ -329,31 +329,54 @@ def test_edge_errors_swapped_lists_flip_sign():
     assert np.allclose(forward, -backward, rtol=0, atol=1e-18)
 
 
-def test_edge_errors_drop_distant_pairs():
+@pytest.mark.parametrize("missing", [[10], [0], [59], [10, 11, 12]])
+def test_edge_errors_slip_fails_its_cycle(missing):
     ref = reference_edges()
-    fb = np.delete(ref + 200e-12, [10, 11, 12])
-    errors = measure.edge_errors(ref[:30], fb[:27])
-    assert errors.size == 27
-    assert np.allclose(errors, 200e-12, rtol=0, atol=1e-18)
+    fb = np.delete(ref + 200e-12, missing)
+    errors = measure.edge_errors(ref, fb)
+    assert errors.size == ref.size
+    assert np.flatnonzero(np.isnan(errors)).tolist() == missing
+    assert np.allclose(np.delete(errors, missing), 200e-12, rtol=0, atol=1e-18)
 
 
-def test_edge_errors_nearest_edge_either_side():
+@pytest.mark.parametrize("offset", [-3e-9, 3e-9])
+def test_edge_errors_extra_edge_fails_its_cycle(offset):
+    ref = reference_edges()
+    fb = np.sort(np.append(ref + 50e-12, ref[20] + offset))
+    errors = measure.edge_errors(ref, fb)
+    assert errors.size == ref.size
+    assert np.flatnonzero(np.isnan(errors)).tolist() == [20]
+    assert np.allclose(np.delete(errors, 20), 50e-12, rtol=0, atol=1e-18)
+
+
+def test_edge_errors_pairs_by_cycle_not_by_distance():
+    # feedback 6 ns late belongs to the next reference cycle, 4 ns early, and the first cycle has none
     ref = reference_edges()
     errors = measure.edge_errors(ref, ref + 6e-9)
-    assert np.allclose(errors, -4e-9, rtol=0, atol=1e-18)
+    assert math.isnan(errors[0])
+    assert np.allclose(errors[1:], -4e-9, rtol=0, atol=1e-18)
+
+
+def test_edge_errors_end_of_record():
+    ref = reference_edges()
+    errors = measure.edge_errors(ref, ref + 10e-12, end=ref[-1] + 1e-9)
     assert errors.size == ref.size - 1
+    errors = measure.edge_errors(ref, ref + 10e-12, end=ref[-1] + 6e-9)
+    assert errors.size == ref.size
 
 
-@pytest.mark.parametrize("ref, fb, message", [
-    (reference_edges()[::-1], reference_edges(), "strictly increasing"),
-    (reference_edges(), reference_edges()[::-1], "strictly increasing"),
-    (reference_edges()[:1], reference_edges(), "at least 2"),
-    (reference_edges(), [], "at least 1"),
-    (np.append(reference_edges(), math.nan), reference_edges(), "non-finite"),
+@pytest.mark.parametrize("ref, fb, end, message", [
+    (reference_edges()[::-1], reference_edges(), None, "strictly increasing"),
+    (reference_edges(), reference_edges()[::-1], None, "strictly increasing"),
+    (reference_edges()[:1], reference_edges(), None, "at least 2"),
+    (reference_edges(), [], None, "at least 1"),
+    (np.append(reference_edges(), math.nan), reference_edges(), None, "non-finite"),
+    (reference_edges(), reference_edges(), "late", "not a number"),
+    (reference_edges(), reference_edges(), 0.0, "no reference cycle"),
 ])
-def test_edge_errors_garbled(ref, fb, message):
+def test_edge_errors_garbled(ref, fb, end, message):
     with pytest.raises(MeasureError, match=message):
-        measure.edge_errors(ref, fb)
+        measure.edge_errors(ref, fb, end=end)
 
 
 # lock
@@ -400,11 +423,41 @@ def test_lock_only_last_count_matter():
     assert result["phase_error"] == pytest.approx(-20e-12, rel=1e-12)
 
 
+@pytest.mark.parametrize("position", [0, 15, 16, 31])
+def test_lock_slip_fails(position):
+    errors = settled()
+    errors[32 + position] = math.nan
+    result = measure.lock(errors)
+    assert result["slips"] == 1
+    assert result["locked"] is False
+    assert result["phase_error"] == pytest.approx(40e-12, abs=2e-13)
+
+
+def test_lock_slip_before_window_is_ignored():
+    errors = settled()
+    errors[31] = math.nan
+    result = measure.lock(errors)
+    assert result["slips"] == 0
+    assert result["locked"] is True
+
+
+def test_lock_slipped_half():
+    errors = settled()
+    errors[32:48] = math.nan
+    result = measure.lock(errors)
+    assert result["locked"] is False
+    assert result["drift"] == math.inf
+
+
 def test_lock_garbled():
     with pytest.raises(MeasureError, match="at least 32"):
         measure.lock(settled(count=31))
-    with pytest.raises(MeasureError, match="non-finite"):
-        measure.lock(np.append(settled(), math.nan))
+    with pytest.raises(MeasureError, match="infinite"):
+        measure.lock(np.append(settled(), math.inf))
+    with pytest.raises(MeasureError, match="slipped"):
+        measure.lock(np.full(32, math.nan))
+    with pytest.raises(MeasureError, match="not numeric"):
+        measure.lock(["late"] * 32)
     with pytest.raises(MeasureError, match="even"):
         measure.lock(settled(), count=31)
     with pytest.raises(MeasureError, match="positive"):

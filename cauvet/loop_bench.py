@@ -12,21 +12,21 @@ from cauvet.spice import ROOT, SimulationError
 N = 5
 T_REF = 10e-9
 T_TARGET = T_REF / N
-INITIAL_ERROR = 400e-12
+INITIAL_STEPS = 11
 RELEASE = 6e-9
 SETTLE_CYCLES = 14
 LOCK_CYCLES = 32
 STEP = 20e-12
+PRESET_BITS = 10
+# the bias settles in about 25 ns after en at typ and 35 ns at slow
+QUIET_LENGTH = 64e-9
+BIAS_SETTLED = 36e-9
 VVP = ROOT / "build/logic/loop_cosim.vvp"
-
-# default filter gains, from model.design_gains with g measured at typ
-KP_REGISTER = 70
-KI_REGISTER = 40
 
 BANDS = [f"c_{k}" for k in range(15)]
 FINE = [f"f1a_{k}" for k in range(8)] + [f"f1b_{k}" for k in range(8)] + [f"f2_{k}" for k in range(8)]
 TDC = [f"q_{k}" for k in range(32)] + ["sign"]
-SAVES = ["ref", "fb", "vdda#branch"] + FINE + BANDS
+SAVES = ["ref", "fb", "dith_clk", "vdda#branch"] + FINE + BANDS
 
 
 def decode_fine(levels):
@@ -38,7 +38,43 @@ def decode_fine(levels):
     return 8 * int(sum(f1a)) + int(sum(f2))
 
 
-def loop_deck(band, fine, ref_on, ref_start, stop):
+def preset_word(code):
+    """The 6.10 fixed-point preset word for a fractional fine code."""
+    if isinstance(code, bool) or not isinstance(code, (int, float, np.integer, np.floating)) or not 0 <= code < 64:
+        raise ValueError(f"preset code must lie in 0 to 64, not {code!r}")
+    return min(int(round(code * 2 ** PRESET_BITS)), 64 * 2 ** PRESET_BITS - 1)
+
+
+def fractional_code(periods, target):
+    """Fine code (with a fraction) whose mean period is target, between the two measured codes that bracket it.
+
+    The modulator dithers between neighbouring codes, so the mean period is the straight line
+    between their periods. periods maps consecutive codes to periods (s).
+    """
+    if not isinstance(periods, dict) or len(periods) < 2:
+        raise ValueError("at least two measured codes are needed")
+    codes = sorted(periods)
+    if any(not isinstance(code, (int, np.integer)) or isinstance(code, bool) for code in codes):
+        raise ValueError(f"codes must be whole numbers, not {codes!r}")
+    values = np.array([periods[code] for code in codes], dtype=float)
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise ValueError("periods must be positive and finite")
+    target = float(target)
+    for low, high, first, second in zip(codes, codes[1:], values, values[1:]):
+        if high == low + 1 and second > first and first <= target <= second:
+            return low + (target - first) / (second - first)
+    raise ValueError(f"no pair of neighbouring codes brackets {target * 1e12:.2f} ps with a rising period")
+
+
+def fine_step(periods):
+    """Mean period step (s) a code over the measured codes."""
+    codes = sorted(periods)
+    if len(codes) < 2 or codes[-1] == codes[0]:
+        raise ValueError("at least two different codes are needed")
+    return (periods[codes[-1]] - periods[codes[0]]) / (codes[-1] - codes[0])
+
+
+def loop_deck(band, fine, ref_on, ref_start, stop, gains):
     vdd = spice.vdd()
     lines = ["cauvet transistor loop"]
     lines += spice.header_lines()
@@ -48,7 +84,7 @@ def loop_deck(band, fine, ref_on, ref_start, stop):
         f'.include "{ROOT / "spice/cauvet_analog.spice"}"',
         f'.include "{spice.STDCELLS}"',
         "",
-        "* the macro and its code drivers are measured on vdda",
+        "* the macro, its code drivers and the buffers of its outputs to the logic are measured on vdda",
         f"vdda vdda 0 {vdd}",
         f"vio vio 0 {vdd}",
         "",
@@ -80,7 +116,7 @@ def loop_deck(band, fine, ref_on, ref_start, stop):
         "* logic inputs through kit buffers",
     ]
     for name in TDC + ["dith_clk"]:
-        lines.append(f"xin_{name} {name}_b {name} vio 0 sg13g2_buf_2")
+        lines.append(f"xin_{name} {name}_b {name} vdda 0 sg13g2_buf_2")
     lines += [
         f"ainputs [ref rst_n " + " ".join(f"{n}_b" for n in ["dith_clk"] + TDC) + "]",
         "+ [ref_d rst_d " + " ".join(f"{n}_d" for n in ["dith_clk"] + TDC) + "] input_bridge",
@@ -92,7 +128,8 @@ def loop_deck(band, fine, ref_on, ref_start, stop):
         "+ [clr_d " + " ".join(f"c_{k}_d" for k in range(14, -1, -1)),
         "+ " + " ".join(f"{n}_d" for n in _fine_msb_first()) + "] logic",
         f'.model logic d_cosim simulation="ivlng" delay=150p',
-        f'+ sim_args=["{VVP}" "+band={band}" "+fine={fine}" "+kp={KP_REGISTER}" "+ki={KI_REGISTER}"]',
+        f'+ sim_args=["{VVP}" "+band={band}" "+fine={preset_word(fine)}" "+kp={gains["kp"]}" "+ki={gains["ki"]}"'
+        f' "+gear={gains["gear"]}"]',
         "",
         "* code lines through kit buffers",
         "aoutputs [clr_d " + " ".join(f"{n}_d" for n in BANDS + FINE) + "]",
@@ -123,15 +160,15 @@ def _fine_msb_first():
             + [f"f2_{k}" for k in range(7, -1, -1)])
 
 
-def run_loop(folder, name, band, fine, ref_on, ref_start, stop):
-    deck, saves = loop_deck(band, fine, ref_on, ref_start, stop)
+def run_loop(folder, name, band, fine, ref_on, ref_start, stop, gains):
+    deck, saves = loop_deck(band, fine, ref_on, ref_start, stop, gains)
     spice.run(deck, folder, name)
     (folder / "loop.dat").rename(folder / f"{name}.dat")
     return spice.read_wrdata(folder / f"{name}.dat", saves)
 
 
 def preset_codes():
-    """Band and fine code whose period lies nearest T_TARGET, from this corner's own DCO.
+    """Band, and the periods of the fine codes around T_TARGET, from this corner's own DCO.
 
     The bare DCO is measured with the dco bench's 10 ps step, not the loop's 20 ps: the loop
     deck's many events keep its actual step near 10 ps, and a 20 ps preset came 3 codes low.
@@ -163,7 +200,7 @@ def preset_codes():
         if code not in (min(periods), max(periods)) or code in (0, 63):
             break
         estimate = code + (3 if code == max(periods) else -3)
-    return band, code, periods[code]
+    return band, periods
 
 
 def reference_delay(folder):
@@ -198,6 +235,17 @@ def rising_edges(data, node):
     return measure.crossings(data["time"], data[node], spice.vdd() / 2, "rise")
 
 
+def dith_phase(ref_edges, dith_edges):
+    """Median time (s) from a reference edge to the next rising dith_clk edge, over the given edges."""
+    ref = measure._edges("reference edges", ref_edges, 1)
+    dith = measure._edges("dith_clk edges", dith_edges, 2)
+    after = np.searchsorted(dith, ref)
+    inside = after < dith.size
+    if not np.any(inside):
+        raise measure.MeasureError("no dith_clk edge follows a reference edge")
+    return float(np.median(dith[after[inside]] - ref[inside]))
+
+
 def analyse(folder, plot=None):
     """Lock, phase error and power of a finished closed-loop run in folder."""
     setup = json.loads((folder / "loop.json").read_text())
@@ -205,28 +253,48 @@ def analyse(folder, plot=None):
     ref = rising_edges(data, "ref")
     fb = rising_edges(data, "fb")
     ref = ref[ref > setup["ref_start"] + 0.5 * T_REF]
-    errors = measure.edge_errors(ref, fb)
+    errors = measure.edge_errors(ref, fb, end=data["time"][-1])
     if errors.size < LOCK_CYCLES + 1:
         raise SimulationError(f"only {errors.size} comparisons in the closed-loop run")
     verdict = measure.lock(errors)
-    window = (ref[-LOCK_CYCLES - 1], ref[-1])
+    cycles = ref[:errors.size]
+    window = (cycles[-LOCK_CYCLES] - 0.5 * T_REF, cycles[-1] + 0.5 * T_REF)
     power = measure.average_power(data["time"], data["vdda#branch"], setup["vdd"], *window)
 
     print(f"initial_error_ps = {errors[0] * 1e12:.2f}")
     print(f"worst_error_ps = {verdict['worst'] * 1e12:.2f}")
     print(f"drift_ps = {verdict['drift'] * 1e12:.2f}")
+    print(f"slips = {verdict['slips']}")
     print(f"cycles = {errors.size}")
     print(f"locked = {int(verdict['locked'])}")
     print(f"phase_error_ps = {verdict['phase_error'] * 1e12:.2f}")
+    # macro, code drivers and the buffers of the TDC outputs and dith_clk, all on vdda
     print(f"power_mw = {power * 1e3:.4f}")
 
-    np.savetxt(folder / "phase_error.txt", np.column_stack([ref[:errors.size], errors]))
+    np.savetxt(folder / "phase_error.txt", np.column_stack([cycles, errors]))
     if plot:
-        from cauvet import plots
-        levels = np.vstack([data[n] > setup["vdd"] / 2 for n in FINE]).T
+        from cauvet import model, plots
+
+        # the code lines are read at dith_clk's falling edges, half a cycle after they change,
+        # because lines that change together reach the DCO a few ps apart
+        samples = measure.crossings(data["time"], data["dith_clk"], setup["vdd"] / 2, "fall")
+        levels = np.vstack([np.interp(samples, data["time"], data[n]) > setup["vdd"] / 2 for n in FINE]).T
         codes = np.array([decode_fine(row) for row in levels])
-        plots.lock_transient(plot, ref[:errors.size], errors, data["time"], codes,
-                             title=f"Transistor loop, {setup['corner']}, N = {N}")
+        # the model starts from the run's first error and preset, and locks on the run's mean code
+        plant = model.PLANTS[setup["corner"]]
+        judged = (samples > window[0]) & (samples < window[1])
+        lock_code = float(np.mean(codes[judged]))
+        dith = rising_edges(data, "dith_clk")
+        dith = dith[(dith > window[0]) & (dith < window[1])]
+        phase = dith_phase(cycles[-LOCK_CYCLES:], dith)
+        prediction = model.simulate(
+            plant.tau, plant.width, plant.centre, setup["fine_step"], N, float(errors[0]),
+            setup["kp"], setup["ki"], setup["gear"], lock_code, setup["fine"], phase,
+            steps=errors.size, sweep=plant.sweep)
+        prediction = prediction._replace(time=prediction.time + cycles[0],
+                                         code_time=prediction.code_time + cycles[0])
+        plots.lock_transient(plot, cycles, errors, samples, codes, model=prediction,
+                             title=f"Transistor loop (schematic) and model, {setup['corner']}, N = {N}")
 
 
 def main(argv=None):
@@ -238,26 +306,55 @@ def main(argv=None):
         analyse(Path(args.analyse), args.plot)
         return 0
 
-    folder = spice.run_folder("loop")
-    band, fine, period = preset_codes()
-    print(f"preset_band = {band}")
-    print(f"preset_fine = {fine}")
-    print(f"preset_period_ps = {period * 1e12:.3f}")
+    from cauvet import model
 
-    # feedback edges with the reference held low
-    quiet = run_loop(folder, "loop_quiet", band, fine, False, 0.0, RELEASE + 30e-9)
+    folder = spice.run_folder("loop")
+    print("step 1 of 3: preset codes from the DCO", flush=True)
+    band, periods = preset_codes()
+    fine = fractional_code(periods, T_TARGET)
+    step = fine_step(periods)
+    plant = model.PLANTS[spice.corner()]
+    gains = model.loop_defaults(plant.tau, step, N)
+    gains = dict(kp=gains.kp_register, ki=gains.ki_register, gear=gains.gear_cycles)
+    print(f"preset_band = {band}")
+    print(f"fine_step_ps = {step * 1e12:.3f}")
+    print(f"loop_gain = {N * step / plant.tau:.4f}")
+    print(f"kp_register = {gains['kp']}")
+    print(f"ki_register = {gains['ki']}")
+    print(f"gear_cycles = {gains['gear']}")
+
+    # feedback edges with the reference held low, at the preset's whole code
+    print("step 2 of 3: the loop with the reference held low", flush=True)
+    quiet = run_loop(folder, "loop_quiet", band, fine, False, 0.0, RELEASE + QUIET_LENGTH, gains)
     fb_quiet = rising_edges(quiet, "fb")
     later = fb_quiet[fb_quiet > RELEASE + 16e-9]
-    if later.size == 0:
-        raise SimulationError("the divider gave no feedback edge with the reference held low")
-    delay = reference_delay(folder)
-    ref_start = later[0] - T_REF - INITIAL_ERROR - delay
+    dith_quiet = rising_edges(quiet, "dith_clk")
+    settled = dith_quiet[dith_quiet > RELEASE + BIAS_SETTLED]
+    if later.size == 0 or settled.size < 6:
+        raise SimulationError(f"the divider gave {later.size} feedback edges and {settled.size} dith_clk"
+                              " edges after the bias settled with the reference held low")
 
-    # closed loop
-    stop = ref_start + (SETTLE_CYCLES + LOCK_CYCLES + 2.5) * T_REF
-    run_loop(folder, "loop_closed", band, fine, True, ref_start, stop)
+    # the whole deck's period at the preset's whole code corrects the bare DCO's preset
+    whole = int(np.floor(fine))
+    loop_period = float(settled[-1] - settled[0]) / (2 * (settled.size - 1))
+    correction = (periods[whole] - loop_period) / step
+    print(f"preset_fine_bare = {fine:.4f}")
+    print(f"loop_period_ps = {loop_period * 1e12:.3f}")
+    print(f"bare_period_ps = {periods[whole] * 1e12:.3f}")
+    fine = float(np.clip(fine + correction, 0.0, 63.999))
+    print(f"preset_fine = {fine:.4f}")
+    delay = reference_delay(folder)
+    initial_error = INITIAL_STEPS * plant.tau
+    ref_start = later[0] - T_REF - initial_error - delay
+    print(f"initial_error_set_ps = {initial_error * 1e12:.1f}")
+
+    # closed loop, with half a period after the last reference edge so that its cycle is whole
+    print(f"step 3 of 3: the closed loop, {SETTLE_CYCLES + LOCK_CYCLES} reference cycles", flush=True)
+    stop = ref_start + (SETTLE_CYCLES + LOCK_CYCLES + 2.7) * T_REF
+    run_loop(folder, "loop_closed", band, fine, True, ref_start, stop, gains)
     (folder / "loop.json").write_text(json.dumps(dict(
-        corner=spice.corner(), vdd=spice.vdd(), band=band, fine=fine, ref_start=ref_start)))
+        corner=spice.corner(), vdd=spice.vdd(), band=band, fine=fine, fine_step=step,
+        ref_start=ref_start, **gains)))
     analyse(folder, args.plot)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     print(f"cpu_s = {cpu:.0f}")
@@ -267,6 +364,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (SimulationError, measure.MeasureError) as error:
+    except (SimulationError, measure.MeasureError, ValueError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,3 +1,4 @@
+import bisect
 import math
 from collections import deque
 from typing import NamedTuple
@@ -7,15 +8,71 @@ import numpy as np
 from scipy.optimize import brentq
 
 F_REF = 100e6
-TAU = 20e-12
-# the logic sets a new code on the third dith_clk edge after the reference edge,
-# which is two whole dith_clk periods past the first edge at or after it
-CROSSING_CYCLES = 2
+T_REF = 1.0 / F_REF
+RATIOS = (4, 5, 6)
+OUTCOMES = ("taken", "missed")
 TDC_RANGE = 32
 CODE_MAX = 63
 KP_UNIT = 2.0 ** -8
 KI_UNIT = 2.0 ** -12
 REGISTER_MAX = 255
+OUTPUT_BITS = 10
+INTEGRATOR_BITS = 12
+# the integrator clamps at 64 - 2^-12, so y at 63 + 1023/1024
+TOP = (CODE_MAX + 1 << INTEGRATOR_BITS) - 1
+GEAR_LIMIT = 3
+GEAR_MAX = 63
+# from 11 TDC steps the gear last holds at sample 9, and from a saturated TDC at sample 13
+GEAR_CYCLES = 32
+# ki/kp well under the 50 degree bound: a larger integral step leaves a windup that ramps the
+# phase through the TDC's zero bin for the whole lock window (doc/failures/model-zero-bin-ramp)
+INTEGRAL_RATIO = 0.008
+# an edge this close to the write, in dith_clk periods, counts as coinciding with it and is not taken
+COINCIDENCE = 1e-9
+
+
+class Plant(NamedTuple):
+    tau: float
+    width: float
+    centre: float
+    fine_step: float
+    sweep: tuple = None
+
+
+def first_cut_sweep(scale):
+    """Transfer of the first-cut TDC as a sweep table (delay s, count, sign), its gate delay scaled by scale.
+
+    One count with the arbiter's sign from -70 to +60 ps at typ, then a count every 35 ps. The
+    sign is taken to turn at the band's centre.
+    """
+    tau, low, high = 35e-12 * scale, -70e-12 * scale, 60e-12 * scale
+    delay = np.arange(low - 34 * tau, high + 34 * tau, 1e-12)
+    beyond = np.where(delay >= high, delay - high, np.where(delay < low, low - delay, -1.0))
+    # rounded before the floor so that a point on a bin edge reads the higher count
+    count = np.where(beyond < 0, 1, 2 + np.floor(np.round(np.maximum(beyond, 0.0) / tau, 9)))
+    sign = (delay > 0.5 * (low + high)).astype(int)
+    return delay, np.minimum(count, TDC_RANGE).astype(int), sign
+
+
+# plant of each corner
+FIRST_CUT = {
+    # tdc bench sweep of the first-cut TDC at typ (doc/failures/tdc-start-stop), dco bench at typ
+    "typ": Plant(tau=35e-12, width=0.0, centre=-5e-12, fine_step=4.3e-12, sweep=first_cut_sweep(1.0)),
+    # tdc scaled from typ by the gate delay (1.5), not measured; fine step the largest mean step
+    # of the sign-off run of commit 0939a13
+    "slow": Plant(tau=52.5e-12, width=0.0, centre=-7.5e-12, fine_step=5.9e-12, sweep=first_cut_sweep(1.5)),
+    # tdc scaled by 0.65, not measured; fine step the smallest mean step of the same run
+    "fast": Plant(tau=22.75e-12, width=0.0, centre=-3.25e-12, fine_step=3.0e-12, sweep=first_cut_sweep(0.65)),
+}
+
+# target of the TDC with balanced start and stop paths, scaled at the corners, not measured yet
+BALANCED = {
+    "typ": FIRST_CUT["typ"]._replace(tau=20e-12, width=20e-12, centre=0.0, sweep=None),
+    "slow": FIRST_CUT["slow"]._replace(tau=30e-12, width=30e-12, centre=0.0, sweep=None),
+    "fast": FIRST_CUT["fast"]._replace(tau=13e-12, width=13e-12, centre=0.0, sweep=None),
+}
+
+PLANTS = FIRST_CUT
 
 
 class LinearLoop(NamedTuple):
@@ -30,8 +87,16 @@ class GainDesign(NamedTuple):
     ki: float
     kp_register: int
     ki_register: int
-    bandwidth_hz: float
-    phase_margin_deg: float
+    delay: dict
+    bandwidth_hz: dict
+    phase_margin_deg: dict
+
+
+class LoopDefaults(NamedTuple):
+    kp_register: int
+    ki_register: int
+    gear_cycles: int
+    design: GainDesign
 
 
 class Transient(NamedTuple):
@@ -39,22 +104,29 @@ class Transient(NamedTuple):
     x: np.ndarray
     e: np.ndarray
     y: np.ndarray
+    integrator: np.ndarray
     code_time: np.ndarray
     code: np.ndarray
 
 
-def _positive(name, value):
+# input checks
+
+def _number(name, value):
     if isinstance(value, bool) or not isinstance(value, (int, float, np.integer, np.floating)):
         raise ValueError(f"{name} must be a number, not {value!r}")
-    if not math.isfinite(value) or value <= 0:
-        raise ValueError(f"{name} must be positive and finite, not {value!r}")
+    if not math.isfinite(value):
+        raise ValueError(f"{name} must be finite, not {value!r}")
+    return float(value)
+
+
+def _positive(name, value):
+    if _number(name, value) <= 0:
+        raise ValueError(f"{name} must be positive, not {value!r}")
     return float(value)
 
 
 def _gain(name, value):
-    if isinstance(value, bool) or not isinstance(value, (int, float, np.integer, np.floating)):
-        raise ValueError(f"{name} must be a number, not {value!r}")
-    if not math.isfinite(value) or value < 0:
+    if _number(name, value) < 0:
         raise ValueError(f"{name} must be zero or positive, not {value!r}")
     return float(value)
 
@@ -65,23 +137,150 @@ def _count(name, value, low, high):
     return int(value)
 
 
+def _ratio(N):
+    if isinstance(N, bool) or not isinstance(N, (int, np.integer)) or N not in RATIOS:
+        raise ValueError(f"N must be 4, 5 or 6, not {N!r}")
+    return int(N)
+
+
 def _code(name, value):
     if _gain(name, value) > CODE_MAX:
         raise ValueError(f"{name} must lie in 0 to {CODE_MAX}, not {value!r}")
     return float(value)
 
 
-def code_delay(N, crossing_cycles=CROSSING_CYCLES):
-    """Delay from the filter's reference edge to the DCO, in reference periods (dith_clk is two DCO periods)."""
-    N = _count("N", N, 4, 6)
-    crossing_cycles = _count("crossing_cycles", crossing_cycles, 0, 64)
-    return 2.0 * crossing_cycles / N
+def _outcome(outcome):
+    if outcome not in OUTCOMES:
+        raise ValueError(f"outcome must be 'taken' or 'missed', not {outcome!r}")
+    return outcome
 
 
-def _polynomials(g, kp, ki, N, crossing_cycles):
-    # x[n+1] = x[n] + g*tau*((1-a)*y[n-1-k] + a*y[n-2-k]), so the code path is
-    # ((1-a)*z + a) / z^(2+k) and the filter is kp + ki/(z-1)
-    whole, fraction = divmod(code_delay(N, crossing_cycles), 1.0)
+# tdc
+
+def _sweep_table(sweep):
+    try:
+        delay, count, sign = (np.asarray(column, dtype=float).ravel() for column in sweep)
+    except (TypeError, ValueError):
+        raise ValueError("sweep must be three columns: delay (s), count and sign") from None
+    if not delay.size == count.size == sign.size or delay.size < 2:
+        raise ValueError(f"sweep columns must have one equal length of at least 2, not "
+                         f"{delay.size}, {count.size} and {sign.size}")
+    if not np.all(np.isfinite(delay)) or not np.all(np.isfinite(count)) or not np.all(np.isfinite(sign)):
+        raise ValueError("sweep holds a value that is not finite")
+    if np.any(count != np.round(count)) or np.any(count < 0) or np.any(count > TDC_RANGE):
+        raise ValueError(f"sweep counts must be whole numbers from 0 to {TDC_RANGE}")
+    if np.any((sign != 0) & (sign != 1)):
+        raise ValueError("sweep signs must be 0 or 1")
+    order = np.argsort(delay, kind="stable")
+    delay, count, sign = delay[order], count[order], sign[order]
+    if np.any(np.diff(delay) == 0):
+        raise ValueError("a delay appears twice in the sweep")
+    return delay, np.where(sign == 1, count, -count).astype(int)
+
+
+def make_tdc(tau, width, centre, sweep=None):
+    """TDC word e(x) for x = feedback minus reference (s).
+
+    Without a sweep: 0 while |x - centre| < width/2, then one count more every tau, up to 32,
+    with the sign of x - centre. With a sweep (delay, count, sign) the nearest swept delay is
+    read, and an x beyond the sweep is refused unless the sweep ends saturated there.
+    """
+    tau = _positive("tau", tau)
+    width = _gain("width", width)
+    centre = _number("centre", centre)
+
+    if sweep is None:
+        half = 0.5 * width
+
+        def tdc(x):
+            offset = x - centre
+            size = abs(offset)
+            if size < half:
+                return 0
+            count = min(1 + math.floor(round((size - half) / tau, 9)), TDC_RANGE)
+            return count if offset > 0 else -count
+        return tdc
+
+    delay, signed = _sweep_table(sweep)
+    points, words = delay.tolist(), signed.tolist()
+    low_saturated, high_saturated = words[0] == -TDC_RANGE, words[-1] == TDC_RANGE
+
+    def tdc(x):
+        if x < points[0] and not low_saturated or x > points[-1] and not high_saturated:
+            raise ValueError(f"x = {x * 1e12:.1f} ps lies beyond the TDC sweep, "
+                             f"{points[0] * 1e12:.1f} to {points[-1] * 1e12:.1f} ps")
+        i = bisect.bisect_left(points, x)
+        if i == 0:
+            return words[0]
+        if i == len(points):
+            return words[-1]
+        return words[i] if points[i] - x < x - points[i - 1] else words[i - 1]
+    return tdc
+
+
+# crossing
+
+def dith_period(N):
+    return 2.0 * T_REF / _ratio(N)
+
+
+def _phase(N, phase):
+    return _number("phase", phase) % dith_period(N)
+
+
+def first_edge(N, phase):
+    """Delay (s) from the write on the falling reference edge to the first dith_clk edge after it.
+
+    dith_clk's rising edges fall at phase + k*2T/N from the rising reference edge.
+    """
+    period = dith_period(N)
+    phase = _phase(N, phase)
+    edges = math.floor((0.5 * T_REF - phase) / period + COINCIDENCE) + 1
+    return phase + edges * period - 0.5 * T_REF
+
+
+def crossing_delay(N, phase, outcome="taken"):
+    """Delay (s) from the write to the code change: d0 is the first dith_clk edge after the write
+    (taken) or the one after it (missed), and the code moves on d2."""
+    extra = 2 if _outcome(outcome) == "taken" else 3
+    return first_edge(N, phase) + extra * dith_period(N)
+
+
+def _behind(N, phase):
+    # the feedback edge comes from the last DCO edge at or before the reference edge, and
+    # dith_clk edges fall on DCO edges, so the phase fixes the divider's share of a DCO period
+    period = T_REF / N
+    behind = (-phase) % period
+    return 0.0 if behind > period * (1 - COINCIDENCE) else behind
+
+
+def loop_delay(N, outcome="taken", phase=None):
+    """Delay (reference periods) from a sample to its code change, counted from the DCO edge behind
+    the feedback edge, so its fractional part is the share of the next feedback period lost.
+
+    At N = 5 the phase moves by one DCO period a reference cycle and the delay alternates, so its
+    mean is taken. Without a phase the worst phase is taken, which a grid of eighth dith_clk
+    periods finds because the delay only steps where an edge meets a DCO edge or the write.
+    """
+    N = _ratio(N)
+    _outcome(outcome)
+    if phase is None:
+        return max(loop_delay(N, outcome, k * dith_period(N) / 8) for k in range(8))
+    phase = _phase(N, phase)
+    cycles = 2 if N == 5 else 1
+    total = 0.0
+    for n in range(cycles):
+        shifted = (phase - n * T_REF) % dith_period(N)
+        total += 0.5 * T_REF + crossing_delay(N, shifted, outcome) + _behind(N, shifted)
+    return round(total / cycles / T_REF, 9)
+
+
+# linear loop
+
+def _polynomials(g, kp, ki, delay):
+    # x[n+1] = x[n] + g*tau*((1-a)*y[n-k] + a*y[n-k-1]) with delay = k + a, so the code path is
+    # ((1-a)*z + a) / z^(k+1) and the filter is kp + ki/(z-1)
+    whole, fraction = divmod(delay, 1.0)
     whole = int(whole)
     # without ki the filter's pole at z = 1 is left out, because a cancelled pair there reads as unstable
     if ki > 0:
@@ -89,9 +288,9 @@ def _polynomials(g, kp, ki, N, crossing_cycles):
     else:
         filter_num, filter_den = np.array([kp]), np.array([1.0])
     if fraction == 0:
-        path_num, path_den = np.array([1.0]), np.zeros(whole + 2)
+        path_num, path_den = np.array([1.0]), np.zeros(whole + 1)
     else:
-        path_num, path_den = np.array([1.0 - fraction, fraction]), np.zeros(whole + 3)
+        path_num, path_den = np.array([1.0 - fraction, fraction]), np.zeros(whole + 2)
     path_den[0] = 1.0
     num = g * np.polymul(filter_num, path_num)
     den = np.polymul(np.polymul([1.0, -1.0], filter_den), path_den)
@@ -138,19 +337,23 @@ def _figures(num, den, integrators, fref):
     return bandwidth * fref / (2 * np.pi), margin
 
 
-def linear_loop(g, kp, ki, N, crossing_cycles=CROSSING_CYCLES, fref=F_REF):
-    """Open and closed loop (z-domain, one reference period a sample), -3 dB bandwidth (Hz) and phase margin (degrees).
+def linear_loop(g, kp, ki, delay, fref=F_REF):
+    """Open and closed loop (one reference period a sample), -3 dB bandwidth (Hz) and phase margin (degrees).
 
-    The bandwidth is NaN when the closed loop is unstable.
+    kp and ki are in codes per TDC step and delay is loop_delay's, in reference periods. The
+    bandwidth is NaN when the closed loop is unstable.
     """
     g = _positive("g", g)
     kp = _gain("kp", kp)
     ki = _gain("ki", ki)
+    delay = _gain("delay", delay)
     fref = _positive("fref", fref)
     if kp == 0 and ki == 0:
         raise ValueError("kp and ki cannot both be zero")
+    if delay > 16:
+        raise ValueError(f"delay must be at most 16 reference periods, not {delay!r}")
 
-    num, den = _polynomials(g, kp, ki, N, crossing_cycles)
+    num, den = _polynomials(g, kp, ki, delay)
     integrators = 2 if ki > 0 else 1
     bandwidth, margin = _figures(num, den, integrators, fref)
     open_loop = control.TransferFunction(num, den, 1.0 / fref)
@@ -158,9 +361,9 @@ def linear_loop(g, kp, ki, N, crossing_cycles=CROSSING_CYCLES, fref=F_REF):
     return LinearLoop(open_loop, closed_loop, bandwidth, margin)
 
 
-def _proportional_for(g, ratio, N, crossing_cycles, bandwidth, fref):
+def _proportional_for(g, ratio, delay, bandwidth, fref):
     def miss(kp):
-        found = linear_loop(g, kp, ratio * kp, N, crossing_cycles, fref).bandwidth_hz
+        found = linear_loop(g, kp, ratio * kp, delay, fref).bandwidth_hz
         return (found if math.isfinite(found) else 10 * bandwidth) / bandwidth - 1.0
 
     # bracket from below, because a loop pushed near instability peaks and jumps in bandwidth
@@ -178,136 +381,222 @@ def _proportional_for(g, ratio, N, crossing_cycles, bandwidth, fref):
     return brentq(miss, low, high, xtol=1e-9)
 
 
-def _margin_for(g, ratio, N, crossing_cycles, bandwidth, fref):
-    kp = _proportional_for(g, ratio, N, crossing_cycles, bandwidth, fref)
-    return kp, linear_loop(g, kp, ratio * kp, N, crossing_cycles, fref).phase_margin_deg
+def _margin_for(g, ratio, delay, bandwidth, fref):
+    kp = _proportional_for(g, ratio, delay, bandwidth, fref)
+    return kp, linear_loop(g, kp, ratio * kp, delay, fref).phase_margin_deg
 
 
-def design_gains(g, N, bandwidth=5e6, phase_margin=55, crossing_cycles=CROSSING_CYCLES, fref=F_REF):
-    """Kp and Ki (codes per TDC step) for the bandwidth with at least the phase margin, and their registers.
+def design_gains(g, N, bandwidth=5e6, phase_margin=50, integral_ratio=None, fref=F_REF):
+    """Kp and Ki (codes per TDC step) for the bandwidth at the worse synchroniser outcome with at
+    least the phase margin at both, and their registers, with the delay, bandwidth and margin of
+    both outcomes.
 
-    The integral gain is the largest that keeps the margin 1 degree over the target. For the
-    registers (Kp in 2^-8, Ki in 2^-12) Ki starts at its nearest register and steps down until
-    the margin holds, and Kp takes the neighbouring register that lands nearest the bandwidth.
+    The worse outcome is the one with the longer worst-phase delay. Ki is integral_ratio*Kp, or
+    without one the largest that keeps the margin 1 degree over the target. For the registers Ki starts
+    at its nearest register and steps down until the margin holds at both outcomes, and Kp takes
+    the neighbouring register that lands nearest the bandwidth at the worse outcome.
     """
     g = _positive("g", g)
-    N = _count("N", N, 4, 6)
+    N = _ratio(N)
     bandwidth = _positive("bandwidth", bandwidth)
     phase_margin = _positive("phase_margin", phase_margin)
+    fref = _positive("fref", fref)
+    delays = {outcome: loop_delay(N, outcome) for outcome in OUTCOMES}
+    worse = max(OUTCOMES, key=lambda outcome: delays[outcome])
     target = phase_margin + 1.0
 
     def short(ratio):
-        return _margin_for(g, ratio, N, crossing_cycles, bandwidth, fref)[1] - target
+        return _margin_for(g, ratio, delays[worse], bandwidth, fref)[1] - target
 
-    if short(0.0) < 0:
-        raise ValueError(f"{phase_margin:g} degrees cannot be reached at {bandwidth / 1e6:g} MHz with g = {g:g}, N = {N}")
-    high = 0.01
-    while short(high) > 0:
-        high *= 2
-        if high > 1:
-            raise ValueError("phase margin does not fall with the integral gain")
-    ratio = brentq(short, 0.0, high, xtol=1e-7)
-    kp, _ = _margin_for(g, ratio, N, crossing_cycles, bandwidth, fref)
+    if integral_ratio is None:
+        if short(0.0) < 0:
+            raise ValueError(f"{phase_margin:g} degrees cannot be reached at {bandwidth / 1e6:g} MHz "
+                             f"with g = {g:g}, N = {N}")
+        high = 0.01
+        while short(high) > 0:
+            high *= 2
+            if high > 1:
+                raise ValueError("phase margin does not fall with the integral gain")
+        ratio = brentq(short, 0.0, high, xtol=1e-7)
+    else:
+        ratio = _gain("integral_ratio", integral_ratio)
+    kp, _ = _margin_for(g, ratio, delays[worse], bandwidth, fref)
     ki = ratio * kp
 
     # keep ki nearest its design value, then take the kp neighbour nearest the bandwidth
     best = None
     kp_nearest, ki_nearest = round(kp / KP_UNIT), round(ki / KI_UNIT)
-    for ki_register in range(ki_nearest, max(ki_nearest - 4, 0), -1):
+    for ki_register in range(ki_nearest, max(ki_nearest - 4, -1), -1):
         for kp_register in (kp_nearest - 1, kp_nearest, kp_nearest + 1):
             if not (1 <= kp_register <= REGISTER_MAX and ki_register <= REGISTER_MAX):
                 continue
-            loop = linear_loop(g, kp_register * KP_UNIT, ki_register * KI_UNIT, N, crossing_cycles, fref)
-            if not loop.phase_margin_deg >= phase_margin or not math.isfinite(loop.bandwidth_hz):
+            if ki_register == 0 and ratio > 0:
                 continue
-            miss = abs(loop.bandwidth_hz - bandwidth)
+            loops = {outcome: linear_loop(g, kp_register * KP_UNIT, ki_register * KI_UNIT, delays[outcome], fref)
+                     for outcome in OUTCOMES}
+            if not all(loop.phase_margin_deg >= phase_margin and math.isfinite(loop.bandwidth_hz)
+                       for loop in loops.values()):
+                continue
+            miss = abs(loops[worse].bandwidth_hz - bandwidth)
             if best is None or miss < best[0]:
-                best = (miss, kp_register, ki_register, loop)
+                best = (miss, kp_register, ki_register, loops)
         if best is not None:
             break
     if best is None:
-        raise ValueError(f"kp = {kp:.4f}, ki = {ki:.5f} do not fit the 8-bit gain registers")
-    _, kp_register, ki_register, loop = best
-    return GainDesign(kp, ki, kp_register, ki_register, loop.bandwidth_hz, loop.phase_margin_deg)
+        raise ValueError(f"kp = {kp:.4f}, ki = {ki:.5f} do not fit the 8-bit gain registers "
+                         f"with {phase_margin:g} degrees")
+    _, kp_register, ki_register, loops = best
+    return GainDesign(kp, ki, kp_register, ki_register, delays,
+                      {outcome: loops[outcome].bandwidth_hz for outcome in OUTCOMES},
+                      {outcome: loops[outcome].phase_margin_deg for outcome in OUTCOMES})
 
 
-def _tdc(x, tau):
-    count = math.floor(abs(x) / tau + 0.5)
-    return int(math.copysign(min(count, TDC_RANGE), x)) if count else 0
+def loop_defaults(tau, fine_step, N):
+    """Kp and Ki registers and gear cycles for the loop bench, from the measured tau and fine step (s)."""
+    g = _ratio(N) * _positive("fine_step", fine_step) / _positive("tau", tau)
+    design = design_gains(g, N, integral_ratio=INTEGRAL_RATIO)
+    return LoopDefaults(design.kp_register, design.ki_register, GEAR_CYCLES, design)
 
 
-def simulate(g, steps, x0, kp, ki, N, tau=TAU, lock_code=32.0, start_code=None,
-             crossing_cycles=CROSSING_CYCLES, dither=True, fref=F_REF):
-    """Lock transient over reference cycles, with the TDC, integer codes and the dith_clk modulator.
-
-    Time runs in DCO periods, and dith_clk edges fall on the even ones. The filter output made at
-    reference edge n+1 reaches the DCO crossing_cycles dith_clk cycles after the first dith_clk
-    edge at or past that reference edge. Every DCO period adds dT*(code - lock_code) to x, with
-    dT = g*tau/N. The filter output and the integrator are held within codes 0 to 63.
-    """
-    g = _positive("g", g)
-    steps = _count("steps", steps, 1, 10**7)
-    N = _count("N", N, 4, 6)
-    kp = _gain("kp", kp)
-    ki = _gain("ki", ki)
-    tau = _positive("tau", tau)
-    fref = _positive("fref", fref)
-    crossing_cycles = _count("crossing_cycles", crossing_cycles, 0, 64)
-    if not (isinstance(x0, (int, float, np.integer, np.floating)) and math.isfinite(x0)):
-        raise ValueError(f"x0 must be a finite time in seconds, not {x0!r}")
-    lock_code = _code("lock_code", lock_code)
-    start_code = lock_code if start_code is None else _code("start_code", start_code)
-
-    fine_step = g * tau / N
-    periods = steps * N
-    cycles = (periods + 1) // 2
-    x = np.empty(steps)
-    e = np.empty(steps, dtype=int)
-    y = np.empty(steps)
-    code = np.empty(cycles, dtype=int)
-
-    # pending filter outputs as (dith_clk cycle of arrival, value)
-    arrivals = deque()
-    applied = float(start_code)
-    residue = 0.0
-    integrator = float(start_code)
-    phase = float(x0)
-    cycle = 0
-
-    for n in range(steps):
-        x[n] = phase
-        e[n] = _tdc(phase, tau)
-        y[n] = min(max(integrator - kp * e[n], 0.0), CODE_MAX)
-        integrator = min(max(integrator - ki * e[n], 0.0), CODE_MAX)
-        arrivals.append((((n + 1) * N + 1) // 2 + crossing_cycles, y[n]))
-
-        # modulator, one code a dith_clk cycle, over this reference period's DCO periods
-        while 2 * cycle < (n + 1) * N:
-            while arrivals and arrivals[0][0] <= cycle:
-                applied = arrivals.popleft()[1]
-            if dither:
-                whole = math.floor(applied)
-                residue += applied - whole
-                carry = residue >= 1.0
-                residue -= carry
-                code[cycle] = min(whole + carry, CODE_MAX)
-            else:
-                code[cycle] = math.floor(applied)
-            cycle += 1
-
-        first, last = n * N, (n + 1) * N
-        codes = code[np.arange(first, last) // 2]
-        phase += fine_step * float(np.sum(codes - lock_code))
-
-    time = np.arange(steps) / fref
-    code_time = np.arange(cycles) * 2.0 / (N * fref)
-    return Transient(time, x, e, y, code_time, code)
-
-
-def step_response(g, steps, x0, kp, ki, N, crossing_cycles=CROSSING_CYCLES, fref=F_REF):
+def step_response(g, steps, x0, kp, ki, delay, fref=F_REF):
     """x[n] (s) of the linear loop after a phase error x0 at n = 0, codes held at the lock code before."""
-    loop = linear_loop(g, kp, ki, N, crossing_cycles, fref)
+    loop = linear_loop(g, kp, ki, delay, fref)
     num, den = loop.open_loop.num[0][0], loop.open_loop.den[0][0]
     error = control.TransferFunction(den, np.polyadd(den, num), 1.0 / fref)
     _, response = control.step_response(error, np.arange(steps) / fref)
     return x0 * np.asarray(response).ravel()
+
+
+# fixed point and cycle-by-cycle loop
+
+def preset_word(code):
+    """Fine code (0 to 63 + 1023/1024) as the 6.10 preset word, rounded to the nearest 2^-10."""
+    if _gain("preset", code) >= CODE_MAX + 1:
+        raise ValueError(f"preset must lie below {CODE_MAX + 1}, not {code!r}")
+    return min(round(code * (1 << OUTPUT_BITS)), TOP >> INTEGRATOR_BITS - OUTPUT_BITS)
+
+
+def _clamp(value):
+    return 0 if value < 0 else TOP if value > TOP else value
+
+
+def filter_step(integrator, e, kp, ki, hold=False):
+    """One filter sample: y (2^-10 codes) and the next integrator (2^-12 codes) from the integrator and e.
+
+    kp and ki are the registers (2^-8 and 2^-12 codes a TDC step).
+    """
+    output = _clamp(integrator - kp * e * (1 << INTEGRATOR_BITS - 8)) >> INTEGRATOR_BITS - OUTPUT_BITS
+    return output, integrator if hold else _clamp(integrator - ki * e)
+
+
+def modulate(word, accumulator):
+    """One dith_clk edge of the modulator: the code and the next 10-bit accumulator."""
+    whole, fraction = word >> OUTPUT_BITS, word & (1 << OUTPUT_BITS) - 1
+    total = accumulator + fraction
+    carry = total >> OUTPUT_BITS
+    return (CODE_MAX if whole == CODE_MAX else whole + carry), total & (1 << OUTPUT_BITS) - 1
+
+
+def gear_holds(n, e, gear_cycles):
+    """Whether the integrator is held for sample n (0 at the first comparison after release)."""
+    # the release edge is cycle 0 of the window and sample n is updated on edge n + 1
+    return n + 1 < gear_cycles and abs(e) >= GEAR_LIMIT
+
+
+def simulate(tau, width, centre, fine_step, N, x0, kp, ki, gear_cycles, lock_code, preset, phase,
+             steps=46, outcome="taken", sweep=None, dither=True):
+    """Lock transient from release, one DCO period at a time.
+
+    Sample n is the n-th rising reference edge after release (time n*T), x[n] its feedback minus
+    reference edge time. Each DCO period adds fine_step*(code - lock_code) to the phase error of
+    every later edge. dith_clk edges fall on every second DCO edge, at phase (s) after the
+    reference edge in lock, and move with the phase error as the DCO edges do. The release edge
+    (time -T/2) writes the preset, and until that word lands the DCO runs at the preset's integer
+    part with the modulator's accumulator at zero.
+    """
+    tdc = make_tdc(tau, width, centre, sweep)
+    fine_step = _positive("fine_step", fine_step)
+    N = _ratio(N)
+    x0 = _number("x0", x0)
+    kp = _count("kp", kp, 0, REGISTER_MAX)
+    ki = _count("ki", ki, 0, REGISTER_MAX)
+    gear_cycles = _count("gear_cycles", gear_cycles, 0, GEAR_MAX)
+    lock_code = _code("lock_code", lock_code)
+    preset = preset_word(preset)
+    phase = _phase(N, phase)
+    steps = _count("steps", steps, 1, 10 ** 6)
+    landing = 4 if _outcome(outcome) == "taken" else 6
+    if not isinstance(dither, bool):
+        raise ValueError(f"dither must be True or False, not {dither!r}")
+
+    period = T_REF / N
+    behind = _behind(N, phase)
+    # DCO edge j is a dith_clk edge when j - first is even, and edge n*N makes feedback edge n
+    first = round((phase + behind) / period) % 2
+    tolerance = COINCIDENCE * 2 * period
+
+    # deviation of each DCO edge from its lock time, from the dith_clk edge `start` on, with
+    # the edges before sample 0 at the preset's integer part
+    start = -2 * N - first
+    code = preset >> OUTPUT_BITS
+    deviation = [x0 + j * fine_step * (code - lock_code) for j in range(start, 1)]
+    pending = deque()
+    word, accumulator, running = preset, 0, False
+
+    def edge_time(j):
+        return j * period - behind + deviation[j - start]
+
+    code_time = [edge_time(j) for j in range(start, 0, 2)]
+    code_list = [code] * len(code_time)
+
+    def extend(j):
+        nonlocal word, accumulator, code, running
+        while start + len(deviation) <= j:
+            last = start + len(deviation) - 1
+            if (last - first) % 2 == 0:
+                while pending and pending[0][0] <= last:
+                    word = pending.popleft()[1]
+                    running = True
+                if running:
+                    code, accumulator = modulate(word, accumulator) if dither else (word >> OUTPUT_BITS, 0)
+                code_time.append(edge_time(last))
+                code_list.append(code)
+            deviation.append(deviation[-1] + fine_step * (code - lock_code))
+
+    def write(time, output):
+        nonlocal search
+        while True:
+            extend(search)
+            if edge_time(search) > time + tolerance:
+                break
+            search += 2
+        if search == start:
+            raise ValueError("the DCO edges before release lie after the release edge")
+        arrival = search + landing
+        if arrival <= start + len(deviation) - 2:
+            raise ValueError(f"a word written at {time * 1e9:.2f} ns would land on an edge already passed")
+        pending.append((arrival, output))
+
+    search = start
+    write(-0.5 * T_REF, preset)
+
+    x = np.empty(steps)
+    e = np.empty(steps, dtype=int)
+    y = np.empty(steps)
+    integrator_codes = np.empty(steps)
+    integrator = preset << INTEGRATOR_BITS - OUTPUT_BITS
+
+    for n in range(steps):
+        extend(n * N)
+        x[n] = deviation[n * N - start]
+        if abs(x[n]) >= 0.5 * T_REF:
+            raise ValueError(f"the phase error reached {x[n] * 1e9:.2f} ns at sample {n}, "
+                             f"where the model's sampling no longer holds")
+        e[n] = tdc(x[n])
+        integrator_codes[n] = integrator / (1 << INTEGRATOR_BITS)
+        output, integrator = filter_step(integrator, e[n], kp, ki, gear_holds(n, e[n], gear_cycles))
+        y[n] = output / (1 << OUTPUT_BITS)
+        write(n * T_REF + 0.5 * T_REF, output)
+
+    time = np.arange(steps) * T_REF
+    return Transient(time, x, e, y, integrator_codes, np.array(code_time), np.array(code_list, dtype=int))

@@ -94,9 +94,10 @@ Cases from the second reading
        reference period of delay, which a model with the filter's one sample alone
        omits. The same gains then give a wider loop with less phase margin.
      - Breaks the bandwidth and agreement rows.
-     - The model carries the crossing at dith_clk resolution (two whole dith_clk periods
-       after the first edge at or past the reference edge, as the logic does), and the
-       default gains are designed with it.
+     - The model carries the crossing at dith_clk resolution, as the logic does it, and
+       the default gains are designed with it. Since DR-18 the code moves two whole
+       dith_clk periods after the first dith_clk edge past the write on the falling
+       reference edge.
      - ``tests/test_model.py`` (the crossing delay and its cost in margin). The
        bandwidth rows come with the model bench.
    * - P-2
@@ -130,3 +131,129 @@ Cases from the second reading
      - The pair's difference is defined as 8 g, and the bandwidth row is computed from
        the gains that the simulated calibration produces.
      - Not built yet: the gain calibration, with CALRES checked against the plant's g.
+
+Findings of the review of the first transistor loop
+---------------------------------------------------
+
+The first transistor loop was read as a design review would read it, and the revised plan
+was reviewed again. DR-17 and DR-19 replace P-3, P-4 and P-5 above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-9
+     - Started 11 TDC steps late, the typ loop undershoots to -86 ps and drifts 42 ps
+       between the halves of its last 32 cycles. With ki at 0.028 of kp the integral
+       path's pole is about 20 cycles long, and an integer preset leaves up to half a
+       code for it to remove.
+     - Breaks lock_typical and lock_corners.
+     - The integrator preset has 10 fractional bits and is taken from the measured
+       periods. A gear shift holds the integrator in the first cycles after release
+       while the TDC reads 3 steps or more. The gains are designed at the measured tau,
+       fine step and latency.
+     - ``tests/test_model.py`` settles +-10 and +-11 TDC steps to the lock definition
+       within 46 cycles at N = 4, 5 and 6 with each corner's plant, both synchroniser
+       outcomes and preset errors of +-0.1 code. lock_typical on transistors, and
+       lock_corners once slow and fast are closed.
+   * - DR-10
+     - The model put the code change 0.8 reference periods after the write with tau =
+       20 ps, while the logic's crossing gives 0.93 to 1.13 periods and the TDC measured
+       35 ps.
+     - Breaks model_agreement and every model row.
+     - The model takes tau, the TDC's zero bin and the fine step of its corner, and the
+       logic's latency for both synchroniser outcomes. The behavioural loop uses the
+       same figures.
+     - ``tests/test_model.py`` compares the model's latency with the one that the
+       logic's crossing test measures in Icarus. The typ transistor transient is drawn
+       over the model's in ``doc/img/lock_transient.png``. model_agreement comes with
+       the model bench.
+   * - DR-11
+     - At N = 4 the synchroniser can take 15 ns while two hold words alternate every
+       10 ns, so a word can be rewritten while it is read.
+     - A phase hit of up to 275 ps in silicon, invisible in an event simulator.
+     - See DR-18.
+     - See DR-18.
+   * - DR-12
+     - The TDC reads one step from -70 to +60 ps and never zero, so the loop hunts by
+       one step near lock.
+     - Threatens lock_typical, phase_error and the jitter row.
+     - The start and stop paths are balanced for a zero bin about one tau wide around
+       zero delay, and the model uses the measured transfer.
+     - The tdc bench prints tau and the zero bin's width and centre at each corner;
+       ``tests/test_tdc_transfer.py`` checks that arithmetic.
+   * - DR-13
+     - Wire loads at 0.1 fF/um, an isolated wire, leave the slow corner at 545 MHz with
+       real loads, and fine1's extraction costs more.
+     - Breaks range_high at slow.
+     - Wire loads of 0.2 fF/um (0.3 in dense banks) on every net, T0 at most 0.85 ns at
+       typ, at least 700 MHz at slow on the schematic, and both interpolators' slew over
+       spacing within 1.5 to 3.
+     - Not built yet: the repairs of the DCO at every corner (``t0-budget`` and
+       ``dr8-slew-window`` in the pending list).
+   * - DR-14
+     - The bias's enable is the DCO's en, so every band change restarts the bias and
+       the first 22 % of a band-search window at slow runs starved.
+     - Breaks band search and lock_time.
+     - A bias_en port apart from the DCO's en.
+     - Not built yet: a transistor run of a band change in the product wiring.
+   * - DR-15
+     - The dco bench sweeps the fine codes of one band, while the rows count every
+       band.
+     - The fine rows are judged on less than they state.
+     - See DR-20.
+     - See DR-20.
+   * - DR-16
+     - Pairs more than 5 ns apart were dropped, so a slipped cycle shortened the lock
+       window instead of failing it.
+     - A false lock.
+     - Edges are paired by reference cycle, and a cycle with no feedback edge or with
+       two fails lock.
+     - ``tests/test_measure.py``: a planted slip and an extra edge at either end of the
+       window and in both orders of the edge lists.
+   * - DR-17
+     - At slow with fine1 extracted band 0 counts 15 of 16 edges at code 32, so band
+       search ends with no band though band 0 would lock at code 18.6.
+     - No lock at slow, N = 6.
+     - When even band 0 counts under 16, band 0 is taken and the loop acquires;
+       search_fail is set only if the code then stays at 0 for 16 cycles without lock.
+     - Not built yet: the band search and its logic bench case.
+   * - DR-18
+     - With two hold words a falling-edge write still rewrites the word being read at
+       N = 4, and a word written after a falling-edge capture carries the previous
+       error.
+     - Phase hits of up to 275 ps at N = 4; half a period more latency.
+     - Three hold words are written in turn on the falling reference edge, their slot
+       pointer crosses as a Johnson code through two flip-flops a bit, and y is formed
+       combinationally from the TDC word before that edge.
+     - ``tests/rtl/tb_crossing.sv`` sweeps dith_clk's phase in 16 steps or more at N =
+       4, 5 and 6, checks every code against the words written, and asserts that no
+       word is written inside its read window. The flow's timing of the path comes with
+       the flow.
+   * - DR-19
+     - A +-8 step written on the reference side straddles two reference cycles after
+       the crossing, so the readings give half or less of the true gain, and the 8 to 55
+       window is narrower than a band's shift.
+     - Breaks the bandwidth rows and lock_time.
+     - A step of 5 codes for exactly N dith_clk cycles, readings before the step and
+       after it has landed, and a window of 5 to 58 codes.
+     - Not built yet: the gain calibration, with a logic bench case that checks the
+       calibrated g against the plant's within 5 %.
+   * - DR-20
+     - Every band in the dco bench would take 900 to 1,300 core-minutes in CI.
+     - The CI budget.
+     - CI sweeps all 64 codes of bands 0, 1, 15 and the 500 MHz band, and codes 0 and 63
+       of every band; a make target sweeps every band outside CI and its result is
+       recorded.
+     - Not built yet: the dco bench still sweeps one band (the fine rows stay pending).
+   * - DR-21
+     - The jitter budget took its quantization term at slow and its TDC term at typ.
+     - The jitter row at the worst corner.
+     - Every term at the same corner and N from one model run, and tau at most 25 ps at
+       typ.
+     - The tdc bench's tau at every corner; the jitter row comes with the model bench.

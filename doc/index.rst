@@ -7,6 +7,7 @@ Cauvet
    blocks
    dco_bench
    loop_bench
+   model
    cpu_time
    design_review
    failures/index

@@ -1,12 +1,18 @@
 import math
+import re
+import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from cauvet import measure, model, plots
 
+ROOT = Path(__file__).resolve().parents[1]
 FREF = 100e6
-TAU = 20e-12
+T = 1 / FREF
+NS = 1e-9
+PS = 1e-12
 
 
 def hand_bandwidth(k):
@@ -20,11 +26,17 @@ def registers(design):
     return design.kp_register * model.KP_UNIT, design.ki_register * model.KI_UNIT
 
 
+def run_plant(plant, N, x0, kp, ki, gear_cycles, lock_code, preset, phase, **options):
+    return model.simulate(plant.tau, plant.width, plant.centre, plant.fine_step, N, x0, kp, ki, gear_cycles,
+                          lock_code, preset, phase, sweep=plant.sweep, **options)
+
+
 # linear loop
 
 def test_proportional_loop_by_hand():
-    # L = 0.2/(z(z-1)): |H| = 1/sqrt(2) where 0.8 c^2 - 2.4 c + 1.56 = 0, and |L| = 1 where sin(w/2) = 0.1
-    loop = model.linear_loop(1.0, 0.2, 0.0, 5, crossing_cycles=0)
+    # one period of delay: L = 0.2/(z(z-1)), |H| = 1/sqrt(2) where 0.8 c^2 - 2.4 c + 1.56 = 0,
+    # and |L| = 1 where sin(w/2) = 0.1
+    loop = model.linear_loop(1.0, 0.2, 0.0, 1.0)
     cosine = (3 - math.sqrt(1.2)) / 2
     assert loop.bandwidth_hz == pytest.approx(FREF * math.acos(cosine) / (2 * math.pi), rel=1e-6)
     assert loop.bandwidth_hz == pytest.approx(4.937e6, rel=1e-3)
@@ -33,32 +45,40 @@ def test_proportional_loop_by_hand():
 
 
 def test_proportional_loop_hand_formula():
-    assert model.linear_loop(1.0, 0.2, 0.0, 5, crossing_cycles=0).bandwidth_hz == pytest.approx(
-        hand_bandwidth(0.2), rel=1e-6)
-    assert model.linear_loop(1.0, 0.4, 0.0, 5, crossing_cycles=0).bandwidth_hz == pytest.approx(
-        hand_bandwidth(0.4), rel=1e-6)
+    assert model.linear_loop(1.0, 0.2, 0.0, 1.0).bandwidth_hz == pytest.approx(hand_bandwidth(0.2), rel=1e-6)
+    assert model.linear_loop(1.0, 0.4, 0.0, 1.0).bandwidth_hz == pytest.approx(hand_bandwidth(0.4), rel=1e-6)
+
+
+def test_loop_without_delay_by_hand():
+    # L = k/(z-1), H = k/(z - 1 + k): |H|^2 = 1/2 where cos w = (1 + (1-k)^2 - 2k^2) / (2(1-k))
+    k = 0.2
+    cosine = (1 + (1 - k) ** 2 - 2 * k ** 2) / (2 * (1 - k))
+    loop = model.linear_loop(1.0, k, 0.0, 0.0)
+    assert loop.bandwidth_hz == pytest.approx(FREF * math.acos(cosine) / (2 * math.pi), rel=1e-6)
+
+
+def test_half_period_delay_splits_the_path():
+    loop = model.linear_loop(1.0, 0.2, 0.0, 0.5)
+    assert np.allclose(loop.open_loop.num[0][0], [0.1, 0.1])
+    assert np.allclose(loop.open_loop.den[0][0], [1.0, -1.0, 0.0])
+
+
+def test_delay_costs_margin():
+    margins = [model.linear_loop(1.0, 0.15, 0.002, delay).phase_margin_deg for delay in np.arange(0, 3.01, 0.25)]
+    assert all(later < earlier for earlier, later in zip(margins, margins[1:]))
 
 
 def test_doubling_g_widens_the_loop():
-    narrow = model.linear_loop(1.0, 0.2, 0.0, 5, crossing_cycles=0)
-    wide = model.linear_loop(2.0, 0.2, 0.0, 5, crossing_cycles=0)
+    narrow = model.linear_loop(1.0, 0.2, 0.0, 1.0)
+    wide = model.linear_loop(2.0, 0.2, 0.0, 1.0)
     assert wide.bandwidth_hz == pytest.approx(16.02e6, rel=1e-3)
     assert wide.phase_margin_deg < narrow.phase_margin_deg
-    half = model.linear_loop(0.5, 0.2, 0.0, 5, crossing_cycles=0)
+    half = model.linear_loop(0.5, 0.2, 0.0, 1.0)
     assert half.bandwidth_hz < narrow.bandwidth_hz < wide.bandwidth_hz
 
 
-def test_doubling_g_widens_the_designed_loop():
-    kp, ki = registers(model.design_gains(1.0, 5))
-    one = model.linear_loop(1.0, kp, ki, 5)
-    two = model.linear_loop(2.0, kp, ki, 5)
-    half = model.linear_loop(0.5, kp, ki, 5)
-    assert half.bandwidth_hz < 0.7 * one.bandwidth_hz
-    assert two.bandwidth_hz > 1.4 * one.bandwidth_hz
-
-
 def test_transfer_functions_agree_with_figures():
-    loop = model.linear_loop(1.0, 0.15, 0.004, 5)
+    loop = model.linear_loop(1.0, 0.15, 0.004, 1.7)
     assert loop.open_loop.dt == pytest.approx(1 / FREF)
     w = 2 * math.pi * loop.bandwidth_hz / FREF
     closed = loop.closed_loop(np.exp(1j * w))
@@ -66,55 +86,286 @@ def test_transfer_functions_agree_with_figures():
     assert abs(loop.closed_loop(1.0)) == pytest.approx(1.0, rel=1e-9)
 
 
-@pytest.mark.parametrize("N, delay", [(4, 1.0), (5, 0.8), (6, 2 / 3)])
-def test_code_delay(N, delay):
-    assert model.code_delay(N) == pytest.approx(delay)
-    assert model.code_delay(N, crossing_cycles=3) == pytest.approx(1.5 * delay)
-    assert model.code_delay(N, crossing_cycles=0) == 0
-
-
-def test_crossing_delay_costs_margin():
-    margins = [model.linear_loop(1.0, 0.15, 0.004, 5, crossing_cycles=cycles).phase_margin_deg
-               for cycles in range(6)]
-    assert all(later < earlier for earlier, later in zip(margins, margins[1:]))
-
-
 def test_unstable_loop_has_no_bandwidth():
-    loop = model.linear_loop(1.0, 0.9, 0.0, 5)
+    loop = model.linear_loop(1.0, 0.9, 0.0, 2.0)
     assert math.isnan(loop.bandwidth_hz)
     assert loop.phase_margin_deg < 0
+
+
+# crossing latency
+
+@pytest.mark.parametrize("N, phase, first, taken, missed", [
+    # dith_clk edges at 1, 6, 11, 16 ns; the write at 5 ns
+    (4, 1 * NS, 1 * NS, 11 * NS, 16 * NS),
+    # edges at 1, 5, 9 ns: the one at the write is not taken
+    (5, 1 * NS, 4 * NS, 12 * NS, 16 * NS),
+    (5, 3 * NS, 2 * NS, 10 * NS, 14 * NS),
+    # edges at 1, 4.33, 7.67 ns
+    (6, 1 * NS, 8 / 3 * NS, 28 / 3 * NS, 38 / 3 * NS),
+    # an edge on the write itself waits a whole dith_clk period
+    (4, 0.0, 5 * NS, 15 * NS, 20 * NS),
+    (6, 5 * NS - 10 / 3 * NS, 10 / 3 * NS, 10 * NS, 40 / 3 * NS),
+])
+def test_crossing_delay(N, phase, first, taken, missed):
+    assert model.first_edge(N, phase) == pytest.approx(first, abs=1e-15)
+    assert model.crossing_delay(N, phase) == pytest.approx(taken, abs=1e-15)
+    assert model.crossing_delay(N, phase, "taken") == pytest.approx(taken, abs=1e-15)
+    assert model.crossing_delay(N, phase, "missed") == pytest.approx(missed, abs=1e-15)
+    assert model.crossing_delay(N, phase + model.dith_period(N)) == pytest.approx(taken, abs=1e-15)
+
+
+@pytest.mark.parametrize("N, taken, missed", [(4, 2.0, 2.5), (5, 1.7, 2.1), (6, 1.5, 11 / 6)])
+def test_worst_loop_delay(N, taken, missed):
+    assert model.loop_delay(N, "taken") == pytest.approx(taken, abs=1e-9)
+    assert model.loop_delay(N, "missed") == pytest.approx(missed, abs=1e-9)
+    phases = np.linspace(0, model.dith_period(N), 97, endpoint=False)
+    assert max(model.loop_delay(N, "taken", phase) for phase in phases) == pytest.approx(taken, abs=1e-9)
+
+
+def test_loop_delay_by_hand():
+    # N = 4, phase 1 ns: the feedback edge's DCO edge is 1.5 ns early, and 5 + 11 + 1.5 ns = 1.75 periods
+    assert model.loop_delay(4, "taken", 1 * NS) == pytest.approx(1.75)
+    # N = 5 alternates 5 + 12 + 1 and 5 + 10 + 1 ns, in either order
+    assert model.loop_delay(5, "taken", 1 * NS) == pytest.approx(1.7)
+    assert model.loop_delay(5, "taken", 3 * NS) == pytest.approx(1.7)
+    assert model.loop_delay(5, "missed", 1 * NS) == pytest.approx(2.1)
+
+
+# tdc transfer
+
+BALANCED_TDC = dict(tau=20 * PS, width=20 * PS, centre=0.0)
+
+
+@pytest.mark.parametrize("x, e", [
+    (0.0, 0), (9.9, 0), (-9.9, 0), (10.0, 1), (-10.0, -1), (29.9, 1), (30.0, 2), (-30.0, -2),
+    (609.9, 30), (610.0, 31), (629.9, 31), (630.0, 32), (2000.0, 32), (-2000.0, -32),
+])
+def test_tdc_zero_bin(x, e):
+    assert model.make_tdc(**BALANCED_TDC)(x * PS) == e
+
+
+@pytest.mark.parametrize("x, e", [(14.9, 0), (15.0, 1), (-4.9, 0), (-5.1, -1), (35.0, 2)])
+def test_tdc_zero_bin_off_centre(x, e):
+    assert model.make_tdc(20 * PS, 20 * PS, 5 * PS)(x * PS) == e
+
+
+def test_tdc_without_zero_bin():
+    tdc = model.make_tdc(35 * PS, 0.0, 0.0)
+    assert [tdc(x * PS) for x in (1, -1, 34, 36, -36)] == [1, -1, 1, 2, -2]
+
+
+FIRST_CUT_READINGS = [(0, 1), (-4, 1), (-6, -1), (-69, -1), (-71, -2), (59, 1), (61, 2), (93, 2), (97, 3),
+                      (-103, -2), (-107, -3), (1120, 32), (5000, 32), (-5000, -32)]
+
+
+def test_tdc_first_cut_sweep():
+    tdc = model.make_tdc(35 * PS, 0.0, -5 * PS, model.first_cut_sweep(1.0))
+    assert [tdc(x * PS) for x, _ in FIRST_CUT_READINGS] == [e for _, e in FIRST_CUT_READINGS]
+
+
+def test_tdc_sweep_in_either_order():
+    delay, count, sign = model.first_cut_sweep(1.0)
+    tdc = model.make_tdc(35 * PS, 0.0, -5 * PS, (delay[::-1], count[::-1], sign[::-1]))
+    assert [tdc(x * PS) for x, _ in FIRST_CUT_READINGS] == [e for _, e in FIRST_CUT_READINGS]
+
+
+def test_tdc_sweep_reads_nearest_point():
+    sweep = ([-20 * PS, 0.0, 20 * PS], [2, 0, 3], [0, 1, 1])
+    tdc = model.make_tdc(20 * PS, 20 * PS, 0.0, sweep)
+    assert [tdc(x * PS) for x in (-20, -11, -9, 9, 11, 20)] == [-2, -2, 0, 0, 3, 3]
+    with pytest.raises(ValueError, match="beyond the TDC sweep"):
+        tdc(25 * PS)
+
+
+@pytest.mark.parametrize("sweep, message", [
+    (([0.0, 1e-11], [1, 2, 3], [1, 1, 1]), "equal length"),
+    (([0.0, 1e-11], [1, 33], [1, 1]), "whole numbers"),
+    (([0.0, 1e-11], [1, 1.5], [1, 1]), "whole numbers"),
+    (([0.0, 1e-11], [1, 2], [1, 2]), "signs"),
+    (([0.0, math.nan], [1, 2], [1, 1]), "not finite"),
+    (([1e-11, 1e-11], [1, 2], [1, 1]), "twice"),
+    (([0.0], [1], [1]), "at least 2"),
+    ("delay count sign", "three columns"),
+])
+def test_tdc_garbled_sweep(sweep, message):
+    with pytest.raises(ValueError, match=message):
+        model.make_tdc(20 * PS, 0.0, 0.0, sweep)
+
+
+# fixed point
+
+def test_filter_by_hand():
+    # integrator 31.5 codes, e = 3, kp = 70/256 and ki = 40/4096 codes a step
+    integrator = round(31.5 * 4096)
+    output, following = model.filter_step(integrator, 3, 70, 40)
+    assert output == 31416
+    assert output / 1024 == 31.5 - 3 * 70 / 256
+    assert following == 128904
+    assert following / 4096 == 31.5 - 3 * 40 / 4096
+
+
+def test_filter_truncates_and_holds():
+    output, following = model.filter_step(round(31.5 * 4096) + 3, 0, 70, 40)
+    assert output == round(31.5 * 1024)
+    output, following = model.filter_step(round(31.5 * 4096), -2, 1, 7, hold=True)
+    assert output == round(31.5 * 1024) + 8
+    assert following == round(31.5 * 4096)
+
+
+def test_filter_clamps():
+    assert model.filter_step(100, 5, 200, 40) == (0, 0)
+    assert model.filter_step(model.TOP, -32, 255, 255) == (65535, model.TOP)
+    assert model.TOP == 64 * 4096 - 1
+
+
+def test_preset_word():
+    assert model.preset_word(31.37) == 32123
+    assert model.preset_word(63.9999) == 65535
+    assert model.preset_word(0) == 0
+
+
+def test_modulator_pattern():
+    word, accumulator, codes = round(31.25 * 1024), 0, []
+    for _ in range(8):
+        code, accumulator = model.modulate(word, accumulator)
+        codes.append(code)
+    assert codes == [31, 31, 31, 32] * 2
+    assert model.modulate(round(63.5 * 1024), 1000)[0] == 63
+
+
+# gear shift
+
+@pytest.mark.parametrize("n, e, gear_cycles, held", [
+    (0, 3, 32, True), (0, -3, 32, True), (0, 2, 32, False), (30, 5, 32, True), (31, 5, 32, False),
+    (0, 32, 0, False), (0, 3, 1, False), (9, 3, 11, True), (10, 3, 11, False),
+])
+def test_gear_window(n, e, gear_cycles, held):
+    assert model.gear_holds(n, e, gear_cycles) is held
+
+
+def test_gear_holds_the_integrator_in_a_run():
+    plant = model.BALANCED["typ"]
+    held = run_plant(plant, 5, 10 * plant.tau, 38, 40, 32, 31.37, 31.37, 0.5 * NS)
+    free = run_plant(plant, 5, 10 * plant.tau, 38, 40, 0, 31.37, 31.37, 0.5 * NS)
+    large = np.abs(held.e) >= 3
+    preset = model.preset_word(31.37) / 1024
+    first_small = np.flatnonzero(~large)[0]
+    assert np.all(held.integrator[:first_small + 1] == preset)
+    assert free.integrator[1] == preset - 10 * 40 / 4096
+
+
+# cycle-by-cycle loop
+
+@pytest.mark.parametrize("N", [4, 5, 6])
+@pytest.mark.parametrize("outcome", model.OUTCOMES)
+def test_simulated_code_change_follows_the_crossing(N, outcome):
+    # a frozen phase (tiny fine step) so the edges keep their places, kp alone moving the code
+    phase, x0 = 0.7 * NS, 3 * 20 * PS
+    run = model.simulate(20 * PS, 0.0, 0.0, 1e-21, N, x0, 255, 0, 0, 30.0, 30.0, phase, steps=3, outcome=outcome)
+    changed = run.code_time[np.flatnonzero(run.code != 30)[0]]
+    assert changed == pytest.approx(0.5 * T + model.crossing_delay(N, phase + x0, outcome), abs=1e-15)
+
+
+@pytest.mark.parametrize("plant", [model.FIRST_CUT["typ"], model.BALANCED["typ"]], ids=["first cut", "balanced"])
+def test_simulate_reads_the_start(plant):
+    for steps in (10, 11, -10, -11):
+        run = run_plant(plant, 5, steps * plant.tau, 40, 5, 32, 31.37, 31.37, 0.0, steps=2)
+        assert run.e[0] == steps
+        assert run.x[0] == steps * plant.tau
+
+
+def test_simulate_mean_code_is_filter_output():
+    run = model.simulate(20 * PS, 20 * PS, 0.0, 4 * PS, 5, 0.0, 0, 0, 0, 31.0, 31.37, 0.0, steps=400)
+    word = model.preset_word(31.37) / 1024
+    assert np.mean(run.code) == pytest.approx(word, abs=0.01)
+    assert set(np.unique(run.code)) == {31, 32}
+    assert run.x[-1] - run.x[0] == pytest.approx(399 * 5 * 4 * PS * (word - 31), abs=8 * PS)
+
+
+def test_simulate_without_modulator_holds_integer_part():
+    run = model.simulate(20 * PS, 20 * PS, 0.0, 4 * PS, 5, 0.0, 0, 0, 0, 31.0, 31.9, 0.0, steps=50, dither=False)
+    assert np.all(run.code == 31)
+    assert np.allclose(run.x, 0.0)
+
+
+def test_simulate_saturates_tdc():
+    for sign in (1, -1):
+        run = model.simulate(20 * PS, 20 * PS, 0.0, 4 * PS, 5, sign * 100 * 20 * PS, 40, 5, 32, 32.0, 32.0, 0.0, steps=2)
+        assert run.e[0] == sign * 32
+
+
+def test_simulate_timing_and_lengths():
+    run = model.simulate(20 * PS, 20 * PS, 0.0, 4 * PS, 5, 0.0, 40, 5, 32, 32.0, 32.0, 0.0, steps=10)
+    assert run.x.size == run.e.size == run.y.size == run.integrator.size == 10
+    assert run.time[1] == pytest.approx(10 * NS)
+    assert np.allclose(np.diff(run.code_time), 4 * NS)
+    assert run.code_time[-1] >= 9 * T - 4 * NS
+
+
+@pytest.mark.parametrize("N", [4, 5, 6])
+def test_simulate_follows_linear_step_response(N):
+    # a fine TDC and fine step keep quantization small, and a quarter period more delay misses by 1.7 ps or more
+    tau, fine_step, x0 = 1 * PS, 0.25 * PS, 25 * PS
+    g = N * fine_step / tau
+    phase = 0.3 * NS
+    run = model.simulate(tau, tau, 0.0, fine_step, N, x0, 60, 16, 0, 31.5, 31.5, phase, steps=40)
+    delay = model.loop_delay(N, "taken", phase)
+    linear = model.step_response(g, 40, x0, 60 * model.KP_UNIT, 16 * model.KI_UNIT, delay)
+    later = model.step_response(g, 40, x0, 60 * model.KP_UNIT, 16 * model.KI_UNIT, delay + 0.25)
+    assert np.max(np.abs(run.x - linear)) < 1.2 * PS
+    assert np.max(np.abs(run.x - later)) > 1.5 * PS
+    assert np.min(linear) < -3 * PS
+
+
+@pytest.mark.parametrize("N", [4, 5, 6])
+@pytest.mark.parametrize("outcome", model.OUTCOMES)
+def test_release_word_starts_the_modulator(N, outcome):
+    # the preset's integer part until the release word lands, then the accumulator from zero,
+    # so 31.75 first carries one dith_clk period after the landing
+    phase = 0.3 * NS
+    run = model.simulate(20 * PS, 20 * PS, 0.0, 1e-21, N, 0.0, 0, 0, 0, 31.75, 31.75, phase, steps=3, outcome=outcome)
+    landing = -0.5 * T + model.crossing_delay(N, phase + T, outcome)
+    assert np.all(run.code[run.code_time < landing + 1e-15] == 31)
+    first_carry = run.code_time[np.flatnonzero(run.code == 32)[0]]
+    assert first_carry == pytest.approx(landing + model.dith_period(N), abs=1e-15)
+
+
+def test_simulate_refuses_a_phase_past_half_a_period():
+    with pytest.raises(ValueError, match="half a reference period|no longer holds"):
+        model.simulate(20 * PS, 20 * PS, 0.0, 4 * PS, 5, 6 * NS, 40, 5, 32, 32.0, 32.0, 0.0, steps=2)
 
 
 # gain design
 
 @pytest.mark.parametrize("N", [4, 5, 6])
-@pytest.mark.parametrize("g", [0.8, 1.0, 1.2])
+@pytest.mark.parametrize("g", [0.5, 0.8, 1.2])
 def test_design_gains_meets_targets(g, N):
     design = model.design_gains(g, N)
-    exact = model.linear_loop(g, design.kp, design.ki, N)
+    assert design.delay == {"taken": model.loop_delay(N, "taken"), "missed": model.loop_delay(N, "missed")}
+    exact = model.linear_loop(g, design.kp, design.ki, design.delay["missed"])
     assert exact.bandwidth_hz == pytest.approx(5e6, rel=1e-4)
-    assert exact.phase_margin_deg == pytest.approx(56.0, abs=0.01)
-    assert design.bandwidth_hz == pytest.approx(5e6, rel=0.03)
-    assert design.phase_margin_deg >= 55
+    assert exact.phase_margin_deg == pytest.approx(51.0, abs=0.01)
+    assert design.bandwidth_hz["missed"] == pytest.approx(5e6, rel=0.03)
+    assert design.bandwidth_hz["taken"] < design.bandwidth_hz["missed"]
+    assert min(design.phase_margin_deg.values()) == design.phase_margin_deg["missed"] >= 50
     kp, ki = registers(design)
-    rounded = model.linear_loop(g, kp, ki, N)
-    assert rounded.bandwidth_hz == design.bandwidth_hz
-    assert rounded.phase_margin_deg == design.phase_margin_deg
-    assert abs(design.kp_register - design.kp / model.KP_UNIT) <= 1.5
-    assert -0.5 <= design.ki / model.KI_UNIT - design.ki_register <= 3.5
+    for outcome in model.OUTCOMES:
+        rounded = model.linear_loop(g, kp, ki, design.delay[outcome])
+        assert rounded.bandwidth_hz == design.bandwidth_hz[outcome]
+        assert rounded.phase_margin_deg == design.phase_margin_deg[outcome]
+
+
+def test_design_gains_with_an_integral_ratio():
+    design = model.design_gains(0.6, 5, integral_ratio=0.008)
+    assert design.ki == pytest.approx(0.008 * design.kp)
+    assert design.bandwidth_hz["missed"] == pytest.approx(5e6, rel=0.03)
+    assert design.phase_margin_deg["missed"] > 60
 
 
 def test_design_gains_scale_with_g():
     low, high = model.design_gains(0.8, 5), model.design_gains(1.2, 5)
     assert low.kp * 0.8 == pytest.approx(high.kp * 1.2, rel=1e-4)
     assert low.kp > high.kp
-
-
-def test_design_gains_other_targets():
-    design = model.design_gains(1.0, 5, bandwidth=3e6, phase_margin=60)
-    exact = model.linear_loop(1.0, design.kp, design.ki, 5)
-    assert exact.bandwidth_hz == pytest.approx(3e6, rel=1e-4)
-    assert design.phase_margin_deg >= 60
 
 
 def test_design_gains_out_of_reach():
@@ -124,78 +375,183 @@ def test_design_gains_out_of_reach():
         model.design_gains(0.05, 5)
 
 
-# time-domain simulation
-
-def designed(g=1.0, N=5):
-    return registers(model.design_gains(g, N))
-
-
-@pytest.mark.parametrize("sign", [1, -1])
-def test_simulate_settles_from_phase_step(sign):
-    kp, ki = designed()
-    run = model.simulate(1.0, 200, sign * 15 * TAU, kp, ki, 5, lock_code=31.37)
-    assert run.e[0] == sign * 15
-    assert np.all(np.abs(run.e[-32:]) <= 2)
-    assert measure.lock(run.x, window=2 * TAU, drift=0.5 * TAU)["locked"]
-    # first correction moves the code against the error
-    assert sign * (np.mean(run.code[5:15]) - 31.37) < -1
+@pytest.mark.parametrize("corner", ["typ", "slow", "fast"])
+@pytest.mark.parametrize("N", [4, 5, 6])
+def test_loop_defaults(corner, N):
+    plant = model.PLANTS[corner]
+    defaults = model.loop_defaults(plant.tau, plant.fine_step, N)
+    assert defaults.gear_cycles == model.GEAR_CYCLES
+    assert 1 <= defaults.ki_register < defaults.kp_register <= model.REGISTER_MAX
+    assert defaults.design.bandwidth_hz["missed"] == pytest.approx(5e6, rel=0.05)
+    assert min(defaults.design.phase_margin_deg.values()) >= 50
+    # 5/N scaling, within what the latency of each ratio changes
+    five = model.loop_defaults(plant.tau, plant.fine_step, 5)
+    assert defaults.kp_register == pytest.approx(five.kp_register * 5 / N, rel=0.1)
 
 
-def test_simulate_follows_linear_step_response():
-    kp, ki = designed()
-    run = model.simulate(1.0, 60, 30 * TAU, kp, ki, 5, lock_code=40.5)
-    linear = model.step_response(1.0, 60, 30 * TAU, kp, ki, 5)
-    assert np.max(np.abs(run.x - linear)) < 1.5 * TAU
-    assert np.min(linear) < -2 * TAU
+# settling from a phase step (DR-9)
+
+STARTS = (10, -10, 11, -11)
+PRESET_ERRORS = (-0.1, 0.0, 0.1)
+LOCK_CODES = (20.13, 31.37, 44.81)
+PHASES = 8
+FIRST_CUT_MISS = ("the first-cut TDC reads one count over 130 ps (195 ps at slow), so the approach runs 5 to 15 "
+                  "cycles at e = +-1, winds the integrator by ki each cycle and crawls back through the band "
+                  "inside the lock window (doc/failures/model-first-cut-band)")
+PRESET_CRAWL_MISS = ("a +-0.1 code preset error is removed at ki a cycle while one TDC step through kp only just "
+                     "exceeds it, so x crawls about 1 ps a cycle through the first count for the whole window; a "
+                     "larger ki leaves a windup ramping in the zero bin instead (doc/failures/model-zero-bin-ramp)")
+EXPECTED_MISSES = {
+    ("first cut", "typ", 4, "taken"): FIRST_CUT_MISS,
+    ("first cut", "typ", 5, "taken"): FIRST_CUT_MISS,
+    ("first cut", "typ", 5, "missed"): FIRST_CUT_MISS,
+    ("first cut", "typ", 6, "taken"): FIRST_CUT_MISS,
+    ("first cut", "typ", 6, "missed"): FIRST_CUT_MISS,
+    ("first cut", "slow", 4, "taken"): FIRST_CUT_MISS,
+    ("first cut", "slow", 4, "missed"): FIRST_CUT_MISS,
+    ("first cut", "slow", 5, "taken"): FIRST_CUT_MISS,
+    ("first cut", "slow", 5, "missed"): FIRST_CUT_MISS,
+    ("first cut", "slow", 6, "taken"): FIRST_CUT_MISS,
+    ("first cut", "slow", 6, "missed"): FIRST_CUT_MISS,
+    ("first cut", "fast", 4, "taken"): FIRST_CUT_MISS,
+    ("first cut", "fast", 5, "taken"): FIRST_CUT_MISS,
+    ("first cut", "fast", 6, "taken"): FIRST_CUT_MISS,
+    ("balanced", "typ", 6, "taken"): PRESET_CRAWL_MISS,
+    ("balanced", "slow", 6, "taken"): PRESET_CRAWL_MISS,
+}
+TDCS = {"first cut": model.FIRST_CUT, "balanced": model.BALANCED}
+SETTLING = {}
 
 
-def test_simulate_mean_code_is_filter_output():
-    run = model.simulate(1.0, 400, 0.0, 0.0, 0.0, 5, lock_code=31.0, start_code=31.37)
-    assert np.mean(run.code) == pytest.approx(31.37, abs=0.01)
-    assert set(np.unique(run.code)) == {31, 32}
-    fine_step = TAU / 5
-    drift = run.x[-1] - run.x[0]
-    assert drift == pytest.approx(399 * 5 * fine_step * 0.37, abs=2 * fine_step)
+def settling_cases():
+    for tdc in TDCS:
+        for corner in ("typ", "slow", "fast"):
+            for N in (4, 5, 6):
+                for outcome in model.OUTCOMES:
+                    key = (tdc, corner, N, outcome)
+                    marks = []
+                    if key in EXPECTED_MISSES:
+                        marks = [pytest.mark.xfail(strict=True, reason=EXPECTED_MISSES[key])]
+                    yield pytest.param(*key, marks=marks, id="-".join(map(str, key)).replace(" ", "_"))
 
 
-def test_simulate_without_modulator_holds_integer_part():
-    run = model.simulate(1.0, 50, 0.0, 0.0, 0.0, 5, lock_code=31.0, start_code=31.9, dither=False)
-    assert np.all(run.code == 31)
-    assert np.allclose(run.x, 0.0)
+@pytest.fixture(scope="module", autouse=True)
+def settling_figures():
+    yield
+    if SETTLING:
+        for tdc in TDCS:
+            cases = [figures for key, figures in SETTLING.items() if key[0] == tdc]
+            misses = sum(figures["misses"] for figures in cases)
+            total = sum(figures["cases"] for figures in cases)
+            drift = max(figures["drift"] for figures in cases)
+            worst = max(figures["worst"] for figures in cases)
+            print(f"\nmodel DR-9, {tdc} TDC: {misses} of {total} cases miss lock, "
+                  f"worst drift {drift * 1e12:.2f} ps, worst |x| {worst * 1e12:.1f} ps")
 
 
-def test_simulate_saturates_tdc():
-    kp, ki = designed()
-    run = model.simulate(1.0, 5, 100 * TAU, kp, ki, 5)
-    assert run.e[0] == 32
-    run = model.simulate(1.0, 5, -100 * TAU, kp, ki, 5)
-    assert run.e[0] == -32
+@pytest.mark.parametrize("tdc, corner, N, outcome", list(settling_cases()))
+def test_settles_from_ten_steps(tdc, corner, N, outcome):
+    plant = TDCS[tdc][corner]
+    defaults = model.loop_defaults(plant.tau, plant.fine_step, N)
+    misses, drift, worst, cases = [], 0.0, 0.0, 0
+    for lock_code in LOCK_CODES:
+        for k in range(PHASES):
+            phase = k * model.dith_period(N) / PHASES
+            for steps in STARTS:
+                for error in PRESET_ERRORS:
+                    run = run_plant(plant, N, steps * plant.tau, defaults.kp_register, defaults.ki_register,
+                                    defaults.gear_cycles, lock_code, lock_code + error, phase, steps=46,
+                                    outcome=outcome)
+                    verdict = measure.lock(run.x, count=32)
+                    cases += 1
+                    drift, worst = max(drift, verdict["drift"]), max(worst, verdict["worst"])
+                    if not verdict["locked"]:
+                        misses.append(f"lock {lock_code}, phase {phase * 1e9:.3f} ns, {steps} steps, preset "
+                                      f"{error:+.1f}: drift {verdict['drift'] * 1e12:.2f} ps, "
+                                      f"worst {verdict['worst'] * 1e12:.1f} ps")
+    SETTLING[(tdc, corner, N, outcome)] = dict(misses=len(misses), cases=cases, drift=drift, worst=worst)
+    assert not misses, f"{len(misses)} of {cases} cases miss lock:\n" + "\n".join(misses[:10])
 
 
-def test_simulate_timing_and_lengths():
-    run = model.simulate(1.0, 10, 0.0, 0.1, 0.001, 5)
-    assert run.x.size == run.e.size == run.y.size == 10
-    assert run.code.size == 25
-    assert run.time[1] == pytest.approx(10e-9)
-    assert run.code_time[1] == pytest.approx(4e-9)
+# the logic's crossing
+
+LATENCY_LINE = re.compile(r"latency n=(\d+) phase_ps=(\S+) first_edge_ps=(\S+) change_ps=(\S+)")
+
+
+def parse_latency_log(text):
+    """(N, phase, first edge, change) in seconds from every latency line of the crossing testbench's log."""
+    rows = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.startswith("latency"):
+            continue
+        match = LATENCY_LINE.fullmatch(line.strip())
+        if not match:
+            raise ValueError(f"line {number} is not a latency line: {line!r}")
+        try:
+            N = int(match.group(1))
+            times = [float(value) * PS for value in match.group(2, 3, 4)]
+        except ValueError:
+            raise ValueError(f"line {number} has a value that is not a number: {line!r}") from None
+        if N not in model.RATIOS or not all(math.isfinite(value) for value in times):
+            raise ValueError(f"line {number} has a ratio or time out of range: {line!r}")
+        rows.append((N, *times))
+    if not rows:
+        raise ValueError("the log has no latency lines")
+    return rows
+
+
+def test_parse_latency_log():
+    rows = parse_latency_log("start\nlatency n=5 phase_ps=1000 first_edge_ps=4000 change_ps=12000\n"
+                             "latency n=4 phase_ps=0.5 first_edge_ps=500.5 change_ps=10500.5\n")
+    assert rows == [(5, pytest.approx(1 * NS), pytest.approx(4 * NS), pytest.approx(12 * NS)),
+                    (4, pytest.approx(0.5 * PS), pytest.approx(500.5 * PS), pytest.approx(10500.5 * PS))]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "no latency lines"),
+    ("nothing here\n", "no latency lines"),
+    ("latency n=5 phase_ps=1000 first_edge_ps=4000\n", "not a latency line"),
+    ("latency n=5 phase_ps=abc first_edge_ps=4000 change_ps=12000\n", "not a number"),
+    ("latency n=7 phase_ps=1000 first_edge_ps=4000 change_ps=12000\n", "out of range"),
+    ("latency n=5 phase_ps=nan first_edge_ps=4000 change_ps=12000\n", "out of range"),
+])
+def test_parse_latency_log_garbled(text, message):
+    with pytest.raises(ValueError, match=message):
+        parse_latency_log(text)
+
+
+def test_logic_crossing_matches_the_model():
+    log = ROOT / "build/logic/tb_crossing.log"
+    log.unlink(missing_ok=True)
+    result = subprocess.run(["make", "-f", "mk/logic.mk", "test-crossing"], cwd=ROOT, capture_output=True,
+                            text=True, timeout=300)
+    assert result.returncode == 0, f"make test-crossing failed:\n{result.stdout[-2000:]}\n{result.stderr[-2000:]}"
+    assert log.exists(), f"make test-crossing wrote no {log}"
+    wrong = []
+    for N, phase, first, change in parse_latency_log(log.read_text()):
+        expected_first = model.first_edge(N, phase)
+        expected = model.crossing_delay(N, phase, "taken")
+        if abs(change - expected) > 1 * PS or abs(first - expected_first) > 1 * PS:
+            wrong.append(f"N = {N}, phase {phase / PS:.1f} ps: first edge {first / PS:.1f} ps against "
+                         f"{expected_first / PS:.1f} ps, change {change / PS:.1f} ps against {expected / PS:.1f} ps")
+    assert not wrong, "\n".join(wrong[:20])
 
 
 # garbled parameters
 
 @pytest.mark.parametrize("arguments, message", [
     (dict(g=-1.0), "g must be positive"),
-    (dict(g=math.nan), "g must be positive"),
+    (dict(g=math.nan), "g must be finite"),
+    (dict(g="1"), "g must be a number"),
     (dict(kp=-0.1), "kp must be zero or positive"),
     (dict(ki=-0.001), "ki must be zero or positive"),
-    (dict(N=3), "N must be"),
-    (dict(N=7), "N must be"),
-    (dict(N=5.5), "N must be"),
-    (dict(crossing_cycles=-1), "crossing_cycles"),
+    (dict(delay=-1.0), "delay must be zero or positive"),
+    (dict(delay=math.nan), "delay must be finite"),
+    (dict(delay=40.0), "at most 16"),
     (dict(kp=0.0, ki=0.0), "both be zero"),
-    (dict(g="1"), "g must be a number"),
 ])
 def test_linear_loop_garbled(arguments, message):
-    parameters = dict(g=1.0, kp=0.15, ki=0.004, N=5)
+    parameters = dict(g=1.0, kp=0.15, ki=0.004, delay=1.7)
     parameters.update(arguments)
     with pytest.raises(ValueError, match=message):
         model.linear_loop(**parameters)
@@ -203,8 +559,10 @@ def test_linear_loop_garbled(arguments, message):
 
 @pytest.mark.parametrize("arguments, message", [
     (dict(g=0.0), "g must be positive"),
-    (dict(N=8), "N must be"),
+    (dict(N=8), "N must be 4, 5 or 6"),
+    (dict(N=5.0), "N must be 4, 5 or 6"),
     (dict(bandwidth=-5e6), "bandwidth must be positive"),
+    (dict(integral_ratio=-0.01), "integral_ratio must be zero or positive"),
 ])
 def test_design_gains_garbled(arguments, message):
     parameters = dict(g=1.0, N=5)
@@ -214,17 +572,62 @@ def test_design_gains_garbled(arguments, message):
 
 
 @pytest.mark.parametrize("arguments, message", [
-    (dict(g=-0.5), "g must be positive"),
-    (dict(N=2), "N must be"),
-    (dict(steps=0), "steps must be"),
-    (dict(x0=math.inf), "x0 must be"),
-    (dict(tau=0.0), "tau must be positive"),
+    (dict(tau=-35e-12), "tau must be positive"),
+    (dict(tau=math.nan), "tau must be finite"),
+    (dict(fine_step="4.3p"), "fine_step must be a number"),
+    (dict(N=3), "N must be 4, 5 or 6"),
+    (dict(N=7), "N must be 4, 5 or 6"),
+])
+def test_loop_defaults_garbled(arguments, message):
+    parameters = dict(tau=35e-12, fine_step=4.3e-12, N=5)
+    parameters.update(arguments)
+    with pytest.raises(ValueError, match=message):
+        model.loop_defaults(**parameters)
+
+
+@pytest.mark.parametrize("call, message", [
+    (lambda: model.crossing_delay(3, 0.0), "N must be"),
+    (lambda: model.crossing_delay(5, math.nan), "phase must be finite"),
+    (lambda: model.crossing_delay(5, "1n"), "phase must be a number"),
+    (lambda: model.crossing_delay(5, 0.0, "late"), "outcome"),
+    (lambda: model.loop_delay(7, "taken"), "N must be"),
+    (lambda: model.first_edge(True, 0.0), "N must be"),
+    (lambda: model.preset_word(64.5), "preset"),
+    (lambda: model.make_tdc(0.0, 0.0, 0.0), "tau must be positive"),
+    (lambda: model.make_tdc(20e-12, -1e-12, 0.0), "width must be zero or positive"),
+    (lambda: model.make_tdc(20e-12, 0.0, math.inf), "centre must be finite"),
+])
+def test_crossing_and_tdc_garbled(call, message):
+    with pytest.raises(ValueError, match=message):
+        call()
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (dict(tau=-20e-12), "tau must be positive"),
+    (dict(tau=math.nan), "tau must be finite"),
+    (dict(tau="20p"), "tau must be a number"),
+    (dict(fine_step=0.0), "fine_step must be positive"),
+    (dict(N=3), "N must be 4, 5 or 6"),
+    (dict(N=6.0), "N must be 4, 5 or 6"),
+    (dict(x0=math.inf), "x0 must be finite"),
+    (dict(x0=None), "x0 must be a number"),
+    (dict(kp=256), "kp must be a whole number"),
+    (dict(kp=40.5), "kp must be a whole number"),
+    (dict(ki=-1), "ki must be a whole number"),
+    (dict(gear_cycles=-1), "gear_cycles"),
+    (dict(gear_cycles=64), "gear_cycles"),
     (dict(lock_code=70.0), "lock_code"),
     (dict(lock_code=None), "lock_code"),
-    (dict(start_code=-1.0), "start_code"),
+    (dict(preset=-1.0), "preset"),
+    (dict(phase=math.nan), "phase must be finite"),
+    (dict(steps=0), "steps must be"),
+    (dict(outcome="early"), "outcome"),
+    (dict(dither=1), "dither"),
+    (dict(sweep=([0.0], [1], [1])), "at least 2"),
 ])
 def test_simulate_garbled(arguments, message):
-    parameters = dict(g=1.0, steps=10, x0=0.0, kp=0.15, ki=0.004, N=5)
+    parameters = dict(tau=20e-12, width=20e-12, centre=0.0, fine_step=4.3e-12, N=5, x0=0.0, kp=40, ki=5,
+                      gear_cycles=32, lock_code=31.37, preset=31.37, phase=0.0)
     parameters.update(arguments)
     with pytest.raises(ValueError, match=message):
         model.simulate(**parameters)
@@ -233,8 +636,8 @@ def test_simulate_garbled(arguments, message):
 # plots
 
 def test_plots_write_small_png(tmp_path):
-    kp, ki = designed()
-    run = model.simulate(1.0, 120, 15 * TAU, kp, ki, 5, lock_code=31.37)
+    plant = model.BALANCED["typ"]
+    run = run_plant(plant, 5, 10 * plant.tau, 38, 5, 32, 31.37, 31.47, 1 * NS, steps=120)
     table = 0.8e-9 + 200e-12 * np.arange(16)[:, None] + np.array([0.0, 63 * 4.125e-12])
     sweeps = {band: table[band, 0] + 4.125e-12 * np.arange(64) for band in (4, 6, 8)}
     paths = [

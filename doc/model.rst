@@ -1,0 +1,237 @@
+Loop model
+==========
+
+``cauvet.model`` is the sampled model of Cauvet's loop. Its cycle-by-cycle form
+(``simulate``) steps the loop one DCO period at a time with the TDC's transfer, the filter's
+fixed point, the crossing into dith_clk and the modulator exactly as ``rtl/`` builds them.
+Its linear form (``linear_loop``, ``design_gains``) is the z-domain loop with the same
+latency, sampled once a reference period, and sets the gains.
+
+Phase error and TDC
+-------------------
+
+x[n] is the feedback edge time minus the time of the n-th rising reference edge after
+release, positive when the feedback is late. The TDC word is
+
+.. math::
+
+   e[n] = \operatorname{sign}(x - c)\,\min\left(32,\ 1 + \left\lfloor \frac{|x - c| - w/2}{\tau} \right\rfloor\right)
+
+for \|x - c\| >= w/2, and 0 inside the zero bin, with step tau, zero-bin width w and centre
+c. A measured sweep (delay, count, sign) can stand in for these three, and the nearest
+swept delay is then read. An x beyond a sweep that does not end saturated is refused.
+
+Each DCO period adds fine_step (code - lock_code) to the phase error of every later edge,
+so the loop gain a sample is g = N fine_step / tau.
+
+Filter
+------
+
+The filter forms y[n] = clamp(I[n] - kp e[n]) from the TDC word before the falling
+reference edge, writes y[n] into the crossing on that edge and updates
+I[n+1] = clamp(I[n] - ki e[n]) there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Format
+   * - kp register
+     - 8 bits, 2^-8 codes a TDC step
+   * - ki register
+     - 8 bits, 2^-12 codes a TDC step
+   * - integrator I
+     - 6.12, clamped to 0 .. 64 - 2^-12
+   * - y, hold words, preset
+     - 6.10, y truncated from the integrator's scale, 0 .. 63 + 1023/1024
+
+The integrator's upper clamp follows ``rtl/cauvet_filter.sv``, whose clamp sits at
+64 - 2^-12. The model's tests check a hand-computed sample (I = 31.5, e = 3, kp = 70,
+ki = 40 give y = 30.6796875 and I = 31.470703125), the truncation and both clamps.
+
+Crossing and modulator
+----------------------
+
+dith_clk (DCO/2) rises at phase + k 2T/N after the rising reference edge, where phase is
+a parameter of the model. A word written at the falling edge first sets the code on d2,
+where d0 is the first rising dith_clk edge after the write (taken) or the edge after it
+(missed). An edge that coincides with the write is not taken. The code thus moves 2 to 3
+dith_clk periods after the write when taken and 3 to 4 when missed. On every rising
+dith_clk edge the modulator's 10-bit accumulator adds the word's fractional bits, and the
+code is the integer part plus the carry, with 63 held at 63.
+
+In the cycle-by-cycle model dith_clk edges fall on every second DCO edge and move with the
+phase error, so a large x changes which edge follows the write. The feedback edge comes
+from the last DCO edge at or before the reference edge, which leaves the divider less
+than one DCO period of delay.
+
+The linear form takes d, the delay from that DCO edge to the code change in reference
+periods, where t_cross is the crossing's delay from the write and t_behind the time by which
+the DCO edge precedes the reference edge. Its fractional part a is the share of the next
+feedback period that still runs at the old code.
+
+.. math::
+
+   d = \frac{T/2 + t_{cross} + t_{behind}}{T} = k + a,
+   \qquad x[n+1] = x[n] + g\,\tau\,\big((1 - a)\,y[n - k] + a\,y[n - k - 1]\big)
+
+At N = 5 the phase moves one DCO period a reference cycle and d alternates, so the mean of
+the two cycles is used. Without a phase the worst phase is used.
+
+.. list-table:: Delay d in reference periods, worst phase
+   :header-rows: 1
+
+   * - N
+     - taken
+     - missed
+   * - 4
+     - 2.0
+     - 2.5
+   * - 5
+     - 1.7
+     - 2.1
+   * - 6
+     - 1.5
+     - 1.83
+
+``make -f mk/logic.mk test-crossing`` times the logic's code change over 18 phases at each
+N, and a model test compares every change with the taken delay. In the pytest run that
+made this page's figures all 54 changes agreed within 1 ps.
+
+Gear shift, preset and release
+------------------------------
+
+The release edge is the first falling reference edge after reset. It takes e = 0, so it
+writes the preset, and it is cycle 0 of the gear window. Sample n is updated on falling
+edge n + 1, and its integrator update is skipped when n + 1 < gear_cycles and
+\|e[n]\| >= 3. gear_cycles = 0 turns the gear off. The default is 32 cycles. From 11 TDC
+steps the gear last holds at sample 9, and from a saturated TDC at sample 13.
+
+The integrator starts at the preset, a 6.10 code taken from the measured periods of the
+DCO. Until the release word lands the DCO runs at the preset's integer part, with the
+modulator's accumulator at zero, as ``rtl/cauvet_sdm.sv`` does.
+
+Gains
+-----
+
+``design_gains`` sets kp for a closed-loop -3 dB bandwidth of 5 MHz at the worse outcome
+(missed) and checks at least 50 degrees of phase margin at both, and ``loop_defaults``
+takes ki = 0.008 kp, because a larger integral share settles worse
+(:doc:`failures/model-zero-bin-ramp`). The table gives the defaults for the plant in use.
+
+.. list-table:: Model figures, loop_defaults for the first-cut plant
+   :header-rows: 1
+
+   * - Corner, N
+     - g
+     - kp, ki registers
+     - Bandwidth taken, missed (MHz)
+     - Phase margin taken, missed (deg)
+   * - typ, 4
+     - 0.491
+     - 78, 10
+     - 4.44, 4.98
+     - 65.5, 61.3
+   * - typ, 5
+     - 0.614
+     - 66, 8
+     - 4.39, 5.00
+     - 67.4, 63.7
+   * - typ, 6
+     - 0.737
+     - 58, 7
+     - 4.47, 5.03
+     - 68.4, 65.1
+   * - slow, 5
+     - 0.562
+     - 72, 9
+     - 4.37, 4.99
+     - 67.3, 63.7
+   * - fast, 5
+     - 0.659
+     - 61, 8
+     - 4.34, 4.94
+     - 67.3, 63.7
+
+The registers follow the 5/N scaling within 6 %, the rest being the latency of each ratio.
+
+Plant
+-----
+
+The figures of each corner stand in one table in ``cauvet/model.py`` (``FIRST_CUT``), and
+``PLANTS`` names the table in use. ``BALANCED`` holds the target of the TDC with balanced
+start and stop paths, and the change to it is the one assignment of ``PLANTS``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tau (ps)
+     - Zero bin
+     - fine_step (ps)
+     - Source
+   * - typ
+     - 35
+     - none, one count from -70 to +60 ps
+     - 4.3
+     - ``cauvet.tdc_bench`` sweep of the first-cut TDC (:doc:`failures/tdc-start-stop`), dco
+       bench at typ
+   * - slow
+     - 52.5
+     - none, one count from -105 to +90 ps
+     - 5.9
+     - tau and the band scaled by the gate delay (1.5), not measured; fine step the largest
+       mean step of the sign-off run of commit 0939a13
+   * - fast
+     - 22.75
+     - none, one count from -45.5 to +39 ps
+     - 3.0
+     - tau and the band scaled by 0.65, not measured; fine step the smallest mean step of
+       the same run
+   * - balanced TDC
+     - 20, 30, 13 (typ, slow, fast)
+     - one tau wide, centred on zero
+     - as above
+     - design target, not measured
+
+The first-cut transfer is held as a sweep table on a 1 ps grid, with the arbiter's sign
+taken to turn at the centre of the one-count band.
+
+Settling from a phase step
+--------------------------
+
+The DR-9 case starts the loop 10 and 11 TDC steps late and early with the defaults and
+plant of each corner, at N = 4, 5 and 6, with both synchroniser outcomes, dith_clk phases
+at eight points of its period, preset errors of -0.1, 0 and +0.1 code and lock codes of
+20.13, 31.37 and 44.81. Cycle 1 is the first comparison, and a case locks when every x of
+cycles 15 to 46 lies within +-150 ps and the means of cycles 15 to 30 and 31 to 46 differ by
+less than 10 ps.
+
+.. list-table:: Model figures, DR-9 cases of the pytest run of tests/test_model.py
+   :header-rows: 1
+
+   * - TDC
+     - Cases missing lock
+     - Groups listed as expected misses
+     - Worst drift (ps)
+     - Worst \|x\|, cycles 15 to 46 (ps)
+   * - first cut
+     - 710 of 5,184
+     - 14 of 18
+     - 26.62
+     - 81.3
+   * - balanced target
+     - 9 of 5,184
+     - 2 of 18 (typ and slow, N = 6, taken)
+     - 10.84
+     - 40.4
+
+Each group is a corner, N and outcome with its 288 cases. The first-cut misses come from
+its one-count band (:doc:`failures/model-first-cut-band`), and the balanced ones from a
+preset error that one TDC step through kp only just overcomes
+(:doc:`failures/model-zero-bin-ramp`). A wider sweep run outside the tests, with 16 phases
+and 6 lock codes, left 16 of 20,736 balanced cases short of lock, with a worst drift of
+10.84 ps.
+
+The model has no cycle slips. It refuses a phase error of half a reference period, where
+its sampling no longer holds, and the TDC saturates long before that.

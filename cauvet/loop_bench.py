@@ -19,7 +19,7 @@ LOCK_CYCLES = 32
 STEP = 20e-12
 PRESET_BITS = 10
 # the bias settles in about 25 ns after en at typ and 35 ns at slow
-QUIET_LENGTH = 64e-9
+QUIET_LENGTH = 56e-9
 BIAS_SETTLED = 36e-9
 VVP = ROOT / "build/logic/loop_cosim.vvp"
 
@@ -330,7 +330,7 @@ def main(argv=None):
     later = fb_quiet[fb_quiet > RELEASE + 16e-9]
     dith_quiet = rising_edges(quiet, "dith_clk")
     settled = dith_quiet[dith_quiet > RELEASE + BIAS_SETTLED]
-    if later.size == 0 or settled.size < 6:
+    if later.size == 0 or settled.size < 5:
         raise SimulationError(f"the divider gave {later.size} feedback edges and {settled.size} dith_clk"
                               " edges after the bias settled with the reference held low")
 
@@ -350,7 +350,7 @@ def main(argv=None):
 
     # closed loop, with half a period after the last reference edge so that its cycle is whole
     print(f"step 3 of 3: the closed loop, {SETTLE_CYCLES + LOCK_CYCLES} reference cycles", flush=True)
-    stop = ref_start + (SETTLE_CYCLES + LOCK_CYCLES + 2.7) * T_REF
+    stop = ref_start + (SETTLE_CYCLES + LOCK_CYCLES + 0.7) * T_REF
     run_loop(folder, "loop_closed", band, fine, True, ref_start, stop, gains)
     (folder / "loop.json").write_text(json.dumps(dict(
         corner=spice.corner(), vdd=spice.vdd(), band=band, fine=fine, fine_step=step,

@@ -18,13 +18,16 @@ The bench runs in three steps, each on the corner's own models.
    bracket 2.000 ns, with 10 fractional bits, because the modulator's mean period is
    the straight line between them. The mean step over the measured codes is the fine
    step of the loop gain g = N dT / tau.
-2. The whole macro ``cauvet_analog`` runs with the logic for 36 ns with the reference
-   held low, so the PFD stays cleared and the codes stay at their presets. This gives
-   the feedback edge times of the loop as it will start.
+2. The whole macro ``cauvet_analog`` runs with the logic for 62 ns with the reference
+   held low, so the PFD stays cleared and the code stays at the preset's whole code. This
+   gives the feedback edge times of the loop as it will start. The mean period over the
+   dith_clk edges after 42 ns, when the bias has settled, is compared with the bare
+   DCO's period at the same code, and the preset is moved by the difference over the
+   fine step, so that it holds for the whole deck.
 3. The same deck runs with the reference on. Its phase is placed so that the first
    comparison sees the feedback edge late by 11 TDC steps of the corner's tau, counting
    the delay of the reference's kit buffer, which a short run of that buffer into the
-   PFD gives. The loop then runs for 48 reference cycles, of which the last 32 are
+   PFD gives. The loop then runs for 46 reference cycles, of which the last 32 are
    judged.
 
 The filter's gains and its gear window come from ``cauvet.model.loop_defaults`` for the

@@ -90,12 +90,46 @@ chain of four tapered inverters into the 200 fF clock root.
 Logic
 -----
 
-The loop logic (``rtl/``) captures the TDC word on the falling reference edge and updates
-the PI filter on the next rising edge. The filter's output (10 fractional bits) crosses
-into the dith_clk domain through two hold words and a toggle strobe synchronised by two
-flip-flops, and a first-order sigma-delta modulator on the fractional bits sets the fine
-code on the third dith_clk edge after the reference edge. The preset band and fine code
-and the gains enter through the fields that the register block drives.
+The loop logic (``rtl/``) runs in two clock domains. In the reference domain the TDC word
+is decoded into the error e, the count of ones with the arbiter's sign, which must be
+stable before the falling reference edge. The PI filter forms its output y = I - kp e
+combinationally from e and the integrator I, so a late feedback edge lowers the code and
+shortens the period. The filter computes with 12 fractional bits, and y carries 6 integer
+and 10 fractional bits, clamped to codes 0 to 63 + 1023/1024. The falling edge writes y
+into a hold word and updates the integrator to I - ki e, clamped the same way. The rising
+edge does nothing in the filter. The path from q and sign through the decode and the
+filter into the hold words and the integrator is half a reference period long and must be
+timed in the flow.
+
+clr falls on the first falling reference edge after reset. The filter takes e = 0 on that
+edge, because the PFD has made no comparison yet, so the edge writes the preset into the
+first hold word. Until that edge the preset stands in for the integrator, which keeps
+every flip-flop's reset value constant. The release edge is cycle 0 of the gear window.
+On every falling edge n < gear_cycles at which |e| is 3 steps or more the integrator is
+held while kp acts as usual. After the window, or with gear_cycles at 0, the integrator
+is updated on every edge.
+
+The word crosses into the dith_clk domain through three hold words written in turn. Their
+pointer is a 3-bit Johnson counter that advances with each write and names the newest
+word: the states 000, 001, 011, 111, 110 and 100 name slots 0, 1, 2, 0, 1 and 2. Each bit
+of the pointer passes two flip-flops clocked by dith_clk, and the reader selects the slot
+that the second stage names. One bit changes a write, so a first flip-flop that goes
+metastable resolves to the old or the new state and never names a third slot.
+
+Let d0 be the first rising dith_clk edge after the write whose first flip-flop takes the
+new state. The second stage takes it on the next edge (d1), and the modulator registers a
+code from the new word on the edge after that (d2). The code at the DCO therefore moves 2
+to 3 dith_clk periods after the write when the first flip-flop takes the first edge, and
+3 to 4 periods after it when that flip-flop misses. A dith_clk edge at the instant of the
+write counts as a miss in simulation. A slot is read from d1 after its write until d1
+after the next write. At N = 4 its last read comes at most 25 ns after its write, and it
+is rewritten 30 ns after it.
+
+On every rising dith_clk edge the first-order sigma-delta modulator adds the word's 10
+fractional bits to a 10-bit accumulator and registers the integer part plus the carry as
+the fine code, so the mean code is y. Code 63 stays 63. The preset's integer part drives
+the code until the first word has arrived. The code map turns the band and the fine code
+into the DCO's thermometer lines.
 
 .. list-table::
    :header-rows: 1
@@ -113,5 +147,57 @@ and the gains enter through the fields that the register block drives.
      - 4
      - band 0 to 15
    * - fine_preset
+     - 16
+     - 2^-10 fine codes, 0 to 63 + 1023/1024
+   * - gear_cycles
      - 6
-     - fine code 0 to 63
+     - reference cycles from the release edge, 0 turns the gear shift off
+
+``make -f mk/logic.mk test-logic`` runs ``tests/rtl/tb_logic.sv`` in Icarus. It checks the
+decode, the code map, the reset with every output known, the filter against an integer
+model of its fixed point (inside and after a gear window, with gear_cycles at 0 and 63, a
+preset with a fraction and both clamps), and the modulator's mean code over 1024 dith_clk
+cycles.
+
+``make -f mk/logic.mk test-crossing`` runs ``tests/rtl/tb_crossing.sv`` through the whole
+loop logic at N = 4, 5 and 6 with dith_clk's period exactly 20/N ns. The phase of its
+rising edges after the rising reference edge takes 16 steps of a sixteenth of a period,
+one of which puts an edge exactly on the write at the falling edge, and two more phases
+1 ps either side of that one. The words cross 32.0 in both directions every cycle, and then move between
+whole codes so that each change can be timed. The test checks that every code at the DCO
+is the integer part, or the integer part plus one, of one of the last three words
+written, and that codes move on rising dith_clk edges only. An event simulator resolves
+every flip-flop cleanly and cannot show the race of a word rewritten while it is read, so
+the test asserts the window instead. No slot may be written while the reader selects it,
+nor within one dith_clk period after the reader left it, the edge that a late first
+flip-flop adds. The test prints one ``latency`` line per N and phase for the model's
+tests, timed on the write 120 ns after the release edge. In the simulation the first
+flip-flop always takes the first edge after the write, and the code moved exactly two
+dith_clk periods after that edge:
+
+.. list-table::
+   :header-rows: 1
+
+   * - N
+     - dith_clk period
+     - Write to code change (tb_crossing, Icarus, RTL)
+   * - 4
+     - 5.000 ns
+     - 10.001 to 15.000 ns
+   * - 5
+     - 4.000 ns
+     - 8.001 to 12.000 ns
+   * - 6
+     - 3.333 ns
+     - 6.668 to 10.000 ns
+
+A first flip-flop that misses adds one dith_clk period to these figures.
+
+``make -f mk/logic.mk loop-behav`` closes the loop on behavioural models
+(``bench/loop_behav.sp``) with the logic in d_cosim. The models carry the first-cut
+figures at typ: tau = 35 ps with no zero bin and a one-step bin from 0 to 65 ps either
+side of zero (measured from -70 to +60 ps), and a fine step of 4.3 ps. With kp = 70,
+ki = 40, gear_cycles = 32 and a preset of 35721/1024 codes, the behavioural loop started
+396 ps (11 TDC steps) late and settled. Over the last 32 of its 100 reference cycles every phase error lay within
+15.6 ps and the means of the two halves differed by 3.0 ps. These figures come from the
+behavioural models, not from the schematic.

@@ -34,9 +34,9 @@ signoff/cauvet.toml`); its dco figures span the 15 runs of 5 mismatch samples at
 
 | figure | value | limit | run |
 |---|---|---|---|
-| loop.locked, typ | 0 (settling not finished, pending) | 1 | sign-off run, loop bench at typ |
-| loop.phase_error_ps, typ | -49.7 (worst cycle -86) | +-150 | sign-off run, loop bench at typ |
-| loop.power_mw, typ | 0.91 | 8 | sign-off run, loop bench at typ |
+| loop.locked, typ | 0 (drift 10.5 ps against 10, pending) | 1 | `make loop` on commit f2af447, schematic, typ |
+| loop.phase_error_ps, typ | -85.8 (worst cycle 100) | +-150 | `make loop` on commit f2af447, schematic, typ |
+| loop.power_mw, typ | 0.92 | 8 | `make loop` on commit f2af447, schematic, typ |
 | dco.f_min_mhz | 162 to 314 | at most 400 | sign-off run, dco bench |
 | dco.f_max_mhz | 636 to 1285 | at least 600 | sign-off run, dco bench |
 | dco.band_overlap_min_codes | 11 to 18 | at least 1 | sign-off run, dco bench |
@@ -48,10 +48,11 @@ signoff/cauvet.toml`); its dco figures span the 15 runs of 5 mismatch samples at
 | TDC step (tau) and range, typ | 35.0 ps, +-1.09 ns | | `cauvet.tdc_bench` sweep of `bench/tdc_tb.sp` |
 | divider, counts right at 900 MHz, N = 4, 5, 6 | typ, slow, fast | 900 MHz | `bench/divider_tb.sp` at each corner |
 
-The transistor loop at typ starts 400 ps (11 TDC steps) late and settles to within
-+-86 ps, but its integrator's tail is still moving at the end of the run, so it misses the
-lock definition's 10 ps limit on drift. A hand run of commit 76e536a, started 280 ps late
-(8 TDC steps, short of the 10 that the bench requires), locked at -18 ps. The loop at slow and fast, the model's rows, the logic's bench and flow, the layout and
+The transistor loop at typ (`make loop` on commit f2af447, 1471 CPU seconds) starts 387 ps
+(11 TDC steps) late and settles to within +-100 ps without a slip, but the means of the
+last 32 cycles' two halves differ by 10.5 ps against the lock definition's 10 ps. The
+first-cut TDC reads one step over a 130 ps first bin, so the loop hunts near lock; the
+balanced TDC of the plan is not built yet. The loop at slow and fast, the model's rows, the logic's bench and flow, the layout and
 the faults are not done yet. They are listed, with the rows above that miss, in
 `signoff/pending`, which every CI run prints. The lock transient at typ is
 `doc/img/lock_transient.png` and the tuning curves are `doc/img/tuning.png`.

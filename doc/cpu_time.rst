@@ -19,13 +19,19 @@ CPU time on this machine, from the runs named in each row, against the plan's bu
        sign-off run of commit 0939a13
      - 8 min
    * - loop
-     - the loop bench at typ in the sign-off run of commit 0939a13
-     - the preset search on the DCO, 36 ns of the whole loop with the reference held low,
-       and 510 ns of the closed loop, 1,567 transistors
-     - 1,593 s (26.6 min)
+     - the loop bench at typ in the sign-off run of commit 8e2809d, and ``make loop`` alone
+       on commit f2af447
+     - the preset search on the DCO, 62 ns of the whole loop with the reference held low,
+       and 46 reference cycles of the closed loop, 1,567 transistors
+     - 1,391 s (23.2 min) in the sign-off run, 1,471 s alone; 1,231 s at slow in the same
+       sign-off run
      - 24 min
 
-The loop run exceeds the plan's 24 minutes and stays under the 30 minutes a corner above
+The loop run at typ is about the plan's 24 minutes (23.2 in the sign-off run, 24.5 alone)
+and stays under the 30 minutes a corner above
 which the specification's two-run method would take its place (see
 :doc:`failures/loop-cpu-time`). The dco bench meets its budget only because it sweeps
 the fine codes in one band (see :doc:`failures/dco-cpu-time`).
+
+The whole ``.ci/run`` of commit 8e2809d took 34.9 minutes of wall time on 8 cores
+(152 CPU minutes).

@@ -20,3 +20,10 @@ offset (code 24 with dips to 23 against a period midway between them).
 The fix is the TDC with a zero bin one tau wide (DR-12) and gains whose integral share
 keeps the tail out of the lock window. In the model that loop holds a preset error of
 0.35 code as a static phase error of about 50 ps with a drift under 4 ps.
+
+With the bench shortened to 46 cycles and the gains of ``cauvet.model.loop_defaults``
+(kp = 61, ki = 8, gear 32), the typ loop (schematic, the loop bench in the sign-off run
+of commit 8e2809d and ``make loop`` on commit f2af447, the same figures) started 387 ps
+late, never slipped and stayed within +-100 ps, but drifted 10.5 ps between the halves of
+its last 32 cycles and was not locked. The same run locked at slow (drift 1.1 ps). The
+balanced TDC is still the fix; the gains were not retuned around the first-cut TDC's band.

@@ -28,15 +28,15 @@ wired by hand-written SPICE levels.
 
 Every figure below comes from the schematic (transistor netlists with junction areas and
 estimated wire loads). No block is drawn yet, so no figure comes from an extracted layout.
-The sign-off run is `.ci/run` in a clean clone of commit 0939a13 (`signoff run
+The sign-off run is `.ci/run` in a clean clone of commit 8e2809d (`signoff run
 signoff/cauvet.toml`); its dco figures span the 15 runs of 5 mismatch samples at typ
 (tt, 1.2 V, 25 C), slow (ss, 1.14 V, 125 C) and fast (ff, 1.26 V, -40 C).
 
 | figure | value | limit | run |
 |---|---|---|---|
-| loop.locked, typ | 0 (drift 10.5 ps against 10, pending) | 1 | `make loop` on commit f2af447, schematic, typ |
-| loop.phase_error_ps, typ | -85.8 (worst cycle 100) | +-150 | `make loop` on commit f2af447, schematic, typ |
-| loop.power_mw, typ | 0.92 | 8 | `make loop` on commit f2af447, schematic, typ |
+| loop.locked, typ | 0 (drift 10.5 ps against 10, pending) | 1 | sign-off run, loop bench at typ |
+| loop.phase_error_ps, typ | -85.8 (worst cycle 100) | +-150 | sign-off run, loop bench at typ |
+| loop.power_mw, typ | 0.92 | 8 | sign-off run, loop bench at typ |
 | dco.f_min_mhz | 162 to 314 | at most 400 | sign-off run, dco bench |
 | dco.f_max_mhz | 636 to 1285 | at least 600 | sign-off run, dco bench |
 | dco.band_overlap_min_codes | 11 to 18 | at least 1 | sign-off run, dco bench |
@@ -48,12 +48,14 @@ signoff/cauvet.toml`); its dco figures span the 15 runs of 5 mismatch samples at
 | TDC step (tau) and range, typ | 35.0 ps, +-1.09 ns | | `cauvet.tdc_bench` sweep of `bench/tdc_tb.sp` |
 | divider, counts right at 900 MHz, N = 4, 5, 6 | typ, slow, fast | 900 MHz | `bench/divider_tb.sp` at each corner |
 
-The transistor loop at typ (`make loop` on commit f2af447, 1471 CPU seconds) starts 387 ps
+The transistor loop at typ (sign-off run, and `make loop` on commit f2af447 alike) starts 387 ps
 (11 TDC steps) late and settles to within +-100 ps without a slip, but the means of the
 last 32 cycles' two halves differ by 10.5 ps against the lock definition's 10 ps. The
 first-cut TDC reads one step over a 130 ps first bin, so the loop hunts near lock; the
-balanced TDC of the plan is not built yet. The loop at slow and fast, the model's rows, the logic's bench and flow, the layout and
-the faults are not done yet. They are listed, with the rows above that miss, in
+balanced TDC of the plan is not built yet. In the same sign-off run the loop at slow locks
+(drift 1.1 ps, phase error -117.5 ps, worst cycle 138 ps), and at fast the loop deck's
+operating point does not converge. The loop at fast, the model's rows, the logic's bench
+and flow, the layout and the faults are not done yet. They are listed, with the rows above that miss, in
 `signoff/pending`, which every CI run prints. The lock transient at typ is
 `doc/img/lock_transient.png` and the tuning curves are `doc/img/tuning.png`.
 

@@ -183,13 +183,10 @@ was reviewed again. DR-17 and DR-19 replace P-3, P-4 and P-5 above.
      - The TDC reads one step from -70 to +60 ps and never zero, so the loop hunts by
        one step near lock.
      - Threatens lock_typical, phase_error and the jitter row.
-     - The TDC is split into two halves, each started by one input and sampled by the
-       other, so no gate sees up and dn together. The zero bin is 20 ps wide at typ
-       (tau 18.8 ps) and 50 ps at slow (tau 27.2 ps), and the model uses these figures.
-       The zero bin at slow is still 1.8 steps wide, and fast is not measured on the
-       sheet yet (``tdc-zero-bin`` in the pending list).
-     - The tdc bench prints tau and the zero bin's edges, width and centre at each
-       corner; ``tests/test_measure.py`` checks that arithmetic.
+     - The start and stop paths are balanced for a zero bin about one tau wide around
+       zero delay, and the model uses the measured transfer.
+     - The tdc bench prints tau and the zero bin's width and centre at each corner;
+       ``tests/test_tdc_transfer.py`` checks that arithmetic.
    * - DR-13
      - Wire loads at 0.1 fF/um, an isolated wire, leave the slow corner at 545 MHz with
        real loads, and fine1's extraction costs more.
@@ -258,6 +255,5 @@ was reviewed again. DR-17 and DR-19 replace P-3, P-4 and P-5 above.
      - The jitter budget took its quantization term at slow and its TDC term at typ.
      - The jitter row at the worst corner.
      - Every term at the same corner and N from one model run, and tau at most 25 ps at
-       typ. The chain's stages are skewed for the edge each one passes, which gives
-       18.8 ps at typ and 27.2 ps at slow in the tdc bench on the sheet.
+       typ.
      - The tdc bench's tau at every corner; the jitter row comes with the model bench.

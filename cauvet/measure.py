@@ -270,6 +270,41 @@ def average_power(time, current, vdd, start, stop, sign=-1.0):
     return float(sign * vdd * charge / (stop - start))
 
 
+def tdc_zero_bin(delay, count, sign):
+    """Edges, width and centre (ps) of the run of zero counts that holds the delay nearest zero.
+
+    Each edge lies halfway between the last zero and the first non-zero point. The width is
+    NaN when no point reads zero, and an edge is NaN where the zeros reach the end of the sweep.
+    """
+    delay = _series("delay", delay, minimum=3)
+    count = _series("count", count, minimum=3)
+    sign = _series("sign", sign, minimum=3)
+    if not delay.size == count.size == sign.size:
+        raise MeasureError(f"delay, count and sign have {delay.size}, {count.size} and {sign.size} values")
+    if np.any(count != np.round(count)) or np.any(count < 0):
+        raise MeasureError("count must hold whole numbers from 0")
+    if np.any((sign != 0) & (sign != 1)):
+        raise MeasureError("sign must hold only 0 and 1")
+    order = np.argsort(delay, kind="stable")
+    delay, count = delay[order], count[order]
+    if np.any(np.diff(delay) == 0):
+        raise MeasureError("a delay appears twice in the sweep")
+
+    nan = float("nan")
+    nearest = int(np.argmin(np.abs(delay)))
+    if count[nearest] != 0:
+        return dict(zero_low_ps=nan, zero_high_ps=nan, zero_width_ps=nan, zero_centre_ps=nan)
+    low = high = nearest
+    while low > 0 and count[low - 1] == 0:
+        low -= 1
+    while high < delay.size - 1 and count[high + 1] == 0:
+        high += 1
+    edge_low = 0.5 * (delay[low - 1] + delay[low]) if low > 0 else nan
+    edge_high = 0.5 * (delay[high] + delay[high + 1]) if high < delay.size - 1 else nan
+    return dict(zero_low_ps=float(edge_low), zero_high_ps=float(edge_high),
+                zero_width_ps=float(edge_high - edge_low), zero_centre_ps=float(0.5 * (edge_low + edge_high)))
+
+
 def tdc_transfer(delay, count, sign, stages=32):
     """Tau, range and offset (ps), INL (counts) and reversals of a TDC from its delay sweep (ps, fb minus ref)."""
     delay = _series("delay", delay, minimum=4)

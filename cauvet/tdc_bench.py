@@ -48,6 +48,7 @@ def sweep(folder, step, first, cycles):
     delay, count, sign, count_late, sign_late = read_lines(log, "point", 5)
     pulse = read_lines(log, "pulse", 6)
     figures = measure.tdc_transfer(delay, count, sign, CHAIN)
+    figures.update(measure.tdc_zero_bin(delay, count, sign))
     figures["hold_errors"] = int(((count != count_late) | (sign != sign_late)).sum())
     names = ["zero_delay_ps", "ref_to_up_ps", "fb_to_dn_ps", "up_width_ps", "dn_width_ps", "reset_delay_ps"]
     figures.update({name: float(values[0]) for name, values in zip(names, pulse)})

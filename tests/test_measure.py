@@ -583,6 +583,68 @@ def test_tdc_transfer_no_saturation():
     assert math.isnan(figures["range_ps"])
 
 
+def zero_bin_sweep(low=-11.0, high=11.0, tau=19.0, step=2.5):
+    delay = np.arange(-100.0, 100.0 + step / 2, step)
+    count = np.where(delay < low, np.floor((low - delay) / tau) + 1,
+                     np.where(delay >= high, np.floor((delay - high) / tau) + 1, 0))
+    sign = (delay > 0).astype(float)
+    return delay, count, sign
+
+
+def test_tdc_zero_bin_centred():
+    figures = measure.tdc_zero_bin(*zero_bin_sweep())
+    # the edges fall halfway between swept points, within half a step of the true ones
+    assert figures["zero_low_ps"] == pytest.approx(-11.25)
+    assert figures["zero_high_ps"] == pytest.approx(11.25)
+    assert figures["zero_width_ps"] == pytest.approx(22.5)
+    assert figures["zero_centre_ps"] == pytest.approx(0.0)
+
+
+def test_tdc_zero_bin_offset():
+    figures = measure.tdc_zero_bin(*zero_bin_sweep(low=-20.0, high=5.0, step=5.0))
+    assert figures["zero_low_ps"] == pytest.approx(-22.5)
+    assert figures["zero_high_ps"] == pytest.approx(2.5)
+    assert figures["zero_centre_ps"] == pytest.approx(-10.0)
+
+
+def test_tdc_zero_bin_reverse_order():
+    delay, count, sign = zero_bin_sweep(low=-20.0, high=5.0, step=5.0)
+    forward = measure.tdc_zero_bin(delay, count, sign)
+    backward = measure.tdc_zero_bin(delay[::-1], count[::-1], sign[::-1])
+    assert backward == pytest.approx(forward)
+
+
+def test_tdc_zero_bin_missing():
+    # the first-cut transfer reads one step through zero
+    delay, count, sign = zero_bin_sweep()
+    count = np.maximum(count, 1)
+    figures = measure.tdc_zero_bin(delay, count, sign)
+    assert math.isnan(figures["zero_width_ps"])
+
+
+def test_tdc_zero_bin_open_end():
+    delay, count, sign = zero_bin_sweep()
+    count[delay > 0] = 0
+    figures = measure.tdc_zero_bin(delay, count, sign)
+    assert math.isnan(figures["zero_high_ps"])
+    assert math.isnan(figures["zero_width_ps"])
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda d, c, s: d.pop(), "have"),
+    (lambda d, c, s: c.__setitem__(10, math.nan), "non-finite"),
+    (lambda d, c, s: c.__setitem__(10, 1.5), "whole numbers"),
+    (lambda d, c, s: s.__setitem__(10, 2.0), "only 0 and 1"),
+    (lambda d, c, s: d.__setitem__(11, d[10]), "twice"),
+    (lambda d, c, s: d.__setitem__(10, "x"), "not numeric"),
+])
+def test_tdc_zero_bin_garbled(change, message):
+    delay, count, sign = (list(values) for values in zero_bin_sweep())
+    change(delay, count, sign)
+    with pytest.raises(MeasureError, match=message):
+        measure.tdc_zero_bin(delay, count, sign)
+
+
 def garbled_sweep(change):
     delay, count, sign = (list(values) for values in tdc_sweep())
     change(delay, count, sign)

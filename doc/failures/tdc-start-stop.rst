@@ -15,3 +15,13 @@ late. The count then stuck at one over about 100 ps around zero. The NOR and
 the NAND now drive light first inverters, which cut the NOR's share to 16 ps. The
 count still never reads zero. At typ it reads one, with the arbiter's sign,
 from -70 ps to +60 ps.
+
+Local inverters on up and dn, with the start and stop gates driving light first
+stages, showed the effect in the waveforms of one cycle at typ. At zero delay the
+start gate's output came 13 ps early and its slope was steeper, which moved the
+start another 10 ps at the next stage, and the stop gate came 9 to 11 ps late.
+The effect faded over about 40 ps of delay, the gates' own transition time, and
+the first bin stayed about two steps wide. A mutex with a metastability filter in
+the start path was tried next, but its filtered grant rose 60 to 100 ps after the
+mutex and never came at zero delay. A TDC with no gate that sees both inputs is
+described in :doc:`tdc-two-half`.

@@ -39,7 +39,10 @@ then missed lock in 94 of 288 typ cases at N = 5 by drifting across the bin.
 The transistor loop at typ with the 1.3 um version (``python -m cauvet.loop_bench``,
 schematic, kp 34, ki 4, gear 32) locked: initial error 218.7 ps, worst cycle
 121.8 ps, drift 0.73 ps, static phase error -109.0 ps, power 1.067 mW. It took
-2,509 CPU s against 1,471 s with the first-cut TDC, because the TDC went from 556
+2,509 CPU s against 1,471 s with the first-cut TDC. The sheet of commit d4dde31, with the
+0.95 um stop inverter, also locked at typ in the same bench (kp 33, ki 4), with other runs sharing the machine:
+initial error 208.1 ps, worst cycle 108.8 ps, drift 1.56 ps, static phase error
+-102.1 ps, power 1.068 mW, 2,610 CPU s. The loop runs are longer because the TDC went from 556
 to 1,186 devices. Three such runs in parallel leave the sign-off run near its
 45 minute limit for the loop bench and ``.ci/run`` near 60 minutes, so the product
 keeps the first-cut TDC until the loop bench's CPU time is brought down. The

@@ -1,12 +1,0 @@
-Loop deck's operating point did not converge at fast
-====================================================
-
-The loop deck starts with en low, so the bias is off and fine1's ramp nodes (ca_ramp, cb_ramp)
-and fine2's mixing node have no DC path apart from sub-threshold leakage. ca_ramp sat near 0.6 V,
-in the switching region of the tri-state inverters it drives, and p1a, p1b, dco_out and the
-divider had no defined level. A 1 pS shunt on every node was enough to move p1a from 1.26 V to 0 V.
-At fast (ff, 1.26 V, -40 C) Newton, gmin stepping and source stepping all failed, the transient
-operating point converged once, and the second analog solve of the event alternation ended with
-every node at NaN and "Transient op failed, timestep too small". The deck now holds the three nodes
-with ``.ic`` at the stopped ring's levels (ramps low, mixing node high, so dco_out is low) for the
-operating point only. It then converges by source stepping at fast and typ.

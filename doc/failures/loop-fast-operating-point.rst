@@ -11,10 +11,14 @@ every node at NaN and "Transient op failed, timestep too small". The deck now ho
 with ``.ic`` at the stopped ring's levels (ramps low, mixing node high, so dco_out is low) for the
 operating point only. It then converges by source stepping at fast and typ.
 
-The ``.ic`` is in commit b3651cc and is not in the bench now. In a ``.ci/run`` of
-commit 5335b74 with it, the fast loop's closed-loop deck was still running after
-31 CPU minutes, 36 minutes into the loop bench, which would have run past the loop
-bench's 45 minute limit and the 60 minutes of the whole run. The typ and slow loops
-of that run had finished. The fix comes back once the loop bench's closed-loop run
-at fast is short enough for the sign-off run. Until then the fast loop stops at its
-operating point and its rows stay in the pending list.
+The ``.ic`` was in commit b3651cc and was taken out again, because it is wrong. In
+a ``.ci/run`` of commit 5335b74 with it, the quiet run at typ measured a loop period
+of 1,092 ps against the bare DCO's 1,997 ps in the same bench. A period near half
+the bare one points to two edges in flight in the ring after the held start, but the
+ring's waveforms were not examined. The
+preset was then clamped at code 63.999, and the loop did not lock at typ (27 slips,
+drift 56.7 ps) or at slow (drift 434 ps, a period of 1,567 ps against 1,998 ps).
+The fast closed loop was still running after 31 CPU minutes, when the run was
+stopped. A start-up fix must leave exactly one edge in the ring, for example by
+starting it from en with the nodes released, and the quiet run's period must be
+checked against the bare DCO's at every corner.

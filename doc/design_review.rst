@@ -184,9 +184,11 @@ was reviewed again. DR-17 and DR-19 replace P-3, P-4 and P-5 above.
        one step near lock.
      - Threatens lock_typical, phase_error and the jitter row.
      - The start and stop paths are balanced for a zero bin about one tau wide around
-       zero delay, and the model uses the measured transfer.
-     - The tdc bench prints tau and the zero bin's width and centre at each corner;
-       ``tests/test_tdc_transfer.py`` checks that arithmetic.
+       zero delay, and the model uses the measured transfer. Not in the product yet: a
+       two-half TDC (commit d4dde31) gives a 20 ps zero bin at typ and locks there, but
+       its loop run is too long for CI (:doc:`failures/tdc-two-half`).
+     - The tdc bench prints tau and the zero bin's edges, width and centre at each
+       corner; ``tests/test_measure.py`` checks that arithmetic.
    * - DR-13
      - Wire loads at 0.1 fF/um, an isolated wire, leave the slow corner at 545 MHz with
        real loads, and fine1's extraction costs more.

@@ -11,14 +11,13 @@ every node at NaN and "Transient op failed, timestep too small". The deck now ho
 with ``.ic`` at the stopped ring's levels (ramps low, mixing node high, so dco_out is low) for the
 operating point only. It then converges by source stepping at fast and typ.
 
-The ``.ic`` was in commit b3651cc and was taken out again, because it is wrong. In
-a ``.ci/run`` of commit 5335b74 with it, the quiet run at typ measured a loop period
-of 1,092 ps against the bare DCO's 1,997 ps in the same bench. A period near half
-the bare one points to two edges in flight in the ring after the held start, but the
-ring's waveforms were not examined. The
-preset was then clamped at code 63.999, and the loop did not lock at typ (27 slips,
-drift 56.7 ps) or at slow (drift 434 ps, a period of 1,567 ps against 1,998 ps).
-The fast closed loop was still running after 31 CPU minutes, when the run was
-stopped. A start-up fix must leave exactly one edge in the ring, for example by
-starting it from en with the nodes released, and the quiet run's period must be
-checked against the bare DCO's at every corner.
+The ``.ic`` was in commit b3651cc and is not in the bench now. In a ``.ci/run`` of
+commit 5335b74 with it, the fast closed loop was still running after 31 CPU minutes
+when the run was stopped, which is too long for the sign-off run. The same run's
+quiet runs measured a loop period of 1,092 ps at typ and 1,567 ps at slow against the
+bare DCO's 1,997 and 1,998 ps, the presets clamped at code 63.999, and neither loop
+locked. The next ``.ci/run``, of commit d389f8a without the ``.ic``, measured the same
+two periods, so the ``.ic`` is not their cause. Runs of the same loop bench by hand
+(``python -m cauvet.loop_bench`` at typ, with the two-half TDC of commit d4dde31 and
+the ``.ic``) measured 1,998 ps. The cause of the short periods is not found yet, and
+the ring's waveforms in those runs were not examined.

@@ -33,9 +33,10 @@ which the specification's two-run method would take its place (see
 :doc:`failures/loop-cpu-time`). The dco bench meets its budget only because it sweeps
 the fine codes in one band (see :doc:`failures/dco-cpu-time`).
 
-The two-half TDC of commit d4dde31 (1,186 devices against 556) took the loop run at typ to
-2,509 CPU s alone, 1.7 times the first cut, and a 40 ns slice of the closed-loop deck took
-215 s against 131 s. Three such runs would leave the loop bench near its 45 minute limit in
+The two-half TDC of commit d4dde31 (1,186 devices against 556) took the loop run at typ
+(``python -m cauvet.loop_bench``, schematic, with other runs sharing the machine) to 2,610
+CPU s, and 2,509 s with its stop inverter at 1.3 um, about 1.7 times the first cut. A 40 ns
+slice of the closed-loop deck (schematic) took 215 s against 131 s. Three such runs would leave the loop bench near its 45 minute limit in
 the sign-off run, so that TDC is not in the product yet (see :doc:`failures/tdc-two-half`).
 
 The whole ``.ci/run`` of commit 8e2809d took 34.9 minutes of wall time on 8 cores

@@ -17,7 +17,8 @@ count still never reads zero. At typ it reads one, with the arbiter's sign,
 from -70 ps to +60 ps.
 
 Local inverters on up and dn, with the start and stop gates driving light first
-stages, showed the effect in the waveforms of one cycle at typ. At zero delay the
+stages, showed the effect in the waveforms of one cycle at typ (tdc bench deck on
+scratch variants of the schematic netlist, not committed). At zero delay the
 start gate's output came 13 ps early and its slope was steeper, which moved the
 start another 10 ps at the next stage, and the stop gate came 9 to 11 ps late.
 The effect faded over about 40 ps of delay, the gates' own transition time, and

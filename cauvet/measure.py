@@ -270,25 +270,31 @@ def average_power(time, current, vdd, start, stop, sign=-1.0):
     return float(sign * vdd * charge / (stop - start))
 
 
+def _tdc_sweep(delay, count, sign, stages, minimum):
+    """The sweep's arrays checked and sorted by delay."""
+    delay = _series("delay", delay, minimum=minimum)
+    count = _series("count", count, minimum=minimum)
+    sign = _series("sign", sign, minimum=minimum)
+    if not delay.size == count.size == sign.size:
+        raise MeasureError(f"delay, count and sign have {delay.size}, {count.size} and {sign.size} values")
+    if np.any(count != np.round(count)) or np.any(count < 0) or np.any(count > stages):
+        raise MeasureError(f"count must hold whole numbers from 0 to {stages}")
+    if np.any((sign != 0) & (sign != 1)):
+        raise MeasureError("sign must hold only 0 and 1")
+    order = np.argsort(delay, kind="stable")
+    delay, count, sign = delay[order], count[order], sign[order]
+    if np.any(np.diff(delay) == 0):
+        raise MeasureError("a delay appears twice in the sweep")
+    return delay, count, sign
+
+
 def tdc_zero_bin(delay, count, sign):
     """Edges, width and centre (ps) of the run of zero counts that holds the delay nearest zero.
 
     Each edge lies halfway between the last zero and the first non-zero point. The width is
     NaN when no point reads zero, and an edge is NaN where the zeros reach the end of the sweep.
     """
-    delay = _series("delay", delay, minimum=3)
-    count = _series("count", count, minimum=3)
-    sign = _series("sign", sign, minimum=3)
-    if not delay.size == count.size == sign.size:
-        raise MeasureError(f"delay, count and sign have {delay.size}, {count.size} and {sign.size} values")
-    if np.any(count != np.round(count)) or np.any(count < 0):
-        raise MeasureError("count must hold whole numbers from 0")
-    if np.any((sign != 0) & (sign != 1)):
-        raise MeasureError("sign must hold only 0 and 1")
-    order = np.argsort(delay, kind="stable")
-    delay, count = delay[order], count[order]
-    if np.any(np.diff(delay) == 0):
-        raise MeasureError("a delay appears twice in the sweep")
+    delay, count, sign = _tdc_sweep(delay, count, sign, 32, 3)
 
     nan = float("nan")
     nearest = int(np.argmin(np.abs(delay)))
@@ -307,20 +313,7 @@ def tdc_zero_bin(delay, count, sign):
 
 def tdc_transfer(delay, count, sign, stages=32):
     """Tau, range and offset (ps), INL (counts) and reversals of a TDC from its delay sweep (ps, fb minus ref)."""
-    delay = _series("delay", delay, minimum=4)
-    count = _series("count", count, minimum=4)
-    sign = _series("sign", sign, minimum=4)
-    if not delay.size == count.size == sign.size:
-        raise MeasureError(f"delay, count and sign have {delay.size}, {count.size} and {sign.size} values")
-    if np.any(count != np.round(count)) or np.any(count < 0) or np.any(count > stages):
-        raise MeasureError(f"count must hold whole numbers from 0 to {stages}")
-    if np.any((sign != 0) & (sign != 1)):
-        raise MeasureError("sign must hold only 0 and 1")
-
-    order = np.argsort(delay, kind="stable")
-    delay, count, sign = delay[order], count[order], sign[order]
-    if np.any(np.diff(delay) == 0):
-        raise MeasureError("a delay appears twice in the sweep")
+    delay, count, sign = _tdc_sweep(delay, count, sign, stages, 4)
 
     # counts near either end are left out of the fit, because the chain start and saturation bend them
     signed = np.where(sign == 1, count, -count)

@@ -1,6 +1,7 @@
 import argparse
 import json
 import resource
+import shutil
 import sys
 from pathlib import Path
 
@@ -22,6 +23,9 @@ PRESET_BITS = 10
 QUIET_LENGTH = 56e-9
 BIAS_SETTLED = 36e-9
 VVP = ROOT / "build/logic/loop_cosim.vvp"
+# ngspice lowercases the strings of a .model line, so the logic is copied into each run
+# folder and named there in lower case (a clone under mktemp's mixed-case folder lost it)
+VVP_NAME = "loop_cosim.vvp"
 
 BANDS = [f"c_{k}" for k in range(15)]
 FINE = [f"f1a_{k}" for k in range(8)] + [f"f1b_{k}" for k in range(8)] + [f"f2_{k}" for k in range(8)]
@@ -128,7 +132,7 @@ def loop_deck(band, fine, ref_on, ref_start, stop, gains):
         "+ [clr_d " + " ".join(f"c_{k}_d" for k in range(14, -1, -1)),
         "+ " + " ".join(f"{n}_d" for n in _fine_msb_first()) + "] logic",
         f'.model logic d_cosim simulation="ivlng" delay=150p',
-        f'+ sim_args=["{VVP}" "+band={band}" "+fine={preset_word(fine)}" "+kp={gains["kp"]}" "+ki={gains["ki"]}"'
+        f'+ sim_args=["{VVP_NAME}" "+band={band}" "+fine={preset_word(fine)}" "+kp={gains["kp"]}" "+ki={gains["ki"]}"'
         f' "+gear={gains["gear"]}"]',
         "",
         "* code lines through kit buffers",
@@ -160,9 +164,22 @@ def _fine_msb_first():
             + [f"f2_{k}" for k in range(7, -1, -1)])
 
 
+def logic_started(log, band, fine, gains):
+    """Raise unless the co-simulated logic printed its start line with these presets."""
+    expected = (f"loop_cosim: band {band} fine {preset_word(fine)}/1024 kp {gains['kp']}"
+                f" ki {gains['ki']} gear {gains['gear']}")
+    lines = [line.strip() for line in log.splitlines() if line.startswith("loop_cosim:")]
+    if lines != [expected]:
+        raise SimulationError(f"the logic did not start with its presets: expected {expected!r}, got {lines!r}")
+
+
 def run_loop(folder, name, band, fine, ref_on, ref_start, stop, gains):
+    if not VVP.exists():
+        raise SimulationError(f"missing {VVP}: run make logic")
+    shutil.copy(VVP, Path(folder) / VVP_NAME)
     deck, saves = loop_deck(band, fine, ref_on, ref_start, stop, gains)
-    spice.run(deck, folder, name)
+    log = spice.run(deck, folder, name)
+    logic_started(log, band, fine, gains)
     (folder / "loop.dat").rename(folder / f"{name}.dat")
     return spice.read_wrdata(folder / f"{name}.dat", saves)
 

@@ -75,6 +75,18 @@ def run_folder(name):
     return folder
 
 
+# d_cosim only warns when its simulator cannot load the logic, and then runs with none
+FAILURES = ("simulation interrupted", "timestep too small", "unable to open input file",
+            "mismatched xspice/co-simulator")
+
+
+def failed_lines(log):
+    """The lines of an ngspice log that void the run."""
+    return [line for line in log.splitlines()
+            if line.lower().lstrip().startswith(("error", "fatal"))
+            or any(failure in line.lower() for failure in FAILURES)]
+
+
 def run(deck, folder, name, timeout=None):
     """Run one ngspice deck in batch mode; raise SimulationError on any error."""
     folder = Path(folder)
@@ -87,10 +99,7 @@ def run(deck, folder, name, timeout=None):
     )
     log = proc.stdout + proc.stderr
     (folder / f"{name}.log").write_text(log)
-    bad = [line for line in log.splitlines()
-           if line.lower().startswith(("error", "fatal"))
-           or "simulation interrupted" in line.lower()
-           or "timestep too small" in line.lower()]
+    bad = failed_lines(log)
     if proc.returncode != 0 or bad:
         raise SimulationError(f"{name}: ngspice failed in {folder}: " + "; ".join(bad[:5]))
     return log

@@ -1,6 +1,6 @@
 import pytest
 
-from cauvet import loop_bench
+from cauvet import loop_bench, spice
 
 
 def levels(code):
@@ -83,3 +83,50 @@ def test_preset_word(code, word):
 def test_preset_word_garbled(bad):
     with pytest.raises(ValueError):
         loop_bench.preset_word(bad)
+
+
+GAINS = dict(kp=61, ki=8, gear=32)
+START = "loop_cosim: band 4 fine 24075/1024 kp 61 ki 8 gear 32"
+
+
+def test_logic_started_known_line():
+    log = "Circuit: cauvet transistor loop\n" + START + "\nNo. of Data Rows : 3001\n"
+    loop_bench.logic_started(log, 4, 24075 / 1024, GAINS)
+
+
+@pytest.mark.parametrize("log", [
+    "",                                                        # the logic never printed
+    "/tmp/x/loop_cosim.vvp: Unable to open input file.\n",     # d_cosim lost the file
+    START.replace("band 4", "band 6") + "\n",                  # the defaults, not the presets
+    START.replace("kp 61", "kp 16") + "\n",                    # another gain
+    START + "\n" + START + "\n",                               # two logics started
+    START[:30] + "\n",                                         # a cut line
+])
+def test_logic_started_rejects(log):
+    with pytest.raises(loop_bench.SimulationError):
+        loop_bench.logic_started(log, 4, 24075 / 1024, GAINS)
+
+
+def test_failed_lines_known_answers():
+    log = "\n".join([
+        "Circuit: cauvet transistor loop",
+        "Instance: acosim   Message: Warning: mismatched XSPICE/co-simulator input counts: 36/0.",
+        "/tmp/tmp.zq/main/build/logic/loop_cosim.vvp: Unable to open input file.",
+        "Error: no such vector v(fb)",
+        "Warning: redefinition of .subckt coarse_cell, ignored",
+        "doAnalyses: TRAN:  Timestep too small; time = 1e-9",
+        "No. of Data Rows : 3001",
+    ])
+    assert spice.failed_lines(log) == [
+        "Instance: acosim   Message: Warning: mismatched XSPICE/co-simulator input counts: 36/0.",
+        "/tmp/tmp.zq/main/build/logic/loop_cosim.vvp: Unable to open input file.",
+        "Error: no such vector v(fb)",
+        "doAnalyses: TRAN:  Timestep too small; time = 1e-9",
+    ]
+    # the same lines in the other order give the same failures in that order
+    reordered = "\n".join(reversed(log.splitlines()))
+    assert spice.failed_lines(reordered) == list(reversed(spice.failed_lines(log)))
+
+
+def test_failed_lines_clean_log():
+    assert spice.failed_lines("Circuit: x\nWarning: redefinition of .subckt a, ignored\n") == []

@@ -7,8 +7,11 @@
 .include ../build/xschem/tdc.spice
 
 * fb runs one step slower than ref, so the delay walks by one step a cycle. The sweep
-* reaches +-1.1 ns because the count saturates near 1.09 ns at typ.
-.param supply=1.2 period=3n high=1.2n step=10p first=-1100p cycles=221
+* reaches +-0.9 ns because the count saturates near 0.9 ns at slow. The period leaves the
+* skewed chains 4 ns to reset.
+.param supply=1.2 period=6n high=1.2n step=10p first=-900p cycles=181
+* the default trtol stopped the sweep with a timestep failure at a source edge
+.option trtol=1
 .csparam half={supply/2}
 .csparam period={period}
 .csparam step={step}
@@ -109,10 +112,16 @@ while n < cycles - 0.5
   let n = n + 1
 end
 
-* pulse timing in the cycle nearest zero delay
+* pulse timing in the cycle nearest zero delay, when the sweep holds it
+setplot tran1
+let zero = -1
 if step > 0
-  setplot tran1
   let zero = floor(-first / step + 0.5)
+end
+if zero > cycles - 0.5
+  let zero = -1
+end
+if zero > -0.5
   let window = 2n + zero * period - 0.9n
   meas tran ref_rise when v(ref)=$&half rise=1 td=$&window
   meas tran fb_rise when v(fb)=$&half rise=1 td=$&window

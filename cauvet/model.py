@@ -39,19 +39,23 @@ class Plant(NamedTuple):
     sweep: tuple = None
 
 
-def first_cut_sweep(scale):
-    """Transfer of the first-cut TDC as a sweep table (delay s, count, sign), its gate delay scaled by scale.
+def one_count_sweep(tau, low, high):
+    """Transfer of a TDC that reads one count from low to high (s), then a count more every tau.
 
-    One count with the arbiter's sign from -70 to +60 ps at typ, then a count every 35 ps. The
-    sign is taken to turn at the band's centre.
+    The table is (delay s, count, sign) on a 1 ps grid, with the sign taken to turn at the
+    band's centre.
     """
-    tau, low, high = 35e-12 * scale, -70e-12 * scale, 60e-12 * scale
     delay = np.arange(low - 34 * tau, high + 34 * tau, 1e-12)
     beyond = np.where(delay >= high, delay - high, np.where(delay < low, low - delay, -1.0))
     # rounded before the floor so that a point on a bin edge reads the higher count
     count = np.where(beyond < 0, 1, 2 + np.floor(np.round(np.maximum(beyond, 0.0) / tau, 9)))
     sign = (delay > 0.5 * (low + high)).astype(int)
     return delay, np.minimum(count, TDC_RANGE).astype(int), sign
+
+
+def first_cut_sweep(scale):
+    """The first-cut TDC, one count from -70 to +60 ps at typ and a count every 35 ps, its gate delay scaled."""
+    return one_count_sweep(35e-12 * scale, -70e-12 * scale, 60e-12 * scale)
 
 
 # plant of each corner
@@ -65,14 +69,16 @@ FIRST_CUT = {
     "fast": Plant(tau=22.75e-12, width=0.0, centre=-3.25e-12, fine_step=3.0e-12, sweep=first_cut_sweep(0.65)),
 }
 
-# target of the TDC with balanced start and stop paths, scaled at the corners, not measured yet
+# the TDC with one half for each sign, from tdc bench sweeps of the sheet at each corner
+# (doc/failures/tdc-zero-bin-width); at fast it reads one count from -17.5 to +17.5 ps
 BALANCED = {
-    "typ": FIRST_CUT["typ"]._replace(tau=20e-12, width=20e-12, centre=0.0, sweep=None),
-    "slow": FIRST_CUT["slow"]._replace(tau=30e-12, width=30e-12, centre=0.0, sweep=None),
-    "fast": FIRST_CUT["fast"]._replace(tau=13e-12, width=13e-12, centre=0.0, sweep=None),
+    "typ": FIRST_CUT["typ"]._replace(tau=18.8e-12, width=20e-12, centre=2.5e-12, sweep=None),
+    "slow": FIRST_CUT["slow"]._replace(tau=27.2e-12, width=50e-12, centre=0.0, sweep=None),
+    "fast": FIRST_CUT["fast"]._replace(tau=13.3e-12, width=0.0, centre=0.0,
+                                       sweep=one_count_sweep(13.3e-12, -17.5e-12, 17.5e-12)),
 }
 
-PLANTS = FIRST_CUT
+PLANTS = BALANCED
 
 
 class LinearLoop(NamedTuple):

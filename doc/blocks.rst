@@ -31,7 +31,7 @@ wire the leaves by hand, with the wire loads between blocks.
      - 34
    * - tdc
      - vdd vss up dn q_0 .. q_31 sign
-     - 556
+     - 1186
    * - divider
      - vdd vss clk n_0 n_1 n_2 rst_n fb dith_clk
      - 74
@@ -70,11 +70,27 @@ Phase detector and TDC
 ----------------------
 
 The PFD is a pair of resettable flip-flops with an AND and a reset delay that keeps both outputs high for about 400 ps at typ,
-longer than the TDC's capture, and clr holds both outputs low. The TDC's 32-stage chain
-starts on the first of up and dn and is sampled on the second by TSPC samplers that hold
-their output statically until the next sample. q_k is high for every stage the start edge
-passed, and sign is high when up rose first (the feedback is late). The logic reads both
-on the falling reference edge.
+longer than the TDC's capture, and clr holds both outputs low.
+
+The TDC has two identical halves. The up half's chain starts on up and is sampled on dn,
+and the dn half's chain starts on dn and is sampled on up, so each start and each stop
+passes one input through its own inverters and no gate ever sees up and dn switch
+together. An earlier TDC took its start from a NOR and its stop from a NAND of up and dn,
+and when the two rose within about 40 ps of each other the NOR came early and the NAND
+late, so it never read zero (see :doc:`failures/tdc-start-stop`). Only the half whose
+input led can count, because the other one samples before its own start. q_k is the OR
+of the two halves' tap k, and sign is the up half's first tap, high when up rose first
+(the feedback is late). With no count the sign is don't-care, because the decoded error
+is zero.
+
+Each chain has 32 stages and a dummy. A stage is one inverter, skewed for the edge it
+passes, with a strong nmos in the even stages and a strong pmos in the odd ones, which
+brings the step from 35 ps to about 20 ps at typ. The samplers are the TSPC samplers of
+the first cut, which hold their output statically until the next sample, and odd taps are
+sampled inverted. The small devices of a skewed stage reset the chain slowly, about 2.5 ns
+at typ for 33 stages, well inside the 10 ns reference period. The stop path's first
+inverter is sized to delay the sampler clocks so that the zero bin is about one step wide
+and centred. The logic reads q and sign on the falling reference edge.
 
 Divider and output buffer
 -------------------------
@@ -91,7 +107,7 @@ Logic
 -----
 
 The loop logic (``rtl/``) runs in two clock domains. In the reference domain the TDC word
-is decoded into the error e, the count of ones with the arbiter's sign, which must be
+is decoded into the error e, the count of ones with the TDC's sign, which must be
 stable before the falling reference edge. The PI filter forms its output y = I - kp e
 combinationally from e and the integrator I, so a late feedback edge lowers the code and
 shortens the period. The filter computes with 12 fractional bits, and y carries 6 integer

@@ -158,9 +158,9 @@ The registers follow the 5/N scaling within 6 %, the rest being the latency of e
 Plant
 -----
 
-The figures of each corner stand in one table in ``cauvet/model.py`` (``FIRST_CUT``), and
-``PLANTS`` names the table in use. ``BALANCED`` holds the target of the TDC with balanced
-start and stop paths, and the change to it is the one assignment of ``PLANTS``.
+The figures of each corner stand in tables in ``cauvet/model.py``, and ``PLANTS`` names
+the table in use. ``BALANCED`` holds the two-half TDC of the sheets and is in use.
+``FIRST_CUT`` holds the first-cut TDC, which the model tests still run for comparison.
 
 .. list-table::
    :header-rows: 1
@@ -188,11 +188,21 @@ start and stop paths, and the change to it is the one assignment of ``PLANTS``.
      - 3.0
      - tau and the band scaled by 0.65, not measured; fine step the smallest mean step of
        the same run
-   * - balanced TDC
-     - 20, 30, 13 (typ, slow, fast)
-     - one tau wide, centred on zero
+   * - two-half TDC, typ
+     - 18.8
+     - 20 ps wide, centred at +2.5 ps
      - as above
-     - design target, not measured
+     - ``cauvet.tdc_bench`` sweep of the sheet at typ, -300 to +300 ps in 5 ps steps
+   * - two-half TDC, slow
+     - 27.2
+     - 50 ps wide, centred at 0
+     - as above
+     - ``cauvet.tdc_bench`` sweep of the sheet at slow, -400 to +400 ps in 10 ps steps
+   * - two-half TDC, fast
+     - 13.3
+     - none, one count from -17.5 to +17.5 ps
+     - as above
+     - ``cauvet.tdc_bench`` sweep of the sheet at fast, -200 to +200 ps in 5 ps steps
 
 The first-cut transfer is held as a sweep table on a 1 ps grid, with the arbiter's sign
 taken to turn at the centre of the one-count band.
@@ -220,18 +230,17 @@ less than 10 ps.
      - 14 of 18
      - 26.62
      - 81.3
-   * - balanced target
-     - 9 of 5,184
-     - 2 of 18 (typ and slow, N = 6, taken)
-     - 10.84
-     - 40.4
+   * - two-half TDC
+     - 159 of 5,184
+     - 5 of 18 (slow, N = 4 and 5 with both outcomes, N = 6 missed)
+     - 19.50
+     - 49.6
 
 Each group is a corner, N and outcome with its 288 cases. The first-cut misses come from
-its one-count band (:doc:`failures/model-first-cut-band`), and the balanced ones from a
-preset error that one TDC step through kp only just overcomes
-(:doc:`failures/model-zero-bin-ramp`). A wider sweep run outside the tests, with 16 phases
-and 6 lock codes, left 16 of 20,736 balanced cases short of lock, with a worst drift of
-10.84 ps.
+its one-count band (:doc:`failures/model-first-cut-band`). Every miss of the two-half TDC
+is at slow, where its zero bin is 1.8 steps wide and the phase ramps across it
+(:doc:`failures/tdc-zero-bin-width`). Every case at typ and fast locks, although at fast the
+TDC reads one count through zero.
 
 The model has no cycle slips. It refuses a phase error of half a reference period, where
 its sampling no longer holds, and the TDC saturates long before that.

@@ -398,9 +398,9 @@ PHASES = 8
 FIRST_CUT_MISS = ("the first-cut TDC reads one count over 130 ps (195 ps at slow), so the approach runs 5 to 15 "
                   "cycles at e = +-1, winds the integrator by ki each cycle and crawls back through the band "
                   "inside the lock window (doc/failures/model-first-cut-band)")
-PRESET_CRAWL_MISS = ("a +-0.1 code preset error is removed at ki a cycle while one TDC step through kp only just "
-                     "exceeds it, so x crawls about 1 ps a cycle through the first count for the whole window; a "
-                     "larger ki leaves a windup ramping in the zero bin instead (doc/failures/model-zero-bin-ramp)")
+WIDE_ZERO_BIN_MISS = ("the TDC's zero bin is 50 ps wide at slow, 1.8 steps, and nothing corrects the residual "
+                      "frequency error inside it, so x ramps across the bin within the lock window "
+                      "(doc/failures/tdc-zero-bin-width)")
 EXPECTED_MISSES = {
     ("first cut", "typ", 4, "taken"): FIRST_CUT_MISS,
     ("first cut", "typ", 5, "taken"): FIRST_CUT_MISS,
@@ -416,8 +416,11 @@ EXPECTED_MISSES = {
     ("first cut", "fast", 4, "taken"): FIRST_CUT_MISS,
     ("first cut", "fast", 5, "taken"): FIRST_CUT_MISS,
     ("first cut", "fast", 6, "taken"): FIRST_CUT_MISS,
-    ("balanced", "typ", 6, "taken"): PRESET_CRAWL_MISS,
-    ("balanced", "slow", 6, "taken"): PRESET_CRAWL_MISS,
+    ("balanced", "slow", 4, "taken"): WIDE_ZERO_BIN_MISS,
+    ("balanced", "slow", 4, "missed"): WIDE_ZERO_BIN_MISS,
+    ("balanced", "slow", 5, "taken"): WIDE_ZERO_BIN_MISS,
+    ("balanced", "slow", 5, "missed"): WIDE_ZERO_BIN_MISS,
+    ("balanced", "slow", 6, "missed"): WIDE_ZERO_BIN_MISS,
 }
 TDCS = {"first cut": model.FIRST_CUT, "balanced": model.BALANCED}
 SETTLING = {}

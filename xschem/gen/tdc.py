@@ -5,10 +5,15 @@ import sys
 from sheet import Sheet, ports_block, write_symbol
 
 SIZES = {
-    "stage": {
-        "wn": 0.8, "wp": 1.2, "l": 0.13,
-        "note_n": "w=0.8u: large against the sampler gate, for the shortest tau",
-        "note_p": "w=1.2u: 1.5 times the nmos gives the shortest stage delay",
+    "stage_fall": {
+        "wn": 2.0, "ng": 2, "wp": 0.8, "l": 0.13,
+        "note_n": "w=2u ng=2: drives the falling start edge, sized with the rising stage for equal steps",
+        "note_p": "w=0.8u: only resets the tap, kept small to unload the stage before",
+    },
+    "stage_rise": {
+        "wp": 4.8, "ng": 2, "wn": 0.6, "l": 0.13,
+        "note_p": "w=4.8u ng=2: drives the rising start edge, sized with the falling stage for equal steps",
+        "note_n": "w=0.6u: only resets the tap, kept small to unload the stage before",
     },
     "sampler": {
         "p1": 0.2, "n1": 0.5, "n0": 0.5, "p2": 0.3, "n2": 0.4, "p3": 0.4, "n3": 0.3,
@@ -20,15 +25,33 @@ SIZES = {
         "note_n2": "w=0.4u: discharges b well inside the stop pulse",
         "note_p3": "w=0.4u: drives qb, the keeper and one output gate",
         "note_n3": "w=0.3u: two in series against the keeper",
-        "note_po": "w=0.6u: drives a kit buffer input and its wire",
+        "note_po": "w=0.6u: drives the merge gate and its wire",
         "note_no": "w=0.3u: half the pmos",
         "note_pk": "w=0.15u l=0.5u: weak keeper, holds qb while clk is low",
         "note_nk": "w=0.15u l=0.5u: weak keeper, loses to stage 3",
     },
-    "arbiter": {
-        "wn": 0.4, "wp": 0.4,
-        "note_n": "w=0.4u: resolves in a few ps",
-        "note_p": "w=0.4u: same gate load on up and dn",
+    "half": {
+        # start taper, (wn, wp, ng), first stage sees the falling start input
+        "start": [(0.3, 2.4, 1), (1.6, 0.4, 1), (0.6, 3.2, 2)],
+        "note_start": ["w=2.4u pmos, 0.3u nmos: light load on the input inverter, fast rising edge",
+                       "w=1.6u nmos, 0.4u pmos: skewed for the falling edge",
+                       "w=3.2u ng=2 pmos, 0.6u nmos: drives the first chain stage"],
+        # stop taper into the sampler clocks
+        "stop": [(0.3, 0.95, 1), (3.0, 1.0, 2), (1.0, 6.0, 4)],
+        "note_stop": ["w=0.95u pmos: delays the stop so that the zero bin is about one step wide",
+                      "w=3u ng=2 nmos: drives clkb of 32 samplers and the clock inverter",
+                      "w=6u ng=4 pmos: drives clk of 32 samplers"],
+        "tap_um": 6,
+        "clock_um": 140,
+    },
+    "tdc": {
+        "in_n": 1.2, "in_p": 1.2,
+        "note_in_n": "w=1.2u: one inverter feeds the start of one half and the stop of the other",
+        "note_in_p": "w=1.2u: same load on up and dn",
+        "merge_n": 0.4, "merge_p": 0.4,
+        "note_merge": "w=0.4u: q_k is high when either half has passed tap k",
+        "sign_n": 0.3, "sign_p": 0.6,
+        "note_sign": "w=0.3u/0.6u: sign is the up half's first tap, high when ref leads",
     },
     "pfd_ff": {
         "px": 0.6, "nx": 0.3, "py": 0.5, "ny": 0.6, "po": 1.2, "no": 0.6, "pk": 0.15, "nk": 0.15, "lk": 0.5,
@@ -50,33 +73,15 @@ SIZES = {
         "note_rn": "w=0.6u: drives rst into both flip-flops",
         "note_rp": "w=0.6u: drives rst into both flip-flops",
     },
-    "tdc": {
-        "nor_n": 0.8, "nor_p": 1.6,
-        "note_nor_n": "w=0.8u: fast into a light load, so a near tie of up and dn moves start little",
-        "note_nor_p": "w=1.6u: two in series",
-        "start_sizes": [[0.3, 0.45], [0.8, 1.2], [0.8, 1.2]],
-        "note_start_n": ["w=0.3u: light load on the or gate",
-                         "w=0.8u: three stages match start to the samplers' aperture", None],
-        "note_start_p": ["w=0.45u: 1.5 times the nmos", "w=1.2u: 1.5 times the nmos", None],
-        "nand_n": 1.0, "nand_p": 0.8,
-        "note_nand_n": "w=1u: two in series into a light load, so a near tie of up and dn moves stop little",
-        "note_nand_p": "w=0.8u: same gate load on up and dn as the nor",
-        "stop_sizes": [[0.6, 0.9, 1], [2.0, 3.0, 1], [3.0, 4.5, 2]],
-        "note_stop_n": ["w=0.6u: light load on the nand",
-                        "w=2u: drives clkb of 33 samplers and the clock inverter",
-                        "w=3u ng=2: drives 33 sampler clocks"],
-        "note_stop_p": ["w=0.9u: 1.5 times the nmos", "w=3u: 1.5 times the nmos",
-                        "w=4.5u ng=2: 1.5 times the nmos"],
-        "tap_um": 6,
-    },
 }
 
 PORTS = {
-    "tdc_stage": [("vdd", "inout"), ("vss", "inout"), ("a", "in"), ("y", "out")],
+    "tdc_stage_fall": [("vdd", "inout"), ("vss", "inout"), ("a", "in"), ("y", "out")],
+    "tdc_stage_rise": [("vdd", "inout"), ("vss", "inout"), ("a", "in"), ("y", "out")],
     "tdc_sampler": [("vdd", "inout"), ("vss", "inout"), ("d", "in"), ("clk", "in"), ("clkb", "in"),
                     ("q", "out"), ("qb", "out")],
-    "tdc_arbiter": [("vdd", "inout"), ("vss", "inout"), ("up", "in"), ("dn", "in"),
-                    ("clk", "in"), ("clkb", "in"), ("sign", "out")],
+    "tdc_half": [("vdd", "inout"), ("vss", "inout"), ("start", "in"), ("stop", "in")]
+    + [(f"q_{k}", "out") for k in range(32)] + [(f"qn_{k}", "out") for k in range(32)],
     "pfd_ff": [("vdd", "inout"), ("vss", "inout"), ("clk", "in"), ("rst", "in"), ("q", "out")],
     "pfd": [("vdd", "inout"), ("vss", "inout"), ("ref", "in"), ("fb", "in"), ("clr", "in"),
             ("up", "out"), ("dn", "out")],
@@ -115,20 +120,20 @@ class Block(Sheet):
     def place(self, cell, name, px, py, **nets):
         self.inst(cell, name, px, py, nets, PINS[cell])
 
-    def wire(self, net, length, note=None):
+    def wire(self, net, length, note=None, per_um=0.1):
         x0, y0 = self.load_origin
         x = x0 + (self.loads // 10) * 300
         y = y0 + (self.loads % 10) * 100
         self.loads += 1
-        self.cap(x, y, net, f"{round(length * 0.1, 3):g}f", note or f"{length:g} um x 0.1 fF/um")
+        self.cap(x, y, net, f"{round(length * per_um, 3):g}f", note or f"{length:g} um x {per_um:g} fF/um")
 
     def save(self):
         self.write(self.cell)
 
 
-def inverter(b, tag, a, y, wn, wp, l, note_n, note_p):
-    b.device("pmos", f"MP{tag}", y, a, "vdd", wp, l, note_p)
-    b.device("nmos", f"MN{tag}", y, a, "vss", wn, l, note_n)
+def inverter(b, tag, a, y, wn, wp, l, note_n, note_p, ng=1):
+    b.device("pmos", f"MP{tag}", y, a, "vdd", wp, l, note_p, ng)
+    b.device("nmos", f"MN{tag}", y, a, "vss", wn, l, note_n, ng)
 
 
 def nand2(b, tag, a, c, y, wn, wp, l, note_n, note_p):
@@ -147,9 +152,11 @@ def nor2(b, tag, a, c, y, wn, wp, l, note_n, note_p):
     b.device("nmos", f"MN{tag}1", y, c, "vss", wn, l, None)
 
 
-def tdc_stage(z):
-    b = Block("tdc_stage")
-    inverter(b, "1", "a", "y", z["wn"], z["wp"], z["l"], z["note_n"], z["note_p"])
+def tdc_stage(cell, z):
+    b = Block(cell)
+    falling = cell == "tdc_stage_fall"
+    b.device("pmos", "MP1", "y", "a", "vdd", z["wp"], z["l"], z["note_p"], 1 if falling else z["ng"])
+    b.device("nmos", "MN1", "y", "a", "vss", z["wn"], z["l"], z["note_n"], z["ng"] if falling else 1)
     b.save()
 
 
@@ -179,20 +186,7 @@ def tdc_sampler(z):
     b.device("nmos", "MN7", "qb", "q", "vss", z["nk"], z["lk"], z["note_nk"])
 
     for net, length in [("s1", 0.5), ("s0", 0.5), ("a", 3), ("b", 3), ("s2", 0.5), ("s3", 0.5)]:
-        b.wire(net, length)
-    b.save()
-
-
-def tdc_arbiter(z):
-    b = Block("tdc_arbiter")
-    b.load_origin = (1600, 0)
-    b.text("cross-coupled nand mutex, upwin falls when up rises first", -200, -200)
-    nand2(b, "A", "up", "dnwin", "upwin", z["wn"], z["wp"], 0.13, z["note_n"], z["note_p"])
-    nand2(b, "B", "dn", "upwin", "dnwin", z["wn"], z["wp"], 0.13, z["note_n"], z["note_p"])
-    b.place("tdc_sampler", "x1", 1200, 400, vdd="vdd", vss="vss", d="upwin", clk="clk",
-            clkb="clkb", q="upwin_q", qb="sign")
-    for net, length in [("upwin", 4), ("dnwin", 4), ("upwin_mid", 0.5), ("dnwin_mid", 0.5), ("upwin_q", 1)]:
-        b.wire(net, length)
+        b.wire(net, length, per_um=0.2)
     b.save()
 
 
@@ -246,54 +240,76 @@ def pfd(z):
     b.save()
 
 
-def tdc(z):
-    b = Block("tdc", Grid(0, -600))
+def tdc_half(z):
+    b = Block("tdc_half", Grid(0, -600))
     b.load_origin = (0, 800)
 
-    b.text("start and stop", 0, -720)
-    nor2(b, "OR", "up", "dn", "start_b", z["nor_n"], z["nor_p"], 0.13, z["note_nor_n"], z["note_nor_p"])
-    start = ["start_b"] + [f"start_{k}" for k in range(1, len(z["start_sizes"]) + 1)]
-    for k, (wn, wp) in enumerate(z["start_sizes"]):
-        inverter(b, f"START{k + 1}", start[k], start[k + 1], wn, wp, 0.13,
-                 z["note_start_n"][k], z["note_start_p"][k])
-    nand2(b, "AND", "up", "dn", "stop_b", z["nand_n"], z["nand_p"], 0.13, z["note_nand_n"], z["note_nand_p"])
-    stop = ["stop_b"] + [f"stop_{k}" for k in range(1, len(z["stop_sizes"]) + 1)]
-    for k, (wn, wp, ng) in enumerate(z["stop_sizes"]):
-        b.device("pmos", f"MPSTOP{k + 1}", stop[k + 1], stop[k], "vdd", wp, 0.13, z["note_stop_p"][k], ng)
-        b.device("nmos", f"MNSTOP{k + 1}", stop[k + 1], stop[k], "vss", wn, 0.13, z["note_stop_n"][k], ng)
-    clk, clkb = stop[-1], stop[-2]
+    b.text("start taper, the start input falls on its edge", 0, -720)
+    start = ["start", "s_1", "s_2", "t_0"]
+    for k, (wn, wp, ng) in enumerate(z["start"]):
+        note = z["note_start"][k]
+        inverter(b, f"START{k + 1}", start[k], start[k + 1], wn, wp, 0.13, note, None, ng)
 
-    b.text("delay chain", 2000, -520)
-    taps = [start[-1]] + [f"t_{k}" for k in range(1, 34)]
+    b.text("stop taper into the sampler clocks", 0, -120)
+    stop = ["stop", "b_1", "clkb", "clk"]
+    for k, (wn, wp, ng) in enumerate(z["stop"]):
+        note = z["note_stop"][k]
+        inverter(b, f"STOP{k + 1}", stop[k], stop[k + 1], wn, wp, 0.13, note, None, ng)
+
+    b.text("delay chain, even stages pass the falling edge and odd stages the rising one", 2000, -520)
+    taps = [f"t_{k}" for k in range(34)]
     for k in range(33):
-        b.place("tdc_stage", f"xs{k}", 2000 + 300 * k, -400, vdd="vdd", vss="vss", a=taps[k], y=taps[k + 1])
+        cell = "tdc_stage_fall" if k % 2 == 0 else "tdc_stage_rise"
+        b.place(cell, f"xs{k}", 2000 + 300 * k, -400, vdd="vdd", vss="vss", a=taps[k], y=taps[k + 1])
     b.text("dummy stage: same load on t_32 as on every tap", 2000 + 300 * 32, -600)
 
-    b.text("samplers and arbiter", 1600, -120)
+    b.text("samplers", 2000, -120)
     for k in range(32):
         tap = k + 1
         q, qb = (f"q_{k}", f"qn_{k}") if tap % 2 == 0 else (f"qn_{k}", f"q_{k}")
         b.place("tdc_sampler", f"xq{k}", 2000 + 300 * k, 0, vdd="vdd", vss="vss", d=taps[tap],
-                clk=clk, clkb=clkb, q=q, qb=qb)
-    b.text("odd taps idle high, so q_k is taken from qb where k is even", 2000, 200)
-    b.place("tdc_arbiter", "xa", 1600, 0, vdd="vdd", vss="vss", up="up", dn="dn", clk=clk, clkb=clkb,
-            sign="sign")
+                clk="clk", clkb="clkb", q=q, qb=qb)
+    b.text("odd taps fall on the start edge, so q_k is taken from qb where k is even", 2000, 200)
 
-    b.wire("start_b", 3)
-    b.wire("start_b_mid", 0.5)
-    for net in start[1:-1]:
-        b.wire(net, 3)
-    b.wire("stop_b", 3)
-    b.wire("stop_b_mid", 0.5)
-    for net in stop[1:-2]:
-        b.wire(net, 3)
-    b.wire(clkb, 140, "140 um x 0.1 fF/um, along 33 samplers")
-    b.wire(clk, 140, "140 um x 0.1 fF/um, along 33 samplers")
+    for net in start[1:3] + ["b_1"]:
+        b.wire(net, 3, per_um=0.2)
+    for net in ("clkb", "clk"):
+        b.wire(net, z["clock_um"], f"{z['clock_um']} um x 0.2 fF/um, along 32 samplers", per_um=0.2)
     for net in taps[:-1]:
-        b.wire(net, z["tap_um"], f"{z['tap_um']} um x 0.1 fF/um, stage to stage and sampler")
-    b.wire(taps[-1], 1)
+        b.wire(net, z["tap_um"], f"{z['tap_um']} um x 0.3 fF/um, stage to stage and sampler, dense bank",
+               per_um=0.3)
+    b.wire(taps[-1], 1, per_um=0.3)
+    b.save()
+
+
+def tdc(z):
+    b = Block("tdc", Grid(0, -600))
+    b.load_origin = (0, 800)
+
+    b.text("inputs, each feeds one half's start and the other half's stop", 0, -720)
+    inverter(b, "UP", "up", "up_b", z["in_n"], z["in_p"], 0.13, z["note_in_n"], z["note_in_p"])
+    inverter(b, "DN", "dn", "dn_b", z["in_n"], z["in_p"], 0.13, None, None)
+
+    b.text("the up half counts while ref leads, the dn half while fb leads", 1600, -1200)
+    b.place("tdc_half", "xup", 1600, -400, vdd="vdd", vss="vss", start="up_b", stop="dn_b",
+            **{f"q_{k}": f"qu_{k}" for k in range(32)}, **{f"qn_{k}": f"qun_{k}" for k in range(32)})
+    b.place("tdc_half", "xdn", 2400, -400, vdd="vdd", vss="vss", start="dn_b", stop="up_b",
+            **{f"q_{k}": f"qd_{k}" for k in range(32)}, **{f"qn_{k}": f"qdn_{k}" for k in range(32)})
+
+    b.text("merge and sign", 3000, -720)
+    b.grid = Grid(3000, -600)
     for k in range(32):
-        b.wire(f"qn_{k}", 0.5)
+        nand2(b, f"Q{k}", f"qun_{k}", f"qdn_{k}", f"q_{k}", z["merge_n"], z["merge_p"], 0.13,
+              z["note_merge"] if k == 0 else None, None)
+    inverter(b, "SIGN", "qun_0", "sign", z["sign_n"], z["sign_p"], 0.13, z["note_sign"], None)
+
+    b.load_origin = (0, 1400)
+    for net in ("up_b", "dn_b"):
+        b.wire(net, 20, "20 um x 0.2 fF/um, to both halves", per_um=0.2)
+    for k in range(32):
+        b.wire(f"qun_{k}", 4, per_um=0.2)
+        b.wire(f"qdn_{k}", 4, per_um=0.2)
+        b.wire(f"q_{k}_mid", 0.5, per_um=0.2)
     b.save()
 
 
@@ -302,9 +318,10 @@ if __name__ == "__main__":
     for cell in PORTS:
         PINS[cell] = write_symbol(cell, PORTS[cell])
     if "tdc" in which:
-        tdc_stage(SIZES["stage"])
+        tdc_stage("tdc_stage_fall", SIZES["stage_fall"])
+        tdc_stage("tdc_stage_rise", SIZES["stage_rise"])
         tdc_sampler(SIZES["sampler"])
-        tdc_arbiter(SIZES["arbiter"])
+        tdc_half(SIZES["half"])
         tdc(SIZES["tdc"])
     if "pfd" in which:
         pfd_ff(SIZES["pfd_ff"])

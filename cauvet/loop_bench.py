@@ -17,6 +17,9 @@ INITIAL_STEPS = 11
 RELEASE = 6e-9
 SETTLE_CYCLES = 14
 LOCK_CYCLES = 32
+# the short transistor run: ten reference cycles from a late feedback edge of a few TDC steps
+SHORT_CYCLES = 10
+START_STEPS = 3
 STEP = 20e-12
 PRESET_BITS = 10
 # the bias settles in about 25 ns after en at typ and 35 ns at slow
@@ -78,9 +81,13 @@ def fine_step(periods):
     return (periods[codes[-1]] - periods[codes[0]]) / (codes[-1] - codes[0])
 
 
-def loop_deck(band, fine, ref_on, ref_start, stop, gains):
+def loop_deck(band, fine, ref_on, ref_start, stop, gains, dco_fit=None):
+    """The loop deck: the whole macro on transistors, or with dco_fit the behavioural DCO and dividers.
+
+    dco_fit is (t0, slope): the behavioural DCO's period is t0 + slope * code (s) in the preset band.
+    """
     vdd = spice.vdd()
-    lines = ["cauvet transistor loop"]
+    lines = ["cauvet transistor loop" if dco_fit is None else "cauvet loop on a behavioural DCO and dividers"]
     lines += spice.header_lines()
     lines += spice.netlist_lines()
     lines += [
@@ -111,11 +118,9 @@ def loop_deck(band, fine, ref_on, ref_start, stop, gains):
         "rn1 n_1 0 1k",
         "rn0 vdda n_0 1k",
         "",
-        "xmacro vdda 0 ref en " + " ".join(BANDS),
-        "+ " + " ".join(FINE),
-        "+ n_0 n_1 n_2 rst_n clr " + " ".join(TDC),
-        "+ fb dith_clk clk_out cauvet_analog",
-        "cload clk_out 0 200f",
+    ]
+    lines += macro_lines(vdd, dco_fit)
+    lines += [
         "",
         "* logic inputs through kit buffers",
     ]
@@ -146,12 +151,13 @@ def loop_deck(band, fine, ref_on, ref_start, stop, gains):
     # with en low the bias is off, and fine1's ramp nodes and fine2's mixing node are held by leakage
     # alone, which leaves dco_out and the divider undefined and the operating point fails at fast.
     # the .ic holds them at the stopped ring's levels for the operating point only.
-    lines += [
-        "",
-        "* stopped ring for the operating point",
-        f".ic v(xmacro.xdco.xfine1.ca_ramp)=0 v(xmacro.xdco.xfine1.cb_ramp)=0 v(xmacro.xdco.xfine2.mix)={vdd}",
-    ]
-    saves = SAVES
+    if dco_fit is None:
+        lines += [
+            "",
+            "* stopped ring for the operating point",
+            f".ic v(xmacro.xdco.xfine1.ca_ramp)=0 v(xmacro.xdco.xfine1.cb_ramp)=0 v(xmacro.xdco.xfine2.mix)={vdd}",
+        ]
+    saves = SAVES + (["clk_out"] if dco_fit is None else [])
     lines += [
         "",
         ".control",
@@ -165,6 +171,40 @@ def loop_deck(band, fine, ref_on, ref_start, stop, gains):
         "",
     ]
     return "\n".join(lines), saves
+
+
+def macro_lines(vdd, dco_fit):
+    """The macro: cauvet_analog on transistors, or the behavioural DCO and dividers with the
+    transistor PFD and TDC wired as in cauvet_analog."""
+    if dco_fit is None:
+        return [
+            "xmacro vdda 0 ref en " + " ".join(BANDS),
+            "+ " + " ".join(FINE),
+            "+ n_0 n_1 n_2 rst_n clr " + " ".join(TDC),
+            "+ fb dith_clk clk_out cauvet_analog",
+            "cload clk_out 0 200f",
+        ]
+    t0, slope = dco_fit
+    if not (np.isfinite(t0) and np.isfinite(slope) and t0 > 0 and slope > 0):
+        raise ValueError(f"the behavioural DCO needs a positive period and slope, not {dco_fit!r}")
+    return [
+        "* behavioural DCO fitted to this corner's dco bench runs in the preset band, and behavioural",
+        "* dividers; the bias, ring, divider and outbuf are not simulated and their supply is not measured",
+        f'.include "{ROOT / "bench/models/dco_behav.sp"}"',
+        f'.include "{ROOT / "bench/models/divider_behav.sp"}"',
+        "xdco vdda 0 en " + " ".join(BANDS),
+        "+ " + " ".join(FINE),
+        f"+ vbn vbp dco_d dco_behav t0={t0:.6e} step=0 fine={slope:.6e}",
+        "xdivider dco_d rst_d fb_d dith_clk_d_source divider_behav ratio=5",
+        "afeedback [fb_d dith_clk_d_source] [fb dith_clk] code_bridge",
+        "* wire loads of cauvet_analog: divider to pfd 30 um, pfd to tdc 20 um, divider to the logic's port 50 um",
+        "cw_fb fb 0 3f",
+        "cw_up up 0 2f",
+        "cw_dn dn 0 2f",
+        "cw_dith dith_clk 0 5f",
+        "xpfd vdda 0 ref fb clr up dn pfd",
+        "xtdc vdda 0 up dn " + " ".join(TDC) + " tdc",
+    ]
 
 
 def _fine_msb_first():
@@ -181,11 +221,11 @@ def logic_started(log, band, fine, gains):
         raise SimulationError(f"the logic did not start with its presets: expected {expected!r}, got {lines!r}")
 
 
-def run_loop(folder, name, band, fine, ref_on, ref_start, stop, gains):
+def run_loop(folder, name, band, fine, ref_on, ref_start, stop, gains, dco_fit=None):
     if not VVP.exists():
         raise SimulationError(f"missing {VVP}: run make logic")
     shutil.copy(VVP, Path(folder) / VVP_NAME)
-    deck, saves = loop_deck(band, fine, ref_on, ref_start, stop, gains)
+    deck, saves = loop_deck(band, fine, ref_on, ref_start, stop, gains, dco_fit)
     log = spice.run(deck, folder, name)
     logic_started(log, band, fine, gains)
     (folder / "loop.dat").rename(folder / f"{name}.dat")
@@ -271,42 +311,63 @@ def dith_phase(ref_edges, dith_edges):
     return float(np.median(dith[after[inside]] - ref[inside]))
 
 
-def analyse(folder, plot=None):
-    """Lock, phase error and power of a finished closed-loop run in folder."""
+def fit_dco(periods, offset=0.0):
+    """(t0, slope) of the straight line through the measured periods (s) against code, moved by offset (s)."""
+    if not isinstance(periods, dict) or len(periods) < 2:
+        raise ValueError("at least two measured codes are needed")
+    codes = sorted(periods)
+    if any(not isinstance(code, (int, np.integer)) or isinstance(code, bool) for code in codes):
+        raise ValueError(f"codes must be whole numbers, not {codes!r}")
+    values = np.array([periods[code] for code in codes], dtype=float)
+    if not np.all(np.isfinite(values)) or np.any(values <= 0) or not np.isfinite(offset):
+        raise ValueError("periods and offset must be finite, and periods positive")
+    slope, t0 = np.polyfit(np.array(codes, dtype=float), values, 1)
+    if slope <= 0:
+        raise ValueError(f"the periods fall with the code (slope {slope * 1e12:.3f} ps a code)")
+    return float(t0 + offset), float(slope)
+
+
+def read_codes(data, vdd):
+    """Sample times and fine codes, read from the code lines at dith_clk's falling edges.
+
+    The lines are read half a dith_clk cycle after they change, because lines that change
+    together reach the DCO a few ps apart.
+    """
+    samples = measure.crossings(data["time"], data["dith_clk"], vdd / 2, "fall")
+    levels = np.vstack([np.interp(samples, data["time"], data[n]) > vdd / 2 for n in FINE]).T
+    return samples, np.array([decode_fine(row) for row in levels])
+
+
+def analyse_settling(folder, plot=None):
+    """Lock and phase error of the settling run (behavioural DCO and dividers) in folder."""
     setup = json.loads((folder / "loop.json").read_text())
-    data = spice.read_wrdata(folder / "loop_closed.dat", SAVES)
+    data = spice.read_wrdata(folder / "loop_settling.dat", SAVES)
     ref = rising_edges(data, "ref")
     fb = rising_edges(data, "fb")
-    ref = ref[ref > setup["ref_start"] + 0.5 * T_REF]
+    ref = ref[ref > setup["settling_ref_start"] + 0.5 * T_REF]
     errors = measure.edge_errors(ref, fb, end=data["time"][-1])
     if errors.size < LOCK_CYCLES + 1:
-        raise SimulationError(f"only {errors.size} comparisons in the closed-loop run")
+        raise SimulationError(f"only {errors.size} comparisons in the settling run")
     verdict = measure.lock(errors)
     cycles = ref[:errors.size]
-    window = (cycles[-LOCK_CYCLES] - 0.5 * T_REF, cycles[-1] + 0.5 * T_REF)
-    power = measure.average_power(data["time"], data["vdda#branch"], setup["vdd"], *window)
 
+    print("# settling run: behavioural DCO and dividers, transistor PFD and TDC, the logic")
     print(f"initial_error_ps = {errors[0] * 1e12:.2f}")
     print(f"worst_error_ps = {verdict['worst'] * 1e12:.2f}")
     print(f"drift_ps = {verdict['drift'] * 1e12:.2f}")
     print(f"slips = {verdict['slips']}")
     print(f"cycles = {errors.size}")
-    print(f"locked = {int(verdict['locked'])}")
+    print(f"settling_locked = {int(verdict['locked'])}")
     print(f"phase_error_ps = {verdict['phase_error'] * 1e12:.2f}")
-    # macro, code drivers and the buffers of the TDC outputs and dith_clk, all on vdda
-    print(f"power_mw = {power * 1e3:.4f}")
-
     np.savetxt(folder / "phase_error.txt", np.column_stack([cycles, errors]))
+
     if plot:
         from cauvet import model, plots
 
-        # the code lines are read at dith_clk's falling edges, half a cycle after they change,
-        # because lines that change together reach the DCO a few ps apart
-        samples = measure.crossings(data["time"], data["dith_clk"], setup["vdd"] / 2, "fall")
-        levels = np.vstack([np.interp(samples, data["time"], data[n]) > setup["vdd"] / 2 for n in FINE]).T
-        codes = np.array([decode_fine(row) for row in levels])
+        samples, codes = read_codes(data, setup["vdd"])
         # the model starts from the run's first error and preset, and locks on the run's mean code
         plant = model.PLANTS[setup["corner"]]
+        window = (cycles[-LOCK_CYCLES] - 0.5 * T_REF, cycles[-1] + 0.5 * T_REF)
         judged = (samples > window[0]) & (samples < window[1])
         lock_code = float(np.mean(codes[judged]))
         dith = rising_edges(data, "dith_clk")
@@ -319,13 +380,65 @@ def analyse(folder, plot=None):
         prediction = prediction._replace(time=prediction.time + cycles[0],
                                          code_time=prediction.code_time + cycles[0])
         plots.lock_transient(plot, cycles, errors, samples, codes, model=prediction,
-                             title=f"Transistor loop (schematic) and model, {setup['corner']}, N = {N}")
+                             title=f"Settling run (behavioural DCO, transistor PFD and TDC) and model,"
+                                   f" {setup['corner']}, N = {N}")
+    return bool(verdict["locked"])
+
+
+def analyse_transistor(folder):
+    """Count, correction and power of the short run on transistors, started near lock, in folder."""
+    setup = json.loads((folder / "loop.json").read_text())
+    data = spice.read_wrdata(folder / "loop_transistor.dat", SAVES + ["clk_out"])
+    vdd = setup["vdd"]
+    ref = rising_edges(data, "ref")
+    fb = rising_edges(data, "fb")
+    ref = ref[ref > setup["transistor_ref_start"] + 0.5 * T_REF]
+    errors = measure.edge_errors(ref, fb, end=data["time"][-1])
+    if errors.size < SHORT_CYCLES:
+        raise SimulationError(f"only {errors.size} comparisons in the transistor run, {SHORT_CYCLES} expected")
+    errors = errors[:SHORT_CYCLES]
+    cycles = ref[:SHORT_CYCLES]
+    if np.any(np.isnan(errors)):
+        raise SimulationError(f"the transistor run slipped: errors {np.round(errors * 1e12, 1).tolist()} ps")
+
+    # the right count: N output edges between consecutive feedback edges
+    owned = fb[(fb > cycles[0] - 0.5 * T_REF) & (fb < cycles[-1] + 0.5 * T_REF)]
+    counts = measure.edges_between(owned, rising_edges(data, "clk_out"))
+    count_ok = bool(owned.size == SHORT_CYCLES and np.all(counts == N))
+
+    # the right sign: the first comparison sees a late feedback edge and must lower the code
+    samples, codes = read_codes(data, vdd)
+    before = codes[(samples > cycles[0] - T_REF) & (samples < cycles[0])]
+    after = codes[(samples > cycles[0] + 0.5 * T_REF) & (samples < cycles[0] + 2.5 * T_REF)]
+    judged = measure.correction(errors, before, after)
+
+    # power over the cycles after the correction's first two
+    window = (cycles[2] - 0.5 * T_REF, cycles[-1] + 0.5 * T_REF)
+    power = measure.average_power(data["time"], data["vdda#branch"], vdd, *window)
+
+    print("# transistor run: every block on transistors, started near lock")
+    print(f"transistor_errors_ps = {' '.join(f'{e * 1e12:.1f}' for e in errors)}")
+    print(f"transistor_edges_per_feedback = {' '.join(str(int(c)) for c in counts)}")
+    print(f"transistor_count_ok = {int(count_ok)}")
+    print(f"transistor_code_move = {judged['code_move']:.3f}")
+    print(f"transistor_sign_ok = {int(judged['right_sign'])}")
+    print(f"transistor_phase_error_ps = {float(np.mean(errors[-4:])) * 1e12:.2f}")
+    # macro, code drivers and the buffers of the TDC outputs and dith_clk, all on vdda
+    print(f"power_mw = {power * 1e3:.4f}")
+    np.savetxt(folder / "transistor_phase_error.txt", np.column_stack([cycles, errors]))
+    return count_ok and judged["right_sign"]
+
+
+def analyse(folder, plot=None):
+    settled = analyse_settling(folder, plot)
+    transistor = analyse_transistor(folder)
+    print(f"locked = {int(settled and transistor)}")
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="transistor loop at N = 5")
-    parser.add_argument("--plot", help="write the lock transient to this PNG")
-    parser.add_argument("--analyse", metavar="FOLDER", help="only analyse the finished run in FOLDER")
+    parser = argparse.ArgumentParser(description="the loop at N = 5 by the specification's two runs")
+    parser.add_argument("--plot", help="write the settling run's lock transient to this PNG")
+    parser.add_argument("--analyse", metavar="FOLDER", help="only analyse the finished runs in FOLDER")
     args = parser.parse_args(argv)
     if args.analyse:
         analyse(Path(args.analyse), args.plot)
@@ -334,7 +447,7 @@ def main(argv=None):
     from cauvet import model
 
     folder = spice.run_folder("loop")
-    print("step 1 of 3: preset codes from the DCO", flush=True)
+    print("step 1 of 5: preset codes from the DCO", flush=True)
     band, periods = preset_codes()
     fine = fractional_code(periods, T_TARGET)
     step = fine_step(periods)
@@ -349,41 +462,70 @@ def main(argv=None):
     print(f"gear_cycles = {gains['gear']}")
 
     # feedback edges with the reference held low, at the preset's whole code
-    print("step 2 of 3: the loop with the reference held low", flush=True)
+    print("step 2 of 5: the transistor loop with the reference held low", flush=True)
     quiet = run_loop(folder, "loop_quiet", band, fine, False, 0.0, RELEASE + QUIET_LENGTH, gains)
-    fb_quiet = rising_edges(quiet, "fb")
-    later = fb_quiet[fb_quiet > RELEASE + 16e-9]
-    dith_quiet = rising_edges(quiet, "dith_clk")
-    settled = dith_quiet[dith_quiet > RELEASE + BIAS_SETTLED]
-    if later.size == 0 or settled.size < 5:
-        raise SimulationError(f"the divider gave {later.size} feedback edges and {settled.size} dith_clk"
-                              " edges after the bias settled with the reference held low")
+    later, settled = quiet_edges(quiet, "the transistor loop")
 
     # the whole deck's period at the preset's whole code corrects the bare DCO's preset
     whole = int(np.floor(fine))
     loop_period = float(settled[-1] - settled[0]) / (2 * (settled.size - 1))
-    correction = (periods[whole] - loop_period) / step
+    offset = loop_period - periods[whole]
     print(f"preset_fine_bare = {fine:.4f}")
     print(f"loop_period_ps = {loop_period * 1e12:.3f}")
     print(f"bare_period_ps = {periods[whole] * 1e12:.3f}")
-    fine = float(np.clip(fine + correction, 0.0, 63.999))
+    if abs(offset) > 5 * step:
+        raise SimulationError(f"the loop deck's period is {offset * 1e12:.1f} ps off the bare DCO's at the same"
+                              f" code, more than five fine steps")
+    fine = float(np.clip(fine - offset / step, 0.0, 63.999))
     print(f"preset_fine = {fine:.4f}")
     delay = reference_delay(folder)
-    initial_error = INITIAL_STEPS * plant.tau
-    ref_start = later[0] - T_REF - initial_error - delay
-    print(f"initial_error_set_ps = {initial_error * 1e12:.1f}")
 
-    # closed loop, with half a period after the last reference edge so that its cycle is whole
-    print(f"step 3 of 3: the closed loop, {SETTLE_CYCLES + LOCK_CYCLES} reference cycles", flush=True)
-    stop = ref_start + (SETTLE_CYCLES + LOCK_CYCLES + 0.7) * T_REF
-    run_loop(folder, "loop_closed", band, fine, True, ref_start, stop, gains)
+    # the settling run: the behavioural DCO follows the bare DCO's measured line, moved to the loop deck's period
+    dco_fit = fit_dco(periods, offset)
+    print(f"behavioural_t0_ps = {dco_fit[0] * 1e12:.3f}")
+    print(f"behavioural_slope_ps = {dco_fit[1] * 1e12:.4f}")
+    print("step 3 of 5: the behavioural loop with the reference held low", flush=True)
+    behavioural_quiet = run_loop(folder, "loop_settling_quiet", band, fine, False, 0.0,
+                                 RELEASE + 20e-9 + T_REF, gains, dco_fit)
+    behavioural_later, _ = quiet_edges(behavioural_quiet, "the behavioural loop", settled_after=None)
+    initial_error = INITIAL_STEPS * plant.tau
+    settling_ref_start = behavioural_later[0] - T_REF - initial_error - delay
+    print(f"initial_error_set_ps = {initial_error * 1e12:.1f}")
+    print(f"step 4 of 5: the settling run, {SETTLE_CYCLES + LOCK_CYCLES} reference cycles", flush=True)
+    stop = settling_ref_start + (SETTLE_CYCLES + LOCK_CYCLES + 0.7) * T_REF
+    run_loop(folder, "loop_settling", band, fine, True, settling_ref_start, stop, gains, dco_fit)
+
+    # the transistor run, started near lock with the feedback edge late by a few TDC steps
+    start_error = START_STEPS * plant.tau
+    transistor_ref_start = later[0] - T_REF - start_error - delay
+    print(f"start_error_set_ps = {start_error * 1e12:.1f}")
+    print(f"step 5 of 5: the transistor loop started near lock, {SHORT_CYCLES} reference cycles", flush=True)
+    stop = transistor_ref_start + (SHORT_CYCLES + 0.7) * T_REF
+    run_loop(folder, "loop_transistor", band, fine, True, transistor_ref_start, stop, gains)
+
     (folder / "loop.json").write_text(json.dumps(dict(
         corner=spice.corner(), vdd=spice.vdd(), band=band, fine=fine, fine_step=step,
-        ref_start=ref_start, **gains)))
+        settling_ref_start=settling_ref_start, transistor_ref_start=transistor_ref_start,
+        dco_fit=dco_fit, **gains)))
     analyse(folder, args.plot)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     print(f"cpu_s = {cpu:.0f}")
     return 0
+
+
+def quiet_edges(data, what, settled_after=BIAS_SETTLED):
+    """Feedback edges 16 ns after reset and dith_clk edges after the bias settled, in a run with the reference low."""
+    fb = rising_edges(data, "fb")
+    later = fb[fb > RELEASE + 16e-9]
+    if later.size == 0:
+        raise SimulationError(f"{what} gave no feedback edge with the reference held low")
+    if settled_after is None:
+        return later, None
+    dith = rising_edges(data, "dith_clk")
+    settled = dith[dith > RELEASE + settled_after]
+    if settled.size < 5:
+        raise SimulationError(f"{what} gave {settled.size} dith_clk edges after the bias settled")
+    return later, settled
 
 
 if __name__ == "__main__":

@@ -336,3 +336,31 @@ def tdc_transfer(delay, count, sign, stages=32):
         nonmonotonic=int(np.count_nonzero(np.diff(signed) < 0)),
         sign_errors=int(np.count_nonzero(wrong)),
     )
+
+
+def edges_between(marks, edges):
+    """Number of edges in each interval [marks[k], marks[k + 1]) between consecutive marks (s)."""
+    marks = _edges("marks", marks, 2)
+    edges = _edges("edges", edges, 1)
+    return np.diff(np.searchsorted(edges, marks, side="left"))
+
+
+def correction(errors, code_before, code_after, later=slice(3, 6)):
+    """Whether the loop corrects a phase error with the right sign.
+
+    errors are the phase errors (s) of consecutive reference cycles from the first one,
+    code_before the fine codes read before the first comparison and code_after those read
+    over the next reference cycles. A late feedback edge (a positive error) must lower the
+    code, whose period rises with the code, and the errors of the later cycles must come
+    nearer zero than the first one.
+    """
+    errors = _series("errors", errors, later.stop)
+    before = _series("codes before", code_before, 1)
+    after = _series("codes after", code_after, 1)
+    start = float(errors[0])
+    if start == 0:
+        raise MeasureError("the first error is zero, so no correction can be judged")
+    move = float(np.mean(after) - np.mean(before))
+    then = float(np.mean(errors[later]))
+    return dict(start=start, later=then, code_move=move,
+                right_sign=bool(move * start < 0 and abs(then) < abs(start)))

@@ -130,3 +130,37 @@ def test_failed_lines_known_answers():
 
 def test_failed_lines_clean_log():
     assert spice.failed_lines("Circuit: x\nWarning: redefinition of .subckt a, ignored\n") == []
+
+
+def test_fit_dco_known_line():
+    periods = {21: 1988.0e-12, 22: 1992.5e-12, 23: 1997.0e-12, 24: 2001.5e-12}
+    t0, slope = loop_bench.fit_dco(periods, offset=0.9e-12)
+    assert slope == pytest.approx(4.5e-12)
+    assert t0 == pytest.approx(1988.0e-12 - 21 * 4.5e-12 + 0.9e-12)
+    # the same codes given in the other order fit the same line
+    again = loop_bench.fit_dco(dict(reversed(list(periods.items()))), offset=0.9e-12)
+    assert again == pytest.approx((t0, slope))
+
+
+@pytest.mark.parametrize("periods, offset", [
+    ({23: 2e-9}, 0.0),                                  # one code
+    ({23: 2e-9, 24: 1.99e-9}, 0.0),                     # falling periods
+    ({23: 2e-9, 24: float("nan")}, 0.0),
+    ({23: 2e-9, 24: -2e-9}, 0.0),
+    ({23.5: 2e-9, 24: 2.01e-9}, 0.0),                   # a fractional code
+    ({23: 2e-9, 24: 2.01e-9}, float("inf")),
+    ([2e-9, 2.01e-9], 0.0),                             # not a dict
+])
+def test_fit_dco_garbled(periods, offset):
+    with pytest.raises(ValueError):
+        loop_bench.fit_dco(periods, offset)
+
+
+def test_behavioural_macro_lines():
+    lines = loop_bench.macro_lines(1.2, (1.8899e-9, 4.671e-12))
+    text = "\n".join(lines)
+    assert "dco_behav t0=1.889900e-09 step=0 fine=4.671000e-12" in text
+    assert "xtdc vdda 0 up dn " + " ".join(loop_bench.TDC) + " tdc" in text
+    assert "xmacro" not in text
+    with pytest.raises(ValueError):
+        loop_bench.macro_lines(1.2, (1.8899e-9, -4.671e-12))

@@ -678,3 +678,62 @@ def test_tdc_transfer_garbled(change, message):
 def test_tdc_transfer_unusable_sweep(delay, count, sign, message):
     with pytest.raises(MeasureError, match=message):
         measure.tdc_transfer(delay, count, sign)
+
+
+# edges between marks: five output edges between feedback edges 10 ns apart
+
+def test_edges_between_known_counts():
+    marks = [0.0, 10.0, 20.0, 30.0]
+    edges = [1.0, 3.0, 5.0, 7.0, 9.0, 11.0, 13.0, 15.0, 17.0, 19.0, 21.0, 23.0, 25.0, 27.0]
+    assert measure.edges_between(marks, edges).tolist() == [5, 5, 4]
+    # an edge on a mark belongs to the interval that the mark opens
+    assert measure.edges_between([0.0, 2.0, 4.0], [0.0, 1.0, 2.0, 3.0, 4.0]).tolist() == [2, 2]
+
+
+@pytest.mark.parametrize("marks, edges, message", [
+    ([10.0, 0.0], [1.0, 2.0], "strictly increasing"),          # marks in the other order
+    ([0.0, 10.0], [3.0, 1.0], "strictly increasing"),          # edges in the other order
+    ([0.0], [1.0], "at least 2"),
+    ([0.0, 10.0], [], "at least 1"),
+    ([0.0, math.nan], [1.0], "non-finite"),
+    ([0.0, 10.0], ["x"], "not numeric"),
+])
+def test_edges_between_garbled(marks, edges, message):
+    with pytest.raises(MeasureError, match=message):
+        measure.edges_between(marks, edges)
+
+
+# correction: a late feedback edge must lower the code and shrink the error
+
+def test_correction_known_answers():
+    errors = [60e-12, 40e-12, 30e-12, 20e-12, 12e-12, 10e-12, 5e-12]
+    judged = measure.correction(errors, [23, 24, 23, 24], [22, 23, 22, 22])
+    assert judged["right_sign"]
+    assert judged["code_move"] == pytest.approx(-1.25)
+    assert judged["later"] == pytest.approx(14e-12)
+    # an early edge must raise the code: the same case mirrored
+    mirrored = measure.correction([-e for e in errors], [23, 24, 23, 24], [24, 25, 24, 24])
+    assert mirrored["right_sign"] and mirrored["code_move"] == pytest.approx(0.75)
+
+
+def test_correction_wrong_sign_and_growing_error():
+    errors = [60e-12, 40e-12, 30e-12, 20e-12, 12e-12, 10e-12]
+    # the code rose after a late edge
+    assert not measure.correction(errors, [23, 23], [24, 24])["right_sign"]
+    # the code fell but the error grew
+    growing = [60e-12, 70e-12, 80e-12, 90e-12, 100e-12, 110e-12]
+    assert not measure.correction(growing, [23, 23], [22, 22])["right_sign"]
+    # the cycles in the other order: the error grows from 10 ps, so no correction is shown
+    assert not measure.correction(list(reversed(errors)), [23, 23], [22, 22])["right_sign"]
+
+
+@pytest.mark.parametrize("errors, before, after, message", [
+    ([60e-12, 40e-12], [23], [22], "at least 6"),
+    ([0.0, 1e-12, 1e-12, 1e-12, 1e-12, 1e-12], [23], [22], "zero"),
+    ([60e-12, math.nan, 1e-12, 1e-12, 1e-12, 1e-12], [23], [22], "non-finite"),
+    ([60e-12, 40e-12, 30e-12, 20e-12, 12e-12, 10e-12], [], [22], "at least 1"),
+    ([60e-12, 40e-12, 30e-12, 20e-12, 12e-12, 10e-12], [23], ["a"], "not numeric"),
+])
+def test_correction_garbled(errors, before, after, message):
+    with pytest.raises(MeasureError, match=message):
+        measure.correction(errors, before, after)

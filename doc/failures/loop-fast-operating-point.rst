@@ -11,13 +11,9 @@ every node at NaN and "Transient op failed, timestep too small". The deck now ho
 with ``.ic`` at the stopped ring's levels (ramps low, mixing node high, so dco_out is low) for the
 operating point only. It then converges by source stepping at fast and typ.
 
-The ``.ic`` was in commit b3651cc and is not in the bench now. In a ``.ci/run`` of
-commit 5335b74 with it, the fast closed loop was still running after 31 CPU minutes
-when the run was stopped, which is too long for the sign-off run. The same run's
-quiet runs measured a loop period of 1,092 ps at typ and 1,567 ps at slow against the
-bare DCO's 1,997 and 1,998 ps, the presets clamped at code 63.999, and neither loop
-locked. The next ``.ci/run``, of commit d389f8a without the ``.ic``, measured the same
-two periods, so the ``.ic`` is not their cause. Runs of the same loop bench by hand
-(``python -m cauvet.loop_bench`` at typ, with the two-half TDC of commit d4dde31 and
-the ``.ic``) measured 1,998 ps. The cause of the short periods is not found yet, and
-the ring's waveforms in those runs were not examined.
+The ``.ic`` was first in commit b3651cc and was taken out in b386756 because the fast
+closed loop of a ``.ci/run`` of commit 5335b74 was still running after 31 CPU minutes. That
+run, and the next one without the ``.ic``, had lost their logic to a lowercased path (see
+:doc:`loop-cosim-path`), so their run times and periods say nothing about the ``.ic``. It is
+back in the loop deck, which runs on transistors for only ten reference cycles now (see
+:doc:`../loop_bench`).

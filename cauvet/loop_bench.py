@@ -17,10 +17,16 @@ INITIAL_STEPS = 11
 RELEASE = 6e-9
 SETTLE_CYCLES = 14
 LOCK_CYCLES = 32
-# the short transistor run: ten reference cycles from a late feedback edge of a few TDC steps
+# the short transistor run: ten reference cycles from a late feedback edge of five TDC steps,
+# inside the +-150 ps lock window at every corner (94 ps at typ, 136 ps at slow) and large
+# enough that the proportional path's move (about half a code) stands out of the dither
 SHORT_CYCLES = 10
-START_STEPS = 3
+START_STEPS = 5
 STEP = 20e-12
+# the settling run's events are the behavioural DCO's and the TDC's, whose edges the truncation
+# error control resolves: over 8 cycles at typ a 100 ps step read the same errors within one TDC
+# decision and cut the CPU time by 13 %
+SETTLING_STEP = 100e-12
 PRESET_BITS = 10
 # the bias settles in about 25 ns after en at typ and 35 ns at slow
 QUIET_LENGTH = 56e-9
@@ -140,13 +146,13 @@ def loop_deck(band, fine, ref_on, ref_start, stop, gains, dco_fit=None):
         f'+ sim_args=["{VVP_NAME}" "+band={band}" "+fine={preset_word(fine)}" "+kp={gains["kp"]}" "+ki={gains["ki"]}"'
         f' "+gear={gains["gear"]}"]',
         "",
-        "* code lines through kit buffers",
+        "* code lines through kit buffers; the behavioural DCO is no load, so there the bridge drives it",
         "aoutputs [clr_d " + " ".join(f"{n}_d" for n in BANDS + FINE) + "]",
-        "+ [clr_a " + " ".join(f"{n}_a" for n in BANDS + FINE) + "] code_bridge",
+        "+ [clr_a " + " ".join(f"{n}_a" if dco_fit is None else n for n in BANDS + FINE) + "] code_bridge",
         f".model code_bridge dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2:.4f}"
         " input_load=1f t_rise=30p t_fall=30p)",
     ]
-    for name in ["clr"] + BANDS + FINE:
+    for name in ["clr"] + (BANDS + FINE if dco_fit is None else []):
         lines.append(f"xout_{name} {name} {name}_a vdda 0 sg13g2_buf_2")
     # with en low the bias is off, and fine1's ramp nodes and fine2's mixing node are held by leakage
     # alone, which leaves dco_out and the divider undefined and the operating point fails at fast.
@@ -158,12 +164,13 @@ def loop_deck(band, fine, ref_on, ref_start, stop, gains, dco_fit=None):
             f".ic v(xmacro.xdco.xfine1.ca_ramp)=0 v(xmacro.xdco.xfine1.cb_ramp)=0 v(xmacro.xdco.xfine2.mix)={vdd}",
         ]
     saves = SAVES + (["clk_out"] if dco_fit is None else [])
+    step = STEP if dco_fit is None else SETTLING_STEP
     lines += [
         "",
         ".control",
         "set num_threads=1",
         "save " + " ".join(saves),
-        f"tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}",
+        f"tran {step:.3e} {stop:.6e} 0 {step:.3e}",
         "rusage all",
         "wrdata loop.dat " + " ".join(f"v({s})" if s != "vdda#branch" else "i(vdda)" for s in saves),
         ".endc",
@@ -407,10 +414,10 @@ def analyse_transistor(folder):
     count_ok = bool(owned.size == SHORT_CYCLES and np.all(counts == N))
 
     # the right sign: the first comparison sees a late feedback edge and must lower the code
+    # below the preset, which the modulator would hold on average with no error
     samples, codes = read_codes(data, vdd)
-    before = codes[(samples > cycles[0] - T_REF) & (samples < cycles[0])]
     after = codes[(samples > cycles[0] + 0.5 * T_REF) & (samples < cycles[0] + 2.5 * T_REF)]
-    judged = measure.correction(errors, before, after)
+    judged = measure.correction(errors, [setup["fine"]], after)
 
     # power over the cycles after the correction's first two
     window = (cycles[2] - 0.5 * T_REF, cycles[-1] + 0.5 * T_REF)
@@ -495,9 +502,13 @@ def main(argv=None):
     stop = settling_ref_start + (SETTLE_CYCLES + LOCK_CYCLES + 0.7) * T_REF
     run_loop(folder, "loop_settling", band, fine, True, settling_ref_start, stop, gains, dco_fit)
 
-    # the transistor run, started near lock with the feedback edge late by a few TDC steps
+    # the transistor run, started near lock with the feedback edge late by a few TDC steps,
+    # its first comparison after the bias has settled
     start_error = START_STEPS * plant.tau
-    transistor_ref_start = later[0] - T_REF - start_error - delay
+    first = later[later > RELEASE + BIAS_SETTLED]
+    if first.size == 0:
+        raise SimulationError("the transistor loop gave no feedback edge after the bias settled")
+    transistor_ref_start = first[0] - T_REF - start_error - delay
     print(f"start_error_set_ps = {start_error * 1e12:.1f}")
     print(f"step 5 of 5: the transistor loop started near lock, {SHORT_CYCLES} reference cycles", flush=True)
     stop = transistor_ref_start + (SHORT_CYCLES + 0.7) * T_REF

@@ -349,10 +349,10 @@ def correction(errors, code_before, code_after, later=slice(3, 6)):
     """Whether the loop corrects a phase error with the right sign.
 
     errors are the phase errors (s) of consecutive reference cycles from the first one,
-    code_before the fine codes read before the first comparison and code_after those read
-    over the next reference cycles. A late feedback edge (a positive error) must lower the
-    code, whose period rises with the code, and the errors of the later cycles must come
-    nearer zero than the first one.
+    code_before the code or codes that the loop held before the first comparison (the
+    preset) and code_after the codes read over the next reference cycles. A late feedback
+    edge (a positive error) must lower the code, whose period rises with the code, and the
+    errors of the later cycles must come nearer zero than the first one.
     """
     errors = _series("errors", errors, later.stop)
     before = _series("codes before", code_before, 1)

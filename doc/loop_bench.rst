@@ -1,15 +1,26 @@
-Transistor loop bench
-=====================
+Loop bench
+==========
 
-The loop bench closes Cauvet's loop with every analog block on transistors and the
+The loop bench closes Cauvet's loop with the analog blocks on transistors and the
 loop logic (TDC decode, PI filter, sigma-delta modulator and code map) co-simulated in
 Icarus through ngspice's ``d_cosim``. It runs at N = 5 with a 100 MHz reference and
 prints ``loop.locked``, ``loop.phase_error_ps`` and ``loop.power_mw``.
 
-Set-up
-------
+Two runs
+--------
 
-The bench runs in three steps, each on the corner's own models.
+The whole loop on transistors would take over 30 CPU minutes a corner with the two-half
+TDC (2,509 and 2,610 s at typ, see :doc:`failures/tdc-two-half`), so the bench uses the
+specification's two runs in its place. The settling run has a behavioural oscillator and
+behavioural dividers fitted to the DCO's own bench runs at the corner, with the PFD, the
+TDC and the logic as in the product. The transistor run has every block on transistors
+for ten reference cycles, started near lock, and shows the right count and a correction
+of the right sign. Each figure says which run made it.
+
+Steps
+-----
+
+The bench runs in five steps, each on the corner's own models.
 
 1. The DCO (bias, dco, outbuf and the divider as load) is measured at codes 0 and 63 of
    the bands near 500 MHz, and then at the codes around the interpolated lock code, with
@@ -18,29 +29,43 @@ The bench runs in three steps, each on the corner's own models.
    bracket 2.000 ns, with 10 fractional bits, because the modulator's mean period is
    the straight line between them. The mean step over the measured codes is the fine
    step of the loop gain g = N dT / tau.
-2. The whole macro ``cauvet_analog`` runs with the logic for 62 ns with the reference
-   held low, so the PFD stays cleared and the code stays at the preset's whole code. This
-   gives the feedback edge times of the loop as it will start. The mean period over the
-   dith_clk edges after 42 ns, when the bias has settled, is compared with the bare
-   DCO's period at the same code, and the preset is moved by the difference over the
-   fine step, so that it holds for the whole deck.
-3. The same deck runs with the reference on. Its phase is placed so that the first
-   comparison sees the feedback edge late by 11 TDC steps of the corner's tau, counting
-   the delay of the reference's kit buffer, which a short run of that buffer into the
-   PFD gives. The loop then runs for 46 reference cycles, of which the last 32 are
-   judged.
+2. The whole macro ``cauvet_analog`` runs on transistors with the logic for 62 ns with
+   the reference held low, so the PFD stays cleared and the code stays at the preset's
+   whole code. This gives the feedback edge times of the transistor loop. The mean
+   period over the dith_clk edges after 42 ns, when the bias has settled, is compared
+   with the bare DCO's period at the same code, and the preset is moved by the
+   difference over the fine step, so that it holds for the whole deck. A difference of
+   more than five fine steps stops the bench.
+3. The behavioural DCO (``bench/models/dco_behav.sp``) takes the straight line through
+   the periods that step 1 measured, moved by the difference that step 2 found. The
+   behavioural divider (``bench/models/divider_behav.sp``) gives fb and dith_clk. They
+   replace the bias, ring, divider and outbuf; the PFD and the TDC are the product's
+   cells with the wire loads of ``cauvet_analog``. A 36 ns run with the reference held
+   low gives this deck's feedback edge times.
+4. The settling run: the behavioural deck runs with the reference on. Its phase is
+   placed so that the first comparison sees the feedback edge late by 11 TDC steps of
+   the corner's tau, counting the delay of the reference's kit buffer, which a short run
+   of that buffer into the PFD gives. The loop runs for 46 reference cycles, of which the
+   last 32 are judged.
+5. The transistor run: the deck of step 2 runs with the reference on for ten reference
+   cycles, placed so that the first comparison sees the feedback edge late by 3 TDC
+   steps, inside the lock window. Every cycle must own one feedback edge with exactly
+   N = 5 edges of ``clk_out`` between consecutive feedback edges (the right count), and
+   the fine code over the two cycles after the first comparison must lie below the
+   preset's codes, with the mean error of cycles 4 to 6 nearer zero than the first (the
+   right sign).
 
 The filter's gains and its gear window come from ``cauvet.model.loop_defaults`` for the
 corner's tau (the tdc bench's figure in the model's plant table) and the fine step that
 step 1 measured. The bench prints them with the preset.
 
-The loop deck runs with a 20 ps maximum step (100 points in a DCO period), which keeps it
-under 30 minutes of CPU (see :doc:`cpu_time`).
+The loop decks run with a 20 ps maximum step (100 points in a DCO period).
 
 Code lines leave the bridge through kit buffers (``sg13g2_buf_2``) into the macro, the
 TDC outputs and dith_clk reach the bridge through the same buffer, and the reference
 enters through a kit buffer from a 50 ohm source with 80 ps edges. The divider ratio,
-``en`` and ``rst_n`` are static bench levels through 1 kohm.
+``en`` and ``rst_n`` are static bench levels through 1 kohm. In the settling run the code
+lines' buffers drive the behavioural DCO, which loads them with nothing.
 
 Lock
 ----
@@ -55,12 +80,16 @@ fails. The loop is locked when, over the last 32 reference cycles of the run:
 - every phase error lies within +-150 ps, and
 - the mean of the first 16 and the mean of the last 16 differ by less than 10 ps.
 
-``loop.locked`` is 1 when all three hold and 0 otherwise. ``loop.phase_error_ps`` is the
-mean phase error over those 32 cycles. ``loop.power_mw`` is the mean supply power over
-the same cycles of the analog macro, its code drivers and the kit buffers that carry the
-TDC outputs and dith_clk to the logic. The logic's own power is not in it.
+The settling run prints ``settling_locked``, 1 when all three hold. The transistor run
+prints ``transistor_count_ok`` and ``transistor_sign_ok``. ``loop.locked`` is 1 when all
+three are 1 and 0 otherwise. ``loop.phase_error_ps`` is the mean phase error over the
+settling run's last 32 cycles: it comes from the transistor PFD and TDC with a
+behavioural DCO. ``loop.power_mw`` comes from the transistor run: the mean supply power,
+over its last eight cycles, of the analog macro, its code drivers and the kit buffers that
+carry the TDC outputs and dith_clk to the logic. Its row asks for the last 32 cycles of a
+locked loop, which the ten-cycle run does not have. The logic's own power is not in it.
 
-The lock transient plot draws the run's phase error and fine code over the model's
+The lock transient plot draws the settling run's phase error and fine code over the model's
 prediction (``cauvet.model.simulate``) from the same first phase error, preset, gains
 and fine step. The code is read from the code lines at dith_clk's falling edges, half a
 dith_clk cycle after they change.

@@ -387,8 +387,7 @@ def analyse_settling(folder, plot=None):
         prediction = prediction._replace(time=prediction.time + cycles[0],
                                          code_time=prediction.code_time + cycles[0])
         plots.lock_transient(plot, cycles, errors, samples, codes, model=prediction,
-                             title=f"Settling run (behavioural DCO, transistor PFD and TDC) and model,"
-                                   f" {setup['corner']}, N = {N}")
+                             title=f"Settling run (behavioural DCO) and model, {setup['corner']}, N = {N}")
     return bool(verdict["locked"])
 
 

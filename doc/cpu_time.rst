@@ -19,25 +19,49 @@ CPU time on this machine, from the runs named in each row, against the plan's bu
        sign-off run of commit 0939a13
      - 8 min
    * - loop
-     - the loop bench at typ in the sign-off run of commit 8e2809d, and ``make loop`` alone
-       on commit f2af447
-     - the preset search on the DCO, 62 ns of the whole loop with the reference held low,
-       and 46 reference cycles of the closed loop, 1,567 transistors
-     - 1,391 s (23.2 min) in the sign-off run, 1,471 s alone; 1,231 s at slow in the same
-       sign-off run
-     - 24 min
+     - ``make loop`` at typ on the two-half TDC, by the specification's two runs
+     - the preset search on the DCO, 62 ns of the transistor loop with the reference held
+       low, 46 reference cycles of the settling run on a behavioural DCO, and ten
+       reference cycles of the transistor loop; about 2,200 transistors in the transistor deck
+     - 1,823 s (30.4 min) alone
+     - 27 min
 
-The loop run at typ is about the plan's 24 minutes (23.2 in the sign-off run, 24.5 alone)
-and stays under the 30 minutes a corner above
-which the specification's two-run method would take its place (see
-:doc:`failures/loop-cpu-time`). The dco bench meets its budget only because it sweeps
-the fine codes in one band (see :doc:`failures/dco-cpu-time`).
+The loop bench at typ takes 30.4 minutes, over the plan's 27 minutes a corner. The
+whole first-cut transistor loop took 1,391 s in the sign-off run of commit 8e2809d and
+1,471 s alone (see :doc:`failures/loop-cpu-time`). The dco bench meets its budget only
+because it sweeps the fine codes in one band (see :doc:`failures/dco-cpu-time`).
 
-The two-half TDC of commit d4dde31 (1,186 devices against 556) took the loop run at typ
-(``python -m cauvet.loop_bench``, schematic, with other runs sharing the machine) to 2,610
-CPU s, and 2,509 s with its stop inverter at 1.3 um, about 1.7 times the first cut. A 40 ns
-slice of the closed-loop deck (schematic) took 215 s against 131 s. Three such runs would leave the loop bench near its 45 minute limit in
-the sign-off run, so that TDC is not in the product yet (see :doc:`failures/tdc-two-half`).
+The two-half TDC of commit d4dde31 (1,186 devices against 556) took the whole
+transistor loop at typ (``python -m cauvet.loop_bench``, schematic, with other runs
+sharing the machine) to 2,610 CPU s, and 2,509 s with its stop inverter at 1.3 um, about
+1.7 times the first cut. A 40 ns slice of the closed-loop deck (schematic) took 215 s
+against 131 s. That is over the 30 minutes a corner above which the specification puts
+two runs in the place of the whole transistor loop (see :doc:`failures/tdc-two-half`),
+and the loop bench now makes those two runs (:doc:`loop_bench`). ``make loop`` at typ on
+the product with the two-half TDC (schematic, alone on the machine apart from short
+runs) took 1,823 CPU s in all, split by the ngspice logs as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Simulated
+     - CPU time
+   * - transistor loop, reference held low
+     - 62 ns, every block on transistors
+     - 245 s
+   * - behavioural loop, reference held low
+     - 36 ns, behavioural DCO and dividers, transistor PFD and TDC
+     - 31 s
+   * - settling run
+     - 46 reference cycles on the behavioural deck, 100 ps maximum step
+     - 863 s (982 s with a 20 ps step and the code lines' kit buffers)
+   * - transistor run
+     - ten reference cycles from 33 ns, every block on transistors
+     - 635 s
+   * - DCO preset runs and the reference path
+     - the bare DCO at two bands' ends and seven codes
+     - the rest, about 55 s
 
 The whole ``.ci/run`` of commit 8e2809d took 34.9 minutes of wall time on 8 cores
 (152 CPU minutes).

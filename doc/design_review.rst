@@ -159,8 +159,8 @@ was reviewed again. DR-17 and DR-19 replace P-3, P-4 and P-5 above.
        fine step and latency.
      - ``tests/test_model.py`` settles +-10 and +-11 TDC steps to the lock definition
        within 46 cycles at N = 4, 5 and 6 with each corner's plant, both synchroniser
-       outcomes and preset errors of +-0.1 code. lock_typical on transistors, and
-       lock_corners once slow and fast are closed.
+       outcomes and preset errors of +-0.1 code. lock_typical by the loop bench's two
+       runs (:doc:`loop_bench`), and lock_corners once slow and fast are closed.
    * - DR-10
      - The model put the code change 0.8 reference periods after the write with tau =
        20 ps, while the logic's crossing gives 0.93 to 1.13 periods and the TDC measured
@@ -170,8 +170,9 @@ was reviewed again. DR-17 and DR-19 replace P-3, P-4 and P-5 above.
        logic's latency for both synchroniser outcomes. The behavioural loop uses the
        same figures.
      - ``tests/test_model.py`` compares the model's latency with the one that the
-       logic's crossing test measures in Icarus. The typ transistor transient is drawn
-       over the model's in ``doc/img/lock_transient.png``. model_agreement comes with
+       logic's crossing test measures in Icarus. The typ settling run's transient (transistor
+       PFD and TDC, behavioural DCO) is drawn over the model's in
+       ``doc/img/lock_transient.png``. model_agreement comes with
        the model bench.
    * - DR-11
      - At N = 4 the synchroniser can take 15 ns while two hold words alternate every
@@ -183,10 +184,12 @@ was reviewed again. DR-17 and DR-19 replace P-3, P-4 and P-5 above.
      - The TDC reads one step from -70 to +60 ps and never zero, so the loop hunts by
        one step near lock.
      - Threatens lock_typical, phase_error and the jitter row.
-     - The start and stop paths are balanced for a zero bin about one tau wide around
-       zero delay, and the model uses the measured transfer. Not in the product yet: a
-       two-half TDC (commit d4dde31) gives a 20 ps zero bin at typ and locks there, but
-       its loop run is too long for CI (:doc:`failures/tdc-two-half`).
+     - No gate sees up and dn together: the TDC has two halves, each started by one of
+       up and dn and sampled by the other, which gives a 20 ps zero bin at typ (tau 18.8
+       ps). The zero bin does not track over corners yet (50 ps at slow, none at fast),
+       and the model uses the measured transfer (:doc:`failures/tdc-two-half`). The whole
+       transistor loop with it is over 30 minutes a corner, so the loop bench uses the
+       specification's two runs (:doc:`loop_bench`).
      - The tdc bench prints tau and the zero bin's edges, width and centre at each
        corner; ``tests/test_measure.py`` checks that arithmetic.
    * - DR-13

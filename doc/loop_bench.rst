@@ -48,24 +48,28 @@ The bench runs in five steps, each on the corner's own models.
    of that buffer into the PFD gives. The loop runs for 46 reference cycles, of which the
    last 32 are judged.
 5. The transistor run: the deck of step 2 runs with the reference on for ten reference
-   cycles, placed so that the first comparison sees the feedback edge late by 3 TDC
-   steps, inside the lock window. Every cycle must own one feedback edge with exactly
-   N = 5 edges of ``clk_out`` between consecutive feedback edges (the right count), and
-   the fine code over the two cycles after the first comparison must lie below the
-   preset's codes, with the mean error of cycles 4 to 6 nearer zero than the first (the
-   right sign).
+   cycles, placed so that the first comparison comes after the bias has settled (42 ns)
+   and sees the feedback edge late by 5 TDC steps, inside the lock window at every
+   corner. Every cycle must own one feedback edge with exactly N = 5 edges of
+   ``clk_out`` between consecutive feedback edges (the right count). The mean fine code
+   over the two cycles after the first comparison must lie below the preset, and the
+   mean error of cycles 4 to 6 must lie nearer zero than the first (the right sign).
 
 The filter's gains and its gear window come from ``cauvet.model.loop_defaults`` for the
 corner's tau (the tdc bench's figure in the model's plant table) and the fine step that
 step 1 measured. The bench prints them with the preset.
 
-The loop decks run with a 20 ps maximum step (100 points in a DCO period).
+The transistor decks run with a 20 ps maximum step (100 points in a DCO period). The
+settling run takes a 100 ps maximum step: over 8 reference cycles at typ it read the
+same errors as a 20 ps step within one TDC decision (204.7 against 204.2 ps at the
+first cycle, 26.9 against 26.7 ps at the eighth) in 13 % less CPU time.
 
 Code lines leave the bridge through kit buffers (``sg13g2_buf_2``) into the macro, the
 TDC outputs and dith_clk reach the bridge through the same buffer, and the reference
 enters through a kit buffer from a 50 ohm source with 80 ps edges. The divider ratio,
-``en`` and ``rst_n`` are static bench levels through 1 kohm. In the settling run the code
-lines' buffers drive the behavioural DCO, which loads them with nothing.
+``en`` and ``rst_n`` are static bench levels through 1 kohm. In the settling run the
+bridge drives the behavioural DCO's code inputs directly, since they load nothing; the
+clr line to the PFD keeps its kit buffer.
 
 Lock
 ----

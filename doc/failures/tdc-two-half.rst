@@ -1,5 +1,5 @@
-Two-half TDC too slow for the loop bench
-========================================
+Two-half TDC too slow for the whole transistor loop
+===================================================
 
 Commit d4dde31 holds a TDC of two identical halves. The up half's chain starts on
 up and is sampled on dn, the dn half's chain starts on dn and is sampled on up, and
@@ -43,8 +43,12 @@ schematic, kp 34, ki 4, gear 32) locked: initial error 218.7 ps, worst cycle
 0.95 um stop inverter, also locked at typ in the same bench (kp 33, ki 4), with other runs sharing the machine:
 initial error 208.1 ps, worst cycle 108.8 ps, drift 1.56 ps, static phase error
 -102.1 ps, power 1.068 mW, 2,610 CPU s. The loop runs are longer because the TDC went from 556
-to 1,186 devices. Three such runs in parallel leave the sign-off run near its
-45 minute limit for the loop bench and ``.ci/run`` near 60 minutes, so the product
-keeps the first-cut TDC until the loop bench's CPU time is brought down. The
-ngspice timestep failure seen once in the tdc bench sweep at default trtol is a
-second reason to run this TDC through the loop at every corner before adopting it.
+to 1,186 devices. Three such runs in parallel would leave the sign-off run near its
+45 minute limit for the loop bench and ``.ci/run`` near 60 minutes, and each is over the
+30 minutes a corner above which the specification puts two runs in the place of the
+whole transistor loop. The first-cut TDC was kept in the product for a while (ddf5a9f),
+and the two-half TDC came back (fb5738c) with the loop bench rebuilt on those two runs: a
+settling run on a behavioural DCO and dividers with the transistor PFD and TDC, and ten
+reference cycles on transistors (see :doc:`../loop_bench`). The ngspice timestep failure
+seen once in the tdc bench sweep at default trtol did not occur in the loop decks run at
+typ.

@@ -28,15 +28,18 @@ wired by hand-written SPICE levels.
 
 Every figure below comes from the schematic (transistor netlists with junction areas and
 estimated wire loads). No block is drawn yet, so no figure comes from an extracted layout.
-The sign-off run is `.ci/run` in a clean clone of commit 8e2809d (`signoff run
-signoff/cauvet.toml`); its dco figures span the 15 runs of 5 mismatch samples at typ
-(tt, 1.2 V, 25 C), slow (ss, 1.14 V, 125 C) and fast (ff, 1.26 V, -40 C).
+The dco figures come from the sign-off run, `.ci/run` in a clean clone of commit 8e2809d
+(`signoff run signoff/cauvet.toml`); they span the 15 runs of 5 mismatch samples at typ
+(tt, 1.2 V, 25 C), slow (ss, 1.14 V, 125 C) and fast (ff, 1.26 V, -40 C). The loop figures
+come from `make loop` at typ on the product with the two-half TDC.
 
 | figure | value | limit | run |
 |---|---|---|---|
-| loop.locked, typ | 0 (drift 10.5 ps against 10, pending) | 1 | sign-off run, loop bench at typ |
-| loop.phase_error_ps, typ | -85.8 (worst cycle 100) | +-150 | sign-off run, loop bench at typ |
-| loop.power_mw, typ | 0.92 | 8 | sign-off run, loop bench at typ |
+| loop.locked, typ | 1 | 1 | `make loop`: settling run and transistor run |
+| settling run at typ: drift, worst cycle | 2.1 ps, 29.3 ps | 10 ps, 150 ps | `make loop`, behavioural DCO, transistor PFD and TDC |
+| transistor run at typ: count, sign | 5 edges in each of 9 intervals, code -0.52 from a 94 ps late start | N = 5, below the preset | `make loop`, every block on transistors |
+| loop.phase_error_ps, typ | -24.3 | +-150 | `make loop`, settling run |
+| loop.power_mw, typ | 1.07 | 8 | `make loop`, transistor run, last 8 cycles |
 | dco.f_min_mhz | 162 to 314 | at most 400 | sign-off run, dco bench |
 | dco.f_max_mhz | 636 to 1285 | at least 600 | sign-off run, dco bench |
 | dco.band_overlap_min_codes | 11 to 18 | at least 1 | sign-off run, dco bench |
@@ -45,17 +48,21 @@ signoff/cauvet.toml`); its dco figures span the 15 runs of 5 mismatch samples at
 | dco.fine_step_mean_max_ps | 3.0 to 5.9 | at most 8 | sign-off run, dco bench |
 | dco.fine_step_ratio_max | 1.46 to 2.77 | under 2 (missed with mismatch, pending) | sign-off run, dco bench |
 | dco.duty_min_pct, dco.duty_max_pct | 47.6 to 49.7 | 45 to 55 | sign-off run, dco bench |
-| TDC step (tau) and range, typ | 35.0 ps, +-1.09 ns | | `cauvet.tdc_bench` sweep of `bench/tdc_tb.sp` |
+| TDC step (tau) and zero bin, typ | 18.8 ps, 20 ps wide | tau at most 25 ps | `cauvet.tdc_bench` sweep of `bench/tdc_tb.sp` |
 | divider, counts right at 900 MHz, N = 4, 5, 6 | typ, slow, fast | 900 MHz | `bench/divider_tb.sp` at each corner |
 
-The transistor loop at typ (sign-off run, and `make loop` on commit f2af447 alike) starts 387 ps
-(11 TDC steps) late and settles to within +-100 ps without a slip, but the means of the
-last 32 cycles' two halves differ by 10.5 ps against the lock definition's 10 ps. The
-first-cut TDC reads one step over a 130 ps first bin, so the loop hunts near lock; the
-balanced TDC of the plan is not built yet. In the same sign-off run the loop at slow locks
-(drift 1.1 ps, phase error -117.5 ps, worst cycle 138 ps), and at fast the loop deck's
-operating point does not converge. The loop at fast, the model's rows, the logic's bench
-and flow, the layout and the faults are not done yet. They are listed, with the rows above that miss, in
+The whole loop on transistors takes over 30 minutes a corner with the two-half TDC, so
+the loop bench makes the specification's two runs in its place (`doc/loop_bench.rst`): a
+settling run of 46 reference cycles on a behavioural DCO and dividers fitted to the DCO's
+bench runs at the corner, with the transistor PFD and TDC and the logic, and ten
+reference cycles with every block on transistors, started 5 TDC steps late after the
+bias has settled. At typ the settling run starts 207 ps late and locks, and the
+transistor run counts right and corrects with the right sign; its phase then drifts by
+about 15 ps a cycle, because the ring in the closed run is 1 to 2 ps a period faster than
+in the run with the reference held low and the integrator takes longer than ten cycles
+to remove it. The TDC's zero bin is 50 ps wide at slow and absent at fast, and the loop
+at slow and fast, the model's rows, the logic's bench and flow, the layout and the
+faults are not done yet. They are listed, with the rows above that miss, in
 `signoff/pending`, which every CI run prints. The lock transient at typ is
 `doc/img/lock_transient.png` and the tuning curves are `doc/img/tuning.png`.
 
@@ -65,7 +72,7 @@ Two commands do all the set-up on a fresh machine (a Python environment under `b
 from `requirements.txt`, the xschem netlists and the logic's Icarus build):
 
 ```
-make loop     # the transistor loop at typ, with its lock transient in doc/img/lock_transient.png
+make loop     # the loop bench at typ (settling and transistor runs), lock transient in doc/img/lock_transient.png
 make test     # the pytest cases, then signoff run on signoff/cauvet.toml
 ```
 

@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 VENV := build/venv
 PY := $(VENV)/bin/python
 
-.PHONY: all netlists logic venv test pytest signoff loop dco clean
+.PHONY: all netlists logic venv test pytest signoff loop loop-whole dco clean
 
 all: netlists logic
 
@@ -47,6 +47,11 @@ test: pytest signoff
 # transistor loop at typ with its lock transient plot
 loop: venv netlists logic
 	$(PY) -m cauvet.loop_bench --plot doc/img/lock_transient.png
+
+# the 46 cycles with every block on transistors at typ, about 45 CPU minutes; not in the
+# sign-off run, which takes the specification's two runs in its place (doc/loop_bench.rst)
+loop-whole: venv netlists logic
+	$(PY) -m cauvet.loop_bench --whole --plot doc/img/lock_transient_whole.png
 
 dco: venv netlists
 	$(PY) -m cauvet.dco_bench --plot doc/img/tuning.png

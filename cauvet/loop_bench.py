@@ -345,28 +345,39 @@ def read_codes(data, vdd):
     return samples, np.array([decode_fine(row) for row in levels])
 
 
-def analyse_settling(folder, plot=None):
-    """Lock and phase error of the settling run (behavioural DCO and dividers) in folder."""
+def analyse_settling(folder, plot=None, whole=False):
+    """Lock and phase error of the settling run (behavioural DCO and dividers) in folder, or with
+    whole of the 46-cycle run with every block on transistors."""
+    run = "whole" if whole else "settling"
     setup = json.loads((folder / "loop.json").read_text())
-    data = spice.read_wrdata(folder / "loop_settling.dat", SAVES)
+    data = spice.read_wrdata(folder / f"loop_{run}.dat", SAVES + (["clk_out"] if whole else []))
     ref = rising_edges(data, "ref")
     fb = rising_edges(data, "fb")
-    ref = ref[ref > setup["settling_ref_start"] + 0.5 * T_REF]
+    ref = ref[ref > setup[f"{run}_ref_start"] + 0.5 * T_REF]
     errors = measure.edge_errors(ref, fb, end=data["time"][-1])
     if errors.size < LOCK_CYCLES + 1:
-        raise SimulationError(f"only {errors.size} comparisons in the settling run")
+        raise SimulationError(f"only {errors.size} comparisons in the {run} run")
     verdict = measure.lock(errors)
     cycles = ref[:errors.size]
 
-    print("# settling run: behavioural DCO and dividers, transistor PFD and TDC, the logic")
-    print(f"initial_error_ps = {errors[0] * 1e12:.2f}")
-    print(f"worst_error_ps = {verdict['worst'] * 1e12:.2f}")
-    print(f"drift_ps = {verdict['drift'] * 1e12:.2f}")
-    print(f"slips = {verdict['slips']}")
-    print(f"cycles = {errors.size}")
-    print(f"settling_locked = {int(verdict['locked'])}")
-    print(f"phase_error_ps = {verdict['phase_error'] * 1e12:.2f}")
-    np.savetxt(folder / "phase_error.txt", np.column_stack([cycles, errors]))
+    # the whole run's figures carry its name, so that they are never read as the bench's
+    prefix = "whole_" if whole else ""
+    if whole:
+        print("# whole run: every block on transistors, the logic")
+    else:
+        print("# settling run: behavioural DCO and dividers, transistor PFD and TDC, the logic")
+    print(f"{prefix}initial_error_ps = {errors[0] * 1e12:.2f}")
+    print(f"{prefix}worst_error_ps = {verdict['worst'] * 1e12:.2f}")
+    print(f"{prefix}drift_ps = {verdict['drift'] * 1e12:.2f}")
+    print(f"{prefix}slips = {verdict['slips']}")
+    print(f"{prefix}cycles = {errors.size}")
+    print(f"{prefix or 'settling_'}locked = {int(verdict['locked'])}")
+    print(f"{prefix}phase_error_ps = {verdict['phase_error'] * 1e12:.2f}")
+    if whole:
+        window = (cycles[-LOCK_CYCLES] - 0.5 * T_REF, cycles[-1] + 0.5 * T_REF)
+        power = measure.average_power(data["time"], data["vdda#branch"], setup["vdd"], *window)
+        print(f"whole_power_mw = {power * 1e3:.4f}")
+    np.savetxt(folder / f"{run}_phase_error.txt", np.column_stack([cycles, errors]))
 
     if plot:
         from cauvet import model, plots
@@ -386,8 +397,9 @@ def analyse_settling(folder, plot=None):
             steps=errors.size, sweep=plant.sweep)
         prediction = prediction._replace(time=prediction.time + cycles[0],
                                          code_time=prediction.code_time + cycles[0])
+        what = "Whole transistor run" if whole else "Settling run (behavioural DCO)"
         plots.lock_transient(plot, cycles, errors, samples, codes, model=prediction,
-                             title=f"Settling run (behavioural DCO) and model, {setup['corner']}, N = {N}")
+                             title=f"{what} and model, {setup['corner']}, N = {N}")
     return bool(verdict["locked"])
 
 
@@ -445,10 +457,18 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="the loop at N = 5 by the specification's two runs")
     parser.add_argument("--plot", help="write the settling run's lock transient to this PNG")
     parser.add_argument("--analyse", metavar="FOLDER", help="only analyse the finished runs in FOLDER")
+    parser.add_argument("--whole", action="store_true",
+                        help="run the 46 cycles with every block on transistors instead of the two runs"
+                             " (about 45 CPU minutes at typ)")
     args = parser.parse_args(argv)
     if args.analyse:
-        analyse(Path(args.analyse), args.plot)
+        if args.whole:
+            analyse_settling(Path(args.analyse), args.plot, whole=True)
+        else:
+            analyse(Path(args.analyse), args.plot)
         return 0
+    if args.whole:
+        return main_whole(args.plot)
 
     from cauvet import model
 
@@ -518,6 +538,50 @@ def main(argv=None):
         settling_ref_start=settling_ref_start, transistor_ref_start=transistor_ref_start,
         dco_fit=dco_fit, **gains)))
     analyse(folder, args.plot)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    print(f"cpu_s = {cpu:.0f}")
+    return 0
+
+
+def main_whole(plot):
+    """The 46 reference cycles with every block on transistors, from 11 TDC steps late."""
+    from cauvet import model
+
+    folder = spice.run_folder("loop_whole")
+    print("step 1 of 3: preset codes from the DCO", flush=True)
+    band, periods = preset_codes()
+    fine = fractional_code(periods, T_TARGET)
+    step = fine_step(periods)
+    plant = model.PLANTS[spice.corner()]
+    gains = model.loop_defaults(plant.tau, step, N)
+    gains = dict(kp=gains.kp_register, ki=gains.ki_register, gear=gains.gear_cycles)
+    print(f"preset_band = {band}")
+    print(f"fine_step_ps = {step * 1e12:.3f}")
+    print(f"kp_register = {gains['kp']}")
+    print(f"ki_register = {gains['ki']}")
+    print(f"gear_cycles = {gains['gear']}")
+    print("step 2 of 3: the transistor loop with the reference held low", flush=True)
+    quiet = run_loop(folder, "loop_quiet", band, fine, False, 0.0, RELEASE + QUIET_LENGTH, gains)
+    later, settled = quiet_edges(quiet, "the transistor loop")
+    whole = int(np.floor(fine))
+    loop_period = float(settled[-1] - settled[0]) / (2 * (settled.size - 1))
+    offset = loop_period - periods[whole]
+    print(f"loop_period_ps = {loop_period * 1e12:.3f}")
+    print(f"bare_period_ps = {periods[whole] * 1e12:.3f}")
+    if abs(offset) > 5 * step:
+        raise SimulationError(f"the loop deck's period is {offset * 1e12:.1f} ps off the bare DCO's")
+    fine = float(np.clip(fine - offset / step, 0.0, 63.999))
+    print(f"preset_fine = {fine:.4f}")
+    delay = reference_delay(folder)
+    ref_start = later[0] - T_REF - INITIAL_STEPS * plant.tau - delay
+    print(f"step 3 of 3: the whole loop on transistors, {SETTLE_CYCLES + LOCK_CYCLES} reference cycles",
+          flush=True)
+    stop = ref_start + (SETTLE_CYCLES + LOCK_CYCLES + 0.7) * T_REF
+    run_loop(folder, "loop_whole", band, fine, True, ref_start, stop, gains)
+    (folder / "loop.json").write_text(json.dumps(dict(
+        corner=spice.corner(), vdd=spice.vdd(), band=band, fine=fine, fine_step=step,
+        whole_ref_start=ref_start, **gains)))
+    analyse_settling(folder, plot, whole=True)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     print(f"cpu_s = {cpu:.0f}")
     return 0

@@ -17,3 +17,11 @@ run, and the next one without the ``.ic``, had lost their logic to a lowercased 
 :doc:`loop-cosim-path`), so their run times and periods say nothing about the ``.ic``. It is
 back in the loop deck, which runs on transistors for only ten reference cycles now (see
 :doc:`../loop_bench`).
+
+With the two-half TDC the ``.ic`` broke the operating point at slow instead: in the
+``.ci/run`` of commit 8632a01 (two-run loop bench), the slow corner's run
+with the reference held low failed with "Transient op failed, timestep too small" after
+gmin and source stepping. The same deck cut to 200 ps converged at slow without the
+``.ic``. The deck now gives the three nodes as a ``.nodeset``, a first guess that the
+solver may leave. On 200 ps cuts of that run's decks it converged at typ and slow by the
+transient operating point and at fast by source stepping.

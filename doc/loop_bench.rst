@@ -97,3 +97,26 @@ The lock transient plot draws the settling run's phase error and fine code over 
 prediction (``cauvet.model.simulate``) from the same first phase error, preset, gains
 and fine step. The code is read from the code lines at dith_clk's falling edges, half a
 dith_clk cycle after they change.
+
+Whole transistor run
+--------------------
+
+``make loop-whole`` runs what the two runs stand in for: steps 1 and 2 above, then the
+46 reference cycles with every block on transistors from 11 TDC steps late, judged by
+the same lock definition. It is not part of the sign-off run. Its figures carry the
+prefix ``whole_``, and its lock transient is ``doc/img/lock_transient_whole.png``.
+
+At typ on commit e3f4e33 (schematic, two-half TDC, with the operating point's ``.ic``
+that the next commit turned into a ``.nodeset``) the whole run locked: initial error
+208.1 ps, worst cycle of the last 32 108.8 ps, drift 1.56 ps, no slip, static phase
+error -102.1 ps, power 1.068 mW over the last 32 cycles, 2,678 CPU s in all.
+
+Two differences between the whole run and the settling run at typ are seen and not yet
+explained. The whole run settles at -102 ps, the settling run at -24 ps, so the static
+phase error depends on what drives fb into the PFD (the transistor divider against the
+bridge's 30 ps ramp) or on the ring. And the whole run holds a mean code near 23.8
+where the settling run holds 23.3: the ring in the closed loop runs 1 to 2 ps a period
+faster than in the run with the reference held low at the same code, which is also why
+the ten-cycle transistor run drifts after its correction. Both rows are met at typ
+either way (phase_error is within +-150 ps), and the phase error row names the settling
+run.

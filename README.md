@@ -40,6 +40,7 @@ come from `make loop` at typ on the product with the two-half TDC.
 | transistor run at typ: count, sign | 5 edges in each of 9 intervals, code -0.52 from a 94 ps late start | N = 5, below the preset | `make loop`, every block on transistors |
 | loop.phase_error_ps, typ | -24.3 | +-150 | `make loop`, settling run |
 | loop.power_mw, typ | 1.07 | 8 | `make loop`, transistor run, last 8 cycles |
+| whole transistor loop at typ: locked, drift, phase error | 1, 1.56 ps, -102.1 ps | 1, 10 ps, +-150 ps | `make loop-whole` on commit e3f4e33, every block on transistors, 46 cycles |
 | dco.f_min_mhz | 162 to 314 | at most 400 | sign-off run, dco bench |
 | dco.f_max_mhz | 636 to 1285 | at least 600 | sign-off run, dco bench |
 | dco.band_overlap_min_codes | 11 to 18 | at least 1 | sign-off run, dco bench |
@@ -60,7 +61,9 @@ bias has settled. At typ the settling run starts 207 ps late and locks, and the
 transistor run counts right and corrects with the right sign; its phase then drifts by
 about 15 ps a cycle, because the ring in the closed run is 1 to 2 ps a period faster than
 in the run with the reference held low and the integrator takes longer than ten cycles
-to remove it. The TDC's zero bin is 50 ps wide at slow and absent at fast, and the loop
+to remove it. `make loop-whole` runs the 46 cycles with every block on transistors,
+which locks at typ in 2,678 CPU s but settles at -102 ps where the settling run settles
+at -24 ps; that gap is not explained yet (`doc/loop_bench.rst`). The TDC's zero bin is 50 ps wide at slow and absent at fast, and the loop
 at slow and fast, the model's rows, the logic's bench and flow, the layout and the
 faults are not done yet. They are listed, with the rows above that miss, in
 `signoff/pending`, which every CI run prints. The lock transient at typ is
@@ -76,7 +79,9 @@ make loop     # the loop bench at typ (settling and transistor runs), lock trans
 make test     # the pytest cases, then signoff run on signoff/cauvet.toml
 ```
 
-`.ci/run` calls `make test`.
+`.ci/run` calls `make test`. `make loop-whole` (about 45 CPU minutes) runs the 46
+reference cycles at typ with every block on transistors, outside the sign-off run, and
+draws `doc/img/lock_transient_whole.png`.
 
 ## Tools
 

@@ -426,11 +426,13 @@ def analyse_transistor(folder):
     counts = measure.edges_between(owned, rising_edges(data, "clk_out"))
     count_ok = bool(owned.size == SHORT_CYCLES and np.all(counts == N))
 
-    # the right sign: the first comparison sees a late feedback edge and must lower the code
-    # below the preset, which the modulator would hold on average with no error
+    # the right sign: the code held over the cycle after each comparison falls as the error
+    # rises; cycles whose following cycle runs past the record are left out
     samples, codes = read_codes(data, vdd)
-    after = codes[(samples > cycles[0] + 0.5 * T_REF) & (samples < cycles[0] + 2.5 * T_REF)]
-    judged = measure.correction(errors, [setup["fine"]], after)
+    held = [codes[(samples > cycle + 0.5 * T_REF) & (samples < cycle + 1.5 * T_REF)] for cycle in cycles]
+    judged = [k for k, values in enumerate(held) if values.size > 0 and cycles[k] + 1.5 * T_REF <= data["time"][-1]]
+    slope = measure.code_response(errors[judged], [float(np.mean(held[k])) for k in judged])
+    sign_ok = slope < 0
 
     # power over the cycles after the correction's first two
     window = (cycles[2] - 0.5 * T_REF, cycles[-1] + 0.5 * T_REF)
@@ -440,13 +442,14 @@ def analyse_transistor(folder):
     print(f"transistor_errors_ps = {' '.join(f'{e * 1e12:.1f}' for e in errors)}")
     print(f"transistor_edges_per_feedback = {' '.join(str(int(c)) for c in counts)}")
     print(f"transistor_count_ok = {int(count_ok)}")
-    print(f"transistor_code_move = {judged['code_move']:.3f}")
-    print(f"transistor_sign_ok = {int(judged['right_sign'])}")
+    from cauvet import model
+    print(f"transistor_code_per_step = {slope * model.PLANTS[setup['corner']].tau:.4f}")
+    print(f"transistor_sign_ok = {int(sign_ok)}")
     print(f"transistor_phase_error_ps = {float(np.mean(errors[-4:])) * 1e12:.2f}")
     # macro, code drivers and the buffers of the TDC outputs and dith_clk, all on vdda
     print(f"power_mw = {power * 1e3:.4f}")
     np.savetxt(folder / "transistor_phase_error.txt", np.column_stack([cycles, errors]))
-    return count_ok and judged["right_sign"]
+    return count_ok and sign_ok
 
 
 def analyse(folder, plot=None):

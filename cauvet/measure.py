@@ -345,22 +345,19 @@ def edges_between(marks, edges):
     return np.diff(np.searchsorted(edges, marks, side="left"))
 
 
-def correction(errors, code_before, code_after, later=slice(3, 6)):
-    """Whether the loop corrects a phase error with the right sign.
+def code_response(errors, codes):
+    """Slope (codes a second) of the fine code held after each comparison against that comparison's error.
 
-    errors are the phase errors (s) of consecutive reference cycles from the first one,
-    code_before the code or codes that the loop held before the first comparison (the
-    preset) and code_after the codes read over the next reference cycles. A late feedback
-    edge (a positive error) must lower the code, whose period rises with the code, and the
-    errors of the later cycles must come nearer zero than the first one.
+    errors are the phase errors (s) of consecutive reference cycles and codes the mean fine
+    code over the reference cycle after each. The code's period rises with the code, so a
+    loop that corrects with the right sign lowers the code after a late feedback edge (a
+    positive error), and the slope is negative. A drift of the phase from the DCO's own
+    frequency error moves the errors but not the sign of the slope.
     """
-    errors = _series("errors", errors, later.stop)
-    before = _series("codes before", code_before, 1)
-    after = _series("codes after", code_after, 1)
-    start = float(errors[0])
-    if start == 0:
-        raise MeasureError("the first error is zero, so no correction can be judged")
-    move = float(np.mean(after) - np.mean(before))
-    then = float(np.mean(errors[later]))
-    return dict(start=start, later=then, code_move=move,
-                right_sign=bool(move * start < 0 and abs(then) < abs(start)))
+    errors = _series("errors", errors, 4)
+    codes = _series("codes", codes, 4)
+    if errors.size != codes.size:
+        raise MeasureError(f"{errors.size} errors against {codes.size} codes")
+    if np.ptp(errors) <= 0:
+        raise MeasureError("the errors do not change, so no response can be judged")
+    return float(np.polyfit(errors, codes, 1)[0])

@@ -52,8 +52,10 @@ The bench runs in five steps, each on the corner's own models.
    and sees the feedback edge late by 5 TDC steps, inside the lock window at every
    corner. Every cycle must own one feedback edge with exactly N = 5 edges of
    ``clk_out`` between consecutive feedback edges (the right count). The mean fine code
-   over the two cycles after the first comparison must lie below the preset, and the
-   mean error of cycles 4 to 6 must lie nearer zero than the first (the right sign).
+   over the reference cycle after each comparison, fitted against that comparison's
+   error by a straight line, must fall as the error rises (the right sign): a late
+   feedback edge lowers the code, whose period rises with the code. The bench prints the
+   slope in codes a TDC step.
 
 The filter's gains and its gear window come from ``cauvet.model.loop_defaults`` for the
 corner's tau (the tdc bench's figure in the model's plant table) and the fine step that
@@ -85,7 +87,7 @@ fails. The loop is locked when, over the last 32 reference cycles of the run:
 - the mean of the first 16 and the mean of the last 16 differ by less than 10 ps.
 
 The settling run prints ``settling_locked``, 1 when all three hold. The transistor run
-prints ``transistor_count_ok`` and ``transistor_sign_ok``. ``loop.locked`` is 1 when all
+prints ``transistor_count_ok``, ``transistor_code_per_step`` and ``transistor_sign_ok``. ``loop.locked`` is 1 when all
 three are 1 and 0 otherwise. ``loop.phase_error_ps`` is the mean phase error over the
 settling run's last 32 cycles: it comes from the transistor PFD and TDC with a
 behavioural DCO. ``loop.power_mw`` comes from the transistor run: the mean supply power,
@@ -116,7 +118,9 @@ explained. The whole run settles at -102 ps, the settling run at -24 ps, so the 
 phase error depends on what drives fb into the PFD (the transistor divider against the
 bridge's 30 ps ramp) or on the ring. And the whole run holds a mean code near 23.8
 where the settling run holds 23.3: the ring in the closed loop runs 1 to 2 ps a period
-faster than in the run with the reference held low at the same code, which is also why
-the ten-cycle transistor run drifts after its correction. Both rows are met at typ
+faster than in the run with the reference held low at the same code. The ring's
+simulated period at a 20 ps maximum step moves by that much with the run's other time
+points (:doc:`failures/loop-short-run-start`), which is also why the ten-cycle transistor
+run drifts after its correction. Both rows are met at typ
 either way (phase_error is within +-150 ps), and the phase error row names the settling
 run.

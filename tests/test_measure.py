@@ -703,37 +703,33 @@ def test_edges_between_garbled(marks, edges, message):
         measure.edges_between(marks, edges)
 
 
-# correction: a late feedback edge must lower the code and shrink the error
+# code response: the code held after a comparison falls as its error rises
 
-def test_correction_known_answers():
-    errors = [60e-12, 40e-12, 30e-12, 20e-12, 12e-12, 10e-12, 5e-12]
-    judged = measure.correction(errors, [23, 24, 23, 24], [22, 23, 22, 22])
-    assert judged["right_sign"]
-    assert judged["code_move"] == pytest.approx(-1.25)
-    assert judged["later"] == pytest.approx(14e-12)
-    # an early edge must raise the code: the same case mirrored
-    mirrored = measure.correction([-e for e in errors], [23, 24, 23, 24], [24, 25, 24, 24])
-    assert mirrored["right_sign"] and mirrored["code_move"] == pytest.approx(0.75)
-
-
-def test_correction_wrong_sign_and_growing_error():
-    errors = [60e-12, 40e-12, 30e-12, 20e-12, 12e-12, 10e-12]
-    # the code rose after a late edge
-    assert not measure.correction(errors, [23, 23], [24, 24])["right_sign"]
-    # the code fell but the error grew
-    growing = [60e-12, 70e-12, 80e-12, 90e-12, 100e-12, 110e-12]
-    assert not measure.correction(growing, [23, 23], [22, 22])["right_sign"]
-    # the cycles in the other order: the error grows from 10 ps, so no correction is shown
-    assert not measure.correction(list(reversed(errors)), [23, 23], [22, 22])["right_sign"]
+def test_code_response_known_slope():
+    errors = [94e-12, 73e-12, 51e-12, 14e-12, -2e-12, -22e-12, -38e-12, -51e-12, -66e-12]
+    codes = [23.0 - 0.006e12 * e for e in errors]            # 0.006 of a code a ps, lowered when late
+    assert measure.code_response(errors, codes) == pytest.approx(-0.006e12)
+    # the cycles in the other order give the same slope
+    assert measure.code_response(errors[::-1], codes[::-1]) == pytest.approx(-0.006e12)
+    # a loop of the wrong sign raises the code after a late edge
+    wrong = [23.0 + 0.006e12 * e for e in errors]
+    assert measure.code_response(errors, wrong) > 0
 
 
-@pytest.mark.parametrize("errors, before, after, message", [
-    ([60e-12, 40e-12], [23], [22], "at least 6"),
-    ([0.0, 1e-12, 1e-12, 1e-12, 1e-12, 1e-12], [23], [22], "zero"),
-    ([60e-12, math.nan, 1e-12, 1e-12, 1e-12, 1e-12], [23], [22], "non-finite"),
-    ([60e-12, 40e-12, 30e-12, 20e-12, 12e-12, 10e-12], [], [22], "at least 1"),
-    ([60e-12, 40e-12, 30e-12, 20e-12, 12e-12, 10e-12], [23], ["a"], "not numeric"),
+def test_code_response_with_drift_and_dither():
+    # the typ transistor run of the loop bench: errors drifting through zero, dithered codes
+    errors = [94.2e-12, 73.0e-12, 51.2e-12, 14.0e-12, -1.5e-12, -22.2e-12, -38.2e-12, -51.1e-12, -66.1e-12]
+    codes = [23.0, 22.67, 22.5, 23.0, 23.0, 23.0, 23.5, 23.33, 23.5]
+    assert measure.code_response(errors, codes) < 0
+
+
+@pytest.mark.parametrize("errors, codes, message", [
+    ([1e-12, 2e-12, 3e-12], [23, 23, 23], "at least 4"),
+    ([1e-12, 2e-12, 3e-12, 4e-12], [23, 23, 23, 23, 23], "against"),
+    ([5e-12, 5e-12, 5e-12, 5e-12], [23, 22, 23, 22], "do not change"),
+    ([1e-12, math.nan, 3e-12, 4e-12], [23, 23, 23, 23], "non-finite"),
+    ([1e-12, 2e-12, 3e-12, 4e-12], [23, "a", 23, 23], "not numeric"),
 ])
-def test_correction_garbled(errors, before, after, message):
+def test_code_response_garbled(errors, codes, message):
     with pytest.raises(MeasureError, match=message):
-        measure.correction(errors, before, after)
+        measure.code_response(errors, codes)

@@ -22,3 +22,16 @@ The run now starts after the bias has settled (first comparison after 42 ns), 5 
 steps late, still inside the lock window at every corner, and the codes after the first
 comparison are held against the preset, which the modulator holds on average with no
 error. The settling run of the same bench locked (drift 2.4 ps, phase error -24.6 ps).
+
+That version, in the ``.ci/run`` of commit 8632a01, still failed the sign check at fast.
+There the first comparison saw the feedback edge 11.3 ps late where 66.5 ps was set, and
+the errors then ran to -34.3 ps, although the code fell after the late edges and rose
+after the early ones. Before any reference edge, with the two decks still identical, the
+ring's period in the ten-cycle run was 1 to 3 ps shorter than in the run with the
+reference held low (2,001.4 against 2,004.2 ps between 20 and 25 ns): the ring's period
+at a 20 ps maximum step moves by that much with the run's other time points, about one
+fine code at fast. The phase of a short run therefore drifts by some ps a cycle whatever
+the loop does, so an error that shrinks cannot be asked of it. The sign is now judged
+by the slope of the code held after each comparison against that comparison's error,
+which the drift does not turn: -0.090 codes a TDC step at typ and -0.153 at fast in that
+run's data, against about -0.11 from the gains.

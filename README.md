@@ -37,7 +37,7 @@ come from `make loop` at typ on the product with the two-half TDC.
 |---|---|---|---|
 | loop.locked, typ | 1 | 1 | `make loop`: settling run and transistor run |
 | settling run at typ: drift, worst cycle | 2.1 ps, 29.3 ps | 10 ps, 150 ps | `make loop`, behavioural DCO, transistor PFD and TDC |
-| transistor run at typ: count, sign | 5 edges in each of 9 intervals, code -0.52 from a 94 ps late start | N = 5, below the preset | `make loop`, every block on transistors |
+| transistor run at typ: count, sign | 5 edges in each of 9 intervals, -0.090 codes a TDC step | N = 5, a negative slope | `make loop`, every block on transistors |
 | loop.phase_error_ps, typ | -24.3 | +-150 | `make loop`, settling run |
 | loop.power_mw, typ | 1.07 | 8 | `make loop`, transistor run, last 8 cycles |
 | whole transistor loop at typ: locked, drift, phase error | 1, 1.56 ps, -102.1 ps | 1, 10 ps, +-150 ps | `make loop-whole` on commit e3f4e33, every block on transistors, 46 cycles |
@@ -59,9 +59,9 @@ bench runs at the corner, with the transistor PFD and TDC and the logic, and ten
 reference cycles with every block on transistors, started 5 TDC steps late after the
 bias has settled. At typ the settling run starts 207 ps late and locks, and the
 transistor run counts right and corrects with the right sign; its phase then drifts by
-about 15 ps a cycle, because the ring in the closed run is 1 to 2 ps a period faster than
-in the run with the reference held low and the integrator takes longer than ten cycles
-to remove it. `make loop-whole` runs the 46 cycles with every block on transistors,
+about 15 ps a cycle, because the ring's simulated period at a 20 ps maximum step moves
+by 1 to 3 ps with the run's other time points and the integrator takes longer than ten
+cycles to remove it. `make loop-whole` runs the 46 cycles with every block on transistors,
 which locks at typ in 2,678 CPU s but settles at -102 ps where the settling run settles
 at -24 ps; that gap is not explained yet (`doc/loop_bench.rst`). The TDC's zero bin is 50 ps wide at slow and absent at fast, and the loop
 at slow and fast, the model's rows, the logic's bench and flow, the layout and the

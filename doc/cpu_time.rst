@@ -26,7 +26,12 @@ CPU time on this machine, from the runs named in each row, against the plan's bu
      - 1,823 s (30.4 min) alone
      - 27 min
 
-The loop bench at typ takes 30.4 minutes, over the plan's 27 minutes a corner. The
+The loop bench at typ takes 30.4 minutes, over the plan's 27 minutes a corner. In the
+``.ci/run`` of commit 8632a01 it took 1,903 CPU s at typ and 2,188 s at fast (quiet run
+372 s, settling run 848 s, transistor run 844 s), and the fast bench ended 56 minutes
+after the run began, with the dco bench's fifteen runs and a ``make loop-whole`` sharing
+the eight cores for its first part. That ``.ci/run`` took 55.9 minutes of wall time, near
+the 60-minute limit; the loop bench is the critical path. The
 whole first-cut transistor loop took 1,391 s in the sign-off run of commit 8e2809d and
 1,471 s alone (see :doc:`failures/loop-cpu-time`). The dco bench meets its budget only
 because it sweeps the fine codes in one band (see :doc:`failures/dco-cpu-time`).

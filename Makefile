@@ -37,9 +37,9 @@ pytest: venv netlists logic
 	$(PY) -m pytest -q tests
 
 # the sign-off: only a last line of SIGNOFF PASS is signed off
-# all eighteen runs at once (about 2.5 a core on 8 cores): with one a core, the loop bench's
-# slow and fast corners (about 35 CPU minutes each) waited some 20 minutes for the dco
-# bench's fifteen runs, and the sign-off run took 56 minutes
+# all eighteen runs at once (about 2.5 a core on 8 cores), the dco runs niced: with one run a
+# core, the loop bench's slow and fast corners (about 35 CPU minutes each) waited some 20
+# minutes for the dco bench's fifteen runs, and the sign-off run took 56 minutes
 signoff: venv netlists logic
 	signoff run signoff/cauvet.toml -j $$(( $$(nproc) * 5 / 2 ))
 	@echo "open items (signoff/pending):"

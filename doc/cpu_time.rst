@@ -31,7 +31,13 @@ The loop bench at typ takes 30.4 minutes, over the plan's 27 minutes a corner. I
 372 s, settling run 848 s, transistor run 844 s), and the fast bench ended 56 minutes
 after the run began, with the dco bench's fifteen runs and a ``make loop-whole`` sharing
 the eight cores for its first part. That ``.ci/run`` took 55.9 minutes of wall time, near
-the 60-minute limit; the loop bench is the critical path. The
+the 60-minute limit; the loop bench is the critical path. With one run a core, the
+sign-off started the dco bench's fifteen runs and the loop at typ first, so the loop's
+slow and fast corners began some 20 minutes late. The sign-off now starts all eighteen
+runs at once (``-j`` of 2.5 a core in the Makefile) with the dco bench niced, so that
+each loop corner keeps a core from the start. Listing the loop bench before the dco
+bench in ``signoff/cauvet.toml`` was tried first and made it worse: the first eight runs
+were all dco runs. The
 whole first-cut transistor loop took 1,391 s in the sign-off run of commit 8e2809d and
 1,471 s alone (see :doc:`failures/loop-cpu-time`). The dco bench meets its budget only
 because it sweeps the fine codes in one band (see :doc:`failures/dco-cpu-time`).
@@ -70,3 +76,7 @@ runs) took 1,823 CPU s in all, split by the ngspice logs as follows.
 
 The whole ``.ci/run`` of commit 8e2809d took 34.9 minutes of wall time on 8 cores
 (152 CPU minutes).
+
+The ``.ci/run`` of commit d01d5a6, with all runs at once and the dco bench niced, took
+about 46 minutes of wall time on 8 cores; its loop bench took 1,934 CPU s at typ, 1,694 s
+at slow and 2,595 s at fast.

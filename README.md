@@ -40,6 +40,8 @@ come from `make loop` at typ on the product with the two-half TDC.
 | transistor run at typ: count, sign | 5 edges in each of 9 intervals, -0.090 codes a TDC step | N = 5, a negative slope | `make loop`, every block on transistors |
 | loop.phase_error_ps, typ | -24.3 | +-150 | `make loop`, settling run |
 | loop.power_mw, typ | 1.07 | 8 | `make loop`, transistor run, last 8 cycles |
+| loop.locked at typ, slow, fast | 1, 1, 1 | 1 | `.ci/run` of commit d01d5a6, both runs |
+| loop.phase_error_ps at typ, slow, fast | -24.5, +25.6, +0.7 | +-150 | same sign-off run, settling runs |
 | whole transistor loop at typ: locked, drift, phase error | 1, 1.56 ps, -102.1 ps | 1, 10 ps, +-150 ps | `make loop-whole` on commit e3f4e33, every block on transistors, 46 cycles |
 | dco.f_min_mhz | 162 to 314 | at most 400 | sign-off run, dco bench |
 | dco.f_max_mhz | 636 to 1285 | at least 600 | sign-off run, dco bench |
@@ -63,8 +65,13 @@ about 15 ps a cycle, because the ring's simulated period at a 20 ps maximum step
 by 1 to 3 ps with the run's other time points and the integrator takes longer than ten
 cycles to remove it. `make loop-whole` runs the 46 cycles with every block on transistors,
 which locks at typ in 2,678 CPU s but settles at -102 ps where the settling run settles
-at -24 ps; that gap is not explained yet (`doc/loop_bench.rst`). The TDC's zero bin is 50 ps wide at slow and absent at fast, and the loop
-at slow and fast, the model's rows, the logic's bench and flow, the layout and the
+at -24 ps; that gap is not explained yet (`doc/loop_bench.rst`). In a `.ci/run` on a clean clone (commit d01d5a6) the loop
+bench's two runs locked at typ, slow and fast: settling drift 2.2, 2.6 and 0.01 ps, and
+the transistor runs counted 5 edges in every interval and corrected with the right sign
+(-0.089, -0.092 and -0.221 codes a TDC step). At slow the transistor run's first
+comparison saw 219 ps where 136 ps was set, outside the lock window, because the ring's
+simulated period moves with the run's time points. The TDC's zero bin is 50 ps wide at
+slow and absent at fast. The model's rows, the logic's bench and flow, the layout and the
 faults are not done yet. They are listed, with the rows above that miss, in
 `signoff/pending`, which every CI run prints. The lock transient at typ is
 `doc/img/lock_transient.png` and the tuning curves are `doc/img/tuning.png`.

@@ -458,6 +458,47 @@ def analyse(folder, plot=None):
     print(f"locked = {int(settled and transistor)}")
 
 
+def preset_and_quiet(folder, steps):
+    """Steps 1 and 2 of both benches: the preset from this corner's DCO, corrected by the transistor
+    loop's period with the reference held low, the gains, that run's feedback edges and the
+    reference path's delay."""
+    from cauvet import model
+
+    print(f"step 1 of {steps}: preset codes from the DCO", flush=True)
+    band, periods = preset_codes()
+    fine = fractional_code(periods, T_TARGET)
+    step = fine_step(periods)
+    plant = model.PLANTS[spice.corner()]
+    gains = model.loop_defaults(plant.tau, step, N)
+    gains = dict(kp=gains.kp_register, ki=gains.ki_register, gear=gains.gear_cycles)
+    print(f"preset_band = {band}")
+    print(f"fine_step_ps = {step * 1e12:.3f}")
+    print(f"loop_gain = {N * step / plant.tau:.4f}")
+    print(f"kp_register = {gains['kp']}")
+    print(f"ki_register = {gains['ki']}")
+    print(f"gear_cycles = {gains['gear']}")
+
+    # feedback edges with the reference held low, at the preset's whole code
+    print(f"step 2 of {steps}: the transistor loop with the reference held low", flush=True)
+    quiet = run_loop(folder, "loop_quiet", band, fine, False, 0.0, RELEASE + QUIET_LENGTH, gains)
+    later, settled = quiet_edges(quiet, "the transistor loop")
+
+    # the whole deck's period at the preset's whole code corrects the bare DCO's preset
+    whole = int(np.floor(fine))
+    loop_period = float(settled[-1] - settled[0]) / (2 * (settled.size - 1))
+    offset = loop_period - periods[whole]
+    print(f"preset_fine_bare = {fine:.4f}")
+    print(f"loop_period_ps = {loop_period * 1e12:.3f}")
+    print(f"bare_period_ps = {periods[whole] * 1e12:.3f}")
+    if abs(offset) > 5 * step:
+        raise SimulationError(f"the loop deck's period is {offset * 1e12:.1f} ps off the bare DCO's at the same"
+                              f" code, more than five fine steps")
+    fine = float(np.clip(fine - offset / step, 0.0, 63.999))
+    print(f"preset_fine = {fine:.4f}")
+    delay = reference_delay(folder)
+    return band, periods, fine, step, plant, gains, later, offset, delay
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="the loop at N = 5 by the specification's two runs")
     parser.add_argument("--plot", help="write the settling run's lock transient to this PNG")
@@ -475,41 +516,8 @@ def main(argv=None):
     if args.whole:
         return main_whole(args.plot)
 
-    from cauvet import model
-
     folder = spice.run_folder("loop")
-    print("step 1 of 5: preset codes from the DCO", flush=True)
-    band, periods = preset_codes()
-    fine = fractional_code(periods, T_TARGET)
-    step = fine_step(periods)
-    plant = model.PLANTS[spice.corner()]
-    gains = model.loop_defaults(plant.tau, step, N)
-    gains = dict(kp=gains.kp_register, ki=gains.ki_register, gear=gains.gear_cycles)
-    print(f"preset_band = {band}")
-    print(f"fine_step_ps = {step * 1e12:.3f}")
-    print(f"loop_gain = {N * step / plant.tau:.4f}")
-    print(f"kp_register = {gains['kp']}")
-    print(f"ki_register = {gains['ki']}")
-    print(f"gear_cycles = {gains['gear']}")
-
-    # feedback edges with the reference held low, at the preset's whole code
-    print("step 2 of 5: the transistor loop with the reference held low", flush=True)
-    quiet = run_loop(folder, "loop_quiet", band, fine, False, 0.0, RELEASE + QUIET_LENGTH, gains)
-    later, settled = quiet_edges(quiet, "the transistor loop")
-
-    # the whole deck's period at the preset's whole code corrects the bare DCO's preset
-    whole = int(np.floor(fine))
-    loop_period = float(settled[-1] - settled[0]) / (2 * (settled.size - 1))
-    offset = loop_period - periods[whole]
-    print(f"preset_fine_bare = {fine:.4f}")
-    print(f"loop_period_ps = {loop_period * 1e12:.3f}")
-    print(f"bare_period_ps = {periods[whole] * 1e12:.3f}")
-    if abs(offset) > 5 * step:
-        raise SimulationError(f"the loop deck's period is {offset * 1e12:.1f} ps off the bare DCO's at the same"
-                              f" code, more than five fine steps")
-    fine = float(np.clip(fine - offset / step, 0.0, 63.999))
-    print(f"preset_fine = {fine:.4f}")
-    delay = reference_delay(folder)
+    band, periods, fine, step, plant, gains, later, offset, delay = preset_and_quiet(folder, 5)
 
     # the settling run: the behavioural DCO follows the bare DCO's measured line, moved to the loop deck's period
     dco_fit = fit_dco(periods, offset)
@@ -550,34 +558,8 @@ def main(argv=None):
 
 def main_whole(plot):
     """The 46 reference cycles with every block on transistors, from 11 TDC steps late."""
-    from cauvet import model
-
     folder = spice.run_folder("loop_whole")
-    print("step 1 of 3: preset codes from the DCO", flush=True)
-    band, periods = preset_codes()
-    fine = fractional_code(periods, T_TARGET)
-    step = fine_step(periods)
-    plant = model.PLANTS[spice.corner()]
-    gains = model.loop_defaults(plant.tau, step, N)
-    gains = dict(kp=gains.kp_register, ki=gains.ki_register, gear=gains.gear_cycles)
-    print(f"preset_band = {band}")
-    print(f"fine_step_ps = {step * 1e12:.3f}")
-    print(f"kp_register = {gains['kp']}")
-    print(f"ki_register = {gains['ki']}")
-    print(f"gear_cycles = {gains['gear']}")
-    print("step 2 of 3: the transistor loop with the reference held low", flush=True)
-    quiet = run_loop(folder, "loop_quiet", band, fine, False, 0.0, RELEASE + QUIET_LENGTH, gains)
-    later, settled = quiet_edges(quiet, "the transistor loop")
-    whole = int(np.floor(fine))
-    loop_period = float(settled[-1] - settled[0]) / (2 * (settled.size - 1))
-    offset = loop_period - periods[whole]
-    print(f"loop_period_ps = {loop_period * 1e12:.3f}")
-    print(f"bare_period_ps = {periods[whole] * 1e12:.3f}")
-    if abs(offset) > 5 * step:
-        raise SimulationError(f"the loop deck's period is {offset * 1e12:.1f} ps off the bare DCO's")
-    fine = float(np.clip(fine - offset / step, 0.0, 63.999))
-    print(f"preset_fine = {fine:.4f}")
-    delay = reference_delay(folder)
+    band, periods, fine, step, plant, gains, later, offset, delay = preset_and_quiet(folder, 3)
     ref_start = later[0] - T_REF - INITIAL_STEPS * plant.tau - delay
     print(f"step 3 of 3: the whole loop on transistors, {SETTLE_CYCLES + LOCK_CYCLES} reference cycles",
           flush=True)

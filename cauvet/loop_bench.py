@@ -118,6 +118,7 @@ def loop_deck(band, fine, ref_on, ref_start, stop, gains, dco_fit=None):
         "* bench levels: enable, reset, ratio 5",
         f"ven en_source 0 pwl(0 0 1n 0 1.1n {vdd})",
         "ren en_source en 1k",
+        "rbias_en en_source bias_en 1k",
         f"vrst rst_source 0 pwl(0 0 {RELEASE:.6e} 0 {RELEASE + 100e-12:.6e} {vdd})",
         "rrst rst_source rst_n 1k",
         "rn2 vdda n_2 1k",
@@ -187,7 +188,7 @@ def macro_lines(vdd, dco_fit):
     transistor PFD and TDC wired as in cauvet_analog."""
     if dco_fit is None:
         return [
-            "xmacro vdda 0 ref en " + " ".join(BANDS),
+            "xmacro vdda 0 ref bias_en en " + " ".join(BANDS),
             "+ " + " ".join(FINE),
             "+ n_0 n_1 n_2 rst_n clr " + " ".join(TDC),
             "+ fb dith_clk clk_out cauvet_analog",

@@ -262,3 +262,101 @@ was reviewed again. DR-17 and DR-19 replace P-3, P-4 and P-5 above.
      - Every term at the same corner and N from one model run, and tau at most 25 ps at
        typ.
      - The tdc bench's tau at every corner; the jitter row comes with the model bench.
+
+Findings of the review of the lock at three corners
+---------------------------------------------------
+
+The sign-off run of the loop at three corners was repeated, its decks, logs and waveforms
+were read, the ring was rerun on its own at four time steps, and the plan was reviewed
+once more with the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-22
+     - The DCO alone (typ, band 8, code 27, static codes) runs at 2,808.2, 2,809.5,
+       2,813.8 and 2,830.7 ps at a 2, 5, 10 and 20 ps maximum step, and the loop's
+       transistor decks run at 20 ps, so the ring's period moves with the run's other
+       time points and the ten-cycle run drifts after its correction.
+     - Every timing figure that feeds another bench carries an unknown numerical error
+       of about a fine step.
+     - A step study at typ that reruns each timing bench at half its step. A bench
+       that takes another's figure runs at its step or measures it again at its own.
+     - Not built yet: the step study (``step-study`` in the pending list).
+   * - DR-23
+     - The preset comes from a run with the modulator idle, while the dithered loop
+       holds a mean code 0.5 to 0.7 codes away, so kp holds the phase about five TDC
+       steps off (-102 ps in the whole transistor run against -24.5 ps in the settling
+       run).
+     - phase_error at slow on transistors, the lock window and lock_time.
+     - The preset and the behavioural fit are taken with the modulator running, and
+       lock asks the mean TDC word of the last 32 cycles to lie within one step of zero.
+     - :doc:`loop_bench`; a model case with a one-code offset at every corner.
+   * - DR-24
+     - The ten-cycle run checks only the sign of the correction, so a proportional
+       gain twice or half as large passes.
+     - A factor-2 error in the loop gain goes unseen on transistors.
+     - The model replays the run's own errors and the bench prints the predicted slope
+       beside the measured one.
+     - ``tests/test_loop_bench.py`` with kp doubled on a synthetic record;
+       model_agreement with the model bench.
+   * - DR-25
+     - The thermometer lines are combinational after the code flop, so at a 23-to-24
+       change the f1 lines lead the f2 lines by 5.2 ps and the DCO sees code 31, and
+       the lines move 420 to 490 ps after dco_out where fine1's ramps start 505 ps
+       after it at band 4.
+     - Phase hits of up to 8 codes when a change meets an interpolator edge.
+     - Each stage's lines change from one edge, timed from the ring so that they land
+       while that stage carries no edge.
+     - The dco bench prints the margin from the last line's change to the next
+       interpolator edge for the lock bands of N = 4, 5 and 6. The retimed lines are
+       not built yet (``code-line-timing`` in the pending list).
+   * - DR-26
+     - The divider's "counts right at 900 MHz" at three corners came from a deck fixed
+       to typ, run by no target, released at one safe phase and clocked from a kit
+       buffer.
+     - A figure without a run.
+     - The divider bench takes the corner from the header, runs from a make target,
+       sweeps the release of rst_n over the clock's phase and is clocked from the
+       DCO's output stage with dco_out's load.
+     - The divider bench at typ, slow and fast (:doc:`blocks`).
+   * - DR-27
+     - A gear that ends only at a sign change never ends when kp holds the error on
+       the offset's side.
+     - lock_corners and lock_time in the model.
+     - The gear ends when abs(e) stops falling or after 10 cycles.
+     - ``tests/test_model.py`` and the logic's Icarus test.
+   * - DR-28
+     - No integral gain with 50 degrees removes a one-code offset inside the 46-cycle
+       window, and the 50 degree design scaled by 5/N keeps only 47.2 degrees at N = 4
+       with the missed edge.
+     - The model gate of lock_corners and lock_time.
+     - Remove the offset at the preset (DR-23), narrow the slow zero bin to about one
+       tau (DR-12), and design the gains at N = 4 with the missed edge.
+     - ``tests/test_model.py``: the settling case at the transistor run's preset error
+       over every corner, N, phase and synchroniser outcome.
+   * - DR-29
+     - Code lines timed from dith_clk still meet fine1's ramp at N = 6 (band 2) and at
+       slow (band 0).
+     - DR-25's phase hits remain at 600 MHz and at slow.
+     - Time the change from the ring, sized for band 0 at slow (a window of about
+       165 ps).
+     - As DR-25.
+   * - DR-30
+     - Halving every step would double the loop bench's serial chain.
+     - The CI budget.
+     - A bench measures what it takes again at its own step, and the loop's decks use
+       KLU.
+     - :doc:`cpu_time`.
+   * - DR-31
+     - The logic's lock flag would accept a loop held off by kp (mean TDC word 1.53).
+     - lock_time is judged under two definitions.
+     - The detector keeps a signed sum of the last 32 words, locked only while its
+       magnitude is at most 32; the model and the loop bench use that definition.
+     - The loop bench and the model now; the detector with the logic bench.

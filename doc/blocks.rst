@@ -3,8 +3,8 @@ Blocks
 
 Cauvet's analog macro ``cauvet_analog`` contains the blocks below. Leaf blocks are xschem
 schematics on sg13_lv devices with the reason for each size beside the device and an
-estimated wire load (length times 0.1 fF/um) on every internal net. The sheets are written
-by the scripts in ``xschem/gen``. ``spice/dco.spice`` and ``spice/cauvet_analog.spice``
+estimated wire load (length times 0.1 fF/um) on every internal net. The sheets are drawn
+and edited in xschem. ``spice/dco.spice`` and ``spice/cauvet_analog.spice``
 wire the leaves by hand, with the wire loads between blocks.
 
 .. list-table::
@@ -92,6 +92,11 @@ at typ for 33 stages, well inside the 10 ns reference period. The stop path's fi
 inverter is sized to delay the sampler clocks so that the zero bin is about one step wide
 and centred. The logic reads q and sign on the falling reference edge.
 
+In the TDC sheets the chain, the samplers and the merge gates are vector instances on
+bus labels, with one instance for the even and one for the odd positions where they
+differ (``xs[0..32..2]`` from ``t_[0..32..2]`` to ``t_[1..33..2]``). xschem expands them
+to the instance and net names the benches probe (``xs0``, ``t_1``, ``xq31``).
+
 Divider and output buffer
 -------------------------
 
@@ -102,6 +107,9 @@ controlled oscillator", section 3.2. Its terminal count reloads the count, fb ri
 every N clock cycles for N = 4, 5 and 6, rst_n resets every flip-flop asynchronously, and
 a free-running toggle flip-flop gives dith_clk at half the DCO frequency. outbuf is a
 chain of four tapered inverters into the 200 fF clock root.
+
+The divider sheet draws the three state flip-flops as one vector instance (``xbit[2..0]``),
+which expands to ``xbit2``, ``xbit1`` and ``xbit0``.
 
 Logic
 -----

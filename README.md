@@ -102,7 +102,7 @@ signed off; `SIGNOFF OPEN` means that every failure is on the pending list.
 
 | folder | contents |
 |---|---|
-| `xschem/` | leaf schematics and symbols; `xschem/gen/` holds the scripts that write them |
+| `xschem/` | leaf schematics and symbols, drawn and edited in xschem |
 | `spice/` | the hand-written levels `dco` and `cauvet_analog` |
 | `rtl/` | the loop logic in SystemVerilog |
 | `bench/` | hand decks of the blocks, the d_cosim wrapper and the behavioural bench models |

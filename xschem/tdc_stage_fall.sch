@@ -4,25 +4,31 @@ K {}
 V {}
 S {}
 E {}
+T {w=0.8u: only resets the tap, kept small to
+unload the stage before} 100 -74 0 0 0.16 0.16 {}
+T {w=2u ng=2: drives the falling start edge,
+sized with the rising stage for equal steps} 100 46 0 0 0.16 0.16 {}
+N 80 -160 100 -160 {}
+N 80 160 100 160 {}
+N 20 -60 80 -60 {}
+N 20 60 80 60 {}
+N 20 0 20 30 {}
+N 20 -160 20 -90 {}
+N 20 90 20 160 {}
+N 80 -160 80 -60 {}
+N 80 60 80 160 {}
+N -20 0 -20 60 {}
+N -100 0 -20 0 {}
+N 20 0 160 0 {}
+N -100 -160 20 -160 {}
+N -100 160 20 160 {}
+N 20 -160 80 -160 {}
+N 20 160 80 160 {}
+N -20 -60 -20 0 {}
+N 20 -30 20 0 {}
 C {iopin.sym} -100 -160 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -100 160 0 1 {name=p2 lab=vss}
 C {ipin.sym} -100 0 0 0 {name=p3 lab=a}
 C {opin.sym} 160 0 0 0 {name=p4 lab=y}
-N -100 -160 100 -160 {}
-N -100 160 100 160 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=MP1 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 20 -60 80 -60 {}
-T {w=0.8u: only resets the tap, kept small to
-unload the stage before} 100 -74 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=MN1 l=0.13u w=2.0u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 20 60 80 60 {}
-T {w=2u ng=2: drives the falling start edge,
-sized with the rising stage for equal steps} 100 46 0 0 0.16 0.16 {}
-N 20 -30 20 30 {}
-N 20 -90 20 -160 {}
-N 20 90 20 160 {}
-N 80 -160 80 -60 {}
-N 80 60 80 160 {}
-N -20 -60 -20 60 {}
-N -100 0 -20 0 {}
-N 20 0 160 0 {}

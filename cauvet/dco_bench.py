@@ -73,8 +73,8 @@ def deck(title, sources, control, probes):
     lines += ["", "xdco vdd vss en " + " ".join(COARSE_LINES) + " " + " ".join(FINE_LINES) + " vbn vbp dco_out dco"]
 
     lines += ["", "* clock root and divider on dco_out"]
-    lines.append("cwire_out dco_out vss 6f $ 30 um x 0.2 fF/um to outbuf")
-    lines.append("cwire_divider dco_out vss 6f $ 30 um x 0.2 fF/um to the divider")
+    lines.append("cwire_out dco_out vss 3f $ 30 um x 0.1 fF/um to outbuf")
+    lines.append("cwire_divider dco_out vss 3f $ 30 um x 0.1 fF/um to the divider")
     lines.append("xoutbuf vdd vss dco_out clk_out outbuf")
     lines.append("cclock_root clk_out vss 200f")
     lines.append("xdivider vdd vss dco_out n_0 n_1 n_2 rst_n fb dith_clk divider")

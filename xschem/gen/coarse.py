@@ -6,37 +6,37 @@ from sheet import Sheet, ports_block, write_symbol
 
 SIZES = {
     "l": "0.13u",
-    "nand": {"wp_fin": "3u", "wp_en": "0.3u", "wn_fin": "2.25u", "wn_en": "4.5u"},
-    "mux": {"wp_sel": "7.5u", "wp_ring": "4.5u", "wn_ring": "2.25u", "wn_sel": "4.5u"},
+    "nand": {"wp_fin": "2u", "wp_en": "0.3u", "wn_fin": "1.5u", "wn_en": "3u"},
+    "mux": {"wp_sel": "5u", "wp_ring": "3u", "wn_ring": "1.5u", "wn_sel": "3u"},
     "select": {"wp": "0.5u", "wn": "0.3u"},
     "why": {
-        "M1": "w=3u: matches the stacked pull-down, 1.5 times the first cut against 0.2 fF/um wires",
+        "M1": "w=2u: matches the stacked pull-down",
         "M2": "minimum: en is static, keeps fout light",
-        "M3": "w=2.25u: ring input at the output end of the stack",
-        "M4": "w=4.5u: static, twice M3 so the stack costs little",
+        "M3": "w=1.5u: ring input at the output end of the stack",
+        "M4": "w=3u: static, twice M3 so the stack costs little",
         "M5": "minimum: static select",
         "M6": "minimum: static select",
-        "M7": "w=7.5u: static, wide so the stack costs little",
-        "M8": "w=4.5u: ring device, twice the nmos for equal edges",
-        "M9": "w=2.25u: ring device",
-        "M10": "w=4.5u: static, twice M9",
+        "M7": "w=5u: static, wide so the stack costs little",
+        "M8": "w=3u: ring device, twice the nmos for equal edges",
+        "M9": "w=1.5u: ring device",
+        "M10": "w=3u: static, twice M9",
         "M11": "w=5u: same as M7",
-        "M12": "w=4.5u: same as M8",
-        "M13": "w=2.25u: same as M9",
-        "M14": "w=4.5u: same as M10",
+        "M12": "w=3u: same as M8",
+        "M13": "w=1.5u: same as M9",
+        "M14": "w=3u: same as M10",
     },
     "cell_wires": [
-        ["fout", "1.6f", "8 um x 0.2 fF/um, nand to both loads"],
-        ["rout", "1.2f", "6 um x 0.2 fF/um, mux output strap"],
-        ["sel_n", "1f", "5 um x 0.2 fF/um, to both mux halves"],
-        ["nand_stack", "0.2f", "1 um x 0.2 fF/um, shared diffusion"],
-        ["return_p", "0.2f", "1 um x 0.2 fF/um, shared diffusion"],
-        ["return_n", "0.2f", "1 um x 0.2 fF/um, shared diffusion"],
-        ["turn_p", "0.2f", "1 um x 0.2 fF/um, shared diffusion"],
-        ["turn_n", "0.2f", "1 um x 0.2 fF/um, shared diffusion"],
+        ["fout", "0.8f", "8 um x 0.1 fF/um, nand to both loads"],
+        ["rout", "0.6f", "6 um x 0.1 fF/um, mux output strap"],
+        ["sel_n", "0.5f", "5 um x 0.1 fF/um, to both mux halves"],
+        ["nand_stack", "0.1f", "1 um x 0.1 fF/um, shared diffusion"],
+        ["return_p", "0.1f", "1 um x 0.1 fF/um, shared diffusion"],
+        ["return_n", "0.1f", "1 um x 0.1 fF/um, shared diffusion"],
+        ["turn_p", "0.1f", "1 um x 0.1 fF/um, shared diffusion"],
+        ["turn_n", "0.1f", "1 um x 0.1 fF/um, shared diffusion"],
     ],
-    "pitch_wire": "2f",
-    "why_pitch_wire": "10 um x 0.2 fF/um",
+    "pitch_wire": "1f",
+    "why_pitch_wire": "10 um x 0.1 fF/um",
 }
 
 # coarse_cell.sym is drawn by hand, so its pin boxes are copied here in port order
@@ -117,14 +117,13 @@ def coarse(z):
 
     # forward_16 needs the gate load of a next nand, or band 15's step comes out 25 ps short
     s.text("dummy next nand, held off like an unused cell (fout high, en low)", 4900, -200)
-    nand = z["nand"]
-    s.mos("pmos", 4900, -100, "vdd", "forward_16", "vdd", "vdd", nand["wp_fin"], "0.13u",
-          "copies a cell's M1", ng=fingers(nand["wp_fin"]))
-    s.mos("nmos", 4900, 50, "vdd", "forward_16", "dummy_stack", "vss", nand["wn_fin"], "0.13u",
-          "copies a cell's M3", ng=fingers(nand["wn_fin"]))
-    s.mos("nmos", 4900, 150, "dummy_stack", "vss", "vss", "vss", nand["wn_en"], "0.13u",
-          "copies a cell's M4, off", ng=fingers(nand["wn_en"]))
-    s.cap(5100, 250, "dummy_stack", "0.2f", "1 um x 0.2 fF/um, shared diffusion", name="C99")
+    s.mos("pmos", 4900, -100, "vdd", "forward_16", "vdd", "vdd", "2u", "0.13u",
+          "w=2u ng=2: copies a cell's M1", ng=2)
+    s.mos("nmos", 4900, 50, "vdd", "forward_16", "dummy_stack", "vss", "1.5u", "0.13u",
+          "w=1.5u: copies a cell's M3")
+    s.mos("nmos", 4900, 150, "dummy_stack", "vss", "vss", "vss", "3u", "0.13u",
+          "w=3u ng=2: copies a cell's M4, off", ng=2)
+    s.cap(5100, 250, "dummy_stack", "0.1f", "1 um x 0.1 fF/um, shared diffusion", name="C99")
 
     s.text("wire loads between cells, 10 um pitch", 0, 300)
     nets = [net for k in range(1, CELLS + 1) for net in (f"forward_{k}", f"return_{k}")]

@@ -6,66 +6,61 @@ from sheet import Sheet, inverter, ports_block, write_symbol
 
 SIZES = {
     "tbuf": {
-        "wip": "2.4u", "wep": "2.4u", "wen": "1.2u", "win": "1.2u", "ng": 2,
-        "why_ip": "2x the nmos for a mid trip, wide enough that 8 buffers drive mix_a or mix_b",
-        "why_ep": "as wide as the input device, ng=2 keeps the drain on the shared output small",
-        "why_en": "as wide as the input device, ng=2 keeps the drain on the shared output small",
+        "wip": "0.8u", "wep": "0.8u", "wen": "0.4u", "win": "0.4u",
+        "why_ip": "2x the nmos for a mid trip, 16 of them load each ramp",
+        "why_ep": "as wide as the input device, keeps the shared drain small",
+        "why_en": "as wide as the input device, keeps the shared drain small",
         "why_in": "half the pmos, 16 of them load each ramp",
     },
     "tbuf_fast": {
-        "wps": "32u", "ls": "0.26u", "wip": "2.4u", "wep": "2.4u", "wen": "1.2u", "win": "1.2u", "wns": "16u",
-        "ng": 2,
-        "why_ps": "wide, so the input devices set most of the current",
+        "wps": "6u", "ls": "0.26u", "wip": "0.8u", "wep": "0.8u", "wen": "0.4u", "win": "0.4u", "wns": "3u",
+        "why_ps": "wide, so the input devices set the current",
         "why_ip": "2x the nmos for a mid trip, 8 of them load p1a or p1b",
-        "why_ep": "as wide as the input device, ng=2 keeps the drain on mix small",
-        "why_en": "as wide as the input device, ng=2 keeps the drain on mix small",
+        "why_ep": "as wide as the input device, keeps the drain on mix small",
+        "why_en": "as wide as the input device, keeps the drain on mix small",
         "why_in": "half the pmos, 8 of them load p1a or p1b",
-        "why_ns": "wide, so the input devices set most of the current",
-        "why_ls": ("sources at 0.26 um, not the bias diodes' 1 um: the input devices set most of the current, "
-                   "and 1 um sources would put about 4 times the gate area on vbn and vbp"),
+        "why_ns": "wide, so the input devices set the current",
     },
     "fine1": {
         "loads": 3,
         "wcp": "0.3u", "wcn": "0.15u",
-        "code_wire": "1.6f", "why_code_wire": "8 um x 0.2 fF/um, to both buffers",
+        "code_wire": "0.8f", "why_code_wire": "8 um x 0.1 fF/um, to both buffers",
         "why_span": "replica cell loaded as in the ladder, cb lags ca by about 1.32 t_c",
-        "load": {"wp": "3u", "wn": "2.25u", "wp_extra": "3.2u", "wn_extra": "2.4u"},
         "why_load_p": "gate load, as the next cell's nand input",
         "why_load_n": "gate load, as the next cell's nand input",
-        "why_extra": "extra nand-input load, trims the span to 1.32 coarse steps",
-        "ramp": {"wsp": "80u", "wsn": "18u", "ls": "1u", "wip": "4u", "win": "2u", "ng": 2},
-        "why_ramp_sp": "starved from vbp, rising ramp (20-80 %) about 1.6 times the ca_ramp to cb_ramp spacing",
-        "why_ramp_sn": "starved from vbn, falling ramp about 1.4 times the spacing, so the mean is 1.5",
-        "why_ramp_i": "input pair, wide enough that the sources set most of the current",
-        "sharp": {"wp": "10u", "wn": "5u", "ng": 2},
-        "why_sharp_p": "sharpens p1a for fine2, drives 8 fine2 inputs and 25 um of wire",
+        "why_extra": "extra nand-input load, trims the span",
+        "ramp": {"wsp": "20u", "wsn": "10u", "ls": "1u", "wip": "3u", "win": "1.5u"},
+        "why_ramp_s": "starved from vbp and vbn, sets a ramp of about twice the ca to cb spacing",
+        "why_ramp_i": "input pair, wider than the source so the source sets the current",
+        "sharp": {"wp": "4u", "wn": "2u"},
+        "why_sharp_p": "sharpens p1a for fine2, edge about twice fine2 spacing",
         "why_sharp_n": "half the pmos for equal edges",
         "wires": [
-            ["ca", "2f", "10 um x 0.2 fF/um, to the span cell and the ca ramp driver"],
-            ["cb", "2f", "10 um x 0.2 fF/um, span cell to the cb ramp driver"],
-            ["span_forward", "2f", "10 um x 0.2 fF/um, span cell to its loads"],
-            ["ca_ramp", "8f", "40 um x 0.2 fF/um, to 16 buffer inputs"],
-            ["cb_ramp", "8f", "40 um x 0.2 fF/um, to 16 buffer inputs"],
-            ["mix_a", "9f", "30 um x 0.3 fF/um, across 16 buffer outputs in the bank"],
-            ["mix_b", "9f", "30 um x 0.3 fF/um, across 16 buffer outputs in the bank"],
-            ["ramp_a_p", "0.4f", "2 um x 0.2 fF/um, shared diffusion"],
-            ["ramp_a_n", "0.4f", "2 um x 0.2 fF/um, shared diffusion"],
-            ["ramp_b_p", "0.4f", "2 um x 0.2 fF/um, shared diffusion"],
-            ["ramp_b_n", "0.4f", "2 um x 0.2 fF/um, shared diffusion"],
-            ["p1a", "2f", "10 um x 0.2 fF/um, inside the block"],
-            ["p1b", "2f", "10 um x 0.2 fF/um, inside the block"],
+            ["ca", "1f", "10 um x 0.1 fF/um, to the span cell and the ca ramp driver"],
+            ["cb", "1f", "10 um x 0.1 fF/um, span cell to the cb ramp driver"],
+            ["span_forward", "1f", "10 um x 0.1 fF/um, span cell to its loads"],
+            ["ca_ramp", "4f", "40 um x 0.1 fF/um, to 16 buffer inputs"],
+            ["cb_ramp", "4f", "40 um x 0.1 fF/um, to 16 buffer inputs"],
+            ["mix_a", "3f", "30 um x 0.1 fF/um, across 16 buffer outputs"],
+            ["mix_b", "3f", "30 um x 0.1 fF/um, across 16 buffer outputs"],
+            ["ramp_a_p", "0.2f", "2 um x 0.1 fF/um, shared diffusion"],
+            ["ramp_a_n", "0.2f", "2 um x 0.1 fF/um, shared diffusion"],
+            ["ramp_b_p", "0.2f", "2 um x 0.1 fF/um, shared diffusion"],
+            ["ramp_b_n", "0.2f", "2 um x 0.1 fF/um, shared diffusion"],
+            ["p1a", "1f", "10 um x 0.1 fF/um, inside the block"],
+            ["p1b", "1f", "10 um x 0.1 fF/um, inside the block"],
         ],
     },
     "fine2": {
         "wcp": "0.3u", "wcn": "0.15u",
-        "code_wire": "1.6f", "why_code_wire": "8 um x 0.2 fF/um, to both buffers",
+        "code_wire": "0.8f", "why_code_wire": "8 um x 0.1 fF/um, to both buffers",
         "why_b7": "f2_7 is always low, xb_7 only balances the load on p1b",
-        "wop": "6u", "won": "3u", "lo": "0.13u", "ng": 2,
-        "why_op": "drives osc_in, outbuf and the divider clock over 60 um of wire",
+        "wop": "3u", "won": "1.5u", "lo": "0.13u",
+        "why_op": "drives osc_in, outbuf and the divider clock",
         "why_on": "half the pmos for equal edges",
         "wires": [
-            ["mix", "9f", "30 um x 0.3 fF/um, across 16 buffer outputs in the bank"],
-            ["dco_out", "4f", "20 um x 0.2 fF/um, inside the block"],
+            ["mix", "3f", "30 um x 0.1 fF/um, across 16 buffer outputs"],
+            ["dco_out", "2f", "20 um x 0.1 fF/um, inside the block"],
         ],
     },
     "bias": {
@@ -78,10 +73,10 @@ SIZES = {
         "why_offp": "holds vbp at vdd while en is low",
         "why_offn": "holds vbn at vss while en is low",
         "wires": [
-            ["replica", "0.2f", "1 um x 0.2 fF/um, shared diffusion"],
-            ["en_n", "1f", "5 um x 0.2 fF/um, to the off switch"],
-            ["vbn", "4f", "20 um x 0.2 fF/um, inside the block"],
-            ["vbp", "4f", "20 um x 0.2 fF/um, inside the block"],
+            ["replica", "0.1f", "1 um x 0.1 fF/um, shared diffusion"],
+            ["en_n", "0.5f", "5 um x 0.1 fF/um, to the off switch"],
+            ["vbn", "2f", "20 um x 0.1 fF/um, inside the block"],
+            ["vbp", "2f", "20 um x 0.1 fF/um, inside the block"],
         ],
     },
 }
@@ -102,23 +97,21 @@ def tbuf(name, p):
     s.text("pull-up", -40, -420)
     if starved:
         s.mos("pmos", 0, -300, "source_p", "vbp", "vdd", "vdd", p["wps"], p["ls"], p["why_ps"])
-    ng = p["ng"]
-    s.mos("pmos", 0, -200, "input_p", "in", top, "vdd", p["wip"], "0.13u", p["why_ip"], ng=ng)
-    s.mos("pmos", 0, -100, "out", "en_n", "input_p", "vdd", p["wep"], "0.13u", p["why_ep"], ng=ng)
+    s.mos("pmos", 0, -200, "input_p", "in", top, "vdd", p["wip"], "0.13u", p["why_ip"])
+    s.mos("pmos", 0, -100, "out", "en_n", "input_p", "vdd", p["wep"], "0.13u", p["why_ep"])
     s.text("pull-down", -40, 20)
-    s.mos("nmos", 0, 100, "out", "en", "input_n", "vss", p["wen"], "0.13u", p["why_en"], ng=ng)
-    s.mos("nmos", 0, 200, "input_n", "in", bottom, "vss", p["win"], "0.13u", p["why_in"], ng=ng)
+    s.mos("nmos", 0, 100, "out", "en", "input_n", "vss", p["wen"], "0.13u", p["why_en"])
+    s.mos("nmos", 0, 200, "input_n", "in", bottom, "vss", p["win"], "0.13u", p["why_in"])
     s.text("enables sit at the output so that a disabled buffer does not couple its input into the shared output",
            -40, 420)
     if starved:
         s.mos("nmos", 0, 300, "source_n", "vbn", "vss", "vss", p["wns"], p["ls"], p["why_ns"])
-        s.text(p["why_ls"], -40, 450)
-    wires = [["input_p", "0.2f", "1 um x 0.2 fF/um, shared diffusion"],
-             ["input_n", "0.2f", "1 um x 0.2 fF/um, shared diffusion"],
-             ["out", "0.9f", "3 um x 0.3 fF/um, drain strap on the bank's shared output"]]
+    wires = [["input_p", "0.1f", "1 um x 0.1 fF/um, shared diffusion"],
+             ["input_n", "0.1f", "1 um x 0.1 fF/um, shared diffusion"],
+             ["out", "0.3f", "3 um x 0.1 fF/um, drain strap"]]
     if starved:
-        wires += [["source_p", "0.2f", "1 um x 0.2 fF/um, shared diffusion"],
-                  ["source_n", "0.2f", "1 um x 0.2 fF/um, shared diffusion"]]
+        wires += [["source_p", "0.1f", "1 um x 0.1 fF/um, shared diffusion"],
+                  ["source_n", "0.1f", "1 um x 0.1 fF/um, shared diffusion"]]
     s.wires(wires, 500, -300)
     s.write(name)
     return write_symbol(name, ports)
@@ -144,14 +137,13 @@ def fine1(p, tb):
            {"vdd": "vdd", "vss": "vss", "fin": "ca", "en": "vdd", "fout": "span_forward",
             "rin": "vss", "sel": "vss", "rout": "cb"}, COARSE_PINS)
     s.text(p["why_span"], 120, -560)
-    load = p["load"]
     for k in range(p["loads"]):
         x = 400 + 200 * k
         first = k == 0
-        s.mos("pmos", x, -560, "vdd", "span_forward", "vdd", "vdd", load["wp"] if first else load["wp_extra"],
-              "0.13u", p["why_load_p"] if first else p["why_extra"])
-        s.mos("nmos", x, -440, "vss", "span_forward", "vss", "vss", load["wn"] if first else load["wn_extra"],
-              "0.13u", p["why_load_n"] if first else p["why_extra"])
+        s.mos("pmos", x, -560, "vdd", "span_forward", "vdd", "vdd", "2u", "0.13u",
+              p["why_load_p"] if first else p["why_extra"])
+        s.mos("nmos", x, -440, "vss", "span_forward", "vss", "vss", "1.5u", "0.13u",
+              p["why_load_n"] if first else p["why_extra"])
 
     code_inverters(s, f1a + f1b, p)
 
@@ -160,10 +152,10 @@ def fine1(p, tb):
     r = p["ramp"]
     for k, (source, ramp, tag) in enumerate([("ca", "ca_ramp", "a"), ("cb", "cb_ramp", "b")]):
         x = 1400 + 400 * k
-        s.mos("pmos", x, -1060, f"ramp_{tag}_p", "vbp", "vdd", "vdd", r["wsp"], r["ls"], p["why_ramp_sp"])
-        s.mos("pmos", x, -940, ramp, source, f"ramp_{tag}_p", "vdd", r["wip"], "0.13u", p["why_ramp_i"], ng=r["ng"])
-        s.mos("nmos", x, -820, ramp, source, f"ramp_{tag}_n", "vss", r["win"], "0.13u", p["why_ramp_i"], ng=r["ng"])
-        s.mos("nmos", x, -700, f"ramp_{tag}_n", "vbn", "vss", "vss", r["wsn"], r["ls"], p["why_ramp_sn"])
+        s.mos("pmos", x, -1060, f"ramp_{tag}_p", "vbp", "vdd", "vdd", r["wsp"], r["ls"], p["why_ramp_s"])
+        s.mos("pmos", x, -940, ramp, source, f"ramp_{tag}_p", "vdd", r["wip"], "0.13u", p["why_ramp_i"])
+        s.mos("nmos", x, -820, ramp, source, f"ramp_{tag}_n", "vss", r["win"], "0.13u", p["why_ramp_i"])
+        s.mos("nmos", x, -700, f"ramp_{tag}_n", "vbn", "vss", "vss", r["wsn"], r["ls"], p["why_ramp_s"])
 
     s.text("interpolator a, f1a_k moves buffer k from ca to cb", -40, 80)
     s.text("interpolator b, f1b_k moves buffer k from ca to cb", -40, 580)
@@ -179,8 +171,8 @@ def fine1(p, tb):
 
     s.text("output inverters", -40, 1100)
     sh = p["sharp"]
-    inverter(s, 0, 1200, "mix_a", "p1a", sh["wp"], sh["wn"], "0.13u", p["why_sharp_p"], p["why_sharp_n"], ng=sh["ng"])
-    inverter(s, 400, 1200, "mix_b", "p1b", sh["wp"], sh["wn"], "0.13u", p["why_sharp_p"], p["why_sharp_n"], ng=sh["ng"])
+    inverter(s, 0, 1200, "mix_a", "p1a", sh["wp"], sh["wn"], "0.13u", p["why_sharp_p"], p["why_sharp_n"])
+    inverter(s, 400, 1200, "mix_b", "p1b", sh["wp"], sh["wn"], "0.13u", p["why_sharp_p"], p["why_sharp_n"])
 
     s.wires(p["wires"])
     for k, code in enumerate(f1a + f1b):
@@ -209,7 +201,7 @@ def fine2(p, tb):
     s.text(p["why_b7"], 2100, 380)
 
     s.text("restoring inverter", -40, 680)
-    inverter(s, 0, 800, "mix", "dco_out", p["wop"], p["won"], p["lo"], p["why_op"], p["why_on"], ng=p["ng"])
+    inverter(s, 0, 800, "mix", "dco_out", p["wop"], p["won"], p["lo"], p["why_op"], p["why_on"])
 
     s.wires(p["wires"])
     for k, code in enumerate(f2):

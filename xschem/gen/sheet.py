@@ -118,6 +118,6 @@ def ports_block(sheet, ports):
         sheet.port(k, kinds["inout" if net in ("vdd", "vss") else direction], net)
 
 
-def inverter(s, x, y, a, z, wp, wn, l, why_p, why_n, names=(None, None), ng=1):
-    s.mos("pmos", x, y, z, a, "vdd", "vdd", wp, l, why_p, names[0], ng=ng)
-    s.mos("nmos", x, y + 120, z, a, "vss", "vss", wn, l, why_n, names[1], ng=ng)
+def inverter(s, x, y, a, z, wp, wn, l, why_p, why_n, names=(None, None)):
+    s.mos("pmos", x, y, z, a, "vdd", "vdd", wp, l, why_p, names[0])
+    s.mos("nmos", x, y + 120, z, a, "vss", "vss", wn, l, why_n, names[1])

@@ -144,6 +144,14 @@ sources put 293 um\ :sup:`2` of gate on vbp and 103 um\ :sup:`2` on vbn against 
 settles within the 36 ns after reset that the loop bench allows (the first cut takes 23 to
 35 ns, DR-14).
 
+A transient of the bias alone with the dco stopped (en low, bias_en rising at 1 ns, 50 ps
+step, typ, schematic netlists with the new loads) confirms it. vbn came within 2 % of its
+final value 27 ns after bias_en with the first-cut sources and 98 ns after it with the
+sources of commit 3334704. fine2's sources back at 6/3 um gave 58 ns, because fine1's ramp
+sources carry most of the area. A bias with four times the replica and diode widths gave
+25 ns, but the bias and the stopped dco then draw 306 uA (0.37 mW) against 100 uA, over
+the bias's 0.2 mW.
+
 The plan's 0.85 ns at typ and 700 MHz at slow were not reached either. A ramp whose 20-80 %
 time is 1.5 times the ca_ramp to cb_ramp spacing spends about one whole ramp a period before
 the buffers trip (the rising edge up to the trip point and the falling edge down to it),
@@ -159,9 +167,10 @@ of the same width moved fine2's slew ratio only from 3.02 to 3.38 at typ, becaus
 devices set most of fine2's current, while they put about four times the gate area on vbn
 and vbp, which the loop run above shows to be the scarce quantity.
 
-The next attempt should keep the gate area on vbn and vbp near the first cut's, either by
-a bias with more current at the same current density (within its 0.2 mW) or by sources
-that serve a whole bank rather than one buffer each. It should put fewer drains on each
+The next attempt should keep the gate area on vbn and vbp near the first cut's, for
+example with ramp sources that reach their current at a shorter length or a higher
+overdrive, or sources that serve a whole bank rather than one buffer each, or give the bias
+a start-up boost that its 0.2 mW allows. It should put fewer drains on each
 mixing node, shorten the coarse step so that the ramps and their spacing shrink together,
 remove an inversion from the fine path, and give outbuf and the divider their own driver
 so that dco_out carries only the ring. It must pass ``make loop`` before the mismatch runs.

@@ -80,3 +80,11 @@ The whole ``.ci/run`` of commit 8e2809d took 34.9 minutes of wall time on 8 core
 The ``.ci/run`` of commit d01d5a6, with all runs at once and the dco bench niced, took
 about 46 minutes of wall time on 8 cores; its loop bench took 1,934 CPU s at typ, 1,694 s
 at slow and 2,595 s at fast.
+
+The loop bench with the review's repairs (commit f227ab7 on branch ``loop-repairs``, not in
+the product, see :doc:`failures/loop-fast-held-offset`) took 1,395 CPU s at typ
+(``make loop``), 1,262 s at slow and 1,826 s at fast (``signoff sim signoff/cauvet.toml loop
+--corner slow`` and ``--corner fast``), the three run at once with other benches on the
+machine. Its quiet run, with the reference running and the q lines saved, took 334 to
+574 s of elapsed time against 243 s with the reference held low, and its quiet deck took
+276 CPU s on the sparse solver against 334 s of elapsed time on KLU at typ.

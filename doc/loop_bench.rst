@@ -124,3 +124,9 @@ points (:doc:`failures/loop-short-run-start`), which is also why the ten-cycle t
 run drifts after its correction. Both rows are met at typ
 either way (phase_error is within +-150 ps), and the phase error row names the settling
 run.
+
+The review's repairs of the preset (a quiet run with the modulator running), the gear,
+the gains, the lock definition (mean TDC word) and the ten-cycle run's replay by the model
+were built and run at typ, slow and fast. They locked at typ and slow and missed the
+ten-cycle run's sign check at fast, so the bench above does not carry them yet
+(:doc:`failures/loop-fast-held-offset`).

@@ -85,6 +85,6 @@ The loop bench with the review's repairs (commit f227ab7 on branch ``loop-repair
 the product, see :doc:`failures/loop-fast-held-offset`) took 1,395 CPU s at typ
 (``make loop``), 1,262 s at slow and 1,826 s at fast (``signoff sim signoff/cauvet.toml loop
 --corner slow`` and ``--corner fast``), the three run at once with other benches on the
-machine. Its quiet run, with the reference running and the q lines saved, took 334 to
-574 s of elapsed time against 243 s with the reference held low, and its quiet deck took
-276 CPU s on the sparse solver against 334 s of elapsed time on KLU at typ.
+machine. Its quiet run on KLU, with the reference running and the q lines saved, took
+244, 225 and 374 s of elapsed time at typ, slow and fast, and the typ quiet deck took
+277 s on the sparse solver.

@@ -1,4 +1,5 @@
 import argparse
+import json
 import os
 import re
 import resource
@@ -664,6 +665,20 @@ def sweep_band(band):
     return np.array(results[0]["periods"]), waves, results[0]["cycles"], cpu
 
 
+def record_sample(folder):
+    """Keep the corner, seed and header that signoff gives this run, for a later sweep outside it."""
+    keys = ["SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_SEED", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"]
+    missing = [key for key in keys if key not in os.environ]
+    if missing:
+        raise spice.SimulationError(f"signoff did not set {', '.join(missing)}")
+    sample = {key: os.environ[key] for key in keys}
+    sample["header"] = Path(sample["SIGNOFF_HEADER"]).read_text()
+    sample["netlist"] = Path(sample["SIGNOFF_NETLIST"]).read_text()
+    folder.mkdir(parents=True, exist_ok=True)
+    name = f"{sample['SIGNOFF_CORNER']}_seed{sample['SIGNOFF_SEED']}.json"
+    (folder / name).write_text(json.dumps(sample, indent=1))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="dco tuning at one corner")
     parser.add_argument("--plot", help="write the tuning curves to this PNG")
@@ -671,6 +686,11 @@ def main(argv=None):
     args = parser.parse_args(argv)
     if args.replot:
         replot(Path(args.replot), args.plot)
+        return
+
+    # make dco-sweep reads each sample's header from signoff this way, and simulates nothing here
+    if "CAUVET_DCO_RECORD" in os.environ:
+        record_sample(Path(os.environ["CAUVET_DCO_RECORD"]))
         return
 
     figures = {}

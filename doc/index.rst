@@ -6,6 +6,7 @@ Cauvet
 
    blocks
    dco_bench
+   dco_sweep
    loop_bench
    model
    cpu_time

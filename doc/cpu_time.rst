@@ -14,10 +14,19 @@ CPU time on this machine, from the runs named in each row, against the plan's bu
      - Plan
    * - dco
      - ``signoff sim signoff/cauvet.toml dco --corner typ --samples 0`` at commit 7140575
-     - 16 bands at codes 0 and 63, and the 64 codes of band 4, about 870 transistors
+     - before commit ab00d3e: 16 bands at codes 0 and 63, and the 64 codes of band 4, about
+       870 transistors
      - 414 s (6.9 min) alone, 479 to 618 s with eight runs sharing the machine in the
        sign-off run of commit 0939a13
      - 8 min
+   * - dco
+     - ``signoff sim signoff/cauvet.toml dco --corner typ --samples 0`` and ``--corner slow``
+       at commit ab00d3e, the two at once
+     - 16 bands at codes 0 and 63, the lock bands of N = 4, 5 and 6 near their lock codes,
+       and the 64 codes of bands 0, 1, 15 and the 500 MHz band (band 4 at typ, band 1 at slow), with
+       the fine lines' 24 kit buffers
+     - 2,207 s (36.8 min) at typ, 2,263 s (37.7 min) at slow
+     - 16 min
    * - loop
      - ``make loop`` at typ on the two-half TDC, by the specification's two runs
      - the preset search on the DCO, 62 ns of the transistor loop with the reference held
@@ -39,8 +48,10 @@ each loop corner keeps a core from the start. Listing the loop bench before the 
 bench in ``signoff/cauvet.toml`` was tried first and made it worse: the first eight runs
 were all dco runs. The
 whole first-cut transistor loop took 1,391 s in the sign-off run of commit 8e2809d and
-1,471 s alone (see :doc:`failures/loop-cpu-time`). The dco bench meets its budget only
-because it sweeps the fine codes in one band (see :doc:`failures/dco-cpu-time`).
+1,471 s alone (see :doc:`failures/loop-cpu-time`). The dco bench met its budget only
+while it swept the fine codes in one band (see :doc:`failures/dco-cpu-time`). With the bands
+the rows name it takes about 37 minutes a run (see :doc:`failures/dco-scope-cpu-time`), so
+its fifteen runs need about 9 CPU hours, more than the whole CI's 8 cores give in an hour.
 
 The two-half TDC of commit d4dde31 (1,186 devices against 556) took the whole
 transistor loop at typ (``python -m cauvet.loop_bench``, schematic, with other runs

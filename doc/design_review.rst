@@ -255,7 +255,9 @@ was reviewed again. DR-17 and DR-19 replace P-3, P-4 and P-5 above.
      - CI sweeps all 64 codes of bands 0, 1, 15 and the 500 MHz band, and codes 0 and 63
        of every band; a make target sweeps every band outside CI and its result is
        recorded.
-     - Not built yet: the dco bench still sweeps one band (the fine rows stay pending).
+     - The dco bench sweeps bands 0, 1, 15 and the 500 MHz band, and ``make dco-sweep``
+       every band (:doc:`dco_bench`, :doc:`dco_sweep`). The whole sweep has not been run,
+       and a run takes about 37 CPU minutes, over the plan's 16.
    * - DR-21
      - The jitter budget took its quantization term at slow and its TDC term at typ.
      - The jitter row at the worst corner.

@@ -30,7 +30,10 @@ Every figure below comes from the schematic (transistor netlists with junction a
 estimated wire loads). No block is drawn yet, so no figure comes from an extracted layout.
 The dco figures come from the sign-off run, `.ci/run` in a clean clone of commit 8e2809d
 (`signoff run signoff/cauvet.toml`); they span the 15 runs of 5 mismatch samples at typ
-(tt, 1.2 V, 25 C), slow (ss, 1.14 V, 125 C) and fast (ff, 1.26 V, -40 C). The loop figures
+(tt, 1.2 V, 25 C), slow (ss, 1.14 V, 125 C) and fast (ff, 1.26 V, -40 C), on the earlier
+bench that swept one band. The bench now sweeps bands 0, 1, 15 and the 500 MHz band with
+codes changed as the loop changes them; its runs at typ, slow and fast are in
+`doc/dco_bench.rst`. The loop figures
 come from `make loop` at typ on the product with the two-half TDC.
 
 | figure | value | limit | run |

@@ -60,7 +60,7 @@ dco: venv netlists
 	$(PY) -m cauvet.dco_bench --plot doc/img/tuning.png
 
 # all 64 codes of all 16 bands with the sign-off's five mismatch samples at typ, slow and fast,
-# about 33 CPU hours (doc/dco_bench.rst); outside CI. BANDS, SAMPLES and CORNERS narrow it,
+# about 32 CPU hours (doc/dco_bench.rst); outside CI. BANDS, SAMPLES and CORNERS narrow it,
 # for example BANDS=0 SAMPLES=1 CORNERS=typ
 dco-sweep: venv netlists
 	$(PY) -m cauvet.dco_sweep --bands $(or $(BANDS),0-15) --samples $(or $(SAMPLES),1-5) --corners $(or $(CORNERS),typ,slow,fast)

@@ -25,7 +25,8 @@ CPU time on this machine, from the runs named in each row, against the plan's bu
      - 16 bands at codes 0 and 63, the lock bands of N = 4, 5 and 6 near their lock codes,
        and the 64 codes of bands 0, 1, 15 and the 500 MHz band (band 4 at typ, band 1 at slow), with
        the fine lines' 24 kit buffers
-     - 2,207 s (36.8 min) at typ, 2,263 s (37.7 min) at slow
+     - 2,207 s (36.8 min) at typ, 2,263 s (37.7 min) at slow, and 1,494 s (24.9 min) at
+       fast sample 1 (commit 2ed9dae, by hand on signoff's header)
      - 16 min
    * - loop
      - ``make loop`` at typ on the two-half TDC, by the specification's two runs
@@ -51,7 +52,7 @@ whole first-cut transistor loop took 1,391 s in the sign-off run of commit 8e280
 1,471 s alone (see :doc:`failures/loop-cpu-time`). The dco bench met its budget only
 while it swept the fine codes in one band (see :doc:`failures/dco-cpu-time`). With the bands
 the rows name it takes about 37 minutes a run (see :doc:`failures/dco-scope-cpu-time`), so
-its fifteen runs need about 9 CPU hours, more than the whole CI's 8 cores give in an hour.
+its fifteen runs need about 8 CPU hours, more than the whole CI's 8 cores give in an hour.
 
 The two-half TDC of commit d4dde31 (1,186 devices against 556) took the whole
 transistor loop at typ (``python -m cauvet.loop_bench``, schematic, with other runs

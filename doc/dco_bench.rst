@@ -126,49 +126,51 @@ is that of ab00d3e. signoff does not accept ``--samples 1``.
    * - f_min_mhz, f_max_mhz
      - 227.8, 916.9
      - 162.1, 638.5
-     - FAST_F
+     - 312.8, 1287.8
    * - band_overlap_min_codes
      - 16
      - 14
-     - FAST_OVERLAP
+     - 17
    * - fine_span_min_steps
      - 1.286
      - 1.269
-     - FAST_SPAN
+     - 1.298
    * - fine_reversals
      - 0
      - 1 (band 0, code 8)
-     - FAST_REV
+     - 0
    * - fine_step_mean_max_ps
      - 4.21
      - 6.01
-     - FAST_MEAN
+     - 3.20
    * - fine_step_ratio_max (band, code)
      - 1.498 (0, 33)
      - 1.469 (15, 48)
-     - FAST_RATIO
+     - 2.683 (8, 56)
    * - duty_min_pct, duty_max_pct
      - 48.81, 49.37
      - 47.82, 48.84
-     - FAST_DUTY
+     - 49.14, 49.68
    * - t0_ps, coarse_step_ps
      - 1090.6, 202.5
      - 1566.2, 282.7
-     - FAST_T0
+     - 776.5, 148.1
    * - slew_ratio_fine1, slew_ratio_fine1_out, slew_ratio_fine2
      - 1.03, 0.61, 4.40
      - 1.07, 0.64, 4.95
-     - FAST_SLEW
+     - 1.06, 0.61, 4.87
    * - swept bands
      - 0, 1, 4, 15
      - 0, 1, 15
-     - FAST_SWEPT
+     - 0, 1, 8, 15
    * - cpu_s (band_ends, lock_bands, sweeps)
      - 2,207 (444, 117, 227 + 266 + 393 + 761)
      - 2,263 (554, 105, 291 + 337 + 976)
-     - FAST_CPU
+     - 1,494 (260, 113, 137 + 163 + 324 + 497)
 
 At slow the 500 MHz lock band is band 1, which is swept anyway, so three bands are swept.
+With mismatch, fast sample 1 has its largest step at code 56 of band 8, 2.68 times the
+mean, over the specification's 2, as band 0 of typ sample 1 has at code 56 (see below).
 
 .. list-table:: Code changes in the lock bands (ps)
    :header-rows: 1
@@ -208,10 +210,25 @@ At slow the 500 MHz lock band is band 1, which is swept anyway, so three bands a
      - 726 to 739
      - 380.8, 96.1
      - 834.8, -132.4
-FAST_LOCK
+   * - fast, 4
+     - 11, 32
+     - 464 to 469
+     - 514.6, 464.2
+     - 729.7, 463.3
+   * - fast, 5
+     - 8, 14
+     - 461 to 469
+     - 284.4, 234.3
+     - 473.6, 440.3
+   * - fast, 6
+     - 6, 2
+     - 463 to 469
+     - 140.1, 89.6
+     - 311.8, 279.2
 
 A code change meets fine1's ramp edges at typ for N = 5 and 6 and at slow for N = 4 and 5,
-and fine2's mixing node at slow for N = 6 (see :doc:`failures/code-line-timing`). The lines
+and fine2's mixing node at slow for N = 6 (see :doc:`failures/code-line-timing`). At fast
+sample 1 every margin is positive. The lines
 move 564 to 578 ps after the rising edge of dco_out at typ: the divider and dith_clk's
 buffer take about 336 ps, and the bridge delay, edge and line buffer the rest. The review
 of the loop (DR-25) read 420 to 490 ps in the loop deck at a 20 ps step. The difference is
@@ -219,7 +236,8 @@ not explained yet.
 
 The one reversal at slow is the step from code 7 to code 8 of band 0, the crossing of a
 group of eight that moves fine1's lines. The first period after a change differs from the
-settled period of the same code, and this is what the bench measures. In band 0 at slow
+settled period of the same code, and this is what the bench measures
+(see :doc:`failures/fine-change-transient`). In band 0 at slow
 (commit 2ed9dae, hand run on the slow header without mismatch, codes 6, 7, 8, 9, 8, 8, 8,
 7, 7, 7 in one deck) code 8 read 1,607.2 ps after the change from 7, 1,610.1 ps after the
 change from 9, and 1,611.0 and 1,611.3 ps one and two dith_clk periods later. Code 7 read
@@ -253,8 +271,8 @@ each step as it starts and ends, and after every band it rewrites its table
 summary :doc:`dco_sweep`, which names the commit it ran on. ``BANDS``, ``SAMPLES`` and
 ``CORNERS`` narrow it.
 
-From the CPU times above, the bands take about 230 s (band 0) to 760 s (band 15) at typ
-and 290 s to 980 s at slow, so a whole sweep is about 33 CPU hours. Only band 0 at typ,
+From the CPU times above, the bands take about 230 s (band 0) to 760 s (band 15) at typ,
+290 s to 980 s at slow and 140 s to 500 s at fast, so a whole sweep is about 32 CPU hours. Only band 0 at typ,
 sample 1 has been run (``make dco-sweep BANDS=0 SAMPLES=1 CORNERS=typ`` on commit 2ed9dae
 with this page and ``signoff/cauvet.toml`` changed, 191 CPU s). With mismatch its largest
 step is 2.71 times the mean, at code 56, over the specification's 2. The full sweep has
@@ -263,7 +281,8 @@ not been run yet.
 CPU time
 --------
 
-A run takes about 37 CPU minutes at typ and at slow, against the plan's 16 minutes (see
+A run takes about 37 CPU minutes at typ and at slow and 25 at fast, against the plan's 16
+minutes (see
 :doc:`failures/dco-scope-cpu-time`). Each code holds one dith_clk period, two DCO periods,
 and at the 10 ps step the cost follows the simulated time, so band 15 takes a third of
 the run. The bench's time-out in ``signoff/cauvet.toml`` covers the measured time with

@@ -445,3 +445,16 @@ def test_margins_without_a_moved_stage_fails():
         dco_bench.margins(waves, result, 1)
     with pytest.raises(MeasureError, match="no code change"):
         dco_bench.line_delays(waves, result)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_line_delays_least_and_most_either_order(reverse):
+    time = np.arange(0.0, 6e-9, 1e-12)
+    dco_out = np.interp(time, *waveform([0.9e-9, 1.5e-9, 2.9e-9, 3.5e-9], start_high=False, stop=6e-9))
+    changes = [None, (1.4e-9, 1.42e-9, 1.44e-9), (3.4e-9, 3.45e-9, 3.47e-9)]
+    if reverse:
+        changes = [None] + changes[:0:-1]
+    result = dict(band=2, codes=[0, 1, 2], changes=changes)
+    least, most = dco_bench.line_delays({"time": time, "dco_out": dco_out}, result)
+    assert least == pytest.approx(1.42e-9 - 0.9e-9, abs=1e-15)
+    assert most == pytest.approx(3.45e-9 - 2.9e-9, abs=1e-15)

@@ -9,8 +9,8 @@ sample 1 (see :doc:`../dco_bench`), against the plan's 16 minutes a run.
 The cost follows the simulated time. The logic changes the code on every rising edge of
 dith_clk, which runs at half the DCO frequency, so every code holds two DCO periods, of
 which one is measured. At the 10 ps maximum step the ring's decks are limited by the step,
-not by their events, and each time point costs about 16 ms of CPU for the bench's 1,100
-devices (3.6 Newton iterations a point, nine tenths of it in loading the PSP devices). The
+not by their events, and each time point costs 16 to 20 ms of CPU (2,726 circuit
+equations, 3.6 Newton iterations a point, nine tenths of it in loading the PSP devices). The
 sweep of band 15 alone is 128 periods of 4.4 ns at typ and about 6 ns at slow. The plan's
 budget was scaled from the first cut's 96 codes near 500 MHz (4.8 s a code) and leaves out
 that band 15 costs three times as much a code.

@@ -47,3 +47,58 @@ Figures
    * - slew_ratio_fine1, slew_ratio_fine2
      - 20-80 % transition time of each interpolator's starved drive over the spacing of
        its two inputs (DR-8): fine1's ramp drivers, and fine2's mixing node
+
+Full scope, not in the product
+------------------------------
+
+A bench with the whole scope of the fine rows was built and run in commits ab00d3e to
+2f8dd03: every band at codes 0 and 63, all 64 codes of bands 0, 1 and 15 and of the
+500 MHz lock band, codes changed through kit buffers 160 ps after the buffered dith_clk
+rises, one period measured a code, and the margins from each code change to the next
+interpolator edge in the lock bands of N = 4, 5 and 6. It also carried ``make
+dco-sweep``. One run took 2,207 CPU s at typ and 2,263 s at slow without mismatch and
+1,494 s at fast with mismatch sample 1, so the sign-off's fifteen runs would take about
+8 CPU hours (:doc:`failures/dco-scope-cpu-time`). It is kept in the history and is not
+the sign-off's bench. Its figures, on the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ, no mismatch
+     - slow, no mismatch
+     - fast, sample 1
+   * - bands swept
+     - 0, 1, 4, 15
+     - 0, 1, 15 (lock band 1)
+     - 0, 1, 8, 15
+   * - f_min_mhz, f_max_mhz
+     - 227.8, 916.9
+     - 162.1, 638.5
+     - 312.8, 1287.8
+   * - band_overlap_min_codes, fine_span_min_steps
+     - 16, 1.286
+     - 14, 1.269
+     - 17, 1.298
+   * - fine_reversals
+     - 0
+     - 1 (band 0, code 8)
+     - 0
+   * - fine_step_mean_max_ps
+     - 4.21
+     - 6.01
+     - 3.20
+   * - fine_step_ratio_max (band, code)
+     - 1.498 (0, 33)
+     - 1.469 (15, 48)
+     - 2.683 (8, 56)
+   * - duty_min_pct to duty_max_pct
+     - 48.8 to 49.4
+     - 47.8 to 48.8
+     - 49.1 to 49.7
+
+The code changes met fine1's ramp edges at typ for N = 5 and 6 and at slow for N = 4 and
+5, and fine2's mixing node at slow for N = 6 (:doc:`failures/code-line-timing`). The slow
+reversal is the first period after a change of fine1's lines
+(:doc:`failures/fine-change-transient`). Halving the step to 5 ps moved the fine steps of
+band 0 at slow and band 15 at typ by at most 0.06 ps.

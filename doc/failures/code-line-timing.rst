@@ -1,0 +1,16 @@
+Code changes meet the interpolators' edges
+==========================================
+
+The full-scope dco bench of commit ab00d3e (not in the product, see
+:doc:`dco-scope-cpu-time`) changes the fine code as the loop does, 160 ps after the
+buffered dith_clk rises, through the lines' kit buffers. The lines then move 564 to 578 ps after a rising
+edge of dco_out at typ and 722 to 740 ps at slow. In the lock bands of N = 4, 5 and 6 the
+bench found changes that meet an edge at the stage they drive (schematic, no mismatch): fine1's ramp nodes at typ for N = 5 (band 4, margin -10 ps) and N = 6 (band 2,
+-86 ps), and at slow for N = 4 (band 3, -83 ps) and N = 5 (band 1, -54 ps), and fine2's
+mixing node at slow for N = 6 (band 0, -132 ps). This is the case of DR-25 and DR-29:
+a time after dith_clk cannot keep clear of edges whose place in the cycle moves with the
+band and the corner.
+
+The fix is in the loop logic, not in the bench: each stage's lines must change from an
+edge of the ring chosen so that they land while that stage carries no edge, sized for band
+0 at slow. Until then the changes that meet an edge stand in the pending list.

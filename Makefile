@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 VENV := build/venv
 PY := $(VENV)/bin/python
 
-.PHONY: all netlists logic venv test pytest signoff loop loop-whole dco clean
+.PHONY: all netlists logic venv test pytest signoff loop loop-whole dco clean bench-divider bench-band-change crossings
 
 all: netlists logic
 
@@ -58,3 +58,19 @@ loop-whole: venv netlists logic
 
 dco: venv netlists
 	$(PY) -m cauvet.dco_bench --plot doc/img/tuning.png
+
+# block benches at one corner, e.g. make bench-bias CORNER=slow (coarse, fine, fine-codes, bias, outbuf)
+CORNER ?= typ
+
+bench-%: venv netlists
+	$(PY) -m cauvet.block_bench $(subst -,_,$*) --corner $(CORNER)
+
+bench-divider: venv netlists
+	$(PY) -m cauvet.divider_bench --corner $(CORNER)
+
+bench-band-change: venv netlists
+	$(PY) -m cauvet.band_change_bench --corner $(CORNER)
+
+# each block's shortest bench at the crossings of the specification's ranges, outside CI
+crossings: venv netlists
+	$(PY) -m cauvet.crossings

@@ -1,12 +1,6 @@
 * bias start-up, operating point and off state, loaded by fine1 and fine2
 
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.temp 25
-.param vdd=1.2
-.include ../build/xschem/coarse_cell.spice
-.include ../build/xschem/fine1.spice
-.include ../build/xschem/fine2.spice
-.include ../build/xschem/bias.spice
+.include cauvet_header.spice
 
 vdd vdd 0 {vdd}
 vbias vdd_bias 0 {vdd}
@@ -20,13 +14,18 @@ xbias vdd_bias vss en vbn vbp bias
 * static loads: every tri-state source gate of fine1 and fine2
 xfine1 vdd vss vss vss vss vss vss vss vss vss vss vdd vss vss vss vss vss vss vss vbn vbp p1a p1b fine1
 xfine2 vdd vss p1a p1b vss vss vss vss vss vss vss vss vbn vbp dco_out fine2
+* rail wire loads of the dco level and the macro, 40 um and 80 um
+cvbn vbn vss 12f
+cvbp vbp vss 12f
 
-.save v(vbn) v(vbp) i(vbias)
+.save v(vdd) v(vbn) v(vbp) i(vbias)
 .tran 100p 240n 0 100p
 
 .control
 set num_threads=1
+option klu
 run
+let supply = v(vdd)[0]
 meas tran vbn_on find v(vbn) at=150n
 meas tran vbp_on find v(vbp) at=150n
 meas tran current_on find i(vbias) at=150n
@@ -35,9 +34,15 @@ meas tran vbn_off find v(vbn) at=235n
 meas tran vbp_off find v(vbp) at=235n
 let vbn_settled = vbn_on * 0.95
 meas tran start_time trig at=10n targ v(vbn) val=$&vbn_settled rise=1
-let power_uw = -current_on * 1.2e6
+let power_uw = -current_on * supply * 1e6
 let off_na = -current_off * 1e9
 let start_ns = start_time * 1e9
-print vbn_on vbp_on power_uw start_ns vbn_off vbp_off off_na
+echo "vbn_on_v = $&vbn_on"
+echo "vbp_on_v = $&vbp_on"
+echo "power_uw = $&power_uw"
+echo "start_ns = $&start_ns"
+echo "vbn_off_v = $&vbn_off"
+echo "vbp_off_v = $&vbp_off"
+echo "off_na = $&off_na"
 .endc
 .end

@@ -1,14 +1,13 @@
 * coarse ladder closed by a stand-in inverter chain, period of every band
 
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.temp 25
-.include ../build/xschem/coarse.spice
+.include cauvet_header.spice
+.csparam supply={vdd}
 
-vdd vdd 0 1.2
+vdd vdd 0 {vdd}
 vss vss 0 0
 
 * enable rises once the operating point has settled
-ven en_drive 0 pwl(0 0 0.2n 0 0.24n 1.2)
+ven en_drive 0 pwl(0 0 0.2n 0 0.24n {vdd})
 ren en_drive en 500
 
 vc0 c0_drive 0 0
@@ -59,14 +58,17 @@ cosc osc_in 0 2f
 
 .control
 set num_threads=1
+option klu
+let half = supply / 2
 let periods = vector(16) * 0
 let duties = vector(16) * 0
+let missing = 0
 let band = 0
 while band < 16
   let k = 0
   while k < 15
     if k < band
-      alter vc{$&k} dc=1.2
+      alter vc{$&k} dc=$&supply
     else
       alter vc{$&k} dc=0
     end
@@ -74,14 +76,18 @@ while band < 16
   end
   let tstop = 2n + 5 * (0.5n + band * 0.2n)
   tran 10p $&tstop 0 10p
-  meas tran ta when v(ca)=0.6 rise=3
-  meas tran tb when v(ca)=0.6 rise=4
-  meas tran tf when v(ca)=0.6 fall=1 from=tb
-  if tb > ta
+  let ta = -1
+  let tb = -1
+  let tf = -1
+  meas tran ta when v(ca)=$&half rise=3
+  meas tran tb when v(ca)=$&half rise=4
+  meas tran tf when v(ca)=$&half fall=1 from=tb
+  if tb > ta and ta > 0 and tf > tb
     let periods[band] = tb - ta
     let duties[band] = (tf - tb) / (tb - ta)
   else
     echo "band $&band: no oscillation"
+    let missing = missing + 1
   end
   destroy all
   let band = band + 1
@@ -92,7 +98,22 @@ while k < 15
   let step[k] = periods[k + 1] - periods[k]
   let k = k + 1
 end
-print periods duties
-print step
+let period_ps = periods * 1e12
+let step_ps = step * 1e12
+print period_ps duties step_ps
+if missing = 0
+  let band0 = period_ps[0]
+  let band15 = period_ps[15]
+  let step_min = vecmin(step_ps)
+  let step_max = vecmax(step_ps)
+  let duty_min = vecmin(duties) * 100
+  let duty_max = vecmax(duties) * 100
+  echo "band0_ps = $&band0"
+  echo "band15_ps = $&band15"
+  echo "step_min_ps = $&step_min"
+  echo "step_max_ps = $&step_max"
+  echo "duty_min_pct = $&duty_min"
+  echo "duty_max_pct = $&duty_max"
+end
 .endc
 .end

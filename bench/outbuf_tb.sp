@@ -1,10 +1,6 @@
 * outbuf: duty cycle, delay and power into the 200 fF clock root at 400, 500 and 600 MHz
 
-.lib cornerMOSlv.lib mos_tt
-.temp 25
-.param vdd=1.2
-.include sg13g2_stdcell.spice
-.include ../build/xschem/outbuf.spice
+.include cauvet_header.spice
 
 .param fclk=500e6
 .param tclk={1/fclk}
@@ -26,6 +22,11 @@ cload out vss 200f
 
 .control
 set num_threads=1
+option klu
+let duty_min = 100
+let duty_max = 0
+let delay_rise_max = 0
+let delay_fall_max = 0
 foreach f 400e6 500e6 600e6
   alterparam fclk=$f
   reset
@@ -53,7 +54,16 @@ foreach f 400e6 500e6 600e6
   let power_uw = 1e6 * current * v(vdd)[0]
   let f_mhz = $f / 1e6
   echo "clk $&f_mhz MHz: duty in $&duty_in %, out $&duty_out % and $&duty_out_late %, delay rise $&delay_rise ps, fall $&delay_fall ps, power $&power_uw uW"
+  let duty_min = min(duty_min, min(duty_out, duty_out_late))
+  let duty_max = max(duty_max, max(duty_out, duty_out_late))
+  let delay_rise_max = max(delay_rise_max, delay_rise)
+  let delay_fall_max = max(delay_fall_max, delay_fall)
 end
+echo "duty_min_pct = $&duty_min"
+echo "duty_max_pct = $&duty_max"
+echo "delay_rise_max_ps = $&delay_rise_max"
+echo "delay_fall_max_ps = $&delay_fall_max"
+echo "power_600_uw = $&power_uw"
 .endc
 
 .end

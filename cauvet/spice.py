@@ -18,6 +18,15 @@ CORNERS = {
     "fast": ("ff", 1.26, -40, "bcs"),
 }
 
+# crossings of the specification's ranges, for hand runs of the block benches only
+CROSSINGS = {
+    "slow_cold": ("ss", 1.14, -40, "wcs"),
+    "fast_hot": ("ff", 1.14, 125, "bcs"),
+    "fast_wcs": ("ff", 1.26, -40, "wcs"),
+    "slow_bcs": ("ss", 1.14, 125, "bcs"),
+}
+CORNERS.update(CROSSINGS)
+
 
 class SimulationError(RuntimeError):
     pass

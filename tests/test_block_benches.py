@@ -1,0 +1,214 @@
+import numpy as np
+import pytest
+
+from cauvet import band_change_bench, block_bench, divider_bench, spice
+from cauvet.measure import MeasureError
+
+VDD = 1.2
+EDGE = 20e-12
+STEP = 2e-12
+
+
+def square(rises, high, stop):
+    """A waveform with 20 ps edges rising at each time in rises and falling high seconds later."""
+    knots_t, knots_v = [0.0], [0.0]
+    for rise in rises:
+        knots_t += [rise, rise + EDGE, rise + high, rise + high + EDGE]
+        knots_v += [0.0, VDD, VDD, 0.0]
+    time = np.arange(0.0, stop, STEP)
+    return time, np.interp(time, knots_t, knots_v)
+
+
+def divider_waves(ratio, period=1.1e-9, release=3.05e-9, first=1, delay=150e-12, spacing=None, runt=None):
+    """Clock, rst_n, fb and dith_clk of a divider that counts ratio (or spacing) clock rises."""
+    spacing = spacing or ratio
+    stop = release + (4 * ratio + 6) * period
+    clock = np.arange(0.3e-9, stop, period)
+    time, clk = square(clock, period / 2, stop)
+    _, rst_n = square([release], stop, stop)
+    after = clock[clock > release + EDGE / 2]
+    fb_rises = [after[first - 1 + k * spacing] + delay for k in range(5) if first - 1 + k * spacing < after.size]
+    _, fb = square(fb_rises, period, stop)
+    dith_rises = [after[k] + delay for k in range(0, after.size, 2)]
+    _, dith = square(dith_rises, period, stop)
+    if runt is not None:
+        # a pulse that reaches 40 % of the supply, between the counting levels
+        bump = (time > runt) & (time < runt + 100e-12)
+        fb = np.where(bump, 0.4 * VDD, fb)
+    return time, clk, rst_n, fb, dith
+
+
+# figures printed by a deck
+
+LOG = """Circuit: bench
+vbn_on_v = 0.67
+note = something else
+power_uw = 70.5
+"""
+
+
+def test_parse_figures_known_answer_in_either_order():
+    figures = block_bench.parse_figures(LOG, ["vbn_on_v", "power_uw"])
+    assert figures == {"vbn_on_v": 0.67, "power_uw": 70.5}
+    assert block_bench.parse_figures(LOG, ["power_uw", "vbn_on_v"]) == {"power_uw": 70.5, "vbn_on_v": 0.67}
+    reordered = "\n".join(reversed(LOG.splitlines()))
+    assert block_bench.parse_figures(reordered, ["vbn_on_v", "power_uw"]) == figures
+
+
+@pytest.mark.parametrize("log", [
+    LOG.replace("power_uw = 70.5", ""),
+    LOG.replace("70.5", "seventy"),
+    LOG.replace("70.5", "nan"),
+    LOG.replace("70.5", "inf"),
+    LOG + "power_uw = 71\n",
+    LOG + "meas tran ta when v(ca)=0.6 rise=3 failed!\n",
+    LOG + "Error: measure  tb  (WHEN) : out of interval\n",
+    "",
+    None,
+])
+def test_parse_figures_fails_on_garbled_logs(log):
+    with pytest.raises(spice.SimulationError):
+        block_bench.parse_figures(log, ["vbn_on_v", "power_uw"])
+
+
+def test_every_block_deck_includes_the_header_and_no_kit_path():
+    for deck, _ in block_bench.BENCHES.values():
+        text = (spice.ROOT / "bench" / deck).read_text()
+        assert block_bench.HEADER in text
+        assert "/opt/pdk" not in text and ".lib " not in text
+
+
+# divider count
+
+@pytest.mark.parametrize("ratio", [4, 5, 6])
+def test_divider_counts_known_ratio(ratio):
+    result = divider_bench.divider_count(*divider_waves(ratio), VDD, ratio)
+    assert result["counts"]
+    assert result["first"] == 1
+    assert result["fb_intervals"] == [ratio] * 4
+    assert set(result["dith_intervals"]) == {2}
+    assert result["runts"] == 0
+
+
+def test_divider_first_edge_one_late_still_counts_and_is_reported():
+    result = divider_bench.divider_count(*divider_waves(5, first=2), VDD, 5)
+    assert result["counts"] and result["first"] == 2
+
+
+@pytest.mark.parametrize("ratio, spacing", [(4, 5), (5, 4), (5, 6), (6, 5), (4, 8)])
+def test_divider_wrong_ratio_fails(ratio, spacing):
+    result = divider_bench.divider_count(*divider_waves(ratio, spacing=spacing), VDD, ratio)
+    assert not result["counts"]
+    assert set(result["fb_intervals"]) == {spacing}
+
+
+def test_divider_runt_fails():
+    time, clk, rst_n, fb, dith = divider_waves(5, runt=6.0e-9)
+    result = divider_bench.divider_count(time, clk, rst_n, fb, dith, VDD, 5)
+    assert result["runts"] == 1 and not result["counts"]
+
+
+def test_divider_late_first_edge_and_no_edge_fail():
+    assert not divider_bench.divider_count(*divider_waves(4, first=6), VDD, 4)["counts"]
+    time, clk, rst_n, fb, dith = divider_waves(5)
+    result = divider_bench.divider_count(time, clk, rst_n, np.zeros_like(fb), dith, VDD, 5)
+    assert not result["counts"] and result["first"] == -1
+
+
+def test_divider_count_rejects_garbled_input():
+    time, clk, rst_n, fb, dith = divider_waves(5)
+    with pytest.raises(MeasureError):
+        divider_bench.divider_count(time, clk, np.zeros_like(rst_n), fb, dith, VDD, 5)
+    with pytest.raises(MeasureError):
+        divider_bench.divider_count(time, clk[:-1], rst_n, fb, dith, VDD, 5)
+    with pytest.raises(MeasureError):
+        divider_bench.divider_count(time, np.where(time > 5e-9, np.nan, clk), rst_n, fb, dith, VDD, 5)
+    with pytest.raises(MeasureError):
+        divider_bench.divider_count(time[::-1], clk, rst_n, fb, dith, VDD, 5)
+    for ratio in (3, 7, True, "5"):
+        with pytest.raises(MeasureError):
+            divider_bench.divider_count(time, clk, rst_n, fb, dith, VDD, ratio)
+    with pytest.raises(MeasureError):
+        divider_bench.divider_count(time, clk, rst_n, fb, dith, "high", 5)
+
+
+# bisection by count
+
+@pytest.mark.parametrize("limit", [1234e6, 2222e6, 950e6])
+def test_highest_finds_the_limit_by_count(limit):
+    calls = []
+
+    def check(frequency):
+        calls.append(frequency)
+        return frequency <= limit
+
+    found, at_end = divider_bench.highest(check, 900e6, 2500e6, 5)
+    assert not at_end
+    assert len(calls) == 6
+    assert found <= limit < found + 1600e6 / 32 + 1
+
+
+def test_highest_stops_at_a_passing_top():
+    found, at_end = divider_bench.highest(lambda frequency: True, 900e6, 2500e6, 5)
+    assert found == 2500e6 and at_end
+
+
+# band change: settling and bias excursion
+
+def settling_clock(periods, start=10e-9):
+    rises = start + np.concatenate(([0.0], np.cumsum(periods)))
+    return square(rises, min(periods) / 2, rises[-1] + 1e-9)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settling_known_answer_from_either_side(sign):
+    # five periods outside 1 %, then settled at 4 ns; the first settled period ends at edge 7
+    periods = [4e-9 * (1 + sign * x) for x in (0.2, 0.1, 0.05, 0.03, 0.015)] + [4e-9] * 8
+    time, value = settling_clock(periods)
+    start = 9.5e-9
+    result = band_change_bench.settling(time, value, VDD / 2, start, time[-1])
+    assert result["period"] == pytest.approx(4e-9, abs=1e-13)
+    end_of_first_settled = 10e-9 + EDGE / 2 + sum(periods[:6])
+    assert result["settle_time"] == pytest.approx(end_of_first_settled - start, abs=1e-12)
+    assert result["first_period"] == pytest.approx(periods[0], abs=1e-13)
+
+
+def test_settling_ignores_a_period_inside_the_tolerance():
+    periods = [4.8e-9, 4.03e-9] + [4e-9] * 6
+    time, value = settling_clock(periods)
+    result = band_change_bench.settling(time, value, VDD / 2, 9.5e-9, time[-1])
+    assert result["settle_time"] == pytest.approx(10e-9 + EDGE / 2 + sum(periods[:2]) - 9.5e-9, abs=1e-12)
+
+
+def test_settling_rejects_short_or_unsettled_runs():
+    time, value = settling_clock([4e-9] * 3)
+    with pytest.raises(MeasureError):
+        band_change_bench.settling(time, value, VDD / 2, 9.5e-9, time[-1])
+    time, value = settling_clock([4e-9 * (1 + 0.05 * k) for k in range(10)])
+    with pytest.raises(MeasureError):
+        band_change_bench.settling(time, value, VDD / 2, 9.5e-9, time[-1])
+    with pytest.raises(MeasureError):
+        band_change_bench.settling(time, value, VDD / 2, 20e-9, 10e-9)
+    with pytest.raises(MeasureError):
+        band_change_bench.settling(time, value, VDD / 2, "start", 10e-9)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_excursion_picks_the_largest_either_way(sign):
+    time = np.linspace(0, 100e-9, 10001)
+    value = 0.6 + sign * (0.02 * np.exp(-((time - 40e-9) / 2e-9) ** 2) - 0.005 * np.exp(-((time - 70e-9) / 2e-9) ** 2))
+    assert band_change_bench.excursion(time, value, 10e-9, 10e-9, 90e-9) == pytest.approx(0.02, rel=1e-3)
+    assert band_change_bench.excursion(time, value, 10e-9, 55e-9, 90e-9) == pytest.approx(0.005, rel=1e-2)
+
+
+def test_excursion_rejects_garbled_input():
+    time = np.linspace(0, 100e-9, 101)
+    value = np.full_like(time, 0.6)
+    with pytest.raises(MeasureError):
+        band_change_bench.excursion(time, value, 50e-9, 40e-9, 90e-9)
+    with pytest.raises(MeasureError):
+        band_change_bench.excursion(time, value, 10e-9, 20e-9, 200e-9)
+    with pytest.raises(MeasureError):
+        band_change_bench.excursion(time, value[:-1], 10e-9, 20e-9, 90e-9)
+    with pytest.raises(MeasureError):
+        band_change_bench.excursion(time, np.where(time > 50e-9, np.nan, value), 10e-9, 20e-9, 90e-9)

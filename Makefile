@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 VENV := build/venv
 PY := $(VENV)/bin/python
 
-.PHONY: all netlists logic venv test pytest signoff loop loop-whole dco clean bench-divider bench-band-change crossings
+.PHONY: all netlists logic venv test pytest signoff loop loop-whole dco clean bench-tdc bench-divider bench-band-change crossings
 
 all: netlists logic
 
@@ -64,6 +64,9 @@ CORNER ?= typ
 
 bench-%: venv netlists
 	$(PY) -m cauvet.block_bench $(subst -,_,$*) --corner $(CORNER)
+
+bench-tdc: venv netlists
+	SIGNOFF_CORNER=$(CORNER) $(PY) -m cauvet.tdc_bench
 
 bench-divider: venv netlists
 	$(PY) -m cauvet.divider_bench --corner $(CORNER)

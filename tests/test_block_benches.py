@@ -108,6 +108,15 @@ def test_divider_runt_fails():
     assert result["runts"] == 1 and not result["counts"]
 
 
+def test_divider_edge_cut_off_by_the_end_of_the_record_is_no_runt():
+    time, clk, rst_n, fb, dith = divider_waves(5)
+    rises = divider_bench.measure.crossings(time, dith, 0.3 * VDD, "rise")
+    # end the record halfway up the last dith_clk edge
+    keep = time < rises[-1] + EDGE / 2
+    result = divider_bench.divider_count(time[keep], clk[keep], rst_n[keep], fb[keep], dith[keep], VDD, 5)
+    assert result["runts"] == 0 and result["counts"]
+
+
 def test_divider_late_first_edge_and_no_edge_fail():
     assert not divider_bench.divider_count(*divider_waves(4, first=6), VDD, 4)["counts"]
     time, clk, rst_n, fb, dith = divider_waves(5)

@@ -126,15 +126,15 @@ def settling(time, value, level, start, stop, tolerance=TOLERANCE, tail=TAIL):
 
 
 def excursion(time, value, before, start, stop):
-    """Largest distance (V) of value between start and stop from its level at before."""
+    """Largest distance (V) of value between start and stop from its level at the time before."""
     time, value = measure._waveform(time, value)
     before = measure._scalar("before", before)
     start = measure._scalar("start", start)
     stop = measure._scalar("stop", stop)
-    if not before <= start < stop:
-        raise measure.MeasureError(f"times out of order: {before:g}, {start:g}, {stop:g} s")
-    if before < time[0] or stop > time[-1]:
-        raise measure.MeasureError(f"window {before:g} to {stop:g} s lies outside the data")
+    if not start < stop:
+        raise measure.MeasureError(f"empty window {start:g} to {stop:g} s")
+    if min(before, start) < time[0] or max(before, stop) > time[-1]:
+        raise measure.MeasureError(f"window {start:g} to {stop:g} s or {before:g} s lies outside the data")
     reference = np.interp(before, time, value)
     inside = (time >= start) & (time <= stop)
     if not np.any(inside):
@@ -145,6 +145,7 @@ def excursion(time, value, before, start, stop):
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", help="a corner of cauvet.spice.CORNERS, in place of SIGNOFF_CORNER")
+    parser.add_argument("--measure-only", action="store_true", help="measure the waves of the last run again")
     args = parser.parse_args(argv)
     if args.corner:
         if args.corner not in spice.CORNERS:
@@ -153,7 +154,7 @@ def main(argv=None):
     print(f"band change bench at {spice.corner()}", flush=True)
     folder = spice.run_folder("band_change")
     start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    log = spice.run(deck(), folder, "band_change")
+    log = (folder / "band_change.log").read_text() if args.measure_only else spice.run(deck(), folder, "band_change")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - start
     if "band change run done" not in log:
         raise spice.SimulationError("the band change run did not finish")
@@ -168,15 +169,19 @@ def main(argv=None):
         # en's own rise at the macro's pin, after its buffer
         en_rise = measure.crossings(time, waves["en"], level, "rise")
         en_rise = float(en_rise[(en_rise > rises[k] - 1e-9) & (en_rise < rises[k] + 1e-9)][0])
-        figures = settling(time, waves["dco_out"], level, en_rise, drops[k])
+        end = min(drops[k], float(time[-1]))
+        figures = settling(time, waves["dco_out"], level, en_rise, end)
         print(f"band_{band}_period_ps = {figures['period'] * 1e12:.1f}")
         print(f"band_{band}_settle_ns = {figures['settle_time'] * 1e9:.3f}")
         print(f"band_{band}_first_period_ps = {figures['first_period'] * 1e12:.1f}")
         if k:
-            # from just before en drops to the end of the band's run
+            # from just before en drops to the end of the band's run, against the ripple of the 10 ns before
+            before = drops[k - 1] - 0.1e-9
             for node in ("vbn", "vbp"):
-                swing = excursion(time, waves[node], drops[k - 1] - 0.1e-9, drops[k - 1] - 0.1e-9, drops[k])
+                swing = excursion(time, waves[node], before, before, end)
+                ripple = excursion(time, waves[node], before, before - 10e-9 + 0.1e-9, before)
                 print(f"band_{band}_{node}_excursion_mv = {swing * 1e3:.2f}")
+                print(f"band_{band}_{node}_ripple_before_mv = {ripple * 1e3:.2f}")
     print(f"cpu_s = {cpu:.1f}")
     return 0
 

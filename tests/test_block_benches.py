@@ -208,13 +208,14 @@ def test_excursion_picks_the_largest_either_way(sign):
     value = 0.6 + sign * (0.02 * np.exp(-((time - 40e-9) / 2e-9) ** 2) - 0.005 * np.exp(-((time - 70e-9) / 2e-9) ** 2))
     assert band_change_bench.excursion(time, value, 10e-9, 10e-9, 90e-9) == pytest.approx(0.02, rel=1e-3)
     assert band_change_bench.excursion(time, value, 10e-9, 55e-9, 90e-9) == pytest.approx(0.005, rel=1e-2)
+    assert band_change_bench.excursion(time, value, 90e-9, 10e-9, 50e-9) == pytest.approx(0.02, rel=1e-3)
 
 
 def test_excursion_rejects_garbled_input():
     time = np.linspace(0, 100e-9, 101)
     value = np.full_like(time, 0.6)
     with pytest.raises(MeasureError):
-        band_change_bench.excursion(time, value, 50e-9, 40e-9, 90e-9)
+        band_change_bench.excursion(time, value, 50e-9, 90e-9, 40e-9)
     with pytest.raises(MeasureError):
         band_change_bench.excursion(time, value, 10e-9, 20e-9, 200e-9)
     with pytest.raises(MeasureError):

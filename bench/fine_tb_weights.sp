@@ -91,26 +91,42 @@ let half = supply / 2
 let low = supply * 0.1
 let high = supply * 0.9
 
-* fine1 spacing and slews at weight 0
+* fine1 spacing and slews at weight 0, each slew timed within one edge
 meas tran spacing1_rise trig v(ca) val=$&half rise=4 targ v(xfine1.cb) val=$&half rise=4
 meas tran spacing1_fall trig v(ca) val=$&half fall=4 targ v(xfine1.cb) val=$&half fall=4
 let spacing1 = (spacing1_rise + spacing1_fall) / 2
-meas tran ramp_slew_fall trig v(xfine1.ca_ramp) val=$&high fall=1 td=40.5n targ v(xfine1.ca_ramp) val=$&low fall=1 td=40.5n
-meas tran ramp_slew_rise trig v(xfine1.ca_ramp) val=$&low rise=1 td=40.5n targ v(xfine1.ca_ramp) val=$&high rise=1 td=40.5n
+meas tran ramp_fall_start when v(xfine1.ca_ramp)=$&high fall=1 td=40.5n
+meas tran ramp_fall_end when v(xfine1.ca_ramp)=$&low fall=1 td=$&ramp_fall_start
+meas tran ramp_rise_start when v(xfine1.ca_ramp)=$&low rise=1 td=40.5n
+meas tran ramp_rise_end when v(xfine1.ca_ramp)=$&high rise=1 td=$&ramp_rise_start
+let ramp_slew_fall = ramp_fall_end - ramp_fall_start
+let ramp_slew_rise = ramp_rise_end - ramp_rise_start
 let ramp_slew = (ramp_slew_fall + ramp_slew_rise) / 2
-meas tran mix_a_slew_fall trig v(xfine1.mix_a) val=$&high fall=1 td=40.5n targ v(xfine1.mix_a) val=$&low fall=1 td=40.5n
-meas tran mix_a_slew_rise trig v(xfine1.mix_a) val=$&low rise=1 td=40.5n targ v(xfine1.mix_a) val=$&high rise=1 td=40.5n
+meas tran mix_a_fall_start when v(xfine1.mix_a)=$&high fall=1 td=40.5n
+meas tran mix_a_fall_end when v(xfine1.mix_a)=$&low fall=1 td=$&mix_a_fall_start
+meas tran mix_a_rise_start when v(xfine1.mix_a)=$&low rise=1 td=40.5n
+meas tran mix_a_rise_end when v(xfine1.mix_a)=$&high rise=1 td=$&mix_a_rise_start
+let mix_a_slew_fall = mix_a_fall_end - mix_a_fall_start
+let mix_a_slew_rise = mix_a_rise_end - mix_a_rise_start
 let mix_a_slew = (mix_a_slew_fall + mix_a_slew_rise) / 2
 
 * fine2 spacing and slews with fine1 at m = 3
 meas tran spacing2_rise trig v(p1a) val=$&half rise=22 targ v(p1b) val=$&half rise=22
 meas tran spacing2_fall trig v(p1a) val=$&half fall=22 targ v(p1b) val=$&half fall=22
 let spacing2 = (spacing2_rise + spacing2_fall) / 2
-meas tran p1a_slew_fall trig v(p1a) val=$&high fall=1 td=77.7n targ v(p1a) val=$&low fall=1 td=77.7n
-meas tran p1a_slew_rise trig v(p1a) val=$&low rise=1 td=77.7n targ v(p1a) val=$&high rise=1 td=77.7n
+meas tran p1a_fall_start when v(p1a)=$&high fall=1 td=77.7n
+meas tran p1a_fall_end when v(p1a)=$&low fall=1 td=$&p1a_fall_start
+meas tran p1a_rise_start when v(p1a)=$&low rise=1 td=77.7n
+meas tran p1a_rise_end when v(p1a)=$&high rise=1 td=$&p1a_rise_start
+let p1a_slew_fall = p1a_fall_end - p1a_fall_start
+let p1a_slew_rise = p1a_rise_end - p1a_rise_start
 let p1a_slew = (p1a_slew_fall + p1a_slew_rise) / 2
-meas tran mix_slew_fall trig v(xfine2.mix) val=$&high fall=1 td=77.7n targ v(xfine2.mix) val=$&low fall=1 td=77.7n
-meas tran mix_slew_rise trig v(xfine2.mix) val=$&low rise=1 td=77.7n targ v(xfine2.mix) val=$&high rise=1 td=77.7n
+meas tran mix_fall_start when v(xfine2.mix)=$&high fall=1 td=77.7n
+meas tran mix_fall_end when v(xfine2.mix)=$&low fall=1 td=$&mix_fall_start
+meas tran mix_rise_start when v(xfine2.mix)=$&low rise=1 td=77.7n
+meas tran mix_rise_end when v(xfine2.mix)=$&high rise=1 td=$&mix_rise_start
+let mix_slew_fall = mix_fall_end - mix_fall_start
+let mix_slew_rise = mix_rise_end - mix_rise_start
 let mix_slew = (mix_slew_fall + mix_slew_rise) / 2
 
 * delays to p1a and dco_out in every 4 ns slot, from the slot's second ca edge

@@ -80,3 +80,10 @@ The whole ``.ci/run`` of commit 8e2809d took 34.9 minutes of wall time on 8 core
 The ``.ci/run`` of commit d01d5a6, with all runs at once and the dco bench niced, took
 about 46 minutes of wall time on 8 cores; its loop bench took 1,934 CPU s at typ, 1,694 s
 at slow and 2,595 s at fast.
+
+The block benches outside the sign-off run took the following CPU time at typ on the
+schematic, one ngspice process at a time, with other runs sharing the machine:
+``make bench-coarse`` 108 s, ``make bench-fine`` 69 s, ``make bench-fine-codes`` 193 s,
+``make bench-bias`` 13 s and ``make bench-outbuf`` 2.4 s. ``make bench-divider`` took
+981 s at typ, 846 s at slow and 323 s at fast, and ``make bench-band-change`` about 19
+minutes at typ and 827 s at slow (:doc:`blocks_corners`).

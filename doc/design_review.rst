@@ -206,7 +206,9 @@ was reviewed again. DR-17 and DR-19 replace P-3, P-4 and P-5 above.
        the first 22 % of a band-search window at slow runs starved.
      - Breaks band search and lock_time.
      - A bias_en port apart from the DCO's en.
-     - Not built yet: a transistor run of a band change in the product wiring.
+     - ``make bench-band-change`` at typ and slow on the macro: the bias holds within
+       2.6 mV of its ripple and the first period after en rises is settled. The band
+       search's case in the logic bench is not built yet.
    * - DR-15
      - The dco bench sweeps the fine codes of one band, while the rows count every
        band.

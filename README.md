@@ -52,7 +52,9 @@ come from `make loop` at typ on the product with the two-half TDC.
 | dco.fine_step_ratio_max | 1.46 to 2.77 | under 2 (missed with mismatch, pending) | sign-off run, dco bench |
 | dco.duty_min_pct, dco.duty_max_pct | 47.6 to 49.7 | 45 to 55 | sign-off run, dco bench |
 | TDC step (tau) and zero bin, typ | 18.8 ps, 20 ps wide | tau at most 25 ps | `cauvet.tdc_bench` sweep of `bench/tdc_tb.sp` |
-| divider, counts right at 900 MHz, N = 4, 5, 6 | typ, slow, fast | 900 MHz | `bench/divider_tb.sp` at each corner |
+| divider, counts right at 900 MHz, N = 4, 5, 6, rst_n released at 8 phases | typ, slow, fast | 900 MHz | `make bench-divider CORNER=...` on commit a0ee01a, clocked by a copy of the DCO's output stage |
+| divider, highest counting clock | 2450 (typ), 2050 (slow), at least 2500 (fast) MHz | 900 MHz (model.divider_fmax_mhz, pending) | same runs, bisection in 50 MHz steps |
+| band change 6 to 15 and 15 to 14 with bias_en high, typ and slow | first whole period within 1 % of the settled one; vbn and vbp at most 2.6 mV beyond their ripple with the ring running | none (DR-14) | `make bench-band-change` on the macro |
 
 The whole loop on transistors takes over 30 minutes a corner with the two-half TDC, so
 the loop bench makes the specification's two runs in its place (`doc/loop_bench.rst`): a
@@ -86,7 +88,10 @@ make loop     # the loop bench at typ (settling and transistor runs), lock trans
 make test     # the pytest cases, then signoff run on signoff/cauvet.toml
 ```
 
-`.ci/run` calls `make test`. `make loop-whole` (about 45 CPU minutes) runs the 46
+`.ci/run` calls `make test`. The block benches run one corner at a time outside the
+sign-off run, for example `make bench-bias CORNER=slow`, and `make crossings` runs each
+block's shortest bench at the crossings of the specification's ranges
+(`doc/blocks_corners.rst`). `make loop-whole` (about 45 CPU minutes) runs the 46
 reference cycles at typ with every block on transistors, outside the sign-off run, and
 draws `doc/img/lock_transient_whole.png`.
 

@@ -5,6 +5,7 @@ Cauvet
    :maxdepth: 1
 
    blocks
+   blocks_corners
    dco_bench
    loop_bench
    model

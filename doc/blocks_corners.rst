@@ -1,0 +1,332 @@
+Block benches and corner crossings
+==================================
+
+Each block has one bench deck under ``bench/`` that holds no corner of its own. The deck
+includes ``cauvet_header.spice``, which the bench script writes into the run folder from
+``cauvet.spice.header_lines()`` (or signoff's header when ``SIGNOFF_HEADER`` is set), the
+kit's standard cells and the leaf netlists. Thresholds and sources follow the ``vdd``
+parameter of that header. Every deck prints its figures as ``name = number``, and the
+script fails when ngspice reports an error, when a ``.meas`` fails or when a figure is
+missing or not finite.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Target
+     - Deck or script
+     - What it runs
+   * - ``make bench-coarse CORNER=c``
+     - ``bench/coarse_tb_ring.sp``
+     - the ladder closed by a three-inverter stand-in, period of every band
+   * - ``make bench-fine CORNER=c``
+     - ``bench/fine_tb_weights.sp``
+     - fine1 and fine2 over their 9 weights, edge spacing and slew over spacing
+   * - ``make bench-fine-codes CORNER=c``
+     - ``bench/fine_tb_codes.sp``
+     - delay from ca to dco_out over the 64 fine codes
+   * - ``make bench-bias CORNER=c``
+     - ``bench/bias_tb.sp``
+     - start-up, operating point and off state, loaded by fine1 and fine2
+   * - ``make bench-outbuf CORNER=c``
+     - ``bench/outbuf_tb.sp``
+     - duty cycle, delay and power into the 200 fF clock root at 400, 500 and 600 MHz
+   * - ``make bench-divider CORNER=c``
+     - ``cauvet/divider_bench.py`` on ``bench/divider_tb.sp``
+     - counts at 900 MHz and the highest counting clock
+   * - ``make bench-tdc CORNER=c``
+     - ``cauvet/tdc_bench.py`` on ``bench/tdc_tb.sp``
+     - the PFD driving the TDC over a delay sweep
+   * - ``make bench-band-change CORNER=c``
+     - ``cauvet/band_change_bench.py``
+     - a band change on the analog macro with bias_en held high
+
+The corner c is one of typ, slow and fast (the sign-off corners) or one of the four
+crossings below, and defaults to typ.
+
+Divider
+-------
+
+The divider is clocked as in the ring. A pulse source with 130 ps edges (a quarter period
+above 1.9 GHz) drives fine2's mixing node through 300 ohm, loaded with 3 fF and 8 fF for
+the 16 tri-state outputs, and a copy of fine2's restoring inverter (3 um over 1.5 um)
+drives dco_out. dco_out carries fine2's own 2 fF, the 3 fF wire back to the ladder,
+coarse cell 0's input, the macro's 4 fF wire, outbuf into the 200 fF clock root, and the
+divider. fb drives the PFD (ref low) through 3 fF of wire and dith_clk a kit buffer
+through 5 fF. rst_n comes from a kit buffer behind 500 ohm.
+
+Each run releases rst_n at one of eight phases: its source rises k/8 of a clock period
+(k = 0 to 7) after the source edge of the third clock rise. A run lasts 4 N + 5 clock
+periods after that edge. The
+divider counts right when every interval between fb rises holds exactly N clock rises,
+every dith_clk interval two, the first fb rise comes within N + 1 clock rises of the
+release, at least four fb rises come, and the count of rising edges of fb and dith_clk is
+the same at 30, 50 and 70 % of the supply (no runt). The count at 900 MHz is checked at
+N = 4, 5 and 6 and every phase (24 runs). The highest counting clock is then found by
+bisection between 900 and 2500 MHz with a fixed count of five halvings (50 MHz), each
+point again at every ratio and phase. The maximum step is 10 ps, or a fiftieth of the
+clock period above 2 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 900 MHz, N = 4, 5, 6, 8 phases
+     - First fb rise after release
+     - Highest counting clock
+     - CPU time
+   * - typ
+     - counts right
+     - 1st clock rise at every phase
+     - 2450 MHz (see below)
+     - 981 s
+   * - slow
+     - counts right
+     - 1st clock rise at every phase
+     - 2050 MHz (N = 6 miscounts at 2100 MHz)
+     - 846 s
+   * - fast
+     - counts right
+     - 1st clock rise at every phase
+     - at least 2500 MHz, the top of the search
+     - 323 s
+
+These come from ``make bench-divider CORNER=typ``, ``slow`` and ``fast`` on the schematic
+(commit a0ee01a, ``python -m cauvet.divider_bench``). At slow, half the maximum step
+(``--at 2050 --at 2100 --step-scale 0.5``) gives the same bracket: every ratio counts
+right at 2050 MHz and N = 6 miscounts at 2100 MHz, so the figure moves by less than the
+search's 50 MHz, under a tenth of its margin over 900 MHz. The typ run judged N = 4 at 2500 MHz
+wrong on a dith_clk edge cut off by the end of the record, which the count read as a
+runt. The bench has since counted only up to the last settled sample, and the same
+waveforms then count right at every phase. N = 5 and 6 were not run at 2500 MHz, so the
+typ figure stands at 2450 MHz. No release phase lost a clock edge at 900 MHz, so the
+one-edge loss at asynchronous release in :doc:`failures/divider-reset-release` does not
+appear with the output stage's slower edges at any of the three corners. The figure is
+the model bench's divider_speed row, which waits for that bench (``signoff/pending``).
+
+Band change
+-----------
+
+``cauvet/band_change_bench.py`` runs the macro ``cauvet_analog`` as wired in
+``spice/cauvet_analog.spice``, with the PFD and the TDC in place (ref held low and clr
+high, so they stay still) and every input, code lines included, driven through 500 ohm
+and a kit buffer (sg13g2_buf_2) with 2 fF of wire. fb, dith_clk and the TDC's outputs
+drive kit buffers, and clk_out the 200 fF clock root. bias_en rises once at 0.5 ns. en
+rises at 40 ns in band 6, drops at 60 ns, and the band moves to 15 2 ns later. en rises
+again 5 ns after it dropped and runs band 15 for 60 ns, then drops for a single-band move
+to 14 and runs it for 60 ns. The fine code is 32 throughout, and bias_en stays high.
+
+The settled period is the mean of the last three periods of each run. The settling time
+is the time from en's rise at the macro's pin to the end of the first period from which
+every period lies within 1 % of the settled one. The excursion of vbn and vbp is their
+largest distance, from just before en drops to the end of the next run, from their value
+at that instant. Their ripple over the 10 ns before en drops, with the ring running, is
+given beside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+   * - band 6: period, settling time
+     - 2434.6 ps, 4.87 ns
+     - 3433.5 ps, 6.88 ns
+   * - 6 to 15: period, settling time
+     - 4256.4 ps, 8.51 ns
+     - 5976.2 ps, 11.95 ns
+   * - 6 to 15: vbn, vbp excursion (ripple before)
+     - 30.8 mV (30.5), 49.0 mV (46.7)
+     - 37.5 mV (35.8), 45.4 mV (42.8)
+   * - 15 to 14: period, settling time
+     - 4052.8 ps, 8.11 ns
+     - 5692.0 ps, 11.39 ns
+   * - 15 to 14: vbn, vbp excursion (ripple before)
+     - 29.2 mV (29.1), 46.4 mV (45.7)
+     - 31.8 mV (31.9), 37.6 mV (37.5)
+   * - CPU time
+     - about 19 min
+     - 827 s
+
+These come from ``make bench-band-change CORNER=typ`` and ``slow`` on the schematic
+(the deck of commit a0ee01a, measured with the script of commit a27b3eb). In every run
+the first whole period after en rises already lies within 1 % of the settled period, so
+the settling time is two periods of the new band, the first of them from en's rise to the
+ring's first rising edge. vbn and vbp move at most 2.6 mV beyond their ripple with the
+ring running. The typ run's CPU time comes from the process list, because the first
+version of the script stopped on a measurement window that ran past the record after
+ngspice had finished. The figures were then measured again from the same waveforms
+(``--measure-only``). The band search logic that makes such moves in a running loop is
+not built yet.
+
+Corner crossings
+----------------
+
+``make crossings`` (``cauvet/crossings.py``) runs each block's shortest bench once at the
+crossings of the specification's ranges of process, supply and temperature, and of the
+passives against the transistors. It prints every step as it starts, the figures as
+``corner.block.name = number``, and a list of failures at the end.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Devices
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - slow_cold
+     - ss
+     - 1.14 V
+     - -40 C
+     - wcs
+   * - fast_hot
+     - ff
+     - 1.14 V
+     - 125 C
+     - bcs
+   * - fast_wcs
+     - ff
+     - 1.26 V
+     - -40 C
+     - wcs
+   * - slow_bcs
+     - ss
+     - 1.14 V
+     - 125 C
+     - bcs
+
+The blocks are the coarse ring, the fine weights deck, the bias, outbuf, the divider at
+900 MHz (N = 4, 5 and 6 at eight release phases), and the PFD driving the TDC over 25
+delays from -120 to +120 ps in 10 ps steps, which still gives tau, the zero bin and the
+PFD's pulse timing. The script flags outbuf's duty outside 45 to 55 %, a divider that
+miscounts at 900 MHz, and a TDC with tau over 25 ps, no zero bin, a sign error or a
+reversal.
+
+The crossings were run on the schematic. ``make crossings`` on commit fe3594b ran
+slow_cold whole, the fine weights deck there with the deck of commit a0ee01a. Its TDC
+sweep was stopped after 31 CPU minutes, and the run was then stopped, so that the other
+three crossings could run in two parts side by side on the same commit:
+``python -m cauvet.crossings --corner fast_hot --corner fast_wcs --corner slow_bcs``
+with ``--block coarse --block fine --block bias --block outbuf --block divider`` in one
+part and ``--block tdc`` in the other.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow_cold
+     - fast_hot
+     - fast_wcs
+     - slow_bcs
+   * - coarse: band 0, band 15 period (ps)
+     - 581, 4650
+     - 391, 3224
+     - 309, 2527
+     - 599, 4826
+   * - coarse: step (ps)
+     - 269.9 to 273.0
+     - 187.9 to 190.8
+     - 147.1 to 148.8
+     - 280.0 to 284.2
+   * - coarse: duty (%)
+     - 50.2 to 52.5
+     - 50.2 to 52.6
+     - 50.2 to 52.2
+     - 50.2 to 52.3
+   * - fine: fine1 and fine2 spacing (ps)
+     - 196.1, 25.5
+     - 136.3, 18.0
+     - 107.7, 14.5
+     - 202.2, 26.1
+   * - fine: slew over spacing, fine1 ramp and fine2 mix
+     - 1.35, 5.05 (see below)
+     - 2.33, 6.32
+     - 1.81, 5.43
+     - 1.88, 5.91
+   * - fine: fine1 weight step (ps)
+     - 17.1 to 24.8
+     - 12.2 to 17.7
+     - 10.1 to 14.1
+     - 18.9 to 25.0
+   * - fine: fine2 weight step (ps)
+     - 2.12 to 3.71
+     - 1.84 to 2.55
+     - 1.36 to 2.11
+     - 2.37 to 3.62
+   * - bias: vbn, vbp (V)
+     - 0.678, 0.219
+     - 0.621, 0.281
+     - 0.670, 0.270
+     - 0.663, 0.255
+   * - bias: start to 95 % of vbn (ns), power (uW)
+     - 23.4, 58.1
+     - 30.1, 55.0
+     - 16.5, 111.2
+     - 35.6, 41.3
+   * - bias: off current (nA)
+     - 56.8
+     - 29.8
+     - 74.1
+     - 77.9
+   * - outbuf: duty at 400 to 600 MHz (%)
+     - 50.07 to 50.11
+     - 49.86 to 49.91
+     - 50.03 to 50.04
+     - 49.91 to 49.94
+   * - outbuf: delay rise, fall (ps), power at 600 MHz (uW)
+     - 276, 270, 252
+     - 190, 186, 259
+     - 149, 147, 314
+     - 288, 281, 252
+   * - divider at 900 MHz, N = 4, 5, 6, 8 phases
+     - counts right, first fb on clock rise 1
+     - counts right, first fb on clock rise 1
+     - counts right, first fb on clock rise 1
+     - counts right, first fb on clock rise 1
+   * - tdc: tau (ps)
+     - did not finish
+     - 16.1
+     - 13.1
+     - 26.9
+   * - tdc: zero bin (ps)
+     - did not finish
+     - none
+     - none
+     - -25 to 25
+   * - tdc: sign errors, reversals
+     - did not finish
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - pfd: ref to up, up width, reset delay (ps)
+     - did not finish
+     - 82, 334, 334
+     - 64, 270, 270
+     - 120, 525, 525
+   * - CPU time of the six benches (s)
+     - 330 and 1,876 for the stopped TDC sweep
+     - 680
+     - 721
+     - 711
+
+Every block except the TDC works at every crossing, and no other block misses a row or
+budget that these benches show. The coarse ring here is closed by a stand-in inverter chain, so its periods
+are the ladder's, not the DCO's. outbuf's duty stays within 49.8 to 50.2 % and the
+divider counts right at 900 MHz at every release phase.
+
+The fine weights deck at slow_cold first gave fine2's mixing node a slew of -34 times the
+spacing. The deck started both edges of each slew at a fixed time, which at slow_cold fell
+in the middle of an edge, so the start and the end came from edges a period apart. The
+deck now times each slew from its own start (commit fe3594b). Run again on that commit,
+slow_cold gives 5.05, and typ gives the same figures as before within 0.01 %.
+
+The TDC reads no zero bin at fast_hot and fast_wcs: a count of one lies on both sides of
+zero, as at the fast sign-off corner, because the stop path's first inverter that sets
+the bin does not track the chain over corners. At slow_cold the PFD and TDC sweep did not
+finish. ngspice advanced about 0.7 ns of simulated time a CPU minute, against about
+30 ns at typ, and had reached 21 ns of the 153 ns run when it was stopped after 31 CPU
+minutes. fast_wcs, also at -40 C, ran in 391 s. The cause is not known yet.
+
+At slow_bcs (ss, 1.14 V, 125 C, resistors and capacitors at bcs) tau is 26.9 ps, over
+the plan's 25 ps, and the zero bin is 50 ps wide, as the slow sign-off corner's bin
+(``signoff/pending``, tdc-zero-bin). The three TDC cases stand in ``signoff/pending``.

@@ -78,6 +78,7 @@ xbs o_sign sign vdd vss sg13g2_buf_2
 
 .control
 set num_threads=1
+option klu
 save v(ref) v(fb) v(up) v(dn) v(o_sign)
 + v(o_0) v(o_1) v(o_2) v(o_3) v(o_4) v(o_5) v(o_6) v(o_7) v(o_8) v(o_9) v(o_10) v(o_11)
 + v(o_12) v(o_13) v(o_14) v(o_15) v(o_16) v(o_17) v(o_18) v(o_19) v(o_20) v(o_21) v(o_22)

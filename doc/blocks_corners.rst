@@ -55,9 +55,8 @@ divider. fb drives the PFD (ref low) through 3 fF of wire and dith_clk a kit buf
 through 5 fF. rst_n comes from a kit buffer behind 500 ohm.
 
 Each run releases rst_n at one of eight phases: its source rises k/8 of a clock period
-(k = 0 to 7) after the source edge of the third clock rise. A run lasts 4 N + 5 clock
-periods after that edge. The
-divider counts right when every interval between fb rises holds exactly N clock rises,
+(k = 0 to 7) after the source edge of the third clock rise. A run lasts 4 N + 3 clock
+periods after that edge. The divider counts right when every interval between fb rises holds exactly N clock rises,
 every dith_clk interval two, the first fb rise comes within N + 1 clock rises of the
 release, at least four fb rises come, and the count of rising edges of fb and dith_clk is
 the same at 30, 50 and 70 % of the supply (no runt). The count at 900 MHz is checked at
@@ -94,8 +93,8 @@ These come from ``make bench-divider CORNER=typ``, ``slow`` and ``fast`` on the 
 (commit a0ee01a, ``python -m cauvet.divider_bench``). At slow, half the maximum step
 (``--at 2050 --at 2100 --step-scale 0.5``) gives the same bracket: every ratio counts
 right at 2050 MHz and N = 6 miscounts at 2100 MHz, so the figure moves by less than the
-search's 50 MHz, under a tenth of its margin over 900 MHz. The typ run judged N = 4 at 2500 MHz
-wrong on a dith_clk edge cut off by the end of the record, which the count read as a
+search's 50 MHz, under a tenth of its margin over 900 MHz. The typ run judged N = 4 at
+2500 MHz wrong on a dith_clk edge cut off by the end of the record, which the count read as a
 runt. The bench has since counted only up to the last settled sample, and the same
 waveforms then count right at every phase. N = 5 and 6 were not run at 2500 MHz, so the
 typ figure stands at 2450 MHz. No release phase lost a clock edge at 900 MHz, so the

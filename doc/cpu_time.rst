@@ -88,3 +88,10 @@ the product, see :doc:`failures/loop-fast-held-offset`) took 1,395 CPU s at typ
 machine. Its quiet run on KLU, with the reference running and the q lines saved, took
 244, 225 and 374 s of elapsed time at typ, slow and fast, and the typ quiet deck took
 277 s on the sparse solver.
+
+The block benches outside the sign-off run took the following CPU time at typ on the
+schematic, one ngspice process at a time, with other runs sharing the machine:
+``make bench-coarse`` 108 s, ``make bench-fine`` 69 s, ``make bench-fine-codes`` 193 s,
+``make bench-bias`` 13 s and ``make bench-outbuf`` 2.4 s. ``make bench-divider`` took
+981 s at typ, 846 s at slow and 323 s at fast, and ``make bench-band-change`` about 19
+minutes at typ and 827 s at slow (:doc:`blocks_corners`).

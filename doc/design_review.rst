@@ -259,7 +259,10 @@ was reviewed again. DR-17 and DR-19 replace P-3, P-4 and P-5 above.
      - CI sweeps all 64 codes of bands 0, 1, 15 and the 500 MHz band, and codes 0 and 63
        of every band; a make target sweeps every band outside CI and its result is
        recorded.
-     - Not built yet: the dco bench still sweeps one band (the fine rows stay pending).
+     - Not met yet. The bench with that scope (commit ab00d3e) took about 37 CPU
+       minutes a run, so the sign-off still sweeps one band and the fine rows stay
+       pending (:doc:`failures/dco-scope-cpu-time`, ``dco-bench-scope`` in the pending
+       list).
    * - DR-21
      - The jitter budget took its quantization term at slow and its TDC term at typ.
      - The jitter row at the worst corner.
@@ -292,7 +295,8 @@ once more with the model.
        of about a fine step.
      - A step study at typ that reruns each timing bench at half its step. A bench
        that takes another's figure runs at its step or measures it again at its own.
-     - Not built yet: the step study (``step-study`` in the pending list).
+     - Not built yet: the step study (``step-study`` in the pending list). The
+       full-scope dco bench halved its step on two bands (:doc:`dco_bench`).
    * - DR-23
      - The preset comes from a run with the modulator idle, while the dithered loop
        holds a mean code 0.5 to 0.7 codes away, so kp holds the phase about five TDC
@@ -301,15 +305,17 @@ once more with the model.
      - phase_error at slow on transistors, the lock window and lock_time.
      - The preset and the behavioural fit are taken with the modulator running, and
        lock asks the mean TDC word of the last 32 cycles to lie within one step of zero.
-     - :doc:`loop_bench`; a model case with a one-code offset at every corner.
+     - Built in commit f227ab7 and kept out of the product, because its ten-cycle run
+       at fast failed the sign check with kp holding a 0.4 code offset
+       (:doc:`failures/loop-fast-held-offset`, ``loop-repairs`` in the pending list).
    * - DR-24
      - The ten-cycle run checks only the sign of the correction, so a proportional
        gain twice or half as large passes.
      - A factor-2 error in the loop gain goes unseen on transistors.
      - The model replays the run's own errors and the bench prints the predicted slope
        beside the measured one.
-     - ``tests/test_loop_bench.py`` with kp doubled on a synthetic record;
-       model_agreement with the model bench.
+     - Built with the loop repairs of commit f227ab7, not in the product (as DR-23);
+       model_agreement comes with the model bench.
    * - DR-25
      - The thermometer lines are combinational after the code flop, so at a 23-to-24
        change the f1 lines lead the f2 lines by 5.2 ps and the DCO sees code 31, and
@@ -318,9 +324,10 @@ once more with the model.
      - Phase hits of up to 8 codes when a change meets an interpolator edge.
      - Each stage's lines change from one edge, timed from the ring so that they land
        while that stage carries no edge.
-     - The dco bench prints the margin from the last line's change to the next
-       interpolator edge for the lock bands of N = 4, 5 and 6. The retimed lines are
-       not built yet (``code-line-timing`` in the pending list).
+     - The full-scope dco bench of commit ab00d3e printed the margins for the lock
+       bands of N = 4, 5 and 6 and found changes that meet fine1 and fine2 edges
+       (:doc:`failures/code-line-timing`). The retimed lines are not built yet
+       (``code-line-timing`` in the pending list).
    * - DR-26
      - The divider's "counts right at 900 MHz" at three corners came from a deck fixed
        to typ, run by no target, released at one safe phase and clocked from a kit
@@ -329,13 +336,15 @@ once more with the model.
      - The divider bench takes the corner from the header, runs from a make target,
        sweeps the release of rst_n over the clock's phase and is clocked from the
        DCO's output stage with dco_out's load.
-     - The divider bench at typ, slow and fast (:doc:`blocks`).
+     - ``make bench-divider`` at typ, slow and fast (:doc:`blocks_corners`); the
+       divider_speed row comes with the model bench.
    * - DR-27
      - A gear that ends only at a sign change never ends when kp holds the error on
        the offset's side.
      - lock_corners and lock_time in the model.
      - The gear ends when abs(e) stops falling or after 10 cycles.
-     - ``tests/test_model.py`` and the logic's Icarus test.
+     - Built with the loop repairs of commit f227ab7, not in the product (as DR-23,
+       :doc:`failures/loop-gear-delay`).
    * - DR-28
      - No integral gain with 50 degrees removes a one-code offset inside the 46-cycle
        window, and the 50 degree design scaled by 5/N keeps only 47.2 degrees at N = 4
@@ -343,8 +352,9 @@ once more with the model.
      - The model gate of lock_corners and lock_time.
      - Remove the offset at the preset (DR-23), narrow the slow zero bin to about one
        tau (DR-12), and design the gains at N = 4 with the missed edge.
-     - ``tests/test_model.py``: the settling case at the transistor run's preset error
-       over every corner, N, phase and synchroniser outcome.
+     - Built with the loop repairs of commit f227ab7, not in the product (as DR-23,
+       :doc:`failures/loop-slow-integral`). The slow zero bin is still 50 ps
+       (``tdc-zero-bin``).
    * - DR-29
      - Code lines timed from dith_clk still meet fine1's ramp at N = 6 (band 2) and at
        slow (band 0).
@@ -357,10 +367,12 @@ once more with the model.
      - The CI budget.
      - A bench measures what it takes again at its own step, and the loop's decks use
        KLU.
-     - :doc:`cpu_time`.
+     - :doc:`cpu_time`. KLU is in the block benches' decks; in the loop's decks it came
+       with the loop repairs of commit f227ab7, not in the product.
    * - DR-31
      - The logic's lock flag would accept a loop held off by kp (mean TDC word 1.53).
      - lock_time is judged under two definitions.
      - The detector keeps a signed sum of the last 32 words, locked only while its
        magnitude is at most 32; the model and the loop bench use that definition.
-     - The loop bench and the model now; the detector with the logic bench.
+     - The detector with the logic bench. The loop bench's and the model's part came
+       with the loop repairs of commit f227ab7, not in the product (as DR-23).

@@ -95,3 +95,9 @@ schematic, one ngspice process at a time, with other runs sharing the machine:
 ``make bench-bias`` 13 s and ``make bench-outbuf`` 2.4 s. ``make bench-divider`` took
 981 s at typ, 846 s at slow and 323 s at fast, and ``make bench-band-change`` about 19
 minutes at typ and 827 s at slow (:doc:`blocks_corners`).
+
+The ``.ci/run`` of commit 0615cb1 in a clean clone with an empty HOME took 2,262 s
+(37.7 minutes) of wall time on 8 cores, with two niced runs of ``make loop-whole`` sharing
+the machine. Its loop bench took 1,624 CPU s at typ, 1,690 s at slow and 2,031 s at fast,
+and its dco runs 452 to 503 CPU s each (typ 473 to 475 s, slow 500 to 503 s, fast 452 to
+457 s).

@@ -28,29 +28,26 @@ wired by hand-written SPICE levels.
 
 Every figure below comes from the schematic (transistor netlists with junction areas and
 estimated wire loads). No block is drawn yet, so no figure comes from an extracted layout.
-The dco figures come from the sign-off run, `.ci/run` in a clean clone of commit 8e2809d
-(`signoff run signoff/cauvet.toml`); they span the 15 runs of 5 mismatch samples at typ
-(tt, 1.2 V, 25 C), slow (ss, 1.14 V, 125 C) and fast (ff, 1.26 V, -40 C). The loop figures
-come from `make loop` at typ on the product with the two-half TDC.
+The sign-off figures come from `.ci/run` in a clean clone of commit 0615cb1 with an empty
+HOME (`signoff run signoff/cauvet.toml`). The dco figures span its 15 runs of 5 mismatch
+samples at typ (tt, 1.2 V, 25 C), slow (ss, 1.14 V, 125 C) and fast (ff, 1.26 V, -40 C);
+the loop figures are its loop bench at the same three corners.
 
 | figure | value | limit | run |
 |---|---|---|---|
-| loop.locked, typ | 1 | 1 | `make loop`: settling run and transistor run |
-| settling run at typ: drift, worst cycle | 2.1 ps, 29.3 ps | 10 ps, 150 ps | `make loop`, behavioural DCO, transistor PFD and TDC |
-| transistor run at typ: count, sign | 5 edges in each of 9 intervals, -0.090 codes a TDC step | N = 5, a negative slope | `make loop`, every block on transistors |
-| loop.phase_error_ps, typ | -24.3 | +-150 | `make loop`, settling run |
-| loop.power_mw, typ | 1.07 | 8 | `make loop`, transistor run, last 8 cycles |
-| loop.locked at typ, slow, fast | 1, 1, 1 | 1 | `.ci/run` of commit d01d5a6, both runs |
-| loop.phase_error_ps at typ, slow, fast | -24.5, +25.6, +0.7 | +-150 | same sign-off run, settling runs |
+| loop.locked at typ, slow, fast | 1, 1, 1 | 1 | sign-off run, settling run and ten-cycle transistor run |
+| loop.phase_error_ps at typ, slow, fast | -25.2, +24.8, -0.3 | +-150 | sign-off run, settling runs (behavioural DCO and dividers, transistor PFD and TDC) |
+| transistor run at typ, slow, fast: count, slope | 5 edges in each of 9 intervals; -0.115, -0.092, -0.139 codes a TDC step | N = 5, a negative slope | sign-off run, every block on transistors |
+| loop.power_mw, typ | 1.07 | 8 | sign-off run, transistor run, last 8 cycles |
 | whole transistor loop at typ: locked, drift, phase error | 1, 1.56 ps, -102.1 ps | 1, 10 ps, +-150 ps | `make loop-whole` on commit e3f4e33, every block on transistors, 46 cycles |
 | dco.f_min_mhz | 162 to 314 | at most 400 | sign-off run, dco bench |
-| dco.f_max_mhz | 636 to 1285 | at least 600 | sign-off run, dco bench |
-| dco.band_overlap_min_codes | 11 to 18 | at least 1 | sign-off run, dco bench |
-| dco.fine_span_min_steps | 1.19 to 1.31 | at least 1.2 (missed once, pending) | sign-off run, dco bench |
-| dco.fine_reversals | 0 to 3 | 0 (missed at slow, pending) | sign-off run, dco bench |
-| dco.fine_step_mean_max_ps | 3.0 to 5.9 | at most 8 | sign-off run, dco bench |
-| dco.fine_step_ratio_max | 1.46 to 2.77 | under 2 (missed with mismatch, pending) | sign-off run, dco bench |
-| dco.duty_min_pct, dco.duty_max_pct | 47.6 to 49.7 | 45 to 55 | sign-off run, dco bench |
+| dco.f_max_mhz | 637 to 1284 | at least 600 | sign-off run, dco bench |
+| dco.band_overlap_min_codes | 12 to 17 | at least 1 | sign-off run, dco bench |
+| dco.fine_span_min_steps | 1.210 to 1.313 | at least 1.2 | sign-off run, dco bench |
+| dco.fine_reversals | 0 to 2 | 0 (missed in 3 of 15 runs, pending) | sign-off run, dco bench, one swept band |
+| dco.fine_step_mean_max_ps | 3.07 to 5.91 | at most 8 | sign-off run, dco bench |
+| dco.fine_step_ratio_max | 1.32 to 3.01 | under 2 (missed in 5 of 15 runs, pending) | sign-off run, dco bench, one swept band |
+| dco.duty_min_pct, dco.duty_max_pct | 47.6 to 49.6 | 45 to 55 | sign-off run, dco bench |
 | TDC step (tau) and zero bin, typ | 18.8 ps, 20 ps wide | tau at most 25 ps | `cauvet.tdc_bench` sweep of `bench/tdc_tb.sp` |
 | divider, counts right at 900 MHz, N = 4, 5, 6, rst_n released at 8 phases | typ, slow, fast | 900 MHz | `make bench-divider CORNER=...` on commit a0ee01a, clocked by a copy of the DCO's output stage |
 | divider, highest counting clock | 2450 (typ), 2050 (slow), at least 2500 (fast) MHz | 900 MHz (model.divider_fmax_mhz, pending) | same runs, bisection in 50 MHz steps |
@@ -61,22 +58,28 @@ the loop bench makes the specification's two runs in its place (`doc/loop_bench.
 settling run of 46 reference cycles on a behavioural DCO and dividers fitted to the DCO's
 bench runs at the corner, with the transistor PFD and TDC and the logic, and ten
 reference cycles with every block on transistors, started 5 TDC steps late after the
-bias has settled. At typ the settling run starts 207 ps late and locks, and the
-transistor run counts right and corrects with the right sign; its phase then drifts by
-about 15 ps a cycle, because the ring's simulated period at a 20 ps maximum step moves
-by 1 to 3 ps with the run's other time points and the integrator takes longer than ten
-cycles to remove it. `make loop-whole` runs the 46 cycles with every block on transistors,
-which locks at typ in 2,678 CPU s but settles at -102 ps where the settling run settles
-at -24 ps; that gap is not explained yet (`doc/loop_bench.rst`). In a `.ci/run` on a clean clone (commit d01d5a6) the loop
-bench's two runs locked at typ, slow and fast: settling drift 2.2, 2.6 and 0.01 ps, and
-the transistor runs counted 5 edges in every interval and corrected with the right sign
-(-0.089, -0.092 and -0.221 codes a TDC step). At slow the transistor run's first
-comparison saw 219 ps where 136 ps was set, outside the lock window, because the ring's
-simulated period moves with the run's time points. The TDC's zero bin is 50 ps wide at
-slow and absent at fast. The model's rows, the logic's bench and flow, the layout and the
-faults are not done yet. They are listed, with the rows above that miss, in
-`signoff/pending`, which every CI run prints. The lock transient at typ is
-`doc/img/lock_transient.png` and the tuning curves are `doc/img/tuning.png`.
+bias has settled. In the sign-off run above both runs locked at every corner. The
+ten-cycle runs corrected with the right sign and then drifted (typ from +94 to -79 ps,
+slow from +219 to -62 ps), because the ring's simulated period at a 20 ps maximum step
+moves by 1 to 3 ps with the run's other time points and the integrator takes longer than
+ten cycles to remove the offset. `make loop-whole` locks at typ but settles at -102 ps
+where the settling run settles at -25 ps. The review traces that gap to the preset, which
+is taken with the modulator idle, so that kp holds the dithered ring's offset (DR-23).
+
+Three repairs were built and run and are not in the product, each written down with its
+figures. The loop repairs of the last review (preset with the modulator running, a gear
+that ends when the error stops falling, gains designed at N = 4, lock on the mean TDC
+word, the model's replay of the ten-cycle run, KLU) locked at typ and slow but missed the
+sign check at fast (`doc/failures/loop-fast-held-offset.rst`). A ring resized for wire
+loads of 0.2 fF/um met every met dco row at three corners but slowed the bias start so
+that the loop bench stopped (`doc/failures/dco-t0-attempt-1.rst`). A dco bench that sweeps
+the whole scope of the fine rows took about 37 CPU minutes a run, which the sign-off
+cannot afford (`doc/failures/dco-scope-cpu-time.rst`). The TDC's zero bin is 50 ps wide
+at slow and absent at fast and at two of the range crossings (`doc/blocks_corners.rst`).
+The model's rows, the logic's bench and flow, the layout and the faults are not done yet.
+They are listed, with the rows above that miss, in `signoff/pending`, which every CI run
+prints. The lock transient at typ is `doc/img/lock_transient.png` and the tuning curves
+are `doc/img/tuning.png`.
 
 ## Commands
 

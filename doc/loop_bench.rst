@@ -108,22 +108,82 @@ Whole transistor run
 the same lock definition. It is not part of the sign-off run. Its figures carry the
 prefix ``whole_``, and its lock transient is ``doc/img/lock_transient_whole.png``.
 
-At typ on commit e3f4e33 (schematic, two-half TDC, with the operating point's ``.ic``
-that the next commit turned into a ``.nodeset``) the whole run locked: initial error
-208.1 ps, worst cycle of the last 32 108.8 ps, drift 1.56 ps, no slip, static phase
-error -102.1 ps, power 1.068 mW over the last 32 cycles, 2,678 CPU s in all.
+The whole run locks at typ, slow and fast. Every figure in the table comes from the
+schematic with the two-half TDC. The typ run is ``make loop-whole`` on commit e3f4e33,
+whose deck still held the operating point with the ``.ic`` that the next commit turned
+into a ``.nodeset``. The slow and fast runs are
+``SIGNOFF_CORNER=slow build/venv/bin/python -m cauvet.loop_bench --whole`` and the same
+with ``fast``, on commit 264db78, run at the same time at nice 15 with a sign-off run
+sharing the machine. Their lock transients were drawn under ``build/`` and are not kept.
+The settling run's phase error is the sign-off run's of commit d01d5a6 at the same
+corner. CPU time is the user time of every ngspice process of the run, the preset search
+and the quiet run included.
 
-Two differences between the whole run and the settling run at typ are seen and not yet
-explained. The whole run settles at -102 ps, the settling run at -24 ps, so the static
-phase error depends on what drives fb into the PFD (the transistor divider against the
-bridge's 30 ps ramp) or on the ring. And the whole run holds a mean code near 23.8
-where the settling run holds 23.3: the ring in the closed loop runs 1 to 2 ps a period
-faster than in the run with the reference held low at the same code. The ring's
-simulated period at a 20 ps maximum step moves by that much with the run's other time
-points (:doc:`failures/loop-short-run-start`), which is also why the ten-cycle transistor
-run drifts after its correction. Both rows are met at typ
-either way (phase_error is within +-150 ps), and the phase error row names the settling
-run.
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+   * - Commit
+     - e3f4e33
+     - 264db78
+     - 264db78
+   * - ``whole_locked``
+     - 1
+     - 1
+     - 1
+   * - Initial error (first comparison)
+     - 208.1 ps
+     - 325.7 ps
+     - 112.6 ps
+   * - Worst cycle of the last 32
+     - 108.8 ps
+     - 134.9 ps
+     - 38.6 ps
+   * - Drift
+     - 1.56 ps
+     - 4.29 ps
+     - 5.38 ps
+   * - Slips
+     - 0
+     - 0
+     - 0
+   * - Static phase error (``whole_phase_error_ps``)
+     - -102.1 ps
+     - -121.3 ps
+     - -32.2 ps
+   * - Settling run's phase error, sign-off run of d01d5a6
+     - -24.5 ps
+     - +25.6 ps
+     - +0.7 ps
+   * - Power over the last 32 cycles
+     - 1.068 mW
+     - 0.836 mW
+     - 1.369 mW
+   * - CPU time
+     - 2,678 s
+     - 2,229 s
+     - 3,171 s
+
+The first comparison was set 11 TDC steps late, which is 207, 299 and 146 ps with the
+plant table's tau at typ, slow and fast. At slow the worst cycle lies 15 ps inside the
+lock window. The 46-cycle deck's operating point converged by the transient operating
+point at slow and by source stepping at fast, after gmin stepping had failed at both
+(:doc:`failures/loop-fast-operating-point`).
+
+Two differences between the whole run and the settling run are seen and not yet
+explained. The whole run settles below the settling run at every corner, by 78 ps at
+typ, 147 ps at slow and 33 ps at fast, so the static phase error depends on what drives
+fb into the PFD (the transistor divider against the bridge's 30 ps ramp) or on the ring.
+And at typ the whole run holds a mean code near 23.8 where the settling run holds 23.3:
+the ring in the closed loop runs 1 to 2 ps a period faster than in the run with the
+reference held low at the same code. The ring's simulated period at a 20 ps maximum step
+moves by that much with the run's other time points
+(:doc:`failures/loop-short-run-start`), which is also why the ten-cycle transistor run
+drifts after its correction. Both rows are met at every corner either way (phase_error
+is within +-150 ps), and the phase error row names the settling run.
 
 The review's repairs of the preset (a quiet run with the modulator running), the gear,
 the gains, the lock definition (mean TDC word) and the ten-cycle run's replay by the model

@@ -42,7 +42,7 @@ come from `make loop` at typ on the product with the two-half TDC.
 | loop.power_mw, typ | 1.07 | 8 | `make loop`, transistor run, last 8 cycles |
 | loop.locked at typ, slow, fast | 1, 1, 1 | 1 | `.ci/run` of commit d01d5a6, both runs |
 | loop.phase_error_ps at typ, slow, fast | -24.5, +25.6, +0.7 | +-150 | same sign-off run, settling runs |
-| whole transistor loop at typ: locked, drift, phase error | 1, 1.56 ps, -102.1 ps | 1, 10 ps, +-150 ps | `make loop-whole` on commit e3f4e33, every block on transistors, 46 cycles |
+| whole transistor loop at typ, slow, fast: locked, drift, phase error | 1, 1, 1; 1.56, 4.29, 5.38 ps; -102.1, -121.3, -32.2 ps | 1, 10 ps, +-150 ps | `make loop-whole` on commit e3f4e33 (typ), the same bench with SIGNOFF_CORNER on 264db78 (slow, fast), every block on transistors, 46 cycles |
 | dco.f_min_mhz | 162 to 314 | at most 400 | sign-off run, dco bench |
 | dco.f_max_mhz | 636 to 1285 | at least 600 | sign-off run, dco bench |
 | dco.band_overlap_min_codes | 11 to 18 | at least 1 | sign-off run, dco bench |
@@ -66,8 +66,9 @@ transistor run counts right and corrects with the right sign; its phase then dri
 about 15 ps a cycle, because the ring's simulated period at a 20 ps maximum step moves
 by 1 to 3 ps with the run's other time points and the integrator takes longer than ten
 cycles to remove it. `make loop-whole` runs the 46 cycles with every block on transistors,
-which locks at typ in 2,678 CPU s but settles at -102 ps where the settling run settles
-at -24 ps; that gap is not explained yet (`doc/loop_bench.rst`). In a `.ci/run` on a clean clone (commit d01d5a6) the loop
+which locks at typ, slow and fast (2,678, 2,229 and 3,171 CPU s) but settles at -102,
+-121 and -32 ps where the settling run settles at -24, +26 and +1 ps; that gap is not
+explained yet (`doc/loop_bench.rst`). In a `.ci/run` on a clean clone (commit d01d5a6) the loop
 bench's two runs locked at typ, slow and fast: settling drift 2.2, 2.6 and 0.01 ps, and
 the transistor runs counted 5 edges in every interval and corrected with the right sign
 (-0.089, -0.092 and -0.221 codes a TDC step). At slow the transistor run's first

@@ -39,7 +39,7 @@ the loop figures are its loop bench at the same three corners.
 | loop.phase_error_ps at typ, slow, fast | -25.2, +24.8, -0.3 | +-150 | sign-off run, settling runs (behavioural DCO and dividers, transistor PFD and TDC) |
 | transistor run at typ, slow, fast: count, slope | 5 edges in each of 9 intervals; -0.115, -0.092, -0.139 codes a TDC step | N = 5, a negative slope | sign-off run, every block on transistors |
 | loop.power_mw, typ | 1.07 | 8 | sign-off run, transistor run, last 8 cycles |
-| whole transistor loop at typ: locked, drift, phase error | 1, 1.56 ps, -102.1 ps | 1, 10 ps, +-150 ps | `make loop-whole` on commit e3f4e33, every block on transistors, 46 cycles |
+| whole transistor loop at typ, slow, fast: locked, drift, phase error | 1, 1, 1; 1.56, 4.29, 5.38 ps; -102.1, -121.3, -32.2 ps | 1, 10 ps, +-150 ps | `make loop-whole` on commit e3f4e33 (typ), the same bench with SIGNOFF_CORNER on 264db78 (slow, fast), every block on transistors, 46 cycles |
 | dco.f_min_mhz | 162 to 314 | at most 400 | sign-off run, dco bench |
 | dco.f_max_mhz | 637 to 1284 | at least 600 | sign-off run, dco bench |
 | dco.band_overlap_min_codes | 12 to 17 | at least 1 | sign-off run, dco bench |
@@ -62,9 +62,12 @@ bias has settled. In the sign-off run above both runs locked at every corner. Th
 ten-cycle runs corrected with the right sign and then drifted (typ from +94 to -79 ps,
 slow from +219 to -62 ps), because the ring's simulated period at a 20 ps maximum step
 moves by 1 to 3 ps with the run's other time points and the integrator takes longer than
-ten cycles to remove the offset. `make loop-whole` locks at typ but settles at -102 ps
-where the settling run settles at -25 ps. The review traces that gap to the preset, which
-is taken with the modulator idle, so that kp holds the dithered ring's offset (DR-23).
+ten cycles to remove the offset. `make loop-whole` runs the 46 cycles with every block on
+transistors. It locks at typ, slow and fast (2,678, 2,229 and 3,171 CPU s) but settles at
+-102, -121 and -32 ps where the settling runs settle at -25, +25 and 0 ps, and its worst
+cycle at slow lies 15 ps inside the lock window. The review traces that gap to the preset,
+which is taken with the modulator idle, so that kp holds the dithered ring's offset
+(DR-23).
 
 Three repairs were built and run and are not in the product, each written down with its
 figures. The loop repairs of the last review (preset with the modulator running, a gear

@@ -308,6 +308,8 @@ once more with the model.
      - Built in commit f227ab7 and kept out of the product, because its ten-cycle run
        at fast failed the sign check with kp holding a 0.4 code offset
        (:doc:`failures/loop-fast-held-offset`, ``loop-repairs`` in the pending list).
+       ``make loop-whole`` is recorded at typ, slow and fast with its static phase
+       error (-102.1, -121.3 and -32.2 ps) beside the settling run's (:doc:`loop_bench`).
    * - DR-24
      - The ten-cycle run checks only the sign of the correction, so a proportional
        gain twice or half as large passes.

@@ -101,3 +101,7 @@ The ``.ci/run`` of commit 0615cb1 in a clean clone with an empty HOME took 2,262
 the machine. Its loop bench took 1,624 CPU s at typ, 1,690 s at slow and 2,031 s at fast,
 and its dco runs 452 to 503 CPU s each (typ 473 to 475 s, slow 500 to 503 s, fast 452 to
 457 s).
+
+The ``.ci/run`` of commit 5b3b57d in a clean clone with an empty HOME ended SIGNOFF OPEN
+in 2,285 s (38.1 minutes) of wall time on 8 cores, alone on the machine after its first
+ten minutes.

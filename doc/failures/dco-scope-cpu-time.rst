@@ -2,7 +2,7 @@ The dco bench's full scope runs over its CPU budget
 ===================================================
 
 With all 64 codes of bands 0, 1, 15 and the 500 MHz lock band, and the codes changed from
-dith_clk as the loop changes them, one run of the dco bench took 2,207 CPU s at typ and
+dith_clk as the loop changes them, one run of the dco bench on the schematic took 2,207 CPU s at typ and
 2,263 s at slow without mismatch (commit ab00d3e), and 1,494 s at fast with mismatch
 sample 1 (see :doc:`../dco_bench`), against the plan's 16 minutes a run.
 

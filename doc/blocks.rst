@@ -3,10 +3,8 @@ Blocks
 
 Cauvet's analog macro ``cauvet_analog`` contains the blocks below. Leaf blocks are xschem
 schematics on sg13_lv devices with the reason for each size beside the device and an
-estimated wire load on every internal net. Nets of the DCO side (coarse, fine1, fine2,
-bias, outbuf and the wires between them) carry their length times 0.2 fF/um, and the
-interpolators' mixing nodes and the buffers' drain straps on them 0.3 fF/um. The PFD, TDC
-and divider still carry 0.1 fF/um. The sheets are drawn and edited in xschem. ``spice/dco.spice`` and ``spice/cauvet_analog.spice``
+estimated wire load (length times 0.1 fF/um) on every internal net. The sheets are drawn
+and edited in xschem. ``spice/dco.spice`` and ``spice/cauvet_analog.spice``
 wire the leaves by hand, with the wire loads between blocks.
 
 .. list-table::
@@ -18,13 +16,13 @@ wire the leaves by hand, with the wire loads between blocks.
      - Devices
    * - coarse
      - vdd vss osc_in en c_0 .. c_14 ca
-     - 227
+     - 226
    * - fine1
      - vdd vss ca f1a_0 .. f1a_7 f1b_0 .. f1b_7 vbn vbp p1a p1b
-     - 188
+     - 192
    * - fine2
-     - vdd vss p1a p1b f2_0 .. f2_7 ring dco_out
-     - 84
+     - vdd vss p1a p1b f2_0 .. f2_7 vbn vbp dco_out
+     - 114
    * - bias
      - vdd vss en vbn vbp
      - 9
@@ -42,14 +40,12 @@ wire the leaves by hand, with the wire loads between blocks.
      - 8
    * - dco
      - vdd vss en c_0 .. c_14 f1a_0 .. f1a_7 f1b_0 .. f1b_7 f2_0 .. f2_7 vbn vbp dco_out
-     - 499
+     - 532
 
 Oscillator
 ----------
 
-The ring closes from fine2's mixing node (``ring`` in the dco level) to osc_in. Every band
-passes an even number of inverting gates in the ladder and three in the fine path (fine1's
-ramp driver, a fine1 bank and a fine2 bank), so the ring inverts once overall. Its period
+The ring closes from dco_out to osc_in with one inversion, which fine1 makes. Its period
 is T = T0 + b S + f dT for band b (0 to 15) and fine code f (0 to 63).
 
 The coarse stage is a ladder of 16 cells, each a 2-input NAND forward and an inverting MUX
@@ -62,16 +58,13 @@ The fine code f = 8 m + l drives thermometers: f1a_k = (k < m), f1b_k = (k < m +
 f2_k = (k < l), with f2_7 always low. fine1 delays ca into cb through a replica of the
 coarse cell with added gate loads, drives ca and cb through identical starved ramp
 inverters so that the two inputs of each interpolator overlap, and interpolates between
-them with two banks of 8+8 tri-state inverters whose mixing nodes are the outputs p1a and
-p1b (one eighth of the span apart). fine2 interpolates between p1a and p1b with 8+8 of the
-same tri-state inverters, unstarved, and its mixing node drives coarse cell 0. Code
-complements are made locally. A two-inverter clock driver in fine2 takes the ring node to
-dco_out, so outbuf and the divider with their wires do not load the ring.
+them with two banks of 8+8 tri-state inverters (p1a and p1b, one eighth of the span
+apart). fine2 interpolates between p1a and p1b with 8+8 starved tri-state inverters and a
+restoring inverter. Code complements are made locally.
 
 The bias mirrors the current of a replica of the coarse cell's pull-down into vbp and vbn,
-so the ramps' slew tracks the coarse cell's delay over corners. fine1's four ramp sources
-are the only gates on vbp and vbn (2 x 24 um2 and 2 x 5 um2). With en low the bias holds
-vbp at vdd and vbn at vss.
+so the starved stages' slew tracks the coarse cell's delay over corners. With en low it
+holds vbp at vdd and vbn at vss.
 
 Phase detector and TDC
 ----------------------

@@ -11,12 +11,12 @@ T {cell 15 turns the ring back in band 15: rin and sel on vss} -320 -190 0 0 0.2
 T {dummy next nand, held off like an unused cell (fout high, en low):
 forward_16 needs the gate load of a next nand,
 or band 15's step comes out 25 ps short} 620 -300 0 0 0.2 0.2 {}
-T {w=4u ng=2: copies a cell's M1} 1060 -110 0 0 0.2 0.2 {}
-T {w=3u ng=2: copies a cell's M3} 1060 40 0 0 0.2 0.2 {}
-T {w=6u ng=2: copies a cell's M4, off} 1060 160 0 0 0.2 0.2 {}
-T {1 um x 0.2 fF/um,
+T {w=2u ng=2: copies a cell's M1} 1060 -110 0 0 0.2 0.2 {}
+T {w=1.5u: copies a cell's M3} 1060 40 0 0 0.2 0.2 {}
+T {w=3u ng=2: copies a cell's M4, off} 1060 160 0 0 0.2 0.2 {}
+T {1 um x 0.1 fF/um,
 shared diffusion} 980 140 0 0 0.2 0.2 {}
-T {wire loads between cells, 10 um pitch: 10 um x 0.2 fF/um on every forward and return link
+T {wire loads between cells, 10 um pitch: 10 um x 0.1 fF/um on every forward and return link
 (vector instances, 16 and 15 wide)} -320 330 0 0 0.2 0.2 {}
 N 0 -120 0 -80 {lab=vdd}
 N 0 80 0 140 {lab=vss}
@@ -74,10 +74,10 @@ C {lab_pin.sym} -240 40 0 0 {name=l5 lab=ca,return_[1..15]}
 C {lab_pin.sym} -240 110 0 0 {name=l6 lab=c_[0..14],vss}
 C {lab_pin.sym} 240 -40 0 1 {name=l7 lab=forward_[1..16]}
 C {lab_pin.sym} 240 40 0 1 {name=l8 lab=return_[1..15],vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -100 0 0 {name=M1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 50 0 0 {name=M2 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 170 0 0 {name=M3 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {capa.sym} 960 140 0 0 {name=C99 m=1 value=0.2f}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -100 0 0 {name=M1 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 50 0 0 {name=M2 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 170 0 0 {name=M3 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {capa.sym} 960 140 0 0 {name=C99 m=1 value=0.1f}
 C {lab_pin.sym} 960 170 0 1 {name=l9 lab=vss}
 C {lab_pin.sym} 820 -100 0 1 {name=l10 lab=vdd}
 C {lab_pin.sym} 820 50 0 1 {name=l11 lab=vss}
@@ -88,8 +88,8 @@ C {lab_pin.sym} 660 -20 0 0 {name=l15 lab=forward_16}
 C {lab_wire.sym} 900 110 0 0 {name=l16 lab=dummy_stack}
 C {lab_pin.sym} 740 170 0 0 {name=l17 lab=vss}
 C {lab_pin.sym} 820 230 0 1 {name=l18 lab=vss}
-C {capa.sym} 0 460 0 0 {name=Cf[1..16] m=1 value=2f}
-C {capa.sym} 400 460 0 0 {name=Cr[1..15] m=1 value=2f}
+C {capa.sym} 0 460 0 0 {name=Cf[1..16] m=1 value=1f}
+C {capa.sym} 400 460 0 0 {name=Cr[1..15] m=1 value=1f}
 C {lab_pin.sym} 80 400 0 1 {name=l19 lab=forward_[1..16]}
 C {lab_pin.sym} 0 490 0 1 {name=l20 lab=vss}
 C {lab_pin.sym} 480 400 0 1 {name=l21 lab=return_[1..15]}

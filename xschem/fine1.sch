@@ -7,51 +7,74 @@ E {}
 T {span cell} -240 -1240 0 0 0.2 0.2 {}
 T {replica cell loaded as in the ladder,
 cb lags ca by about 1.32 t_c} -240 -1200 0 0 0.2 0.2 {}
-T {three nand-input loads on the span cell's
-forward node, sized for a span of
-about 1.32 t_c} 520 -1240 0 0 0.2 0.2 {}
-T {w=5.5u: trims the span} 510 -1090 0 0 0.2 0.2 {}
-T {w=4.1u: trims the span} 510 -950 0 0 0.2 0.2 {}
+T {loads of the next cell's nand input:
+[0] as the next cell, [1] and [2] extra,
+they trim the span} 520 -1240 0 0 0.2 0.2 {}
+T {gate load, as the
+next cell's nand input} 510 -1090 0 0 0.2 0.2 {}
+T {gate load, as the
+next cell's nand input} 510 -950 0 0 0.2 0.2 {}
 T {code complements, one inverter per bit (vector instances, 8 wide)} 860 -1240 0 0 0.2 0.2 {}
 T {static, minimum size} 1110 -1090 0 0 0.2 0.2 {}
 T {static, minimum size} 1110 -950 0 0 0.2 0.2 {}
 T {static, minimum size} 1710 -1090 0 0 0.2 0.2 {}
 T {static, minimum size} 1710 -950 0 0 0.2 0.2 {}
 T {ramp drivers: ca and cb see one identical driver each, so both ramps have the same shape} 2060 -1280 0 0 0.2 0.2 {}
-T {w=48u l=0.5u: starved from vbp, ramp
-about 1.6 times the ca to cb spacing;
-half the first length keeps vbp light} 2700 -1150 0 0 0.2 0.2 {}
-T {w=4u ng=2: switch, the
-source sets the current} 2700 -1020 0 0 0.2 0.2 {}
-T {w=2u ng=2: switch, the
-source sets the current} 2700 -880 0 0 0.2 0.2 {}
-T {w=10u l=0.5u: starved from vbn,
-falling ramp as steep as M1's rising one} 2700 -770 0 0 0.2 0.2 {}
-T {w=48u l=0.5u: as M1} 3500 -1150 0 0 0.2 0.2 {}
-T {w=4u ng=2: as M2} 3500 -1020 0 0 0.2 0.2 {}
-T {w=2u ng=2: as M3} 3500 -880 0 0 0.2 0.2 {}
-T {w=10u l=0.5u: as M4} 3500 -770 0 0 0.2 0.2 {}
+T {starved from vbp and vbn,
+sets a ramp of about twice
+the ca to cb spacing} 2700 -1150 0 0 0.2 0.2 {}
+T {input pair, wider than
+the source so the source
+sets the current} 2700 -1020 0 0 0.2 0.2 {}
+T {input pair, wider than
+the source so the source
+sets the current} 2700 -880 0 0 0.2 0.2 {}
+T {starved from vbp and vbn,
+sets a ramp of about twice
+the ca to cb spacing} 2700 -770 0 0 0.2 0.2 {}
+T {starved from vbp and vbn,
+sets a ramp of about twice
+the ca to cb spacing} 3500 -1150 0 0 0.2 0.2 {}
+T {input pair, wider than
+the source so the source
+sets the current} 3500 -1020 0 0 0.2 0.2 {}
+T {input pair, wider than
+the source so the source
+sets the current} 3500 -880 0 0 0.2 0.2 {}
+T {starved from vbp and vbn,
+sets a ramp of about twice
+the ca to cb spacing} 3500 -770 0 0 0.2 0.2 {}
 T {interpolator a, f1a_k moves buffer k from ca to cb (vector instances, 8 wide)} 160 -600 0 0 0.2 0.2 {}
 T {interpolator b, f1b_k moves buffer k from ca to cb (vector instances, 8 wide)} 1460 -600 0 0 0.2 0.2 {}
-T {10 um x 0.2 fF/um, to the span cell
+T {sharpens p1a for fine2,
+edge about twice fine2 spacing} 1000 -450 0 0 0.2 0.2 {}
+T {half the pmos for equal edges} 1000 -110 0 0 0.2 0.2 {}
+T {sharpens p1b for fine2,
+edge about twice fine2 spacing} 2300 -450 0 0 0.2 0.2 {}
+T {half the pmos for equal edges} 2300 -110 0 0 0.2 0.2 {}
+T {10 um x 0.1 fF/um, to the span cell
 and the ca ramp driver} 2090 -830 0 0 0.2 0.2 {}
-T {10 um x 0.2 fF/um, span cell
+T {10 um x 0.1 fF/um, span cell
 to the cb ramp driver} 2890 -830 0 0 0.2 0.2 {}
-T {10 um x 0.2 fF/um,
+T {10 um x 0.1 fF/um,
 span cell to its loads} 140 -930 0 0 0.2 0.2 {}
-T {40 um x 0.2 fF/um,
+T {40 um x 0.1 fF/um,
 to 16 buffer inputs} 2560 -900 0 0 0.2 0.2 {}
-T {40 um x 0.2 fF/um,
+T {40 um x 0.1 fF/um,
 to 16 buffer inputs} 3360 -900 0 0 0.2 0.2 {}
-T {30 um x 0.3 fF/um, across 16
-buffer outputs, to the port} 710 -170 0 0 0.2 0.2 {}
-T {30 um x 0.3 fF/um, across 16
-buffer outputs, to the port} 2010 -170 0 0 0.2 0.2 {}
-T {ramp_p, ramp_n: 2 um x 0.2 fF/um, shared diffusion} 2240 -640 0 0 0.2 0.2 {}
-T {ramp_p, ramp_n: 2 um x 0.2 fF/um, shared diffusion} 3040 -640 0 0 0.2 0.2 {}
-T {8 um x 0.2 fF/um,
+T {30 um x 0.1 fF/um,
+across 16 buffer outputs} 710 -170 0 0 0.2 0.2 {}
+T {30 um x 0.1 fF/um,
+across 16 buffer outputs} 2010 -170 0 0 0.2 0.2 {}
+T {ramp_p, ramp_n: 2 um x 0.1 fF/um, shared diffusion} 2240 -640 0 0 0.2 0.2 {}
+T {ramp_p, ramp_n: 2 um x 0.1 fF/um, shared diffusion} 3040 -640 0 0 0.2 0.2 {}
+T {10 um x 0.1 fF/um,
+inside the block} 980 -160 0 0 0.2 0.2 {}
+T {10 um x 0.1 fF/um,
+inside the block} 2280 -160 0 0 0.2 0.2 {}
+T {8 um x 0.1 fF/um,
 to both buffers} 1260 -980 0 0 0.2 0.2 {}
-T {8 um x 0.2 fF/um,
+T {8 um x 0.1 fF/um,
 to both buffers} 1860 -980 0 0 0.2 0.2 {}
 N 0 -1110 0 -1080 {lab=vdd}
 N 0 -920 0 -890 {lab=vss}
@@ -141,16 +164,34 @@ N 3220 -930 3460 -930 {lab=cb_ramp}
 N 3220 -830 3220 -800 {lab=ramp_b_n}
 N 3220 -800 3220 -770 {lab=ramp_b_n}
 N 3220 -800 3320 -800 {lab=ramp_b_n}
-N 500 -460 700 -460 {lab=p1a}
-N 500 -160 700 -160 {lab=p1a}
-N 700 -460 700 -270 {lab=p1a}
-N 700 -270 700 -160 {lab=p1a}
-N 700 -270 1100 -270 {lab=p1a}
-N 1800 -460 2000 -460 {lab=p1b}
-N 1800 -160 2000 -160 {lab=p1b}
-N 2000 -460 2000 -270 {lab=p1b}
-N 2000 -270 2000 -160 {lab=p1b}
-N 2000 -270 2400 -270 {lab=p1b}
+N 920 -400 920 -370 {lab=vdd}
+N 920 -170 920 -140 {lab=vss}
+N 500 -460 700 -460 {lab=mix_a}
+N 500 -160 700 -160 {lab=mix_a}
+N 700 -460 700 -270 {lab=mix_a}
+N 700 -270 700 -160 {lab=mix_a}
+N 700 -270 840 -270 {lab=mix_a}
+N 840 -340 880 -340 {lab=mix_a}
+N 840 -340 840 -270 {lab=mix_a}
+N 840 -270 840 -200 {lab=mix_a}
+N 840 -200 880 -200 {lab=mix_a}
+N 920 -310 920 -270 {lab=p1a}
+N 920 -270 920 -230 {lab=p1a}
+N 920 -270 1100 -270 {lab=p1a}
+N 2220 -400 2220 -370 {lab=vdd}
+N 2220 -170 2220 -140 {lab=vss}
+N 1800 -460 2000 -460 {lab=mix_b}
+N 1800 -160 2000 -160 {lab=mix_b}
+N 2000 -460 2000 -270 {lab=mix_b}
+N 2000 -270 2000 -160 {lab=mix_b}
+N 2000 -270 2140 -270 {lab=mix_b}
+N 2140 -340 2180 -340 {lab=mix_b}
+N 2140 -340 2140 -270 {lab=mix_b}
+N 2140 -270 2140 -200 {lab=mix_b}
+N 2140 -200 2180 -200 {lab=mix_b}
+N 2220 -310 2220 -270 {lab=p1b}
+N 2220 -270 2220 -230 {lab=p1b}
+N 2220 -270 2400 -270 {lab=p1b}
 C {iopin.sym} -600 -400 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -600 -380 0 0 {name=p2 lab=vss}
 C {ipin.sym} -600 -360 0 0 {name=p3 lab=ca}
@@ -183,8 +224,8 @@ C {lab_pin.sym} -160 -960 0 0 {name=l5 lab=cb}
 C {lab_pin.sym} -40 -890 0 0 {name=l6 lab=vss}
 C {lab_pin.sym} 140 -960 0 1 {name=l7 lab=vss}
 C {lab_wire.sym} 260 -1040 0 0 {name=l8 lab=span_forward}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -1080 0 0 {name=Mlp[0..2] l=0.13u w=5.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -940 0 0 {name=Mln[0..2] l=0.13u w=4.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -1080 0 0 {name=Mlp[0..2] l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -940 0 0 {name=Mln[0..2] l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -1110 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} 420 -910 0 1 {name=l10 lab=vss}
 C {lab_pin.sym} 420 -1050 0 1 {name=l11 lab=vdd}
@@ -207,14 +248,14 @@ C {lab_pin.sym} 1620 -1130 0 1 {name=l23 lab=vdd}
 C {lab_pin.sym} 1620 -890 0 1 {name=l24 lab=vss}
 C {lab_pin.sym} 1400 -1010 0 0 {name=l25 lab=f1b_[0..7]}
 C {lab_wire.sym} 1760 -1010 0 0 {name=l26 lab=f1b_[0..7]_n}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -1120 0 0 {name=M1 l=0.5u w=48u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -1000 0 0 {name=M2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -860 0 0 {name=M3 l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -740 0 0 {name=M4 l=0.5u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -1120 0 0 {name=M5 l=0.5u w=48u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -1000 0 0 {name=M6 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 -860 0 0 {name=M7 l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 -740 0 0 {name=M8 l=0.5u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -1120 0 0 {name=M1 l=1u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -1000 0 0 {name=M2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -860 0 0 {name=M3 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -740 0 0 {name=M4 l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -1120 0 0 {name=M5 l=1u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -1000 0 0 {name=M6 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 -860 0 0 {name=M7 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 -740 0 0 {name=M8 l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {xschem/tbuf.sym} 400 -420 0 0 {name=xmix_a_ca_[0..7]}
 C {lab_pin.sym} 400 -530 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 400 -310 0 1 {name=l28 lab=vss}
@@ -239,6 +280,10 @@ C {lab_pin.sym} 1700 -10 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 1480 -160 0 0 {name=l44 lab=cb_ramp}
 C {lab_pin.sym} 1480 -140 0 0 {name=l45 lab=f1b_[0..7]}
 C {lab_pin.sym} 1480 -120 0 0 {name=l46 lab=f1b_[0..7]_n}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -340 0 0 {name=M9 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -200 0 0 {name=M10 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -340 0 0 {name=M11 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -200 0 0 {name=M12 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 -1120 0 1 {name=l47 lab=vdd}
 C {lab_pin.sym} 2420 -1000 0 1 {name=l48 lab=vdd}
 C {lab_pin.sym} 2420 -860 0 1 {name=l49 lab=vss}
@@ -263,31 +308,45 @@ C {lab_pin.sym} 2940 -930 0 0 {name=l67 lab=cb}
 C {lab_wire.sym} 3280 -1060 0 0 {name=l68 lab=ramp_b_p}
 C {lab_pin.sym} 3460 -930 0 1 {name=l69 lab=cb_ramp}
 C {lab_wire.sym} 3280 -800 0 0 {name=l70 lab=ramp_b_n}
+C {lab_pin.sym} 920 -340 0 1 {name=l71 lab=vdd}
+C {lab_pin.sym} 920 -200 0 1 {name=l72 lab=vss}
+C {lab_pin.sym} 920 -400 0 1 {name=l73 lab=vdd}
+C {lab_pin.sym} 920 -140 0 1 {name=l74 lab=vss}
+C {lab_wire.sym} 770 -270 0 0 {name=l75 lab=mix_a}
 C {lab_pin.sym} 1100 -270 0 1 {name=l76 lab=p1a}
+C {lab_pin.sym} 2220 -340 0 1 {name=l77 lab=vdd}
+C {lab_pin.sym} 2220 -200 0 1 {name=l78 lab=vss}
+C {lab_pin.sym} 2220 -400 0 1 {name=l79 lab=vdd}
+C {lab_pin.sym} 2220 -140 0 1 {name=l80 lab=vss}
+C {lab_wire.sym} 2070 -270 0 0 {name=l81 lab=mix_b}
 C {lab_pin.sym} 2400 -270 0 1 {name=l82 lab=p1b}
-C {capa.sym} 2240 -900 0 0 {name=C1 m=1 value=2f}
+C {capa.sym} 2240 -900 0 0 {name=C1 m=1 value=1f}
 C {lab_pin.sym} 2240 -870 0 1 {name=l83 lab=vss}
-C {capa.sym} 3040 -900 0 0 {name=C2 m=1 value=2f}
+C {capa.sym} 3040 -900 0 0 {name=C2 m=1 value=1f}
 C {lab_pin.sym} 3040 -870 0 1 {name=l84 lab=vss}
-C {capa.sym} 200 -1010 0 0 {name=C3 m=1 value=2f}
+C {capa.sym} 200 -1010 0 0 {name=C3 m=1 value=1f}
 C {lab_pin.sym} 200 -980 0 1 {name=l85 lab=vss}
-C {capa.sym} 2520 -900 0 0 {name=C4 m=1 value=8f}
+C {capa.sym} 2520 -900 0 0 {name=C4 m=1 value=4f}
 C {lab_pin.sym} 2520 -870 0 1 {name=l86 lab=vss}
-C {capa.sym} 3320 -900 0 0 {name=C5 m=1 value=8f}
+C {capa.sym} 3320 -900 0 0 {name=C5 m=1 value=4f}
 C {lab_pin.sym} 3320 -870 0 1 {name=l87 lab=vss}
-C {capa.sym} 770 -240 0 0 {name=C6 m=1 value=9f}
+C {capa.sym} 770 -240 0 0 {name=C6 m=1 value=3f}
 C {lab_pin.sym} 770 -210 0 1 {name=l88 lab=vss}
-C {capa.sym} 2070 -240 0 0 {name=C7 m=1 value=9f}
+C {capa.sym} 2070 -240 0 0 {name=C7 m=1 value=3f}
 C {lab_pin.sym} 2070 -210 0 1 {name=l89 lab=vss}
-C {capa.sym} 2520 -1030 0 0 {name=C8 m=1 value=0.4f}
+C {capa.sym} 2520 -1030 0 0 {name=C8 m=1 value=0.2f}
 C {lab_pin.sym} 2520 -1000 0 1 {name=l90 lab=vss}
-C {capa.sym} 2520 -770 0 0 {name=C9 m=1 value=0.4f}
+C {capa.sym} 2520 -770 0 0 {name=C9 m=1 value=0.2f}
 C {lab_pin.sym} 2520 -740 0 1 {name=l91 lab=vss}
-C {capa.sym} 3320 -1030 0 0 {name=C10 m=1 value=0.4f}
+C {capa.sym} 3320 -1030 0 0 {name=C10 m=1 value=0.2f}
 C {lab_pin.sym} 3320 -1000 0 1 {name=l92 lab=vss}
-C {capa.sym} 3320 -770 0 0 {name=C11 m=1 value=0.4f}
+C {capa.sym} 3320 -770 0 0 {name=C11 m=1 value=0.2f}
 C {lab_pin.sym} 3320 -740 0 1 {name=l93 lab=vss}
-C {capa.sym} 1240 -980 0 0 {name=C[14..21] m=1 value=1.6f}
+C {capa.sym} 1020 -240 0 0 {name=C12 m=1 value=1f}
+C {lab_pin.sym} 1020 -210 0 1 {name=l94 lab=vss}
+C {capa.sym} 2320 -240 0 0 {name=C13 m=1 value=1f}
+C {lab_pin.sym} 2320 -210 0 1 {name=l95 lab=vss}
+C {capa.sym} 1240 -980 0 0 {name=C[14..21] m=1 value=0.8f}
 C {lab_pin.sym} 1240 -950 0 1 {name=l96 lab=vss}
-C {capa.sym} 1840 -980 0 0 {name=C[22..29] m=1 value=1.6f}
+C {capa.sym} 1840 -980 0 0 {name=C[22..29] m=1 value=0.8f}
 C {lab_pin.sym} 1840 -950 0 1 {name=l97 lab=vss}

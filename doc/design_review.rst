@@ -201,8 +201,9 @@ was reviewed again. DR-17 and DR-19 replace P-3, P-4 and P-5 above.
        spacing within 1.5 to 3.
      - Not built yet: the repairs of the DCO at every corner (``t0-budget`` and
        ``dr8-slew-window`` in the pending list). Attempt 1 met range_high at slow with the
-       new loads but slowed the bias start and was reverted
-       (:doc:`failures/dco-t0-attempt-1`).
+       new loads but slowed the bias start, and attempt 2 reached 730 MHz at slow without
+       mismatch but lost the fine curve's linearity. Both were reverted
+       (:doc:`failures/dco-t0-attempt-1`, :doc:`failures/dco-t0-attempt-2`).
    * - DR-14
      - The bias's enable is the DCO's en, so every band change restarts the bias and
        the first 22 % of a band-search window at slow runs starved.

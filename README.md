@@ -69,13 +69,17 @@ cycle at slow lies 15 ps inside the lock window. The review traces that gap to t
 which is taken with the modulator idle, so that kp holds the dithered ring's offset
 (DR-23).
 
-Three repairs were built and run and are not in the product, each written down with its
+Four repairs were built and run and are not in the product, each written down with its
 figures. The loop repairs of the last review (preset with the modulator running, a gear
 that ends when the error stops falling, gains designed at N = 4, lock on the mean TDC
 word, the model's replay of the ten-cycle run, KLU) locked at typ and slow but missed the
 sign check at fast (`doc/failures/loop-fast-held-offset.rst`). A ring resized for wire
 loads of 0.2 fF/um met every met dco row at three corners but slowed the bias start so
-that the loop bench stopped (`doc/failures/dco-t0-attempt-1.rst`). A dco bench that sweeps
+that the loop bench stopped (`doc/failures/dco-t0-attempt-1.rst`). A second attempt took
+fine1's output inverters and fine2's restoring inverter out of the ring and reached
+0.96 ns at typ and 730 MHz at slow without mismatch, but fine2's unstarved buffers lost
+the fine curve's linearity and its mismatch runs did not finish
+(`doc/failures/dco-t0-attempt-2.rst`). A dco bench that sweeps
 the whole scope of the fine rows took about 37 CPU minutes a run, which the sign-off
 cannot afford (`doc/failures/dco-scope-cpu-time.rst`). The TDC's zero bin is 50 ps wide
 at slow and absent at fast and at two of the range crossings (`doc/blocks_corners.rst`).

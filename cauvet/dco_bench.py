@@ -70,7 +70,7 @@ def deck(title, sources, control, probes):
     lines.append("xdrive_bias_en bias_en bias_en_drive vdd vss sg13g2_buf_2")
     lines.append("xbias vdd vss bias_en vbn vbp bias")
 
-    lines += ["", "xdco vdd vss en " + " ".join(COARSE_LINES) + " " + " ".join(FINE_LINES) + " vbn vbp dco_out dco"]
+    lines += ["", "xdco vdd vss en " + " ".join(COARSE_LINES) + " " + " ".join(FINE_LINES) + " vbn vbp dco_out tap_fine1 tap_fine2 dco"]
 
     lines += ["", "* clock root and divider on dco_out"]
     lines.append("cwire_out dco_out vss 3f $ 30 um x 0.1 fF/um to outbuf")

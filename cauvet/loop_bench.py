@@ -41,6 +41,20 @@ FINE = [f"f1a_{k}" for k in range(8)] + [f"f1b_{k}" for k in range(8)] + [f"f2_{
 TDC = [f"q_{k}" for k in range(32)] + ["sign"]
 SAVES = ["ref", "fb", "dith_clk", "vdda#branch"] + FINE + BANDS
 
+# the retimed lines at each fine stage with their local complements, and the nodes of the stage's
+# tri-state buffers, for the margin from a line change to the stage's next edge
+STAGE_LINES = {
+    "fine1": [f"xmacro.{bank}_q_{k}" for bank in ("f1a", "f1b") for k in range(8)]
+    + [f"xmacro.xdco.xfine1.{bank}_{k}_n" for bank in ("f1a", "f1b") for k in range(8)],
+    "fine2": [f"xmacro.f2_q_{k}" for k in range(8)] + [f"xmacro.xdco.xfine2.f2_{k}_n" for k in range(8)],
+}
+STAGE_NODES = {
+    "fine1": [f"xmacro.xdco.xfine1.{node}" for node in ("ca_ramp", "cb_ramp", "mix_a", "mix_b")],
+    "fine2": ["xmacro.xdco.p1a", "xmacro.xdco.p1b", "xmacro.xdco.xfine2.mix"],
+}
+TRANSISTOR_SAVES = (SAVES + ["clk_out"] + [line for lines in STAGE_LINES.values() for line in lines]
+                    + [node for nodes in STAGE_NODES.values() for node in nodes])
+
 
 def decode_fine(levels):
     """Fine code from the 24 thermometer lines (f1a, f1b, f2 order)."""
@@ -98,6 +112,7 @@ def loop_deck(band, fine, ref_on, ref_start, stop, gains, dco_fit=None):
     lines += spice.netlist_lines()
     lines += [
         f'.include "{ROOT / "spice/dco.spice"}"',
+        f'.include "{ROOT / "spice/code_retime.spice"}"',
         f'.include "{ROOT / "spice/cauvet_analog.spice"}"',
         f'.include "{spice.STDCELLS}"',
         "",
@@ -166,7 +181,7 @@ def loop_deck(band, fine, ref_on, ref_start, stop, gains, dco_fit=None):
             f".nodeset v(xmacro.xdco.xfine1.ca_ramp)=0 v(xmacro.xdco.xfine1.cb_ramp)=0"
             f" v(xmacro.xdco.xfine2.mix)={vdd}",
         ]
-    saves = SAVES + (["clk_out"] if dco_fit is None else [])
+    saves = TRANSISTOR_SAVES if dco_fit is None else SAVES
     step = STEP if dco_fit is None else SETTLING_STEP
     lines += [
         "",
@@ -353,7 +368,7 @@ def analyse_settling(folder, plot=None, whole=False):
     whole of the 46-cycle run with every block on transistors."""
     run = "whole" if whole else "settling"
     setup = json.loads((folder / "loop.json").read_text())
-    data = spice.read_wrdata(folder / f"loop_{run}.dat", SAVES + (["clk_out"] if whole else []))
+    data = spice.read_wrdata(folder / f"loop_{run}.dat", TRANSISTOR_SAVES if whole else SAVES)
     ref = rising_edges(data, "ref")
     fb = rising_edges(data, "fb")
     ref = ref[ref > setup[f"{run}_ref_start"] + 0.5 * T_REF]
@@ -380,6 +395,7 @@ def analyse_settling(folder, plot=None, whole=False):
         window = (cycles[-LOCK_CYCLES] - 0.5 * T_REF, cycles[-1] + 0.5 * T_REF)
         power = measure.average_power(data["time"], data["vdda#branch"], setup["vdd"], *window)
         print(f"whole_power_mw = {power * 1e3:.4f}")
+        line_margins(data, setup["vdd"], prefix)
     np.savetxt(folder / f"{run}_phase_error.txt", np.column_stack([cycles, errors]))
 
     if plot:
@@ -409,7 +425,7 @@ def analyse_settling(folder, plot=None, whole=False):
 def analyse_transistor(folder):
     """Count, correction and power of the short run on transistors, started near lock, in folder."""
     setup = json.loads((folder / "loop.json").read_text())
-    data = spice.read_wrdata(folder / "loop_transistor.dat", SAVES + ["clk_out"])
+    data = spice.read_wrdata(folder / "loop_transistor.dat", TRANSISTOR_SAVES)
     vdd = setup["vdd"]
     ref = rising_edges(data, "ref")
     fb = rising_edges(data, "fb")
@@ -449,8 +465,23 @@ def analyse_transistor(folder):
     print(f"transistor_phase_error_ps = {float(np.mean(errors[-4:])) * 1e12:.2f}")
     # macro, code drivers and the buffers of the TDC outputs and dith_clk, all on vdda
     print(f"power_mw = {power * 1e3:.4f}")
+    line_margins(data, vdd)
     np.savetxt(folder / "transistor_phase_error.txt", np.column_stack([cycles, errors]))
     return count_ok and sign_ok
+
+
+def line_margins(data, vdd, prefix=""):
+    """Print each fine stage's worst margin from a change of its retimed lines to its next edge, over
+    the changes after the bias has settled."""
+    print(f"# code line margins in the lock band of N = {N}")
+    for stage in STAGE_LINES:
+        lines = {line: data[line] for line in STAGE_LINES[stage]}
+        nodes = {node: data[node] for node in STAGE_NODES[stage]}
+        margin, gap, count = measure.stage_margin(data["time"], lines, nodes, vdd, after=RELEASE + BIAS_SETTLED)
+        print(f"{prefix}{stage}_line_changes = {count}")
+        if count:
+            print(f"{prefix}{stage}_line_margin_ps = {margin * 1e12:.1f}")
+            print(f"{prefix}{stage}_change_to_edge_ps = {gap * 1e12:.1f}")
 
 
 def analyse(folder, plot=None):

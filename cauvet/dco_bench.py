@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from cauvet import spice
-from cauvet.measure import MeasureError, crossings, dco_figures, period_duty
+from cauvet.measure import MeasureError, crossings, dco_figures, period_duty, stage_margin
 
 BANDS = 16
 CODES = 64
@@ -19,10 +19,23 @@ CODE_WIRE = "2f"
 TARGET_PERIOD = 2e-9
 SETTLE = 0.15e-9
 
+# periods of the lock at N = 4, 5 and 6 from the 100 MHz reference
+LOCK_PERIODS = {4: 2.5e-9, 5: 2e-9, 6: 10e-9 / 6}
+
 COARSE_LINES = [f"c_{k}" for k in range(15)]
 FINE_LINES = [f"f1a_{k}" for k in range(8)] + [f"f1b_{k}" for k in range(8)] + [f"f2_{k}" for k in range(8)]
 LINES = ["en"] + COARSE_LINES + FINE_LINES
 PROBES = ["dco_out", "clk_out"]
+# the retimed lines of each fine stage with their local complements, and the nodes of its tri-state buffers
+STAGE_LINES = {
+    "fine1": [f"{bank}_q_{k}" for bank in ("f1a", "f1b") for k in range(8)]
+    + [f"xdco.xfine1.{bank}_{k}_n" for bank in ("f1a", "f1b") for k in range(8)],
+    "fine2": [f"f2_q_{k}" for k in range(8)] + [f"xdco.xfine2.f2_{k}_n" for k in range(8)],
+}
+STAGE_NODES = {
+    "fine1": [f"xdco.xfine1.{node}" for node in ("ca_ramp", "cb_ramp", "mix_a", "mix_b")],
+    "fine2": ["xdco.p1a", "xdco.p1b", "xdco.xfine2.mix"],
+}
 INTERPOLATOR_PROBES = ["xdco.xfine1.ca_ramp", "xdco.xfine1.cb_ramp", "xdco.xfine1.mix_a",
                        "xdco.p1a", "xdco.p1b", "xdco.xfine2.mix"]
 
@@ -46,13 +59,21 @@ def code_levels(code):
     return levels
 
 
-def deck(title, sources, control, probes):
+def retimed(line):
+    """The retimed line that a code line of the logic becomes at the dco."""
+    bank, index = line.rsplit("_", 1)
+    return f"{bank}_q_{index}"
+
+
+def deck(title, sources, control, probes, retime=False):
     supply = spice.vdd()
     lines = [f"* {title}"]
     lines += spice.header_lines()
     lines.append(f'.include "{spice.STDCELLS}"')
     lines += spice.netlist_lines()
     lines.append(f'.include "{spice.ROOT / "spice/dco.spice"}"')
+    if retime:
+        lines.append(f'.include "{spice.ROOT / "spice/code_retime.spice"}"')
     lines += ["", f"vdd vdd 0 {supply}", "vss vss 0 0"]
 
     # The lines only change while the ring is stopped or just after an edge of dco_out, so a source
@@ -70,7 +91,10 @@ def deck(title, sources, control, probes):
     lines.append("xdrive_bias_en bias_en bias_en_drive vdd vss sg13g2_buf_2")
     lines.append("xbias vdd vss bias_en vbn vbp bias")
 
-    lines += ["", "xdco vdd vss en " + " ".join(COARSE_LINES) + " " + " ".join(FINE_LINES) + " vbn vbp dco_out tap_fine1 tap_fine2 dco"]
+    fine = [retimed(line) for line in FINE_LINES] if retime else FINE_LINES
+    lines += ["", "xdco vdd vss en " + " ".join(COARSE_LINES) + " " + " ".join(fine) + " vbn vbp dco_out tap_fine1 tap_fine2 dco"]
+    if retime:
+        lines += ["xretime vdd vss rst_n tap_fine1 tap_fine2 " + " ".join(FINE_LINES + fine) + " code_retime"]
 
     lines += ["", "* clock root and divider on dco_out"]
     lines.append("cwire_out dco_out vss 3f $ 30 um x 0.1 fF/um to outbuf")
@@ -114,9 +138,9 @@ def run_paused(text, folder, name):
     return log
 
 
-def run_deck(name, sources, control, probes):
+def run_deck(name, sources, control, probes, retime=False):
     folder = spice.run_folder(f"dco/{name}")
-    text = deck(f"cauvet dco bench, {name}", sources, control, probes)
+    text = deck(f"cauvet dco bench, {name}", sources, control, probes, retime)
     if any(line.startswith("stop when") for line in control):
         log = run_paused(text, folder, name)
     else:
@@ -255,13 +279,13 @@ class Control:
         self.start(band)
         self.restarts.append((stopped, changed, f"start {band}"))
 
-    def run(self, name, probes, step=STEP):
+    def run(self, name, probes, step=STEP, retime=False):
         # every pause waits for at most half a period of band 15 at the slow corner
         stop = 1e-9 + 3e-9 * self.stops
         # the last wait lets clk_out follow the last edge, which the duty window needs
         self.wait(0.3e-9)
         lines = ["stop when time > 0.2n", f"tran {step:.3g} {stop:.6g} 0 {step:.3g}"] + self.lines + ["delete all"]
-        waves, log = run_deck(name, self.sources(), lines, probes)
+        waves, log = run_deck(name, self.sources(), lines, probes, retime)
 
         marks = {}
         for line in log.splitlines():
@@ -328,6 +352,73 @@ def sweep(band):
     waves, marks = control.run("sweep", PROBES)
     cycles = control.cycles(waves, marks, band)
     return np.array([second - first for first, second, _ in cycles]), waves, cycles
+
+
+def first_band(period, corner):
+    """The loop preset's first guess of the band for a period, before it checks codes 0 and 63."""
+    delay = CORNER_DELAY.get(corner, 1.0)
+    return int(np.clip(round((period - delay * T0_ESTIMATE) / (delay * COARSE_STEP_ESTIMATE) - 0.65), 0, BANDS - 1))
+
+
+def lock_band(table, period, first):
+    """Band whose codes 0 and 63 bracket period, found as the loop's preset finds it: one band at a
+    time from first, down while period lies below code 0 and up while it lies above code 63."""
+    table = np.asarray(table, dtype=float)
+    if table.shape != (BANDS, 2) or not np.all(np.isfinite(table)):
+        raise MeasureError(f"band table has shape {table.shape} or a non-finite period")
+    band, seen = int(first), set()
+    while band not in seen:
+        seen.add(band)
+        low, high = table[band]
+        if period < low and band > 0:
+            band -= 1
+        elif period > high and band < BANDS - 1:
+            band += 1
+        elif low <= period <= high:
+            return band
+        else:
+            break
+    raise MeasureError(f"no band brackets {period * 1e9:.3f} ns")
+
+
+def dither_codes(ends, period):
+    """Codes a loop locked at period visits, from a band's code 0 and code 63 periods: the nearest code
+    and its upper neighbour, and the crossing of eight codes nearest it, which moves fine1's lines."""
+    ends = np.asarray(ends, dtype=float)
+    if ends.shape != (2,) or not np.all(np.isfinite(ends)) or ends[1] <= ends[0]:
+        raise MeasureError(f"dither codes need rising code 0 and code 63 periods, not {ends!r}")
+    code = round(float((CODES - 1) * (period - ends[0]) / (ends[1] - ends[0])))
+    code = int(np.clip(code, 0, CODES - 2))
+    group = int(np.clip(8 * round(code / 8), 8, CODES - 8))
+    sequence = [code, code + 1, code, group - 1, group, group - 1]
+    return [value for k, value in enumerate(sequence) if k == 0 or value != sequence[k - 1]]
+
+
+def line_margins(band, codes):
+    """Worst margin from a change of each fine stage's retimed lines to that stage's next edge, as
+    {stage: (margin, time to the next edge, changes)}, with the codes of the logic changed as the loop
+    changes them: a while after a rising edge of dco_out, here at the falling edge that follows it."""
+    control = Control(band, codes[0])
+    control.start(band)
+    for k, code in enumerate(codes[1:]):
+        control.edges("fall")
+        control.set(**code_levels(code))
+        if not k:
+            control.mark("first change")
+        control.edges("rise", "fall")
+    control.edges("rise")
+    control.stop()
+    probes = ["dco_out"] + [probe for stage in STAGE_LINES for probe in STAGE_LINES[stage] + STAGE_NODES[stage]]
+    waves, marks = control.run(f"margins_band{band}", probes, retime=True)
+    supply = spice.vdd()
+    figures = {}
+    for stage in STAGE_LINES:
+        lines = {line: waves[line] for line in STAGE_LINES[stage]}
+        nodes = {node: waves[node] for node in STAGE_NODES[stage]}
+        figures[stage] = stage_margin(waves["time"], lines, nodes, supply, after=marks["first change"])
+        if figures[stage][2] == 0:
+            raise MeasureError(f"the codes {codes} moved no line of {stage} in band {band}")
+    return figures
 
 
 def duties(runs):
@@ -410,12 +501,28 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="dco tuning at one corner")
     parser.add_argument("--plot", help="write the tuning curves to this PNG")
     parser.add_argument("--replot", metavar="FOLDER", help="only plot the tables of a finished run in FOLDER")
+    parser.add_argument("--margins", action="store_true",
+                        help="only the code line margins in the lock bands of N = 4, 5 and 6, after run (a)")
     args = parser.parse_args(argv)
     if args.replot:
         replot(Path(args.replot), args.plot)
         return
 
     table, end_waves, end_cycles = band_ends()
+    if args.margins:
+        figures = {}
+        for n, period in LOCK_PERIODS.items():
+            band = lock_band(table, period, first_band(period, spice.corner()))
+            figures[f"lock_band_n{n}"] = band
+            for stage, (margin, gap, count) in line_margins(band, dither_codes(table[band], period)).items():
+                figures[f"{stage}_line_margin_ps_n{n}"] = margin * 1e12
+                figures[f"{stage}_change_to_edge_ps_n{n}"] = gap * 1e12
+                figures[f"{stage}_line_changes_n{n}"] = count
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        figures["cpu_s"] = usage.ru_utime + usage.ru_stime
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+        return
 
     # Only the band nearest 500 MHz is swept, because the fine stages see the same drive from cell 0's
     # mux in every band and that band is the operating point. The other bands take its shape.
@@ -430,6 +537,13 @@ def main(argv=None):
     figures["fine_step_ps"] = (periods[-1] - periods[0]) / (CODES - 1) * 1e12
     figures["sweep_band"] = target
     figures.update(slew_ratios(end_waves, end_cycles))
+
+    # code line margins in the swept band, with the loop's codes near the 500 MHz lock
+    codes = dither_codes(table[target], LOCK_PERIODS[5])
+    for stage, (margin, gap, count) in line_margins(target, codes).items():
+        figures[f"{stage}_line_margin_ps"] = margin * 1e12
+        figures[f"{stage}_change_to_edge_ps"] = gap * 1e12
+        figures[f"{stage}_line_changes"] = count
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_s"] = usage.ru_utime + usage.ru_stime
     for name, value in figures.items():

@@ -234,3 +234,65 @@ def test_duties_without_cycle_in_range():
     time, clk_out = waveform([1e-9, 2e-9, 3e-9])
     with pytest.raises(MeasureError, match="400 to 600 MHz"):
         dco_bench.duties([({"time": time, "clk_out": clk_out}, [(1e-9, 2e-9, "rise")])])
+
+
+# lock band and dither codes of the line margins
+
+def ladder(first=1.1e-9, coarse=200e-12, span=1.3):
+    code0 = first + coarse * np.arange(16)
+    return np.column_stack([code0, code0 + span * coarse])
+
+
+@pytest.mark.parametrize("start", [0, 15, 4])
+def test_lock_band_from_either_side(start):
+    # 2.0 ns lies in band 4 (1.9 to 2.16 ns) and band 3 (1.7 to 1.96 ns) is below it
+    assert dco_bench.lock_band(ladder(), 2.0e-9, start) == 4
+
+
+def test_lock_band_keeps_the_first_bracketing_band():
+    # 2.0 ns lies in bands 3 and 4 of a ladder with a span of 1.6 steps
+    table = ladder(span=1.6)
+    assert dco_bench.lock_band(table, 2.0e-9, 4) == 4
+    assert dco_bench.lock_band(table, 2.0e-9, 0) == 3
+
+
+def test_lock_band_gap_or_out_of_range():
+    with pytest.raises(MeasureError, match="no band brackets"):
+        dco_bench.lock_band(ladder(span=0.5), 2.05e-9, 4)
+    with pytest.raises(MeasureError, match="no band brackets"):
+        dco_bench.lock_band(ladder(), 0.5e-9, 7)
+    with pytest.raises(MeasureError, match="no band brackets"):
+        dco_bench.lock_band(ladder(), 9e-9, 7)
+    with pytest.raises(MeasureError, match="shape"):
+        dco_bench.lock_band(ladder()[:15], 2e-9, 4)
+
+
+def test_first_band_matches_preset_guess():
+    assert dco_bench.first_band(2e-9, "typ") == 4
+    assert dco_bench.first_band(2e-9, "slow") == 1
+    assert dco_bench.first_band(2e-9, "fast") == 9
+    assert dco_bench.first_band(0.1e-9, "typ") == 0
+    assert dco_bench.first_band(20e-9, "typ") == 15
+
+
+def test_dither_codes_known_answer():
+    # 2.0 ns lies 0.1/0.26 of the way from code 0 to code 63: code 24, group crossing 23 to 24
+    assert dco_bench.dither_codes([1.9e-9, 2.16e-9], 2.0e-9) == [24, 25, 24, 23, 24, 23]
+    # 2.1 ns gives code 48, whose own crossing is 47 to 48
+    assert dco_bench.dither_codes([1.9e-9, 2.16e-9], 2.1e-9) == [48, 49, 48, 47, 48, 47]
+
+
+def test_dither_codes_clipped_at_the_ends():
+    assert dco_bench.dither_codes([1.9e-9, 2.16e-9], 1.0e-9) == [0, 1, 0, 7, 8, 7]
+    assert dco_bench.dither_codes([1.9e-9, 2.16e-9], 3.0e-9) == [62, 63, 62, 55, 56, 55]
+
+
+@pytest.mark.parametrize("ends", [[2e-9], [2.1e-9, 2e-9], [2e-9, math.nan], np.ones(10) * 2e-9])
+def test_dither_codes_garbled(ends):
+    with pytest.raises(MeasureError):
+        dco_bench.dither_codes(ends, 2e-9)
+
+
+def test_retimed_line_names():
+    assert dco_bench.retimed("f1a_0") == "f1a_q_0"
+    assert dco_bench.retimed("f2_7") == "f2_q_7"

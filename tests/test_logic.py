@@ -67,3 +67,16 @@ def test_crossing_window_guard():
                for line in failures), failures
     assert f"crossing test: {len(failures)} failures" in log
     assert result.returncode != 0
+
+
+def test_crossing_retiming_capture_straddles_change():
+    # With the ring's rise 50 ps after dith_clk's instead of 150 ps before it, the fine1 flops
+    # take the lines before they change and the fine2 flops after, which the test must catch.
+    returncode, output = make(str(CROSSING_VVP.relative_to(ROOT)))
+    assert returncode == 0, output
+    result = subprocess.run(["vvp", "-n", str(CROSSING_VVP), "+divider=-50000"],
+                            cwd=ROOT, capture_output=True, text=True, timeout=300)
+    log = (result.stdout + result.stderr).splitlines()
+    failures = [line for line in log if line.startswith("FAIL")]
+    assert any("moved between the fine1 and fine2 captures" in line for line in failures), failures[:5]
+    assert result.returncode != 0

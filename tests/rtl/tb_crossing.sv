@@ -146,6 +146,69 @@ module tb_crossing;
     end
   end
 
+  // code retiming of the macro
+  // The ring rises a divider delay before each rising dith_clk edge and once between them.
+  // fine1's flops take the lines on the p1b edge that comes a fine2 delay before a rise of
+  // dco_out, and fine2's on that rise, so both must take the same word.
+  localparam longint FINE2 = 140_000;
+
+  longint     divider = 150_000;
+
+  logic       tap_fine1 = 1'b0;
+  logic       tap_fine2 = 1'b0;
+  logic [7:0] f1a_q;
+  logic [7:0] f1b_q;
+  logic [7:0] f2_q;
+  logic [7:0] f1a_taken;
+  logic [7:0] f2_taken;
+  int         retimed_checks;
+
+  task automatic ring_rises(input longint rise, input int own);
+    longint ring = dith_period / 2;
+    for (int k = 1; k <= 2; k++) begin
+      #(rise + k * ring - divider - FINE2 - $time);
+      if (generation != own)
+        return;
+      tap_fine1 = 1'b1;
+      #FINE2;
+      tap_fine2 = 1'b1;
+      #(ring / 2 - FINE2);
+      tap_fine1 = 1'b0;
+      #FINE2;
+      tap_fine2 = 1'b0;
+    end
+  endtask
+
+  always @(posedge dith_clk)
+    fork
+      ring_rises($time, generation);
+    join_none
+
+  always @(posedge tap_fine1) begin
+    f1a_q     <= f1a;
+    f1b_q     <= f1b;
+    f1a_taken = f1a;
+    f2_taken  = f2;
+  end
+
+  always @(posedge tap_fine2) begin : retimed
+    int code;
+    bit valid;
+    f2_q <= f2;
+    #1000;
+    if (rst_n === 1'b1 && writes > 0) begin
+      check(f1a === f1a_taken && f2 === f2_taken,
+            $sformatf("n=%0d the lines moved between the fine1 and fine2 captures at %0d fs", ratio, $time));
+      code = code_of(f1a_q, f2_q);
+      check(f1b_q === (f1a_q << 1 | 8'd1), $sformatf("n=%0d retimed f1b %b does not follow f1a %b", ratio, f1b_q, f1a_q));
+      valid = 1'b0;
+      for (int j = (writes > 4 ? writes - 4 : 0); j < writes; j++)
+        valid |= allowed(code, words[j]);
+      check(valid, $sformatf("n=%0d retimed code %0d at %0d fs is no word written lately", ratio, code, $time));
+      retimed_checks++;
+    end
+  end
+
   // codes may move on rising dith_clk edges only
   always @(f1a or f1b or f2)
     if (rst_n === 1'b1)
@@ -179,6 +242,7 @@ module tb_crossing;
     drive(0);
     writes = 0;
     window_checks = 0;
+    retimed_checks = 0;
     for (int j = 0; j < MAX_WRITES; j++)
       measured[j] = (j >= TIMED && j < WRITES);
     last_code = -1;
@@ -226,6 +290,8 @@ module tb_crossing;
         timed++;
     end
     check(timed == WRITES - TIMED, $sformatf("n=%0d phase %0.3f ps: %0d changes timed", n, phase, timed));
+    check(retimed_checks > 2 * (WRITES - TIMED),
+          $sformatf("n=%0d phase %0.3f ps: %0d retimed codes checked", n, phase, retimed_checks));
     $display("latency n=%0d phase_ps=%0.6f first_edge_ps=%0.3f change_ps=%0.3f", n, phase,
              first_edge[TIMED] / 1000.0, change[TIMED] / 1000.0);
   endtask
@@ -235,6 +301,7 @@ module tb_crossing;
   initial begin
     int on_write;
     void'($value$plusargs("guard=%d", guard));
+    void'($value$plusargs("divider=%d", divider));
     #1_000_000;
     rst_n = 1'b0;
     for (int n = 4; n <= 6; n++) begin

@@ -21,8 +21,10 @@ cvbp vbp vss 4f $ 40 um x 0.1 fF/um, rail along fine1 and fine2
 
 * clock taps for the code retiming
 * The p1a buffer is a dummy that keeps fine2's two inputs equally loaded.
-xtap_fine1 tap_fine1 p1b vdd vss sg13g2_buf_1
-xtap_balance tap_balance p1a vdd vss sg13g2_buf_1
-xtap_fine2 tap_fine2 dco_out vdd vss sg13g2_buf_1
+* One buf_4 a stage drives its flops' clocks: a buf_1 and a clock driver took 270 ps
+* at slow, more than band 0 leaves (doc/failures/code-line-attempt-1).
+xtap_fine1 tap_fine1 p1b vdd vss sg13g2_buf_4
+xtap_balance tap_balance p1a vdd vss sg13g2_buf_4
+xtap_fine2 tap_fine2 dco_out vdd vss sg13g2_buf_4
 
 .ends

@@ -47,6 +47,11 @@ Figures
    * - slew_ratio_fine1, slew_ratio_fine2
      - 20-80 % transition time of each interpolator's starved drive over the spacing of
        its two inputs (DR-8): fine1's ramp drivers, and fine2's mixing node
+   * - fine1_line_margin_ps, fine2_line_margin_ps and their change_to_edge and
+       line_changes figures
+     - margin from a change of the stage's retimed lines to its edges, in one more deck
+       of the swept band with the code retiming flops (:doc:`code_retime`); no row
+       judges them
 
 Full scope, not in the product
 ------------------------------

@@ -326,10 +326,12 @@ once more with the model.
      - Phase hits of up to 8 codes when a change meets an interpolator edge.
      - Each stage's lines change from one edge, timed from the ring so that they land
        while that stage carries no edge.
-     - The full-scope dco bench of commit ab00d3e printed the margins for the lock
-       bands of N = 4, 5 and 6 and found changes that meet fine1 and fine2 edges
-       (:doc:`failures/code-line-timing`). The retimed lines are not built yet
-       (``code-line-timing`` in the pending list).
+     - The fine lines are retimed in the macro by kit flops, fine1's clocked from p1b
+       and fine2's from dco_out (:doc:`code_retime`). The dco bench prints each stage's
+       margin in its swept band, ``python -m cauvet.dco_bench --margins`` in the lock
+       bands of N = 4, 5 and 6, and the loop bench in its own band at N = 5. At slow
+       fine1's lines still meet its ramps in band 0, the lock band of N = 6
+       (``code-line-timing`` in the pending list, :doc:`failures/code-line-attempt-2`).
    * - DR-26
      - The divider's "counts right at 900 MHz" at three corners came from a deck fixed
        to typ, run by no target, released at one safe phase and clocked from a kit
@@ -363,7 +365,9 @@ once more with the model.
      - DR-25's phase hits remain at 600 MHz and at slow.
      - Time the change from the ring, sized for band 0 at slow (a window of about
        165 ps).
-     - As DR-25.
+     - As DR-25. Each stage is clocked from the edge that has just left it, which gives
+       fine1 about 450 ps at slow in band 0 rather than 165 ps, but the kit flop's
+       path is longer than that.
    * - DR-30
      - Halving every step would double the loop bench's serial chain.
      - The CI budget.

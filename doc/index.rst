@@ -6,6 +6,7 @@ Cauvet
 
    blocks
    blocks_corners
+   code_retime
    dco_bench
    loop_bench
    model

@@ -100,6 +100,18 @@ prediction (``cauvet.model.simulate``) from the same first phase error, preset, 
 and fine step. The code is read from the code lines at dith_clk's falling edges, half a
 dith_clk cycle after they change.
 
+Code line margins
+-----------------
+
+The macro retimes the fine code lines with flops clocked from the ring
+(:doc:`code_retime`). The transistor run prints, for each fine stage, the number of
+changes of its retimed lines after the bias has settled (``fine1_line_changes``,
+``fine2_line_changes``) and, when there is one, the worst margin from a change to the
+stage's edges (``fine1_line_margin_ps``, ``fine2_line_margin_ps``) with the shortest time
+from a change to the stage's next edge. These figures are for N = 5 in the preset band
+only. A loop that dithers between two codes of one group of eight moves no fine1 line,
+and then prints no fine1 margin. No row judges them.
+
 Whole transistor run
 --------------------
 

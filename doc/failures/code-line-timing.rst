@@ -11,6 +11,9 @@ mixing node at slow for N = 6 (band 0, -132 ps). This is the case of DR-25 and D
 a time after dith_clk cannot keep clear of edges whose place in the cycle moves with the
 band and the corner.
 
-The fix is in the loop logic, not in the bench: each stage's lines must change from an
+The fix is in the product, not in the bench: each stage's lines must change from an
 edge of the ring chosen so that they land while that stage carries no edge, sized for band
-0 at slow. Until then the changes that meet an edge stand in the pending list.
+0 at slow. The macro now retimes the fine lines with kit flops clocked from the ring
+(:doc:`../code_retime`). Band 0 at slow is not yet clear
+(:doc:`code-line-attempt-1`, :doc:`code-line-attempt-2`), and it stands in the pending
+list.

@@ -105,3 +105,10 @@ and its dco runs 452 to 503 CPU s each (typ 473 to 475 s, slow 500 to 503 s, fas
 The ``.ci/run`` of commit 5b3b57d in a clean clone with an empty HOME ended SIGNOFF OPEN
 in 2,285 s (38.1 minutes) of wall time on 8 cores, alone on the machine after its first
 ten minutes.
+
+With the code retiming flops in the macro (:doc:`code_retime`), ``make loop`` at typ on
+commit 64d4f95 took 3,558 CPU s on a machine loaded by other runs (elapsed time of its
+quiet run 769 s, settling run 1,426 s, transistor run 2,169 s). The dco bench's extra
+deck of line margins took 118 CPU s at typ in band 4 in a hand run, and
+``python -m cauvet.dco_bench --margins`` (band ends and three margin decks) took 665,
+791 and 672 CPU s at typ, slow and fast.

@@ -30,6 +30,12 @@ Each tap drives its flops' clocks directly (100 um and 60 um of wire). A dummy
 part of the dco level, so the dco bench and the loop's preset measure the ring with
 the same loads as the macro.
 
+The taps load the ring. Band 0 at code 0 ran at 1,118.2 ps at typ, 1,604.0 ps (623.4 MHz)
+at slow and 801.2 ps at fast in the band ends of the ``--margins`` runs below (10 ps
+maximum step), against 1,092.7, 1,568.5 (637.6 MHz) and 781.7 ps without the taps in the
+hand runs of the stage edges (5 ps step). That takes about 14 MHz from range_high's
+margin at slow and adds to ``t0-budget``.
+
 Timing
 ------
 

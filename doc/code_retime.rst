@@ -200,6 +200,10 @@ lines land inside its next ramp edge. That stands in the pending list
 (:doc:`failures/code-line-attempt-2`). The CPU time of these runs was 665 s at typ, 791 s at slow and
 672 s at fast (band ends and three margin decks).
 
+``signoff sim signoff/cauvet.toml dco --corner typ --samples 2 -j 1`` on commit
+2537159 (schematic, mismatch samples 1 and 2, band 4 swept) printed fine1 margins of 303.5
+and 312.4 ps and fine2 margins of 303.1 and 301.8 ps.
+
 ``make loop`` at typ on commit 64d4f95 (the first attempt) locked (settling run phase
 error 10.94 ps, right count and sign in the transistor run, -0.129 codes a TDC step). Its
 transistor run held the lock code near 19.9 in band 4, so fine1's lines did not change,

@@ -201,7 +201,7 @@ lines land inside its next ramp edge. That stands in the pending list
 672 s at fast (band ends and three margin decks).
 
 ``signoff sim signoff/cauvet.toml dco --corner typ --samples 2 -j 1`` on commit
-2537159 (schematic, mismatch samples 1 and 2, band 4 swept) printed fine1 margins of 303.5
+c9f9e91 (schematic, mismatch samples 1 and 2, band 4 swept) printed fine1 margins of 303.5
 and 312.4 ps and fine2 margins of 303.1 and 301.8 ps.
 
 ``make loop`` at typ on commit 64d4f95 (the first attempt) locked (settling run phase

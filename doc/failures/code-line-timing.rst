@@ -13,4 +13,6 @@ band and the corner.
 
 The fix is in the loop logic, not in the bench: each stage's lines must change from an
 edge of the ring chosen so that they land while that stage carries no edge, sized for band
-0 at slow. Until then the changes that meet an edge stand in the pending list.
+0 at slow. Two retimings with kit flops clocked from the ring were built and kept out of
+the product (:doc:`code-line-attempt-1`, :doc:`code-line-attempt-2`). Until the fix lands
+the changes that meet an edge stand in the pending list.

@@ -283,7 +283,7 @@ class Control:
         return code_cycles(waves["time"], waves["dco_out"], spice.vdd() / 2, bounds)
 
 
-def band_ends():
+def band_ends(step=STEP):
     """Run (a): every band at codes 0 and 63, the band changed only with en low."""
     control = Control(0, 0)
     for band in range(BANDS):
@@ -293,7 +293,7 @@ def band_ends():
             control.start(band)
         control.change(CODES - 1)
     control.stop()
-    waves, marks = control.run("band_ends", PROBES + INTERPOLATOR_PROBES)
+    waves, marks = control.run("band_ends", PROBES + INTERPOLATOR_PROBES, step)
 
     table = np.zeros((BANDS, 2))
     cycles = []
@@ -318,14 +318,14 @@ def code_periods(band, codes, step=STEP):
     return {code: second - first for code, (first, second, _) in zip(codes, cycles)}
 
 
-def sweep(band):
+def sweep(band, step=STEP):
     """Run (b): all 64 codes in one band."""
     control = Control(band, 0)
     control.start(band)
     for code in range(1, CODES):
         control.change(code)
     control.stop()
-    waves, marks = control.run("sweep", PROBES)
+    waves, marks = control.run("sweep", PROBES, step)
     cycles = control.cycles(waves, marks, band)
     return np.array([second - first for first, second, _ in cycles]), waves, cycles
 
@@ -410,18 +410,22 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="dco tuning at one corner")
     parser.add_argument("--plot", help="write the tuning curves to this PNG")
     parser.add_argument("--replot", metavar="FOLDER", help="only plot the tables of a finished run in FOLDER")
+    parser.add_argument("--step", type=float, default=STEP * 1e12, help="maximum step of the transient in ps")
     args = parser.parse_args(argv)
+    if not (np.isfinite(args.step) and args.step > 0):
+        parser.error(f"the step must be positive, not {args.step}")
+    step = args.step * 1e-12
     if args.replot:
         replot(Path(args.replot), args.plot)
         return
 
-    table, end_waves, end_cycles = band_ends()
+    table, end_waves, end_cycles = band_ends(step)
 
     # Only the band nearest 500 MHz is swept, because the fine stages see the same drive from cell 0's
     # mux in every band and that band is the operating point. The other bands take its shape.
     middle = table.mean(axis=1)
     target = int(np.argmin(np.abs(middle - TARGET_PERIOD)))
-    periods, sweep_waves, sweep_cycles = sweep(target)
+    periods, sweep_waves, sweep_cycles = sweep(target, step)
 
     figures = dco_figures(table, {target: periods})
     figures["duty_min_pct"], figures["duty_max_pct"] = duties([(end_waves, end_cycles), (sweep_waves, sweep_cycles)])

@@ -500,6 +500,14 @@ def preset_and_quiet(folder, steps):
     return band, periods, fine, step, plant, gains, later, offset, delay
 
 
+def set_steps(step, settling_step):
+    """Maximum steps of the transistor and behavioural decks (s), for a step study."""
+    global STEP, SETTLING_STEP
+    if not (np.isfinite(step) and np.isfinite(settling_step) and step > 0 and settling_step > 0):
+        raise ValueError(f"steps must be positive, not {step!r} and {settling_step!r}")
+    STEP, SETTLING_STEP = float(step), float(settling_step)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="the loop at N = 5 by the specification's two runs")
     parser.add_argument("--plot", help="write the settling run's lock transient to this PNG")
@@ -507,7 +515,12 @@ def main(argv=None):
     parser.add_argument("--whole", action="store_true",
                         help="run the 46 cycles with every block on transistors instead of the two runs"
                              " (about 45 CPU minutes at typ)")
+    parser.add_argument("--step", type=float, default=STEP * 1e12,
+                        help="maximum step of the transistor decks in ps")
+    parser.add_argument("--settling-step", type=float, default=SETTLING_STEP * 1e12,
+                        help="maximum step of the behavioural decks in ps")
     args = parser.parse_args(argv)
+    set_steps(args.step * 1e-12, args.settling_step * 1e-12)
     if args.analyse:
         if args.whole:
             analyse_settling(Path(args.analyse), args.plot, whole=True)

@@ -15,10 +15,15 @@ CHAIN = 32
 # the skewed chain resets through its small devices, about 2.5 ns at typ, so the bench
 # runs at 6 ns rather than the reference's 10 ns to save time
 PERIOD = "6n"
+TRAN = "tran 10p $&tstop 0 10p"
 
 
-def deck_text(period, step, first, cycles, taps=None, high="1.2n"):
+def deck_text(period, step, first, cycles, taps=None, high="1.2n", max_step=None):
     text = DECK.read_text()
+    if max_step is not None:
+        if text.count(TRAN) != 1:
+            raise spice.SimulationError(f"{DECK} holds no single '{TRAN}' line")
+        text = text.replace(TRAN, f"tran {max_step} $&tstop 0 {max_step}")
     text = text.replace(".lib cornerMOSlv.lib mos_tt\n.temp 25\n", "\n".join(spice.header_lines()) + "\n")
     text = text.replace(".include sg13g2_stdcell.spice", f'.include "{spice.STDCELLS}"')
     for leaf in ("pfd", "tdc"):
@@ -46,8 +51,8 @@ def read_lines(log, key, width):
 
 
 def segment(args):
-    folder, step_ps, first_ps, cycles, period = args
-    text = deck_text(period, f"{step_ps}p", f"{first_ps}p", cycles)
+    folder, step_ps, first_ps, cycles, period, max_step_ps = args
+    text = deck_text(period, f"{step_ps}p", f"{first_ps}p", cycles, max_step=f"{max_step_ps}p")
     log = spice.run(text, folder, "tdc_sweep")
     if re.search(r"meas\S*\s.*fail|measure.*(error|out of interval)", log, re.I):
         raise spice.SimulationError(f"a .meas failed in {folder}")
@@ -58,7 +63,7 @@ def segment(args):
     return points, pulse
 
 
-def sweep(folder, step_ps, first_ps, cycles, jobs=1, period=PERIOD):
+def sweep(folder, step_ps, first_ps, cycles, jobs=1, period=PERIOD, max_step_ps=10.0):
     """The delay sweep split into jobs runs, one folder each; the pulse timing comes from the run holding zero delay."""
     per = -(-cycles // jobs)
     tasks = []
@@ -69,7 +74,7 @@ def sweep(folder, step_ps, first_ps, cycles, jobs=1, period=PERIOD):
             if jobs > 1:
                 part.mkdir(exist_ok=True)
                 shutil.copy(folder / ".spiceinit", part / ".spiceinit")
-            tasks.append((part, step_ps, first_ps + k * per * step_ps, count, period))
+            tasks.append((part, step_ps, first_ps + k * per * step_ps, count, period, max_step_ps))
     start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     with ProcessPoolExecutor(len(tasks)) as pool:
         parts = list(pool.map(segment, tasks))
@@ -127,7 +132,10 @@ def main():
     parser.add_argument("--cycles", type=int, default=181)
     parser.add_argument("--jobs", type=int, default=1, help="ngspice runs in parallel, one folder each")
     parser.add_argument("--capture", type=float, help="one capture point at this delay in ps instead of the sweep")
+    parser.add_argument("--max-step", type=float, default=10.0, help="maximum step of the transient in ps")
     args = parser.parse_args()
+    if not args.max_step > 0:
+        parser.error(f"the maximum step must be positive, not {args.max_step}")
     folder = spice.run_folder("tdc")
     if args.capture is not None:
         result = capture(folder, args.capture)
@@ -139,7 +147,7 @@ def main():
             for c, low, high in zip(result["count"], result["passed_at_clkb"], result["passed_at_clk"]))
         print(f"capture_ok = {int(ok)}")
         return 0 if ok else 1
-    figures, table, cpu = sweep(folder, args.step, args.first, args.cycles, args.jobs)
+    figures, table, cpu = sweep(folder, args.step, args.first, args.cycles, args.jobs, max_step_ps=args.max_step)
     np.savetxt(folder / "tdc_transfer.txt", table, fmt="%.1f %d %d", header="delay_ps count sign")
     for key, value in figures.items():
         print(f"{key} = {value:.4g}")

@@ -105,3 +105,12 @@ and its dco runs 452 to 503 CPU s each (typ 473 to 475 s, slow 500 to 503 s, fas
 The ``.ci/run`` of commit 5b3b57d in a clean clone with an empty HOME ended SIGNOFF OPEN
 in 2,285 s (38.1 minutes) of wall time on 8 cores, alone on the machine after its first
 ten minutes.
+
+The step study at typ (:doc:`step_study`, commit c0c41f3 on the schematic of 0dfff40) ran
+two benches at a time with a load of 9 to 12 on the 8 cores, so its CPU times are high.
+The loop bench took 2,873 CPU s at its own steps and 3,409 s with both steps halved
+(elapsed time in the ngspice logs: quiet run 449 and 590 s, settling run 1,311 s at
+100 ps and 1,420 s at 50 ps, ten-cycle run 1,086 and 1,414 s). The dco bench took 781 s
+at 10 ps and 1,322 s at 5 ps. The tdc bench's sweep from -300 to +300 ps in 10 ps delay
+steps took 1,519 s at 10 ps and 2,493 s at 5 ps, and its sweep from -80 to +80 ps in
+5 ps delay steps at 5 ps took 1,317 s.

@@ -295,8 +295,10 @@ once more with the model.
        of about a fine step.
      - A step study at typ that reruns each timing bench at half its step. A bench
        that takes another's figure runs at its step or measures it again at its own.
-     - Not built yet: the step study (``step-study`` in the pending list). The
-       full-scope dco bench halved its step on two bands (:doc:`dco_bench`).
+     - The step study at typ (:doc:`step_study`). The dco bench's figures hold at
+       10 ps and the loop's static phase error at 20 ps. The settling run's drift does
+       not, and the ten-cycle run at 10 ps started off its set error, so the study is
+       not finished (``step-study`` in the pending list).
    * - DR-23
      - The preset comes from a run with the modulator idle, while the dithered loop
        holds a mean code 0.5 to 0.7 codes away, so kp holds the phase about five TDC

@@ -9,6 +9,7 @@ Cauvet
    dco_bench
    loop_bench
    model
+   step_study
    cpu_time
    design_review
    failures/index

@@ -1,0 +1,423 @@
+Step study at typ
+=================
+
+The ring's simulated period depends on the simulator's maximum step, and the loop bench
+takes the DCO's periods, its fine step and the TDC's tau from the other benches. A timing
+figure holds at a maximum step where halving that step moves it by less than a tenth of
+its margin. This study reruns every timing bench at typ at its own maximum step and at
+half of it, and gives each figure at both steps with its margin.
+
+Every run is on the schematic (xschem netlists of ``make netlists``) of commit 0dfff40,
+with the step options of commit c0c41f3, which default to the benches' own steps, so the
+sign-off runs the same decks as before. No run has mismatch. The runs shared the
+machine with other designers' runs (a load of 9 to 12 on 8 cores), so their CPU times
+are high against runs made alone.
+
+Runs
+----
+
+Each command ran from the repository's root with ``SIGNOFF_DIR`` set to its own folder
+under ``build/runs``. ``--step`` and ``--settling-step`` of the loop bench set the
+maximum step of the transistor decks and of the behavioural decks (settling run) in ps.
+``--step`` of the dco bench sets its maximum step. ``--max-step`` of the tdc bench sets
+the transient's maximum step, and its ``--step`` is the delay sweep's step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Command (``build/venv/bin/python -m``)
+     - Maximum step
+     - CPU time
+   * - loop
+     - ``cauvet.loop_bench``
+     - 20 ps, settling run 100 ps (the bench's own)
+     - 2,873 s
+   * - loop
+     - ``cauvet.loop_bench --step 10 --settling-step 50``
+     - 10 ps, settling run 50 ps
+     - 3,409 s
+   * - dco
+     - ``cauvet.dco_bench``
+     - 10 ps (the bench's own)
+     - 781 s
+   * - dco
+     - ``cauvet.dco_bench --step 5``
+     - 5 ps
+     - 1,322 s
+   * - tdc
+     - ``cauvet.tdc_bench --first -300 --step 10 --cycles 61``
+     - 10 ps (the bench's own), 10 ps delay steps
+     - 1,519 s
+   * - tdc
+     - ``cauvet.tdc_bench --first -300 --step 10 --cycles 61 --max-step 5``
+     - 5 ps, 10 ps delay steps
+     - 2,493 s
+   * - tdc
+     - ``cauvet.tdc_bench --first -80 --step 5 --cycles 33 --max-step 5``
+     - 5 ps, 5 ps delay steps
+     - 1,317 s
+
+DCO bench
+---------
+
+The dco bench runs at 10 ps. Its rows are judged on the sign-off's runs with mismatch,
+while this study ran one run without mismatch at each step. That a sample with mismatch
+moves with the step as the nominal ring does is assumed and was not run. Band 4 is the
+swept band at both steps. The limits are those of ``signoff/cauvet.limits.toml``, and each
+margin is taken at the bench's own step. The fine curve's monotonicity is given by its
+smallest step, whose margin is the step itself.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 10 ps
+     - 5 ps
+     - Difference
+     - Limit
+     - Margin
+     - Under a tenth
+   * - period, band 4, codes 0 to 63
+     - 1,902.09 to 2,164.80 ps
+     - 1,899.45 to 2,161.85 ps
+     - -2.63 to -2.94 ps
+     - none
+     -
+     -
+   * - period, band 4, codes 23 and 24
+     - 1,997.82, 2,002.85 ps
+     - 1,995.07, 2,000.09 ps
+     - -2.75, -2.76 ps
+     - none
+     -
+     -
+   * - period, codes 0 and 63 of the 16 bands
+     -
+     -
+     - -1.02 to -7.16 ps (-0.09 to -0.17 %)
+     - none
+     -
+     -
+   * - ``fine_step_ps`` (band 4)
+     - 4.1700
+     - 4.1651
+     - -0.0049 ps
+     - none
+     -
+     -
+   * - largest change of one fine step, band 4
+     -
+     -
+     - 0.059 ps (code 41)
+     - none
+     -
+     -
+   * - ``fine_step_mean_max_ps`` (band 0)
+     - 4.1947
+     - 4.1900
+     - -0.0047 ps
+     - 8 ps
+     - 3.81 ps
+     - yes (0.38 ps)
+   * - ``fine_step_ratio_max`` (code 40)
+     - 1.4990
+     - 1.5078
+     - +0.0088
+     - 2
+     - 0.501
+     - yes (0.050)
+   * - smallest fine step, band 4 (code 8)
+     - 2.325 ps
+     - 2.311 ps
+     - -0.014 ps
+     - above 0
+     - 2.33 ps
+     - yes (0.23 ps)
+   * - ``fine_reversals``
+     - 0
+     - 0
+     -
+     - 0
+     -
+     -
+   * - ``fine_span_min_steps``
+     - 1.2832
+     - 1.2840
+     - +0.0007
+     - 1.2
+     - 0.083
+     - yes (0.008)
+   * - ``band_overlap_min_codes``
+     - 16
+     - 16
+     - 0
+     - 1
+     - 15
+     - yes
+   * - ``f_max_mhz`` (band 0, code 0)
+     - 916.21
+     - 917.07
+     - +0.86 MHz
+     - 600 MHz
+     - 316.2 MHz
+     - yes (31.6 MHz)
+   * - ``f_min_mhz`` (band 15, code 63)
+     - 227.75
+     - 228.12
+     - +0.37 MHz
+     - 400 MHz
+     - 172.2 MHz
+     - yes (17.2 MHz)
+   * - ``duty_min_pct``
+     - 48.861
+     - 48.851
+     - -0.010
+     - 45 (48 stretch)
+     - 3.86 (0.86)
+     - yes (0.086)
+   * - ``duty_max_pct``
+     - 49.366
+     - 49.363
+     - -0.003
+     - 55 (52 stretch)
+     - 5.63 (2.63)
+     - yes (0.26)
+
+Halving the step shortens every period by about 0.14 %, or 0.66 of a fine step at the
+lock codes, and moves the steps between codes by at most 0.06 ps. Every row of the dco
+bench holds at 10 ps. The periods have no row of their own. The loop bench takes them at
+the dco bench's 10 ps for its preset and then measures the period again on its own deck,
+so a common error of the bare ring's periods drops out of the preset. What it does take is
+the fine step, whose error at 10 ps is 0.1 %.
+
+TDC bench
+---------
+
+The tdc bench runs its transient at 10 ps and sweeps the delay in 10 ps steps from -900
+to +900 ps, about 51 CPU minutes at typ alone. The study cuts the sweep to -300 to
++300 ps, the range of the sweep that gave the model's tau at typ (18.8 ps), so tau is
+fitted here over counts 2 to about 16 and is not the whole sweep's figure. The zero bin was
+run once more from -80 to +80 ps in 5 ps delay steps at 5 ps, so that it is known to one
+5 ps delay step. The tau of that short sweep (18.01 ps, from counts 2 to 4) is not
+compared. The plan asks for tau of at most 25 ps at typ and a zero bin about one tau wide
+and centred. Only a zero bin's presence is checked (``make crossings``), so the width's
+margin is the width itself, and the centre has no limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 10 ps, 10 ps delays
+     - 5 ps, 10 ps delays
+     - 5 ps, 5 ps delays
+     - Limit
+     - Margin
+     - Under a tenth
+   * - ``tau_ps``
+     - 18.75
+     - 18.62
+     -
+     - 25 ps
+     - 6.25 ps
+     - yes (0.63 ps), -0.13 ps
+   * - ``offset_ps``
+     - 0.00
+     - -0.67
+     - -0.75
+     - none
+     -
+     -
+   * - ``inl_lsb``
+     - 0.80
+     - 0.85
+     -
+     - none
+     -
+     -
+   * - zero bin (``zero_low_ps`` to ``zero_high_ps``)
+     - -5 to +5 ps
+     - -5 to +5 ps
+     - -7.5 to +7.5 ps
+     - none
+     -
+     -
+   * - ``zero_width_ps``
+     - 10 ps
+     - 10 ps
+     - 15 ps
+     - above 0
+     - 10 ps
+     - no (1 ps), +5 ps from the delay step
+   * - ``zero_centre_ps``
+     - 0
+     - 0
+     - 0
+     - none
+     -
+     -
+   * - ``ref_to_up_ps``, ``fb_to_dn_ps`` at zero delay
+     - 85.50, 85.80
+     - 85.50, 85.70
+     - 85.50, 85.76
+     - none
+     -
+     -
+
+Tau moves by 0.13 ps when the maximum step is halved, so it holds at 10 ps. With 10 ps
+delays both maximum steps read zero at 0 alone and one count at -10 and +10 ps, so the
+maximum step does not move the zero bin at that resolution. With 5 ps delays the TDC
+reads zero at -5, 0 and +5 ps, so the bin is between 10 and 20 ps wide around a centre
+near 0, and the bench places its edges at -7.5 and +7.5 ps. The 5 ps change of the width
+is the delay step's, and it is larger than a tenth of the width. A sweep from -20 to +20 ps
+in 1 ps delay steps at 10 ps (41 cycles, about 17 CPU minutes at the rate above) would
+give the width to within a tenth. The model's plant table holds a bin 20 ps wide centred
+at +2.5 ps at typ, which these runs do not read.
+
+Loop bench
+----------
+
+The loop bench runs its transistor decks at 20 ps and its settling run at 100 ps. The
+half-step run halves both. Its preset search on the bare DCO stays at the dco bench's
+10 ps in both runs, and the quiet run measures the period again at the loop's own step,
+as the bench always does. The margins are those of the lock definition (each error within
++-150 ps, drift under 10 ps) and of the phase_error row (+-150 ps). The sign check asks
+only for a negative slope, so its margin is the slope itself. The drift after the
+correction is the straight-line slope of the ten-cycle run's last five errors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 20 ps
+     - 10 ps
+     - Difference
+     - Limit
+     - Margin
+     - Under a tenth
+   * - ``loop_period_ps`` (quiet run, preset's whole code 23)
+     - 1,998.210
+     - 1,990.264
+     - -7.95 ps (1.7 fine steps)
+     - none
+     -
+     -
+   * - ``preset_fine``
+     - 23.328
+     - 25.029
+     - +1.70 codes
+     - none
+     -
+     -
+   * - ``phase_error_ps`` (settling run)
+     - -25.16
+     - -29.27
+     - -4.11 ps
+     - +-150 ps
+     - 124.8 ps
+     - yes (12.5 ps)
+   * - ``worst_error_ps`` (settling run)
+     - 29.76
+     - 37.71
+     - +7.95 ps
+     - 150 ps
+     - 120.2 ps
+     - yes (12.0 ps)
+   * - ``drift_ps`` (settling run)
+     - 0.65
+     - 8.49
+     - +7.84 ps
+     - 10 ps
+     - 9.35 ps
+     - no (0.94 ps)
+   * - ``settling_locked``
+     - 1
+     - 1
+     -
+     -
+     -
+     -
+   * - first error of the ten-cycle run (94.0 ps set)
+     - 94.1
+     - 260.6
+     - +166.5 ps
+     - none
+     -
+     -
+   * - ``transistor_phase_error_ps``
+     - -59.05
+     - -6.82
+     - +52.2 ps
+     - +-150 ps
+     - 91.0 ps
+     - no (9.1 ps)
+   * - ``transistor_code_per_step``
+     - -0.1152
+     - -0.0744
+     - +0.041
+     - below 0
+     - 0.115
+     - no (0.012)
+   * - drift after the correction (ps a cycle)
+     - -14.1
+     - -25.2
+     - -11.1
+     - none
+     -
+     -
+   * - ``transistor_count_ok``, ``transistor_sign_ok``, ``locked``
+     - 1, 1, 1
+     - 1, 1, 1
+     -
+     -
+     -
+     -
+   * - ``power_mw`` (ten-cycle run)
+     - 1.0705
+     - 1.0741
+     - +0.0036 mW
+     - 8 mW
+     - 6.93 mW
+     - yes (0.69 mW)
+
+The ten-cycle errors ran 94.1, 72.8, 51.5, 24.9, -1.8, -22.3, -38.8, -51.8, -66.7 and
+-78.9 ps at 20 ps, and 260.6, 244.4, 206.0, 148.4, 102.4, 62.8, 28.6, 1.5, -16.9 and
+-40.5 ps at 10 ps.
+
+At 10 ps the loop deck's ring runs 7.9 ps a period faster than at 20 ps, and 7.1 ps
+faster than the bare DCO at the same code and the same step (1,997.358 ps), so the preset
+moved by 1.7 codes. The settling run, whose behavioural DCO follows the loop deck's period,
+starts from the same frequency in both runs (1,998.87 and 1,998.80 ps at the preset) and
+ends at the same phase (-24.8 and -24.3 ps over the last ten cycles). At 50 ps it swings further
+on the way (down to -37.7 ps at cycle 18) and recovers slowly, so its drift over the
+last 32 cycles rises from 0.65 to 8.49 ps. The static phase error holds at the bench's
+steps, but the lock verdict's drift does not. This run cannot tell the settling run's
+own step from the preset's fraction (0.33 against 0.03, which changes the modulator's
+pattern), because both changed together.
+
+The ten-cycle runs cannot be compared. The bench places the ten-cycle run from the quiet
+run's feedback edges, and the quiet run holds the bare preset's whole code (23) while the
+ten-cycle run holds the corrected preset's whole code until the reference starts. At
+20 ps the correction stayed inside code 23 (23.51 to 23.33), and the first error came out
+at the 94.0 ps set. At 10 ps it moved to code 25, the ring ran 2 codes slower for the
+18 periods before the first comparison, and the first error came 166.5 ps late, at
+260.6 ps. Its phase error, slope and drift after the correction therefore follow a
+different start as well as a different step. The count and the sign are right at both
+steps.
+
+What is left
+------------
+
+Every figure of the dco bench holds at its own 10 ps step, and so does the TDC's tau over
+the cut sweep. The zero bin's width needs a finer delay sweep, and the whole tdc sweep
+from -900 to +900 ps was not run at 5 ps. The loop bench's static phase
+error holds at 20 ps, but the settling run's drift does not, and the ten-cycle run gives no
+comparison. A run of the loop bench at 5 ps (settling run 25 ps) is needed to show whether
+10 ps holds. One halving took 1.31 times the elapsed time on the transistor decks and
+1.08 times on the settling run (:doc:`cpu_time`), so that run would take about 4,300 CPU s with the machine shared,
+and the bench at 10 ps already takes 3,409 s, over the 55 minutes that the sign-off
+gives the loop bench. Before the ten-cycle run can be compared across steps, it must start
+from the code that its quiet run held, or be placed from a quiet run at the corrected
+preset. That is a change of the loop bench and was not made here. ``make loop-whole``
+was not run at 10 ps, because it would take about an hour of CPU at typ. Nothing was
+run at slow or fast, and nothing with mismatch.

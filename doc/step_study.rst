@@ -269,10 +269,14 @@ delays both maximum steps read zero at 0 alone and one count at -10 and +10 ps, 
 maximum step does not move the zero bin at that resolution. With 5 ps delays the TDC
 reads zero at -5, 0 and +5 ps, so the bin is between 10 and 20 ps wide around a centre
 near 0, and the bench places its edges at -7.5 and +7.5 ps. The 5 ps change of the width
-is the delay step's, and it is larger than a tenth of the width. A sweep from -20 to +20 ps
-in 1 ps delay steps at 10 ps (41 cycles, about 17 CPU minutes at the rate above) would
-give the width to within a tenth. The model's plant table holds a bin 20 ps wide centred
-at +2.5 ps at typ, which these runs do not read.
+is the delay step's, and it is larger than a tenth of the width. A sweep from -15 to
++15 ps in 1 ps delay steps at 10 ps (``cauvet.tdc_bench --first -15 --step 1 --cycles 31
+--jobs 2``, about 7 minutes for each of its two runs) reads zero from -9 to +9 ps and one
+count at -10 and +10 ps, a bin of 19 ps centred at 0 to within 1 ps. The bench stopped on
+its tau fit, which that sweep cannot give (no count over 1), and the zero bin was read from
+its ngspice logs with ``cauvet.measure.tdc_zero_bin``. Both 5 ps runs agree with that bin,
+but the 1 ps sweep was not run at 5 ps. The model's plant table holds a bin 20 ps wide
+centred at +2.5 ps at typ.
 
 Loop bench
 ----------
@@ -409,7 +413,7 @@ What is left
 ------------
 
 Every figure of the dco bench holds at its own 10 ps step, and so does the TDC's tau over
-the cut sweep. The zero bin's width needs a finer delay sweep, and the whole tdc sweep
+the cut sweep. The zero bin is 19 ps wide at 1 ps delays, not rerun at 5 ps, and the whole tdc sweep
 from -900 to +900 ps was not run at 5 ps. The loop bench's static phase
 error holds at 20 ps, but the settling run's drift does not, and the ten-cycle run gives no
 comparison. A run of the loop bench at 5 ps (settling run 25 ps) is needed to show whether

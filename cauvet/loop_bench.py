@@ -31,6 +31,16 @@ PRESET_BITS = 10
 # the bias settles in about 25 ns after en at typ and 35 ns at slow
 QUIET_LENGTH = 56e-9
 BIAS_SETTLED = 36e-9
+# the quiet run's reference starts here, so that the preset lands and the modulator dithers
+# before the bias has settled, with kp = ki = 0 so that the code stays on the preset
+QUIET_REF_START = RELEASE + 16e-9
+# the ten-cycle run's drift is fitted over the cycles after the correction's first writes land
+DRIFT_FIRST = 3
+# the model's predicted slope agrees with the measured one within this share of the larger
+SLOPE_TOLERANCE = 0.25
+# the word written after a comparison reaches the code 1.3 to 1.7 reference periods after it
+# at N = 5, so the code held from 1.5 to 2.5 periods after a comparison is that comparison's
+HELD_WINDOW = (1.5, 2.5)
 VVP = ROOT / "build/logic/loop_cosim.vvp"
 # ngspice lowercases the strings of a .model line, so the logic is copied into each run
 # folder and named there in lower case (a clone under mktemp's mixed-case folder lost it)
@@ -39,7 +49,7 @@ VVP_NAME = "loop_cosim.vvp"
 BANDS = [f"c_{k}" for k in range(15)]
 FINE = [f"f1a_{k}" for k in range(8)] + [f"f1b_{k}" for k in range(8)] + [f"f2_{k}" for k in range(8)]
 TDC = [f"q_{k}" for k in range(32)] + ["sign"]
-SAVES = ["ref", "fb", "dith_clk", "vdda#branch"] + FINE + BANDS
+SAVES = ["ref", "fb", "dith_clk", "vdda#branch"] + FINE + BANDS + TDC
 
 
 def decode_fine(levels):
@@ -49,6 +59,91 @@ def decode_fine(levels):
         raise ValueError(f"expected {len(FINE)} code lines of 0 or 1, got {levels!r}")
     f1a, f2 = levels[:8], levels[16:]
     return 8 * int(sum(f1a)) + int(sum(f2))
+
+
+def decode_tdc(levels):
+    """Signed TDC word from the 32 q lines and sign, as the logic counts them."""
+    levels = list(levels)
+    if len(levels) != len(TDC) or any(level not in (0, 1) for level in levels):
+        raise ValueError(f"expected {len(TDC)} TDC lines of 0 or 1, got {levels!r}")
+    count = int(sum(levels[:32]))
+    return count if levels[32] else -count
+
+
+def tdc_words(data, vdd, times):
+    """TDC words read from the q lines and sign at the given times (s)."""
+    levels = np.vstack([np.interp(times, data["time"], data[n]) > vdd / 2 for n in TDC]).T
+    return np.array([decode_tdc(row) for row in levels], dtype=int)
+
+
+def falls_after(edges, falls):
+    """The first falling edge after each edge, where the filter takes that comparison's word."""
+    falls = np.asarray(falls, dtype=float)
+    index = np.searchsorted(falls, edges, side="right")
+    if np.any(index >= falls.size):
+        raise SimulationError("a comparison has no falling reference edge after it in the record")
+    return falls[index]
+
+
+def dithered_period(rises, samples, codes, whole, slope):
+    """Period (s) at the whole code of a ring whose code dithers, from its dith_clk rising edges.
+
+    Each interval between rising edges is two periods at the code read at the falling edge
+    inside it, slope (s a code) apart for each code above whole.
+    """
+    rises = measure._edges("dith_clk rising edges", rises, 3)
+    samples = np.asarray(samples, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    if samples.shape != codes.shape:
+        raise ValueError("samples and codes differ in length")
+    inside = np.searchsorted(samples, rises[:-1], side="right")
+    if np.any(inside >= samples.size) or np.any(samples[np.minimum(inside, samples.size - 1)] >= rises[1:]):
+        raise ValueError("an interval between dith_clk edges has no code sample inside it")
+    periods = np.diff(rises) / 2 - slope * (codes[inside] - whole)
+    return float(np.mean(periods))
+
+
+def placement_shift(quiet_land, run_land, edge, quiet_offset, run_offset):
+    """Delay (s) of a run's feedback edge near time edge against the quiet run's edge there.
+
+    Both runs hold the preset's whole code until their preset lands (at quiet_land and
+    run_land), and then run quiet_offset and run_offset (s) over the whole code's period.
+    """
+    values = (quiet_land, run_land, edge, quiet_offset, run_offset)
+    if not all(np.isfinite(values)):
+        raise ValueError(f"placement figures must be finite, not {values!r}")
+    extra = max(0.0, edge - run_land) * run_offset - max(0.0, edge - quiet_land) * quiet_offset
+    return extra / T_TARGET
+
+
+def correction_drift(errors, first=DRIFT_FIRST):
+    """Slope (s a cycle) of the phase errors from cycle first on, after the correction has landed."""
+    errors = np.asarray(errors, dtype=float)[first:]
+    if errors.size < 3 or not np.all(np.isfinite(errors)):
+        raise measure.MeasureError(f"{errors.size} finite errors after cycle {first}, at least 3 needed")
+    return float(np.polyfit(np.arange(errors.size, dtype=float), errors, 1)[0])
+
+
+def held_slope(errors, cycles, samples, codes, end):
+    """Slope (codes a second) of the mean code held over HELD_WINDOW after each comparison against its error.
+
+    Comparisons whose window runs past the record's end are left out.
+    """
+    first, last = HELD_WINDOW
+    held = [codes[(samples > cycle + first * T_REF) & (samples < cycle + last * T_REF)] for cycle in cycles]
+    judged = [k for k, values in enumerate(held) if values.size > 0 and cycles[k] + last * T_REF <= end]
+    return measure.code_response(np.asarray(errors)[judged], [float(np.mean(held[k])) for k in judged])
+
+
+def slopes_agree(measured, predicted, tolerance=SLOPE_TOLERANCE):
+    """Whether two slopes agree within tolerance of the larger magnitude, with the same sign."""
+    for name, value in (("measured", measured), ("predicted", predicted)):
+        if isinstance(value, bool) or not isinstance(value, (int, float, np.floating)) or not np.isfinite(value):
+            raise ValueError(f"the {name} slope must be a finite number, not {value!r}")
+    larger = max(abs(measured), abs(predicted))
+    if larger == 0:
+        raise ValueError("both slopes are zero")
+    return bool(measured * predicted > 0 and abs(measured - predicted) <= tolerance * larger)
 
 
 def preset_word(code):
@@ -87,10 +182,11 @@ def fine_step(periods):
     return (periods[codes[-1]] - periods[codes[0]]) / (codes[-1] - codes[0])
 
 
-def loop_deck(band, fine, ref_on, ref_start, stop, gains, dco_fit=None):
+def loop_deck(band, fine, ref_on, ref_start, stop, gains, dco_fit=None, klu=True):
     """The loop deck: the whole macro on transistors, or with dco_fit the behavioural DCO and dividers.
 
     dco_fit is (t0, slope): the behavioural DCO's period is t0 + slope * code (s) in the preset band.
+    Without klu the deck runs on ngspice's sparse solver.
     """
     vdd = spice.vdd()
     lines = ["cauvet transistor loop" if dco_fit is None else "cauvet loop on a behavioural DCO and dividers"]
@@ -172,6 +268,7 @@ def loop_deck(band, fine, ref_on, ref_start, stop, gains, dco_fit=None):
         "",
         ".control",
         "set num_threads=1",
+    ] + (["option klu"] if klu else []) + [
         "save " + " ".join(saves),
         f"tran {step:.3e} {stop:.6e} 0 {step:.3e}",
         "rusage all",
@@ -231,11 +328,11 @@ def logic_started(log, band, fine, gains):
         raise SimulationError(f"the logic did not start with its presets: expected {expected!r}, got {lines!r}")
 
 
-def run_loop(folder, name, band, fine, ref_on, ref_start, stop, gains, dco_fit=None):
+def run_loop(folder, name, band, fine, ref_on, ref_start, stop, gains, dco_fit=None, klu=True):
     if not VVP.exists():
         raise SimulationError(f"missing {VVP}: run make logic")
     shutil.copy(VVP, Path(folder) / VVP_NAME)
-    deck, saves = loop_deck(band, fine, ref_on, ref_start, stop, gains, dco_fit)
+    deck, saves = loop_deck(band, fine, ref_on, ref_start, stop, gains, dco_fit, klu)
     log = spice.run(deck, folder, name)
     logic_started(log, band, fine, gains)
     (folder / "loop.dat").rename(folder / f"{name}.dat")
@@ -360,8 +457,11 @@ def analyse_settling(folder, plot=None, whole=False):
     errors = measure.edge_errors(ref, fb, end=data["time"][-1])
     if errors.size < LOCK_CYCLES + 1:
         raise SimulationError(f"only {errors.size} comparisons in the {run} run")
-    verdict = measure.lock(errors)
+    from cauvet import model
     cycles = ref[:errors.size]
+    falls = measure.crossings(data["time"], data["ref"], setup["vdd"] / 2, "fall")
+    words = tdc_words(data, setup["vdd"], falls_after(cycles, falls))
+    verdict = model.lock(errors, words)
 
     # the whole run's figures carry its name, so that they are never read as the bench's
     prefix = "whole_" if whole else ""
@@ -373,6 +473,7 @@ def analyse_settling(folder, plot=None, whole=False):
     print(f"{prefix}worst_error_ps = {verdict['worst'] * 1e12:.2f}")
     print(f"{prefix}drift_ps = {verdict['drift'] * 1e12:.2f}")
     print(f"{prefix}slips = {verdict['slips']}")
+    print(f"{prefix}mean_word = {verdict['mean_word']:.3f}")
     print(f"{prefix}cycles = {errors.size}")
     print(f"{prefix or 'settling_'}locked = {int(verdict['locked'])}")
     print(f"{prefix}phase_error_ps = {verdict['phase_error'] * 1e12:.2f}")
@@ -380,10 +481,10 @@ def analyse_settling(folder, plot=None, whole=False):
         window = (cycles[-LOCK_CYCLES] - 0.5 * T_REF, cycles[-1] + 0.5 * T_REF)
         power = measure.average_power(data["time"], data["vdda#branch"], setup["vdd"], *window)
         print(f"whole_power_mw = {power * 1e3:.4f}")
-    np.savetxt(folder / f"{run}_phase_error.txt", np.column_stack([cycles, errors]))
+    np.savetxt(folder / f"{run}_phase_error.txt", np.column_stack([cycles, errors, words]))
 
     if plot:
-        from cauvet import model, plots
+        from cauvet import plots
 
         samples, codes = read_codes(data, setup["vdd"])
         # the model starts from the run's first error and preset, and locks on the run's mean code
@@ -427,13 +528,31 @@ def analyse_transistor(folder):
     counts = measure.edges_between(owned, rising_edges(data, "clk_out"))
     count_ok = bool(owned.size == SHORT_CYCLES and np.all(counts == N))
 
-    # the right sign: the code held over the cycle after each comparison falls as the error
-    # rises; cycles whose following cycle runs past the record are left out
+    # the right sign: the code held over the cycle after each comparison falls as the error rises
     samples, codes = read_codes(data, vdd)
-    held = [codes[(samples > cycle + 0.5 * T_REF) & (samples < cycle + 1.5 * T_REF)] for cycle in cycles]
-    judged = [k for k, values in enumerate(held) if values.size > 0 and cycles[k] + 1.5 * T_REF <= data["time"][-1]]
-    slope = measure.code_response(errors[judged], [float(np.mean(held[k])) for k in judged])
+    end = data["time"][-1]
+    slope = held_slope(errors, cycles, samples, codes, end)
     sign_ok = slope < 0
+
+    # the model replays the run's own TDC words through the filter, the crossing and the modulator
+    from cauvet import model
+    falls = measure.crossings(data["time"], data["ref"], vdd / 2, "fall")
+    release = falls[falls > setup["transistor_ref_start"]][0]
+    sampled = falls_after(cycles, falls)
+    words = tdc_words(data, vdd, sampled)
+    dith = rising_edges(data, "dith_clk")
+    writes = np.concatenate([[release], sampled[sampled < end]])
+    replayed = model.replay(words, writes, dith, setup["kp"], setup["ki"], setup["gear"], setup["fine"])
+    before = np.searchsorted(dith, samples, side="right") - 1
+    predicted = np.where(before >= 0, replayed[np.maximum(before, 0)], int(np.floor(setup["fine"])))
+    predicted_slope = held_slope(errors, cycles, samples, predicted, end)
+    after_release = samples > release
+    matched = float(np.mean(predicted[after_release] == codes[after_release]))
+    drift = correction_drift(errors)
+
+    # the code at which the phase would stand still, from the drift and the mean code over the same cycles
+    span = (samples > cycles[DRIFT_FIRST]) & (samples < cycles[-1])
+    lock_code = float(np.mean(codes[span])) - drift / (N * setup["fine_step"])
 
     # power over the cycles after the correction's first two
     window = (cycles[2] - 0.5 * T_REF, cycles[-1] + 0.5 * T_REF)
@@ -443,9 +562,15 @@ def analyse_transistor(folder):
     print(f"transistor_errors_ps = {' '.join(f'{e * 1e12:.1f}' for e in errors)}")
     print(f"transistor_edges_per_feedback = {' '.join(str(int(c)) for c in counts)}")
     print(f"transistor_count_ok = {int(count_ok)}")
-    from cauvet import model
-    print(f"transistor_code_per_step = {slope * model.PLANTS[setup['corner']].tau:.4f}")
+    tau = model.PLANTS[setup["corner"]].tau
+    print(f"transistor_words = {' '.join(str(int(w)) for w in words)}")
+    print(f"transistor_code_per_step = {slope * tau:.4f}")
+    print(f"transistor_code_per_step_model = {predicted_slope * tau:.4f}")
+    print(f"transistor_slope_agrees = {int(slopes_agree(slope, predicted_slope))}")
+    print(f"transistor_codes_replayed = {matched:.3f}")
     print(f"transistor_sign_ok = {int(sign_ok)}")
+    print(f"transistor_drift_ps_per_cycle = {drift * 1e12:.2f}")
+    print(f"transistor_preset_error_codes = {setup['fine'] - lock_code:.3f}")
     print(f"transistor_phase_error_ps = {float(np.mean(errors[-4:])) * 1e12:.2f}")
     # macro, code drivers and the buffers of the TDC outputs and dith_clk, all on vdda
     print(f"power_mw = {power * 1e3:.4f}")
@@ -461,13 +586,12 @@ def analyse(folder, plot=None):
 
 def preset_and_quiet(folder, steps):
     """Steps 1 and 2 of both benches: the preset from this corner's DCO, corrected by the transistor
-    loop's period with the reference held low, the gains, that run's feedback edges and the
-    reference path's delay."""
+    loop's period with the modulator running, the gains and the reference path's delay."""
     from cauvet import model
 
     print(f"step 1 of {steps}: preset codes from the DCO", flush=True)
     band, periods = preset_codes()
-    fine = fractional_code(periods, T_TARGET)
+    bare = fractional_code(periods, T_TARGET)
     step = fine_step(periods)
     plant = model.PLANTS[spice.corner()]
     gains = model.loop_defaults(plant.tau, step, N)
@@ -479,35 +603,101 @@ def preset_and_quiet(folder, steps):
     print(f"ki_register = {gains['ki']}")
     print(f"gear_cycles = {gains['gear']}")
 
-    # feedback edges with the reference held low, at the preset's whole code
-    print(f"step 2 of {steps}: the transistor loop with the reference held low", flush=True)
-    quiet = run_loop(folder, "loop_quiet", band, fine, False, 0.0, RELEASE + QUIET_LENGTH, gains)
-    later, settled = quiet_edges(quiet, "the transistor loop")
+    # the reference runs and kp = ki = 0, so the code dithers around the bare preset
+    print(f"step 2 of {steps}: the transistor loop with the modulator running and kp = ki = 0", flush=True)
+    data = run_loop(folder, "loop_quiet", band, bare, True, QUIET_REF_START, RELEASE + QUIET_LENGTH,
+                    dict(gains, kp=0, ki=0))
+    quiet = quiet_figures(data, periods, bare, "the transistor loop")
 
-    # the whole deck's period at the preset's whole code corrects the bare DCO's preset
-    whole = int(np.floor(fine))
-    loop_period = float(settled[-1] - settled[0]) / (2 * (settled.size - 1))
-    offset = loop_period - periods[whole]
-    print(f"preset_fine_bare = {fine:.4f}")
+    # the whole deck's period at the bare preset moves the preset and the behavioural fit
+    loop_period = quiet["whole_period"] + quiet["quiet_offset"]
+    offset = loop_period - T_TARGET
+    print(f"preset_fine_bare = {bare:.4f}")
     print(f"loop_period_ps = {loop_period * 1e12:.3f}")
-    print(f"bare_period_ps = {periods[whole] * 1e12:.3f}")
+    print(f"quiet_release_ns = {quiet['release'] * 1e9:.3f}")
     if abs(offset) > 5 * step:
         raise SimulationError(f"the loop deck's period is {offset * 1e12:.1f} ps off the bare DCO's at the same"
                               f" code, more than five fine steps")
-    fine = float(np.clip(fine - offset / step, 0.0, 63.999))
+    fine = float(np.clip(bare - offset / step, 0.0, 63.999))
     print(f"preset_fine = {fine:.4f}")
+    t0, slope = fit_dco(periods)
+    quiet["fit_offset"] = loop_period - (t0 + slope * bare)
+    quiet["run_offset"] = T_TARGET - quiet["whole_period"]
     delay = reference_delay(folder)
-    return band, periods, fine, step, plant, gains, later, offset, delay
+    return band, periods, fine, step, plant, gains, quiet, delay
+
+
+def quiet_figures(data, periods, bare, what):
+    """Feedback edges, release, landing and the whole code's period of a quiet run with the modulator running."""
+    vdd = spice.vdd()
+    later, settled = quiet_edges(data, what)
+    whole = int(np.floor(bare))
+    if whole + 1 not in periods:
+        raise SimulationError(f"code {whole + 1} above the preset was not measured")
+    step = periods[whole + 1] - periods[whole]
+    falls = measure.crossings(data["time"], data["ref"], vdd / 2, "fall")
+    falls = falls[falls > RELEASE + 100e-12]
+    if falls.size == 0:
+        raise SimulationError(f"{what} gave no falling reference edge after reset")
+    dith = rising_edges(data, "dith_clk")
+    after = np.searchsorted(dith, falls[0], side="right") + 2
+    if after >= dith.size or dith[after] >= settled[0]:
+        raise SimulationError(f"the preset of {what} did not land before the bias settled")
+    samples, codes = read_codes(data, vdd)
+    return dict(later=later, dith=dith, release=float(falls[0]), land=float(dith[after]),
+                whole_period=dithered_period(settled, samples, codes, whole, step),
+                quiet_offset=step * (bare - whole))
+
+
+def place_reference(quiet, edge, error, delay):
+    """Reference start (s) whose comparison at the quiet run's feedback edge edge sees error, and
+    the expected shift (s) of that edge in the run against the quiet run."""
+    shift = 0.0
+    for _ in range(3):
+        start = edge + shift - T_REF - error - delay
+        release = start + delay + 0.5 * T_REF
+        index = np.searchsorted(quiet["dith"], release, side="right") + 2
+        if index >= quiet["dith"].size:
+            raise SimulationError("the run's release lies past the quiet run's dith_clk edges")
+        shift = placement_shift(quiet["land"], quiet["dith"][index], edge, quiet["quiet_offset"], quiet["run_offset"])
+    return edge + shift - T_REF - error - delay, shift
+
+
+def sparse_check(folder):
+    """Rerun a finished bench's quiet deck on the sparse solver and compare its feedback edges with KLU's."""
+    folder = Path(folder)
+    deck = (folder / "loop_quiet.sp").read_text()
+    if "option klu\n" not in deck:
+        raise SimulationError(f"{folder / 'loop_quiet.sp'} does not run on KLU")
+    saves = SAVES + ["clk_out"]
+    klu = spice.read_wrdata(folder / "loop_quiet.dat", saves)
+    check = folder / "sparse"
+    check.mkdir(exist_ok=True)
+    shutil.copy(folder / ".spiceinit", check / ".spiceinit")
+    shutil.copy(folder / VVP_NAME, check / VVP_NAME)
+    spice.run(deck.replace("option klu\n", ""), check, "loop_quiet")
+    sparse = spice.read_wrdata(check / "loop.dat", saves)
+    edges = [rising_edges(data, "fb") for data in (klu, sparse)]
+    if edges[0].size != edges[1].size or edges[0].size == 0:
+        raise SimulationError(f"KLU gave {edges[0].size} feedback edges and the sparse solver {edges[1].size}")
+    print(f"sparse_feedback_edges = {edges[0].size}")
+    print(f"sparse_largest_difference_ps = {np.max(np.abs(edges[0] - edges[1])) * 1e12:.4f}")
+    print(f"sparse_cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.0f}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="the loop at N = 5 by the specification's two runs")
     parser.add_argument("--plot", help="write the settling run's lock transient to this PNG")
     parser.add_argument("--analyse", metavar="FOLDER", help="only analyse the finished runs in FOLDER")
+    parser.add_argument("--sparse", metavar="FOLDER",
+                        help="rerun FOLDER's quiet deck on the sparse solver and compare its feedback edges")
     parser.add_argument("--whole", action="store_true",
                         help="run the 46 cycles with every block on transistors instead of the two runs"
                              " (about 45 CPU minutes at typ)")
     args = parser.parse_args(argv)
+    if args.sparse:
+        sparse_check(args.sparse)
+        return 0
     if args.analyse:
         if args.whole:
             analyse_settling(Path(args.analyse), args.plot, whole=True)
@@ -518,10 +708,10 @@ def main(argv=None):
         return main_whole(args.plot)
 
     folder = spice.run_folder("loop")
-    band, periods, fine, step, plant, gains, later, offset, delay = preset_and_quiet(folder, 5)
+    band, periods, fine, step, plant, gains, quiet, delay = preset_and_quiet(folder, 5)
 
     # the settling run: the behavioural DCO follows the bare DCO's measured line, moved to the loop deck's period
-    dco_fit = fit_dco(periods, offset)
+    dco_fit = fit_dco(periods, quiet["fit_offset"])
     print(f"behavioural_t0_ps = {dco_fit[0] * 1e12:.3f}")
     print(f"behavioural_slope_ps = {dco_fit[1] * 1e12:.4f}")
     print("step 3 of 5: the behavioural loop with the reference held low", flush=True)
@@ -538,13 +728,14 @@ def main(argv=None):
     # the transistor run, started near lock with the feedback edge late by a few TDC steps,
     # its first comparison after the bias has settled
     start_error = START_STEPS * plant.tau
-    first = later[later > RELEASE + BIAS_SETTLED]
+    first = quiet["later"][quiet["later"] > RELEASE + BIAS_SETTLED]
     if first.size == 0:
         raise SimulationError("the transistor loop gave no feedback edge after the bias settled")
-    transistor_ref_start = first[0] - T_REF - start_error - delay
+    transistor_ref_start, shift = place_reference(quiet, first[0], start_error, delay)
     print(f"start_error_set_ps = {start_error * 1e12:.1f}")
+    print(f"start_shift_expected_ps = {shift * 1e12:.1f}")
     print(f"step 5 of 5: the transistor loop started near lock, {SHORT_CYCLES} reference cycles", flush=True)
-    stop = transistor_ref_start + (SHORT_CYCLES + 0.7) * T_REF
+    stop = transistor_ref_start + (SHORT_CYCLES + 1.7) * T_REF
     run_loop(folder, "loop_transistor", band, fine, True, transistor_ref_start, stop, gains)
 
     (folder / "loop.json").write_text(json.dumps(dict(
@@ -560,8 +751,9 @@ def main(argv=None):
 def main_whole(plot):
     """The 46 reference cycles with every block on transistors, from 11 TDC steps late."""
     folder = spice.run_folder("loop_whole")
-    band, periods, fine, step, plant, gains, later, offset, delay = preset_and_quiet(folder, 3)
-    ref_start = later[0] - T_REF - INITIAL_STEPS * plant.tau - delay
+    band, periods, fine, step, plant, gains, quiet, delay = preset_and_quiet(folder, 3)
+    ref_start, shift = place_reference(quiet, quiet["later"][0], INITIAL_STEPS * plant.tau, delay)
+    print(f"start_shift_expected_ps = {shift * 1e12:.1f}")
     print(f"step 3 of 3: the whole loop on transistors, {SETTLE_CYCLES + LOCK_CYCLES} reference cycles",
           flush=True)
     stop = ref_start + (SETTLE_CYCLES + LOCK_CYCLES + 0.7) * T_REF

@@ -1,6 +1,7 @@
+import numpy as np
 import pytest
 
-from cauvet import loop_bench, spice
+from cauvet import loop_bench, measure, model, spice
 
 
 def levels(code):
@@ -164,3 +165,135 @@ def test_behavioural_macro_lines():
     assert "xmacro" not in text
     with pytest.raises(ValueError):
         loop_bench.macro_lines(1.2, (1.8899e-9, -4.671e-12))
+
+
+# tdc words
+
+@pytest.mark.parametrize("count, sign, word", [(0, 0, 0), (0, 1, 0), (5, 1, 5), (5, 0, -5), (32, 1, 32), (32, 0, -32)])
+def test_decode_tdc_known_words(count, sign, word):
+    lines = [int(k < count) for k in range(32)] + [sign]
+    assert loop_bench.decode_tdc(lines) == word
+
+
+@pytest.mark.parametrize("bad", [[], [1] * 32, [1] * 34, [0] * 32 + [2], ["high"] * 33])
+def test_decode_tdc_rejects_garbled_lines(bad):
+    with pytest.raises(ValueError):
+        loop_bench.decode_tdc(bad)
+
+
+def test_falls_after_takes_the_next_falling_edge():
+    falls = np.array([5e-9, 15e-9, 25e-9, 35e-9])
+    assert loop_bench.falls_after([10e-9, 20e-9, 30e-9], falls) == pytest.approx([15e-9, 25e-9, 35e-9])
+    with pytest.raises(loop_bench.SimulationError):
+        loop_bench.falls_after([10e-9, 40e-9], falls)
+
+
+# quiet run
+
+def dithered(codes, whole=23, period=1998e-12, slope=4.5e-12, start=40e-9):
+    rises = np.concatenate([[start], start + np.cumsum([2 * (period + slope * (c - whole)) for c in codes])])
+    return rises, rises[:-1] + 1e-9, np.asarray(codes)
+
+
+def test_dithered_period_removes_the_dither():
+    codes = [23, 24, 23, 23, 24, 23, 24, 24, 23, 23]
+    rises, samples, codes = dithered(codes)
+    assert loop_bench.dithered_period(rises, samples, codes, 23, 4.5e-12) == pytest.approx(1998e-12, abs=1e-16)
+    # the plain mean of the intervals carries the dither, 0.4 code here
+    assert np.mean(np.diff(rises)) / 2 == pytest.approx(1998e-12 + 0.4 * 4.5e-12)
+    # a step of the wrong sign puts the dither back twice over
+    assert loop_bench.dithered_period(rises, samples, codes, 23, -4.5e-12) == pytest.approx(1998e-12 + 0.8 * 4.5e-12)
+
+
+def test_dithered_period_garbled():
+    rises, samples, codes = dithered([23, 24, 23, 24])
+    with pytest.raises(measure.MeasureError):
+        loop_bench.dithered_period(rises[:2], samples[:1], codes[:1], 23, 4.5e-12)
+    with pytest.raises(ValueError):
+        loop_bench.dithered_period(rises, samples[:-1], codes, 23, 4.5e-12)
+    with pytest.raises(ValueError):
+        # an interval without a code sample
+        loop_bench.dithered_period(rises, samples + 4.1e-9, codes, 23, 4.5e-12)
+
+
+def test_placement_shift_by_hand():
+    # quiet lands at 27 ns 1 ps a period slow, the run at 40 ns 2 ps a period slow: at 45 ns the run
+    # has 2.5 periods at +2 ps and the quiet run 9 periods at +1 ps
+    shift = loop_bench.placement_shift(27e-9, 40e-9, 45e-9, 1e-12, 2e-12)
+    assert shift == pytest.approx(2.5 * 2e-12 - 9 * 1e-12)
+    # swapping the runs turns the sign
+    assert loop_bench.placement_shift(40e-9, 27e-9, 45e-9, 2e-12, 1e-12) == pytest.approx(-shift)
+    # before either lands nothing moves
+    assert loop_bench.placement_shift(27e-9, 40e-9, 20e-9, 1e-12, 2e-12) == 0.0
+    with pytest.raises(ValueError):
+        loop_bench.placement_shift(27e-9, float("nan"), 45e-9, 1e-12, 2e-12)
+
+
+# ten-cycle run
+
+def test_correction_drift_known_slope():
+    errors = [94e-12, 73e-12, 51e-12] + [14e-12 - 15e-12 * k for k in range(7)]
+    assert loop_bench.correction_drift(errors) == pytest.approx(-15e-12)
+    # the first cycles, before the correction lands, are left out
+    errors[0] = 500e-12
+    assert loop_bench.correction_drift(errors) == pytest.approx(-15e-12)
+
+
+@pytest.mark.parametrize("errors", [[1e-12] * 5, [1e-12] * 6 + [float("nan")] + [1e-12] * 3, "garbled"])
+def test_correction_drift_garbled(errors):
+    with pytest.raises((measure.MeasureError, ValueError)):
+        loop_bench.correction_drift(errors)
+
+
+def ten_cycle_record(kp, offset, ki=17, N=5, preset=23.4):
+    """A ten-cycle run of the model from five steps late, with the DCO's lock code offset from the
+    preset, and two cycles more of record."""
+    plant = model.PLANTS["typ"]
+    run = model.simulate(plant.tau, plant.width, plant.centre, plant.fine_step, N, 5 * plant.tau, kp, ki,
+                         model.GEAR_CYCLES, preset - offset, preset, 0.3e-9, steps=12)
+    writes = np.concatenate([[-0.5 * model.T_REF], run.time + 0.5 * model.T_REF])
+    samples = run.code_time + 0.5 * model.dith_period(N)
+    return run, writes, samples
+
+
+def slopes_of(kp_run, kp_model, offset, ki=17, preset=23.4):
+    run, writes, samples = ten_cycle_record(kp_run, offset, ki, preset=preset)
+    end = samples[-1]
+    errors, cycles = run.x[:10], run.time[:10]
+    measured = loop_bench.held_slope(errors, cycles, samples, run.code, end)
+    replayed = model.replay(run.e, writes, run.code_time, kp_model, ki, model.GEAR_CYCLES, preset)
+    predicted = loop_bench.held_slope(errors, cycles, samples, replayed, end)
+    return measured, predicted
+
+
+@pytest.mark.parametrize("offset", [0.0, 0.1, -0.1])
+def test_replay_predicts_the_measured_slope(offset):
+    measured, predicted = slopes_of(30, 30, offset)
+    assert measured < 0
+    assert predicted == measured
+    assert loop_bench.slopes_agree(measured, predicted)
+
+
+@pytest.mark.parametrize("offset", [0.0, 0.1, -0.1])
+@pytest.mark.parametrize("kp_run, kp_model", [(60, 30), (30, 60)])
+def test_replay_sees_a_doubled_kp(kp_run, kp_model, offset):
+    measured, predicted = slopes_of(kp_run, kp_model, offset)
+    assert measured < 0 and predicted < 0
+    assert not loop_bench.slopes_agree(measured, predicted)
+    assert not loop_bench.slopes_agree(predicted, measured)
+    # the larger gain gives the steeper slope
+    assert (abs(measured) > abs(predicted)) is (kp_run > kp_model)
+
+
+@pytest.mark.parametrize("measured, predicted, agree", [
+    (-1.0, -1.0, True), (-1.0, -0.8, True), (-0.8, -1.0, True), (-1.0, -0.7, False), (-0.7, -1.0, False),
+    (-1.0, 1.0, False), (1.0, -1.0, False), (-0.5, -1.0, False), (-2.0, -1.0, False),
+])
+def test_slopes_agree_known_answers(measured, predicted, agree):
+    assert loop_bench.slopes_agree(measured, predicted) is agree
+
+
+@pytest.mark.parametrize("measured, predicted", [(0.0, 0.0), (float("nan"), -1.0), (-1.0, None), ("-1", -1.0)])
+def test_slopes_agree_garbled(measured, predicted):
+    with pytest.raises(ValueError):
+        loop_bench.slopes_agree(measured, predicted)

@@ -31,6 +31,10 @@ GEAR_FIRST_COMPARISON = 4
 # the gains are designed at the ratio and synchroniser outcome with the longest delay, and
 # scaled by 4/N elsewhere, so that the loop gain is the same at every ratio
 DESIGN_RATIO = 4
+# ki/kp well under the 50 degree bound: a larger integral step leaves a windup from the
+# approach that ramps the phase through the TDC's zero bin for the whole lock window, which
+# the 50 ps bin at slow does not survive (doc/failures/model-zero-bin-ramp, loop-slow-integral)
+INTEGRAL_RATIO = 0.008
 # lock also asks the mean TDC word of the judged cycles to lie within one step of zero
 MEAN_WORD_LIMIT = 1.0
 # an edge this close to the write, in dith_clk periods, counts as coinciding with it and is not taken
@@ -466,13 +470,14 @@ def design_gains(g, N, bandwidth=5e6, phase_margin=50, integral_ratio=None, fref
 def loop_defaults(tau, fine_step, N):
     """Kp and Ki registers and gear cycles for the loop bench, from the measured tau and fine step (s).
 
-    The gains are designed for 5 MHz and 50 degrees at N = 4 with the missed synchroniser edge
-    (2.5 reference periods), then scaled by 4/N. The design's figures are those of N itself.
+    Kp is designed for 5 MHz at N = 4 with the missed synchroniser edge (2.5 reference periods),
+    ki is INTEGRAL_RATIO kp with at least 50 degrees there, and both are scaled by 4/N. The
+    design's figures are those of N itself.
     """
     N = _ratio(N)
     step = _positive("fine_step", fine_step)
     tau = _positive("tau", tau)
-    base = design_gains(DESIGN_RATIO * step / tau, DESIGN_RATIO)
+    base = design_gains(DESIGN_RATIO * step / tau, DESIGN_RATIO, integral_ratio=INTEGRAL_RATIO)
     scale = DESIGN_RATIO / N
     kp_register = base.kp_register if N == DESIGN_RATIO else max(1, round(base.kp_register * scale))
     ki_register = base.ki_register if N == DESIGN_RATIO else max(1, round(base.ki_register * scale))

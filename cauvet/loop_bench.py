@@ -618,10 +618,16 @@ def preset_and_quiet(folder, steps):
     if abs(offset) > 5 * step:
         raise SimulationError(f"the loop deck's period is {offset * 1e12:.1f} ps off the bare DCO's at the same"
                               f" code, more than five fine steps")
-    fine = float(np.clip(bare - offset / step, 0.0, 63.999))
+    # the deck runs offset off the bare DCO at every code near the preset, between the measured codes
+    try:
+        fine = fractional_code(periods, T_TARGET - offset)
+    except ValueError:
+        fine = float(np.clip(bare - offset / step, 0.0, 63.999))
     print(f"preset_fine = {fine:.4f}")
+
+    # the behavioural DCO runs exactly at the target on the preset, as the deck should
     t0, slope = fit_dco(periods)
-    quiet["fit_offset"] = loop_period - (t0 + slope * bare)
+    quiet["fit_offset"] = T_TARGET - (t0 + slope * fine)
     quiet["run_offset"] = T_TARGET - quiet["whole_period"]
     delay = reference_delay(folder)
     return band, periods, fine, step, plant, gains, quiet, delay

@@ -29,15 +29,22 @@ The bench runs in five steps, each on the corner's own models.
    bracket 2.000 ns, with 10 fractional bits, because the modulator's mean period is
    the straight line between them. The mean step over the measured codes is the fine
    step of the loop gain g = N dT / tau.
-2. The whole macro ``cauvet_analog`` runs on transistors with the logic for 62 ns with
-   the reference held low, so the PFD stays cleared and the code stays at the preset's
-   whole code. This gives the feedback edge times of the transistor loop. The mean
-   period over the dith_clk edges after 42 ns, when the bias has settled, is compared
-   with the bare DCO's period at the same code, and the preset is moved by the
-   difference over the fine step, so that it holds for the whole deck. A difference of
-   more than five fine steps stops the bench.
+2. The quiet run: the whole macro ``cauvet_analog`` runs on transistors with the logic
+   for 62 ns, with the reference running from 22 ns and kp = ki = 0. The release
+   writes the preset of step 1, and the modulator then dithers the code around it as
+   in the closed loop, while the filter's output stays on the preset. The period at the
+   preset's whole code is taken over the dith_clk intervals after 42 ns, when the bias
+   has settled, each interval less the fine step for every code it ran above the whole
+   code (read at the falling dith_clk edge inside it), so that the dither's pattern
+   does not enter the figure. The deck's period at the preset is that figure plus the
+   fraction of the bracketing step, and its difference from 2.000 ns is the deck's
+   offset from the bare DCO. The preset becomes the code at which the bare DCO's
+   measured periods, each moved by that offset, reach 2.000 ns, between the two codes
+   that bracket it. An offset of more than five fine steps stops the bench. The run
+   also gives the feedback edge times of the transistor loop.
 3. The behavioural DCO (``bench/models/dco_behav.sp``) takes the straight line through
-   the periods that step 1 measured, moved by the difference that step 2 found. The
+   the periods that step 1 measured, moved so that it gives exactly 2.000 ns at the
+   preset of step 2 (:doc:`failures/loop-behavioural-slope`). The
    behavioural divider (``bench/models/divider_behav.sp``) gives fb and dith_clk. They
    replace the bias, ring, divider and outbuf; the PFD and the TDC are the product's
    cells with the wire loads of ``cauvet_analog``. A 36 ns run with the reference held
@@ -50,18 +57,46 @@ The bench runs in five steps, each on the corner's own models.
 5. The transistor run: the deck of step 2 runs with the reference on for ten reference
    cycles, placed so that the first comparison comes after the bias has settled (42 ns)
    and sees the feedback edge late by 5 TDC steps, inside the lock window at every
-   corner. Every cycle must own one feedback edge with exactly N = 5 edges of
-   ``clk_out`` between consecutive feedback edges (the right count). The mean fine code
-   over the reference cycle after each comparison, fitted against that comparison's
-   error by a straight line, must fall as the error rises (the right sign): a late
-   feedback edge lowers the code, whose period rises with the code. The bench prints the
-   slope in codes a TDC step.
+   corner. The record runs 1.7 reference periods past the tenth comparison. Every cycle
+   must own one feedback edge with exactly N = 5 edges of ``clk_out`` between
+   consecutive feedback edges (the right count). The mean fine code from 1.5 to 2.5
+   reference periods after each comparison, where the word written after that
+   comparison is held (it lands 1.3 to 1.7 periods after it at N = 5), fitted against
+   that comparison's error by a straight line, must fall as the error rises (the right
+   sign): a late feedback edge lowers the code, whose period rises with the code. The
+   bench prints the slope in codes a TDC step.
+
+The reference of a run starts at a different time from the quiet run's, so its preset
+lands later, and until then the code stays at the preset's whole code where the quiet run
+dithers. Each run's reference is placed against the quiet run's feedback edges with the
+shift that this and the moved preset give (``start_shift_expected_ps``).
 
 The filter's gains and its gear window come from ``cauvet.model.loop_defaults`` for the
 corner's tau (the tdc bench's figure in the model's plant table) and the fine step that
-step 1 measured. The bench prints them with the preset.
+step 1 measured: 5 MHz and 50 degrees at N = 4 with the missed synchroniser edge, scaled
+by 4/N, and a gear of 10 cycles (:doc:`model`). The bench prints them with the preset.
 
-The transistor decks run with a 20 ps maximum step (100 points in a DCO period). The
+Replay of the ten-cycle run
+---------------------------
+
+The ten-cycle run's TDC words are read from the q lines and sign at each falling
+reference edge, where the filter takes them. ``cauvet.model.replay`` passes them through
+the filter, with the same preset, gains and gear, and through the crossing (taken, as in
+the event simulator) and the modulator, at the run's own write and dith_clk edges. The
+code this gives is read like the run's, and its slope against the run's errors is the
+model's slope (``transistor_code_per_step_model``). The two slopes agree when they differ
+by at most a quarter of the larger (``transistor_slope_agrees``); ``transistor_codes_replayed``
+is the share of the code samples after release that the replay gives exactly. A
+proportional gain twice or half the run's changes the slope by more than that in the
+model tests. The comparison is printed and not yet part of ``loop.locked``, because the
+model agreement row is not built.
+
+The bench also prints the phase's drift after the correction, the slope of the errors
+from the fourth comparison on (``transistor_drift_ps_per_cycle``), and the preset error
+this implies (``transistor_preset_error_codes``): the mean code over those cycles less
+the drift over N times the fine step gives the code at which the phase would stand still.
+
+Every transient deck of the bench runs on KLU (``option klu``). The transistor decks run with a 20 ps maximum step (100 points in a DCO period). The
 settling run takes a 100 ps maximum step: over 8 reference cycles at typ it read the
 same errors as a 20 ps step within one TDC decision (204.7 against 204.2 ps at the
 first cycle, 26.9 against 26.7 ps at the eighth) in 13 % less CPU time.
@@ -83,10 +118,15 @@ a reference period of it. A cycle that owns no feedback edge (a slip) or more th
 fails. The loop is locked when, over the last 32 reference cycles of the run:
 
 - no cycle fails,
-- every phase error lies within +-150 ps, and
-- the mean of the first 16 and the mean of the last 16 differ by less than 10 ps.
+- every phase error lies within +-150 ps,
+- the mean of the first 16 and the mean of the last 16 differ by less than 10 ps, and
+- the mean TDC word of the 32 cycles lies within one step of zero (a signed sum of at
+  most 32), so that a loop held off by kp is not called locked.
 
-The settling run prints ``settling_locked``, 1 when all three hold. The transistor run
+The TDC words are read from the q lines and sign at each falling reference edge.
+``cauvet.model.lock`` holds this definition for the bench and the model alike.
+
+The settling run prints ``settling_locked``, 1 when all four hold, and ``mean_word``. The transistor run
 prints ``transistor_count_ok``, ``transistor_code_per_step`` and ``transistor_sign_ok``. ``loop.locked`` is 1 when all
 three are 1 and 0 otherwise. ``loop.phase_error_ps`` is the mean phase error over the
 settling run's last 32 cycles: it comes from the transistor PFD and TDC with a

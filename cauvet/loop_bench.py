@@ -14,26 +14,28 @@ N = 5
 T_REF = 10e-9
 T_TARGET = T_REF / N
 INITIAL_STEPS = 11
+EN_RISE = 1e-9
 RELEASE = 6e-9
 SETTLE_CYCLES = 14
 LOCK_CYCLES = 32
-# the short transistor run: ten reference cycles from a late feedback edge of five TDC steps,
-# inside the +-150 ps lock window at every corner (94 ps at typ, 136 ps at slow) and large
-# enough that the proportional path's move (about half a code) stands out of the dither
+# the short transistor run: ten reference cycles from a late feedback edge of eight TDC steps,
+# so that kp's correction spans several steps and its slope stands out of the dither even
+# where a preset error holds the error at a few steps
 SHORT_CYCLES = 10
-START_STEPS = 5
+START_STEPS = 8
 STEP = 20e-12
 # the settling run's events are the behavioural DCO's and the TDC's, whose edges the truncation
 # error control resolves: over 8 cycles at typ a 100 ps step read the same errors within one TDC
 # decision and cut the CPU time by 13 %
 SETTLING_STEP = 100e-12
 PRESET_BITS = 10
-# the bias settles in about 25 ns after en at typ and 35 ns at slow
-QUIET_LENGTH = 56e-9
-BIAS_SETTLED = 36e-9
+# bias_en is high from the start, as after power-up, so the bias is settled at the operating
+# point; the ring and the divider are judged from this long after reset
+SETTLED = 24e-9
+QUIET_LENGTH = 44e-9
 # the quiet run's reference starts here, so that the preset lands and the modulator dithers
-# before the bias has settled, with kp = ki = 0 so that the code stays on the preset
-QUIET_REF_START = RELEASE + 16e-9
+# before the judged edges, with kp = ki = 0 so that the code stays on the preset
+QUIET_REF_START = RELEASE + 2e-9
 # the ten-cycle run's drift is fitted over the cycles after the correction's first writes land
 DRIFT_FIRST = 3
 # the model's predicted slope agrees with the measured one within this share of the larger
@@ -103,16 +105,19 @@ def dithered_period(rises, samples, codes, whole, slope):
     return float(np.mean(periods))
 
 
-def placement_shift(quiet_land, run_land, edge, quiet_offset, run_offset):
+def placement_shift(quiet_land, run_land, edge, quiet_offset, run_offset, whole_offset=0.0):
     """Delay (s) of a run's feedback edge near time edge against the quiet run's edge there.
 
-    Both runs hold the preset's whole code until their preset lands (at quiet_land and
-    run_land), and then run quiet_offset and run_offset (s) over the whole code's period.
+    Both runs hold their preset's whole code from the ring's start until their preset lands (at
+    quiet_land and run_land), the run's whole code whole_offset (s) over the quiet run's period,
+    and then run quiet_offset and run_offset (s) over the quiet run's whole code's period.
     """
-    values = (quiet_land, run_land, edge, quiet_offset, run_offset)
-    if not all(np.isfinite(values)):
+    values = (quiet_land, run_land, edge, quiet_offset, run_offset, whole_offset)
+    if not all(isinstance(v, (int, float, np.integer, np.floating)) and not isinstance(v, bool)
+               and np.isfinite(v) for v in values):
         raise ValueError(f"placement figures must be finite, not {values!r}")
-    extra = max(0.0, edge - run_land) * run_offset - max(0.0, edge - quiet_land) * quiet_offset
+    extra = (max(0.0, min(edge, run_land) - EN_RISE) * whole_offset + max(0.0, edge - run_land) * run_offset
+             - max(0.0, edge - quiet_land) * quiet_offset)
     return extra / T_TARGET
 
 
@@ -211,10 +216,10 @@ def loop_deck(band, fine, ref_on, ref_start, stop, gains, dco_fit=None, klu=True
         "rref ref_source ref_in 50",
         "xref_buffer ref ref_in vio 0 sg13g2_buf_2",
         "",
-        "* bench levels: enable, reset, ratio 5",
-        f"ven en_source 0 pwl(0 0 1n 0 1.1n {vdd})",
+        "* bench levels: bias enable, enable, reset, ratio 5",
+        f"ven en_source 0 pwl(0 0 {EN_RISE:.6e} 0 {EN_RISE + 100e-12:.6e} {vdd})",
         "ren en_source en 1k",
-        "rbias_en en_source bias_en 1k",
+        "rbias_en vdda bias_en 1k",
         f"vrst rst_source 0 pwl(0 0 {RELEASE:.6e} 0 {RELEASE + 100e-12:.6e} {vdd})",
         "rrst rst_source rst_n 1k",
         "rn2 vdda n_2 1k",
@@ -251,10 +256,9 @@ def loop_deck(band, fine, ref_on, ref_start, stop, gains, dco_fit=None, klu=True
     ]
     for name in ["clr"] + (BANDS + FINE if dco_fit is None else []):
         lines.append(f"xout_{name} {name} {name}_a vdda 0 sg13g2_buf_2")
-    # with en low the bias is off, and fine1's ramp nodes and fine2's mixing node are held by leakage
-    # alone, which leaves dco_out and the divider undefined and the operating point fails at fast.
     # a .nodeset starts the solver from the stopped ring's levels; an .ic, which holds them, broke
-    # the operating point at slow (doc/failures/loop-fast-operating-point)
+    # the operating point at slow (doc/failures/loop-fast-operating-point). with bias_en following
+    # en the bias was off at the operating point, and KLU's operating point failed at fast
     if dco_fit is None:
         lines += [
             "",
@@ -550,9 +554,11 @@ def analyse_transistor(folder):
     matched = float(np.mean(predicted[after_release] == codes[after_release]))
     drift = correction_drift(errors)
 
-    # the code at which the phase would stand still, from the drift and the mean code over the same cycles
+    # the code at which the phase would stand still: the mean code from the fourth comparison to the
+    # last less the phase gained between them, not the fitted drift, since kp still moves the phase there
     span = (samples > cycles[DRIFT_FIRST]) & (samples < cycles[-1])
-    lock_code = float(np.mean(codes[span])) - drift / (N * setup["fine_step"])
+    gained = (errors[-1] - errors[DRIFT_FIRST]) / (errors.size - 1 - DRIFT_FIRST)
+    lock_code = float(np.mean(codes[span])) - gained / (N * setup["fine_step"])
 
     # power over the cycles after the correction's first two
     window = (cycles[2] - 0.5 * T_REF, cycles[-1] + 0.5 * T_REF)
@@ -566,7 +572,8 @@ def analyse_transistor(folder):
     print(f"transistor_words = {' '.join(str(int(w)) for w in words)}")
     print(f"transistor_code_per_step = {slope * tau:.4f}")
     print(f"transistor_code_per_step_model = {predicted_slope * tau:.4f}")
-    print(f"transistor_slope_agrees = {int(slopes_agree(slope, predicted_slope))}")
+    agrees = slopes_agree(slope, predicted_slope)
+    print(f"transistor_slope_agrees = {int(agrees)}")
     print(f"transistor_codes_replayed = {matched:.3f}")
     print(f"transistor_sign_ok = {int(sign_ok)}")
     print(f"transistor_drift_ps_per_cycle = {drift * 1e12:.2f}")
@@ -575,7 +582,7 @@ def analyse_transistor(folder):
     # macro, code drivers and the buffers of the TDC outputs and dith_clk, all on vdda
     print(f"power_mw = {power * 1e3:.4f}")
     np.savetxt(folder / "transistor_phase_error.txt", np.column_stack([cycles, errors]))
-    return count_ok and sign_ok
+    return count_ok and sign_ok and agrees
 
 
 def analyse(folder, plot=None):
@@ -605,39 +612,84 @@ def preset_and_quiet(folder, steps):
 
     # the reference runs and kp = ki = 0, so the code dithers around the bare preset
     print(f"step 2 of {steps}: the transistor loop with the modulator running and kp = ki = 0", flush=True)
-    data = run_loop(folder, "loop_quiet", band, bare, True, QUIET_REF_START, RELEASE + QUIET_LENGTH,
-                    dict(gains, kp=0, ki=0))
-    quiet = quiet_figures(data, periods, bare, "the transistor loop")
-
-    # the whole deck's period at the bare preset moves the preset and the behavioural fit
-    loop_period = quiet["whole_period"] + quiet["quiet_offset"]
-    offset = loop_period - T_TARGET
+    quiet_gains = dict(gains, kp=0, ki=0)
+    data = run_loop(folder, "loop_quiet", band, bare, True, QUIET_REF_START, RELEASE + QUIET_LENGTH, quiet_gains)
+    first = quiet_figures(data, periods, bare, "the first quiet run")
     print(f"preset_fine_bare = {bare:.4f}")
-    print(f"loop_period_ps = {loop_period * 1e12:.3f}")
-    print(f"quiet_release_ns = {quiet['release'] * 1e9:.3f}")
-    if abs(offset) > 5 * step:
-        raise SimulationError(f"the loop deck's period is {offset * 1e12:.1f} ps off the bare DCO's at the same"
-                              f" code, more than five fine steps")
-    # the deck runs offset off the bare DCO at every code near the preset, between the measured codes
-    try:
-        fine = fractional_code(periods, T_TARGET - offset)
-    except ValueError:
-        fine = float(np.clip(bare - offset / step, 0.0, 63.999))
+    print(f"loop_period_ps = {first['period'] * 1e12:.3f}")
+    first_fine = moved_preset(periods, bare, first["period"], step)
+    print(f"preset_fine_first = {first_fine:.4f}")
+
+    # The second quiet run holds the first preset with its comparisons placed near zero error, so
+    # that its code pattern and its PFD and TDC events are those of the closed loop near lock. The
+    # first run compares edges nanoseconds apart, and at fast its deck's period missed the closed
+    # loop's by 1.3 ps (doc/failures/loop-repairs-attempt-2).
+    print(f"step 2 of {steps}: the second quiet run at the first preset, near zero error", flush=True)
+    delay = reference_delay(folder)
+    edge = first["later"][first["later"] > RELEASE + SETTLED]
+    if edge.size == 0:
+        raise SimulationError("the first quiet run gave no feedback edge in its judged span")
+    first["run_offset"] = T_TARGET - first["whole_period"]
+    first["whole_offset"] = periods[int(np.floor(first_fine))] - periods[first["whole"]]
+    # its reference starts as early as the record allows, so that the preset lands before the judged span
+    lead = int((edge[0] - delay) // T_REF)
+    quiet_start, _ = place_reference(first, edge[0], 0.0, delay, lead)
+    if quiet_start < 0:
+        quiet_start, _ = place_reference(first, edge[0], 0.0, delay, lead - 1)
+    print(f"quiet_ref_start_ns = {quiet_start * 1e9:.3f}")
+    data = run_loop(folder, "loop_quiet_second", band, first_fine, True, quiet_start, RELEASE + QUIET_LENGTH,
+                    quiet_gains)
+    quiet = quiet_figures(data, periods, first_fine, "the second quiet run")
+    errors = quiet_errors(data, quiet_start)
+    print(f"quiet_errors_ps = {' '.join(f'{e * 1e12:.1f}' for e in errors)}")
+    print(f"loop_period_first_ps = {quiet['period'] * 1e12:.3f}")
+    fine = moved_preset(periods, first_fine, quiet["period"], step)
     print(f"preset_fine = {fine:.4f}")
 
     # the behavioural DCO runs exactly at the target on the preset, as the deck should
     t0, slope = fit_dco(periods)
     quiet["fit_offset"] = T_TARGET - (t0 + slope * fine)
     quiet["run_offset"] = T_TARGET - quiet["whole_period"]
-    delay = reference_delay(folder)
+    quiet["whole_offset"] = periods[int(np.floor(fine))] - periods[quiet["whole"]]
     return band, periods, fine, step, plant, gains, quiet, delay
 
 
-def quiet_figures(data, periods, bare, what):
-    """Feedback edges, release, landing and the whole code's period of a quiet run with the modulator running."""
+def moved_preset(periods, preset, period, step):
+    """The code at which the bare DCO's periods, all moved by the deck's offset at preset, reach the target.
+
+    period is the deck's period (s) at preset.
+    """
+    offset = period - bracketed_period(periods, preset)
+    if abs(offset) > 5 * step:
+        raise SimulationError(f"the loop deck's period is {offset * 1e12:.1f} ps off the bare DCO's at code"
+                              f" {preset:.3f}, more than five fine steps")
+    try:
+        return fractional_code(periods, T_TARGET - offset)
+    except ValueError:
+        return float(np.clip(preset - (period - T_TARGET) / step, 0.0, 63.999))
+
+
+def bracketed_period(periods, code):
+    """The bare DCO's period (s) at a fractional code, on the straight line between its two whole codes."""
+    whole = int(np.floor(code))
+    if whole not in periods or whole + 1 not in periods:
+        raise SimulationError(f"codes {whole} and {whole + 1} around {code:.3f} were not both measured")
+    return periods[whole] + (code - whole) * (periods[whole + 1] - periods[whole])
+
+
+def quiet_errors(data, ref_start):
+    """Phase errors (s) of a quiet run's comparisons in the judged span."""
+    ref = rising_edges(data, "ref")
+    ref = ref[(ref > ref_start + 0.5 * T_REF) & (ref > RELEASE + SETTLED)]
+    return measure.edge_errors(ref, rising_edges(data, "fb"), end=data["time"][-1])
+
+
+def quiet_figures(data, periods, preset, what):
+    """Feedback edges, release, landing, the whole code's period and the deck's period at the preset
+    of a quiet run with the modulator running."""
     vdd = spice.vdd()
     later, settled = quiet_edges(data, what)
-    whole = int(np.floor(bare))
+    whole = int(np.floor(preset))
     if whole + 1 not in periods:
         raise SimulationError(f"code {whole + 1} above the preset was not measured")
     step = periods[whole + 1] - periods[whole]
@@ -648,25 +700,28 @@ def quiet_figures(data, periods, bare, what):
     dith = rising_edges(data, "dith_clk")
     after = np.searchsorted(dith, falls[0], side="right") + 2
     if after >= dith.size or dith[after] >= settled[0]:
-        raise SimulationError(f"the preset of {what} did not land before the bias settled")
+        raise SimulationError(f"the preset of {what} did not land before the judged span")
     samples, codes = read_codes(data, vdd)
-    return dict(later=later, dith=dith, release=float(falls[0]), land=float(dith[after]),
-                whole_period=dithered_period(settled, samples, codes, whole, step),
-                quiet_offset=step * (bare - whole))
+    whole_period = dithered_period(settled, samples, codes, whole, step)
+    quiet_offset = step * (preset - whole)
+    return dict(later=later, dith=dith, release=float(falls[0]), land=float(dith[after]), whole=whole,
+                whole_period=whole_period, quiet_offset=quiet_offset, period=whole_period + quiet_offset)
 
 
-def place_reference(quiet, edge, error, delay):
-    """Reference start (s) whose comparison at the quiet run's feedback edge edge sees error, and
-    the expected shift (s) of that edge in the run against the quiet run."""
+def place_reference(quiet, edge, error, delay, lead=1):
+    """Reference start (s) whose comparison at the quiet run's feedback edge edge sees error, lead
+    reference periods after the start, and the expected shift (s) of that edge in the run against
+    the quiet run."""
     shift = 0.0
     for _ in range(3):
-        start = edge + shift - T_REF - error - delay
+        start = edge + shift - lead * T_REF - error - delay
         release = start + delay + 0.5 * T_REF
         index = np.searchsorted(quiet["dith"], release, side="right") + 2
         if index >= quiet["dith"].size:
             raise SimulationError("the run's release lies past the quiet run's dith_clk edges")
-        shift = placement_shift(quiet["land"], quiet["dith"][index], edge, quiet["quiet_offset"], quiet["run_offset"])
-    return edge + shift - T_REF - error - delay, shift
+        shift = placement_shift(quiet["land"], quiet["dith"][index], edge, quiet["quiet_offset"],
+                                quiet["run_offset"], quiet["whole_offset"])
+    return edge + shift - lead * T_REF - error - delay, shift
 
 
 def sparse_check(folder):
@@ -732,11 +787,11 @@ def main(argv=None):
     run_loop(folder, "loop_settling", band, fine, True, settling_ref_start, stop, gains, dco_fit)
 
     # the transistor run, started near lock with the feedback edge late by a few TDC steps,
-    # its first comparison after the bias has settled
+    # its first comparison in the judged span
     start_error = START_STEPS * plant.tau
-    first = quiet["later"][quiet["later"] > RELEASE + BIAS_SETTLED]
+    first = quiet["later"][quiet["later"] > RELEASE + SETTLED]
     if first.size == 0:
-        raise SimulationError("the transistor loop gave no feedback edge after the bias settled")
+        raise SimulationError("the transistor loop gave no feedback edge in the judged span")
     transistor_ref_start, shift = place_reference(quiet, first[0], start_error, delay)
     print(f"start_error_set_ps = {start_error * 1e12:.1f}")
     print(f"start_shift_expected_ps = {shift * 1e12:.1f}")
@@ -773,8 +828,8 @@ def main_whole(plot):
     return 0
 
 
-def quiet_edges(data, what, settled_after=BIAS_SETTLED):
-    """Feedback edges 16 ns after reset and dith_clk edges after the bias settled, in a run with the reference low."""
+def quiet_edges(data, what, settled_after=SETTLED):
+    """Feedback edges 16 ns after reset and dith_clk edges in the judged span, in a run with the reference low."""
     fb = rising_edges(data, "fb")
     later = fb[fb > RELEASE + 16e-9]
     if later.size == 0:
@@ -784,7 +839,7 @@ def quiet_edges(data, what, settled_after=BIAS_SETTLED):
     dith = rising_edges(data, "dith_clk")
     settled = dith[dith > RELEASE + settled_after]
     if settled.size < 5:
-        raise SimulationError(f"{what} gave {settled.size} dith_clk edges after the bias settled")
+        raise SimulationError(f"{what} gave {settled.size} dith_clk edges in the judged span")
     return later, settled
 
 

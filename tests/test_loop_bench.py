@@ -229,6 +229,38 @@ def test_placement_shift_by_hand():
         loop_bench.placement_shift(27e-9, float("nan"), 45e-9, 1e-12, 2e-12)
 
 
+def test_placement_shift_with_another_whole_code():
+    # the run holds a whole code 3 ps a period slower from the ring's start at 1 ns until it lands
+    # at 40 ns, 19.5 periods, and then 2.5 periods at +2 ps; the quiet run 9 periods at +1 ps
+    shift = loop_bench.placement_shift(27e-9, 40e-9, 45e-9, 1e-12, 2e-12, 3e-12)
+    assert shift == pytest.approx(19.5 * 3e-12 + 2.5 * 2e-12 - 9 * 1e-12)
+    # before the run lands only the whole code counts
+    assert loop_bench.placement_shift(27e-9, 40e-9, 21e-9, 1e-12, 2e-12, 3e-12) == pytest.approx(10 * 3e-12)
+    for bad in (float("inf"), None, "3e-12"):
+        with pytest.raises(ValueError):
+            loop_bench.placement_shift(27e-9, 40e-9, 45e-9, 1e-12, 2e-12, bad)
+
+
+def test_bracketed_period_on_the_line_between_codes():
+    periods = {10: 1.996e-9, 11: 1.999e-9, 12: 2.003e-9}
+    assert loop_bench.bracketed_period(periods, 11.25) == pytest.approx(2.000e-9)
+    assert loop_bench.bracketed_period(periods, 10.0) == pytest.approx(1.996e-9)
+    assert loop_bench.bracketed_period(dict(reversed(list(periods.items()))), 11.25) == pytest.approx(2.000e-9)
+    with pytest.raises(spice.SimulationError):
+        loop_bench.bracketed_period(periods, 12.5)
+
+
+def test_moved_preset_by_hand():
+    periods = {10: 1.996e-9, 11: 1.999e-9, 12: 2.003e-9}
+    # the deck runs 1 ps a period slow at 11.25, so the bare line must reach 1,999 ps: code 11
+    assert loop_bench.moved_preset(periods, 11.25, 2.001e-9, 3.5e-12) == pytest.approx(11.0)
+    # 1 ps fast: the bare line must reach 2,001 ps, half way from 11 to 12
+    assert loop_bench.moved_preset(periods, 11.25, 1.999e-9, 3.5e-12) == pytest.approx(11.5)
+    # an offset of more than five fine steps stops the bench
+    with pytest.raises(spice.SimulationError):
+        loop_bench.moved_preset(periods, 11.25, 2.030e-9, 3.5e-12)
+
+
 # ten-cycle run
 
 def test_correction_drift_known_slope():

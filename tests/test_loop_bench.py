@@ -329,3 +329,34 @@ def test_slopes_agree_known_answers(measured, predicted, agree):
 def test_slopes_agree_garbled(measured, predicted):
     with pytest.raises(ValueError):
         loop_bench.slopes_agree(measured, predicted)
+
+
+def square(time, rises, width=1e-9, vdd=1.2):
+    return np.where(np.any([(time >= r) & (time < r + width) for r in rises], axis=0), vdd, 0.0)
+
+
+def quiet_record(ref_rises, fb_rises):
+    time = np.arange(70000) * 1e-12
+    return {"time": time, "ref": square(time, ref_rises), "fb": square(time, fb_rises)}
+
+
+def test_quiet_errors_in_the_judged_span():
+    ref = 12e-9 + 10e-9 * np.arange(6)
+    fb = ref + np.array([-500e-12, -300e-12, 20e-12, 35e-12, 50e-12, 65e-12])
+    data = quiet_record(ref, fb)
+    errors = loop_bench.quiet_errors(data, 9e-9)
+    # only the comparisons after the judged span's start (30 ns)
+    assert errors * 1e12 == pytest.approx([20, 35, 50, 65], abs=1.5)
+    # a reference that starts later leaves its first edges out
+    assert loop_bench.quiet_errors(data, 35e-9) * 1e12 == pytest.approx([35, 50, 65], abs=1.5)
+    # a record that ends inside the last window leaves that window out
+    short = {name: values[data["time"] < 66e-9] for name, values in data.items()}
+    assert loop_bench.quiet_errors(short, 9e-9) * 1e12 == pytest.approx([20, 35, 50], abs=1.5)
+
+
+def test_quiet_errors_counts_a_slip():
+    ref = 12e-9 + 10e-9 * np.arange(6)
+    fb = np.delete(ref + 20e-12, 3)
+    errors = loop_bench.quiet_errors(quiet_record(ref, fb), 9e-9)
+    assert np.isnan(errors[1])
+    assert errors[[0, 2, 3]] * 1e12 == pytest.approx([20, 20, 20], abs=1.5)

@@ -69,11 +69,14 @@ cycle at slow lies 15 ps inside the lock window. The review traces that gap to t
 which is taken with the modulator idle, so that kp holds the dithered ring's offset
 (DR-23).
 
-Three repairs were built and run and are not in the product, each written down with its
-figures. The loop repairs of the last review (preset with the modulator running, a gear
-that ends when the error stops falling, gains designed at N = 4, lock on the mean TDC
-word, the model's replay of the ten-cycle run, KLU) locked at typ and slow but missed the
-sign check at fast (`doc/failures/loop-fast-held-offset.rst`). A ring resized for wire
+The loop repairs of the last review (preset with the modulator running, a gear that ends
+when the error stops falling, gains designed at N = 4, lock on the mean TDC word, the
+model's replay of the ten-cycle run, KLU) missed the sign check at fast in attempt 1
+(`doc/failures/loop-fast-held-offset.rst`). Attempt 2 adds a second quiet run near zero
+error and locks at typ, slow and fast, but its CPU time under load and the fast corner's
+time-out in `signoff sim` keep it out of the product (`doc/failures/loop-repairs-attempt-2.rst`).
+Two more repairs were built and run and are not in the product, each written down with
+its figures. A ring resized for wire
 loads of 0.2 fF/um met every met dco row at three corners but slowed the bias start so
 that the loop bench stopped (`doc/failures/dco-t0-attempt-1.rst`). A dco bench that sweeps
 the whole scope of the fine rows took about 37 CPU minutes a run, which the sign-off

@@ -191,7 +191,11 @@ was reviewed again. DR-17 and DR-19 replace P-3, P-4 and P-5 above.
        transistor loop with it is over 30 minutes a corner, so the loop bench uses the
        specification's two runs (:doc:`loop_bench`).
      - The tdc bench prints tau and the zero bin's edges, width and centre at each
-       corner; ``tests/test_measure.py`` checks that arithmetic.
+       corner, in ps and in steps of tau, and ``make crossings`` flags a bin outside 0.7
+       to 1.3 steps or centred more than a quarter step off zero;
+       ``tests/test_measure.py`` and ``tests/test_block_benches.py`` check that
+       arithmetic. Three attempts to make the bin track failed
+       (:doc:`failures/tdc-zero-bin-tracking`).
    * - DR-13
      - Wire loads at 0.1 fF/um, an isolated wire, leave the slow corner at 545 MHz with
        real loads, and fine1's extraction costs more.

@@ -11,4 +11,8 @@ resistors and capacitors at bcs) tau is 26.9 ps, over the plan's 25 ps, and the 
 
 At slow_cold (ss, 1.14 V, -40 C) the PFD and TDC sweep advanced about 0.7 ns of simulated
 time a CPU minute, against about 30 ns at typ, and was stopped after 31 CPU minutes at
-21 ns of 153 ns. The cause is not known yet.
+21 ns of 153 ns. That run used the Sparse solver, before the deck moved to KLU in commit
+b969c1e. On the same deck at slow_cold, Sparse had not finished the first 8 ns after
+630 CPU s, while KLU ran them in 40 s and 20 ns in 101 s. KLU takes 2,079 time points for
+those 20 ns against 2,142 at typ, so the step does not collapse and the slowness belongs
+to the solver, not the circuit. The sweep has not been run again at slow_cold on KLU.

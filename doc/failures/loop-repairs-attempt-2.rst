@@ -154,7 +154,8 @@ measured slopes. At typ the preset sits where the codes 23 and 24 change fine1's
 and the deck's period between the two quiet runs rose by 7.3 ps a code against the bare
 DCO's 5.2 ps, so a preset moved along the bare line keeps about a tenth of a code there.
 
-The repairs stand on the branch and not in the product until the CPU time of a corner is
-measured on a machine without other load and the fast corner finishes inside the
-sign-off's time-out. The loop's transistor figures also wait for the step study, since
-halving the step moves the ring by three fine steps at fast.
+The CPU times above come from a machine loaded to about 11 on 8 cores, and the fast
+corner's ``signoff sim`` stopped at its time-out. The repairs went into the product with
+the sign-off run as the measure of both, and :doc:`../cpu_time` gives that run's times.
+The loop's transistor figures still wait for the step study, since halving the step moves
+the ring by three fine steps at fast.

@@ -340,8 +340,10 @@ once more with the model.
        while that stage carries no edge.
      - The full-scope dco bench of commit ab00d3e printed the margins for the lock
        bands of N = 4, 5 and 6 and found changes that meet fine1 and fine2 edges
-       (:doc:`failures/code-line-timing`). The retimed lines are not built yet
-       (``code-line-timing`` in the pending list).
+       (:doc:`failures/code-line-timing`). Two retimings with kit flops clocked from
+       the ring cleared every lock band but band 0 at slow (fine1 -111.0 ps) and were
+       kept out of the product (:doc:`failures/code-line-attempt-2`); the row stays in
+       the pending list as ``code-line-timing``.
    * - DR-26
      - The divider's "counts right at 900 MHz" at three corners came from a deck fixed
        to typ, run by no target, released at one safe phase and clocked from a kit

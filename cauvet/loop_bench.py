@@ -14,35 +14,23 @@ N = 5
 T_REF = 10e-9
 T_TARGET = T_REF / N
 INITIAL_STEPS = 11
-EN_RISE = 1e-9
 RELEASE = 6e-9
 SETTLE_CYCLES = 14
 LOCK_CYCLES = 32
-# the short transistor run: ten reference cycles from a late feedback edge of eight TDC steps,
-# so that kp's correction spans several steps and its slope stands out of the dither even
-# where a preset error holds the error at a few steps
+# the short transistor run: ten reference cycles from a late feedback edge of five TDC steps,
+# inside the +-150 ps lock window at every corner (94 ps at typ, 136 ps at slow) and large
+# enough that the proportional path's move (about half a code) stands out of the dither
 SHORT_CYCLES = 10
-START_STEPS = 8
+START_STEPS = 5
 STEP = 20e-12
 # the settling run's events are the behavioural DCO's and the TDC's, whose edges the truncation
 # error control resolves: over 8 cycles at typ a 100 ps step read the same errors within one TDC
 # decision and cut the CPU time by 13 %
 SETTLING_STEP = 100e-12
 PRESET_BITS = 10
-# bias_en is high from the start, as after power-up, so the bias is settled at the operating
-# point; the ring and the divider are judged from this long after reset
-SETTLED = 24e-9
-QUIET_LENGTH = 44e-9
-# the quiet run's reference starts here, so that the preset lands and the modulator dithers
-# before the judged edges, with kp = ki = 0 so that the code stays on the preset
-QUIET_REF_START = RELEASE + 2e-9
-# the ten-cycle run's drift is fitted over the cycles after the correction's first writes land
-DRIFT_FIRST = 3
-# the model's predicted slope agrees with the measured one within this share of the larger
-SLOPE_TOLERANCE = 0.25
-# the word written after a comparison reaches the code 1.3 to 1.7 reference periods after it
-# at N = 5, so the code held from 1.5 to 2.5 periods after a comparison is that comparison's
-HELD_WINDOW = (1.5, 2.5)
+# the bias settles in about 25 ns after en at typ and 35 ns at slow
+QUIET_LENGTH = 56e-9
+BIAS_SETTLED = 36e-9
 VVP = ROOT / "build/logic/loop_cosim.vvp"
 # ngspice lowercases the strings of a .model line, so the logic is copied into each run
 # folder and named there in lower case (a clone under mktemp's mixed-case folder lost it)
@@ -51,7 +39,7 @@ VVP_NAME = "loop_cosim.vvp"
 BANDS = [f"c_{k}" for k in range(15)]
 FINE = [f"f1a_{k}" for k in range(8)] + [f"f1b_{k}" for k in range(8)] + [f"f2_{k}" for k in range(8)]
 TDC = [f"q_{k}" for k in range(32)] + ["sign"]
-SAVES = ["ref", "fb", "dith_clk", "vdda#branch"] + FINE + BANDS + TDC
+SAVES = ["ref", "fb", "dith_clk", "vdda#branch"] + FINE + BANDS
 
 
 def decode_fine(levels):
@@ -61,94 +49,6 @@ def decode_fine(levels):
         raise ValueError(f"expected {len(FINE)} code lines of 0 or 1, got {levels!r}")
     f1a, f2 = levels[:8], levels[16:]
     return 8 * int(sum(f1a)) + int(sum(f2))
-
-
-def decode_tdc(levels):
-    """Signed TDC word from the 32 q lines and sign, as the logic counts them."""
-    levels = list(levels)
-    if len(levels) != len(TDC) or any(level not in (0, 1) for level in levels):
-        raise ValueError(f"expected {len(TDC)} TDC lines of 0 or 1, got {levels!r}")
-    count = int(sum(levels[:32]))
-    return count if levels[32] else -count
-
-
-def tdc_words(data, vdd, times):
-    """TDC words read from the q lines and sign at the given times (s)."""
-    levels = np.vstack([np.interp(times, data["time"], data[n]) > vdd / 2 for n in TDC]).T
-    return np.array([decode_tdc(row) for row in levels], dtype=int)
-
-
-def falls_after(edges, falls):
-    """The first falling edge after each edge, where the filter takes that comparison's word."""
-    falls = np.asarray(falls, dtype=float)
-    index = np.searchsorted(falls, edges, side="right")
-    if np.any(index >= falls.size):
-        raise SimulationError("a comparison has no falling reference edge after it in the record")
-    return falls[index]
-
-
-def dithered_period(rises, samples, codes, whole, slope):
-    """Period (s) at the whole code of a ring whose code dithers, from its dith_clk rising edges.
-
-    Each interval between rising edges is two periods at the code read at the falling edge
-    inside it, slope (s a code) apart for each code above whole.
-    """
-    rises = measure._edges("dith_clk rising edges", rises, 3)
-    samples = np.asarray(samples, dtype=float)
-    codes = np.asarray(codes, dtype=float)
-    if samples.shape != codes.shape:
-        raise ValueError("samples and codes differ in length")
-    inside = np.searchsorted(samples, rises[:-1], side="right")
-    if np.any(inside >= samples.size) or np.any(samples[np.minimum(inside, samples.size - 1)] >= rises[1:]):
-        raise ValueError("an interval between dith_clk edges has no code sample inside it")
-    periods = np.diff(rises) / 2 - slope * (codes[inside] - whole)
-    return float(np.mean(periods))
-
-
-def placement_shift(quiet_land, run_land, edge, quiet_offset, run_offset, whole_offset=0.0):
-    """Delay (s) of a run's feedback edge near time edge against the quiet run's edge there.
-
-    Both runs hold their preset's whole code from the ring's start until their preset lands (at
-    quiet_land and run_land), the run's whole code whole_offset (s) over the quiet run's period,
-    and then run quiet_offset and run_offset (s) over the quiet run's whole code's period.
-    """
-    values = (quiet_land, run_land, edge, quiet_offset, run_offset, whole_offset)
-    if not all(isinstance(v, (int, float, np.integer, np.floating)) and not isinstance(v, bool)
-               and np.isfinite(v) for v in values):
-        raise ValueError(f"placement figures must be finite, not {values!r}")
-    extra = (max(0.0, min(edge, run_land) - EN_RISE) * whole_offset + max(0.0, edge - run_land) * run_offset
-             - max(0.0, edge - quiet_land) * quiet_offset)
-    return extra / T_TARGET
-
-
-def correction_drift(errors, first=DRIFT_FIRST):
-    """Slope (s a cycle) of the phase errors from cycle first on, after the correction has landed."""
-    errors = np.asarray(errors, dtype=float)[first:]
-    if errors.size < 3 or not np.all(np.isfinite(errors)):
-        raise measure.MeasureError(f"{errors.size} finite errors after cycle {first}, at least 3 needed")
-    return float(np.polyfit(np.arange(errors.size, dtype=float), errors, 1)[0])
-
-
-def held_slope(errors, cycles, samples, codes, end):
-    """Slope (codes a second) of the mean code held over HELD_WINDOW after each comparison against its error.
-
-    Comparisons whose window runs past the record's end are left out.
-    """
-    first, last = HELD_WINDOW
-    held = [codes[(samples > cycle + first * T_REF) & (samples < cycle + last * T_REF)] for cycle in cycles]
-    judged = [k for k, values in enumerate(held) if values.size > 0 and cycles[k] + last * T_REF <= end]
-    return measure.code_response(np.asarray(errors)[judged], [float(np.mean(held[k])) for k in judged])
-
-
-def slopes_agree(measured, predicted, tolerance=SLOPE_TOLERANCE):
-    """Whether two slopes agree within tolerance of the larger magnitude, with the same sign."""
-    for name, value in (("measured", measured), ("predicted", predicted)):
-        if isinstance(value, bool) or not isinstance(value, (int, float, np.floating)) or not np.isfinite(value):
-            raise ValueError(f"the {name} slope must be a finite number, not {value!r}")
-    larger = max(abs(measured), abs(predicted))
-    if larger == 0:
-        raise ValueError("both slopes are zero")
-    return bool(measured * predicted > 0 and abs(measured - predicted) <= tolerance * larger)
 
 
 def preset_word(code):
@@ -187,11 +87,10 @@ def fine_step(periods):
     return (periods[codes[-1]] - periods[codes[0]]) / (codes[-1] - codes[0])
 
 
-def loop_deck(band, fine, ref_on, ref_start, stop, gains, dco_fit=None, klu=True):
+def loop_deck(band, fine, ref_on, ref_start, stop, gains, dco_fit=None):
     """The loop deck: the whole macro on transistors, or with dco_fit the behavioural DCO and dividers.
 
     dco_fit is (t0, slope): the behavioural DCO's period is t0 + slope * code (s) in the preset band.
-    Without klu the deck runs on ngspice's sparse solver.
     """
     vdd = spice.vdd()
     lines = ["cauvet transistor loop" if dco_fit is None else "cauvet loop on a behavioural DCO and dividers"]
@@ -216,10 +115,10 @@ def loop_deck(band, fine, ref_on, ref_start, stop, gains, dco_fit=None, klu=True
         "rref ref_source ref_in 50",
         "xref_buffer ref ref_in vio 0 sg13g2_buf_2",
         "",
-        "* bench levels: bias enable, enable, reset, ratio 5",
-        f"ven en_source 0 pwl(0 0 {EN_RISE:.6e} 0 {EN_RISE + 100e-12:.6e} {vdd})",
+        "* bench levels: enable, reset, ratio 5",
+        f"ven en_source 0 pwl(0 0 1n 0 1.1n {vdd})",
         "ren en_source en 1k",
-        "rbias_en vdda bias_en 1k",
+        "rbias_en en_source bias_en 1k",
         f"vrst rst_source 0 pwl(0 0 {RELEASE:.6e} 0 {RELEASE + 100e-12:.6e} {vdd})",
         "rrst rst_source rst_n 1k",
         "rn2 vdda n_2 1k",
@@ -256,9 +155,10 @@ def loop_deck(band, fine, ref_on, ref_start, stop, gains, dco_fit=None, klu=True
     ]
     for name in ["clr"] + (BANDS + FINE if dco_fit is None else []):
         lines.append(f"xout_{name} {name} {name}_a vdda 0 sg13g2_buf_2")
+    # with en low the bias is off, and fine1's ramp nodes and fine2's mixing node are held by leakage
+    # alone, which leaves dco_out and the divider undefined and the operating point fails at fast.
     # a .nodeset starts the solver from the stopped ring's levels; an .ic, which holds them, broke
-    # the operating point at slow (doc/failures/loop-fast-operating-point). with bias_en following
-    # en the bias was off at the operating point, and KLU's operating point failed at fast
+    # the operating point at slow (doc/failures/loop-fast-operating-point)
     if dco_fit is None:
         lines += [
             "",
@@ -272,7 +172,6 @@ def loop_deck(band, fine, ref_on, ref_start, stop, gains, dco_fit=None, klu=True
         "",
         ".control",
         "set num_threads=1",
-    ] + (["option klu"] if klu else []) + [
         "save " + " ".join(saves),
         f"tran {step:.3e} {stop:.6e} 0 {step:.3e}",
         "rusage all",
@@ -308,11 +207,11 @@ def macro_lines(vdd, dco_fit):
         f"+ vbn vbp dco_d dco_behav t0={t0:.6e} step=0 fine={slope:.6e}",
         "xdivider dco_d rst_d fb_d dith_clk_d_source divider_behav ratio=5",
         "afeedback [fb_d dith_clk_d_source] [fb dith_clk] code_bridge",
-        "* wire loads of cauvet_analog at 0.2 fF/um: divider to pfd 30 um, pfd to tdc 20 um, divider to the logic's port 50 um",
-        "cw_fb fb 0 6f",
-        "cw_up up 0 4f",
-        "cw_dn dn 0 4f",
-        "cw_dith dith_clk 0 10f",
+        "* wire loads of cauvet_analog: divider to pfd 30 um, pfd to tdc 20 um, divider to the logic's port 50 um",
+        "cw_fb fb 0 3f",
+        "cw_up up 0 2f",
+        "cw_dn dn 0 2f",
+        "cw_dith dith_clk 0 5f",
         "xpfd vdda 0 ref fb clr up dn pfd",
         "xtdc vdda 0 up dn " + " ".join(TDC) + " tdc",
     ]
@@ -332,11 +231,11 @@ def logic_started(log, band, fine, gains):
         raise SimulationError(f"the logic did not start with its presets: expected {expected!r}, got {lines!r}")
 
 
-def run_loop(folder, name, band, fine, ref_on, ref_start, stop, gains, dco_fit=None, klu=True):
+def run_loop(folder, name, band, fine, ref_on, ref_start, stop, gains, dco_fit=None):
     if not VVP.exists():
         raise SimulationError(f"missing {VVP}: run make logic")
     shutil.copy(VVP, Path(folder) / VVP_NAME)
-    deck, saves = loop_deck(band, fine, ref_on, ref_start, stop, gains, dco_fit, klu)
+    deck, saves = loop_deck(band, fine, ref_on, ref_start, stop, gains, dco_fit)
     log = spice.run(deck, folder, name)
     logic_started(log, band, fine, gains)
     (folder / "loop.dat").rename(folder / f"{name}.dat")
@@ -461,11 +360,8 @@ def analyse_settling(folder, plot=None, whole=False):
     errors = measure.edge_errors(ref, fb, end=data["time"][-1])
     if errors.size < LOCK_CYCLES + 1:
         raise SimulationError(f"only {errors.size} comparisons in the {run} run")
-    from cauvet import model
+    verdict = measure.lock(errors)
     cycles = ref[:errors.size]
-    falls = measure.crossings(data["time"], data["ref"], setup["vdd"] / 2, "fall")
-    words = tdc_words(data, setup["vdd"], falls_after(cycles, falls))
-    verdict = model.lock(errors, words)
 
     # the whole run's figures carry its name, so that they are never read as the bench's
     prefix = "whole_" if whole else ""
@@ -477,7 +373,6 @@ def analyse_settling(folder, plot=None, whole=False):
     print(f"{prefix}worst_error_ps = {verdict['worst'] * 1e12:.2f}")
     print(f"{prefix}drift_ps = {verdict['drift'] * 1e12:.2f}")
     print(f"{prefix}slips = {verdict['slips']}")
-    print(f"{prefix}mean_word = {verdict['mean_word']:.3f}")
     print(f"{prefix}cycles = {errors.size}")
     print(f"{prefix or 'settling_'}locked = {int(verdict['locked'])}")
     print(f"{prefix}phase_error_ps = {verdict['phase_error'] * 1e12:.2f}")
@@ -485,10 +380,10 @@ def analyse_settling(folder, plot=None, whole=False):
         window = (cycles[-LOCK_CYCLES] - 0.5 * T_REF, cycles[-1] + 0.5 * T_REF)
         power = measure.average_power(data["time"], data["vdda#branch"], setup["vdd"], *window)
         print(f"whole_power_mw = {power * 1e3:.4f}")
-    np.savetxt(folder / f"{run}_phase_error.txt", np.column_stack([cycles, errors, words]))
+    np.savetxt(folder / f"{run}_phase_error.txt", np.column_stack([cycles, errors]))
 
     if plot:
-        from cauvet import plots
+        from cauvet import model, plots
 
         samples, codes = read_codes(data, setup["vdd"])
         # the model starts from the run's first error and preset, and locks on the run's mean code
@@ -532,33 +427,13 @@ def analyse_transistor(folder):
     counts = measure.edges_between(owned, rising_edges(data, "clk_out"))
     count_ok = bool(owned.size == SHORT_CYCLES and np.all(counts == N))
 
-    # the right sign: the code held over the cycle after each comparison falls as the error rises
+    # the right sign: the code held over the cycle after each comparison falls as the error
+    # rises; cycles whose following cycle runs past the record are left out
     samples, codes = read_codes(data, vdd)
-    end = data["time"][-1]
-    slope = held_slope(errors, cycles, samples, codes, end)
+    held = [codes[(samples > cycle + 0.5 * T_REF) & (samples < cycle + 1.5 * T_REF)] for cycle in cycles]
+    judged = [k for k, values in enumerate(held) if values.size > 0 and cycles[k] + 1.5 * T_REF <= data["time"][-1]]
+    slope = measure.code_response(errors[judged], [float(np.mean(held[k])) for k in judged])
     sign_ok = slope < 0
-
-    # the model replays the run's own TDC words through the filter, the crossing and the modulator
-    from cauvet import model
-    falls = measure.crossings(data["time"], data["ref"], vdd / 2, "fall")
-    release = falls[falls > setup["transistor_ref_start"]][0]
-    sampled = falls_after(cycles, falls)
-    words = tdc_words(data, vdd, sampled)
-    dith = rising_edges(data, "dith_clk")
-    writes = np.concatenate([[release], sampled[sampled < end]])
-    replayed = model.replay(words, writes, dith, setup["kp"], setup["ki"], setup["gear"], setup["fine"])
-    before = np.searchsorted(dith, samples, side="right") - 1
-    predicted = np.where(before >= 0, replayed[np.maximum(before, 0)], int(np.floor(setup["fine"])))
-    predicted_slope = held_slope(errors, cycles, samples, predicted, end)
-    after_release = samples > release
-    matched = float(np.mean(predicted[after_release] == codes[after_release]))
-    drift = correction_drift(errors)
-
-    # the code at which the phase would stand still: the mean code from the fourth comparison to the
-    # last less the phase gained between them, not the fitted drift, since kp still moves the phase there
-    span = (samples > cycles[DRIFT_FIRST]) & (samples < cycles[-1])
-    gained = (errors[-1] - errors[DRIFT_FIRST]) / (errors.size - 1 - DRIFT_FIRST)
-    lock_code = float(np.mean(codes[span])) - gained / (N * setup["fine_step"])
 
     # power over the cycles after the correction's first two
     window = (cycles[2] - 0.5 * T_REF, cycles[-1] + 0.5 * T_REF)
@@ -568,21 +443,14 @@ def analyse_transistor(folder):
     print(f"transistor_errors_ps = {' '.join(f'{e * 1e12:.1f}' for e in errors)}")
     print(f"transistor_edges_per_feedback = {' '.join(str(int(c)) for c in counts)}")
     print(f"transistor_count_ok = {int(count_ok)}")
-    tau = model.PLANTS[setup["corner"]].tau
-    print(f"transistor_words = {' '.join(str(int(w)) for w in words)}")
-    print(f"transistor_code_per_step = {slope * tau:.4f}")
-    print(f"transistor_code_per_step_model = {predicted_slope * tau:.4f}")
-    agrees = slopes_agree(slope, predicted_slope)
-    print(f"transistor_slope_agrees = {int(agrees)}")
-    print(f"transistor_codes_replayed = {matched:.3f}")
+    from cauvet import model
+    print(f"transistor_code_per_step = {slope * model.PLANTS[setup['corner']].tau:.4f}")
     print(f"transistor_sign_ok = {int(sign_ok)}")
-    print(f"transistor_drift_ps_per_cycle = {drift * 1e12:.2f}")
-    print(f"transistor_preset_error_codes = {setup['fine'] - lock_code:.3f}")
     print(f"transistor_phase_error_ps = {float(np.mean(errors[-4:])) * 1e12:.2f}")
     # macro, code drivers and the buffers of the TDC outputs and dith_clk, all on vdda
     print(f"power_mw = {power * 1e3:.4f}")
     np.savetxt(folder / "transistor_phase_error.txt", np.column_stack([cycles, errors]))
-    return count_ok and sign_ok and agrees
+    return count_ok and sign_ok
 
 
 def analyse(folder, plot=None):
@@ -593,12 +461,13 @@ def analyse(folder, plot=None):
 
 def preset_and_quiet(folder, steps):
     """Steps 1 and 2 of both benches: the preset from this corner's DCO, corrected by the transistor
-    loop's period with the modulator running, the gains and the reference path's delay."""
+    loop's period with the reference held low, the gains, that run's feedback edges and the
+    reference path's delay."""
     from cauvet import model
 
     print(f"step 1 of {steps}: preset codes from the DCO", flush=True)
     band, periods = preset_codes()
-    bare = fractional_code(periods, T_TARGET)
+    fine = fractional_code(periods, T_TARGET)
     step = fine_step(periods)
     plant = model.PLANTS[spice.corner()]
     gains = model.loop_defaults(plant.tau, step, N)
@@ -610,140 +479,25 @@ def preset_and_quiet(folder, steps):
     print(f"ki_register = {gains['ki']}")
     print(f"gear_cycles = {gains['gear']}")
 
-    # the reference runs and kp = ki = 0, so the code dithers around the bare preset
-    print(f"step 2 of {steps}: the transistor loop with the modulator running and kp = ki = 0", flush=True)
-    quiet_gains = dict(gains, kp=0, ki=0)
-    data = run_loop(folder, "loop_quiet", band, bare, True, QUIET_REF_START, RELEASE + QUIET_LENGTH, quiet_gains)
-    first = quiet_figures(data, periods, bare, "the first quiet run")
-    print(f"preset_fine_bare = {bare:.4f}")
-    print(f"loop_period_ps = {first['period'] * 1e12:.3f}")
-    first_fine = moved_preset(periods, bare, first["period"], step)
-    print(f"preset_fine_first = {first_fine:.4f}")
+    # feedback edges with the reference held low, at the preset's whole code
+    print(f"step 2 of {steps}: the transistor loop with the reference held low", flush=True)
+    quiet = run_loop(folder, "loop_quiet", band, fine, False, 0.0, RELEASE + QUIET_LENGTH, gains)
+    later, settled = quiet_edges(quiet, "the transistor loop")
 
-    # The second quiet run holds the first preset with its comparisons placed near zero error, so
-    # that its code pattern and its PFD and TDC events are those of the closed loop near lock. The
-    # first run compares edges nanoseconds apart, and at fast its deck's period missed the closed
-    # loop's by 1.3 ps (doc/failures/loop-repairs-attempt-2).
-    print(f"step 2 of {steps}: the second quiet run at the first preset, near zero error", flush=True)
-    delay = reference_delay(folder)
-    edge = first["later"][first["later"] > RELEASE + SETTLED]
-    if edge.size == 0:
-        raise SimulationError("the first quiet run gave no feedback edge in its judged span")
-    first["run_offset"] = T_TARGET - first["whole_period"]
-    first["whole_offset"] = periods[int(np.floor(first_fine))] - periods[first["whole"]]
-    # its reference starts as early as the record allows, so that the preset lands before the judged span
-    lead = int((edge[0] - delay) // T_REF)
-    quiet_start, _ = place_reference(first, edge[0], 0.0, delay, lead)
-    if quiet_start < 0:
-        quiet_start, _ = place_reference(first, edge[0], 0.0, delay, lead - 1)
-    print(f"quiet_ref_start_ns = {quiet_start * 1e9:.3f}")
-    data = run_loop(folder, "loop_quiet_second", band, first_fine, True, quiet_start, RELEASE + QUIET_LENGTH,
-                    quiet_gains)
-    quiet = quiet_figures(data, periods, first_fine, "the second quiet run")
-    errors = quiet_errors(data, quiet_start)
-    print(f"quiet_errors_ps = {' '.join(f'{e * 1e12:.1f}' for e in errors)}")
-    print(f"loop_period_first_ps = {quiet['period'] * 1e12:.3f}")
-    fine = moved_preset(periods, first_fine, quiet["period"], step)
-    print(f"preset_fine = {fine:.4f}")
-
-    # the behavioural DCO runs exactly at the target on the preset, as the deck should
-    t0, slope = fit_dco(periods)
-    quiet["fit_offset"] = T_TARGET - (t0 + slope * fine)
-    quiet["run_offset"] = T_TARGET - quiet["whole_period"]
-    quiet["whole_offset"] = periods[int(np.floor(fine))] - periods[quiet["whole"]]
-    return band, periods, fine, step, plant, gains, quiet, delay
-
-
-def moved_preset(periods, preset, period, step):
-    """The code at which the bare DCO's periods, all moved by the deck's offset at preset, reach the target.
-
-    period is the deck's period (s) at preset.
-    """
-    offset = period - bracketed_period(periods, preset)
+    # the whole deck's period at the preset's whole code corrects the bare DCO's preset
+    whole = int(np.floor(fine))
+    loop_period = float(settled[-1] - settled[0]) / (2 * (settled.size - 1))
+    offset = loop_period - periods[whole]
+    print(f"preset_fine_bare = {fine:.4f}")
+    print(f"loop_period_ps = {loop_period * 1e12:.3f}")
+    print(f"bare_period_ps = {periods[whole] * 1e12:.3f}")
     if abs(offset) > 5 * step:
-        raise SimulationError(f"the loop deck's period is {offset * 1e12:.1f} ps off the bare DCO's at code"
-                              f" {preset:.3f}, more than five fine steps")
-    try:
-        return fractional_code(periods, T_TARGET - offset)
-    except ValueError:
-        return float(np.clip(preset - (period - T_TARGET) / step, 0.0, 63.999))
-
-
-def bracketed_period(periods, code):
-    """The bare DCO's period (s) at a fractional code, on the straight line between its two whole codes."""
-    whole = int(np.floor(code))
-    if whole not in periods or whole + 1 not in periods:
-        raise SimulationError(f"codes {whole} and {whole + 1} around {code:.3f} were not both measured")
-    return periods[whole] + (code - whole) * (periods[whole + 1] - periods[whole])
-
-
-def quiet_errors(data, ref_start):
-    """Phase errors (s) of a quiet run's comparisons in the judged span."""
-    ref = rising_edges(data, "ref")
-    ref = ref[(ref > ref_start + 0.5 * T_REF) & (ref > RELEASE + SETTLED)]
-    return measure.edge_errors(ref, rising_edges(data, "fb"), end=data["time"][-1])
-
-
-def quiet_figures(data, periods, preset, what):
-    """Feedback edges, release, landing, the whole code's period and the deck's period at the preset
-    of a quiet run with the modulator running."""
-    vdd = spice.vdd()
-    later, settled = quiet_edges(data, what)
-    whole = int(np.floor(preset))
-    if whole + 1 not in periods:
-        raise SimulationError(f"code {whole + 1} above the preset was not measured")
-    step = periods[whole + 1] - periods[whole]
-    falls = measure.crossings(data["time"], data["ref"], vdd / 2, "fall")
-    falls = falls[falls > RELEASE + 100e-12]
-    if falls.size == 0:
-        raise SimulationError(f"{what} gave no falling reference edge after reset")
-    dith = rising_edges(data, "dith_clk")
-    after = np.searchsorted(dith, falls[0], side="right") + 2
-    if after >= dith.size or dith[after] >= settled[0]:
-        raise SimulationError(f"the preset of {what} did not land before the judged span")
-    samples, codes = read_codes(data, vdd)
-    whole_period = dithered_period(settled, samples, codes, whole, step)
-    quiet_offset = step * (preset - whole)
-    return dict(later=later, dith=dith, release=float(falls[0]), land=float(dith[after]), whole=whole,
-                whole_period=whole_period, quiet_offset=quiet_offset, period=whole_period + quiet_offset)
-
-
-def place_reference(quiet, edge, error, delay, lead=1):
-    """Reference start (s) whose comparison at the quiet run's feedback edge edge sees error, lead
-    reference periods after the start, and the expected shift (s) of that edge in the run against
-    the quiet run."""
-    shift = 0.0
-    for _ in range(3):
-        start = edge + shift - lead * T_REF - error - delay
-        release = start + delay + 0.5 * T_REF
-        index = np.searchsorted(quiet["dith"], release, side="right") + 2
-        if index >= quiet["dith"].size:
-            raise SimulationError("the run's release lies past the quiet run's dith_clk edges")
-        shift = placement_shift(quiet["land"], quiet["dith"][index], edge, quiet["quiet_offset"],
-                                quiet["run_offset"], quiet["whole_offset"])
-    return edge + shift - lead * T_REF - error - delay, shift
-
-
-def sparse_check(folder):
-    """Rerun a finished bench's quiet deck on the sparse solver and compare its feedback edges with KLU's."""
-    folder = Path(folder)
-    deck = (folder / "loop_quiet.sp").read_text()
-    if "option klu\n" not in deck:
-        raise SimulationError(f"{folder / 'loop_quiet.sp'} does not run on KLU")
-    saves = SAVES + ["clk_out"]
-    klu = spice.read_wrdata(folder / "loop_quiet.dat", saves)
-    check = folder / "sparse"
-    check.mkdir(exist_ok=True)
-    shutil.copy(folder / ".spiceinit", check / ".spiceinit")
-    shutil.copy(folder / VVP_NAME, check / VVP_NAME)
-    spice.run(deck.replace("option klu\n", ""), check, "loop_quiet")
-    sparse = spice.read_wrdata(check / "loop.dat", saves)
-    edges = [rising_edges(data, "fb") for data in (klu, sparse)]
-    if edges[0].size != edges[1].size or edges[0].size == 0:
-        raise SimulationError(f"KLU gave {edges[0].size} feedback edges and the sparse solver {edges[1].size}")
-    print(f"sparse_feedback_edges = {edges[0].size}")
-    print(f"sparse_largest_difference_ps = {np.max(np.abs(edges[0] - edges[1])) * 1e12:.4f}")
-    print(f"sparse_cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.0f}")
+        raise SimulationError(f"the loop deck's period is {offset * 1e12:.1f} ps off the bare DCO's at the same"
+                              f" code, more than five fine steps")
+    fine = float(np.clip(fine - offset / step, 0.0, 63.999))
+    print(f"preset_fine = {fine:.4f}")
+    delay = reference_delay(folder)
+    return band, periods, fine, step, plant, gains, later, offset, delay
 
 
 def set_steps(step, settling_step):
@@ -758,8 +512,6 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="the loop at N = 5 by the specification's two runs")
     parser.add_argument("--plot", help="write the settling run's lock transient to this PNG")
     parser.add_argument("--analyse", metavar="FOLDER", help="only analyse the finished runs in FOLDER")
-    parser.add_argument("--sparse", metavar="FOLDER",
-                        help="rerun FOLDER's quiet deck on the sparse solver and compare its feedback edges")
     parser.add_argument("--whole", action="store_true",
                         help="run the 46 cycles with every block on transistors instead of the two runs"
                              " (about 45 CPU minutes at typ)")
@@ -769,9 +521,6 @@ def main(argv=None):
                         help="maximum step of the behavioural decks in ps")
     args = parser.parse_args(argv)
     set_steps(args.step * 1e-12, args.settling_step * 1e-12)
-    if args.sparse:
-        sparse_check(args.sparse)
-        return 0
     if args.analyse:
         if args.whole:
             analyse_settling(Path(args.analyse), args.plot, whole=True)
@@ -782,10 +531,10 @@ def main(argv=None):
         return main_whole(args.plot)
 
     folder = spice.run_folder("loop")
-    band, periods, fine, step, plant, gains, quiet, delay = preset_and_quiet(folder, 5)
+    band, periods, fine, step, plant, gains, later, offset, delay = preset_and_quiet(folder, 5)
 
     # the settling run: the behavioural DCO follows the bare DCO's measured line, moved to the loop deck's period
-    dco_fit = fit_dco(periods, quiet["fit_offset"])
+    dco_fit = fit_dco(periods, offset)
     print(f"behavioural_t0_ps = {dco_fit[0] * 1e12:.3f}")
     print(f"behavioural_slope_ps = {dco_fit[1] * 1e12:.4f}")
     print("step 3 of 5: the behavioural loop with the reference held low", flush=True)
@@ -800,16 +549,15 @@ def main(argv=None):
     run_loop(folder, "loop_settling", band, fine, True, settling_ref_start, stop, gains, dco_fit)
 
     # the transistor run, started near lock with the feedback edge late by a few TDC steps,
-    # its first comparison in the judged span
+    # its first comparison after the bias has settled
     start_error = START_STEPS * plant.tau
-    first = quiet["later"][quiet["later"] > RELEASE + SETTLED]
+    first = later[later > RELEASE + BIAS_SETTLED]
     if first.size == 0:
-        raise SimulationError("the transistor loop gave no feedback edge in the judged span")
-    transistor_ref_start, shift = place_reference(quiet, first[0], start_error, delay)
+        raise SimulationError("the transistor loop gave no feedback edge after the bias settled")
+    transistor_ref_start = first[0] - T_REF - start_error - delay
     print(f"start_error_set_ps = {start_error * 1e12:.1f}")
-    print(f"start_shift_expected_ps = {shift * 1e12:.1f}")
     print(f"step 5 of 5: the transistor loop started near lock, {SHORT_CYCLES} reference cycles", flush=True)
-    stop = transistor_ref_start + (SHORT_CYCLES + 1.7) * T_REF
+    stop = transistor_ref_start + (SHORT_CYCLES + 0.7) * T_REF
     run_loop(folder, "loop_transistor", band, fine, True, transistor_ref_start, stop, gains)
 
     (folder / "loop.json").write_text(json.dumps(dict(
@@ -825,9 +573,8 @@ def main(argv=None):
 def main_whole(plot):
     """The 46 reference cycles with every block on transistors, from 11 TDC steps late."""
     folder = spice.run_folder("loop_whole")
-    band, periods, fine, step, plant, gains, quiet, delay = preset_and_quiet(folder, 3)
-    ref_start, shift = place_reference(quiet, quiet["later"][0], INITIAL_STEPS * plant.tau, delay)
-    print(f"start_shift_expected_ps = {shift * 1e12:.1f}")
+    band, periods, fine, step, plant, gains, later, offset, delay = preset_and_quiet(folder, 3)
+    ref_start = later[0] - T_REF - INITIAL_STEPS * plant.tau - delay
     print(f"step 3 of 3: the whole loop on transistors, {SETTLE_CYCLES + LOCK_CYCLES} reference cycles",
           flush=True)
     stop = ref_start + (SETTLE_CYCLES + LOCK_CYCLES + 0.7) * T_REF
@@ -841,8 +588,8 @@ def main_whole(plot):
     return 0
 
 
-def quiet_edges(data, what, settled_after=SETTLED):
-    """Feedback edges 16 ns after reset and dith_clk edges in the judged span, in a run with the reference low."""
+def quiet_edges(data, what, settled_after=BIAS_SETTLED):
+    """Feedback edges 16 ns after reset and dith_clk edges after the bias settled, in a run with the reference low."""
     fb = rising_edges(data, "fb")
     later = fb[fb > RELEASE + 16e-9]
     if later.size == 0:
@@ -852,7 +599,7 @@ def quiet_edges(data, what, settled_after=SETTLED):
     dith = rising_edges(data, "dith_clk")
     settled = dith[dith > RELEASE + settled_after]
     if settled.size < 5:
-        raise SimulationError(f"{what} gave {settled.size} dith_clk edges in the judged span")
+        raise SimulationError(f"{what} gave {settled.size} dith_clk edges after the bias settled")
     return later, settled
 
 

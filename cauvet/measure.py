@@ -311,16 +311,6 @@ def tdc_zero_bin(delay, count, sign):
                 zero_width_ps=float(edge_high - edge_low), zero_centre_ps=float(0.5 * (edge_low + edge_high)))
 
 
-def tdc_zero_bin_steps(zero, tau_ps):
-    """Width and centre of the zero bin in steps of tau, from tdc_zero_bin's figures and the fitted tau (ps)."""
-    if not (np.isfinite(tau_ps) and tau_ps > 0):
-        raise MeasureError(f"tau must be a positive number of ps, not {tau_ps!r}")
-    width, centre = zero["zero_width_ps"], zero["zero_centre_ps"]
-    if np.isfinite(width) and width <= 0:
-        raise MeasureError(f"a zero bin of {width} ps")
-    return dict(zero_width_steps=float(width / tau_ps), zero_centre_steps=float(centre / tau_ps))
-
-
 def tdc_transfer(delay, count, sign, stages=32):
     """Tau, range and offset (ps), INL (counts) and reversals of a TDC from its delay sweep (ps, fb minus ref)."""
     delay, count, sign = _tdc_sweep(delay, count, sign, stages, 4)

@@ -85,7 +85,6 @@ def sweep(folder, step_ps, first_ps, cycles, jobs=1, period=PERIOD, max_step_ps=
         raise spice.SimulationError("the sweep does not reach zero delay, so no pulse timing")
     figures = measure.tdc_transfer(delay, count, sign, CHAIN)
     figures.update(measure.tdc_zero_bin(delay, count, sign))
-    figures.update(measure.tdc_zero_bin_steps(figures, figures["tau_ps"]))
     figures["hold_errors"] = int(((count != count_late) | (sign != sign_late)).sum())
     names = ["zero_delay_ps", "ref_to_up_ps", "fb_to_dn_ps", "up_width_ps", "dn_width_ps", "reset_delay_ps"]
     figures.update({name: float(values[0]) for name, values in zip(names, pulses[0])})

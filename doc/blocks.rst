@@ -3,9 +3,7 @@ Blocks
 
 Cauvet's analog macro ``cauvet_analog`` contains the blocks below. Leaf blocks are xschem
 schematics on sg13_lv devices with the reason for each size beside the device and an
-estimated wire load on every internal net. The TDC, PFD and divider sheets and the macro's
-fb, up, dn and dith_clk nets take the length times 0.2 fF/um (0.3 fF/um in the TDC chain).
-The DCO-side sheets still take 0.1 fF/um. The sheets are drawn
+estimated wire load (length times 0.1 fF/um) on every internal net. The sheets are drawn
 and edited in xschem. ``spice/dco.spice`` and ``spice/cauvet_analog.spice``
 wire the leaves by hand, with the wire loads between blocks.
 

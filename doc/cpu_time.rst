@@ -89,17 +89,6 @@ machine. Its quiet run on KLU, with the reference running and the q lines saved,
 244, 225 and 374 s of elapsed time at typ, slow and fast, and the typ quiet deck took
 277 s on the sparse solver.
 
-The loop bench with two quiet runs (commit 7abce52, :doc:`loop_bench`) took 2,971 CPU s at
-typ (``make loop``) and 2,629 s at slow (``signoff sim``), run at once with the fast
-corner while other designers' runs loaded the 8 cores to a load average of 9 to 12. Its
-ngspice logs give, at typ, slow and fast, 626, 569 and 745 s of elapsed time for the
-first quiet run, 528, 442 and 701 s for the second, and 1,849, 1,749 and 1,767 s for the
-settling run, which this change does not touch and which took 848 to 863 s in the runs
-above. The load thus about doubled every run, and these figures do not show whether the
-bench keeps to 35 CPU minutes a corner. At fast, ``signoff sim`` stopped the bench when
-its 70-minute time-out ran out during the ten-cycle run, after 2,237 CPU s; that deck was
-then run by hand in the same folder (1,135 CPU s, with the machine less loaded).
-
 The block benches outside the sign-off run took the following CPU time at typ on the
 schematic, one ngspice process at a time, with other runs sharing the machine:
 ``make bench-coarse`` 108 s, ``make bench-fine`` 69 s, ``make bench-fine-codes`` 193 s,

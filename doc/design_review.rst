@@ -187,15 +187,13 @@ was reviewed again. DR-17 and DR-19 replace P-3, P-4 and P-5 above.
      - No gate sees up and dn together: the TDC has two halves, each started by one of
        up and dn and sampled by the other, which gives a 20 ps zero bin at typ (tau 18.8
        ps). The zero bin does not track over corners yet (50 ps at slow, none at fast),
-       and the model uses the measured transfer (:doc:`failures/tdc-two-half`). The whole
+       and the model uses the measured transfer (:doc:`failures/tdc-two-half`). Three
+       changes to the start and stop paths did not make it track
+       (:doc:`failures/tdc-zero-bin-tracking`). The whole
        transistor loop with it is over 30 minutes a corner, so the loop bench uses the
        specification's two runs (:doc:`loop_bench`).
      - The tdc bench prints tau and the zero bin's edges, width and centre at each
-       corner, in ps and in steps of tau, and ``make crossings`` flags a bin outside 0.7
-       to 1.3 steps or centred more than a quarter step off zero;
-       ``tests/test_measure.py`` and ``tests/test_block_benches.py`` check that
-       arithmetic. Three attempts to make the bin track failed
-       (:doc:`failures/tdc-zero-bin-tracking`).
+       corner; ``tests/test_measure.py`` checks that arithmetic.
    * - DR-13
      - Wire loads at 0.1 fF/um, an isolated wire, leave the slow corner at 545 MHz with
        real loads, and fine1's extraction costs more.
@@ -312,24 +310,19 @@ once more with the model.
      - phase_error at slow on transistors, the lock window and lock_time.
      - The preset and the behavioural fit are taken with the modulator running, and
        lock asks the mean TDC word of the last 32 cycles to lie within one step of zero.
-     - The loop bench takes the preset from two quiet runs with the modulator running,
-       the second at the first one's preset with its comparisons near zero error, and
-       its ten-cycle runs put the preset 0.13, 0.05 and 0.20 code from the code at which the
-       closed ring stands still at typ, slow and fast (:doc:`loop_bench`,
-       :doc:`failures/loop-repairs-attempt-2`). Attempt 1 of these repairs missed at fast
-       (:doc:`failures/loop-fast-held-offset`). ``make loop-whole`` is recorded at typ,
-       slow and fast with its static phase error (-102.1, -121.3 and -32.2 ps) on the
-       earlier preset, and has not been run with this one.
+     - Built in commit f227ab7 and kept out of the product, because its ten-cycle run
+       at fast failed the sign check with kp holding a 0.4 code offset
+       (:doc:`failures/loop-fast-held-offset`, ``loop-repairs`` in the pending list).
+       ``make loop-whole`` is recorded at typ, slow and fast with its static phase
+       error (-102.1, -121.3 and -32.2 ps) beside the settling run's (:doc:`loop_bench`).
    * - DR-24
      - The ten-cycle run checks only the sign of the correction, so a proportional
        gain twice or half as large passes.
      - A factor-2 error in the loop gain goes unseen on transistors.
      - The model replays the run's own errors and the bench prints the predicted slope
        beside the measured one.
-     - The ten-cycle run prints the replayed slope beside the measured one, and
-       ``loop.locked`` asks them to agree within a quarter of the larger. At typ, slow
-       and fast the runs gave -0.127, -0.148 and -0.131 codes a step, each equal to its
-       replay (:doc:`loop_bench`). model_agreement comes with the model bench.
+     - Built with the loop repairs of commit f227ab7, not in the product (as DR-23);
+       model_agreement comes with the model bench.
    * - DR-25
      - The thermometer lines are combinational after the code flop, so at a 23-to-24
        change the f1 lines lead the f2 lines by 5.2 ps and the DCO sees code 31, and
@@ -359,9 +352,8 @@ once more with the model.
        the offset's side.
      - lock_corners and lock_time in the model.
      - The gear ends when abs(e) stops falling or after 10 cycles.
-     - The filter, the model and the logic's Icarus test end the gear so, compared from
-       the fifth sample (:doc:`failures/loop-gear-delay`); the model's settling case
-       has both signs of offset against both signs of start (:doc:`model`).
+     - Built with the loop repairs of commit f227ab7, not in the product (as DR-23,
+       :doc:`failures/loop-gear-delay`).
    * - DR-28
      - No integral gain with 50 degrees removes a one-code offset inside the 46-cycle
        window, and the 50 degree design scaled by 5/N keeps only 47.2 degrees at N = 4
@@ -369,10 +361,9 @@ once more with the model.
      - The model gate of lock_corners and lock_time.
      - Remove the offset at the preset (DR-23), narrow the slow zero bin to about one
        tau (DR-12), and design the gains at N = 4 with the missed edge.
-     - The gains are designed at N = 4 with the missed edge, with ki at 0.008 kp
-       (:doc:`failures/loop-slow-integral`), and the preset removes the offset (DR-23).
-       The slow zero bin is still 50 ps (``tdc-zero-bin``), so ki stays under the 50
-       degree bound.
+     - Built with the loop repairs of commit f227ab7, not in the product (as DR-23,
+       :doc:`failures/loop-slow-integral`). The slow zero bin is still 50 ps
+       (``tdc-zero-bin``).
    * - DR-29
      - Code lines timed from dith_clk still meet fine1's ramp at N = 6 (band 2) and at
        slow (band 0).
@@ -385,14 +376,12 @@ once more with the model.
      - The CI budget.
      - A bench measures what it takes again at its own step, and the loop's decks use
        KLU.
-     - :doc:`cpu_time`. Every transient deck of the block benches and of the loop bench
-       runs on KLU; the loop's decks hold ``bias_en`` high from the start, without which
-       KLU found no operating point at fast (:doc:`failures/loop-repairs-attempt-2`).
+     - :doc:`cpu_time`. KLU is in the block benches' decks; in the loop's decks it came
+       with the loop repairs of commit f227ab7, not in the product.
    * - DR-31
      - The logic's lock flag would accept a loop held off by kp (mean TDC word 1.53).
      - lock_time is judged under two definitions.
      - The detector keeps a signed sum of the last 32 words, locked only while its
        magnitude is at most 32; the model and the loop bench use that definition.
-     - The loop bench's settling run and the model's settling case judge lock by
-       ``cauvet.model.lock`` (mean words 0.00 at typ, slow and fast,
-       :doc:`loop_bench`). The detector comes with the logic bench (``lock-detect``).
+     - The detector with the logic bench. The loop bench's and the model's part came
+       with the loop repairs of commit f227ab7, not in the product (as DR-23).

@@ -24,12 +24,12 @@ cw_vbn vbn vss 8f
 cw_vbp vbp vss 8f
 * ring output to divider and outbuf, 40 um
 cw_dco_out dco_out vss 4f
-* divider to pfd, 30 um at 0.2 fF/um
-cw_fb fb vss 6f
-* pfd to tdc, 20 um at 0.2 fF/um
-cw_up up vss 4f
-* pfd to tdc, 20 um at 0.2 fF/um
-cw_dn dn vss 4f
-* divider to the logic's port, 50 um at 0.2 fF/um
-cw_dith dith_clk vss 10f
+* divider to pfd, 30 um
+cw_fb fb vss 3f
+* pfd to tdc, 20 um
+cw_up up vss 2f
+* pfd to tdc, 20 um
+cw_dn dn vss 2f
+* divider to the logic's port, 50 um
+cw_dith dith_clk vss 5f
 .ends cauvet_analog

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from cauvet import band_change_bench, block_bench, crossings, divider_bench, spice
+from cauvet import band_change_bench, block_bench, divider_bench, spice
 from cauvet.measure import MeasureError
 
 VDD = 1.2
@@ -222,26 +222,3 @@ def test_excursion_rejects_garbled_input():
         band_change_bench.excursion(time, value[:-1], 10e-9, 20e-9, 90e-9)
     with pytest.raises(MeasureError):
         band_change_bench.excursion(time, np.where(time > 50e-9, np.nan, value), 10e-9, 20e-9, 90e-9)
-
-
-def tdc_figures(**changes):
-    figures = dict(tau_ps=19.0, zero_width_ps=19.0, zero_width_steps=1.0, zero_centre_steps=0.05,
-                   sign_errors=0, nonmonotonic=0)
-    figures.update(changes)
-    return figures
-
-
-def test_crossing_tdc_one_step_bin_passes():
-    assert crossings.verdict("tdc", tdc_figures()) == ""
-
-
-@pytest.mark.parametrize("changes, message", [
-    (dict(zero_width_ps=float("nan"), zero_width_steps=float("nan")), "no zero bin"),
-    (dict(zero_width_ps=50.0, zero_width_steps=50.0 / 19.0), "steps wide"),
-    (dict(zero_width_ps=10.0, zero_width_steps=10.0 / 19.0), "steps wide"),
-    (dict(zero_centre_steps=-0.4), "off zero"),
-    (dict(tau_ps=26.9), "over 25 ps"),
-    (dict(sign_errors=1), "sign errors"),
-])
-def test_crossing_tdc_misses(changes, message):
-    assert message in crossings.verdict("tdc", tdc_figures(**changes))

@@ -645,49 +645,6 @@ def test_tdc_zero_bin_garbled(change, message):
         measure.tdc_zero_bin(delay, count, sign)
 
 
-
-def test_tdc_zero_bin_steps_one_step():
-    zero = measure.tdc_zero_bin(*zero_bin_sweep(low=-9.5, high=9.5, tau=19.0, step=1.0))
-    steps = measure.tdc_zero_bin_steps(zero, 19.0)
-    assert steps["zero_width_steps"] == pytest.approx(1.0, abs=1.0 / 19.0)
-    assert steps["zero_centre_steps"] == pytest.approx(0.0, abs=0.5 / 19.0)
-
-
-def test_tdc_zero_bin_steps_wide_and_offset():
-    zero = measure.tdc_zero_bin(*zero_bin_sweep(low=-20.0, high=30.0, tau=20.0, step=5.0))
-    steps = measure.tdc_zero_bin_steps(zero, 20.0)
-    # edges at -22.5 and 27.5 ps, halfway between the swept points
-    assert steps["zero_width_steps"] == pytest.approx(2.5)
-    assert steps["zero_centre_steps"] == pytest.approx(0.125)
-
-
-def test_tdc_zero_bin_steps_reverse_order():
-    delay, count, sign = zero_bin_sweep(low=-20.0, high=5.0, step=5.0)
-    forward = measure.tdc_zero_bin_steps(measure.tdc_zero_bin(delay, count, sign), 19.0)
-    backward = measure.tdc_zero_bin_steps(measure.tdc_zero_bin(delay[::-1], count[::-1], sign[::-1]), 19.0)
-    assert backward == pytest.approx(forward)
-
-
-def test_tdc_zero_bin_steps_missing_bin():
-    delay, count, sign = zero_bin_sweep()
-    zero = measure.tdc_zero_bin(delay, np.maximum(count, 1), sign)
-    steps = measure.tdc_zero_bin_steps(zero, 19.0)
-    assert math.isnan(steps["zero_width_steps"])
-
-
-@pytest.mark.parametrize("tau", [0.0, -19.0, math.nan, math.inf])
-def test_tdc_zero_bin_steps_bad_tau(tau):
-    zero = measure.tdc_zero_bin(*zero_bin_sweep())
-    with pytest.raises(MeasureError, match="tau"):
-        measure.tdc_zero_bin_steps(zero, tau)
-
-
-def test_tdc_zero_bin_steps_garbled_width():
-    zero = measure.tdc_zero_bin(*zero_bin_sweep())
-    zero["zero_width_ps"] = -5.0
-    with pytest.raises(MeasureError, match="zero bin"):
-        measure.tdc_zero_bin_steps(zero, 19.0)
-
 def garbled_sweep(change):
     delay, count, sign = (list(values) for values in tdc_sweep())
     change(delay, count, sign)

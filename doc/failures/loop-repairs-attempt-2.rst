@@ -155,7 +155,23 @@ and the deck's period between the two quiet runs rose by 7.3 ps a code against t
 DCO's 5.2 ps, so a preset moved along the bare line keeps about a tenth of a code there.
 
 The CPU times above come from a machine loaded to about 11 on 8 cores, and the fast
-corner's ``signoff sim`` stopped at its time-out. The repairs went into the product with
-the sign-off run as the measure of both, and :doc:`../cpu_time` gives that run's times.
-The loop's transistor figures still wait for the step study, since halving the step moves
-the ring by three fine steps at fast.
+corner's ``signoff sim`` stopped at its time-out. The repairs were then tried in the
+sign-off's own run (``.ci/run`` on a clean clone of commit 29ee27e), together with wire
+loads of 0.2 fF/um on the PFD and divider sheets and on fb, up, dn and dith_clk. The
+first quiet deck found no operating point at typ and at fast. Gmin stepping and source
+stepping failed on a singular matrix at a noise node of a TDC sampler device, and the
+transient operating point then stopped with "timestep too small". The same typ deck cut to
+200 ps converged by the transient operating point on the Sparse solver and failed on KLU
+with or without its ``.nodeset``. The transient operating point steps the capacitors, so
+the added wire loads are the likely trigger, but a run of the repairs on KLU without them
+was not made in the sign-off's setting. The slow corner passed its quiet runs and took
+34 minutes of wall time to reach its ten-cycle run, which puts the loop bench near the
+hour that the whole run must keep.
+
+The repairs and the wire loads were both taken back. The next attempt must give the KLU
+deck a robust operating point (a Sparse operating point written out and loaded as the KLU
+run's initial condition, or the ring's stopped levels held with ``.ic`` only for the
+operating point) and cut the bench's serial chain, for example by splitting it into a
+settling bench and a transistor bench as DR-30 allows. The loop's transistor figures also
+wait for the step study, since halving the step moves the ring by three fine steps at
+fast.

@@ -69,25 +69,28 @@ cycle at slow lies 15 ps inside the lock window. The review traces that gap to t
 which is taken with the modulator idle, so that kp holds the dithered ring's offset
 (DR-23).
 
-The loop repairs of the last review (preset with the modulator running, a gear that ends
-when the error stops falling, gains designed at N = 4, lock on the mean TDC word, the
-model's replay of the ten-cycle run, KLU) missed the sign check at fast in their first
-attempt (`doc/failures/loop-fast-held-offset.rst`). The second attempt, now in the
-product, sets the preset from a second quiet run near zero error and locks at typ, slow
-and fast (`doc/failures/loop-repairs-attempt-2.rst`, `doc/loop_bench.rst`).
-Three more repairs were built and run and are not in the product, each written down with
-its figures. A ring resized for wire
-loads of 0.2 fF/um met every met dco row at three corners but slowed the bias start so
-that the loop bench stopped (`doc/failures/dco-t0-attempt-1.rst`). A second attempt took
-fine1's output inverters and fine2's restoring inverter out of the ring and reached
-0.96 ns at typ and 730 MHz at slow without mismatch, but fine2's unstarved buffers lost
-the fine curve's linearity and its mismatch runs did not finish
-(`doc/failures/dco-t0-attempt-2.rst`). Kit flops that retime the fine lines from the
-ring cleared every lock band but band 0 at slow and about doubled the loop bench's CPU
-time (`doc/failures/code-line-attempt-2.rst`). A dco bench that sweeps
-the whole scope of the fine rows took about 37 CPU minutes a run, which the sign-off
-cannot afford (`doc/failures/dco-scope-cpu-time.rst`). The TDC's zero bin is 50 ps wide
-at slow and absent at fast and at two of the range crossings (`doc/blocks_corners.rst`).
+Several repairs were built and run and are not in the product, each written down with its
+figures. The loop repairs of the last review (preset with the modulator running, a gear
+that ends when the error stops falling, gains designed at N = 4, lock on the mean TDC
+word, the model's replay of the ten-cycle run, KLU) missed the sign check at fast in their
+first attempt (`doc/failures/loop-fast-held-offset.rst`). The second attempt locked at
+typ, slow and fast on its own runs, but in the sign-off run its KLU deck found no operating
+point at typ and fast and its slow corner ran near the hour
+(`doc/failures/loop-repairs-attempt-2.rst`). A ring resized for wire loads of 0.2 fF/um
+met every met dco row at three corners but slowed the bias start so that the loop bench
+stopped (`doc/failures/dco-t0-attempt-1.rst`). A second attempt took fine1's output
+inverters and fine2's restoring inverter out of the ring and reached 0.96 ns at typ and
+730 MHz at slow without mismatch, but fine2's unstarved buffers lost the fine curve's
+linearity and its mismatch runs did not finish (`doc/failures/dco-t0-attempt-2.rst`). Kit
+flops that retime the fine lines from the ring cleared every lock band but band 0 at slow
+and about doubled the loop bench's CPU time (`doc/failures/code-line-attempt-2.rst`). A
+dco bench that sweeps the whole scope of the fine rows took about 37 CPU minutes a run,
+which the sign-off cannot afford (`doc/failures/dco-scope-cpu-time.rst`). The TDC's zero
+bin is 50 ps wide at slow and absent at fast and at two of the range crossings
+(`doc/blocks_corners.rst`), and three changes to its start and stop paths did not make it
+track (`doc/failures/tdc-zero-bin-tracking.rst`). The step study at typ
+(`doc/step_study.rst`) holds the dco bench's figures and tau at their steps but not yet the
+settling run's drift or the zero bin's width.
 The model's rows, the logic's bench and flow, the layout and the faults are not done yet.
 They are listed, with the rows above that miss, in `signoff/pending`, which every CI run
 prints. The lock transient at typ is `doc/img/lock_transient.png` and the tuning curves

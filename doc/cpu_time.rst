@@ -114,3 +114,12 @@ The loop bench took 2,873 CPU s at its own steps and 3,409 s with both steps hal
 at 10 ps and 1,322 s at 5 ps. The tdc bench's sweep from -300 to +300 ps in 10 ps delay
 steps took 1,519 s at 10 ps and 2,493 s at 5 ps, and its sweep from -80 to +80 ps in
 5 ps delay steps at 5 ps took 1,317 s.
+
+The ``.ci/run`` of commit 0163237, whose circuits and decks are those of 5b3b57d, ended
+SIGNOFF FAIL in 3,383 s (56.4 minutes) of wall time and 15,763 s of user time on this
+machine. Its runs took about twice the CPU time of the run of 5b3b57d on the same decks:
+the loop bench at typ 3,200 CPU s against 1,624 s, with the same settling-run phase error
+(-25.16 ps), and its settling deck alone about 20 CPU minutes against 14. The dco runs at
+typ passed their 40-minute time-out and the loop bench at slow its 55-minute time-out,
+so every dco row and the slow and fast loop rows gave no value. No cause was found
+inside the project, and the time-outs were left as they are.

@@ -119,7 +119,7 @@ The ``.ci/run`` of commit 0163237, whose circuits and decks are those of 5b3b57d
 SIGNOFF FAIL in 3,383 s (56.4 minutes) of wall time and 15,763 s of user time on this
 machine. Its runs took about twice the CPU time of the run of 5b3b57d on the same decks:
 the loop bench at typ 3,200 CPU s against 1,624 s, with the same settling-run phase error
-(-25.16 ps), and its settling deck alone about 20 CPU minutes against 14. The dco runs at
+(-25.16 ps, schematic), and its settling deck alone about 20 CPU minutes against 14. The dco runs at
 typ passed their 40-minute time-out and the loop bench at slow its 55-minute time-out,
 so every dco row and the slow and fast loop rows gave no value. No cause was found
 inside the project, and the time-outs were left as they are.

@@ -80,10 +80,10 @@ point at typ and fast and its slow corner ran near the hour
 met every met dco row at three corners but slowed the bias start so that the loop bench
 stopped (`doc/failures/dco-t0-attempt-1.rst`). A second attempt took fine1's output
 inverters and fine2's restoring inverter out of the ring and reached 0.96 ns at typ and
-730 MHz at slow without mismatch, but fine2's unstarved buffers lost the fine curve's
+730 MHz at slow without mismatch (dco bench on commit 5386812, schematic), but fine2's unstarved buffers lost the fine curve's
 linearity and its mismatch runs did not finish (`doc/failures/dco-t0-attempt-2.rst`). Kit
 flops that retime the fine lines from the ring cleared every lock band but band 0 at slow
-and about doubled the loop bench's CPU time (`doc/failures/code-line-attempt-2.rst`). A
+(fine1 -111.0 ps in the dco bench's margin runs on commit c9f9e91, schematic) and about doubled the loop bench's CPU time (`doc/failures/code-line-attempt-2.rst`). A
 dco bench that sweeps the whole scope of the fine rows took about 37 CPU minutes a run,
 which the sign-off cannot afford (`doc/failures/dco-scope-cpu-time.rst`). The TDC's zero
 bin is 50 ps wide at slow and absent at fast and at two of the range crossings

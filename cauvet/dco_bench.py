@@ -91,7 +91,8 @@ def deck(title, sources, control, probes):
     lines.append("rrst rst_source rst_n 1k")
 
     lines += ["", ".save " + " ".join(f"v({probe})" for probe in probes)]
-    lines += [".control", "set num_threads=1"] + control
+    # KLU: the same edges as the sparse solver in about five sixths of the CPU time (doc/cpu_time.rst)
+    lines += [".control", "set num_threads=1", "option klu"] + control
     lines += ["wrdata waves.txt " + " ".join(f"v({probe})" for probe in probes), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -3,6 +3,7 @@ import json
 import resource
 import shutil
 import sys
+from concurrent.futures import ThreadPoolExecutor, wait
 from pathlib import Path
 
 import numpy as np
@@ -172,6 +173,9 @@ def loop_deck(band, fine, ref_on, ref_start, stop, gains, dco_fit=None):
         "",
         ".control",
         "set num_threads=1",
+        # KLU on the behavioural deck only: on the transistor deck it found no operating point at
+        # fast (doc/failures/loop-repairs-attempt-2.rst)
+        *(["option klu"] if dco_fit is not None else []),
         "save " + " ".join(saves),
         f"tran {step:.3e} {stop:.6e} 0 {step:.3e}",
         "rusage all",
@@ -353,7 +357,8 @@ def analyse_settling(folder, plot=None, whole=False):
     whole of the 46-cycle run with every block on transistors."""
     run = "whole" if whole else "settling"
     setup = json.loads((folder / "loop.json").read_text())
-    data = spice.read_wrdata(folder / f"loop_{run}.dat", SAVES + (["clk_out"] if whole else []))
+    data = spice.read_wrdata(folder / ("" if whole else "settling") / f"loop_{run}.dat",
+                             SAVES + (["clk_out"] if whole else []))
     ref = rising_edges(data, "ref")
     fb = rising_edges(data, "fb")
     ref = ref[ref > setup[f"{run}_ref_start"] + 0.5 * T_REF]
@@ -409,7 +414,7 @@ def analyse_settling(folder, plot=None, whole=False):
 def analyse_transistor(folder):
     """Count, correction and power of the short run on transistors, started near lock, in folder."""
     setup = json.loads((folder / "loop.json").read_text())
-    data = spice.read_wrdata(folder / "loop_transistor.dat", SAVES + ["clk_out"])
+    data = spice.read_wrdata(folder / "transistor" / "loop_transistor.dat", SAVES + ["clk_out"])
     vdd = setup["vdd"]
     ref = rising_edges(data, "ref")
     fb = rising_edges(data, "fb")
@@ -500,6 +505,15 @@ def preset_and_quiet(folder, steps):
     return band, periods, fine, step, plant, gains, later, offset, delay
 
 
+def in_parallel(*chains):
+    """Run independent chains of ngspice runs at once, one thread each waiting on its own process,
+    and return their results in order; the first failure is raised once both have ended."""
+    with ThreadPoolExecutor(max_workers=len(chains)) as pool:
+        futures = [pool.submit(chain) for chain in chains]
+        wait(futures)
+    return [future.result() for future in futures]
+
+
 def set_steps(step, settling_step):
     """Maximum steps of the transistor and behavioural decks (s), for a step study."""
     global STEP, SETTLING_STEP
@@ -537,16 +551,8 @@ def main(argv=None):
     dco_fit = fit_dco(periods, offset)
     print(f"behavioural_t0_ps = {dco_fit[0] * 1e12:.3f}")
     print(f"behavioural_slope_ps = {dco_fit[1] * 1e12:.4f}")
-    print("step 3 of 5: the behavioural loop with the reference held low", flush=True)
-    behavioural_quiet = run_loop(folder, "loop_settling_quiet", band, fine, False, 0.0,
-                                 RELEASE + 20e-9 + T_REF, gains, dco_fit)
-    behavioural_later, _ = quiet_edges(behavioural_quiet, "the behavioural loop", settled_after=None)
     initial_error = INITIAL_STEPS * plant.tau
-    settling_ref_start = behavioural_later[0] - T_REF - initial_error - delay
     print(f"initial_error_set_ps = {initial_error * 1e12:.1f}")
-    print(f"step 4 of 5: the settling run, {SETTLE_CYCLES + LOCK_CYCLES} reference cycles", flush=True)
-    stop = settling_ref_start + (SETTLE_CYCLES + LOCK_CYCLES + 0.7) * T_REF
-    run_loop(folder, "loop_settling", band, fine, True, settling_ref_start, stop, gains, dco_fit)
 
     # the transistor run, started near lock with the feedback edge late by a few TDC steps,
     # its first comparison after the bias has settled
@@ -556,9 +562,31 @@ def main(argv=None):
         raise SimulationError("the transistor loop gave no feedback edge after the bias settled")
     transistor_ref_start = first[0] - T_REF - start_error - delay
     print(f"start_error_set_ps = {start_error * 1e12:.1f}")
-    print(f"step 5 of 5: the transistor loop started near lock, {SHORT_CYCLES} reference cycles", flush=True)
-    stop = transistor_ref_start + (SHORT_CYCLES + 0.7) * T_REF
-    run_loop(folder, "loop_transistor", band, fine, True, transistor_ref_start, stop, gains)
+
+    def settling():
+        sub = spice.run_folder("loop/settling")
+        print("step 3 of 5: the behavioural loop with the reference held low", flush=True)
+        behavioural_quiet = run_loop(sub, "loop_settling_quiet", band, fine, False, 0.0,
+                                     RELEASE + 20e-9 + T_REF, gains, dco_fit)
+        behavioural_later, _ = quiet_edges(behavioural_quiet, "the behavioural loop", settled_after=None)
+        ref_start = behavioural_later[0] - T_REF - initial_error - delay
+        print(f"step 4 of 5: the settling run, {SETTLE_CYCLES + LOCK_CYCLES} reference cycles", flush=True)
+        stop = ref_start + (SETTLE_CYCLES + LOCK_CYCLES + 0.7) * T_REF
+        run_loop(sub, "loop_settling", band, fine, True, ref_start, stop, gains, dco_fit)
+        print("step 4 of 5: the settling run has finished", flush=True)
+        return ref_start
+
+    def transistor():
+        sub = spice.run_folder("loop/transistor")
+        print(f"step 5 of 5: the transistor loop started near lock, {SHORT_CYCLES} reference cycles,"
+              " beside steps 3 and 4", flush=True)
+        stop = transistor_ref_start + (SHORT_CYCLES + 0.7) * T_REF
+        run_loop(sub, "loop_transistor", band, fine, True, transistor_ref_start, stop, gains)
+        print("step 5 of 5: the transistor run has finished", flush=True)
+
+    # the two chains share only the preset, so they run at once, one ngspice process and one
+    # run folder each, which halves the bench's serial chain (DR-30)
+    settling_ref_start, _ = in_parallel(settling, transistor)
 
     (folder / "loop.json").write_text(json.dumps(dict(
         corner=spice.corner(), vdd=spice.vdd(), band=band, fine=fine, fine_step=step,

@@ -123,3 +123,46 @@ the loop bench at typ 3,200 CPU s against 1,624 s, with the same settling-run ph
 typ passed their 40-minute time-out and the loop bench at slow its 55-minute time-out,
 so every dco row and the slow and fast loop rows gave no value. No cause was found
 inside the project, and the time-outs were left as they are.
+
+The loop bench now runs its settling chain (the behavioural quiet run and the settling
+run) and its ten-cycle transistor run at once, one ngspice process each, and the
+behavioural decks and the dco bench use KLU (commit ad44777, schematic). Run by hand with
+``SIGNOFF_CORNER=C python -m cauvet.loop_bench`` at the three corners at once, with up to
+seven other ngspice runs sharing the machine, the bench gave the sign-off run's figures of
+5b3b57d (settling phase error -25.16, +24.87 and -0.29 ps) and took the following times.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Quiet run
+     - Settling run (KLU)
+     - Ten-cycle run
+     - Bench CPU time
+     - Bench wall time
+   * - typ
+     - 267 s
+     - 678 s
+     - 671 s
+     - 1,624 s
+     - 1,011 s
+   * - slow
+     - 366 s
+     - 605 s
+     - 747 s
+     - 1,725 s
+     - 1,150 s
+   * - fast
+     - 408 s
+     - 669 s
+     - 946 s
+     - 2,053 s
+     - 1,412 s
+
+The run times are ngspice's elapsed times from the logs. KLU took the settling run at typ
+from 863 s to 678 s. The bench's wall time is about two thirds of its CPU time, and the
+ten-cycle run at fast is now the longest chain. The dco bench on KLU gave every figure of
+the Sparse run at typ to the printed digits in 401 CPU s against 463 s (both without
+mismatch, one run with two others sharing the machine), and ran at slow and fast in 425
+and 385 CPU s.
+

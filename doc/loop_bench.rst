@@ -57,6 +57,11 @@ The bench runs in five steps, each on the corner's own models.
    feedback edge lowers the code, whose period rises with the code. The bench prints the
    slope in codes a TDC step.
 
+Steps 3 and 4 and step 5 share only the preset and step 2's feedback edges, so they run
+at once, each chain as one ngspice process in a run folder of its own (``loop/settling``
+and ``loop/transistor`` in the bench's folder). The bench's serial chain is steps 1 and 2
+and the longer of the two chains, which is the settling run.
+
 The filter's gains and its gear window come from ``cauvet.model.loop_defaults`` for the
 corner's tau (the tdc bench's figure in the model's plant table) and the fine step that
 step 1 measured. The bench prints them with the preset.
@@ -64,7 +69,10 @@ step 1 measured. The bench prints them with the preset.
 The transistor decks run with a 20 ps maximum step (100 points in a DCO period). The
 settling run takes a 100 ps maximum step: over 8 reference cycles at typ it read the
 same errors as a 20 ps step within one TDC decision (204.7 against 204.2 ps at the
-first cycle, 26.9 against 26.7 ps at the eighth) in 13 % less CPU time.
+first cycle, 26.9 against 26.7 ps at the eighth) in 13 % less CPU time. The DCO runs of
+step 1 and the behavioural decks of steps 3 and 4 use the KLU solver. The transistor
+decks stay on the Sparse solver, because on KLU their operating point failed at fast
+(:doc:`failures/loop-repairs-attempt-2`).
 
 Code lines leave the bridge through kit buffers (``sg13g2_buf_2``) into the macro, the
 TDC outputs and dith_clk reach the bridge through the same buffer, and the reference

@@ -283,22 +283,22 @@ part and ``--block tdc`` in the other.
      - counts right, first fb on clock rise 1
      - counts right, first fb on clock rise 1
    * - tdc: tau (ps)
-     - did not finish
+     - 27.9 (KLU, see below)
      - 16.1
      - 13.1
      - 26.9
    * - tdc: zero bin (ps)
-     - did not finish
+     - -35 to 35 (KLU)
      - none
      - none
      - -25 to 25
    * - tdc: sign errors, reversals
-     - did not finish
+     - 1, 0 (KLU)
      - 0, 0
      - 0, 0
      - 0, 0
    * - pfd: ref to up, up width, reset delay (ps)
-     - did not finish
+     - 115, 529, 529 (KLU)
      - 82, 334, 334
      - 64, 270, 270
      - 120, 525, 525
@@ -324,7 +324,14 @@ zero, as at the fast sign-off corner, because the stop path's first inverter tha
 the bin does not track the chain over corners. At slow_cold the PFD and TDC sweep did not
 finish. ngspice advanced about 0.7 ns of simulated time a CPU minute, against about
 30 ns at typ, and had reached 21 ns of the 153 ns run when it was stopped after 31 CPU
-minutes. fast_wcs, also at -40 C, ran in 391 s. The cause is not known yet.
+minutes. fast_wcs, also at -40 C, ran in 391 s. The cause was the Sparse solver
+(:doc:`failures/crossing-tdc`). The tdc deck has used KLU since commit b969c1e, and
+``python -m cauvet.crossings --corner slow_cold --block tdc`` on commit ad44777 ran the
+sweep in 332 CPU s. It gives tau 27.9 ps, over the plan's 25 ps, and a zero bin from
+-35 to +35 ps. The count moves in pairs (2 from 40 ps and 4 from 90 ps of either sign), so the two
+halves of the TDC cross their thresholds together and the chain resolves about 50 ps.
+The point at +30 ps reads zero with the sign low, and the script counts it as the one
+sign error because it lies beyond one tau.
 
 At slow_bcs (ss, 1.14 V, 125 C, resistors and capacitors at bcs) tau is 26.9 ps, over
 the plan's 25 ps, and the zero bin is 50 ps wide, as the slow sign-off corner's bin

@@ -15,4 +15,8 @@ time a CPU minute, against about 30 ns at typ, and was stopped after 31 CPU minu
 b969c1e. On the same deck at slow_cold, Sparse had not finished the first 8 ns after
 630 CPU s, while KLU ran them in 40 s and 20 ns in 101 s. KLU takes 2,079 time points for
 those 20 ns against 2,142 at typ, so the step does not collapse and the slowness belongs
-to the solver, not the circuit. The sweep has not been run again at slow_cold on KLU.
+to the solver, not the circuit. Run again on KLU (``python -m cauvet.crossings --corner
+slow_cold --block tdc``, commit ad44777, schematic) the sweep took 332 CPU s. It gives tau
+27.9 ps and a zero bin from -35 to +35 ps, and its count moves in pairs (0, 2, 4), because
+the two halves of the chain cross their thresholds together at this crossing. This joins
+the zero bin's tracking fault (:doc:`tdc-zero-bin-tracking`), which is not fixed.

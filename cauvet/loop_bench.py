@@ -505,6 +505,12 @@ def preset_and_quiet(folder, steps):
     return band, periods, fine, step, plant, gains, later, offset, delay
 
 
+def progress(text):
+    """One progress line, written whole, since the two chains print from their own threads."""
+    sys.stdout.write(text + "\n")
+    sys.stdout.flush()
+
+
 def in_parallel(*chains):
     """Run independent chains of ngspice runs at once, one thread each waiting on its own process,
     and return their results in order; the first failure is raised once both have ended."""
@@ -565,24 +571,24 @@ def main(argv=None):
 
     def settling():
         sub = spice.run_folder("loop/settling")
-        print("step 3 of 5: the behavioural loop with the reference held low", flush=True)
+        progress("step 3 of 5: the behavioural loop with the reference held low")
         behavioural_quiet = run_loop(sub, "loop_settling_quiet", band, fine, False, 0.0,
                                      RELEASE + 20e-9 + T_REF, gains, dco_fit)
         behavioural_later, _ = quiet_edges(behavioural_quiet, "the behavioural loop", settled_after=None)
         ref_start = behavioural_later[0] - T_REF - initial_error - delay
-        print(f"step 4 of 5: the settling run, {SETTLE_CYCLES + LOCK_CYCLES} reference cycles", flush=True)
+        progress(f"step 4 of 5: the settling run, {SETTLE_CYCLES + LOCK_CYCLES} reference cycles")
         stop = ref_start + (SETTLE_CYCLES + LOCK_CYCLES + 0.7) * T_REF
         run_loop(sub, "loop_settling", band, fine, True, ref_start, stop, gains, dco_fit)
-        print("step 4 of 5: the settling run has finished", flush=True)
+        progress("step 4 of 5: the settling run has finished")
         return ref_start
 
     def transistor():
         sub = spice.run_folder("loop/transistor")
-        print(f"step 5 of 5: the transistor loop started near lock, {SHORT_CYCLES} reference cycles,"
-              " beside steps 3 and 4", flush=True)
+        progress(f"step 5 of 5: the transistor loop started near lock, {SHORT_CYCLES} reference cycles,"
+                 " beside steps 3 and 4")
         stop = transistor_ref_start + (SHORT_CYCLES + 0.7) * T_REF
         run_loop(sub, "loop_transistor", band, fine, True, transistor_ref_start, stop, gains)
-        print("step 5 of 5: the transistor run has finished", flush=True)
+        progress("step 5 of 5: the transistor run has finished")
 
     # the two chains share only the preset, so they run at once, one ngspice process and one
     # run folder each, which halves the bench's serial chain (DR-30)

@@ -409,14 +409,56 @@ at the 94.0 ps set. At 10 ps it moved to code 25, the ring ran 2 codes slower fo
 different start as well as a different step. The count and the sign are right at both
 steps.
 
+The settling run's own step
+---------------------------
+
+The settling run was then rerun with only its own step halved, so that the preset stays
+the same (``cauvet.loop_bench --settling-step 50`` on commit ad44777, schematic, typ,
+transistor decks at 20 ps, preset 23.3279 in both runs). Against the bench's own run of
+the same commit it gave the following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 100 ps
+     - 50 ps
+     - Change
+     - Limit
+     - Holds
+   * - ``phase_error_ps`` (settling run)
+     - -25.16
+     - -25.10
+     - +0.06 ps
+     - +-150 ps
+     - yes
+   * - ``worst_error_ps``
+     - 29.76
+     - 29.65
+     - -0.11 ps
+     - 150 ps
+     - yes
+   * - ``drift_ps``
+     - 0.65
+     - 0.67
+     - +0.02 ps
+     - 10 ps
+     - yes (0.94 ps)
+
+The settling run holds at its 100 ps step, so the drift of 8.49 ps in the run with both
+steps halved came from the preset, which the transistor decks' 10 ps step moved by
+1.7 codes, and not from the settling deck's own step. The settling run took 717 s at
+50 ps against 678 s at 100 ps (KLU, other runs sharing the machine).
+
 What is left
 ------------
 
 Every figure of the dco bench holds at its own 10 ps step, and so does the TDC's tau over
 the cut sweep. The zero bin is 19 ps wide at 1 ps delays, not rerun at 5 ps, and the whole tdc sweep
 from -900 to +900 ps was not run at 5 ps. The loop bench's static phase
-error holds at 20 ps, but the settling run's drift does not, and the ten-cycle run gives no
-comparison. A run of the loop bench at 5 ps (settling run 25 ps) is needed to show whether
+error and the settling run's drift hold at the settling run's own step, but the
+transistor decks' step moves the preset that the settling run starts from, and the
+ten-cycle run gives no comparison. A run of the loop bench at 5 ps (settling run 25 ps) is needed to show whether
 10 ps holds. One halving took 1.31 times the elapsed time on the transistor decks and
 1.08 times on the settling run (:doc:`cpu_time`), so that run would take about 4,300 CPU s with the machine shared,
 and the bench at 10 ps already takes 3,409 s, over the 55 minutes that the sign-off

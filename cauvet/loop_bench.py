@@ -15,23 +15,41 @@ N = 5
 T_REF = 10e-9
 T_TARGET = T_REF / N
 INITIAL_STEPS = 11
+EN_RISE = 1e-9
 RELEASE = 6e-9
 SETTLE_CYCLES = 14
 LOCK_CYCLES = 32
-# the short transistor run: ten reference cycles from a late feedback edge of five TDC steps,
-# inside the +-150 ps lock window at every corner (94 ps at typ, 136 ps at slow) and large
-# enough that the proportional path's move (about half a code) stands out of the dither
+# the short transistor run: ten reference cycles from a late feedback edge of eight TDC steps,
+# so that kp's correction spans several steps and its slope stands out of the dither even
+# where a preset error holds the error at a few steps
 SHORT_CYCLES = 10
-START_STEPS = 5
+START_STEPS = 8
 STEP = 20e-12
 # the settling run's events are the behavioural DCO's and the TDC's, whose edges the truncation
 # error control resolves: over 8 cycles at typ a 100 ps step read the same errors within one TDC
 # decision and cut the CPU time by 13 %
 SETTLING_STEP = 100e-12
 PRESET_BITS = 10
-# the bias settles in about 25 ns after en at typ and 35 ns at slow
-QUIET_LENGTH = 56e-9
-BIAS_SETTLED = 36e-9
+# bias_en is high from the start, as after power-up, so the bias is settled at the operating
+# point and the ring's period is steady from its first cycles; the quiet runs are judged over
+# JUDGED_LENGTH from this long after reset, or from the preset's landing if that comes later
+SETTLED = 14e-9
+JUDGED_LENGTH = 21e-9
+# the second quiet run's landing is predicted from the first run's dith_clk edges, which its
+# other whole code moves by up to about 150 ps at slow, so the span starts half a dith_clk
+# interval after the predicted landing; its first judged edge is the next one either way
+LAND_MARGIN = T_TARGET
+QUIET_LENGTH = SETTLED + JUDGED_LENGTH
+# the first quiet run's reference rises during reset, so that its first falling edge after reset
+# writes the preset at 7 ns and the preset lands before the judged span
+QUIET_REF_START = 2e-9
+# the ten-cycle run's drift is fitted over the cycles after the correction's first writes land
+DRIFT_FIRST = 3
+# the model's predicted slope agrees with the measured one within this share of the larger
+SLOPE_TOLERANCE = 0.25
+# the word written after a comparison reaches the code 1.3 to 1.7 reference periods after it
+# at N = 5, so the code held from 1.5 to 2.5 periods after a comparison is that comparison's
+HELD_WINDOW = (1.5, 2.5)
 VVP = ROOT / "build/logic/loop_cosim.vvp"
 # ngspice lowercases the strings of a .model line, so the logic is copied into each run
 # folder and named there in lower case (a clone under mktemp's mixed-case folder lost it)
@@ -40,7 +58,7 @@ VVP_NAME = "loop_cosim.vvp"
 BANDS = [f"c_{k}" for k in range(15)]
 FINE = [f"f1a_{k}" for k in range(8)] + [f"f1b_{k}" for k in range(8)] + [f"f2_{k}" for k in range(8)]
 TDC = [f"q_{k}" for k in range(32)] + ["sign"]
-SAVES = ["ref", "fb", "dith_clk", "vdda#branch"] + FINE + BANDS
+SAVES = ["ref", "fb", "dith_clk", "vdda#branch"] + FINE + BANDS + TDC
 
 
 def decode_fine(levels):
@@ -50,6 +68,94 @@ def decode_fine(levels):
         raise ValueError(f"expected {len(FINE)} code lines of 0 or 1, got {levels!r}")
     f1a, f2 = levels[:8], levels[16:]
     return 8 * int(sum(f1a)) + int(sum(f2))
+
+
+def decode_tdc(levels):
+    """Signed TDC word from the 32 q lines and sign, as the logic counts them."""
+    levels = list(levels)
+    if len(levels) != len(TDC) or any(level not in (0, 1) for level in levels):
+        raise ValueError(f"expected {len(TDC)} TDC lines of 0 or 1, got {levels!r}")
+    count = int(sum(levels[:32]))
+    return count if levels[32] else -count
+
+
+def tdc_words(data, vdd, times):
+    """TDC words read from the q lines and sign at the given times (s)."""
+    levels = np.vstack([np.interp(times, data["time"], data[n]) > vdd / 2 for n in TDC]).T
+    return np.array([decode_tdc(row) for row in levels], dtype=int)
+
+
+def falls_after(edges, falls):
+    """The first falling edge after each edge, where the filter takes that comparison's word."""
+    falls = np.asarray(falls, dtype=float)
+    index = np.searchsorted(falls, edges, side="right")
+    if np.any(index >= falls.size):
+        raise SimulationError("a comparison has no falling reference edge after it in the record")
+    return falls[index]
+
+
+def dithered_period(rises, samples, codes, whole, slope):
+    """Period (s) at the whole code of a ring whose code dithers, from its dith_clk rising edges.
+
+    Each interval between rising edges is two periods at the code read at the falling edge
+    inside it, slope (s a code) apart for each code above whole.
+    """
+    rises = measure._edges("dith_clk rising edges", rises, 3)
+    samples = np.asarray(samples, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    if samples.shape != codes.shape:
+        raise ValueError("samples and codes differ in length")
+    inside = np.searchsorted(samples, rises[:-1], side="right")
+    if np.any(inside >= samples.size) or np.any(samples[np.minimum(inside, samples.size - 1)] >= rises[1:]):
+        raise ValueError("an interval between dith_clk edges has no code sample inside it")
+    periods = np.diff(rises) / 2 - slope * (codes[inside] - whole)
+    return float(np.mean(periods))
+
+
+def placement_shift(quiet_land, run_land, edge, quiet_offset, run_offset, whole_offset=0.0):
+    """Delay (s) of a run's feedback edge near time edge against the quiet run's edge there.
+
+    Both runs hold their preset's whole code from the ring's start until their preset lands (at
+    quiet_land and run_land), the run's whole code whole_offset (s) over the quiet run's period,
+    and then run quiet_offset and run_offset (s) over the quiet run's whole code's period.
+    """
+    values = (quiet_land, run_land, edge, quiet_offset, run_offset, whole_offset)
+    if not all(isinstance(v, (int, float, np.integer, np.floating)) and not isinstance(v, bool)
+               and np.isfinite(v) for v in values):
+        raise ValueError(f"placement figures must be finite, not {values!r}")
+    extra = (max(0.0, min(edge, run_land) - EN_RISE) * whole_offset + max(0.0, edge - run_land) * run_offset
+             - max(0.0, edge - quiet_land) * quiet_offset)
+    return extra / T_TARGET
+
+
+def correction_drift(errors, first=DRIFT_FIRST):
+    """Slope (s a cycle) of the phase errors from cycle first on, after the correction has landed."""
+    errors = np.asarray(errors, dtype=float)[first:]
+    if errors.size < 3 or not np.all(np.isfinite(errors)):
+        raise measure.MeasureError(f"{errors.size} finite errors after cycle {first}, at least 3 needed")
+    return float(np.polyfit(np.arange(errors.size, dtype=float), errors, 1)[0])
+
+
+def held_slope(errors, cycles, samples, codes, end):
+    """Slope (codes a second) of the mean code held over HELD_WINDOW after each comparison against its error.
+
+    Comparisons whose window runs past the record's end are left out.
+    """
+    first, last = HELD_WINDOW
+    held = [codes[(samples > cycle + first * T_REF) & (samples < cycle + last * T_REF)] for cycle in cycles]
+    judged = [k for k, values in enumerate(held) if values.size > 0 and cycles[k] + last * T_REF <= end]
+    return measure.code_response(np.asarray(errors)[judged], [float(np.mean(held[k])) for k in judged])
+
+
+def slopes_agree(measured, predicted, tolerance=SLOPE_TOLERANCE):
+    """Whether two slopes agree within tolerance of the larger magnitude, with the same sign."""
+    for name, value in (("measured", measured), ("predicted", predicted)):
+        if isinstance(value, bool) or not isinstance(value, (int, float, np.floating)) or not np.isfinite(value):
+            raise ValueError(f"the {name} slope must be a finite number, not {value!r}")
+    larger = max(abs(measured), abs(predicted))
+    if larger == 0:
+        raise ValueError("both slopes are zero")
+    return bool(measured * predicted > 0 and abs(measured - predicted) <= tolerance * larger)
 
 
 def preset_word(code):
@@ -116,10 +222,10 @@ def loop_deck(band, fine, ref_on, ref_start, stop, gains, dco_fit=None):
         "rref ref_source ref_in 50",
         "xref_buffer ref ref_in vio 0 sg13g2_buf_2",
         "",
-        "* bench levels: enable, reset, ratio 5",
-        f"ven en_source 0 pwl(0 0 1n 0 1.1n {vdd})",
+        "* bench levels: bias enable, enable, reset, ratio 5",
+        f"ven en_source 0 pwl(0 0 {EN_RISE:.6e} 0 {EN_RISE + 100e-12:.6e} {vdd})",
         "ren en_source en 1k",
-        "rbias_en en_source bias_en 1k",
+        "rbias_en vdda bias_en 1k",
         f"vrst rst_source 0 pwl(0 0 {RELEASE:.6e} 0 {RELEASE + 100e-12:.6e} {vdd})",
         "rrst rst_source rst_n 1k",
         "rn2 vdda n_2 1k",
@@ -156,10 +262,9 @@ def loop_deck(band, fine, ref_on, ref_start, stop, gains, dco_fit=None):
     ]
     for name in ["clr"] + (BANDS + FINE if dco_fit is None else []):
         lines.append(f"xout_{name} {name} {name}_a vdda 0 sg13g2_buf_2")
-    # with en low the bias is off, and fine1's ramp nodes and fine2's mixing node are held by leakage
-    # alone, which leaves dco_out and the divider undefined and the operating point fails at fast.
     # a .nodeset starts the solver from the stopped ring's levels; an .ic, which holds them, broke
-    # the operating point at slow (doc/failures/loop-fast-operating-point)
+    # the operating point at slow (doc/failures/loop-fast-operating-point). with bias_en following
+    # en the bias was off at the operating point, and KLU's operating point failed at fast
     if dco_fit is None:
         lines += [
             "",
@@ -173,9 +278,7 @@ def loop_deck(band, fine, ref_on, ref_start, stop, gains, dco_fit=None):
         "",
         ".control",
         "set num_threads=1",
-        # KLU on the behavioural deck only: on the transistor deck it found no operating point at
-        # fast (doc/failures/loop-repairs-attempt-2.rst)
-        *(["option klu"] if dco_fit is not None else []),
+        "option klu",
         "save " + " ".join(saves),
         f"tran {step:.3e} {stop:.6e} 0 {step:.3e}",
         "rusage all",
@@ -240,10 +343,46 @@ def run_loop(folder, name, band, fine, ref_on, ref_start, stop, gains, dco_fit=N
         raise SimulationError(f"missing {VVP}: run make logic")
     shutil.copy(VVP, Path(folder) / VVP_NAME)
     deck, saves = loop_deck(band, fine, ref_on, ref_start, stop, gains, dco_fit)
-    log = spice.run(deck, folder, name)
+    solver = "KLU"
+    try:
+        log = spice.run(deck, folder, name, progress=stop)
+    except SimulationError:
+        # The transistor deck's operating point is reached only by the transient operating point,
+        # which fails on one solver or the other with small changes of the deck
+        # (doc/failures/loop-fast-operating-point), so a failed one is tried once on the sparse solver.
+        log_path = Path(folder) / f"{name}.log"
+        if dco_fit is not None or not operating_point_failed(log_path.read_text()):
+            raise
+        log_path.rename(Path(folder) / f"{name}_klu.log")
+        print(f"{name}: no operating point on KLU, run again on the sparse solver", flush=True)
+        solver = "sparse"
+        log = spice.run(deck.replace("option klu\n", ""), folder, name, progress=stop)
+    print(f"{name}: operating point on {solver} by {operating_point_route(log)}", flush=True)
     logic_started(log, band, fine, gains)
     (folder / "loop.dat").rename(folder / f"{name}.dat")
     return spice.read_wrdata(folder / f"{name}.dat", saves)
+
+
+def operating_point_failed(log):
+    """Whether an ngspice log ended because no operating point was found."""
+    text = log.lower()
+    return "transient op failed" in text or "operating point could not be simulated" in text
+
+
+def operating_point_route(log):
+    """How ngspice reached the operating point, from its notes in log."""
+    routes = [("transient op finished successfully", "the transient operating point"),
+              ("source stepping completed", "source stepping"),
+              ("gmin stepping completed", "gmin stepping")]
+    text = log.lower()
+    if operating_point_failed(log):
+        raise SimulationError("the log shows a failed operating point")
+    for note, route in routes:
+        if note in text:
+            return route
+    if "initial transient solution" not in text:
+        raise SimulationError("the log shows no operating point")
+    return "Newton iteration"
 
 
 def preset_codes():
@@ -365,8 +504,11 @@ def analyse_settling(folder, plot=None, whole=False):
     errors = measure.edge_errors(ref, fb, end=data["time"][-1])
     if errors.size < LOCK_CYCLES + 1:
         raise SimulationError(f"only {errors.size} comparisons in the {run} run")
-    verdict = measure.lock(errors)
+    from cauvet import model
     cycles = ref[:errors.size]
+    falls = measure.crossings(data["time"], data["ref"], setup["vdd"] / 2, "fall")
+    words = tdc_words(data, setup["vdd"], falls_after(cycles, falls))
+    verdict = model.lock(errors, words)
 
     # the whole run's figures carry its name, so that they are never read as the bench's
     prefix = "whole_" if whole else ""
@@ -378,6 +520,7 @@ def analyse_settling(folder, plot=None, whole=False):
     print(f"{prefix}worst_error_ps = {verdict['worst'] * 1e12:.2f}")
     print(f"{prefix}drift_ps = {verdict['drift'] * 1e12:.2f}")
     print(f"{prefix}slips = {verdict['slips']}")
+    print(f"{prefix}mean_word = {verdict['mean_word']:.3f}")
     print(f"{prefix}cycles = {errors.size}")
     print(f"{prefix or 'settling_'}locked = {int(verdict['locked'])}")
     print(f"{prefix}phase_error_ps = {verdict['phase_error'] * 1e12:.2f}")
@@ -385,10 +528,10 @@ def analyse_settling(folder, plot=None, whole=False):
         window = (cycles[-LOCK_CYCLES] - 0.5 * T_REF, cycles[-1] + 0.5 * T_REF)
         power = measure.average_power(data["time"], data["vdda#branch"], setup["vdd"], *window)
         print(f"whole_power_mw = {power * 1e3:.4f}")
-    np.savetxt(folder / f"{run}_phase_error.txt", np.column_stack([cycles, errors]))
+    np.savetxt(folder / f"{run}_phase_error.txt", np.column_stack([cycles, errors, words]))
 
     if plot:
-        from cauvet import model, plots
+        from cauvet import plots
 
         samples, codes = read_codes(data, setup["vdd"])
         # the model starts from the run's first error and preset, and locks on the run's mean code
@@ -401,7 +544,7 @@ def analyse_settling(folder, plot=None, whole=False):
         phase = dith_phase(cycles[-LOCK_CYCLES:], dith)
         prediction = model.simulate(
             plant.tau, plant.width, plant.centre, setup["fine_step"], N, float(errors[0]),
-            setup["kp"], setup["ki"], setup["gear"], lock_code, setup["fine"], phase,
+            setup["kp"], setup["ki"], setup["gear"], lock_code, setup["fine" if whole else "settling_fine"], phase,
             steps=errors.size, sweep=plant.sweep)
         prediction = prediction._replace(time=prediction.time + cycles[0],
                                          code_time=prediction.code_time + cycles[0])
@@ -432,13 +575,33 @@ def analyse_transistor(folder):
     counts = measure.edges_between(owned, rising_edges(data, "clk_out"))
     count_ok = bool(owned.size == SHORT_CYCLES and np.all(counts == N))
 
-    # the right sign: the code held over the cycle after each comparison falls as the error
-    # rises; cycles whose following cycle runs past the record are left out
+    # the right sign: the code held over the cycle after each comparison falls as the error rises
     samples, codes = read_codes(data, vdd)
-    held = [codes[(samples > cycle + 0.5 * T_REF) & (samples < cycle + 1.5 * T_REF)] for cycle in cycles]
-    judged = [k for k, values in enumerate(held) if values.size > 0 and cycles[k] + 1.5 * T_REF <= data["time"][-1]]
-    slope = measure.code_response(errors[judged], [float(np.mean(held[k])) for k in judged])
+    end = data["time"][-1]
+    slope = held_slope(errors, cycles, samples, codes, end)
     sign_ok = slope < 0
+
+    # the model replays the run's own TDC words through the filter, the crossing and the modulator
+    from cauvet import model
+    falls = measure.crossings(data["time"], data["ref"], vdd / 2, "fall")
+    release = falls[falls > setup["transistor_ref_start"]][0]
+    sampled = falls_after(cycles, falls)
+    words = tdc_words(data, vdd, sampled)
+    dith = rising_edges(data, "dith_clk")
+    writes = np.concatenate([[release], sampled[sampled < end]])
+    replayed = model.replay(words, writes, dith, setup["kp"], setup["ki"], setup["gear"], setup["fine"])
+    before = np.searchsorted(dith, samples, side="right") - 1
+    predicted = np.where(before >= 0, replayed[np.maximum(before, 0)], int(np.floor(setup["fine"])))
+    predicted_slope = held_slope(errors, cycles, samples, predicted, end)
+    after_release = samples > release
+    matched = float(np.mean(predicted[after_release] == codes[after_release]))
+    drift = correction_drift(errors)
+
+    # the code at which the phase would stand still: the mean code from the fourth comparison to the
+    # last less the phase gained between them, not the fitted drift, since kp still moves the phase there
+    span = (samples > cycles[DRIFT_FIRST]) & (samples < cycles[-1])
+    gained = (errors[-1] - errors[DRIFT_FIRST]) / (errors.size - 1 - DRIFT_FIRST)
+    lock_code = float(np.mean(codes[span])) - gained / (N * setup["fine_step"])
 
     # power over the cycles after the correction's first two
     window = (cycles[2] - 0.5 * T_REF, cycles[-1] + 0.5 * T_REF)
@@ -448,14 +611,21 @@ def analyse_transistor(folder):
     print(f"transistor_errors_ps = {' '.join(f'{e * 1e12:.1f}' for e in errors)}")
     print(f"transistor_edges_per_feedback = {' '.join(str(int(c)) for c in counts)}")
     print(f"transistor_count_ok = {int(count_ok)}")
-    from cauvet import model
-    print(f"transistor_code_per_step = {slope * model.PLANTS[setup['corner']].tau:.4f}")
+    tau = model.PLANTS[setup["corner"]].tau
+    print(f"transistor_words = {' '.join(str(int(w)) for w in words)}")
+    print(f"transistor_code_per_step = {slope * tau:.4f}")
+    print(f"transistor_code_per_step_model = {predicted_slope * tau:.4f}")
+    agrees = slopes_agree(slope, predicted_slope)
+    print(f"transistor_slope_agrees = {int(agrees)}")
+    print(f"transistor_codes_replayed = {matched:.3f}")
     print(f"transistor_sign_ok = {int(sign_ok)}")
+    print(f"transistor_drift_ps_per_cycle = {drift * 1e12:.2f}")
+    print(f"transistor_preset_error_codes = {setup['fine'] - lock_code:.3f}")
     print(f"transistor_phase_error_ps = {float(np.mean(errors[-4:])) * 1e12:.2f}")
     # macro, code drivers and the buffers of the TDC outputs and dith_clk, all on vdda
     print(f"power_mw = {power * 1e3:.4f}")
     np.savetxt(folder / "transistor_phase_error.txt", np.column_stack([cycles, errors]))
-    return count_ok and sign_ok
+    return count_ok and sign_ok and agrees
 
 
 def analyse(folder, plot=None):
@@ -466,13 +636,12 @@ def analyse(folder, plot=None):
 
 def preset_and_quiet(folder, steps):
     """Steps 1 and 2 of both benches: the preset from this corner's DCO, corrected by the transistor
-    loop's period with the reference held low, the gains, that run's feedback edges and the
-    reference path's delay."""
+    loop's period with the modulator running, the gains and the reference path's delay."""
     from cauvet import model
 
     print(f"step 1 of {steps}: preset codes from the DCO", flush=True)
     band, periods = preset_codes()
-    fine = fractional_code(periods, T_TARGET)
+    bare = fractional_code(periods, T_TARGET)
     step = fine_step(periods)
     plant = model.PLANTS[spice.corner()]
     gains = model.loop_defaults(plant.tau, step, N)
@@ -484,25 +653,158 @@ def preset_and_quiet(folder, steps):
     print(f"ki_register = {gains['ki']}")
     print(f"gear_cycles = {gains['gear']}")
 
-    # feedback edges with the reference held low, at the preset's whole code
-    print(f"step 2 of {steps}: the transistor loop with the reference held low", flush=True)
-    quiet = run_loop(folder, "loop_quiet", band, fine, False, 0.0, RELEASE + QUIET_LENGTH, gains)
-    later, settled = quiet_edges(quiet, "the transistor loop")
+    # the reference runs and kp = ki = 0, so the code dithers around the bare preset
+    print(f"step 2 of {steps}: the transistor loop with the modulator running and kp = ki = 0,"
+          " beside the reference path", flush=True)
+    data, delay = in_parallel(
+        lambda: run_loop(folder, "loop_quiet", band, bare, True, QUIET_REF_START, RELEASE + QUIET_LENGTH,
+                         dict(gains, kp=0, ki=0)),
+        lambda: reference_delay(spice.run_folder(f"{folder.name}/reference")))
+    first = quiet_figures(data, periods, bare, "the first quiet run")
+    print(f"preset_fine_bare = {bare:.4f}")
+    print(f"loop_period_ps = {first['period'] * 1e12:.3f}")
+    first_fine = moved_preset(periods, bare, first["period"], step)
+    print(f"preset_fine_first = {first_fine:.4f}")
+    return band, periods, first_fine, step, plant, gains, first, delay
 
-    # the whole deck's period at the preset's whole code corrects the bare DCO's preset
-    whole = int(np.floor(fine))
-    loop_period = float(settled[-1] - settled[0]) / (2 * (settled.size - 1))
-    offset = loop_period - periods[whole]
-    print(f"preset_fine_bare = {fine:.4f}")
-    print(f"loop_period_ps = {loop_period * 1e12:.3f}")
-    print(f"bare_period_ps = {periods[whole] * 1e12:.3f}")
-    if abs(offset) > 5 * step:
-        raise SimulationError(f"the loop deck's period is {offset * 1e12:.1f} ps off the bare DCO's at the same"
-                              f" code, more than five fine steps")
-    fine = float(np.clip(fine - offset / step, 0.0, 63.999))
+
+def second_quiet(folder, band, periods, first_fine, step, gains, first, delay):
+    """The second quiet run at the first preset, placed near zero error: the bench's preset and the
+    feedback edges against which the transistor runs are placed."""
+    # The second quiet run holds the first preset with its comparisons placed near zero error, so
+    # that its code pattern and its PFD and TDC events are those of the closed loop near lock. The
+    # first run compares edges nanoseconds apart, and at fast its deck's period missed the closed
+    # loop's by 1.3 ps (doc/failures/loop-repairs-attempt-2).
+    edge = first["later"][first["later"] > RELEASE + SETTLED]
+    if edge.size == 0:
+        raise SimulationError("the first quiet run gave no feedback edge in its judged span")
+    first["run_offset"] = T_TARGET - first["whole_period"]
+    first["whole_offset"] = periods[int(np.floor(first_fine))] - periods[first["whole"]]
+
+    # its reference starts as early as the record allows, and its judged span begins once its
+    # preset has landed, which the reference's phase sets
+    lead = int((edge[0] - delay) // T_REF)
+    quiet_start, _ = place_reference(first, edge[0], 0.0, delay, lead)
+    if quiet_start < 0:
+        quiet_start, _ = place_reference(first, edge[0], 0.0, delay, lead - 1)
+    judged = judged_start(first["dith"], release_fall(quiet_start, delay))
+    print(f"quiet_ref_start_ns = {quiet_start * 1e9:.3f}")
+    print(f"quiet_judged_from_ns = {judged * 1e9:.3f}")
+    data = run_loop(folder, "loop_quiet_second", band, first_fine, True, quiet_start, judged + JUDGED_LENGTH,
+                    dict(gains, kp=0, ki=0))
+    quiet = quiet_figures(data, periods, first_fine, "the second quiet run", judged)
+    errors = quiet_errors(data, quiet_start, judged)
+    print(f"quiet_errors_ps = {' '.join(f'{e * 1e12:.1f}' for e in errors)}")
+    print(f"loop_period_first_ps = {quiet['period'] * 1e12:.3f}")
+    fine = moved_preset(periods, first_fine, quiet["period"], step)
     print(f"preset_fine = {fine:.4f}")
-    delay = reference_delay(folder)
-    return band, periods, fine, step, plant, gains, later, offset, delay
+    quiet["run_offset"] = T_TARGET - quiet["whole_period"]
+    quiet["whole_offset"] = periods[int(np.floor(fine))] - periods[quiet["whole"]]
+    return fine, quiet
+
+
+def exact_fit(periods, preset):
+    """The behavioural DCO's line: the bare DCO's measured line moved to give exactly the target at preset."""
+    t0, slope = fit_dco(periods)
+    return fit_dco(periods, T_TARGET - (t0 + slope * preset))
+
+
+def release_fall(start, delay):
+    """Time (s) of the first falling reference edge after reset, where the logic writes the preset,
+    for a reference source that starts at start."""
+    values = (start, delay)
+    if not all(isinstance(v, (int, float, np.integer, np.floating)) and not isinstance(v, bool)
+               and np.isfinite(v) for v in values):
+        raise ValueError(f"reference start and delay must be finite, not {values!r}")
+    fall = start + delay + 0.5 * T_REF
+    return fall + max(0.0, np.ceil((RELEASE + 100e-12 - fall) / T_REF)) * T_REF
+
+
+def judged_start(dith, release):
+    """Start (s) of a quiet run's judged span: RELEASE + SETTLED, or later if the preset written at
+    release lands after that (the third dith_clk edge after release, in a run on the same ring)."""
+    dith = measure._edges("dith_clk edges", dith, 3)
+    index = np.searchsorted(dith, release, side="right") + 2
+    if index >= dith.size:
+        raise SimulationError("the preset's write lies past the quiet run's dith_clk edges")
+    return float(max(RELEASE + SETTLED, dith[index] + LAND_MARGIN))
+
+
+def moved_preset(periods, preset, period, step):
+    """The code at which the bare DCO's periods, all moved by the deck's offset at preset, reach the target.
+
+    period is the deck's period (s) at preset.
+    """
+    offset = period - bracketed_period(periods, preset)
+    if abs(offset) > 5 * step:
+        raise SimulationError(f"the loop deck's period is {offset * 1e12:.1f} ps off the bare DCO's at code"
+                              f" {preset:.3f}, more than five fine steps")
+    try:
+        return fractional_code(periods, T_TARGET - offset)
+    except ValueError:
+        return float(np.clip(preset - (period - T_TARGET) / step, 0.0, 63.999))
+
+
+def bracketed_period(periods, code):
+    """The bare DCO's period (s) at a fractional code, on the straight line between its two whole codes."""
+    whole = int(np.floor(code))
+    if whole not in periods or whole + 1 not in periods:
+        raise SimulationError(f"codes {whole} and {whole + 1} around {code:.3f} were not both measured")
+    return periods[whole] + (code - whole) * (periods[whole + 1] - periods[whole])
+
+
+def quiet_errors(data, ref_start, judged=RELEASE + SETTLED):
+    """Phase errors (s) of a quiet run's comparisons in the judged span, from judged (s)."""
+    ref = rising_edges(data, "ref")
+    ref = ref[(ref > ref_start + 0.5 * T_REF) & (ref > judged)]
+    return measure.edge_errors(ref, rising_edges(data, "fb"), end=data["time"][-1])
+
+
+def quiet_figures(data, periods, preset, what, judged=RELEASE + SETTLED):
+    """Feedback edges, release, landing, the whole code's period and the deck's period at the preset
+    of a quiet run with the modulator running, judged from judged (s)."""
+    vdd = spice.vdd()
+    later, settled = quiet_edges(data, what, judged - RELEASE)
+    whole = int(np.floor(preset))
+    if whole + 1 not in periods:
+        raise SimulationError(f"code {whole + 1} above the preset was not measured")
+    step = periods[whole + 1] - periods[whole]
+    falls = measure.crossings(data["time"], data["ref"], vdd / 2, "fall")
+    falls = falls[falls > RELEASE + 100e-12]
+    if falls.size == 0:
+        raise SimulationError(f"{what} gave no falling reference edge after reset")
+    dith = rising_edges(data, "dith_clk")
+    after = np.searchsorted(dith, falls[0], side="right") + 2
+    if after >= dith.size or dith[after] >= settled[0]:
+        raise SimulationError(f"the preset of {what} did not land before the judged span")
+    samples, codes = read_codes(data, vdd)
+    whole_period = dithered_period(settled, samples, codes, whole, step)
+    quiet_offset = step * (preset - whole)
+    return dict(later=later, dith=dith, release=float(falls[0]), land=float(dith[after]), whole=whole,
+                whole_period=whole_period, quiet_offset=quiet_offset, period=whole_period + quiet_offset)
+
+
+def place_reference(quiet, edge, error, delay, lead=1):
+    """Reference start (s) whose comparison at the quiet run's feedback edge edge sees error, lead
+    reference periods after the start, and the expected shift (s) of that edge in the run against
+    the quiet run."""
+    shift = 0.0
+    for _ in range(3):
+        start = edge + shift - lead * T_REF - error - delay
+        index = np.searchsorted(quiet["dith"], release_fall(start, delay), side="right") + 2
+        if index >= quiet["dith"].size:
+            raise SimulationError("the run's release lies past the quiet run's dith_clk edges")
+        shift = placement_shift(quiet["land"], quiet["dith"][index], edge, quiet["quiet_offset"],
+                                quiet["run_offset"], quiet["whole_offset"])
+    return edge + shift - lead * T_REF - error - delay, shift
+
+
+def set_steps(step, settling_step):
+    """Maximum steps of the transistor and behavioural decks (s), for a step study."""
+    global STEP, SETTLING_STEP
+    if not (np.isfinite(step) and np.isfinite(settling_step) and step > 0 and settling_step > 0):
+        raise ValueError(f"steps must be positive, not {step!r} and {settling_step!r}")
+    STEP, SETTLING_STEP = float(step), float(settling_step)
 
 
 def in_parallel(*chains):
@@ -512,14 +814,6 @@ def in_parallel(*chains):
         futures = [pool.submit(chain) for chain in chains]
         wait(futures)
     return [future.result() for future in futures]
-
-
-def set_steps(step, settling_step):
-    """Maximum steps of the transistor and behavioural decks (s), for a step study."""
-    global STEP, SETTLING_STEP
-    if not (np.isfinite(step) and np.isfinite(settling_step) and step > 0 and settling_step > 0):
-        raise ValueError(f"steps must be positive, not {step!r} and {settling_step!r}")
-    STEP, SETTLING_STEP = float(step), float(settling_step)
 
 
 def main(argv=None):
@@ -545,52 +839,58 @@ def main(argv=None):
         return main_whole(args.plot)
 
     folder = spice.run_folder("loop")
-    band, periods, fine, step, plant, gains, later, offset, delay = preset_and_quiet(folder, 5)
+    band, periods, first_fine, step, plant, gains, first, delay = preset_and_quiet(folder, 6)
+    initial_error = INITIAL_STEPS * plant.tau
+    start_error = START_STEPS * plant.tau
+    print(f"initial_error_set_ps = {initial_error * 1e12:.1f}")
+    print(f"start_error_set_ps = {start_error * 1e12:.1f}")
 
-    # the settling run: the behavioural DCO follows the bare DCO's measured line, moved to the loop deck's period
-    dco_fit = fit_dco(periods, offset)
+    # The behavioural DCO is moved to give exactly the target at the preset it is given, so the
+    # settling chain needs no more than the first quiet run's preset and runs beside the second.
+    dco_fit = exact_fit(periods, first_fine)
     print(f"behavioural_t0_ps = {dco_fit[0] * 1e12:.3f}")
     print(f"behavioural_slope_ps = {dco_fit[1] * 1e12:.4f}")
-    initial_error = INITIAL_STEPS * plant.tau
-    print(f"initial_error_set_ps = {initial_error * 1e12:.1f}")
-
-    # the transistor run, started near lock with the feedback edge late by a few TDC steps,
-    # its first comparison after the bias has settled
-    start_error = START_STEPS * plant.tau
-    first = later[later > RELEASE + BIAS_SETTLED]
-    if first.size == 0:
-        raise SimulationError("the transistor loop gave no feedback edge after the bias settled")
-    transistor_ref_start = first[0] - T_REF - start_error - delay
-    print(f"start_error_set_ps = {start_error * 1e12:.1f}")
 
     def settling():
         sub = spice.run_folder("loop/settling")
-        print("step 3 of 5: the behavioural loop with the reference held low", flush=True)
-        behavioural_quiet = run_loop(sub, "loop_settling_quiet", band, fine, False, 0.0,
+        print("step 3 of 6: the behavioural loop with the reference held low, beside steps 5 and 6", flush=True)
+        behavioural_quiet = run_loop(sub, "loop_settling_quiet", band, first_fine, False, 0.0,
                                      RELEASE + 20e-9 + T_REF, gains, dco_fit)
         behavioural_later, _ = quiet_edges(behavioural_quiet, "the behavioural loop", settled_after=None)
         ref_start = behavioural_later[0] - T_REF - initial_error - delay
-        print(f"step 4 of 5: the settling run, {SETTLE_CYCLES + LOCK_CYCLES} reference cycles", flush=True)
+        print(f"step 4 of 6: the settling run, {SETTLE_CYCLES + LOCK_CYCLES} reference cycles", flush=True)
         stop = ref_start + (SETTLE_CYCLES + LOCK_CYCLES + 0.7) * T_REF
-        run_loop(sub, "loop_settling", band, fine, True, ref_start, stop, gains, dco_fit)
-        print("step 4 of 5: the settling run has finished", flush=True)
+        run_loop(sub, "loop_settling", band, first_fine, True, ref_start, stop, gains, dco_fit)
+        print("step 4 of 6: the settling run has finished", flush=True)
         return ref_start
 
     def transistor():
         sub = spice.run_folder("loop/transistor")
-        print(f"step 5 of 5: the transistor loop started near lock, {SHORT_CYCLES} reference cycles,"
-              " beside steps 3 and 4", flush=True)
-        stop = transistor_ref_start + (SHORT_CYCLES + 0.7) * T_REF
-        run_loop(sub, "loop_transistor", band, fine, True, transistor_ref_start, stop, gains)
-        print("step 5 of 5: the transistor run has finished", flush=True)
+        print("step 5 of 6: the second quiet run at the first preset, near zero error, beside steps 3 and 4",
+              flush=True)
+        fine, quiet = second_quiet(sub, band, periods, first_fine, step, gains, first, delay)
 
-    # the two chains share only the preset, so they run at once, one ngspice process and one
-    # run folder each, which halves the bench's serial chain (DR-30)
-    settling_ref_start, _ = in_parallel(settling, transistor)
+        # the ten-cycle run, started with the feedback edge late by a few TDC steps, its first
+        # comparison in the judged span
+        edges = quiet["later"][quiet["later"] > RELEASE + SETTLED]
+        if edges.size == 0:
+            raise SimulationError("the transistor loop gave no feedback edge in the judged span")
+        ref_start, shift = place_reference(quiet, edges[0], start_error, delay)
+        print(f"start_shift_expected_ps = {shift * 1e12:.1f}")
+        print(f"step 6 of 6: the transistor loop started near lock, {SHORT_CYCLES} reference cycles",
+              flush=True)
+        stop = ref_start + (SHORT_CYCLES + 1.7) * T_REF
+        run_loop(sub, "loop_transistor", band, fine, True, ref_start, stop, gains)
+        print("step 6 of 6: the transistor run has finished", flush=True)
+        return fine, ref_start
+
+    # the two chains share only the first preset, so they run at once, one ngspice process and
+    # one run folder each (DR-30)
+    settling_ref_start, (fine, transistor_ref_start) = in_parallel(settling, transistor)
 
     (folder / "loop.json").write_text(json.dumps(dict(
-        corner=spice.corner(), vdd=spice.vdd(), band=band, fine=fine, fine_step=step,
-        settling_ref_start=settling_ref_start, transistor_ref_start=transistor_ref_start,
+        corner=spice.corner(), vdd=spice.vdd(), band=band, fine=fine, settling_fine=first_fine,
+        fine_step=step, settling_ref_start=settling_ref_start, transistor_ref_start=transistor_ref_start,
         dco_fit=dco_fit, **gains)))
     analyse(folder, args.plot)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
@@ -601,9 +901,12 @@ def main(argv=None):
 def main_whole(plot):
     """The 46 reference cycles with every block on transistors, from 11 TDC steps late."""
     folder = spice.run_folder("loop_whole")
-    band, periods, fine, step, plant, gains, later, offset, delay = preset_and_quiet(folder, 3)
-    ref_start = later[0] - T_REF - INITIAL_STEPS * plant.tau - delay
-    print(f"step 3 of 3: the whole loop on transistors, {SETTLE_CYCLES + LOCK_CYCLES} reference cycles",
+    band, periods, first_fine, step, plant, gains, first, delay = preset_and_quiet(folder, 4)
+    print("step 3 of 4: the second quiet run at the first preset, near zero error", flush=True)
+    fine, quiet = second_quiet(folder, band, periods, first_fine, step, gains, first, delay)
+    ref_start, shift = place_reference(quiet, quiet["later"][0], INITIAL_STEPS * plant.tau, delay)
+    print(f"start_shift_expected_ps = {shift * 1e12:.1f}")
+    print(f"step 4 of 4: the whole loop on transistors, {SETTLE_CYCLES + LOCK_CYCLES} reference cycles",
           flush=True)
     stop = ref_start + (SETTLE_CYCLES + LOCK_CYCLES + 0.7) * T_REF
     run_loop(folder, "loop_whole", band, fine, True, ref_start, stop, gains)
@@ -616,8 +919,8 @@ def main_whole(plot):
     return 0
 
 
-def quiet_edges(data, what, settled_after=BIAS_SETTLED):
-    """Feedback edges 16 ns after reset and dith_clk edges after the bias settled, in a run with the reference low."""
+def quiet_edges(data, what, settled_after=SETTLED):
+    """Feedback edges 16 ns after reset and dith_clk edges in the judged span, in a run with the reference low."""
     fb = rising_edges(data, "fb")
     later = fb[fb > RELEASE + 16e-9]
     if later.size == 0:
@@ -627,7 +930,7 @@ def quiet_edges(data, what, settled_after=BIAS_SETTLED):
     dith = rising_edges(data, "dith_clk")
     settled = dith[dith > RELEASE + settled_after]
     if settled.size < 5:
-        raise SimulationError(f"{what} gave {settled.size} dith_clk edges after the bias settled")
+        raise SimulationError(f"{what} gave {settled.size} dith_clk edges in the judged span")
     return later, settled
 
 

@@ -7,6 +7,8 @@ import control
 import numpy as np
 from scipy.optimize import brentq
 
+from cauvet import measure
+
 F_REF = 100e6
 T_REF = 1.0 / F_REF
 RATIOS = (4, 5, 6)
@@ -22,11 +24,19 @@ INTEGRATOR_BITS = 12
 TOP = (CODE_MAX + 1 << INTEGRATOR_BITS) - 1
 GEAR_LIMIT = 3
 GEAR_MAX = 63
-# from 11 TDC steps the gear last holds at sample 9, and from a saturated TDC at sample 13
-GEAR_CYCLES = 32
-# ki/kp well under the 50 degree bound: a larger integral step leaves a windup that ramps the
-# phase through the TDC's zero bin for the whole lock window (doc/failures/model-zero-bin-ramp)
+GEAR_CYCLES = 10
+# the gear's comparison with two samples before starts at this sample, the first whose
+# sample two before has seen kp's first correction at the longest delay (2.5 periods)
+GEAR_FIRST_COMPARISON = 4
+# the gains are designed at the ratio and synchroniser outcome with the longest delay, and
+# scaled by 4/N elsewhere, so that the loop gain is the same at every ratio
+DESIGN_RATIO = 4
+# ki/kp well under the 50 degree bound: a larger integral step leaves a windup from the
+# approach that ramps the phase through the TDC's zero bin for the whole lock window, which
+# the 50 ps bin at slow does not survive (doc/failures/model-zero-bin-ramp, loop-slow-integral)
 INTEGRAL_RATIO = 0.008
+# lock also asks the mean TDC word of the judged cycles to lie within one step of zero
+MEAN_WORD_LIMIT = 1.0
 # an edge this close to the write, in dith_clk periods, counts as coinciding with it and is not taken
 COINCIDENCE = 1e-9
 
@@ -458,10 +468,27 @@ def design_gains(g, N, bandwidth=5e6, phase_margin=50, integral_ratio=None, fref
 
 
 def loop_defaults(tau, fine_step, N):
-    """Kp and Ki registers and gear cycles for the loop bench, from the measured tau and fine step (s)."""
-    g = _ratio(N) * _positive("fine_step", fine_step) / _positive("tau", tau)
-    design = design_gains(g, N, integral_ratio=INTEGRAL_RATIO)
-    return LoopDefaults(design.kp_register, design.ki_register, GEAR_CYCLES, design)
+    """Kp and Ki registers and gear cycles for the loop bench, from the measured tau and fine step (s).
+
+    Kp is designed for 5 MHz at N = 4 with the missed synchroniser edge (2.5 reference periods),
+    ki is INTEGRAL_RATIO kp with at least 50 degrees there, and both are scaled by 4/N. The
+    design's figures are those of N itself.
+    """
+    N = _ratio(N)
+    step = _positive("fine_step", fine_step)
+    tau = _positive("tau", tau)
+    base = design_gains(DESIGN_RATIO * step / tau, DESIGN_RATIO, integral_ratio=INTEGRAL_RATIO)
+    scale = DESIGN_RATIO / N
+    kp_register = base.kp_register if N == DESIGN_RATIO else max(1, round(base.kp_register * scale))
+    ki_register = base.ki_register if N == DESIGN_RATIO else max(1, round(base.ki_register * scale))
+    g = N * step / tau
+    delays = {outcome: loop_delay(N, outcome) for outcome in OUTCOMES}
+    loops = {outcome: linear_loop(g, kp_register * KP_UNIT, ki_register * KI_UNIT, delays[outcome])
+             for outcome in OUTCOMES}
+    design = GainDesign(base.kp * scale, base.ki * scale, kp_register, ki_register, delays,
+                        {outcome: loop.bandwidth_hz for outcome, loop in loops.items()},
+                        {outcome: loop.phase_margin_deg for outcome, loop in loops.items()})
+    return LoopDefaults(kp_register, ki_register, GEAR_CYCLES, design)
 
 
 def step_response(g, steps, x0, kp, ki, delay, fref=F_REF):
@@ -503,10 +530,50 @@ def modulate(word, accumulator):
     return (CODE_MAX if whole == CODE_MAX else whole + carry), total & (1 << OUTPUT_BITS) - 1
 
 
-def gear_holds(n, e, gear_cycles):
-    """Whether the integrator is held for sample n (0 at the first comparison after release)."""
-    # the release edge is cycle 0 of the window and sample n is updated on edge n + 1
-    return n + 1 < gear_cycles and abs(e) >= GEAR_LIMIT
+class Gear:
+    """The filter's gear: whether the integrator is held at each sample after release.
+
+    The gear ends for good at the window's end or at the first sample from
+    GEAR_FIRST_COMPARISON on whose |e| is no smaller than two samples before. The release edge is cycle 0 of the window (with e = 0) and
+    sample n is updated on edge n + 1.
+    """
+
+    def __init__(self, gear_cycles):
+        self.gear_cycles = _count("gear_cycles", gear_cycles, 0, GEAR_MAX)
+        self.sizes = [0]
+        self.ended = False
+
+    def holds(self, e):
+        n = len(self.sizes) - 1
+        size = abs(int(e))
+        self.ended = (self.ended or n + 1 >= self.gear_cycles
+                      or n >= GEAR_FIRST_COMPARISON and size >= self.sizes[-2])
+        self.sizes.append(size)
+        return not self.ended and size >= GEAR_LIMIT
+
+
+def gear_holds(errors, gear_cycles):
+    """Whether the integrator is held at each sample of a run of TDC words from release."""
+    gear = Gear(gear_cycles)
+    return [gear.holds(e) for e in errors]
+
+
+def lock(errors, words, count=32):
+    """measure.lock's verdict over the last count cycles, with the mean TDC word of those cycles
+    (mean_word), and locked only while that lies within one step of zero."""
+    verdict = measure.lock(errors, count=count)
+    try:
+        words = np.asarray(words, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise measure.MeasureError(f"TDC words are not numeric: {error}") from None
+    if words.ndim != 1 or words.size < count:
+        raise measure.MeasureError(f"{words.size} TDC words, at least {count} needed")
+    if not np.all(np.isfinite(words)) or np.any(words != np.round(words)) or np.any(np.abs(words) > TDC_RANGE):
+        raise measure.MeasureError("TDC words must be whole numbers from -32 to 32")
+    mean_word = float(np.mean(words[-count:]))
+    verdict["mean_word"] = mean_word
+    verdict["locked"] = bool(verdict["locked"] and abs(mean_word) <= MEAN_WORD_LIMIT)
+    return verdict
 
 
 def simulate(tau, width, centre, fine_step, N, x0, kp, ki, gear_cycles, lock_code, preset, phase,
@@ -591,6 +658,7 @@ def simulate(tau, width, centre, fine_step, N, x0, kp, ki, gear_cycles, lock_cod
     y = np.empty(steps)
     integrator_codes = np.empty(steps)
     integrator = preset << INTEGRATOR_BITS - OUTPUT_BITS
+    gear = Gear(gear_cycles)
 
     for n in range(steps):
         extend(n * N)
@@ -600,9 +668,62 @@ def simulate(tau, width, centre, fine_step, N, x0, kp, ki, gear_cycles, lock_cod
                              f"where the model's sampling no longer holds")
         e[n] = tdc(x[n])
         integrator_codes[n] = integrator / (1 << INTEGRATOR_BITS)
-        output, integrator = filter_step(integrator, e[n], kp, ki, gear_holds(n, e[n], gear_cycles))
+        output, integrator = filter_step(integrator, e[n], kp, ki, gear.holds(e[n]))
         y[n] = output / (1 << OUTPUT_BITS)
         write(n * T_REF + 0.5 * T_REF, output)
 
     time = np.arange(steps) * T_REF
     return Transient(time, x, e, y, integrator_codes, np.array(code_time), np.array(code_list, dtype=int))
+
+
+def replay(words, writes, dith_edges, kp, ki, gear_cycles, preset, outcome="taken"):
+    """Code after each rising dith_clk edge of a run, from that run's TDC words.
+
+    writes are the falling reference edges (s) from release: the first writes the preset and
+    write n + 1 carries sample n, whose TDC word is words[n]. A word moves the code on the
+    second dith_clk edge after the first edge that follows its write (taken) or the third
+    (missed). Until the preset lands the code is the preset's integer part.
+    """
+    kp = _count("kp", kp, 0, REGISTER_MAX)
+    ki = _count("ki", ki, 0, REGISTER_MAX)
+    landing = 2 if _outcome(outcome) == "taken" else 3
+    preset = preset_word(preset)
+    try:
+        words = np.asarray(words, dtype=float).ravel()
+        writes = np.asarray(writes, dtype=float).ravel()
+        dith_edges = np.asarray(dith_edges, dtype=float).ravel()
+    except (TypeError, ValueError):
+        raise ValueError("words, writes and dith_clk edges must be numeric") from None
+    if writes.size < 1 or writes.size > words.size + 1:
+        raise ValueError(f"{writes.size} writes for {words.size} TDC words: the release and at most one a word")
+    if dith_edges.size < 2:
+        raise ValueError("at least two dith_clk edges are needed")
+    for name, values in (("words", words), ("writes", writes), ("dith_clk edges", dith_edges)):
+        if not np.all(np.isfinite(values)):
+            raise ValueError(f"{name} hold a value that is not finite")
+    if np.any(np.diff(writes) <= 0) or np.any(np.diff(dith_edges) <= 0):
+        raise ValueError("writes and dith_clk edges must rise")
+    if np.any(words != np.round(words)) or np.any(np.abs(words) > TDC_RANGE):
+        raise ValueError("TDC words must be whole numbers from -32 to 32")
+
+    # filter outputs, the release's first
+    integrator = preset << INTEGRATOR_BITS - OUTPUT_BITS
+    gear = Gear(gear_cycles)
+    outputs = [preset]
+    for e in words[:writes.size - 1].astype(int):
+        output, integrator = filter_step(integrator, int(e), kp, ki, gear.holds(int(e)))
+        outputs.append(output)
+
+    # edge on which each word moves the code
+    lands = np.searchsorted(dith_edges, writes, side="right") + landing
+    codes = np.empty(dith_edges.size, dtype=int)
+    word, accumulator, running, pending = preset, 0, False, 0
+    for k in range(dith_edges.size):
+        while pending < len(outputs) and lands[pending] <= k:
+            word, running = outputs[pending], True
+            pending += 1
+        if running:
+            codes[k], accumulator = modulate(word, accumulator)
+        else:
+            codes[k] = preset >> OUTPUT_BITS
+    return codes

@@ -1,3 +1,4 @@
+import codecs
 import os
 import shutil
 import subprocess
@@ -96,22 +97,68 @@ def failed_lines(log):
             or any(failure in line.lower() for failure in FAILURES)]
 
 
-def run(deck, folder, name, timeout=None):
-    """Run one ngspice deck in batch mode; raise SimulationError on any error."""
+def run(deck, folder, name, timeout=None, progress=None):
+    """Run one ngspice deck in batch mode; raise SimulationError on any error.
+
+    With progress (the transient's stop time, s) the run prints its simulated time at every tenth.
+    """
     folder = Path(folder)
     path = folder / f"{name}.sp"
     path.write_text(deck)
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT))
-    proc = subprocess.run(
-        ["ngspice", "-b", path.name],
-        cwd=folder, env=env, capture_output=True, text=True, timeout=timeout,
-    )
-    log = proc.stdout + proc.stderr
+    if progress is None:
+        proc = subprocess.run(
+            ["ngspice", "-b", path.name],
+            cwd=folder, env=env, capture_output=True, text=True, timeout=timeout,
+        )
+        log = proc.stdout + proc.stderr
+        returncode = proc.returncode
+    else:
+        log, returncode = _run_with_progress(path.name, folder, env, name, progress)
     (folder / f"{name}.log").write_text(log)
     bad = failed_lines(log)
-    if proc.returncode != 0 or bad:
+    if returncode != 0 or bad:
         raise SimulationError(f"{name}: ngspice failed in {folder}: " + "; ".join(bad[:5]))
     return log
+
+
+def reference_time(text):
+    """The last simulated time (s) that ngspice reported in text, or None.
+
+    Only reports ended by a carriage return or a newline count, since a read can cut one short.
+    """
+    values = []
+    for piece in text.replace("\r", "\n").split("\n")[:-1]:
+        head, _, value = piece.partition("Reference value :")
+        if _ and not head.strip():
+            try:
+                values.append(float(value.split()[0]))
+            except (IndexError, ValueError):
+                continue
+    return values[-1] if values else None
+
+
+def _run_with_progress(deck, folder, env, name, stop):
+    # stderr goes to a file, so that a full pipe never stalls ngspice while stdout is read
+    err_path = folder / f"{name}.stderr"
+    with open(err_path, "w") as err:
+        proc = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, env=env, stdout=subprocess.PIPE,
+                                stderr=err)
+        decoder = codecs.getincrementaldecoder("utf-8")(errors="replace")
+        chunks, pending, tenth = [], "", 1
+        for raw in iter(lambda: proc.stdout.read1(4096), b""):
+            chunk = decoder.decode(raw)
+            chunks.append(chunk)
+            pending = (pending + chunk)[-512:]
+            now = reference_time(pending)
+            if now is not None and stop > 0 and now >= tenth * stop / 10:
+                tenth = int(10 * now / stop) + 1
+                print(f"{name}: {min(100, 10 * (tenth - 1))} % ({now * 1e9:.1f} of {stop * 1e9:.1f} ns)",
+                      flush=True)
+        returncode = proc.wait()
+    log = "".join(chunks) + err_path.read_text()
+    err_path.unlink()
+    return log, returncode
 
 
 def read_wrdata(path, names):

@@ -103,9 +103,20 @@ Gear shift, preset and release
 
 The release edge is the first falling reference edge after reset. It takes e = 0, so it
 writes the preset, and it is cycle 0 of the gear window. Sample n is updated on falling
-edge n + 1, and its integrator update is skipped when n + 1 < gear_cycles and
-\|e[n]\| >= 3. gear_cycles = 0 turns the gear off. The default is 32 cycles. From 11 TDC
-steps the gear last holds at sample 9, and from a saturated TDC at sample 13.
+edge n + 1, and its integrator update is skipped while the gear runs and \|e[n]\| >= 3.
+The gear ends for good at the first sample with n + 1 >= gear_cycles, or with n >= 4 and
+\|e[n]\| >= \|e[n-2]\|, so that an error held by a frequency offset (which never
+changes sign) releases the integrator as soon as it stops falling. gear_cycles = 0 turns
+the gear off, and the default is 10 cycles.
+
+The comparison starts at n = 4 because the loop's delay is up to 2.5 reference periods
+(N = 4, missed edge): e[2] has not yet seen kp's first correction, so from a start of 10
+steps \|e[2]\| is still as large as \|e[0]\|. Compared from n = 2 the gear ended there in
+nearly every case, the integrator wound up over the whole approach, and 32 of the 2,304
+settling cases at typ and fast (preset error 0.1 code) missed lock on the mean word, none
+from n = 4 (:doc:`failures/loop-gear-delay`). ``gear_holds`` and the class ``Gear`` hold the rule,
+and ``make -f mk/logic.mk test-logic`` checks the filter against the same rule with a
+constant, a falling and a stalled error.
 
 The integrator starts at the preset, a 6.10 code taken from the measured periods of the
 DCO. Until the release word lands the DCO runs at the preset's integer part, with the
@@ -115,11 +126,16 @@ Gains
 -----
 
 ``design_gains`` sets kp for a closed-loop -3 dB bandwidth of 5 MHz at the worse outcome
-(missed) and checks at least 50 degrees of phase margin at both, and ``loop_defaults``
-takes ki = 0.008 kp, because a larger integral share settles worse
-(:doc:`failures/model-zero-bin-ramp`). The table gives the defaults for the plant in use.
+and checks at least 50 degrees of phase margin at both. ``loop_defaults`` makes that
+design at N = 4, whose missed edge gives the longest delay (2.5 reference periods), with
+ki = 0.008 kp, and scales both registers by 4/N, so that the loop gain g kp is the same at
+every ratio and the shorter delays of N = 5 and 6 only add margin. The largest ki that
+keeps 50 degrees (about 0.035 kp) missed lock at slow, where its windup ramps the phase
+across the 50 ps zero bin (:doc:`failures/loop-slow-integral`,
+:doc:`failures/model-zero-bin-ramp`). The table gives the defaults for the plant in use
+(``loop_defaults`` on commit f19e11d).
 
-.. list-table:: Model figures, loop_defaults for the first-cut plant
+.. list-table:: Model figures, loop_defaults for the two-half TDC plant
    :header-rows: 1
 
    * - Corner, N
@@ -128,32 +144,54 @@ takes ki = 0.008 kp, because a larger integral share settles worse
      - Bandwidth taken, missed (MHz)
      - Phase margin taken, missed (deg)
    * - typ, 4
-     - 0.491
-     - 78, 10
-     - 4.44, 4.98
-     - 65.5, 61.3
+     - 0.915
+     - 42, 5
+     - 4.45, 5.00
+     - 65.7, 61.5
    * - typ, 5
-     - 0.614
-     - 66, 8
-     - 4.39, 5.00
-     - 67.4, 63.7
+     - 1.144
+     - 34, 4
+     - 4.09, 4.65
+     - 68.1, 64.7
    * - typ, 6
-     - 0.737
-     - 58, 7
-     - 4.47, 5.03
-     - 68.4, 65.1
+     - 1.372
+     - 28, 3
+     - 3.77, 4.19
+     - 70.3, 67.4
    * - slow, 5
-     - 0.562
-     - 72, 9
-     - 4.37, 4.99
-     - 67.3, 63.7
+     - 1.085
+     - 35, 5
+     - 3.97, 4.48
+     - 67.9, 64.5
    * - fast, 5
-     - 0.659
-     - 61, 8
-     - 4.34, 4.94
-     - 67.3, 63.7
+     - 1.128
+     - 34, 4
+     - 4.00, 4.54
+     - 68.4, 64.9
 
-The registers follow the 5/N scaling within 6 %, the rest being the latency of each ratio.
+At slow, N = 6, taken edge the scaled defaults give 3.70 MHz, under the specification's
+3.75 MHz. The bandwidth rows wait for the gain calibration, which sets the gains in the
+product.
+
+The loop bench calls ``loop_defaults`` with the fine step it measures at its corner, so
+its registers can differ from the table's by a few (kp 31, ki 4 at typ with 4.671 ps).
+
+Lock
+----
+
+``lock`` takes ``cauvet.measure.lock``'s verdict over the last 32 cycles and adds the
+mean TDC word of those cycles, which must lie within one step of zero (\|mean\| <= 1).
+A loop whose kp holds a frequency offset reads a word of the offset's sign in most
+cycles and fails it. The loop bench judges its runs with the same function.
+
+Replay
+------
+
+``replay`` takes a run's TDC words, its falling reference edges from release and its
+rising dith_clk edges, and gives the code after each dith_clk edge from the filter, gear,
+crossing and modulator above. Given a run of ``simulate`` it returns that run's codes
+exactly at N = 4, 5 and 6, both outcomes and three phases (a model test). The loop bench
+uses it to predict the ten-cycle run's slope (:doc:`loop_bench`).
 
 Plant
 -----
@@ -207,40 +245,22 @@ the table in use. ``BALANCED`` holds the two-half TDC of the sheets and is in us
 The first-cut transfer is held as a sweep table on a 1 ps grid, with the arbiter's sign
 taken to turn at the centre of the one-count band.
 
-Settling from a phase step
---------------------------
+Settling with a preset error
+----------------------------
 
-The DR-9 case starts the loop 10 and 11 TDC steps late and early with the defaults and
-plant of each corner, at N = 4, 5 and 6, with both synchroniser outcomes, dith_clk phases
-at eight points of its period, preset errors of -0.1, 0 and +0.1 code and lock codes of
-20.13, 31.37 and 44.81. Cycle 1 is the first comparison, and a case locks when every x of
-cycles 15 to 46 lies within +-150 ps and the means of cycles 15 to 30 and 31 to 46 differ by
-less than 10 ps.
+The settling case starts the loop 10 and 11 TDC steps late and early with the defaults
+and plant of each corner, at N = 4, 5 and 6, with both synchroniser outcomes, dith_clk
+phases at eight points of its period, lock codes of 20.13, 31.37 and 44.81, and the
+preset off the lock code by 0.1 code with either sign, so that both signs of offset
+meet both signs of start. Cycle 1 is the first comparison, and a case locks by ``lock``
+over cycles 15 to 46.
 
-.. list-table:: Model figures, DR-9 cases of the pytest run of tests/test_model.py
-   :header-rows: 1
-
-   * - TDC
-     - Cases missing lock
-     - Groups listed as expected misses
-     - Worst drift (ps)
-     - Worst \|x\|, cycles 15 to 46 (ps)
-   * - first cut
-     - 710 of 5,184
-     - 14 of 18
-     - 26.62
-     - 81.3
-   * - two-half TDC
-     - 159 of 5,184
-     - 5 of 18 (slow, N = 4 and 5 with both outcomes, N = 6 missed)
-     - 19.50
-     - 49.6
-
-Each group is a corner, N and outcome with its 288 cases. The first-cut misses come from
-its one-count band (:doc:`failures/model-first-cut-band`). Every miss of the two-half TDC
-is at slow, where its zero bin is 1.8 steps wide and the phase ramps across it
-(:doc:`failures/tdc-zero-bin-width`). Every case at typ and fast locks, although at fast the
-TDC reads one count through zero.
+In the pytest run of commit f227ab7's gains every case at typ and fast locks, with mean
+TDC words up to 1.0, and at slow 377 of 1,152 miss, by drift, as the phase ramps across
+the 50 ps zero bin (:doc:`failures/tdc-zero-bin-width`). The loop bench's ten-cycle runs
+show larger preset errors than 0.1 code, 0.16 to 0.21 code by the bench's estimate and
+0.29 to 0.36 code by a model fit (:doc:`failures/loop-fast-held-offset`), and at 0.2 code
+nearly every case misses on the mean word, because kp holds the offset at 1.7 steps.
 
 The model has no cycle slips. It refuses a phase error of half a reference period, where
 its sampling no longer holds, and the TDC saturates long before that.

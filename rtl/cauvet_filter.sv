@@ -17,6 +17,11 @@ module cauvet_filter (
   logic [17:0]        integrator;
   logic               loaded;
   logic [5:0]         elapsed;
+  logic [5:0]         size;
+  logic [5:0]         size_1;
+  logic [5:0]         size_2;
+  logic               ended;
+  logic               stop;
   logic               hold;
   logic signed [21:0] base;
   logic signed [21:0] proportional;
@@ -41,8 +46,15 @@ module cauvet_filter (
 
   // gear shift
   // The window counts falling edges from the release edge (elapsed = 0 there). Inside
-  // it a large error moves the code through kp alone.
-  assign hold = (elapsed < gear_cycles) && (error >= 7'sd3 || error <= -7'sd3);
+  // it a large error moves the code through kp alone. The gear ends for good at the
+  // first sample whose error is no smaller than the one two samples before, because an
+  // error held by a frequency offset never changes sign and would keep the integrator
+  // held to the end of the window. The comparison starts at the fifth sample: before
+  // it the error two samples back has not yet seen kp's first correction, which lands
+  // up to 2.5 reference periods late (N = 4, missed synchroniser edge).
+  assign size = (error < 0) ? 6'(-error) : 6'(error);
+  assign stop = ended || (elapsed >= gear_cycles) || (elapsed >= 6'd5 && size >= size_2);
+  assign hold = !stop && size >= 6'd3;
 
   // kp in 2^-8 codes a step, ki in 2^-12 codes a step
   assign proportional    = $signed({14'd0, kp}) * error * 22'sd16;
@@ -58,9 +70,15 @@ module cauvet_filter (
       integrator <= '0;
       loaded     <= 1'b0;
       elapsed    <= '0;
+      size_1     <= '0;
+      size_2     <= '0;
+      ended      <= 1'b0;
     end else begin
       integrator <= clamp(next_integrator);
       loaded     <= 1'b1;
+      size_1     <= size;
+      size_2     <= size_1;
+      ended      <= stop;
       if (elapsed != 6'd63)
         elapsed <= elapsed + 6'd1;
     end

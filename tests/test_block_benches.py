@@ -222,3 +222,17 @@ def test_excursion_rejects_garbled_input():
         band_change_bench.excursion(time, value[:-1], 10e-9, 20e-9, 90e-9)
     with pytest.raises(MeasureError):
         band_change_bench.excursion(time, np.where(time > 50e-9, np.nan, value), 10e-9, 20e-9, 90e-9)
+
+
+def test_reference_time_known_reports():
+    text = " Reference value :  6.97983e-08\r Reference value :  1.49778e-07\r"
+    assert spice.reference_time(text) == pytest.approx(1.49778e-07)
+    # a report cut short by the read does not count, whichever comes first
+    assert spice.reference_time(text + " Reference value :  1.9") == pytest.approx(1.49778e-07)
+    assert spice.reference_time(" Reference value :  1.9\r Reference value :  2.5e-08\n") == pytest.approx(2.5e-08)
+
+
+@pytest.mark.parametrize("text", ["", "Reference value :\r", " Reference value :  abc\r",
+                                  "Note: Reference value :  1e-9\r", " Reference value :  1e-9"])
+def test_reference_time_garbled(text):
+    assert spice.reference_time(text) is None

@@ -1,6 +1,7 @@
+import numpy as np
 import pytest
 
-from cauvet import loop_bench, spice
+from cauvet import loop_bench, measure, model, spice
 
 
 def levels(code):
@@ -164,3 +165,320 @@ def test_behavioural_macro_lines():
     assert "xmacro" not in text
     with pytest.raises(ValueError):
         loop_bench.macro_lines(1.2, (1.8899e-9, -4.671e-12))
+
+
+# tdc words
+
+@pytest.mark.parametrize("count, sign, word", [(0, 0, 0), (0, 1, 0), (5, 1, 5), (5, 0, -5), (32, 1, 32), (32, 0, -32)])
+def test_decode_tdc_known_words(count, sign, word):
+    lines = [int(k < count) for k in range(32)] + [sign]
+    assert loop_bench.decode_tdc(lines) == word
+
+
+@pytest.mark.parametrize("bad", [[], [1] * 32, [1] * 34, [0] * 32 + [2], ["high"] * 33])
+def test_decode_tdc_rejects_garbled_lines(bad):
+    with pytest.raises(ValueError):
+        loop_bench.decode_tdc(bad)
+
+
+def test_falls_after_takes_the_next_falling_edge():
+    falls = np.array([5e-9, 15e-9, 25e-9, 35e-9])
+    assert loop_bench.falls_after([10e-9, 20e-9, 30e-9], falls) == pytest.approx([15e-9, 25e-9, 35e-9])
+    with pytest.raises(loop_bench.SimulationError):
+        loop_bench.falls_after([10e-9, 40e-9], falls)
+
+
+# quiet run
+
+def dithered(codes, whole=23, period=1998e-12, slope=4.5e-12, start=40e-9):
+    rises = np.concatenate([[start], start + np.cumsum([2 * (period + slope * (c - whole)) for c in codes])])
+    return rises, rises[:-1] + 1e-9, np.asarray(codes)
+
+
+def test_dithered_period_removes_the_dither():
+    codes = [23, 24, 23, 23, 24, 23, 24, 24, 23, 23]
+    rises, samples, codes = dithered(codes)
+    assert loop_bench.dithered_period(rises, samples, codes, 23, 4.5e-12) == pytest.approx(1998e-12, abs=1e-16)
+    # the plain mean of the intervals carries the dither, 0.4 code here
+    assert np.mean(np.diff(rises)) / 2 == pytest.approx(1998e-12 + 0.4 * 4.5e-12)
+    # a step of the wrong sign puts the dither back twice over
+    assert loop_bench.dithered_period(rises, samples, codes, 23, -4.5e-12) == pytest.approx(1998e-12 + 0.8 * 4.5e-12)
+
+
+def test_dithered_period_garbled():
+    rises, samples, codes = dithered([23, 24, 23, 24])
+    with pytest.raises(measure.MeasureError):
+        loop_bench.dithered_period(rises[:2], samples[:1], codes[:1], 23, 4.5e-12)
+    with pytest.raises(ValueError):
+        loop_bench.dithered_period(rises, samples[:-1], codes, 23, 4.5e-12)
+    with pytest.raises(ValueError):
+        # an interval without a code sample
+        loop_bench.dithered_period(rises, samples + 4.1e-9, codes, 23, 4.5e-12)
+
+
+def test_placement_shift_by_hand():
+    # quiet lands at 27 ns 1 ps a period slow, the run at 40 ns 2 ps a period slow: at 45 ns the run
+    # has 2.5 periods at +2 ps and the quiet run 9 periods at +1 ps
+    shift = loop_bench.placement_shift(27e-9, 40e-9, 45e-9, 1e-12, 2e-12)
+    assert shift == pytest.approx(2.5 * 2e-12 - 9 * 1e-12)
+    # swapping the runs turns the sign
+    assert loop_bench.placement_shift(40e-9, 27e-9, 45e-9, 2e-12, 1e-12) == pytest.approx(-shift)
+    # before either lands nothing moves
+    assert loop_bench.placement_shift(27e-9, 40e-9, 20e-9, 1e-12, 2e-12) == 0.0
+    with pytest.raises(ValueError):
+        loop_bench.placement_shift(27e-9, float("nan"), 45e-9, 1e-12, 2e-12)
+
+
+def test_placement_shift_with_another_whole_code():
+    # the run holds a whole code 3 ps a period slower from the ring's start at 1 ns until it lands
+    # at 40 ns, 19.5 periods, and then 2.5 periods at +2 ps; the quiet run 9 periods at +1 ps
+    shift = loop_bench.placement_shift(27e-9, 40e-9, 45e-9, 1e-12, 2e-12, 3e-12)
+    assert shift == pytest.approx(19.5 * 3e-12 + 2.5 * 2e-12 - 9 * 1e-12)
+    # before the run lands only the whole code counts
+    assert loop_bench.placement_shift(27e-9, 40e-9, 21e-9, 1e-12, 2e-12, 3e-12) == pytest.approx(10 * 3e-12)
+    for bad in (float("inf"), None, "3e-12"):
+        with pytest.raises(ValueError):
+            loop_bench.placement_shift(27e-9, 40e-9, 45e-9, 1e-12, 2e-12, bad)
+
+
+def test_bracketed_period_on_the_line_between_codes():
+    periods = {10: 1.996e-9, 11: 1.999e-9, 12: 2.003e-9}
+    assert loop_bench.bracketed_period(periods, 11.25) == pytest.approx(2.000e-9)
+    assert loop_bench.bracketed_period(periods, 10.0) == pytest.approx(1.996e-9)
+    assert loop_bench.bracketed_period(dict(reversed(list(periods.items()))), 11.25) == pytest.approx(2.000e-9)
+    with pytest.raises(spice.SimulationError):
+        loop_bench.bracketed_period(periods, 12.5)
+
+
+def test_moved_preset_by_hand():
+    periods = {10: 1.996e-9, 11: 1.999e-9, 12: 2.003e-9}
+    # the deck runs 1 ps a period slow at 11.25, so the bare line must reach 1,999 ps: code 11
+    assert loop_bench.moved_preset(periods, 11.25, 2.001e-9, 3.5e-12) == pytest.approx(11.0)
+    # 1 ps fast: the bare line must reach 2,001 ps, half way from 11 to 12
+    assert loop_bench.moved_preset(periods, 11.25, 1.999e-9, 3.5e-12) == pytest.approx(11.5)
+    # an offset of more than five fine steps stops the bench
+    with pytest.raises(spice.SimulationError):
+        loop_bench.moved_preset(periods, 11.25, 2.030e-9, 3.5e-12)
+
+
+# ten-cycle run
+
+def test_correction_drift_known_slope():
+    errors = [94e-12, 73e-12, 51e-12] + [14e-12 - 15e-12 * k for k in range(7)]
+    assert loop_bench.correction_drift(errors) == pytest.approx(-15e-12)
+    # the first cycles, before the correction lands, are left out
+    errors[0] = 500e-12
+    assert loop_bench.correction_drift(errors) == pytest.approx(-15e-12)
+
+
+@pytest.mark.parametrize("errors", [[1e-12] * 5, [1e-12] * 6 + [float("nan")] + [1e-12] * 3, "garbled"])
+def test_correction_drift_garbled(errors):
+    with pytest.raises((measure.MeasureError, ValueError)):
+        loop_bench.correction_drift(errors)
+
+
+def ten_cycle_record(kp, offset, ki=17, N=5, preset=23.4):
+    """A ten-cycle run of the model from five steps late, with the DCO's lock code offset from the
+    preset, and two cycles more of record."""
+    plant = model.PLANTS["typ"]
+    run = model.simulate(plant.tau, plant.width, plant.centre, plant.fine_step, N, 5 * plant.tau, kp, ki,
+                         model.GEAR_CYCLES, preset - offset, preset, 0.3e-9, steps=12)
+    writes = np.concatenate([[-0.5 * model.T_REF], run.time + 0.5 * model.T_REF])
+    samples = run.code_time + 0.5 * model.dith_period(N)
+    return run, writes, samples
+
+
+def slopes_of(kp_run, kp_model, offset, ki=17, preset=23.4):
+    run, writes, samples = ten_cycle_record(kp_run, offset, ki, preset=preset)
+    end = samples[-1]
+    errors, cycles = run.x[:10], run.time[:10]
+    measured = loop_bench.held_slope(errors, cycles, samples, run.code, end)
+    replayed = model.replay(run.e, writes, run.code_time, kp_model, ki, model.GEAR_CYCLES, preset)
+    predicted = loop_bench.held_slope(errors, cycles, samples, replayed, end)
+    return measured, predicted
+
+
+@pytest.mark.parametrize("offset", [0.0, 0.1, -0.1])
+def test_replay_predicts_the_measured_slope(offset):
+    measured, predicted = slopes_of(30, 30, offset)
+    assert measured < 0
+    assert predicted == measured
+    assert loop_bench.slopes_agree(measured, predicted)
+
+
+@pytest.mark.parametrize("offset", [0.0, 0.1, -0.1])
+@pytest.mark.parametrize("kp_run, kp_model", [(60, 30), (30, 60)])
+def test_replay_sees_a_doubled_kp(kp_run, kp_model, offset):
+    measured, predicted = slopes_of(kp_run, kp_model, offset)
+    assert measured < 0 and predicted < 0
+    assert not loop_bench.slopes_agree(measured, predicted)
+    assert not loop_bench.slopes_agree(predicted, measured)
+    # the larger gain gives the steeper slope
+    assert (abs(measured) > abs(predicted)) is (kp_run > kp_model)
+
+
+@pytest.mark.parametrize("measured, predicted, agree", [
+    (-1.0, -1.0, True), (-1.0, -0.8, True), (-0.8, -1.0, True), (-1.0, -0.7, False), (-0.7, -1.0, False),
+    (-1.0, 1.0, False), (1.0, -1.0, False), (-0.5, -1.0, False), (-2.0, -1.0, False),
+])
+def test_slopes_agree_known_answers(measured, predicted, agree):
+    assert loop_bench.slopes_agree(measured, predicted) is agree
+
+
+@pytest.mark.parametrize("measured, predicted", [(0.0, 0.0), (float("nan"), -1.0), (-1.0, None), ("-1", -1.0)])
+def test_slopes_agree_garbled(measured, predicted):
+    with pytest.raises(ValueError):
+        loop_bench.slopes_agree(measured, predicted)
+
+
+def square(time, rises, width=1e-9, vdd=1.2):
+    return np.where(np.any([(time >= r) & (time < r + width) for r in rises], axis=0), vdd, 0.0)
+
+
+def quiet_record(ref_rises, fb_rises):
+    time = np.arange(70000) * 1e-12
+    return {"time": time, "ref": square(time, ref_rises), "fb": square(time, fb_rises)}
+
+
+def test_quiet_errors_in_the_judged_span():
+    ref = 12e-9 + 10e-9 * np.arange(6)
+    fb = ref + np.array([-500e-12, -300e-12, 20e-12, 35e-12, 50e-12, 65e-12])
+    data = quiet_record(ref, fb)
+    errors = loop_bench.quiet_errors(data, 9e-9, 30e-9)
+    # only the comparisons after the judged span's start (30 ns)
+    assert errors * 1e12 == pytest.approx([20, 35, 50, 65], abs=1.5)
+    # a reference that starts later leaves its first edges out
+    assert loop_bench.quiet_errors(data, 35e-9, 30e-9) * 1e12 == pytest.approx([35, 50, 65], abs=1.5)
+    # a record that ends inside the last window leaves that window out
+    short = {name: values[data["time"] < 66e-9] for name, values in data.items()}
+    assert loop_bench.quiet_errors(short, 9e-9, 30e-9) * 1e12 == pytest.approx([20, 35, 50], abs=1.5)
+    # the default span starts at RELEASE + SETTLED (20 ns)
+    assert loop_bench.quiet_errors(data, 9e-9) * 1e12 == pytest.approx([-300, 20, 35, 50, 65], abs=1.5)
+
+
+def test_quiet_errors_counts_a_slip():
+    ref = 12e-9 + 10e-9 * np.arange(6)
+    fb = np.delete(ref + 20e-12, 3)
+    errors = loop_bench.quiet_errors(quiet_record(ref, fb), 9e-9, 30e-9)
+    assert np.isnan(errors[1])
+    assert errors[[0, 2, 3]] * 1e12 == pytest.approx([20, 20, 20], abs=1.5)
+
+
+# placement of the quiet and ten-cycle runs
+
+def test_release_fall_after_reset():
+    # a reference from 2 ns falls at 7 ns plus the path's delay, after the reset ends at 6 ns
+    assert loop_bench.release_fall(2e-9, 50e-12) == pytest.approx(7.05e-9)
+    # one that falls inside reset writes the preset at its next falling edge
+    assert loop_bench.release_fall(0.5e-9, 50e-12) == pytest.approx(15.55e-9)
+    # a later start keeps its own first edge, whatever the order of the runs
+    starts = [22e-9, 0.5e-9, 12e-9]
+    assert [loop_bench.release_fall(s, 50e-12) for s in starts] == pytest.approx([27.05e-9, 15.55e-9, 17.05e-9])
+    for bad in (float("nan"), None, "2e-9", True):
+        with pytest.raises(ValueError):
+            loop_bench.release_fall(bad, 50e-12)
+
+
+def test_judged_start_waits_for_the_landing():
+    dith = 1.3e-9 + 4e-9 * np.arange(12)
+    # written at 7.05 ns, landing at the third dith_clk edge after it (17.3 ns): the span starts at 20 ns
+    assert loop_bench.judged_start(dith, 7.05e-9) == pytest.approx(20e-9)
+    # written at 15.55 ns, landing at 25.3 ns: the span starts half a dith_clk interval after it
+    assert loop_bench.judged_start(dith, 15.55e-9) == pytest.approx(27.3e-9)
+    # edges out of order are garbled
+    with pytest.raises(measure.MeasureError):
+        loop_bench.judged_start(dith[::-1], 15.55e-9)
+    with pytest.raises(spice.SimulationError):
+        loop_bench.judged_start(dith, 40e-9)
+    with pytest.raises(measure.MeasureError):
+        loop_bench.judged_start(dith[:2], 7.05e-9)
+
+
+def test_exact_fit_meets_the_target_at_its_preset():
+    periods = {22: 1.990e-9, 23: 1.995e-9, 24: 2.001e-9, 25: 2.006e-9}
+    for preset in (23.7, 24.2):
+        t0, slope = loop_bench.exact_fit(periods, preset)
+        assert t0 + slope * preset == pytest.approx(loop_bench.T_TARGET, abs=1e-18)
+        assert slope == pytest.approx(loop_bench.fit_dco(periods)[1])
+    assert loop_bench.exact_fit(dict(reversed(list(periods.items()))), 23.7) == pytest.approx(
+        loop_bench.exact_fit(periods, 23.7))
+    with pytest.raises(ValueError):
+        loop_bench.exact_fit({23: 1.995e-9}, 23.7)
+    with pytest.raises(ValueError):
+        loop_bench.exact_fit(periods, float("nan"))
+
+
+# operating point and solver
+
+FAILED_OP = """Note: Starting source stepping
+Warning: source stepping failed
+Note: Transient op started
+Error: Transient op failed, timestep too small
+
+Error: The operating point could not be simulated successfully.
+"""
+
+
+def test_operating_point_failed_known_logs():
+    assert loop_bench.operating_point_failed(FAILED_OP)
+    assert loop_bench.operating_point_failed(FAILED_OP.upper())
+    assert not loop_bench.operating_point_failed("Note: Transient op started\nNote: Transient op finished successfully\n")
+    # another failure is not an operating point's
+    assert not loop_bench.operating_point_failed("Error: no such vector v(ref)\n")
+
+
+@pytest.mark.parametrize("log, route", [
+    ("Initial Transient Solution\nNote: Transient op started\nNote: Transient op finished successfully\n",
+     "the transient operating point"),
+    ("Note: Starting source stepping\nNote: Transient op finished successfully\nInitial Transient Solution\n",
+     "the transient operating point"),
+    ("Initial Transient Solution\nNote: Dynamic gmin stepping completed\n", "gmin stepping"),
+    ("Note: Source stepping completed\nInitial Transient Solution\n", "source stepping"),
+    ("Initial Transient Solution\n", "Newton iteration"),
+])
+def test_operating_point_route_known_logs(log, route):
+    assert loop_bench.operating_point_route(log) == route
+
+
+@pytest.mark.parametrize("log", [FAILED_OP, "", "Reference value :  1.0e-09\r"])
+def test_operating_point_route_garbled(log):
+    with pytest.raises(spice.SimulationError):
+        loop_bench.operating_point_route(log)
+
+
+def test_transistor_and_behavioural_decks_on_klu():
+    gains = dict(kp=31, ki=4, gear=10)
+    for fit in (None, (1.9e-9, 4e-12)):
+        deck, _ = loop_bench.loop_deck(4, 23.3, True, 12e-9, 60e-9, gains, dco_fit=fit)
+        control = deck[deck.index(".control"):]
+        assert control.splitlines()[1:3] == ["set num_threads=1", "option klu"]
+
+
+# parallel chains
+
+def test_in_parallel_keeps_the_order():
+    import time
+
+    def late():
+        time.sleep(0.2)
+        return "late"
+
+    assert loop_bench.in_parallel(late, lambda: "early") == ["late", "early"]
+    assert loop_bench.in_parallel(lambda: "early", late) == ["early", "late"]
+
+
+def test_in_parallel_raises_after_both_end():
+    import time
+    ended = []
+
+    def fails():
+        raise spice.SimulationError("no operating point")
+
+    def slow():
+        time.sleep(0.2)
+        ended.append(True)
+        return 1
+
+    with pytest.raises(spice.SimulationError):
+        loop_bench.in_parallel(fails, slow)
+    assert ended == [True]

@@ -25,3 +25,20 @@ gmin and source stepping. The same deck cut to 200 ps converged at slow without 
 ``.ic``. The deck now gives the three nodes as a ``.nodeset``, a first guess that the
 solver may leave. On 200 ps cuts of that run's decks it converged at typ and slow by the
 transient operating point and at fast by source stepping.
+
+With ``bias_en`` high from the start, as the loop repairs hold it, the first quiet deck at
+fast (band 8, bare preset 11.04) found no operating point on the sparse solver. Gmin
+stepping and source stepping failed, and the transient operating point then stopped with
+"Transient op failed, timestep too small" and fine2's source nodes at NaN (83 s). The same
+deck cut to 200 ps converged by the transient operating point on KLU (44 s), and on the
+sparse solver with ``option rshunt=1e12`` (65 s). At typ and slow the sparse solver
+converged by the transient operating point. In the sign-off run of commit 29ee27e, with the
+0.2 fF/um wire loads on the PFD and divider, KLU failed at typ and fast instead
+(:doc:`loop-repairs-attempt-2`).
+
+Every corner of the transistor loop deck thus reaches its operating point only by the
+transient operating point, and whether that succeeds turns with the solver and with small
+changes of the deck. The loop bench runs its transistor decks on KLU. When KLU finds no
+operating point it runs the same deck once more on the sparse solver, which gives the same
+edges within 0.001 ps, and it prints for every deck the solver and the route that gave the
+operating point. A deck that fails on both stops the bench.

@@ -79,6 +79,9 @@ module tb_logic;
 
   int integrator_model;
   int elapsed_model;
+  int size_1_model;
+  int size_2_model;
+  bit ended_model;
   int held_cycles;
   int window_updates;
 
@@ -91,6 +94,9 @@ module tb_logic;
     gear = 6'(window);
     integrator_model = preset_word * 4;
     elapsed_model = 0;
+    size_1_model = 0;
+    size_2_model = 0;
+    ended_model = 1'b0;
     #1000;
     filter_rst_n = 1'b1;
   endtask
@@ -98,6 +104,7 @@ module tb_logic;
   // y is checked before and after each falling edge, so the edge's own update shows at once
   task automatic check_filter(input int step, input bit valid);
     int used;
+    int size;
     bit held;
     @(posedge ref_clk);
     #100;
@@ -108,7 +115,12 @@ module tb_logic;
     check(filter_y == 16'(y_model(integrator_model, used)),
           $sformatf("filter e=%0d before the edge gave y=%0d, expected %0d", used, filter_y, y_model(integrator_model, used)));
     @(negedge ref_clk);
-    held = elapsed_model < int'(gear) && (used >= 3 || used <= -3);
+    // the gear ends at the window's end or once |e| is no smaller than two samples before
+    size = (used < 0) ? -used : used;
+    ended_model = ended_model || elapsed_model >= int'(gear) || (elapsed_model >= 5 && size >= size_2_model);
+    held = !ended_model && size >= 3;
+    size_2_model = size_1_model;
+    size_1_model = size;
     if (held)
       held_cycles++;
     else begin
@@ -177,6 +189,7 @@ module tb_logic;
   endtask
 
   int window_steps[5] = '{15, 2, -3, 3, -2};
+  int stalled_steps[8] = '{-12, -9, -6, -5, -6, -5, -4, -3};
   int small_steps[12] = '{15, 15, 12, 7, 3, 0, -2, -1, 0, 32, -32, 5};
   int large_steps[19] = '{-32, -32, -32, -32, -32, -32, -32, -32, 1, 1,
                           32, 32, 32, 32, 32, 32, 32, 32, -1};
@@ -254,13 +267,29 @@ module tb_logic;
     check_filter(9, 1'b1);
     check(held_cycles == 0, $sformatf("gear 0 held the integrator in %0d cycles", held_cycles));
 
-    // longest window, a constant error of 3 steps
+    // longest window, a constant error of 3 steps: the gear ends at the fifth sample
     held_cycles = 0;
     reset_filter(20736, 63);
     check_filter(0, 1'b0);
     repeat (66)
       check_filter(3, 1'b1);
-    check(held_cycles == 62, $sformatf("gear 63 held the integrator in %0d cycles, expected 62", held_cycles));
+    check(held_cycles == 4, $sformatf("gear 63 held a constant error in %0d cycles, expected 4", held_cycles));
+
+    // an error that keeps falling is held to the end of a 10-cycle window
+    held_cycles = 0;
+    reset_filter(20736, 10);
+    check_filter(0, 1'b0);
+    for (int k = 0; k < 15; k++)
+      check_filter(20 - k, 1'b1);
+    check(held_cycles == 9, $sformatf("gear 10 held a falling error in %0d cycles, expected 9", held_cycles));
+
+    // an error that stops falling ends the gear early, and a later fall does not restart it
+    held_cycles = 0;
+    reset_filter(20736, 10);
+    check_filter(0, 1'b0);
+    foreach (stalled_steps[n])
+      check_filter(stalled_steps[n], 1'b1);
+    check(held_cycles == 4, $sformatf("gear 10 held a stalled error in %0d cycles, expected 4", held_cycles));
 
     // modulator
     repeat (4) @(posedge ref_clk);

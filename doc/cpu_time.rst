@@ -123,3 +123,46 @@ the loop bench at typ 3,200 CPU s against 1,624 s, with the same settling-run ph
 typ passed their 40-minute time-out and the loop bench at slow its 55-minute time-out,
 so every dco row and the slow and fast loop rows gave no value. No cause was found
 inside the project, and the time-outs were left as they are.
+
+The loop bench with the review's loop repairs (commit 9e4b6d6, schematic) runs two quiet
+transistor runs where the earlier bench ran one, and cuts its serial chain in three ways.
+The quiet runs are judged from 20 ns, since ``bias_en`` is high from the start, the
+transistor decks run on KLU, and the settling chain runs beside the second quiet run and
+the ten-cycle run. It was run by hand
+(``SIGNOFF_CORNER=C nice -n 5 build/venv/bin/python -m cauvet.loop_bench``), slow and fast
+at the same time and typ beside the end of fast, with a load of 3 to 5 on the 8 cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - CPU time
+     - Wall time
+     - First quiet run
+     - Settling chain
+     - Second quiet run and ten-cycle run
+   * - typ
+     - 1,548 s
+     - 15.6 min
+     - 192 s
+     - 616 s
+     - 214 s and 496 s
+   * - slow
+     - 1,391 s
+     - 14.1 min
+     - 176 s
+     - 552 s
+     - 177 s and 455 s
+   * - fast
+     - 1,895 s
+     - 21.0 min
+     - 243 s
+     - 640 s
+     - 256 s and 708 s
+
+The run times are the elapsed times in the ngspice logs. The wall time is the preset
+search (under a minute), the first quiet run and the longer of the two chains, which is
+the transistor chain at every corner. Against the sign-off run of commit 0615cb1 (1,624,
+1,690 and 2,031 CPU s), the CPU time is lower at every corner. An earlier typ run, whose
+second quiet run ended 1.9 ns sooner, took 1,760 CPU s and 17.9 minutes with the slow
+bench beside it, and gave the same figures.

@@ -310,19 +310,25 @@ once more with the model.
      - phase_error at slow on transistors, the lock window and lock_time.
      - The preset and the behavioural fit are taken with the modulator running, and
        lock asks the mean TDC word of the last 32 cycles to lie within one step of zero.
-     - Built in commit f227ab7 and kept out of the product, because its ten-cycle run
-       at fast failed the sign check with kp holding a 0.4 code offset
-       (:doc:`failures/loop-fast-held-offset`, ``loop-repairs`` in the pending list).
-       ``make loop-whole`` is recorded at typ, slow and fast with its static phase
-       error (-102.1, -121.3 and -32.2 ps) beside the settling run's (:doc:`loop_bench`).
+     - The loop bench takes the preset from two quiet runs with the modulator running,
+       the second at the first one's preset with its comparisons near zero error, and
+       its ten-cycle runs put the preset 0.09, 0.03 and 0.07 code below the code at
+       which the closed ring stands still at typ, slow and fast (:doc:`loop_bench`).
+       The first two attempts at these repairs were taken back
+       (:doc:`failures/loop-fast-held-offset`, :doc:`failures/loop-repairs-attempt-2`).
+       ``make loop-whole`` is recorded at typ, slow and fast with its static phase error
+       (-102.1, -121.3 and -32.2 ps) on the earlier preset, and has not been run with
+       this one.
    * - DR-24
      - The ten-cycle run checks only the sign of the correction, so a proportional
        gain twice or half as large passes.
      - A factor-2 error in the loop gain goes unseen on transistors.
      - The model replays the run's own errors and the bench prints the predicted slope
        beside the measured one.
-     - Built with the loop repairs of commit f227ab7, not in the product (as DR-23);
-       model_agreement comes with the model bench.
+     - The ten-cycle run prints the replayed slope beside the measured one, and
+       ``loop.locked`` asks them to agree within a quarter of the larger. At typ, slow
+       and fast the runs gave -0.122, -0.164 and -0.114 codes a step, each equal to its
+       replay (:doc:`loop_bench`). model_agreement comes with the model bench.
    * - DR-25
      - The thermometer lines are combinational after the code flop, so at a 23-to-24
        change the f1 lines lead the f2 lines by 5.2 ps and the DCO sees code 31, and
@@ -352,8 +358,9 @@ once more with the model.
        the offset's side.
      - lock_corners and lock_time in the model.
      - The gear ends when abs(e) stops falling or after 10 cycles.
-     - Built with the loop repairs of commit f227ab7, not in the product (as DR-23,
-       :doc:`failures/loop-gear-delay`).
+     - The filter, the model and the logic's Icarus test end the gear so, compared from
+       the fifth sample (:doc:`failures/loop-gear-delay`); the model's settling case
+       has both signs of offset against both signs of start (:doc:`model`).
    * - DR-28
      - No integral gain with 50 degrees removes a one-code offset inside the 46-cycle
        window, and the 50 degree design scaled by 5/N keeps only 47.2 degrees at N = 4
@@ -361,9 +368,10 @@ once more with the model.
      - The model gate of lock_corners and lock_time.
      - Remove the offset at the preset (DR-23), narrow the slow zero bin to about one
        tau (DR-12), and design the gains at N = 4 with the missed edge.
-     - Built with the loop repairs of commit f227ab7, not in the product (as DR-23,
-       :doc:`failures/loop-slow-integral`). The slow zero bin is still 50 ps
-       (``tdc-zero-bin``).
+     - The gains are designed at N = 4 with the missed edge, with ki at 0.008 kp
+       (:doc:`failures/loop-slow-integral`), and the preset removes the offset (DR-23).
+       The slow zero bin is still 50 ps (``tdc-zero-bin``), so ki stays under the 50
+       degree bound.
    * - DR-29
      - Code lines timed from dith_clk still meet fine1's ramp at N = 6 (band 2) and at
        slow (band 0).
@@ -376,12 +384,17 @@ once more with the model.
      - The CI budget.
      - A bench measures what it takes again at its own step, and the loop's decks use
        KLU.
-     - :doc:`cpu_time`. KLU is in the block benches' decks; in the loop's decks it came
-       with the loop repairs of commit f227ab7, not in the product.
+     - :doc:`cpu_time`. Every transient deck of the block benches and of the loop bench
+       runs on KLU, and a transistor loop deck whose operating point fails on KLU runs
+       once more on the sparse solver (:doc:`failures/loop-fast-operating-point`). The
+       loop bench runs its settling chain beside its second quiet run and ten-cycle run,
+       and took 1,548, 1,391 and 1,895 CPU s and 15.6, 14.1 and 21.0 minutes at typ, slow
+       and fast (:doc:`loop_bench`).
    * - DR-31
      - The logic's lock flag would accept a loop held off by kp (mean TDC word 1.53).
      - lock_time is judged under two definitions.
      - The detector keeps a signed sum of the last 32 words, locked only while its
        magnitude is at most 32; the model and the loop bench use that definition.
-     - The detector with the logic bench. The loop bench's and the model's part came
-       with the loop repairs of commit f227ab7, not in the product (as DR-23).
+     - The loop bench's settling run and the model's settling case judge lock by
+       ``cauvet.model.lock`` (mean words 0.000, 0.000 and -0.125 at typ, slow and fast,
+       :doc:`loop_bench`). The detector comes with the logic bench (``lock-detect``).

@@ -20,7 +20,7 @@ of the right sign. Each figure says which run made it.
 Steps
 -----
 
-The bench runs in five steps, each on the corner's own models.
+The bench runs in six steps, each on the corner's own models.
 
 1. The DCO (bias, dco, outbuf and the divider as load) is measured at codes 0 and 63 of
    the bands near 500 MHz, and then at the codes around the interpolated lock code, with
@@ -29,47 +29,114 @@ The bench runs in five steps, each on the corner's own models.
    bracket 2.000 ns, with 10 fractional bits, because the modulator's mean period is
    the straight line between them. The mean step over the measured codes is the fine
    step of the loop gain g = N dT / tau.
-2. The whole macro ``cauvet_analog`` runs on transistors with the logic for 62 ns with
-   the reference held low, so the PFD stays cleared and the code stays at the preset's
-   whole code. This gives the feedback edge times of the transistor loop. The mean
-   period over the dith_clk edges after 42 ns, when the bias has settled, is compared
-   with the bare DCO's period at the same code, and the preset is moved by the
-   difference over the fine step, so that it holds for the whole deck. A difference of
-   more than five fine steps stops the bench.
+2. The first quiet run: the whole macro ``cauvet_analog`` runs on transistors with the
+   logic for 41 ns with kp = ki = 0, holding the preset of step 1. Its reference rises at
+   2 ns, during reset, so that its first falling edge after reset writes the preset at
+   7 ns and the preset lands before 20 ns. The modulator then dithers the code around
+   the preset as in the closed loop, while the filter's output stays on the preset. The
+   period at the preset's whole code is taken over the dith_clk intervals of the judged
+   span, from 20 to 41 ns, each interval less the fine step for every code it ran above
+   the whole code (read at the falling dith_clk edge inside it), so that the dither's
+   pattern does not enter the figure. The deck's period at the preset is that figure
+   plus the fraction of the bracketing step, and its difference from the bare DCO's line
+   at the same code is the deck's offset. The first preset is the code at which the bare
+   DCO's measured periods, each moved by that offset, reach 2.000 ns, between the two
+   codes that bracket it. An offset of more than five fine steps stops the bench. A short
+   run of the reference's kit buffer into the PFD, beside this one, gives the delay of
+   that buffer.
 3. The behavioural DCO (``bench/models/dco_behav.sp``) takes the straight line through
-   the periods that step 1 measured, moved by the difference that step 2 found. The
+   the periods that step 1 measured, moved so that it gives exactly 2.000 ns at the
+   first preset (:doc:`failures/loop-behavioural-slope`). The
    behavioural divider (``bench/models/divider_behav.sp``) gives fb and dith_clk. They
    replace the bias, ring, divider and outbuf; the PFD and the TDC are the product's
    cells with the wire loads of ``cauvet_analog``. A 36 ns run with the reference held
    low gives this deck's feedback edge times.
-4. The settling run: the behavioural deck runs with the reference on. Its phase is
-   placed so that the first comparison sees the feedback edge late by 11 TDC steps of
-   the corner's tau, counting the delay of the reference's kit buffer, which a short run
-   of that buffer into the PFD gives. The loop runs for 46 reference cycles, of which the
-   last 32 are judged.
-5. The transistor run: the deck of step 2 runs with the reference on for ten reference
-   cycles, placed so that the first comparison comes after the bias has settled (42 ns)
-   and sees the feedback edge late by 5 TDC steps, inside the lock window at every
-   corner. Every cycle must own one feedback edge with exactly N = 5 edges of
-   ``clk_out`` between consecutive feedback edges (the right count). The mean fine code
-   over the reference cycle after each comparison, fitted against that comparison's
-   error by a straight line, must fall as the error rises (the right sign): a late
-   feedback edge lowers the code, whose period rises with the code. The bench prints the
-   slope in codes a TDC step.
+4. The settling run: the behavioural deck runs with the reference on and the first
+   preset. Its phase is placed so that the first comparison sees the feedback edge late
+   by 11 TDC steps of the corner's tau, counting the delay of the reference's kit buffer.
+   The loop runs for 46 reference cycles, of which the last 32 are judged.
+5. The second quiet run holds the first preset, and its reference is placed against the
+   first run's feedback edges so that its judged comparisons see about zero error. Its
+   code pattern and its PFD and TDC events are then those of the closed loop near lock,
+   and its offset, taken as in step 2, gives the bench's preset
+   (:doc:`failures/loop-repairs-attempt-2`). The reference's phase sets when its preset
+   is written, so the judged span runs for 21 ns from 20 ns or from half a dith_clk
+   interval after the preset lands, whichever is later (``quiet_judged_from_ns``). The
+   second run also gives the feedback edge times of the transistor loop.
+6. The ten-cycle run: the transistor deck runs with the reference on for ten reference
+   cycles at the bench's preset, placed so that the first comparison comes after 22 ns
+   and sees the feedback edge late by 8 TDC steps. That start spreads the errors of the
+   ten comparisons over several TDC steps, so that the correction gives a slope even
+   where a preset error holds the error a few steps off zero. The record runs 1.7
+   reference periods past the tenth comparison. Every cycle must own one feedback edge
+   with exactly N = 5 edges of ``clk_out`` between consecutive feedback edges (the right
+   count). The mean fine code from 1.5 to 2.5 reference periods after each comparison,
+   where the word written after that comparison is held (it lands 1.3 to 1.7 periods
+   after it at N = 5), fitted against that comparison's error by a straight line, must
+   fall as the error rises (the right sign): a late feedback edge lowers the code, whose
+   period rises with the code. The bench prints the slope in codes a TDC step, and the
+   model's replay of the same run must give the same slope (below).
+
+After step 2 the bench runs two chains at once in two threads, each with one ngspice
+process and its own run folder: steps 3 and 4 in ``loop/settling`` and steps 5 and 6 in
+``loop/transistor``. The behavioural DCO meets the target exactly at whatever preset it
+is given, so the settling chain needs only the first preset and does not wait for the
+second quiet run. The bench's wall time is steps 1 and 2 and the longer chain. Every
+ngspice run prints its simulated time at each tenth of its record, from ngspice's own
+reports, and every step prints its start and end.
+
+``bias_en`` is a static bench level, high from the start as after power-up, so the bias
+is settled at the operating point and the ring's period is steady from its first cycles
+after ``en`` rises at 1 ns. With ``bias_en`` following ``en``, as before, the bias was
+off at the operating point and the decks waited 36 ns for it after reset.
+
+The reference of a run starts at a different time from the quiet run's, so its preset
+lands at another time, and until then the code stays at its own preset's whole code.
+Each run's reference is placed against the second quiet run's feedback edges with the
+shift that this gives (``start_shift_expected_ps``): the difference between the two
+whole codes' periods (the bare DCO's) from the ring's start at 1 ns until the run's
+preset lands, then the run at 2.000 ns against the quiet run at its own preset.
 
 The filter's gains and its gear window come from ``cauvet.model.loop_defaults`` for the
 corner's tau (the tdc bench's figure in the model's plant table) and the fine step that
-step 1 measured. The bench prints them with the preset.
+step 1 measured: 5 MHz and 50 degrees at N = 4 with the missed synchroniser edge, scaled
+by 4/N, and a gear of 10 cycles (:doc:`model`). The bench prints them with the preset.
 
-The transistor decks run with a 20 ps maximum step (100 points in a DCO period). The
-settling run takes a 100 ps maximum step: over 8 reference cycles at typ it read the
-same errors as a 20 ps step within one TDC decision (204.7 against 204.2 ps at the
-first cycle, 26.9 against 26.7 ps at the eighth) in 13 % less CPU time.
+Replay of the ten-cycle run
+---------------------------
+
+The ten-cycle run's TDC words are read from the q lines and sign at each falling
+reference edge, where the filter takes them. ``cauvet.model.replay`` passes them through
+the filter, with the same preset, gains and gear, and through the crossing (taken, as in
+the event simulator) and the modulator, at the run's own write and dith_clk edges. The
+code this gives is read like the run's, and its slope against the run's errors is the
+model's slope (``transistor_code_per_step_model``). The two slopes agree when they differ
+by at most a quarter of the larger (``transistor_slope_agrees``); ``transistor_codes_replayed``
+is the share of the code samples after release that the replay gives exactly. A
+proportional gain twice or half the run's changes the slope by more than that in the
+model tests. ``loop.locked`` asks for the agreement. The model agreement row, which
+compares the model's own plant with the transistor loop, is not built yet.
+
+The bench also prints the phase's drift after the correction, the slope of the errors
+from the fourth comparison on (``transistor_drift_ps_per_cycle``), and the preset error
+(``transistor_preset_error_codes``): the preset less the code at which the phase would
+stand still, which is the mean code from the fourth comparison to the tenth less the
+phase gained between them over N times the fine step and the number of cycles.
+
+Every transient deck of the bench runs on KLU (``option klu``). The transistor decks reach
+their operating point only by the transient operating point, which fails on one solver or
+the other with small changes of the deck (:doc:`failures/loop-fast-operating-point`). A
+transistor deck whose operating point fails on KLU is run once more on the sparse solver,
+and each deck prints the solver and the route of its operating point. The transistor decks
+run with a 20 ps maximum step (100 points in a DCO period). The settling run takes a
+100 ps maximum step: over 8 reference cycles at typ it read the same errors as a 20 ps
+step within one TDC decision (204.7 against 204.2 ps at the first cycle, 26.9 against
+26.7 ps at the eighth) in 13 % less CPU time.
 
 Code lines leave the bridge through kit buffers (``sg13g2_buf_2``) into the macro, the
 TDC outputs and dith_clk reach the bridge through the same buffer, and the reference
 enters through a kit buffer from a 50 ohm source with 80 ps edges. The divider ratio,
-``en`` and ``rst_n`` are static bench levels through 1 kohm. In the settling run the
+``bias_en``, ``en`` and ``rst_n`` are bench levels through 1 kohm. In the settling run the
 bridge drives the behavioural DCO's code inputs directly, since they load nothing; the
 clr line to the PFD keeps its kit buffer.
 
@@ -83,12 +150,17 @@ a reference period of it. A cycle that owns no feedback edge (a slip) or more th
 fails. The loop is locked when, over the last 32 reference cycles of the run:
 
 - no cycle fails,
-- every phase error lies within +-150 ps, and
-- the mean of the first 16 and the mean of the last 16 differ by less than 10 ps.
+- every phase error lies within +-150 ps,
+- the mean of the first 16 and the mean of the last 16 differ by less than 10 ps, and
+- the mean TDC word of the 32 cycles lies within one step of zero (a signed sum of at
+  most 32), so that a loop held off by kp is not called locked.
 
-The settling run prints ``settling_locked``, 1 when all three hold. The transistor run
-prints ``transistor_count_ok``, ``transistor_code_per_step`` and ``transistor_sign_ok``. ``loop.locked`` is 1 when all
-three are 1 and 0 otherwise. ``loop.phase_error_ps`` is the mean phase error over the
+The TDC words are read from the q lines and sign at each falling reference edge.
+``cauvet.model.lock`` holds this definition for the bench and the model alike.
+
+The settling run prints ``settling_locked``, 1 when all four hold, and ``mean_word``. The
+transistor run prints ``transistor_count_ok``, ``transistor_sign_ok`` and
+``transistor_slope_agrees``. ``loop.locked`` is 1 when all four are 1 and 0 otherwise. ``loop.phase_error_ps`` is the mean phase error over the
 settling run's last 32 cycles: it comes from the transistor PFD and TDC with a
 behavioural DCO. ``loop.power_mw`` comes from the transistor run: the mean supply power,
 over its last eight cycles, of the analog macro, its code drivers and the kit buffers that
@@ -98,7 +170,110 @@ locked loop, which the ten-cycle run does not have. The logic's own power is not
 The lock transient plot draws the settling run's phase error and fine code over the model's
 prediction (``cauvet.model.simulate``) from the same first phase error, preset, gains
 and fine step. The code is read from the code lines at dith_clk's falling edges, half a
-dith_clk cycle after they change.
+dith_clk cycle after they change. ``doc/img/lock_transient.png`` is the typ run of the
+table below, drawn by ``python -m cauvet.loop_bench --analyse`` with ``--plot`` from its
+run folder (schematic, behavioural DCO and dividers, commit 9e4b6d6).
+
+Results
+-------
+
+The table gives the bench at each corner on the schematic, from
+``SIGNOFF_CORNER=C nice -n 5 build/venv/bin/python -m cauvet.loop_bench`` with
+``SIGNOFF_DIR=/tmp/rep3-C`` on commit 9e4b6d6. The slow and fast corners ran at the same
+time, and typ ran beside the end of fast, with no other runs on the machine (a load of 3
+to 5 on its 8 cores). CPU time is the bench's ``cpu_s``, the user time of all its ngspice
+processes, and wall time is the bench's own from start to end, which is its serial chain.
+Every transistor deck found its operating point on KLU by the transient operating point,
+and every behavioural deck on KLU by gmin stepping.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+   * - kp, ki registers
+     - 31, 4
+     - 34, 4
+     - 34, 5
+   * - bare preset, first preset, preset (codes)
+     - 23.510, 24.285, 23.845
+     - 26.401, 28.001, 27.680
+     - 11.038, 10.779, 10.310
+   * - deck's period, first and second quiet run (ps)
+     - 1,996.44, 2,001.83
+     - 1,990.01, 2,002.05
+     - 2,000.85, 2,001.53
+   * - second quiet run: judged from, errors seen (ns, ps)
+     - 25.31, 8.9 and 18.8
+     - 25.33, -3.3 and 8.9
+     - 25.29, 9.7 and 21.9
+   * - settling run: drift, worst \|x\|, mean word
+     - 1.91 ps, 9.64 ps, 0.000
+     - 2.69 ps, 17.22 ps, 0.000
+     - 1.05 ps, 6.10 ps, -0.125
+   * - ``settling_locked``, ``loop.phase_error_ps``
+     - 1, +4.94 ps
+     - 1, +15.26 ps
+     - 1, -2.00 ps
+   * - ten-cycle run: first error set, seen (ps)
+     - 150.4, 162.6
+     - 217.6, 223.7
+     - 106.4, 113.3
+   * - ten-cycle run: TDC words
+     - 10 9 8 7 5 4 4 3 2 2
+     - 10 8 8 6 5 4 3 2 2 2
+     - 10 9 8 7 5 5 3 3 2 1
+   * - slope measured, replayed (codes a TDC step)
+     - -0.1223, -0.1223
+     - -0.1643, -0.1643
+     - -0.1136, -0.1136
+   * - ``transistor_preset_error_codes``
+     - -0.087
+     - -0.032
+     - -0.071
+   * - count, sign, slopes agree, ``loop.locked``
+     - 1, 1, 1, 1
+     - 1, 1, 1, 1
+     - 1, 1, 1, 1
+   * - ``loop.power_mw``
+     - 1.075
+     - 0.839
+     - 1.373
+   * - CPU time, wall time of the bench
+     - 1,548 s, 15.6 min
+     - 1,391 s, 14.1 min
+     - 1,895 s, 21.0 min
+
+The settling runs start 11 TDC steps late (206.8, 299.2 and 146.3 ps set). The
+ten-cycle runs' first errors lie within 12, 6 and 7 ps of those set, so the placement
+holds, and the replay gives every code of each ten-cycle run. The preset lies 0.09, 0.03
+and 0.07 code below the code at which the closed ring stands still at typ, slow and
+fast.
+
+The wall time splits as follows, by the elapsed times in the ngspice logs. The preset
+search and the reference path take under a minute.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - typ
+     - slow
+     - fast
+   * - first quiet run, 41 ns
+     - 192 s
+     - 176 s
+     - 243 s
+   * - settling chain: behavioural quiet run and settling run
+     - 616 s
+     - 552 s
+     - 640 s
+   * - transistor chain: second quiet run and ten-cycle run
+     - 710 s
+     - 633 s
+     - 963 s
 
 Whole transistor run
 --------------------
@@ -185,8 +360,6 @@ moves by that much with the run's other time points
 drifts after its correction. Both rows are met at every corner either way (phase_error
 is within +-150 ps), and the phase error row names the settling run.
 
-The review's repairs of the preset (a quiet run with the modulator running), the gear,
-the gains, the lock definition (mean TDC word) and the ten-cycle run's replay by the model
-were built and run at typ, slow and fast. They locked at typ and slow and missed the
-ten-cycle run's sign check at fast, so the bench above does not carry them yet
-(:doc:`failures/loop-fast-held-offset`).
+The whole runs above were made with the earlier bench, whose preset came from a run with
+the reference held low, and with the earlier gear and gains. ``make loop-whole`` has not
+been run with the present preset, gear and gains at any corner.

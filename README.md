@@ -30,15 +30,17 @@ Every figure below comes from the schematic (transistor netlists with junction a
 estimated wire loads). No block is drawn yet, so no figure comes from an extracted layout.
 The sign-off figures come from `.ci/run` in a clean clone of commit 0615cb1 with an empty
 HOME (`signoff run signoff/cauvet.toml`). The dco figures span its 15 runs of 5 mismatch
-samples at typ (tt, 1.2 V, 25 C), slow (ss, 1.14 V, 125 C) and fast (ff, 1.26 V, -40 C);
-the loop figures are its loop bench at the same three corners.
+samples at typ (tt, 1.2 V, 25 C), slow (ss, 1.14 V, 125 C) and fast (ff, 1.26 V, -40 C).
+The loop figures come from the loop bench with the review's loop repairs, run by hand at
+the same three corners on commit 9e4b6d6 (`doc/loop_bench.rst`), not yet from a sign-off
+run.
 
 | figure | value | limit | run |
 |---|---|---|---|
-| loop.locked at typ, slow, fast | 1, 1, 1 | 1 | sign-off run, settling run and ten-cycle transistor run |
-| loop.phase_error_ps at typ, slow, fast | -25.2, +24.8, -0.3 | +-150 | sign-off run, settling runs (behavioural DCO and dividers, transistor PFD and TDC) |
-| transistor run at typ, slow, fast: count, slope | 5 edges in each of 9 intervals; -0.115, -0.092, -0.139 codes a TDC step | N = 5, a negative slope | sign-off run, every block on transistors |
-| loop.power_mw, typ | 1.07 | 8 | sign-off run, transistor run, last 8 cycles |
+| loop.locked at typ, slow, fast | 1, 1, 1 | 1 | loop bench by hand on commit 9e4b6d6 (`SIGNOFF_CORNER=C python -m cauvet.loop_bench`), settling run and ten-cycle transistor run |
+| loop.phase_error_ps at typ, slow, fast | +4.9, +15.3, -2.0 | +-150 | same runs, settling runs (behavioural DCO and dividers, transistor PFD and TDC) |
+| ten-cycle run at typ, slow, fast: count, slope measured and replayed | 5 edges in each of 9 intervals; -0.122, -0.164, -0.114 codes a TDC step, each equal to the model's replay | N = 5, a negative slope, replay within a quarter | same runs, every block on transistors |
+| loop.power_mw, typ | 1.08 | 8 | same run, ten-cycle run, last 8 cycles |
 | whole transistor loop at typ, slow, fast: locked, drift, phase error | 1, 1, 1; 1.56, 4.29, 5.38 ps; -102.1, -121.3, -32.2 ps | 1, 10 ps, +-150 ps | `make loop-whole` on commit e3f4e33 (typ), the same bench with SIGNOFF_CORNER on 264db78 (slow, fast), every block on transistors, 46 cycles |
 | dco.f_min_mhz | 162 to 314 | at most 400 | sign-off run, dco bench |
 | dco.f_max_mhz | 637 to 1284 | at least 600 | sign-off run, dco bench |
@@ -57,26 +59,22 @@ The whole loop on transistors takes over 30 minutes a corner with the two-half T
 the loop bench makes the specification's two runs in its place (`doc/loop_bench.rst`): a
 settling run of 46 reference cycles on a behavioural DCO and dividers fitted to the DCO's
 bench runs at the corner, with the transistor PFD and TDC and the logic, and ten
-reference cycles with every block on transistors, started 5 TDC steps late after the
-bias has settled. In the sign-off run above both runs locked at every corner. The
-ten-cycle runs corrected with the right sign and then drifted (typ from +94 to -79 ps,
-slow from +219 to -62 ps), because the ring's simulated period at a 20 ps maximum step
-moves by 1 to 3 ps with the run's other time points and the integrator takes longer than
-ten cycles to remove the offset. `make loop-whole` runs the 46 cycles with every block on
-transistors. It locks at typ, slow and fast (2,678, 2,229 and 3,171 CPU s) but settles at
--102, -121 and -32 ps where the settling runs settle at -25, +25 and 0 ps, and its worst
-cycle at slow lies 15 ps inside the lock window. The review traces that gap to the preset,
-which is taken with the modulator idle, so that kp holds the dithered ring's offset
-(DR-23).
+reference cycles with every block on transistors, started 8 TDC steps late. The preset
+comes from two quiet runs of the transistor loop with the modulator running, the second
+near zero error, and the ten-cycle runs put it 0.09, 0.03 and 0.07 code below the code
+at which the closed ring stands still at typ, slow and fast. Lock also asks the mean TDC
+word of the judged cycles to lie within one step of zero, the gear ends when the error
+stops falling, the gains are designed at N = 4, and the model replays each ten-cycle run
+(DR-23, DR-24, DR-27, DR-28, DR-30, DR-31). The bench took 1,548, 1,391 and 1,895 CPU s
+and 15.6, 14.1 and 21.0 minutes at typ, slow and fast. `make loop-whole` runs the 46
+cycles with every block on transistors. On the earlier preset, taken with the modulator
+idle, it locked at typ, slow and fast (2,678, 2,229 and 3,171 CPU s) but settled at -102,
+-121 and -32 ps, and it has not been run with the present preset. The first two attempts
+at the loop repairs were taken back (`doc/failures/loop-fast-held-offset.rst`,
+`doc/failures/loop-repairs-attempt-2.rst`).
 
 Several repairs were built and run and are not in the product, each written down with its
-figures. The loop repairs of the last review (preset with the modulator running, a gear
-that ends when the error stops falling, gains designed at N = 4, lock on the mean TDC
-word, the model's replay of the ten-cycle run, KLU) missed the sign check at fast in their
-first attempt (`doc/failures/loop-fast-held-offset.rst`). The second attempt locked at
-typ, slow and fast on its own runs, but in the sign-off run its KLU deck found no operating
-point at typ and fast and its slow corner ran near the hour
-(`doc/failures/loop-repairs-attempt-2.rst`). A ring resized for wire loads of 0.2 fF/um
+figures. A ring resized for wire loads of 0.2 fF/um
 met every met dco row at three corners but slowed the bias start so that the loop bench
 stopped (`doc/failures/dco-t0-attempt-1.rst`). A second attempt took fine1's output
 inverters and fine2's restoring inverter out of the ring and reached 0.96 ns at typ and
@@ -93,7 +91,7 @@ track (`doc/failures/tdc-zero-bin-tracking.rst`). The step study at typ
 settling run's drift or the zero bin's width.
 The model's rows, the logic's bench and flow, the layout and the faults are not done yet.
 They are listed, with the rows above that miss, in `signoff/pending`, which every CI run
-prints. The lock transient at typ is `doc/img/lock_transient.png` and the tuning curves
+prints. The lock transient at typ (settling run of commit 9e4b6d6) is `doc/img/lock_transient.png` and the tuning curves
 are `doc/img/tuning.png`.
 
 ## Commands

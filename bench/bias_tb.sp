@@ -11,12 +11,13 @@ ven en_drive 0 pwl(0 0 10n 0 10.05n {vdd} 160n {vdd} 160.05n 0)
 ren en_drive en 1k
 xbias vdd_bias vss en vbn vbp bias
 
-* static loads: every tri-state source gate of fine1 and fine2
-xfine1 vdd vss vss vss vss vss vss vss vss vss vss vdd vss vss vss vss vss vss vss vbn vbp p1a p1b fine1
-xfine2 vdd vss p1a p1b vss vss vss vss vss vss vss vss vbn vbp dco_out fine2
-* rail wire loads of the dco level and the macro, 40 um and 80 um
-cvbn vbn vss 12f
-cvbp vbp vss 12f
+* static loads: the source gates of cell 0's and the span cell's starved muxes and of fine2's buffers
+xcoarse vdd vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss ca ca_fast vbn vbp coarse
+xfine1 vdd vss vss vss vss vss vss vss vss vss vss vss vdd vss vss vss vss vss vss vss vbn vbp p1a p1b fine1
+xfine2 vdd vss p1a p1b vss vss vss vss vss vss vss vss vbn vbp ring dco_out fine2
+* rail wire loads of the dco level and the macro, 40 um each at 0.2 fF/um
+cvbn vbn vss 16f
+cvbp vbp vss 16f
 
 .save v(vdd) v(vbn) v(vbp) i(vbias)
 .tran 100p 240n 0 100p

@@ -41,11 +41,14 @@ rc12 c12_drive c_12 1k
 rc13 c13_drive c_13 1k
 rc14 c14_drive c_14 1k
 
-xcoarse vdd vss osc_in en c_0 c_1 c_2 c_3 c_4 c_5 c_6 c_7 c_8 c_9 c_10 c_11 c_12 c_13 c_14 ca coarse
+* cell 0's starved mux needs the bias, enabled from the start
+xbias vdd vss vdd vbn vbp bias
+xcoarse vdd vss osc_in en c_0 c_1 c_2 c_3 c_4 c_5 c_6 c_7 c_8 c_9 c_10 c_11 c_12 c_13 c_14 ca ca_fast vbn vbp coarse
+cca_fast ca_fast 0 4f
 
 * stand-in for the fine stages, test deck only
-* ca carries about the gate load of fine1's input (span cell and 16 buffers)
-cca ca 0 12f
+* ca carries about the load of fine1's input (16 buffer inputs and 60 um of wire)
+cca ca 0 60f
 xi1 s1 ca vdd vdd sg13_lv_pmos w=2u l=0.13u
 xi2 s1 ca vss vss sg13_lv_nmos w=1u l=0.13u
 xi3 s2 s1 vdd vdd sg13_lv_pmos w=2u l=0.13u

@@ -69,14 +69,15 @@ rf2_6 f2_6_drive f2_6 1k
 vf2_7 f2_7_drive 0 pwl(0.000n 0)
 rf2_7 f2_7_drive f2_7 1k
 
-xfine1 vdd vss ca f1a_0 f1a_1 f1a_2 f1a_3 f1a_4 f1a_5 f1a_6 f1a_7 f1b_0 f1b_1 f1b_2 f1b_3 f1b_4 f1b_5 f1b_6 f1b_7 vbn vbp p1a p1b fine1
-cp1a p1a 0 2f
-cp1b p1b 0 2f
-xfine2 vdd vss p1a p1b f2_0 f2_1 f2_2 f2_3 f2_4 f2_5 f2_6 f2_7 vbn vbp dco_out fine2
+xfine1 vdd vss ca ca f1a_0 f1a_1 f1a_2 f1a_3 f1a_4 f1a_5 f1a_6 f1a_7 f1b_0 f1b_1 f1b_2 f1b_3 f1b_4 f1b_5 f1b_6 f1b_7 vbn vbp p1a p1b fine1
+cp1a p1a 0 3f
+cp1b p1b 0 3f
+xfine2 vdd vss p1a p1b f2_0 f2_1 f2_2 f2_3 f2_4 f2_5 f2_6 f2_7 vbn vbp ring dco_out fine2
 
-* dco_out loads: cell 0 of the ladder, then outbuf and the divider clock input
-xload vdd vss dco_out vdd load_forward vss vss load_return coarse_cell
-cload_forward load_forward 0 1f
+* the ring node drives cell 0 of the ladder over 30 um, dco_out drives outbuf and the divider
+xload vdd vss ring vdd load_forward vss vss load_return coarse_cell
+cload_forward load_forward 0 2f
+cring ring 0 6f
 cload dco_out 0 15f
 
 .save v(vdd) v(ca) v(dco_out)

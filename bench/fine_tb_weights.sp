@@ -69,17 +69,18 @@ rf2_6 f2_6_drive f2_6 1k
 vf2_7 f2_7_drive 0 pwl(0.000n 0 107.750n 0 107.800n {vdd})
 rf2_7 f2_7_drive f2_7 1k
 
-xfine1 vdd vss ca f1a_0 f1a_1 f1a_2 f1a_3 f1a_4 f1a_5 f1a_6 f1a_7 f1b_0 f1b_1 f1b_2 f1b_3 f1b_4 f1b_5 f1b_6 f1b_7 vbn vbp p1a p1b fine1
-cp1a p1a 0 2f
-cp1b p1b 0 2f
-xfine2 vdd vss p1a p1b f2_0 f2_1 f2_2 f2_3 f2_4 f2_5 f2_6 f2_7 vbn vbp dco_out fine2
+xfine1 vdd vss ca ca f1a_0 f1a_1 f1a_2 f1a_3 f1a_4 f1a_5 f1a_6 f1a_7 f1b_0 f1b_1 f1b_2 f1b_3 f1b_4 f1b_5 f1b_6 f1b_7 vbn vbp p1a p1b fine1
+cp1a p1a 0 3f
+cp1b p1b 0 3f
+xfine2 vdd vss p1a p1b f2_0 f2_1 f2_2 f2_3 f2_4 f2_5 f2_6 f2_7 vbn vbp ring dco_out fine2
 
-* dco_out loads: cell 0 of the ladder, then outbuf and the divider clock input
-xload vdd vss dco_out vdd load_forward vss vss load_return coarse_cell
-cload_forward load_forward 0 1f
+* the ring node drives cell 0 of the ladder over 30 um, dco_out drives outbuf and the divider
+xload vdd vss ring vdd load_forward vss vss load_return coarse_cell
+cload_forward load_forward 0 2f
+cring ring 0 6f
 cload dco_out 0 15f
 
-.save v(vdd) v(ca) v(xfine1.cb) v(xfine1.ca_ramp) v(xfine1.cb_ramp) v(xfine1.mix_a) v(p1a) v(p1b) v(dco_out) v(xfine2.mix) i(vdd)
+.save v(vdd) v(ca) v(xfine1.cb) v(p1a) v(p1b) v(ring) v(dco_out) i(vdd)
 .tran 10p 112n 0 10p
 
 .control
@@ -91,21 +92,21 @@ let half = supply / 2
 let low = supply * 0.1
 let high = supply * 0.9
 
-* fine1 spacing and slews at weight 0, each slew timed within one edge
+* fine1 spacing and slews at weight 0, each slew timed within one edge; fine1's mixing node a is p1a
 meas tran spacing1_rise trig v(ca) val=$&half rise=4 targ v(xfine1.cb) val=$&half rise=4
 meas tran spacing1_fall trig v(ca) val=$&half fall=4 targ v(xfine1.cb) val=$&half fall=4
 let spacing1 = (spacing1_rise + spacing1_fall) / 2
-meas tran ramp_fall_start when v(xfine1.ca_ramp)=$&high fall=1 td=40.5n
-meas tran ramp_fall_end when v(xfine1.ca_ramp)=$&low fall=1 td=$&ramp_fall_start
-meas tran ramp_rise_start when v(xfine1.ca_ramp)=$&low rise=1 td=40.5n
-meas tran ramp_rise_end when v(xfine1.ca_ramp)=$&high rise=1 td=$&ramp_rise_start
+meas tran ramp_fall_start when v(ca)=$&high fall=1 td=40.5n
+meas tran ramp_fall_end when v(ca)=$&low fall=1 td=$&ramp_fall_start
+meas tran ramp_rise_start when v(ca)=$&low rise=1 td=40.5n
+meas tran ramp_rise_end when v(ca)=$&high rise=1 td=$&ramp_rise_start
 let ramp_slew_fall = ramp_fall_end - ramp_fall_start
 let ramp_slew_rise = ramp_rise_end - ramp_rise_start
 let ramp_slew = (ramp_slew_fall + ramp_slew_rise) / 2
-meas tran mix_a_fall_start when v(xfine1.mix_a)=$&high fall=1 td=40.5n
-meas tran mix_a_fall_end when v(xfine1.mix_a)=$&low fall=1 td=$&mix_a_fall_start
-meas tran mix_a_rise_start when v(xfine1.mix_a)=$&low rise=1 td=40.5n
-meas tran mix_a_rise_end when v(xfine1.mix_a)=$&high rise=1 td=$&mix_a_rise_start
+meas tran mix_a_fall_start when v(p1a)=$&high fall=1 td=40.5n
+meas tran mix_a_fall_end when v(p1a)=$&low fall=1 td=$&mix_a_fall_start
+meas tran mix_a_rise_start when v(p1a)=$&low rise=1 td=40.5n
+meas tran mix_a_rise_end when v(p1a)=$&high rise=1 td=$&mix_a_rise_start
 let mix_a_slew_fall = mix_a_fall_end - mix_a_fall_start
 let mix_a_slew_rise = mix_a_rise_end - mix_a_rise_start
 let mix_a_slew = (mix_a_slew_fall + mix_a_slew_rise) / 2
@@ -121,10 +122,10 @@ meas tran p1a_rise_end when v(p1a)=$&high rise=1 td=$&p1a_rise_start
 let p1a_slew_fall = p1a_fall_end - p1a_fall_start
 let p1a_slew_rise = p1a_rise_end - p1a_rise_start
 let p1a_slew = (p1a_slew_fall + p1a_slew_rise) / 2
-meas tran mix_fall_start when v(xfine2.mix)=$&high fall=1 td=77.7n
-meas tran mix_fall_end when v(xfine2.mix)=$&low fall=1 td=$&mix_fall_start
-meas tran mix_rise_start when v(xfine2.mix)=$&low rise=1 td=77.7n
-meas tran mix_rise_end when v(xfine2.mix)=$&high rise=1 td=$&mix_rise_start
+meas tran mix_fall_start when v(ring)=$&high fall=1 td=77.7n
+meas tran mix_fall_end when v(ring)=$&low fall=1 td=$&mix_fall_start
+meas tran mix_rise_start when v(ring)=$&low rise=1 td=77.7n
+meas tran mix_rise_end when v(ring)=$&high rise=1 td=$&mix_rise_start
 let mix_slew_fall = mix_fall_end - mix_fall_start
 let mix_slew_rise = mix_rise_end - mix_rise_start
 let mix_slew = (mix_slew_fall + mix_slew_rise) / 2
@@ -139,8 +140,8 @@ while j < 18
   let edge = 4 + 2 * j
   let from_rise = 41.7n + 4n * j
   let from_fall = 42.7n + 4n * j
-  meas tran ar trig v(ca) val=$&half rise=$&edge targ v(p1a) val=$&half fall=1 td=$&from_rise
-  meas tran af trig v(ca) val=$&half fall=$&edge targ v(p1a) val=$&half rise=1 td=$&from_fall
+  meas tran ar trig v(ca) val=$&half rise=$&edge targ v(p1a) val=$&half rise=1 td=$&from_rise
+  meas tran af trig v(ca) val=$&half fall=$&edge targ v(p1a) val=$&half fall=1 td=$&from_fall
   meas tran orr trig v(ca) val=$&half rise=$&edge targ v(dco_out) val=$&half fall=1 td=$&from_rise
   meas tran odf trig v(ca) val=$&half fall=$&edge targ v(dco_out) val=$&half rise=1 td=$&from_fall
   let a_rise[j] = ar

@@ -15,7 +15,7 @@ CODES = 64
 STEP = 10e-12
 LINE_OHMS = 1000
 BIAS_SOURCE_OHMS = 100
-CODE_WIRE = "2f"
+CODE_WIRE = "4f"
 TARGET_PERIOD = 2e-9
 SETTLE = 0.15e-9
 
@@ -23,8 +23,7 @@ COARSE_LINES = [f"c_{k}" for k in range(15)]
 FINE_LINES = [f"f1a_{k}" for k in range(8)] + [f"f1b_{k}" for k in range(8)] + [f"f2_{k}" for k in range(8)]
 LINES = ["en"] + COARSE_LINES + FINE_LINES
 PROBES = ["dco_out", "clk_out"]
-INTERPOLATOR_PROBES = ["xdco.xfine1.ca_ramp", "xdco.xfine1.cb_ramp", "xdco.xfine1.mix_a",
-                       "xdco.p1a", "xdco.p1b", "xdco.xfine2.mix"]
+INTERPOLATOR_PROBES = ["xdco.ca", "xdco.xfine1.cb", "xdco.p1a", "xdco.p1b", "xdco.xfine2.mix"]
 
 # delay of a gate over its typical value, for the first guess of a band
 CORNER_DELAY = {"typ": 1.0, "slow": 1.5, "fast": 0.65}
@@ -58,7 +57,7 @@ def deck(title, sources, control, probes):
     # The lines only change while the ring is stopped or just after an edge of dco_out, so a source
     # resistance near a buf_2's own output stands in for the 40 kit buffers (160 devices). The loop
     # bench keeps the buffers, because there the code edges matter.
-    lines += ["", "* enable and code lines, 20 um of wire each"]
+    lines += ["", "* enable and code lines, 20 um of wire each at 0.2 fF/um"]
     for line in LINES:
         lines.append(f"v{line} {line}_source 0 {sources[line]}")
         lines.append(f"r{line} {line}_source {line} {LINE_OHMS}")
@@ -73,8 +72,8 @@ def deck(title, sources, control, probes):
     lines += ["", "xdco vdd vss en " + " ".join(COARSE_LINES) + " " + " ".join(FINE_LINES) + " vbn vbp dco_out dco"]
 
     lines += ["", "* clock root and divider on dco_out"]
-    lines.append("cwire_out dco_out vss 3f $ 30 um x 0.1 fF/um to outbuf")
-    lines.append("cwire_divider dco_out vss 3f $ 30 um x 0.1 fF/um to the divider")
+    lines.append("cwire_out dco_out vss 6f $ 30 um x 0.2 fF/um to outbuf")
+    lines.append("cwire_divider dco_out vss 6f $ 30 um x 0.2 fF/um to the divider")
     lines.append("xoutbuf vdd vss dco_out clk_out outbuf")
     lines.append("cclock_root clk_out vss 200f")
     lines.append("xdivider vdd vss dco_out n_0 n_1 n_2 rst_n fb dith_clk divider")
@@ -382,17 +381,17 @@ def spacing(time, early, late, start, stop, supply):
 
 
 def slew_ratios(waves, cycles):
-    """Slew over input spacing of fine1's ramps, fine1's output and fine2's mixing node, mean over the cycles."""
+    """Slew over input spacing of fine1's ramps (ca and cb), fine1's mixing node (p1a) and fine2's, mean over the cycles."""
     supply = spice.vdd()
     time = waves["time"]
     ratios = {"slew_ratio_fine1": [], "slew_ratio_fine1_out": [], "slew_ratio_fine2": []}
     for first, second, _ in cycles:
-        gap1 = spacing(time, waves["xdco.xfine1.ca_ramp"], waves["xdco.xfine1.cb_ramp"], first, second, supply)
+        gap1 = spacing(time, waves["xdco.ca"], waves["xdco.xfine1.cb"], first, second, supply)
         gap2 = spacing(time, waves["xdco.p1a"], waves["xdco.p1b"], first, second, supply)
-        ramps = 0.5 * (transition(time, waves["xdco.xfine1.ca_ramp"], first, second, supply)
-                       + transition(time, waves["xdco.xfine1.cb_ramp"], first, second, supply))
+        ramps = 0.5 * (transition(time, waves["xdco.ca"], first, second, supply)
+                       + transition(time, waves["xdco.xfine1.cb"], first, second, supply))
         ratios["slew_ratio_fine1"].append(ramps / gap1)
-        ratios["slew_ratio_fine1_out"].append(transition(time, waves["xdco.xfine1.mix_a"], first, second, supply) / gap1)
+        ratios["slew_ratio_fine1_out"].append(transition(time, waves["xdco.p1a"], first, second, supply) / gap1)
         ratios["slew_ratio_fine2"].append(transition(time, waves["xdco.xfine2.mix"], first, second, supply) / gap2)
     return {name: float(np.mean(values)) for name, values in ratios.items()}
 

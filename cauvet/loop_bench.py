@@ -156,15 +156,15 @@ def loop_deck(band, fine, ref_on, ref_start, stop, gains, dco_fit=None):
     ]
     for name in ["clr"] + (BANDS + FINE if dco_fit is None else []):
         lines.append(f"xout_{name} {name} {name}_a vdda 0 sg13g2_buf_2")
-    # with en low the bias is off, and fine1's ramp nodes and fine2's mixing node are held by leakage
-    # alone, which leaves dco_out and the divider undefined and the operating point fails at fast.
+    # with en low the bias is off, and fine1's ramps (ca, cb) and fine2's mixing node are held by
+    # leakage alone, which leaves dco_out and the divider undefined and the operating point fails at fast.
     # a .nodeset starts the solver from the stopped ring's levels; an .ic, which holds them, broke
     # the operating point at slow (doc/failures/loop-fast-operating-point)
     if dco_fit is None:
         lines += [
             "",
             "* stopped ring as the operating point's first guess",
-            f".nodeset v(xmacro.xdco.xfine1.ca_ramp)=0 v(xmacro.xdco.xfine1.cb_ramp)=0"
+            ".nodeset v(xmacro.xdco.ca)=0 v(xmacro.xdco.xfine1.cb)=0"
             f" v(xmacro.xdco.xfine2.mix)={vdd}",
         ]
     saves = SAVES + (["clk_out"] if dco_fit is None else [])

@@ -3,8 +3,10 @@ Blocks
 
 Cauvet's analog macro ``cauvet_analog`` contains the blocks below. Leaf blocks are xschem
 schematics on sg13_lv devices with the reason for each size beside the device and an
-estimated wire load (length times 0.1 fF/um) on every internal net. The sheets are drawn
-and edited in xschem. ``spice/dco.spice`` and ``spice/cauvet_analog.spice``
+estimated wire load on every internal net. Nets of the DCO side (coarse, fine1, fine2,
+bias, outbuf and the wires between them) carry their length times 0.2 fF/um, and the
+interpolators' mixing nodes and the buffers' drain straps on them 0.3 fF/um. The PFD, TDC
+and divider still carry 0.1 fF/um. The sheets are drawn and edited in xschem. ``spice/dco.spice`` and ``spice/cauvet_analog.spice``
 wire the leaves by hand, with the wire loads between blocks.
 
 .. list-table::
@@ -15,14 +17,14 @@ wire the leaves by hand, with the wire loads between blocks.
      - Ports, in order
      - Devices
    * - coarse
-     - vdd vss osc_in en c_0 .. c_14 ca
-     - 226
+     - vdd vss osc_in en c_0 .. c_14 ca ca_fast vbn vbp
+     - 237
    * - fine1
-     - vdd vss ca f1a_0 .. f1a_7 f1b_0 .. f1b_7 vbn vbp p1a p1b
-     - 192
+     - vdd vss ca ca_fast f1a_0 .. f1a_7 f1b_0 .. f1b_7 vbn vbp p1a p1b
+     - 186
    * - fine2
-     - vdd vss p1a p1b f2_0 .. f2_7 vbn vbp dco_out
-     - 114
+     - vdd vss p1a p1b f2_0 .. f2_7 vbn vbp ring dco_out
+     - 118
    * - bias
      - vdd vss en vbn vbp
      - 9
@@ -40,31 +42,40 @@ wire the leaves by hand, with the wire loads between blocks.
      - 8
    * - dco
      - vdd vss en c_0 .. c_14 f1a_0 .. f1a_7 f1b_0 .. f1b_7 f2_0 .. f2_7 vbn vbp dco_out
-     - 532
+     - 541
 
 Oscillator
 ----------
 
-The ring closes from dco_out to osc_in with one inversion, which fine1 makes. Its period
-is T = T0 + b S + f dT for band b (0 to 15) and fine code f (0 to 63).
+The ring closes from fine2's restoring inverter (``ring`` in the dco level) to osc_in.
+Every band passes an even number of inverting gates in the ladder and three in the fine
+path (a fine1 bank, a fine2 bank and the restoring inverter), so the ring inverts once
+overall. Its period is T = T0 + b S + f dT for band b (0 to 15) and fine code f (0 to 63).
 
 The coarse stage is a ladder of 16 cells, each a 2-input NAND forward and an inverting MUX
-back. Cell 0 always takes osc_in and en and drives ca from its MUX in every band. Band b
+back. Cell 0 always takes osc_in and en. It carries two MUXes on the same inputs: a
+starved one (``ramp_cell``) whose output ca is fine1's ramp, and a fast one at half a
+ladder cell's width whose output ca_fast feeds the span cell. Band b
 sets c_k for k < b, and c_k enables the NAND of cell k+1 and makes the MUX of cell k take
 the return from cell k+1. The NAND of every unused cell holds it static. With en low the
 ring stops and every node settles, so a band is changed only with en low.
 
 The fine code f = 8 m + l drives thermometers: f1a_k = (k < m), f1b_k = (k < m + 1) and
-f2_k = (k < l), with f2_7 always low. fine1 delays ca into cb through a replica of the
-coarse cell with added gate loads, drives ca and cb through identical starved ramp
-inverters so that the two inputs of each interpolator overlap, and interpolates between
-them with two banks of 8+8 tri-state inverters (p1a and p1b, one eighth of the span
-apart). fine2 interpolates between p1a and p1b with 8+8 starved tri-state inverters and a
-restoring inverter. Code complements are made locally.
+f2_k = (k < l), with f2_7 always low. fine1's span cell is a replica of cell 0 fed from
+ca_fast, with one NAND-input load as trim, and its starved MUX gives cb, so ca and cb are
+ramps of the same shape about 1.32 t_c apart and no ramp driver sits in the ring. fine1
+interpolates between them with two banks of 8+8 tri-state inverters whose mixing nodes are
+the outputs p1a and p1b (one eighth of the span apart). fine2 interpolates between p1a and
+p1b with 8+8 starved tri-state inverters, so each enabled buffer adds a fixed current, and
+a restoring inverter drives the ring node. Code complements are made locally. A
+two-inverter clock driver in fine2 takes the ring node to dco_out, so outbuf and the
+divider with their wires do not load the ring.
 
 The bias mirrors the current of a replica of the coarse cell's pull-down into vbp and vbn,
-so the starved stages' slew tracks the coarse cell's delay over corners. With en low it
-holds vbp at vdd and vbn at vss.
+so the ramps' slew tracks the coarse cell's delay over corners. The sources of the two
+starved MUXes (2 x 16 um2 on vbp, 2 x 3.2 um2 on vbn) and of fine2's 16 buffers (25 and
+12.5 um2) are the only gates on vbp and vbn. With en low the bias holds vbp at vdd and
+vbn at vss.
 
 Phase detector and TDC
 ----------------------

@@ -3,7 +3,8 @@ DCO bench
 
 The dco bench measures the oscillator as it runs in the loop: the bias, the dco level
 (coarse, fine1 and fine2 in a ring), outbuf into the 200 fF clock root, and the divider
-on dco_out as its load. It runs at every corner and, with mismatch, for every sample.
+as dco_out's load, each at the end of 30 um of wire (6 fF). Every code line carries 20 um
+(4 fF). It runs at every corner and, with mismatch, for every sample.
 
 Method
 ------
@@ -45,8 +46,12 @@ Figures
    * - duty_min_pct, duty_max_pct
      - duty cycle at outbuf's output over the measured codes that lie in 400 to 600 MHz
    * - slew_ratio_fine1, slew_ratio_fine2
-     - 20-80 % transition time of each interpolator's starved drive over the spacing of
-       its two inputs (DR-8): fine1's ramp drivers, and fine2's mixing node
+     - 20-80 % transition time of each interpolator's input or output over the spacing of
+       its two inputs (DR-8): fine1's ramps over the ca to cb spacing, and fine2's mixing
+       node over the p1a to p1b spacing. Both are held to 1.5 to 3
+   * - slew_ratio_fine1_out
+     - 20-80 % transition time of p1a, fine1's mixing node, over the ramp spacing, printed
+       only
 
 Full scope, not in the product
 ------------------------------

@@ -204,15 +204,14 @@ def test_transition_and_spacing_empty_window():
 def test_slew_ratios_known_answer():
     edges = [1e-9, 2e-9, 3e-9, 4e-9]
     time, ca_ramp = ramps(edges, 100e-12, 100e-12)
-    waves = {"time": time, "xdco.xfine1.ca_ramp": ca_ramp,
-             "xdco.xfine1.cb_ramp": ramps([t + 50e-12 for t in edges], 100e-12, 100e-12)[1],
-             "xdco.xfine1.mix_a": ramps([t + 150e-12 for t in edges], 200e-12, 200e-12)[1],
+    waves = {"time": time, "xdco.ca": ca_ramp,
+             "xdco.xfine1.cb": ramps([t + 50e-12 for t in edges], 100e-12, 100e-12)[1],
              "xdco.p1a": ramps([t + 200e-12 for t in edges], 50e-12, 50e-12)[1],
              "xdco.p1b": ramps([t + 210e-12 for t in edges], 50e-12, 50e-12)[1],
              "xdco.xfine2.mix": ramps([t + 300e-12 for t in edges], 30e-12, 30e-12)[1]}
     ratios = dco_bench.slew_ratios(waves, [(0.9e-9, 2.9e-9, "rise"), (1.9e-9, 3.9e-9, "fall")])
     assert ratios["slew_ratio_fine1"] == pytest.approx(60e-12 / 50e-12, rel=1e-6)
-    assert ratios["slew_ratio_fine1_out"] == pytest.approx(120e-12 / 50e-12, rel=1e-6)
+    assert ratios["slew_ratio_fine1_out"] == pytest.approx(30e-12 / 50e-12, rel=1e-6)
     assert ratios["slew_ratio_fine2"] == pytest.approx(18e-12 / 10e-12, rel=1e-4)
 
 

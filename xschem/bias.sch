@@ -18,13 +18,13 @@ T {holds vbp at vdd
 while en is low} -390 -150 0 0 0.2 0.2 {}
 T {holds vbn at vss
 while en is low} 1310 -10 0 0 0.2 0.2 {}
-T {1 um x 0.1 fF/um,
+T {1 um x 0.2 fF/um,
 shared diffusion} 400 75 0 0 0.2 0.2 {}
-T {5 um x 0.1 fF/um,
+T {5 um x 0.2 fF/um,
 to the off switch} 1900 -40 0 0 0.2 0.2 {}
-T {20 um x 0.1 fF/um,
+T {20 um x 0.2 fF/um,
 inside the block} 970 -30 0 0 0.2 0.2 {}
-T {20 um x 0.1 fF/um,
+T {20 um x 0.2 fF/um,
 inside the block} -230 -50 0 0 0.2 0.2 {}
 T {off state} -540 -330 0 0 0.2 0.2 {}
 T {pmos reference and replica of the coarse cell's stacked pull-down} -40 -330 0 0 0.2 0.2 {}
@@ -98,10 +98,10 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 500 -140 0 0 {name=M6 l=1u w=2u ng=1 m=1 model=sg
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=M7 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -500 -140 0 0 {name=M8 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M9 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {capa.sym} 380 75 0 0 {name=C1 m=1 value=0.1f}
-C {capa.sym} 1880 -40 0 0 {name=C2 m=1 value=0.5f}
-C {capa.sym} 950 -30 0 0 {name=C3 m=1 value=2f}
-C {capa.sym} -250 -50 0 0 {name=C4 m=1 value=2f}
+C {capa.sym} 380 75 0 0 {name=C1 m=1 value=0.2f}
+C {capa.sym} 1880 -40 0 0 {name=C2 m=1 value=1f}
+C {capa.sym} 950 -30 0 0 {name=C3 m=1 value=4f}
+C {capa.sym} -250 -50 0 0 {name=C4 m=1 value=4f}
 C {lab_pin.sym} 1720 -140 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 20 -140 0 1 {name=l2 lab=vdd}
 C {lab_pin.sym} 520 -140 0 1 {name=l3 lab=vdd}

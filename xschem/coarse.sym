@@ -27,6 +27,9 @@ B 5 -102.5 97.5 -97.5 102.5 {name=c_12 dir=in}
 B 5 -102.5 117.5 -97.5 122.5 {name=c_13 dir=in}
 B 5 -102.5 137.5 -97.5 142.5 {name=c_14 dir=in}
 B 5 97.5 -182.5 102.5 -177.5 {name=ca dir=out}
+B 5 97.5 -162.5 102.5 -157.5 {name=ca_fast dir=out}
+B 5 -102.5 157.5 -97.5 162.5 {name=vbn dir=in}
+B 5 -102.5 177.5 -97.5 182.5 {name=vbp dir=in}
 L 4 -80 -200 80 -200 {}
 L 4 80 -200 80 200 {}
 L 4 80 200 -80 200 {}
@@ -69,5 +72,11 @@ L 4 -100 140 -80 140 {}
 T {c_14} -75 134 0 0 0.15 0.15 {}
 L 4 80 -180 100 -180 {}
 T {ca} 75 -186 0 1 0.15 0.15 {}
+L 4 80 -160 100 -160 {}
+T {ca_fast} 75 -166 0 1 0.15 0.15 {}
+L 4 -100 160 -80 160 {}
+T {vbn} -75 154 0 0 0.15 0.15 {}
+L 4 -100 180 -80 180 {}
+T {vbp} -75 174 0 0 0.15 0.15 {}
 T {@name} -75 -198 0 0 0.2 0.2 {}
 T {@symname} -40 176 0 0 0.2 0.2 {}

@@ -4,46 +4,47 @@ K {}
 V {}
 S {}
 E {}
-T {ring devices at minimum length, twice minimum gave t_c = 145 ps} -160 -560 0 0 0.2 0.2 {}
+T {ring devices at minimum length, twice minimum gave t_c = 145 ps;
+widths twice the first cut hold t_c near 100 ps against 0.2 fF/um links} -160 -560 0 0 0.2 0.2 {}
 T {ng=2 on wide devices halves the drain load on fout and rout} -160 -530 0 0 0.2 0.2 {}
 T {forward nand} -160 -470 0 0 0.2 0.2 {}
 T {turn path, fout when sel is low} 1000 -470 0 0 0.2 0.2 {}
 T {return path, rin when sel is high} 1700 -470 0 0 0.2 0.2 {}
 T {select complement} 2600 -470 0 0 0.2 0.2 {}
-T {w=2u: matches the
+T {w=4u: matches the
 stacked pull-down} 200 -330 0 0 0.2 0.2 {}
 T {minimum: en is static, keeps fout light} 600 -330 0 0 0.2 0.2 {}
-T {w=1.5u: ring input at the
+T {w=3u: ring input at the
 output end of the stack} 200 -170 0 0 0.2 0.2 {}
-T {w=3u: static, twice M3
+T {w=6u: static, twice M3
 so the stack costs little} 200 -10 0 0 0.2 0.2 {}
 T {minimum: static select} 2900 -330 0 0 0.2 0.2 {}
 T {minimum: static select} 2900 -170 0 0 0.2 0.2 {}
-T {w=5u: static, wide so
+T {w=10u: static, wide so
 the stack costs little} 2060 -330 0 0 0.2 0.2 {}
-T {w=3u: ring device, twice
+T {w=6u: ring device, twice
 the nmos for equal edges} 2060 -170 0 0 0.2 0.2 {}
-T {w=1.5u: ring device} 2060 -10 0 0 0.2 0.2 {}
-T {w=3u: static, twice M9} 2060 150 0 0 0.2 0.2 {}
-T {w=5u: same as M7} 1300 -330 0 0 0.2 0.2 {}
-T {w=3u: same as M8} 1300 -170 0 0 0.2 0.2 {}
-T {w=1.5u: same as M9} 1300 -10 0 0 0.2 0.2 {}
-T {w=3u: same as M10} 1300 150 0 0 0.2 0.2 {}
-T {8 um x 0.1 fF/um,
+T {w=3u: ring device} 2060 -10 0 0 0.2 0.2 {}
+T {w=6u: static, twice M9} 2060 150 0 0 0.2 0.2 {}
+T {w=10u: same as M7} 1300 -330 0 0 0.2 0.2 {}
+T {w=6u: same as M8} 1300 -170 0 0 0.2 0.2 {}
+T {w=3u: same as M9} 1300 -10 0 0 0.2 0.2 {}
+T {w=6u: same as M10} 1300 150 0 0 0.2 0.2 {}
+T {8 um x 0.2 fF/um,
 nand to both loads} 580 -210 0 0 0.2 0.2 {}
-T {6 um x 0.1 fF/um,
+T {6 um x 0.2 fF/um,
 mux output strap} 1520 -50 0 0 0.2 0.2 {}
-T {5 um x 0.1 fF/um,
+T {5 um x 0.2 fF/um,
 to both mux halves} 2820 -210 0 0 0.2 0.2 {}
-T {1 um x 0.1 fF/um,
+T {1 um x 0.2 fF/um,
 shared diffusion} 160 -50 0 0 0.2 0.2 {}
-T {1 um x 0.1 fF/um,
+T {1 um x 0.2 fF/um,
 shared diffusion} 1590 -210 0 0 0.2 0.2 {}
-T {1 um x 0.1 fF/um,
+T {1 um x 0.2 fF/um,
 shared diffusion} 1590 110 0 0 0.2 0.2 {}
-T {1 um x 0.1 fF/um,
+T {1 um x 0.2 fF/um,
 shared diffusion} 1260 -210 0 0 0.2 0.2 {}
-T {1 um x 0.1 fF/um,
+T {1 um x 0.2 fF/um,
 shared diffusion} 1260 110 0 0 0.2 0.2 {}
 N 20 -400 20 -350 {lab=vdd}
 N 420 -400 420 -350 {lab=vdd}
@@ -126,28 +127,28 @@ C {opin.sym} -600 -320 0 0 {name=p5 lab=fout}
 C {ipin.sym} -600 -300 0 0 {name=p6 lab=rin}
 C {ipin.sym} -600 -280 0 0 {name=p7 lab=sel}
 C {opin.sym} -600 -260 0 0 {name=p8 lab=rout}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -320 0 0 {name=M1 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -320 0 0 {name=M1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -320 0 0 {name=M2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -160 0 0 {name=M3 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M4 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -160 0 0 {name=M3 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M4 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -320 0 0 {name=M5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -160 0 0 {name=M6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -320 0 1 {name=M7 l=0.13u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -160 0 1 {name=M8 l=0.13u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 0 0 1 {name=M9 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 160 0 1 {name=M10 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -320 0 0 {name=M11 l=0.13u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -160 0 0 {name=M12 l=0.13u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 0 0 0 {name=M13 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 160 0 0 {name=M14 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {capa.sym} 560 -210 0 0 {name=C1 m=1 value=0.8f}
-C {capa.sym} 1500 -50 0 0 {name=C2 m=1 value=0.6f}
-C {capa.sym} 2800 -210 0 0 {name=C3 m=1 value=0.5f}
-C {capa.sym} 140 -50 0 0 {name=C4 m=1 value=0.1f}
-C {capa.sym} 1760 -210 0 0 {name=C5 m=1 value=0.1f}
-C {capa.sym} 1760 110 0 0 {name=C6 m=1 value=0.1f}
-C {capa.sym} 1240 -210 0 0 {name=C7 m=1 value=0.1f}
-C {capa.sym} 1240 110 0 0 {name=C8 m=1 value=0.1f}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -320 0 1 {name=M7 l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -160 0 1 {name=M8 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 0 0 1 {name=M9 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 160 0 1 {name=M10 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -320 0 0 {name=M11 l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -160 0 0 {name=M12 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 0 0 0 {name=M13 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 160 0 0 {name=M14 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {capa.sym} 560 -210 0 0 {name=C1 m=1 value=1.6f}
+C {capa.sym} 1500 -50 0 0 {name=C2 m=1 value=1.2f}
+C {capa.sym} 2800 -210 0 0 {name=C3 m=1 value=1f}
+C {capa.sym} 140 -50 0 0 {name=C4 m=1 value=0.2f}
+C {capa.sym} 1760 -210 0 0 {name=C5 m=1 value=0.2f}
+C {capa.sym} 1760 110 0 0 {name=C6 m=1 value=0.2f}
+C {capa.sym} 1240 -210 0 0 {name=C7 m=1 value=0.2f}
+C {capa.sym} 1240 110 0 0 {name=C8 m=1 value=0.2f}
 C {lab_pin.sym} 20 -320 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 420 -320 0 1 {name=l2 lab=vdd}
 C {lab_pin.sym} 2720 -320 0 1 {name=l3 lab=vdd}

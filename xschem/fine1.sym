@@ -10,6 +10,7 @@ E {}
 B 5 -2.5 -242.5 2.5 -237.5 {name=vdd dir=inout}
 B 5 -2.5 237.5 2.5 242.5 {name=vss dir=inout}
 B 5 -102.5 -202.5 -97.5 -197.5 {name=ca dir=in}
+B 5 97.5 -162.5 102.5 -157.5 {name=ca_fast dir=in}
 B 5 -102.5 -182.5 -97.5 -177.5 {name=f1a_0 dir=in}
 B 5 -102.5 -162.5 -97.5 -157.5 {name=f1a_1 dir=in}
 B 5 -102.5 -142.5 -97.5 -137.5 {name=f1a_2 dir=in}
@@ -78,5 +79,7 @@ L 4 80 -200 100 -200 {}
 T {p1a} 75 -206 0 1 0.15 0.15 {}
 L 4 80 -180 100 -180 {}
 T {p1b} 75 -186 0 1 0.15 0.15 {}
+L 4 80 -160 100 -160 {}
+T {ca_fast} 75 -166 0 1 0.15 0.15 {}
 T {@name} -75 -218 0 0 0.2 0.2 {}
 T {@symname} -40 196 0 0 0.2 0.2 {}

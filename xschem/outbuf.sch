@@ -6,7 +6,7 @@ S {}
 E {}
 T {clock output buffer: four inverters, taper of 3, pmos twice the nmos:
 duty moved by under 0.3 % at every corner} -40 -330 0 0 0.2 0.2 {}
-T {small: this gate loads the ring} -60 -250 0 0 0.2 0.2 {}
+T {small: this gate loads dco_out} -60 -250 0 0 0.2 0.2 {}
 T {half of M1, equal edges} -60 260 0 0 0.2 0.2 {}
 T {three times stage 1} 320 -250 0 0 0.2 0.2 {}
 T {half of M3, equal edges} 320 260 0 0 0.2 0.2 {}
@@ -14,9 +14,9 @@ T {three times stage 2} 700 -250 0 0 0.2 0.2 {}
 T {half of M5, equal edges} 700 260 0 0 0.2 0.2 {}
 T {drives the 200 fF clock root} 1080 -250 0 0 0.2 0.2 {}
 T {half of M7, equal edges} 1080 260 0 0 0.2 0.2 {}
-T {stage_1: 5 um x 0.1 fF/um} 180 20 0 0 0.15 0.15 {}
-T {stage_2: 10 um x 0.1 fF/um} 560 20 0 0 0.15 0.15 {}
-T {stage_3: 20 um x 0.1 fF/um} 940 20 0 0 0.15 0.15 {}
+T {stage_1: 5 um x 0.2 fF/um} 180 20 0 0 0.15 0.15 {}
+T {stage_2: 10 um x 0.2 fF/um} 560 20 0 0 0.15 0.15 {}
+T {stage_3: 20 um x 0.2 fF/um} 940 20 0 0 0.15 0.15 {}
 N 20 -180 20 -130 {lab=vdd}
 N 20 130 20 180 {lab=vss}
 N -60 -100 -20 -100 {lab=in}
@@ -95,11 +95,11 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1140 100 0 0 {name=M8 l=0.13u w=10.8u ng=4 m=1 mo
 C {lab_pin.sym} 1160 -100 0 1 {name=l7 lab=vdd}
 C {lab_pin.sym} 1160 100 0 1 {name=l8 lab=vss}
 C {lab_wire.sym} 90 0 0 0 {name=l9 lab=stage_1}
-C {capa.sym} 160 60 0 0 {name=C1 m=1 value=0.5f}
+C {capa.sym} 160 60 0 0 {name=C1 m=1 value=1f}
 C {lab_wire.sym} 470 0 0 0 {name=l10 lab=stage_2}
-C {capa.sym} 540 60 0 0 {name=C2 m=1 value=1.0f}
+C {capa.sym} 540 60 0 0 {name=C2 m=1 value=2f}
 C {lab_wire.sym} 850 0 0 0 {name=l11 lab=stage_3}
-C {capa.sym} 920 60 0 0 {name=C3 m=1 value=2.0f}
+C {capa.sym} 920 60 0 0 {name=C3 m=1 value=4f}
 C {lab_pin.sym} -140 0 0 0 {name=l12 lab=in}
 C {lab_pin.sym} 1240 0 0 1 {name=l13 lab=out}
 C {lab_pin.sym} -60 -180 0 0 {name=l14 lab=vdd}

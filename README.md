@@ -81,7 +81,12 @@ met every met dco row at three corners but slowed the bias start so that the loo
 stopped (`doc/failures/dco-t0-attempt-1.rst`). A second attempt took fine1's output
 inverters and fine2's restoring inverter out of the ring and reached 0.96 ns at typ and
 730 MHz at slow without mismatch (dco bench on commit 5386812, schematic), but fine2's unstarved buffers lost the fine curve's
-linearity and its mismatch runs did not finish (`doc/failures/dco-t0-attempt-2.rst`). Kit
+linearity and its mismatch runs did not finish (`doc/failures/dco-t0-attempt-2.rst`). The
+third attempt, in the product, drives fine1's banks from starved muxes in coarse cell 0 and
+the span cell and starves fine2 again. It gives 0.945 ns at typ and 744 MHz at slow and
+holds every met dco row at three corners (dco bench on commit 72dc90d, schematic), and
+`make loop` locks at typ, but T0 and both slew windows are still missed
+(`doc/failures/dco-t0-attempt-3.rst`). Kit
 flops that retime the fine lines from the ring cleared every lock band but band 0 at slow
 (fine1 -111.0 ps in the dco bench's margin runs on commit c9f9e91, schematic) and about doubled the loop bench's CPU time (`doc/failures/code-line-attempt-2.rst`). A
 dco bench that sweeps the whole scope of the fine rows took about 37 CPU minutes a run,

@@ -269,8 +269,9 @@ def loop_deck(band, fine, ref_on, ref_start, stop, gains, dco_fit=None):
         lines += [
             "",
             "* stopped ring as the operating point's first guess",
-            f".nodeset v(xmacro.xdco.xfine1.ca_ramp)=0 v(xmacro.xdco.xfine1.cb_ramp)=0"
-            f" v(xmacro.xdco.xfine2.mix)={vdd}",
+            # dco_out rests high, so the ring node is high and fine2's mixing node before its
+            # restoring inverter is low
+            ".nodeset v(xmacro.xdco.ca)=0 v(xmacro.xdco.xfine1.cb)=0 v(xmacro.xdco.xfine2.mix)=0",
         ]
     saves = SAVES + (["clk_out"] if dco_fit is None else [])
     step = STEP if dco_fit is None else SETTLING_STEP
@@ -385,6 +386,14 @@ def operating_point_route(log):
     return "Newton iteration"
 
 
+def band_position(ends, target):
+    """Fine code (with a fraction) at which the straight line between codes 0 and 63 meets target."""
+    low, high = float(ends[0]), float(ends[63])
+    if not (np.isfinite(low) and np.isfinite(high) and high > low):
+        raise ValueError(f"codes 0 and 63 must give rising periods, not {low!r} and {high!r}")
+    return 63 * (float(target) - low) / (high - low)
+
+
 def preset_codes():
     """Band, and the periods of the fine codes around T_TARGET, from this corner's own DCO.
 
@@ -408,8 +417,17 @@ def preset_codes():
     if not ends[0] <= T_TARGET <= ends[63]:
         raise SimulationError(f"no band brackets the {T_TARGET * 1e9:.3f} ns period after three tries")
 
+    # neighbouring bands overlap, so a target in a band's outer quarter can also lie in the
+    # neighbour, where the loop keeps room on both sides of the preset
+    position = band_position(ends, T_TARGET)
+    neighbour = band + 1 if position > 47 else band - 1 if position < 16 else None
+    if neighbour is not None and 0 <= neighbour <= 15:
+        other = dco_bench.code_periods(neighbour, [0, 63])
+        if other[0] <= T_TARGET <= other[63] and abs(band_position(other, T_TARGET) - 31.5) < abs(position - 31.5):
+            band, ends = neighbour, other
+
     # the curve bows within a group of eight codes, so a nearest code on the edge of the set moves it once
-    estimate = int(round(63 * (T_TARGET - ends[0]) / (ends[63] - ends[0])))
+    estimate = int(round(band_position(ends, T_TARGET)))
     periods = {}
     for _ in range(2):
         codes = [code for code in range(estimate - 3, estimate + 4) if 0 <= code <= 63 and code not in periods]

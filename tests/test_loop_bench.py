@@ -482,3 +482,20 @@ def test_in_parallel_raises_after_both_end():
     with pytest.raises(spice.SimulationError):
         loop_bench.in_parallel(fails, slow)
     assert ended == [True]
+
+
+def test_band_position_known_answers():
+    ends = {0: 1.8e-9, 63: 2.1e-9}
+    assert loop_bench.band_position(ends, 1.8e-9) == pytest.approx(0.0)
+    assert loop_bench.band_position(ends, 2.1e-9) == pytest.approx(63.0)
+    assert loop_bench.band_position(ends, 1.95e-9) == pytest.approx(31.5)
+    assert loop_bench.band_position({63: 2.1e-9, 0: 1.8e-9}, 1.95e-9) == pytest.approx(31.5)
+
+
+def test_band_position_rejects_falling_or_garbled_ends():
+    with pytest.raises(ValueError):
+        loop_bench.band_position({0: 2.1e-9, 63: 1.8e-9}, 2.0e-9)
+    with pytest.raises(ValueError):
+        loop_bench.band_position({0: float("nan"), 63: 2.1e-9}, 2.0e-9)
+    with pytest.raises((KeyError, ValueError, TypeError)):
+        loop_bench.band_position({0: "x", 63: 2.1e-9}, 2.0e-9)

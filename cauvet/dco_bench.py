@@ -258,8 +258,9 @@ class Control:
     def run(self, name, probes, step=STEP):
         # every pause waits for at most half a period of band 15 at the slow corner
         stop = 1e-9 + 3e-9 * self.stops
-        # the last wait lets clk_out follow the last edge, which the duty window needs
-        self.wait(0.3e-9)
+        # the last wait lets clk_out follow the last edge, which the duty window needs; outbuf
+        # lags dco_out by up to 0.3 ns at slow with mismatch, which a 0.3 ns wait cut off
+        self.wait(1e-9)
         lines = ["stop when time > 0.2n", f"tran {step:.3g} {stop:.6g} 0 {step:.3g}"] + self.lines + ["delete all"]
         waves, log = run_deck(name, self.sources(), lines, probes)
 

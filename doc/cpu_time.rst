@@ -208,3 +208,10 @@ the transistor chain at every corner. Against the sign-off run of commit 0615cb1
 1,690 and 2,031 CPU s), the CPU time is lower at every corner. An earlier typ run, whose
 second quiet run ended 1.9 ns sooner, took 1,760 CPU s and 17.9 minutes with the slow
 bench beside it, and gave the same figures.
+
+The ``.ci/run`` of commit 5496d0c in a clean clone with an empty HOME, with the loop
+repairs and the DCO of :doc:`failures/dco-t0-attempt-3`, took 28.8 minutes of wall time
+and 220 minutes of user time on 8 cores. Its loop bench took 1,974 CPU s at typ, 1,555 s
+at slow and 2,347 s at fast, and the slow corner ended 22 minutes after the run began. Its
+dco runs took 456 to 513 CPU s each. The run ended SIGNOFF FAIL on one dco run (slow,
+sample 4) whose record was cut short (:doc:`failures/dco-t0-attempt-3`).

@@ -201,6 +201,21 @@ transistor run counted 5 edges in every interval and corrected with the right si
 codes a TDC step), ending at -18.7 ps. It printed power_mw = 1.52 and took 1,767 CPU s. The
 loop was not run at slow or fast.
 
+In the product
+--------------
+
+The attempt was merged with the loop repairs (commit 5496d0c) and run by ``.ci/run`` in a
+clean clone. Every dco row that the product meets held over the 14 mismatch runs that
+finished, and the rerun of slow sample 4 on the lengthened record held them too (range 175 to 336 MHz and 741 to 1475 MHz, overlap 16 to 18 codes, span 1.316 to
+1.416, duty 47.0 to 50.1 %). Sample 2 reversed once at each corner, and the largest step
+went over twice the mean in 4 runs (at most 2.17). Slow sample 4 stopped on the record's
+end: outbuf lags dco_out by about 0.3 ns at slow with mismatch, and the bench's last wait
+of 0.3 ns cut off the clk_out edge that closes the last code's duty window, which the
+slower old ring had kept out of 400 to 600 MHz. The wait is now 1 ns. The loop bench
+locked at typ, slow and fast, with the preset in bands 5, 2 and 9 near codes 22, 20 and
+17, because the preset now takes the neighbouring band when the target lies in a band's
+outer quarter (band 4, code 62.3 before).
+
 The block benches ``make bench-bias`` and ``make bench-coarse`` at typ ran on the new ports
 (bias start 19.8 ns, ladder steps 188.5 to 210.8 ps). The fine and fine_codes decks were
 only given the new ports and were not run. They drive fine1's ca and ca_fast from one sharp

@@ -28,28 +28,30 @@ wired by hand-written SPICE levels.
 
 Every figure below comes from the schematic (transistor netlists with junction areas and
 estimated wire loads). No block is drawn yet, so no figure comes from an extracted layout.
-The sign-off figures come from `.ci/run` in a clean clone of commit 0615cb1 with an empty
-HOME (`signoff run signoff/cauvet.toml`). The dco figures span its 15 runs of 5 mismatch
-samples at typ (tt, 1.2 V, 25 C), slow (ss, 1.14 V, 125 C) and fast (ff, 1.26 V, -40 C).
-The loop figures come from the loop bench with the review's loop repairs, run by hand at
-the same three corners on commit 9e4b6d6 (`doc/loop_bench.rst`), not yet from a sign-off
-run.
+The sign-off figures come from `.ci/run` in a clean clone of commit 5496d0c with an empty
+HOME (`signoff run signoff/cauvet.toml`, 28.8 minutes of wall time on 8 cores). The dco
+figures span its 15 runs of 5 mismatch samples at typ (tt, 1.2 V, 25 C), slow (ss, 1.14 V,
+125 C) and fast (ff, 1.26 V, -40 C); slow sample 4 stopped there on a record that ended
+before outbuf's last edge, and its figures come from `signoff sim signoff/cauvet.toml dco
+--corner slow` on the commit that lengthens the record. The loop figures are that run's
+loop bench at the same three corners.
 
 | figure | value | limit | run |
 |---|---|---|---|
-| loop.locked at typ, slow, fast | 1, 1, 1 | 1 | loop bench by hand on commit 9e4b6d6 (`SIGNOFF_CORNER=C python -m cauvet.loop_bench`), settling run and ten-cycle transistor run |
-| loop.phase_error_ps at typ, slow, fast | +4.9, +15.3, -2.0 | +-150 | same runs, settling runs (behavioural DCO and dividers, transistor PFD and TDC) |
-| ten-cycle run at typ, slow, fast: count, slope measured and replayed | 5 edges in each of 9 intervals; -0.122, -0.164, -0.114 codes a TDC step, each equal to the model's replay | N = 5, a negative slope, replay within a quarter | same runs, every block on transistors |
-| loop.power_mw, typ | 1.08 | 8 | same run, ten-cycle run, last 8 cycles |
-| whole transistor loop at typ, slow, fast: locked, drift, phase error | 1, 1, 1; 1.56, 4.29, 5.38 ps; -102.1, -121.3, -32.2 ps | 1, 10 ps, +-150 ps | `make loop-whole` on commit e3f4e33 (typ), the same bench with SIGNOFF_CORNER on 264db78 (slow, fast), every block on transistors, 46 cycles |
-| dco.f_min_mhz | 162 to 314 | at most 400 | sign-off run, dco bench |
-| dco.f_max_mhz | 637 to 1284 | at least 600 | sign-off run, dco bench |
-| dco.band_overlap_min_codes | 12 to 17 | at least 1 | sign-off run, dco bench |
-| dco.fine_span_min_steps | 1.210 to 1.313 | at least 1.2 | sign-off run, dco bench |
-| dco.fine_reversals | 0 to 2 | 0 (missed in 3 of 15 runs, pending) | sign-off run, dco bench, one swept band |
-| dco.fine_step_mean_max_ps | 3.07 to 5.91 | at most 8 | sign-off run, dco bench |
-| dco.fine_step_ratio_max | 1.32 to 3.01 | under 2 (missed in 5 of 15 runs, pending) | sign-off run, dco bench, one swept band |
-| dco.duty_min_pct, dco.duty_max_pct | 47.6 to 49.6 | 45 to 55 | sign-off run, dco bench |
+| loop.locked at typ, slow, fast | 1, 1, 1 | 1 | sign-off run, settling run and ten-cycle transistor run |
+| loop.phase_error_ps at typ, slow, fast | +3.7, +10.6, -1.2 | +-150 | sign-off run, settling runs (behavioural DCO and dividers, transistor PFD and TDC) |
+| ten-cycle run at typ, slow, fast: count, slope measured and replayed | 5 edges in each interval; -0.122, -0.129, -0.090 codes a TDC step, each equal to the model's replay | N = 5, a negative slope, replay within a quarter | sign-off run, every block on transistors |
+| loop.power_mw, typ | 1.60 | 8 | sign-off run, ten-cycle run, last 8 cycles |
+| whole transistor loop at typ, slow, fast: locked, drift, phase error | 1, 1, 1; 1.56, 4.29, 5.38 ps; -102.1, -121.3, -32.2 ps | 1, 10 ps, +-150 ps | `make loop-whole` on commit e3f4e33 (typ), the same bench with SIGNOFF_CORNER on 264db78 (slow, fast), every block on transistors, 46 cycles, the ring and preset before the present ones |
+| dco.t0_ps (band 0, code 0) | 938 to 950 (typ), 1334 to 1350 (slow), 678 to 686 (fast) | 850 at typ in the plan (pending) | sign-off run, dco bench |
+| dco.f_min_mhz | 175 to 336 | at most 400 | sign-off run, dco bench |
+| dco.f_max_mhz | 741 to 1475 | at least 600 | sign-off run, dco bench |
+| dco.band_overlap_min_codes | 16 to 18 | at least 1 | sign-off run, dco bench |
+| dco.fine_span_min_steps | 1.316 to 1.416 | at least 1.2 | sign-off run, dco bench |
+| dco.fine_reversals | 0 to 1 | 0 (missed in sample 2 at each corner, pending) | sign-off run, dco bench, one swept band |
+| dco.fine_step_mean_max_ps | 3.30 to 6.45 | at most 8 | sign-off run, dco bench |
+| dco.fine_step_ratio_max | 1.45 to 2.17 | under 2 (missed in 4 of 15 runs, pending) | sign-off run, dco bench, one swept band |
+| dco.duty_min_pct, dco.duty_max_pct | 47.0 to 50.1 | 45 to 55 | sign-off run, dco bench |
 | TDC step (tau) and zero bin, typ | 18.8 ps, 20 ps wide | tau at most 25 ps | `cauvet.tdc_bench` sweep of `bench/tdc_tb.sp` |
 | divider, counts right at 900 MHz, N = 4, 5, 6, rst_n released at 8 phases | typ, slow, fast | 900 MHz | `make bench-divider CORNER=...` on commit a0ee01a, clocked by a copy of the DCO's output stage |
 | divider, highest counting clock | 2450 (typ), 2050 (slow), at least 2500 (fast) MHz | 900 MHz (model.divider_fmax_mhz, pending) | same runs, bisection in 50 MHz steps |
@@ -61,12 +63,16 @@ settling run of 46 reference cycles on a behavioural DCO and dividers fitted to 
 bench runs at the corner, with the transistor PFD and TDC and the logic, and ten
 reference cycles with every block on transistors, started 8 TDC steps late. The preset
 comes from two quiet runs of the transistor loop with the modulator running, the second
-near zero error, and the ten-cycle runs put it 0.09, 0.03 and 0.07 code below the code
-at which the closed ring stands still at typ, slow and fast. Lock also asks the mean TDC
+near zero error, and the ten-cycle runs of the sign-off run put it 0.16 and 0.11 code
+below and 0.14 code above the code at which the closed ring stands still at typ, slow and
+fast. Lock also asks the mean TDC
 word of the judged cycles to lie within one step of zero, the gear ends when the error
 stops falling, the gains are designed at N = 4, and the model replays each ten-cycle run
-(DR-23, DR-24, DR-27, DR-28, DR-30, DR-31). The bench took 1,548, 1,391 and 1,895 CPU s
-and 15.6, 14.1 and 21.0 minutes at typ, slow and fast. `make loop-whole` runs the 46
+(DR-23, DR-24, DR-27, DR-28, DR-30, DR-31). After the first quiet run the settling chain
+and the ten-cycle chain run at once, so in the sign-off run the bench took 1,974, 1,555
+and 2,347 CPU s at typ, slow and fast and the whole run 28.8 minutes of wall time. The
+preset takes the neighbouring band when the target lies in a band's outer quarter
+(bands 5, 2 and 9, codes 22.1, 19.7 and 16.9). `make loop-whole` runs the 46
 cycles with every block on transistors. On the earlier preset, taken with the modulator
 idle, it locked at typ, slow and fast (2,678, 2,229 and 3,171 CPU s) but settled at -102,
 -121 and -32 ps, and it has not been run with the present preset. The first two attempts

@@ -171,8 +171,8 @@ The lock transient plot draws the settling run's phase error and fine code over 
 prediction (``cauvet.model.simulate``) from the same first phase error, preset, gains
 and fine step. The code is read from the code lines at dith_clk's falling edges, half a
 dith_clk cycle after they change. ``doc/img/lock_transient.png`` is the typ run of the
-table below, drawn by ``python -m cauvet.loop_bench --analyse`` with ``--plot`` from its
-run folder (schematic, behavioural DCO and dividers, commit 9e4b6d6).
+sign-off run of commit 5496d0c, drawn by ``python -m cauvet.loop_bench --analyse`` with
+``--plot`` from its run folder (schematic, behavioural DCO and dividers).
 
 Results
 -------
@@ -245,6 +245,14 @@ and every behavioural deck on KLU by gmin stepping.
      - 1,548 s, 15.6 min
      - 1,391 s, 14.1 min
      - 1,895 s, 21.0 min
+
+The table's runs are on the DCO before :doc:`failures/dco-t0-attempt-3`. The sign-off run
+of commit 5496d0c, on the present DCO, gave the following at typ, slow and fast: preset
+bands 5, 2 and 9 at codes 22.07, 19.74 and 16.91, settling drift 4.03, 3.36 and 0.14 ps,
+``loop.phase_error_ps`` +3.68, +10.60 and -1.16 ps, ten-cycle slopes -0.1216, -0.1290 and
+-0.0898 codes a TDC step (each equal to the replay), preset errors -0.158, -0.108 and
++0.136 code, ``loop.locked`` 1 at every corner, ``loop.power_mw`` 1.60, 1.23 and 2.11, and
+1,974, 1,555 and 2,347 CPU s.
 
 The settling runs start 11 TDC steps late (206.8, 299.2 and 146.3 ps set). The
 ten-cycle runs' first errors lie within 12, 6 and 7 ps of those set, so the placement

@@ -102,8 +102,9 @@ track (`doc/failures/tdc-zero-bin-tracking.rst`). The step study at typ
 settling run's drift or the zero bin's width.
 The model's rows, the logic's bench and flow, the layout and the faults are not done yet.
 They are listed, with the rows above that miss, in `signoff/pending`, which every CI run
-prints. The lock transient at typ (settling run of commit 9e4b6d6) is `doc/img/lock_transient.png` and the tuning curves
-are `doc/img/tuning.png`.
+prints. The lock transient at typ (settling run of the sign-off run of 5496d0c, with the model's
+prediction) is `doc/img/lock_transient.png`, and the tuning curves (dco bench at typ
+without mismatch on commit 72dc90d, the DCO of the product) are `doc/img/tuning.png`.
 
 ## Commands
 

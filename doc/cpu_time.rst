@@ -215,3 +215,9 @@ and 220 minutes of user time on 8 cores. Its loop bench took 1,974 CPU s at typ,
 at slow and 2,347 s at fast, and the slow corner ended 22 minutes after the run began. Its
 dco runs took 456 to 513 CPU s each. The run ended SIGNOFF FAIL on one dco run (slow,
 sample 4) whose record was cut short (:doc:`failures/dco-t0-attempt-3`).
+
+The ``.ci/run`` of commit 020db74, which lengthens the dco bench's record, ended SIGNOFF
+OPEN (11 of 25 spec items passed, every other one pending) in a clean clone with an empty
+HOME in 30.9 minutes of wall time and 238 minutes of user time on 8 cores. Its loop
+figures equal those of 5496d0c, in 2,100, 1,628 and 2,502 CPU s at typ, slow and fast, and
+its dco runs took 497 to 562 CPU s each.

@@ -34,7 +34,9 @@ figures span its 15 runs of 5 mismatch samples at typ (tt, 1.2 V, 25 C), slow (s
 125 C) and fast (ff, 1.26 V, -40 C); slow sample 4 stopped there on a record that ended
 before outbuf's last edge, and its figures come from `signoff sim signoff/cauvet.toml dco
 --corner slow` on the commit that lengthens the record. The loop figures are that run's
-loop bench at the same three corners.
+loop bench at the same three corners. The `.ci/run` of the commit after it (020db74), in
+the same setting, ended SIGNOFF OPEN in 30.9 minutes with the same loop figures and every
+dco run whole.
 
 | figure | value | limit | run |
 |---|---|---|---|

@@ -825,10 +825,7 @@ def set_steps(step, settling_step):
     STEP, SETTLING_STEP = float(step), float(settling_step)
 
 
-def progress(text):
-    """One progress line, written whole, since the two chains print from their own threads."""
-    sys.stdout.write(text + "\n")
-    sys.stdout.flush()
+progress = spice.say
 
 
 def in_parallel(*chains):

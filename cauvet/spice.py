@@ -123,6 +123,12 @@ def run(deck, folder, name, timeout=None, progress=None):
     return log
 
 
+def say(text):
+    """One line of progress in a single write, because benches run decks from several threads."""
+    sys.stdout.write(text + "\n")
+    sys.stdout.flush()
+
+
 def reference_time(text):
     """The last simulated time (s) that ngspice reported in text, or None.
 
@@ -154,9 +160,7 @@ def _run_with_progress(deck, folder, env, name, stop):
             now = reference_time(pending)
             if now is not None and stop > 0 and now >= tenth * stop / 10:
                 tenth = int(10 * now / stop) + 1
-                # one write a line, because benches run decks from several threads
-                sys.stdout.write(f"{name}: {min(100, 10 * (tenth - 1))} % ({now * 1e9:.1f} of {stop * 1e9:.1f} ns)\n")
-                sys.stdout.flush()
+                say(f"{name}: {min(100, 10 * (tenth - 1))} % ({now * 1e9:.1f} of {stop * 1e9:.1f} ns)")
         returncode = proc.wait()
     log = "".join(chunks) + err_path.read_text()
     err_path.unlink()

@@ -300,9 +300,9 @@ once more with the model.
      - A step study at typ that reruns each timing bench at half its step. A bench
        that takes another's figure runs at its step or measures it again at its own.
      - The step study at typ (:doc:`step_study`). The dco bench's figures hold at
-       10 ps and the loop's static phase error at 20 ps. The settling run's drift does
-       not, and the ten-cycle run at 10 ps started off its set error, so the study is
-       not finished (``step-study`` in the pending list).
+       10 ps, the TDC's tau and zero bin at 10 ps, and every figure of the loop bench's
+       verdict at 20 ps (settling run 100 ps) on commit 5ce09ab. The ten-cycle run's
+       slope moves by a fifth with the step and is printed as that run's slope.
    * - DR-23
      - The preset comes from a run with the modulator idle, while the dithered loop
        holds a mean code 0.5 to 0.7 codes away, so kp holds the phase about five TDC

@@ -450,20 +450,146 @@ steps halved came from the preset, which the transistor decks' 10 ps step moved 
 1.7 codes, and not from the settling deck's own step. The settling run took 717 s at
 50 ps against 678 s at 100 ps (KLU, other runs sharing the machine).
 
+The loop bench on the present loop
+----------------------------------
+
+The runs above were made before the loop repairs, when the ten-cycle run was placed from a
+quiet run at the bare preset's whole code. The loop bench now takes its preset from a
+second quiet run and places the ten-cycle run against that run's feedback edges
+(:doc:`loop_bench`), so the loop bench was run again at its own steps and with both
+steps halved on commit 5ce09ab (schematic, typ, no mismatch, KLU, with other runs
+sharing the machine):
+
+* ``SIGNOFF_CORNER=typ build/venv/bin/python -m cauvet.loop_bench`` (20 ps, settling
+  run 100 ps), 1,749 CPU s;
+* ``SIGNOFF_CORNER=typ build/venv/bin/python -m cauvet.loop_bench --step 10
+  --settling-step 50`` (10 ps, settling run 50 ps), 1,832 CPU s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 20 ps
+     - 10 ps
+     - Difference
+     - Limit
+     - Margin
+     - Under a tenth
+   * - ``loop_period_ps`` (first quiet run)
+     - 2,001.915
+     - 1,998.690
+     - -3.23 ps (0.70 fine step)
+     - none
+     -
+     -
+   * - ``preset_fine``
+     - 22.0740
+     - 22.6614
+     - +0.59 codes
+     - none
+     -
+     -
+   * - ``phase_error_ps`` (settling run)
+     - +3.68
+     - -0.13
+     - -3.81 ps
+     - +-150 ps
+     - 146.3 ps
+     - yes (14.6 ps)
+   * - ``worst_error_ps`` (settling run)
+     - 11.01
+     - 7.81
+     - -3.20 ps
+     - 150 ps
+     - 139.0 ps
+     - yes (13.9 ps)
+   * - ``drift_ps`` (settling run)
+     - 4.03
+     - 3.95
+     - -0.08 ps
+     - 10 ps
+     - 5.97 ps
+     - yes (0.60 ps)
+   * - ``mean_word`` (settling run)
+     - 0.000
+     - 0.000
+     - 0
+     - +-1
+     - 1
+     - yes
+   * - first error of the ten-cycle run (150.4 ps set)
+     - 154.0
+     - 159.4
+     - +5.4 ps
+     - none
+     -
+     -
+   * - ``transistor_phase_error_ps``
+     - 13.27
+     - 7.26
+     - -6.01 ps
+     - +-150 ps
+     - 136.7 ps
+     - yes (13.7 ps)
+   * - ``transistor_code_per_step`` (replay)
+     - -0.1216 (-0.1216)
+     - -0.0978 (-0.0978)
+     - +0.0238
+     - below 0
+     - 0.1216
+     - no (0.0122)
+   * - ``transistor_drift_ps_per_cycle``
+     - -19.51
+     - -18.00
+     - +1.51
+     - none
+     -
+     -
+   * - ``power_mw`` (ten-cycle run)
+     - 1.5981
+     - 1.5960
+     - -0.0021 mW
+     - 8 mW
+     - 6.40 mW
+     - yes (0.64 mW)
+   * - ``locked``, ``transistor_count_ok``, ``transistor_sign_ok``, ``transistor_slope_agrees``
+     - 1, 1, 1, 1
+     - 1, 1, 1, 1
+     -
+     -
+     -
+     -
+
+The ring runs 3.2 ps a period faster at 10 ps, and the bench's preset follows it by
+0.59 codes, as it should, because the bench measures the period on its own deck. Every
+figure that enters the lock verdict and the phase_error row holds at 20 ps: the settling
+run's phase error, worst error and drift, and the ten-cycle run's phase error. Both
+ten-cycle runs start within 9 ps of the error they were placed for. The slope of the
+correction moves by a fifth (TDC words 9, 9, 8, 7, 6, 4, 3, 2, 2, 1 at 20 ps against
+10, 8, 8, 6, 5, 4, 2, 2, 1, 0 at 10 ps), more than a tenth of its distance from zero.
+The slope follows the sequence of words that the run happens to read, and at each step
+the model's replay of the same words gives the same slope, so the verdict that uses it
+(agreement with the replay, and its sign) holds at both steps. Its value is not a
+settled figure, and it is printed as the run's slope, not as the loop's gain.
+
+The TDC's zero bin at 5 ps
+--------------------------
+
+The zero bin's 1 ps delay sweep was run again at a 5 ps maximum step on commit 5ce09ab
+(``SIGNOFF_CORNER=typ build/venv/bin/python -m cauvet.tdc_bench --first -15 --step 1
+--cycles 31 --jobs 2 --max-step 5``, schematic, 690 CPU s). As at 10 ps the bench stops
+on its tau fit, which a sweep of zero and one counts cannot give, and the bin was read
+from the two runs' ngspice logs with ``cauvet.measure.tdc_zero_bin``. The TDC reads zero
+from -8 to +9 ps and one count at -9 and +10 ps, a bin from -8.5 to +9.5 ps (18 ps wide,
+centred at +0.5 ps) against -9.5 to +9.5 ps (19 ps, centred at 0) at 10 ps. The width moves
+by 1 ps against a tenth of its 19 ps margin, so the zero bin holds at the tdc bench's
+10 ps step. No sample was held wrong between the two samplers (``hold_errors`` = 0).
+
 What is left
 ------------
 
-Every figure of the dco bench holds at its own 10 ps step, and so does the TDC's tau over
-the cut sweep. The zero bin is 19 ps wide at 1 ps delays, not rerun at 5 ps, and the whole tdc sweep
-from -900 to +900 ps was not run at 5 ps. The loop bench's static phase
-error and the settling run's drift hold at the settling run's own step, but the
-transistor decks' step moves the preset that the settling run starts from, and the
-ten-cycle run gives no comparison. A run of the loop bench at 5 ps (settling run 25 ps) is needed to show whether
-10 ps holds. One halving took 1.31 times the elapsed time on the transistor decks and
-1.08 times on the settling run (:doc:`cpu_time`), so that run would take about 4,300 CPU s with the machine shared,
-and the bench at 10 ps already takes 3,409 s, over the 55 minutes that the sign-off
-gives the loop bench. Before the ten-cycle run can be compared across steps, it must start
-from the code that its quiet run held, or be placed from a quiet run at the corrected
-preset. That is a change of the loop bench and was not made here. ``make loop-whole``
-was not run at 10 ps, because it would take about an hour of CPU at typ. Nothing was
-run at slow or fast, and nothing with mismatch.
+Every figure of the dco bench holds at its own 10 ps step, and so do the TDC's tau over
+the cut sweep, its zero bin at 1 ps delays, and every figure of the loop bench that
+enters its verdict. The whole tdc sweep from -900 to +900 ps was not run at 5 ps, no loop
+run was made at 5 ps, and ``make loop-whole`` was not run at 10 ps (about an hour of CPU
+at typ). Nothing was run at slow or fast, and nothing with mismatch.

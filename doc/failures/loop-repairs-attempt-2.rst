@@ -99,8 +99,8 @@ than the closed loop near lock, about 1 ps a period's worth at fast. The code pa
 moves the ring by a tenth of it, the supply is an ideal source in the deck, and the gap
 between the two quiet decks falls from 0.95 to 0.13 ps a period when the step is halved. The second quiet
 run takes the preset from the closed loop's own events, so it holds at the loop's step.
-The step study of DR-22 (``step-study`` in the pending list) still has to show the loop's
-figures at a converged step.
+The step study of DR-22 later showed the loop bench's verdict holding at its 20 ps step
+(:doc:`../step_study`).
 
 Runs
 ----

@@ -100,8 +100,8 @@ which the sign-off cannot afford (`doc/failures/dco-scope-cpu-time.rst`). The TD
 bin is 50 ps wide at slow and absent at fast and at two of the range crossings
 (`doc/blocks_corners.rst`), and three changes to its start and stop paths did not make it
 track (`doc/failures/tdc-zero-bin-tracking.rst`). The step study at typ
-(`doc/step_study.rst`) holds the dco bench's figures and tau at their steps but not yet the
-settling run's drift or the zero bin's width.
+(`doc/step_study.rst`) holds the dco bench's figures, tau and the zero bin at their steps,
+and every figure of the loop bench's verdict at its 20 ps step (commit 5ce09ab, schematic).
 The model's rows, the logic's bench and flow, the layout and the faults are not done yet.
 They are listed, with the rows above that miss, in `signoff/pending`, which every CI run
 prints. The lock transient at typ (settling run of the sign-off run of 5496d0c, with the model's

@@ -317,9 +317,11 @@ once more with the model.
        which the closed ring stands still at typ, slow and fast (:doc:`loop_bench`).
        The first two attempts at these repairs were taken back
        (:doc:`failures/loop-fast-held-offset`, :doc:`failures/loop-repairs-attempt-2`).
-       ``make loop-whole`` is recorded at typ, slow and fast with its static phase error
-       (-102.1, -121.3 and -32.2 ps) on the earlier preset, and has not been run with
-       this one.
+       ``make loop-whole`` on commit 5ce09ab gives static phase errors of -11.9, -20.0
+       and -14.0 ps at typ, slow and fast (-102.1, -121.3 and -32.2 ps on the earlier
+       preset). It locks at typ and fast. At slow it drifts 13.87 ps inside the 50 ps
+       zero bin and does not lock (:doc:`failures/loop-whole-slow-drift`, ``whole-run-slow``
+       in the pending list).
    * - DR-24
      - The ten-cycle run checks only the sign of the correction, so a proportional
        gain twice or half as large passes.

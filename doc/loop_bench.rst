@@ -286,21 +286,18 @@ search and the reference path take under a minute.
 Whole transistor run
 --------------------
 
-``make loop-whole`` runs what the two runs stand in for: steps 1 and 2 above, then the
-46 reference cycles with every block on transistors from 11 TDC steps late, judged by
-the same lock definition. It is not part of the sign-off run. Its figures carry the
-prefix ``whole_``, and its lock transient is ``doc/img/lock_transient_whole.png``.
+``make loop-whole`` runs what the two runs stand in for: the preset search and both quiet
+runs as above, then the 46 reference cycles with every block on transistors from 11 TDC
+steps late, judged by the same lock definition (``cauvet.model.lock``). It is not part of
+the sign-off run. Its figures carry the prefix ``whole_``, and its lock transient at typ
+is ``doc/img/lock_transient_whole.png``.
 
-The whole run locks at typ, slow and fast. Every figure in the table comes from the
-schematic with the two-half TDC. The typ run is ``make loop-whole`` on commit e3f4e33,
-whose deck still held the operating point with the ``.ic`` that the next commit turned
-into a ``.nodeset``. The slow and fast runs are
-``SIGNOFF_CORNER=slow build/venv/bin/python -m cauvet.loop_bench --whole`` and the same
-with ``fast``, on commit 264db78, run at the same time at nice 15 with a sign-off run
-sharing the machine. Their lock transients were drawn under ``build/`` and are not kept.
-The settling run's phase error is the sign-off run's of commit d01d5a6 at the same
-corner. CPU time is the user time of every ngspice process of the run, the preset search
-and the quiet run included.
+The runs below are ``SIGNOFF_CORNER=C build/venv/bin/python -m cauvet.loop_bench --whole``
+on commit 5ce09ab at typ, slow and fast (schematic, no mismatch), run at the same time
+with other runs sharing the machine. Every deck found its operating point on KLU by gmin
+stepping. The plot was drawn afterwards from the typ run's folder with ``--analyse
+FOLDER --whole --plot``. CPU time is the user time of every ngspice process of the run,
+the preset search and the quiet runs included.
 
 .. list-table::
    :header-rows: 1
@@ -309,65 +306,69 @@ and the quiet run included.
      - typ
      - slow
      - fast
-   * - Commit
-     - e3f4e33
-     - 264db78
-     - 264db78
-   * - ``whole_locked``
-     - 1
-     - 1
-     - 1
+   * - Preset band and code (``preset_fine``)
+     - 5, 22.074
+     - 2, 19.738
+     - 9, 16.914
    * - Initial error (first comparison)
-     - 208.1 ps
-     - 325.7 ps
-     - 112.6 ps
+     - 210.5 ps
+     - 310.6 ps
+     - 146.7 ps
    * - Worst cycle of the last 32
-     - 108.8 ps
-     - 134.9 ps
-     - 38.6 ps
-   * - Drift
-     - 1.56 ps
-     - 4.29 ps
-     - 5.38 ps
+     - 18.7 ps
+     - 33.2 ps
+     - 20.3 ps
+   * - Drift (limit 10 ps)
+     - 0.75 ps
+     - 13.87 ps
+     - 1.91 ps
+   * - Mean TDC word of the last 32 (limit +-1)
+     - 0.031
+     - 0.000
+     - -0.500
    * - Slips
      - 0
      - 0
      - 0
+   * - ``whole_locked``
+     - 1
+     - 0
+     - 1
    * - Static phase error (``whole_phase_error_ps``)
-     - -102.1 ps
-     - -121.3 ps
-     - -32.2 ps
-   * - Settling run's phase error, sign-off run of d01d5a6
-     - -24.5 ps
-     - +25.6 ps
-     - +0.7 ps
+     - -11.9 ps
+     - -20.0 ps
+     - -14.0 ps
+   * - Settling run's phase error, same commit
+     - +3.7 ps
+     - +10.6 ps
+     - -1.2 ps
    * - Power over the last 32 cycles
-     - 1.068 mW
-     - 0.836 mW
-     - 1.369 mW
+     - 1.591 mW
+     - 1.231 mW
+     - 2.112 mW
    * - CPU time
-     - 2,678 s
-     - 2,229 s
-     - 3,171 s
+     - 2,667 s
+     - 1,898 s
+     - 3,670 s
 
-The first comparison was set 11 TDC steps late, which is 207, 299 and 146 ps with the
-plant table's tau at typ, slow and fast. At slow the worst cycle lies 15 ps inside the
-lock window. The 46-cycle deck's operating point converged by the transient operating
-point at slow and by source stepping at fast, after gmin stepping had failed at both
-(:doc:`failures/loop-fast-operating-point`).
+The settling runs' phase errors are the sign-off run's of commit 5496d0c, whose loop
+decks are those of 5ce09ab. With the preset taken from the closed loop's own events, the
+whole run now settles 16, 31 and 13 ps below the settling run, against 78, 147 and 33 ps
+with the earlier preset, and its static phase error lies within the plan's +-50 ps
+nominal budget at every corner.
 
-Two differences between the whole run and the settling run are seen and not yet
-explained. The whole run settles below the settling run at every corner, by 78 ps at
-typ, 147 ps at slow and 33 ps at fast, so the static phase error depends on what drives
-fb into the PFD (the transistor divider against the bridge's 30 ps ramp) or on the ring.
-And at typ the whole run holds a mean code near 23.8 where the settling run holds 23.3:
-the ring in the closed loop runs 1 to 2 ps a period faster than in the run with the
-reference held low at the same code. The ring's simulated period at a 20 ps maximum step
-moves by that much with the run's other time points
-(:doc:`failures/loop-short-run-start`), which is also why the ten-cycle transistor run
-drifts after its correction. Both rows are met at every corner either way (phase_error
-is within +-150 ps), and the phase error row names the settling run.
+At typ and fast the whole run locks. At typ the TDC reads zero from cycle 11 on, apart
+from one +1 at cycle 28, and the error stays between -5 and -19 ps. At fast, where the TDC
+has no zero bin, the words alternate between +1 and -1 around -15 ps, a bang-bang limit
+cycle whose mean word is -0.5.
 
-The whole runs above were made with the earlier bench, whose preset came from a run with
-the reference held low, and with the earlier gear and gains. ``make loop-whole`` has not
-been run with the present preset, gear and gains at any corner.
+At slow the whole run does not lock. The TDC reads zero from cycle 15 on, and inside the
+zero bin, 50 ps wide at slow (:doc:`blocks_corners`), the filter receives no error, so
+the integrator holds the code it reached and the residual frequency error walks the
+phase from -10 to -31 ps at about 0.7 ps a cycle, a 0.022-code error at slow's 6.29 ps
+fine step. The two halves of the last 32 cycles then differ by 13.87 ps, over the 10 ps
+drift limit, while every error stays within 33 ps. In a longer run the phase would leave
+the bin and be pulled back, a limit cycle across the bin's width. The settling run at slow
+locks because its behavioural DCO meets the target exactly at the preset, so it has no
+residual error to walk. The cause is the slow zero bin (``tdc-zero-bin``), which must
+shrink to about one tau (DR-12); see :doc:`failures/loop-whole-slow-drift`.

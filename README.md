@@ -44,7 +44,7 @@ dco run whole.
 | loop.phase_error_ps at typ, slow, fast | +3.7, +10.6, -1.2 | +-150 | sign-off run, settling runs (behavioural DCO and dividers, transistor PFD and TDC) |
 | ten-cycle run at typ, slow, fast: count, slope measured and replayed | 5 edges in each interval; -0.122, -0.129, -0.090 codes a TDC step, each equal to the model's replay | N = 5, a negative slope, replay within a quarter | sign-off run, every block on transistors |
 | loop.power_mw, typ | 1.60 | 8 | sign-off run, ten-cycle run, last 8 cycles |
-| whole transistor loop at typ, slow, fast: locked, drift, phase error | 1, 1, 1; 1.56, 4.29, 5.38 ps; -102.1, -121.3, -32.2 ps | 1, 10 ps, +-150 ps | `make loop-whole` on commit e3f4e33 (typ), the same bench with SIGNOFF_CORNER on 264db78 (slow, fast), every block on transistors, 46 cycles, the ring and preset before the present ones |
+| whole transistor loop at typ, slow, fast: locked, drift, phase error | 1, 0, 1; 0.75, 13.87, 1.91 ps; -11.9, -20.0, -14.0 ps | 1, 10 ps, +-150 ps | `cauvet.loop_bench --whole` (`make loop-whole`) with SIGNOFF_CORNER on commit 5ce09ab, schematic, every block on transistors, 46 cycles; slow misses the drift limit (pending `whole-run-slow`) |
 | dco.t0_ps (band 0, code 0) | 938 to 950 (typ), 1334 to 1350 (slow), 678 to 686 (fast) | 850 at typ in the plan (pending) | sign-off run, dco bench |
 | dco.f_min_mhz | 175 to 336 | at most 400 | sign-off run, dco bench |
 | dco.f_max_mhz | 741 to 1475 | at least 600 | sign-off run, dco bench |
@@ -75,9 +75,10 @@ and the ten-cycle chain run at once, so in the sign-off run the bench took 1,974
 and 2,347 CPU s at typ, slow and fast and the whole run 28.8 minutes of wall time. The
 preset takes the neighbouring band when the target lies in a band's outer quarter
 (bands 5, 2 and 9, codes 22.1, 19.7 and 16.9). `make loop-whole` runs the 46
-cycles with every block on transistors. On the earlier preset, taken with the modulator
-idle, it locked at typ, slow and fast (2,678, 2,229 and 3,171 CPU s) but settled at -102,
--121 and -32 ps, and it has not been run with the present preset. The first two attempts
+cycles with every block on transistors. On commit 5ce09ab it settles at -11.9, -20.0 and
+-14.0 ps at typ, slow and fast and locks at typ and fast, but at slow the phase walks
+13.87 ps inside the 50 ps zero bin, over the 10 ps drift limit
+(`doc/failures/loop-whole-slow-drift.rst`). The first two attempts
 at the loop repairs were taken back (`doc/failures/loop-fast-held-offset.rst`,
 `doc/failures/loop-repairs-attempt-2.rst`).
 
@@ -121,7 +122,7 @@ make test     # the pytest cases, then signoff run on signoff/cauvet.toml
 `.ci/run` calls `make test`. The block benches run one corner at a time outside the
 sign-off run, for example `make bench-bias CORNER=slow`, and `make crossings` runs each
 block's shortest bench at the crossings of the specification's ranges
-(`doc/blocks_corners.rst`). `make loop-whole` (about 45 CPU minutes) runs the 46
+(`doc/blocks_corners.rst`). `make loop-whole` (about 45 to 60 CPU minutes) runs the 46
 reference cycles at typ with every block on transistors, outside the sign-off run, and
 draws `doc/img/lock_transient_whole.png`.
 

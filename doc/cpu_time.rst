@@ -221,3 +221,8 @@ OPEN (11 of 25 spec items passed, every other one pending) in a clean clone with
 HOME in 30.9 minutes of wall time and 238 minutes of user time on 8 cores. Its loop
 figures equal those of 5496d0c, in 2,100, 1,628 and 2,502 CPU s at typ, slow and fast, and
 its dco runs took 497 to 562 CPU s each.
+
+On commit 5ce09ab the loop bench at typ took 1,749 CPU s at its own steps and 1,832 s with
+both steps halved (:doc:`step_study`), and ``make loop-whole``'s bench took 2,667, 1,898 and
+3,670 CPU s at typ, slow and fast (:doc:`loop_bench`), each with three to six other runs
+sharing the machine.

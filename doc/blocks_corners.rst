@@ -336,3 +336,79 @@ sign error because it lies beyond one tau.
 At slow_bcs (ss, 1.14 V, 125 C, resistors and capacitors at bcs) tau is 26.9 ps, over
 the plan's 25 ps, and the zero bin is 50 ps wide, as the slow sign-off corner's bin
 (``signoff/pending``, tdc-zero-bin). The three TDC cases stand in ``signoff/pending``.
+
+The DCO at the crossings
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The coarse and fine block decks above close the ladder with a stand-in and drive fine1
+from a stand-in ramp, so they no longer show the ring of :doc:`failures/dco-t0-attempt-3`.
+The dco bench, which runs the whole ring with bias, outbuf and the divider as load, was
+therefore run once at each crossing on commit 5ce09ab
+(``SIGNOFF_CORNER=c build/venv/bin/python -m cauvet.dco_bench``, schematic, no mismatch,
+two runs at a time). It sweeps codes 0 and 63 of every band and the 64 codes of the band
+nearest 500 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow_cold
+     - fast_hot
+     - fast_wcs
+     - slow_bcs
+   * - f_min_mhz (band 15, code 63)
+     - 183.1
+     - 260.3
+     - 334.1
+     - 175.1
+   * - f_max_mhz (band 0, code 0)
+     - 770.6
+     - 1,146.9
+     - 1,463.6
+     - 744.4
+   * - band_overlap_min_codes
+     - 16
+     - 17
+     - 17
+     - 17
+   * - fine_span_min_steps
+     - 1.356
+     - 1.350
+     - 1.351
+     - 1.377
+   * - swept band, fine_reversals
+     - 2, 0
+     - 5, 0
+     - 9, 0
+     - 2, 0
+   * - fine_step_mean_max_ps
+     - 6.03
+     - 4.43
+     - 3.38
+     - 6.47
+   * - fine_step_ratio_max
+     - 1.77
+     - 1.50
+     - 1.51
+     - 1.59
+   * - duty (%)
+     - 47.98 to 48.89
+     - 48.05 to 49.17
+     - 48.77 to 49.64
+     - 47.49 to 48.70
+   * - slew over spacing, fine1 ramps and fine2
+     - 1.10, 4.53
+     - 1.75, 4.62
+     - 1.43, 4.46
+     - 1.40, 4.28
+   * - CPU time
+     - 424 s
+     - 379 s
+     - 348 s
+     - 395 s
+
+Every dco row that the sign-off judges holds at every crossing without mismatch: the
+range covers 400 to 600 MHz with 144 MHz to spare at slow_bcs, the bands overlap, the
+swept band is monotonic with its largest step under twice the mean, and the duty cycle
+stays within 45 to 55 %. Mismatch was not run at the crossings. The slew ratios lie
+outside the plan's 1.5 to 3 window as at the sign-off corners (``dr8-slew-window``).

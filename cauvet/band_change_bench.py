@@ -63,6 +63,8 @@ def deck():
     lines.append(f'.include "{spice.STDCELLS}"')
     lines += spice.netlist_lines()
     lines.append(f'.include "{spice.ROOT / "spice/dco.spice"}"')
+    lines.append(f'.include "{spice.ROOT / "spice/retime_bit.spice"}"')
+    lines.append(f'.include "{spice.ROOT / "spice/code_retime.spice"}"')
     lines.append(f'.include "{spice.ROOT / "spice/cauvet_analog.spice"}"')
     lines += ["", f"vdd vdd 0 {supply}", "vss vss 0 0", ""]
 

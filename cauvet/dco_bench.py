@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from cauvet import spice
-from cauvet.measure import MeasureError, crossings, dco_figures, period_duty
+from cauvet.measure import MeasureError, crossings, dco_figures, period_duty, stage_margin
 
 BANDS = 16
 CODES = 64
@@ -19,11 +19,32 @@ CODE_WIRE = "4f"
 TARGET_PERIOD = 2e-9
 SETTLE = 0.15e-9
 
+# lock periods at N = 4, 5 and 6 from the 100 MHz reference
+LOCK_PERIODS = {4: 2.5e-9, 5: 2e-9, 6: 10e-9 / 6}
+
 COARSE_LINES = [f"c_{k}" for k in range(15)]
 FINE_LINES = [f"f1a_{k}" for k in range(8)] + [f"f1b_{k}" for k in range(8)] + [f"f2_{k}" for k in range(8)]
 LINES = ["en"] + COARSE_LINES + FINE_LINES
 PROBES = ["dco_out", "clk_out"]
-INTERPOLATOR_PROBES = ["xdco.ca", "xdco.xfine1.cb", "xdco.p1a", "xdco.p1b", "xdco.xfine2.mix"]
+INTERPOLATOR_PROBES = ["xdco.ca", "xdco.xfine1.cb", "p1a", "p1b", "xdco.xfine2.mix"]
+
+# fine lines through the retiming: seven a stage, since f1a_7 and f2_7 are always low, f1b_0
+# is always high and f1b_k equals f1a_(k-1)
+RETIMED_INPUTS = [f"f1a_{k}" for k in range(7)] + [f"f2_{k}" for k in range(7)]
+RETIMED_DCO_LINES = ([f"f1a_q_{k}" for k in range(7)] + ["vss", "vdd"] + [f"f1a_q_{k}" for k in range(7)]
+                     + [f"f2_q_{k}" for k in range(7)] + ["vss"])
+# the retimed lines of each fine stage with their complements inside the stage, and the nodes of
+# the stage's tri-state buffers
+STAGE_LINES = {
+    "fine1": [f"f1a_q_{k}" for k in range(7)] + [f"xdco.xfine1.f1a_{k}_n" for k in range(7)]
+    + [f"xdco.xfine1.f1b_{k}_n" for k in range(1, 8)],
+    "fine2": [f"f2_q_{k}" for k in range(7)] + [f"xdco.xfine2.f2_{k}_n" for k in range(7)],
+}
+STAGE_NODES = {
+    "fine1": ["xdco.ca", "xdco.xfine1.cb", "p1a", "p1b"],
+    "fine2": ["p1a", "p1b", "xdco.xfine2.mix"],
+}
+CAPTURE = "xretime.capture"
 
 # delay of a gate over its typical value, for the first guess of a band
 CORNER_DELAY = {"typ": 1.0, "slow": 1.5, "fast": 0.65}
@@ -45,13 +66,15 @@ def code_levels(code):
     return levels
 
 
-def deck(title, sources, control, probes):
+def deck(title, sources, control, probes, retime=False):
     supply = spice.vdd()
     lines = [f"* {title}"]
     lines += spice.header_lines()
     lines.append(f'.include "{spice.STDCELLS}"')
     lines += spice.netlist_lines()
     lines.append(f'.include "{spice.ROOT / "spice/dco.spice"}"')
+    lines.append(f'.include "{spice.ROOT / "spice/retime_bit.spice"}"')
+    lines.append(f'.include "{spice.ROOT / "spice/code_retime.spice"}"')
     lines += ["", f"vdd vdd 0 {supply}", "vss vss 0 0"]
 
     # The lines only change while the ring is stopped or just after an edge of dco_out, so a source
@@ -69,7 +92,12 @@ def deck(title, sources, control, probes):
     lines.append("xdrive_bias_en bias_en bias_en_drive vdd vss sg13g2_buf_2")
     lines.append("xbias vdd vss bias_en vbn vbp bias")
 
-    lines += ["", "xdco vdd vss en " + " ".join(COARSE_LINES) + " " + " ".join(FINE_LINES) + " vbn vbp dco_out dco"]
+    # The retiming loads p1a and p1b, so it is always in the deck. Without retime the lines drive
+    # the dco directly and its outputs go nowhere.
+    fine = RETIMED_DCO_LINES if retime else FINE_LINES
+    lines += ["", "xdco vdd vss en " + " ".join(COARSE_LINES) + " " + " ".join(fine) + " vbn vbp dco_out p1a p1b dco"]
+    outputs = [f"f1a_q_{k}" for k in range(7)] + [f"f2_q_{k}" for k in range(7)]
+    lines.append("xretime vdd vss p1a p1b " + " ".join(RETIMED_INPUTS + outputs) + " code_retime")
 
     lines += ["", "* clock root and divider on dco_out"]
     lines.append("cwire_out dco_out vss 6f $ 30 um x 0.2 fF/um to outbuf")
@@ -114,9 +142,9 @@ def run_paused(text, folder, name):
     return log
 
 
-def run_deck(name, sources, control, probes):
+def run_deck(name, sources, control, probes, retime=False):
     folder = spice.run_folder(f"dco/{name}")
-    text = deck(f"cauvet dco bench, {name}", sources, control, probes)
+    text = deck(f"cauvet dco bench, {name}", sources, control, probes, retime)
     if any(line.startswith("stop when") for line in control):
         log = run_paused(text, folder, name)
     else:
@@ -255,14 +283,14 @@ class Control:
         self.start(band)
         self.restarts.append((stopped, changed, f"start {band}"))
 
-    def run(self, name, probes, step=STEP):
+    def run(self, name, probes, step=STEP, retime=False):
         # every pause waits for at most half a period of band 15 at the slow corner
         stop = 1e-9 + 3e-9 * self.stops
         # the last wait lets clk_out follow the last edge, which the duty window needs; outbuf
         # lags dco_out by up to 0.3 ns at slow with mismatch, which a 0.3 ns wait cut off
         self.wait(1e-9)
         lines = ["stop when time > 0.2n", f"tran {step:.3g} {stop:.6g} 0 {step:.3g}"] + self.lines + ["delete all"]
-        waves, log = run_deck(name, self.sources(), lines, probes)
+        waves, log = run_deck(name, self.sources(), lines, probes, retime)
 
         marks = {}
         for line in log.splitlines():
@@ -331,6 +359,114 @@ def sweep(band, step=STEP):
     return np.array([second - first for first, second, _ in cycles]), waves, cycles
 
 
+def first_band(period, corner):
+    """The loop preset's first guess of the band for a period, before it checks codes 0 and 63."""
+    delay = CORNER_DELAY.get(corner, 1.0)
+    return int(np.clip(round((period - delay * T0_ESTIMATE) / (delay * COARSE_STEP_ESTIMATE) - 0.65), 0, BANDS - 1))
+
+
+def position(ends, period):
+    """Fine code (with a fraction) at which the straight line between codes 0 and 63 meets period."""
+    return (CODES - 1) * (period - ends[0]) / (ends[1] - ends[0])
+
+
+def lock_band(table, period, first):
+    """Band whose codes 0 and 63 bracket period, found as the loop's preset finds it: one band at a
+    time from first, down while period lies below code 0 and up while it lies above code 63, then
+    the neighbour if period lies in the band's outer quarter and nearer the neighbour's middle."""
+    table = np.asarray(table, dtype=float)
+    if table.shape != (BANDS, 2) or not np.all(np.isfinite(table)) or np.any(table[:, 1] <= table[:, 0]):
+        raise MeasureError(f"band table has shape {table.shape}, a non-finite period or a falling band")
+    band = int(first)
+    for _ in range(3):
+        low, high = table[band]
+        if period < low and band > 0:
+            band -= 1
+        elif period > high and band < BANDS - 1:
+            band += 1
+        else:
+            break
+    low, high = table[band]
+    if not low <= period <= high:
+        raise MeasureError(f"no band brackets {period * 1e9:.3f} ns after three tries")
+    here = position(table[band], period)
+    neighbour = band + 1 if here > 47 else band - 1 if here < 16 else None
+    if neighbour is not None and 0 <= neighbour < BANDS:
+        low, high = table[neighbour]
+        if low <= period <= high and abs(position(table[neighbour], period) - 31.5) < abs(here - 31.5):
+            band = neighbour
+    return band
+
+
+def dither_codes(ends, period):
+    """Codes a loop locked at period visits, from a band's code 0 and code 63 periods: the nearest code
+    and its upper neighbour, and the crossing of eight codes nearest it, which moves fine1's lines."""
+    ends = np.asarray(ends, dtype=float)
+    if ends.shape != (2,) or not np.all(np.isfinite(ends)) or ends[1] <= ends[0]:
+        raise MeasureError(f"dither codes need rising code 0 and code 63 periods, not {ends!r}")
+    code = int(np.clip(round(float(position(ends, period))), 0, CODES - 2))
+    group = int(np.clip(8 * round(code / 8), 8, CODES - 8))
+    sequence = [code, code + 1, code, group - 1, group, group - 1]
+    return [value for k, value in enumerate(sequence) if k == 0 or value != sequence[k - 1]]
+
+
+def line_margins(band, codes, step=STEP):
+    """Worst margin from a change of each fine stage's retimed lines to that stage's next edge, as
+    {stage: (margin, time to the next edge, changes)}. The logic's lines change as the loop changes
+    them, a while after a rising edge of dco_out, here at the falling edge that follows it."""
+    control = Control(band, codes[0])
+    control.start(band)
+    for k, code in enumerate(codes[1:]):
+        control.edges("fall")
+        control.set(**code_levels(code))
+        if not k:
+            control.mark("first change")
+        control.edges("rise", "fall")
+    control.edges("rise")
+    control.stop()
+    probes = ["dco_out", CAPTURE] + sorted({probe for stage in STAGE_LINES
+                                            for probe in STAGE_LINES[stage] + STAGE_NODES[stage]})
+    waves, marks = control.run(f"margins_band{band}", probes, step, retime=True)
+    supply = spice.vdd()
+    figures = {}
+    for stage in STAGE_LINES:
+        lines = {line: waves[line] for line in STAGE_LINES[stage]}
+        nodes = {node: waves[node] for node in STAGE_NODES[stage]}
+        figures[stage] = stage_margin(waves["time"], lines, nodes, supply, after=marks["first change"])
+        if figures[stage][2] == 0:
+            raise MeasureError(f"the codes {codes} moved no line of {stage} in band {band}")
+    captures = crossings(waves["time"], waves[CAPTURE], supply / 2, "rise")
+    figures["capture_lead"] = capture_lead(captures[captures > marks["first change"]],
+                                           crossings(waves["time"], waves["dco_out"], supply / 2, "rise"))
+    return figures
+
+
+def capture_lead(captures, rises):
+    """Shortest time from a rise of the retiming's capture to the next rise of dco_out. The logic's
+    lines change a fixed delay after a rise of dco_out, so they must settle this long before it."""
+    captures, rises = np.asarray(captures, dtype=float), np.sort(np.asarray(rises, dtype=float))
+    if not captures.size or not np.all(np.isfinite(captures)) or not np.all(np.isfinite(rises)):
+        raise MeasureError("no finite capture edges")
+    leads = []
+    for capture in captures:
+        later = rises[rises > capture]
+        if not later.size:
+            raise MeasureError(f"no rise of dco_out after the capture at {capture:.6g} s")
+        leads.append(later[0] - capture)
+    return float(min(leads))
+
+
+def margin_figures(figures, suffix=""):
+    """Printed figures of line_margins' result."""
+    printed = {f"capture_lead_ps{suffix}": figures["capture_lead"] * 1e12}
+    for stage in STAGE_LINES:
+        margin, gap, count = figures[stage]
+        printed[f"{stage}_line_margin_ps{suffix}"] = margin * 1e12
+        printed[f"{stage}_change_to_edge_ps{suffix}"] = gap * 1e12
+        printed[f"{stage}_line_changes{suffix}"] = count
+    return printed
+
+
 def duties(runs):
     """Duty cycle at clk_out over the clean cycles that lie in 400 to 600 MHz."""
     supply = spice.vdd()
@@ -388,11 +524,11 @@ def slew_ratios(waves, cycles):
     ratios = {"slew_ratio_fine1": [], "slew_ratio_fine1_out": [], "slew_ratio_fine2": []}
     for first, second, _ in cycles:
         gap1 = spacing(time, waves["xdco.ca"], waves["xdco.xfine1.cb"], first, second, supply)
-        gap2 = spacing(time, waves["xdco.p1a"], waves["xdco.p1b"], first, second, supply)
+        gap2 = spacing(time, waves["p1a"], waves["p1b"], first, second, supply)
         ramps = 0.5 * (transition(time, waves["xdco.ca"], first, second, supply)
                        + transition(time, waves["xdco.xfine1.cb"], first, second, supply))
         ratios["slew_ratio_fine1"].append(ramps / gap1)
-        ratios["slew_ratio_fine1_out"].append(transition(time, waves["xdco.p1a"], first, second, supply) / gap1)
+        ratios["slew_ratio_fine1_out"].append(transition(time, waves["p1a"], first, second, supply) / gap1)
         ratios["slew_ratio_fine2"].append(transition(time, waves["xdco.xfine2.mix"], first, second, supply) / gap2)
     return {name: float(np.mean(values)) for name, values in ratios.items()}
 
@@ -412,6 +548,8 @@ def main(argv=None):
     parser.add_argument("--plot", help="write the tuning curves to this PNG")
     parser.add_argument("--replot", metavar="FOLDER", help="only plot the tables of a finished run in FOLDER")
     parser.add_argument("--step", type=float, default=STEP * 1e12, help="maximum step of the transient in ps")
+    parser.add_argument("--margins", action="store_true",
+                        help="only the band ends and the code line margins in the lock bands of N = 4, 5 and 6")
     args = parser.parse_args(argv)
     if not (np.isfinite(args.step) and args.step > 0):
         parser.error(f"the step must be positive, not {args.step}")
@@ -421,6 +559,19 @@ def main(argv=None):
         return
 
     table, end_waves, end_cycles = band_ends(step)
+    if args.margins:
+        figures = {"t0_ps": table[0, 0] * 1e12}
+        for n, period in LOCK_PERIODS.items():
+            band = lock_band(table, period, first_band(period, spice.corner()))
+            codes = dither_codes(table[band], period)
+            figures[f"lock_band_n{n}"] = band
+            figures[f"lock_code_n{n}"] = codes[0]
+            figures.update(margin_figures(line_margins(band, codes, step), f"_n{n}"))
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        figures["cpu_s"] = usage.ru_utime + usage.ru_stime
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+        return
 
     # Only the band nearest 500 MHz is swept, because the fine stages see the same drive from cell 0's
     # mux in every band and that band is the operating point. The other bands take its shape.
@@ -435,6 +586,9 @@ def main(argv=None):
     figures["fine_step_ps"] = (periods[-1] - periods[0]) / (CODES - 1) * 1e12
     figures["sweep_band"] = target
     figures.update(slew_ratios(end_waves, end_cycles))
+
+    # code line margins in the swept band, with the codes of a loop locked at N = 5 there
+    figures.update(margin_figures(line_margins(target, dither_codes(table[target], LOCK_PERIODS[5]), step)))
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_s"] = usage.ru_utime + usage.ru_stime
     for name, value in figures.items():

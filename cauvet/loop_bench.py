@@ -59,6 +59,22 @@ BANDS = [f"c_{k}" for k in range(15)]
 FINE = [f"f1a_{k}" for k in range(8)] + [f"f1b_{k}" for k in range(8)] + [f"f2_{k}" for k in range(8)]
 TDC = [f"q_{k}" for k in range(32)] + ["sign"]
 SAVES = ["ref", "fb", "dith_clk", "vdda#branch"] + FINE + BANDS + TDC
+# the retimed lines at each fine stage with their complements inside it, and the nodes of the
+# stage's tri-state buffers, for the margin from a line change to the stage's next edge; the
+# retiming takes the logic's lines on capture's rise
+STAGE_LINES = {
+    "fine1": [f"xmacro.f1a_q_{k}" for k in range(7)] + [f"xmacro.xdco.xfine1.f1a_{k}_n" for k in range(7)]
+    + [f"xmacro.xdco.xfine1.f1b_{k}_n" for k in range(1, 8)],
+    "fine2": [f"xmacro.f2_q_{k}" for k in range(7)] + [f"xmacro.xdco.xfine2.f2_{k}_n" for k in range(7)],
+}
+STAGE_NODES = {
+    "fine1": ["xmacro.xdco.ca", "xmacro.xdco.xfine1.cb", "xmacro.p1a", "xmacro.p1b"],
+    "fine2": ["xmacro.p1a", "xmacro.p1b", "xmacro.xdco.xfine2.mix"],
+}
+RETIMED_INPUTS = [f"f1a_{k}" for k in range(7)] + [f"f2_{k}" for k in range(7)]
+CAPTURE = "xmacro.xretime.capture"
+TRANSISTOR_SAVES = (SAVES + ["clk_out", CAPTURE] + [line for lines in STAGE_LINES.values() for line in lines]
+                    + sorted({node for nodes in STAGE_NODES.values() for node in nodes}))
 
 
 def decode_fine(levels):
@@ -205,6 +221,8 @@ def loop_deck(band, fine, ref_on, ref_start, stop, gains, dco_fit=None):
     lines += spice.netlist_lines()
     lines += [
         f'.include "{ROOT / "spice/dco.spice"}"',
+        f'.include "{ROOT / "spice/retime_bit.spice"}"',
+        f'.include "{ROOT / "spice/code_retime.spice"}"',
         f'.include "{ROOT / "spice/cauvet_analog.spice"}"',
         f'.include "{spice.STDCELLS}"',
         "",
@@ -273,7 +291,7 @@ def loop_deck(band, fine, ref_on, ref_start, stop, gains, dco_fit=None):
             # restoring inverter is low
             ".nodeset v(xmacro.xdco.ca)=0 v(xmacro.xdco.xfine1.cb)=0 v(xmacro.xdco.xfine2.mix)=0",
         ]
-    saves = SAVES + (["clk_out"] if dco_fit is None else [])
+    saves = TRANSISTOR_SAVES if dco_fit is None else SAVES
     step = STEP if dco_fit is None else SETTLING_STEP
     lines += [
         "",
@@ -515,7 +533,7 @@ def analyse_settling(folder, plot=None, whole=False):
     run = "whole" if whole else "settling"
     setup = json.loads((folder / "loop.json").read_text())
     data = spice.read_wrdata(folder / ("" if whole else "settling") / f"loop_{run}.dat",
-                             SAVES + (["clk_out"] if whole else []))
+                             TRANSISTOR_SAVES if whole else SAVES)
     ref = rising_edges(data, "ref")
     fb = rising_edges(data, "fb")
     ref = ref[ref > setup[f"{run}_ref_start"] + 0.5 * T_REF]
@@ -546,6 +564,7 @@ def analyse_settling(folder, plot=None, whole=False):
         window = (cycles[-LOCK_CYCLES] - 0.5 * T_REF, cycles[-1] + 0.5 * T_REF)
         power = measure.average_power(data["time"], data["vdda#branch"], setup["vdd"], *window)
         print(f"whole_power_mw = {power * 1e3:.4f}")
+        line_margins(data, setup["vdd"], prefix)
     np.savetxt(folder / f"{run}_phase_error.txt", np.column_stack([cycles, errors, words]))
 
     if plot:
@@ -575,7 +594,7 @@ def analyse_settling(folder, plot=None, whole=False):
 def analyse_transistor(folder):
     """Count, correction and power of the short run on transistors, started near lock, in folder."""
     setup = json.loads((folder / "loop.json").read_text())
-    data = spice.read_wrdata(folder / "transistor" / "loop_transistor.dat", SAVES + ["clk_out"])
+    data = spice.read_wrdata(folder / "transistor" / "loop_transistor.dat", TRANSISTOR_SAVES)
     vdd = setup["vdd"]
     ref = rising_edges(data, "ref")
     fb = rising_edges(data, "fb")
@@ -642,8 +661,30 @@ def analyse_transistor(folder):
     print(f"transistor_phase_error_ps = {float(np.mean(errors[-4:])) * 1e12:.2f}")
     # macro, code drivers and the buffers of the TDC outputs and dith_clk, all on vdda
     print(f"power_mw = {power * 1e3:.4f}")
+    line_margins(data, vdd)
     np.savetxt(folder / "transistor_phase_error.txt", np.column_stack([cycles, errors]))
     return count_ok and sign_ok and agrees
+
+
+def line_margins(data, vdd, prefix=""):
+    """Print each fine stage's worst margin from a change of its retimed lines to its next edge, and
+    the retiming's setup and hold against the logic's line changes, after the bias has settled."""
+    print(f"# code lines in the lock band of N = {N}")
+    after = RELEASE + SETTLED
+    for stage in STAGE_LINES:
+        lines = {line: data[line] for line in STAGE_LINES[stage]}
+        nodes = {node: data[node] for node in STAGE_NODES[stage]}
+        margin, gap, count = measure.stage_margin(data["time"], lines, nodes, vdd, after=after)
+        print(f"{prefix}{stage}_line_changes = {count}")
+        if count:
+            print(f"{prefix}{stage}_line_margin_ps = {margin * 1e12:.1f}")
+            print(f"{prefix}{stage}_change_to_edge_ps = {gap * 1e12:.1f}")
+    inputs = {line: data[line] for line in RETIMED_INPUTS}
+    setup, hold, count = measure.capture_margins(data["time"], inputs, data[CAPTURE], vdd, after=after)
+    print(f"{prefix}capture_changes = {count}")
+    if count:
+        print(f"{prefix}capture_setup_ps = {setup * 1e12:.1f}")
+        print(f"{prefix}capture_hold_ps = {hold * 1e12:.1f}")
 
 
 def analyse(folder, plot=None):

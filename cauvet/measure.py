@@ -361,3 +361,119 @@ def code_response(errors, codes):
     if np.ptp(errors) <= 0:
         raise MeasureError("the errors do not change, so no response can be judged")
     return float(np.polyfit(errors, codes, 1)[0])
+
+
+def _unique_time(time, value):
+    """Drop repeated time points, which ngspice writes at breakpoints."""
+    time = _series("time", time, minimum=2)
+    value = _series("value", value, minimum=2)
+    if time.size != value.size:
+        raise MeasureError(f"time has {time.size} samples but value has {value.size}")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time runs backwards")
+    keep = np.append(True, np.diff(time) > 0)
+    return time[keep], value[keep]
+
+
+def transitions(time, value, supply):
+    """(start, middle, end) of every transition of a node, at 20, 50 and 80 % of the supply, in time order."""
+    time, value = _unique_time(time, value)
+    supply = _scalar("supply", supply)
+    found = []
+    for kind in ("rise", "fall"):
+        low = crossings(time, value, 0.2 * supply, kind)
+        middle = crossings(time, value, 0.5 * supply, kind)
+        high = crossings(time, value, 0.8 * supply, kind)
+        first, last = (low, high) if kind == "rise" else (high, low)
+        for t in middle:
+            before, after = first[first <= t], last[last >= t]
+            start = before[-1] if before.size else time[0]
+            end = after[0] if after.size else time[-1]
+            found.append((float(start), float(t), float(end)))
+    return sorted(found, key=lambda edge: edge[1])
+
+
+def line_changes(time, lines, supply, gap=250e-12):
+    """(begin, change, settled) of each change of a bank of lines: the first line leaving 10 % of its
+    swing, and the last line's 50 % and 90 % crossings. Crossings less than gap apart belong to one
+    change. lines maps each line's name to its waveform on time."""
+    if not lines:
+        raise MeasureError("no lines given")
+    supply = _scalar("supply", supply)
+    gap = _scalar("gap", gap)
+    moves = []
+    for name, value in lines.items():
+        line_time, value = _unique_time(time, value)
+        for kind in ("rise", "fall"):
+            levels = (0.1, 0.5, 0.9) if kind == "rise" else (0.9, 0.5, 0.1)
+            leave, middle, arrive = (crossings(line_time, value, share * supply, kind) for share in levels)
+            for t in middle:
+                before, after = leave[leave <= t], arrive[arrive >= t]
+                if not before.size or not after.size:
+                    raise MeasureError(f"{name} does not make a whole {kind} at {t:.6g} s")
+                moves.append((float(before[-1]), float(t), float(after[0])))
+    moves.sort(key=lambda move: move[1])
+    changes = []
+    for begin, middle, settled in moves:
+        if changes and middle - changes[-1][1] <= gap:
+            first, _, last = changes[-1]
+            changes[-1] = (min(first, begin), middle, max(last, settled))
+        else:
+            changes.append((begin, middle, settled))
+    return changes
+
+
+def change_margin(edges, begin, change, settled):
+    """Time from a change of the lines to the node's next edge (middle to middle), and the margin: the
+    smaller of the gap from the lines' settling to the next edge's start and the gap from the previous
+    edge's end to the lines' first move. A negative margin means that the change met an edge."""
+    if not begin <= change <= settled:
+        raise MeasureError(f"change times out of order: {begin:g}, {change:g}, {settled:g} s")
+    following = [edge for edge in edges if edge[1] > change]
+    previous = [edge for edge in edges if edge[1] <= change]
+    if not following or not previous:
+        raise MeasureError(f"no node edge on both sides of the change at {change:.6g} s")
+    start, middle, _ = following[0]
+    return middle - change, min(start - settled, begin - previous[-1][2])
+
+
+def stage_margin(time, lines, nodes, supply, after=None):
+    """Worst margin over the changes of one stage's lines after the time after, as (margin, time from
+    the change to the next edge, number of changes). A change is judged against every node of the
+    stage, and the margin is None when the lines did not change."""
+    if not nodes:
+        raise MeasureError("no stage nodes given")
+    changes = line_changes(time, lines, supply)
+    if after is not None:
+        changes = [change for change in changes if change[0] > _scalar("after", after)]
+    edges = [transitions(time, value, supply) for value in nodes.values()]
+    margins, gaps = [], []
+    for begin, change, settled in changes:
+        for node in edges:
+            gap, margin = change_margin(node, begin, change, settled)
+            gaps.append(gap)
+            margins.append(margin)
+    if not margins:
+        return None, None, 0
+    return float(min(margins)), float(min(gaps)), len(changes)
+
+
+def capture_margins(time, lines, clock, supply, after=None):
+    """Setup and hold of flops that take their data lines on clock's rise: the shortest time from a
+    change of the lines settling to the next rise (middle) and from the rise before it to the
+    change's first move, as (setup, hold, number of changes), or (None, None, 0) without changes."""
+    changes = line_changes(time, lines, supply)
+    if after is not None:
+        changes = [change for change in changes if change[0] > _scalar("after", after)]
+    clock_time, clock = _unique_time(time, clock)
+    rises = crossings(clock_time, clock, 0.5 * _scalar("supply", supply), "rise")
+    setups, holds = [], []
+    for begin, change, settled in changes:
+        following, previous = rises[rises > change], rises[rises <= change]
+        if not following.size or not previous.size:
+            raise MeasureError(f"no clock rise on both sides of the change at {change:.6g} s")
+        setups.append(following[0] - settled)
+        holds.append(begin - previous[-1])
+    if not changes:
+        return None, None, 0
+    return float(min(setups)), float(min(holds)), len(changes)

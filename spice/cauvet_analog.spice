@@ -8,10 +8,14 @@
 * bias_en stays high while en drops for band changes, so the bias does not restart
 xbias vdd vss bias_en vbn vbp bias
 xdco vdd vss en c_0 c_1 c_2 c_3 c_4 c_5 c_6 c_7 c_8 c_9 c_10 c_11 c_12 c_13 c_14
-+ f1a_0 f1a_1 f1a_2 f1a_3 f1a_4 f1a_5 f1a_6 f1a_7
-+ f1b_0 f1b_1 f1b_2 f1b_3 f1b_4 f1b_5 f1b_6 f1b_7
-+ f2_0 f2_1 f2_2 f2_3 f2_4 f2_5 f2_6 f2_7
-+ vbn vbp dco_out dco
++ f1a_q_0 f1a_q_1 f1a_q_2 f1a_q_3 f1a_q_4 f1a_q_5 f1a_q_6 vss
++ vdd f1a_q_0 f1a_q_1 f1a_q_2 f1a_q_3 f1a_q_4 f1a_q_5 f1a_q_6
++ f2_q_0 f2_q_1 f2_q_2 f2_q_3 f2_q_4 f2_q_5 f2_q_6 vss
++ vbn vbp dco_out p1a p1b dco
+* the logic's fine lines reach the dco through the retiming; f1a_7, f1b_0 to f1b_7 and f2_7
+* end here, because f1a_7 and f2_7 are always low, f1b_0 always high and f1b_k equals f1a_(k-1)
+xretime vdd vss p1a p1b f1a_0 f1a_1 f1a_2 f1a_3 f1a_4 f1a_5 f1a_6 f2_0 f2_1 f2_2 f2_3 f2_4 f2_5 f2_6
++ f1a_q_0 f1a_q_1 f1a_q_2 f1a_q_3 f1a_q_4 f1a_q_5 f1a_q_6 f2_q_0 f2_q_1 f2_q_2 f2_q_3 f2_q_4 f2_q_5 f2_q_6 code_retime
 xdivider vdd vss dco_out n_0 n_1 n_2 rst_n fb dith_clk divider
 xoutbuf vdd vss dco_out clk_out outbuf
 xpfd vdd vss ref fb clr up dn pfd

@@ -206,8 +206,8 @@ def test_slew_ratios_known_answer():
     time, ca_ramp = ramps(edges, 100e-12, 100e-12)
     waves = {"time": time, "xdco.ca": ca_ramp,
              "xdco.xfine1.cb": ramps([t + 50e-12 for t in edges], 100e-12, 100e-12)[1],
-             "xdco.p1a": ramps([t + 200e-12 for t in edges], 50e-12, 50e-12)[1],
-             "xdco.p1b": ramps([t + 210e-12 for t in edges], 50e-12, 50e-12)[1],
+             "p1a": ramps([t + 200e-12 for t in edges], 50e-12, 50e-12)[1],
+             "p1b": ramps([t + 210e-12 for t in edges], 50e-12, 50e-12)[1],
              "xdco.xfine2.mix": ramps([t + 300e-12 for t in edges], 30e-12, 30e-12)[1]}
     ratios = dco_bench.slew_ratios(waves, [(0.9e-9, 2.9e-9, "rise"), (1.9e-9, 3.9e-9, "fall")])
     assert ratios["slew_ratio_fine1"] == pytest.approx(60e-12 / 50e-12, rel=1e-6)
@@ -233,3 +233,107 @@ def test_duties_without_cycle_in_range():
     time, clk_out = waveform([1e-9, 2e-9, 3e-9])
     with pytest.raises(MeasureError, match="400 to 600 MHz"):
         dco_bench.duties([({"time": time, "clk_out": clk_out}, [(1e-9, 2e-9, "rise")])])
+
+
+# lock bands, dither codes and the retimed lines of the margin runs
+
+def ladder(first=1.1e-9, coarse=200e-12, span=1.3):
+    code0 = first + coarse * np.arange(16)
+    return np.column_stack([code0, code0 + span * coarse])
+
+
+@pytest.mark.parametrize("start", [3, 5, 4])
+def test_lock_band_from_either_side(start):
+    # 2.0 ns lies in band 4 (1.9 to 2.16 ns) at code 24, and band 3 (1.7 to 1.96 ns) is below it
+    assert dco_bench.lock_band(ladder(), 2.0e-9, start) == 4
+
+
+def test_lock_band_takes_the_neighbour_from_the_outer_quarter():
+    # bands 3 (1.7 to 2.02 ns) and 4 (1.9 to 2.22 ns) both hold 1.95 ns, at codes 49.2 and 9.8
+    table = ladder(span=1.6)
+    assert dco_bench.lock_band(table, 1.95e-9, 4) == 3
+    assert dco_bench.lock_band(table, 1.95e-9, 3) == 3
+    # 2.0 ns lies at code 19.7 of band 4, inside its middle half
+    assert dco_bench.lock_band(table, 2.0e-9, 3) == 4
+    assert dco_bench.lock_band(table, 2.0e-9, 4) == 4
+
+
+def test_lock_band_gap_or_out_of_range():
+    with pytest.raises(MeasureError, match="no band brackets"):
+        dco_bench.lock_band(ladder(span=0.5), 2.05e-9, 4)
+    with pytest.raises(MeasureError, match="no band brackets"):
+        dco_bench.lock_band(ladder(), 0.5e-9, 1)
+    with pytest.raises(MeasureError, match="no band brackets"):
+        dco_bench.lock_band(ladder(), 9e-9, 14)
+    # three tries, as the loop's preset makes them
+    with pytest.raises(MeasureError, match="no band brackets"):
+        dco_bench.lock_band(ladder(), 2.0e-9, 0)
+
+
+@pytest.mark.parametrize("table", [ladder()[:15], np.where(np.eye(16, 2, dtype=bool), np.nan, ladder()),
+                                   ladder()[:, ::-1]])
+def test_lock_band_garbled(table):
+    with pytest.raises(MeasureError, match="band table"):
+        dco_bench.lock_band(table, 2e-9, 4)
+
+
+def test_first_band_matches_preset_guess():
+    assert dco_bench.first_band(2e-9, "typ") == 4
+    assert dco_bench.first_band(2e-9, "slow") == 1
+    assert dco_bench.first_band(2e-9, "fast") == 9
+    assert dco_bench.first_band(0.1e-9, "typ") == 0
+    assert dco_bench.first_band(20e-9, "typ") == 15
+
+
+def test_dither_codes_known_answer():
+    # 2.0 ns lies 0.1/0.26 of the way from code 0 to code 63: code 24, group crossing 23 to 24
+    assert dco_bench.dither_codes([1.9e-9, 2.16e-9], 2.0e-9) == [24, 25, 24, 23, 24, 23]
+    # 2.1 ns gives code 48, whose own crossing is 47 to 48
+    assert dco_bench.dither_codes([1.9e-9, 2.16e-9], 2.1e-9) == [48, 49, 48, 47, 48, 47]
+
+
+def test_dither_codes_clipped_at_the_ends():
+    assert dco_bench.dither_codes([1.9e-9, 2.16e-9], 1.0e-9) == [0, 1, 0, 7, 8, 7]
+    assert dco_bench.dither_codes([1.9e-9, 2.16e-9], 3.0e-9) == [62, 63, 62, 55, 56, 55]
+
+
+@pytest.mark.parametrize("ends", [[2e-9], [2.1e-9, 2e-9], [2e-9, math.nan], np.ones(10) * 2e-9])
+def test_dither_codes_garbled(ends):
+    with pytest.raises(MeasureError):
+        dco_bench.dither_codes(ends, 2e-9)
+
+
+@pytest.mark.parametrize("code", range(64))
+def test_retimed_lines_carry_every_code(code):
+    levels = dco_bench.code_levels(code)
+    fixed = {"vss": 0, "vdd": 1}
+    retimed = {f"{line.replace('_', '_q_', 1)}": levels[line] for line in dco_bench.RETIMED_INPUTS}
+    seen = [fixed[line] if line in fixed else retimed[line] for line in dco_bench.RETIMED_DCO_LINES]
+    assert seen == [levels[line] for line in dco_bench.FINE_LINES]
+
+
+def test_capture_lead_known_answer_and_order():
+    rises = [1.0e-9, 3.0e-9, 5.0e-9]
+    assert dco_bench.capture_lead([0.7e-9, 2.8e-9], rises) == pytest.approx(0.2e-9)
+    assert dco_bench.capture_lead([2.8e-9, 0.7e-9], rises) == pytest.approx(0.2e-9)
+    assert dco_bench.capture_lead([2.8e-9, 0.7e-9], rises[::-1]) == pytest.approx(0.2e-9)
+
+
+@pytest.mark.parametrize("captures, rises, message", [
+    ([], [1e-9], "no finite"),
+    ([0.5e-9, math.nan], [1e-9], "no finite"),
+    ([2e-9], [1e-9], "no rise"),
+])
+def test_capture_lead_garbled(captures, rises, message):
+    with pytest.raises(MeasureError, match=message):
+        dco_bench.capture_lead(captures, rises)
+
+
+def test_margin_figures_names_and_units():
+    figures = {"fine1": (12e-12, 300e-12, 2), "fine2": (40e-12, 350e-12, 5), "capture_lead": 250e-12}
+    printed = dco_bench.margin_figures(figures, "_n6")
+    assert printed == pytest.approx({
+        "capture_lead_ps_n6": 250.0,
+        "fine1_line_margin_ps_n6": 12.0, "fine1_change_to_edge_ps_n6": 300.0, "fine1_line_changes_n6": 2,
+        "fine2_line_margin_ps_n6": 40.0, "fine2_change_to_edge_ps_n6": 350.0, "fine2_line_changes_n6": 5,
+    })

@@ -733,3 +733,194 @@ def test_code_response_with_drift_and_dither():
 def test_code_response_garbled(errors, codes, message):
     with pytest.raises(MeasureError, match=message):
         measure.code_response(errors, codes)
+
+
+# code line margins: lines that change between two edges of a stage node
+
+STEP_LINE = 1e-12
+
+
+def ramp_wave(moves, stop=6e-9, step=STEP_LINE, high=False):
+    """A waveform on a 1 ps grid that moves linearly between the rails over (start, length) pairs."""
+    time = np.arange(0.0, stop, step)
+    knots_t, knots_v, level = [0.0], [VDD if high else 0.0], high
+    for start, length in moves:
+        knots_t += [start, start + length]
+        knots_v += [VDD if level else 0.0, 0.0 if level else VDD]
+        level = not level
+    knots_t.append(stop)
+    knots_v.append(VDD if level else 0.0)
+    return time, np.interp(time, knots_t, knots_v)
+
+
+# a stage node with 100 ps edges at 1.0, 2.0, 3.0 and 4.0 ns (20-80 % from 1.020 to 1.080 ns and so on)
+NODE_MOVES = [(1.0e-9, 100e-12), (2.0e-9, 100e-12), (3.0e-9, 100e-12), (4.0e-9, 100e-12)]
+
+
+def test_transitions_known_edges():
+    time, node = ramp_wave(NODE_MOVES)
+    edges = measure.transitions(time, node, VDD)
+    assert len(edges) == 4
+    for (start, middle, end), (begin, _) in zip(edges, NODE_MOVES):
+        assert start == pytest.approx(begin + 20e-12, abs=1e-15)
+        assert middle == pytest.approx(begin + 50e-12, abs=1e-15)
+        assert end == pytest.approx(begin + 80e-12, abs=1e-15)
+
+
+def test_line_changes_groups_lines_of_one_change():
+    # two lines rise at 1.4 and 1.43 ns, one falls at 1.42 ns, all with 50 ps edges, then all move back at 2.6 ns
+    time, first = ramp_wave([(1.40e-9, 50e-12), (2.6e-9, 50e-12)])
+    _, second = ramp_wave([(1.43e-9, 50e-12), (2.6e-9, 50e-12)])
+    _, third = ramp_wave([(1.42e-9, 50e-12), (2.6e-9, 50e-12)], high=True)
+    changes = measure.line_changes(time, {"a": first, "b": second, "c": third}, VDD)
+    assert len(changes) == 2
+    begin, middle, settled = changes[0]
+    assert begin == pytest.approx(1.405e-9, abs=1e-15)
+    assert middle == pytest.approx(1.455e-9, abs=1e-15)
+    assert settled == pytest.approx(1.475e-9, abs=1e-15)
+
+
+def test_stage_margin_known_answer():
+    # lines settle at 1.475 ns, the next node edge starts at 2.020 ns, the last one ended at 1.080 ns
+    time, node = ramp_wave(NODE_MOVES)
+    _, line = ramp_wave([(1.43e-9, 50e-12)])
+    margin, gap, count = measure.stage_margin(time, {"line": line}, {"node": node}, VDD)
+    assert count == 1
+    assert margin == pytest.approx(min(2.020e-9 - 1.475e-9, 1.435e-9 - 1.080e-9), abs=1e-15)
+    assert gap == pytest.approx(2.050e-9 - 1.455e-9, abs=1e-15)
+
+
+def test_stage_margin_both_orders():
+    # the same change near the start of the quiet time and near its end, and lines and nodes listed in either order
+    time, node = ramp_wave(NODE_MOVES)
+    _, other = ramp_wave([(x + 10e-12, 100e-12) for x, _ in NODE_MOVES])
+    _, early = ramp_wave([(1.15e-9, 50e-12)])
+    _, late = ramp_wave([(1.90e-9, 50e-12)], high=True)
+    early_margin = measure.stage_margin(time, {"line": early}, {"a": node, "b": other}, VDD)
+    assert early_margin[0] == pytest.approx(1.155e-9 - 1.090e-9, abs=1e-15)
+    assert measure.stage_margin(time, {"line": early}, {"b": other, "a": node}, VDD) == early_margin
+    late_margin = measure.stage_margin(time, {"line": late}, {"b": other, "a": node}, VDD)
+    assert late_margin[0] == pytest.approx(2.020e-9 - 1.945e-9, abs=1e-15)
+    both = measure.stage_margin(time, {"x": early, "y": late}, {"a": node}, VDD)
+    reverse = measure.stage_margin(time, {"y": late, "x": early}, {"a": node}, VDD)
+    assert both == reverse
+    assert both[2] == 2
+
+
+def test_stage_margin_change_meeting_an_edge_is_negative():
+    time, node = ramp_wave(NODE_MOVES)
+    _, line = ramp_wave([(1.98e-9, 50e-12)])
+    margin, _, _ = measure.stage_margin(time, {"line": line}, {"node": node}, VDD)
+    assert margin == pytest.approx(2.020e-9 - 2.025e-9, abs=1e-15)
+    assert margin < 0
+
+
+def test_stage_margin_skips_changes_before_after():
+    time, node = ramp_wave(NODE_MOVES)
+    _, line = ramp_wave([(1.40e-9, 50e-12), (2.40e-9, 50e-12)])
+    margin, gap, count = measure.stage_margin(time, {"line": line}, {"node": node}, VDD, after=2.0e-9)
+    assert count == 1
+    assert margin == pytest.approx(2.405e-9 - 2.080e-9, abs=1e-15)
+    assert measure.stage_margin(time, {"line": line}, {"node": node}, VDD, after=5e-9) == (None, None, 0)
+
+
+def test_stage_margin_repeated_time_points():
+    time, node = ramp_wave(NODE_MOVES)
+    _, line = ramp_wave([(1.43e-9, 50e-12)])
+    index = np.insert(np.arange(time.size), 2000, 2000)
+    assert measure.stage_margin(time[index], {"line": line[index]}, {"node": node[index]}, VDD) == \
+        measure.stage_margin(time, {"line": line}, {"node": node}, VDD)
+
+
+@pytest.mark.parametrize("change, message", [
+    ("nan", "non-finite"),
+    ("backwards", "backwards"),
+    ("short", "samples"),
+    ("no lines", "no lines"),
+    ("no nodes", "no stage nodes"),
+    ("half move", "whole"),
+    ("lonely change", "both sides"),
+])
+def test_stage_margin_garbled(change, message):
+    time, node = ramp_wave(NODE_MOVES)
+    _, line = ramp_wave([(1.43e-9, 50e-12)])
+    lines, nodes = {"line": line}, {"node": node}
+    if change == "nan":
+        line = line.copy()
+        line[1500] = np.nan
+        lines = {"line": line}
+    elif change == "backwards":
+        time = time.copy()
+        time[3000] = time[10]
+    elif change == "short":
+        lines = {"line": line[:-5]}
+    elif change == "no lines":
+        lines = {}
+    elif change == "no nodes":
+        nodes = {}
+    elif change == "half move":
+        # the line leaves 10 % and passes 50 % but stops short of 90 %
+        line = np.interp(time, [0, 1.43e-9, 1.46e-9, 6e-9], [0, 0, 0.7 * VDD, 0.7 * VDD])
+        lines = {"line": line}
+    elif change == "lonely change":
+        _, line = ramp_wave([(0.5e-9, 50e-12)])
+        lines = {"line": line}
+    with pytest.raises(MeasureError, match=message):
+        measure.stage_margin(time, lines, nodes, VDD)
+
+
+# setup and hold of the retiming's capture against the logic's line changes
+
+def test_capture_margins_known_answer():
+    # capture rises at 1, 2, 3 and 4 ns (middle at +50 ps); the line moves from 1.43 ns and settles at 1.475 ns
+    time, clock = ramp_wave([(t, 100e-12) for t in (1e-9, 1.5e-9, 2e-9, 2.5e-9, 3e-9, 3.5e-9, 4e-9)])
+    _, line = ramp_wave([(1.43e-9, 50e-12)])
+    setup, hold, count = measure.capture_margins(time, {"line": line}, clock, VDD)
+    assert count == 1
+    assert setup == pytest.approx(2.050e-9 - 1.475e-9, abs=1e-15)
+    assert hold == pytest.approx(1.435e-9 - 1.050e-9, abs=1e-15)
+
+
+def test_capture_margins_both_orders_and_after():
+    time, clock = ramp_wave([(t, 100e-12) for t in (1e-9, 1.5e-9, 2e-9, 2.5e-9, 3e-9, 3.5e-9, 4e-9)])
+    _, early = ramp_wave([(1.43e-9, 50e-12)])
+    _, late = ramp_wave([(2.90e-9, 50e-12)], high=True)
+    both = measure.capture_margins(time, {"a": early, "b": late}, clock, VDD)
+    assert both == measure.capture_margins(time, {"b": late, "a": early}, clock, VDD)
+    assert both[2] == 2
+    # the late change settles 20 ps after its 50 % point, 125 ps before the rise at 3.05 ns
+    assert both[0] == pytest.approx(3.050e-9 - 2.945e-9, abs=1e-15)
+    assert measure.capture_margins(time, {"a": early, "b": late}, clock, VDD, after=2e-9)[2] == 1
+    assert measure.capture_margins(time, {"a": early}, clock, VDD, after=5e-9) == (None, None, 0)
+
+
+def test_capture_margins_change_on_the_clock_is_negative():
+    time, clock = ramp_wave([(t, 100e-12) for t in (1e-9, 1.5e-9, 2e-9, 2.5e-9, 3e-9)])
+    # the line's middle at 2.045 ns lies before the rise's at 2.05 ns, and it settles at 2.065 ns
+    _, line = ramp_wave([(2.02e-9, 50e-12)])
+    setup, _, _ = measure.capture_margins(time, {"line": line}, clock, VDD)
+    assert setup == pytest.approx(2.050e-9 - 2.065e-9, abs=1e-15)
+
+
+@pytest.mark.parametrize("change, message", [
+    ("no rise before", "both sides"),
+    ("nan clock", "non-finite"),
+    ("short clock", "samples"),
+    ("no lines", "no lines"),
+])
+def test_capture_margins_garbled(change, message):
+    time, clock = ramp_wave([(t, 100e-12) for t in (1e-9, 1.5e-9, 2e-9, 2.5e-9, 3e-9)])
+    _, line = ramp_wave([(1.43e-9, 50e-12)])
+    lines = {"line": line}
+    if change == "no rise before":
+        _, line = ramp_wave([(0.5e-9, 50e-12)])
+        lines = {"line": line}
+    elif change == "nan clock":
+        clock = clock.copy()
+        clock[2500] = np.nan
+    elif change == "short clock":
+        clock = clock[:-3]
+    elif change == "no lines":
+        lines = {}
+    with pytest.raises(MeasureError, match=message):
+        measure.capture_margins(time, lines, clock, VDD)

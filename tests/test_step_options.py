@@ -57,7 +57,7 @@ class Stopped(Exception):
 def control_lines(monkeypatch, *args):
     seen = []
 
-    def capture(name, sources, control, probes):
+    def capture(name, sources, control, probes, retime=False):
         seen.append(control)
         raise Stopped
 
@@ -78,15 +78,16 @@ def test_dco_half_step(monkeypatch):
 def test_dco_sweep_passes_its_step(monkeypatch):
     steps = []
 
-    def run(self, name, probes, step=dco_bench.STEP):
-        steps.append(step)
+    def run(self, name, probes, step=dco_bench.STEP, retime=False):
+        steps.append((step, retime))
         raise Stopped
 
     monkeypatch.setattr(dco_bench.Control, "run", run)
-    for call in (lambda: dco_bench.sweep(4, 5e-12), lambda: dco_bench.band_ends(5e-12), lambda: dco_bench.sweep(4)):
+    for call in (lambda: dco_bench.sweep(4, 5e-12), lambda: dco_bench.band_ends(5e-12), lambda: dco_bench.sweep(4),
+                 lambda: dco_bench.line_margins(4, [24, 25], 5e-12), lambda: dco_bench.line_margins(4, [24, 25])):
         with pytest.raises(Stopped):
             call()
-    assert steps == [5e-12, 5e-12, 10e-12]
+    assert steps == [(5e-12, False), (5e-12, False), (10e-12, False), (5e-12, True), (10e-12, True)]
 
 
 @pytest.mark.parametrize("step", ["0", "-5", "nan", "five"])

@@ -13,10 +13,10 @@ about 1.32 t_c} 520 -1240 0 0 0.2 0.2 {}
 T {w=2u: trims the span} 510 -1090 0 0 0.2 0.2 {}
 T {w=1.5u: trims the span} 510 -950 0 0 0.2 0.2 {}
 T {code complements, one inverter per bit (vector instances, 8 wide)} 860 -1240 0 0 0.2 0.2 {}
-T {static, minimum size} 1110 -1090 0 0 0.2 0.2 {}
-T {static, minimum size} 1110 -950 0 0 0.2 0.2 {}
-T {static, minimum size} 1710 -1090 0 0 0.2 0.2 {}
-T {static, minimum size} 1710 -950 0 0 0.2 0.2 {}
+T {w=1.2u: the retimed line's complement follows it within about 40 ps at slow} 1110 -1090 0 0 0.2 0.2 {}
+T {w=0.6u: half the pmos} 1110 -950 0 0 0.2 0.2 {}
+T {w=1.2u: the retimed line's complement follows it within about 40 ps at slow} 1710 -1090 0 0 0.2 0.2 {}
+T {w=0.6u: half the pmos} 1710 -950 0 0 0.2 0.2 {}
 T {interpolator a, f1a_k moves buffer k from ca to cb (vector instances, 8 wide)} 160 -600 0 0 0.2 0.2 {}
 T {interpolator b, f1b_k moves buffer k from ca to cb (vector instances, 8 wide)} 1460 -600 0 0 0.2 0.2 {}
 T {10 um x 0.2 fF/um, ca_fast from
@@ -144,10 +144,10 @@ C {lab_pin.sym} 420 -1050 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} 420 -970 0 1 {name=l12 lab=vss}
 C {lab_pin.sym} 420 -1080 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} 420 -940 0 1 {name=l14 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -1080 0 0 {name=Mpa[0..7] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -940 0 0 {name=Mna[0..7] l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -1080 0 0 {name=Mpb[0..7] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -940 0 0 {name=Mnb[0..7] l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -1080 0 0 {name=Mpa[0..7] l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -940 0 0 {name=Mna[0..7] l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -1080 0 0 {name=Mpb[0..7] l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -940 0 0 {name=Mnb[0..7] l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -1080 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 1020 -940 0 1 {name=l16 lab=vss}
 C {lab_pin.sym} 1020 -1130 0 1 {name=l17 lab=vdd}

@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {code complements, one inverter per bit (vector instances, 8 wide)} -160 -500 0 0 0.2 0.2 {}
-T {static, minimum size} 110 -390 0 0 0.2 0.2 {}
-T {static, minimum size} 110 -250 0 0 0.2 0.2 {}
+T {w=1.2u: the retimed line's complement follows it within about 40 ps at slow} 110 -390 0 0 0.2 0.2 {}
+T {w=0.6u: half the pmos} 110 -250 0 0 0.2 0.2 {}
 T {8 um x 0.2 fF/um,
 to both buffers} 440 -280 0 0 0.2 0.2 {}
 T {interpolator, f2_k moves buffer k from p1a to p1b (vector instances, 8 wide); its buffers are starved, so each enabled one
@@ -82,8 +82,8 @@ C {ipin.sym} -600 -120 0 0 {name=p15 lab=vbn}
 C {ipin.sym} -600 -100 0 0 {name=p16 lab=vbp}
 C {opin.sym} -600 -160 0 0 {name=p13 lab=ring}
 C {opin.sym} -600 -140 0 0 {name=p14 lab=dco_out}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -380 0 0 {name=Mp[0..7] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -240 0 0 {name=Mn[0..7] l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -380 0 0 {name=Mp[0..7] l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -240 0 0 {name=Mn[0..7] l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -380 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 20 -240 0 1 {name=l2 lab=vss}
 C {lab_pin.sym} 20 -440 0 1 {name=l3 lab=vdd}

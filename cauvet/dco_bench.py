@@ -435,9 +435,10 @@ def line_margins(band, codes, step=STEP):
         figures[stage] = stage_margin(waves["time"], lines, nodes, supply, after=marks["first change"])
         if figures[stage][2] == 0:
             raise MeasureError(f"the codes {codes} moved no line of {stage} in band {band}")
+    # the ring stops after the last rise of dco_out, so the captures before it are judged
     captures = crossings(waves["time"], waves[CAPTURE], supply / 2, "rise")
-    figures["capture_lead"] = capture_lead(captures[captures > marks["first change"]],
-                                           crossings(waves["time"], waves["dco_out"], supply / 2, "rise"))
+    rises = crossings(waves["time"], waves["dco_out"], supply / 2, "rise")
+    figures["capture_lead"] = capture_lead(captures[(captures > marks["first change"]) & (captures < rises[-1])], rises)
     return figures
 
 

@@ -174,6 +174,48 @@ dith_clk cycle after they change. ``doc/img/lock_transient.png`` is the typ run 
 sign-off run of commit 5496d0c, drawn by ``python -m cauvet.loop_bench --analyse`` with
 ``--plot`` from its run folder (schematic, behavioural DCO and dividers).
 
+Code line margins
+-----------------
+
+The transistor decks save the retimed fine lines with their complements inside each stage,
+the nodes of each stage's tri-state buffers and the retiming's capture phase
+(:doc:`code_retime`). After the bias has settled (from 20 ns) the bench judges every change
+of the ten-cycle run's lines, and ``make loop-whole`` those of its 46 cycles with the prefix
+``whole_``. A change of a stage's lines runs from the first line leaving 10 % of its swing to
+the last one passing 90 %, and the stage's edges run from 20 % to 80 % of the supply on its
+nodes (ca, cb, p1a and p1b for fine1, and p1a, p1b and fine2's mixing node for fine2). The
+margin is the smaller of the time from the lines' settling to the start of the next edge
+and the time from the end of the previous edge to the lines' first move, over every node of
+the stage. A negative margin is a change that met an edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``fine1_line_margin_ps``, ``fine2_line_margin_ps``
+     - worst margin over the changes of the run
+   * - ``fine1_change_to_edge_ps``, ``fine2_change_to_edge_ps``
+     - shortest time from the last line's 50 % crossing to the middle of the stage's next
+       edge
+   * - ``fine1_line_changes``, ``fine2_line_changes``
+     - changes judged; the margin is printed only when there is one
+   * - ``capture_setup_ps``, ``capture_hold_ps``
+     - shortest time from a change of the logic's lines at the macro's ports (90 %) to the
+       next rise of capture, and from the rise before it to the change's first move (10 %)
+
+``SIGNOFF_CORNER=typ SIGNOFF_DIR=/tmp/cl3-runs/loop_typ nice -n 5 build/venv/bin/python -m
+cauvet.loop_bench`` on commit c7f34a9 (schematic, with the retiming) locked in band 5 near
+code 16.5. Its ten-cycle run judged 14 changes of fine1's lines and 15 of fine2's, with
+worst margins of 37.5 and 99.1 ps, and the capture saw the logic's lines settle at least
+1,594.1 ps before its rise and move at least 348.5 ps after it. The other figures were:
+settling drift 3.32 ps, worst error 11.67 ps, mean word 0.031 and ``loop.phase_error_ps``
++1.09 ps; ten-cycle slope -0.1270 codes a TDC step, equal to the replay, with the right
+count and sign; preset error 0.270 code; ``loop.power_mw`` 1.78, of which the retiming's
+clocks are part; ``loop.locked`` 1. It took 1,947 CPU s and 24 minutes of wall time with
+other runs loading the machine (a load of 7 to 9 on its 8 cores). The loop with the
+retiming was not run at slow or fast.
+
 Results
 -------
 

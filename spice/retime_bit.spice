@@ -21,7 +21,7 @@ xmiddle_n middle_n middle vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1
 
 * output latch, open while release is high; its opening times the line
 xout_gate_n gate release middle_n vss sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1 $ opens first, one inverter after p1b; wider loads the tap
-xout_gate_p gate release_n middle_n vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1 $ on p1b in fine1, where it passes the high level as early as the nmos passes the low
+xout_gate_p gate release_n middle_n vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1 $ passes the high level of a falling line
 xout_p q gate vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 m=1 $ a fine1 line carries about 25 fF; wider was no faster
 xout_n q gate vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
 

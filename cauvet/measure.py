@@ -437,15 +437,26 @@ def change_margin(edges, begin, change, settled):
     return middle - change, min(start - settled, begin - previous[-1][2])
 
 
+def _after(time, lines, after):
+    """The lines' samples after the time after, so that the lines' settling at the start of a run,
+    which may not make a whole move, is not judged."""
+    if after is None:
+        return time, lines
+    time = np.asarray(time, dtype=float)
+    keep = time > _scalar("after", after)
+    if np.count_nonzero(keep) < 2:
+        raise MeasureError(f"fewer than two samples after {after:g} s")
+    return time[keep], {name: np.asarray(value)[keep] if np.size(value) == time.size else value
+                        for name, value in lines.items()}
+
+
 def stage_margin(time, lines, nodes, supply, after=None):
     """Worst margin over the changes of one stage's lines after the time after, as (margin, time from
     the change to the next edge, number of changes). A change is judged against every node of the
     stage, and the margin is None when the lines did not change."""
     if not nodes:
         raise MeasureError("no stage nodes given")
-    changes = line_changes(time, lines, supply)
-    if after is not None:
-        changes = [change for change in changes if change[0] > _scalar("after", after)]
+    changes = line_changes(*_after(time, lines, after), supply)
     edges = [transitions(time, value, supply) for value in nodes.values()]
     margins, gaps = [], []
     for begin, change, settled in changes:
@@ -462,9 +473,7 @@ def capture_margins(time, lines, clock, supply, after=None):
     """Setup and hold of flops that take their data lines on clock's rise: the shortest time from a
     change of the lines settling to the next rise (middle) and from the rise before it to the
     change's first move, as (setup, hold, number of changes), or (None, None, 0) without changes."""
-    changes = line_changes(time, lines, supply)
-    if after is not None:
-        changes = [change for change in changes if change[0] > _scalar("after", after)]
+    changes = line_changes(*_after(time, lines, after), supply)
     clock_time, clock = _unique_time(time, clock)
     rises = crossings(clock_time, clock, 0.5 * _scalar("supply", supply), "rise")
     setups, holds = [], []

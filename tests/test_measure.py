@@ -924,3 +924,15 @@ def test_capture_margins_garbled(change, message):
         lines = {}
     with pytest.raises(MeasureError, match=message):
         measure.capture_margins(time, lines, clock, VDD)
+
+
+def test_stage_margin_ignores_a_half_move_before_after():
+    # the lines start from a level that the run's start leaves half way, then change once at 2.4 ns
+    time, node = ramp_wave(NODE_MOVES)
+    _, line = ramp_wave([(2.40e-9, 50e-12)])
+    line = np.where(time < 0.9e-9, 0.5 * VDD, line)
+    with pytest.raises(MeasureError, match="whole"):
+        measure.stage_margin(time, {"line": line}, {"node": node}, VDD)
+    margin, _, count = measure.stage_margin(time, {"line": line}, {"node": node}, VDD, after=2.0e-9)
+    assert count == 1
+    assert margin == pytest.approx(2.405e-9 - 2.080e-9, abs=1e-15)

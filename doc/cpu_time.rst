@@ -221,3 +221,20 @@ OPEN (11 of 25 spec items passed, every other one pending) in a clean clone with
 HOME in 30.9 minutes of wall time and 238 minutes of user time on 8 cores. Its loop
 figures equal those of 5496d0c, in 2,100, 1,628 and 2,502 CPU s at typ, slow and fast, and
 its dco runs took 497 to 562 CPU s each.
+
+The code retiming (:doc:`code_retime`, commit 2f02b73, schematic) adds 206 devices to each
+transistor deck of the loop bench, and its clocks switch every period.
+``SIGNOFF_CORNER=typ SIGNOFF_DIR=/tmp/cl3-runs/loopc_typ nice -n 5 build/venv/bin/python -m
+cauvet.loop_bench`` took 2,147 CPU s and 27.5 minutes of wall time with a load of 7 to 9 on
+the 8 cores, against 2,100 s at typ in the sign-off run of commit 020db74. Its runs took, by
+the elapsed times in the ngspice logs, 297 s (first quiet run), 29 s and 628 s (settling
+chain) and 293 s and 757 s (transistor chain), against 192, 616, 214 and 496 s on commit
+9e4b6d6 with a load of 3 to 5. The loop bench was not timed with the retiming at slow or
+fast.
+
+The dco bench, which now carries the retiming block in every deck and runs one more deck
+for the code line margins, took 609 CPU s at typ on commit 7e2500c and 602 and 552 s at slow
+and fast on commit 2f02b73 (no mismatch, with a load of about 9), against 364, 386 and 346 s on commit 72dc90d. Its
+``--margins`` mode (band ends and three margin decks, not in the sign-off run) took 372,
+427 and 331 CPU s at typ, slow and fast at a 10 ps step, and 776 s at slow and 488 s at
+fast at 5 ps. No sign-off run has been made with the retiming.

@@ -53,6 +53,126 @@ Figures
      - 20-80 % transition time of p1a, fine1's mixing node, over the ramp spacing, printed
        only
 
+Code line margins
+-----------------
+
+Every deck carries the retiming block (:doc:`code_retime`), because it loads p1a and p1b.
+Runs (a) and (b) drive the dco's lines directly and leave the block's outputs unused. One
+more run, in the swept band, drives the logic's lines into the block and its outputs into
+the dco, as in the macro. The logic's lines change at the falling edge of dco_out that
+follows a rise, since in the loop they change a fixed delay after the rise, with the codes
+that a loop locked at 2.000 ns visits: the nearest code, its upper neighbour and the
+nearest crossing of eight codes, which moves fine1's lines.
+
+A change of a stage's lines runs from the first line (retimed line or its complement inside
+the stage) leaving 10 % of its swing to the last one passing 90 %. The stage's edges run
+from 20 % to 80 % of the supply on the nodes of its tri-state buffers: ca, cb, p1a and p1b
+for fine1, and p1a, p1b and the mixing node for fine2. The margin of a change is the smaller
+of the time from the lines' settling to the start of the next edge and the time from the
+end of the previous edge to the lines' first move, over every node of the stage. A negative
+margin is a change that met an edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``fine1_line_margin_ps``, ``fine2_line_margin_ps``
+     - worst margin over the changes of the run
+   * - ``fine1_change_to_edge_ps``, ``fine2_change_to_edge_ps``
+     - shortest time from the last line's 50 % crossing to the middle of the stage's next
+       edge
+   * - ``fine1_line_changes``, ``fine2_line_changes``
+     - changes judged; the margin is printed only when there is one
+   * - ``capture_lead_ps``
+     - shortest time from a rise of the block's capture to the next rise of dco_out
+
+``python -m cauvet.dco_bench --margins`` runs only run (a) and this run in the lock bands of
+N = 4, 5 and 6, the bands whose codes 0 and 63 bracket 2.5, 2.0 and 1.667 ns, chosen as the
+loop's preset chooses them (its first guess, at most three moves, then the neighbour if the
+period lies in the band's outer quarter and nearer the neighbour's middle). It prints
+``lock_band_nN``, ``lock_code_nN`` and the figures above with the suffix ``_nN``. No row
+judges these figures.
+
+The margins below come from ``SIGNOFF_CORNER=C nice -n 5 build/venv/bin/python -m
+cauvet.dco_bench --margins`` at each corner (schematic, no mismatch, 10 ps maximum step),
+slow and fast on commit 7e2500c and typ on commit 2f02b73, whose circuits are the same.
+Every margin is positive, and the smallest, fine1's in band 0 at slow, is the band whose
+next edge comes soonest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - N
+     - Band, code
+     - fine1 margin
+     - fine2 margin
+     - capture_lead_ps
+   * - typ
+     - 4
+     - 7, 45
+     - 56.0 ps
+     - 120.7 ps
+     - 2,239.2
+   * - typ
+     - 5
+     - 5, 18
+     - 51.5 ps
+     - 120.8 ps
+     - 1,724.6
+   * - typ
+     - 6
+     - 3, 28
+     - 54.2 ps
+     - 120.6 ps
+     - 1,402.9
+   * - slow
+     - 4
+     - 4, 11
+     - 67.7 ps
+     - 163.7 ps
+     - 2,107.9
+   * - slow
+     - 5
+     - 2, 15
+     - 76.4 ps
+     - 177.1 ps
+     - 1,612.4
+   * - slow
+     - 6
+     - 0, 52
+     - 19.7 ps
+     - 169.7 ps
+     - 1,256.9
+   * - fast
+     - 4
+     - 12, 38
+     - 36.0 ps
+     - 88.2 ps
+     - 2,314.7
+   * - fast
+     - 5
+     - 9, 13
+     - 34.0 ps
+     - 88.1 ps
+     - 1,822.5
+   * - fast
+     - 6
+     - 6, 38
+     - 36.4 ps
+     - 88.3 ps
+     - 1,481.7
+
+The same runs gave t0_ps 952.6, 1,352.8 and 689.5 at typ, slow and fast: band 0 at code 0
+runs at 739.2 MHz at slow. They took 372, 427 and 331 CPU s with other runs loading the
+machine. At slow, halving the step to 5 ps (commit 2f02b73) moved fine1's margins by at most
+0.2 ps, and fine2's by 12 ps at N = 5, where the 5 ps run's lock code was one higher, less
+than a tenth of the margin. At fast the 5 ps run moved fine1's margins by at most 0.6 ps
+and fine2's from 88.1 and 88.3 to 96.3 and 96.5 ps at N = 5 and 6, whose lock codes it found
+two and one higher, just under a tenth of the margin. The typ corner was not rerun at half
+the step.
+
 Full scope, not in the product
 ------------------------------
 

@@ -341,9 +341,13 @@ once more with the model.
      - The full-scope dco bench of commit ab00d3e printed the margins for the lock
        bands of N = 4, 5 and 6 and found changes that meet fine1 and fine2 edges
        (:doc:`failures/code-line-timing`). Two retimings with kit flops clocked from
-       the ring cleared every lock band but band 0 at slow (fine1 -111.0 ps) and were
-       kept out of the product (:doc:`failures/code-line-attempt-2`); the row stays in
-       the pending list as ``code-line-timing``.
+       the ring missed band 0 at slow (fine1 -111.0 ps) and were kept out of the
+       product (:doc:`failures/code-line-attempt-2`). The third takes the word as p1b
+       rises and releases it as p1b falls (:doc:`code_retime`); ``--margins`` gives
+       fine1 at least 19.7 ps and fine2 at least 88.1 ps in the lock bands at typ, slow
+       and fast without mismatch, and the loop bench prints its own margins
+       (:doc:`failures/code-line-attempt-3`). The runs with mismatch and the loop at
+       slow and fast stand in the pending list as ``code-line-timing``.
    * - DR-26
      - The divider's "counts right at 900 MHz" at three corners came from a deck fixed
        to typ, run by no target, released at one safe phase and clocked from a kit

@@ -7,6 +7,7 @@ Cauvet
    blocks
    blocks_corners
    dco_bench
+   code_retime
    loop_bench
    model
    step_study

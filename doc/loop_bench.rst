@@ -204,17 +204,19 @@ the stage. A negative margin is a change that met an edge.
      - shortest time from a change of the logic's lines at the macro's ports (90 %) to the
        next rise of capture, and from the rise before it to the change's first move (10 %)
 
-``SIGNOFF_CORNER=typ SIGNOFF_DIR=/tmp/cl3-runs/loop_typ nice -n 5 build/venv/bin/python -m
-cauvet.loop_bench`` on commit c7f34a9 (schematic, with the retiming) locked in band 5 near
-code 16.5. Its ten-cycle run judged 14 changes of fine1's lines and 15 of fine2's, with
-worst margins of 37.5 and 99.1 ps, and the capture saw the logic's lines settle at least
-1,594.1 ps before its rise and move at least 348.5 ps after it. The other figures were:
-settling drift 3.32 ps, worst error 11.67 ps, mean word 0.031 and ``loop.phase_error_ps``
-+1.09 ps; ten-cycle slope -0.1270 codes a TDC step, equal to the replay, with the right
-count and sign; preset error 0.270 code; ``loop.power_mw`` 1.78, of which the retiming's
-clocks are part; ``loop.locked`` 1. It took 1,947 CPU s and 24 minutes of wall time with
-other runs loading the machine (a load of 7 to 9 on its 8 cores). The loop with the
-retiming was not run at slow or fast.
+``SIGNOFF_CORNER=typ SIGNOFF_DIR=/tmp/cl3-runs/loopc_typ nice -n 5 build/venv/bin/python -m
+cauvet.loop_bench`` on commit 2f02b73 (schematic, with the retiming) locked in band 5 near
+code 20.4. Its ten-cycle run held fine1's lines still and judged 11 changes of fine2's,
+with a worst margin of 119.0 ps, and the capture saw the logic's lines settle at least
+1,652.5 ps before its rise and move at least 299.9 ps after it. The other figures were:
+settling drift 2.86 ps, worst error 6.43 ps, mean word 0.000 and ``loop.phase_error_ps``
+-0.52 ps; ten-cycle slope -0.1361 codes a TDC step, equal to the replay, with the right
+count and sign; preset error -0.154 code; ``loop.power_mw`` 1.71, which now includes the
+retiming's clocks; ``loop.locked`` 1. It took 2,147 CPU s and 27.5 minutes of wall time
+with other runs loading the machine (a load of 7 to 9 on its 8 cores). An earlier run on
+commit c7f34a9, whose output gates took their pmos release from p1b, locked near code
+16.5, judged 14 fine1 and 15 fine2 changes with worst margins of 37.5 and 99.1 ps, and took
+1,947 CPU s. The loop with the retiming was not run at slow or fast.
 
 Results
 -------

@@ -9,7 +9,7 @@
 * It trips high, so tap_n rises early in p1b's slow fall. Only the tap loads p1b: output gates
 * driven from p1b itself landed falling lines about 45 ps sooner at slow, but their channels
 * loaded p1b by the code and moved it against p1a at every fine1 step (a step ratio of 2.57 at typ).
-xtap_p tap_n p1b vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 m=1 $ twenty times the nmos: trips near 0.7 vdd
+xtap_p tap_n p1b vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 m=1 $ twenty times the nmos, so it trips well above mid-supply
 xtap_n tap_n p1b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 $ minimum, tap_n's fall only takes the next word
 
 * the same load on p1a, so that fine2's inputs stay equally loaded
@@ -18,7 +18,8 @@ xbalance_n tap_balance p1a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 $ as the
 
 * release of fine1's pmos and capture phases, one to three inverters after tap_n
 * capture rises as p1b rises and takes the next word; capture_n rises as p1b falls and releases
-* fine2's lines, whose quiet time begins later than fine1's
+* fine2's lines, whose quiet time begins later than fine1's. capture follows tap_n's slow fall
+* through three inverters, so a middle latch opens only after its output gate has closed.
 xtap tap tap_n vdd vss sg13g2_inv_2
 xcapture_n capture_n tap vdd vss sg13g2_inv_2
 xcapture capture capture_n vdd vss sg13g2_inv_2

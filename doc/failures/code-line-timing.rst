@@ -11,8 +11,10 @@ mixing node at slow for N = 6 (band 0, -132 ps). This is the case of DR-25 and D
 a time after dith_clk cannot keep clear of edges whose place in the cycle moves with the
 band and the corner.
 
-The fix is in the loop logic, not in the bench: each stage's lines must change from an
-edge of the ring chosen so that they land while that stage carries no edge, sized for band
-0 at slow. Two retimings with kit flops clocked from the ring were built and kept out of
-the product (:doc:`code-line-attempt-1`, :doc:`code-line-attempt-2`). Until the fix lands
-the changes that meet an edge stand in the pending list.
+The fix is a retiming from the ring: each stage's lines change from an edge of the ring
+chosen so that they land while that stage carries no edge, sized for band 0 at slow. Two
+retimings with kit flops clocked from the ring were built and kept out of the product
+(:doc:`code-line-attempt-1`, :doc:`code-line-attempt-2`). The third, in the product, takes the
+logic's word as p1b rises and releases it to both stages as p1b falls
+(:doc:`code-line-attempt-3`, :doc:`../code_retime`), and every margin in the lock bands of
+N = 4, 5 and 6 is positive at typ, slow and fast without mismatch.

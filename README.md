@@ -92,9 +92,14 @@ third attempt, in the product, drives fine1's banks from starved muxes in coarse
 the span cell and starves fine2 again. It gives 0.945 ns at typ and 744 MHz at slow and
 holds every met dco row at three corners (dco bench on commit 72dc90d, schematic), and
 `make loop` locks at typ, but T0 and both slew windows are still missed
-(`doc/failures/dco-t0-attempt-3.rst`). Kit
-flops that retime the fine lines from the ring cleared every lock band but band 0 at slow
-(fine1 -111.0 ps in the dco bench's margin runs on commit c9f9e91, schematic) and about doubled the loop bench's CPU time (`doc/failures/code-line-attempt-2.rst`). A
+(`doc/failures/dco-t0-attempt-3.rst`). The fine
+lines reach the DCO through a retiming that takes the logic's word as p1b rises and releases
+it as p1b falls: every margin from a line change to the stage's next edge is positive in the
+lock bands of N = 4, 5 and 6 at typ, slow and fast (fine1 at least 19.7 ps, in band 0 at
+slow, and fine2 at least 88.1 ps in the dco bench's margin runs on commits 7e2500c and
+2f02b73, schematic, no mismatch), band 0 at code 0 runs at 0.953 ns at typ and 739.2 MHz at
+slow with its load, and `make loop` locks at typ (`doc/code_retime.rst`, `doc/failures/code-line-attempt-3.rst`); two retimings with kit
+flops missed band 0 at slow (`doc/failures/code-line-attempt-2.rst`). A
 dco bench that sweeps the whole scope of the fine rows took about 37 CPU minutes a run,
 which the sign-off cannot afford (`doc/failures/dco-scope-cpu-time.rst`). The TDC's zero
 bin is 50 ps wide at slow and absent at fast and at two of the range crossings

@@ -50,11 +50,11 @@ xbrst rst_n rst_pad vdd vss sg13g2_buf_2
 xdiv vdd_div vss dco_out n_0 n_1 n_2 rst_n fb dith_clk divider
 
 * fb into the pfd with ref low, dith_clk into the logic's input buffer, with the macro's wires
-cw_fb fb vss 3f
+cw_fb fb vss 6f
 xpfd vdd vss vss fb vss up dn pfd
-cup up vss 2f
-cdn dn vss 2f
-cw_dith dith_clk vss 5f
+cup up vss 4f
+cdn dn vss 4f
+cw_dith dith_clk vss 10f
 xbdith dith_load dith_clk vdd vss sg13g2_buf_2
 
 .save v(dco_out) v(rst_n) v(fb) v(dith_clk) i(vdiv)

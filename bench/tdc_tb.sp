@@ -29,15 +29,15 @@ vfb fb_source 0 pulse(0 {supply} {2n+first} 50p 50p {high} {period+step})
 rfb fb_source fb_pad 500
 xbfb fb fb_pad vdd vss sg13g2_buf_2
 cref ref vss 3f
-cfb fb vss 3f
+cfb fb vss 6f
 
 * clr holds the pfd while the supply settles
 vclr clr_source 0 pwl(0 {supply} 0.4n {supply} 0.45n 0)
 rclr clr_source clr 1k
 
 xpfd vdd vss ref fb clr up dn pfd
-cup up vss 2f
-cdn dn vss 2f
+cup up vss 4f
+cdn dn vss 4f
 xtdc vdd vss up dn q_0 q_1 q_2 q_3 q_4 q_5 q_6 q_7 q_8 q_9 q_10 q_11 q_12 q_13 q_14 q_15
 + q_16 q_17 q_18 q_19 q_20 q_21 q_22 q_23 q_24 q_25 q_26 q_27 q_28 q_29 q_30 q_31 sign tdc
 

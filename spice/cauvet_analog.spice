@@ -17,7 +17,7 @@ xoutbuf vdd vss dco_out clk_out outbuf
 xpfd vdd vss ref fb clr up dn pfd
 xtdc vdd vss up dn q_0 q_1 q_2 q_3 q_4 q_5 q_6 q_7 q_8 q_9 q_10 q_11 q_12 q_13 q_14 q_15 q_16 q_17 q_18 q_19 q_20 q_21 q_22 q_23 q_24 q_25 q_26 q_27 q_28 q_29 q_30 q_31 sign tdc
 
-* wire loads between blocks, 0.2 fF/um on the dco side and 0.1 fF/um elsewhere
+* wire loads between blocks, 0.2 fF/um
 * bias to the dco's edge, 40 um; the rail along fine1 is in dco.spice
 cw_vbn vbn vss 8f
 * bias to the dco's edge, 40 um
@@ -25,11 +25,11 @@ cw_vbp vbp vss 8f
 * dco clock driver to divider and outbuf, 40 um
 cw_dco_out dco_out vss 8f
 * divider to pfd, 30 um
-cw_fb fb vss 3f
+cw_fb fb vss 6f
 * pfd to tdc, 20 um
-cw_up up vss 2f
+cw_up up vss 4f
 * pfd to tdc, 20 um
-cw_dn dn vss 2f
+cw_dn dn vss 4f
 * divider to the logic's port, 50 um
-cw_dith dith_clk vss 5f
+cw_dith dith_clk vss 10f
 .ends cauvet_analog

@@ -16,11 +16,12 @@ edge} 1000 86 0 0 0.16 0.16 {}
 T {as M6, clock at the bottom keeps q_stack
 charged} 1000 186 0 0 0.16 0.16 {}
 T {wire loads} -100 520 0 0 0.2 0.2 {}
-T {y: 3 um x 0.1 fF/um} 120 660 0 0 0.16 0.16 {}
-T {y_stack: 1 um x 0.1
-fF/um} 320 660 0 0 0.16 0.16 {}
-T {q_stack: 1 um x 0.1
-fF/um} 520 660 0 0 0.16 0.16 {}
+T {y: 3 um x 0.2 fF/um,
+to the output stage} 120 660 0 0 0.16 0.16 {}
+T {y_stack: 1 um x 0.2
+fF/um, shared diffusion} 320 660 0 0 0.16 0.16 {}
+T {q_stack: 1 um x 0.2
+fF/um, shared diffusion} 520 660 0 0 0.16 0.16 {}
 N 980 -80 1200 -80 {}
 N 980 300 1200 300 {}
 N 20 0 80 0 {}
@@ -87,12 +88,12 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 900 200 0 0 {name=M7 l=0.13u w=0.5u ng=1 m=1 mode
 C {lab_pin.sym} 240 50 0 1 {name=l6 lab=y}
 C {lab_pin.sym} 880 200 0 0 {name=l7 lab=ck}
 C {lab_pin.sym} 920 150 0 1 {name=l8 lab=q_stack}
-C {capa.sym} 100 620 0 0 {name=C1 m=1 value=0.3f}
+C {capa.sym} 100 620 0 0 {name=C1 m=1 value=0.6f}
 C {lab_pin.sym} 100 590 0 1 {name=l9 lab=y}
 C {lab_pin.sym} 100 650 0 1 {name=l10 lab=vss}
-C {capa.sym} 300 620 0 0 {name=C2 m=1 value=0.1f}
+C {capa.sym} 300 620 0 0 {name=C2 m=1 value=0.2f}
 C {lab_pin.sym} 300 590 0 1 {name=l11 lab=y_stack}
 C {lab_pin.sym} 300 650 0 1 {name=l12 lab=vss}
-C {capa.sym} 500 620 0 0 {name=C3 m=1 value=0.1f}
+C {capa.sym} 500 620 0 0 {name=C3 m=1 value=0.2f}
 C {lab_pin.sym} 500 590 0 1 {name=l13 lab=q_stack}
 C {lab_pin.sym} 500 650 0 1 {name=l14 lab=vss}

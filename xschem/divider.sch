@@ -61,33 +61,60 @@ T {half the pmos} 5040 60 0 0 0.2 0.2 {}
 T {drives the logic input buffer} 5440 -60 0 0 0.2 0.2 {}
 T {half the pmos} 5440 60 0 0 0.2 0.2 {}
 T {wire loads} 5800 -570 0 0 0.2 0.2 {}
-T {clk_b: 5 um x 0.1 fF/um} 5830 -460 0 0 0.2 0.2 {}
-T {ck: 60 um x 0.1 fF/um} 6230 -460 0 0 0.2 0.2 {}
-T {rst: 60 um x 0.1 fF/um} 6630 -460 0 0 0.2 0.2 {}
-T {div4: 30 um x 0.1 fF/um} 7030 -460 0 0 0.2 0.2 {}
-T {div45: 30 um x 0.1 fF/um} 5830 -310 0 0 0.2 0.2 {}
-T {div4_stack: 1 um x 0.1 fF/um} 6230 -310 0 0 0.2 0.2 {}
-T {x2: 3 um x 0.1 fF/um} 6630 -310 0 0 0.2 0.2 {}
-T {x2_pull: 1 um x 0.1 fF/um} 7030 -310 0 0 0.2 0.2 {}
-T {x2_series: 1 um x 0.1 fF/um} 5830 -160 0 0 0.2 0.2 {}
-T {x2_stack: 1 um x 0.1 fF/um} 6230 -160 0 0 0.2 0.2 {}
-T {x1: 3 um x 0.1 fF/um} 6630 -160 0 0 0.2 0.2 {}
-T {x1_pull: 1 um x 0.1 fF/um} 7030 -160 0 0 0.2 0.2 {}
-T {x1_series: 1 um x 0.1 fF/um} 5830 -10 0 0 0.2 0.2 {}
-T {x1_stack_a: 1 um x 0.1 fF/um} 6230 -10 0 0 0.2 0.2 {}
-T {x1_stack_b: 1 um x 0.1 fF/um} 6630 -10 0 0 0.2 0.2 {}
-T {x0: 3 um x 0.1 fF/um} 7030 -10 0 0 0.2 0.2 {}
-T {x0_pull: 1 um x 0.1 fF/um} 5830 140 0 0 0.2 0.2 {}
-T {x0_series: 1 um x 0.1 fF/um} 6230 140 0 0 0.2 0.2 {}
-T {x0_stack: 1 um x 0.1 fF/um} 6630 140 0 0 0.2 0.2 {}
-T {xt: 3 um x 0.1 fF/um} 7030 140 0 0 0.2 0.2 {}
-T {xt_pull: 1 um x 0.1 fF/um} 5830 290 0 0 0.2 0.2 {}
-T {s2: 20 um x 0.1 fF/um} 6230 290 0 0 0.2 0.2 {}
-T {s1_n: 25 um x 0.1 fF/um} 6630 290 0 0 0.2 0.2 {}
-T {s0_n: 15 um x 0.1 fF/um} 7030 290 0 0 0.2 0.2 {}
-T {toggle: 8 um x 0.1 fF/um} 5830 440 0 0 0.2 0.2 {}
-T {s2_n: 20 um x 0.1 fF/um} 6230 440 0 0 0.2 0.2 {}
-T {s0: 10 um x 0.1 fF/um} 6630 440 0 0 0.2 0.2 {}
+T {clk_b: 5 um x 0.2 fF/um,
+input inverter to M3 and M4} 5830 -460 0 0 0.2 0.2 {}
+T {ck: 60 um x 0.2 fF/um,
+13 clock gates across the divider} 6230 -460 0 0 0.2 0.2 {}
+T {rst: 60 um x 0.2 fF/um,
+four reset pull-downs} 6630 -460 0 0 0.2 0.2 {}
+T {div4: 30 um x 0.2 fF/um,
+decode to bit 1 master} 7030 -460 0 0 0.2 0.2 {}
+T {div45: 30 um x 0.2 fF/um,
+decode to bit 0 master} 5830 -310 0 0 0.2 0.2 {}
+T {div4_stack: 1 um x 0.2 fF/um,
+shared diffusion} 6230 -310 0 0 0.2 0.2 {}
+T {x2: 3 um x 0.2 fF/um,
+master to its flop} 6630 -310 0 0 0.2 0.2 {}
+T {x2_pull: 1 um x 0.2 fF/um,
+shared diffusion} 7030 -310 0 0 0.2 0.2 {}
+T {x2_series: 1 um x 0.2 fF/um,
+shared diffusion} 5830 -160 0 0 0.2 0.2 {}
+T {x2_stack: 1 um x 0.2 fF/um,
+shared diffusion} 6230 -160 0 0 0.2 0.2 {}
+T {x1: 3 um x 0.2 fF/um,
+master to its flop} 6630 -160 0 0 0.2 0.2 {}
+T {x1_pull: 1 um x 0.2 fF/um,
+shared diffusion} 7030 -160 0 0 0.2 0.2 {}
+T {x1_series: 1 um x 0.2 fF/um,
+shared diffusion} 5830 -10 0 0 0.2 0.2 {}
+T {x1_stack_a: 1 um x 0.2 fF/um,
+shared diffusion} 6230 -10 0 0 0.2 0.2 {}
+T {x1_stack_b: 1 um x 0.2 fF/um,
+shared diffusion} 6630 -10 0 0 0.2 0.2 {}
+T {x0: 3 um x 0.2 fF/um,
+master to its flop} 7030 -10 0 0 0.2 0.2 {}
+T {x0_pull: 1 um x 0.2 fF/um,
+shared diffusion} 5830 140 0 0 0.2 0.2 {}
+T {x0_series: 1 um x 0.2 fF/um,
+shared diffusion} 6230 140 0 0 0.2 0.2 {}
+T {x0_stack: 1 um x 0.2 fF/um,
+shared diffusion} 6630 140 0 0 0.2 0.2 {}
+T {xt: 3 um x 0.2 fF/um,
+master to its flop} 7030 140 0 0 0.2 0.2 {}
+T {xt_pull: 1 um x 0.2 fF/um,
+shared diffusion} 5830 290 0 0 0.2 0.2 {}
+T {s2: 20 um x 0.2 fF/um, bit 1
+master, s2_n and fb drivers} 6230 290 0 0 0.2 0.2 {}
+T {s1_n: 25 um x 0.2 fF/um,
+all three masters} 6630 290 0 0 0.2 0.2 {}
+T {s0_n: 15 um x 0.2 fF/um,
+bit 2 master and s0 driver} 7030 290 0 0 0.2 0.2 {}
+T {toggle: 8 um x 0.2 fF/um, its
+master and the dith_clk driver} 5830 440 0 0 0.2 0.2 {}
+T {s2_n: 20 um x 0.2 fF/um,
+bit 2 and bit 0 masters} 6230 440 0 0 0.2 0.2 {}
+T {s0: 10 um x 0.2 fF/um,
+bit 1 master} 6630 440 0 0 0.2 0.2 {}
 N 2540 860 2600 860 {}
 N 2540 880 2600 880 {}
 N 2500 900 2600 900 {bus=true}
@@ -345,84 +372,84 @@ C {lab_pin.sym} 5380 70 0 0 {name=l205 lab=toggle}
 C {lab_pin.sym} 5420 70 0 0 {name=l206 lab=vss}
 C {lab_pin.sym} 5420 40 0 0 {name=l207 lab=dith_clk}
 C {lab_pin.sym} 5420 100 0 0 {name=l208 lab=vss}
-C {capa.sym} 5800 -450 0 0 {name=C1 m=1 value=0.5f}
+C {capa.sym} 5800 -450 0 0 {name=C1 m=1 value=1f}
 C {lab_pin.sym} 5800 -480 0 0 {name=l209 lab=clk_b}
 C {lab_pin.sym} 5800 -420 0 0 {name=l210 lab=vss}
-C {capa.sym} 6200 -450 0 0 {name=C2 m=1 value=6.0f}
+C {capa.sym} 6200 -450 0 0 {name=C2 m=1 value=12f}
 C {lab_pin.sym} 6200 -480 0 0 {name=l211 lab=ck}
 C {lab_pin.sym} 6200 -420 0 0 {name=l212 lab=vss}
-C {capa.sym} 6600 -450 0 0 {name=C3 m=1 value=6.0f}
+C {capa.sym} 6600 -450 0 0 {name=C3 m=1 value=12f}
 C {lab_pin.sym} 6600 -480 0 0 {name=l213 lab=rst}
 C {lab_pin.sym} 6600 -420 0 0 {name=l214 lab=vss}
-C {capa.sym} 7000 -450 0 0 {name=C4 m=1 value=3.0f}
+C {capa.sym} 7000 -450 0 0 {name=C4 m=1 value=6f}
 C {lab_pin.sym} 7000 -480 0 0 {name=l215 lab=div4}
 C {lab_pin.sym} 7000 -420 0 0 {name=l216 lab=vss}
-C {capa.sym} 5800 -300 0 0 {name=C5 m=1 value=3.0f}
+C {capa.sym} 5800 -300 0 0 {name=C5 m=1 value=6f}
 C {lab_pin.sym} 5800 -330 0 0 {name=l217 lab=div45}
 C {lab_pin.sym} 5800 -270 0 0 {name=l218 lab=vss}
-C {capa.sym} 6200 -300 0 0 {name=C6 m=1 value=0.1f}
+C {capa.sym} 6200 -300 0 0 {name=C6 m=1 value=0.2f}
 C {lab_pin.sym} 6200 -330 0 0 {name=l219 lab=div4_stack}
 C {lab_pin.sym} 6200 -270 0 0 {name=l220 lab=vss}
-C {capa.sym} 6600 -300 0 0 {name=C7 m=1 value=0.3f}
+C {capa.sym} 6600 -300 0 0 {name=C7 m=1 value=0.6f}
 C {lab_pin.sym} 6600 -330 0 0 {name=l221 lab=x2}
 C {lab_pin.sym} 6600 -270 0 0 {name=l222 lab=vss}
-C {capa.sym} 7000 -300 0 0 {name=C8 m=1 value=0.1f}
+C {capa.sym} 7000 -300 0 0 {name=C8 m=1 value=0.2f}
 C {lab_pin.sym} 7000 -330 0 0 {name=l223 lab=x2_pull}
 C {lab_pin.sym} 7000 -270 0 0 {name=l224 lab=vss}
-C {capa.sym} 5800 -150 0 0 {name=C9 m=1 value=0.1f}
+C {capa.sym} 5800 -150 0 0 {name=C9 m=1 value=0.2f}
 C {lab_pin.sym} 5800 -180 0 0 {name=l225 lab=x2_series}
 C {lab_pin.sym} 5800 -120 0 0 {name=l226 lab=vss}
-C {capa.sym} 6200 -150 0 0 {name=C10 m=1 value=0.1f}
+C {capa.sym} 6200 -150 0 0 {name=C10 m=1 value=0.2f}
 C {lab_pin.sym} 6200 -180 0 0 {name=l227 lab=x2_stack}
 C {lab_pin.sym} 6200 -120 0 0 {name=l228 lab=vss}
-C {capa.sym} 6600 -150 0 0 {name=C11 m=1 value=0.3f}
+C {capa.sym} 6600 -150 0 0 {name=C11 m=1 value=0.6f}
 C {lab_pin.sym} 6600 -180 0 0 {name=l229 lab=x1}
 C {lab_pin.sym} 6600 -120 0 0 {name=l230 lab=vss}
-C {capa.sym} 7000 -150 0 0 {name=C12 m=1 value=0.1f}
+C {capa.sym} 7000 -150 0 0 {name=C12 m=1 value=0.2f}
 C {lab_pin.sym} 7000 -180 0 0 {name=l231 lab=x1_pull}
 C {lab_pin.sym} 7000 -120 0 0 {name=l232 lab=vss}
-C {capa.sym} 5800 0 0 0 {name=C13 m=1 value=0.1f}
+C {capa.sym} 5800 0 0 0 {name=C13 m=1 value=0.2f}
 C {lab_pin.sym} 5800 -30 0 0 {name=l233 lab=x1_series}
 C {lab_pin.sym} 5800 30 0 0 {name=l234 lab=vss}
-C {capa.sym} 6200 0 0 0 {name=C14 m=1 value=0.1f}
+C {capa.sym} 6200 0 0 0 {name=C14 m=1 value=0.2f}
 C {lab_pin.sym} 6200 -30 0 0 {name=l235 lab=x1_stack_a}
 C {lab_pin.sym} 6200 30 0 0 {name=l236 lab=vss}
-C {capa.sym} 6600 0 0 0 {name=C15 m=1 value=0.1f}
+C {capa.sym} 6600 0 0 0 {name=C15 m=1 value=0.2f}
 C {lab_pin.sym} 6600 -30 0 0 {name=l237 lab=x1_stack_b}
 C {lab_pin.sym} 6600 30 0 0 {name=l238 lab=vss}
-C {capa.sym} 7000 0 0 0 {name=C16 m=1 value=0.3f}
+C {capa.sym} 7000 0 0 0 {name=C16 m=1 value=0.6f}
 C {lab_pin.sym} 7000 -30 0 0 {name=l239 lab=x0}
 C {lab_pin.sym} 7000 30 0 0 {name=l240 lab=vss}
-C {capa.sym} 5800 150 0 0 {name=C17 m=1 value=0.1f}
+C {capa.sym} 5800 150 0 0 {name=C17 m=1 value=0.2f}
 C {lab_pin.sym} 5800 120 0 0 {name=l241 lab=x0_pull}
 C {lab_pin.sym} 5800 180 0 0 {name=l242 lab=vss}
-C {capa.sym} 6200 150 0 0 {name=C18 m=1 value=0.1f}
+C {capa.sym} 6200 150 0 0 {name=C18 m=1 value=0.2f}
 C {lab_pin.sym} 6200 120 0 0 {name=l243 lab=x0_series}
 C {lab_pin.sym} 6200 180 0 0 {name=l244 lab=vss}
-C {capa.sym} 6600 150 0 0 {name=C19 m=1 value=0.1f}
+C {capa.sym} 6600 150 0 0 {name=C19 m=1 value=0.2f}
 C {lab_pin.sym} 6600 120 0 0 {name=l245 lab=x0_stack}
 C {lab_pin.sym} 6600 180 0 0 {name=l246 lab=vss}
-C {capa.sym} 7000 150 0 0 {name=C20 m=1 value=0.3f}
+C {capa.sym} 7000 150 0 0 {name=C20 m=1 value=0.6f}
 C {lab_pin.sym} 7000 120 0 0 {name=l247 lab=xt}
 C {lab_pin.sym} 7000 180 0 0 {name=l248 lab=vss}
-C {capa.sym} 5800 300 0 0 {name=C21 m=1 value=0.1f}
+C {capa.sym} 5800 300 0 0 {name=C21 m=1 value=0.2f}
 C {lab_pin.sym} 5800 270 0 0 {name=l249 lab=xt_pull}
 C {lab_pin.sym} 5800 330 0 0 {name=l250 lab=vss}
-C {capa.sym} 6200 300 0 0 {name=C22 m=1 value=2.0f}
+C {capa.sym} 6200 300 0 0 {name=C22 m=1 value=4f}
 C {lab_pin.sym} 6200 270 0 0 {name=l251 lab=s2}
 C {lab_pin.sym} 6200 330 0 0 {name=l252 lab=vss}
-C {capa.sym} 6600 300 0 0 {name=C23 m=1 value=2.5f}
+C {capa.sym} 6600 300 0 0 {name=C23 m=1 value=5f}
 C {lab_pin.sym} 6600 270 0 0 {name=l253 lab=s1_n}
 C {lab_pin.sym} 6600 330 0 0 {name=l254 lab=vss}
-C {capa.sym} 7000 300 0 0 {name=C24 m=1 value=1.5f}
+C {capa.sym} 7000 300 0 0 {name=C24 m=1 value=3f}
 C {lab_pin.sym} 7000 270 0 0 {name=l255 lab=s0_n}
 C {lab_pin.sym} 7000 330 0 0 {name=l256 lab=vss}
-C {capa.sym} 5800 450 0 0 {name=C25 m=1 value=0.8f}
+C {capa.sym} 5800 450 0 0 {name=C25 m=1 value=1.6f}
 C {lab_pin.sym} 5800 420 0 0 {name=l257 lab=toggle}
 C {lab_pin.sym} 5800 480 0 0 {name=l258 lab=vss}
-C {capa.sym} 6200 450 0 0 {name=C26 m=1 value=2.0f}
+C {capa.sym} 6200 450 0 0 {name=C26 m=1 value=4f}
 C {lab_pin.sym} 6200 420 0 0 {name=l259 lab=s2_n}
 C {lab_pin.sym} 6200 480 0 0 {name=l260 lab=vss}
-C {capa.sym} 6600 450 0 0 {name=C27 m=1 value=1.0f}
+C {capa.sym} 6600 450 0 0 {name=C27 m=1 value=2f}
 C {lab_pin.sym} 6600 420 0 0 {name=l261 lab=s0}
 C {lab_pin.sym} 6600 480 0 0 {name=l262 lab=vss}

@@ -14,14 +14,21 @@ T {w=0.3u: clr is static} 3100 286 0 0 0.16 0.16 {}
 T {w=0.6u: drives rst into both flip-flops} 2500 -14 0 0 0.16 0.16 {}
 T {w=0.6u: drives rst into both flip-flops} 2500 186 0 0 0.16 0.16 {}
 T {wire loads} 500 480 0 0 0.2 0.2 {}
-T {12 um x 0.1 fF/um,
+T {12 um x 0.2 fF/um,
 to both flip-flops} 620 636 0 0 0.16 0.16 {}
-T {3 um x 0.1 fF/um} 820 636 0 0 0.16 0.16 {}
-T {0.5 um x 0.1 fF/um} 1020 636 0 0 0.16 0.16 {}
-T {2 um x 0.1 fF/um} 1220 636 0 0 0.16 0.16 {}
-T {2 um x 0.1 fF/um} 1420 636 0 0 0.16 0.16 {}
-T {3 um x 0.1 fF/um} 1620 636 0 0 0.16 0.16 {}
-T {0.5 um x 0.1 fF/um} 1820 636 0 0 0.16 0.16 {}
+T {3 um x 0.2 fF/um,
+nand to the delay} 820 636 0 0 0.16 0.16 {}
+T {0.5 um x 0.2 fF/um,
+shared diffusion} 1020 636 0 0 0.16 0.16 {}
+T {2 um x 0.2 fF/um,
+delay stage to stage} 1220 636 0 0 0.16 0.16 {}
+T {2 um x 0.2 fF/um,
+delay to the rst gate} 1420 636 0 0 0.16 0.16 {}
+T {3 um x 0.2 fF/um,
+clr inverter to the
+rst gate} 1620 636 0 0 0.16 0.16 {}
+T {0.5 um x 0.2 fF/um,
+shared diffusion} 1820 636 0 0 0.16 0.16 {}
 N 3080 -80 3300 -80 {}
 N 3080 400 3300 400 {}
 N -200 -20 -100 -20 {}
@@ -166,24 +173,24 @@ C {lab_pin.sym} 2580 0 0 0 {name=l16 lab=clr_b}
 C {lab_pin.sym} 2380 300 0 0 {name=l17 lab=clr_b}
 C {lab_pin.sym} 2860 100 0 1 {name=l18 lab=rst}
 C {lab_pin.sym} 2420 250 0 1 {name=l19 lab=rst_mid}
-C {capa.sym} 600 580 0 0 {name=C1 m=1 value=1.2f}
+C {capa.sym} 600 580 0 0 {name=C1 m=1 value=2.4f}
 C {lab_pin.sym} 600 550 0 1 {name=l20 lab=rst}
 C {lab_pin.sym} 600 610 0 1 {name=l21 lab=vss}
-C {capa.sym} 800 580 0 0 {name=C2 m=1 value=0.3f}
+C {capa.sym} 800 580 0 0 {name=C2 m=1 value=0.6f}
 C {lab_pin.sym} 800 550 0 1 {name=l22 lab=both_b}
 C {lab_pin.sym} 800 610 0 1 {name=l23 lab=vss}
-C {capa.sym} 1000 580 0 0 {name=C3 m=1 value=0.05f}
+C {capa.sym} 1000 580 0 0 {name=C3 m=1 value=0.1f}
 C {lab_pin.sym} 1000 550 0 1 {name=l24 lab=both_b_mid}
 C {lab_pin.sym} 1000 610 0 1 {name=l25 lab=vss}
-C {capa.sym} 1200 580 0 0 {name=C4 m=1 value=0.2f}
+C {capa.sym} 1200 580 0 0 {name=C4 m=1 value=0.4f}
 C {lab_pin.sym} 1200 550 0 1 {name=l26 lab=delay_1}
 C {lab_pin.sym} 1200 610 0 1 {name=l27 lab=vss}
-C {capa.sym} 1400 580 0 0 {name=C5 m=1 value=0.2f}
+C {capa.sym} 1400 580 0 0 {name=C5 m=1 value=0.4f}
 C {lab_pin.sym} 1400 550 0 1 {name=l28 lab=delay_2}
 C {lab_pin.sym} 1400 610 0 1 {name=l29 lab=vss}
-C {capa.sym} 1600 580 0 0 {name=C6 m=1 value=0.3f}
+C {capa.sym} 1600 580 0 0 {name=C6 m=1 value=0.6f}
 C {lab_pin.sym} 1600 550 0 1 {name=l30 lab=clr_b}
 C {lab_pin.sym} 1600 610 0 1 {name=l31 lab=vss}
-C {capa.sym} 1800 580 0 0 {name=C7 m=1 value=0.05f}
+C {capa.sym} 1800 580 0 0 {name=C7 m=1 value=0.1f}
 C {lab_pin.sym} 1800 550 0 1 {name=l32 lab=rst_mid}
 C {lab_pin.sym} 1800 610 0 1 {name=l33 lab=vss}

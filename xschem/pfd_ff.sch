@@ -20,10 +20,14 @@ between edges} 1100 -14 0 0 0.16 0.16 {}
 T {w=0.15u l=0.5u: weak keeper, holds y low while
 up is held} 1100 186 0 0 0.16 0.16 {}
 T {wire loads} -100 380 0 0 0.2 0.2 {}
-T {0.5 um x 0.1 fF/um} 120 520 0 0 0.16 0.16 {}
-T {3 um x 0.1 fF/um} 280 520 0 0 0.16 0.16 {}
-T {3 um x 0.1 fF/um} 440 520 0 0 0.16 0.16 {}
-T {0.5 um x 0.1 fF/um} 600 520 0 0 0.16 0.16 {}
+T {0.5 um x 0.2 fF/um,
+shared diffusion} 120 520 0 0 0.16 0.16 {}
+T {3 um x 0.2 fF/um,
+to y's two gates} 280 520 0 0 0.16 0.16 {}
+T {3 um x 0.2 fF/um,
+to q's inverter} 440 520 0 0 0.16 0.16 {}
+T {0.5 um x 0.2 fF/um,
+shared diffusion} 600 520 0 0 0.16 0.16 {}
 N 1480 -80 1600 -80 {}
 N 1480 300 1600 300 {}
 N 20 0 80 0 {}
@@ -119,15 +123,15 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=MP5 l=0.5u w=0.15u ng=1 m=1 mode
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=MN5 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 0 0 0 {name=l7 lab=q}
 C {lab_pin.sym} 980 200 0 0 {name=l8 lab=q}
-C {capa.sym} 100 480 0 0 {name=C1 m=1 value=0.05f}
+C {capa.sym} 100 480 0 0 {name=C1 m=1 value=0.1f}
 C {lab_pin.sym} 100 450 0 1 {name=l9 lab=s1}
 C {lab_pin.sym} 100 510 0 1 {name=l10 lab=vss}
-C {capa.sym} 260 480 0 0 {name=C2 m=1 value=0.3f}
+C {capa.sym} 260 480 0 0 {name=C2 m=1 value=0.6f}
 C {lab_pin.sym} 260 450 0 1 {name=l11 lab=x}
 C {lab_pin.sym} 260 510 0 1 {name=l12 lab=vss}
-C {capa.sym} 420 480 0 0 {name=C3 m=1 value=0.3f}
+C {capa.sym} 420 480 0 0 {name=C3 m=1 value=0.6f}
 C {lab_pin.sym} 420 450 0 1 {name=l13 lab=y}
 C {lab_pin.sym} 420 510 0 1 {name=l14 lab=vss}
-C {capa.sym} 580 480 0 0 {name=C4 m=1 value=0.05f}
+C {capa.sym} 580 480 0 0 {name=C4 m=1 value=0.1f}
 C {lab_pin.sym} 580 450 0 1 {name=l15 lab=s2}
 C {lab_pin.sym} 580 510 0 1 {name=l16 lab=vss}

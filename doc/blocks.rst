@@ -3,11 +3,11 @@ Blocks
 
 Cauvet's analog macro ``cauvet_analog`` contains the blocks below. Leaf blocks are xschem
 schematics on sg13_lv devices with the reason for each size beside the device and an
-estimated wire load on every internal net. Nets of the DCO side (coarse, fine1, fine2,
-bias, outbuf and the wires between them) carry their length times 0.2 fF/um, and the
-interpolators' mixing nodes and the buffers' drain straps on them 0.3 fF/um. The PFD, TDC
-and divider still carry 0.1 fF/um. The sheets are drawn and edited in xschem. ``spice/dco.spice`` and ``spice/cauvet_analog.spice``
-wire the leaves by hand, with the wire loads between blocks.
+estimated wire load on every internal net: its length times 0.2 fF/um, and 0.3 fF/um for
+the interpolators' mixing nodes, the buffers' drain straps and the TDC's stage-to-stage
+nets inside their dense banks. The sheets are drawn and edited in xschem.
+``spice/dco.spice`` and ``spice/cauvet_analog.spice`` wire the leaves by hand, with the
+wire loads between blocks at 0.2 fF/um.
 
 .. list-table::
    :header-rows: 1
@@ -102,6 +102,19 @@ sampled inverted. The small devices of a skewed stage reset the chain slowly, ab
 at typ for 33 stages, well inside the 10 ns reference period. The stop path's first
 inverter is sized to delay the sampler clocks so that the zero bin is about one step wide
 and centred. The logic reads q and sign on the falling reference edge.
+
+With the PFD at 0.2 fF/um, 6 fF on fb and 4 fF on up and dn (commit b873645, schematic),
+the tdc bench's 1 ps delay sweep at typ reads zero from -17 to +1 ps of delay at the
+sources and one count at -18 and at +2 ps, a bin from -17.5 to +1.5 ps (19 ps wide,
+centred at -8.0 ps), where the same sweep read -9.5 to +9.5 ps with the PFD at
+0.1 fF/um. The width holds and the bin moves. At zero delay fb reaches the PFD 4.95 ps
+after ref, because fb's wire doubled while ref keeps the bench's 3 fF, and dn rises
+97.6 ps after fb where up rises 94.2 ps after ref (85.8 and 85.5 ps before). Referred to
+the PFD inputs the bin lies about 3 ps below zero. The runs were
+``SIGNOFF_CORNER=typ python -m cauvet.tdc_bench --first -15 --step 1 --cycles 31 --jobs 2``
+and the same from -35 ps with 20 cycles. Both stop on their tau fit, which a sweep of
+zero and one counts cannot give, and the bin was read from their ngspice logs with
+``cauvet.measure.tdc_zero_bin``. No sample was held wrong between the two samplers.
 
 In the TDC sheets the chain, the samplers and the merge gates are vector instances on
 bus labels, with one instance for the even and one for the odd positions where they

@@ -50,9 +50,13 @@ The divider is clocked as in the ring. A pulse source with 130 ps edges (a quart
 above 1.9 GHz) drives fine2's mixing node through 300 ohm, loaded with 3 fF and 8 fF for
 the 16 tri-state outputs, and a copy of fine2's restoring inverter (3 um over 1.5 um)
 drives dco_out. dco_out carries fine2's own 2 fF, the 3 fF wire back to the ladder,
-coarse cell 0's input, the macro's 4 fF wire, outbuf into the 200 fF clock root, and the
-divider. fb drives the PFD (ref low) through 3 fF of wire and dith_clk a kit buffer
-through 5 fF. rst_n comes from a kit buffer behind 500 ohm.
+coarse cell 0's input, 4 fF for the macro's wire, outbuf into the 200 fF clock root, and
+the divider. This copy is the output stage of the DCO before
+:doc:`failures/dco-t0-attempt-3`, whose ring node drove dco_out. The present DCO drives
+dco_out from its own clock driver (4 um over 2 um) into 1 fF inside fine2 and the macro's
+8 fF wire, and the bench has not been brought up to it. fb drives the PFD (ref low)
+through 6 fF of wire and dith_clk a kit buffer through 10 fF, the macro's 30 and 50 um at
+0.2 fF/um. rst_n comes from a kit buffer behind 500 ohm.
 
 Each run releases rst_n at one of eight phases: its source rises k/8 of a clock period
 (k = 0 to 7) after the source edge of the third clock rise. A run lasts 4 N + 3 clock
@@ -76,31 +80,35 @@ clock period above 2 GHz.
    * - typ
      - counts right
      - 1st clock rise at every phase
-     - 2450 MHz (see below)
-     - 981 s
+     - 2450 MHz (N = 4 miscounts at 2500 MHz)
+     - 870 s
    * - slow
      - counts right
      - 1st clock rise at every phase
-     - 2050 MHz (N = 6 miscounts at 2100 MHz)
-     - 846 s
+     - 1700 MHz (N = 4 miscounts at 1750 MHz)
+     - 449 s
    * - fast
      - counts right
      - 1st clock rise at every phase
      - at least 2500 MHz, the top of the search
-     - 323 s
+     - 303 s
 
 These come from ``make bench-divider CORNER=typ``, ``slow`` and ``fast`` on the schematic
-(commit a0ee01a, ``python -m cauvet.divider_bench``). At slow, half the maximum step
-(``--at 2050 --at 2100 --step-scale 0.5``) gives the same bracket: every ratio counts
-right at 2050 MHz and N = 6 miscounts at 2100 MHz, so the figure moves by less than the
-search's 50 MHz, under a tenth of its margin over 900 MHz. The typ run judged N = 4 at
-2500 MHz wrong on a dith_clk edge cut off by the end of the record, which the count read as a
-runt. The bench has since counted only up to the last settled sample, and the same
-waveforms then count right at every phase. N = 5 and 6 were not run at 2500 MHz, so the
-typ figure stands at 2450 MHz. No release phase lost a clock edge at 900 MHz, so the
-one-edge loss at asynchronous release in :doc:`failures/divider-reset-release` does not
-appear with the output stage's slower edges at any of the three corners. The figure is
-the model bench's divider_speed row, which waits for that bench (``signoff/pending``).
+(commit b873645, ``python -m cauvet.divider_bench``), with the divider at 0.2 fF/um.
+At the lowest failing points (2500 MHz at typ, 1750 and 1800 MHz at slow) only N = 4 at
+release phase 0 fails. Its first fb rise comes one clock rise late, at the second, so the
+interval after it holds 3 clock rises, and the later intervals hold 4. That is a late
+first edge after the release of rst_n, as in :doc:`failures/divider-reset-release`, not a
+miscount of the running divider; the waveforms were not examined further. Higher at slow
+(1900 MHz and above) most phases give their first fb at the second or third clock rise
+and runts appear. On the divider at 0.1 fF/um (commit a0ee01a) the bench gave 2450 MHz at
+typ, 2050 MHz at slow and at least 2500 MHz at fast. Doubling every wire load of the
+divider, with 12 fF on rst and on the local clock ck, costs 350 MHz at slow, and the
+margin over 900 MHz is 800 MHz or more at every corner. At slow, half the maximum step
+(``--corner slow --at 1700 --at 1750 --step-scale 0.5``) gives the same bracket, so the
+figure moves by less than the search's 50 MHz, under a tenth of its margin. No release
+phase lost a clock edge at 900 MHz. The figure is the model bench's divider_speed row,
+which waits for that bench (``signoff/pending``).
 
 Band change
 -----------

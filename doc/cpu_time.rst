@@ -93,8 +93,9 @@ The block benches outside the sign-off run took the following CPU time at typ on
 schematic, one ngspice process at a time, with other runs sharing the machine:
 ``make bench-coarse`` 108 s, ``make bench-fine`` 69 s, ``make bench-fine-codes`` 193 s,
 ``make bench-bias`` 13 s and ``make bench-outbuf`` 2.4 s. ``make bench-divider`` took
-981 s at typ, 846 s at slow and 323 s at fast, and ``make bench-band-change`` about 19
-minutes at typ and 827 s at slow (:doc:`blocks_corners`).
+870 s at typ, 449 s at slow and 303 s at fast on commit b873645 (its search stops sooner
+at slow, where the divider now counts to 1700 MHz), and ``make bench-band-change`` about
+19 minutes at typ and 827 s at slow (:doc:`blocks_corners`).
 
 The ``.ci/run`` of commit 0615cb1 in a clean clone with an empty HOME took 2,262 s
 (37.7 minutes) of wall time on 8 cores, with two niced runs of ``make loop-whole`` sharing
@@ -221,3 +222,42 @@ OPEN (11 of 25 spec items passed, every other one pending) in a clean clone with
 HOME in 30.9 minutes of wall time and 238 minutes of user time on 8 cores. Its loop
 figures equal those of 5496d0c, in 2,100, 1,628 and 2,502 CPU s at typ, slow and fast, and
 its dco runs took 497 to 562 CPU s each.
+
+The loop bench with the PFD, TDC and divider at 0.2 fF/um (commit b873645, schematic) was
+run by hand at each corner in turn (``SIGNOFF_CORNER=C nice -n 5 build/venv/bin/python -m
+cauvet.loop_bench``), with other runs sharing the machine at a load of 4 to 5 on the 8
+cores. Every deck found its operating point on KLU, so no sparse retry ran.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - CPU time
+     - Wall time
+     - First quiet run
+     - Settling chain
+     - Second quiet run and ten-cycle run
+   * - typ
+     - 1,845 s
+     - 19.5 min
+     - 205 s
+     - 29 s and 653 s
+     - 212 s and 649 s
+   * - slow
+     - 1,413 s
+     - 13.7 min
+     - 161 s
+     - 24 s and 584 s
+     - 162 s and 434 s
+   * - fast
+     - 2,252 s
+     - 26.1 min
+     - 299 s
+     - 27 s and 669 s
+     - 312 s and 877 s
+
+The transistor chain is the longer one at typ and fast and the settling chain at slow.
+Against the sign-off run of commit 5496d0c on the lighter loads (1,974, 1,555 and 2,347
+CPU s, with the whole sign-off run sharing the machine) the CPU time is lower at every
+corner. The two sets ran under different loads of the machine, so the loads' own cost in
+CPU time is not resolved by them.

@@ -201,8 +201,8 @@ was reviewed again. DR-17 and DR-19 replace P-3, P-4 and P-5 above.
      - Wire loads of 0.2 fF/um (0.3 in dense banks) on every net, T0 at most 0.85 ns at
        typ, at least 700 MHz at slow on the schematic, and both interpolators' slew over
        spacing within 1.5 to 3.
-     - Partly built: the DCO side carries 0.2 fF/um and reaches 744 MHz at slow on the
-       schematic, but T0 is 0.945 ns at typ and the slew ratios are 1.37 to 1.43 for
+     - Partly built: every sheet and every wire of the macro carries 0.2 fF/um (0.3 in
+       dense banks), and the DCO reaches 744 MHz at slow on the schematic, but T0 is 0.945 ns at typ and the slew ratios are 1.37 to 1.43 for
        fine1 and 4.28 to 4.46 for fine2 (``t0-budget`` and ``dr8-slew-window`` in the
        pending list). Attempts 1 and 2 were reverted, and attempt 3 is in the product
        (:doc:`failures/dco-t0-attempt-1`, :doc:`failures/dco-t0-attempt-2`,

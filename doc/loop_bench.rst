@@ -123,9 +123,12 @@ from the fourth comparison on (``transistor_drift_ps_per_cycle``), and the prese
 stand still, which is the mean code from the fourth comparison to the tenth less the
 phase gained between them over N times the fine step and the number of cycles.
 
-Every transient deck of the bench runs on KLU (``option klu``). The transistor decks reach
-their operating point only by the transient operating point, which fails on one solver or
-the other with small changes of the deck (:doc:`failures/loop-fast-operating-point`). A
+Every transient deck of the bench runs on KLU (``option klu``). The route to the transistor
+decks' operating point has changed with the deck, and a route fails on one solver or the
+other with small changes of it (:doc:`failures/loop-fast-operating-point`). On the DCO
+before :doc:`failures/dco-t0-attempt-3` they converged by the transient operating point,
+and on the present sheets every deck converges on KLU by gmin stepping at typ, slow and
+fast. A
 transistor deck whose operating point fails on KLU is run once more on the sparse solver,
 and each deck prints the solver and the route of its operating point. The transistor decks
 run with a 20 ps maximum step (100 points in a DCO period). The settling run takes a
@@ -171,7 +174,7 @@ The lock transient plot draws the settling run's phase error and fine code over 
 prediction (``cauvet.model.simulate``) from the same first phase error, preset, gains
 and fine step. The code is read from the code lines at dith_clk's falling edges, half a
 dith_clk cycle after they change. ``doc/img/lock_transient.png`` is the typ run of the
-sign-off run of commit 5496d0c, drawn by ``python -m cauvet.loop_bench --analyse`` with
+table below (commit b873645), drawn by ``python -m cauvet.loop_bench --analyse`` with
 ``--plot`` from its run folder (schematic, behavioural DCO and dividers).
 
 Results
@@ -179,12 +182,12 @@ Results
 
 The table gives the bench at each corner on the schematic, from
 ``SIGNOFF_CORNER=C nice -n 5 build/venv/bin/python -m cauvet.loop_bench`` with
-``SIGNOFF_DIR=/tmp/rep3-C`` on commit 9e4b6d6. The slow and fast corners ran at the same
-time, and typ ran beside the end of fast, with no other runs on the machine (a load of 3
-to 5 on its 8 cores). CPU time is the bench's ``cpu_s``, the user time of all its ngspice
-processes, and wall time is the bench's own from start to end, which is its serial chain.
-Every transistor deck found its operating point on KLU by the transient operating point,
-and every behavioural deck on KLU by gmin stepping.
+``SIGNOFF_DIR=/tmp/wl2-loop-C`` on commit b873645, with the PFD, TDC and divider at
+0.2 fF/um. The three corners ran one after the other with other runs sharing the machine
+(a load of 4 to 5 on its 8 cores). CPU time is the bench's ``cpu_s``, the user time of all
+its ngspice processes, and wall time is the bench's own from start to end, which is its
+serial chain. Every deck, behavioural and transistor, found its operating point on KLU by
+gmin stepping, so no deck was run again on the sparse solver.
 
 .. list-table::
    :header-rows: 1
@@ -193,72 +196,76 @@ and every behavioural deck on KLU by gmin stepping.
      - typ
      - slow
      - fast
-   * - kp, ki registers
-     - 31, 4
-     - 34, 4
-     - 34, 5
+   * - preset band, kp, ki registers
+     - 5, 31, 4
+     - 2, 34, 4
+     - 9, 31, 4
    * - bare preset, first preset, preset (codes)
-     - 23.510, 24.285, 23.845
-     - 26.401, 28.001, 27.680
-     - 11.038, 10.779, 10.310
+     - 22.625, 22.316, 22.083
+     - 20.388, 20.150, 19.877
+     - 17.244, 17.341, 16.984
    * - deck's period, first and second quiet run (ps)
-     - 1,996.44, 2,001.83
-     - 1,990.01, 2,002.05
-     - 2,000.85, 2,001.53
+     - 2,001.72, 2,001.30
+     - 2,001.68, 2,001.84
+     - 1,999.74, 2,000.97
    * - second quiet run: judged from, errors seen (ns, ps)
-     - 25.31, 8.9 and 18.8
-     - 25.33, -3.3 and 8.9
-     - 25.29, 9.7 and 21.9
+     - 25.48, 12.8 and 18.3
+     - 25.66, 7.5 and 13.9
+     - 25.36, 5.2 and 12.2
    * - settling run: drift, worst \|x\|, mean word
-     - 1.91 ps, 9.64 ps, 0.000
-     - 2.69 ps, 17.22 ps, 0.000
-     - 1.05 ps, 6.10 ps, -0.125
+     - 4.72 ps, 13.99 ps, 0.031
+     - 4.87 ps, 24.60 ps, 0.000
+     - 0.63 ps, 8.43 ps, 0.000
    * - ``settling_locked``, ``loop.phase_error_ps``
-     - 1, +4.94 ps
-     - 1, +15.26 ps
-     - 1, -2.00 ps
+     - 1, +4.46 ps
+     - 1, +12.87 ps
+     - 1, -2.21 ps
    * - ten-cycle run: first error set, seen (ps)
-     - 150.4, 162.6
-     - 217.6, 223.7
-     - 106.4, 113.3
+     - 150.4, 156.1
+     - 217.6, 225.9
+     - 106.4, 108.1
    * - ten-cycle run: TDC words
-     - 10 9 8 7 5 4 4 3 2 2
-     - 10 8 8 6 5 4 3 2 2 2
-     - 10 9 8 7 5 5 3 3 2 1
+     - 10 10 8 6 5 4 3 2 2 1
+     - 10 8 8 7 6 4 4 3 2 2
+     - 9 9 8 7 6 6 5 5 4 3
    * - slope measured, replayed (codes a TDC step)
-     - -0.1223, -0.1223
-     - -0.1643, -0.1643
-     - -0.1136, -0.1136
+     - -0.1465, -0.1465
+     - -0.1592, -0.1592
+     - -0.0941, -0.0941
+   * - ``transistor_drift_ps_per_cycle``
+     - -18.33
+     - -23.07
+     - -10.00
    * - ``transistor_preset_error_codes``
-     - -0.087
-     - -0.032
-     - -0.071
+     - -0.173
+     - +0.017
+     - +0.176
    * - count, sign, slopes agree, ``loop.locked``
      - 1, 1, 1, 1
      - 1, 1, 1, 1
      - 1, 1, 1, 1
    * - ``loop.power_mw``
-     - 1.075
-     - 0.839
-     - 1.373
+     - 1.609
+     - 1.245
+     - 2.125
    * - CPU time, wall time of the bench
-     - 1,548 s, 15.6 min
-     - 1,391 s, 14.1 min
-     - 1,895 s, 21.0 min
+     - 1,845 s, 19.5 min
+     - 1,413 s, 13.7 min
+     - 2,252 s, 26.1 min
 
-The table's runs are on the DCO before :doc:`failures/dco-t0-attempt-3`. The sign-off run
-of commit 5496d0c, on the present DCO, gave the following at typ, slow and fast: preset
-bands 5, 2 and 9 at codes 22.07, 19.74 and 16.91, settling drift 4.03, 3.36 and 0.14 ps,
-``loop.phase_error_ps`` +3.68, +10.60 and -1.16 ps, ten-cycle slopes -0.1216, -0.1290 and
--0.0898 codes a TDC step (each equal to the replay), preset errors -0.158, -0.108 and
-+0.136 code, ``loop.locked`` 1 at every corner, ``loop.power_mw`` 1.60, 1.23 and 2.11, and
-1,974, 1,555 and 2,347 CPU s.
+The sign-off run of commit 5496d0c, on the same DCO with the PFD and divider at 0.1 fF/um,
+gave preset bands 5, 2 and 9 at codes 22.07, 19.74 and 16.91, settling drift 4.03, 3.36
+and 0.14 ps, ``loop.phase_error_ps`` +3.68, +10.60 and -1.16 ps, ten-cycle slopes -0.1216,
+-0.1290 and -0.0898 codes a TDC step, preset errors -0.158, -0.108 and +0.136 code,
+``loop.locked`` 1 at every corner, ``loop.power_mw`` 1.60, 1.23 and 2.11, and 1,974, 1,555
+and 2,347 CPU s. The heavier loads move the static phase error by +0.8, +2.3 and -1.1 ps
+and the power by under 1 %.
 
 The settling runs start 11 TDC steps late (206.8, 299.2 and 146.3 ps set). The
-ten-cycle runs' first errors lie within 12, 6 and 7 ps of those set, so the placement
-holds, and the replay gives every code of each ten-cycle run. The preset lies 0.09, 0.03
-and 0.07 code below the code at which the closed ring stands still at typ, slow and
-fast.
+ten-cycle runs' first errors lie within 6, 9 and 2 ps of those set, so the placement
+holds, and the replay gives every code of each ten-cycle run. The preset lies 0.17 code
+below, 0.02 above and 0.18 above the code at which the closed ring stands still at typ,
+slow and fast.
 
 The wall time splits as follows, by the elapsed times in the ngspice logs. The preset
 search and the reference path take under a minute.
@@ -271,17 +278,17 @@ search and the reference path take under a minute.
      - slow
      - fast
    * - first quiet run, 41 ns
-     - 192 s
-     - 176 s
-     - 243 s
+     - 205 s
+     - 161 s
+     - 299 s
    * - settling chain: behavioural quiet run and settling run
-     - 616 s
-     - 552 s
-     - 640 s
+     - 682 s
+     - 608 s
+     - 696 s
    * - transistor chain: second quiet run and ten-cycle run
-     - 710 s
-     - 633 s
-     - 963 s
+     - 861 s
+     - 596 s
+     - 1,189 s
 
 Whole transistor run
 --------------------

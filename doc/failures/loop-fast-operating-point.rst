@@ -42,3 +42,7 @@ changes of the deck. The loop bench runs its transistor decks on KLU. When KLU f
 operating point it runs the same deck once more on the sparse solver, which gives the same
 edges within 0.001 ps, and it prints for every deck the solver and the route that gave the
 operating point. A deck that fails on both stops the bench.
+
+With the present DCO and the PFD and divider at 0.2 fF/um (commit b873645), every deck of
+the loop bench, the two quiet runs and the ten-cycle run included, found its operating
+point on KLU by gmin stepping at typ, slow and fast, so the sparse retry did not run.

@@ -136,6 +136,38 @@ def _band_curves(table, sweeps):
     return curves
 
 
+def _sweeps(sweeps):
+    if not isinstance(sweeps, dict) or not sweeps:
+        raise MeasureError("no band was swept")
+    checked = {}
+    for band, periods in sweeps.items():
+        if isinstance(band, bool) or not isinstance(band, (int, np.integer)) or not 0 <= band < BANDS:
+            raise MeasureError(f"sweep key {band!r} is not a band number 0 to {BANDS - 1}")
+        checked[int(band)] = _sweep(periods, f"sweep of band {band}")
+        if np.any(checked[int(band)] <= 0):
+            raise MeasureError(f"sweep of band {band} holds a non-positive period")
+    return checked
+
+
+def step_places(sweeps):
+    """Band and code of the largest step over its band's mean, and (band, code) of every reversal.
+
+    A step is named by its upper code, the code whose period it reaches. Of equal ratios the lower
+    band wins, so the answer does not depend on the order of sweeps."""
+    checked = _sweeps(sweeps)
+    worst = None
+    reversals = []
+    for band in sorted(checked):
+        steps = np.diff(checked[band])
+        mean = float(np.mean(steps))
+        largest = int(np.argmax(steps))
+        ratio = float(steps[largest] / mean) if mean > 0 else float("inf")
+        if worst is None or ratio > worst[0]:
+            worst = (ratio, band, largest + 1)
+        reversals += [(band, int(code) + 1) for code in np.flatnonzero(steps <= 0)]
+    return dict(ratio=worst[0], band=worst[1], code=worst[2], reversals=reversals)
+
+
 def dco_figures(coarse, sweeps):
     """DCO bench figures from a 16 x 2 table of code 0 and code 63 periods (s) and sweeps {band: 64 periods}."""
     try:

@@ -733,3 +733,49 @@ def test_code_response_with_drift_and_dither():
 def test_code_response_garbled(errors, codes, message):
     with pytest.raises(MeasureError, match=message):
         measure.code_response(errors, codes)
+
+
+# step_places
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_step_places_worst_ratio_and_reversals_either_order(swap):
+    table = band_table()
+    quiet, rough = linear_sweep(table, 0), linear_sweep(table, 15)
+    quiet[30:] -= 5e-12
+    rough[45:] += 6e-12
+    sweeps = {15: rough, 0: quiet} if swap else {0: quiet, 15: rough}
+    places = measure.step_places(sweeps)
+    assert (places["band"], places["code"]) == (15, 45)
+    assert places["ratio"] == pytest.approx((FINE + 6e-12) / (FINE + 6e-12 / 63), rel=1e-9)
+    assert places["reversals"] == [(0, 30)]
+
+
+def test_step_places_reversed_sweep_names_every_step():
+    table = band_table()
+    places = measure.step_places({4: linear_sweep(table, 4)[::-1]})
+    assert places["ratio"] == math.inf
+    assert places["reversals"] == [(4, code) for code in range(1, 64)]
+
+
+def test_step_places_equal_ratios_take_the_lower_band():
+    table = band_table()
+    first, second = linear_sweep(table, 1), linear_sweep(table, 9)
+    first[20:] += 3e-12
+    second[20:] += 3e-12
+    for sweeps in ({9: second, 1: first}, {1: first, 9: second}):
+        places = measure.step_places(sweeps)
+        assert (places["band"], places["code"]) == (1, 20)
+
+
+@pytest.mark.parametrize("sweeps, message", [
+    ({}, "no band"),
+    ([staircase()], "no band"),
+    ({16: staircase()}, "band number"),
+    ({True: staircase()}, "band number"),
+    ({3: staircase()[:50]}, "50 values"),
+    ({3: np.where(np.arange(64) == 5, math.nan, staircase())}, "non-finite"),
+    ({3: -staircase()}, "non-positive"),
+])
+def test_step_places_garbled(sweeps, message):
+    with pytest.raises(MeasureError, match=message):
+        measure.step_places(sweeps)

@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 VENV := build/venv
 PY := $(VENV)/bin/python
 
-.PHONY: all netlists logic venv test pytest signoff loop loop-whole dco clean bench-tdc bench-divider bench-band-change crossings
+.PHONY: all netlists logic venv test pytest signoff loop loop-whole dco dco-sweep clean bench-tdc bench-divider bench-band-change crossings
 
 all: netlists logic
 
@@ -58,6 +58,12 @@ loop-whole: venv netlists logic
 
 dco: venv netlists
 	$(PY) -m cauvet.dco_bench --plot doc/img/tuning.png
+
+# all 64 codes of all 16 bands with the sign-off's five mismatch samples at typ, slow and fast on
+# the full-scope deck, about 14 CPU hours; outside CI. BANDS, SAMPLES and CORNERS narrow it (for
+# example BANDS=0 SAMPLES=1 CORNERS=typ)
+dco-sweep: venv netlists
+	$(PY) -m cauvet.dco_sweep --bands $(or $(BANDS),0-15) --samples $(or $(SAMPLES),1-5) --corners $(or $(CORNERS),typ,slow,fast)
 
 # block benches at one corner, e.g. make bench-bias CORNER=slow (coarse, fine, fine-codes, bias, outbuf)
 CORNER ?= typ

@@ -450,6 +450,11 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
+    # make dco-sweep takes each sample's header from signoff this way, and nothing is simulated
+    if "CAUVET_DCO_RECORD" in os.environ:
+        from cauvet.dco_scope import record_sample
+        record_sample(Path(os.environ["CAUVET_DCO_RECORD"]))
+        sys.exit(0)
     try:
         main()
     except (spice.SimulationError, MeasureError) as error:

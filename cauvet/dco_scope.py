@@ -476,11 +476,6 @@ def main(argv=None):
         parser.error(f"the step must be positive, not {args.step}")
     step = args.step * 1e-12
 
-    # make dco-sweep reads each sample's header from signoff this way, and simulates nothing here
-    if "CAUVET_DCO_RECORD" in os.environ:
-        record_sample(Path(os.environ["CAUVET_DCO_RECORD"]))
-        return
-
     if args.band is not None:
         if not 0 <= args.band < BANDS:
             parser.error(f"band {args.band} lies outside 0 to {BANDS - 1}")

@@ -59,9 +59,9 @@ loop-whole: venv netlists logic
 dco: venv netlists
 	$(PY) -m cauvet.dco_bench --plot doc/img/tuning.png
 
-# all 64 codes of all 16 bands with the sign-off's five mismatch samples at typ, slow and fast on
-# the full-scope deck, about 14 CPU hours; outside CI. BANDS, SAMPLES and CORNERS narrow it (for
-# example BANDS=0 SAMPLES=1 CORNERS=typ)
+# all 64 codes of all 16 bands on the full-scope deck with the sign-off's five mismatch samples
+# at typ, slow and fast, about 27 CPU hours (6,500 s a sample at typ, 8,100 s at slow); outside
+# CI. BANDS, SAMPLES and CORNERS narrow it (for example BANDS=0 SAMPLES=1 CORNERS=typ)
 dco-sweep: venv netlists
 	$(PY) -m cauvet.dco_sweep --bands $(or $(BANDS),0-15) --samples $(or $(SAMPLES),1-5) --corners $(or $(CORNERS),typ,slow,fast)
 

@@ -221,3 +221,12 @@ OPEN (11 of 25 spec items passed, every other one pending) in a clean clone with
 HOME in 30.9 minutes of wall time and 238 minutes of user time on 8 cores. Its loop
 figures equal those of 5496d0c, in 2,100, 1,628 and 2,502 CPU s at typ, slow and fast, and
 its dco runs took 497 to 562 CPU s each.
+
+The full-scope dco deck of commit 2a1c890 (schematic of 5ce09ab, 10 ps step, no
+mismatch) took 1,593 CPU s at typ and 1,619 s at slow
+(``SIGNOFF_CORNER=C nice -n 5 build/venv/bin/python -m cauvet.dco_scope``, both at once
+with a load of 8 to 9 on the 8 cores). Its runs of band ends, band 0, band 1, band 15 and
+band 4 took 251, 167, 210, 637 and 329 s at typ, and 316, 218, 275 and 810 s at slow,
+where band 1 is the lock band. That is about 1.2 CPU s a simulated nanosecond, against the
+plan's 16 CPU minutes a run, so the sign-off keeps the one-band bench
+(:doc:`failures/dco-scope-attempt-2`).

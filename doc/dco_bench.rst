@@ -53,57 +53,78 @@ Figures
      - 20-80 % transition time of p1a, fine1's mixing node, over the ramp spacing, printed
        only
 
-Full scope, not in the product
-------------------------------
+Full-scope deck
+---------------
 
-A bench with the whole scope of the fine rows was built and run in commits ab00d3e to
-2f8dd03: every band at codes 0 and 63, all 64 codes of bands 0, 1 and 15 and of the
-500 MHz lock band, codes changed through kit buffers 160 ps after the buffered dith_clk
-rises, one period measured a code, and the margins from each code change to the next
-interpolator edge in the lock bands of N = 4, 5 and 6. It also carried ``make
-dco-sweep``. One run took 2,207 CPU s at typ and 2,263 s at slow without mismatch and
-1,494 s at fast with mismatch sample 1, so the sign-off's fifteen runs would take about
-8 CPU hours (:doc:`failures/dco-scope-cpu-time`). It is kept in the history and is not
-the sign-off's bench. Its figures, on the schematic:
+``cauvet/dco_scope.py`` holds a deck with the whole scope of the fine rows: codes 0 and 63
+of every band, and all 64 codes of bands 0, 1 and 15 and of the 500 MHz lock band. Each
+fine line is driven by a kit ``sg13g2_buf_2`` from a 30 ps edge 160 ps after the
+buffered dith_clk rises, which is when the loop's bridges move them, so every code holds
+one dith_clk period (two DCO periods). The period is measured once a code, from the first
+edge after the last line has settled, and must end before the next change begins. en and
+the band lines change only with the ring stopped, as in the one-band bench. The swept
+bands give their own codes 0 and 63, and the band ends are run for the other bands. The
+lock band is found from the band table as the loop's preset finds it. The deck also
+prints the band and code of the largest step over its band's mean
+(``fine_step_ratio_band``, ``fine_step_ratio_code``) and of each reversal
+(``fine_reversal_K_band``, ``fine_reversal_K_code``), and the slew over spacing at codes
+0 and 63 of every band.
+
+One run takes about 1,600 CPU s, against the plan's 16 CPU minutes a run, so the deck is not the
+sign-off's bench (:doc:`failures/dco-scope-cpu-time`,
+:doc:`failures/dco-scope-attempt-2`). It is the deck of ``make dco-sweep``, which sweeps
+all 64 codes of all 16 bands with the sign-off's five mismatch samples at typ, slow and
+fast outside CI and writes :doc:`dco_sweep`. ``python -m cauvet.dco_scope --band B
+--codes FIRST-LAST`` sweeps part of one band.
+
+Its figures on the schematic of 5ce09ab without mismatch, at the 10 ps step
+(``SIGNOFF_CORNER=C nice -n 5 build/venv/bin/python -m cauvet.dco_scope``, commit
+2a1c890):
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - typ, no mismatch
-     - slow, no mismatch
-     - fast, sample 1
+     - typ
+     - slow
    * - bands swept
-     - 0, 1, 4, 15
+     - 0, 1, 4, 15 (lock band 4)
      - 0, 1, 15 (lock band 1)
-     - 0, 1, 8, 15
    * - f_min_mhz, f_max_mhz
-     - 227.8, 916.9
-     - 162.1, 638.5
-     - 312.8, 1287.8
+     - 244.95, 1059.67
+     - 175.07, 745.01
    * - band_overlap_min_codes, fine_span_min_steps
-     - 16, 1.286
-     - 14, 1.269
-     - 17, 1.298
+     - 18, 1.393
+     - 18, 1.416
    * - fine_reversals
      - 0
-     - 1 (band 0, code 8)
      - 0
    * - fine_step_mean_max_ps
-     - 4.21
-     - 6.01
-     - 3.20
+     - 4.657
+     - 6.554
    * - fine_step_ratio_max (band, code)
-     - 1.498 (0, 33)
-     - 1.469 (15, 48)
-     - 2.683 (8, 56)
+     - 1.569 (15, 48)
+     - 1.573 (15, 48)
+   * - smallest step (band, code)
+     - 1.49 ps (4, 8)
+     - 2.43 ps (15, 8)
    * - duty_min_pct to duty_max_pct
-     - 48.8 to 49.4
-     - 47.8 to 48.8
-     - 49.1 to 49.7
+     - 48.47 to 49.38
+     - 47.09 to 48.70
+   * - slew_ratio_fine1, slew_ratio_fine1_out, slew_ratio_fine2
+     - 1.376, 0.691, 4.303
+     - 1.402, 0.697, 4.274
+   * - CPU time
+     - 1,593 s
+     - 1,619 s
 
-The code changes met fine1's ramp edges at typ for N = 5 and 6 and at slow for N = 4 and
-5, and fine2's mixing node at slow for N = 6 (:doc:`failures/code-line-timing`). The slow
-reversal is the first period after a change of fine1's lines
-(:doc:`failures/fine-change-transient`). Halving the step to 5 ps moved the fine steps of
-band 0 at slow and band 15 at typ by at most 0.06 ps.
+The smallest step of every swept band lies at the first change of fine1 (code 7 to 8, and
+8 to 9 in band 1 at slow). Codes
+0 to 16 of band 15 at slow (``--band 15 --codes 0-16``) at a 5 ps step moved single
+steps by at most 0.026 ps from the 10 ps run, the smallest from 2.427 to 2.401 ps, and
+the periods by -4.9 ps.
+
+The deck of commits ab00d3e to 2f8dd03 (the first attempt, on the DCO before
+:doc:`failures/dco-t0-attempt-3`) ran the same scope with a run of every band's ends
+and took 2,207 CPU s at typ and 2,263 s at slow. Its figures are in the history of this
+page.

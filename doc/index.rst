@@ -7,6 +7,7 @@ Cauvet
    blocks
    blocks_corners
    dco_bench
+   dco_sweep
    loop_bench
    model
    step_study

@@ -1,3 +1,4 @@
+import json
 import math
 
 import numpy as np
@@ -286,3 +287,28 @@ def test_end_cycles_takes_codes_0_and_63():
     assert dco_scope.end_cycles(cycles) == [cycles[0], cycles[63]]
     with pytest.raises(MeasureError, match="64 cycles"):
         dco_scope.end_cycles(cycles[:63])
+
+
+# recorded samples for make dco-sweep
+
+def test_record_sample_keeps_header_and_netlist(tmp_path, monkeypatch):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* slow sample 3\n.option seed=3\n")
+    netlist.write_text(".include cells\n")
+    values = dict(SIGNOFF_CORNER="slow", SIGNOFF_VDD="1.14", SIGNOFF_TEMP="125", SIGNOFF_SEED="3",
+                  SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist))
+    for key, value in values.items():
+        monkeypatch.setenv(key, value)
+    dco_scope.record_sample(tmp_path / "samples")
+    sample = json.loads((tmp_path / "samples/slow_seed3.json").read_text())
+    assert sample["header"] == header.read_text()
+    assert sample["netlist"] == netlist.read_text()
+    assert sample["SIGNOFF_VDD"] == "1.14"
+
+
+def test_record_sample_without_signoff_fails(tmp_path, monkeypatch):
+    for key in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_SEED", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(key, raising=False)
+    monkeypatch.setenv("SIGNOFF_CORNER", "typ")
+    with pytest.raises(SimulationError, match="SIGNOFF_VDD"):
+        dco_scope.record_sample(tmp_path)

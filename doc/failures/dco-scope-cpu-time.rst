@@ -19,5 +19,5 @@ Fifteen such runs (three corners, five mismatch samples) are about 8 CPU hours, 
 sign-off cannot run within an hour on 8 cores beside the loop bench's three corners. The
 full-scope bench of commits ab00d3e to 2f8dd03 is therefore kept in the history and not
 in the product, and the sign-off's dco bench still sweeps one band. Cutting the scope to
-fit was not done. What would fit is a cheaper deck (fewer devices a time point, or a
-longer step where the halved-step check allows it), which is not built yet.
+fit was not done. A cheaper deck was tried next and still ran over the budget
+(:doc:`dco-scope-attempt-2`).

@@ -21,6 +21,11 @@ BIAS_SOURCE_OHMS = 100
 CODE_WIRE = "4f"
 SETTLE = 0.15e-9
 
+# vbn and vbp move to the running ring's level after every start (time constant about 3.7 ns
+# at typ and 6 ns at slow, 8.4 ps on band 0's period from rest at slow), so the first code of
+# a band is held this long, and measured from the next rise of dith_clk
+START_SETTLE = 30e-9
+
 # periods of the lock at N = 4, 5 and 6 from the 100 MHz reference
 LOCK_PERIODS = {4: 2.5e-9, 5: 2e-9, 6: 10e-9 / 6}
 SWEPT_BANDS = (0, 1, 15)
@@ -275,10 +280,15 @@ class Control:
         self.set_static(en=1)
         label = f"start {band}"
         self.mark(label)
-        self.segments.append(dict(band=band, start=label, codes=[(self.fine_code(), label, {})], stop=None))
+        settled = f"settled {band}"
+        self.segments.append(dict(band=band, start=label, settled=settled, codes=[(self.fine_code(), label, {})],
+                                  stop=None))
 
         # dco_out rests high, so start-up gives a fall first and the first rise opens a clean period
         self.edges("dco_out", "fall", "rise", "fall", "rise")
+        self.wait(START_SETTLE)
+        self.edges("dith_clk_b", "fall", "rise")
+        self.mark(settled)
 
     def change(self, code):
         """New code from the next rising edge of dith_clk, at the loop's update delay after its
@@ -328,7 +338,7 @@ class Control:
 
     def run(self, name, probes, step=STEP):
         # a pause on dith_clk waits for at most two periods of band 15 at the slow corner
-        stop = 1e-9 + 8e-9 * self.stops
+        stop = 1e-9 + 8e-9 * self.stops + START_SETTLE * len(self.segments)
         # the last wait lets clk_out follow the last edge, which the duty window needs; outbuf
         # lags dco_out by up to 0.3 ns at slow with mismatch
         self.wait(1e-9)
@@ -341,7 +351,8 @@ class Control:
                 *label, value = line.split()[1:]
                 marks[" ".join(label)] = float(value)
         labels = [label for segment in self.segments
-                  for label in [segment["start"], segment["stop"]] + [item[1] for item in segment["codes"]]]
+                  for label in [segment["start"], segment["settled"], segment["stop"]]
+                  + [item[1] for item in segment["codes"]]]
         labels += [label for restart in self.restarts for label in restart]
         missing = [label for label in labels if label not in marks]
         if missing:
@@ -375,12 +386,7 @@ class Control:
         windows = []
         for k, (_, label, _) in enumerate(segment["codes"]):
             if k == 0:
-                # the start-up fall, then the first clean rise
-                edges = crossings(waves["time"], waves["dco_out"], level, "both")
-                edges = edges[edges > marks[label] - guard]
-                if not edges.size:
-                    raise MeasureError(f"the ring did not start at {marks[label]:.6g} s")
-                after = edges[0]
+                after = marks[segment["settled"]]
             else:
                 after = changes[k][2] if changes[k] else marks[label]
             if k + 1 < len(segment["codes"]):

@@ -60,7 +60,7 @@ dco: venv netlists
 	$(PY) -m cauvet.dco_bench --plot doc/img/tuning.png
 
 # all 64 codes of all 16 bands on the full-scope deck with the sign-off's five mismatch samples
-# at typ, slow and fast, about 27 CPU hours (6,500 s a sample at typ, 8,100 s at slow); outside
+# at typ, slow and fast, about 29 CPU hours (7,100 s a sample at typ, 8,700 s at slow); outside
 # CI. BANDS, SAMPLES and CORNERS narrow it (for example BANDS=0 SAMPLES=1 CORNERS=typ)
 dco-sweep: venv netlists
 	$(PY) -m cauvet.dco_sweep --bands $(or $(BANDS),0-15) --samples $(or $(SAMPLES),1-5) --corners $(or $(CORNERS),typ,slow,fast)

@@ -62,7 +62,10 @@ fine line is driven by a kit ``sg13g2_buf_2`` from a 30 ps edge 160 ps after the
 buffered dith_clk rises, which is when the loop's bridges move them, so every code holds
 one dith_clk period (two DCO periods). The period is measured once a code, from the first
 edge after the last line has settled, and must end before the next change begins. en and
-the band lines change only with the ring stopped, as in the one-band bench. The swept
+the band lines change only with the ring stopped, as in the one-band bench. Each band's
+first code is held for 30 ns after the ring starts, because vbn and vbp settle to the
+running ring with a time constant of up to 6 ns (:doc:`failures/dco-start-settling`), and
+is measured from the next rise of dith_clk. The swept
 bands give their own codes 0 and 63, and the band ends are run for the other bands. The
 lock band is found from the band table as the loop's preset finds it. The deck also
 prints the band and code of the largest step over its band's mean

@@ -229,4 +229,8 @@ with a load of 8 to 9 on the 8 cores). Its runs of band ends, band 0, band 1, ba
 band 4 took 251, 167, 210, 637 and 329 s at typ, and 316, 218, 275 and 810 s at slow,
 where band 1 is the lock band. That is about 1.2 CPU s a simulated nanosecond, against the
 plan's 16 CPU minutes a run, so the sign-off keeps the one-band bench
-(:doc:`failures/dco-scope-attempt-2`).
+(:doc:`failures/dco-scope-attempt-2`). With slow mismatch samples 1 and 2 (``signoff sim``,
+commit cc08511) it took 1,706 and 1,725 s. Holding each band's first code for 30 ns
+after the start (commit 7c41ce8, :doc:`failures/dco-start-settling`) took it to 2,178 s
+at typ and 2,108 s at slow, and ``make dco-sweep BANDS=0 SAMPLES=1 CORNERS=typ`` (commit
+5ccf067) took 225 s for band 0 at typ with sample 1.

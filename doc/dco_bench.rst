@@ -73,7 +73,8 @@ prints the band and code of the largest step over its band's mean
 (``fine_reversal_K_band``, ``fine_reversal_K_code``), and the slew over spacing at codes
 0 and 63 of every band.
 
-One run takes about 1,600 CPU s, against the plan's 16 CPU minutes a run, so the deck is not the
+One run takes about 2,100 to 2,200 CPU s, against the plan's 16 CPU minutes a run, so
+the deck is not the
 sign-off's bench (:doc:`failures/dco-scope-cpu-time`,
 :doc:`failures/dco-scope-attempt-2`). It is the deck of ``make dco-sweep``, which sweeps
 all 64 codes of all 16 bands with the sign-off's five mismatch samples at typ, slow and
@@ -82,7 +83,7 @@ fast outside CI and writes :doc:`dco_sweep`. ``python -m cauvet.dco_scope --band
 
 Its figures on the schematic of 5ce09ab without mismatch, at the 10 ps step
 (``SIGNOFF_CORNER=C nice -n 5 build/venv/bin/python -m cauvet.dco_scope``, commit
-2a1c890):
+7c41ce8):
 
 .. list-table::
    :header-rows: 1
@@ -94,38 +95,45 @@ Its figures on the schematic of 5ce09ab without mismatch, at the 10 ps step
      - 0, 1, 4, 15 (lock band 4)
      - 0, 1, 15 (lock band 1)
    * - f_min_mhz, f_max_mhz
-     - 244.95, 1059.67
-     - 175.07, 745.01
+     - 244.95, 1052.84
+     - 175.07, 740.36
    * - band_overlap_min_codes, fine_span_min_steps
-     - 18, 1.393
-     - 18, 1.416
+     - 17, 1.376
+     - 17, 1.399
    * - fine_reversals
      - 0
      - 0
    * - fine_step_mean_max_ps
-     - 4.657
-     - 6.554
+     - 4.591
+     - 6.461
    * - fine_step_ratio_max (band, code)
      - 1.569 (15, 48)
-     - 1.573 (15, 48)
+     - 1.583 (15, 48)
    * - smallest step (band, code)
-     - 1.49 ps (4, 8)
-     - 2.43 ps (15, 8)
+     - 1.58 ps (4, 8)
+     - 2.41 ps (15, 8)
    * - duty_min_pct to duty_max_pct
-     - 48.47 to 49.38
-     - 47.09 to 48.70
+     - 48.47 to 49.39
+     - 47.08 to 48.69
    * - slew_ratio_fine1, slew_ratio_fine1_out, slew_ratio_fine2
-     - 1.376, 0.691, 4.303
-     - 1.402, 0.697, 4.274
+     - 1.379, 0.691, 4.304
+     - 1.405, 0.698, 4.275
    * - CPU time
-     - 1,593 s
-     - 1,619 s
+     - 2,178 s
+     - 2,108 s
 
 The smallest step of every swept band lies at the first change of fine1 (code 7 to 8, and
 8 to 9 in band 1 at slow). Codes
-0 to 16 of band 15 at slow (``--band 15 --codes 0-16``) at a 5 ps step moved single
-steps by at most 0.026 ps from the 10 ps run, the smallest from 2.427 to 2.401 ps, and
-the periods by -4.9 ps.
+0 to 16 of band 15 at slow (``--band 15 --codes 0-16`` on commit 2a1c890, before the
+30 ns hold) at a 5 ps step moved single steps by at most 0.026 ps from the 10 ps run, the
+smallest from 2.427 to 2.401 ps, and the periods by -4.9 ps.
+
+With slow mismatch samples 1 and 2 (``signoff sim signoff/cauvet.toml dco --corner slow
+--samples 2`` with the configuration's dco command set to ``cauvet.dco_scope`` in the
+working tree, commit cc08511, before the 30 ns hold) the deck took 1,706 and 1,725 CPU s
+and found no reversal. Sample 2 gave fine_step_ratio_max 2.888 at band 15 code 40 (steps
+of 13.0 to 17.6 ps at codes 32, 40, 48 and 56, where fine1 moves, against a mean of
+6.10 ps), over the limit of 2, in a band that the one-band bench does not sweep.
 
 The deck of commits ab00d3e to 2f8dd03 (the first attempt, on the DCO before
 :doc:`failures/dco-t0-attempt-3`) ran the same scope with a run of every band's ends

@@ -35,8 +35,18 @@ following CPU time (``SIGNOFF_CORNER=C nice -n 5 build/venv/bin/python -m cauvet
      - 1,593 s (1,269 ns)
      - 1,619 s (1,440 ns)
 
-The plan's budget is 16 CPU minutes (960 s) a run, so the deck must become about 1.7
-times cheaper. The cost is
+With slow mismatch samples 1 and 2 (``signoff sim signoff/cauvet.toml dco --corner slow
+--samples 2``, the configuration's dco command set to ``cauvet.dco_scope`` in the working
+tree on commit cc08511, the same deck) a run took 1,706 and 1,725 CPU s, band 15 alone
+871 and 893 s. ``signoff sim`` takes two samples or more, so sample 1 was not run alone.
+
+Every band's first code is now held for 30 ns after the ring starts
+(:doc:`dco-start-settling`, commit 7c41ce8), which the runs above did not do. With the
+hold the deck took 2,178 CPU s at typ and 2,108 s at slow (band ends 737 and 752 s, band
+0 195 and 236 s, band 1 232 and 281 s, band 15 680 and 839 s, band 4 334 s at typ).
+
+The plan's budget is 16 CPU minutes (960 s) a run, so the deck without the hold must
+become about 1.7 times cheaper, and with it about 2.2 times. The cost is
 1.1 to 1.3 CPU s a simulated nanosecond, and the simulated time is set by the scope: every
 code holds one dith_clk period, two DCO periods, and band 15 alone is half of it.
 
@@ -96,12 +106,14 @@ change moves by 0.66 ps. The transient spends nine tenths of its time loading th
 devices, at 3.7 Newton iterations a time point, and no tolerance or method option above
 lowers that. Together, 15 ps and no kit buffers would give about 0.62 of the cost, about
 980 s at typ and 1,000 s at slow, still over the budget and with a drive that is not the
-loop's. The fast corner was not run, because its periods are the shortest.
+loop's, and the hold adds about a third. The fast corner was not run, because its periods
+are the shortest.
 
 Fix
 ---
 
 None is built. The sign-off's dco bench stays the one-band bench of
 :doc:`../dco_bench`, and ``cauvet/dco_scope.py`` is in the product only as the deck of
-``make dco-sweep``, outside CI, at 10 ps. No option of the deck measured here gives the
-0.6 of the cost that the budget needs at a step that holds the figures.
+``make dco-sweep``, outside CI, at 10 ps, with the 30 ns hold. No option of the deck
+measured here gives the 0.45 to 0.6 of the cost that the budget needs at a step that
+holds the figures.

@@ -283,3 +283,16 @@ Against the sign-off run of commit 5496d0c on the lighter loads (1,974, 1,555 an
 CPU s, with the whole sign-off run sharing the machine) the CPU time is lower at every
 corner. The two sets ran under different loads of the machine, so the loads' own cost in
 CPU time is not resolved by them.
+
+The full-scope dco deck of commit 2a1c890 (schematic of 5ce09ab, 10 ps step, no
+mismatch) took 1,593 CPU s at typ and 1,619 s at slow
+(``SIGNOFF_CORNER=C nice -n 5 build/venv/bin/python -m cauvet.dco_scope``, both at once
+with a load of 8 to 9 on the 8 cores). Its runs of band ends, band 0, band 1, band 15 and
+band 4 took 251, 167, 210, 637 and 329 s at typ, and 316, 218, 275 and 810 s at slow,
+where band 1 is the lock band. That is about 1.2 CPU s a simulated nanosecond, against the
+plan's 16 CPU minutes a run, so the sign-off keeps the one-band bench
+(:doc:`failures/dco-scope-attempt-2`). With slow mismatch samples 1 and 2 (``signoff sim``,
+commit cc08511) it took 1,706 and 1,725 s. Holding each band's first code for 30 ns
+after the start (commit 7c41ce8, :doc:`failures/dco-start-settling`) took it to 2,178 s
+at typ and 2,108 s at slow, and ``make dco-sweep BANDS=0 SAMPLES=1 CORNERS=typ`` (commit
+5ccf067) took 225 s for band 0 at typ with sample 1.

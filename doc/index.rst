@@ -8,6 +8,7 @@ Cauvet
    blocks_corners
    dco_bench
    code_retime
+   dco_sweep
    loop_bench
    model
    step_study

@@ -10,7 +10,7 @@ import numpy as np
 
 from cauvet import spice
 from cauvet.dco_bench import (BANDS, CODES, COARSE_LINES, CORNER_DELAY, FINE_LINES, T0_ESTIMATE,
-                              COARSE_STEP_ESTIMATE, band_levels, check_stopped, code_levels, duties,
+                              COARSE_STEP_ESTIMATE, RETIMED_DCO_LINES, RETIMED_INPUTS, band_levels, check_stopped, code_levels, duties,
                               run_paused, slew_ratios)
 from cauvet.measure import MeasureError, crossings, dco_figures, step_places
 
@@ -36,8 +36,20 @@ UPDATE_DELAY = 160e-12
 UPDATE_EDGE = 30e-12
 
 STATIC_LINES = ["en"] + COARSE_LINES
-BASE_PROBES = ["dco_out", "clk_out", "dith_clk_b"] + FINE_LINES
-INTERPOLATOR_PROBES = ["xdco.ca", "xdco.xfine1.cb", "xdco.p1a", "xdco.p1b", "xdco.xfine2.mix"]
+RETIMED_OUTPUTS = [f"f1a_q_{k}" for k in range(7)] + [f"f2_q_{k}" for k in range(7)]
+BASE_PROBES = ["dco_out", "clk_out", "dith_clk_b"] + RETIMED_OUTPUTS
+INTERPOLATOR_PROBES = ["xdco.ca", "xdco.xfine1.cb", "p1a", "p1b", "xdco.xfine2.mix"]
+
+
+def retimed_line(line):
+    """The retiming block's output that carries a fine line to the dco, None for a line that never moves."""
+    group, _, index = line.rpartition("_")
+    if group not in ("f1a", "f1b", "f2") or not index.isdigit() or not 0 <= int(index) < 8:
+        raise ValueError(f"not a fine line: {line!r}")
+    k = int(index)
+    if group == "f1b":
+        return f"f1a_q_{k - 1}" if k else None
+    return f"{group}_q_{k}" if k < 7 else None
 
 
 def first_band(period, corner):
@@ -74,6 +86,8 @@ def deck(title, sources, control, probes):
     lines.append(f'.include "{spice.STDCELLS}"')
     lines += spice.netlist_lines()
     lines.append(f'.include "{spice.ROOT / "spice/dco.spice"}"')
+    lines.append(f'.include "{spice.ROOT / "spice/retime_bit.spice"}"')
+    lines.append(f'.include "{spice.ROOT / "spice/code_retime.spice"}"')
     lines += ["", f"vdd vdd 0 {supply}", "vss vss 0 0"]
 
     # en and the band lines change only while the ring is stopped, so a source resistance near a
@@ -97,7 +111,10 @@ def deck(title, sources, control, probes):
     lines.append("xdrive_bias_en bias_en bias_en_drive vdd vss sg13g2_buf_2")
     lines.append("xbias vdd vss bias_en vbn vbp bias")
 
-    lines += ["", "xdco vdd vss en " + " ".join(COARSE_LINES) + " " + " ".join(FINE_LINES) + " vbn vbp dco_out dco"]
+    # the buffered lines reach the dco through the retiming block, as in the macro
+    lines += ["", "xdco vdd vss en " + " ".join(COARSE_LINES) + " " + " ".join(RETIMED_DCO_LINES)
+              + " vbn vbp dco_out p1a p1b dco"]
+    lines.append("xretime vdd vss p1a p1b " + " ".join(RETIMED_INPUTS + RETIMED_OUTPUTS) + " code_retime")
 
     lines += ["", "* clock root and divider on dco_out, dith_clk into the logic's input buffer"]
     lines.append("cwire_out dco_out vss 6f $ 30 um x 0.2 fF/um to outbuf")
@@ -372,7 +389,11 @@ class Control:
             if not moved:
                 found.append(None)
                 continue
-            lines = {line: (waves[line], rising) for line, rising in moved.items()}
+            lines = {}
+            for line, rising in moved.items():
+                output = retimed_line(line)
+                if output:
+                    lines[output] = (waves[output], rising)
             found.append(line_change(waves["time"], lines, marks[label], supply))
         return found
 

@@ -312,3 +312,31 @@ def test_record_sample_without_signoff_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_CORNER", "typ")
     with pytest.raises(SimulationError, match="SIGNOFF_VDD"):
         dco_scope.record_sample(tmp_path)
+
+
+@pytest.mark.parametrize("line, output", [
+    ("f1a_0", "f1a_q_0"), ("f1a_6", "f1a_q_6"), ("f1a_7", None),
+    ("f1b_0", None), ("f1b_1", "f1a_q_0"), ("f1b_7", "f1a_q_6"),
+    ("f2_3", "f2_q_3"), ("f2_7", None),
+])
+def test_retimed_line_known_answers(line, output):
+    assert dco_scope.retimed_line(line) == output
+
+
+def test_retimed_line_every_code_change_in_either_order():
+    # every line that moves between two codes maps to a retimed output that moves with it
+    for first, second in [(23, 24), (24, 23), (0, 63), (63, 0), (7, 8), (8, 7)]:
+        before, after = dco_scope.code_levels(first), dco_scope.code_levels(second)
+        outputs = {dco_scope.retimed_line(line) for line in before if before[line] != after[line]}
+        outputs.discard(None)
+        assert outputs
+        for output in outputs:
+            group, _, k = output.rpartition("_q_")
+            source = f"{group}_{k}"
+            assert before[source] != after[source]
+
+
+@pytest.mark.parametrize("line", ["f1a_8", "f3_0", "f1a", "", "f2_-1", "c_0"])
+def test_retimed_line_garbled(line):
+    with pytest.raises(ValueError):
+        dco_scope.retimed_line(line)

@@ -328,9 +328,10 @@ class Control:
 
     def stop(self):
         # wait out the last code's period, then drop en after a fall, because a rising fin against
-        # a falling en can leave a runt at cell 0
+        # a falling en can leave a runt at cell 0; the retiming lands the last code up to a period
+        # after its update, so one more period is held
         self.edges("dith_clk_b", "fall", "rise")
-        self.edges("dco_out", "rise", "fall")
+        self.edges("dco_out", "rise", "fall", "rise", "fall")
         self.set_static(en=0)
         segment = self.segments[-1]
         label = f"stop {segment['band']}"

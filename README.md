@@ -100,9 +100,15 @@ lock bands of N = 4, 5 and 6 at typ, slow and fast (fine1 at least 19.7 ps, in b
 slow, and fine2 at least 88.1 ps in the dco bench's margin runs on commits 7e2500c and
 2f02b73, schematic, no mismatch), band 0 at code 0 runs at 0.953 ns at typ and 739.2 MHz at
 slow with its load, and `make loop` locks at typ (`doc/code_retime.rst`, `doc/failures/code-line-attempt-3.rst`); two retimings with kit
-flops missed band 0 at slow (`doc/failures/code-line-attempt-2.rst`). A
-dco bench that sweeps the whole scope of the fine rows took about 37 CPU minutes a run,
-which the sign-off cannot afford (`doc/failures/dco-scope-cpu-time.rst`). The TDC's zero
+flops missed band 0 at slow (`doc/failures/code-line-attempt-2.rst`). Two
+dco decks that sweep the whole scope of the fine rows (`cauvet/dco_scope.py`, the second with
+the lines through kit buffers at dith_clk edges) took 27 to 37 CPU minutes a run without
+mismatch, which the sign-off cannot afford fifteen times
+(`doc/failures/dco-scope-cpu-time.rst`, `doc/failures/dco-scope-attempt-2.rst`). That deck
+found a fine step ratio of 2.89 in band 15 with slow mismatch sample 2, a band the
+sign-off's bench does not sweep, and showed that a band's first period after the ring
+starts reads short while vbn and vbp settle (`doc/failures/dco-start-settling.rst`);
+`make dco-sweep` runs it over every band outside CI (`doc/dco_sweep.rst`). The TDC's zero
 bin is 50 ps wide at slow and absent at fast and at two of the range crossings
 (`doc/blocks_corners.rst`), and three changes to its start and stop paths did not make it
 track (`doc/failures/tdc-zero-bin-tracking.rst`). The step study at typ

@@ -102,7 +102,7 @@ slow, and fine2 at least 88.1 ps in the dco bench's margin runs on commits 7e250
 slow with its load, and `make loop` locks at typ (`doc/code_retime.rst`, `doc/failures/code-line-attempt-3.rst`); two retimings with kit
 flops missed band 0 at slow (`doc/failures/code-line-attempt-2.rst`). Two
 dco decks that sweep the whole scope of the fine rows (`cauvet/dco_scope.py`, the second with
-the lines through kit buffers at dith_clk edges) took 27 to 37 CPU minutes a run without
+the lines through kit buffers at dith_clk edges) took 27 to 38 CPU minutes a run without
 mismatch, which the sign-off cannot afford fifteen times
 (`doc/failures/dco-scope-cpu-time.rst`, `doc/failures/dco-scope-attempt-2.rst`). That deck
 found a fine step ratio of 2.89 in band 15 with slow mismatch sample 2, a band the

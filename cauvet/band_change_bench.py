@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from cauvet import measure, spice
+from cauvet import dco_bench, measure, spice
 
 STEP = 10e-12
 BIAS_RISE = 0.5e-9
@@ -58,13 +58,7 @@ def deck():
     supply = spice.vdd()
     rises, drops, changes = schedule()
     stop = drops[-1]
-    lines = ["* band change on the macro, bias_en raised once and en dropped for each band move"]
-    lines += spice.header_lines()
-    lines.append(f'.include "{spice.STDCELLS}"')
-    lines += spice.netlist_lines()
-    lines.append(f'.include "{spice.ROOT / "spice/dco.spice"}"')
-    lines.append(f'.include "{spice.ROOT / "spice/retime_bit.spice"}"')
-    lines.append(f'.include "{spice.ROOT / "spice/code_retime.spice"}"')
+    lines = dco_bench.deck_head("band change on the macro, bias_en raised once and en dropped for each band move")
     lines.append(f'.include "{spice.ROOT / "spice/cauvet_analog.spice"}"')
     lines += ["", f"vdd vdd 0 {supply}", "vss vss 0 0", ""]
 

@@ -66,8 +66,8 @@ def code_levels(code):
     return levels
 
 
-def deck(title, sources, control, probes, retime=False):
-    supply = spice.vdd()
+def deck_head(title):
+    """Title, corner header, kit cells, the leaf netlists and the dco with its retiming."""
     lines = [f"* {title}"]
     lines += spice.header_lines()
     lines.append(f'.include "{spice.STDCELLS}"')
@@ -75,6 +75,30 @@ def deck(title, sources, control, probes, retime=False):
     lines.append(f'.include "{spice.ROOT / "spice/dco.spice"}"')
     lines.append(f'.include "{spice.ROOT / "spice/retime_bit.spice"}"')
     lines.append(f'.include "{spice.ROOT / "spice/code_retime.spice"}"')
+    return lines
+
+
+def bias_lines():
+    supply = spice.vdd()
+    return ["", "* bias enable, held high",
+            f"vbias_en bias_en_source 0 {supply}",
+            f"rbias_en bias_en_source bias_en_drive {BIAS_SOURCE_OHMS}",
+            "xdrive_bias_en bias_en bias_en_drive vdd vss sg13g2_buf_2",
+            "xbias vdd vss bias_en vbn vbp bias"]
+
+
+def divide_by_five_lines():
+    supply = spice.vdd()
+    # divide by 5 (n = 101)
+    return [f"vn_0 n_0_source 0 {supply}", "rn_0 n_0_source n_0 1k",
+            "vn_1 n_1_source 0 0", "rn_1 n_1_source n_1 1k",
+            f"vn_2 n_2_source 0 {supply}", "rn_2 n_2_source n_2 1k",
+            f"vrst rst_source 0 pwl(0 0 0.2n 0 0.25n {supply})", "rrst rst_source rst_n 1k"]
+
+
+def deck(title, sources, control, probes, retime=False):
+    supply = spice.vdd()
+    lines = deck_head(title)
     lines += ["", f"vdd vdd 0 {supply}", "vss vss 0 0"]
 
     # The lines only change while the ring is stopped or just after an edge of dco_out, so a source
@@ -86,11 +110,7 @@ def deck(title, sources, control, probes, retime=False):
         lines.append(f"r{line} {line}_source {line} {LINE_OHMS}")
         lines.append(f"cwire_{line} {line} vss {CODE_WIRE}")
 
-    lines += ["", "* bias enable, held high"]
-    lines.append(f"vbias_en bias_en_source 0 {supply}")
-    lines.append(f"rbias_en bias_en_source bias_en_drive {BIAS_SOURCE_OHMS}")
-    lines.append("xdrive_bias_en bias_en bias_en_drive vdd vss sg13g2_buf_2")
-    lines.append("xbias vdd vss bias_en vbn vbp bias")
+    lines += bias_lines()
 
     # The retiming loads p1a and p1b, so it is always in the deck. Without retime the lines drive
     # the dco directly and its outputs go nowhere.
@@ -107,15 +127,7 @@ def deck(title, sources, control, probes, retime=False):
     lines.append("xdivider vdd vss dco_out n_0 n_1 n_2 rst_n fb dith_clk divider")
     lines.append("cfb fb vss 5f $ pfd input and wire")
     lines.append("cdith dith_clk vss 5f $ logic input and wire")
-    # divide by 5 (n = 101)
-    lines.append(f"vn_0 n_0_source 0 {supply}")
-    lines.append("rn_0 n_0_source n_0 1k")
-    lines.append("vn_1 n_1_source 0 0")
-    lines.append("rn_1 n_1_source n_1 1k")
-    lines.append(f"vn_2 n_2_source 0 {supply}")
-    lines.append("rn_2 n_2_source n_2 1k")
-    lines.append(f"vrst rst_source 0 pwl(0 0 0.2n 0 0.25n {supply})")
-    lines.append("rrst rst_source rst_n 1k")
+    lines += divide_by_five_lines()
 
     lines += ["", ".save " + " ".join(f"v({probe})" for probe in probes)]
     # KLU: the same edges as the sparse solver in about five sixths of the CPU time (doc/cpu_time.rst)

@@ -9,25 +9,20 @@ from pathlib import Path
 import numpy as np
 
 from cauvet import spice
-from cauvet.dco_bench import (BANDS, CODES, COARSE_LINES, CORNER_DELAY, FINE_LINES, T0_ESTIMATE,
-                              COARSE_STEP_ESTIMATE, RETIMED_DCO_LINES, RETIMED_INPUTS, band_levels, check_stopped, code_levels, duties,
+from cauvet.dco_bench import (BANDS, CODE_WIRE, CODES, COARSE_LINES, CORNER_DELAY, FINE_LINES, LINE_OHMS,
+                              LOCK_PERIODS, SETTLE, STEP, T0_ESTIMATE,
+                              COARSE_STEP_ESTIMATE, RETIMED_DCO_LINES, RETIMED_INPUTS, band_levels, bias_lines,
+                              deck_head, divide_by_five_lines, check_stopped, code_levels, duties,
                               run_paused, slew_ratios)
 from cauvet.measure import MeasureError, crossings, dco_figures, step_places
 
-STEP = 10e-12
-LINE_OHMS = 1000
 BRIDGE_OHMS = 100
-BIAS_SOURCE_OHMS = 100
-CODE_WIRE = "4f"
-SETTLE = 0.15e-9
 
 # vbn and vbp move to the running ring's level after every start (time constant about 3.7 ns
 # at typ and 6 ns at slow, 8.4 ps on band 0's period from rest at slow), so the first code of
 # a band is held this long, and measured from the next rise of dith_clk
 START_SETTLE = 30e-9
 
-# periods of the lock at N = 4, 5 and 6 from the 100 MHz reference
-LOCK_PERIODS = {4: 2.5e-9, 5: 2e-9, 6: 10e-9 / 6}
 SWEPT_BANDS = (0, 1, 15)
 
 # the loop deck's path from dith_clk's input buffer to a code line: adc_bridge 10 ps, d_cosim
@@ -81,13 +76,7 @@ def lock_band(table, period, first):
 
 def deck(title, sources, control, probes):
     supply = spice.vdd()
-    lines = [f"* {title}"]
-    lines += spice.header_lines()
-    lines.append(f'.include "{spice.STDCELLS}"')
-    lines += spice.netlist_lines()
-    lines.append(f'.include "{spice.ROOT / "spice/dco.spice"}"')
-    lines.append(f'.include "{spice.ROOT / "spice/retime_bit.spice"}"')
-    lines.append(f'.include "{spice.ROOT / "spice/code_retime.spice"}"')
+    lines = deck_head(title)
     lines += ["", f"vdd vdd 0 {supply}", "vss vss 0 0"]
 
     # en and the band lines change only while the ring is stopped, so a source resistance near a
@@ -105,11 +94,7 @@ def deck(title, sources, control, probes):
         lines.append(f"xdrive_{line} {line} {line}_in vdd vss sg13g2_buf_2")
         lines.append(f"cwire_{line} {line} vss {CODE_WIRE}")
 
-    lines += ["", "* bias enable, held high"]
-    lines.append(f"vbias_en bias_en_source 0 {supply}")
-    lines.append(f"rbias_en bias_en_source bias_en_drive {BIAS_SOURCE_OHMS}")
-    lines.append("xdrive_bias_en bias_en bias_en_drive vdd vss sg13g2_buf_2")
-    lines.append("xbias vdd vss bias_en vbn vbp bias")
+    lines += bias_lines()
 
     # the buffered lines reach the dco through the retiming block, as in the macro
     lines += ["", "xdco vdd vss en " + " ".join(COARSE_LINES) + " " + " ".join(RETIMED_DCO_LINES)
@@ -126,15 +111,7 @@ def deck(title, sources, control, probes):
     lines.append("cdith dith_clk vss 2f $ wire to the logic's input buffer")
     lines.append("xdith_buffer dith_clk_b dith_clk vdd vss sg13g2_buf_2")
     lines.append("cdith_b dith_clk_b vss 2f $ bridge input and wire")
-    # divide by 5 (n = 101)
-    lines.append(f"vn_0 n_0_source 0 {supply}")
-    lines.append("rn_0 n_0_source n_0 1k")
-    lines.append("vn_1 n_1_source 0 0")
-    lines.append("rn_1 n_1_source n_1 1k")
-    lines.append(f"vn_2 n_2_source 0 {supply}")
-    lines.append("rn_2 n_2_source n_2 1k")
-    lines.append(f"vrst rst_source 0 pwl(0 0 0.2n 0 0.25n {supply})")
-    lines.append("rrst rst_source rst_n 1k")
+    lines += divide_by_five_lines()
 
     vectors = " ".join(f"v({probe})" for probe in probes)
     lines += ["", ".save " + vectors]

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from cauvet import measure, spice
+from cauvet import dco_bench, measure, spice
 from cauvet.spice import ROOT, SimulationError
 
 N = 5
@@ -62,16 +62,9 @@ SAVES = ["ref", "fb", "dith_clk", "vdda#branch"] + FINE + BANDS + TDC
 # the retimed lines at each fine stage with their complements inside it, and the nodes of the
 # stage's tri-state buffers, for the margin from a line change to the stage's next edge; the
 # retiming takes the logic's lines on capture's rise
-STAGE_LINES = {
-    "fine1": [f"xmacro.f1a_q_{k}" for k in range(7)] + [f"xmacro.xdco.xfine1.f1a_{k}_n" for k in range(7)]
-    + [f"xmacro.xdco.xfine1.f1b_{k}_n" for k in range(1, 8)],
-    "fine2": [f"xmacro.f2_q_{k}" for k in range(7)] + [f"xmacro.xdco.xfine2.f2_{k}_n" for k in range(7)],
-}
-STAGE_NODES = {
-    "fine1": ["xmacro.xdco.ca", "xmacro.xdco.xfine1.cb", "xmacro.p1a", "xmacro.p1b"],
-    "fine2": ["xmacro.p1a", "xmacro.p1b", "xmacro.xdco.xfine2.mix"],
-}
-RETIMED_INPUTS = [f"f1a_{k}" for k in range(7)] + [f"f2_{k}" for k in range(7)]
+STAGE_LINES = {stage: [f"xmacro.{name}" for name in names] for stage, names in dco_bench.STAGE_LINES.items()}
+STAGE_NODES = {stage: [f"xmacro.{name}" for name in names] for stage, names in dco_bench.STAGE_NODES.items()}
+RETIMED_INPUTS = dco_bench.RETIMED_INPUTS
 CAPTURE = "xmacro.xretime.capture"
 TRANSISTOR_SAVES = (SAVES + ["clk_out", CAPTURE] + [line for lines in STAGE_LINES.values() for line in lines]
                     + sorted({node for nodes in STAGE_NODES.values() for node in nodes}))
@@ -418,7 +411,6 @@ def preset_codes():
     The bare DCO is measured with the dco bench's 10 ps step, not the loop's 20 ps: the loop
     deck's many events keep its actual step near 10 ps, and a 20 ps preset came 3 codes low.
     """
-    from cauvet import dco_bench
     delay = dco_bench.CORNER_DELAY.get(spice.corner(), 1.0)
     first, coarse = delay * dco_bench.T0_ESTIMATE, delay * dco_bench.COARSE_STEP_ESTIMATE
     band = int(np.clip(round((T_TARGET - first) / coarse - 0.65), 0, 15))

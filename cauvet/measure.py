@@ -178,16 +178,7 @@ def dco_figures(coarse, sweeps):
         raise MeasureError(f"coarse table has shape {table.shape}, expected ({BANDS}, 2)")
     if not np.all(np.isfinite(table)) or np.any(table <= 0):
         raise MeasureError("coarse table holds a non-finite or non-positive period")
-    if not isinstance(sweeps, dict) or not sweeps:
-        raise MeasureError("no band was swept")
-
-    checked = {}
-    for band, periods in sweeps.items():
-        if isinstance(band, bool) or not isinstance(band, (int, np.integer)) or not 0 <= band < BANDS:
-            raise MeasureError(f"sweep key {band!r} is not a band number 0 to {BANDS - 1}")
-        checked[int(band)] = _sweep(periods, f"sweep of band {band}")
-        if np.any(checked[int(band)] <= 0):
-            raise MeasureError(f"sweep of band {band} holds a non-positive period")
+    checked = _sweeps(sweeps)
 
     code0, code63 = table[:, 0], table[:, 1]
     coarse_step = np.append(code0[1:] - code0[:-1], code0[-1] - code0[-2])

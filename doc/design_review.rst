@@ -263,10 +263,13 @@ was reviewed again. DR-17 and DR-19 replace P-3, P-4 and P-5 above.
      - CI sweeps all 64 codes of bands 0, 1, 15 and the 500 MHz band, and codes 0 and 63
        of every band; a make target sweeps every band outside CI and its result is
        recorded.
-     - Not met yet. The bench with that scope (commit ab00d3e) took about 37 CPU
-       minutes a run, so the sign-off still sweeps one band and the fine rows stay
-       pending (:doc:`failures/dco-scope-cpu-time`, ``dco-bench-scope`` in the pending
-       list).
+     - Not met yet. The decks with that scope took about 37 CPU minutes a run
+       (commit ab00d3e) and 27 to 36 minutes with the lines through kit buffers at
+       dith_clk edges (``cauvet/dco_scope.py``, commits 2a1c890 and 7c41ce8), so the
+       sign-off still sweeps one band and the fine rows stay pending
+       (:doc:`failures/dco-scope-cpu-time`, :doc:`failures/dco-scope-attempt-2`,
+       ``dco-bench-scope`` in the pending list). ``make dco-sweep`` runs the full-scope
+       deck over every band outside CI (:doc:`dco_sweep`).
    * - DR-21
      - The jitter budget took its quantization term at slow and its TDC term at typ.
      - The jitter row at the worst corner.

@@ -96,6 +96,20 @@ def divide_by_five_lines():
             f"vrst rst_source 0 pwl(0 0 0.2n 0 0.25n {supply})", "rrst rst_source rst_n 1k"]
 
 
+def retime_nodeset(levels, supply):
+    """First guess for the retiming's latch nodes from its input levels (0 or 1 by line), so that
+    the stopped ring's operating point need not find their states by leakage alone."""
+    guesses = []
+    for line in RETIMED_INPUTS:
+        high = levels[line] * supply
+        low = supply - high
+        bit = f"xretime.xbit_{line}"
+        group, _, k = line.rpartition("_")
+        guesses += [f"v({group}_q_{k})={high:g}", f"v({bit}.held)={high:g}", f"v({bit}.held_n)={low:g}",
+                    f"v({bit}.middle)={high:g}", f"v({bit}.middle_n)={low:g}", f"v({bit}.gate)={low:g}"]
+    return ".nodeset " + " ".join(guesses)
+
+
 def deck(title, sources, control, probes, retime=False):
     supply = spice.vdd()
     lines = deck_head(title)
@@ -118,6 +132,10 @@ def deck(title, sources, control, probes, retime=False):
     lines += ["", "xdco vdd vss en " + " ".join(COARSE_LINES) + " " + " ".join(fine) + " vbn vbp dco_out p1a p1b dco"]
     outputs = [f"f1a_q_{k}" for k in range(7)] + [f"f2_q_{k}" for k in range(7)]
     lines.append("xretime vdd vss p1a p1b " + " ".join(RETIMED_INPUTS + outputs) + " code_retime")
+    # KLU's transient operating point failed at fast with mismatch on the margins deck of band 9
+    # without this first guess, and the sparse solver failed too
+    lines.append(retime_nodeset({line: int(float(sources[line].split()[-1]) > supply / 2) for line in RETIMED_INPUTS},
+                                supply))
 
     lines += ["", "* clock root and divider on dco_out"]
     lines.append("cwire_out dco_out vss 6f $ 30 um x 0.2 fF/um to outbuf")

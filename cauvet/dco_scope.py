@@ -12,7 +12,7 @@ from cauvet import spice
 from cauvet.dco_bench import (BANDS, CODE_WIRE, CODES, COARSE_LINES, CORNER_DELAY, FINE_LINES, LINE_OHMS,
                               LOCK_PERIODS, SETTLE, STEP, T0_ESTIMATE,
                               COARSE_STEP_ESTIMATE, RETIMED_DCO_LINES, RETIMED_INPUTS, band_levels, bias_lines,
-                              deck_head, divide_by_five_lines, check_stopped, code_levels, duties,
+                              deck_head, divide_by_five_lines, retime_nodeset, check_stopped, code_levels, duties,
                               run_paused, slew_ratios)
 from cauvet.measure import MeasureError, crossings, dco_figures, step_places
 
@@ -100,6 +100,9 @@ def deck(title, sources, control, probes):
     lines += ["", "xdco vdd vss en " + " ".join(COARSE_LINES) + " " + " ".join(RETIMED_DCO_LINES)
               + " vbn vbp dco_out p1a p1b dco"]
     lines.append("xretime vdd vss p1a p1b " + " ".join(RETIMED_INPUTS + RETIMED_OUTPUTS) + " code_retime")
+    # the fine lines start at the pulse sources' first level
+    lines.append(retime_nodeset({line: int(float(sources[line].split("(")[-1].split()[0]) > supply / 2)
+                                 for line in RETIMED_INPUTS}, supply))
 
     lines += ["", "* clock root and divider on dco_out, dith_clk into the logic's input buffer"]
     lines.append("cwire_out dco_out vss 6f $ 30 um x 0.2 fF/um to outbuf")

@@ -175,6 +175,11 @@ def read_wrdata(path, names):
     data = np.loadtxt(path, ndmin=2)
     if data.shape[1] != 2 * len(names):
         raise SimulationError(f"{path}: {data.shape[1]} columns for {len(names)} signals")
+    # wrdata can write a time point twice at a breakpoint; the first of the pair is kept
+    time = data[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise SimulationError(f"{path}: time runs backwards")
+    data = data[np.append(True, np.diff(time) > 0)]
     out = {"time": data[:, 0]}
     for k, name in enumerate(names):
         out[name] = data[:, 2 * k + 1]

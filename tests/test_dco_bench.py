@@ -337,3 +337,26 @@ def test_margin_figures_names_and_units():
         "fine1_line_margin_ps_n6": 12.0, "fine1_change_to_edge_ps_n6": 300.0, "fine1_line_changes_n6": 2,
         "fine2_line_margin_ps_n6": 40.0, "fine2_change_to_edge_ps_n6": 350.0, "fine2_line_changes_n6": 5,
     })
+
+
+def test_retime_nodeset_known_levels():
+    levels = {line: 0 for line in dco_bench.RETIMED_INPUTS}
+    levels["f1a_0"] = 1
+    line = dco_bench.retime_nodeset(levels, 1.2)
+    assert line.startswith(".nodeset ")
+    guesses = dict(item.split("=") for item in line.split()[1:])
+    assert len(guesses) == 6 * 14
+    assert guesses["v(f1a_q_0)"] == "1.2" and guesses["v(xretime.xbit_f1a_0.gate)"] == "0"
+    assert guesses["v(f2_q_6)"] == "0" and guesses["v(xretime.xbit_f2_6.held_n)"] == "1.2"
+
+
+def test_retime_nodeset_either_order():
+    levels = {line: k % 2 for k, line in enumerate(dco_bench.RETIMED_INPUTS)}
+    reverse = dict(reversed(list(levels.items())))
+    assert dco_bench.retime_nodeset(levels, 1.14) == dco_bench.retime_nodeset(reverse, 1.14)
+
+
+def test_retime_nodeset_missing_line_fails():
+    levels = {line: 0 for line in dco_bench.RETIMED_INPUTS[1:]}
+    with pytest.raises(KeyError):
+        dco_bench.retime_nodeset(levels, 1.2)

@@ -12,7 +12,10 @@ have no keepers, so at the stopped ring's operating point only the leakage of th
 pass gates fixes their levels, and with mismatch at fast the solver did not find them.
 Every dco deck now gives those nodes and the retimed outputs a ``.nodeset`` taken from
 the retiming's input levels (``cauvet.dco_bench.retime_nodeset``). With it the failed deck
-converged on KLU by source stepping and ran its 20 pauses.
+converged on KLU by source stepping and ran its 20 pauses, and the whole dco bench on
+that run's sample 3 header and netlist (commit 3935707, ``SIGNOFF_HEADER`` and
+``SIGNOFF_NETLIST`` set by hand) ran every deck in 645 CPU s, with fine1's line margin at
+34.3 ps and fine2's at 94.4 ps in band 9.
 
 In the loop bench at fast the runs finished and the analysis stopped with "time is not
 strictly increasing": the settling run's wrdata file held one time point twice, as ngspice

@@ -36,7 +36,13 @@ before outbuf's last edge, and its figures come from `signoff sim signoff/cauvet
 --corner slow` on the commit that lengthens the record. The loop figures are that run's
 loop bench at the same three corners. The `.ci/run` of the commit after it (020db74), in
 the same setting, ended SIGNOFF OPEN in 30.9 minutes with the same loop figures and every
-dco run whole.
+dco run whole. The product has since gained the code retiming (`doc/code_retime.rst`) and
+0.2 fF/um wire loads on the PFD, the divider and their nets. In the `.ci/run` of commit
+ec2eb71 with both, the loop bench locked at typ and slow with settling phase errors of
++1.0 and +13.5 ps, ten-cycle slopes of -0.126 and -0.130 codes a TDC step (each equal to its
+replay), fine2 line margins of 119.6 and 162.5 ps and a power of 1.72 mW at typ, where the
+retiming adds about 0.12 mW (`signoff/cauvet.toml`'s loop bench, schematic). The table below
+is not yet redrawn from that run.
 
 | figure | value | limit | run |
 |---|---|---|---|

@@ -296,3 +296,9 @@ commit cc08511) it took 1,706 and 1,725 s. Holding each band's first code for 30
 after the start (commit 7c41ce8, :doc:`failures/dco-start-settling`) took it to 2,178 s
 at typ and 2,108 s at slow, and ``make dco-sweep BANDS=0 SAMPLES=1 CORNERS=typ`` (commit
 5ccf067) took 225 s for band 0 at typ with sample 1.
+
+The ``.ci/run`` of commit ec2eb71, with the code retiming and the 0.2 fF/um loads, ended
+SIGNOFF OPEN (11 of 25 spec items passed, every other one pending) in a clean clone with an
+empty HOME in 43.5 minutes of wall time on 8 cores. Its loop bench took 2,587, 2,002 and
+3,000 CPU s at typ, slow and fast, and its dco runs 794 to 887 CPU s each, against 497 to
+562 s before the retiming, which every dco deck now carries, and its margins deck.

@@ -110,6 +110,15 @@ def retime_nodeset(levels, supply):
     return ".nodeset " + " ".join(guesses)
 
 
+def source_lines(names, sources):
+    """Each line from its source through a buf_2's output resistance, with 20 um of wire."""
+    lines = []
+    for line in names:
+        lines += [f"v{line} {line}_source 0 {sources[line]}", f"r{line} {line}_source {line} {LINE_OHMS}",
+                  f"cwire_{line} {line} vss {CODE_WIRE}"]
+    return lines
+
+
 def deck(title, sources, control, probes, retime=False):
     supply = spice.vdd()
     lines = deck_head(title)
@@ -119,10 +128,7 @@ def deck(title, sources, control, probes, retime=False):
     # resistance near a buf_2's own output stands in for the 40 kit buffers (160 devices). The loop
     # bench keeps the buffers, because there the code edges matter.
     lines += ["", "* enable and code lines, 20 um of wire each at 0.2 fF/um"]
-    for line in LINES:
-        lines.append(f"v{line} {line}_source 0 {sources[line]}")
-        lines.append(f"r{line} {line}_source {line} {LINE_OHMS}")
-        lines.append(f"cwire_{line} {line} vss {CODE_WIRE}")
+    lines += source_lines(LINES, sources)
 
     lines += bias_lines()
 
@@ -179,15 +185,21 @@ def run_deck(name, sources, control, probes, retime=False):
         log = run_paused(text, folder, name)
     else:
         log = spice.run(text, folder, name)
-    waves = spice.read_wrdata(folder / "waves.txt", probes)
-
-    # wrdata repeats the time point at each breakpoint
-    keep = np.append(True, np.diff(waves["time"]) > 0)
-    return {name: values[keep] for name, values in waves.items()}, log
+    return spice.read_wrdata(folder / "waves.txt", probes), log
 
 
 def opposite(kind):
     return "fall" if kind == "rise" else "rise"
+
+
+def sorted_edges(time, value, level):
+    """Mid-level crossings of value in time order, with "rise" or "fall" for each."""
+    rises = crossings(time, value, level, "rise")
+    falls = crossings(time, value, level, "fall")
+    times = np.concatenate([rises, falls])
+    kinds = np.array(["rise"] * rises.size + ["fall"] * falls.size)
+    order = np.argsort(times, kind="stable")
+    return times[order], kinds[order]
 
 
 def code_cycles(time, value, level, bounds, guard=20e-12):
@@ -204,12 +216,7 @@ def code_cycles(time, value, level, bounds, guard=20e-12):
     if not np.all(np.isfinite(bounds)) or np.any(np.diff(bounds) <= 0):
         raise MeasureError("bounds must be finite and strictly increasing")
 
-    rises = crossings(time, value, level, "rise")
-    falls = crossings(time, value, level, "fall")
-    times = np.concatenate([rises, falls])
-    kinds = np.array(["rise"] * rises.size + ["fall"] * falls.size)
-    order = np.argsort(times, kind="stable")
-    times, kinds = times[order], kinds[order]
+    times, kinds = sorted_edges(time, value, level)
 
     cycles = []
     for start, stop in zip(bounds[:-1] + guard, bounds[1:] + guard):

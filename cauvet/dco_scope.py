@@ -12,7 +12,7 @@ from cauvet import spice
 from cauvet.dco_bench import (BANDS, CODE_WIRE, CODES, COARSE_LINES, CORNER_DELAY, FINE_LINES, LINE_OHMS,
                               LOCK_PERIODS, SETTLE, STEP, T0_ESTIMATE,
                               COARSE_STEP_ESTIMATE, RETIMED_DCO_LINES, RETIMED_INPUTS, band_levels, bias_lines,
-                              deck_head, divide_by_five_lines, retime_nodeset, check_stopped, code_levels, duties,
+                              deck_head, divide_by_five_lines, retime_nodeset, sorted_edges, source_lines, check_stopped, code_levels, duties,
                               run_paused, slew_ratios)
 from cauvet.measure import MeasureError, crossings, dco_figures, step_places
 
@@ -82,10 +82,7 @@ def deck(title, sources, control, probes):
     # en and the band lines change only while the ring is stopped, so a source resistance near a
     # buf_2's own output stands in for their kit buffers
     lines += ["", "* enable and band lines, 20 um of wire each at 0.2 fF/um"]
-    for line in STATIC_LINES:
-        lines.append(f"v{line} {line}_source 0 {sources[line]}")
-        lines.append(f"r{line} {line}_source {line} {LINE_OHMS}")
-        lines.append(f"cwire_{line} {line} vss {CODE_WIRE}")
+    lines += source_lines(STATIC_LINES, sources)
 
     lines += ["", "* fine lines: the loop's bridge edges into kit buffers, 20 um of wire each"]
     for line in FINE_LINES:
@@ -174,12 +171,7 @@ def window_cycles(time, value, level, windows):
     if not np.all(np.isfinite(windows)) or np.any(windows[:, 1] <= windows[:, 0]):
         raise MeasureError("every window must be finite and end after it begins")
 
-    rises = crossings(time, value, level, "rise")
-    falls = crossings(time, value, level, "fall")
-    times = np.concatenate([rises, falls])
-    kinds = np.array(["rise"] * rises.size + ["fall"] * falls.size)
-    order = np.argsort(times, kind="stable")
-    times, kinds = times[order], kinds[order]
+    times, kinds = sorted_edges(time, value, level)
 
     cycles = []
     for after, before in windows:

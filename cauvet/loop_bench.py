@@ -647,6 +647,9 @@ def analyse_transistor(folder):
     agrees = slopes_agree(slope, predicted_slope)
     print(f"transistor_slope_agrees = {int(agrees)}")
     print(f"transistor_codes_replayed = {matched:.3f}")
+    # the held slope alone can miss a doubled kp when the integral carries most of the held code
+    replay_ok = matched == 1.0
+    print(f"transistor_replay_ok = {int(replay_ok)}")
     print(f"transistor_sign_ok = {int(sign_ok)}")
     print(f"transistor_drift_ps_per_cycle = {drift * 1e12:.2f}")
     print(f"transistor_preset_error_codes = {setup['fine'] - lock_code:.3f}")
@@ -655,7 +658,7 @@ def analyse_transistor(folder):
     print(f"power_mw = {power * 1e3:.4f}")
     line_margins(data, vdd)
     np.savetxt(folder / "transistor_phase_error.txt", np.column_stack([cycles, errors]))
-    return count_ok and sign_ok and agrees
+    return count_ok and sign_ok and agrees and replay_ok
 
 
 def line_margins(data, vdd, prefix=""):

@@ -80,9 +80,10 @@ FIRST_CUT = {
 }
 
 # the TDC with one half for each sign, from tdc bench sweeps of the sheet at each corner
-# (doc/failures/tdc-zero-bin-width); at fast it reads one count from -17.5 to +17.5 ps
+# (doc/failures/tdc-zero-bin-width); at fast it reads one count from -17.5 to +17.5 ps; the typ
+# bin is the 1 ps sweep with the PFD's 0.2 fF/um loads, -17.5 to +1.5 ps of delay at the sources
 BALANCED = {
-    "typ": FIRST_CUT["typ"]._replace(tau=18.8e-12, width=20e-12, centre=2.5e-12, sweep=None),
+    "typ": FIRST_CUT["typ"]._replace(tau=18.8e-12, width=19e-12, centre=-8e-12, sweep=None),
     "slow": FIRST_CUT["slow"]._replace(tau=27.2e-12, width=50e-12, centre=0.0, sweep=None),
     "fast": FIRST_CUT["fast"]._replace(tau=13.3e-12, width=0.0, centre=0.0,
                                        sweep=one_count_sweep(13.3e-12, -17.5e-12, 17.5e-12)),

@@ -124,3 +124,34 @@ The dco bench prints each stage's margin in the lock bands of N = 4, 5 and 6 wit
 (:doc:`loop_bench`). Every margin is positive at typ, slow and fast without mismatch. The
 smallest is fine1's in band 0 at slow (19.7 ps), the lock band of N = 6, where the next edge
 comes soonest; fine2's are at least 88 ps.
+
+In the sign-off run of commit ec2eb71 (``.ci/run`` in a clean clone, schematic) the dco
+bench measured the margins with the codes of N = 5 in its swept band for every mismatch
+sample, and the loop bench measured those of its ten-cycle runs. Every one is positive.
+The margins with mismatch in the lock bands of N = 4 and 6 were not run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - typ
+     - slow
+     - fast
+   * - dco bench, fine1, samples 1 to 5
+     - 46.0 to 55.3 ps
+     - 74.8 to 80.2 ps
+     - 19.6 to 35.8 ps
+   * - dco bench, fine2, samples 1 to 5
+     - 115.8 to 124.4 ps
+     - 165.3 to 175.2 ps
+     - 84.9 to 94.4 ps
+   * - loop bench, fine2
+     - 119.6 ps
+     - 162.5 ps
+     - 87.8 ps
+   * - loop bench, capture setup and hold
+     - 1,603.7 and 356.3 ps
+     - 1,528.7 and 410.2 ps
+     - 1,655.8 and 315.2 ps
+
+The loop's ten-cycle runs changed no fine1 line, so the loop bench gives no fine1 margin.

@@ -162,8 +162,15 @@ The TDC words are read from the q lines and sign at each falling reference edge.
 ``cauvet.model.lock`` holds this definition for the bench and the model alike.
 
 The settling run prints ``settling_locked``, 1 when all four hold, and ``mean_word``. The
-transistor run prints ``transistor_count_ok``, ``transistor_sign_ok`` and
-``transistor_slope_agrees``. ``loop.locked`` is 1 when all four are 1 and 0 otherwise. ``loop.phase_error_ps`` is the mean phase error over the
+transistor run prints ``transistor_count_ok``, ``transistor_sign_ok``,
+``transistor_slope_agrees`` and ``transistor_replay_ok``, the last 1 when the model's
+replay of the run's TDC words gives every code the logic put on the lines.
+``loop.locked`` is 1 when all five are 1 and 0 otherwise. The held slope alone does not
+always see a wrong kp: on a synthetic ten-cycle record of the model with the typ plant,
+started five steps late with the DCO 0.1 code off the preset, a replay with kp doubled
+gives a held slope within a quarter of the record's (-12.3 against -10.3 codes a
+nanosecond), because the integral carries most of the held code there, while it matches
+only 71 % of the codes (``tests/test_loop_bench.py``). ``loop.phase_error_ps`` is the mean phase error over the
 settling run's last 32 cycles: it comes from the transistor PFD and TDC with a
 behavioural DCO. ``loop.power_mw`` comes from the transistor run: the mean supply power,
 over its last eight cycles, of the analog macro, its code drivers and the kit buffers that

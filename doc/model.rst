@@ -228,9 +228,11 @@ the table in use. ``BALANCED`` holds the two-half TDC of the sheets and is in us
        the same run
    * - two-half TDC, typ
      - 18.8
-     - 20 ps wide, centred at +2.5 ps
+     - 19 ps wide, from -17.5 to +1.5 ps (centred at -8.0 ps)
      - as above
-     - ``cauvet.tdc_bench`` sweep of the sheet at typ, -300 to +300 ps in 5 ps steps
+     - tau from the ``cauvet.tdc_bench`` sweep of the sheet at typ, -300 to +300 ps in 5 ps
+       steps; the bin from its 1 ps sweeps with the PFD's 0.2 fF/um loads on commit
+       b873645 (:doc:`blocks`)
    * - two-half TDC, slow
      - 27.2
      - 50 ps wide, centred at 0

@@ -306,8 +306,16 @@ def test_replay_predicts_the_measured_slope(offset):
     assert loop_bench.slopes_agree(measured, predicted)
 
 
-@pytest.mark.parametrize("offset", [0.0, 0.1, -0.1])
-@pytest.mark.parametrize("kp_run, kp_model", [(60, 30), (30, 60)])
+# with the typ plant's measured zero bin the integral carries most of the held code in this case,
+# so the slopes differ by a fifth only; the code-by-code replay below catches it
+SLOPE_MISSES = {(30, 60, 0.1): "a doubled kp gives a held slope of -12.3 against -10.3 codes a ns, within a quarter"}
+
+DOUBLED_KP = [pytest.param(kp_run, kp_model, offset, marks=[pytest.mark.xfail(strict=True, reason=SLOPE_MISSES[key])]
+                           if (key := (kp_run, kp_model, offset)) in SLOPE_MISSES else [])
+              for offset in (0.0, 0.1, -0.1) for kp_run, kp_model in ((60, 30), (30, 60))]
+
+
+@pytest.mark.parametrize("kp_run, kp_model, offset", DOUBLED_KP)
 def test_replay_sees_a_doubled_kp(kp_run, kp_model, offset):
     measured, predicted = slopes_of(kp_run, kp_model, offset)
     assert measured < 0 and predicted < 0
@@ -315,6 +323,15 @@ def test_replay_sees_a_doubled_kp(kp_run, kp_model, offset):
     assert not loop_bench.slopes_agree(predicted, measured)
     # the larger gain gives the steeper slope
     assert (abs(measured) > abs(predicted)) is (kp_run > kp_model)
+
+
+@pytest.mark.parametrize("offset", [0.0, 0.1, -0.1])
+@pytest.mark.parametrize("kp_run, kp_model, matches", [(30, 30, True), (60, 30, False), (30, 60, False)])
+def test_replayed_codes_see_a_doubled_kp(kp_run, kp_model, matches, offset):
+    run, writes, samples = ten_cycle_record(kp_run, offset)
+    replayed = model.replay(run.e, writes, run.code_time, kp_model, 17, model.GEAR_CYCLES, 23.4)
+    assert len(replayed) == len(run.code)
+    assert bool(np.all(np.asarray(replayed) == np.asarray(run.code))) is matches
 
 
 @pytest.mark.parametrize("measured, predicted, agree", [

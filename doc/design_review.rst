@@ -332,9 +332,13 @@ once more with the model.
      - The model replays the run's own errors and the bench prints the predicted slope
        beside the measured one.
      - The ten-cycle run prints the replayed slope beside the measured one, and
-       ``loop.locked`` asks them to agree within a quarter of the larger. At typ, slow
-       and fast the runs gave -0.122, -0.164 and -0.114 codes a step, each equal to its
-       replay (:doc:`loop_bench`). model_agreement comes with the model bench.
+       ``loop.locked`` asks them to agree within a quarter of the larger, and the
+       replay to give every code the logic put on the lines, because on one synthetic
+       record the held slope of a doubled kp lies within a quarter
+       (``tests/test_loop_bench.py``). At typ, slow and fast the runs gave -0.122, -0.164
+       and -0.114 codes a step, each equal to its replay (:doc:`loop_bench`), and in the
+       sign-off run of ec2eb71 -0.126, -0.130 and -0.120, with every code replayed.
+       model_agreement comes with the model bench.
    * - DR-25
      - The thermometer lines are combinational after the code flop, so at a 23-to-24
        change the f1 lines lead the f2 lines by 5.2 ps and the DCO sees code 31, and

@@ -135,35 +135,40 @@ given beside it.
    * - Figure
      - typ
      - slow
-   * - band 6: period, settling time
-     - 2434.6 ps, 4.87 ns
-     - 3433.5 ps, 6.88 ns
-   * - 6 to 15: period, settling time
-     - 4256.4 ps, 8.51 ns
-     - 5976.2 ps, 11.95 ns
+   * - band 6 from rest: period, first period, settling time
+     - 2242.9 ps, 2180.4 ps, 6.63 ns
+     - 3145.7 ps, 3062.0 ps, 9.32 ns
+   * - 6 to 15: period, first period, settling time
+     - 3944.5 ps, 3944.4 ps, 7.98 ns
+     - 5514.1 ps, 5514.1 ps, 11.16 ns
    * - 6 to 15: vbn, vbp excursion (ripple before)
-     - 30.8 mV (30.5), 49.0 mV (46.7)
-     - 37.5 mV (35.8), 45.4 mV (42.8)
-   * - 15 to 14: period, settling time
-     - 4052.8 ps, 8.11 ns
-     - 5692.0 ps, 11.39 ns
+     - 22.7 mV (23.8), 34.1 mV (31.7)
+     - 29.4 mV (27.4), 31.7 mV (31.7)
+   * - 15 to 14: period, first period, settling time
+     - 3754.1 ps, 3754.0 ps, 7.60 ns
+     - 5249.1 ps, 5248.8 ps, 10.63 ns
    * - 15 to 14: vbn, vbp excursion (ripple before)
-     - 29.2 mV (29.1), 46.4 mV (45.7)
-     - 31.8 mV (31.9), 37.6 mV (37.5)
+     - 28.8 mV (28.0), 31.0 mV (30.4)
+     - 25.6 mV (24.5), 30.2 mV (29.5)
    * - CPU time
-     - about 19 min
-     - 827 s
+     - 1,273 s
+     - 1,220 s
 
-These come from ``make bench-band-change CORNER=typ`` and ``slow`` on the schematic
-(the deck of commit a0ee01a, measured with the script of commit a27b3eb). In every run
-the first whole period after en rises already lies within 1 % of the settled period, so
-the settling time is two periods of the new band, the first of them from en's rise to the
-ring's first rising edge. vbn and vbp move at most 2.6 mV beyond their ripple with the
-ring running. The typ run's CPU time comes from the process list, because the first
-version of the script stopped on a measurement window that ran past the record after
-ngspice had finished. The figures were then measured again from the same waveforms
-(``--measure-only``). The band search logic that makes such moves in a running loop is
-not built yet.
+These come from ``make bench-band-change CORNER=typ`` and ``slow`` on commit 8e14f91
+(schematic, with the code retiming and the present DCO; the deck is that of commit
+65e4b4e). After a band change the first whole period lies within 0.01 % of the settled
+one, so the settling time is two periods of the new band, the first of them from en's
+rise to the ring's first rising edge. vbn and vbp move at most 2.4 mV beyond their
+ripple with the ring running. The first start from rest is different: band 6's first
+period is 2.8 % short at typ and 2.7 % at slow, and the ring settles within 1 % by its
+third period (:doc:`failures/dco-start-settling`), because vbn and vbp move to the
+running ring's level after the first start. The band search logic that makes such moves
+in a running loop is not built yet.
+
+On the DCO before the present one (deck of commit a0ee01a, script of commit a27b3eb) the
+same runs gave periods of 2434.6, 4256.4 and 4052.8 ps at typ and 3433.5, 5976.2 and
+5692.0 ps at slow, every first whole period within 1 % of the settled one, and vbn and vbp
+at most 2.6 mV beyond their ripple.
 
 Corner crossings
 ----------------

@@ -94,8 +94,9 @@ schematic, one ngspice process at a time, with other runs sharing the machine:
 ``make bench-coarse`` 108 s, ``make bench-fine`` 69 s, ``make bench-fine-codes`` 193 s,
 ``make bench-bias`` 13 s and ``make bench-outbuf`` 2.4 s. ``make bench-divider`` took
 870 s at typ, 449 s at slow and 303 s at fast on commit b873645 (its search stops sooner
-at slow, where the divider now counts to 1700 MHz), and ``make bench-band-change`` about
-19 minutes at typ and 827 s at slow (:doc:`blocks_corners`).
+at slow, where the divider now counts to 1700 MHz), and ``make bench-band-change`` 1,273 s
+at typ and 1,220 s at slow on commit 8e14f91, with the code retiming, where the DCO before
+it took about 19 minutes and 827 s (:doc:`blocks_corners`).
 
 The ``.ci/run`` of commit 0615cb1 in a clean clone with an empty HOME took 2,262 s
 (37.7 minutes) of wall time on 8 cores, with two niced runs of ``make loop-whole`` sharing

@@ -674,9 +674,13 @@ def line_margins(data, vdd, prefix=""):
         if count:
             print(f"{prefix}{stage}_line_margin_ps = {margin * 1e12:.1f}")
             print(f"{prefix}{stage}_change_to_edge_ps = {gap * 1e12:.1f}")
+    # a change after the record's last capture has no capture in the record, so it is counted apart
     inputs = {line: data[line] for line in RETIMED_INPUTS}
-    setup, hold, count = measure.capture_margins(data["time"], inputs, data[CAPTURE], vdd, after=after)
+    last = measure.crossings(data["time"], data[CAPTURE], vdd / 2, "rise")[-1]
+    setup, hold, count, left = measure.capture_margins(data["time"], inputs, data[CAPTURE], vdd, after=after,
+                                                       until=last)
     print(f"{prefix}capture_changes = {count}")
+    print(f"{prefix}capture_changes_after_record = {left}")
     if count:
         print(f"{prefix}capture_setup_ps = {setup * 1e12:.1f}")
         print(f"{prefix}capture_hold_ps = {hold * 1e12:.1f}")

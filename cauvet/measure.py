@@ -492,11 +492,17 @@ def stage_margin(time, lines, nodes, supply, after=None):
     return float(min(margins)), float(min(gaps)), len(changes)
 
 
-def capture_margins(time, lines, clock, supply, after=None):
+def capture_margins(time, lines, clock, supply, after=None, until=None):
     """Setup and hold of flops that take their data lines on clock's rise: the shortest time from a
     change of the lines settling to the next rise (middle) and from the rise before it to the
-    change's first move, as (setup, hold, number of changes), or (None, None, 0) without changes."""
+    change's first move, as (setup, hold, number of changes, number left out), or (None, None, 0,
+    left out) without changes. Changes whose first move comes at or after until are left out."""
     changes = line_changes(*_after(time, lines, after), supply)
+    left = 0
+    if until is not None:
+        until = _scalar("until", until)
+        judged = [change for change in changes if change[0] < until]
+        left, changes = len(changes) - len(judged), judged
     clock_time, clock = _unique_time(time, clock)
     rises = crossings(clock_time, clock, 0.5 * _scalar("supply", supply), "rise")
     setups, holds = [], []
@@ -507,5 +513,5 @@ def capture_margins(time, lines, clock, supply, after=None):
         setups.append(following[0] - settled)
         holds.append(begin - previous[-1])
     if not changes:
-        return None, None, 0
-    return float(min(setups)), float(min(holds)), len(changes)
+        return None, None, 0, left
+    return float(min(setups)), float(min(holds)), len(changes), left

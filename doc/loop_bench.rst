@@ -213,6 +213,9 @@ the stage. A negative margin is a change that met an edge.
    * - ``capture_setup_ps``, ``capture_hold_ps``
      - shortest time from a change of the logic's lines at the macro's ports (90 %) to the
        next rise of capture, and from the rise before it to the change's first move (10 %)
+   * - ``capture_changes``, ``capture_changes_after_record``
+     - changes of the logic's lines judged against capture, and changes that begin after
+       the record's last rise of capture, which the record holds no capture of
 
 ``SIGNOFF_CORNER=typ SIGNOFF_DIR=/tmp/cl3-runs/loopc_typ nice -n 5 build/venv/bin/python -m
 cauvet.loop_bench`` on commit 2f02b73 (schematic, with the retiming) locked in band 5 near

@@ -875,8 +875,8 @@ def test_capture_margins_known_answer():
     # capture rises at 1, 2, 3 and 4 ns (middle at +50 ps); the line moves from 1.43 ns and settles at 1.475 ns
     time, clock = ramp_wave([(t, 100e-12) for t in (1e-9, 1.5e-9, 2e-9, 2.5e-9, 3e-9, 3.5e-9, 4e-9)])
     _, line = ramp_wave([(1.43e-9, 50e-12)])
-    setup, hold, count = measure.capture_margins(time, {"line": line}, clock, VDD)
-    assert count == 1
+    setup, hold, count, left = measure.capture_margins(time, {"line": line}, clock, VDD)
+    assert (count, left) == (1, 0)
     assert setup == pytest.approx(2.050e-9 - 1.475e-9, abs=1e-15)
     assert hold == pytest.approx(1.435e-9 - 1.050e-9, abs=1e-15)
 
@@ -891,14 +891,31 @@ def test_capture_margins_both_orders_and_after():
     # the late change settles 20 ps after its 50 % point, 125 ps before the rise at 3.05 ns
     assert both[0] == pytest.approx(3.050e-9 - 2.945e-9, abs=1e-15)
     assert measure.capture_margins(time, {"a": early, "b": late}, clock, VDD, after=2e-9)[2] == 1
-    assert measure.capture_margins(time, {"a": early}, clock, VDD, after=5e-9) == (None, None, 0)
+    assert measure.capture_margins(time, {"a": early}, clock, VDD, after=5e-9) == (None, None, 0, 0)
+
+
+def test_capture_margins_until():
+    # the change at 3.9 ns has no rise after it in the record, so it is left out before the last rise
+    time, clock = ramp_wave([(t, 100e-12) for t in (1e-9, 1.5e-9, 2e-9, 2.5e-9, 3e-9, 3.5e-9)])
+    _, early = ramp_wave([(1.43e-9, 50e-12)])
+    _, late = ramp_wave([(3.9e-9, 50e-12)], high=True)
+    last = measure.crossings(time, clock, VDD / 2, "rise")[-1]
+    for lines in ({"a": early, "b": late}, {"b": late, "a": early}):
+        setup, hold, count, left = measure.capture_margins(time, lines, clock, VDD, until=last)
+        assert (count, left) == (1, 1)
+        assert setup == pytest.approx(2.050e-9 - 1.475e-9, abs=1e-15)
+    with pytest.raises(MeasureError, match="both sides"):
+        measure.capture_margins(time, {"a": early, "b": late}, clock, VDD)
+    with pytest.raises(MeasureError, match="not a number"):
+        measure.capture_margins(time, {"a": early}, clock, VDD, until="late")
+    assert measure.capture_margins(time, {"b": late}, clock, VDD, until=last) == (None, None, 0, 1)
 
 
 def test_capture_margins_change_on_the_clock_is_negative():
     time, clock = ramp_wave([(t, 100e-12) for t in (1e-9, 1.5e-9, 2e-9, 2.5e-9, 3e-9)])
     # the line's middle at 2.045 ns lies before the rise's at 2.05 ns, and it settles at 2.065 ns
     _, line = ramp_wave([(2.02e-9, 50e-12)])
-    setup, _, _ = measure.capture_margins(time, {"line": line}, clock, VDD)
+    setup, _, _, _ = measure.capture_margins(time, {"line": line}, clock, VDD)
     assert setup == pytest.approx(2.050e-9 - 2.065e-9, abs=1e-15)
 
 

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from cauvet import spice
-from cauvet.dco_bench import (BANDS, CODE_WIRE, CODES, COARSE_LINES, CORNER_DELAY, FINE_LINES, LINE_OHMS,
+from cauvet.dco_bench import (BANDS, CODE_WIRE, CODES, COARSE_LINES, CORNER_DELAY, LINE_OHMS,
                               LOCK_PERIODS, SETTLE, STEP, T0_ESTIMATE,
                               COARSE_STEP_ESTIMATE, RETIMED_DCO_LINES, RETIMED_INPUTS, band_levels, bias_lines,
                               deck_head, divide_by_five_lines, retime_nodeset, sorted_edges, source_lines, check_stopped, code_levels, duties,
@@ -84,8 +84,10 @@ def deck(title, sources, control, probes):
     lines += ["", "* enable and band lines, 20 um of wire each at 0.2 fF/um"]
     lines += source_lines(STATIC_LINES, sources)
 
+    # f1a_7, f2_7 and the f1b lines end at the macro's port, so only the fourteen lines that reach
+    # the retiming get a source and a buffer
     lines += ["", "* fine lines: the loop's bridge edges into kit buffers, 20 um of wire each"]
-    for line in FINE_LINES:
+    for line in RETIMED_INPUTS:
         lines.append(f"v{line} {line}_source 0 {sources[line]}")
         lines.append(f"r{line} {line}_source {line}_in {BRIDGE_OHMS}")
         lines.append(f"xdrive_{line} {line} {line}_in vdd vss sg13g2_buf_2")
@@ -238,14 +240,16 @@ class Control:
                 self.levels[line] = level
 
     def set_fine(self, code, at):
-        """Ramp every fine line that moves from its level to the code's from the time in variable at."""
+        """Ramp every driven fine line that moves from its level to the code's from the time in variable at;
+        returns every fine line that moves, with True for a rise."""
         supply = spice.vdd()
         moved = {}
         for line, level in code_levels(code).items():
             if self.levels[line] != level:
                 old = self.levels[line] * supply
-                self.lines.append(f"alter @v{line}[pulse] = [ {old:g} {level * supply:g} $&{at}"
-                                  f" {UPDATE_EDGE:g} {UPDATE_EDGE:g} 1 2 ]")
+                if line in RETIMED_INPUTS:
+                    self.lines.append(f"alter @v{line}[pulse] = [ {old:g} {level * supply:g} $&{at}"
+                                      f" {UPDATE_EDGE:g} {UPDATE_EDGE:g} 1 2 ]")
                 self.levels[line] = level
                 moved[line] = bool(level)
         return moved

@@ -322,3 +322,14 @@ def test_retimed_line_every_code_change_in_either_order():
 def test_retimed_line_garbled(line):
     with pytest.raises(ValueError):
         dco_scope.retimed_line(line)
+
+
+@pytest.mark.parametrize("first, second", [(7, 8), (8, 7), (0, 63), (63, 0), (23, 24)])
+def test_set_fine_ramps_only_driven_lines(first, second):
+    control = dco_scope.Control(4, first)
+    moved = control.set_fine(second, "update")
+    before, after = dco_scope.code_levels(first), dco_scope.code_levels(second)
+    assert moved == {line: bool(after[line]) for line in before if before[line] != after[line]}
+    ramped = {line.split()[1][2:].split("[")[0] for line in control.lines}
+    assert ramped == set(moved) & set(dco_scope.RETIMED_INPUTS)
+    assert control.set_fine(second, "update") == {}

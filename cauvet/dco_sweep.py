@@ -121,8 +121,9 @@ def summary(rows, revision, command):
              "This page is written by ``cauvet/dco_sweep.py`` (``make dco-sweep``) from its result table",
              "``build/dco_sweep/result.csv``. The sweep runs the full-scope deck's 64-code sweep",
              "(``cauvet/dco_scope.py``) in each of the 16 bands with the sign-off's mismatch samples at typ,",
-             "slow and fast, the codes changed through kit buffers at dith_clk edges as in the loop. The",
-             "figures come from the schematic.", "",
+             "slow and fast, the codes changed through kit buffers at dith_clk edges as in the loop. Only the",
+             "fourteen fine lines that reach the retiming are driven, because f1a_7, f2_7 and f1b_0 to f1b_7",
+             "end at the macro's port. The figures come from the schematic.", "",
              f"The table below was made by ``{command}`` on commit {revision}. It holds {len(rows)} of the",
              f"{runs} band runs of the whole sweep, {ok} of them measured."]
     if len(rows) < runs:

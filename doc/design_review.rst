@@ -323,8 +323,11 @@ once more with the model.
        ``make loop-whole`` on commit 5ce09ab gives static phase errors of -11.9, -20.0
        and -14.0 ps at typ, slow and fast (-102.1, -121.3 and -32.2 ps on the earlier
        preset). It locks at typ and fast. At slow it drifts 13.87 ps inside the 50 ps
-       zero bin and does not lock (:doc:`failures/loop-whole-slow-drift`, ``whole-run-slow``
-       in the pending list).
+       zero bin and does not lock (:doc:`failures/loop-whole-slow-drift`). On commit
+       65e4b4e, with the code retiming and the new wire loads, it locks at typ (-32.1 ps)
+       and misses at slow and fast with a held word of about +1 (mean 1.219 and 1.156),
+       the preset's error held by kp (:doc:`failures/loop-whole-held-word`,
+       ``whole-run-corners`` in the pending list).
    * - DR-24
      - The ten-cycle run checks only the sign of the correction, so a proportional
        gain twice or half as large passes.

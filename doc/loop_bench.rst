@@ -351,7 +351,9 @@ Whole transistor run
 runs as above, then the 46 reference cycles with every block on transistors from 11 TDC
 steps late, judged by the same lock definition (``cauvet.model.lock``). It is not part of
 the sign-off run. Its figures carry the prefix ``whole_``, and its lock transient at typ
-is ``doc/img/lock_transient_whole.png``.
+is ``doc/img/lock_transient_whole.png`` (the typ run of commit 65e4b4e below, drawn with
+``--analyse FOLDER --whole --plot`` on commit d6a1d42, whose model takes the typ zero bin
+of -17.5 to +1.5 ps).
 
 The runs below are ``SIGNOFF_CORNER=C build/venv/bin/python -m cauvet.loop_bench --whole``
 on commit 5ce09ab at typ, slow and fast (schematic, no mismatch), run at the same time
@@ -433,3 +435,72 @@ the bin and be pulled back, a limit cycle across the bin's width. The settling r
 locks because its behavioural DCO meets the target exactly at the preset, so it has no
 residual error to walk. The cause is the slow zero bin (``tdc-zero-bin``), which must
 shrink to about one tau (DR-12); see :doc:`failures/loop-whole-slow-drift`.
+
+With the code retiming and the 0.2 fF/um loads on the PFD, the divider and their nets, the
+same command on commit 65e4b4e (schematic, no mismatch, the three corners at once with four
+to six other runs sharing the machine) locks at typ only. The typ and fast runs stopped
+after their lock figures on a line change in the record's last period, and their figures
+were measured again from their run folders with ``--analyse FOLDER --whole`` on commit
+d6a1d42 (:doc:`failures/loop-whole-capture-end`). CPU time is the user time of the whole
+command.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+   * - Preset band and code (``preset_fine``)
+     - 5, 20.358
+     - 2, 18.123
+     - 9, 14.739
+   * - Initial error (first comparison)
+     - 212.4 ps
+     - 303.0 ps
+     - 152.4 ps
+   * - Worst cycle of the last 32
+     - 39.6 ps
+     - 36.7 ps
+     - 8.0 ps
+   * - Drift (limit 10 ps)
+     - 2.34 ps
+     - 14.29 ps
+     - 0.42 ps
+   * - Mean TDC word of the last 32 (limit +-1)
+     - -0.438
+     - 1.219
+     - 1.156
+   * - ``whole_locked``
+     - 1
+     - 0
+     - 0
+   * - Static phase error (``whole_phase_error_ps``)
+     - -32.1 ps
+     - +1.7 ps
+     - -2.6 ps
+   * - Power over the last 32 cycles
+     - 1.724 mW
+     - 1.342 mW
+     - 2.248 mW
+   * - fine2 line margin, capture setup and hold
+     - 118.6, 1,599.4 and 347.3 ps
+     - 162.6, 1,526.7 and 408.9 ps
+     - 87.7, 1,655.7 and 313.0 ps
+   * - CPU time
+     - 4,587 s
+     - 3,261 s
+     - 5,723 s
+
+No cycle slipped, and every fine2 line change and capture margin is positive. At typ the
+TDC reads 0 and -1 from cycle 13 on and the phase sits between -24 and -40 ps. At slow
+and fast the loop ends holding a word of +1 (with some +2 at fast and some 0 at slow), so
+the proportional path carries about kp times one step of code, the preset's error, which
+the integral path (ki/kp = 0.008) removes only over some hundred cycles. At fast the phase
+then stays within -8 and +2 ps, but the mean word is 1.156. At slow the pull-in is slower
+(word 2 from cycle 15 to 24 at about 3.3 ps a cycle) and the first half of the judged
+cycles still carries it, so the drift is 14.29 ps as well. At the same phase error the
+settling run at fast reads words of +1 and -1 (mean -0.125 in the sign-off run of
+ec2eb71), so the TDC's balance point lies some ps lower with the transistor divider's fb
+edge than with the behavioural one. See :doc:`failures/loop-whole-held-word`
+(``whole-run-corners`` in the pending list).

@@ -27,4 +27,5 @@ The fix is the one of DR-12: a zero bin about one tau wide at every corner, whic
 the TDC's sampler to track its chain (``tdc-zero-bin``, three recorded attempts,
 :doc:`tdc-zero-bin-tracking`). A narrower preset error does not remove the walk, because
 the pull-in's integral leaves a residue of its own. Until the bin is mended the case stands
-in the pending list as ``whole-run-slow``.
+in the pending list, now as ``whole-run-corners``, which also holds the runs of commit
+65e4b4e (:doc:`loop-whole-held-word`).

@@ -1,12 +1,14 @@
-* divider clocked by a copy of the dco's output stage, rst_n released at each eighth of a clock period
+* divider clocked by fine2's own output stage, rst_n released at each eighth of a clock period
 
 .include cauvet_header.spice
 
 .param fclk=900e6 ratio=5 step=10p
+.param p1_edge=100p p1_spacing=40p
 .param phase=0
 .param tclk={1/fclk}
-* fine2's mixing node slews in about 100 ps at typ, which the source keeps up to a quarter period
-.param edge={min(130p, tclk/4)}
+* p1a and p1b stand for fine1's outputs: the 0-100 % ramp of fine1's own 20-80 % edge, cut to a
+* quarter period at clocks the ring never reaches, and p1b late by fine1's p1a to p1b spacing
+.param edge={min(p1_edge, tclk/4)}
 .param trel={0.3n + 2*tclk + phase*tclk/8}
 .csparam tclk={tclk}
 .csparam ratio={ratio}
@@ -16,23 +18,25 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 vdiv vdd_div 0 {vdd}
 
-* fine2's mixing node through a source resistance
-vclk mix_source 0 pulse({vdd} 0 0.3n {edge} {edge} {tclk/2 - edge} {tclk})
-rclk mix_source mix 300
-* the 16 tri-state outputs on mix, about 0.5 fF each
-cmix_banks mix vss 8f
+* fine1's two outputs
+vp1a p1a 0 pulse(0 {vdd} 0.3n {edge} {edge} {tclk/2 - edge} {tclk})
+vp1b p1b 0 pulse(0 {vdd} {0.3n + p1_spacing} {edge} {edge} {tclk/2 - edge} {tclk})
 
-* copy of fine2's restoring inverter and its two node loads
-xm17 dco_out mix vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 m=1
-xm18 dco_out mix vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
-cmix mix vss 3f
-cout dco_out vss 2f
+* the product's bias and fine2, code 4 held, bias_en high
+xbias vdd vss vdd vbn vbp bias
+cw_vbn vbn vss 16f $ 40 um in the dco and 40 um to the bias, 0.2 fF/um
+cw_vbp vbp vss 16f $ as vbn
+xfine2 vdd vss p1a p1b vdd vdd vdd vdd vss vss vss vss vbn vbp ring dco_out fine2
 
-* dco_out's loads: coarse cell 0 with its wire, outbuf into the clock root, the divider
-cring dco_out vss 3f $ dco level, fine2 back to coarse cell 0
-xcell0 vdd vss dco_out vdd cell0_forward vss vss cell0_return coarse_cell
-ccell0 cell0_forward vss 1f
-cw_dco_out dco_out vss 4f $ macro level, to the divider and outbuf
+* ring as in the dco: coarse cell 0's input in band 0 and 30 um back to it; the cell's own
+* outputs carry their wires only
+cring ring vss 6f
+xcell0 vdd vss ring vdd cell0_forward vss vss cell0_return cell0_ramp vbn vbp ramp_cell
+cforward cell0_forward vss 2f
+cramp cell0_ramp vss 4f
+
+* dco_out as in the macro: 40 um to outbuf and the divider, outbuf into the clock root
+cw_dco_out dco_out vss 8f
 xoutbuf vdd vss dco_out clk_out outbuf
 cclock_root clk_out vss 200f
 
@@ -57,7 +61,7 @@ cdn dn vss 4f
 cw_dith dith_clk vss 10f
 xbdith dith_load dith_clk vdd vss sg13g2_buf_2
 
-.save v(dco_out) v(rst_n) v(fb) v(dith_clk) i(vdiv)
+.save v(dco_out) v(rst_n) v(fb) v(dith_clk) v(p1a) i(vdiv)
 
 .control
 set num_threads=1
@@ -68,7 +72,7 @@ foreach phase 0 1 2 3 4 5 6 7
   alterparam phase=$phase
   reset
   tran $&step $&tstop 0 $&step
-  wrdata divider_{$phase}.txt v(dco_out) v(rst_n) v(fb) v(dith_clk)
+  wrdata divider_{$phase}.txt v(dco_out) v(rst_n) v(fb) v(dith_clk) v(p1a)
   destroy all
 end
 echo "divider runs done"

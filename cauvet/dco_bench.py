@@ -19,6 +19,13 @@ CODE_WIRE = "4f"
 TARGET_PERIOD = 2e-9
 SETTLE = 0.15e-9
 
+# vbn and vbp move to the running ring's level after the ring starts from rest, with a time
+# constant of about 3.7 ns at typ and 6 ns at slow, so the first code is held this long from en's
+# rise; after a band change en is low for under a nanosecond and the bias moves only by the two
+# bands' difference, so a restart holds less
+START_HOLD = 30e-9
+RESTART_HOLD = 10e-9
+
 # lock periods at N = 4, 5 and 6 from the 100 MHz reference
 LOCK_PERIODS = {4: 2.5e-9, 5: 2e-9, 6: 10e-9 / 6}
 
@@ -119,6 +126,18 @@ def source_lines(names, sources):
     return lines
 
 
+def macro_load_lines():
+    """fb and dith_clk loaded as in cauvet_analog: their wires and the inputs at their ends."""
+    return ["", "* fb into the pfd and dith_clk into the logic's input buffer",
+            "cw_fb fb vss 6f $ 30 um x 0.2 fF/um to the pfd",
+            "xpfd vdd vss vss fb vss up dn pfd $ the pfd's own input, ref held low",
+            "cw_up up vss 4f $ 20 um to the tdc",
+            "cw_dn dn vss 4f $ 20 um to the tdc",
+            "cw_dith dith_clk vss 10f $ 50 um x 0.2 fF/um to the logic's port",
+            "xdith_buffer dith_clk_b dith_clk vdd vss sg13g2_buf_2 $ the logic's input buffer",
+            "cdith_b dith_clk_b vss 2f $ wire beyond the buffer"]
+
+
 def deck(title, sources, control, probes, retime=False):
     supply = spice.vdd()
     lines = deck_head(title)
@@ -149,8 +168,7 @@ def deck(title, sources, control, probes, retime=False):
     lines.append("xoutbuf vdd vss dco_out clk_out outbuf")
     lines.append("cclock_root clk_out vss 200f")
     lines.append("xdivider vdd vss dco_out n_0 n_1 n_2 rst_n fb dith_clk divider")
-    lines.append("cfb fb vss 5f $ pfd input and wire")
-    lines.append("cdith dith_clk vss 5f $ logic input and wire")
+    lines += macro_load_lines()
     lines += divide_by_five_lines()
 
     lines += ["", ".save " + " ".join(f"v({probe})" for probe in probes)]
@@ -254,6 +272,7 @@ class Control:
         self.band = band
         self.last = None
         self.stops = 0
+        self.held = 0.0
         self.labels = {}
         self.restarts = []
 
@@ -279,7 +298,10 @@ class Control:
     def wait(self, seconds):
         self.lines += ["delete all", f"let later = now + {seconds:.6g}", "stop when time > $&later", "resume"]
 
-    def start(self, band):
+    def start(self, band, hold=START_HOLD):
+        """Raise en and keep the code until hold after en's rise (none: two periods), then to the next rise."""
+        if hold is not None and not (np.isfinite(hold) and hold >= 0):
+            raise ValueError(f"a hold must be a finite time of at least 0 s, not {hold!r}")
         self.band = band
         self.set(en=1)
         label = f"start {band}"
@@ -288,6 +310,10 @@ class Control:
 
         # dco_out rests high, so start-up gives a fall first and the first rise opens a clean period
         self.edges("fall", "rise", "fall", "rise")
+        if hold is not None:
+            self.wait(hold)
+            self.held += hold
+            self.edges("fall", "rise")
 
     def change(self, code):
         """New code just after an edge, then the period of the other edge type, which is clean."""
@@ -306,7 +332,7 @@ class Control:
         self.mark(label)
         self.labels[self.band].append(label)
 
-    def restart(self, band):
+    def restart(self, band, hold=RESTART_HOLD):
         """Drop en, let the edge in flight leave the ring, change the band, raise en."""
         self.stop()
         stopped = f"stop {self.band}"
@@ -317,12 +343,12 @@ class Control:
         changed = f"changed {band}"
         self.mark(changed)
         self.wait(0.2e-9)
-        self.start(band)
+        self.start(band, hold)
         self.restarts.append((stopped, changed, f"start {band}"))
 
     def run(self, name, probes, step=STEP, retime=False):
         # every pause waits for at most half a period of band 15 at the slow corner
-        stop = 1e-9 + 3e-9 * self.stops
+        stop = 1e-9 + 3e-9 * self.stops + self.held
         # the last wait lets clk_out follow the last edge, which the duty window needs; outbuf
         # lags dco_out by up to 0.3 ns at slow with mismatch, which a 0.3 ns wait cut off
         self.wait(1e-9)
@@ -370,11 +396,14 @@ def band_ends(step=STEP):
     return table, waves, cycles
 
 
-def code_periods(band, codes, step=STEP):
-    """Period of the bare DCO at one band for each fine code in codes, 1.5 periods a code."""
+def code_periods(band, codes, step=STEP, hold=None):
+    """Period of the bare DCO at one band for each fine code in codes, 1.5 periods a code.
+
+    The loop bench's preset reads these with no hold, so its first code is measured in the
+    second period after the start."""
     codes = [int(code) for code in codes]
     control = Control(band, codes[0])
-    control.start(band)
+    control.start(band, hold)
     for code in codes[1:]:
         control.change(code)
     control.stop()

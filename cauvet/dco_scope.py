@@ -107,8 +107,10 @@ def deck(title, sources, control, probes):
     lines.append("xoutbuf vdd vss dco_out clk_out outbuf")
     lines.append("cclock_root clk_out vss 200f")
     lines.append("xdivider vdd vss dco_out n_0 n_1 n_2 rst_n fb dith_clk divider")
-    lines.append("cfb fb vss 5f $ pfd input and wire")
-    lines.append("cdith dith_clk vss 2f $ wire to the logic's input buffer")
+    lines.append("cfb fb vss 6f $ 30 um x 0.2 fF/um to the pfd")
+    lines.append("xpfd vdd vss vss fb vss up dn pfd $ the pfd's own input, ref held low")
+    lines += ["cup up vss 4f $ 20 um to the tdc", "cdn dn vss 4f $ 20 um to the tdc"]
+    lines.append("cdith dith_clk vss 10f $ 50 um x 0.2 fF/um to the logic's input buffer")
     lines.append("xdith_buffer dith_clk_b dith_clk vdd vss sg13g2_buf_2")
     lines.append("cdith_b dith_clk_b vss 2f $ bridge input and wire")
     lines += divide_by_five_lines()

@@ -19,6 +19,16 @@ HALVINGS = 5
 MAX_STEP = 10e-12
 # runts show as a different edge count at 30, 50 and 70 % of the supply
 LEVELS = (0.3, 0.5, 0.7)
+# dco_out follows the clock when every half period reaches 10 % of either rail
+SWING = 0.9
+
+# fine1's p1a as fine2 sees it in the dco bench's deck (lock band, code 36, schematic): the 0-100 %
+# ramp of its 20-80 % transition, and the delay from p1a to p1b
+FINE1_EDGES = {
+    "typ": (203e-12, 21.0e-12),
+    "slow": (285e-12, 29.8e-12),
+    "fast": (152e-12, 15.2e-12),
+}
 
 
 def divider_count(time, clk, rst_n, fb, dith, supply, ratio, fb_edges=4):
@@ -67,6 +77,48 @@ def divider_count(time, clk, rst_n, fb, dith, supply, ratio, fb_edges=4):
                 counts=bool(counts))
 
 
+def clock_follows(time, clk, source, supply, after):
+    """Whether clk follows source after the time after: every half period of clk between mid-level
+    crossings reaches within 10 % of its rail, and clk rises as often as source, give or take one.
+
+    Returns swing (smallest excursion of a half period over the supply), rises of clk and of
+    source, and follows."""
+    supply = measure._scalar("supply", supply)
+    after = measure._scalar("after", after)
+    if supply <= 0:
+        raise measure.MeasureError("supply must be positive")
+    time, clk = measure._waveform(time, clk)
+    _, source = measure._waveform(time, source)
+    edges = measure.crossings(time, clk, supply / 2, "both")
+    edges = edges[edges > after]
+    clk_rises = measure.crossings(time, clk, supply / 2, "rise")
+    source_rises = measure.crossings(time, source, supply / 2, "rise")
+    clk_count = int(np.sum(clk_rises > after))
+    source_count = int(np.sum(source_rises > after))
+    if source_count < 2:
+        raise measure.MeasureError(f"the source rises {source_count} times after {after:g} s, two needed")
+
+    # the half periods between whole pairs of crossings; the one cut by the record's end is left out
+    swings = []
+    for start, stop in zip(edges[:-1], edges[1:]):
+        inside = (time > start) & (time < stop)
+        if not np.any(inside):
+            continue
+        segment = clk[inside]
+        high = np.interp(0.5 * (start + stop), time, clk) > supply / 2
+        swings.append(segment.max() / supply if high else 1 - segment.min() / supply)
+    swing = float(min(swings)) if swings else 0.0
+    follows = bool(swings) and swing >= SWING and abs(clk_count - source_count) <= 1
+    return dict(swing=swing, clk_rises=clk_count, source_rises=source_count, follows=follows)
+
+
+def fine1_edges(corner):
+    """0-100 % ramp and p1a to p1b delay of fine1's outputs at a corner, s."""
+    if corner not in FINE1_EDGES:
+        raise spice.SimulationError(f"fine1's edges are not measured at {corner}")
+    return FINE1_EDGES[corner]
+
+
 def max_step(frequency):
     return min(MAX_STEP, 1 / frequency / 50)
 
@@ -82,6 +134,11 @@ def run_ratio(frequency, ratio, step_scale=1.0):
     if not line.search(text):
         raise spice.SimulationError(f"{DECK} has no .param line for fclk, ratio and step")
     text = line.sub(f".param fclk={frequency:.6g} ratio={ratio} step={step:.4g}", text)
+    edges = re.compile(r"^\.param p1_edge=\S+ p1_spacing=\S+$", re.M)
+    if not edges.search(text):
+        raise spice.SimulationError(f"{DECK} has no .param line for p1_edge and p1_spacing")
+    ramp, spacing = fine1_edges(spice.corner())
+    text = edges.sub(f".param p1_edge={ramp:.4g} p1_spacing={spacing:.4g}", text)
     for old in folder.glob("divider_*.txt"):
         old.unlink()
     log = spice.run(text, folder, "divider")
@@ -89,28 +146,44 @@ def run_ratio(frequency, ratio, step_scale=1.0):
         raise spice.SimulationError(f"{name}: the runs did not finish")
     results = []
     for phase in range(PHASES):
-        waves = spice.read_wrdata(folder / f"divider_{phase}.txt", ["clk", "rst_n", "fb", "dith_clk"])
+        waves = spice.read_wrdata(folder / f"divider_{phase}.txt", ["clk", "rst_n", "fb", "dith_clk", "p1a"])
         keep = np.append(True, np.diff(waves["time"]) > 0)
         waves = {key: values[keep] for key, values in waves.items()}
-        results.append(divider_count(waves["time"], waves["clk"], waves["rst_n"], waves["fb"],
-                                     waves["dith_clk"], spice.vdd(), ratio))
+        result = divider_count(waves["time"], waves["clk"], waves["rst_n"], waves["fb"],
+                               waves["dith_clk"], spice.vdd(), ratio)
+
+        # the first period is fine2's start from the operating point
+        result.update(clock_follows(waves["time"], waves["clk"], waves["p1a"], spice.vdd(),
+                                    0.3e-9 + 1 / frequency))
+        results.append(result)
     return results
 
 
 def counts_at(frequency, step_scale=1.0, report=print):
-    """Every ratio at every release phase; stops at the first ratio that miscounts."""
-    firsts = []
+    """Every ratio at every release phase; stops at the first ratio that fails.
+
+    Returns whether all counted right behind a dco_out that follows the clock, the first fb edges,
+    the smallest swing of dco_out, and the part that failed ("fine2" when dco_out does not follow,
+    "divider" when it follows and the divider miscounts, None)."""
+    firsts, swings = [], []
     for ratio in RATIOS:
         results = run_ratio(frequency, ratio, step_scale)
-        good = all(result["counts"] for result in results)
         firsts += [result["first"] for result in results]
+        swings += [result["swing"] for result in results]
+        follows = all(result["follows"] for result in results)
+        good = follows and all(result["counts"] for result in results)
         report(f"  {frequency / 1e6:.0f} MHz, N = {ratio}: first fb at clock rise "
-               f"{[r['first'] for r in results]}, counts {int(good)}")
+               f"{[r['first'] for r in results]}, dco_out swing {min(r['swing'] for r in results):.3f}, "
+               f"follows {int(follows)}, counts {int(good)}")
+        if not follows:
+            bad = next(r for r in results if not r["follows"])
+            report(f"  fine2 does not follow the clock: {bad}")
+            return False, firsts, min(swings), "fine2"
         if not good:
             bad = next(r for r in results if not r["counts"])
             report(f"  miscount: {bad}")
-            return False, firsts
-    return True, firsts
+            return False, firsts, min(swings), "divider"
+    return True, firsts, min(swings), None
 
 
 def highest(check, low, high, halvings):
@@ -145,20 +218,39 @@ def main(argv=None):
 
     if args.at:
         for frequency in args.at:
-            good, _ = counts_at(frequency * 1e6, args.step_scale, report)
+            good, _, swing, part = counts_at(frequency * 1e6, args.step_scale, report)
             print(f"counts_{frequency:.0f} = {int(good)}")
+            print(f"swing_{frequency:.0f}_pct = {100 * swing:.1f}")
+            if part:
+                print(f"at {frequency:.0f} MHz the {part} fails")
         return 0
 
-    good, firsts = counts_at(TEST_HZ, args.step_scale, report)
+    good, firsts, swing, part = counts_at(TEST_HZ, args.step_scale, report)
     print(f"counts_900 = {int(good)}")
+    print(f"swing_900_pct = {100 * swing:.1f}")
+    if part:
+        print(f"at 900 MHz the {part} fails")
     if good:
         print(f"first_edge_min = {min(firsts)}")
         print(f"first_edge_max = {max(firsts)}")
     if good and not args.no_search:
-        fmax, at_end = highest(lambda f: counts_at(f, args.step_scale, report)[0], LOW_HZ, HIGH_HZ, HALVINGS)
+        parts = {}
+
+        def check(frequency):
+            passed, _, _, parts[frequency] = counts_at(frequency, args.step_scale, report)
+            return passed
+
+        fmax, at_end = highest(check, LOW_HZ, HIGH_HZ, HALVINGS)
         if at_end:
             print(f"the divider counts right at the top of the search, {HIGH_HZ / 1e6:.0f} MHz")
         print(f"fmax_mhz = {fmax / 1e6:.0f}")
+        failed = [frequency for frequency, name in parts.items() if name]
+        if failed:
+            lowest = min(failed)
+            # which part set the limit: fine2 when its dco_out stopped following before the divider miscounted
+            print(f"fail_mhz = {lowest / 1e6:.0f}")
+            print(f"fail_fine2 = {int(parts[lowest] == 'fine2')}")
+            print(f"at {lowest / 1e6:.0f} MHz the {parts[lowest]} fails")
     print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - start:.1f}")
     return 0 if good else 1
 

@@ -141,6 +141,70 @@ def test_divider_count_rejects_garbled_input():
         divider_bench.divider_count(time, clk, rst_n, fb, dith, "high", 5)
 
 
+# dco_out following fine1's edges
+
+def stage_waves(period=0.5e-9, delay=120e-12, high=VDD, low=0.0, skip=None, stop=6e-9, start_high=False):
+    """A source clock and a copy of it late by delay whose halves reach high and low; skip drops a pulse."""
+    rises = np.arange(0.3e-9, stop - period, period)
+    time, source = square(rises, period / 2, stop)
+    late = [rise + delay for k, rise in enumerate(rises) if k != skip]
+    _, copy = square(late, period / 2, stop)
+    clk = low + copy * (high - low) / VDD
+    if start_high:
+        source, clk = VDD - source, VDD - clk
+    return time, clk, source
+
+
+@pytest.mark.parametrize("start_high", [False, True])
+def test_clock_follows_full_swing(start_high):
+    time, clk, source = stage_waves(start_high=start_high)
+    result = divider_bench.clock_follows(time, clk, source, VDD, 0.8e-9)
+    assert result["follows"]
+    assert result["swing"] == pytest.approx(1.0)
+    assert abs(result["clk_rises"] - result["source_rises"]) <= 1
+
+
+@pytest.mark.parametrize("high, low, swing", [(0.8 * VDD, 0.0, 0.8), (VDD, 0.15 * VDD, 0.85)])
+def test_clock_follows_reports_a_short_swing(high, low, swing):
+    time, clk, source = stage_waves(high=high, low=low)
+    result = divider_bench.clock_follows(time, clk, source, VDD, 0.8e-9)
+    assert not result["follows"]
+    assert result["swing"] == pytest.approx(swing)
+
+
+def test_clock_follows_counts_a_lost_pulse():
+    time, clk, source = stage_waves(skip=5)
+    result = divider_bench.clock_follows(time, clk, source, VDD, 0.8e-9)
+    assert result["source_rises"] - result["clk_rises"] == 1
+    time, clk, source = stage_waves(skip=None)
+    lost = np.where((time > 2.8e-9) & (time < 3.9e-9), 0.0, clk)
+    result = divider_bench.clock_follows(time, lost, source, VDD, 0.8e-9)
+    assert not result["follows"]
+    assert result["source_rises"] - result["clk_rises"] == 2
+
+
+def test_clock_follows_rejects_garbled_input():
+    time, clk, source = stage_waves()
+    with pytest.raises(MeasureError):
+        divider_bench.clock_follows(time, clk[:-1], source, VDD, 0.8e-9)
+    with pytest.raises(MeasureError):
+        divider_bench.clock_follows(time, clk, np.where(time > 2e-9, np.nan, source), VDD, 0.8e-9)
+    with pytest.raises(MeasureError):
+        divider_bench.clock_follows(time[::-1], clk, source, VDD, 0.8e-9)
+    with pytest.raises(MeasureError):
+        divider_bench.clock_follows(time, clk, source, "high", 0.8e-9)
+    with pytest.raises(MeasureError):
+        divider_bench.clock_follows(time, clk, source, VDD, 5.9e-9)
+
+
+def test_fine1_edges_known_and_unknown_corner():
+    for corner in ("typ", "slow", "fast"):
+        ramp, spacing = divider_bench.fine1_edges(corner)
+        assert 0 < spacing < ramp < 1e-9
+    with pytest.raises(spice.SimulationError):
+        divider_bench.fine1_edges("slow_cold")
+
+
 # bisection by count
 
 @pytest.mark.parametrize("limit", [1234e6, 2222e6, 950e6])

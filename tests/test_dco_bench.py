@@ -342,3 +342,70 @@ def test_retime_nodeset_missing_line_fails():
     levels = {line: 0 for line in dco_bench.RETIMED_INPUTS[1:]}
     with pytest.raises(KeyError):
         dco_bench.retime_nodeset(levels, 1.2)
+
+
+# hold after a start
+
+def waits(control):
+    return [line for line in control.lines if line.startswith("let later")]
+
+
+def test_start_holds_the_first_code_from_en_rise():
+    control = dco_bench.Control(0, 0)
+    control.start(0)
+    assert waits(control) == [f"let later = now + {dco_bench.START_HOLD:.6g}"]
+    # the hold counts from the start mark and ends at a rise, after which the code changes
+    text = "\n".join(control.lines)
+    assert text.index("echo mark start 0") < text.index("let later")
+    assert control.last == "rise"
+    assert control.stops == 6
+    assert control.held == dco_bench.START_HOLD
+
+
+def test_restart_holds_less_than_a_start_from_rest():
+    control = dco_bench.Control(0, 0)
+    control.start(0)
+    control.change(63)
+    control.restart(1)
+    assert waits(control)[-1] == f"let later = now + {dco_bench.RESTART_HOLD:.6g}"
+    assert dco_bench.RESTART_HOLD < dco_bench.START_HOLD
+    assert control.held == pytest.approx(dco_bench.START_HOLD + dco_bench.RESTART_HOLD)
+
+
+def test_start_without_hold_measures_the_second_period():
+    control = dco_bench.Control(4, 0)
+    control.start(4, None)
+    assert not waits(control)
+    assert control.stops == 4 and control.held == 0 and control.last == "rise"
+
+
+def test_run_length_covers_the_holds(monkeypatch):
+    seen = []
+
+    def capture(name, sources, control, probes, retime=False):
+        seen.append(next(line for line in control if line.startswith("tran")))
+        raise RuntimeError("captured")
+
+    monkeypatch.setattr(dco_bench, "run_deck", capture)
+    control = dco_bench.Control(0, 0)
+    control.start(0)
+    control.restart(1)
+    with pytest.raises(RuntimeError):
+        control.run("band_ends", ["dco_out"])
+    stop = 1e-9 + 3e-9 * control.stops + dco_bench.START_HOLD + dco_bench.RESTART_HOLD
+    assert seen == [f"tran 1e-11 {stop:.6g} 0 1e-11"]
+
+
+@pytest.mark.parametrize("hold", [-1e-9, math.nan, math.inf])
+def test_start_rejects_a_garbled_hold(hold):
+    with pytest.raises(ValueError):
+        dco_bench.Control(0, 0).start(0, hold)
+
+
+def test_macro_loads_on_fb_and_dith_clk():
+    lines = dco_bench.macro_load_lines()
+    caps = {line.split()[1]: line.split()[3] for line in lines if line.startswith("c")}
+    assert caps["fb"] == "6f" and caps["dith_clk"] == "10f"
+    instances = [line.split("$")[0].split() for line in lines if line.startswith("x")]
+    assert ["xpfd", "vdd", "vss", "vss", "fb", "vss", "up", "dn", "pfd"] in instances
+    assert any(words[-1] == "sg13g2_buf_2" and words[2] == "dith_clk" for words in instances)

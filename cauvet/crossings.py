@@ -40,8 +40,9 @@ def run_block(block, report):
         return figures, cpu
     start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     if block == "divider":
-        good, firsts = divider_bench.counts_at(divider_bench.TEST_HZ, report=report)
-        figures = {"counts_900": int(good), "first_edge_min": min(firsts), "first_edge_max": max(firsts)}
+        good, firsts, swing, _ = divider_bench.counts_at(divider_bench.TEST_HZ, report=report)
+        figures = {"counts_900": int(good), "first_edge_min": min(firsts), "first_edge_max": max(firsts),
+                   "swing_900_pct": 100 * swing}
     else:
         folder = spice.run_folder("tdc_cut")
         result, table, _ = tdc_bench.sweep(folder, TDC_STEP_PS, TDC_FIRST_PS, TDC_CYCLES)

@@ -22,12 +22,16 @@ LEVELS = (0.3, 0.5, 0.7)
 # dco_out follows the clock when every half period reaches 10 % of either rail
 SWING = 0.9
 
-# fine1's p1a as fine2 sees it in the dco bench's deck (lock band, code 36, schematic): the 0-100 %
-# ramp of its 20-80 % transition, and the delay from p1a to p1b
+# fine1's p1a as fine2 sees it in the dco bench's deck (code 36 of the lock band, or band 5 at the
+# crossings, schematic): the 0-100 % ramp of its 20-80 % transition, and the delay from p1a to p1b;
+# slow_cold has none, because the dco deck finds no operating point there
 FINE1_EDGES = {
     "typ": (203e-12, 21.0e-12),
     "slow": (285e-12, 29.8e-12),
     "fast": (152e-12, 15.2e-12),
+    "fast_hot": (213e-12, 18.4e-12),
+    "fast_wcs": (152e-12, 15.2e-12),
+    "slow_bcs": (284e-12, 29.4e-12),
 }
 
 

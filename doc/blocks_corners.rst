@@ -46,68 +46,136 @@ crossings below, and defaults to typ.
 Divider
 -------
 
-The divider is clocked as in the ring. A pulse source with 130 ps edges (a quarter period
-above 1.9 GHz) drives fine2's mixing node through 300 ohm, loaded with 3 fF and 8 fF for
-the 16 tri-state outputs, and a copy of fine2's restoring inverter (3 um over 1.5 um)
-drives dco_out. dco_out carries fine2's own 2 fF, the 3 fF wire back to the ladder,
-coarse cell 0's input, 4 fF for the macro's wire, outbuf into the 200 fF clock root, and
-the divider. This copy is the output stage of the DCO before
-:doc:`failures/dco-t0-attempt-3`, whose ring node drove dco_out. The present DCO drives
-dco_out from its own clock driver (4 um over 2 um) into 1 fF inside fine2 and the macro's
-8 fF wire, and the bench has not been brought up to it. fb drives the PFD (ref low)
-through 6 fF of wire and dith_clk a kit buffer through 10 fF, the macro's 30 and 50 um at
-0.2 fF/um. rst_n comes from a kit buffer behind 500 ohm.
+The divider is clocked by the product's own output stage, with no copy of product devices
+in the deck. The product ``fine2`` subcircuit, with its code held at 4, takes p1a and p1b
+from two pulse sources that stand for fine1's outputs, and vbn and vbp from the product
+``bias`` with bias_en high, each rail loaded with 16 fF (40 um in the dco and 40 um to the
+bias). Each source ramps from rail to rail in the 0-100 % time of fine1's 20-80 % edge on
+p1a, and p1b follows p1a by fine1's delay from p1a to p1b, both read on the dco bench's deck
+at the corner (table below). Above the clock at which that ramp fills a quarter period
+(1230 MHz at typ, 880 MHz at slow and 1640 MHz at fast) the ramps are cut to a quarter
+period, so there the sources are faster than fine1 and stand for a fine1 that the ring
+does not have. fine2's ring output carries the 6 fF wire back to the ladder and the input
+of the product ``ramp_cell`` as coarse cell 0 in band 0, whose own outputs carry their
+wires only. dco_out carries the macro's 8 fF wire, outbuf into the 200 fF clock root, and
+the divider. fb drives the PFD (ref low) through 6 fF of wire and dith_clk a kit buffer
+through 10 fF, the macro's 30 and 50 um at 0.2 fF/um. rst_n comes from a kit buffer
+behind 500 ohm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - p1a 20-80 % rise, fall
+     - Source ramp, 0-100 %
+     - p1a to p1b, rise, fall
+     - Source delay
+   * - typ (band 5)
+     - 123.4, 120.3 ps
+     - 203 ps
+     - 23.9, 18.1 ps
+     - 21.0 ps
+   * - slow (band 2)
+     - 173.0, 169.0 ps
+     - 285 ps
+     - 34.3, 25.2 ps
+     - 29.8 ps
+   * - fast (band 9)
+     - 91.7, 91.3 ps
+     - 152 ps
+     - 17.6, 12.7 ps
+     - 15.2 ps
+   * - fast_hot (band 5)
+     - 126.9, 128.6 ps
+     - 213 ps
+     - 22.6, 14.2 ps
+     - 18.4 ps
+   * - fast_wcs (band 5)
+     - 91.6, 91.3 ps
+     - 152 ps
+     - 17.6, 12.7 ps
+     - 15.2 ps
+   * - slow_bcs (band 5)
+     - 172.9, 168.4 ps
+     - 284 ps
+     - 34.1, 24.7 ps
+     - 29.4 ps
+
+The edges were read at code 36 of the band nearest 500 MHz (band 5 at the crossings), held
+15 ns after en rose, over the next 3 ns, on the dco bench's deck of commit f58f563
+(schematic, no mismatch, ``cauvet.dco_bench.Control`` with p1a and p1b saved). They are
+``FINE1_EDGES`` in ``cauvet/divider_bench.py`` (the crossings since commit 4133de4), and
+the bench fails at a corner that has none. The dco deck finds no operating point at slow_cold, so that crossing has none
+(:doc:`failures/dco-deck-slow-cold`).
 
 Each run releases rst_n at one of eight phases: its source rises k/8 of a clock period
 (k = 0 to 7) after the source edge of the third clock rise. A run lasts 4 N + 3 clock
-periods after that edge. The divider counts right when every interval between fb rises holds exactly N clock rises,
-every dith_clk interval two, the first fb rise comes within N + 1 clock rises of the
-release, at least four fb rises come, and the count of rising edges of fb and dith_clk is
-the same at 30, 50 and 70 % of the supply (no runt). The count at 900 MHz is checked at
-N = 4, 5 and 6 and every phase (24 runs). The highest counting clock is then found by
-bisection between 900 and 2500 MHz with a fixed count of five halvings (50 MHz), each
-point again at every ratio and phase. The maximum step is 10 ps, or a fiftieth of the
-clock period above 2 GHz.
+periods after that edge. The divider counts right when every interval between fb rises
+holds exactly N clock rises, every dith_clk interval two, the first fb rise comes within
+N + 1 clock rises of the release, at least four fb rises come, and the count of rising
+edges of fb and dith_clk is the same at 30, 50 and 70 % of the supply (no runt). dco_out
+follows the clock when, after its first period, every half period between its mid-level
+crossings reaches within 10 % of its rail and it rises as often as p1a, give or take one.
+A clock at which dco_out does not follow fails on fine2, whatever the divider counts, and
+one at which it follows and the divider miscounts fails on the divider, so the bench
+names the part that sets the limit. The count at 900 MHz is checked at N = 4, 5 and 6 and
+every phase (24 runs). The highest counting clock is then found by bisection between 900
+and 2500 MHz with a fixed count of five halvings (50 MHz), each point again at every ratio
+and phase. The maximum step is 10 ps, or a fiftieth of the clock period above 2 GHz.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - 900 MHz, N = 4, 5, 6, 8 phases
-     - First fb rise after release
+     - First fb rise after release at 900 MHz
      - Highest counting clock
+     - dco_out's smallest swing
      - CPU time
    * - typ
      - counts right
-     - 1st clock rise at every phase
-     - 2450 MHz (N = 4 miscounts at 2500 MHz)
-     - 870 s
+     - 1st clock rise, 2nd at one phase
+     - at least 2500 MHz, the top of the search
+     - 102.7 %
+     - 987 s
    * - slow
      - counts right
      - 1st clock rise at every phase
-     - 1700 MHz (N = 4 miscounts at 1750 MHz)
-     - 449 s
+     - 1800 MHz (N = 6 miscounts at 1850 MHz)
+     - 102.6 %
+     - 1,954 s
    * - fast
      - counts right
      - 1st clock rise at every phase
-     - at least 2500 MHz, the top of the search
-     - 303 s
+     - 2400 MHz (a runt with N = 6 at 2450 MHz)
+     - 102.3 %
+     - 2,185 s
 
 These come from ``make bench-divider CORNER=typ``, ``slow`` and ``fast`` on the schematic
-(commit b873645, ``python -m cauvet.divider_bench``), with the divider at 0.2 fF/um.
-At the lowest failing points (2500 MHz at typ, 1750 and 1800 MHz at slow) only N = 4 at
-release phase 0 fails. Its first fb rise comes one clock rise late, at the second, so the
-interval after it holds 3 clock rises, and the later intervals hold 4. That is a late
-first edge after the release of rst_n, as in :doc:`failures/divider-reset-release`, not a
-miscount of the running divider; the waveforms were not examined further. Higher at slow
-(1900 MHz and above) most phases give their first fb at the second or third clock rise
-and runts appear. On the divider at 0.1 fF/um (commit a0ee01a) the bench gave 2450 MHz at
-typ, 2050 MHz at slow and at least 2500 MHz at fast. Doubling every wire load of the
-divider, with 12 fF on rst and on the local clock ck, costs 350 MHz at slow, and the
-margin over 900 MHz is 800 MHz or more at every corner. At slow, half the maximum step
-(``--corner slow --at 1700 --at 1750 --step-scale 0.5``) gives the same bracket, so the
-figure moves by less than the search's 50 MHz, under a tenth of its margin. No release
-phase lost a clock edge at 900 MHz. The figure is the model bench's divider_speed row,
+(commit f58f563, ``python -m cauvet.divider_bench``, with up to eight other runs sharing
+the machine). The swing is the smallest over all runs at every clock tried, and lies
+above 100 % because dco_out overshoots the rails. dco_out followed the clock at every
+clock tried at every corner, up to 2500 MHz, so the divider sets every limit found
+(``fail_fine2 = 0``). At slow the first failure, at 1850 MHz, is N = 6 with an interval of
+8 clock rises between two fb rises, a miscount of the running divider. At fast the first
+failure, at 2450 MHz, is a runt on fb or dith_clk with N = 6 at one release phase, every
+interval being right, and at 2500 MHz N = 4 at release phase 3 gives its first fb at the
+fifth clock rise and a first dith_clk interval of one clock rise. At 900 MHz at typ the
+release at phase 2 falls nearest a rise of dco_out, and its first fb rise comes at the
+second clock rise, which the count allows (:doc:`failures/divider-reset-release`).
+
+Half the maximum step (``--corner C --at F1 --at F2 --step-scale 0.5``) gives the same
+bracket and the same miscount at slow (1800 and 1850 MHz). At fast it counts right at
+2450 MHz and fails at 2500 MHz in the same way as above, so the figure moves from 2400 to
+2450 MHz. Both moves are under a tenth of the margin over 900 MHz (900 MHz at slow,
+1500 MHz at fast).
+
+The deck before this one (commit b873645) drove a copy of fine2's old restoring inverter
+from a source on the mixing node, with coarse cell 0 and 4 fF of wire on dco_out, and gave
+2450 MHz at typ, 1700 MHz at slow and at least 2500 MHz at fast in 870, 449 and 303 CPU s,
+and with the divider at 0.1 fF/um (commit a0ee01a) 2450, 2050 and at least 2500 MHz.
+The present deck drives dco_out from fine2's own clock driver, behind its tap inverter,
+with coarse cell 0 on the ring node. The figure is the model bench's divider_speed row,
 which waits for that bench (``signoff/pending``).
 
 Band change
@@ -319,7 +387,10 @@ part and ``--block tdc`` in the other.
 Every block except the TDC works at every crossing, and no other block misses a row or
 budget that these benches show. The coarse ring here is closed by a stand-in inverter chain, so its periods
 are the ladder's, not the DCO's. outbuf's duty stays within 49.8 to 50.2 % and the
-divider counts right at 900 MHz at every release phase.
+divider counts right at 900 MHz at every release phase. The divider's row comes from the
+deck with the copy of fine2's old inverter. The present divider deck (commit f58f563) was
+not run at the crossings, and it fails at slow_cold, which has no fine1 edges
+(:doc:`failures/dco-deck-slow-cold`).
 
 The fine weights deck at slow_cold first gave fine2's mixing node a slew of -34 times the
 spacing. The deck started both edges of each slew at a fixed time, which at slow_cold fell

@@ -13,10 +13,11 @@ CPU time on this machine, from the runs named in each row, against the plan's bu
      - CPU time
      - Plan
    * - dco
-     - ``signoff sim signoff/cauvet.toml dco --corner typ --samples 0`` at commit 7140575
-     - 16 bands at codes 0 and 63, and the 64 codes of band 4, about 870 transistors
-     - 414 s (6.9 min) alone, 479 to 618 s with eight runs sharing the machine in the
-       sign-off run of commit 0939a13
+     - ``SIGNOFF_CORNER=typ nice -n 5 build/venv/bin/python -m cauvet.dco_bench`` at commit
+       f58f563, no mismatch
+     - 16 bands at codes 0 and 63, the 64 codes of band 5 and the margins deck, each band's
+       first code held 30 ns from rest or 10 ns after a band change, with the retiming
+     - 1,351 s (22.5 min) with six to eight other runs sharing the machine
      - 8 min
    * - loop
      - ``make loop`` at typ on the two-half TDC, by the specification's two runs
@@ -302,3 +303,20 @@ SIGNOFF OPEN (11 of 25 spec items passed, every other one pending) in a clean cl
 empty HOME in 43.5 minutes of wall time on 8 cores. Its loop bench took 2,587, 2,002 and
 3,000 CPU s at typ, slow and fast, and its dco runs 794 to 887 CPU s each, against 497 to
 562 s before the retiming, which every dco deck now carries, and its margins deck.
+
+The dco bench with each band's first code held after the start (30 ns from rest in each of
+its three decks, 10 ns after each of the 15 band changes) and the macro's loads on fb and
+dith_clk (commit f58f563, schematic, no mismatch,
+``SIGNOFF_CORNER=C nice -n 5 build/venv/bin/python -m cauvet.dco_bench``) took 1,351 CPU s
+at typ and 1,248 s at slow, the two at once with six to eight other runs sharing the 8
+cores. The holds add 240 ns to the simulated time, about 2 CPU s a nanosecond, against 794
+to 887 s a run in the sign-off run of ec2eb71. At that rate the fifteen dco runs of a
+sign-off run need about 7,000 CPU s more, some 14 minutes of wall time on 8 cores if the
+machine is otherwise full, on top of that run's 43.5 minutes, and each dco run comes
+nearer its 55-minute time-out. No sign-off run has been made with the hold.
+
+``make bench-divider`` with the product's fine2 and bias in place of the copy of fine2's old
+inverter (commit f58f563, schematic) took 987 CPU s at typ, 1,954 s at slow and 2,185 s at
+fast, with up to eight other runs sharing the machine, against 870, 449 and 303 s on commit
+b873645. It tried two clocks at typ, where the search stops at its top, and seven at slow
+and at fast. The earlier deck stopped at the top at fast.

@@ -4,7 +4,9 @@ DCO bench
 The dco bench measures the oscillator as it runs in the loop: the bias, the dco level
 (coarse, fine1 and fine2 in a ring), outbuf into the 200 fF clock root, and the divider
 as dco_out's load, each at the end of 30 um of wire (6 fF). Every code line carries 20 um
-(4 fF). It runs at every corner and, with mismatch, for every sample.
+(4 fF). The divider's outputs carry the macro's loads: fb drives the product PFD (ref held
+low) through 30 um (6 fF), and dith_clk drives a kit ``sg13g2_buf_2``, the logic's input
+buffer, through 50 um (10 fF). It runs at every corner and, with mismatch, for every sample.
 
 Method
 ------
@@ -15,6 +17,16 @@ point of the DCO's cycle. A change made just after an edge of dco_out leaves the
 full period of the other edge clean, because both of its edges pass the fine stages after
 the change. The band is changed only with en low: en drops, the ring stops, the thermometer
 code changes, and en rises again. The bench fails if dco_out moves while the band changes.
+
+The bias is enabled from the start, but vbn and vbp move to the running ring's level after
+en rises, with a time constant of about 3.7 ns at typ and 6 ns at slow
+(:doc:`failures/dco-start-settling`). Every deck therefore keeps the first code until 30 ns
+after en rises from rest and then up to the next rise of dco_out, and measures it over the
+last whole period before the change. A band change holds en low for under a nanosecond with
+bias_en high, so the bias moves only by the difference between the two bands, and the first
+code of every later band is kept for 10 ns. The residue left on a measured period is given in
+the failure note. The loop bench's preset runs (``code_periods``) keep the earlier start
+with no hold, so they read the first code in the first whole period after en rises.
 
 Run (a) measures every band at codes 0 and 63. Run (b) sweeps the 64 fine codes in the band
 nearest 500 MHz. The fine stages see the same drive from cell 0's MUX in every band, so the
@@ -173,6 +185,139 @@ and fine2's from 88.1 and 88.3 to 96.3 and 96.5 ps at N = 5 and 6, whose lock co
 two and one higher, just under a tenth of the margin. The typ corner was not rerun at half
 the step.
 
+Figures without mismatch
+------------------------
+
+The bench on commit f58f563, with the start hold and the macro's loads on fb and dith_clk,
+gave the figures below (``SIGNOFF_CORNER=C nice -n 5 build/venv/bin/python -m
+cauvet.dco_bench``, schematic, no mismatch, 10 ps step). Beside them are the ranges over
+mismatch samples 1 to 5 of the sign-off run of commit ec2eb71, which measured each band's
+first code in the first whole period after the start and loaded fb and dith_clk with 5 fF
+each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - typ, ec2eb71
+     - slow
+     - slow, ec2eb71
+   * - f_min_mhz
+     - 244.38
+     - 244.09 to 245.66
+     - 174.70
+     - 174.61 to 175.52
+   * - f_max_mhz
+     - 1,042.95
+     - 1,044.66 to 1,058.64
+     - 734.54
+     - 735.54 to 744.94
+   * - t0_ps
+     - 958.82
+     - 944.61 to 957.25
+     - 1,361.40
+     - 1,342.38 to 1,359.55
+   * - band_overlap_min_codes
+     - 17
+     - 16 to 18
+     - 18
+     - 16 to 18
+   * - fine_span_min_steps
+     - 1.387
+     - 1.324 to 1.403
+     - 1.410
+     - 1.340 to 1.424
+   * - fine_reversals
+     - 0
+     - 0 to 1
+     - 0
+     - 0 to 2
+   * - fine_step_mean_max_ps
+     - 4.619
+     - 4.513 to 4.605
+     - 6.503
+     - 6.367 to 6.492
+   * - fine_step_ratio_max
+     - 1.674
+     - 1.575 to 2.218
+     - 1.606
+     - 1.475 to 2.123
+   * - duty_min_pct, duty_max_pct
+     - 48.63, 49.46
+     - 48.06 to 49.12, 48.83 to 49.81
+     - 47.36, 48.82
+     - 46.69 to 48.08, 48.03 to 49.29
+   * - coarse_step_ps
+     - 190.10
+     - 190.07 to 190.73
+     - 264.59
+     - 264.60 to 265.34
+   * - fine_step_ps
+     - 4.482
+     - 4.405 to 4.494
+     - 6.381
+     - 6.325 to 6.454
+   * - sweep_band
+     - 5
+     - 5
+     - 2
+     - 2
+   * - slew_ratio_fine1, slew_ratio_fine1_out
+     - 1.372, 0.725
+     - 1.376 to 1.395, 0.727 to 0.735
+     - 1.398, 0.730
+     - 1.405 to 1.421, 0.734 to 0.739
+   * - slew_ratio_fine2
+     - 4.238
+     - 3.806 to 4.735
+     - 4.180
+     - 3.699 to 4.642
+   * - fine1_line_margin_ps (changes)
+     - 51.29 (3)
+     - 46.04 to 55.32 (3)
+     - 76.39 (4)
+     - 74.77 to 80.17 (3 or 4)
+   * - fine2_line_margin_ps (changes)
+     - 119.80 (5)
+     - 115.80 to 124.35 (5)
+     - 177.12 (4)
+     - 165.26 to 175.21 (4 or 5)
+   * - fine1_change_to_edge_ps
+     - 596.07
+     - 592.17 to 600.67
+     - 445.99
+     - 433.35 to 458.93
+   * - fine2_change_to_edge_ps
+     - 605.67
+     - 601.12 to 613.50
+     - 486.97
+     - 450.56 to 494.76
+   * - capture_lead_ps
+     - 1,724.71
+     - 1,709.60 to 1,745.01
+     - 1,614.56
+     - 1,577.81 to 1,639.85
+   * - cpu_s
+     - 1,351
+     - 842 to 851
+     - 1,248
+     - 868 to 887
+
+Every row that the sign-off judges is met at both corners. Without mismatch the bench
+before the hold gave t0_ps 952.6 and 1,352.8, fine_step_ratio_max 1.66 and 1.58,
+fine_span_min_steps 1.363 and 1.385, band_overlap_min_codes 17 and 17, duty 48.6 to 49.5 %
+and 47.5 to 48.8 %, and slew ratios 1.37 and 4.24, and 1.40 and 4.18, at typ (commit
+7e2500c) and slow (commit 2f02b73), and the margins run of N = 5 in the same bands gave
+fine1 margins of 51.5 and 76.4 ps and fine2 margins of 120.8 and 177.1 ps
+(:doc:`code_retime`). The hold lengthens t0_ps by 6.2 ps at typ and 8.6 ps at slow, the
+bias's settling (:doc:`failures/dco-start-settling`), so f_max_mhz falls by about 0.65 %
+and band 0 at code 0 runs at 734.5 MHz at slow. Against those runs the step ratio and the
+span rise by at most 0.03, band_overlap_min_codes rises by one code at slow, the duty
+moves by at most 0.15 %, and the margins by at most 1 ps. The CPU time grows by about
+400 to 500 s a run, for the 240 ns of holds (:doc:`cpu_time`). The fast corner was not
+run.
+
 Full-scope deck
 ---------------
 
@@ -180,7 +325,9 @@ Full-scope deck
 of every band, and all 64 codes of bands 0, 1 and 15 and of the 500 MHz lock band. Each
 fine line is driven by a kit ``sg13g2_buf_2`` from a 30 ps edge 160 ps after the
 buffered dith_clk rises, which is when the loop's bridges move them, so every code holds
-one dith_clk period (two DCO periods). The period is measured once a code, from the first
+one dith_clk period (two DCO periods). fb and dith_clk carry the macro's loads, as in the
+one-band bench (since commit f58f563; the figures below come from before it, with 5 fF on
+fb and 2 fF of wire on dith_clk). The period is measured once a code, from the first
 edge after the last line has settled, and must end before the next change begins. en and
 the band lines change only with the ring stopped, as in the one-band bench. Each band's
 first code is held for 30 ns after the ring starts, because vbn and vbp settle to the

@@ -197,6 +197,21 @@ def test_clock_follows_rejects_garbled_input():
         divider_bench.clock_follows(time, clk, source, VDD, 5.9e-9)
 
 
+@pytest.mark.parametrize("follows, counts, part", [
+    (True, True, None), (False, True, "fine2"), (False, False, "fine2"), (True, False, "divider")])
+def test_counts_at_names_the_failing_part(monkeypatch, follows, counts, part):
+    def run_ratio(frequency, ratio, step_scale=1.0):
+        last = ratio == divider_bench.RATIOS[-1]
+        return [dict(first=1, counts=counts or not last, follows=follows or not last,
+                     swing=1.0 if follows or not last else 0.6)] * divider_bench.PHASES
+
+    monkeypatch.setattr(divider_bench, "run_ratio", run_ratio)
+    good, firsts, swing, found = divider_bench.counts_at(1e9, report=lambda text: None)
+    assert (good, found) == (part is None, part)
+    assert len(firsts) == len(divider_bench.RATIOS) * divider_bench.PHASES
+    assert swing == (1.0 if follows else 0.6)
+
+
 def test_fine1_edges_known_and_unknown_corner():
     for corner in ("typ", "slow", "fast"):
         ramp, spacing = divider_bench.fine1_edges(corner)

@@ -41,4 +41,56 @@ each band in the same way.
 Fix: the full-scope deck holds the first code of every band for 30 ns after the start,
 five time constants at slow, and measures it from the next rise of dith_clk (commit
 7c41ce8). Band 0 at typ then reads 949.81 ps at code 0 and a step of 2.46 ps to code 1.
-The sign-off's dco bench is not changed here.
+
+The sign-off's dco bench (commit f58f563) keeps the first code until 30 ns after en rises in
+each of its decks, which all start from rest, and then measures the last whole period before
+the code changes. In the band-ends deck every later band follows a band change, where en is
+low for under a nanosecond and bias_en stays high, and its first code is kept for 10 ns.
+A deck of the bench's own start and band change, band 0 at code 0 held 60 ns from rest and
+then band 1 at code 0 after a band change held 30 ns, with every period of dco_out read
+(schematic, no mismatch, the dco bench's deck on commit f58f563), gave these periods:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Band 0, first whole period
+     - Band 0 at 30 ns
+     - Band 0 settled
+     - Band 1 after the change, first period
+     - Band 1 at 10 ns
+     - Band 1 settled
+   * - typ
+     - 952.58 ps
+     - 958.80 ps
+     - 958.78 ps (sd 0.02)
+     - 1,156.24 ps
+     - 1,156.16 ps
+     - 1,156.22 ps (sd 0.05)
+   * - slow
+     - 1,352.81 ps
+     - 1,361.40 ps
+     - 1,361.49 ps (sd 0.02)
+     - 1,632.51 ps
+     - 1,632.20 ps
+     - 1,632.15 ps (sd 0.03)
+
+The settled values are the mean of the periods from 40 to 60 ns after the start (band 0)
+and from 15 to 30 ns after the change (band 1). The first whole period is where the bench
+measured code 0 before this fix. At the end of the hold the residue is 0.09 ps or less
+from rest and 0.05 ps or less after a band change, and at typ it lies within the periods'
+own spread. A tenth of the smallest fine step of the swept band, which is the margin of
+fine_monotonic, is 0.24 ps at typ (2.44 ps, band 5, code 7 to 8) and 0.33 ps at slow
+(3.35 ps, band 2, code 7 to 8) in the bench's own runs below, above every residue.
+
+The bench itself (``SIGNOFF_CORNER=typ nice -n 5 build/venv/bin/python -m cauvet.dco_bench``
+on commit f58f563, schematic, no mismatch) reads band 0 at code 0 as 958.82 ps (t0_ps),
+against 958.78 ps settled. In its sweep of band 5, code 0 reads 1,919.31 ps and the step to
+code 1 2.61 ps, against 1,919.39 ps (sd 0.01 ps) and 2.52 ps with band 5 held 60 ns from
+rest in the same deck, and 1,917.43 ps in the first whole period after the start, where
+the bench measured it before. The differences of 0.04 to 0.09 ps lie below a tenth of the
+smallest step. At slow the bench reads t0_ps 1,361.40 ps.
+
+The hold adds 180 ns to the band-ends deck and 30 ns to each of the sweep and margin decks.
+The bench took 1,351 CPU s at typ and 1,248 s at slow without mismatch, against 794 to
+887 s a run with mismatch in the sign-off run of ec2eb71 (:doc:`cpu_time`).

@@ -61,8 +61,8 @@ is not yet redrawn from that run.
 | dco.fine_step_ratio_max | 1.45 to 2.17 | under 2 (missed in 4 of 15 runs, pending) | sign-off run, dco bench, one swept band |
 | dco.duty_min_pct, dco.duty_max_pct | 47.0 to 50.1 | 45 to 55 | sign-off run, dco bench |
 | TDC step (tau) and zero bin, typ | 18.8 ps, 19 ps wide (-17.5 to +1.5 ps of delay at the sources) | tau at most 25 ps | `cauvet.tdc_bench` sweep of `bench/tdc_tb.sp` on the schematic; tau from -900 to +900 ps (before the PFD's 0.2 fF/um loads), the zero bin from 1 ps sweeps on b873645 (`doc/blocks.rst`) |
-| divider, counts right at 900 MHz, N = 4, 5, 6, rst_n released at 8 phases | typ, slow, fast | 900 MHz | `make bench-divider CORNER=...` on commit b873645 (divider at 0.2 fF/um), clocked by a copy of the DCO's output stage from before the present DCO |
-| divider, highest counting clock | 2450 (typ), 1700 (slow), at least 2500 (fast) MHz | 900 MHz (model.divider_fmax_mhz, pending) | same runs, bisection in 50 MHz steps |
+| divider, counts right at 900 MHz, N = 4, 5, 6, rst_n released at 8 phases | typ, slow, fast | 900 MHz | `make bench-divider CORNER=...` on commit f58f563, schematic, clocked by the product's fine2 from sources with fine1's edges, with the macro's loads on dco_out, fb and dith_clk |
+| divider, highest counting clock | at least 2500 (typ, the top of the search), 1800 (slow), 2400 (fast) MHz; dco_out follows with full swing at every clock tried | 900 MHz (model.divider_fmax_mhz, pending) | same runs, bisection in 50 MHz steps |
 | band change 6 to 15 and 15 to 14 with bias_en high, typ and slow | first whole period within 1 % of the settled one; vbn and vbp at most 2.6 mV beyond their ripple with the ring running | none (DR-14) | `make bench-band-change` on the schematic, deck of commit a0ee01a, on the DCO before the present one |
 
 The whole loop on transistors takes over 30 minutes a corner with the two-half TDC, so

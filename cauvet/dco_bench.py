@@ -20,11 +20,11 @@ TARGET_PERIOD = 2e-9
 SETTLE = 0.15e-9
 
 # vbn and vbp move to the running ring's level after the ring starts from rest, with a time
-# constant of about 3.7 ns at typ and 6 ns at slow, so the first code is held this long from en's
-# rise; after a band change en is low for under a nanosecond and the bias moves only by the two
-# bands' difference, so a restart holds less
-START_HOLD = 30e-9
-RESTART_HOLD = 10e-9
+# constant of about 3.7 ns at typ and 6 ns at slow, so the first code is held five time constants
+# from en's rise (scaled by the corner's delay); after a band change en is low for under a
+# nanosecond and the first period lies within 0.4 ps of the settled one, far inside the margins
+# of the band-end rows, so a restart holds none
+SETTLE_HOLD = 20e-9
 
 # lock periods at N = 4, 5 and 6 from the 100 MHz reference
 LOCK_PERIODS = {4: 2.5e-9, 5: 2e-9, 6: 10e-9 / 6}
@@ -126,9 +126,18 @@ def source_lines(names, sources):
     return lines
 
 
-def macro_load_lines():
-    """fb and dith_clk loaded as in cauvet_analog: their wires and the inputs at their ends."""
-    return ["", "* fb into the pfd and dith_clk into the logic's input buffer",
+def start_hold(corner=None):
+    """Hold of the first code after a start from rest at the corner."""
+    return SETTLE_HOLD * CORNER_DELAY.get(corner or spice.corner(), 1.0)
+
+
+def clock_root_lines():
+    """dco_out, fb and dith_clk loaded as in cauvet_analog: their wires and the inputs at their ends."""
+    return ["", "* clock root and divider on dco_out, fb into the pfd, dith_clk into the logic's input buffer",
+            "cw_dco_out dco_out vss 8f $ 40 um x 0.2 fF/um to the divider and outbuf",
+            "xoutbuf vdd vss dco_out clk_out outbuf",
+            "cclock_root clk_out vss 200f",
+            "xdivider vdd vss dco_out n_0 n_1 n_2 rst_n fb dith_clk divider",
             "cw_fb fb vss 6f $ 30 um x 0.2 fF/um to the pfd",
             "xpfd vdd vss vss fb vss up dn pfd $ the pfd's own input, ref held low",
             "cw_up up vss 4f $ 20 um to the tdc",
@@ -162,13 +171,7 @@ def deck(title, sources, control, probes, retime=False):
     lines.append(retime_nodeset({line: int(float(sources[line].split()[-1]) > supply / 2) for line in RETIMED_INPUTS},
                                 supply))
 
-    lines += ["", "* clock root and divider on dco_out"]
-    lines.append("cwire_out dco_out vss 6f $ 30 um x 0.2 fF/um to outbuf")
-    lines.append("cwire_divider dco_out vss 6f $ 30 um x 0.2 fF/um to the divider")
-    lines.append("xoutbuf vdd vss dco_out clk_out outbuf")
-    lines.append("cclock_root clk_out vss 200f")
-    lines.append("xdivider vdd vss dco_out n_0 n_1 n_2 rst_n fb dith_clk divider")
-    lines += macro_load_lines()
+    lines += clock_root_lines()
     lines += divide_by_five_lines()
 
     lines += ["", ".save " + " ".join(f"v({probe})" for probe in probes)]
@@ -298,7 +301,7 @@ class Control:
     def wait(self, seconds):
         self.lines += ["delete all", f"let later = now + {seconds:.6g}", "stop when time > $&later", "resume"]
 
-    def start(self, band, hold=START_HOLD):
+    def start(self, band, hold=None):
         """Raise en and keep the code until hold after en's rise (none: two periods), then to the next rise."""
         if hold is not None and not (np.isfinite(hold) and hold >= 0):
             raise ValueError(f"a hold must be a finite time of at least 0 s, not {hold!r}")
@@ -332,7 +335,7 @@ class Control:
         self.mark(label)
         self.labels[self.band].append(label)
 
-    def restart(self, band, hold=RESTART_HOLD):
+    def restart(self, band, hold=None):
         """Drop en, let the edge in flight leave the ring, change the band, raise en."""
         self.stop()
         stopped = f"stop {self.band}"
@@ -382,7 +385,7 @@ def band_ends(step=STEP):
         if band:
             control.restart(band)
         else:
-            control.start(band)
+            control.start(band, start_hold())
         control.change(CODES - 1)
     control.stop()
     waves, marks = control.run("band_ends", PROBES + INTERPOLATOR_PROBES, step)
@@ -416,7 +419,7 @@ def code_periods(band, codes, step=STEP, hold=None):
 def sweep(band, step=STEP):
     """Run (b): all 64 codes in one band."""
     control = Control(band, 0)
-    control.start(band)
+    control.start(band, start_hold())
     for code in range(1, CODES):
         control.change(code)
     control.stop()
@@ -481,7 +484,7 @@ def line_margins(band, codes, step=STEP):
     {stage: (margin, time to the next edge, changes)}. The logic's lines change as the loop changes
     them, a while after a rising edge of dco_out, here at the falling edge that follows it."""
     control = Control(band, codes[0])
-    control.start(band)
+    control.start(band, start_hold())
     for k, code in enumerate(codes[1:]):
         control.edges("fall")
         control.set(**code_levels(code))

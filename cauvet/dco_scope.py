@@ -11,7 +11,7 @@ import numpy as np
 from cauvet import spice
 from cauvet.dco_bench import (BANDS, CODE_WIRE, CODES, COARSE_LINES, CORNER_DELAY, LINE_OHMS,
                               LOCK_PERIODS, SETTLE, STEP, T0_ESTIMATE,
-                              COARSE_STEP_ESTIMATE, RETIMED_DCO_LINES, RETIMED_INPUTS, band_levels, bias_lines,
+                              COARSE_STEP_ESTIMATE, RETIMED_DCO_LINES, RETIMED_INPUTS, band_levels, bias_lines, clock_root_lines,
                               deck_head, divide_by_five_lines, retime_nodeset, sorted_edges, source_lines, check_stopped, code_levels, duties,
                               run_paused, slew_ratios)
 from cauvet.measure import MeasureError, crossings, dco_figures, step_places
@@ -103,18 +103,7 @@ def deck(title, sources, control, probes):
     lines.append(retime_nodeset({line: int(float(sources[line].split("(")[-1].split()[0]) > supply / 2)
                                  for line in RETIMED_INPUTS}, supply))
 
-    lines += ["", "* clock root and divider on dco_out, dith_clk into the logic's input buffer"]
-    lines.append("cwire_out dco_out vss 6f $ 30 um x 0.2 fF/um to outbuf")
-    lines.append("cwire_divider dco_out vss 6f $ 30 um x 0.2 fF/um to the divider")
-    lines.append("xoutbuf vdd vss dco_out clk_out outbuf")
-    lines.append("cclock_root clk_out vss 200f")
-    lines.append("xdivider vdd vss dco_out n_0 n_1 n_2 rst_n fb dith_clk divider")
-    lines.append("cfb fb vss 6f $ 30 um x 0.2 fF/um to the pfd")
-    lines.append("xpfd vdd vss vss fb vss up dn pfd $ the pfd's own input, ref held low")
-    lines += ["cup up vss 4f $ 20 um to the tdc", "cdn dn vss 4f $ 20 um to the tdc"]
-    lines.append("cdith dith_clk vss 10f $ 50 um x 0.2 fF/um to the logic's input buffer")
-    lines.append("xdith_buffer dith_clk_b dith_clk vdd vss sg13g2_buf_2")
-    lines.append("cdith_b dith_clk_b vss 2f $ bridge input and wire")
+    lines += clock_root_lines()
     lines += divide_by_five_lines()
 
     vectors = " ".join(f"v({probe})" for probe in probes)

@@ -350,26 +350,32 @@ def waits(control):
     return [line for line in control.lines if line.startswith("let later")]
 
 
+@pytest.mark.parametrize("corner, hold", [("typ", 20e-9), ("slow", 30e-9), ("fast", 13e-9)])
+def test_start_hold_scales_with_the_corner(corner, hold):
+    assert dco_bench.start_hold(corner) == pytest.approx(hold)
+
+
 def test_start_holds_the_first_code_from_en_rise():
     control = dco_bench.Control(0, 0)
-    control.start(0)
-    assert waits(control) == [f"let later = now + {dco_bench.START_HOLD:.6g}"]
+    control.start(0, 20e-9)
+    assert waits(control) == ["let later = now + 2e-08"]
     # the hold counts from the start mark and ends at a rise, after which the code changes
     text = "\n".join(control.lines)
     assert text.index("echo mark start 0") < text.index("let later")
     assert control.last == "rise"
     assert control.stops == 6
-    assert control.held == dco_bench.START_HOLD
+    assert control.held == 20e-9
 
 
-def test_restart_holds_less_than_a_start_from_rest():
+def test_restart_holds_none():
     control = dco_bench.Control(0, 0)
-    control.start(0)
+    control.start(0, 20e-9)
     control.change(63)
+    before = len(waits(control))
     control.restart(1)
-    assert waits(control)[-1] == f"let later = now + {dco_bench.RESTART_HOLD:.6g}"
-    assert dco_bench.RESTART_HOLD < dco_bench.START_HOLD
-    assert control.held == pytest.approx(dco_bench.START_HOLD + dco_bench.RESTART_HOLD)
+    # the restart's own waits: the quiet ring and the band change, no hold
+    assert waits(control)[before:] == [f"let later = now + {dco_bench.SETTLE:.6g}", "let later = now + 2e-10"]
+    assert control.held == 20e-9
 
 
 def test_start_without_hold_measures_the_second_period():
@@ -388,11 +394,11 @@ def test_run_length_covers_the_holds(monkeypatch):
 
     monkeypatch.setattr(dco_bench, "run_deck", capture)
     control = dco_bench.Control(0, 0)
-    control.start(0)
-    control.restart(1)
+    control.start(0, 30e-9)
+    control.restart(1, 5e-9)
     with pytest.raises(RuntimeError):
         control.run("band_ends", ["dco_out"])
-    stop = 1e-9 + 3e-9 * control.stops + dco_bench.START_HOLD + dco_bench.RESTART_HOLD
+    stop = 1e-9 + 3e-9 * control.stops + 35e-9
     assert seen == [f"tran 1e-11 {stop:.6g} 0 1e-11"]
 
 
@@ -402,10 +408,10 @@ def test_start_rejects_a_garbled_hold(hold):
         dco_bench.Control(0, 0).start(0, hold)
 
 
-def test_macro_loads_on_fb_and_dith_clk():
-    lines = dco_bench.macro_load_lines()
+def test_macro_loads_on_dco_out_fb_and_dith_clk():
+    lines = dco_bench.clock_root_lines()
     caps = {line.split()[1]: line.split()[3] for line in lines if line.startswith("c")}
-    assert caps["fb"] == "6f" and caps["dith_clk"] == "10f"
+    assert caps["dco_out"] == "8f" and caps["fb"] == "6f" and caps["dith_clk"] == "10f"
     instances = [line.split("$")[0].split() for line in lines if line.startswith("x")]
     assert ["xpfd", "vdd", "vss", "vss", "fb", "vss", "up", "dn", "pfd"] in instances
     assert any(words[-1] == "sg13g2_buf_2" and words[2] == "dith_clk" for words in instances)

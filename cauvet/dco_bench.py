@@ -127,8 +127,8 @@ def source_lines(names, sources):
 
 
 def start_hold(corner=None):
-    """Hold of the first code after a start from rest at the corner."""
-    return SETTLE_HOLD * CORNER_DELAY.get(corner or spice.corner(), 1.0)
+    """Hold of the first code after a start from rest at the corner; the slowest corner's at a crossing."""
+    return SETTLE_HOLD * CORNER_DELAY.get(corner or spice.corner(), max(CORNER_DELAY.values()))
 
 
 def clock_root_lines():

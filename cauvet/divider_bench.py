@@ -24,7 +24,8 @@ SWING = 0.9
 
 # fine1's p1a as fine2 sees it in the dco bench's deck (code 36 of the lock band, or band 5 at the
 # crossings, schematic): the 0-100 % ramp of its 20-80 % transition, and the delay from p1a to p1b;
-# slow_cold has none, because the dco deck finds no operating point there
+# at slow_cold the deck starts at code 0 and moves to code 36 after 15 ns, because its operating
+# point at code 36 fails
 FINE1_EDGES = {
     "typ": (203e-12, 21.0e-12),
     "slow": (285e-12, 29.8e-12),
@@ -32,6 +33,7 @@ FINE1_EDGES = {
     "fast_hot": (213e-12, 18.4e-12),
     "fast_wcs": (152e-12, 15.2e-12),
     "slow_bcs": (284e-12, 29.4e-12),
+    "slow_cold": (253e-12, 30.9e-12),
 }
 
 

@@ -105,8 +105,9 @@ The edges were read at code 36 of the band nearest 500 MHz (band 5 at the crossi
 15 ns after en rose, over the next 3 ns, on the dco bench's deck of commit f58f563
 (schematic, no mismatch, ``cauvet.dco_bench.Control`` with p1a and p1b saved). They are
 ``FINE1_EDGES`` in ``cauvet/divider_bench.py`` (the crossings since commit 4133de4), and
-the bench fails at a corner that has none. The dco deck finds no operating point at slow_cold, so that crossing has none
-(:doc:`failures/dco-deck-slow-cold`).
+the bench fails at a corner that has none. At slow_cold the deck finds no operating point
+when it starts at code 36, so there it starts at code 0 and moves to code 36 after 15 ns
+(commit 951ddd2, :doc:`failures/dco-deck-slow-cold`).
 
 Each run releases rst_n at one of eight phases: its source rises k/8 of a clock period
 (k = 0 to 7) after the source edge of the third clock rise. A run lasts 4 N + 3 clock

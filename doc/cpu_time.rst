@@ -14,10 +14,10 @@ CPU time on this machine, from the runs named in each row, against the plan's bu
      - Plan
    * - dco
      - ``SIGNOFF_CORNER=typ nice -n 5 build/venv/bin/python -m cauvet.dco_bench`` at commit
-       f58f563, no mismatch
-     - 16 bands at codes 0 and 63, the 64 codes of band 5 and the margins deck, each band's
-       first code held 30 ns from rest or 10 ns after a band change, with the retiming
-     - 1,351 s (22.5 min) with six to eight other runs sharing the machine
+       951ddd2, no mismatch
+     - 16 bands at codes 0 and 63, the 64 codes of band 5 and the margins deck, the first
+       code of each deck held 20 ns from rest, with the retiming
+     - 716 s (11.9 min) with two other dco runs sharing the machine
      - 8 min
    * - loop
      - ``make loop`` at typ on the two-half TDC, by the specification's two runs
@@ -314,7 +314,12 @@ cores. The holds add 240 ns to the simulated time, about 2 CPU s a nanosecond, a
 to 887 s a run in the sign-off run of ec2eb71. At that rate the fifteen dco runs of a
 sign-off run need about 7,000 CPU s more, some 14 minutes of wall time on 8 cores if the
 machine is otherwise full, on top of that run's 43.5 minutes, and each dco run comes
-nearer its 55-minute time-out. No sign-off run has been made with the hold.
+nearer its 55-minute time-out. The bench therefore holds none after a band change, where
+the first period already lies within 0.4 ps of the settled one, and holds the first code
+after a start from rest for five time constants of the bias at the corner (20 ns at typ,
+30 ns at slow, 13 ns at fast). On commit 951ddd2, with the macro's 8 fF on dco_out, it took
+716 CPU s at typ and 763 s at slow without mismatch, three dco runs at once and no other
+load (:doc:`dco_bench`).
 
 ``make bench-divider`` with the product's fine2 and bias in place of the copy of fine2's old
 inverter (commit f58f563, schematic) took 987 CPU s at typ, 1,954 s at slow and 2,185 s at

@@ -20,13 +20,17 @@ code changes, and en rises again. The bench fails if dco_out moves while the ban
 
 The bias is enabled from the start, but vbn and vbp move to the running ring's level after
 en rises, with a time constant of about 3.7 ns at typ and 6 ns at slow
-(:doc:`failures/dco-start-settling`). Every deck therefore keeps the first code until 30 ns
-after en rises from rest and then up to the next rise of dco_out, and measures it over the
-last whole period before the change. A band change holds en low for under a nanosecond with
-bias_en high, so the bias moves only by the difference between the two bands, and the first
-code of every later band is kept for 10 ns. The residue left on a measured period is given in
-the failure note. The loop bench's preset runs (``code_periods``) keep the earlier start
-with no hold, so they read the first code in the first whole period after en rises.
+(:doc:`failures/dco-start-settling`). Every deck therefore keeps the first code for five
+time constants after en rises from rest (20 ns at typ, 30 ns at slow and 13 ns at fast) and
+then up to the next rise of dco_out, and measures it over the last whole period before the
+change. A band change holds en low for under a nanosecond with bias_en high, so the bias
+moves only by the difference between the two bands. The first code of every later band is
+measured in the second whole period after en rises, as before, where it lies within 0.4 ps
+of the settled period, far inside the margins of the rows that the band ends feed
+(f_min_mhz, band_overlap_min_codes, fine_span_min_steps and fine_step_mean_max_ps). The
+residue left on a measured period is given in the failure note. The loop bench's preset runs
+(``code_periods``) keep the earlier start with no hold, so they read the first code in the
+first whole period after en rises; the quiet runs of the closed loop then correct the preset.
 
 Run (a) measures every band at codes 0 and 63. Run (b) sweeps the 64 fine codes in the band
 nearest 500 MHz. The fine stages see the same drive from cell 0's MUX in every band, so the
@@ -317,6 +321,17 @@ span rise by at most 0.03, band_overlap_min_codes rises by one code at slow, the
 moves by at most 0.15 %, and the margins by at most 1 ps. The CPU time grows by about
 400 to 500 s a run, for the 240 ns of holds (:doc:`cpu_time`). The fast corner was not
 run.
+
+The bench of the product (commit 951ddd2) puts the macro's one 8 fF wire on dco_out in place
+of two 6 fF wires, holds the first code 20 ns at typ and 30 ns at slow after a start from
+rest, and holds none after a band change. Without mismatch it gave, at typ and slow:
+f_min_mhz 244.385 and 174.705, f_max_mhz 1,043.06 and 734.54, t0_ps 958.72 and 1,361.39,
+band_overlap_min_codes 17 and 18, fine_span_min_steps 1.388 and 1.410, no reversal,
+fine_step_mean_max_ps 4.620 and 6.500, fine_step_ratio_max 1.679 and 1.595, duty 48.64 to
+49.47 % and 47.35 to 48.81 %, slew ratios 1.372 and 4.237, and 1.399 and 4.180, fine1
+margins 51.2 and 76.4 ps and fine2 margins 119.8 and 177.1 ps, within 0.01 of every
+figure of commit f58f563 above. It took 716 and 763 CPU s, the two at once with a third dco
+run and no other load.
 
 Full-scope deck
 ---------------

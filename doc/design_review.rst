@@ -368,8 +368,11 @@ once more with the model.
      - The divider bench takes the corner from the header, runs from a make target,
        sweeps the release of rst_n over the clock's phase and is clocked from the
        DCO's output stage with dco_out's load.
-     - ``make bench-divider`` at typ, slow and fast (:doc:`blocks_corners`); the
-       divider_speed row comes with the model bench.
+     - ``make bench-divider`` at typ, slow and fast on commit f58f563, clocked by the
+       product's fine2 with the macro's loads on dco_out, fb and dith_clk: it counts right
+       at 900 MHz at every corner and every release phase, and up to at least 2,500,
+       1,800 and 2,400 MHz (:doc:`blocks_corners`); the divider_speed row comes with the
+       model bench.
    * - DR-27
      - A gear that ends only at a sign change never ends when kp holds the error on
        the offset's side.

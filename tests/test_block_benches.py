@@ -213,11 +213,11 @@ def test_counts_at_names_the_failing_part(monkeypatch, follows, counts, part):
 
 
 def test_fine1_edges_known_and_unknown_corner():
-    for corner in ("typ", "slow", "fast"):
+    for corner in ("typ", "slow", "fast", "slow_cold"):
         ramp, spacing = divider_bench.fine1_edges(corner)
         assert 0 < spacing < ramp < 1e-9
     with pytest.raises(spice.SimulationError):
-        divider_bench.fine1_edges("slow_cold")
+        divider_bench.fine1_edges("nokit")
 
 
 # bisection by count

@@ -350,7 +350,7 @@ def waits(control):
     return [line for line in control.lines if line.startswith("let later")]
 
 
-@pytest.mark.parametrize("corner, hold", [("typ", 20e-9), ("slow", 30e-9), ("fast", 13e-9)])
+@pytest.mark.parametrize("corner, hold", [("typ", 20e-9), ("slow", 30e-9), ("fast", 13e-9), ("slow_cold", 30e-9)])
 def test_start_hold_scales_with_the_corner(corner, hold):
     assert dco_bench.start_hold(corner) == pytest.approx(hold)
 

@@ -42,10 +42,11 @@ Fix: the full-scope deck holds the first code of every band for 30 ns after the 
 five time constants at slow, and measures it from the next rise of dith_clk (commit
 7c41ce8). Band 0 at typ then reads 949.81 ps at code 0 and a step of 2.46 ps to code 1.
 
-The sign-off's dco bench (commit f58f563) keeps the first code until 30 ns after en rises in
-each of its decks, which all start from rest, and then measures the last whole period before
-the code changes. In the band-ends deck every later band follows a band change, where en is
-low for under a nanosecond and bias_en stays high, and its first code is kept for 10 ns.
+The sign-off's dco bench first (commit f58f563) kept the first code until 30 ns after en
+rose in each of its decks, which all start from rest, and then measured the last whole
+period before the code changed. In the band-ends deck every later band follows a band
+change, where en is low for under a nanosecond and bias_en stays high, and its first code
+was kept for 10 ns.
 A deck of the bench's own start and band change, band 0 at code 0 held 60 ns from rest and
 then band 1 at code 0 after a band change held 30 ns, with every period of dco_out read
 (schematic, no mismatch, the dco bench's deck on commit f58f563), gave these periods:
@@ -91,6 +92,17 @@ rest in the same deck, and 1,917.43 ps in the first whole period after the start
 the bench measured it before. The differences of 0.04 to 0.09 ps lie below a tenth of the
 smallest step. At slow the bench reads t0_ps 1,361.40 ps.
 
-The hold adds 180 ns to the band-ends deck and 30 ns to each of the sweep and margin decks.
-The bench took 1,351 CPU s at typ and 1,248 s at slow without mismatch, against 794 to
-887 s a run with mismatch in the sign-off run of ec2eb71 (:doc:`cpu_time`).
+Those holds added 180 ns to the band-ends deck and 30 ns to each of the sweep and margin
+decks, and the bench took 1,351 CPU s at typ and 1,248 s at slow without mismatch, against
+794 to 887 s a run with mismatch in the sign-off run of ec2eb71 (:doc:`cpu_time`), which
+the fifteen runs of a sign-off run cannot afford.
+
+The bench now (commit 951ddd2) holds the first code five time constants after a start from
+rest, 20 ns scaled by the corner's delay (20 ns at typ, 30 ns at slow, 13 ns at fast), and
+none after a band change. With the 30 ns start kept and the 10 ns restart hold taken out
+(the bench of commit 4133de4 so changed, at typ, no mismatch) every band's code 0 and
+code 63 moved by 0.31 ps or less, f_min_mhz by 0.003 MHz, fine_span_min_steps by 0.0011,
+fine_step_mean_max_ps by 0.0016 ps and band_overlap_min_codes not at all, each far under a
+tenth of its row's margin, and the run took 748 CPU s. At slow the first period after a
+band change lies 0.36 ps from the settled one (table above), which moves those rows by as
+little.

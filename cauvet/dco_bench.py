@@ -199,13 +199,44 @@ def run_paused(text, folder, name):
     return log
 
 
+# The stopped ring with the retiming's latches reaches its operating point only through the
+# transient operating point's source stepping, which fails on one solver setting or another with
+# small changes of the deck or the mismatch sample (doc/failures/retime-operating-point), so a deck
+# that finds none is run again with the next setting: 1 TOhm from every node to ground (about a
+# picoampere), then the sparse solver, then both.
+SOLVER_SETTINGS = [("KLU", []), ("KLU with rshunt", ["option rshunt=1e12"]),
+                   ("sparse", None), ("sparse with rshunt", ["option rshunt=1e12"])]
+
+# decks whose operating point needed a later setting, with that setting
+RETRIED_DECKS = {}
+
+
+def solver_text(text, setting):
+    """The deck text with one of SOLVER_SETTINGS in its control block."""
+    label, options = setting
+    if "option klu\n" not in text:
+        raise ValueError("the deck has no 'option klu' line")
+    lines = (["option klu"] if label.startswith("KLU") else []) + (options or [])
+    return text.replace("option klu\n", "".join(line + "\n" for line in lines), 1)
+
+
 def run_deck(name, sources, control, probes, retime=False):
     folder = spice.run_folder(f"dco/{name}")
     text = deck(f"cauvet dco bench, {name}", sources, control, probes, retime)
-    if any(line.startswith("stop when") for line in control):
-        log = run_paused(text, folder, name)
-    else:
-        log = spice.run(text, folder, name)
+    run = run_paused if any(line.startswith("stop when") for line in control) else spice.run
+    for k, setting in enumerate(SOLVER_SETTINGS):
+        try:
+            log = run(solver_text(text, setting), folder, name)
+            break
+        except spice.SimulationError:
+            log_path = folder / f"{name}.log"
+            last = k == len(SOLVER_SETTINGS) - 1
+            if last or not log_path.exists() or not spice.operating_point_failed(log_path.read_text()):
+                raise
+            log_path.rename(folder / f"{name}_{k}.log")
+            print(f"# {name}: no operating point with {setting[0]}, run again", file=sys.stderr)
+    if k:
+        RETRIED_DECKS[name] = setting[0]
     return spice.read_wrdata(folder / "waves.txt", probes), log
 
 
@@ -637,6 +668,7 @@ def main(argv=None):
             figures[f"lock_band_n{n}"] = band
             figures[f"lock_code_n{n}"] = codes[0]
             figures.update(margin_figures(line_margins(band, codes, step), f"_n{n}"))
+        figures["retried_decks"] = len(RETRIED_DECKS)
         usage = resource.getrusage(resource.RUSAGE_CHILDREN)
         figures["cpu_s"] = usage.ru_utime + usage.ru_stime
         for name, value in figures.items():
@@ -659,6 +691,9 @@ def main(argv=None):
 
     # code line margins in the swept band, with the codes of a loop locked at N = 5 there
     figures.update(margin_figures(line_margins(target, dither_codes(table[target], LOCK_PERIODS[5]), step)))
+    figures["retried_decks"] = len(RETRIED_DECKS)
+    for name, setting in RETRIED_DECKS.items():
+        print(f"# {name}: operating point with {setting}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_s"] = usage.ru_utime + usage.ru_stime
     for name, value in figures.items():

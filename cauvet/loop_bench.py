@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from cauvet import dco_bench, measure, spice
-from cauvet.spice import ROOT, SimulationError
+from cauvet.spice import ROOT, SimulationError, operating_point_failed
 
 N = 5
 T_REF = 10e-9
@@ -375,12 +375,6 @@ def run_loop(folder, name, band, fine, ref_on, ref_start, stop, gains, dco_fit=N
     return spice.read_wrdata(folder / f"{name}.dat", saves)
 
 
-def operating_point_failed(log):
-    """Whether an ngspice log ended because no operating point was found."""
-    text = log.lower()
-    return "transient op failed" in text or "operating point could not be simulated" in text
-
-
 def operating_point_route(log):
     """How ngspice reached the operating point, from its notes in log."""
     routes = [("transient op finished successfully", "the transient operating point"),
@@ -669,8 +663,12 @@ def line_margins(data, vdd, prefix=""):
     for stage in STAGE_LINES:
         lines = {line: data[line] for line in STAGE_LINES[stage]}
         nodes = {node: data[node] for node in STAGE_NODES[stage]}
-        margin, gap, count = measure.stage_margin(data["time"], lines, nodes, vdd, after=after)
+        # a change after a node's last edge in the record has no next edge there, so it is counted apart
+        end = measure.last_edge(data["time"], nodes, vdd)
+        margin, gap, count = measure.stage_margin(data["time"], lines, nodes, vdd, after=after, until=end)
+        left = sum(1 for change in measure.changes_after(data["time"], lines, vdd, after) if change[0] >= end)
         print(f"{prefix}{stage}_line_changes = {count}")
+        print(f"{prefix}{stage}_line_changes_after_record = {left}")
         if count:
             print(f"{prefix}{stage}_line_margin_ps = {margin * 1e12:.1f}")
             print(f"{prefix}{stage}_change_to_edge_ps = {gap * 1e12:.1f}")

@@ -473,13 +473,22 @@ def _after(time, lines, after):
                         for name, value in lines.items()}
 
 
-def stage_margin(time, lines, nodes, supply, after=None):
+def changes_after(time, lines, supply, after=None):
+    """(begin, change, settled) of each change of a bank of lines after the time after."""
+    return line_changes(*_after(time, lines, after), supply)
+
+
+def stage_margin(time, lines, nodes, supply, after=None, until=None):
     """Worst margin over the changes of one stage's lines after the time after, as (margin, time from
     the change to the next edge, number of changes). A change is judged against every node of the
-    stage, and the margin is None when the lines did not change."""
+    stage, and the margin is None when the lines did not change. Changes whose first move comes at
+    or after until are left out."""
     if not nodes:
         raise MeasureError("no stage nodes given")
-    changes = line_changes(*_after(time, lines, after), supply)
+    changes = changes_after(time, lines, supply, after)
+    if until is not None:
+        until = _scalar("until", until)
+        changes = [change for change in changes if change[0] < until]
     edges = [transitions(time, value, supply) for value in nodes.values()]
     margins, gaps = [], []
     for begin, change, settled in changes:
@@ -490,6 +499,20 @@ def stage_margin(time, lines, nodes, supply, after=None):
     if not margins:
         return None, None, 0
     return float(min(margins)), float(min(gaps)), len(changes)
+
+
+def last_edge(time, nodes, supply):
+    """Middle of the last edge that every node has made: the end of the span in which a change can
+    be judged against each of them."""
+    if not nodes:
+        raise MeasureError("no stage nodes given")
+    lasts = []
+    for name, value in nodes.items():
+        edges = transitions(time, value, supply)
+        if not edges:
+            raise MeasureError(f"node {name} makes no edge")
+        lasts.append(edges[-1][1])
+    return float(min(lasts))
 
 
 def capture_margins(time, lines, clock, supply, after=None, until=None):

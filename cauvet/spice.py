@@ -184,3 +184,9 @@ def read_wrdata(path, names):
     for k, name in enumerate(names):
         out[name] = data[:, 2 * k + 1]
     return out
+
+
+def operating_point_failed(log):
+    """Whether an ngspice log ended because no operating point was found."""
+    text = log.lower()
+    return "transient op failed" in text or "operating point could not be simulated" in text

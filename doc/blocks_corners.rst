@@ -394,9 +394,12 @@ Every block except the TDC works at every crossing, and no other block misses a 
 budget that these benches show. The coarse ring here is closed by a stand-in inverter chain, so its periods
 are the ladder's, not the DCO's. outbuf's duty stays within 49.8 to 50.2 % and the
 divider counts right at 900 MHz at every release phase. The divider's row comes from the
-deck with the copy of fine2's old inverter. The present divider deck (commit f58f563) was
-not run at the crossings, and it fails at slow_cold, which has no fine1 edges
-(:doc:`failures/dco-deck-slow-cold`).
+deck with the copy of fine2's old inverter. The present divider deck, clocked by the
+product's fine2, was run at slow_cold on commit aff755e (``python -m cauvet.crossings
+--corner slow_cold --block divider``, 393 CPU s), with fine1's edges read from a start at
+code 0 (:doc:`failures/dco-deck-slow-cold`): it counts right at 900 MHz at N = 4, 5 and 6
+and every release phase, the first fb on clock rise 1, with dco_out swinging 104.4 % of
+the supply. It was not run at the other three crossings.
 
 The fine weights deck at slow_cold first gave fine2's mixing node a slew of -34 times the
 spacing. The deck started both edges of each slew at a fixed time, which at slow_cold fell

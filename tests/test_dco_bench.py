@@ -415,3 +415,71 @@ def test_macro_loads_on_dco_out_fb_and_dith_clk():
     instances = [line.split("$")[0].split() for line in lines if line.startswith("x")]
     assert ["xpfd", "vdd", "vss", "vss", "fb", "vss", "up", "dn", "pfd"] in instances
     assert any(words[-1] == "sg13g2_buf_2" and words[2] == "dith_clk" for words in instances)
+
+
+# a deck whose operating point is not found runs again with the next solver setting
+
+@pytest.mark.parametrize("setting, lines", [
+    (("KLU", []), ["option klu"]),
+    (("KLU with rshunt", ["option rshunt=1e12"]), ["option klu", "option rshunt=1e12"]),
+    (("sparse", None), []),
+    (("sparse with rshunt", ["option rshunt=1e12"]), ["option rshunt=1e12"]),
+])
+def test_solver_text(setting, lines):
+    text = ".control\nset num_threads=1\noption klu\ntran 1e-11 1e-9\n.endc\n"
+    changed = dco_bench.solver_text(text, setting).splitlines()
+    assert changed == [".control", "set num_threads=1"] + lines + ["tran 1e-11 1e-9", ".endc"]
+
+
+def test_solver_text_without_klu_fails():
+    with pytest.raises(ValueError):
+        dco_bench.solver_text(".control\ntran 1e-11 1e-9\n.endc\n", dco_bench.SOLVER_SETTINGS[1])
+
+
+def fake_runs(monkeypatch, tmp_path, logs):
+    texts = []
+
+    def run(text, folder, name):
+        texts.append(text)
+        if len(texts) <= len(logs):
+            (folder / f"{name}.log").write_text(logs[len(texts) - 1])
+            raise dco_bench.spice.SimulationError(f"{name}: ngspice failed")
+        (folder / f"{name}.log").write_text("done")
+        return "done"
+
+    monkeypatch.setattr(dco_bench, "run_paused", run)
+    monkeypatch.setattr(dco_bench.spice, "run", run)
+    monkeypatch.setattr(dco_bench.spice, "run_folder", lambda name: tmp_path)
+    monkeypatch.setattr(dco_bench.spice, "read_wrdata", lambda path, probes: {"time": [0.0]})
+    monkeypatch.setattr(dco_bench, "RETRIED_DECKS", {})
+    return texts
+
+
+FAILED_OP = "Error: Transient op failed, timestep too small"
+
+
+@pytest.mark.parametrize("control", [["stop when time > 0.2n", "tran 1e-11 1e-9"], ["tran 1e-11 1e-9"]])
+def test_run_deck_tries_the_next_setting(monkeypatch, tmp_path, control):
+    texts = fake_runs(monkeypatch, tmp_path, [FAILED_OP, FAILED_OP])
+    sources = {line: "dc 0" for line in dco_bench.LINES}
+    dco_bench.run_deck("margins_band5", sources, control, ["dco_out"])
+    assert len(texts) == 3
+    assert "option klu\n" in texts[0] and "rshunt" not in texts[0]
+    assert "option klu\noption rshunt=1e12\n" in texts[1]
+    assert "option klu" not in texts[2] and "rshunt" not in texts[2]
+    assert dco_bench.RETRIED_DECKS == {"margins_band5": "sparse"}
+    assert (tmp_path / "margins_band5_0.log").read_text() == FAILED_OP
+
+
+def test_run_deck_first_setting_is_not_recorded(monkeypatch, tmp_path):
+    texts = fake_runs(monkeypatch, tmp_path, [])
+    dco_bench.run_deck("sweep", {line: "dc 0" for line in dco_bench.LINES}, ["tran 1e-11 1e-9"], ["dco_out"])
+    assert len(texts) == 1 and dco_bench.RETRIED_DECKS == {}
+
+
+@pytest.mark.parametrize("logs", [["Error: unknown subckt"], [FAILED_OP] * 4])
+def test_run_deck_other_failures_and_the_last_setting_stop(monkeypatch, tmp_path, logs):
+    texts = fake_runs(monkeypatch, tmp_path, logs)
+    with pytest.raises(dco_bench.spice.SimulationError):
+        dco_bench.run_deck("sweep", {line: "dc 0" for line in dco_bench.LINES}, ["tran 1e-11 1e-9"], ["dco_out"])
+    assert len(texts) == len(logs) and dco_bench.RETRIED_DECKS == {}

@@ -824,6 +824,34 @@ def test_stage_margin_skips_changes_before_after():
     assert measure.stage_margin(time, {"line": line}, {"node": node}, VDD, after=5e-9) == (None, None, 0)
 
 
+def test_stage_margin_until_the_last_edge():
+    # the node's last edge has its middle at 4.05 ns; the change at 4.5 ns has no edge after it
+    time, node = ramp_wave(NODE_MOVES)
+    _, other = ramp_wave([(x + 10e-12, 100e-12) for x, _ in NODE_MOVES[:3]])
+    _, line = ramp_wave([(1.43e-9, 50e-12), (4.5e-9, 50e-12)])
+    end = measure.last_edge(time, {"a": node, "b": other}, VDD)
+    assert end == pytest.approx(3.060e-9, abs=1e-15)
+    assert measure.last_edge(time, {"b": other, "a": node}, VDD) == end
+    margin, _, count = measure.stage_margin(time, {"line": line}, {"a": node, "b": other}, VDD, until=end)
+    assert count == 1
+    assert margin == pytest.approx(1.435e-9 - 1.090e-9, abs=1e-15)
+    changes = measure.changes_after(time, {"line": line}, VDD)
+    assert sum(1 for change in changes if change[0] >= end) == 1
+    with pytest.raises(MeasureError, match="both sides"):
+        measure.stage_margin(time, {"line": line}, {"a": node}, VDD)
+    with pytest.raises(MeasureError, match="not a number"):
+        measure.stage_margin(time, {"line": line}, {"a": node}, VDD, until="end")
+
+
+@pytest.mark.parametrize("nodes, message", [({}, "no stage nodes"), ("flat", "no edge")])
+def test_last_edge_garbled(nodes, message):
+    time, node = ramp_wave(NODE_MOVES)
+    if nodes == "flat":
+        nodes = {"a": node, "b": np.zeros_like(time)}
+    with pytest.raises(MeasureError, match=message):
+        measure.last_edge(time, nodes, VDD)
+
+
 def test_stage_margin_repeated_time_points():
     time, node = ramp_wave(NODE_MOVES)
     _, line = ramp_wave([(1.43e-9, 50e-12)])

@@ -139,12 +139,9 @@ def clock_root_lines():
             "cclock_root clk_out vss 200f",
             "xdivider vdd vss dco_out n_0 n_1 n_2 rst_n fb dith_clk divider",
             "cw_fb fb vss 6f $ 30 um x 0.2 fF/um to the pfd",
-            "xpfd vdd vss vss fb vss up dn pfd $ the pfd's own input, ref held low",
-            "cw_up up vss 4f $ 20 um to the tdc",
-            "cw_dn dn vss 4f $ 20 um to the tdc",
+            "cin_fb fb vss 1.5f $ the pfd's input, two 0.6 um gates",
             "cw_dith dith_clk vss 10f $ 50 um x 0.2 fF/um to the logic's port",
-            "xdith_buffer dith_clk_b dith_clk vdd vss sg13g2_buf_2 $ the logic's input buffer",
-            "cdith_b dith_clk_b vss 2f $ wire beyond the buffer"]
+            "cin_dith dith_clk vss 2f $ the logic's input buffer"]
 
 
 def deck(title, sources, control, probes, retime=False):

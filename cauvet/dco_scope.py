@@ -103,7 +103,10 @@ def deck(title, sources, control, probes):
     lines.append(retime_nodeset({line: int(float(sources[line].split("(")[-1].split()[0]) > supply / 2)
                                  for line in RETIMED_INPUTS}, supply))
 
-    lines += clock_root_lines()
+    # the code changes follow the logic's input buffer, so it is in place of its input capacitance
+    lines += [line for line in clock_root_lines() if not line.startswith("cin_dith")]
+    lines += ["xdith_buffer dith_clk_b dith_clk vdd vss sg13g2_buf_2 $ the logic's input buffer",
+              "cdith_b dith_clk_b vss 2f $ bridge input and wire"]
     lines += divide_by_five_lines()
 
     vectors = " ".join(f"v({probe})" for probe in probes)

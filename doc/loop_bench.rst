@@ -210,6 +210,9 @@ the stage. A negative margin is a change that met an edge.
        edge
    * - ``fine1_line_changes``, ``fine2_line_changes``
      - changes judged; the margin is printed only when there is one
+   * - ``fine1_line_changes_after_record``, ``fine2_line_changes_after_record``
+     - changes after the last edge that every node of the stage made in the record, which
+       have no next edge to be judged against
    * - ``capture_setup_ps``, ``capture_hold_ps``
      - shortest time from a change of the logic's lines at the macro's ports (90 %) to the
        next rise of capture, and from the rise before it to the change's first move (10 %)

@@ -410,11 +410,13 @@ def test_start_rejects_a_garbled_hold(hold):
 
 def test_macro_loads_on_dco_out_fb_and_dith_clk():
     lines = dco_bench.clock_root_lines()
-    caps = {line.split()[1]: line.split()[3] for line in lines if line.startswith("c")}
-    assert caps["dco_out"] == "8f" and caps["fb"] == "6f" and caps["dith_clk"] == "10f"
-    instances = [line.split("$")[0].split() for line in lines if line.startswith("x")]
-    assert ["xpfd", "vdd", "vss", "vss", "fb", "vss", "up", "dn", "pfd"] in instances
-    assert any(words[-1] == "sg13g2_buf_2" and words[2] == "dith_clk" for words in instances)
+    caps = {}
+    for line in lines:
+        if line.startswith("c"):
+            words = line.split()
+            caps[words[1]] = caps.get(words[1], 0.0) + float(words[3].rstrip("f"))
+    assert caps["dco_out"] == 8 and caps["fb"] == 7.5 and caps["dith_clk"] == 12
+    assert caps["clk_out"] == 200
 
 
 # a deck whose operating point is not found runs again with the next solver setting

@@ -23,3 +23,46 @@ writes at some breakpoints. ``cauvet.spice.read_wrdata`` now drops the second ro
 repeated time point, as the dco bench already did, and fails when time runs backwards. On
 that run's own files the analysis then gives lock at fast (settling phase error -2.83 ps,
 slope -0.1195 codes a TDC step equal to the replay).
+
+The operating point failed again once fb drove the PFD's input and dith_clk a kit buffer,
+as in the macro (commit f58f563). In the ``.ci/run`` of commit aff755e (clean clone, empty
+HOME, schematic) the margins decks of typ sample 2 (band 5) and fast sample 3 (band 9)
+stopped with "trouble with node en", and at slow_cold the margins deck of band 2 did the
+same without mismatch. Every failing start has the retiming driving the DCO with some
+fine lines high. The first guess alone does not carry the stopped ring there, and which
+solver setting finds the point moves with small changes of the deck. On the failing
+decks, taken from those runs and run by hand:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - KLU
+     - KLU, ``rshunt=1e12``
+     - sparse
+   * - typ sample 2, band 5
+     - fails
+     - converges
+     - converges
+   * - fast sample 3, band 9
+     - fails
+     - converges (with clr high)
+     - fails
+   * - slow_cold, band 2
+     - fails
+     - converges (with clr high)
+     - fails
+   * - typ, band 5, no mismatch
+     - converges
+     - fails
+     - not run
+
+Without the PFD and the dith_clk buffer the fast sample 3 deck converged on KLU, and with
+either of them alone it failed. The dco bench (``cauvet.dco_bench.run_deck``, commit
+69410ed) therefore runs a deck that finds no operating point again with the next of four
+settings: KLU, KLU with 1 TOhm from every node to ground (``rshunt``, about a picoampere),
+the sparse solver, and the sparse solver with ``rshunt``. It prints ``retried_decks``, the
+number of decks that needed a later setting, and names each with its setting. The typ
+sample 2 deck run whole with ``rshunt`` on KLU and on the sparse solver gave the same
+periods within 0.12 ps, with every edge 8.4 ps apart from the start, where the ring's start
+falls on a pause whose instant follows the solver's steps.

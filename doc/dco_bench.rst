@@ -2,11 +2,15 @@ DCO bench
 =========
 
 The dco bench measures the oscillator as it runs in the loop: the bias, the dco level
-(coarse, fine1 and fine2 in a ring), outbuf into the 200 fF clock root, and the divider
-as dco_out's load, each at the end of 30 um of wire (6 fF). Every code line carries 20 um
-(4 fF). The divider's outputs carry the macro's loads: fb drives the product PFD (ref held
-low) through 30 um (6 fF), and dith_clk drives a kit ``sg13g2_buf_2``, the logic's input
-buffer, through 50 um (10 fF). It runs at every corner and, with mismatch, for every sample.
+(coarse, fine1 and fine2 in a ring), and outbuf into the 200 fF clock root and the divider
+on dco_out, through the macro's 40 um of wire (8 fF). Every code line carries 20 um
+(4 fF). The divider's outputs carry the macro's wires, 30 um (6 fF) on fb and 50 um
+(10 fF) on dith_clk, and at their ends the gate capacitance of the PFD's input (1.5 fF,
+two 0.6 um gates) and of the logic's input buffer (2 fF), estimated from the devices and
+not measured. With the PFD and a kit ``sg13g2_buf_2`` in their place the margins deck of
+fast mismatch sample 3 found no operating point on any solver setting
+(:doc:`failures/retime-operating-point`). It runs at every corner and, with mismatch, for
+every sample.
 
 Method
 ------

@@ -66,3 +66,10 @@ number of decks that needed a later setting, and names each with its setting. Th
 sample 2 deck run whole with ``rshunt`` on KLU and on the sparse solver gave the same
 periods within 0.12 ps, with every edge 8.4 ps apart from the start, where the ring's start
 falls on a pause whose instant follows the solver's steps.
+
+In the ``.ci/run`` of commit 69410ed the fast sample 3 deck still failed on all four
+settings, as it did by hand with the PFD's clr low (KLU with ``rshunt`` and the sparse
+solver with ``rshunt``). The bench (commit 49e9812) now loads fb and dith_clk with the
+estimated gate capacitance of the PFD's input and of the logic's buffer in place of the
+instances. That deck then converged on KLU and ran its pauses, as the decks of the sign-off
+run of ec2eb71 did with 5 fF on each. The divider bench keeps the real instances.

@@ -51,7 +51,7 @@ test: pytest signoff
 loop: venv netlists logic
 	$(PY) -m cauvet.loop_bench --plot doc/img/lock_transient.png
 
-# the 46 cycles with every block on transistors at typ, about 45 CPU minutes; not in the
+# the 46 cycles with every block on transistors at typ, about 75 CPU minutes; not in the
 # sign-off run, which takes the specification's two runs in its place (doc/loop_bench.rst)
 loop-whole: venv netlists logic
 	$(PY) -m cauvet.loop_bench --whole --plot doc/img/lock_transient_whole.png

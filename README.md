@@ -46,8 +46,9 @@ best figure, its cause and its recorded attempts. With mismatch the swept band s
 {REVERSALS} reversals and a fine step ratio up to {RATIO} (`doc/failures/dco-t0-attempt-3.rst`).
 The DCO misses the plan's T0 and the interpolators' slew window
 (`doc/failures/dco-t0-attempt-1.rst` to `-3`), and the TDC's zero bin does not track over
-corners (`doc/failures/tdc-zero-bin-tracking.rst`), so `make loop-whole` locks at typ only
-(`doc/failures/loop-whole-held-word.rst`). A dco deck with the whole scope of the fine rows
+corners (`doc/failures/tdc-zero-bin-tracking.rst`). `make loop-whole`, with every block on
+transistors for 46 cycles, locks at typ, and at slow and fast holds the preset's error with
+a TDC word of +1 (`doc/failures/loop-whole-held-word.rst`). A dco deck with the whole scope of the fine rows
 takes 2.4 times the sign-off's CPU budget a run, and `make dco-sweep` runs it outside CI
 (`doc/failures/dco-scope-attempt-3.rst`, `doc/dco_sweep.rst`). The model bench, the logic's
 bench and flow, the layout and the faults are not built yet. The lock transient

@@ -1,7 +1,6 @@
 import argparse
 import os
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,6 +12,11 @@ from cauvet.measure import MeasureError, crossings, dco_figures, period_duty, st
 BANDS = 16
 CODES = 64
 STEP = 10e-12
+
+# Run (a) judges only band ends, whose rows hold wide margins, so it takes a longer step than the
+# fine sweep: at most 15 ps and 55 steps in band 0's estimated period (13 ps at fast)
+BAND_ENDS_STEP = 15e-12
+BAND_ENDS_STEPS_A_PERIOD = 55
 LINE_OHMS = 1000
 BIAS_SOURCE_OHMS = 100
 CODE_WIRE = "4f"
@@ -126,6 +130,12 @@ def source_lines(names, sources):
     return lines
 
 
+def band_ends_step(corner=None):
+    """Maximum step of run (a) at the corner; the fastest corner's at a crossing."""
+    delay = CORNER_DELAY.get(corner or spice.corner(), min(CORNER_DELAY.values()))
+    return min(BAND_ENDS_STEP, delay * T0_ESTIMATE / BAND_ENDS_STEPS_A_PERIOD)
+
+
 def start_hold(corner=None):
     """Hold of the first code after a start from rest at the corner; the slowest corner's at a crossing."""
     return SETTLE_HOLD * CORNER_DELAY.get(corner or spice.corner(), max(CORNER_DELAY.values()))
@@ -183,14 +193,13 @@ def run_paused(text, folder, name):
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(spice.PDK_ROOT))
     path = folder / f"{name}.sp"
     path.write_text(text)
-    proc = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env, capture_output=True, text=True)
-    log = proc.stdout + proc.stderr
+    log, returncode = spice.ngspice(path.name, folder, env, name)
     (folder / f"{name}.log").write_text(log)
     bad = [line for line in log.splitlines()
            if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
     stops = sum(1 for line in text.splitlines() if line.startswith("stop when"))
     met = sum(1 for line in log.splitlines() if "condition met: stop" in line)
-    if proc.returncode != 0 or bad or met != stops:
+    if returncode != 0 or bad or met != stops:
         problems = "; ".join(bad[:5])
         raise spice.SimulationError(f"{name}: ngspice failed in {folder} ({met} of {stops} pauses) {problems}")
     return log
@@ -444,16 +453,73 @@ def code_periods(band, codes, step=STEP, hold=None):
     return {code: second - first for code, (first, second, _) in zip(codes, cycles)}
 
 
-def sweep(band, step=STEP):
-    """Run (b): all 64 codes in one band."""
-    control = Control(band, 0)
+def retimed_cycles(time, value, level, changes, guard=20e-12):
+    """One fall-to-fall period a code in a run whose logic word changes at falls of value, as
+    (first edge, second edge, "fall") for the first code and then for each change.
+
+    changes are the marks printed after each change and after the run's last fall. A word set at a
+    fall lands through the retiming before the next fall and takes effect from the rise after it, so
+    the first code runs from the fall of the first change to the next fall, and the word of change k
+    from the fall after change k to the fall after that. The marks are rounded as in code_cycles."""
+    try:
+        changes = np.asarray(changes, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"marks are not numeric: {error}") from None
+    if changes.ndim != 1 or changes.size < 2:
+        raise MeasureError("a change and the end mark are needed")
+    if not np.all(np.isfinite(changes)) or np.any(np.diff(changes) <= 0):
+        raise MeasureError("marks must be finite and strictly increasing")
+
+    falls = crossings(time, value, level, "fall")
+    rises = crossings(time, value, level, "rise")
+    opening = falls[falls <= changes[0] + guard]
+    if not opening.size:
+        raise MeasureError(f"no fall before the first change at {changes[0]:g} s")
+    edges = [opening[-1]]
+    for k, (start, stop) in enumerate(zip(changes[:-1] + guard, changes[1:] + guard)):
+        inside = falls[(falls > start) & (falls <= stop)]
+        expected = 2 if k == changes.size - 2 else 1
+        if inside.size != expected:
+            raise MeasureError(f"{inside.size} falls between {start:g} and {stop:g} s, {expected} expected")
+        edges += list(inside)
+    cycles = []
+    for first, second in zip(edges[:-1], edges[1:]):
+        if np.count_nonzero((rises > first) & (rises < second)) != 1:
+            raise MeasureError(f"edges between {first:g} and {second:g} s do not alternate")
+        cycles.append((float(first), float(second), "fall"))
+    return cycles
+
+
+def retimed_run(band, codes, name, step=STEP):
+    """Codes in one band through the retiming, as the loop applies them, one period a code.
+
+    The logic's lines change at each fall of dco_out that follows a rise, since in the loop they
+    change a fixed delay after the rise. Returns each code's period, the waves, the cycles and the
+    line margins of every change."""
+    codes = [int(code) for code in codes]
+    if len(codes) < 2:
+        raise ValueError("a retimed run needs at least two codes")
+    control = Control(band, codes[0])
     control.start(band, start_hold())
-    for code in range(1, CODES):
-        control.change(code)
+    for k, code in enumerate(codes[1:], start=1):
+        # a pause on a fall right after another would end at once, so each waits for a rise first
+        control.edges(*(["rise", "fall"] if control.last == "fall" else ["fall"]))
+        control.set(**code_levels(code))
+        control.mark(f"change {k}")
+    control.edges("rise", "fall", "rise", "fall")
+    control.mark("last fall")
     control.stop()
-    waves, marks = control.run("sweep", PROBES, step)
-    cycles = control.cycles(waves, marks, band)
-    return np.array([second - first for first, second, _ in cycles]), waves, cycles
+    probes = PROBES + [CAPTURE] + sorted({probe for stage in STAGE_LINES
+                                          for probe in STAGE_LINES[stage] + STAGE_NODES[stage]})
+    waves, marks = control.run(name, probes, step, retime=True)
+    labels = [f"change {k}" for k in range(1, len(codes))] + ["last fall"]
+    missing = [label for label in labels if label not in marks]
+    if missing:
+        raise MeasureError(f"{name}: the run did not reach {missing[0]}")
+    supply = spice.vdd()
+    cycles = retimed_cycles(waves["time"], waves["dco_out"], supply / 2, [marks[label] for label in labels])
+    periods = np.array([second - first for first, second, _ in cycles])
+    return periods, waves, cycles, line_margins(waves, marks["change 1"], codes, band)
 
 
 def first_band(period, corner):
@@ -507,35 +573,21 @@ def dither_codes(ends, period):
     return [value for k, value in enumerate(sequence) if k == 0 or value != sequence[k - 1]]
 
 
-def line_margins(band, codes, step=STEP):
+def line_margins(waves, first_change, codes, band):
     """Worst margin from a change of each fine stage's retimed lines to that stage's next edge, as
-    {stage: (margin, time to the next edge, changes)}. The logic's lines change as the loop changes
-    them, a while after a rising edge of dco_out, here at the falling edge that follows it."""
-    control = Control(band, codes[0])
-    control.start(band, start_hold())
-    for k, code in enumerate(codes[1:]):
-        control.edges("fall")
-        control.set(**code_levels(code))
-        if not k:
-            control.mark("first change")
-        control.edges("rise", "fall")
-    control.edges("rise")
-    control.stop()
-    probes = ["dco_out", CAPTURE] + sorted({probe for stage in STAGE_LINES
-                                            for probe in STAGE_LINES[stage] + STAGE_NODES[stage]})
-    waves, marks = control.run(f"margins_band{band}", probes, step, retime=True)
+    {stage: (margin, time to the next edge, changes)}, with the capture's lead over dco_out."""
     supply = spice.vdd()
     figures = {}
     for stage in STAGE_LINES:
         lines = {line: waves[line] for line in STAGE_LINES[stage]}
         nodes = {node: waves[node] for node in STAGE_NODES[stage]}
-        figures[stage] = stage_margin(waves["time"], lines, nodes, supply, after=marks["first change"])
+        figures[stage] = stage_margin(waves["time"], lines, nodes, supply, after=first_change)
         if figures[stage][2] == 0:
             raise MeasureError(f"the codes {codes} moved no line of {stage} in band {band}")
     # the ring stops after the last rise of dco_out, so the captures before it are judged
     captures = crossings(waves["time"], waves[CAPTURE], supply / 2, "rise")
     rises = crossings(waves["time"], waves["dco_out"], supply / 2, "rise")
-    figures["capture_lead"] = capture_lead(captures[(captures > marks["first change"]) & (captures < rises[-1])], rises)
+    figures["capture_lead"] = capture_lead(captures[(captures > first_change) & (captures < rises[-1])], rises)
     return figures
 
 
@@ -645,18 +697,24 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="dco tuning at one corner")
     parser.add_argument("--plot", help="write the tuning curves to this PNG")
     parser.add_argument("--replot", metavar="FOLDER", help="only plot the tables of a finished run in FOLDER")
-    parser.add_argument("--step", type=float, default=STEP * 1e12, help="maximum step of the transient in ps")
+    parser.add_argument("--step", type=float, default=STEP * 1e12,
+                        help="maximum step of the fine sweep and the margin runs in ps")
+    parser.add_argument("--band-ends-step", type=float,
+                        help="maximum step of run (a) in ps (default: 15, or 55 steps in band 0's estimated period)")
     parser.add_argument("--margins", action="store_true",
                         help="only the band ends and the code line margins in the lock bands of N = 4, 5 and 6")
     args = parser.parse_args(argv)
-    if not (np.isfinite(args.step) and args.step > 0):
-        parser.error(f"the step must be positive, not {args.step}")
+    if args.band_ends_step is None:
+        args.band_ends_step = band_ends_step() * 1e12
+    for name, value in (("step", args.step), ("band ends step", args.band_ends_step)):
+        if not (np.isfinite(value) and value > 0):
+            parser.error(f"the {name} must be positive, not {value}")
     step = args.step * 1e-12
     if args.replot:
         replot(Path(args.replot), args.plot)
         return
 
-    table, end_waves, end_cycles = band_ends(step)
+    table, end_waves, end_cycles = band_ends(args.band_ends_step * 1e-12)
     if args.margins:
         figures = {"t0_ps": table[0, 0] * 1e12}
         for n, period in LOCK_PERIODS.items():
@@ -664,7 +722,8 @@ def main(argv=None):
             codes = dither_codes(table[band], period)
             figures[f"lock_band_n{n}"] = band
             figures[f"lock_code_n{n}"] = codes[0]
-            figures.update(margin_figures(line_margins(band, codes, step), f"_n{n}"))
+            margins = retimed_run(band, codes, f"margins_band{band}", step)[3]
+            figures.update(margin_figures(margins, f"_n{n}"))
         figures["retried_decks"] = len(RETRIED_DECKS)
         usage = resource.getrusage(resource.RUSAGE_CHILDREN)
         figures["cpu_s"] = usage.ru_utime + usage.ru_stime
@@ -676,7 +735,12 @@ def main(argv=None):
     # mux in every band and that band is the operating point. The other bands take its shape.
     middle = table.mean(axis=1)
     target = int(np.argmin(np.abs(middle - TARGET_PERIOD)))
-    periods, sweep_waves, sweep_cycles = sweep(target, step)
+
+    # run (b): the 64 codes and then the codes of a loop locked at N = 5 in that band, whose changes
+    # move fine1's lines both ways, for the code line margins
+    codes = list(range(CODES)) + dither_codes(table[target], LOCK_PERIODS[5])
+    periods, sweep_waves, sweep_cycles, margins = retimed_run(target, codes, "sweep", step)
+    periods, sweep_cycles = periods[:CODES], sweep_cycles[:CODES]
 
     figures = dco_figures(table, {target: periods})
     figures["duty_min_pct"], figures["duty_max_pct"] = duties([(end_waves, end_cycles), (sweep_waves, sweep_cycles)])
@@ -686,11 +750,11 @@ def main(argv=None):
     figures["sweep_band"] = target
     figures.update(slew_ratios(end_waves, end_cycles))
 
-    # code line margins in the swept band, with the codes of a loop locked at N = 5 there
-    figures.update(margin_figures(line_margins(target, dither_codes(table[target], LOCK_PERIODS[5]), step)))
+    figures.update(margin_figures(margins))
     figures["retried_decks"] = len(RETRIED_DECKS)
     for name, setting in RETRIED_DECKS.items():
         print(f"# {name}: operating point with {setting}")
+    figures.update(spice.cpu_figures())
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_s"] = usage.ru_utime + usage.ru_stime
     for name, value in figures.items():

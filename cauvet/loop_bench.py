@@ -950,8 +950,7 @@ def main(argv=None):
         fine_step=step, settling_ref_start=settling_ref_start, transistor_ref_start=transistor_ref_start,
         dco_fit=dco_fit, **gains)))
     analyse(folder, args.plot)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    print(f"cpu_s = {cpu:.0f}")
+    print_cpu()
     return 0
 
 
@@ -971,9 +970,15 @@ def main_whole(plot):
         corner=spice.corner(), vdd=spice.vdd(), band=band, fine=fine, fine_step=step,
         whole_ref_start=ref_start, **gains)))
     analyse_settling(folder, plot, whole=True)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    print(f"cpu_s = {cpu:.0f}")
+    print_cpu()
     return 0
+
+
+def print_cpu():
+    """The bench's CPU time, and each ngspice run's (preset, quiet, settling and transistor runs)."""
+    for name, seconds in spice.cpu_figures().items():
+        print(f"{name} = {seconds:.0f}")
+    print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.0f}")
 
 
 def quiet_edges(data, what, settled_after=SETTLED):

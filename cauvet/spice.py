@@ -3,6 +3,7 @@ import os
 import shutil
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -98,7 +99,42 @@ def failed_lines(log):
             or any(failure in line.lower() for failure in FAILURES)]
 
 
-def run(deck, folder, name, timeout=None, progress=None):
+# user and system CPU time of each ngspice process that has ended, as (run name, seconds)
+CPU_TIMES = []
+_CPU_LOCK = threading.Lock()
+
+
+def reap(proc, name):
+    """Wait for proc, record its CPU time under name and return its exit code."""
+    _, status, usage = os.wait4(proc.pid, 0)
+    proc.returncode = os.waitstatus_to_exitcode(status)
+    with _CPU_LOCK:
+        CPU_TIMES.append((name, usage.ru_utime + usage.ru_stime))
+    return proc.returncode
+
+
+def ngspice(deck, folder, env, name):
+    """One batch run of the deck file in folder, as (log, exit code); its output goes through files,
+    so that the process can be reaped with its CPU time."""
+    out_path, err_path = folder / f"{name}.stdout", folder / f"{name}.stderr"
+    with open(out_path, "w") as out, open(err_path, "w") as err:
+        proc = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, env=env, stdout=out, stderr=err)
+        returncode = reap(proc, name)
+    log = out_path.read_text(errors="replace") + err_path.read_text(errors="replace")
+    out_path.unlink()
+    err_path.unlink()
+    return log, returncode
+
+
+def cpu_figures(prefix="cpu_s_"):
+    """Printed figures of CPU_TIMES, one a run; a name run twice (a solver retry) is summed."""
+    totals = {}
+    for name, seconds in CPU_TIMES:
+        totals[name] = totals.get(name, 0.0) + seconds
+    return {f"{prefix}{name}": seconds for name, seconds in totals.items()}
+
+
+def run(deck, folder, name, progress=None):
     """Run one ngspice deck in batch mode; raise SimulationError on any error.
 
     With progress (the transient's stop time, s) the run prints its simulated time at every tenth.
@@ -108,12 +144,7 @@ def run(deck, folder, name, timeout=None, progress=None):
     path.write_text(deck)
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT))
     if progress is None:
-        proc = subprocess.run(
-            ["ngspice", "-b", path.name],
-            cwd=folder, env=env, capture_output=True, text=True, timeout=timeout,
-        )
-        log = proc.stdout + proc.stderr
-        returncode = proc.returncode
+        log, returncode = ngspice(path.name, folder, env, name)
     else:
         log, returncode = _run_with_progress(path.name, folder, env, name, progress)
     (folder / f"{name}.log").write_text(log)
@@ -161,7 +192,7 @@ def _run_with_progress(deck, folder, env, name, stop):
             if now is not None and stop > 0 and now >= tenth * stop / 10:
                 tenth = int(10 * now / stop) + 1
                 say(f"{name}: {min(100, 10 * (tenth - 1))} % ({now * 1e9:.1f} of {stop * 1e9:.1f} ns)")
-        returncode = proc.wait()
+        returncode = reap(proc, name)
     log = "".join(chunks) + err_path.read_text()
     err_path.unlink()
     return log, returncode

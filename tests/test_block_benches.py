@@ -315,3 +315,28 @@ def test_reference_time_known_reports():
                                   "Note: Reference value :  1e-9\r", " Reference value :  1e-9"])
 def test_reference_time_garbled(text):
     assert spice.reference_time(text) is None
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_cpu_figures_one_a_run_and_retries_summed(monkeypatch, order):
+    times = [("loop_quiet", 200.0), ("loop_settling", 600.0), ("loop_quiet", 50.0)]
+    monkeypatch.setattr(spice, "CPU_TIMES", times[::order])
+    assert spice.cpu_figures() == {"cpu_s_loop_quiet": 250.0, "cpu_s_loop_settling": 600.0}
+
+
+def test_reap_records_the_process_and_its_exit_code(monkeypatch):
+    import subprocess
+    monkeypatch.setattr(spice, "CPU_TIMES", [])
+    # a busy child, so that its CPU time is well above zero
+    proc = subprocess.Popen(["python3", "-c", "sum(range(3_000_000)); raise SystemExit(3)"])
+    assert spice.reap(proc, "busy") == 3
+    (name, seconds), = spice.CPU_TIMES
+    assert name == "busy" and 0.01 < seconds < 30
+
+
+def test_ngspice_fails_without_a_deck(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "CPU_TIMES", [])
+    log, code = spice.ngspice("missing.sp", tmp_path, {"PATH": "/usr/local/bin:/usr/bin:/bin"}, "missing")
+    assert code == 1 and "no such file" in log.lower()
+    assert [name for name, _ in spice.CPU_TIMES] == ["missing"]
+    assert not list(tmp_path.iterdir())

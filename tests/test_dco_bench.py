@@ -99,6 +99,108 @@ def test_code_cycles_missing_edge():
         dco_bench.code_cycles(time, value, LEVEL, bounds)
 
 
+# retimed_cycles
+
+def retimed(periods, first=0.6e-9, lead=3e-12, low_share=0.5):
+    """Edges of a ring paced like the retimed run, from a rise: a change just after each fall, each
+    code's period running from one fall to the next, and the marks of the changes and of the last
+    fall, which ends the last code's period."""
+    falls = [first + 1e-9]
+    edges = [first]
+    for period in periods:
+        edges += [falls[-1], falls[-1] + low_share * period]
+        falls.append(falls[-1] + period)
+    edges.append(falls[-1])
+    marks = [fall + lead for fall in falls[:len(periods) - 1]] + [falls[-1] + lead]
+    return edges, marks
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_retimed_cycles_periods_in_either_order(order):
+    periods = PERIODS[::order]
+    edges, marks = retimed(periods)
+    time, value = waveform(edges, start_high=False)
+    cycles = dco_bench.retimed_cycles(time, value, LEVEL, marks)
+    assert np.allclose([second - first for first, second, _ in cycles], periods, rtol=0, atol=1e-16)
+    assert [kind for _, _, kind in cycles] == ["fall"] * len(periods)
+
+
+def test_retimed_cycles_first_period_starts_at_the_first_change():
+    edges, marks = retimed(PERIODS)
+    time, value = waveform(edges, start_high=False)
+    cycles = dco_bench.retimed_cycles(time, value, LEVEL, marks)
+    assert cycles[0][0] == pytest.approx(marks[0] - 3e-12, abs=1e-15)
+    assert cycles[1][0] == pytest.approx(marks[1] - 3e-12, abs=1e-15)
+
+
+def test_retimed_cycles_marks_rounded_early():
+    edges, marks = retimed(PERIODS)
+    time, value = waveform(edges, start_high=False)
+    early = [mark - 10e-12 for mark in marks]
+    cycles = dco_bench.retimed_cycles(time, value, LEVEL, early)
+    assert np.allclose([second - first for first, second, _ in cycles], PERIODS, rtol=0, atol=1e-16)
+
+
+def test_retimed_cycles_doubled_period_is_not_halved():
+    periods = [2e-9, 4e-9, 2e-9]
+    edges, marks = retimed(periods)
+    time, value = waveform(edges, start_high=False)
+    cycles = dco_bench.retimed_cycles(time, value, LEVEL, marks)
+    assert np.allclose([second - first for first, second, _ in cycles], periods, rtol=0, atol=1e-16)
+
+
+@pytest.mark.parametrize("marks, message", [
+    ([1.6e-9], "end mark"),
+    ([], "end mark"),
+    ([3.6e-9, 1.6e-9], "strictly increasing"),
+    ([1.6e-9, math.nan], "finite"),
+    (["a", "b"], "not numeric"),
+    ([0.3e-9, 5.7e-9], "no fall before"),
+    ([1.6e-9, 9.7e-9], "falls between"),
+])
+def test_retimed_cycles_garbled_marks(marks, message):
+    edges, _ = retimed(PERIODS)
+    time, value = waveform(edges, start_high=False)
+    with pytest.raises(MeasureError, match=message):
+        dco_bench.retimed_cycles(time, value, LEVEL, marks)
+
+
+def test_retimed_cycles_garbled_waveform():
+    edges, marks = retimed(PERIODS)
+    time, value = waveform(edges, start_high=False)
+    with pytest.raises(MeasureError, match="strictly increasing"):
+        dco_bench.retimed_cycles(time[::-1], value[::-1], LEVEL, marks)
+    value[100] = math.nan
+    with pytest.raises(MeasureError, match="non-finite"):
+        dco_bench.retimed_cycles(time, value, LEVEL, marks)
+
+
+def test_retimed_cycles_missing_edge():
+    edges, marks = retimed(PERIODS)
+    del edges[4:6]
+    time, value = waveform(edges, start_high=False)
+    with pytest.raises(MeasureError, match="falls between|alternate"):
+        dco_bench.retimed_cycles(time, value, LEVEL, marks)
+
+
+def test_retimed_cycles_extra_edge_pair_fails():
+    edges, marks = retimed(PERIODS)
+    edges = edges[:4] + [edges[3] + 0.3e-9, edges[3] + 0.6e-9] + [t + 0.6e-9 for t in edges[4:]]
+    marks = marks[:1] + [mark + 0.6e-9 for mark in marks[1:]]
+    time, value = waveform(edges, start_high=False)
+    with pytest.raises(MeasureError, match="falls between"):
+        dco_bench.retimed_cycles(time, value, LEVEL, marks)
+
+
+def test_retimed_cycles_two_changes_in_one_low_phase_fail():
+    # the pause bug of doc/failures/dco-retimed-double-pause: the second change made at once
+    edges, marks = retimed(PERIODS)
+    marks = [marks[0], marks[0] + 5e-12] + marks[2:]
+    time, value = waveform(edges, start_high=False)
+    with pytest.raises(MeasureError, match="0 falls between"):
+        dco_bench.retimed_cycles(time, value, LEVEL, marks)
+
+
 # check_stopped
 
 def stop_case(extra=None):

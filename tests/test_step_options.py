@@ -1,5 +1,6 @@
 import math
 
+import numpy as np
 import pytest
 
 from cauvet import dco_bench, loop_bench, tdc_bench
@@ -75,7 +76,7 @@ def test_dco_half_step(monkeypatch):
     assert tran_lines("\n".join(control_lines(monkeypatch, 4, 0, 5e-12))) == ["tran 5e-12 1e-09 0 5e-12"]
 
 
-def test_dco_sweep_passes_its_step(monkeypatch):
+def test_dco_runs_pass_their_steps(monkeypatch):
     steps = []
 
     def run(self, name, probes, step=dco_bench.STEP, retime=False):
@@ -83,17 +84,51 @@ def test_dco_sweep_passes_its_step(monkeypatch):
         raise Stopped
 
     monkeypatch.setattr(dco_bench.Control, "run", run)
-    for call in (lambda: dco_bench.sweep(4, 5e-12), lambda: dco_bench.band_ends(5e-12), lambda: dco_bench.sweep(4),
-                 lambda: dco_bench.line_margins(4, [24, 25], 5e-12), lambda: dco_bench.line_margins(4, [24, 25])):
+    for call in (lambda: dco_bench.retimed_run(4, [24, 25], "sweep", 5e-12), lambda: dco_bench.band_ends(5e-12),
+                 lambda: dco_bench.retimed_run(4, [24, 25], "sweep")):
         with pytest.raises(Stopped):
             call()
-    assert steps == [(5e-12, False), (5e-12, False), (10e-12, False), (5e-12, True), (10e-12, True)]
+    assert steps == [(5e-12, True), (5e-12, False), (10e-12, True)]
+
+
+@pytest.mark.parametrize("corner, step", [("typ", 15e-12), ("slow", 15e-12), ("fast", 13e-12),
+                                          ("slow_cold", 13e-12)])
+def test_band_ends_step_by_corner(corner, step):
+    assert dco_bench.band_ends_step(corner) == pytest.approx(step, rel=1e-9)
+
+
+@pytest.mark.parametrize("argv, expected", [([], (15e-12, 10e-12)), (["--step", "5"], (15e-12, 5e-12)),
+                                            (["--band-ends-step", "7.5", "--step", "5"], (7.5e-12, 5e-12))])
+def test_dco_main_steps(monkeypatch, argv, expected):
+    seen = []
+
+    def band_ends(step):
+        seen.append(step)
+        raise Stopped
+
+    def retimed_run(band, codes, name, step=dco_bench.STEP):
+        seen.append(step)
+        raise Stopped
+
+    monkeypatch.setenv("SIGNOFF_CORNER", "typ")
+    monkeypatch.setattr(dco_bench, "band_ends", band_ends)
+    with pytest.raises(Stopped):
+        dco_bench.main(argv)
+    assert seen[0] == pytest.approx(expected[0], rel=1e-9)
+    table = np.column_stack([1e-9 + 0.2e-9 * np.arange(16), 1.26e-9 + 0.2e-9 * np.arange(16)])
+    monkeypatch.setattr(dco_bench, "band_ends", lambda step: (table, None, None))
+    monkeypatch.setattr(dco_bench, "retimed_run", retimed_run)
+    with pytest.raises(Stopped):
+        dco_bench.main(argv)
+    assert seen[1] == pytest.approx(expected[1], rel=1e-9)
 
 
 @pytest.mark.parametrize("step", ["0", "-5", "nan", "five"])
 def test_dco_rejects_bad_step(step):
     with pytest.raises(SystemExit):
         dco_bench.main(["--step", step])
+    with pytest.raises(SystemExit):
+        dco_bench.main(["--band-ends-step", step])
 
 
 # tdc bench

@@ -130,6 +130,13 @@ def source_lines(names, sources):
     return lines
 
 
+def sweep_step(corner=None):
+    """Maximum step of run (b) at the corner: 10 ps, scaled down with the gate delay where it is
+    shorter than typ's (6.5 ps at fast, and at a crossing)."""
+    delay = CORNER_DELAY.get(corner or spice.corner(), min(CORNER_DELAY.values()))
+    return min(STEP, STEP * delay)
+
+
 def band_ends_step(corner=None):
     """Maximum step of run (a) at the corner; the fastest corner's at a crossing."""
     delay = CORNER_DELAY.get(corner or spice.corner(), min(CORNER_DELAY.values()))
@@ -260,19 +267,25 @@ def sorted_edges(time, value, level):
     return times[order], kinds[order]
 
 
+def increasing_times(values, name, too_few):
+    """values as a float array of at least two finite, strictly increasing times."""
+    try:
+        values = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"{name} are not numeric: {error}") from None
+    if values.ndim != 1 or values.size < 2:
+        raise MeasureError(too_few)
+    if not np.all(np.isfinite(values)) or np.any(np.diff(values) <= 0):
+        raise MeasureError(f"{name} must be finite and strictly increasing")
+    return values
+
+
 def code_cycles(time, value, level, bounds, guard=20e-12):
     """Last whole period of value before each bound after the first, as (first edge, second edge, kind).
 
     The marks come from ngspice with six digits, so every window is shifted late by guard to keep
     the edge just before a mark inside the window that the mark closes."""
-    try:
-        bounds = np.asarray(bounds, dtype=float)
-    except (TypeError, ValueError) as error:
-        raise MeasureError(f"bounds are not numeric: {error}") from None
-    if bounds.ndim != 1 or bounds.size < 2:
-        raise MeasureError("at least two bounds are needed for one code")
-    if not np.all(np.isfinite(bounds)) or np.any(np.diff(bounds) <= 0):
-        raise MeasureError("bounds must be finite and strictly increasing")
+    bounds = increasing_times(bounds, "bounds", "at least two bounds are needed for one code")
 
     times, kinds = sorted_edges(time, value, level)
 
@@ -461,14 +474,7 @@ def retimed_cycles(time, value, level, changes, guard=20e-12):
     fall lands through the retiming before the next fall and takes effect from the rise after it, so
     the first code runs from the fall of the first change to the next fall, and the word of change k
     from the fall after change k to the fall after that. The marks are rounded as in code_cycles."""
-    try:
-        changes = np.asarray(changes, dtype=float)
-    except (TypeError, ValueError) as error:
-        raise MeasureError(f"marks are not numeric: {error}") from None
-    if changes.ndim != 1 or changes.size < 2:
-        raise MeasureError("a change and the end mark are needed")
-    if not np.all(np.isfinite(changes)) or np.any(np.diff(changes) <= 0):
-        raise MeasureError("marks must be finite and strictly increasing")
+    changes = increasing_times(changes, "marks", "a change and the end mark are needed")
 
     falls = crossings(time, value, level, "fall")
     rises = crossings(time, value, level, "rise")
@@ -697,13 +703,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="dco tuning at one corner")
     parser.add_argument("--plot", help="write the tuning curves to this PNG")
     parser.add_argument("--replot", metavar="FOLDER", help="only plot the tables of a finished run in FOLDER")
-    parser.add_argument("--step", type=float, default=STEP * 1e12,
-                        help="maximum step of the fine sweep and the margin runs in ps")
+    parser.add_argument("--step", type=float,
+                        help="maximum step of the fine sweep and the margin runs in ps (default: 10, 6.5 at fast)")
     parser.add_argument("--band-ends-step", type=float,
                         help="maximum step of run (a) in ps (default: 15, or 55 steps in band 0's estimated period)")
     parser.add_argument("--margins", action="store_true",
                         help="only the band ends and the code line margins in the lock bands of N = 4, 5 and 6")
     args = parser.parse_args(argv)
+    if args.step is None:
+        args.step = sweep_step() * 1e12
     if args.band_ends_step is None:
         args.band_ends_step = band_ends_step() * 1e12
     for name, value in (("step", args.step), ("band ends step", args.band_ends_step)):

@@ -121,7 +121,10 @@ Margins
 
 The dco bench prints each stage's margin in the lock bands of N = 4, 5 and 6 with
 ``--margins`` (:doc:`dco_bench`), and the loop bench prints those of its ten-cycle run
-(:doc:`loop_bench`). Every margin is positive at typ, slow and fast without mismatch. The
+(:doc:`loop_bench`). Since commit bf96add the dco bench's sweep itself runs through the
+block, so its margins cover every change of the 64 codes in the swept band as well as the
+N = 5 codes there; without mismatch they are 40.6, 67.0 and 25.3 ps for fine1 and 116.8,
+161.3 and 86.5 ps for fine2 at typ, slow and fast (schematic, bands 5, 2 and 9). Every margin is positive at typ, slow and fast without mismatch. The
 smallest is fine1's in band 0 at slow (19.7 ps), the lock band of N = 6, where the next edge
 comes soonest; fine2's are at least 88 ps.
 

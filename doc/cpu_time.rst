@@ -326,3 +326,68 @@ inverter (commit f58f563, schematic) took 987 CPU s at typ, 1,954 s at slow and 
 fast, with up to eight other runs sharing the machine, against 870, 449 and 303 s on commit
 b873645. It tried two clocks at typ, where the search stops at its top, and seven at slow
 and at fast. The earlier deck stopped at the top at fast.
+
+The sign-off's CPU time
+-----------------------
+
+The sign-off's total CPU time sets its wall time, since its runs share the 8 cores
+(DR-36), so the budget is the total: at most 400 CPU minutes for the sign-off with the
+model and logic benches, with the dco bench at most 16 CPU minutes a run and the model
+bench at most 6 a corner. The ``.ci/run`` of commit d65b9ad took 398 CPU minutes and
+51.5 minutes of wall time in a clean clone, with the fifteen dco runs at 956 to 1,171 CPU s
+each (about 267 CPU minutes) and the loop bench at 2,651, 2,013 and 3,151 CPU s.
+
+The dco bench of commit bf96add runs its band ends at 15 ps (13 ps at fast) and measures
+the fine sweep and the code line margins in one run through the retiming, in place of a
+sweep on direct lines and a separate margins deck (:doc:`dco_bench`). Its ``.ci/run`` in
+a clean clone with an empty HOME (``/usr/bin/time -v bash .ci/run``) ended SIGNOFF OPEN
+with 11 of 25 spec items passed and every other one pending, in 33.5 minutes of wall time
+and 14,636 CPU s (243.9 CPU minutes, user and system, 7.3 cores on average). Its spec check
+took 1,963 s of wall time. The figures below are the CPU times that each bench printed,
+from ``cpu_s_NAME`` for each ngspice run and ``cpu_s`` for the bench, and the wall times
+from its log files.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and corner
+     - Runs
+     - CPU time
+     - Wall time
+   * - dco, typ, samples 1 to 5
+     - band ends 232 to 235 s, sweep 304 to 315 s
+     - 539 to 547 s
+     - 31.7 to 32.0 min
+   * - dco, slow, samples 1 to 5
+     - band ends 299 to 301 s, sweep 282 to 288 s
+     - 582 to 586 s
+     - 32.5 to 32.7 min
+   * - dco, fast, samples 1 to 5
+     - band ends 202 to 207 s, sweep 307 to 315 s
+     - 510 to 519 s
+     - 30.7 to 31.3 min
+   * - loop, typ
+     - preset 148 s (four runs), quiet 279 s, settling quiet 23 s, second quiet 291 s,
+       settling 650 s, transistor 749 s
+     - 2,136 s
+     - 25.4 min
+   * - loop, slow
+     - preset 106 s (four runs), quiet 212 s, settling quiet 27 s, second quiet 215 s,
+       settling 582 s, transistor 541 s
+     - 1,679 s
+     - 18.7 min
+   * - loop, fast
+     - preset 108 s (three runs), quiet 340 s, settling quiet 28 s, second quiet 368 s,
+       settling 652 s, transistor 1,024 s
+     - 2,515 s
+     - 32.1 min
+
+The fifteen dco runs took 8,196 CPU s (136.6 CPU minutes, against about 267 on d65b9ad)
+and the loop bench 6,330 s (105.5 CPU minutes, against 130), and pytest and the builds
+the rest. The dco runs are niced, so they end last while the loop bench keeps its cores.
+The loop bench makes its preset and its first quiet run, and then runs its settling chain
+(the settling quiet run and the settling run) and its transistor chain (the second quiet
+run and the transistor run) at once, one ngspice process each. A split into a settling and
+a transistor bench would give each bench its own preset and quiet run and shorten no path,
+because the fast loop bench, the longest, ended about 0.6 minutes before the last dco run;
+the bench stays whole, and its rows keep the locked names loop.*.

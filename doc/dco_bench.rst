@@ -36,13 +36,46 @@ residue left on a measured period is given in the failure note. The loop bench's
 (``code_periods``) keep the earlier start with no hold, so they read the first code in the
 first whole period after en rises; the quiet runs of the closed loop then correct the preset.
 
-Run (a) measures every band at codes 0 and 63. Run (b) sweeps the 64 fine codes in the band
-nearest 500 MHz. The fine stages see the same drive from cell 0's MUX in every band, so the
-shape of the fine curve is taken from the swept band and scaled onto each band's own code-0
-and code-63 periods where a figure needs the whole curve (band overlap). The reversals and
-the step ratio are counted in the swept band, and the span and the mean step in every band.
-A full table of 16 bands by 64 codes would cost about an hour of CPU a run, against the
-bench's budget of 8 minutes.
+Run (a) measures every band at codes 0 and 63, with the code sources on the dco's lines.
+It runs at a maximum step of 15 ps, or 55 steps in band 0's estimated period where that is
+shorter (13 ps at fast), since its rows (f_min_mhz, f_max_mhz, band_overlap_min_codes,
+fine_span_min_steps and fine_step_mean_max_ps) hold margins far wider than the step moves
+them (:doc:`step_study`). ``--band-ends-step`` sets that step.
+
+Run (b) runs in the band nearest 500 MHz with the code retiming between the code sources
+and the dco, as in the macro (:doc:`code_retime`). The logic's word changes at the fall of
+dco_out that follows each rise, since in the loop it changes a fixed delay after the rise,
+one code a period: first the 64 codes in order and then the codes that a loop locked at
+2.000 ns visits there (the nearest code, its upper neighbour and the nearest crossing of
+eight codes, which moves fine1's lines both ways). A word set at a fall is taken at the
+next rise of p1b and released at the fall of p1b after it, so each code's period runs
+from the fall of dco_out after its change to the next fall, and both of that period's
+edges pass the fine stages after the release. ``--step`` sets run (b)'s maximum step
+(10 ps, and 6.5 ps at fast and at the crossings, where 10 ps did not hold the step ratio,
+:doc:`step_study`). A change made at a fall waits for a rise before its own pause, because a pause on
+a fall started below half would end at once (:doc:`failures/dco-retimed-double-pause`).
+
+The first period after a change that enables more of fine1's units is not yet the settled
+period of its code. A run of band 5 at typ through the retiming that holds codes for two
+to four periods (``retimed_run`` with codes 6, 7, 7, 7, 8, 8, 8, 8, 9, 9, 9, 8, 8, 8, 7, 7,
+7, 15, 15, 16, 16, 16, 15, 15, 15, schematic, no mismatch, 10 ps step, 116 CPU s, on the
+commit of the figures below) read the first period after 7 to 8, 7 to 15 and 15 to 16 1.1,
+1.2 and 1.0 ps above the later periods of the same code, which agree within 0.1 ps. After
+8 to 7 and 16 to 15, which disable fine1 units, the first period was 0.1 and 0.3 ps long,
+and after changes of fine2's lines alone (8 to 9, 9 to 8) at most 0.2 ps. The loop holds
+each code for one dith_clk period, two DCO periods, and meets the same first period, so
+the bench keeps one period a code as the loop applies them; the step into each group of
+eight therefore reads about 1 ps (a quarter of a fine step at typ) wider than the settled
+curve gives, and the step after it as much narrower
+(:doc:`failures/fine-change-transient`).
+
+The fine stages see the same drive from cell 0's MUX in every band, so the shape of the
+fine curve is taken from the swept band and scaled onto each band's own code-0 and code-63
+periods where a figure needs the whole curve (band overlap). The reversals and the step
+ratio are counted in the swept band, and the span and the mean step in every band. A full
+table of 16 bands by 64 codes would cost about an hour of CPU a run, against the bench's
+budget of 16 CPU minutes (:doc:`cpu_time`). The bench prints the CPU time of each run
+(``cpu_s_band_ends``, ``cpu_s_sweep``) and of the whole bench (``cpu_s``).
 
 Figures
 -------
@@ -77,12 +110,11 @@ Code line margins
 -----------------
 
 Every deck carries the retiming block (:doc:`code_retime`), because it loads p1a and p1b.
-Runs (a) and (b) drive the dco's lines directly and leave the block's outputs unused. One
-more run, in the swept band, drives the logic's lines into the block and its outputs into
-the dco, as in the macro. The logic's lines change at the falling edge of dco_out that
-follows a rise, since in the loop they change a fixed delay after the rise, with the codes
-that a loop locked at 2.000 ns visits: the nearest code, its upper neighbour and the
-nearest crossing of eight codes, which moves fine1's lines.
+Run (a) drives the dco's lines directly and leaves the block's outputs unused. Run (b)
+drives the logic's lines into the block and its outputs into the dco, as in the macro, and
+the margins are judged over all of its changes: the 63 changes of the sweep, seven of which
+move fine1's lines, and the changes of the N = 5 codes after it. Until commit d65b9ad a
+separate margins deck ran only the N = 5 codes, with three or four fine1 changes.
 
 A change of a stage's lines runs from the first line (retimed line or its complement inside
 the stage) leaving 10 % of its swing to the last one passing 90 %. The stage's edges run
@@ -195,6 +227,99 @@ the step.
 
 Figures without mismatch
 ------------------------
+
+The bench of commit bf96add, which sweeps through the retiming and runs run (a) at 15 ps
+(13 ps at fast), gave the figures below (``SIGNOFF_CORNER=C nice -n 5
+build/venv/bin/python -m cauvet.dco_bench``, schematic, no mismatch, four dco runs at once
+on the 8 cores and no other load). The fast column is its run with ``--step 6.5``, the
+sweep step that the bench takes at fast since, which ran beside a sign-off run, with the
+figures of the 10 ps run in parentheses. Beside them is the bench of commit d65b9ad at slow,
+run at the same time (run (a) and the sweep at 10 ps on direct lines and the margins
+deck with the N = 5 codes).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+     - slow, d65b9ad
+   * - f_min_mhz
+     - 243.69
+     - 174.45
+     - 332.38
+     - 174.71
+   * - f_max_mhz
+     - 1,041.93
+     - 734.11
+     - 1,438.76
+     - 734.54
+   * - t0_ps
+     - 959.75
+     - 1,362.19
+     - 695.04
+     - 1,361.39
+   * - band_overlap_min_codes
+     - 17
+     - 18
+     - 18
+     - 18
+   * - fine_span_min_steps
+     - 1.385
+     - 1.409
+     - 1.381
+     - 1.410
+   * - fine_reversals
+     - 0
+     - 0
+     - 0
+     - 0
+   * - fine_step_mean_max_ps
+     - 4.622
+     - 6.506
+     - 3.406
+     - 6.500
+   * - fine_step_ratio_max
+     - 1.489
+     - 1.419
+     - 1.494 (1.410 at 10 ps)
+     - 1.595
+   * - duty_min_pct, duty_max_pct
+     - 48.63, 49.47
+     - 47.35, 48.81
+     - 48.77, 49.60
+     - 47.35, 48.81
+   * - sweep_band
+     - 5
+     - 2
+     - 9
+     - 2
+   * - fine1_line_margin_ps
+     - 40.58 (11 changes)
+     - 66.96 (12 changes)
+     - 25.93 (11 changes; 25.30 at 10 ps)
+     - 76.39 (4 changes)
+   * - fine2_line_margin_ps
+     - 116.79 (69 changes)
+     - 161.28 (67 changes)
+     - 87.00 (69 changes; 86.46 at 10 ps)
+     - 177.14 (4 changes)
+   * - cpu_s
+     - 642
+     - 675
+     - 552 (578 at 10 ps)
+     - 927
+
+The band ends at 15 ps move f_min_mhz by -0.15 %, f_max_mhz by -0.06 % and t0_ps by +0.8 ps
+at slow against the 10 ps run. The step ratio falls by 0.18 at slow, since the sweep now
+changes the codes through the retiming as the loop does, where the earlier sweep changed
+the dco's lines from the sources a little after an edge of dco_out. The fine1 margins are
+smaller than the margins deck's because run (b) judges every fine1 change of the sweep,
+the worst of which are not among the N = 5 codes. At slow run (a) took 453 CPU s and the
+sweep with the margins deck 474 s on commit d65b9ad. On bf96add the slow run printed
+slew ratios of 1.398 and 4.202 and a capture_lead_ps of 1,544.5.
+
 
 The bench on commit f58f563, with the start hold and the macro's loads on fb and dith_clk,
 gave the figures below (``SIGNOFF_CORNER=C nice -n 5 build/venv/bin/python -m

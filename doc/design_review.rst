@@ -418,3 +418,78 @@ once more with the model.
      - The loop bench's settling run and the model's settling case judge lock by
        ``cauvet.model.lock`` (mean words 0.000, 0.000 and -0.125 at typ, slow and fast,
        :doc:`loop_bench`). The detector comes with the logic bench (``lock-detect``).
+
+Findings of the review of the analog corners
+--------------------------------------------
+
+The sign-off run of commit d65b9ad was repeated in a clean clone, and its netlists and
+the three corners' loop logs were read; the gain rule was checked in the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-32
+     - In the ten-cycle runs every TDC word is one count above the tdc bench's transfer
+       at the same error at the PFD's pins (typ: -14.2 and -6.4 ps read 1 where the zero
+       bin spans -17.5 to +1.5 ps); the PFD's flops are clocked straight from a kit
+       buffer and from the divider's 1.2/0.6 um inverter.
+     - The static phase error and the lock flag depend on the reference's edge and the
+       divider's driver.
+     - Identical two-inverter input stages for ref and fb in the PFD with equal loads;
+       the tdc bench with ref through the kit buffer from a slow edge and fb from the
+       divider's output stage; the model's plant from that transfer.
+     - Not built yet (``tdc-loop-drivers`` in ``signoff/pending``): the PFD's input
+       stages, the tdc bench with the loop's drivers, and the loop bench's printing of
+       the bench transfer's word beside each measured word.
+   * - DR-33
+     - The gains scaled by 4/N give 3.73 and 3.74 MHz at N = 6 at typ and slow with
+       the synchroniser edge taken, under the 3.75 MHz window.
+     - bandwidth_low fails at N = 6.
+     - kp and ki designed for each N at 5 MHz over both outcomes with at least 50
+       degrees, g0 held for each N, the calibration scaling the gains of the N in use.
+     - Not built yet: the model bench's bandwidth_low and bandwidth_high over N = 4, 5
+       and 6 and both outcomes, and a model case at N = 6 (the rows stand in
+       ``signoff/pending``).
+   * - DR-34
+     - fine1's line margin is 19.7 ps at slow in band 0 (the lock band of N = 6)
+       without mismatch, and fine1 is not extracted.
+     - A line still moving as ca starts is a phase hit of up to 8 codes.
+     - Output gates switched together from complementary phases of one stage, the line
+       drivers at the fine1 banks; 60 ps at slow in band 0 with mismatch.
+     - Not built yet; it comes with fine1's layout (``code-line-timing`` in
+       ``signoff/pending``). The dco bench's sweep runs through the retiming since
+       commit bf96add, so the margins of the sign-off run cover every fine1 change of the
+       swept band.
+   * - DR-35
+     - The transistor run at slow starts 0.315 code off its lock code and ends at
+       94.1 ps, still falling; the lock figures at slow rest on a bench preset.
+     - Lock and the static phase error at slow depend on a preset that the product does
+       not make.
+     - The calibration averages the fine code over its window and loads the integrator
+       with it; lock_time from reset at every corner and N; ``make loop-whole`` at slow
+       with the calibrated gains.
+     - Not built yet: the calibration and the model's lock_time (``gain-calibration``
+       and ``lock_time`` in ``signoff/pending``).
+   * - DR-36
+     - The fifteen dco runs took 956 to 1,171 CPU s each and the loop bench 2,651,
+       2,013 and 3,151 CPU s; 398 CPU minutes over 8 cores set the run's 51.5 minutes.
+     - The next benches reach the 60-minute limit.
+     - The dco bench within 16 CPU minutes a run, the model bench within 6 a corner,
+       the sign-off within 400 CPU minutes; each loop run's CPU counted.
+     - The dco bench of commit bf96add (:doc:`dco_bench`) and the sign-off run in
+       :doc:`cpu_time`, which gives the total CPU, the wall time, each dco run's CPU and
+       each loop bench run's. The model bench's 6 minutes come with that bench.
+   * - DR-37
+     - The replayed slope equals the measured one to four places at every corner,
+       because the replay feeds the run's own words through the filter.
+     - A DCO or TDC gain twice its bench's passes.
+     - loop.model_error_pct from the transistor run's edge errors against the model's
+       from the same preset and start error with the corner's measured gains; pytest
+       cases in which a doubled or halved gain or tau fails it.
+     - Not built yet (``model_agreement`` in ``signoff/pending``).

@@ -585,11 +585,194 @@ centred at +0.5 ps) against -9.5 to +9.5 ps (19 ps, centred at 0) at 10 ps. The 
 by 1 ps against a tenth of its 19 ps margin, so the zero bin holds at the tdc bench's
 10 ps step. No sample was held wrong between the two samplers (``hold_errors`` = 0).
 
+The dco bench through the retiming
+----------------------------------
+
+Since commit bf96add the dco bench runs its band ends (run (a)) at 15 ps, or 55 steps in
+band 0's estimated period where that is shorter (13 ps at fast), and its fine sweep through
+the retiming (run (b)) at its own step (:doc:`dco_bench`). Each corner was run without
+mismatch at the bench's steps and with both halved (``SIGNOFF_CORNER=C
+build/venv/bin/python -m cauvet.dco_bench`` with ``--step`` and ``--band-ends-step``,
+schematic, each run in its own ``SIGNOFF_DIR``), on commit bf96add. At fast the sweep was
+also run at 6.5 and 3.25 ps with the band ends at 13 ps. Band 5, 2 and 9 are the swept
+bands at typ, slow and fast in every run. The margins are those of
+``signoff/cauvet.limits.toml``, taken at the bench's own step, and the code line margins
+are held against zero.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ, 15 and 10 ps
+     - typ, 7.5 and 5 ps
+     - slow, 15 and 10 ps
+     - slow, 7.5 and 5 ps
+     - Tenth of the margin, typ and slow
+   * - ``f_min_mhz``
+     - 243.69
+     - 244.63
+     - 174.45
+     - 174.80
+     - 15.6, 22.6 MHz
+   * - ``f_max_mhz``
+     - 1,041.93
+     - 1,043.52
+     - 734.11
+     - 734.70
+     - 44.2, 13.4 MHz
+   * - ``band_overlap_min_codes``
+     - 17
+     - 17
+     - 18
+     - 18
+     - 1.6, 1.7
+   * - ``fine_span_min_steps``
+     - 1.3845
+     - 1.3882
+     - 1.4088
+     - 1.4104
+     - 0.018, 0.021
+   * - ``fine_step_mean_max_ps``
+     - 4.622
+     - 4.616
+     - 6.506
+     - 6.498
+     - 0.34, 0.15 ps
+   * - ``fine_step_ratio_max``
+     - 1.4885 (code 47)
+     - 1.4931 (code 39)
+     - 1.4194 (code 47)
+     - 1.4181 (code 39)
+     - 0.051, 0.058
+   * - smallest step (code 8 to 9)
+     - 1.941 ps
+     - 1.902 ps
+     - 3.001 ps
+     - 2.966 ps
+     - 0.19, 0.30 ps
+   * - ``duty_min_pct``, ``duty_max_pct``
+     - 48.630, 49.472
+     - 48.637, 49.470
+     - 47.345, 48.806
+     - 47.348, 48.808
+     - 0.36 and 0.55, 0.23 and 0.62
+   * - ``fine1_line_margin_ps``
+     - 40.58
+     - 40.49
+     - 66.96
+     - 67.09
+     - 4.1, 6.7 ps
+   * - ``fine2_line_margin_ps``
+     - 116.79
+     - 117.37
+     - 161.28
+     - 161.48
+     - 11.7, 16.1 ps
+   * - ``t0_ps``
+     - 959.75
+     - 958.30
+     - 1,362.19
+     - 1,361.09
+     - no row
+   * - CPU time
+     - 434 s
+     - 706 s
+     - 471 s
+     - 827 s
+     -
+
+At fast the sweep at 10 ps did not hold the step ratio. The rows from the band ends are
+given at 13 and 6.5 ps, and the sweep's at 10, 6.5, 5 and 3.25 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, fast
+     - band ends 13 ps
+     - band ends 6.5 ps
+     - Tenth of the margin
+   * - ``f_min_mhz``
+     - 332.38
+     - 334.20
+     - 6.8 MHz
+   * - ``f_max_mhz``
+     - 1,438.76
+     - 1,442.16
+     - 83.9 MHz
+   * - ``fine_span_min_steps``
+     - 1.3815
+     - 1.3848
+     - 0.018
+   * - ``fine_step_mean_max_ps``
+     - 3.406
+     - 3.393
+     - 0.46 ps
+   * - ``duty_min_pct``, ``duty_max_pct``
+     - 48.771, 49.599
+     - 48.772, 49.595
+     - 0.38, 0.54
+   * - ``t0_ps``
+     - 695.04
+     - 693.41
+     - no row
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, fast
+     - sweep 10 ps
+     - sweep 6.5 ps
+     - sweep 3.25 ps
+     - sweep 5 ps (band ends 6.5 ps)
+   * - ``fine_step_ratio_max``
+     - 1.4098
+     - 1.4945 (code 39)
+     - 1.4828 (code 39)
+     - 1.4820 (code 39)
+   * - smallest step (code 8 to 9)
+     - not kept
+     - 1.427 ps
+     - 1.407 ps
+     - 1.390 ps
+   * - ``band_overlap_min_codes``
+     - 18
+     - 18
+     - 17
+     - 18
+   * - ``fine1_line_margin_ps``
+     - 25.30
+     - 25.93
+     - 25.96
+     - 25.86
+   * - ``fine2_line_margin_ps``
+     - 86.46
+     - 87.00
+     - 87.27
+     - 87.16
+   * - CPU time of the sweep
+     - not kept
+     - 348 s
+     - 616 s
+     - 417 s
+
+Halving the sweep's step from 10 to 5 ps at fast (with the band ends at 6.5 ps, in the same
+band) moved the step ratio by 0.072, more than a
+tenth of its margin (0.059), while 6.5 to 3.25 ps moved it by 0.012 against 0.051. The fast
+ring's edges are the sharpest and its fine step the smallest (3.3 ps), so the sweep's step
+is scaled with the corner's gate delay: 10 ps at typ and slow and 6.5 ps at fast and at
+the crossings (``sweep_step`` in ``cauvet/dco_bench.py``). Every other figure above moves by
+less than a tenth of its margin when its step is halved, at every corner. The 6.5 ps sweep
+took 348 CPU s, against 307 to 315 s for the 10 ps sweep with mismatch in the sign-off run
+of commit bf96add. The slew ratios, which no row judges,
+moved by at most 0.08 (fine2's mixing node at fast, 4.481 to 4.403). With mismatch the
+study was not run.
+
 What is left
 ------------
 
-Every figure of the dco bench holds at its own 10 ps step, and so do the TDC's tau over
-the cut sweep, its zero bin at 1 ps delays, and every figure of the loop bench that
-enters its verdict. The whole tdc sweep from -900 to +900 ps was not run at 5 ps, no loop
-run was made at 5 ps, and ``make loop-whole`` was not run at 10 ps (about an hour of CPU
-at typ). Nothing was run at slow or fast, and nothing with mismatch.
+Every figure of the dco bench holds at its own steps (band ends at 15 ps, 13 ps at fast,
+and the sweep at 10 ps, 6.5 ps at fast), and so do the TDC's tau over the cut sweep, its
+zero bin at 1 ps delays, and every figure of the loop bench that enters its verdict. The
+whole tdc sweep from -900 to +900 ps was not run at 5 ps, no loop run was made at 5 ps,
+and ``make loop-whole`` was not run at 10 ps (about an hour of CPU at typ). The loop bench
+was run at typ only, and nothing was run with mismatch.

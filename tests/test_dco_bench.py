@@ -81,16 +81,6 @@ def test_code_cycles_garbled_bounds(bounds, message):
         dco_bench.code_cycles(time, value, LEVEL, bounds)
 
 
-def test_code_cycles_garbled_waveform():
-    edges, bounds = paced(PERIODS)
-    time, value = waveform(edges)
-    with pytest.raises(MeasureError, match="strictly increasing"):
-        dco_bench.code_cycles(time[::-1], value[::-1], LEVEL, bounds)
-    value[100] = math.nan
-    with pytest.raises(MeasureError, match="non-finite"):
-        dco_bench.code_cycles(time, value, LEVEL, bounds)
-
-
 def test_code_cycles_missing_edge():
     edges, bounds = paced(PERIODS)
     del edges[8:10]
@@ -165,14 +155,19 @@ def test_retimed_cycles_garbled_marks(marks, message):
         dco_bench.retimed_cycles(time, value, LEVEL, marks)
 
 
-def test_retimed_cycles_garbled_waveform():
-    edges, marks = retimed(PERIODS)
-    time, value = waveform(edges, start_high=False)
+@pytest.mark.parametrize("cycles, record, start_high", [
+    ("code_cycles", lambda: paced(PERIODS), True),
+    ("retimed_cycles", lambda: retimed(PERIODS), False),
+])
+def test_cycles_garbled_waveform(cycles, record, start_high):
+    edges, marks = record()
+    time, value = waveform(edges, start_high=start_high)
+    measure = getattr(dco_bench, cycles)
     with pytest.raises(MeasureError, match="strictly increasing"):
-        dco_bench.retimed_cycles(time[::-1], value[::-1], LEVEL, marks)
+        measure(time[::-1], value[::-1], LEVEL, marks)
     value[100] = math.nan
     with pytest.raises(MeasureError, match="non-finite"):
-        dco_bench.retimed_cycles(time, value, LEVEL, marks)
+        measure(time, value, LEVEL, marks)
 
 
 def test_retimed_cycles_missing_edge():

@@ -97,9 +97,20 @@ def test_band_ends_step_by_corner(corner, step):
     assert dco_bench.band_ends_step(corner) == pytest.approx(step, rel=1e-9)
 
 
-@pytest.mark.parametrize("argv, expected", [([], (15e-12, 10e-12)), (["--step", "5"], (15e-12, 5e-12)),
-                                            (["--band-ends-step", "7.5", "--step", "5"], (7.5e-12, 5e-12))])
-def test_dco_main_steps(monkeypatch, argv, expected):
+@pytest.mark.parametrize("corner, step", [("typ", 10e-12), ("slow", 10e-12), ("fast", 6.5e-12),
+                                          ("slow_cold", 6.5e-12)])
+def test_sweep_step_by_corner(corner, step):
+    assert dco_bench.sweep_step(corner) == pytest.approx(step, rel=1e-9)
+
+
+@pytest.mark.parametrize("corner, argv, expected", [
+    ("typ", [], (15e-12, 10e-12)),
+    ("fast", [], (13e-12, 6.5e-12)),
+    ("typ", ["--step", "5"], (15e-12, 5e-12)),
+    ("fast", ["--step", "3.25"], (13e-12, 3.25e-12)),
+    ("typ", ["--band-ends-step", "7.5", "--step", "5"], (7.5e-12, 5e-12)),
+])
+def test_dco_main_steps(monkeypatch, corner, argv, expected):
     seen = []
 
     def band_ends(step):
@@ -110,7 +121,7 @@ def test_dco_main_steps(monkeypatch, argv, expected):
         seen.append(step)
         raise Stopped
 
-    monkeypatch.setenv("SIGNOFF_CORNER", "typ")
+    monkeypatch.setenv("SIGNOFF_CORNER", corner)
     monkeypatch.setattr(dco_bench, "band_ends", band_ends)
     with pytest.raises(Stopped):
         dco_bench.main(argv)

@@ -15,3 +15,12 @@ Code 8 read 1,607.2 ps after the change from 7 and settled near 1,611.3 ps; code
 before ca reaches fine1, and vbn and vbp do not move beyond their ripple, so neither a
 change during an edge nor the bias explains it. The cause is not found yet, and the loop
 will see the same disturbance at every change of fine1's lines.
+
+With the code retiming (commit bf96add, schematic, no mismatch, typ, band 5, 10 ps
+step) the lines land after the edge has left each stage, and the disturbance is smaller
+and one-sided: the first period after a change that enables more of fine1's units (7 to
+8, 7 to 15, 15 to 16) reads 1.0 to 1.2 ps above the code's later periods, which agree
+within 0.1 ps, while a change that disables fine1 units reads 0.1 to 0.3 ps long and a
+change of fine2's lines alone at most 0.2 ps (:doc:`../dco_bench`). That a newly enabled
+tri-state unit charges its stack node on its first edge would give this sign; it was not
+shown by a run. The dco bench measures one period a code, as the loop applies them.

@@ -500,3 +500,11 @@ range covers 400 to 600 MHz with 144 MHz to spare at slow_bcs, the bands overlap
 swept band is monotonic with its largest step under twice the mean, and the duty cycle
 stays within 45 to 55 %. Mismatch was not run at the crossings. The slew ratios lie
 outside the plan's 1.5 to 3 window as at the sign-off corners (``dr8-slew-window``).
+
+The dco bench through the retiming (commit bf96add) was run again at slow_cold alone, where
+the bench of commit 951ddd2 stopped on its margins deck. It ran whole on a retry with
+rshunt and met every dco row (f_min_mhz 182.65, f_max_mhz 762.64, band_overlap_min_codes
+16, fine_span_min_steps 1.395, no reversal, fine_step_mean_max_ps 6.10,
+fine_step_ratio_max 1.39, duty 47.80 to 48.95 %, 557 CPU s), and ``--margins`` on commit
+ea6f262 gave positive margins in the lock bands of N = 4, 5 and 6
+(:doc:`failures/dco-deck-slow-cold`). fast_hot, fast_wcs and slow_bcs were not run again.

@@ -124,7 +124,11 @@ The dco bench prints each stage's margin in the lock bands of N = 4, 5 and 6 wit
 (:doc:`loop_bench`). Since commit bf96add the dco bench's sweep itself runs through the
 block, so its margins cover every change of the 64 codes in the swept band as well as the
 N = 5 codes there; without mismatch they are 40.6, 67.0 and 25.3 ps for fine1 and 116.8,
-161.3 and 86.5 ps for fine2 at typ, slow and fast (schematic, bands 5, 2 and 9). Every margin is positive at typ, slow and fast without mismatch. The
+161.3 and 86.5 ps for fine2 at typ, slow and fast (schematic, bands 5, 2 and 9; the fast
+figures at the 10 ps sweep step). In the sign-off run of commit ea6f262 (``.ci/run`` in a
+clean clone, schematic, 6.5 ps sweep step at fast) they are 33.4 to 45.0, 60.4 to 73.2 and
+20.3 to 29.1 ps for fine1 and 110.9 to 119.3, 153.3 to 162.4 and 82.8 to 89.5 ps for fine2
+over the five mismatch samples of each corner. Every margin is positive at typ, slow and fast without mismatch. The
 smallest is fine1's in band 0 at slow (19.7 ps), the lock band of N = 6, where the next edge
 comes soonest; fine2's are at least 88 ps.
 

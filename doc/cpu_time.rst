@@ -337,15 +337,16 @@ bench at most 6 a corner. The ``.ci/run`` of commit d65b9ad took 398 CPU minutes
 51.5 minutes of wall time in a clean clone, with the fifteen dco runs at 956 to 1,171 CPU s
 each (about 267 CPU minutes) and the loop bench at 2,651, 2,013 and 3,151 CPU s.
 
-The dco bench of commit bf96add runs its band ends at 15 ps (13 ps at fast) and measures
-the fine sweep and the code line margins in one run through the retiming, in place of a
-sweep on direct lines and a separate margins deck (:doc:`dco_bench`). Its ``.ci/run`` in
-a clean clone with an empty HOME (``/usr/bin/time -v bash .ci/run``) ended SIGNOFF OPEN
-with 11 of 25 spec items passed and every other one pending, in 33.5 minutes of wall time
-and 14,636 CPU s (243.9 CPU minutes, user and system, 7.3 cores on average). Its spec check
-took 1,963 s of wall time. The figures below are the CPU times that each bench printed,
-from ``cpu_s_NAME`` for each ngspice run and ``cpu_s`` for the bench, and the wall times
-from its log files.
+The dco bench of commit ea6f262 runs its band ends at 15 ps (13 ps at fast) and measures
+the fine sweep and the code line margins in one run through the retiming, at 10 ps (6.5 ps
+at fast), in place of a sweep on direct lines and a separate margins deck
+(:doc:`dco_bench`, :doc:`step_study`). Its ``.ci/run`` in a clean clone with an empty HOME
+and ``../shared`` beside it (``/usr/bin/time -v bash .ci/run``) ended SIGNOFF OPEN with 11
+of 25 spec items passed and every other one pending, in 32.2 minutes of wall time and
+14,586 CPU s (243.1 CPU minutes, user and system, 7.6 cores on average). Its spec check
+took 1,890 s of wall time. The figures below are the CPU times that each bench printed,
+``cpu_s_NAME`` for each ngspice run and ``cpu_s`` for the bench, and the wall times from
+its log files.
 
 .. list-table::
    :header-rows: 1
@@ -355,39 +356,44 @@ from its log files.
      - CPU time
      - Wall time
    * - dco, typ, samples 1 to 5
-     - band ends 232 to 235 s, sweep 304 to 315 s
-     - 539 to 547 s
-     - 31.7 to 32.0 min
+     - band ends 242 to 244 s, sweep 256 to 260 s
+     - 498 to 504 s
+     - 29.5 to 30.0 min
    * - dco, slow, samples 1 to 5
-     - band ends 299 to 301 s, sweep 282 to 288 s
-     - 582 to 586 s
-     - 32.5 to 32.7 min
+     - band ends 306 to 307 s, sweep 233 to 239 s
+     - 540 to 545 s
+     - 30.8 to 30.9 min
    * - dco, fast, samples 1 to 5
-     - band ends 202 to 207 s, sweep 307 to 315 s
-     - 510 to 519 s
-     - 30.7 to 31.3 min
+     - band ends 213 to 215 s, sweep 356 to 363 s
+     - 569 to 577 s
+     - 31.3 to 31.5 min
    * - loop, typ
-     - preset 148 s (four runs), quiet 279 s, settling quiet 23 s, second quiet 291 s,
-       settling 650 s, transistor 749 s
-     - 2,136 s
-     - 25.4 min
+     - preset 162 s (four runs), quiet 285 s, settling quiet 26 s, second quiet 320 s,
+       settling 661 s, transistor 713 s
+     - 2,162 s
+     - 25.8 min
    * - loop, slow
-     - preset 106 s (four runs), quiet 212 s, settling quiet 27 s, second quiet 215 s,
-       settling 582 s, transistor 541 s
-     - 1,679 s
-     - 18.7 min
+     - preset 108 s (four runs), quiet 229 s, settling quiet 23 s, second quiet 235 s,
+       settling 620 s, transistor 550 s
+     - 1,763 s
+     - 19.5 min
    * - loop, fast
-     - preset 108 s (three runs), quiet 340 s, settling quiet 28 s, second quiet 368 s,
-       settling 652 s, transistor 1,024 s
-     - 2,515 s
-     - 32.1 min
+     - preset 108 s (three runs), quiet 356 s, settling quiet 31 s, second quiet 402 s,
+       settling 676 s, transistor 913 s
+     - 2,483 s
+     - 30.9 min
 
-The fifteen dco runs took 8,196 CPU s (136.6 CPU minutes, against about 267 on d65b9ad)
-and the loop bench 6,330 s (105.5 CPU minutes, against 130), and pytest and the builds
+The fifteen dco runs took 8,080 CPU s (134.7 CPU minutes, against about 267 on d65b9ad)
+and the loop bench 6,408 s (106.8 CPU minutes, against 130), and pytest and the builds
 the rest. The dco runs are niced, so they end last while the loop bench keeps its cores.
+The ``.ci/run`` of commit bf96add, whose sweep ran at 10 ps at fast as well, took 33.5
+minutes and 14,636 CPU s, with dco runs of 510 to 586 CPU s and a loop bench of 2,136,
+1,679 and 2,515 CPU s.
+
 The loop bench makes its preset and its first quiet run, and then runs its settling chain
 (the settling quiet run and the settling run) and its transistor chain (the second quiet
 run and the transistor run) at once, one ngspice process each. A split into a settling and
 a transistor bench would give each bench its own preset and quiet run and shorten no path,
 because the fast loop bench, the longest, ended about 0.6 minutes before the last dco run;
-the bench stays whole, and its rows keep the locked names loop.*.
+the bench stays whole, and its rows keep the locked names loop.*. Of the 400 CPU minutes,
+about 157 remain for the model and logic benches.

@@ -482,9 +482,10 @@ the three corners' loop logs were read; the gain rule was checked in the model.
      - The next benches reach the 60-minute limit.
      - The dco bench within 16 CPU minutes a run, the model bench within 6 a corner,
        the sign-off within 400 CPU minutes; each loop run's CPU counted.
-     - The dco bench of commit bf96add (:doc:`dco_bench`) and the sign-off run in
-       :doc:`cpu_time`, which gives the total CPU, the wall time, each dco run's CPU and
-       each loop bench run's. The model bench's 6 minutes come with that bench.
+     - The dco bench of commit ea6f262 (:doc:`dco_bench`), 498 to 577 CPU s a run, and
+       its sign-off run in :doc:`cpu_time`: 243 CPU minutes and 32.2 minutes of wall time
+       in a clean clone, with each dco run's CPU and each loop bench run's. The model
+       bench's 6 minutes come with that bench.
    * - DR-37
      - The replayed slope equals the measured one to four places at every corner,
        because the replay feeds the run's own words through the filter.

@@ -28,9 +28,10 @@ wired by hand-written SPICE levels.
 
 Every figure comes from the schematic: transistor netlists with junction areas and
 estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout.
-The sign-off figures come from `.ci/run` in a clean clone of commit 49e9812 with an empty
-HOME (`signoff run signoff/cauvet.toml`, 42.4 minutes of wall time on 8 cores, SIGNOFF
-OPEN with 11 of 25 items passed and every other one pending). The dco figures span
+The sign-off figures come from `.ci/run` in a clean clone of commit ea6f262 with an empty
+HOME (`signoff run signoff/cauvet.toml`, 32.2 minutes of wall time and 243 CPU minutes on
+8 cores, SIGNOFF OPEN with 11 of 25 items passed and every other one pending;
+`doc/cpu_time.rst`). The dco figures span
 its 15 runs, five mismatch samples at each of typ (tt, 1.2 V, 25 C), slow (ss, 1.14 V,
 125 C) and fast (ff, 1.26 V, -40 C). The loop figures come from that run's loop bench at
 the three corners, which makes the specification's two runs: a settling run of 46
@@ -43,16 +44,16 @@ logic, and ten reference cycles with every block on transistors (`doc/loop_bench
 | loop.phase_error_ps at typ, slow, fast | 3.69, 11.71, -2.47 | +-150 | sign-off run, settling runs (behavioural DCO and dividers, transistor PFD and TDC) |
 | ten-cycle run at typ, slow, fast: slope measured and replayed | -0.1544 and -0.1544; -0.1155 and -0.1155; -0.1240 and -0.1240 codes a TDC step; every code replayed: 1, 1, 1 | N = 5 edges, a negative slope, replay within a quarter, every code replayed | sign-off run, every block on transistors |
 | loop.power_mw, typ | 1.7222 | 8 | sign-off run, ten-cycle run |
-| code line margins, dco bench (fine1, fine2) | 19.7 to 80.1 ps, 85.3 to 175.2 ps | positive (plan) | sign-off run, dco bench, N = 5 codes in the swept band, 15 runs |
+| code line margins, dco bench (fine1, fine2) | 20.3 to 73.2 ps, 82.8 to 162.4 ps | positive (plan) | sign-off run, dco bench, every change of the 64 codes and the N = 5 codes in the swept band through the retiming, 15 runs |
 | code line margins, loop bench (fine2; capture setup, hold) | 118.9, 1604.5, 355.8; 162.5, 1526.6, 409.7; 87.8, 1655.7, 315.0 ps at typ; slow; fast | positive (plan) | sign-off run, ten-cycle runs |
-| dco.t0_ps (band 0, code 0) | 950.7 to 963.6; 1350.7 to 1368.5; 688.1 to 697.6 at typ; slow; fast | 850 at typ (plan, pending) | sign-off run, dco bench |
-| dco.f_min_mhz | 174.6 to 335.2 | at most 400 | sign-off run, dco bench |
-| dco.f_max_mhz | 730.7 to 1453.3 | at least 600 | sign-off run, dco bench |
+| dco.t0_ps (band 0, code 0) | 951.5 to 964.9; 1351.6 to 1369.4; 688.9 to 698.6 at typ; slow; fast | 850 at typ (plan, pending) | sign-off run, dco bench |
+| dco.f_min_mhz | 174.3 to 334.2 | at most 400 | sign-off run, dco bench |
+| dco.f_max_mhz | 730.2 to 1451.5 | at least 600 | sign-off run, dco bench |
 | dco.band_overlap_min_codes | 16 to 19 | at least 1 | sign-off run, dco bench |
-| dco.fine_span_min_steps | 1.345 to 1.451 | at least 1.2 | sign-off run, dco bench |
-| dco.fine_reversals | 0 to 2 | 0 (pending) | sign-off run, dco bench, the band nearest 500 MHz |
-| dco.fine_step_mean_max_ps | 3.31 to 6.49 | at most 8 | sign-off run, dco bench |
-| dco.fine_step_ratio_max | 1.45 to 2.23 | at most 2 (pending) | sign-off run, dco bench, the band nearest 500 MHz |
+| dco.fine_span_min_steps | 1.341 to 1.451 | at least 1.2 | sign-off run, dco bench |
+| dco.fine_reversals | 0 to 1 | 0 (pending) | sign-off run, dco bench, the band nearest 500 MHz |
+| dco.fine_step_mean_max_ps | 3.32 to 6.49 | at most 8 | sign-off run, dco bench |
+| dco.fine_step_ratio_max | 1.37 to 2.04 | at most 2 (pending) | sign-off run, dco bench, the band nearest 500 MHz |
 | dco.duty_min_pct to dco.duty_max_pct | 46.6 to 49.9 | 45 to 55 | sign-off run, dco bench |
 | whole transistor loop at typ, slow, fast: locked, drift, mean word, phase error | 1, 0, 0; 2.34, 14.29, 0.42 ps; -0.438, 1.219, 1.156; -32.1, +1.7, -2.6 ps | 1, 10 ps, +-1, +-150 ps | `make loop-whole` on commit 65e4b4e, every block on transistors, 46 cycles (pending `whole-run-corners`) |
 | TDC step (tau) and zero bin, typ | 18.8 ps; 19 ps wide, -17.5 to +1.5 ps of delay at the sources | tau at most 25 ps (plan) | `cauvet.tdc_bench` on the sheet, 1 ps sweeps on commit b873645 (`doc/blocks.rst`) |
@@ -61,14 +62,18 @@ logic, and ten reference cycles with every block on transistors (`doc/loop_bench
 
 The rows that miss stand in `signoff/pending`, which every CI run prints, each with its
 best figure, its cause and its recorded attempts. With mismatch the swept band shows up to
-2 reversals and a fine step ratio up to 2.23 (`doc/failures/dco-t0-attempt-3.rst`).
+one reversal and a fine step ratio up to 2.04, over 2 in 3 of the 15 runs
+(`doc/failures/dco-t0-attempt-3.rst`, `doc/failures/fine-change-transient.rst`).
 The DCO misses the plan's T0 and the interpolators' slew window
 (`doc/failures/dco-t0-attempt-1.rst` to `-3`), and the TDC's zero bin does not track over
 corners (`doc/failures/tdc-zero-bin-tracking.rst`). `make loop-whole`, with every block on
 transistors for 46 cycles, locks at typ, and at slow and fast holds the preset's error with
 a TDC word of +1 (`doc/failures/loop-whole-held-word.rst`). A dco deck with the whole scope of the fine rows
 takes 2.4 times the sign-off's CPU budget a run, and `make dco-sweep` runs it outside CI
-(`doc/failures/dco-scope-attempt-3.rst`, `doc/dco_sweep.rst`). The model bench, the logic's
+(`doc/failures/dco-scope-attempt-3.rst`, `doc/dco_sweep.rst`). The ten-cycle run's replayed slope
+feeds the run's own TDC words through the filter, so it equals the measured slope by
+construction and checks the logic's arithmetic, not the plant; the model agreement on
+edge errors comes with the model bench (DR-37). The model bench, the logic's
 bench and flow, the layout and the faults are not built yet. The lock transient
 (`doc/img/lock_transient.png`) is the settling run at typ of the sign-off run of commit
 5496d0c with the model's prediction, `doc/img/lock_transient_whole.png` the whole
@@ -85,7 +90,9 @@ make loop     # the loop bench at typ (settling and transistor runs), lock trans
 make test     # the pytest cases, then signoff run on signoff/cauvet.toml
 ```
 
-`.ci/run` calls `make test`. The block benches run one corner at a time outside the
+`.ci/run` calls `make test`. `requirements.txt` pins the Python packages of the sign-off
+runs above; numpy 2.4.6 and scipy 1.17.1 are the newest that this machine's package
+registry serves. The block benches run one corner at a time outside the
 sign-off run, for example `make bench-bias CORNER=slow`, and `make crossings` runs each
 block's shortest bench at the crossings of the specification's ranges
 (`doc/blocks_corners.rst`). `make loop-whole` (about 75 CPU minutes at typ) runs the 46

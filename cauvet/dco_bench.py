@@ -1,6 +1,5 @@
 import argparse
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -699,6 +698,17 @@ def replot(folder, path):
     plots.tuning_curves(path, sweeps, table, title="DCO tuning, schematic")
 
 
+def print_figures(figures):
+    """Print the figures with the decks that needed a solver retry and the CPU time of each run."""
+    figures["retried_decks"] = len(RETRIED_DECKS)
+    for name, setting in RETRIED_DECKS.items():
+        print(f"# {name}: operating point with {setting}")
+    figures.update(spice.cpu_figures())
+    figures["cpu_s"] = spice.children_cpu()
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="dco tuning at one corner")
     parser.add_argument("--plot", help="write the tuning curves to this PNG")
@@ -732,11 +742,7 @@ def main(argv=None):
             figures[f"lock_code_n{n}"] = codes[0]
             margins = retimed_run(band, codes, f"margins_band{band}", step)[3]
             figures.update(margin_figures(margins, f"_n{n}"))
-        figures["retried_decks"] = len(RETRIED_DECKS)
-        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-        figures["cpu_s"] = usage.ru_utime + usage.ru_stime
-        for name, value in figures.items():
-            print(f"{name} = {value:.6g}")
+        print_figures(figures)
         return
 
     # Only the band nearest 500 MHz is swept, because the fine stages see the same drive from cell 0's
@@ -759,14 +765,7 @@ def main(argv=None):
     figures.update(slew_ratios(end_waves, end_cycles))
 
     figures.update(margin_figures(margins))
-    figures["retried_decks"] = len(RETRIED_DECKS)
-    for name, setting in RETRIED_DECKS.items():
-        print(f"# {name}: operating point with {setting}")
-    figures.update(spice.cpu_figures())
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_s"] = usage.ru_utime + usage.ru_stime
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
 
     folder = spice.run_folder("dco")
     np.savetxt(folder / "band_ends.txt", table, header="period at code 0 and code 63, s, one row a band")

@@ -1,6 +1,5 @@
 import argparse
 import json
-import resource
 import shutil
 import sys
 from concurrent.futures import ThreadPoolExecutor, wait
@@ -978,7 +977,7 @@ def print_cpu():
     """The bench's CPU time, and each ngspice run's (preset, quiet, settling and transistor runs)."""
     for name, seconds in spice.cpu_figures().items():
         print(f"{name} = {seconds:.0f}")
-    print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.0f}")
+    print(f"cpu_s = {spice.children_cpu():.0f}")
 
 
 def quiet_edges(data, what, settled_after=SETTLED):

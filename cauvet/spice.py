@@ -1,5 +1,6 @@
 import codecs
 import os
+import resource
 import shutil
 import subprocess
 import sys
@@ -124,6 +125,12 @@ def ngspice(deck, folder, env, name):
     out_path.unlink()
     err_path.unlink()
     return log, returncode
+
+
+def children_cpu():
+    """User and system CPU time of every child process that has ended, s."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def cpu_figures(prefix="cpu_s_"):

@@ -501,7 +501,8 @@ swept band is monotonic with its largest step under twice the mean, and the duty
 stays within 45 to 55 %. Mismatch was not run at the crossings. The slew ratios lie
 outside the plan's 1.5 to 3 window as at the sign-off corners (``dr8-slew-window``).
 
-The dco bench through the retiming (commit bf96add) was run again at slow_cold alone, where
+The dco bench through the retiming (commit bf96add, schematic, no mismatch) was run again
+at slow_cold alone, where
 the bench of commit 951ddd2 stopped on its margins deck. It ran whole on a retry with
 rshunt and met every dco row (f_min_mhz 182.65, f_max_mhz 762.64, band_overlap_min_codes
 16, fine_span_min_steps 1.395, no reversal, fine_step_mean_max_ps 6.10,

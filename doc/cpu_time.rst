@@ -346,7 +346,9 @@ of 25 spec items passed and every other one pending, in 32.2 minutes of wall tim
 14,586 CPU s (243.1 CPU minutes, user and system, 7.6 cores on average). Its spec check
 took 1,890 s of wall time. The figures below are the CPU times that each bench printed,
 ``cpu_s_NAME`` for each ngspice run and ``cpu_s`` for the bench, and the wall times from
-its log files.
+its log files. Each run's figure is user and system time, and so is the dco bench's
+``cpu_s``; the loop bench's ``cpu_s`` was user time alone in this run and is user and
+system time since, like the others. System time was 0.3 % of the run's total.
 
 .. list-table::
    :header-rows: 1

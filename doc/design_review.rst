@@ -422,8 +422,9 @@ once more with the model.
 Findings of the review of the analog corners
 --------------------------------------------
 
-The sign-off run of commit d65b9ad was repeated in a clean clone, and its netlists and
-the three corners' loop logs were read; the gain rule was checked in the model.
+The sign-off run of commit d65b9ad (schematic) was repeated in a clean clone, and its
+netlists and the three corners' loop logs were read; the gain rule was checked in the
+model. The figures below come from that run, or from the model where they say so.
 
 .. list-table::
    :header-rows: 1
@@ -465,7 +466,7 @@ the three corners' loop logs were read; the gain rule was checked in the model.
      - Not built yet; it comes with fine1's layout (``code-line-timing`` in
        ``signoff/pending``). The dco bench's sweep runs through the retiming since
        commit bf96add, so the margins of the sign-off run cover every fine1 change of the
-       swept band.
+       swept band (schematic).
    * - DR-35
      - The transistor run at slow starts 0.315 code off its lock code and ends at
        94.1 ps, still falling; the lock figures at slow rest on a bench preset.

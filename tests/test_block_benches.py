@@ -328,10 +328,13 @@ def test_reap_records_the_process_and_its_exit_code(monkeypatch):
     import subprocess
     monkeypatch.setattr(spice, "CPU_TIMES", [])
     # a busy child, so that its CPU time is well above zero
+    before = spice.children_cpu()
     proc = subprocess.Popen(["python3", "-c", "sum(range(3_000_000)); raise SystemExit(3)"])
     assert spice.reap(proc, "busy") == 3
     (name, seconds), = spice.CPU_TIMES
     assert name == "busy" and 0.01 < seconds < 30
+    # the reaped child counts in the bench's own total too
+    assert spice.children_cpu() - before == pytest.approx(seconds, abs=0.005)
 
 
 def test_ngspice_fails_without_a_deck(tmp_path, monkeypatch):

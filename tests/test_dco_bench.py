@@ -69,9 +69,6 @@ def test_code_cycles_takes_last_period_of_long_window():
 @pytest.mark.parametrize("bounds, message", [
     ([0.3e-9], "two bounds"),
     ([], "two bounds"),
-    ([0.3e-9, 0.2e-9], "strictly increasing"),
-    ([0.3e-9, math.nan], "finite"),
-    (["a", "b"], "not numeric"),
     ([0.3e-9, 1.2e-9], "3 needed"),
 ])
 def test_code_cycles_garbled_bounds(bounds, message):
@@ -142,9 +139,6 @@ def test_retimed_cycles_doubled_period_is_not_halved():
 @pytest.mark.parametrize("marks, message", [
     ([1.6e-9], "end mark"),
     ([], "end mark"),
-    ([3.6e-9, 1.6e-9], "strictly increasing"),
-    ([1.6e-9, math.nan], "finite"),
-    (["a", "b"], "not numeric"),
     ([0.3e-9, 5.7e-9], "no fall before"),
     ([1.6e-9, 9.7e-9], "falls between"),
 ])
@@ -155,10 +149,26 @@ def test_retimed_cycles_garbled_marks(marks, message):
         dco_bench.retimed_cycles(time, value, LEVEL, marks)
 
 
-@pytest.mark.parametrize("cycles, record, start_high", [
+RECORDS = [
     ("code_cycles", lambda: paced(PERIODS), True),
     ("retimed_cycles", lambda: retimed(PERIODS), False),
+]
+
+
+@pytest.mark.parametrize("cycles, record, start_high", RECORDS)
+@pytest.mark.parametrize("marks, message", [
+    ([3.6e-9, 1.6e-9], "strictly increasing"),
+    ([1.6e-9, math.nan], "finite"),
+    (["a", "b"], "not numeric"),
 ])
+def test_cycles_garbled_marks(cycles, record, start_high, marks, message):
+    edges, _ = record()
+    time, value = waveform(edges, start_high=start_high)
+    with pytest.raises(MeasureError, match=message):
+        getattr(dco_bench, cycles)(time, value, LEVEL, marks)
+
+
+@pytest.mark.parametrize("cycles, record, start_high", RECORDS)
 def test_cycles_garbled_waveform(cycles, record, start_high):
     edges, marks = record()
     time, value = waveform(edges, start_high=start_high)

@@ -32,8 +32,8 @@ was met (f_min_mhz 182.65, f_max_mhz 762.64, band_overlap_min_codes 16,
 fine_span_min_steps 1.395, no reversal, fine_step_mean_max_ps 6.095,
 fine_step_ratio_max 1.393, duty 47.80 to 48.95 %), with code line margins of 90.8 ps for
 fine1 and 168.1 ps for fine2 in band 2. Its sweep ran at 10 ps, since the 6.5 ps step at
-the crossings came with the next commit. On commit ea6f262 ``--margins`` (13 ps band ends,
-6.5 ps sweep step, 595 CPU s) ran in the lock bands of N = 4, 5 and 6 (bands 4, 2 and 1),
+the crossings came with the next commit. On commit ea6f262 ``--margins`` (schematic, no
+mismatch, 13 ps band ends, 6.5 ps sweep step, 595 CPU s) ran in the lock bands of N = 4, 5 and 6 (bands 4, 2 and 1),
 each deck on a retry, with fine1 margins of 90.7, 91.8 and 103.7 ps and fine2 margins of
 174.4, 174.9 and 174.6 ps. Why KLU alone finds no operating point there was not found. The
 divider bench's edge deck drives ``Control`` directly without the retry and keeps its

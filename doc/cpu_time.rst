@@ -399,3 +399,10 @@ a transistor bench would give each bench its own preset and quiet run and shorte
 because the fast loop bench, the longest, ended about 0.6 minutes before the last dco run;
 the bench stays whole, and its rows keep the locked names loop.*. Of the 400 CPU minutes,
 about 157 remain for the model and logic benches.
+
+The ``.ci/run`` of commit 6c00a18, with the same decks and the loop bench's ``cpu_s`` as
+user and system time, ran in a clean clone with an empty HOME in 34.8 minutes of wall time
+and 15,853 CPU s (264.2 CPU minutes), SIGNOFF OPEN with 11 of 25 spec items passed and
+every figure of the dco and loop benches equal to that of ea6f262. Its dco runs took 549 to
+635 CPU s and its loop bench 2,330, 1,822 and 2,685 CPU s at typ, slow and fast, about 8 %
+more than in the run of ea6f262 on the same decks.

@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 VENV := build/venv
 PY := $(VENV)/bin/python
 
-.PHONY: all netlists logic venv test pytest signoff loop loop-whole dco dco-sweep clean bench-tdc bench-divider bench-band-change crossings
+.PHONY: all netlists logic venv test pytest signoff loop loop-whole dco dco-sweep model clean bench-tdc bench-divider bench-band-change crossings
 
 all: netlists logic
 
@@ -55,6 +55,10 @@ loop: venv netlists logic
 # sign-off run, which takes the specification's two runs in its place (doc/loop_bench.rst)
 loop-whole: venv netlists logic
 	$(PY) -m cauvet.loop_bench --whole --plot doc/img/lock_transient_whole.png
+
+# the model bench at one corner: block runs, calibration, bandwidth and jitter (CORNER=typ)
+model: venv netlists
+	SIGNOFF_CORNER=$(CORNER) $(PY) -m cauvet.model_bench
 
 dco: venv netlists
 	$(PY) -m cauvet.dco_bench --plot doc/img/tuning.png

@@ -232,22 +232,26 @@ def solver_text(text, setting):
     return text.replace("option klu\n", "".join(line + "\n" for line in lines), 1)
 
 
-def run_deck(name, sources, control, probes, retime=False):
-    folder = spice.run_folder(f"dco/{name}")
-    text = deck(f"cauvet dco bench, {name}", sources, control, probes, retime)
-    run = run_paused if any(line.startswith("stop when") for line in control) else spice.run
-    for k, setting in enumerate(SOLVER_SETTINGS):
+def run_settings(text, folder, name, settings=SOLVER_SETTINGS, run=spice.run):
+    """Run a deck with each solver setting in turn until one finds the operating point, as (log, setting)."""
+    for k, setting in enumerate(settings):
         try:
-            log = run(solver_text(text, setting), folder, name)
-            break
+            return run(solver_text(text, setting), folder, name), setting
         except spice.SimulationError:
             log_path = folder / f"{name}.log"
-            last = k == len(SOLVER_SETTINGS) - 1
+            last = k == len(settings) - 1
             if last or not log_path.exists() or not spice.operating_point_failed(log_path.read_text()):
                 raise
             log_path.rename(folder / f"{name}_{k}.log")
             print(f"# {name}: no operating point with {setting[0]}, run again", file=sys.stderr)
-    if k:
+
+
+def run_deck(name, sources, control, probes, retime=False):
+    folder = spice.run_folder(f"dco/{name}")
+    text = deck(f"cauvet dco bench, {name}", sources, control, probes, retime)
+    run = run_paused if any(line.startswith("stop when") for line in control) else spice.run
+    log, setting = run_settings(text, folder, name, run=run)
+    if setting is not SOLVER_SETTINGS[0]:
         RETRIED_DECKS[name] = setting[0]
     return spice.read_wrdata(folder / "waves.txt", probes), log
 

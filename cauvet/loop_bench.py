@@ -4,6 +4,7 @@ import shutil
 import sys
 from concurrent.futures import ThreadPoolExecutor, wait
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 
@@ -557,7 +558,7 @@ def analyse_settling(folder, plot=None, whole=False):
 
         samples, codes = read_codes(data, setup["vdd"])
         # the model starts from the run's first error and preset, and locks on the run's mean code
-        plant = model.PLANTS[setup["corner"]]
+        transfer = read_transfer(folder)
         window = (cycles[-LOCK_CYCLES] - 0.5 * T_REF, cycles[-1] + 0.5 * T_REF)
         judged = (samples > window[0]) & (samples < window[1])
         lock_code = float(np.mean(codes[judged]))
@@ -565,9 +566,9 @@ def analyse_settling(folder, plot=None, whole=False):
         dith = dith[(dith > window[0]) & (dith < window[1])]
         phase = dith_phase(cycles[-LOCK_CYCLES:], dith)
         prediction = model.simulate(
-            plant.tau, plant.width, plant.centre, setup["fine_step"], N, float(errors[0]),
+            setup["tdc_tau"], 0.0, 0.0, setup["fine_step"], N, float(errors[0]),
             setup["kp"], setup["ki"], setup["gear"], lock_code, setup["fine" if whole else "settling_fine"], phase,
-            steps=errors.size, sweep=plant.sweep)
+            steps=errors.size, sweep=(transfer[:, 0], transfer[:, 1], transfer[:, 2]))
         prediction = prediction._replace(time=prediction.time + cycles[0],
                                          code_time=prediction.code_time + cycles[0])
         what = "Whole transistor run" if whole else "Settling run (behavioural DCO)"
@@ -619,6 +620,16 @@ def analyse_transistor(folder):
     matched = float(np.mean(predicted[after_release] == codes[after_release]))
     drift = correction_drift(errors)
 
+    # the model from the same preset, start error and dith_clk phase, with this bench's own DCO gain
+    # and TDC transfer; the edge errors are compared, since the replay equals the logic by construction
+    transfer = read_transfer(folder)
+    phase = dith_phase(cycles, dith)
+    modelled = model_step(errors, transfer, setup["tdc_tau"], setup["fine_step"], setup["kp"], setup["ki"],
+                          setup["gear"], setup["fine"], phase)
+    error_pct = model.step_error_pct(errors, modelled.x)
+    tdc = model.make_tdc(setup["tdc_tau"], 0.0, 0.0, (transfer[:, 0], transfer[:, 1], transfer[:, 2]))
+    bench_words = [tdc(error) for error in errors]
+
     # the code at which the phase would stand still: the mean code from the fourth comparison to the
     # last less the phase gained between them, not the fitted drift, since kp still moves the phase there
     span = (samples > cycles[DRIFT_FIRST]) & (samples < cycles[-1])
@@ -633,8 +644,9 @@ def analyse_transistor(folder):
     print(f"transistor_errors_ps = {' '.join(f'{e * 1e12:.1f}' for e in errors)}")
     print(f"transistor_edges_per_feedback = {' '.join(str(int(c)) for c in counts)}")
     print(f"transistor_count_ok = {int(count_ok)}")
-    tau = model.PLANTS[setup["corner"]].tau
+    tau = setup["tdc_tau"]
     print(f"transistor_words = {' '.join(str(int(w)) for w in words)}")
+    print(f"transistor_bench_words = {' '.join(str(int(w)) for w in bench_words)}")
     print(f"transistor_code_per_step = {slope * tau:.4f}")
     print(f"transistor_code_per_step_model = {predicted_slope * tau:.4f}")
     agrees = slopes_agree(slope, predicted_slope)
@@ -647,11 +659,83 @@ def analyse_transistor(folder):
     print(f"transistor_drift_ps_per_cycle = {drift * 1e12:.2f}")
     print(f"transistor_preset_error_codes = {setup['fine'] - lock_code:.3f}")
     print(f"transistor_phase_error_ps = {float(np.mean(errors[-4:])) * 1e12:.2f}")
+    print(f"transistor_dith_phase_ps = {phase * 1e12:.1f}")
+    print(f"model_errors_ps = {' '.join(f'{e * 1e12:.1f}' for e in modelled.x)}")
+    print(f"model_words = {' '.join(str(int(w)) for w in modelled.e)}")
+    print(f"model_error_pct = {error_pct:.2f}")
     # macro, code drivers and the buffers of the TDC outputs and dith_clk, all on vdda
     print(f"power_mw = {power * 1e3:.4f}")
     line_margins(data, vdd)
     np.savetxt(folder / "transistor_phase_error.txt", np.column_stack([cycles, errors]))
     return count_ok and sign_ok and agrees and replay_ok
+
+
+TRANSFER_FILE = "tdc_transfer.txt"
+# the ten-cycle run's figures that the model's step takes
+RECORD = ("transistor_errors_ps", "transistor_dith_phase_ps", "tdc_tau_ps", "fine_step_ps", "kp_register",
+          "ki_register", "gear_cycles", "preset_fine")
+
+
+def model_step(errors, transfer, tau, fine_step, kp, ki, gear, preset, phase):
+    """The model's edge errors over the ten cycles from the run's first error (s), preset and
+    dith_clk phase, with the DCO gain (fine step, s) and TDC transfer (rows of delay s, count, sign)
+    measured at this corner. The DCO is taken to lock at the preset, which the quiet runs measured,
+    and the synchroniser outcome is the one the replay of the run's words matched."""
+    from cauvet import model
+    transfer = np.asarray(transfer, dtype=float)
+    if transfer.ndim != 2 or transfer.shape[1] != 3:
+        raise ValueError("the TDC transfer must be rows of delay, count and sign")
+    errors = np.asarray(errors, dtype=float).ravel()
+    if errors.size < 3 or not np.all(np.isfinite(errors)):
+        raise ValueError("at least three finite edge errors are needed")
+    return model.simulate(tau, 0.0, 0.0, fine_step, N, float(errors[0]), int(kp), int(ki), int(gear), preset,
+                          preset, phase, steps=errors.size, outcome="taken",
+                          sweep=(transfer[:, 0], transfer[:, 1], transfer[:, 2]))
+
+
+def read_record(text):
+    """The RECORD figures of a loop bench log ("name = value" lines), in seconds where the log has ps."""
+    found = {}
+    for line in text.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals and name.strip() in RECORD:
+            if name.strip() in found:
+                raise measure.MeasureError(f"{name.strip()} appears twice in the record")
+            try:
+                found[name.strip()] = [float(item) for item in value.split()]
+            except ValueError:
+                raise measure.MeasureError(f"{name.strip()} holds a value that is not a number: {value!r}") from None
+    missing = [name for name in RECORD if name not in found]
+    if missing:
+        raise measure.MeasureError(f"the record has no {', '.join(missing)}")
+    for name, values in found.items():
+        if not values or not np.all(np.isfinite(values)) or (name != "transistor_errors_ps" and len(values) != 1):
+            raise measure.MeasureError(f"{name} must be {'finite values' if name == 'transistor_errors_ps' else 'one finite value'}")
+    scalar = {name: values[0] for name, values in found.items()}
+    return dict(errors=np.array(found["transistor_errors_ps"]) * 1e-12, phase=scalar["transistor_dith_phase_ps"] * 1e-12,
+                tau=scalar["tdc_tau_ps"] * 1e-12, fine_step=scalar["fine_step_ps"] * 1e-12,
+                kp=int(scalar["kp_register"]), ki=int(scalar["ki_register"]), gear=int(scalar["gear_cycles"]),
+                preset=scalar["preset_fine"])
+
+
+def tdc_transfer(folder):
+    """The PFD and TDC with the loop's drivers at the loop's own step, kept in the run folder."""
+    from cauvet import model_blocks
+    found = model_blocks.tdc_transfer(max_step=STEP)
+    np.savetxt(folder / TRANSFER_FILE, np.asarray(found["table"], dtype=float),
+               header="delay s, count, sign: the PFD and TDC at the loop bench's maximum step")
+    return found
+
+
+def read_transfer(folder):
+    """The bench's own PFD and TDC transfer (rows of delay s, count, sign), from its run folder."""
+    path = folder / TRANSFER_FILE
+    if not path.exists():
+        raise SimulationError(f"no TDC transfer {path}")
+    table = np.loadtxt(path, ndmin=2)
+    if table.ndim != 2 or table.shape[1] != 3 or table.shape[0] < 2 or not np.all(np.isfinite(table)):
+        raise SimulationError(f"{path} holds no table of delay, count and sign")
+    return table
 
 
 def line_margins(data, vdd, prefix=""):
@@ -698,23 +782,27 @@ def preset_and_quiet(folder, steps):
     band, periods = preset_codes()
     bare = fractional_code(periods, T_TARGET)
     step = fine_step(periods)
-    plant = model.PLANTS[spice.corner()]
-    gains = model.loop_defaults(plant.tau, step, N)
-    gains = dict(kp=gains.kp_register, ki=gains.ki_register, gear=gains.gear_cycles)
     print(f"preset_band = {band}")
     print(f"fine_step_ps = {step * 1e12:.3f}")
-    print(f"loop_gain = {N * step / plant.tau:.4f}")
+
+    # the reference runs and kp = ki = 0, so the code dithers around the bare preset
+    print(f"step 2 of {steps}: the transistor loop with the modulator running and kp = ki = 0, beside the"
+          " reference path and the PFD and TDC transfer", flush=True)
+    quiet_gains = dict(kp=0, ki=0, gear=model.GEAR_CYCLES)
+    data, delay, transfer = in_parallel(
+        lambda: run_loop(folder, "loop_quiet", band, bare, True, QUIET_REF_START, RELEASE + QUIET_LENGTH,
+                         quiet_gains),
+        lambda: reference_delay(spice.run_folder(f"{folder.name}/reference")),
+        lambda: tdc_transfer(folder))
+    tau = transfer["tau_s"]
+    defaults = model.loop_defaults(tau, step, N)
+    gains = dict(kp=defaults.kp_register, ki=defaults.ki_register, gear=defaults.gear_cycles)
+    plant = SimpleNamespace(tau=tau)
+    print(f"tdc_tau_ps = {tau * 1e12:.3f}")
+    print(f"loop_gain = {N * step / tau:.4f}")
     print(f"kp_register = {gains['kp']}")
     print(f"ki_register = {gains['ki']}")
     print(f"gear_cycles = {gains['gear']}")
-
-    # the reference runs and kp = ki = 0, so the code dithers around the bare preset
-    print(f"step 2 of {steps}: the transistor loop with the modulator running and kp = ki = 0,"
-          " beside the reference path", flush=True)
-    data, delay = in_parallel(
-        lambda: run_loop(folder, "loop_quiet", band, bare, True, QUIET_REF_START, RELEASE + QUIET_LENGTH,
-                         dict(gains, kp=0, ki=0)),
-        lambda: reference_delay(spice.run_folder(f"{folder.name}/reference")))
     first = quiet_figures(data, periods, bare, "the first quiet run")
     print(f"preset_fine_bare = {bare:.4f}")
     print(f"loop_period_ps = {first['period'] * 1e12:.3f}")
@@ -947,7 +1035,7 @@ def main(argv=None):
     (folder / "loop.json").write_text(json.dumps(dict(
         corner=spice.corner(), vdd=spice.vdd(), band=band, fine=fine, settling_fine=first_fine,
         fine_step=step, settling_ref_start=settling_ref_start, transistor_ref_start=transistor_ref_start,
-        dco_fit=dco_fit, **gains)))
+        dco_fit=dco_fit, tdc_tau=plant.tau, **gains)))
     analyse(folder, args.plot)
     print_cpu()
     return 0
@@ -967,7 +1055,7 @@ def main_whole(plot):
     run_loop(folder, "loop_whole", band, fine, True, ref_start, stop, gains)
     (folder / "loop.json").write_text(json.dumps(dict(
         corner=spice.corner(), vdd=spice.vdd(), band=band, fine=fine, fine_step=step,
-        whole_ref_start=ref_start, **gains)))
+        whole_ref_start=ref_start, tdc_tau=plant.tau, **gains)))
     analyse_settling(folder, plot, whole=True)
     print_cpu()
     return 0

@@ -28,13 +28,16 @@ GEAR_CYCLES = 10
 # the gear's comparison with two samples before starts at this sample, the first whose
 # sample two before has seen kp's first correction at the longest delay (2.5 periods)
 GEAR_FIRST_COMPARISON = 4
-# the gains are designed at the ratio and synchroniser outcome with the longest delay, and
-# scaled by 4/N elsewhere, so that the loop gain is the same at every ratio
-DESIGN_RATIO = 4
 # ki/kp well under the 50 degree bound: a larger integral step leaves a windup from the
 # approach that ramps the phase through the TDC's zero bin for the whole lock window, which
 # the 50 ps bin at slow does not survive (doc/failures/model-zero-bin-ramp, loop-slow-integral)
 INTEGRAL_RATIO = 0.008
+# the design plant of the gain registers' reset values: the model bench's block figures at typ
+# (python -m cauvet.model_blocks, schematic), tau with the loop's drivers and the fine step at the
+# lock points of 400, 500 and 600 MHz; the calibration scales the gains of the ratio in use by
+# g0/g with g0 = N*DESIGN_FINE_STEP[N]/DESIGN_TAU
+DESIGN_TAU = 18.86e-12
+DESIGN_FINE_STEP = {4: 6.196e-12, 5: 4.853e-12, 6: 5.994e-12}
 # lock also asks the mean TDC word of the judged cycles to lie within one step of zero
 MEAN_WORD_LIMIT = 1.0
 # an edge this close to the write, in dith_clk periods, counts as coinciding with it and is not taken
@@ -124,6 +127,8 @@ class Transient(NamedTuple):
     integrator: np.ndarray
     code_time: np.ndarray
     code: np.ndarray
+    # deviation (s) of every DCO edge from its lock time, from edge 0 (sample 0's feedback edge) on
+    edges: np.ndarray = None
 
 
 # input checks
@@ -378,9 +383,14 @@ def linear_loop(g, kp, ki, delay, fref=F_REF):
     return LinearLoop(open_loop, closed_loop, bandwidth, margin)
 
 
-def _proportional_for(g, ratio, delay, bandwidth, fref):
+def _mean_bandwidth(g, kp, ratio, delays, fref):
+    found = [linear_loop(g, kp, ratio * kp, delay, fref).bandwidth_hz for delay in delays]
+    return float(np.mean(found)) if all(math.isfinite(value) for value in found) else math.nan
+
+
+def _proportional_for(g, ratio, delays, bandwidth, fref):
     def miss(kp):
-        found = linear_loop(g, kp, ratio * kp, delay, fref).bandwidth_hz
+        found = _mean_bandwidth(g, kp, ratio, delays, fref)
         return (found if math.isfinite(found) else 10 * bandwidth) / bandwidth - 1.0
 
     # bracket from below, because a loop pushed near instability peaks and jumps in bandwidth
@@ -398,20 +408,21 @@ def _proportional_for(g, ratio, delay, bandwidth, fref):
     return brentq(miss, low, high, xtol=1e-9)
 
 
-def _margin_for(g, ratio, delay, bandwidth, fref):
-    kp = _proportional_for(g, ratio, delay, bandwidth, fref)
-    return kp, linear_loop(g, kp, ratio * kp, delay, fref).phase_margin_deg
+def _margin_for(g, ratio, delays, bandwidth, fref):
+    kp = _proportional_for(g, ratio, delays, bandwidth, fref)
+    return kp, min(linear_loop(g, kp, ratio * kp, delay, fref).phase_margin_deg for delay in delays)
 
 
 def design_gains(g, N, bandwidth=5e6, phase_margin=50, integral_ratio=None, fref=F_REF):
-    """Kp and Ki (codes per TDC step) for the bandwidth at the worse synchroniser outcome with at
-    least the phase margin at both, and their registers, with the delay, bandwidth and margin of
-    both outcomes.
+    """Kp and Ki (codes per TDC step) whose bandwidths at the two synchroniser outcomes centre on the
+    bandwidth, with at least the phase margin at both, and their registers, with the delay,
+    bandwidth and margin of both outcomes.
 
-    The worse outcome is the one with the longer worst-phase delay. Ki is integral_ratio*Kp, or
-    without one the largest that keeps the margin 1 degree over the target. For the registers Ki starts
-    at its nearest register and steps down until the margin holds at both outcomes, and Kp takes
-    the neighbouring register that lands nearest the bandwidth at the worse outcome.
+    The outcomes differ in delay by one dith_clk period, so the design takes the mean of their
+    bandwidths. Ki is integral_ratio*Kp, or without one the largest that keeps the margin 1 degree
+    over the target. For the registers Ki starts at its nearest register and steps down until the
+    margin holds at both outcomes, and Kp takes the neighbouring register whose mean bandwidth
+    lands nearest the target.
     """
     g = _positive("g", g)
     N = _ratio(N)
@@ -419,11 +430,11 @@ def design_gains(g, N, bandwidth=5e6, phase_margin=50, integral_ratio=None, fref
     phase_margin = _positive("phase_margin", phase_margin)
     fref = _positive("fref", fref)
     delays = {outcome: loop_delay(N, outcome) for outcome in OUTCOMES}
-    worse = max(OUTCOMES, key=lambda outcome: delays[outcome])
+    both = tuple(delays.values())
     target = phase_margin + 1.0
 
     def short(ratio):
-        return _margin_for(g, ratio, delays[worse], bandwidth, fref)[1] - target
+        return _margin_for(g, ratio, both, bandwidth, fref)[1] - target
 
     if integral_ratio is None:
         if short(0.0) < 0:
@@ -437,7 +448,7 @@ def design_gains(g, N, bandwidth=5e6, phase_margin=50, integral_ratio=None, fref
         ratio = brentq(short, 0.0, high, xtol=1e-7)
     else:
         ratio = _gain("integral_ratio", integral_ratio)
-    kp, _ = _margin_for(g, ratio, delays[worse], bandwidth, fref)
+    kp, _ = _margin_for(g, ratio, both, bandwidth, fref)
     ki = ratio * kp
 
     # keep ki nearest its design value, then take the kp neighbour nearest the bandwidth
@@ -454,7 +465,7 @@ def design_gains(g, N, bandwidth=5e6, phase_margin=50, integral_ratio=None, fref
             if not all(loop.phase_margin_deg >= phase_margin and math.isfinite(loop.bandwidth_hz)
                        for loop in loops.values()):
                 continue
-            miss = abs(loops[worse].bandwidth_hz - bandwidth)
+            miss = abs(np.mean([loop.bandwidth_hz for loop in loops.values()]) - bandwidth)
             if best is None or miss < best[0]:
                 best = (miss, kp_register, ki_register, loops)
         if best is not None:
@@ -469,27 +480,18 @@ def design_gains(g, N, bandwidth=5e6, phase_margin=50, integral_ratio=None, fref
 
 
 def loop_defaults(tau, fine_step, N):
-    """Kp and Ki registers and gear cycles for the loop bench, from the measured tau and fine step (s).
+    """Kp and Ki registers and gear cycles for a loop gain g = N*fine_step/tau (tau and fine step in s).
 
-    Kp is designed for 5 MHz at N = 4 with the missed synchroniser edge (2.5 reference periods),
-    ki is INTEGRAL_RATIO kp with at least 50 degrees there, and both are scaled by 4/N. The
-    design's figures are those of N itself.
+    Kp is designed at N itself for 5 MHz over both synchroniser outcomes, with ki INTEGRAL_RATIO kp
+    and at least 50 degrees at both. A design at one ratio scaled by 4/N to the others holds the
+    loop gain but not the bandwidth, because the delay falls from 2.5 reference periods at N = 4
+    to 1.83 at N = 6.
     """
     N = _ratio(N)
     step = _positive("fine_step", fine_step)
     tau = _positive("tau", tau)
-    base = design_gains(DESIGN_RATIO * step / tau, DESIGN_RATIO, integral_ratio=INTEGRAL_RATIO)
-    scale = DESIGN_RATIO / N
-    kp_register = base.kp_register if N == DESIGN_RATIO else max(1, round(base.kp_register * scale))
-    ki_register = base.ki_register if N == DESIGN_RATIO else max(1, round(base.ki_register * scale))
-    g = N * step / tau
-    delays = {outcome: loop_delay(N, outcome) for outcome in OUTCOMES}
-    loops = {outcome: linear_loop(g, kp_register * KP_UNIT, ki_register * KI_UNIT, delays[outcome])
-             for outcome in OUTCOMES}
-    design = GainDesign(base.kp * scale, base.ki * scale, kp_register, ki_register, delays,
-                        {outcome: loop.bandwidth_hz for outcome, loop in loops.items()},
-                        {outcome: loop.phase_margin_deg for outcome, loop in loops.items()})
-    return LoopDefaults(kp_register, ki_register, GEAR_CYCLES, design)
+    design = design_gains(N * step / tau, N, integral_ratio=INTEGRAL_RATIO)
+    return LoopDefaults(design.kp_register, design.ki_register, GEAR_CYCLES, design)
 
 
 def step_response(g, steps, x0, kp, ki, delay, fref=F_REF):
@@ -578,7 +580,7 @@ def lock(errors, words, count=32):
 
 
 def simulate(tau, width, centre, fine_step, N, x0, kp, ki, gear_cycles, lock_code, preset, phase,
-             steps=46, outcome="taken", sweep=None, dither=True):
+             steps=46, outcome="taken", sweep=None, dither=True, period_noise=None):
     """Lock transient from release, one DCO period at a time.
 
     Sample n is the n-th rising reference edge after release (time n*T), x[n] its feedback minus
@@ -602,6 +604,10 @@ def simulate(tau, width, centre, fine_step, N, x0, kp, ki, gear_cycles, lock_cod
     landing = 4 if _outcome(outcome) == "taken" else 6
     if not isinstance(dither, bool):
         raise ValueError(f"dither must be True or False, not {dither!r}")
+    if period_noise is not None:
+        period_noise = np.asarray(period_noise, dtype=float).ravel()
+        if period_noise.size < steps * _ratio(N) or not np.all(np.isfinite(period_noise)):
+            raise ValueError(f"period_noise must hold at least steps*N = {steps * N} finite values")
 
     period = T_REF / N
     behind = _behind(N, phase)
@@ -635,7 +641,8 @@ def simulate(tau, width, centre, fine_step, N, x0, kp, ki, gear_cycles, lock_cod
                     code, accumulator = modulate(word, accumulator) if dither else (word >> OUTPUT_BITS, 0)
                 code_time.append(edge_time(last))
                 code_list.append(code)
-            deviation.append(deviation[-1] + fine_step * (code - lock_code))
+            noise = period_noise[last] if period_noise is not None and 0 <= last < period_noise.size else 0.0
+            deviation.append(deviation[-1] + fine_step * (code - lock_code) + noise)
 
     def write(time, output):
         nonlocal search
@@ -674,7 +681,8 @@ def simulate(tau, width, centre, fine_step, N, x0, kp, ki, gear_cycles, lock_cod
         write(n * T_REF + 0.5 * T_REF, output)
 
     time = np.arange(steps) * T_REF
-    return Transient(time, x, e, y, integrator_codes, np.array(code_time), np.array(code_list, dtype=int))
+    edges = np.array(deviation[-start:(steps - 1) * N - start + 1])
+    return Transient(time, x, e, y, integrator_codes, np.array(code_time), np.array(code_list, dtype=int), edges)
 
 
 def replay(words, writes, dith_edges, kp, ki, gear_cycles, preset, outcome="taken"):
@@ -728,3 +736,143 @@ def replay(words, writes, dith_edges, kp, ki, gear_cycles, preset, outcome="take
         else:
             codes[k] = preset >> OUTPUT_BITS
     return codes
+
+
+# gain calibration
+
+CAL_STEP = 5
+CAL_PAIRS = 8
+# readings outside these shares of the design gain, a saturated word or a clipped step fail it
+CAL_LOW, CAL_HIGH = 0.4, 2.5
+# reference cycles from a step's last period to its reading, and between pairs
+CAL_LANDING = 1
+CAL_GAP = 4
+
+
+class Calibration(NamedTuple):
+    g: float
+    readings: np.ndarray
+    failed: bool
+    reason: str
+    kp_register: int
+    ki_register: int
+
+
+def calibration_readings(tdc, fine_step, N, lock_code, word, phase, pairs=CAL_PAIRS, step=CAL_STEP):
+    """TDC words before a step, after a step of +step codes and after the step back, one row a pair.
+
+    The filter is held at word (6.10) with the modulator running, so the DCO dithers around the held
+    code. Each step lasts exactly N dith_clk periods (two reference periods), started on a dith_clk
+    edge, and is read CAL_LANDING reference cycles after its last period. The phase starts at zero
+    error, and dith_clk edges fall at phase (s) after the reference edge.
+    """
+    N = _ratio(N)
+    fine_step = _positive("fine_step", fine_step)
+    lock_code = _code("lock_code", lock_code)
+    whole = word >> OUTPUT_BITS
+    phase = _phase(N, phase)
+    period = T_REF / N
+    first = round((phase + _behind(N, phase)) / period) % 2
+    x, accumulator, code, j = 0.0, 0, whole, 0
+    clipped = False
+
+    def run(periods, offset):
+        nonlocal x, accumulator, code, j, clipped
+        for _ in range(periods):
+            if (j - first) % 2 == 0:
+                code, accumulator = modulate(word, accumulator)
+            applied = code + offset
+            if not 0 <= applied <= CODE_MAX:
+                clipped = True
+                applied = min(max(applied, 0), CODE_MAX)
+            x += fine_step * (applied - lock_code)
+            j += 1
+
+    def to_dith_edge():
+        run((first - j) % 2, 0)
+
+    def to_sample(cycles):
+        run(-j % N + (cycles - 1) * N if j % N else cycles * N, 0)
+        return tdc(x)
+
+    rows = []
+    run(CAL_GAP * N, 0)
+    for _ in range(pairs):
+        before = to_sample(1)
+        to_dith_edge()
+        run(2 * N, step)
+        up = to_sample(CAL_LANDING)
+        to_dith_edge()
+        run(2 * N, -step)
+        down = to_sample(CAL_LANDING)
+        rows.append((before, up, down))
+        run(CAL_GAP * N, 0)
+    return np.array(rows, dtype=int), clipped
+
+
+def calibrate(tdc, fine_step, N, lock_code, word, phase, g0, kp_register, ki_register):
+    """The gain product g from the readings, and the registers scaled by g0/g; cal_fail keeps them."""
+    readings, clipped = calibration_readings(tdc, fine_step, N, lock_code, word, phase)
+    before, up, down = readings.T
+    g = float(np.mean((up - before) + (up - down))) / (4 * CAL_STEP)
+    reason = ""
+    if clipped:
+        reason = "the step was clipped at a code end"
+    elif np.any(np.abs(readings) >= TDC_RANGE):
+        reason = "the TDC saturated"
+    elif not CAL_LOW * g0 <= g <= CAL_HIGH * g0:
+        reason = f"g = {g:.3f} lies outside {CAL_LOW} to {CAL_HIGH} times g0 = {g0:.3f}"
+    if reason:
+        return Calibration(g, readings, True, reason, kp_register, ki_register)
+    scale = g0 / g
+    return Calibration(g, readings, False, "",
+                       int(min(max(round(kp_register * scale), 1), REGISTER_MAX)),
+                       int(min(max(round(ki_register * scale), 1), REGISTER_MAX)))
+
+
+# jitter
+
+JITTER_BAND = (10e3, 50e6)
+
+
+def band_rms(deviation, rate, band=JITTER_BAND):
+    """Rms (s) of an edge-time deviation sequence (s, one value an edge at rate Hz) within band (Hz)."""
+    deviation = np.asarray(deviation, dtype=float).ravel()
+    rate = _positive("rate", rate)
+    low, high = (_positive("band edge", edge) for edge in band)
+    if not low < high < rate / 2:
+        raise ValueError(f"the band must rise and lie under half the edge rate, not {band!r}")
+    if deviation.size < 4 * rate / low:
+        raise ValueError(f"{deviation.size} edges resolve no {low:g} Hz: at least {4 * rate / low:.0f} needed")
+    if not np.all(np.isfinite(deviation)):
+        raise ValueError("the deviation holds a value that is not finite")
+    spectrum = np.fft.rfft(deviation - deviation.mean())
+    frequency = np.fft.rfftfreq(deviation.size, 1.0 / rate)
+    spectrum[(frequency < low) | (frequency > high)] = 0.0
+    return float(np.sqrt(np.mean(np.fft.irfft(spectrum, deviation.size) ** 2)))
+
+
+# agreement with the transistor loop
+
+def step_error_pct(measured, modelled):
+    """Largest gap between two phase-error records after the same phase step, over the step (%).
+
+    Both records start at the same step, sample 0; they must have one length of at least three.
+    """
+    arrays = []
+    for name, values in (("measured", measured), ("modelled", modelled)):
+        try:
+            values = np.asarray(values, dtype=float).ravel()
+        except (TypeError, ValueError):
+            raise ValueError(f"the {name} errors are not numeric") from None
+        if values.size < 3 or not np.all(np.isfinite(values)):
+            raise ValueError(f"the {name} errors must be at least three finite values")
+        arrays.append(values)
+    measured, modelled = arrays
+    if measured.size != modelled.size:
+        raise ValueError(f"{measured.size} measured errors against {modelled.size} modelled")
+    if abs(measured[0] - modelled[0]) > 1e-3 * abs(measured[0]):
+        raise ValueError("the records do not start from the same step")
+    if measured[0] == 0:
+        raise ValueError("a step of zero")
+    return float(100 * np.max(np.abs(measured - modelled)) / abs(measured[0]))

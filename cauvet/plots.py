@@ -64,3 +64,23 @@ def lock_transient(path, time, phase_error, code_time, code, model=None, title="
     for axes in (phase_axes, code_axes):
         axes.grid(True, linewidth=0.3)
     return _save(figure, path)
+
+
+def phase_noise(path, curves, band=(10e3, 50e6), title="Phase noise by source"):
+    """Single-sideband phase noise (dBc/Hz) against offset for each labelled (offsets Hz, level) curve."""
+    figure, axes = plt.subplots(figsize=(7, 4.5))
+    for label, (offsets, level) in curves.items():
+        offsets = np.asarray(offsets, dtype=float)
+        level = np.asarray(level, dtype=float)
+        keep = offsets > 0
+        axes.semilogx(offsets[keep], level[keep], linewidth=1.0, label=label)
+    for edge in band:
+        axes.axvline(edge, color="0.5", linewidth=0.6, linestyle=":")
+    axes.set_xlim(5e3, 2e8)
+    axes.set_ylim(-170, -40)
+    axes.set_xlabel("offset (Hz)")
+    axes.set_ylabel("L(f) (dBc/Hz)")
+    axes.set_title(title)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=7)
+    return _save(figure, path)

@@ -445,18 +445,26 @@ model. The figures below come from that run, or from the model where they say so
      - Identical two-inverter input stages for ref and fb in the PFD with equal loads;
        the tdc bench with ref through the kit buffer from a slow edge and fb from the
        divider's output stage; the model's plant from that transfer.
-     - Not built yet (``tdc-loop-drivers`` in ``signoff/pending``): the PFD's input
-       stages, the tdc bench with the loop's drivers, and the loop bench's printing of
-       the bench transfer's word beside each measured word.
+     - In part: ``cauvet.model_blocks.tdc_transfer`` measures the PFD and TDC with ref
+       through the kit buffer from an 80 ps edge and fb from the product's divider, and
+       both the model bench (10 ps step) and the loop bench (its own 20 ps step) take
+       their plant from it; the loop bench prints the transfer's word beside each measured
+       word (``transistor_bench_words``, :doc:`loop_bench`). At typ the zero bin moves
+       from -17.5 to +1.5 ps on the tdc bench to -36.7 to -12.7 ps with these drivers
+       (:doc:`model_blocks`). Not built yet: the PFD's identical input stages
+       (``tdc-loop-drivers`` in ``signoff/pending``).
    * - DR-33
      - The gains scaled by 4/N give 3.73 and 3.74 MHz at N = 6 at typ and slow with
        the synchroniser edge taken, under the 3.75 MHz window.
      - bandwidth_low fails at N = 6.
      - kp and ki designed for each N at 5 MHz over both outcomes with at least 50
        degrees, g0 held for each N, the calibration scaling the gains of the N in use.
-     - Not built yet: the model bench's bandwidth_low and bandwidth_high over N = 4, 5
-       and 6 and both outcomes, and a model case at N = 6 (the rows stand in
-       ``signoff/pending``).
+     - ``design_gains`` centres the two outcomes' bandwidths on 5 MHz at the ratio in use
+       and ``loop_defaults`` designs at each N (:doc:`model`); the model bench calibrates
+       and takes bandwidth_low and bandwidth_high over N = 4, 5 and 6, both outcomes and
+       eight dith_clk phases at every corner's own plant (:doc:`model_bench`); the model
+       tests hold the design at N = 4, 5 and 6 for every plant table and a case in which
+       the N = 4 design scaled to N = 6 falls short (``tests/test_model.py``).
    * - DR-34
      - fine1's line margin is 19.7 ps at slow in band 0 (the lock band of N = 6)
        without mismatch, and fine1 is not extracted.
@@ -494,4 +502,9 @@ model. The figures below come from that run, or from the model where they say so
      - loop.model_error_pct from the transistor run's edge errors against the model's
        from the same preset and start error with the corner's measured gains; pytest
        cases in which a doubled or halved gain or tau fails it.
-     - Not built yet (``model_agreement`` in ``signoff/pending``).
+     - ``loop.model_error_pct`` (:doc:`loop_bench`, ``cauvet.model.step_error_pct``)
+       with the bench's own fine step and PFD and TDC transfer; pytest cases on the
+       recorded typ run (``tests/cases/loop_step_typ.txt``): 16.5 % as measured, 41 to
+       60 % with the DCO gain or tau doubled or halved, in either order of the records,
+       and a garbled record fails (``tests/test_loop_bench.py``). The row is unmet at
+       slow (``model_agreement`` in ``signoff/pending``).

@@ -11,6 +11,9 @@ Cauvet
    dco_sweep
    loop_bench
    model
+   model_bench
+   model_blocks
+   ring_noise
    step_study
    cpu_time
    design_review

@@ -43,7 +43,8 @@ The bench runs in six steps, each on the corner's own models.
    DCO's measured periods, each moved by that offset, reach 2.000 ns, between the two
    codes that bracket it. An offset of more than five fine steps stops the bench. A short
    run of the reference's kit buffer into the PFD, beside this one, gives the delay of
-   that buffer.
+   that buffer, and a third run beside them gives the PFD and TDC transfer with the
+   loop's drivers, whose tau sets the gains (below).
 3. The behavioural DCO (``bench/models/dco_behav.sp``) takes the straight line through
    the periods that step 1 measured, moved so that it gives exactly 2.000 ns at the
    first preset (:doc:`failures/loop-behavioural-slope`). The
@@ -98,9 +99,13 @@ whole codes' periods (the bare DCO's) from the ring's start at 1 ns until the ru
 preset lands, then the run at 2.000 ns against the quiet run at its own preset.
 
 The filter's gains and its gear window come from ``cauvet.model.loop_defaults`` for the
-corner's tau (the tdc bench's figure in the model's plant table) and the fine step that
-step 1 measured: 5 MHz and 50 degrees at N = 4 with the missed synchroniser edge, scaled
-by 4/N, and a gear of 10 cycles (:doc:`model`). The bench prints them with the preset.
+tau and fine step that the bench measures at its corner: 5 MHz over both synchroniser
+outcomes and 50 degrees at N = 5, and a gear of 10 cycles (:doc:`model`). tau comes from
+the PFD and TDC transfer with the loop's drivers (``cauvet.model_blocks.tdc_transfer``),
+which step 2 runs beside the first quiet run at the bench's own 20 ps maximum step and
+keeps in the run folder (``tdc_transfer.txt``). The TDC in the loop deck runs at that step,
+so the bench reads its transfer there too, although halving the step moves tau by 1.1 ps
+at typ (:doc:`model_blocks`). The bench prints tau and the gains with the preset.
 
 Replay of the ten-cycle run
 ---------------------------
@@ -114,8 +119,26 @@ model's slope (``transistor_code_per_step_model``). The two slopes agree when th
 by at most a quarter of the larger (``transistor_slope_agrees``); ``transistor_codes_replayed``
 is the share of the code samples after release that the replay gives exactly. A
 proportional gain twice or half the run's changes the slope by more than that in the
-model tests. ``loop.locked`` asks for the agreement. The model agreement row, which
-compares the model's own plant with the transistor loop, is not built yet.
+model tests. ``loop.locked`` asks for the agreement. The replay feeds the run's own words
+through the filter that the logic implements, so it checks the logic's arithmetic and not
+the plant (DR-37).
+
+Model agreement
+---------------
+
+``loop.model_error_pct`` compares the ten-cycle run's edge errors with the model's
+(``cauvet.model.simulate``) from the same first error, preset and dith_clk phase
+(``transistor_dith_phase_ps``, the median from a reference edge to the next rising dith_clk
+edge), with the fine step of step 1 and the PFD and TDC transfer of step 2, and with the
+taken synchroniser edge, which the replay matched. The DCO is taken to lock at the preset,
+the code at which the quiet runs put the loop deck's period on target. The figure is the
+largest gap between the two records over the first error, in percent
+(``cauvet.model.step_error_pct``, :doc:`model`), against the specification's 20 %. A DCO
+gain or a tau twice or half the measured ones gives 41 to 60 % against the recorded run
+in ``tests/cases/loop_step_typ.txt``, where the measured ones give 16.5 %, and the pytest
+cases hold both. The bench also prints the model's errors and words
+(``model_errors_ps``, ``model_words``), and beside the run's own words the words that the
+measured transfer reads at the run's errors (``transistor_bench_words``).
 
 The bench also prints the phase's drift after the correction, the slope of the errors
 from the fourth comparison on (``transistor_drift_ps_per_cycle``), and the preset error

@@ -125,15 +125,18 @@ modulator's accumulator at zero, as ``rtl/cauvet_sdm.sv`` does.
 Gains
 -----
 
-``design_gains`` sets kp for a closed-loop -3 dB bandwidth of 5 MHz at the worse outcome
-and checks at least 50 degrees of phase margin at both. ``loop_defaults`` makes that
-design at N = 4, whose missed edge gives the longest delay (2.5 reference periods), with
-ki = 0.008 kp, and scales both registers by 4/N, so that the loop gain g kp is the same at
-every ratio and the shorter delays of N = 5 and 6 only add margin. The largest ki that
-keeps 50 degrees (about 0.035 kp) missed lock at slow, where its windup ramps the phase
-across the 50 ps zero bin (:doc:`failures/loop-slow-integral`,
-:doc:`failures/model-zero-bin-ramp`). The table gives the defaults for the plant in use
-(``loop_defaults`` on commit f19e11d).
+``design_gains`` sets kp so that the closed-loop -3 dB bandwidths of the two synchroniser
+outcomes centre on 5 MHz (their mean), with at least 50 degrees of phase margin at both,
+and ``loop_defaults`` makes that design at the ratio in use with ki = 0.008 kp. The
+outcomes differ by one dith_clk period of delay, so the taken edge gives the lower
+bandwidth and the missed edge the higher, about 0.6 MHz apart. One design at N = 4
+scaled by 4/N to the other ratios holds the loop gain g kp but not the bandwidth, because
+the delay falls from 2.5 reference periods at N = 4 to 1.83 at N = 6, and it gave
+3.70 MHz at slow, N = 6, taken edge, under the specification's 3.75 MHz (DR-33). The
+largest ki that keeps 50 degrees (about 0.035 kp) missed lock at slow, where its windup
+ramps the phase across the 50 ps zero bin (:doc:`failures/loop-slow-integral`,
+:doc:`failures/model-zero-bin-ramp`). The table gives the defaults for the plant tables of
+``cauvet/model.py`` (``loop_defaults``, working tree on top of commit 5d70e9e, model).
 
 .. list-table:: Model figures, loop_defaults for the two-half TDC plant
    :header-rows: 1
@@ -145,36 +148,104 @@ across the 50 ps zero bin (:doc:`failures/loop-slow-integral`,
      - Phase margin taken, missed (deg)
    * - typ, 4
      - 0.915
-     - 42, 5
-     - 4.45, 5.00
-     - 65.7, 61.5
+     - 43, 6
+     - 4.66, 5.20
+     - 64.8, 60.4
    * - typ, 5
      - 1.144
-     - 34, 4
-     - 4.09, 4.65
-     - 68.1, 64.7
+     - 37, 5
+     - 4.72, 5.39
+     - 66.3, 62.5
    * - typ, 6
      - 1.372
-     - 28, 3
-     - 3.77, 4.19
-     - 70.3, 67.4
+     - 32, 4
+     - 4.67, 5.28
+     - 67.8, 64.5
+   * - slow, 4
+     - 0.868
+     - 46, 6
+     - 4.77, 5.32
+     - 64.7, 60.3
    * - slow, 5
      - 1.085
-     - 35, 5
-     - 3.97, 4.48
-     - 67.9, 64.5
+     - 39, 5
+     - 4.71, 5.39
+     - 66.5, 62.7
+   * - slow, 6
+     - 1.301
+     - 34, 4
+     - 4.72, 5.34
+     - 67.8, 64.5
+   * - fast, 4
+     - 0.902
+     - 44, 6
+     - 4.73, 5.28
+     - 64.7, 60.3
    * - fast, 5
      - 1.128
-     - 34, 4
-     - 4.00, 4.54
-     - 68.4, 64.9
+     - 37, 5
+     - 4.61, 5.27
+     - 66.6, 62.8
+   * - fast, 6
+     - 1.353
+     - 33, 4
+     - 4.80, 5.43
+     - 67.6, 64.3
 
-At slow, N = 6, taken edge the scaled defaults give 3.70 MHz, under the specification's
-3.75 MHz. The bandwidth rows wait for the gain calibration, which sets the gains in the
-product.
+The loop bench calls ``loop_defaults`` with the fine step and tau it measures at its
+corner, so its registers can differ from the table's by a few.
 
-The loop bench calls ``loop_defaults`` with the fine step it measures at its corner, so
-its registers can differ from the table's by a few (kp 31, ki 4 at typ with 4.671 ps).
+The registers' reset values are the design at the design plant (``DESIGN_TAU`` and
+``DESIGN_FINE_STEP``), whose gain product g0 = N fine_step / tau is held for each ratio.
+
+Gain calibration
+----------------
+
+``calibration_readings`` and ``calibrate`` model the calibration with the filter held at
+the lock word and the modulator running. A step of 5 codes is applied on a dith_clk edge
+for exactly N dith_clk periods (two reference periods at every N), and the TDC is read
+one reference cycle before it and one cycle after its last period. A step down follows,
+read the same way, and eight such pairs are taken with four idle cycles between them.
+The phase moves 2 k N fine_step over a step, so the readings differ by 2 k g and
+
+.. math::
+
+   \hat g = \frac{1}{4 k P} \sum_{p=1}^{P} \big( (e_{up} - e_{before}) + (e_{up} - e_{down}) \big)
+
+with k = 5 and P = 8. The registers of the ratio in use are then scaled by g0 / g-hat
+and rounded, within 1 to 255. A reading that saturates the TDC, a step clipped at code 0
+or 63, or a g-hat outside 0.4 g0 to 2.5 g0 sets cal_fail and keeps the reset gains. The
+model starts every pair at zero phase error, so the eight pairs of one run read alike and
+the estimate carries the TDC's quantization of about one count in 2 k g (8 to 12 % at
+g = 0.9 to 1.3). The model bench runs the calibration at eight dith_clk phases.
+
+Jitter
+------
+
+``simulate`` takes ``period_noise``, one length deviation a DCO period, which the model
+bench draws from the ring's white and flicker noise (:doc:`ring_noise`). ``band_rms``
+gives the rms of the DCO edges' deviation from their lock times over 10 kHz to 50 MHz,
+by masking the record's spectrum. The same run carries the TDC's and the fine code's
+quantization, so the model bench's jitter holds every term at one corner and N. A second
+run without device noise gives the quantization alone, and the device term is the
+quadrature difference. Random jitter from this model is an estimate, because ngspice's
+devices are silent in transient.
+
+Agreement with the transistor loop
+----------------------------------
+
+``step_error_pct`` is the largest gap between two records of the phase error after the
+same phase step, over the step:
+
+.. math::
+
+   \epsilon = 100\,\frac{\max_n \lvert x_{ts}[n] - x_{model}[n] \rvert}{\lvert x[0] \rvert}
+
+The loop bench compares its ten-cycle transistor run with ``simulate`` from the run's first
+error, its preset and its dith_clk phase, with the fine step and the PFD and TDC transfer
+that the bench measures at its own corner and step (:doc:`loop_bench`). The edge errors
+are compared, never the codes, because a replay of the run's own words through the filter
+equals the logic by construction (DR-37).
 
 Lock
 ----

@@ -1,3 +1,6 @@
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -516,3 +519,67 @@ def test_band_position_rejects_falling_or_garbled_ends():
         loop_bench.band_position({0: float("nan"), 63: 2.1e-9}, 2.0e-9)
     with pytest.raises((KeyError, ValueError, TypeError)):
         loop_bench.band_position({0: "x", 63: 2.1e-9}, 2.0e-9)
+
+
+# the model's step against a recorded ten-cycle run
+
+CASES = Path(__file__).parent / "cases"
+STEP_CORNERS = ["typ"]
+
+
+def step_case(corner):
+    record = loop_bench.read_record((CASES / f"loop_step_{corner}.txt").read_text())
+    transfer = np.loadtxt(CASES / f"loop_step_{corner}_transfer.txt", ndmin=2)
+    return record, transfer
+
+
+def step_error(record, transfer, dco=1.0, tau=1.0):
+    # a TDC tau times larger reads each count at tau times the delay
+    table = transfer.copy()
+    table[:, 0] *= tau
+    run = loop_bench.model_step(record["errors"], table, record["tau"] * tau, record["fine_step"] * dco,
+                                record["kp"], record["ki"], record["gear"], record["preset"], record["phase"])
+    return model.step_error_pct(record["errors"], run.x), run
+
+
+@pytest.mark.parametrize("corner", STEP_CORNERS)
+def test_recorded_step_agrees(corner):
+    record, transfer = step_case(corner)
+    error, run = step_error(record, transfer)
+    assert error <= 20
+    # either order of the two records
+    assert model.step_error_pct(run.x, record["errors"]) == pytest.approx(error)
+
+
+@pytest.mark.parametrize("corner", STEP_CORNERS)
+@pytest.mark.parametrize("dco, tau", [(2.0, 1.0), (0.5, 1.0), (1.0, 2.0), (1.0, 0.5)])
+def test_a_factor_of_two_fails_the_step(corner, dco, tau):
+    record, transfer = step_case(corner)
+    error, run = step_error(record, transfer, dco, tau)
+    assert error > 20
+    assert model.step_error_pct(run.x, record["errors"]) == pytest.approx(error)
+
+
+@pytest.mark.parametrize("corner", STEP_CORNERS)
+def test_record_lines_in_any_order(corner):
+    text = (CASES / f"loop_step_{corner}.txt").read_text()
+    forward = loop_bench.read_record(text)
+    backward = loop_bench.read_record("\n".join(text.splitlines()[::-1]))
+    assert forward.keys() == backward.keys()
+    for key in forward:
+        assert np.array_equal(forward[key], backward[key])
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace("kp_register = ", "kp_reg = "),
+    lambda text: re.sub(r"^tdc_tau_ps = .*$", "tdc_tau_ps = twenty", text, flags=re.M),
+    lambda text: re.sub(r"^fine_step_ps = .*$", "fine_step_ps = nan", text, flags=re.M),
+    lambda text: text + "\nki_register = 5\n",
+    lambda text: re.sub(r"^preset_fine = .*$", "preset_fine = 20.36 20.37", text, flags=re.M),
+    lambda text: re.sub(r"^transistor_errors_ps = .*$", "transistor_errors_ps =", text, flags=re.M),
+    lambda text: "",
+])
+def test_garbled_record_fails(change):
+    text = (CASES / "loop_step_typ.txt").read_text()
+    with pytest.raises(measure.MeasureError):
+        loop_bench.read_record(change(text))

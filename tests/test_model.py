@@ -429,11 +429,11 @@ def test_simulate_refuses_a_phase_past_half_a_period():
 def test_design_gains_meets_targets(g, N):
     design = model.design_gains(g, N)
     assert design.delay == {"taken": model.loop_delay(N, "taken"), "missed": model.loop_delay(N, "missed")}
-    exact = model.linear_loop(g, design.kp, design.ki, design.delay["missed"])
-    assert exact.bandwidth_hz == pytest.approx(5e6, rel=1e-4)
-    assert exact.phase_margin_deg == pytest.approx(51.0, abs=0.01)
-    assert design.bandwidth_hz["missed"] == pytest.approx(5e6, rel=0.03)
-    assert design.bandwidth_hz["taken"] < design.bandwidth_hz["missed"]
+    exact = {outcome: model.linear_loop(g, design.kp, design.ki, design.delay[outcome]) for outcome in model.OUTCOMES}
+    assert np.mean([loop.bandwidth_hz for loop in exact.values()]) == pytest.approx(5e6, rel=1e-4)
+    assert min(loop.phase_margin_deg for loop in exact.values()) == pytest.approx(51.0, abs=0.01)
+    assert np.mean(list(design.bandwidth_hz.values())) == pytest.approx(5e6, rel=0.03)
+    assert design.bandwidth_hz["taken"] < 5e6 < design.bandwidth_hz["missed"]
     assert min(design.phase_margin_deg.values()) == design.phase_margin_deg["missed"] >= 50
     kp, ki = registers(design)
     for outcome in model.OUTCOMES:
@@ -445,7 +445,7 @@ def test_design_gains_meets_targets(g, N):
 def test_design_gains_with_an_integral_ratio():
     design = model.design_gains(0.6, 5, integral_ratio=0.008)
     assert design.ki == pytest.approx(0.008 * design.kp)
-    assert design.bandwidth_hz["missed"] == pytest.approx(5e6, rel=0.03)
+    assert np.mean(list(design.bandwidth_hz.values())) == pytest.approx(5e6, rel=0.03)
     assert design.phase_margin_deg["missed"] > 60
 
 
@@ -462,11 +462,6 @@ def test_design_gains_out_of_reach():
         model.design_gains(0.05, 5)
 
 
-# the 4/N scaling with the shorter delay of N = 6 leaves the bandwidth under the specification's
-# 3.75 MHz here; the bandwidth rows wait for the gain calibration (signoff/pending)
-SHORT_BANDWIDTH = {("slow", 6, "taken"): 3.70e6}
-
-
 @pytest.mark.parametrize("corner", ["typ", "slow", "fast"])
 @pytest.mark.parametrize("N", [4, 5, 6])
 def test_loop_defaults(corner, N):
@@ -475,18 +470,23 @@ def test_loop_defaults(corner, N):
     assert defaults.gear_cycles == model.GEAR_CYCLES == 10
     assert 1 <= defaults.ki_register < defaults.kp_register <= model.REGISTER_MAX
     assert min(defaults.design.phase_margin_deg.values()) >= 50
-    for outcome, bandwidth in defaults.design.bandwidth_hz.items():
-        if (corner, N, outcome) in SHORT_BANDWIDTH:
-            assert bandwidth == pytest.approx(SHORT_BANDWIDTH[(corner, N, outcome)], abs=0.01e6)
-        else:
-            assert 3.75e6 <= bandwidth <= 6.25e6
-    # kp designed at N = 4 with the missed edge for 5 MHz, ki a fixed share, both scaled by 4/N
-    four = model.loop_defaults(plant.tau, plant.fine_step, 4)
-    assert four.design.delay["missed"] == 2.5
-    assert four.design.bandwidth_hz["missed"] == pytest.approx(5e6, rel=0.05)
-    assert four.ki_register == pytest.approx(model.INTEGRAL_RATIO * four.kp_register * 16, abs=1)
-    assert defaults.kp_register == round(four.kp_register * 4 / N)
-    assert defaults.ki_register == round(four.ki_register * 4 / N)
+    # designed at N itself, so both outcomes lie inside the window at every ratio
+    for bandwidth in defaults.design.bandwidth_hz.values():
+        assert 4.4e6 <= bandwidth <= 5.6e6
+    assert defaults.ki_register == pytest.approx(model.INTEGRAL_RATIO * defaults.kp_register * 16, abs=1)
+    assert defaults.design == model.design_gains(N * plant.fine_step / plant.tau, N,
+                                                 integral_ratio=model.INTEGRAL_RATIO)
+
+
+def test_loop_defaults_not_scaled_by_ratio():
+    # the N = 4 design scaled by 4/6 falls short at N = 6, whose delay is shorter
+    plant = model.PLANTS["slow"]
+    four, six = (model.loop_defaults(plant.tau, plant.fine_step, N) for N in (4, 6))
+    scaled = model.linear_loop(6 * plant.fine_step / plant.tau, round(four.kp_register * 4 / 6) * model.KP_UNIT,
+                               round(four.ki_register * 4 / 6) * model.KI_UNIT, model.loop_delay(6, "taken"))
+    assert scaled.bandwidth_hz < six.design.bandwidth_hz["taken"] - 0.5e6
+    assert six.design.bandwidth_hz["taken"] > 4.4e6
+    assert six.kp_register > round(four.kp_register * 4 / 6)
 
 
 # settling from a phase step with the preset off the lock code
@@ -501,8 +501,7 @@ WIDE_ZERO_BIN = ("the TDC's zero bin is 50 ps wide at slow, 1.8 steps, and a pre
                  "phase across it at about 3 ps a cycle while the TDC reads 0 (doc/failures/tdc-zero-bin-width)")
 PRESET_MISSES = {
     ("slow", 4, "taken"): WIDE_ZERO_BIN, ("slow", 4, "missed"): WIDE_ZERO_BIN,
-    ("slow", 5, "taken"): WIDE_ZERO_BIN, ("slow", 5, "missed"): WIDE_ZERO_BIN,
-    ("slow", 6, "taken"): WIDE_ZERO_BIN, ("slow", 6, "missed"): WIDE_ZERO_BIN,
+    ("slow", 5, "taken"): WIDE_ZERO_BIN,
 }
 SETTLING = {}
 
@@ -565,11 +564,12 @@ PRESET_ERRORS = (-0.1, 0.0, 0.1)
 FIRST_CUT_MISS = ("the first-cut TDC reads one count over 130 ps (195 ps at slow), so the approach runs 5 to 15 "
                   "cycles at e = +-1, winds the integrator by ki each cycle and crawls back through the band "
                   "inside the lock window (doc/failures/model-first-cut-band)")
-# first cut at fast, N = 5 and 6 missed, and balanced at slow, N = 6 taken, passed before the loop
-# repairs (gains designed at N = 4 with the missed edge, a gear that ends when |e| stops falling)
-# and miss with them; which of the two changes it is has not been analysed
+# with the gains designed at each ratio over both outcomes, first cut at fast and balanced at slow
+# with N = 5 missed and N = 6 lock in every case, and first cut at typ with N = 4 missed misses one
+# case of 288 where it locked with the gains scaled by 4/N
 EXPECTED_MISSES = {
     ("first cut", "typ", 4, "taken"): FIRST_CUT_MISS,
+    ("first cut", "typ", 4, "missed"): FIRST_CUT_MISS,
     ("first cut", "typ", 5, "taken"): FIRST_CUT_MISS,
     ("first cut", "typ", 5, "missed"): FIRST_CUT_MISS,
     ("first cut", "typ", 6, "taken"): FIRST_CUT_MISS,
@@ -580,17 +580,9 @@ EXPECTED_MISSES = {
     ("first cut", "slow", 5, "missed"): FIRST_CUT_MISS,
     ("first cut", "slow", 6, "taken"): FIRST_CUT_MISS,
     ("first cut", "slow", 6, "missed"): FIRST_CUT_MISS,
-    ("first cut", "fast", 4, "taken"): FIRST_CUT_MISS,
-    ("first cut", "fast", 5, "taken"): FIRST_CUT_MISS,
-    ("first cut", "fast", 5, "missed"): FIRST_CUT_MISS,
-    ("first cut", "fast", 6, "taken"): FIRST_CUT_MISS,
-    ("first cut", "fast", 6, "missed"): FIRST_CUT_MISS,
     ("balanced", "slow", 4, "taken"): WIDE_ZERO_BIN,
     ("balanced", "slow", 4, "missed"): WIDE_ZERO_BIN,
     ("balanced", "slow", 5, "taken"): WIDE_ZERO_BIN,
-    ("balanced", "slow", 5, "missed"): WIDE_ZERO_BIN,
-    ("balanced", "slow", 6, "taken"): WIDE_ZERO_BIN,
-    ("balanced", "slow", 6, "missed"): WIDE_ZERO_BIN,
 }
 TDCS = {"first cut": model.FIRST_CUT, "balanced": model.BALANCED}
 TEN_STEPS = {}
@@ -802,8 +794,142 @@ def test_plots_write_small_png(tmp_path):
     paths = [
         plots.tuning_curves(tmp_path / "tuning.png", sweeps, coarse=table),
         plots.lock_transient(tmp_path / "lock.png", run.time, run.x, run.code_time, run.code, model=run),
+        plots.phase_noise(tmp_path / "noise.png", {"device": (np.geomspace(1e3, 1e8, 50), -90 - 10 * np.arange(50) / 5),
+                                                    "total": (np.geomspace(1e3, 1e8, 50), -85 - np.arange(50))}),
     ]
     for path in paths:
         data = path.read_bytes()
         assert data.startswith(b"\x89PNG")
         assert 5_000 < len(data) < 100_000
+
+
+# gain calibration
+
+def rounding_tdc(tau=20 * PS):
+    # a zero bin one step wide around zero, so a reading rounds x/tau
+    return model.make_tdc(tau, tau, 0.0)
+
+
+@pytest.mark.parametrize("N", [4, 5, 6])
+def test_calibration_reads_the_gain_product(N):
+    # g = N*dT/tau = 1.0, so a step of 5 codes for two reference periods moves the phase 10 steps
+    tdc = rounding_tdc()
+    fine_step = 20 * PS / N
+    readings, clipped = model.calibration_readings(tdc, fine_step, N, 31.0, 31 << 10, 0.0)
+    assert not clipped
+    assert readings.shape == (model.CAL_PAIRS, 3)
+    assert np.all(readings == [0, 10, 0])
+    cal = model.calibrate(tdc, fine_step, N, 31.0, 31 << 10, 0.0, 1.25, 40, 4)
+    assert cal.g == pytest.approx(1.0)
+    assert not cal.failed
+    assert (cal.kp_register, cal.ki_register) == (50, 5)
+
+
+@pytest.mark.parametrize("scale", [0.5, 2.0])
+def test_calibration_follows_the_plant(scale):
+    tdc = rounding_tdc()
+    cal = model.calibrate(tdc, scale * 4 * PS, 5, 31.0, 31 << 10, 0.0, 1.0, 40, 4)
+    assert cal.g == pytest.approx(scale, rel=0.05)
+    assert cal.kp_register == round(40 / cal.g)
+
+
+@pytest.mark.parametrize("phase", [0.0, 0.7e-9, 1.9e-9, 3.3e-9])
+def test_calibration_with_the_modulator_running(phase):
+    # a fractional held word dithers the code, and the step still reads within a count a pair
+    tdc = rounding_tdc()
+    cal = model.calibrate(tdc, 4 * PS, 5, 31.37, model.preset_word(31.37), phase, 1.0, 40, 4)
+    assert cal.g == pytest.approx(1.0, abs=0.1)
+    assert not cal.failed
+
+
+def test_calibration_fails_and_keeps_the_gains():
+    tdc = rounding_tdc()
+    far = model.calibrate(tdc, 4 * PS, 5, 31.0, 31 << 10, 0.0, 3.0, 40, 4)
+    assert far.failed and "outside" in far.reason and (far.kp_register, far.ki_register) == (40, 4)
+    saturated = model.calibrate(tdc, 80 * PS, 5, 31.0, 31 << 10, 0.0, 20.0, 40, 4)
+    assert saturated.failed and "saturated" in saturated.reason
+    clipped = model.calibrate(tdc, 4 * PS, 5, 61.0, 61 << 10, 0.0, 1.0, 40, 4)
+    assert clipped.failed and "clipped" in clipped.reason and clipped.kp_register == 40
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (dict(N=7), "N must be"),
+    (dict(fine_step=-1e-12), "fine_step"),
+    (dict(fine_step=float("nan")), "fine_step"),
+    (dict(lock_code=70.0), "lock_code"),
+    (dict(phase="early"), "phase"),
+])
+def test_calibration_garbled(arguments, message):
+    parameters = dict(tdc=rounding_tdc(), fine_step=4 * PS, N=5, lock_code=31.0, word=31 << 10, phase=0.0)
+    parameters.update(arguments)
+    with pytest.raises(ValueError, match=message):
+        model.calibration_readings(**parameters)
+
+
+# jitter
+
+def test_band_rms_known_tones():
+    rate = 500e6
+    time = np.arange(200000) / rate
+    inside = 3 * PS * np.sin(2 * np.pi * 1.0025e6 * time)
+    outside = 3 * PS * np.sin(2 * np.pi * 120e6 * time) + 3 * PS * np.sin(2 * np.pi * 2.5e3 * time)
+    assert model.band_rms(inside, rate) == pytest.approx(3 * PS / math.sqrt(2), rel=1e-3)
+    assert model.band_rms(outside, rate) < 0.01 * PS
+    assert model.band_rms(inside + outside, rate) == pytest.approx(3 * PS / math.sqrt(2), rel=1e-2)
+    # the same record in reverse order
+    assert model.band_rms(inside[::-1], rate) == pytest.approx(model.band_rms(inside, rate), rel=1e-9)
+
+
+@pytest.mark.parametrize("deviation, rate, band, message", [
+    (np.zeros(1000), 500e6, model.JITTER_BAND, "resolve"),
+    (np.full(300000, np.nan), 500e6, model.JITTER_BAND, "finite"),
+    (np.zeros(300000), 500e6, (50e6, 10e3), "rise"),
+    (np.zeros(300000), 80e6, model.JITTER_BAND, "half the edge rate"),
+    (np.zeros(300000), -1.0, model.JITTER_BAND, "rate"),
+])
+def test_band_rms_garbled(deviation, rate, band, message):
+    with pytest.raises(ValueError, match=message):
+        model.band_rms(deviation, rate, band)
+
+
+def test_period_noise_adds_to_each_period():
+    plant = model.PLANTS["typ"]
+    arguments = (plant.tau, plant.width, plant.centre, plant.fine_step, 5, 30 * PS, 36, 5, 10)
+    steps = 30
+    quiet = model.simulate(*arguments, 31.37, 31.37, 0.0, steps=steps)
+    zero = model.simulate(*arguments, 31.37, 31.37, 0.0, steps=steps, period_noise=np.zeros(steps * 5))
+    assert np.array_equal(quiet.x, zero.x) and np.array_equal(quiet.edges, zero.edges)
+    # a constant addition is the DCO running slow by that much, a lock code lower by it over the step
+    offset = 0.25 * plant.fine_step
+    shifted = model.simulate(*arguments, 31.37 - 0.25, 31.37, 0.0, steps=steps)
+    noisy = model.simulate(*arguments, 31.37, 31.37, 0.0, steps=steps, period_noise=np.full(steps * 5, offset))
+    assert noisy.x == pytest.approx(shifted.x, abs=1e-18)
+    assert quiet.edges.size == (steps - 1) * 5 + 1
+    assert quiet.edges[::5] == pytest.approx(quiet.x, abs=0)
+    with pytest.raises(ValueError, match="period_noise"):
+        model.simulate(*arguments, 31.37, 31.37, 0.0, steps=steps, period_noise=np.zeros(10))
+
+
+# agreement with the transistor loop
+
+def test_step_error_known_answer():
+    measured = np.array([100.0, 80.0, 50.0, 20.0]) * PS
+    modelled = np.array([100.0, 85.0, 40.0, 22.0]) * PS
+    assert model.step_error_pct(measured, modelled) == pytest.approx(10.0)
+    # either order, and a step of the other sign
+    assert model.step_error_pct(modelled, measured) == pytest.approx(10.0)
+    assert model.step_error_pct(-measured, -modelled) == pytest.approx(10.0)
+    assert model.step_error_pct(measured, measured) == 0.0
+
+
+@pytest.mark.parametrize("measured, modelled, message", [
+    ([100e-12, 80e-12, 50e-12, 20e-12], [100e-12, 80e-12, 50e-12], "against"),
+    ([100e-12, 80e-12], [100e-12, 80e-12], "at least three"),
+    ([100e-12, float("nan"), 50e-12], [100e-12, 80e-12, 50e-12], "finite"),
+    ([100e-12, 80e-12, 50e-12], [120e-12, 80e-12, 50e-12], "same step"),
+    ("100 80 50", [100e-12, 80e-12, 50e-12], "numeric|finite|three"),
+    ([0.0, 0.0, 0.0], [0.0, 0.0, 0.0], "zero"),
+])
+def test_step_error_garbled(measured, modelled, message):
+    with pytest.raises(ValueError, match=message):
+        model.step_error_pct(measured, modelled)

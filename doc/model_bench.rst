@@ -1,0 +1,86 @@
+Model bench
+===========
+
+The model bench (``cauvet.model_bench``, bench ``model`` in ``signoff/cauvet.toml``) measures
+Cauvet's blocks at one corner through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` and then
+runs the loop model (:doc:`model`) on those figures alone. It prints ``model.bw_min_mhz``,
+``model.bw_max_mhz``, ``model.jitter_rms_ps`` and ``model.divider_fmax_mhz``. A hand run at one
+corner is ``make model CORNER=slow``, and ``--plot`` draws the phase noise by source at the
+worst ratio.
+
+Block runs
+----------
+
+Three chains run at once, one ngspice process each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Chain
+     - Runs
+     - Figures taken by the model
+   * - DCO and ring noise
+     - ``model_blocks.dco_points`` (two DCO runs at the dco bench's step), then
+       ``ring_noise.dco_noise`` at the 500 MHz lock point with 10 kicks a node and 10
+       phases of the cycle (:doc:`ring_noise`)
+     - band, lock code and fine step at 400, 500 and 600 MHz; the ring's white period
+       jitter and flicker coefficient
+   * - PFD and TDC
+     - ``model_blocks.tdc_transfer`` with the loop's drivers at a 10 ps step
+     - the transfer table (delay at the PFD's pins, count, sign) and its tau
+   * - divider
+     - ``model_blocks.divider_fmax``, one chirp a ratio
+     - the highest clock at which N = 4, 5 and 6 count right
+
+The model reads the TDC through the measured table (the nearest row), never through a
+formula, and the loop gain of ratio N is g = N fine_step / tau with the fine step at that
+ratio's lock point.
+
+Calibration and bandwidth
+-------------------------
+
+The gain registers reset to ``loop_defaults`` at the design plant (``DESIGN_TAU`` and
+``DESIGN_FINE_STEP`` in ``cauvet/model.py``, the typ corner's block figures), whose gain
+product g0 is held for each ratio. At each ratio the bench runs the model's calibration
+(``model.calibrate``) on the measured plant at eight dith_clk phases, with the filter held at
+the lock code, and scales the registers by g0 over the measured g. The closed-loop -3 dB
+bandwidth of the linear loop with the corner's own g and the calibrated registers is then
+taken at both synchroniser outcomes, and ``bw_min_mhz`` and ``bw_max_mhz`` are the lowest and
+highest over the three ratios, both outcomes and the eight phases. The bench prints each
+ratio's g, g0, reset and calibrated gains, the calibration's readings of g, any cal_fail,
+and each outcome's bandwidth range and least phase margin.
+
+Jitter
+------
+
+At each ratio and outcome the locked loop runs for 42,002 reference cycles (420 us) with the
+calibrated gains and the measured TDC, DCO gain and lock code, and with the ring's noise added
+to every DCO period (``ring_noise.period_noise``, seed 5). The ring's noise is measured at the
+500 MHz lock point; the white period jitter is scaled as the root of the period at the other
+ratios and the flicker coefficient is taken as it is. ``band_rms`` gives the rms deviation of
+the DCO edges from 10 kHz to 50 MHz after the first 2,000 cycles, so each figure holds the
+device noise, the TDC's quantization and the modulator's pattern of one run at one corner and
+N. ``jitter_rms_ps`` is the largest over the ratios and outcomes. The reference's own noise is
+not counted.
+
+The bench also prints the same run without device noise (``jitter_quantization_*``) and the
+device noise alone through the linear loop's error transfer 1/(1 + G)
+(``jitter_device_linear_*``). The device noise dithers the quantization's pattern, so the run
+with both can read lower than the quantization alone, and the two are not terms of a sum.
+Random jitter from this bench is an estimate, because ngspice's devices are silent in
+transient, and the noiseless run's figure is never given as random jitter.
+
+The cycle model's spectrum of the ring's noise and the linear estimate do not agree below
+about 1 MHz. With the ring's flicker noise alone on a rounding TDC (pytest's synthetic plant,
+N = 4), the cycle model reads 5 to 7 dB above the linear loop's error transfer at 30 kHz to
+1 MHz, with the same offset at a TDC and fine step twenty times finer, and with the measured
+style of zero bin and white noise added it reads up to 11 dB below it. The cause has not been
+found. The jitter figure is the cycle model's, whose content lies mostly above 1 MHz.
+
+CPU time
+--------
+
+The plan gives the model bench 6 CPU minutes a corner. The block runs take more, mainly the
+TDC transfer and the ring's kicks (:doc:`failures/model-blocks-tdc-cost`,
+:doc:`failures/ring-noise-cpu-time`); the figures of the sign-off run are in
+:doc:`cpu_time`.

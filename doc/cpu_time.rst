@@ -406,3 +406,20 @@ and 15,853 CPU s (264.2 CPU minutes), SIGNOFF OPEN with 11 of 25 spec items pass
 every figure of the dco and loop benches equal to that of ea6f262. Its dco runs took 549 to
 635 CPU s and its loop bench 2,330, 1,822 and 2,685 CPU s at typ, slow and fast, about 8 %
 more than in the run of ea6f262 on the same decks.
+
+The model bench
+---------------
+
+The ``.ci/run`` of commit a7e1960, with the model bench and the loop bench's own PFD and TDC
+transfer, ran in a clean clone with an empty HOME in 52.9 minutes of wall time and 21,461
+CPU s (357.7 CPU minutes), SIGNOFF OPEN with 15 of 25 spec items passed. The model bench took
+1,617, 1,556 and 1,610 CPU s at typ, slow and fast, against the plan's 6 minutes a corner: the
+ring's kicks (about 600 s), its ``.noise`` run (about 100 to 180 s), the TDC transfer (about
+240 s), the two DCO runs (about 170 s) and the divider's three chirps (about 75 s), with
+about 10 s of Python (:doc:`failures/ring-noise-cpu-time`,
+:doc:`failures/model-blocks-tdc-cost`). The loop bench took 2,567, 2,072 and 2,945 CPU s, of
+which its TDC transfer at 20 ps took about 160 to 180 s. The sign-off ran with ``-j`` of 2.5 a
+core, so 20 of its 21 runs started at once and the model bench at fast started about 36
+minutes into the run and ended last. The sign-off now starts all 21 at once (``-j`` of three a
+core in the Makefile). The run of commit 3be6583 had stopped the model bench at typ and fast
+at its 20-minute time-out and took 46.3 minutes.

@@ -494,7 +494,10 @@ model. The figures below come from that run, or from the model where they say so
      - The dco bench of commit ea6f262 (:doc:`dco_bench`), 498 to 577 CPU s a run, and
        its sign-off run in :doc:`cpu_time`: 243 CPU minutes and 32.2 minutes of wall time
        in a clean clone, with each dco run's CPU and each loop bench run's. The model
-       bench's 6 minutes come with that bench.
+       bench misses its 6 minutes: 1,556 to 1,617 CPU s a corner in the sign-off run of
+       a7e1960, mostly the ring's kicks and the TDC transfer
+       (:doc:`failures/ring-noise-cpu-time`, :doc:`failures/model-blocks-tdc-cost`), and
+       that run took 357.7 CPU minutes and 52.9 minutes of wall time (:doc:`cpu_time`).
    * - DR-37
      - The replayed slope equals the measured one to four places at every corner,
        because the replay feeds the run's own words through the filter.

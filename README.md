@@ -28,24 +28,30 @@ wired by hand-written SPICE levels.
 
 Every figure comes from the schematic: transistor netlists with junction areas and
 estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout.
-The sign-off figures come from `.ci/run` in a clean clone of commit ea6f262 with an empty
-HOME (`signoff run signoff/cauvet.toml`, 32.2 minutes of wall time and 243 CPU minutes on
-8 cores, SIGNOFF OPEN with 11 of 25 items passed and every other one pending;
-`doc/cpu_time.rst`). The dco figures span
-its 15 runs, five mismatch samples at each of typ (tt, 1.2 V, 25 C), slow (ss, 1.14 V,
-125 C) and fast (ff, 1.26 V, -40 C). The loop figures come from that run's loop bench at
-the three corners, which makes the specification's two runs: a settling run of 46
-reference cycles on a behavioural DCO and dividers, with the transistor PFD and TDC and the
-logic, and ten reference cycles with every block on transistors (`doc/loop_bench.rst`).
+The sign-off figures come from `.ci/run` in a clean clone of commit a7e1960 with an empty
+HOME (`signoff run signoff/cauvet.toml`, 52.9 minutes of wall time and 357.7 CPU minutes
+on 8 cores, SIGNOFF OPEN with 15 of 25 items passed and every other one pending;
+`doc/cpu_time.rst`). The dco figures span its 15 runs, five mismatch samples at each of typ
+(tt, 1.2 V, 25 C), slow (ss, 1.14 V, 125 C) and fast (ff, 1.26 V, -40 C). The loop figures
+come from that run's loop bench at the three corners, which makes the specification's two
+runs: a settling run of 46 reference cycles on a behavioural DCO and dividers, with the
+transistor PFD and TDC and the logic, and ten reference cycles with every block on
+transistors (`doc/loop_bench.rst`). The model figures come from that run's model bench, the
+loop model on the block figures that the bench measures at each corner (`doc/model_bench.rst`);
+its jitter is an estimate.
 
 | figure | value | limit | run |
 |---|---|---|---|
 | loop.locked at typ, slow, fast | 1, 1, 1 | 1 | sign-off run, settling run and ten-cycle transistor run |
-| loop.phase_error_ps at typ, slow, fast | 3.69, 11.71, -2.47 | +-150 | sign-off run, settling runs (behavioural DCO and dividers, transistor PFD and TDC) |
-| ten-cycle run at typ, slow, fast: slope measured and replayed | -0.1544 and -0.1544; -0.1155 and -0.1155; -0.1240 and -0.1240 codes a TDC step; every code replayed: 1, 1, 1 | N = 5 edges, a negative slope, replay within a quarter, every code replayed | sign-off run, every block on transistors |
-| loop.power_mw, typ | 1.7222 | 8 | sign-off run, ten-cycle run |
+| loop.phase_error_ps at typ, slow, fast | -1.06, 13.77, -2.63 | +-150 | sign-off run, settling runs (behavioural DCO and dividers, transistor PFD and TDC) |
+| ten-cycle run at typ, slow, fast: slope measured and replayed | -0.1770 and -0.1770; -0.1436 and -0.1436; -0.1350 and -0.1350 codes a TDC step; every code replayed: 1, 1, 1 | N = 5 edges, a negative slope, replay within a quarter, every code replayed | sign-off run, every block on transistors |
+| loop.model_error_pct at typ, slow, fast | 14.65, 24.22, 13.67 | at most 20 (pending) | sign-off run, ten-cycle transistor run against the model from the same start, with the bench's own fine step and PFD and TDC transfer |
+| loop.power_mw, typ | 1.7215 | 8 | sign-off run, ten-cycle run |
+| model.bw_min_mhz to model.bw_max_mhz at typ; slow; fast | 4.502 to 5.415; 4.648 to 5.724; 4.345 to 5.242 MHz | 3.75 to 6.25 | sign-off run, model bench: the model's calibration on each corner's block figures, N = 4, 5 and 6, both synchroniser outcomes, eight dith_clk phases |
+| model.jitter_rms_ps at typ, slow, fast (estimate) | 6.239, 9.956, 4.242 ps | at most 15 (stretch 12) | sign-off run, model bench: locked runs of 420 us with the ring's device noise (impulse sensitivity and .noise), the TDC's and the fine code's quantization, worst N and outcome |
+| model.divider_fmax_mhz at typ, slow, fast | 2500 (the top of the search), 1722, 2500 (the top of the search) MHz | at least 900 | sign-off run, model bench: the divider clocked by a chirp from fine2's own output stage, every ratio |
 | code line margins, dco bench (fine1, fine2) | 20.3 to 73.2 ps, 82.8 to 162.4 ps | positive (plan) | sign-off run, dco bench, every change of the 64 codes and the N = 5 codes in the swept band through the retiming, 15 runs |
-| code line margins, loop bench (fine2; capture setup, hold) | 118.9, 1604.5, 355.8; 162.5, 1526.6, 409.7; 87.8, 1655.7, 315.0 ps at typ; slow; fast | positive (plan) | sign-off run, ten-cycle runs |
+| code line margins, loop bench (fine2; capture setup, hold) | 119.3, 1606.5, 353.3; 162.6, 1533.5, 408.9; 87.8, 1655.6, 314.6 ps at typ; slow; fast | positive (plan) | sign-off run, ten-cycle runs |
 | dco.t0_ps (band 0, code 0) | 951.5 to 964.9; 1351.6 to 1369.4; 688.9 to 698.6 at typ; slow; fast | 850 at typ (plan, pending) | sign-off run, dco bench |
 | dco.f_min_mhz | 174.3 to 334.2 | at most 400 | sign-off run, dco bench |
 | dco.f_max_mhz | 730.2 to 1451.5 | at least 600 | sign-off run, dco bench |
@@ -57,7 +63,7 @@ logic, and ten reference cycles with every block on transistors (`doc/loop_bench
 | dco.duty_min_pct to dco.duty_max_pct | 46.6 to 49.9 | 45 to 55 | sign-off run, dco bench |
 | whole transistor loop at typ, slow, fast: locked, drift, mean word, phase error | 1, 0, 0; 2.34, 14.29, 0.42 ps; -0.438, 1.219, 1.156; -32.1, +1.7, -2.6 ps | 1, 10 ps, +-1, +-150 ps | `make loop-whole` on commit 65e4b4e, every block on transistors, 46 cycles (pending `whole-run-corners`) |
 | TDC step (tau) and zero bin, typ | 18.8 ps; 19 ps wide, -17.5 to +1.5 ps of delay at the sources | tau at most 25 ps (plan) | `cauvet.tdc_bench` on the sheet, 1 ps sweeps on commit b873645 (`doc/blocks.rst`) |
-| divider: counts right at 900 MHz (N = 4, 5, 6, 8 release phases); highest counting clock | typ, slow, fast and slow_cold; at least 2500, 1800 and 2400 MHz at typ, slow, fast | 900 MHz (model.divider_fmax_mhz, pending) | `make bench-divider` on commit f58f563, clocked by the product's fine2 (`doc/blocks_corners.rst`) |
+| divider: counts right at 900 MHz (N = 4, 5, 6, 8 release phases); highest counting clock | typ, slow, fast and slow_cold; at least 2500, 1800 and 2400 MHz at typ, slow, fast | 900 MHz | `make bench-divider` on commit f58f563, clocked by the product's fine2 (`doc/blocks_corners.rst`) |
 | band change 6 to 15 and 15 to 14 with bias_en high, typ and slow | first period within 0.01 % of the settled one; vbn and vbp at most 2.4 mV beyond their ripple | none (DR-14) | `make bench-band-change` on commit 8e14f91 |
 
 The rows that miss stand in `signoff/pending`, which every CI run prints, each with its
@@ -72,9 +78,12 @@ a TDC word of +1 (`doc/failures/loop-whole-held-word.rst`). A dco deck with the 
 takes 2.4 times the sign-off's CPU budget a run, and `make dco-sweep` runs it outside CI
 (`doc/failures/dco-scope-attempt-3.rst`, `doc/dco_sweep.rst`). The ten-cycle run's replayed slope
 feeds the run's own TDC words through the filter, so it equals the measured slope by
-construction and checks the logic's arithmetic, not the plant; the model agreement on
-edge errors comes with the model bench (DR-37). The model bench, the logic's
-bench and flow, the layout and the faults are not built yet. The lock transient
+construction and checks the logic's arithmetic, not the plant; the model agreement
+compares edge errors (DR-37) and misses at slow, where the ten-cycle run drifts from its own
+preset error of 0.32 code (`doc/failures/model-agreement-slow.rst`). The model's start-up
+and lock time, the logic's bench and flow, the layout and the faults are not built yet. The
+phase noise by source (`doc/img/phase_noise.png`) is the model bench's at slow in the same
+sign-off run. The lock transient
 (`doc/img/lock_transient.png`) is the settling run at typ of the sign-off run of commit
 5496d0c with the model's prediction, `doc/img/lock_transient_whole.png` the whole
 transistor loop at typ on commit 65e4b4e, and `doc/img/tuning.png` the tuning curves at typ
@@ -90,7 +99,8 @@ make loop     # the loop bench at typ (settling and transistor runs), lock trans
 make test     # the pytest cases, then signoff run on signoff/cauvet.toml
 ```
 
-`.ci/run` calls `make test`. `requirements.txt` pins the Python packages of the sign-off
+`.ci/run` calls `make test`. `make model CORNER=slow` runs the model bench at one corner
+(about 27 CPU minutes). `requirements.txt` pins the Python packages of the sign-off
 runs above; numpy 2.4.6 and scipy 1.17.1 are the newest that this machine's package
 registry serves. The block benches run one corner at a time outside the
 sign-off run, for example `make bench-bias CORNER=slow`, and `make crossings` runs each

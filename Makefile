@@ -37,12 +37,12 @@ pytest: venv netlists logic
 	$(PY) -m pytest -q tests
 
 # the sign-off: only a last line of SIGNOFF PASS is signed off
-# all twenty-one runs at once (three a core on 8 cores), the dco runs niced: with one run a
-# core, the loop bench's slow and fast corners (about 35 CPU minutes each) waited some 20
-# minutes for the dco bench's fifteen runs, and with 2.5 a core the model bench at fast
-# started 36 minutes into the sign-off run of a7e1960 and ended last
+# 2.5 runs a core on 8 cores, the dco runs niced: with one run a core, the loop bench's slow
+# and fast corners (about 35 CPU minutes each) waited some 20 minutes for the dco bench's
+# fifteen runs; with this, 20 of the 21 runs start at once and the model bench at fast waits
+# for the first to end (doc/cpu_time.rst)
 signoff: venv netlists logic
-	signoff run signoff/cauvet.toml -j $$(( $$(nproc) * 3 ))
+	signoff run signoff/cauvet.toml -j $$(( $$(nproc) * 5 / 2 ))
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 

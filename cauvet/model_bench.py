@@ -84,16 +84,26 @@ def locked_jitter(plant, N, kp, ki, noise, outcome, seed=JITTER_SEED):
     lock = plant.lock_code(N)
     deviations = None
     if noise is not None:
-        # the ring's noise is measured at the 500 MHz lock point; white period jitter grows as the
-        # root of the period, and the flicker coefficient is taken as it is
-        white = noise["white_period_jitter_s"] * math.sqrt(period / noise["period_s"])
-        deviations = ring_noise.period_noise(JITTER_CYCLES * N, period, white, noise["flicker_phase_coefficient"],
-                                             seed)
+        deviations = ring_noise.period_noise(JITTER_CYCLES * N, period, ring_white(noise, period),
+                                             noise["flicker_phase_coefficient"], seed)
     run = model.simulate(plant.tau, 0.0, 0.0, plant.points[N]["fine_step_s"], N, 0.0, kp, ki, model.GEAR_CYCLES,
                          lock, lock, 0.0, steps=JITTER_CYCLES, outcome=outcome,
                          sweep=table_columns(plant.transfer["table"]), period_noise=deviations)
     edges = run.edges[JITTER_SETTLE * N:]
     return model.band_rms(edges, N * model.F_REF), run
+
+
+def ring_white(noise, period):
+    """The ring's white period jitter (s) at period: it is measured at the 500 MHz lock point and
+    grows as the root of the period; the flicker coefficient is taken as it is."""
+    return noise["white_period_jitter_s"] * math.sqrt(period / noise["period_s"])
+
+
+def error_transfer(loop, offsets):
+    """|1 / (1 + G)|^2 of the linear loop at offsets (Hz), which the DCO's own noise sees."""
+    num, den = loop.open_loop.num[0][0], loop.open_loop.den[0][0]
+    z = np.exp(2j * np.pi * np.asarray(offsets, dtype=float) / model.F_REF)
+    return np.abs(np.polyval(den, z) / (np.polyval(den, z) + np.polyval(num, z))) ** 2
 
 
 def device_jitter(noise, N, loop, band=model.JITTER_BAND):
@@ -103,13 +113,9 @@ def device_jitter(noise, N, loop, band=model.JITTER_BAND):
     from cauvet import ring_noise
 
     period = model.T_REF / N
-    white = noise["white_period_jitter_s"] * math.sqrt(period / noise["period_s"])
     offsets = np.geomspace(band[0], band[1], 4000)
-    level = ring_noise.phase_noise(offsets, period, white, noise["flicker_phase_coefficient"])
-    num, den = loop.open_loop.num[0][0], loop.open_loop.den[0][0]
-    z = np.exp(2j * np.pi * offsets / model.F_REF)
-    error = np.abs(np.polyval(den, z) / (np.polyval(den, z) + np.polyval(num, z))) ** 2
-    phase_power = 2 * np.trapezoid(level * error, offsets)
+    level = ring_noise.phase_noise(offsets, period, ring_white(noise, period), noise["flicker_phase_coefficient"])
+    phase_power = 2 * np.trapezoid(level * error_transfer(loop, offsets), offsets)
     return math.sqrt(phase_power) * period / (2 * math.pi)
 
 
@@ -228,15 +234,13 @@ def plot_noise(path, worst):
     _, quantized = edge_phase_noise(worst["quiet"].edges[settle:], N)
     keep = offsets > 0
     period = model.T_REF / N
-    white = noise["white_period_jitter_s"] * math.sqrt(period / noise["period_s"])
-    ring = 10 * np.log10(ring_noise.phase_noise(offsets[keep], period, white, noise["flicker_phase_coefficient"]))
+    ring = 10 * np.log10(ring_noise.phase_noise(offsets[keep], period, ring_white(noise, period),
+                                                noise["flicker_phase_coefficient"]))
     kp, ki = worst["gains"]
     loop = model.linear_loop(worst["g"], kp * model.KP_UNIT, ki * model.KI_UNIT, model.loop_delay(N, worst["outcome"]))
-    num, den = loop.open_loop.num[0][0], loop.open_loop.den[0][0]
     # the sampled loop's error transfer holds up to half the reference
     inside = offsets[keep] < model.F_REF / 2
-    z = np.exp(2j * np.pi * offsets[keep][inside] / model.F_REF)
-    error = np.abs(np.polyval(den, z) / (np.polyval(den, z) + np.polyval(num, z))) ** 2
+    error = error_transfer(loop, offsets[keep][inside])
     curves = {"loop, every term (model)": (offsets, total),
               "loop, TDC and fine-code quantization alone (model)": (offsets, quantized),
               "free-running ring, device noise (estimate)": (offsets[keep], ring),

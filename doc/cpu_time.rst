@@ -420,6 +420,6 @@ about 10 s of Python (:doc:`failures/ring-noise-cpu-time`,
 :doc:`failures/model-blocks-tdc-cost`). The loop bench took 2,567, 2,072 and 2,945 CPU s, of
 which its TDC transfer at 20 ps took about 160 to 180 s. The sign-off ran with ``-j`` of 2.5 a
 core, so 20 of its 21 runs started at once and the model bench at fast started about 36
-minutes into the run and ended last. The sign-off now starts all 21 at once (``-j`` of three a
-core in the Makefile). The run of commit 3be6583 had stopped the model bench at typ and fast
+minutes into the run and ended last. Starting all 21 at once (``-j`` of three a core) would
+remove that wait, but it has not been run in a whole sign-off, so the Makefile keeps 2.5 a core. The run of commit 3be6583 had stopped the model bench at typ and fast
 at its 20-minute time-out and took 46.3 minutes.

@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 VENV := build/venv
 PY := $(VENV)/bin/python
 
-.PHONY: all netlists logic venv test pytest signoff loop loop-whole dco dco-sweep model clean bench-tdc bench-divider bench-band-change crossings
+.PHONY: all netlists logic venv test pytest signoff loop loop-whole dco dco-sweep model clean bench-tdc bench-divider bench-band-change crossings logic-bench
 
 all: netlists logic
 
@@ -56,6 +56,13 @@ loop: venv netlists logic
 # sign-off run, which takes the specification's two runs in its place (doc/loop_bench.rst)
 loop-whole: venv netlists logic
 	$(PY) -m cauvet.loop_bench --whole --plot doc/img/lock_transient_whole.png
+
+# the logic bench (cocotb on Icarus with the model's plant), every case or CASES=a,b; fails on a
+# failed case, where the sign-off's bench prints the count instead
+logic-bench:
+	@mkdir -p build/runs/logic
+	$(PY) -m cauvet.logic_bench $(if $(CASES),--cases $(CASES)) | tee build/runs/logic/figures.txt
+	@grep -qx 'failures = 0' build/runs/logic/figures.txt
 
 # the model bench at one corner: block runs, calibration, bandwidth and jitter (CORNER=typ)
 model: venv netlists

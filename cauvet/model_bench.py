@@ -124,10 +124,10 @@ def measure_blocks():
     from cauvet import model_blocks, ring_noise
 
     def dco_chain():
-        say("step 1 of 4: DCO periods near 400, 500 and 600 MHz")
+        say("step 1 of 5: DCO periods near 400, 500 and 600 MHz")
         points = model_blocks.dco_points()
         middle = next(point for point in points if round(point["target_hz"]) == round(TARGETS[5]))
-        say("step 2 of 4: the ring's impulse sensitivity and device noise at the 500 MHz lock point")
+        say("step 2 of 5: the ring's impulse sensitivity and device noise at the 500 MHz lock point")
         code = int(round(middle["lock_code"]))
         nearest = min(middle["periods"], key=lambda measured: abs(measured - code))
         noise = ring_noise.dco_noise(middle["band"], code, kicks=NOISE_KICKS, groups=1,
@@ -135,11 +135,11 @@ def measure_blocks():
         return points, noise
 
     def tdc_chain():
-        say("step 1 of 4: PFD and TDC transfer with the loop's drivers, beside the DCO runs")
+        say("step 1 of 5: PFD and TDC transfer with the loop's drivers, beside the DCO runs")
         return model_blocks.tdc_transfer()
 
     def divider_chain():
-        say("step 1 of 4: the divider's highest counting frequency, beside the DCO runs")
+        say("step 1 of 5: the divider's highest counting frequency, beside the DCO runs")
         return model_blocks.divider_fmax()
 
     (points, noise), transfer, divider = in_parallel(dco_chain, tdc_chain, divider_chain)
@@ -162,9 +162,84 @@ def print_blocks(points, noise, transfer, divider):
         print(f"divider_fmax_n{ratio}_mhz = {limit / 1e6:.0f}")
 
 
+START_PHASES = 8
+START_DITH_DELAYS = 4
+START_SAMPLES = 2000
+
+
+def dco_law(points):
+    """The DCO as the start-up model reads it: the measured bands' periods between their measured
+    codes, and the straight line through them elsewhere."""
+    from cauvet import model_blocks, plant
+
+    t0, coarse, fine = model_blocks.band_line(points)
+    measured = {point["band"]: {int(code): float(period) for code, period in point["periods"].items()}
+                for point in points}
+    return plant.Dco(t0, coarse, fine, measured)
+
+
+def start_ups(points, transfer, ratios=model.RATIOS):
+    """Start-up runs from reset at each ratio over the DCO's start phase against the reference,
+    dith_clk's delay behind its DCO edge and both synchroniser outcomes."""
+    from cauvet import startup
+
+    dco = dco_law(points)
+    tdc = model.make_tdc(transfer["tau_s"], 0.0, 0.0, sweep=table_columns(transfer["table"]))
+    runs = {}
+    for N in ratios:
+        runs[N] = []
+        for phase in range(START_PHASES):
+            for delay in range(START_DITH_DELAYS):
+                for outcome in model.OUTCOMES:
+                    result = startup.run(dco, tdc, N, samples=START_SAMPLES,
+                                         dco_phase=(phase + 0.5) * model.T_REF / START_PHASES,
+                                         dith_delay=delay * model.T_REF / N / START_DITH_DELAYS, outcome=outcome)
+                    runs[N].append(result)
+    return dco, runs
+
+
+def local_gain(dco, tau, N, band, code):
+    """g = N dT / tau with dT the DCO's step over the code either side of code in band."""
+    low, high = max(code - 1.0, 0.0), min(code + 1.0, float(model.CODE_MAX))
+    return N * (dco.period(band, high) - dco.period(band, low)) / (high - low) / tau
+
+
+def print_start_ups(dco, runs, tau):
+    """Lock time from reset (an unlocked run counts as its whole length), the calibration's g and
+    the bandwidth of the gains it sets."""
+    print(f"dco_line_t0_ps = {dco.t0 * 1e12:.2f}")
+    print(f"dco_line_coarse_step_ps = {dco.coarse_step * 1e12:.2f}")
+    print(f"dco_line_fine_step_ps = {dco.fine_step * 1e12:.4f}")
+    worst, bandwidths = 0.0, []
+    for N, results in runs.items():
+        times = [result.lock_time if result.locked and result.lock_verdict.get("locked") else START_SAMPLES * model.T_REF
+                 for result in results]
+        unlocked = sum(1 for result in results if not (result.locked and result.lock_verdict.get("locked")))
+        calibrated = [result for result in results if result.cal_done and not result.cal_fail]
+        print(f"lock_time_n{N}_us = {max(times) * 1e6:.2f}")
+        print(f"lock_time_n{N}_median_us = {float(np.median(times)) * 1e6:.2f}")
+        print(f"start_unlocked_n{N} = {unlocked}")
+        print(f"start_cal_fail_n{N} = {sum(1 for result in results if result.cal_fail)}")
+        if calibrated:
+            measured = [result.calres / 160 for result in calibrated]
+            print(f"start_g_min_n{N} = {min(measured):.4f}")
+            print(f"start_g_max_n{N} = {max(measured):.4f}")
+            for result in calibrated:
+                for outcome in model.OUTCOMES:
+                    g = local_gain(dco, tau, N, result.band, result.code)
+                    loop = model.linear_loop(g, result.kp * model.KP_UNIT, result.ki * model.KI_UNIT,
+                                             model.loop_delay(N, outcome))
+                    bandwidths.append(loop.bandwidth_hz)
+        worst = max(worst, max(times))
+    if bandwidths:
+        print(f"bw_start_min_mhz = {min(bandwidths) / 1e6:.3f}")
+        print(f"bw_start_max_mhz = {max(bandwidths) / 1e6:.3f}")
+    print(f"lock_time_us = {worst * 1e6:.2f}")
+
+
 def run_model(points, noise, transfer, divider):
     plant = Plant(points, transfer)
-    say("step 3 of 4: gain calibration and bandwidth at N = 4, 5 and 6")
+    say("step 3 of 5: gain calibration and bandwidth at N = 4, 5 and 6")
     print("# model figures at this corner, from the block figures above")
     bandwidths, gains = [], {}
     for N in model.RATIOS:
@@ -194,7 +269,11 @@ def run_model(points, noise, transfer, divider):
     print(f"bw_min_mhz = {min(bandwidths) / 1e6:.3f}")
     print(f"bw_max_mhz = {max(bandwidths) / 1e6:.3f}")
 
-    say("step 4 of 4: locked runs with the ring's noise, 420 us at each ratio and outcome")
+    say("step 4 of 5: start-up from reset at N = 4, 5 and 6 (band search, acquisition, calibration, lock)")
+    dco, runs = start_ups(points, transfer)
+    print_start_ups(dco, runs, plant.tau)
+
+    say("step 5 of 5: locked runs with the ring's noise, 420 us at each ratio and outcome")
     worst = None
     for N in model.RATIOS:
         kp, ki = gains[N]

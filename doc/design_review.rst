@@ -35,15 +35,21 @@ Findings of the first review
      - Breaks lock and the lock time row.
      - The band moves only after 16 cycles with the code at an end, and the integrator
        is shifted by S/dT and clamped.
-     - Not built yet: the band search and acquisition logic, with a logic bench case
-       where the search picks a band one off.
+     - The logic bench's ``band_one_off`` (RTL with the model's plant): the search takes
+       band 1, whose lock code lies above 63, the code held at 63 moves the band to 2 and
+       the integrator by -43.31 codes, and the loop locks at 6.69 us. The start-up model's
+       starts at every corner and ratio (``model.lock_time_us``, :doc:`model_bench`), and
+       :doc:`failures/acquisition-band-hop` for the hop that the acquisition gains made.
    * - DR-3
      - With default gains and the needed code anywhere from 1 to 82, acquisition took
        up to 4.2 us against 1.5 us budgeted.
      - Breaks the lock time row.
      - The model carries the PFD's cycle slips, the filter widens its gains while the
        TDC saturates, and acquisition is budgeted at 3.0 us.
-     - Not built yet: the model's lock time at every corner and ratio.
+     - ``model.lock_time_us`` from reset at every corner over N = 4, 5 and 6, eight DCO
+       start phases, four dith_clk delays and both synchroniser outcomes
+       (:doc:`model_bench`), and the logic bench's cold starts, 3.67 to 6.66 us on the RTL
+       (:doc:`logic_bench`).
    * - DR-4
      - A calibration with the filter held on an integer code lets the phase walk until
        the TDC saturates, and a +8 step near code 63 clips and misreads the gain.
@@ -51,7 +57,10 @@ Findings of the first review
      - The modulator runs while the filter is held, the filter is released between
        pairs, a code outside the window moves the band first, and a clipped step is
        refused.
-     - Not built yet: the gain calibration and its logic bench cases.
+     - The logic bench's ``code_near_end``: the loop acquires at code 60, moves to band 2
+       before the calibration, and calibrates with cal_fail low; ``cal_fail`` for a
+       calibration that cannot succeed; the calibration step's clip flag in
+       ``make -f mk/logic.mk test-ctrl``.
    * - DR-5
      - A fine span of 1.25 coarse steps over codes 0 to 63 leaves 2.5 % over the 1.2
        row, which mismatch uses up.
@@ -107,8 +116,9 @@ Cases from the second reading
      - Every band change is made with en low: drop en, let the ring stop, change the
        code, raise en. The DCO stops with every node static while en is low.
      - The dco bench changes band only this way and fails if the ring still runs while
-       the code changes. Not built yet: the band search and a transistor run of band
-       moves in the loop (``band-change-run`` in the pending list).
+       the code changes. The logic's band moves drop en for one reference cycle, which
+       the logic bench checks in every start. A transistor run of band moves in the loop
+       is not made (``band-change-run`` in the pending list).
    * - P-3
      - At the slow corner after extraction band 0 can count fewer than 16 edges at code
        32 while it still reaches 600 MHz at a lower code, so the search ends with no
@@ -116,21 +126,23 @@ Cases from the second reading
      - Breaks lock at the slow corner.
      - When band 0 counts fewer than 16, band 0 is taken and acquisition starts;
        search_fail is set only if the code then stays at 0 without lock.
-     - Not built yet: the band search and its logic bench case.
+     - The logic bench's ``band0_short`` (see DR-17).
    * - P-4
      - A fine span over 1.2 coarse steps leaves lock points with no band whose code lies
        in 8 to 55, so the calibration moves band back and forth or clips.
      - Breaks calibration and the bandwidth rows.
      - The calibration steps by +-4 codes and accepts codes 4 to 59, wider than the
        largest band step, with more pairs averaged.
-     - Not built yet: the gain calibration and a logic bench sweep of the lock code.
+     - Replaced by DR-19's window of 5 to 57 and step of 5 codes; the logic bench's
+       ``code_near_end``.
    * - P-5
      - The two readings of a +8/-8 pair differ by 8 g, since phase accumulates, so logic
        that takes the difference as 16 g halves g and doubles the gains.
      - Breaks the bandwidth rows.
      - The pair's difference is defined as 8 g, and the bandwidth row is computed from
        the gains that the simulated calibration produces.
-     - Not built yet: the gain calibration, with CALRES checked against the plant's g.
+     - Replaced by DR-19's pair, whose readings differ by 2 k g; the logic bench's
+       calibration cases check CALRES against the plant's g.
 
 Findings of the review of the first transistor loop
 ---------------------------------------------------
@@ -235,7 +247,9 @@ was reviewed again. DR-17 and DR-19 replace P-3, P-4 and P-5 above.
      - No lock at slow, N = 6.
      - When even band 0 counts under 16, band 0 is taken and the loop acquires;
        search_fail is set only if the code then stays at 0 for 16 cycles without lock.
-     - Not built yet: the band search and its logic bench case.
+     - The logic bench's ``band0_short``: band 0 counts 14.87 edges at code 32 at N = 6,
+       the search takes it, and the loop locks at code 12 at 6.75 us with search_fail low;
+       ``search_fail`` sets the flag where band 0 cannot reach 500 MHz.
    * - DR-18
      - With two hold words a falling-edge write still rewrites the word being read at
        N = 4, and a word written after a falling-edge capture carries the previous
@@ -255,8 +269,12 @@ was reviewed again. DR-17 and DR-19 replace P-3, P-4 and P-5 above.
      - Breaks the bandwidth rows and lock_time.
      - A step of 5 codes for exactly N dith_clk cycles, readings before the step and
        after it has landed, and a window of 5 to 58 codes.
-     - Not built yet: the gain calibration, with a logic bench case that checks the
-       calibrated g against the plant's within 5 %.
+     - The logic bench's ``calibration_<corner>_n<N>`` cases and the gain sweep check
+       CALRES / 160 against the plant's g within 5 % and GAIN against the scaling; 12 of
+       13 pass, and ``gain_fine_0p7`` reads 6.2 % low (``logic_bench`` in
+       ``signoff/pending``, :doc:`failures/calibration-rounding`). ``test-ctrl`` checks the
+       step's length of exactly N dith_clk cycles at N = 4, 5 and 6. The bandwidth rows at
+       every corner and N (:doc:`model_bench`).
    * - DR-20
      - Every band in the dco bench would take 900 to 1,300 core-minutes in CI.
      - The CI budget.
@@ -417,7 +435,8 @@ once more with the model.
        magnitude is at most 32; the model and the loop bench use that definition.
      - The loop bench's settling run and the model's settling case judge lock by
        ``cauvet.model.lock`` (mean words 0.000, 0.000 and -0.125 at typ, slow and fast,
-       :doc:`loop_bench`). The detector comes with the logic bench (``lock-detect``).
+       :doc:`loop_bench`). The logic bench's ``held_offset``: with kp holding a mean word
+       of 1.47, locked stays low, and rises once ki is written.
 
 Findings of the review of the analog corners
 --------------------------------------------
@@ -483,8 +502,11 @@ model. The figures below come from that run, or from the model where they say so
      - The calibration averages the fine code over its window and loads the integrator
        with it; lock_time from reset at every corner and N; ``make loop-whole`` at slow
        with the calibrated gains.
-     - Not built yet: the calibration and the model's lock_time (``gain-calibration``
-       and ``lock_time`` in ``signoff/pending``).
+     - The calibration loads the integrator with the lock code from the drift of each
+       pair's held word rather than with the mean code, whose released samples carry kp's
+       answer to that drift (:doc:`failures/logic-bench-lock-time`); the model's
+       ``lock_time_us`` from reset (:doc:`model_bench`). ``make loop-whole`` at slow with
+       the calibrated gains has not been run.
    * - DR-36
      - The fifteen dco runs took 956 to 1,171 CPU s each and the loop bench 2,651,
        2,013 and 3,151 CPU s; 398 CPU minutes over 8 cores set the run's 51.5 minutes.

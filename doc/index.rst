@@ -10,6 +10,8 @@ Cauvet
    code_retime
    dco_sweep
    loop_bench
+   ctrl
+   logic_bench
    model
    model_bench
    model_blocks

@@ -219,6 +219,32 @@ model starts every pair at zero phase error, so the eight pairs of one run read 
 the estimate carries the TDC's quantization of about one count in 2 k g (8 to 12 % at
 g = 0.9 to 1.3). The model bench runs the calibration at eight dith_clk phases.
 
+Start-up
+--------
+
+``cauvet.startup`` runs the logic from reset to lock with the plant closing the loop. Its
+``Logic`` class is ``cauvet_ctrl`` at its reset values (:doc:`ctrl`), one falling reference edge
+at a time, with the modulator, the hold words and the calibration step on dith_clk's rising
+edge: power-up, the band search from band 15 with the fb edge count read through its
+synchroniser, acquisition on its own gains with the band moves of DR-2, the calibration's eight
+pairs, its division time and its load of the gains and the lock code, and the lock and
+loss-of-lock detectors. ``run`` places every event of the plant (``cauvet.plant``) in time
+order: the DCO's rising edges at ``Dco.period(band, code)`` from the code the lines carry, the
+divider's fb edge every N DCO edges and dith_clk's rising edge every second one, the tri-state
+PFD with its cycle slips and the TDC word of its last comparison, and the falling reference edge
+at which the logic takes that word. The DCO stops while en is low and restarts one period after
+it rises. A dith_clk edge within a picosecond of the falling edge sees that edge's write with
+the taken outcome and misses it with the missed one.
+
+The lock time is the time from the release of reset to the rise of ``locked``, and a start counts
+as locked only if the phase errors of the 32 cycles after it meet ``measure.lock``. The logic
+bench's ``model_<corner>_n5`` cases run the same starts on the RTL and the model (:doc:`logic_bench`).
+
+The model bench's bandwidth rows still come from ``calibrate`` above, with the filter held at
+the lock word. The start-up runs carry the calibration as the logic makes it, and the bench
+prints the bandwidth of each start's calibrated gains at the DCO's gain of the code that start
+locked at (``bw_start_*``).
+
 Jitter
 ------
 

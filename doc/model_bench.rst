@@ -4,7 +4,8 @@ Model bench
 The model bench (``cauvet.model_bench``, bench ``model`` in ``signoff/cauvet.toml``) measures
 Cauvet's blocks at one corner through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` and then
 runs the loop model (:doc:`model`) on those figures alone. It prints ``model.bw_min_mhz``,
-``model.bw_max_mhz``, ``model.jitter_rms_ps`` and ``model.divider_fmax_mhz``. A hand run at one
+``model.bw_max_mhz``, ``model.lock_time_us``, ``model.jitter_rms_ps`` and
+``model.divider_fmax_mhz``. A hand run at one
 corner is ``make model CORNER=slow``, and ``--plot`` draws the phase noise by source at the
 worst ratio.
 
@@ -49,6 +50,45 @@ taken at both synchroniser outcomes, and ``bw_min_mhz`` and ``bw_max_mhz`` are t
 highest over the three ratios, both outcomes and the eight phases. The bench prints each
 ratio's g, g0, reset and calibrated gains, the calibration's readings of g, any cal_fail,
 and each outcome's bandwidth range and least phase margin.
+
+Start-up and lock time
+----------------------
+
+The start-up model (``cauvet.startup``, :doc:`model`) runs the logic from reset on the corner's
+DCO and TDC. The DCO is the measured bands' periods with straight lines between their measured
+codes, and in every other band the least-squares line T = t0 + band S + code ΔT through all the
+measured periods (``dco_line_*``). The TDC is the measured table, saturated beyond it. At each
+ratio the bench starts the logic 64 times: 8 DCO start phases against the reference, 4 dith_clk
+delays behind their DCO edge and both synchroniser outcomes, each for up to 2,000 reference
+cycles. ``lock_time_n<N>_us`` is the slowest start's time from reset to the rise of ``locked``,
+a start that does not lock or whose next 32 cycles miss ``measure.lock`` counting as the whole
+20 us, and ``lock_time_us`` is the largest over N. The bench also prints the median, the starts
+that did not lock, those with cal_fail, and the range of CALRES / 160.
+
+``bw_start_min_mhz`` and ``bw_start_max_mhz`` are the linear loop's bandwidth with each start's
+calibrated gains and the DCO's step either side of the code that start locked at. They are not
+the bandwidth rows, which come from ``model.calibrate`` at the lock word on a DCO of one step,
+and they read wider (table below). The calibration's steps of 5 codes read the DCO's mean step
+over the codes they span, while the loop at lock sees the step at its own code, and the two
+differ where the fine step is uneven (up to twice the mean, ``fine_step_ratio``). The bench
+measures only the lock code's neighbours, so the steps further out are straight lines between
+measured codes, and these figures are no better than that
+(``bandwidth-start-up`` in ``signoff/pending``).
+
+Hand runs of the bench on the working tree on top of commit deaf662 (``SIGNOFF_CORNER=<corner>
+python -m cauvet.model_bench``, schematic blocks, model figures):
+
+========== ============ ============ ============ ============ =========================
+corner     lock N = 4   lock N = 5   lock N = 6   every start  bw_start (MHz)
+========== ============ ============ ============ ============ =========================
+typ        5.84 us      6.21 us      7.58 us      192 locked   5.270 to 7.036
+slow       5.92 us      7.92 us      6.71 us      192 locked   4.248 to 6.005
+fast       4.80 us      5.59 us      4.93 us      192 locked   3.347 to 7.539
+========== ============ ============ ============ ============ =========================
+
+The bandwidth, jitter and divider figures of those runs equal the sign-off run of a7e1960, since
+no block changed. The bench's own Python, the start-ups included, took 10 to 12 CPU s a corner, and the bench 1,205 to
+1,351 CPU s in all.
 
 Jitter
 ------

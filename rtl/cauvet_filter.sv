@@ -7,7 +7,10 @@ module cauvet_filter (
   input  logic [7:0]        kp,
   input  logic [7:0]        ki,
   input  logic [5:0]        gear_cycles,
-  output logic [15:0]       y
+  input  logic              load,
+  input  logic [17:0]       load_value,
+  output logic [15:0]       y,
+  output logic [17:0]       integrator_next
 );
 
   // integrator and output on a common scale with 12 fractional bits
@@ -73,6 +76,14 @@ module cauvet_filter (
       size_1     <= '0;
       size_2     <= '0;
       ended      <= 1'b0;
+    end else if (load) begin
+      // a load is a new release edge, so the gear window starts again from it
+      integrator <= load_value;
+      loaded     <= 1'b1;
+      elapsed    <= 6'd1;
+      size_1     <= '0;
+      size_2     <= '0;
+      ended      <= 1'b0;
     end else begin
       integrator <= clamp(next_integrator);
       loaded     <= 1'b1;
@@ -85,5 +96,6 @@ module cauvet_filter (
 
   assign output_clamped = clamp(output_value);
   assign y = output_clamped[17:2];
+  assign integrator_next = clamp(next_integrator);
 
 endmodule

@@ -41,15 +41,18 @@ module cauvet_loop (
   );
 
   cauvet_filter filter (
-    .ref_clk     (ref_clk),
-    .rst_n       (rst_n),
-    .valid       (~clr),
-    .e           (error),
-    .fine_preset (fine_preset),
-    .kp          (kp),
-    .ki          (ki),
-    .gear_cycles (gear_cycles),
-    .y           (y)
+    .ref_clk         (ref_clk),
+    .rst_n           (rst_n),
+    .valid           (~clr),
+    .e               (error),
+    .fine_preset     (fine_preset),
+    .kp              (kp),
+    .ki              (ki),
+    .gear_cycles     (gear_cycles),
+    .load            (1'b0),
+    .load_value      ('0),
+    .y               (y),
+    .integrator_next ()
   );
 
   cauvet_sdm sdm (

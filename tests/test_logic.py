@@ -1,16 +1,18 @@
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CROSSING_VVP = ROOT / "build/logic/tb_crossing.vvp"
+UNRESET_PATCH = ROOT / "tests/cases/reset_en_unreset.patch"
 LATENCY = re.compile(
     r"^latency n=(\d+) phase_ps=(-?\d+\.\d+) first_edge_ps=(-?\d+\.\d+) change_ps=(-?\d+\.\d+)$")
 
 
-def make(target):
+def make(target, *variables):
     result = subprocess.run(
-        ["make", "-f", "mk/logic.mk", target],
+        ["make", "-f", "mk/logic.mk", target, *variables],
         cwd=ROOT, capture_output=True, text=True, timeout=300,
     )
     return result.returncode, result.stdout + result.stderr
@@ -67,3 +69,39 @@ def test_crossing_window_guard():
                for line in failures), failures
     assert f"crossing test: {len(failures)} failures" in log
     assert result.returncode != 0
+
+
+def test_reset():
+    returncode, output = make("test-reset")
+    assert returncode == 0, output
+    assert "FAIL" not in output
+    log = (ROOT / "build/logic/tb_reset.log").read_text().splitlines()
+    assert log[-1] == "reset test: 0 failures"
+
+
+def test_reset_catches_unreset_flop(tmp_path):
+    # the patch removes the reset of en, so the copy must fail the reset test on en alone
+    shutil.copytree(ROOT / "rtl", tmp_path / "rtl")
+    applied = subprocess.run(["patch", "-p1", "--batch", "--forward", "-d", str(tmp_path), "-i", str(UNRESET_PATCH)],
+                             capture_output=True, text=True, timeout=60)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    sources = " ".join(str(path) for path in sorted((tmp_path / "rtl").glob("*.sv")))
+    returncode, output = make("test-reset", f"LOGIC_RTL={sources}", f"LOGIC_BUILD={tmp_path / 'build'}")
+    assert returncode != 0, output
+    log = (tmp_path / "build/tb_reset.log").read_text().splitlines()
+    failures = [line for line in log if line.startswith("FAIL")]
+    assert failures and all(line.startswith("FAIL en unknown") for line in failures), failures[:5]
+    assert log[-1] == f"reset test: {len(failures)} failures"
+
+
+def test_ctrl():
+    returncode, output = make("test-ctrl")
+    assert returncode == 0, output
+    assert "FAIL" not in output
+    assert (ROOT / "build/logic/tb_ctrl.log").read_text().splitlines()[-1] == "ctrl test: 0 failures"
+
+
+def test_lint_ctrl():
+    returncode, output = make("lint-ctrl")
+    assert returncode == 0, output
+    assert re.search(r"^cauvet_ctrl cells: \d+$", output, re.MULTILINE), output

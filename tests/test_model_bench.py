@@ -10,8 +10,26 @@ PS = 1e-12
 
 
 def points(fine_step=4.4 * PS):
-    return [dict(target_hz=target, band=band, lock_code=code, fine_step_s=fine_step)
-            for target, band, code in ((400e6, 8, 30.2), (500e6, 5, 20.4), (600e6, 3, 41.7))]
+    """DCO points at set lock codes, each band's periods on its own line through the lock period."""
+    found = []
+    for target, band, code in ((400e6, 8, 30.2), (500e6, 5, 20.4), (600e6, 3, 41.7)):
+        codes = {0, 63} | set(range(int(code) - 1, int(code) + 3))
+        found.append(dict(target_hz=target, band=band, lock_code=code, fine_step_s=fine_step,
+                          periods={c: 1 / target + (c - code) * fine_step for c in sorted(codes)}))
+    return found
+
+
+def line_points(fine_step=4.4 * PS, t0=950 * PS, coarse=200 * PS):
+    """DCO points on the line T = t0 + band*coarse + code*fine_step, each in the slowest band whose
+    lock code lies in 8 to 55, with periods at codes 0 and 63 and around the lock code."""
+    found = []
+    for target in (400e6, 500e6, 600e6):
+        band = next(band for band in range(15, -1, -1) if 8 <= (1 / target - t0 - band * coarse) / fine_step <= 55)
+        code = (1 / target - t0 - band * coarse) / fine_step
+        codes = {0, 63} | set(range(int(code) - 1, int(code) + 3))
+        found.append(dict(target_hz=target, band=band, lock_code=code, fine_step_s=fine_step,
+                          periods={c: t0 + band * coarse + c * fine_step for c in sorted(codes)}))
+    return found
 
 
 def transfer(tau=18.8 * PS):
@@ -103,3 +121,54 @@ def test_phase_noise_plot(tmp_path, capsys):
     model_bench.plot_noise(path, worst)
     data = path.read_bytes()
     assert data.startswith(b"\x89PNG") and 5_000 < len(data) < 150_000
+
+
+def test_start_up_lock_time(capsys):
+    model_bench.run_model(line_points(), NOISE, transfer(), DIVIDER)
+    found = figures(capsys.readouterr().out)
+    assert found["dco_line_coarse_step_ps"] == pytest.approx(200, rel=1e-6)
+    assert found["dco_line_fine_step_ps"] == pytest.approx(4.4, rel=1e-6)
+    for N in model.RATIOS:
+        assert found[f"start_unlocked_n{N}"] == 0
+        assert 2.0 < found[f"lock_time_n{N}_us"] < 10.0
+        assert found[f"start_g_min_n{N}"] == pytest.approx(N * 4.4 / 18.8, rel=0.06)
+    assert found["lock_time_us"] == max(found[f"lock_time_n{N}_us"] for N in model.RATIOS)
+
+
+def test_local_gain_known_answer():
+    dco = model_bench.dco_law(line_points())
+    assert model_bench.local_gain(dco, 20 * PS, 5, 5, 30.0) == pytest.approx(5 * 4.4 / 20)
+    kinked = dco._replace(measured={5: {0: 1950 * PS, 30: 2082 * PS, 31: 2090 * PS, 63: 2230 * PS}})
+    # the step either side of code 30: 4.4 ps below, 8 ps above
+    assert model_bench.local_gain(kinked, 20 * PS, 5, 5, 30.0) == pytest.approx(5 * 6.2 / 20)
+
+
+def test_worst_lock_time_in_either_order(capsys):
+    dco = model_bench.dco_law(line_points())
+
+    def run(time, locked=True):
+        return startup_result(time, locked)
+
+    for order in (1, -1):
+        runs = {4: [run(3e-6), run(7e-6)][::order], 5: [run(4e-6), run(2e-6, locked=False)][::order]}
+        model_bench.print_start_ups(dco, runs, 18.8 * PS)
+        found = figures(capsys.readouterr().out)
+        assert found["lock_time_n4_us"] == 7.0
+        # an unlocked run counts as the whole run
+        assert found["lock_time_n5_us"] == model_bench.START_SAMPLES * model.T_REF * 1e6
+        assert found["start_unlocked_n5"] == 1
+        assert found["lock_time_us"] == found["lock_time_n5_us"]
+
+
+def startup_result(time, locked):
+    from cauvet import startup
+
+    return startup.Result(time, locked, 5, 20.0, True, False, 206, 33, 4, False, False, [], np.zeros(0),
+                          {"locked": locked})
+
+
+def test_dco_law_needs_periods():
+    blocks = line_points()
+    del blocks[0]["periods"]
+    with pytest.raises(measure.MeasureError):
+        model_bench.dco_law(blocks)

@@ -66,7 +66,8 @@ module tb_logic;
 
   cauvet_filter filter (
     .ref_clk(ref_clk), .rst_n(filter_rst_n), .valid(filter_valid), .e(filter_error),
-    .fine_preset(filter_preset), .kp(kp), .ki(ki), .gear_cycles(gear), .y(filter_y)
+    .fine_preset(filter_preset), .kp(kp), .ki(ki), .gear_cycles(gear), .load(1'b0), .load_value('0),
+    .y(filter_y), .integrator_next()
   );
 
   function automatic int clamp_model(input int value);

@@ -1,0 +1,54 @@
+RATIOS = (4, 5, 6)
+CORNERS = ("typ", "slow", "fast")
+# dith_clk delays of the sweep, in eighths of the DCO period at lock
+SWEEP_STEPS = 8
+
+CASES = {}
+
+for corner in CORNERS:
+    for N in RATIOS:
+        CASES[f"cold_{corner}_n{N}"] = dict(kind="cold", plant=dict(corner=corner), N=N)
+
+# N = 5 alone, the ratio at reset: the other ratios are written during power-up, so the bench's
+# divider counts by 5 for the first cycles and the model's does not
+for corner in CORNERS:
+    CASES[f"model_{corner}_n5"] = dict(kind="agreement", plant=dict(corner=corner), N=5)
+
+# The search must take the band named first and the loop must end in the second. Each plant
+# places the lock code of that first band at N, and its neighbour then counts at most 14.9
+# edges at code 32, so that the search's count of one edge either way cannot take it.
+CASES["band_one_off"] = dict(kind="bands", N=6, bands=(1, 2),
+                             plant=dict(corner="slow", coarse_codes=51.5, place=(1, 64.5)))
+CASES["band0_short"] = dict(kind="bands", N=6, bands=(0, 0),
+                            plant=dict(corner="slow", place=(0, 12.0)))
+CASES["code_near_end"] = dict(kind="bands", N=6, bands=(1, 2),
+                              plant=dict(corner="slow", coarse_codes=48.5, place=(1, 60.0)))
+
+for corner in CORNERS:
+    for N in RATIOS:
+        CASES[f"calibration_{corner}_n{N}"] = dict(kind="calibration", plant=dict(corner=corner), N=N)
+
+CASES["cal_fail"] = dict(kind="cal_fail", N=5, plant=dict(corner="typ", tau_scale=4.0))
+CASES["relock"] = dict(kind="relock", N=5, plant=dict(corner="typ"), stall_cycles=3.37)
+
+for N in RATIOS:
+    for step in range(SWEEP_STEPS):
+        CASES[f"sweep_n{N}_d{step}"] = dict(kind="sweep", plant=dict(corner="typ"), N=N, step=step)
+
+CASES["registers"] = dict(kind="registers", N=5, plant=dict(corner="typ"))
+# the loop bench's start, 10 TDC steps late
+CASES["bench_preset"] = dict(kind="bench_preset", N=5, plant=dict(corner="typ"), steps=10)
+CASES["band_override"] = dict(kind="band_override", N=5, plant=dict(corner="typ"), band=15)
+CASES["modes"] = dict(kind="modes", N=5, plant=dict(corner="typ"))
+# 0.19 code over the lock code holds the TDC near 1.5 steps with ki at 0
+CASES["held_offset"] = dict(kind="held_offset", N=5, plant=dict(corner="typ"), offset=0.19)
+# from lock at code 61, the lock code then climbs 0.004 codes a cycle
+CASES["end_loss"] = dict(kind="end_loss", N=5, plant=dict(corner="typ", place=(5, 61.0)), codes_per_cycle=0.004,
+                         limit=1000)
+# band 0 at code 0 still runs under 500 MHz
+CASES["search_fail"] = dict(kind="search_fail", N=5, plant=dict(corner="typ", t0_ps=2150.0))
+
+for quantity in ("fine", "tau"):
+    for scale in (0.7, 1.4):
+        CASES[f"gain_{quantity}_{str(scale).replace('.', 'p')}"] = dict(
+            kind="gain", N=5, plant=dict(corner="typ", **{f"{quantity}_scale": scale}))

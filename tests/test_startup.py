@@ -1,0 +1,189 @@
+import json
+import math
+
+import numpy as np
+import pytest
+
+from cauvet import measure, model, plant, startup
+
+PS = 1e-12
+CASES = "tests/cases"
+
+
+def typ():
+    return plant.read_case(f"{CASES}/plant_typ.json")
+
+
+def ideal_tdc(tau):
+    # a zero bin one tau wide, centred, so the transfer is round(x / tau)
+    return model.make_tdc(tau, tau, 0.0)
+
+
+# plant
+
+def test_period_law_and_lock_point():
+    dco = plant.Dco(1010 * PS, 200 * PS, 5 * PS)
+    assert dco.period(3, 10) == pytest.approx(1660 * PS)
+    band, code = dco.lock_point(5)
+    assert band == 4 and code == pytest.approx(38.0)
+    with pytest.raises(ValueError):
+        dco.period(16, 0)
+    with pytest.raises(ValueError):
+        dco.period(0, 64)
+
+
+def test_measured_band_is_interpolated():
+    dco = plant.Dco(1000 * PS, 200 * PS, 5 * PS, {2: {0: 1400 * PS, 63: 1715 * PS}})
+    assert dco.period(2, 21) == pytest.approx(1505 * PS)
+    assert dco.period(3, 21) == pytest.approx(1705 * PS)
+
+
+def test_read_case(tmp_path):
+    case = typ()
+    assert case.dco.t0 == pytest.approx(959.35 * PS)
+    assert case.tau == pytest.approx(18.861 * PS)
+    assert case.g(5) == pytest.approx(5 * case.dco.fine_step / case.tau)
+    assert "deaf662" in case.run
+
+
+@pytest.mark.parametrize("change", [
+    {"t0_ps": -1.0}, {"tau_ps": "fast"}, {"fine_step_ps": None}, {"zero_low_ps": 5.0, "zero_high_ps": -5.0},
+    {"run": ""}, {"coarse_step_ps": float("nan")},
+])
+def test_garbled_case_fails(tmp_path, change):
+    record = json.loads(open(f"{CASES}/plant_typ.json").read())
+    record.update(change)
+    path = tmp_path / "plant_bad.json"
+    path.write_text(json.dumps(record).replace("NaN", "NaN"))
+    with pytest.raises(ValueError):
+        plant.read_case(path)
+
+
+def test_unreadable_case_fails(tmp_path):
+    path = tmp_path / "plant_bad.json"
+    path.write_text("{ t0_ps: 1")
+    with pytest.raises(ValueError):
+        plant.read_case(path)
+    with pytest.raises(ValueError):
+        plant.read_case(tmp_path / "missing.json")
+
+
+def test_pfd_late_and_early_feedback():
+    pfd = plant.Pfd(ideal_tdc(20 * PS))
+    pfd.clear(False)
+    pfd.ref_edge(0.0)
+    pfd.fb_edge(100 * PS)
+    assert pfd.word == 5
+    pfd.fb_edge(10e-9 - 60 * PS)
+    pfd.ref_edge(10e-9)
+    assert pfd.word == -3
+    assert pfd.taps() == (0b111, 0)
+
+
+def test_pfd_slips_and_clear():
+    pfd = plant.Pfd(model.make_tdc(20 * PS, 20 * PS, 0.0))
+    pfd.clear(False)
+    # a second reference edge while up is high is lost, so the word keeps the late sign
+    pfd.ref_edge(0.0)
+    pfd.ref_edge(10e-9)
+    pfd.fb_edge(13e-9)
+    assert pfd.word == 32 and pfd.comparisons == 1
+    pfd.clear(True)
+    pfd.ref_edge(20e-9)
+    pfd.fb_edge(20e-9)
+    assert pfd.comparisons == 1
+    assert pfd.taps() == ((1 << 32) - 1, 1)
+
+
+def test_thermometer_codes():
+    assert plant.code_of(0b00000111, 0b00011111) == 29
+    assert plant.code_of(0, 0) == 0 and plant.code_of(0xFF, 0xFF) == 72
+    assert plant.band_of(0b111) == 3 and plant.band_of(0x7FFF) == 15
+    with pytest.raises(ValueError):
+        plant.code_of(0b101, 0)
+    with pytest.raises(ValueError):
+        plant.band_of(0b10)
+
+
+# start-up model
+
+def test_phase_errors_known_answer():
+    rises = np.arange(4) * model.T_REF
+    fb = rises + np.array([10, -20, 30, 5]) * PS
+    errors = startup._phase_errors(fb, rises)
+    assert errors == pytest.approx(np.array([10, -20, 30, 5]) * PS)
+    # a missing feedback edge is a slip, never paired with the next reference edge
+    errors = startup._phase_errors(np.delete(fb, 2), rises)
+    assert math.isnan(errors[2]) and errors[3] == pytest.approx(5 * PS)
+    assert np.all(np.isnan(startup._phase_errors(np.array([]), rises)))
+
+
+def test_divide_rounds_to_nearest_both_signs():
+    assert startup._divide(7, 2) == 4 and startup._divide(-7, 2) == -4
+    assert startup._divide(5, 3) == 2 and startup._divide(-5, 3) == -2
+
+
+@pytest.mark.parametrize("N", model.RATIOS)
+def test_typ_plant_locks_within_ten_microseconds(N):
+    case = typ()
+    result = startup.run(case.dco, case.tdc(), N, samples=1500)
+    assert result.locked and result.lock_verdict["locked"]
+    assert result.lock_time < 10e-6
+    assert result.cal_done and not result.cal_fail
+    band, code = case.dco.lock_point(N)
+    assert abs(case.dco.period(result.band, result.code) - model.T_REF / N) < case.dco.fine_step
+
+
+@pytest.mark.parametrize("N", model.RATIOS)
+def test_calibration_reads_the_plant_gain(N):
+    case = typ()
+    tdc = ideal_tdc(case.tau)
+    result = startup.run(case.dco, tdc, N, samples=1500)
+    assert result.calres / 160 == pytest.approx(case.g(N), rel=0.05)
+    g0 = startup.G0_SUM[N]
+    assert result.kp == (startup.DESIGN_KP[N] * g0 + result.calres // 2) // result.calres
+
+
+def test_calibration_that_cannot_succeed_keeps_the_design_gains():
+    case = typ()
+    # four times tau puts g near 0.3 g0, under the 0.4 g0 that the calibration accepts
+    tdc = model.make_tdc(4 * case.tau, 4 * (case.zero_high - case.zero_low), 0.0)
+    result = startup.run(case.dco, tdc, 5, samples=3000, after_lock=400)
+    assert result.cal_fail and result.cal_done
+    assert (result.kp, result.ki) == (startup.DESIGN_KP[5], startup.DESIGN_KI[5])
+    # the design gains at a quarter of g0 settle slowly, so lock is judged on the run's last cycles
+    assert result.locked and result.lock_time < 10e-6
+    assert measure.lock(result.errors[-32:])["locked"]
+
+
+def test_band_zero_short_of_the_count_is_taken():
+    # band 0 reaches 600 MHz only below code 32, so its window counts under 16 (DR-17)
+    case = typ()
+    dco = plant.Dco(1580 * PS, case.dco.coarse_step, case.dco.fine_step)
+    assert 32 * dco.fine_step + dco.t0 > model.T_REF / 6
+    result = startup.run(dco, case.tdc(), 6, samples=2000)
+    assert result.band == 0 and result.locked and not result.search_fail
+
+
+def test_loss_of_lock_sets_lost_and_relocks():
+    case = typ()
+    stopped = {}
+
+    def disturb(k, logic, pfd):
+        if logic.locked and "at" not in stopped:
+            stopped["at"] = k
+            logic.integrator = min(logic.integrator + 20 * 4096, model.TOP)
+        if "at" in stopped and k > stopped["at"] and logic.state == startup.ACQUIRE:
+            stopped["lost"] = logic.lost
+
+    result = startup.run(case.dco, case.tdc(), 5, samples=3000, disturb=disturb, after_lock=10 ** 6)
+    assert stopped.get("lost") is True
+    assert result.lost
+    states = result.states[stopped["at"]:]
+    assert startup.ACQUIRE in states and states[-1] == startup.TRACK
+
+
+def test_outcome_must_be_known():
+    case = typ()
+    with pytest.raises(ValueError):
+        startup.run(case.dco, case.tdc(), 5, outcome="late")

@@ -49,6 +49,8 @@ its jitter is an estimate.
 | loop.power_mw, typ | 1.7215 | 8 | sign-off run, ten-cycle run |
 | model.bw_min_mhz to model.bw_max_mhz at typ; slow; fast | 4.502 to 5.415; 4.648 to 5.724; 4.345 to 5.242 MHz | 3.75 to 6.25 | sign-off run, model bench: the model's calibration on each corner's block figures, N = 4, 5 and 6, both synchroniser outcomes, eight dith_clk phases |
 | model.jitter_rms_ps at typ, slow, fast (estimate) | 6.239, 9.956, 4.242 ps | at most 15 (stretch 12) | sign-off run, model bench: locked runs of 420 us with the ring's device noise (impulse sensitivity and .noise), the TDC's and the fine code's quantization, worst N and outcome |
+| model.lock_time_us at typ, slow, fast | 7.58, 7.92, 5.59 us; all 192 starts of each corner locked | at most 10 | hand runs of the model bench on the working tree on top of commit deaf662 (schematic blocks, model): the start-up model of `cauvet_ctrl` from reset, N = 4, 5 and 6, 8 DCO start phases, 4 dith_clk delays, both synchroniser outcomes |
+| logic.failures, logic.cases | 2 of 62 (pending) | 0, at least 8 | hand run of the logic bench on the same working tree: `cauvet_ctrl` in Icarus under cocotb with the model's plant, and the reset test |
 | model.divider_fmax_mhz at typ, slow, fast | 2500 (the top of the search), 1722, 2500 (the top of the search) MHz | at least 900 | sign-off run, model bench: the divider clocked by a chirp from fine2's own output stage, every ratio |
 | code line margins, dco bench (fine1, fine2) | 20.3 to 73.2 ps, 82.8 to 162.4 ps | positive (plan) | sign-off run, dco bench, every change of the 64 codes and the N = 5 codes in the swept band through the retiming, 15 runs |
 | code line margins, loop bench (fine2; capture setup, hold) | 119.3, 1606.5, 353.3; 162.6, 1533.5, 408.9; 87.8, 1655.6, 314.6 ps at typ; slow; fast | positive (plan) | sign-off run, ten-cycle runs |
@@ -80,8 +82,8 @@ takes 2.4 times the sign-off's CPU budget a run, and `make dco-sweep` runs it ou
 feeds the run's own TDC words through the filter, so it equals the measured slope by
 construction and checks the logic's arithmetic, not the plant; the model agreement
 compares edge errors (DR-37) and misses at slow, where the ten-cycle run drifts from its own
-preset error of 0.32 code (`doc/failures/model-agreement-slow.rst`). The model's start-up
-and lock time, the logic's bench and flow, the layout and the faults are not built yet. The
+preset error of 0.32 code (`doc/failures/model-agreement-slow.rst`). The logic's flow, the layout and
+the circuit faults are not built yet, and the logic bench fails two of its cases (`doc/logic_bench.rst`). The
 phase noise by source (`doc/img/phase_noise.png`) is the model bench's at slow in the same
 sign-off run. The lock transient
 (`doc/img/lock_transient.png`) is the settling run at typ of the sign-off run of commit
@@ -100,7 +102,8 @@ make test     # the pytest cases, then signoff run on signoff/cauvet.toml
 ```
 
 `.ci/run` calls `make test`. `make model CORNER=slow` runs the model bench at one corner
-(about 27 CPU minutes). `requirements.txt` pins the Python packages of the sign-off
+(about 27 CPU minutes), and `make logic-bench` the logic bench (`CASES=a,b` for some cases,
+about 10 CPU seconds in all), which fails on a failed case. `requirements.txt` pins the Python packages of the sign-off
 runs above; numpy 2.4.6 and scipy 1.17.1 are the newest that this machine's package
 registry serves. The block benches run one corner at a time outside the
 sign-off run, for example `make bench-bias CORNER=slow`, and `make crossings` runs each

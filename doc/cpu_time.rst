@@ -423,3 +423,29 @@ core, so 20 of its 21 runs started at once and the model bench at fast started a
 minutes into the run and ended last. Starting all 21 at once (``-j`` of three a core) would
 remove that wait, but it has not been run in a whole sign-off, so the Makefile keeps 2.5 a core. The run of commit 3be6583 had stopped the model bench at typ and fast
 at its 20-minute time-out and took 46.3 minutes.
+
+The control logic
+-----------------
+
+The ``.ci/run`` of commit 610fad0, which adds the logic bench, the start-up runs of the model
+bench and the fault of the band move, ran in a clean clone with an empty HOME in 42.6 minutes of
+wall time and 19,200 CPU s (320.0 CPU minutes: 19,124.5 s of user and 75.5 s of system time),
+SIGNOFF OPEN with 17 of 25 spec items passed. pytest took 116 s of it and the sign-off's spec
+runs 40.2 minutes.
+
+======== ==================================== ======================================
+bench    CPU s (typ, slow, fast)              wall (start to end of the run)
+======== ==================================== ======================================
+loop     2,365; 1,912; 2,697                  from the start, 29.3, 22.7 and 34.5 minutes
+model    1,385; 1,305; 1,396                  21.4 and 19.8 minutes from the start; fast
+                                              waited 19.8 minutes for a slot and took 17.6
+dco      496 to 499; 523 to 534; 552 to 562   fifteen runs, niced, beside the others
+logic    11.6, once                           15 s, once the slow model bench ended
+======== ==================================== ======================================
+
+The model bench's start-ups from reset add about 3 CPU s of Python a corner. The fast model
+bench again waited for a slot at 2.5 runs a core and ended last, 37.4 minutes into the spec
+runs, and the fault of the band move took 10 s after them. The run of a7e1960 took 52.9 minutes
+with the same benches but for the logic; the loop and model benches took 2,072 to 2,945 and
+1,556 to 1,617 CPU s there, so the shorter wall time here follows from their lower CPU time,
+whose cause was not looked into.

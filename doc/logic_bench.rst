@@ -285,7 +285,8 @@ Results
 
 The tables give the last run of the logic bench on the RTL of ``rtl/`` with the model's plant,
 ``build/venv/bin/python -m cauvet.logic_bench`` on a work tree on top of commit deaf662 with the
-logic and the bench of this page, not yet committed. 60 of the 62 cases passed. Lock times
+logic and the bench of this page, which became commit 610fad0. 60 of the 62 cases passed, and
+the sign-off run of 610fad0 gave the same results in 11.6 CPU s. Lock times
 count from the release of ``rst_n``. The cases that start from the bench preset give their own
 times instead.
 

@@ -86,8 +86,8 @@ slow       5.92 us      7.92 us      6.71 us      192 locked   4.248 to 6.005
 fast       4.80 us      5.59 us      4.93 us      192 locked   3.347 to 7.539
 ========== ============ ============ ============ ============ =========================
 
-The bandwidth, jitter and divider figures of those runs equal the sign-off run of a7e1960, since
-no block changed. The bench's own Python, the start-ups included, took 10 to 12 CPU s a corner, and the bench 1,205 to
+The sign-off run of commit 610fad0 gave the same figures. The bandwidth, jitter and divider
+figures of those runs equal the sign-off run of a7e1960, since no block changed. The bench's own Python, the start-ups included, took 10 to 12 CPU s a corner, and the bench 1,205 to
 1,351 CPU s in all.
 
 Jitter

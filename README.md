@@ -28,9 +28,9 @@ wired by hand-written SPICE levels.
 
 Every figure comes from the schematic: transistor netlists with junction areas and
 estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout.
-The sign-off figures come from `.ci/run` in a clean clone of commit a7e1960 with an empty
-HOME (`signoff run signoff/cauvet.toml`, 52.9 minutes of wall time and 357.7 CPU minutes
-on 8 cores, SIGNOFF OPEN with 15 of 25 items passed and every other one pending;
+The sign-off figures come from `.ci/run` in a clean clone of commit 610fad0 with an empty
+HOME (`signoff run signoff/cauvet.toml`, 42.6 minutes of wall time and 320.0 CPU minutes
+on 8 cores, SIGNOFF OPEN with 17 of 25 items passed and every other one pending;
 `doc/cpu_time.rst`). The dco figures span its 15 runs, five mismatch samples at each of typ
 (tt, 1.2 V, 25 C), slow (ss, 1.14 V, 125 C) and fast (ff, 1.26 V, -40 C). The loop figures
 come from that run's loop bench at the three corners, which makes the specification's two
@@ -38,7 +38,8 @@ runs: a settling run of 46 reference cycles on a behavioural DCO and dividers, w
 transistor PFD and TDC and the logic, and ten reference cycles with every block on
 transistors (`doc/loop_bench.rst`). The model figures come from that run's model bench, the
 loop model on the block figures that the bench measures at each corner (`doc/model_bench.rst`);
-its jitter is an estimate.
+its jitter is an estimate. The logic figures come from that run's logic bench, the RTL of
+`cauvet_ctrl` in Icarus with the model's plant (`doc/logic_bench.rst`).
 
 | figure | value | limit | run |
 |---|---|---|---|
@@ -49,8 +50,8 @@ its jitter is an estimate.
 | loop.power_mw, typ | 1.7215 | 8 | sign-off run, ten-cycle run |
 | model.bw_min_mhz to model.bw_max_mhz at typ; slow; fast | 4.502 to 5.415; 4.648 to 5.724; 4.345 to 5.242 MHz | 3.75 to 6.25 | sign-off run, model bench: the model's calibration on each corner's block figures, N = 4, 5 and 6, both synchroniser outcomes, eight dith_clk phases |
 | model.jitter_rms_ps at typ, slow, fast (estimate) | 6.239, 9.956, 4.242 ps | at most 15 (stretch 12) | sign-off run, model bench: locked runs of 420 us with the ring's device noise (impulse sensitivity and .noise), the TDC's and the fine code's quantization, worst N and outcome |
-| model.lock_time_us at typ, slow, fast | 7.58, 7.92, 5.59 us; all 192 starts of each corner locked | at most 10 | hand runs of the model bench on the working tree on top of commit deaf662 (schematic blocks, model): the start-up model of `cauvet_ctrl` from reset, N = 4, 5 and 6, 8 DCO start phases, 4 dith_clk delays, both synchroniser outcomes |
-| logic.failures, logic.cases | 2 of 62 (pending) | 0, at least 8 | hand run of the logic bench on the same working tree: `cauvet_ctrl` in Icarus under cocotb with the model's plant, and the reset test |
+| model.lock_time_us at typ, slow, fast | 7.58, 7.92, 5.59 us; all 192 starts of each corner locked | at most 10 | sign-off run, model bench: the start-up model of `cauvet_ctrl` from reset on each corner's block figures, N = 4, 5 and 6, 8 DCO start phases, 4 dith_clk delays, both synchroniser outcomes |
+| logic.failures, logic.cases | 2 of 62 (pending) | 0, at least 8 | sign-off run, logic bench: `cauvet_ctrl` in Icarus under cocotb with the model's plant, and the reset test |
 | model.divider_fmax_mhz at typ, slow, fast | 2500 (the top of the search), 1722, 2500 (the top of the search) MHz | at least 900 | sign-off run, model bench: the divider clocked by a chirp from fine2's own output stage, every ratio |
 | code line margins, dco bench (fine1, fine2) | 20.3 to 73.2 ps, 82.8 to 162.4 ps | positive (plan) | sign-off run, dco bench, every change of the 64 codes and the N = 5 codes in the swept band through the retiming, 15 runs |
 | code line margins, loop bench (fine2; capture setup, hold) | 119.3, 1606.5, 353.3; 162.6, 1533.5, 408.9; 87.8, 1655.6, 314.6 ps at typ; slow; fast | positive (plan) | sign-off run, ten-cycle runs |

@@ -219,6 +219,9 @@ TDC_OUTPUTS = [f"q_{k}" for k in range(TDC_STAGES)] + ["sign"]
 # first guess of the time from a clock edge at its source to fb at the pfd, less ref's path from
 # its source; the sweep's delays are measured, so the guess only places the walk
 CLOCK_LEAD = {"typ": 334e-12, "slow": 484e-12}
+# at fast_wcs typ's guess put the whole walk above the zero bin; this scales it by the crossing's tau
+# over typ's (13.1 and 18.8 ps, make crossings)
+CLOCK_LEAD["fast_wcs"] = CLOCK_LEAD["typ"] * 13.1 / 18.8
 REF_START = 3e-9
 # the tdc's samplers hold their word until the next stop; the logic reads it on the falling
 # reference edge, half a period after the rise

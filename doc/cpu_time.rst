@@ -449,3 +449,7 @@ runs, and the fault of the band move took 10 s after them. The run of a7e1960 to
 with the same benches but for the logic; the loop and model benches took 2,072 to 2,945 and
 1,556 to 1,617 CPU s there, so the shorter wall time here follows from their lower CPU time,
 whose cause was not looked into.
+
+The ``.ci/run`` of commit 6fa2cbb, which changes only the model bench's TDC walk at a crossing,
+took 44.7 minutes of wall time and 18,962 CPU s (316.0 CPU minutes), SIGNOFF OPEN with the same
+17 of 25 items passed.

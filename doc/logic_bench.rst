@@ -511,6 +511,10 @@ these.
   spans about ±150 ps at this τ, and the sum bound about one step, so the detector cannot see a
   drift of that size. The phase meets the definition 32 cycles later and holds it.
 
+The bench takes no corner of its own, and no plant has been recorded at the crossings of the
+specification's ranges, so it was not run there; the model bench's start-ups cover the crossings
+(:doc:`model_bench`).
+
 The first logic missed the 10 us limit in 21 cases (:doc:`failures/logic-bench-lock-time`).
 
 CPU time

@@ -117,6 +117,35 @@ N = 4), the cycle model reads 5 to 7 dB above the linear loop's error transfer a
 style of zero bin and white noise added it reads up to 11 dB below it. The cause has not been
 found. The jitter figure is the cycle model's, whose content lies mostly above 1 MHz.
 
+Crossings
+---------
+
+The bench was run once at each crossing of the specification's ranges, outside the sign-off
+(``SIGNOFF_CORNER=<crossing> python -m cauvet.model_bench`` on commit 0e053ae, and at fast_wcs on
+commit 6fa2cbb, schematic blocks, model figures).
+
+========== ============== ===================== ========= ========== ===== ==============
+crossing   bw (MHz)       lock N = 4, 5, 6 (us) jitter    divider    τ     bw_start (MHz)
+========== ============== ===================== ========= ========== ===== ==============
+slow_cold  4.527 to 5.599 5.35, 20.00, 8.69     8.993 ps  1664 MHz   27.35 3.301 to 6.270
+fast_hot   5.037 to 6.071 5.41, 5.79, 6.15      5.608 ps  2500 MHz   17.33 3.860 to 7.509
+slow_bcs   4.432 to 5.332 20.00, 20.00, 6.71    9.182 ps  1722 MHz   26.78 4.086 to 6.483
+fast_wcs   4.642 to 5.528 4.80, 5.57, 5.45      4.408 ps  2500 MHz   13.57 3.297 to 7.257
+========== ============== ===================== ========= ========== ===== ==============
+
+The bandwidth, jitter and divider rows hold at every crossing. The lock time misses at slow_cold,
+where 6 of the 64 starts at N = 5 do not lock, and at slow_bcs, where 4 starts at N = 4 and 4 at
+N = 5 do not (``crossing-lock-time`` in ``signoff/pending``). The TDC has no zero bin at either:
+at slow_cold it reads -1 from -79 to -47 ps and +1 from -45 to -5 ps, so a phase anywhere in that
+75 ps reads one count. In the starts that were traced the logic's detector raised ``locked``
+with words of -1, within its window and sum bound, while the phase still drifted 19 ps between the
+halves of the next 32 cycles at slow_cold (from -80 to -42 ps), over the lock definition's 10 ps.
+The cause is the TDC's transfer at these crossings (``crossing-tdc-slow-cold`` and
+``tdc-zero-bin``), not the acquisition. At fast_wcs the first run of the bench stopped in the
+TDC transfer, whose walk lay wholly above the zero bin (:doc:`failures/model-blocks-crossing-walk`);
+the run on 6fa2cbb with the walk placed from that crossing's tau locked every start.
+The crossings took 1,370 to 1,474 CPU s each.
+
 CPU time
 --------
 

@@ -83,7 +83,9 @@ takes 2.4 times the sign-off's CPU budget a run, and `make dco-sweep` runs it ou
 feeds the run's own TDC words through the filter, so it equals the measured slope by
 construction and checks the logic's arithmetic, not the plant; the model agreement
 compares edge errors (DR-37) and misses at slow, where the ten-cycle run drifts from its own
-preset error of 0.32 code (`doc/failures/model-agreement-slow.rst`). The logic's flow, the layout and
+preset error of 0.32 code (`doc/failures/model-agreement-slow.rst`). The model bench at the crossings
+misses the lock time at slow_cold and slow_bcs, where the TDC has no zero bin
+(`doc/model_bench.rst`). The logic's flow, the layout and
 the circuit faults are not built yet, and the logic bench fails two of its cases (`doc/logic_bench.rst`). The
 phase noise by source (`doc/img/phase_noise.png`) is the model bench's at slow in the same
 sign-off run. The lock transient

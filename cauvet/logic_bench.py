@@ -37,41 +37,6 @@ def say(text):
     sys.stderr.flush()
 
 
-# measurement
-
-def phase_errors(references, feedback, period):
-    """Feedback minus reference time of each reference edge, in the unit of the inputs.
-
-    A reference edge owns the feedback edges from half a period before it to half a period after
-    it. An edge that owns none or more than one has slipped and reads NaN, which fails lock.
-    """
-    arrays = []
-    for name, values in (("reference", references), ("feedback", feedback)):
-        try:
-            values = np.asarray(values, dtype=float)
-        except (TypeError, ValueError):
-            raise MeasureError(f"the {name} edges are not numeric") from None
-        if values.ndim != 1:
-            raise MeasureError(f"the {name} edges must be one-dimensional, not of shape {values.shape}")
-        if not np.all(np.isfinite(values)):
-            raise MeasureError(f"the {name} edges hold a value that is not finite")
-        if np.any(np.diff(values) <= 0):
-            raise MeasureError(f"the {name} edges must rise")
-        arrays.append(values)
-    references, feedback = arrays
-    if isinstance(period, bool) or not isinstance(period, (int, float)) or not math.isfinite(period) or period <= 0:
-        raise MeasureError(f"the period must be a positive number, not {period!r}")
-    if references.size and np.any(np.abs(np.diff(references) - period) > 1e-6 * period):
-        raise MeasureError("the reference edges are not one period apart")
-
-    low = np.searchsorted(feedback, references - 0.5 * period, side="left")
-    high = np.searchsorted(feedback, references + 0.5 * period, side="left")
-    errors = np.full(references.size, np.nan)
-    single = high - low == 1
-    errors[single] = feedback[low[single]] - references[single]
-    return errors
-
-
 # results
 
 def parse_results(text):

@@ -48,6 +48,8 @@ LOCK_COUNT = 32
 LOCK_BOUND = 32
 
 TOP = model.TOP
+# a dith_clk edge this close to a falling reference edge meets its write
+COINCIDENT = 1e-12
 
 
 class Result(NamedTuple):
@@ -86,7 +88,6 @@ class Logic:
         self.skip_cal = skip_cal
         self.kp0, self.ki0 = DESIGN_KP.get(N, 33), DESIGN_KI.get(N, 4)
         self.state = OFF
-        self.enable = True
         self.bias_en = False
         self.en = False
         self.clr = True
@@ -159,10 +160,7 @@ class Logic:
         load = None
 
         # sequencer
-        if not self.enable:
-            self._off()
-            load = CODE_START
-        elif self.state == OFF:
+        if self.state == OFF:
             self.state, self.count, self.bias_en = POWER, 0, True
             load = CODE_START
         elif self.state == POWER:
@@ -220,9 +218,6 @@ class Logic:
         self.words[slot] = y
         self.pointer = self._next_pointer(self.pointer)
         return y
-
-    def _off(self):
-        self.state, self.bias_en, self.en, self.clr, self.band = OFF, False, False, True, 15
 
     def _acquire(self):
         self.state, self.clr = ACQUIRE, False
@@ -426,28 +421,10 @@ def run(dco, tdc, N, samples=1000, dco_phase=0.0, dith_delay=0.0, outcome="taken
             if locked_at is not None and k >= locked_at + 1 + after_lock:
                 break
 
-    errors = _phase_errors(np.array(fb_edges), np.arange(k) * T)
+    errors = measure.phase_errors(np.arange(k) * T, np.array(fb_edges), T)
     verdict = {}
     if locked_at is not None and errors.size >= locked_at + 1 + LOCK_COUNT:
         verdict = measure.lock(errors[locked_at + 1:locked_at + 1 + LOCK_COUNT])
     return Result((locked_at + 0.5) * T if locked_at is not None else math.inf, locked_at is not None,
                   logic.band, logic.integrator / (1 << model.INTEGRATOR_BITS), logic.cal_done, logic.cal_fail, logic.calres, logic.kp, logic.ki,
                   logic.search_fail, logic.lost, states, errors, verdict)
-
-
-COINCIDENT = 1e-12
-
-
-def _phase_errors(fb_edges, rises):
-    """Feedback minus reference edge time at each rising reference edge, from the nearest fb edge;
-    NaN where none lies within half a period."""
-    errors = np.full(rises.size, math.nan)
-    if fb_edges.size == 0:
-        return errors
-    index = np.clip(np.searchsorted(fb_edges, rises), 1, max(fb_edges.size - 1, 1))
-    below = fb_edges[np.maximum(index - 1, 0)]
-    above = fb_edges[np.minimum(index, fb_edges.size - 1)]
-    nearest = np.where(np.abs(above - rises) < np.abs(below - rises), above, below)
-    close = np.abs(nearest - rises) < 0.5 * T
-    errors[close] = (nearest - rises)[close]
-    return errors

@@ -169,11 +169,12 @@ PFD holds its sign through cycle slips, so the direction is right while the phas
 
 The ramp's rate sets how far the frequency overshoots. The phase that a ramp leaves behind can be
 up to a reference period, so the code runs on past the lock code until that phase has come back,
-by about the root of twice the rate times the period over N ΔT. A ramp of one code a sample
-overshot by up to 28 codes in the model, past code 63 from a lock code of 53 at slow, N = 4, and the
-loop hopped between bands 3 and 4 (:doc:`failures/acquisition-band-hop`). A quarter code a sample
-keeps the overshoot near 14 codes, and the saturated proportional path turns the frequency round
-within a sample of the phase's return, so the phase slides in through the TDC's range.
+by about the root of twice the rate times the period over N ΔT: up to 28 codes at one code a
+sample and N ΔT = 25 ps, and 14 codes at a quarter code a sample. In the start-up model on the
+plants of ``tests/cases`` a ramp of one code a sample ran past code 63 from a lock code of 53 at
+slow, N = 4, and the loop hopped between bands 3 and 4 (:doc:`failures/acquisition-band-hop`).
+At a quarter code a sample the saturated proportional path turns the frequency round within a
+sample of the phase's return, so the phase slides in through the TDC's range.
 
 Calibration
 ^^^^^^^^^^^
@@ -207,8 +208,10 @@ modulator's carry. The loads at samples 0 and 12 start the gear window again lik
 While the filter is held the phase walks g (held − lock) steps a sample. The readings
 (up − before) and (up − down) each carry five samples of that walk with opposite signs, so their
 sum is 20 g whatever the held word, and down − before is ten samples of the walk alone. The quarter
-code offset makes the phase cross the TDC's steps in turn, so their rounding averages out over the
-pairs instead of adding the same error to each.
+code offset walks the phase across the TDC's steps during each hold. The reading *before* still
+falls at about the same phase in every pair, so its rounding is not averaged out, and CALRES
+reads g within -4.9 to +3.3 % at typ and slow and -2.7 to +13.1 % at fast in the start-up model
+(:doc:`failures/calibration-rounding`).
 
 After eight pairs the sum G of (up − before) + (up − down) is 4 × 5 × 8 g = 160 g, and it is
 written to CALRES. cal_fail is set, and the design gains are kept, when any reading is saturated,

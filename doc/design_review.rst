@@ -35,7 +35,8 @@ Findings of the first review
      - Breaks lock and the lock time row.
      - The band moves only after 16 cycles with the code at an end, and the integrator
        is shifted by S/dT and clamped.
-     - The logic bench's ``band_one_off`` (RTL with the model's plant): the search takes
+     - The logic bench's ``band_one_off`` (RTL with the model's plant, sign-off run of
+       610fad0): the search takes
        band 1, whose lock code lies above 63, the code held at 63 moves the band to 2 and
        the integrator by -43.31 codes, and the loop locks at 6.69 us. The start-up model's
        starts at every corner and ratio (``model.lock_time_us``, :doc:`model_bench`), and
@@ -48,7 +49,8 @@ Findings of the first review
        TDC saturates, and acquisition is budgeted at 3.0 us.
      - ``model.lock_time_us`` from reset at every corner over N = 4, 5 and 6, eight DCO
        start phases, four dith_clk delays and both synchroniser outcomes
-       (:doc:`model_bench`), and the logic bench's cold starts, 3.67 to 6.66 us on the RTL
+       (:doc:`model_bench`; 7.58, 7.92 and 5.59 us in the sign-off run of 610fad0, model), and
+       the logic bench's cold starts, 3.67 to 6.66 us on the RTL in the same run
        (:doc:`logic_bench`).
    * - DR-4
      - A calibration with the filter held on an integer code lets the phase walk until
@@ -247,7 +249,8 @@ was reviewed again. DR-17 and DR-19 replace P-3, P-4 and P-5 above.
      - No lock at slow, N = 6.
      - When even band 0 counts under 16, band 0 is taken and the loop acquires;
        search_fail is set only if the code then stays at 0 for 16 cycles without lock.
-     - The logic bench's ``band0_short``: band 0 counts 14.87 edges at code 32 at N = 6,
+     - The logic bench's ``band0_short`` (sign-off run of 610fad0, RTL with the model's
+       plant): band 0 counts 14.87 edges at code 32 at N = 6,
        the search takes it, and the loop locks at code 12 at 6.75 us with search_fail low;
        ``search_fail`` sets the flag where band 0 cannot reach 500 MHz.
    * - DR-18
@@ -271,7 +274,7 @@ was reviewed again. DR-17 and DR-19 replace P-3, P-4 and P-5 above.
        after it has landed, and a window of 5 to 58 codes.
      - The logic bench's ``calibration_<corner>_n<N>`` cases and the gain sweep check
        CALRES / 160 against the plant's g within 5 % and GAIN against the scaling; 12 of
-       13 pass, and ``gain_fine_0p7`` reads 6.2 % low (``logic_bench`` in
+       13 pass in the sign-off run of 610fad0, and ``gain_fine_0p7`` reads 6.2 % low (``logic_bench`` in
        ``signoff/pending``, :doc:`failures/calibration-rounding`). ``test-ctrl`` checks the
        step's length of exactly N dith_clk cycles at N = 4, 5 and 6. The bandwidth rows at
        every corner and N (:doc:`model_bench`).
@@ -435,7 +438,8 @@ once more with the model.
        magnitude is at most 32; the model and the loop bench use that definition.
      - The loop bench's settling run and the model's settling case judge lock by
        ``cauvet.model.lock`` (mean words 0.000, 0.000 and -0.125 at typ, slow and fast,
-       :doc:`loop_bench`). The logic bench's ``held_offset``: with kp holding a mean word
+       :doc:`loop_bench`). The logic bench's ``held_offset`` (sign-off run of 610fad0): with kp
+       holding a mean word
        of 1.47, locked stays low, and rises once ki is written.
 
 Findings of the review of the analog corners

@@ -20,13 +20,13 @@ $(LOGIC_BUILD)/loop_cosim.vvp: $(LOGIC_RTL) bench/loop_cosim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -s loop_cosim -o $@ $^
 
-$(LOGIC_BUILD)/tb_reset.vvp: $(LOGIC_RTL) tests/rtl/tb_reset.sv
+$(LOGIC_BUILD)/tb_reset.vvp: $(LOGIC_RTL) tests/rtl/tb_reset.sv tests/rtl/ctrl_instance.svh
 	@mkdir -p $(@D)
-	iverilog -g2012 -s tb_reset -o $@ $^
+	iverilog -g2012 -I tests/rtl -s tb_reset -o $@ $(filter-out %.svh,$^)
 
-$(LOGIC_BUILD)/tb_ctrl.vvp: $(LOGIC_RTL) tests/rtl/tb_ctrl.sv
+$(LOGIC_BUILD)/tb_ctrl.vvp: $(LOGIC_RTL) tests/rtl/tb_ctrl.sv tests/rtl/ctrl_instance.svh
 	@mkdir -p $(@D)
-	iverilog -g2012 -s tb_ctrl -o $@ $^
+	iverilog -g2012 -I tests/rtl -s tb_ctrl -o $@ $(filter-out %.svh,$^)
 
 test-logic: $(LOGIC_BUILD)/tb_logic.vvp
 	vvp -n $< > $(LOGIC_BUILD)/tb_logic.log 2>&1 || true

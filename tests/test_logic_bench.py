@@ -7,7 +7,8 @@ import numpy as np
 import pytest
 
 from cauvet import logic_bench
-from cauvet.logic_bench import phase_errors, parse_results, read_figures, read_output, reset_result, summary
+from cauvet.logic_bench import parse_results, read_figures, read_output, reset_result, summary
+from cauvet.measure import phase_errors
 from cauvet.measure import MeasureError
 
 T = 10000.0

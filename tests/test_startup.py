@@ -1,5 +1,4 @@
 import json
-import math
 
 import numpy as np
 import pytest
@@ -54,7 +53,7 @@ def test_garbled_case_fails(tmp_path, change):
     record = json.loads(open(f"{CASES}/plant_typ.json").read())
     record.update(change)
     path = tmp_path / "plant_bad.json"
-    path.write_text(json.dumps(record).replace("NaN", "NaN"))
+    path.write_text(json.dumps(record))
     with pytest.raises(ValueError):
         plant.read_case(path)
 
@@ -107,17 +106,6 @@ def test_thermometer_codes():
 
 # start-up model
 
-def test_phase_errors_known_answer():
-    rises = np.arange(4) * model.T_REF
-    fb = rises + np.array([10, -20, 30, 5]) * PS
-    errors = startup._phase_errors(fb, rises)
-    assert errors == pytest.approx(np.array([10, -20, 30, 5]) * PS)
-    # a missing feedback edge is a slip, never paired with the next reference edge
-    errors = startup._phase_errors(np.delete(fb, 2), rises)
-    assert math.isnan(errors[2]) and errors[3] == pytest.approx(5 * PS)
-    assert np.all(np.isnan(startup._phase_errors(np.array([]), rises)))
-
-
 def test_divide_rounds_to_nearest_both_signs():
     assert startup._divide(7, 2) == 4 and startup._divide(-7, 2) == -4
     assert startup._divide(5, 3) == 2 and startup._divide(-5, 3) == -2
@@ -130,7 +118,6 @@ def test_typ_plant_locks_within_ten_microseconds(N):
     assert result.locked and result.lock_verdict["locked"]
     assert result.lock_time < 10e-6
     assert result.cal_done and not result.cal_fail
-    band, code = case.dco.lock_point(N)
     assert abs(case.dco.period(result.band, result.code) - model.T_REF / N) < case.dco.fine_step
 
 

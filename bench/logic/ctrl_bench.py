@@ -10,7 +10,7 @@ from cocotb.simtime import get_sim_time
 from cocotb.triggers import FallingEdge, First, ReadOnly, RisingEdge, Timer
 
 from cauvet import measure, model, plant
-from cauvet.logic_bench import phase_errors
+from cauvet.measure import phase_errors
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 T = 10000.0

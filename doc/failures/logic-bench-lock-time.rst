@@ -27,4 +27,5 @@ offset the held word by a quarter code in turn and loaded the lock code from the
 less 8192 D / G, which removes the walk (:doc:`../ctrl`). The start-up model still found starts
 that hopped between bands or cycled with those gains, and the logic now takes ki × 8 through
 acquisition and kp × 4 while the TDC saturates (:doc:`acquisition-band-hop`). On that logic the
-cold starts of the logic bench lock within 3.7 to 6.7 us.
+cold starts of the logic bench lock within 3.7 to 6.7 us (sign-off run of 610fad0, RTL with
+the model's plant).

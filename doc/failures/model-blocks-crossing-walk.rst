@@ -10,5 +10,5 @@ corner, which has none for the crossings, so fast_wcs, whose gates run near the 
 used typ's 334 ps, and the whole walk fell above the zero bin.
 
 The guess at fast_wcs is now typ's scaled by that crossing's tau over typ's (13.1 and 18.8 ps,
-``make crossings``), 233 ps. The other crossings' walks crossed the zero bin with typ's guess and
+``make crossings``, schematic), 233 ps. The other crossings' walks crossed the zero bin with typ's guess and
 keep it.

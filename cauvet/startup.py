@@ -26,7 +26,8 @@ ACQUIRE_KP = 1
 ACQUIRE_KI = 8
 WIDE_KP = 4
 WIDE_KI = 8
-CAL_LOW_CODE, CAL_HIGH_CODE = 5, 57
+# calibration window on the integrator, 5.25 to 57.75 codes
+CAL_LOW_WORD, CAL_HIGH_WORD = 21504, 236544
 
 # calibration pair
 PAIR = 17
@@ -156,7 +157,6 @@ class Logic:
             ki = min(ki * (WIDE_KI if widened else ACQUIRE_KI), model.REGISTER_MAX)
         hold = self.gear.holds(error)
         y, integrator = model.filter_step(self.integrator, error, kp, ki, hold)
-        code = y >> model.OUTPUT_BITS
         load = None
 
         # sequencer
@@ -189,24 +189,23 @@ class Logic:
             elif self.move == 3:
                 self.clr, self.move = False, 0
         elif self.state == ACQUIRE and valid:
-            self.high_run = self.high_run + 1 if code == model.CODE_MAX else 0
-            self.low_run = self.low_run + 1 if code == 0 else 0
+            self._end_runs(integrator)
             self.acquired_run = self.acquired_run + 1 if abs(word) <= ACQUIRED_ERROR else 0
             if self.high_run == END_RUN:
                 load = self._band_move(+1, integrator)
             elif self.low_run == END_RUN:
                 load = self._band_move(-1, integrator)
             elif self.acquired_run == ACQUIRED_RUN:
-                if CAL_LOW_CODE <= code <= CAL_HIGH_CODE:
+                if CAL_LOW_WORD <= integrator <= CAL_HIGH_WORD:
                     self._calibrate_or_track()
                 else:
-                    load = self._band_move(+1 if code > CAL_HIGH_CODE else -1, integrator, at_end=False)
+                    load = self._band_move(+1 if integrator > CAL_HIGH_WORD else -1, integrator, at_end=False)
                     if load is None:
                         self._calibrate_or_track()
         elif self.state == CALIBRATE:
             load = self._calibration_sample(word, y)
         elif self.state in (TRACK, HOLD) and valid:
-            self._track_sample(word, code)
+            self._track_sample(word, integrator, saturated)
 
         if load is not None:
             integrator = load
@@ -218,6 +217,12 @@ class Logic:
         self.words[slot] = y
         self.pointer = self._next_pointer(self.pointer)
         return y
+
+    def _end_runs(self, integrator):
+        """Samples in a row with the integrator at 0 or at its top word. y is never read, because the
+        widened kick alone can hold it at an end."""
+        self.high_run = self.high_run + 1 if integrator == TOP else 0
+        self.low_run = self.low_run + 1 if integrator == 0 else 0
 
     def _acquire(self):
         self.state, self.clr = ACQUIRE, False
@@ -295,10 +300,10 @@ class Logic:
         self.lock_run = self.lock_sum = self.saturated_run = 0
         self.high_run = self.low_run = 0
 
-    def _track_sample(self, word, code):
-        self.saturated_run = self.saturated_run + 1 if abs(word) == model.TDC_RANGE else 0
-        self.high_run = self.high_run + 1 if code in (0, model.CODE_MAX) else 0
-        if self.saturated_run == SATURATED_RUN or self.high_run == END_RUN:
+    def _track_sample(self, word, integrator, saturated):
+        self.saturated_run = self.saturated_run + 1 if saturated else 0
+        self._end_runs(integrator)
+        if self.saturated_run == SATURATED_RUN or END_RUN in (self.high_run, self.low_run):
             self.locked, self.lost = False, True
             self._acquire()
             return

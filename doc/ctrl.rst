@@ -119,12 +119,13 @@ band search      en high at band 15, after one sample with en low when the searc
                  Band 0 is taken whatever its count (DR-17)
 acquire          clr low, the filter released from 32.0 with the design gains and its gear
                  window restarted. Acquisition runs on wider gains (below).
-                 A fine code held at 63 for 16 samples moves the band up by one and shifts the
-                 integrator down by the band step, at 0 the band down and the integrator up
-                 (DR-2). After 16 valid samples in a row with abs(e) at most 4 the loop has
-                 acquired: with the fine code outside 5 to 57 the band is moved as above and
-                 acquisition goes on, otherwise calibrate (track with skip_cal). When the band
-                 cannot move (band 0 or 15, or BAND's override), the loop goes on to calibrate
+                 An integrator held at its top word for 16 samples moves the band up by one
+                 and shifts the integrator down by the band step, at 0 the band down and the
+                 integrator up (DR-2). After 16 valid samples in a row with abs(e) at most 4
+                 the loop has acquired: with the integrator outside 5.25 to 57.75 codes the
+                 band is moved as above and acquisition goes on, otherwise calibrate (track
+                 with skip_cal). When the band cannot move (band 0 or 15, or BAND's override),
+                 the loop goes on to calibrate
 calibrate        eight pairs of steps and the divisions (below), 153 samples, then the gains
                  and the integrator are loaded
 track            the calibrated gains, the lock detector, the loss-of-lock detector
@@ -140,10 +141,20 @@ integrator's 2^-12 codes: the dco bench's fine span of 1.34 to 1.45 coarse steps
 a7e1960, schematic) puts 63 codes over 1.45 steps at 43.4 codes, against 48.5 at the plan's span
 of 1.32. The shifted value is the integrator as the first sample of the move leaves it, after that
 sample's own update, moved by the band step and clamped to 0 and 63 + 4095/4096. A move beyond
-band 0 or 15 is not made. search_fail is set when the fine code is held at 0 in band 0, or at 63
-in band 15, for 16 samples, and the loop goes on acquiring. The counts of acquisition and track
-(16 samples near zero, 16 samples at an end) take valid samples in a row, and a band move starts
-them again.
+band 0 or 15 is not made. search_fail is set when the integrator is held at 0 in band 0, or at its
+top word in band 15, for 16 samples, and the loop goes on acquiring. The counts of acquisition and
+track (16 samples near zero, 16 samples at an end) take valid samples in a row, and a band move
+starts them again.
+
+Both band tests read the integrator and never ``y``. Through acquisition the saturated
+proportional path puts about 15 codes on ``y``, so ``y`` sits at 0 or 63 whenever the integrator
+is within that of an end. An end test on ``y`` moved the band before the phase had come back, and
+at fast, N = 4, with the lock code 12.5 in band 12, the loop hopped between bands 11 and 12 to the
+end of the run (DR-38). The window of 5.25 to 57.75 codes is 52.5 codes wide, wider than the band
+step, so a move never lands outside it. It is read on the integrator because ``y`` differs from it
+by the proportional term (DR-39). Samples with a saturated TDC count toward the 16 at an end, as
+the others do: leaving them out made the moves wait for the phase to pass through the TDC's
+range, and the start-up model's lock time then reached 17.6 us (:doc:`failures/band-move-saturated-samples`).
 
 The integrator is loaded with 32.0 at every sample of off, power-up and band search, with the
 shifted value at the first sample of a band move, and by the calibration (below). Every load
@@ -201,9 +212,9 @@ carries the offset for exactly N ``dith_clk`` cycles (two reference periods at e
 length does not depend on the crossing's latency. A step lands within three ``dith_clk`` periods
 of the request and ends within four reference periods of it, so each reading follows the step's
 last DCO period. A code that the step would take below 0 or above 63 is clipped. The clip toggles
-a flag once a step, which returns to the reference side through two flops. The held code must lie
-in 5 to 57 before the calibration starts, and the step then reaches at most 58 + 5 with the
-modulator's carry. The loads at samples 0 and 12 start the gear window again like any other load.
+a flag once a step, which returns to the reference side through two flops. The integrator lies in
+5.25 to 57.75 codes when the calibration starts, so the held word, a quarter code either side of
+it, lies in 5.0 to 58.0 and the step stays inside 0 to 63 with the modulator's carry. The loads at samples 0 and 12 start the gear window again like any other load.
 
 While the filter is held the phase walks g (held − lock) steps a sample. The readings
 (up − before) and (up − down) each carry five samples of that walk with opposite signs, so their
@@ -236,7 +247,7 @@ In track the detector counts valid samples in a row with abs(e) within the windo
 sum of the words since the count started. When the count reaches the lock count (32) the sum's
 magnitude is compared with the bound (32): within it, locked rises, otherwise the count and sum
 start again. A lock count of 0 acts as 1. locked stays high until a loss of lock: 4 samples in a
-row with abs(e) = 32, or the fine code held at 0 or 63 for 16 samples. A loss of lock clears
+row with abs(e) = 32, or the integrator held at 0 or at its top word for 16 samples. A loss of lock clears
 locked, sets the sticky lost flag and returns to acquire with the design gains, after which the
 calibration runs again. The loss of lock is watched through the whole of track, also before locked
 has risen, and locked is low in every other state.
@@ -244,15 +255,24 @@ has risen, and locked is low in every other state.
 Overrides
 ^^^^^^^^^
 
-With BAND's override set, the band search is skipped, the band in use is BAND's field, and
-acquisition moves no band. The band search then lasts one sample with clr high (two after a
-restart). The sequencer's own band follows the field, so the loop stays in that band when the
-override is cleared. With FINE's override set, the integrator is loaded with FINE's word at every
-sample and the filter is held, so the DCO runs at that word with the modulator. Once the override
-is cleared the loop runs on from that word with the gear window started at the last load. Both
-overrides act in every state. While FINE's override is set no sample counts as valid for
-acquisition, band moves and lock detection, so the sequencer waits in its state. This is how a
-bench presets the loop: BAND and FINE overridden, GAIN written and skip_cal set.
+With BAND's override set, the band search is skipped and acquisition moves no band. A new
+override band is taken through the sequence of a band move: en low and clr high for one sample
+while the band changes, en high at the next and clr low at the third, and the loop then acquires
+again from its integrator, from any state after power-up (DR-42). In off and power-up the DCO is
+stopped and the band takes the field at once, except at the sample that raises en. The
+sequencer's own band follows the field, so the loop stays in that band when the override is
+cleared.
+
+With FINE's override set, the integrator is loaded with FINE's word at every sample and the filter
+is held, so the DCO runs at that word with the modulator. Once the override is cleared the loop
+runs on from that word with the gear window started at the last load. While FINE's override is
+set no sample counts as valid for acquisition, band moves and lock detection, so the sequencer
+waits in its state.
+
+An override of FINE or BAND holds the lock detector in reset, as hold does, so locked is low and
+no loss of lock is detected, and the count starts afresh once both are cleared (DR-41). This is
+how a bench presets the loop: BAND and FINE overridden, GAIN written and skip_cal set, then FINE
+cleared, and BAND cleared once the loop has reached track.
 
 Structure
 ---------

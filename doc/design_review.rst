@@ -537,3 +537,76 @@ model. The figures below come from that run, or from the model where they say so
        60 % with the DCO gain or tau doubled or halved, in either order of the records,
        and a garbled record fails (``tests/test_loop_bench.py``). The row is unmet at
        slow (``model_agreement`` in ``signoff/pending``).
+
+Findings of the review of the logic and the model
+-------------------------------------------------
+
+Each case was worked in the RTL under the logic bench with the plant placed so that a band's
+lock code sits at a chosen value. The model bench, which varies the start phase at one lock code
+for each N, does not reach them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-38
+     - Fast, N = 4, lock code 12.5 in band 12, the DCO's first edge 14/32 of a reference
+       period after en: the band hops between 11 and 12 for 15 us, because the end test
+       reads y, which the widened proportional kick holds at an end.
+     - Blocks lock_time at some lock codes.
+     - The end test reads the integrator at 0 or its top word, in the RTL and the
+       start-up model.
+     - ``cauvet_seq`` and ``cauvet.startup`` read the integrator (:doc:`ctrl`). Leaving
+       saturated samples out of the run of 16 as well made the start-up model's worst lock
+       time 17.6 us, so every sample counts
+       (:doc:`failures/band-move-saturated-samples`). The logic bench's ``hop_n4_<code>``
+       cases, of which the old sequencer failed the two found in the RTL, and
+       ``tests/test_startup.py``. The model bench's sweep over lock codes is not built yet.
+   * - DR-39
+     - Fast, N = 5, lock code 5.1 in band 9: the -5 step clips and cal_fail is set on a
+       healthy part, because the window is judged on one sample of y.
+     - Breaks the bandwidth rows for parts whose lock code lies near a window edge.
+     - The window 5.25 to 57.75 codes on the integrator, in both.
+     - ``cauvet_seq`` and ``cauvet.startup``; the logic bench's ``window_<code>`` cases at
+       4.9, 5.0, 5.1, 5.2 and 57.9, which the old sequencer failed with cal_fail set, and
+       ``tests/test_startup.py``. ``window_5p2`` misses on the calibration's rounding, not
+       on the window (``logic_bench`` in ``signoff/pending``).
+   * - DR-40
+     - Slow, N = 5, lock code 0.75 in band 2: locked rises while the next 32 cycles drift
+       11.3 ps with every word 0, because the loop is open inside the TDC's zero bin.
+     - Blocks lock_time at slow on the corner's own plant.
+     - A mid-rise decode in the RTL and the model, ki back to its 50 degree design, the
+       detector and the calibration in half steps, the tdc bench showing the sign over the
+       zero bin.
+     - Not built yet. The start-up model's sweep over lock codes on the recorded slow
+       plant still misses 24 of 1,200 starts at codes 0.75 and 40.0
+       (:doc:`failures/band-move-saturated-samples`).
+   * - DR-41
+     - Typ, N = 5, locked, then FINE overridden 10 codes off: locked stays 1 for 200 cycles.
+     - Breaks a mode.
+     - An override of FINE or BAND holds locked low as hold does, and the detector restarts
+       on release.
+     - ``cauvet_ctrl`` runs the detector only in track with neither override set
+       (:doc:`ctrl`); the logic bench's ``fine_override_track``, which the old logic
+       failed.
+   * - DR-42
+     - BAND written to 6 while locked in band 5: the coarse lines move with en high.
+     - Minor: a register write in track can glitch the ring.
+     - The override's band change through the en-low move sequence.
+     - ``cauvet_seq`` moves to a new override band by the band move's sequence and returns
+       to acquire (:doc:`ctrl`); the logic bench's ``band_write_track``, which the old
+       logic failed, and the check of ``en`` at every band change in the cases that start
+       from reset.
+   * - DR-43
+     - The model bench took 1,475 to 1,569 CPU s a corner in the sign-off run of d1def8a,
+       so two circuit faults on model rows would take the sign-off to about 500 CPU
+       minutes.
+     - The circuit faults cannot be built within the CPU budget.
+     - The model bench within 6 CPU minutes a corner, each cut compared once with the full
+       run at typ.
+     - Not built yet (``fault-circuit-model`` in ``signoff/pending``).

@@ -27,7 +27,8 @@ Time is kept in picoseconds as floating point, and events are placed on Icarus's
    * - DCO
      - while ``en`` is high, a rising edge every ``Dco.period(band_of(c), code_of(f1a, f2))``,
        read from the logic's outputs at each edge. When ``en`` rises, the first edge comes
-       ``RESTART_PERIODS`` periods later. An edge due while ``en`` is low is dropped and the
+       the case's first-edge delay (0 unless given) and ``RESTART_PERIODS`` periods later, as
+       ``dco_phase`` places it in the start-up model. An edge due while ``en`` is low is dropped and the
        DCO stops until ``en`` rises again. A code outside 0 to 63 or a line that is not a
        thermometer code stops the case with an error
    * - divider
@@ -103,7 +104,14 @@ therefore walks the phase to the case's start with FINE: it reads the phase erro
 recorded edges, holds FINE off the lock code for the cycles that move the phase by the error
 (at most 8 codes), writes the lock code again and repeats until the error lies within 10 ps of
 the start. The phase reached is printed as ``preset_phase_ps``. FINE is then written without
-its override, which releases the loop (:doc:`failures/logic-bench-preset-phase`).
+its override, which releases the loop (:doc:`failures/logic-bench-preset-phase`). An override
+holds ``locked`` low, so BAND is written without its override once STATUS reads calibrate or
+track. It is kept until then because acquisition would otherwise move a preset near an end of the
+band.
+
+Every change of the coarse lines ``c`` is recorded with the level of ``en`` in the same time
+step, after every process has run. The cases that check the start-up, and ``band_write_track``,
+require ``en`` low at every change.
 
 Cases
 -----
@@ -125,8 +133,8 @@ simulated time only guards against a case that hangs.
      - GAIN reads the design gains of N in the band search; ``locked`` rises within 10 us; the
        32 cycles after it pass ``measure.lock`` and ``locked`` stays high through them;
        cal_done high, cal_fail and search_fail low; ``bias_en`` never falls; every drop of
-       ``en`` lasts one reference cycle; codes within 0 to 63. ``band`` and ``g_error_pct`` are
-       printed
+       ``en`` lasts one reference cycle and the band changes only with ``en`` low; codes within
+       0 to 63. ``band`` and ``g_error_pct`` are printed
    * - ``model_<corner>_n5``, 3 cases
      - the start from reset of ``cold_<corner>_n5`` on the RTL and on the start-up model
        (``cauvet.startup.run``) with the same plant. N = 5 alone is compared, because the
@@ -148,10 +156,23 @@ simulated time only guards against a case that hangs.
        low), ``bias_en`` and ``en`` as in the cold starts
    * - ``code_near_end`` (DR-4)
      - slow plant with a coarse step of 48.5 fine steps, placed at band 1, code 60.0, N = 6. The
-       loop acquires at code 60, outside 5 to 57, and must move to band 2 (code 11.5) before the
-       calibration
+       loop acquires at code 60, outside 5.25 to 57.75, and must move to band 2 (code 11.5) before
+       the calibration
      - bands 15 down to 1, then 2, with the integrator's shift as in ``band_one_off``; lock,
        STATUS (cal_fail low), ``bias_en`` and ``en`` as in the cold starts
+   * - ``hop_n4_<code>``, 4 cases (DR-38)
+     - fast, N = 4, lock code 12.5, 4.75, 14.0 and 12.75 in band 12, the DCO's first edge 14, 22,
+       14 and 12 32nds of a reference period after ``en``. With the band's end read on ``y``
+       the start-up model hopped between bands 11 and 12 at the first two, and the RTL at the
+       last two (it never locked at 14.0)
+     - lock as in the cold starts with at most two band moves in acquisition
+       (``band_moves``); STATUS, ``bias_en``, ``en`` and codes as in the cold starts; then
+       CALRES and GAIN as in the calibration cases
+   * - ``window_<code>``, 5 cases (DR-39)
+     - fast, N = 5, lock code 4.9, 5.0, 5.1 and 5.2 in band 9, and typ, N = 6, lock code 57.9 in
+       band 3, each with the first edge at which a calibration window on ``y`` clipped the step
+       and set cal_fail
+     - as ``hop_n4_<code>``, cal_fail low
    * - ``calibration_<corner>_n<N>``, 9 cases (DR-19)
      - the calibration at every corner and ratio from a start from reset
      - cal_done within 10 us with cal_fail low; CALRES / 160 within 5 % of N ΔT / τ; GAIN equal
@@ -190,6 +211,20 @@ simulated time only guards against a case that hangs.
        the lock definition also over cycles 15 to 46 after the release (the 46-cycle settling
        of the plan); no band but the override; state track with cal_done low; GAIN reads the
        written gains. ``preset_lock_cycles`` counts from the release
+   * - ``fine_override_track`` (DR-41)
+     - typ, N = 5, locked from reset, then FINE written with its override 10 codes above the
+       word in use
+     - ``locked`` falls within 2 cycles and stays low for 200 cycles, with STATUS reading track
+       and locked low; once FINE is written without its override, ``locked`` rises again
+       within 10 us with the lock definition. ``override_saturated_words`` counts the
+       saturated words among the last 50 of the override
+   * - ``band_write_track`` (DR-42)
+     - typ, N = 5, locked from reset, then BAND written with its override at the next slower
+       band
+     - BAND reads the new band within 4 cycles, the coarse lines change only with ``en`` low
+       and ``en`` is high again; ``locked`` stays low for 200 cycles; once BAND is written
+       without its override, acquisition returns to the lock band and ``locked`` rises within
+       10 us with the lock definition; ``bias_en`` and ``en`` as in the cold starts
    * - ``band_override``
      - BAND overridden at 15 after reset, at typ, N = 5, where no code reaches 500 MHz
      - for 200 cycles the DCO runs in band 15 alone, the code runs down to 0, the state stays
@@ -206,12 +241,15 @@ simulated time only guards against a case that hangs.
      - ``locked`` stays low for 200 cycles while the mean word of the last 32 (``held_mean_word``)
        is over 1 and their phase lies within ±150 ps; with ki 4 written, ``locked`` rises within
        400 cycles with the lock definition
-   * - ``end_loss``
-     - typ, N = 5, bench preset at band 5, code 61.0, then the plant's period falls 0.004 fine
-       steps each cycle, so that the lock code climbs past 63 while the loop follows
-     - ``locked`` falls within 1,000 cycles of the start of the drift with the code at 63 and no
-       saturated word among the four before the fall (the loss comes from the code held at its
-       end); lost set and the state acquire. ``loss_cycles`` counts from the start of the drift
+   * - ``end_loss``, ``drift_loss``
+     - typ, N = 5, bench preset at band 5, code 61.0, then the plant's period falls 0.001
+       (``end_loss``) or 0.004 (``drift_loss``) fine steps each cycle, so that the lock code
+       climbs past 63 while the loop follows. At 0.004 the proportional term holds ``y`` at 63
+       while the integrator is still short of its end and the phase runs away
+     - ``locked`` falls within 4,000 or 1,000 cycles of the start of the drift with the code at
+       63; the four words before the fall are all unsaturated for ``end_loss`` (the loss comes
+       from the integrator held at its end) and all saturated for ``drift_loss``; lost set and
+       the state acquire. ``loss_cycles`` counts from the start of the drift
    * - ``search_fail``
      - typ plant with t0 at 2,150 ps, so that band 0 at code 0 runs under 500 MHz
      - search_fail rises within 10 us with the state acquire and ``locked`` low, and stays set
@@ -284,11 +322,9 @@ Results
 -------
 
 The tables give the last run of the logic bench on the RTL of ``rtl/`` with the model's plant,
-``build/venv/bin/python -m cauvet.logic_bench`` on a work tree on top of commit deaf662 with the
-logic and the bench of this page, which became commit 610fad0. 60 of the 62 cases passed, and
-the sign-off run of 610fad0 gave the same results in 11.6 CPU s. Lock times
-count from the release of ``rst_n``. The cases that start from the bench preset give their own
-times instead.
+``make logic-bench`` on a work tree on top of commit d1def8a with the logic and the bench of
+this page. 71 of the 74 cases passed. Lock times count from the release of ``rst_n``. The cases
+that start from the bench preset give their own times instead.
 
 .. list-table::
    :header-rows: 1
@@ -348,16 +384,52 @@ times instead.
      - phase 0.4, worst 5.0, drift 0.18 ps; model: lock 4.515 us, band 9, CALRES 202 (RTL 202); kp 34, ki 4
    * - ``band_one_off``
      - pass
-     - 6.692
-     - phase -25.7, worst 25.7, drift 0.0 ps; integrator moved -43.31 codes; kp 31, ki 4
+     - 7.742
+     - phase -27.8, worst 29.4, drift 0.0 ps; integrator moved -43.5 codes; kp 32, ki 4
    * - ``band0_short``
      - pass
      - 6.752
      - phase -26.8, worst 35.5, drift 7.91 ps; kp 32, ki 4
    * - ``code_near_end``
      - pass
-     - 6.542
-     - phase -29.8, worst 33.0, drift 0.0 ps; integrator moved -43.31 codes; kp 32, ki 4
+     - 7.832
+     - phase -28.1, worst 34.8, drift 5.54 ps; integrator moved -43.5 codes; kp 32, ki 4
+   * - ``hop_n4_12p5``
+     - pass
+     - 4.292
+     - band 11; phase -0.4, worst 6.5, drift 1.15 ps; 0 band moves; g 0.9889, CALRES/160 0.9875; g error -0.1 %; kp 40, ki 5
+   * - ``hop_n4_4p75``
+     - pass
+     - 4.052
+     - band 11; phase -0.6, worst 6.4, drift 0.11 ps; 0 band moves; g 0.9889, CALRES/160 0.9812; g error -0.8 %; kp 40, ki 5
+   * - ``hop_n4_14p0``
+     - pass
+     - 4.402
+     - band 11; phase 0.3, worst 6.6, drift 0.11 ps; 0 band moves; g 0.9889, CALRES/160 1.0188; g error +3.0 %; kp 39, ki 5
+   * - ``hop_n4_12p75``
+     - pass
+     - 4.262
+     - band 11; phase 0.0, worst 7.0, drift 1.15 ps; 0 band moves; g 0.9889, CALRES/160 0.9812; g error -0.8 %; kp 40, ki 5
+   * - ``window_4p9``
+     - pass
+     - 5.442
+     - band 8; phase -0.1, worst 6.5, drift 0.49 ps; 1 band moves; g 1.2361, CALRES/160 1.2875; g error +4.2 %; kp 33, ki 4
+   * - ``window_5p0``
+     - pass
+     - 5.442
+     - band 8; phase -0.2, worst 9.6, drift 1.75 ps; 1 band moves; g 1.2361, CALRES/160 1.225; g error -0.9 %; kp 35, ki 4
+   * - ``window_5p1``
+     - pass
+     - 5.422
+     - band 8; phase 0.9, worst 5.3, drift 1.33 ps; 1 band moves; g 1.2361, CALRES/160 1.2875; g error +4.2 %; kp 33, ki 4
+   * - ``window_5p2``
+     - fail
+     - 5.442
+     - band 8; phase -0.1, worst 7.3, drift 0.55 ps; 1 band moves; g 1.2361, CALRES/160 1.3; g error +5.2 %; kp 33, ki 4
+   * - ``window_57p9``
+     - pass
+     - 6.972
+     - band 4; phase -27.0, worst 33.1, drift 3.31 ps; 1 band moves; g 1.4514, CALRES/160 1.4312; g error -1.4 %; kp 31, ki 4
    * - ``calibration_typ_n4``
      - pass
      - 
@@ -401,35 +473,47 @@ times instead.
    * - ``relock``
      - pass
      - 5.522
-     - phase -16.8, worst 21.1, drift 1.21 ps; relock 2.3 us after the loss; kp 36, ki 4
+     - phase -16.8, worst 21.1, drift 1.21 ps; relock 2.3 us after the release or loss; kp 36, ki 4
    * - ``registers``
      - pass
      - 
-     - 
+     -
    * - ``bench_preset``
      - pass
-     - 1.742
-     - phase -35.9, worst 42.0, drift 0.5 ps
+     - 1.792
+     - phase -35.7, worst 42.0, drift 0.07 ps
    * - ``band_override``
      - pass
      - 
-     - 
+     -
    * - ``modes``
      - pass
-     - 2.592
-     - phase -12.3, worst 18.3, drift 0.64 ps
+     - 2.642
+     - phase -12.4, worst 18.1, drift 0.07 ps
+   * - ``fine_override_track``
+     - pass
+     - 10.262
+     - phase -31.8, worst 36.2, drift 0.92 ps; relock 2.65 us after the release or loss; 47 of the last 50 words saturated in the override
+   * - ``band_write_track``
+     - pass
+     - 10.842
+     - phase -33.7, worst 38.9, drift 2.21 ps; relock 3.2 us after the release or loss
    * - ``held_offset``
      - pass
-     - 5.112
-     - phase -12.5, worst 18.4, drift 0.92 ps; mean word 1.47 with ki 0; locked 303 cycles after ki was written
+     - 5.162
+     - phase -12.0, worst 17.8, drift 0.35 ps; mean word 1.5 with ki 0; locked 308 cycles after ki was written
    * - ``end_loss``
      - pass
-     - 1.282
-     - phase -36.0, worst 41.6, drift 0.29 ps
+     - 1.332
+     - phase -35.1, worst 41.6, drift 0.29 ps; loss 2183 cycles into the drift
+   * - ``drift_loss``
+     - pass
+     - 1.332
+     - phase -35.1, worst 41.6, drift 0.29 ps; loss 611 cycles into the drift
    * - ``search_fail``
      - pass
      - 
-     - 
+     -
    * - ``gain_fine_0p7``
      - fail
      - 5.132
@@ -449,7 +533,7 @@ times instead.
    * - ``reset``
      - pass
      - 
-     - 
+     -
 
 .. list-table:: Crossing sweep, lock time (us) at each dith_clk delay in eighths of T/N
    :header-rows: 1
@@ -495,16 +579,23 @@ times instead.
      - 5.012
      - 24.7 to 34.2
 
-Every start from reset of the recorded plants locks within 3.67 to 6.66 us, against 10 us, and
+Every start from reset of the recorded plants locks within 3.67 to 7.83 us, against 10 us, and
 the crossing's phase moves the lock time by 0.1 us at most. The start-up model agrees with the
 RTL at N = 5 at every corner: the same band and CALRES, and lock 3 ns later, the half reference
-period by which the model's first sample and the bench's release differ. The two failures are
-these.
+period by which the model's first sample and the bench's release differ. The lock-code cases
+all lock with at most one band move. Judged on the integrator, a band's end is reached later than
+on ``y``, so ``band_one_off`` and ``code_near_end`` lock about 1 us later than with the end test on
+``y`` (6.69 and 6.54 us). The three failures are these.
 
 * ``gain_fine_0p7``: CALRES / 160 reads g 6.2 % low (127 against 135.5), over DR-19's 5 %. Each
   reading difference is about 8.5 TDC steps here, and the readings of every pair fall at the
   same phases, so their rounding adds up rather than averaging out
   (:doc:`failures/calibration-rounding`).
+* ``window_5p2``: the loop moves to band 8 and calibrates there, and CALRES / 160 reads g 5.2 %
+  high, by the same rounding. The fast plant's TDC has no zero bin, and on that plant 79 of 208
+  starts at N = 4 with lock codes of 3.5 to 14.0 in band 12 and 16 first-edge delays read g more
+  than 5 % off, up to 12.5 % (a hand run of the bench's lock-code case on the working tree). The
+  cases kept in the bench are those at which a fault was found.
 * ``cal_fail``: with τ four times larger, cal_fail is set and GAIN keeps the design gains as it
   should, and ``locked`` rises at 7.21 us, but the 32 cycles after it drift 18.6 ps between
   their halves (worst 43 ps), over the lock definition's 10 ps. The lock window of 2 TDC steps
@@ -520,6 +611,6 @@ The first logic missed the 10 us limit in 21 cases (:doc:`failures/logic-bench-l
 CPU time
 --------
 
-The last run took 10.5 CPU seconds (``cpu_s``, user and system time of the bench and every
+The last run took 22.4 CPU seconds (``cpu_s``, user and system time of the bench and every
 process it started), against the plan's budget of 2 CPU minutes. Most of it is the start of
 Python in the bench and in the simulator (:doc:`failures/logic-bench-assertion-rewrite`).

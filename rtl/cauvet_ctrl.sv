@@ -205,7 +205,6 @@ module cauvet_ctrl (
     .fine_override   (fine_override),
     .fine_field      (fine_field),
     .size            (size),
-    .fine            (y[15:10]),
     .integrator      (integrator),
     .window_count    (window_count),
     .cal_load        (cal_load),
@@ -293,11 +292,11 @@ module cauvet_ctrl (
     .result       (calres)
   );
 
-  // lock detection
+  // lock detection, held in reset through an override as in hold
   cauvet_lockdet lockdet (
     .ref_clk    (ref_clk),
     .rst_n      (rst_n),
-    .run        (state == TRACK),
+    .run        (state == TRACK && !fine_override && !band_override),
     .valid      (valid),
     .e          (e),
     .size       (size),

@@ -11,7 +11,6 @@ module cauvet_seq (
   input  logic        fine_override,
   input  logic [14:0] fine_field,
   input  logic [5:0]  size,
-  input  logic [5:0]  fine,
   input  logic [17:0] integrator,
   input  logic [5:0]  window_count,
   input  logic        cal_load,
@@ -62,15 +61,14 @@ module cauvet_seq (
 
   localparam logic [5:0]  NEAR      = 6'd4;
   localparam logic [5:0]  FULL      = 6'd32;
-  localparam logic [5:0]  LOW_CODE  = 6'd5;
-  localparam logic [5:0]  HIGH_CODE = 6'd57;
-  localparam logic [5:0]  TOP_CODE  = 6'd63;
   localparam logic [3:0]  TOP_BAND  = 4'd15;
 
-  // integrator words in 2^-12 codes
+  // integrator words in 2^-12 codes, the calibration window 5.25 to 57.75 codes
   localparam logic [17:0] CENTRE    = 18'd131072;
   localparam logic [17:0] BAND_STEP = 18'd178176;
   localparam logic [17:0] TOP_WORD  = 18'd262143;
+  localparam logic [17:0] LOW_WORD  = 18'd21504;
+  localparam logic [17:0] HIGH_WORD = 18'd236544;
 
   localparam logic [15:0] GAIN_RESET = {8'd4, 8'd33};
 
@@ -87,7 +85,7 @@ module cauvet_seq (
   logic [15:0] gain_stored;
 
   assign clr = ~released;
-  assign band = band_override ? band_field : ~band_n;
+  assign band = ~band_n;
   assign valid = released && !fine_override;
   assign acquiring = state == ACQUIRE;
   assign {ki, kp} = gain_stored ^ GAIN_RESET;
@@ -106,6 +104,8 @@ module cauvet_seq (
   logic can_down;
   logic move_up;
   logic move_down;
+  logic override_move;
+  logic override_now;
   logic finish;
   logic lose;
 
@@ -113,9 +113,11 @@ module cauvet_seq (
   assign steady      = enable && !restart_now;
   assign opening     = state == OFF || state == POWER_UP || state == SEARCH;
 
+  // The end test reads the integrator, never y, because in acquisition the widened
+  // proportional kick alone can hold y at an end.
   assign counting = valid && move == 2'd0 && (state == ACQUIRE || state == TRACK);
-  assign top      = fine == TOP_CODE;
-  assign bottom   = fine == 6'd0;
+  assign top      = integrator == TOP_WORD;
+  assign bottom   = integrator == '0;
   assign same_end = end_count != 4'd0 && (end_top ? top : bottom);
   assign end_held = counting && same_end && end_count == END_HOLD;
   assign near     = counting && state == ACQUIRE && size <= NEAR;
@@ -124,7 +126,7 @@ module cauvet_seq (
   assign can_up   = !band_override && band != TOP_BAND;
   assign can_down = !band_override && band != 4'd0;
 
-  // band moves, from a code held at an end or from an acquired code near one
+  // band moves, from an integrator held at an end or acquired outside the calibration window
   always_comb begin
     move_up   = 1'b0;
     move_down = 1'b0;
@@ -133,11 +135,19 @@ module cauvet_seq (
         move_up   = end_top && can_up;
         move_down = !end_top && can_down;
       end else if (acquired) begin
-        move_up   = fine > HIGH_CODE && can_up;
-        move_down = fine < LOW_CODE && can_down;
+        move_up   = integrator > HIGH_WORD && can_up;
+        move_down = integrator < LOW_WORD && can_down;
       end
     end
   end
+
+  // A new override band takes the same en-low sequence as a band move and sends the loop
+  // back to acquire. With the DCO off it is taken at once, but not on the sample that
+  // raises en.
+  assign override_move = steady && band_override && band_field != band && move == 2'd0 &&
+                         state != OFF && state != POWER_UP;
+  assign override_now  = band_override && (!enable || state == OFF ||
+                                           (state == POWER_UP && count != POWER - 5'd1));
 
   assign finish = steady && state == CALIBRATE && cal_done;
   assign lose   = steady && state == TRACK && loss;
@@ -189,6 +199,12 @@ module cauvet_seq (
         band_n   <= '0;
         count    <= RESTART;
         move     <= '0;
+      end else if (override_move) begin
+        state    <= ACQUIRE;
+        en       <= 1'b0;
+        released <= 1'b0;
+        band_n   <= ~band_field;
+        move     <= 2'd1;
       end else
         case (state)
           OFF: begin
@@ -252,7 +268,7 @@ module cauvet_seq (
           default: state <= OFF;
         endcase
 
-      if (band_override)
+      if (override_now)
         band_n <= ~band_field;
     end
 

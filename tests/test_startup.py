@@ -174,3 +174,43 @@ def test_outcome_must_be_known():
     case = typ()
     with pytest.raises(ValueError):
         startup.run(case.dco, case.tdc(), 5, outcome="late")
+
+
+def placed(corner, N, band, code):
+    """A corner's plant moved so that band's lock code at N is code."""
+    case = plant.read_case(f"{CASES}/plant_{corner}.json")
+    dco = case.dco._replace(t0=model.T_REF / N - band * case.dco.coarse_step - code * case.dco.fine_step)
+    return case._replace(dco=dco)
+
+
+def test_band_end_read_on_the_integrator():
+    # fast, N = 4, lock code 12.5 in band 12, first edge 14/32: judged on y, the widened kick held
+    # y at an end and the band hopped between 11 and 12 to the end of the run (DR-38)
+    case = placed("fast", 4, 12, 12.5)
+    result = startup.run(case.dco, case.tdc(), 4, samples=2000, dco_phase=14 / 32 * model.T_REF)
+    assert result.locked and result.lock_verdict["locked"] and result.lock_time < 10e-6
+    assert result.band in (11, 12)
+
+
+def test_end_run_counts_the_integrator_at_its_end():
+    logic = startup.Logic(5)
+    for _ in range(startup.END_RUN):
+        logic._end_runs(model.TOP)
+    assert logic.high_run == startup.END_RUN and logic.low_run == 0
+    logic._end_runs(model.TOP - 1)
+    assert logic.high_run == 0
+    for _ in range(3):
+        logic._end_runs(0)
+    assert logic.low_run == 3 and logic.high_run == 0
+
+
+@pytest.mark.parametrize("code, edge", [(4.9, 22), (5.0, 22), (5.1, 6), (5.2, 22)])
+def test_calibration_window_read_on_the_integrator(code, edge):
+    # fast, N = 5, band 9: judged on one sample of y, the -5 step clipped and cal_fail was set on
+    # a healthy plant (DR-39)
+    case = placed("fast", 5, 9, code)
+    result = startup.run(case.dco, case.tdc(), 5, samples=2000, dco_phase=edge / 32 * model.T_REF)
+    assert result.cal_done and not result.cal_fail
+    assert result.locked and result.lock_verdict["locked"]
+    word = result.code * (1 << model.INTEGRATOR_BITS)
+    assert startup.CAL_LOW_WORD <= word <= startup.CAL_HIGH_WORD

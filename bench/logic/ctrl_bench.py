@@ -89,18 +89,20 @@ def search_count(case, N, band):
 
 class Loop:
     """DCO, divider, PFD and TDC around cauvet_ctrl, in ps. drift, when set, is (start, rate): the
-    period moves by rate ps for every ps from start.
+    period moves by rate ps for every ps from start. The DCO's first edge after each rise of en
+    comes first_edge ps plus one period of its code after it, as in the start-up model.
 
     The DCO's period is read from the code lines at each of its edges, after the dith_clk edge
     it makes there has acted, so that with no delay the period that starts at a dith_clk edge
     runs at the code that edge set, as in the model.
     """
 
-    def __init__(self, dut, case, dith_delay=0.0):
+    def __init__(self, dut, case, dith_delay=0.0, first_edge=0.0):
         self.dut = dut
         self.dco = case.dco
         self.pfd = plant.Pfd(case.tdc())
         self.dith_delay = float(dith_delay)
+        self.first_edge = float(first_edge)
         self.references = []
         self.feedback = []
         self.words = []
@@ -164,7 +166,7 @@ class Loop:
 
         while True:
             if edge is None and int(dut.en.value):
-                edge = self.now() + plant.RESTART_PERIODS * self.period()
+                edge = self.now() + self.first_edge + plant.RESTART_PERIODS * self.period()
             times = [next_ref] + ([edge] if edge is not None else []) + ([toggles[0]] if toggles else [])
             when = min(times)
             target = round(when * scale)
@@ -276,17 +278,19 @@ class Bench:
     """One case: the logic from reset with the plant around it, timed in reference cycles from the
     reset's release."""
 
-    def __init__(self, dut, name, case, N, dith_delay=0.0):
+    def __init__(self, dut, name, case, N, dith_delay=0.0, first_edge=0.0):
         self.dut = dut
         self.name = name
         self.case = case
         self.N = N
-        self.loop = Loop(dut, case, dith_delay)
+        self.loop = Loop(dut, case, dith_delay, first_edge)
         self.apb = Apb(dut)
         self.figures = {}
         self.release = None
         self.en_lows = []
         self.bias_drops = []
+        # (time, en) at each change of the coarse lines
+        self.band_changes = []
 
     async def start(self):
         dut = self.dut
@@ -304,6 +308,7 @@ class Bench:
         self.release = self.loop.now()
         cocotb.start_soon(self._watch_en())
         cocotb.start_soon(self._watch_bias())
+        cocotb.start_soon(self._watch_band())
         if self.N != 5:
             await self.apb.write(CTRL, ctrl_word(n_div=self.N))
 
@@ -323,11 +328,25 @@ class Bench:
         await FallingEdge(dut.bias_en)
         self.bias_drops.append(self.loop.now())
 
+    async def _watch_band(self):
+        dut = self.dut
+        while True:
+            await dut.c.value_change
+            await ReadOnly()
+            self.band_changes.append((self.loop.now(), int(dut.en.value)))
+
+    def check_bands_en_low(self, since=0):
+        """Every change of the coarse lines from the index since on came with en low."""
+        high = [time for time, en in self.band_changes[since:] if en]
+        assert not high, f"the band changed with en high at {(high[0] - self.release) / T:.1f} cycles"
+
     def check_start_up(self):
-        """bias_en never fell, and every drop of en lasted one reference cycle."""
+        """bias_en never fell, every drop of en lasted one reference cycle, and the band changed only
+        with en low."""
         assert not self.bias_drops, f"bias_en fell at {(self.bias_drops[0] - self.release) / T:.1f} cycles"
         long = [low for low in self.en_lows if abs(low - T) > 1.0]
         assert not long, f"en dropped for {long[0] / T:.2f} reference cycles"
+        self.check_bands_en_low()
         self.figures["en_drops"] = len(self.en_lows)
 
     def cycles(self):

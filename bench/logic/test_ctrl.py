@@ -117,6 +117,18 @@ async def bands(bench, spec):
     bench.codes_in_range()
 
 
+async def lock_code_start(bench, spec):
+    await bench.start()
+    await bench.lock(COLD_LIMIT)
+    acquiring = [move for move in bench.loop.moves if move[1] != CENTRE or move[3] != CENTRE]
+    bench.figures.update(band=bench.loop.bands[-1], band_moves=len(acquiring))
+    assert len(acquiring) <= 2, f"{len(acquiring)} band moves in acquisition, bands {bench.loop.bands}"
+    await check_status(bench)
+    bench.check_start_up()
+    bench.codes_in_range()
+    await calibrated(bench)
+
+
 async def calibrated(bench):
     """CALRES against the plant's g, and GAIN against the integer formula from CALRES."""
     N = bench.N
@@ -300,8 +312,8 @@ async def registers(bench, spec):
 
 async def preset(bench, code, gain, phase=0.0, skip_cal=True, band=None):
     """The bench preset: BAND (the lock band unless given) and FINE overridden, GAIN written (unless
-    None) and skip_cal, the phase walked to phase (ps) with FINE, then FINE released. Returns the
-    time of the release."""
+    None) and skip_cal, the phase walked to phase (ps) with FINE, then FINE released, and BAND
+    released once acquisition has ended in the preset band. Returns the time of FINE's release."""
     apb = bench.apb
     if band is None:
         band, _ = bench.case.dco.lock_point(bench.N)
@@ -314,7 +326,13 @@ async def preset(bench, code, gain, phase=0.0, skip_cal=True, band=None):
     assert status is not None, "the sequencer did not reach acquire with BAND overridden"
     await bench.align(code, phase)
     await apb.write(FINE, round(code * FINE_UNIT))
-    return bench.loop.now()
+    released = bench.loop.now()
+    # an override holds locked low, and with BAND released in acquisition a preset near an
+    # end of the band would move it
+    status = await bench.poll(lambda status: status["state"] in (CALIBRATE, TRACK), bench.cycles() + 100, every=1)
+    assert status is not None, "acquisition did not end after the preset"
+    await apb.write(BAND, band)
+    return released
 
 
 def lock_code(case, N):
@@ -395,6 +413,54 @@ async def modes(bench, spec):
     bench.codes_in_range()
 
 
+async def fine_override(bench, spec):
+    dut = bench.dut
+    await bench.start()
+    await bench.lock(COLD_LIMIT)
+    fine = (await bench.apb.read(FINE)) & 0x7FFF
+    await bench.apb.write(FINE, OVERRIDE | min(fine + spec["codes"] * FINE_UNIT, 0x7FFF))
+    fell = await bench.fall(dut.locked, bench.cycles() + 2)
+    assert fell is not None, "locked stayed high with FINE overridden"
+    status = await bench.apb.status()
+    assert not status["locked"] and status["state"] == TRACK, f"STATUS with FINE overridden: {status}"
+    rose = await bench.rise(dut.locked, bench.cycles() + spec["cycles"])
+    assert rose is None, f"locked rose {(rose - fell) / T:.0f} cycles into the override"
+    words = [abs(word) for word in bench.loop.words_after(bench.loop.now() - 50 * T, 50)]
+    bench.figures["override_saturated_words"] = sum(1 for word in words if word == 32)
+
+    await bench.apb.write(FINE, fine)
+    released = bench.loop.now()
+    when = await bench.lock(bench.cycles() + COLD_LIMIT)
+    bench.figures["relock_us"] = round((when - released) * 1e-6, 3)
+    bench.codes_in_range()
+
+
+async def band_write(bench, spec):
+    dut = bench.dut
+    await bench.start()
+    await bench.lock(COLD_LIMIT)
+    band = (await bench.apb.read(BAND)) & 0xF
+    since = len(bench.band_changes)
+    await bench.apb.write(BAND, OVERRIDE | (band + 1))
+    await bench.wait(4)
+    assert (await bench.apb.read(BAND)) == OVERRIDE | (band + 1), "BAND does not read the overridden band"
+    assert len(bench.band_changes) > since, "the coarse lines did not change"
+    bench.check_bands_en_low(since)
+    assert int(dut.en.value), "en is low after the override's band change"
+    rose = await bench.rise(dut.locked, bench.cycles() + spec["cycles"])
+    assert rose is None, "locked rose with BAND overridden"
+    assert bench.loop.bands[-1] == band + 1, f"bands {bench.loop.bands} with band {band + 1} overridden"
+
+    # released, acquisition takes the loop back to its own band
+    await bench.apb.write(BAND, band + 1)
+    released = bench.loop.now()
+    when = await bench.lock(bench.cycles() + COLD_LIMIT)
+    bench.figures.update(relock_us=round((when - released) * 1e-6, 3), band=bench.loop.bands[-1])
+    assert bench.loop.bands[-1] == band, f"the loop relocked in band {bench.loop.bands[-1]}, not {band}"
+    bench.check_start_up()
+    bench.codes_in_range()
+
+
 async def held_offset(bench, spec):
     dut = bench.dut
     N = bench.N
@@ -432,8 +498,11 @@ async def end_loss(bench, spec):
     fell = await bench.fall(dut.locked, start + spec["limit"])
     assert fell is not None, f"locked did not fall within {spec['limit']} cycles of the start of the drift"
     bench.figures["loss_cycles"] = round((fell - bench.release) / T - start)
-    words = [abs(word) for word in bench.loop.words_after(fell - 5 * T, 5)][:4]
-    assert max(words) < 32, f"TDC words {words} before the loss: the loss came from saturation"
+    words = [abs(word) for time, word in bench.loop.words if time < fell][-4:]
+    if spec["cause"] == "end":
+        assert max(words) < 32, f"TDC words {words} before the loss: the loss came from saturation"
+    else:
+        assert min(words) == 32, f"TDC words {words} before the loss: the loss did not come from saturation"
     assert bench.loop.codes[1] == model.CODE_MAX, f"the code reached only {bench.loop.codes[1]}"
     status = await bench.apb.status()
     assert status["lost"] and status["state"] == ACQUIRE, f"STATUS after the loss: {status}"
@@ -454,7 +523,7 @@ async def search_fail(bench, spec):
 KINDS = dict(cold=cold, bands=bands, calibration=calibration, gain=gain, cal_fail=cal_fail, relock=relock,
              sweep=sweep, registers=registers, bench_preset=bench_preset, band_override=band_override, modes=modes,
              held_offset=held_offset, end_loss=end_loss, search_fail=search_fail,
-             agreement=agreement)
+             agreement=agreement, lock_code=lock_code_start, fine_override=fine_override, band_write=band_write)
 
 
 def make_case(name, spec):
@@ -464,7 +533,7 @@ def make_case(name, spec):
         delay = 0.0
         if spec["kind"] == "sweep":
             delay = spec["step"] / SWEEP_STEPS * T / N
-        bench = Bench(dut, name, plant_case, N, delay)
+        bench = Bench(dut, name, plant_case, N, delay, spec.get("first_edge", 0.0) * T)
         progress(f"case {name}: start")
         try:
             await KINDS[spec["kind"]](bench, spec)

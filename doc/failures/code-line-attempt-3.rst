@@ -114,3 +114,24 @@ place from the dco bench). The latch nodes have no keepers and rely on a ring pe
 enough for leakage; a ring stopped for long lets them drift towards their inputs, which the
 first edges after a restart correct. The logic's output path now has a minimum delay after
 dco_out's rise as well as a maximum, which the flow has not timed.
+
+Earlier figures
+---------------
+
+In the sign-off run of ea6f262 (schematic) the dco bench's sweep through the retiming judged
+every change of its 64 codes and the N = 5 codes in the swept band. Over the mismatch runs
+fine2's margins were 110.9 to 119.3, 153.3 to 162.4 and 82.8 to 89.5 ps at typ, slow and
+fast. The loop bench's ten-cycle runs gave fine2 margins of 118.9, 162.5 and 87.8 ps, with
+the capture's setup at 1,604.5, 1,526.6 and 1,655.7 ps and its hold at 355.8, 409.7 and
+315.0 ps.
+
+In the sign-off run of ec2eb71 the dco bench's margins with the codes of N = 5 in its swept
+band were positive in all 15 mismatch runs (fine1 19.6 to 80.2 ps, fine2 84.9 to 175.2 ps).
+The ten-cycle runs at typ, slow and fast gave fine2 margins of 119.6, 162.5 and 87.8 ps,
+with the capture's setup at 1,603.7, 1,528.7 and 1,655.8 ps and its hold at 356.3, 410.2
+and 315.2 ps.
+
+DR-34 aims at 60 ps for fine1 at slow in band 0, the lock band of N = 6, with mismatch,
+before and after fine1's extraction. Not yet run are the margins with mismatch in the lock
+bands of N = 4 and 6, an extracted layout, and the flow's minimum and maximum delay on the
+logic's fine-line outputs after dco_out's rise.

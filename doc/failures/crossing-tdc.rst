@@ -20,3 +20,9 @@ slow_cold --block tdc``, commit ad44777, schematic) the sweep took 332 CPU s. It
 27.9 ps and a zero bin from -35 to +35 ps, and its count moves in pairs (0, 2, 4), because
 the two halves of the chain cross their thresholds together at this crossing. This joins
 the zero bin's tracking fault (:doc:`tdc-zero-bin-tracking`), which is not fixed.
+
+Earlier figures
+---------------
+
+The slow_cold sweep of commit ad44777 is the tdc cut of ``make crossings``. It gave one
+reading of zero with the sign low at +30 ps.

@@ -313,3 +313,20 @@ lines (commit 4570b21), which gives the same periods with 40 devices fewer. The 
 deck, the short holds, 15 ps and ``gminsteps=0`` are not built in, because together they
 still miss the budget, and the short hold with 15 ps moves single fine steps of band 1 at
 typ by up to 0.38 ps against the product's deck.
+
+Earlier figures
+---------------
+
+In the sign-off run of ea6f262 (schematic) the one-band bench swept its 64 codes through the
+code retiming, one period a code, in 498 to 577 CPU s a run.
+
+Attempt 1 (commit ab00d3e, :doc:`dco-scope-cpu-time`) took 2,207 CPU s at typ and 2,263 s at
+slow. Attempt 2 (:doc:`dco-scope-attempt-2`) took 1,593 s at typ and 1,619 s at slow without
+mismatch (commit 2a1c890) and 1,706 and 1,725 s with slow mismatch samples 1 and 2 (commit
+cc08511), at the 10 ps step and about 1.2 CPU s a simulated ns, and 2,178 and 2,108 s at typ
+and slow once each band's first code was held 30 ns after the start (commit 7c41ce8,
+:doc:`dco-start-settling`). A 20 ps step took 0.62 of the CPU but moved single fine steps by
+up to 1.19 ps at slow, and 15 ps took 0.74 and held them within 0.13 ps. 1 kOhm sources in
+place of the kit buffers took 0.84 and moved the period after each fine1 change by 0.66 ps,
+and reltol 3e-3 or gear saved nothing. ``make dco-sweep`` was run on band 0 at typ with
+sample 1 only, and the fast corner was not run.

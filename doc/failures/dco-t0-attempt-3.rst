@@ -246,3 +246,54 @@ sharpened p1a to 52 ps, but the ring node then became fine2's mixing node and sl
 ps. Within each group of eight codes fine2's steps stay near 4.3 ps at typ while fine1's
 steps grow from 32 to 38 ps toward the middle of the span, so the first step at which fine1
 moves (code 7 to 8) is the smallest, 3.5 ps at typ and 2.0 ps at fast in the short deck.
+
+Earlier figures
+---------------
+
+The sign-off's dco bench sweeps the band nearest 500 MHz through the code retiming, one
+period a code. In the sign-off run of ea6f262 (schematic) it ran at a 10 ps step, 6.5 ps
+at fast. Band 0 at code 0 read 1,351.6 to 1,369.4 ps at slow over the mismatch runs, read
+after the bias had settled, and fine_step_ratio_max went over 2 in typ samples 1 and 5
+(2.032 and 2.011) and in fast sample 1 (2.036). Without mismatch at typ, slow and fast the
+slew over spacing was 1.37 to 1.42 for fine1's ramps (ca and cb) and 4.20 to 4.48 for
+fine2's mixing node.
+
+Earlier sign-off runs gave these fine figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sign-off run
+     - fine_reversals
+     - fine_step_ratio_max
+   * - d65b9ad
+     - 0 to 2
+     - 1.45 to 2.23, over 2 in 8 of 15 runs
+   * - ec2eb71, with the code retiming
+     - 0 to 2, two at slow sample 2 and one at typ sample 2
+     - 1.43 to 2.22, over 2 in 6 of 15 runs
+   * - 5496d0c
+     - one in mismatch sample 2 at each of typ, slow and fast
+     - 1.45 to 2.17, over 2 in 4 of 15 runs
+
+In the sign-off run of 5496d0c sample 2 at typ reversed by 0.44 ps at code 7 to 8 of band
+5, the first step at which fine1 moves. The DCO before attempt 3 had up to 3 reversals at
+slow with mismatch (3 of 15 runs) and gave a step ratio of 2.77 at typ with mismatch. The
+first period after a change that enables fine1 units reads about 1 ps above the settled
+period (:doc:`fine-change-transient`).
+
+The full-scope deck, which is not in the sign-off (:doc:`dco-scope-attempt-2`), found no
+reversal without mismatch in bands 0, 1, 4 and 15 at typ and in bands 0, 1 and 15 at slow
+(commit 7c41ce8), nor with slow mismatch samples 1 and 2 (commit cc08511). Over bands 0,
+1 and 15 and the lock band it gave a step ratio of 1.569 at typ and 1.583 at slow without
+mismatch, both at band 15 code 48 (commit 7c41ce8), and 2.888 with slow mismatch sample 2
+at band 15 code 40, where fine1 moves (commit cc08511).
+
+Attempts 1 and 2 reached a slew over spacing of 1.5 to 1.7 for fine1 and 3.1 to 3.8 for
+fine2, and gave 1.08 to 1.10 ns and 0.96 ns for band 0 at code 0. Both were reverted.
+
+Without mismatch band 0 at code 0 read 0.960 ns at typ and 734.1 MHz at slow in the dco
+bench on bf96add, and 0.959 ns and 734.5 MHz on f58f563 (:doc:`dco-start-settling`). In
+the first period after the start, where the bench read it before, it was 0.953 ns and
+739.2 MHz with the code retiming's tap on p1a and p1b and 0.945 ns and 744 MHz without it
+(``dco_bench --margins`` on 7e2500c and 2f02b73).

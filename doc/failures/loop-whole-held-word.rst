@@ -24,3 +24,11 @@ taken from the closed loop's mean code rather than the quiet runs, a TDC whose z
 tracks (``tdc-zero-bin``), and an integral gain that the slow corner's zero bin allows,
 each to be shown by ``make loop-whole`` at every corner. Until then the case stands in the
 pending list as ``whole-run-corners``.
+
+Earlier figures
+---------------
+
+On commit 65e4b4e the typ run drifted 2.34 ps with a mean word of -0.438 and a phase error
+of -32.1 ps. The phase error was +1.7 ps at slow and -2.6 ps at fast. On commit 5ce09ab,
+before the code retiming and the loads, typ and fast locked and slow drifted 13.87 ps
+inside its 50 ps zero bin (:doc:`loop-whole-slow-drift`).

@@ -21,3 +21,12 @@ run, so the period transient after a fine1 change (:doc:`fine-change-transient`)
 cause. The cause has not been found. The bench keeps the preset as the model's lock code,
 because a lock code taken from the run under comparison would fit the model to it, and
 ``model_agreement`` stays in ``signoff/pending`` with this attempt.
+
+Earlier figures
+---------------
+
+``loop.model_error_pct`` compares the ten-cycle run's edge errors with the model's from the
+same first error, preset and dith_clk phase, with the bench's own fine step and PFD and TDC
+transfer (DR-37). In the sign-off run of 3be6583 (schematic) it was 14.65, 24.22 and
+13.67 % at typ, slow and fast. A DCO gain or tau twice or half the measured ones gives 41 to
+60 % against the recorded typ run (``tests/cases/loop_step_typ.txt``).

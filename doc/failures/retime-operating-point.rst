@@ -73,3 +73,9 @@ solver with ``rshunt``). The bench (commit 49e9812) now loads fb and dith_clk wi
 estimated gate capacitance of the PFD's input and of the logic's buffer in place of the
 instances. That deck then converged on KLU and ran its pauses, as the decks of the sign-off
 run of ec2eb71 did with 5 fF on each. The divider bench keeps the real instances.
+
+Earlier figures
+---------------
+
+The dco bench loads fb and dith_clk with the macro's wires (6 and 10 fF) and with 1.5 fF
+for the PFD's input and 2 fF for the logic's input buffer.

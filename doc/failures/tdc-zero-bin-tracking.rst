@@ -35,3 +35,10 @@ Three changes were simulated on hand-edited copies of the netlist (tdc bench dec
      - zero from -17.5 to +2.5 ps at typ (20 ps, centred at -7.5 ps), -12.5 to +2.5 ps
        at fast (15 ps), and -17.5 to -7.5 ps at slow (10 ps, with a count of 2 from
        0 ps), so the bin moves off centre and its first bins are uneven
+
+Earlier figures
+---------------
+
+The 50 ps zero bin at slow is 1.8 steps, and at fast the TDC reads one count from -17.5 to
++17.5 ps (:doc:`tdc-two-half`). The next attempt is a sampler with a short setup or a
+replica matched to it.

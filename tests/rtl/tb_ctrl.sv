@@ -81,14 +81,14 @@ module tb_ctrl;
   always @(posedge bias_en) bias_rise = samples;
   always @(negedge clr) clr_fall = samples;
 
-  // samples in a row at code 63, counted with the values before each edge
+  // samples in a row with the integrator at its top word, counted with the values before each edge
   int top_run = 0;
   int calibrate_at;
   int track_at;
   int locked_at;
 
   always @(negedge ref_clk)
-    top_run = (ctrl.seq.counting && ctrl.y[15:10] == 6'd63) ? top_run + 1 : 0;
+    top_run = (ctrl.seq.counting && ctrl.seq.top) ? top_run + 1 : 0;
 
   always @(ctrl.state) begin
     if (ctrl.state == CALIBRATE) calibrate_at = samples;
@@ -436,8 +436,8 @@ module tb_ctrl;
     check_gains(-32, 255, 64, "saturation with GAIN written");
     check_gains(-31, 100, 64, "acquisition with GAIN written");
 
-    // code held at 63 moves the band up and the integrator down by 43.5 codes; a small kp
-    // holds y under 63 until the integrator passes 53 codes
+    // an integrator held at its top word moves the band up and the integrator down by 43.5
+    // codes; y reaches 63 well before the integrator does
     apb_write(GAIN, {8'd8, 8'd20});
     error_value = -32;
     start = $countones(c);
@@ -446,8 +446,8 @@ module tb_ctrl;
     used = ctrl.integrator;
     @(negedge ref_clk);
     #200;
-    check($countones(c) == start + 1 && en === 1'b0 && clr === 1'b1, "band move at code 63");
-    check(top_run == 16, $sformatf("band moved after %0d samples at code 63", top_run));
+    check($countones(c) == start + 1 && en === 1'b0 && clr === 1'b1, "band move at the top word");
+    check(top_run == 16, $sformatf("band moved after %0d samples at the top word", top_run));
     check(used > 178176 && ctrl.filter.integrator == 18'(used - 178176) && ctrl.filter.elapsed == 6'd1,
           $sformatf("integrator after the move is %0d from %0d, expected %0d", ctrl.filter.integrator, used,
                     used - 178176));

@@ -34,7 +34,9 @@ PRESET_BITS = 10
 # point and the ring's period is steady from its first cycles; the quiet runs are judged over
 # JUDGED_LENGTH from this long after reset, or from the preset's landing if that comes later
 SETTLED = 14e-9
-JUDGED_LENGTH = 21e-9
+JUDGED_LENGTH = 23e-9
+# the quiet runs' period is taken over whole reference cycles of the judged span
+JUDGED_CYCLES = 2
 # the second quiet run's landing is predicted from the first run's dith_clk edges, which its
 # other whole code moves by up to about 150 ps at slow, so the span starts half a dith_clk
 # interval after the predicted landing; its first judged edge is the next one either way
@@ -66,6 +68,8 @@ STAGE_LINES = {stage: [f"xmacro.{name}" for name in names] for stage, names in d
 STAGE_NODES = {stage: [f"xmacro.{name}" for name in names] for stage, names in dco_bench.STAGE_NODES.items()}
 RETIMED_INPUTS = dco_bench.RETIMED_INPUTS
 CAPTURE = "xmacro.xretime.capture"
+# the retimed f1a and f2 lines that the ring runs at, inside the macro
+RETIMED = ([f"xmacro.f1a_q_{k}" for k in range(7)] + [f"xmacro.f2_q_{k}" for k in range(7)])
 TRANSISTOR_SAVES = (SAVES + ["clk_out", CAPTURE] + [line for lines in STAGE_LINES.values() for line in lines]
                     + sorted({node for nodes in STAGE_NODES.values() for node in nodes}))
 
@@ -77,6 +81,27 @@ def decode_fine(levels):
         raise ValueError(f"expected {len(FINE)} code lines of 0 or 1, got {levels!r}")
     f1a, f2 = levels[:8], levels[16:]
     return 8 * int(sum(f1a)) + int(sum(f2))
+
+
+def decode_retimed(levels):
+    """Fine code from the 14 retimed thermometer lines (f1a_q, then f2_q)."""
+    levels = list(levels)
+    if len(levels) != len(RETIMED) or any(level not in (0, 1) for level in levels):
+        raise ValueError(f"expected {len(RETIMED)} retimed lines of 0 or 1, got {levels!r}")
+    f1a, f2 = levels[:7], levels[7:]
+    for name, bank in (("f1a", f1a), ("f2", f2)):
+        if bank != sorted(bank, reverse=True):
+            raise ValueError(f"the retimed {name} lines {bank} are not a thermometer code")
+    return 8 * int(sum(f1a)) + int(sum(f2))
+
+
+def retimed_codes(data, vdd):
+    """A function giving the code that the ring runs at, read from the retimed lines at given times (s)."""
+    def code_at(times):
+        times = np.atleast_1d(np.asarray(times, dtype=float))
+        levels = np.vstack([np.interp(times, data["time"], data[n]) > vdd / 2 for n in RETIMED]).T
+        return np.array([decode_retimed(row.astype(int)) for row in levels], dtype=int)
+    return code_at
 
 
 def decode_tdc(levels):
@@ -103,22 +128,48 @@ def falls_after(edges, falls):
     return falls[index]
 
 
-def dithered_period(rises, samples, codes, whole, slope):
-    """Period (s) at the whole code of a ring whose code dithers, from its dith_clk rising edges.
+def ring_period(rises, code_at, whole, periods, start, cycles):
+    """Mean ring period (s) at the whole code over whole reference cycles, from clk_out's rises.
 
-    Each interval between rising edges is two periods at the code read at the falling edge
-    inside it, slope (s a code) apart for each code above whole.
+    The periods that start within cycles reference periods from start are taken, each paired with
+    the retimed code at its start, middle and end. A period in which the code changes is left out,
+    and every other is moved to the whole code by the bare DCO's difference between its code and
+    the whole code (periods maps codes to s). Whole reference cycles hold the same share of the
+    periods that the reference's own switching shortens.
     """
-    rises = measure._edges("dith_clk rising edges", rises, 3)
-    samples = np.asarray(samples, dtype=float)
-    codes = np.asarray(codes, dtype=float)
-    if samples.shape != codes.shape:
-        raise ValueError("samples and codes differ in length")
-    inside = np.searchsorted(samples, rises[:-1], side="right")
-    if np.any(inside >= samples.size) or np.any(samples[np.minimum(inside, samples.size - 1)] >= rises[1:]):
-        raise ValueError("an interval between dith_clk edges has no code sample inside it")
-    periods = np.diff(rises) / 2 - slope * (codes[inside] - whole)
-    return float(np.mean(periods))
+    rises = measure._edges("clk_out rising edges", rises, 3)
+    if isinstance(cycles, bool) or not isinstance(cycles, (int, np.integer)) or cycles < 1:
+        raise ValueError(f"cycles must be a whole number of reference cycles, not {cycles!r}")
+    if not np.isfinite(start):
+        raise ValueError(f"start must be finite, not {start!r}")
+    end = start + cycles * T_REF
+    if rises[0] > start or rises[-1] < end:
+        raise ValueError(f"the clk_out edges from {rises[0] * 1e9:.3f} to {rises[-1] * 1e9:.3f} ns do not "
+                         f"span the {cycles} reference cycles from {start * 1e9:.3f} ns")
+    first = np.flatnonzero((rises[:-1] >= start) & (rises[:-1] < end))
+    begin, finish = rises[first], rises[first + 1]
+    codes = np.vstack([code_at(begin + 1e-12), code_at(0.5 * (begin + finish)), code_at(finish - 1e-12)])
+    steady = np.all(codes == codes[0], axis=0)
+    if np.count_nonzero(steady) < 3:
+        raise ValueError(f"{np.count_nonzero(steady)} periods at one code, at least 3 needed")
+    if whole not in periods or any(int(code) not in periods for code in codes[0, steady]):
+        raise ValueError("a period's code was not measured on the bare DCO")
+    moved = [periods[int(code)] - periods[whole] for code in codes[0, steady]]
+    return float(np.mean((finish - begin)[steady] - np.array(moved)))
+
+
+def preset_step(periods, code):
+    """Mean step (s a code) of the bare DCO over the codes from one below code's whole code to two
+    above, where the loop runs near a preset of code."""
+    whole = int(np.floor(code))
+    measured = [c for c in range(whole - 1, whole + 3) if c in periods]
+    if len(measured) < 2 or whole not in measured or whole + 1 not in measured:
+        raise ValueError(f"codes {whole} and {whole + 1} around {code!r} were not both measured")
+    low, high = measured[0], measured[-1]
+    step = (periods[high] - periods[low]) / (high - low)
+    if not np.isfinite(step) or step <= 0:
+        raise ValueError(f"the periods around code {code!r} do not rise")
+    return float(step)
 
 
 def placement_shift(quiet_land, run_land, edge, quiet_offset, run_offset, whole_offset=0.0):
@@ -404,6 +455,8 @@ def preset_codes():
 
     The bare DCO is measured with the dco bench's 10 ps step, not the loop's 20 ps: the loop
     deck's many events keep its actual step near 10 ps, and a 20 ps preset came 3 codes low.
+    The codes around the target are read after the dco bench's start hold, because the first
+    code read from rest carries the bias's settling into the step near the preset.
     """
     delay = dco_bench.CORNER_DELAY.get(spice.corner(), 1.0)
     first, coarse = delay * dco_bench.T0_ESTIMATE, delay * dco_bench.COARSE_STEP_ESTIMATE
@@ -435,7 +488,7 @@ def preset_codes():
     periods = {}
     for _ in range(2):
         codes = [code for code in range(estimate - 3, estimate + 4) if 0 <= code <= 63 and code not in periods]
-        periods.update(dco_bench.code_periods(band, codes))
+        periods.update(dco_bench.code_periods(band, codes, hold=dco_bench.start_hold()))
         code = min(periods, key=lambda c: abs(periods[c] - T_TARGET))
         if code not in (min(periods), max(periods)) or code in (0, 63):
             break
@@ -621,10 +674,11 @@ def analyse_transistor(folder):
     drift = correction_drift(errors)
 
     # the model from the same preset, start error and dith_clk phase, with this bench's own DCO gain
-    # and TDC transfer; the edge errors are compared, since the replay equals the logic by construction
+    # at the preset and TDC transfer; the edge errors are compared, since the replay equals the logic
+    # by construction
     transfer = read_transfer(folder)
     phase = dith_phase(cycles, dith)
-    modelled = model_step(errors, transfer, setup["tdc_tau"], setup["fine_step"], setup["kp"], setup["ki"],
+    modelled = model_step(errors, transfer, setup["tdc_tau"], setup["preset_step"], setup["kp"], setup["ki"],
                           setup["gear"], setup["fine"], phase)
     error_pct = model.step_error_pct(errors, modelled.x)
     tdc = model.make_tdc(setup["tdc_tau"], 0.0, 0.0, (transfer[:, 0], transfer[:, 1], transfer[:, 2]))
@@ -634,7 +688,7 @@ def analyse_transistor(folder):
     # last less the phase gained between them, not the fitted drift, since kp still moves the phase there
     span = (samples > cycles[DRIFT_FIRST]) & (samples < cycles[-1])
     gained = (errors[-1] - errors[DRIFT_FIRST]) / (errors.size - 1 - DRIFT_FIRST)
-    lock_code = float(np.mean(codes[span])) - gained / (N * setup["fine_step"])
+    lock_code = float(np.mean(codes[span])) - gained / (N * setup["preset_step"])
 
     # power over the cycles after the correction's first two
     window = (cycles[2] - 0.5 * T_REF, cycles[-1] + 0.5 * T_REF)
@@ -783,7 +837,7 @@ def preset_and_quiet(folder, steps):
     bare = fractional_code(periods, T_TARGET)
     step = fine_step(periods)
     print(f"preset_band = {band}")
-    print(f"fine_step_ps = {step * 1e12:.3f}")
+    print(f"mean_fine_step_ps = {step * 1e12:.3f}")
 
     # the reference runs and kp = ki = 0, so the code dithers around the bare preset
     print(f"step 2 of {steps}: the transistor loop with the modulator running and kp = ki = 0, beside the"
@@ -920,8 +974,8 @@ def quiet_figures(data, periods, preset, what, judged=RELEASE + SETTLED):
     after = np.searchsorted(dith, falls[0], side="right") + 2
     if after >= dith.size or dith[after] >= settled[0]:
         raise SimulationError(f"the preset of {what} did not land before the judged span")
-    samples, codes = read_codes(data, vdd)
-    whole_period = dithered_period(settled, samples, codes, whole, step)
+    whole_period = ring_period(rising_edges(data, "clk_out"), retimed_codes(data, vdd), whole, periods,
+                               judged, JUDGED_CYCLES)
     quiet_offset = step * (preset - whole)
     return dict(later=later, dith=dith, release=float(falls[0]), land=float(dith[after]), whole=whole,
                 whole_period=whole_period, quiet_offset=quiet_offset, period=whole_period + quiet_offset)
@@ -1031,11 +1085,13 @@ def main(argv=None):
     # the two chains share only the first preset, so they run at once, one ngspice process and
     # one run folder each (DR-30)
     settling_ref_start, (fine, transistor_ref_start) = in_parallel(settling, transistor)
+    local = preset_step(periods, fine)
+    print(f"fine_step_ps = {local * 1e12:.3f}")
 
     (folder / "loop.json").write_text(json.dumps(dict(
         corner=spice.corner(), vdd=spice.vdd(), band=band, fine=fine, settling_fine=first_fine,
-        fine_step=step, settling_ref_start=settling_ref_start, transistor_ref_start=transistor_ref_start,
-        dco_fit=dco_fit, tdc_tau=plant.tau, **gains)))
+        fine_step=step, preset_step=local, settling_ref_start=settling_ref_start,
+        transistor_ref_start=transistor_ref_start, dco_fit=dco_fit, tdc_tau=plant.tau, **gains)))
     analyse(folder, args.plot)
     print_cpu()
     return 0
@@ -1047,6 +1103,7 @@ def main_whole(plot):
     band, periods, first_fine, step, plant, gains, first, delay = preset_and_quiet(folder, 4)
     print("step 3 of 4: the second quiet run at the first preset, near zero error", flush=True)
     fine, quiet = second_quiet(folder, band, periods, first_fine, step, gains, first, delay)
+    print(f"fine_step_ps = {preset_step(periods, fine) * 1e12:.3f}")
     ref_start, shift = place_reference(quiet, quiet["later"][0], INITIAL_STEPS * plant.tau, delay)
     print(f"start_shift_expected_ps = {shift * 1e12:.1f}")
     print(f"step 4 of 4: the whole loop on transistors, {SETTLE_CYCLES + LOCK_CYCLES} reference cycles",

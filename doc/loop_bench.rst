@@ -23,21 +23,26 @@ Steps
 The bench runs in six steps, each on the corner's own models.
 
 1. The DCO (bias, dco, outbuf and the divider as load) is measured at codes 0 and 63 of
-   the bands near 500 MHz, and then at the codes around the interpolated lock code, with
-   the dco bench's 10 ps step. The band whose codes bracket 2.000 ns becomes the preset
-   band. The preset fine code is taken between the two neighbouring codes whose periods
-   bracket 2.000 ns, with 10 fractional bits, because the modulator's mean period is
-   the straight line between them. The mean step over the measured codes is the fine
-   step of the loop gain g = N dT / tau.
+   the bands near 500 MHz, and then at the seven codes around the interpolated lock code
+   after the dco bench's start hold, with the dco bench's 10 ps step. The band whose codes
+   bracket 2.000 ns becomes the preset band. The preset fine code is taken between the
+   two neighbouring codes whose periods bracket 2.000 ns, with 10 fractional bits,
+   because the modulator's mean period is the straight line between them. The mean step
+   over the seven codes (``mean_fine_step_ps``) is the fine step of the loop gain
+   g = N dT / tau from which the gains are designed.
 2. The first quiet run: the whole macro ``cauvet_analog`` runs on transistors with the
-   logic for 41 ns with kp = ki = 0, holding the preset of step 1. Its reference rises at
+   logic for 43 ns with kp = ki = 0, holding the preset of step 1. Its reference rises at
    2 ns, during reset, so that its first falling edge after reset writes the preset at
    7 ns and the preset lands before 20 ns. The modulator then dithers the code around
    the preset as in the closed loop, while the filter's output stays on the preset. The
-   period at the preset's whole code is taken over the dith_clk intervals of the judged
-   span, from 20 to 41 ns, each interval less the fine step for every code it ran above
-   the whole code (read at the falling dith_clk edge inside it), so that the dither's
-   pattern does not enter the figure. The deck's period at the preset is that figure
+   period at the preset's whole code is the mean of the ring's periods between rising
+   edges of clk_out that start in two whole reference cycles from 20 ns, each paired with
+   the retimed code inside the macro at its start, middle and end. A period in which the
+   code changes is left out, and every other is moved to the whole code by the bare
+   DCO's difference between the two codes, so that the dither's pattern does not enter
+   the figure. Whole reference cycles hold the one ring period in five that the
+   reference's switching shortens by 1.2 to 1.9 ps at slow
+   (:doc:`failures/model-agreement-slow`). The deck's period at the preset is that figure
    plus the fraction of the bracketing step, and its difference from the bare DCO's line
    at the same code is the deck's offset. The first preset is the code at which the bare
    DCO's measured periods, each moved by that offset, reach 2.000 ns, between the two
@@ -61,7 +66,7 @@ The bench runs in six steps, each on the corner's own models.
    code pattern and its PFD and TDC events are then those of the closed loop near lock,
    and its offset, taken as in step 2, gives the bench's preset
    (:doc:`failures/loop-repairs-attempt-2`). The reference's phase sets when its preset
-   is written, so the judged span runs for 21 ns from 20 ns or from half a dith_clk
+   is written, so the judged span runs for 23 ns from 20 ns or from half a dith_clk
    interval after the preset lands, whichever is later (``quiet_judged_from_ns``). The
    second run also gives the feedback edge times of the transistor loop.
 6. The ten-cycle run: the transistor deck runs with the reference on for ten reference
@@ -129,8 +134,11 @@ Model agreement
 ``loop.model_error_pct`` compares the ten-cycle run's edge errors with the model's
 (``cauvet.model.simulate``) from the same first error, preset and dith_clk phase
 (``transistor_dith_phase_ps``, the median from a reference edge to the next rising dith_clk
-edge), with the fine step of step 1 and the PFD and TDC transfer of step 2, and with the
-taken synchroniser edge, which the replay matched. The DCO is taken to lock at the preset,
+edge), with the DCO's step at the preset and the PFD and TDC transfer of step 2, and with
+the taken synchroniser edge, which the replay matched. The step at the preset
+(``fine_step_ps``) is the bare DCO's mean step from one code below the preset's whole code to
+two above, where the ten-cycle run's code moves. The step curve bows within each group of
+eight codes, so at slow it is 5.0 to 5.4 ps where the mean over the seven codes is 6.6 ps. The DCO is taken to lock at the preset,
 the code at which the quiet runs put the loop deck's period on target. The figure is the
 largest gap between the two records over the first error, in percent
 (``cauvet.model.step_error_pct``, :doc:`model`), against the specification's 20 %. A DCO
@@ -144,7 +152,7 @@ The bench also prints the phase's drift after the correction, the slope of the e
 from the fourth comparison on (``transistor_drift_ps_per_cycle``), and the preset error
 (``transistor_preset_error_codes``): the preset less the code at which the phase would
 stand still, which is the mean code from the fourth comparison to the tenth less the
-phase gained between them over N times the fine step and the number of cycles.
+phase gained between them over N times the step at the preset and the number of cycles.
 
 Every transient deck of the bench runs on KLU (``option klu``). The route to the transistor
 decks' operating point has changed with the deck, and a route fails on one solver or the

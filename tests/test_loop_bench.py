@@ -193,30 +193,115 @@ def test_falls_after_takes_the_next_falling_edge():
 
 # quiet run
 
-def dithered(codes, whole=23, period=1998e-12, slope=4.5e-12, start=40e-9):
-    rises = np.concatenate([[start], start + np.cumsum([2 * (period + slope * (c - whole)) for c in codes])])
-    return rises, rises[:-1] + 1e-9, np.asarray(codes)
+def ring(codes, periods, start=40e-9):
+    """clk_out rises of a ring at the given codes, one period a code, and a code_at that reads the
+    code each period runs at."""
+    lengths = [periods[c] for c in codes]
+    rises = np.concatenate([[start], start + np.cumsum(lengths)])
+
+    def code_at(times):
+        times = np.atleast_1d(np.asarray(times, dtype=float))
+        index = np.clip(np.searchsorted(rises, times, side="right") - 1, 0, len(codes) - 1)
+        return np.asarray(codes)[index]
+    return rises, code_at
 
 
-def test_dithered_period_removes_the_dither():
-    codes = [23, 24, 23, 23, 24, 23, 24, 24, 23, 23]
-    rises, samples, codes = dithered(codes)
-    assert loop_bench.dithered_period(rises, samples, codes, 23, 4.5e-12) == pytest.approx(1998e-12, abs=1e-16)
-    # the plain mean of the intervals carries the dither, 0.4 code here
-    assert np.mean(np.diff(rises)) / 2 == pytest.approx(1998e-12 + 0.4 * 4.5e-12)
-    # a step of the wrong sign puts the dither back twice over
-    assert loop_bench.dithered_period(rises, samples, codes, 23, -4.5e-12) == pytest.approx(1998e-12 + 0.8 * 4.5e-12)
+BARE = {22: 1993.0e-12, 23: 1998.0e-12, 24: 2003.5e-12, 25: 2008.0e-12}
 
 
-def test_dithered_period_garbled():
-    rises, samples, codes = dithered([23, 24, 23, 24])
+def test_ring_period_moves_every_period_to_the_whole_code():
+    # a deck 1.2 ps slower than the bare DCO at every code reads 1,999.2 ps at code 23
+    deck = {code: period + 1.2e-12 for code, period in BARE.items()}
+    codes = [23, 24, 23, 23, 24, 24, 23, 24, 23, 23, 24, 23, 24, 23, 23]
+    rises, code_at = ring(codes, deck)
+    period = loop_bench.ring_period(rises, code_at, 23, BARE, 40e-9, 1)
+    assert period == pytest.approx(1999.2e-12, abs=1e-16)
+    # the plain mean carries the dither
+    assert np.mean(np.diff(rises[:6])) > 1999.2e-12 + 1e-12
+
+
+def test_ring_period_takes_whole_reference_cycles():
+    # five periods a reference cycle, one of them 1.5 ps short; whole cycles give the mean
+    bare = {23: 2000.0e-12, 24: 2005.0e-12}
+    lengths = [1998.8e-12 if k % 5 == 0 else 2000.3e-12 for k in range(30)]
+    rises = np.concatenate([[0.0], np.cumsum(lengths)])
+    at_23 = lambda times: np.full(np.size(times), 23)
+    assert loop_bench.ring_period(rises, at_23, 23, bare, 1e-12, 2) == pytest.approx(2000.0e-12, abs=1e-16)
+    # a span of one and a half cycles holds the short period once in eight
+    assert np.mean(np.diff(rises)[1:9]) == pytest.approx(2000.1125e-12, abs=1e-16)
+
+
+def test_ring_period_leaves_out_periods_with_a_change():
+    codes = [23, 24, 23, 24, 23, 24, 23, 24]
+    rises, code_at = ring(codes, BARE)
+
+    def changing(times):
+        # the code reads 25 in the second half of every second period
+        times = np.atleast_1d(np.asarray(times, dtype=float))
+        index = np.clip(np.searchsorted(rises, times, side="right") - 1, 0, len(codes) - 1)
+        late = (times - rises[index]) > 0.6 * (rises[index + 1] - rises[index])
+        return np.where(late & (index % 2 == 1), 25, np.asarray(codes)[index])
+    assert loop_bench.ring_period(rises, changing, 23, BARE, 40e-9, 1) == pytest.approx(BARE[23], abs=1e-16)
+
+
+def test_ring_period_in_either_order_of_the_bare_periods():
+    codes = [23, 24, 24, 23, 23, 24, 23, 23, 24]
+    rises, code_at = ring(codes, BARE)
+    backward = dict(reversed(list(BARE.items())))
+    assert loop_bench.ring_period(rises, code_at, 23, backward, 40e-9, 1) == pytest.approx(
+        loop_bench.ring_period(rises, code_at, 23, BARE, 40e-9, 1))
+
+
+def test_ring_period_garbled():
+    codes = [23, 24] * 6
+    rises, code_at = ring(codes, BARE)
     with pytest.raises(measure.MeasureError):
-        loop_bench.dithered_period(rises[:2], samples[:1], codes[:1], 23, 4.5e-12)
+        loop_bench.ring_period(rises[::-1], code_at, 23, BARE, 40e-9, 1)
     with pytest.raises(ValueError):
-        loop_bench.dithered_period(rises, samples[:-1], codes, 23, 4.5e-12)
+        # the record ends inside the cycles asked for
+        loop_bench.ring_period(rises, code_at, 23, BARE, 40e-9, 3)
     with pytest.raises(ValueError):
-        # an interval without a code sample
-        loop_bench.dithered_period(rises, samples + 4.1e-9, codes, 23, 4.5e-12)
+        loop_bench.ring_period(rises, code_at, 23, BARE, 40e-9, 0)
+    with pytest.raises(ValueError):
+        # a code the bare DCO was not measured at
+        loop_bench.ring_period(rises, lambda times: np.full(np.size(times), 30), 23, BARE, 40e-9, 1)
+    with pytest.raises(ValueError):
+        loop_bench.ring_period(rises, code_at, 23, BARE, float("nan"), 1)
+
+
+def test_preset_step_around_the_preset():
+    # steps of 5.0, 5.5 and 4.5 ps from 22 to 25 around a preset of 23.4: their mean, not the
+    # mean of a wider set
+    assert loop_bench.preset_step(BARE, 23.4) == pytest.approx(5.0e-12, abs=1e-16)
+    wide = {**BARE, 18: 1970.0e-12, 30: 2040.0e-12}
+    assert loop_bench.preset_step(wide, 23.4) == pytest.approx(5.0e-12, abs=1e-16)
+    assert loop_bench.preset_step(dict(reversed(list(BARE.items()))), 23.4) == pytest.approx(5.0e-12, abs=1e-16)
+    # at the top of the measured set the codes above are missing
+    assert loop_bench.preset_step(BARE, 24.2) == pytest.approx((2008.0 - 1998.0) / 2 * 1e-12, abs=1e-16)
+
+
+@pytest.mark.parametrize("periods, code", [
+    (BARE, 25.5), (BARE, 21.0), ({23: 1998e-12, 24: 1990e-12}, 23.5), ({23: 1998e-12}, 23.2),
+])
+def test_preset_step_garbled(periods, code):
+    with pytest.raises(ValueError):
+        loop_bench.preset_step(periods, code)
+
+
+def retimed_levels(code):
+    major, minor = divmod(code, 8)
+    return [int(k < major) for k in range(7)] + [int(k < minor) for k in range(7)]
+
+
+@pytest.mark.parametrize("code", [0, 7, 8, 18, 19, 37, 63])
+def test_decode_retimed_known_codes(code):
+    assert loop_bench.decode_retimed(retimed_levels(code)) == code
+
+
+@pytest.mark.parametrize("bad", [[], [1] * 13, [1, 0, 1] + [0] * 11, ["high"] * 14, [0] * 7 + [0, 1] + [0] * 5])
+def test_decode_retimed_rejects_garbled_lines(bad):
+    with pytest.raises(ValueError):
+        loop_bench.decode_retimed(bad)
 
 
 def test_placement_shift_by_hand():

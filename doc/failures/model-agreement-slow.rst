@@ -181,6 +181,39 @@ mean over 13 codes. Neither change is made here, and ``model_agreement`` stays i
 ``signoff/pending``. The typ and fast corners, mismatch and the extracted layout were not
 run, and the quiet runs were not run at half the step.
 
+Attempt 2: the fix
+------------------
+
+The bench now takes both figures as the runs above point to (:doc:`../loop_bench`). The codes
+around the preset are read after the dco bench's start hold. The quiet runs' period is the mean
+of the ring's clk_out periods that start in two whole reference cycles of the judged span, each
+paired with the retimed code inside the macro at its start, middle and end, with the periods in
+which the code changes left out. The judged span grew from 21 to 23 ns to hold the last period
+of the second cycle. The model's DCO gain and the preset error's conversion take the bare DCO's
+mean step from one code below the preset's whole code to two above, while the gains are still
+designed from the mean over the seven measured codes.
+
+``signoff sim signoff/cauvet.toml loop --corner typ,slow,fast`` on the working tree on top of
+commit 3a7da3c (schematic, three corners at once beside other runs) gave these figures.
+
+======================================= ========= ========= =========
+figure                                  typ       slow      fast
+======================================= ========= ========= =========
+mean step over seven codes (ps)         4.282     5.826     3.341
+step at the preset (ps)                 4.810     5.075     3.533
+preset (code)                           20.4030   17.9802   14.5751
+``transistor_preset_error_codes``       -0.042    -0.072    -0.126
+``loop.model_error_pct`` (%)            12.36     9.40      10.52
+``loop.locked``                         1         1         1
+``loop.phase_error_ps``                 -2.17     14.75     -2.08
+bench CPU (s)                           3,373     2,690     3,846
+======================================= ========= ========= =========
+
+The model agrees with the ten-cycle run within 20 % at every corner, and ``model_agreement``
+leaves ``signoff/pending``. The mean step at slow fell from 6.649 to 5.826 ps with the start
+hold, and kp rose from 35 to 40. The CPU times are high because the three corners ran together
+with other benches on the machine.
+
 Earlier figures
 ---------------
 

@@ -11,7 +11,10 @@ from cauvet.measure import MeasureError, average_power, crossings
 KICKS = 20
 CHARGE_SHARE = 0.01
 KICK_WIDTH = 10e-12
-SPACING_PERIODS = 2
+SPACING_PERIODS = 1
+# the kicked ring reaches its new phase within about half a period (doc/ring_noise.rst), so every
+# edge of dco_out from then to the next kick reads the kick
+RECOVERY_PERIODS = 0.5
 UNDISTURBED_PERIODS = 6
 NOISE_PHASES = 20
 NOISE_FREQUENCIES = (1e4, 1e5, 1e6, 1e7, 1e8)
@@ -169,11 +172,11 @@ def kick_response(rises, falls, kicks, start, after, end):
 
     The undisturbed trains from start to the first kick and from after to end give the period at
     both ends, and the expected edges follow a period that moves linearly between them, since the
-    bias is still settling slowly. After each kick the last rise and the last fall before the next
-    kick (or after), each at least one period after the kick, give the train's total advance
-    (expected less actual time), and a kick's own advance is the difference from the total before
-    it. Returns phases (0 to 1 from a rise), advances (s), the rise-to-fall difference of each
-    reading (s) and the period (s) before the kicks."""
+    bias is still settling slowly. After each kick every rise and fall from RECOVERY_PERIODS after
+    the kick to the next kick (or after) gives the train's total advance (expected less actual
+    time), their mean is the kick's reading, and a kick's own advance is the difference from the
+    reading before it. Returns phases (0 to 1 from a rise), advances (s), the spread of the edges
+    of each reading (s, zero for one edge) and the period (s) before the kicks."""
     rises, falls = _times("rises", rises, 8), _times("falls", falls, 8)
     kicks = _times("kicks", kicks, 1)
     if not start < kicks[0] < kicks[-1] < after < end:
@@ -193,15 +196,14 @@ def kick_response(rises, falls, kicks, start, after, end):
     phases, advances, mismatches = [], [], []
     for k, kick in enumerate(kicks):
         stop = kicks[k + 1] if k + 1 < kicks.size else after
-        readings = []
-        for edges, offset in ((rises, rise), (falls, fall)):
-            inside = edges[(edges >= kick + period) & (edges < stop)]
-            if not inside.size:
-                raise MeasureError(f"no edge between {kick + period:.6g} and {stop:.6g} s to read the kick at {kick:.6g} s")
-            readings.append(expected(inside[-1], offset) - inside[-1])
+        settled = kick + RECOVERY_PERIODS * period
+        readings = [expected(edge, offset) - edge for edges, offset in ((rises, rise), (falls, fall))
+                    for edge in edges[(edges >= settled) & (edges < stop)]]
+        if not readings:
+            raise MeasureError(f"no edge between {settled:.6g} and {stop:.6g} s to read the kick at {kick:.6g} s")
         phases.append(((kick - rise + total) / period) % 1.0)
         advances.append(float(np.mean(readings)) - total)
-        mismatches.append(readings[0] - readings[1])
+        mismatches.append(max(readings) - min(readings))
         total = float(np.mean(readings))
     return np.array(phases), np.array(advances), np.array(mismatches), period
 
@@ -376,7 +378,7 @@ def impulse_sensitivity(band, code, nodes=None, kicks=KICKS, step=None, share=CH
     """Impulse sensitivity of each node from small charge kicks into the running ring.
 
     Returns {node: (phase, gamma)} with "period_s", "q_max" and "dq" by node, "mismatch_s" (the
-    largest rise-to-fall difference of a reading), "power_w" of the dco and its bias, and
+    largest spread of the edges of one reading), "power_w" of the dco and its bias, and
     "levels" (the held nodes' voltages at phases points of the undisturbed ring's period)."""
     if not (isinstance(phases, int) and 8 <= phases <= 50):
         raise ValueError(f"phases must be a whole number from 8 to 50, not {phases!r}")

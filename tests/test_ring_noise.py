@@ -20,11 +20,12 @@ def train(count=400, first=1e-9, period=PERIOD, duty=0.48, drift=0.0):
 def kicked(advances, drift=0.0, delay=0.2):
     """Edge trains with a known advance after each kick, the advance seen from delay periods on."""
     rises, falls = train(drift=drift)
-    kicks = 1e-9 + 8.3 * PERIOD + np.arange(len(advances)) * PERIOD * (2 + 1 / len(advances))
+    spacing = PERIOD * (ring_noise.SPACING_PERIODS + 1 / len(advances))
+    kicks = 1e-9 + 8.3 * PERIOD + np.arange(len(advances)) * spacing
     for kick, advance in zip(kicks, advances):
         rises = np.where(rises > kick + delay * PERIOD, rises - advance, rises)
         falls = np.where(falls > kick + delay * PERIOD, falls - advance, falls)
-    windows = (1e-9 - 0.1 * PERIOD, kicks[-1] + 2.5 * PERIOD, rises[-1] + 0.1 * PERIOD)
+    windows = (1e-9 - 0.1 * PERIOD, kicks[-1] + (ring_noise.SPACING_PERIODS + 0.5) * PERIOD, rises[-1] + 0.1 * PERIOD)
     return rises, falls, kicks, windows
 
 
@@ -42,6 +43,33 @@ def test_kick_response_recovers_each_advance():
     # a kick's phase is taken on the train as the kicks before it have moved it
     moved = np.concatenate([[0.0], np.cumsum(ADVANCES)[:-1]]) / PERIOD
     assert np.allclose(phases, (0.3 + np.arange(10) * 0.1 + moved) % 1.0, atol=1e-9)
+
+
+def test_kick_response_reads_one_or_two_edges_a_kick():
+    rises, falls, kicks, (start, after, end) = kicked(ADVANCES)
+    edges = np.concatenate([rises, falls])
+    settled = [np.count_nonzero((edges >= kick + ring_noise.RECOVERY_PERIODS * PERIOD) & (edges < stop))
+               for kick, stop in zip(kicks, np.append(kicks[1:], after))]
+    assert set(settled) == {1, 2}
+    _, advances, spreads, _ = ring_noise.kick_response(rises, falls, kicks, start, after, end)
+    assert np.allclose(advances, ADVANCES, atol=1e-17)
+    assert np.allclose(spreads, 0, atol=1e-17)
+
+
+def test_kick_response_averages_the_edges_of_a_reading():
+    rises, falls, kicks, (start, after, end) = kicked(ADVANCES)
+    _, first, _, _ = ring_noise.kick_response(rises, falls, kicks, start, after, end)
+
+    # the first kick read by a rise and a fall, with its fall moved 40 fs late
+    def reading(edges, k):
+        return (edges >= kicks[k] + ring_noise.RECOVERY_PERIODS * PERIOD) & (edges < kicks[k + 1])
+    k = next(k for k in range(kicks.size - 1) if np.any(reading(rises, k)) and np.any(reading(falls, k)))
+    moved = np.where(reading(falls, k), falls + 40e-15, falls)
+    _, advances, spreads, _ = ring_noise.kick_response(rises, moved, kicks, start, after, end)
+    assert spreads[k] == pytest.approx(40e-15, rel=1e-3)
+    assert np.delete(spreads, k) == pytest.approx(0, abs=1e-17)
+    assert advances[k] - first[k] == pytest.approx(-20e-15, rel=1e-3)
+    assert advances[k + 1] - first[k + 1] == pytest.approx(20e-15, rel=1e-3)
 
 
 def test_kick_response_follows_a_settling_period():

@@ -309,13 +309,26 @@ def tdc_deck(delays, max_step, period=TDC_PERIOD, ratio=TDC_RATIO):
 # each side for tau
 TDC_NEAR = np.arange(-56e-12, 25e-12, 8e-12)
 TDC_FAR = (150e-12, 350e-12)
+# the model bench walks only from the last single count below the zero bin to the last above it
+# (-48 to 0 ps at typ), since the fit reproduces every row of two and three counts that the longer
+# walk measures; the loop bench keeps the longer walk
+ZERO_BIN_WALK = np.arange(-48e-12, 1e-12, 8e-12)
 
 
-def tdc_delays(corner=None):
-    """Delays (s) that one sweep aims at the pfd's pins, in walking order."""
-    scale = dco_bench.CORNER_DELAY.get(corner or spice.corner(), 1.0)
+def tdc_delays(corner=None, near=TDC_NEAR):
+    """Delays (s) that one sweep aims at the pfd's pins, in walking order, with the walk near
+    (s at typ) across the zero bin."""
+    try:
+        near = np.asarray(near, dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError(f"the walk across the zero bin is not numeric: {near!r}") from None
     far = np.array(TDC_FAR)
-    return scale * np.concatenate([-far[::-1], TDC_NEAR, far])
+    if near.ndim != 1 or near.size < 2 or not np.all(np.isfinite(near)) or np.any(np.diff(near) <= 0):
+        raise ValueError("the walk across the zero bin needs at least two finite delays in rising order")
+    if not (-far[0] < near[0] and near[-1] < far[0]):
+        raise ValueError("the walk across the zero bin must lie inside the far delays")
+    scale = dco_bench.CORNER_DELAY.get(corner or spice.corner(), 1.0)
+    return scale * np.concatenate([-far[::-1], near, far])
 
 
 def tdc_rows(time, ref, fb, count, sign, supply, period=TDC_PERIOD):
@@ -410,6 +423,13 @@ def tdc_figures(measured):
     tau, offset = transfer["tau_ps"] * 1e-12, transfer["offset_ps"] * 1e-12
     if tau <= 0:
         raise MeasureError(f"the fitted tau is {tau * 1e12:.2f} ps")
+
+    # a walk that ends inside the zero bin puts that edge halfway to a far point
+    zeros = measured[measured[:, 1] == 0, 0]
+    for edge in (low, high):
+        if np.isfinite(edge) and np.min(np.abs(zeros - edge)) > tau / 2:
+            raise MeasureError(f"the walk does not reach past the zero bin: an edge {edge * 1e12:.1f} ps lies "
+                               f"{np.min(np.abs(zeros - edge)) * 1e12:.1f} ps from the nearest zero")
     filled = filled_rows(measured, tau, offset)
     table = np.vstack([measured, filled])
     table = table[np.argsort(table[:, 0], kind="stable")]

@@ -73,15 +73,17 @@ def default_nodes(band):
 
     The coarse cells between cell 0 and the turn are alike, so one forward and one return
     output in the middle of the chain stand for all of them, and also for the span cell's
-    output and ca_fast, which are driven by the same kind of stage."""
+    output and ca_fast, which are driven by the same kind of stage. fine1's two mixing outputs
+    are alike too, and p1b, the larger of the two in L(1 MHz), stands for p1a."""
     middle = band // 2 + 1
     nodes = {forward(middle): band + 2}
     if band:
         nodes[back(min(middle, band))] = band + 1
     else:
         nodes[forward(middle)] += 1
-    for node in ("xdco.ca", "xdco.xfine1.cb", "p1a", "p1b", "xdco.xfine2.mix", "xdco.ring"):
+    for node in ("xdco.ca", "xdco.xfine1.cb", "xdco.xfine2.mix", "xdco.ring"):
         nodes[node] = 1
+    nodes["p1b"] = 2
     return nodes
 
 
@@ -530,9 +532,10 @@ def node_noise(band, code, nodes=None, levels=None, label="noise"):
     text = insert_before_save(text, lines)
     # KLU breaks .noise, and the noise plots hold no dco_out to write
     text = dco_bench.solver_text(text, ("sparse", None))
-    # every held node fixes the ring, and the direct iteration fails only on the divider's and the
-    # retiming's floating nodes before gmin stepping finds the same point, so it is skipped (half the CPU)
-    text = text.replace("set num_threads=1\n", "set num_threads=1\noption noopiter\n", 1)
+    # every held node fixes the ring, yet the direct iteration fails on this deck, with or without the
+    # divider and the retiming, so it is skipped (half the CPU); source stepping alone then finds the
+    # same point as gmin stepping in about 60 % of its CPU, so gmin stepping is skipped too
+    text = text.replace("set num_threads=1\n", "set num_threads=1\noption noopiter\noption gminsteps=0\n", 1)
     text = text.replace("wrdata waves.txt v(dco_out)\n", "", 1)
     text = "".join(line for line in text.splitlines(keepends=True) if not line.startswith(".save "))
     spice.run(text, folder, name)

@@ -328,6 +328,12 @@ def test_default_nodes_stand_for_the_whole_ring(band):
     assert all(node in ring_noise.held_nodes(band) for node in weights)
 
 
+def test_one_mixing_output_stands_for_both():
+    weights = ring_noise.default_nodes(5)
+    assert "p1a" not in weights and weights["p1b"] == 2
+    assert "p1a" in ring_noise.ring_nodes(5) and "p1a" in ring_noise.held_nodes(5)
+
+
 def test_kick_source_carries_the_charge():
     line = ring_noise.kick_source("kick_0", "xdco.ca", [1e-9, 3e-9], 1e-16)
     points = np.array(line.split("pwl(")[1].rstrip(")").split(), dtype=float).reshape(-1, 2)

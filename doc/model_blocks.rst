@@ -99,6 +99,14 @@ typ gives a tau about 1 ps longer (see the step study). Fifteen comparisons alre
 than the CPU budget (:doc:`failures/model-blocks-tdc-cost`), so the table is measured finely
 only across the zero bin.
 
+The model bench walks a shorter way, from -48 to 0 ps at typ (``ZERO_BIN_WALK``, eleven
+comparisons with the four far ones). On the rows below, that walk has two points of one count
+below the zero bin and two above it at typ, and one and two at slow, where its lowest point
+reads two. The rows of two and three counts that the longer walk measures beyond it are filled
+from the fit, which gave the same count at each of them at typ. A walk that ends inside the zero
+bin, whose edge would then lie halfway to a far point, fails the run. The loop bench keeps the
+longer walk.
+
 tau and the offset are the straight-line fit of ``measure.tdc_transfer`` to the measured rows
 with 2 to 30 counts. The zero bin is the run of zero counts nearest zero delay, each edge
 halfway between the last zero and the next point. ``range_s`` is the delay at which the fit

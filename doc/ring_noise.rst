@@ -26,8 +26,10 @@ Nodes
 The sensitivity is measured on one node of each kind of stage in the ring's path. The coarse
 cells between cell 0 and the turn are alike, so one forward output and one return output in the
 middle of the chain stand for all of them, and also for the span cell's output and ca_fast,
-which are driven by the same kind of stage. fine2's tap and dco_out lie outside the ring. Their
-noise moves an edge of dco_out once and does not accumulate, so it is not counted.
+which are driven by the same kind of stage. fine1's two mixing outputs are alike as well, and
+p1b stands for p1a, since it carried the larger share of L(1 MHz) in the run of 5d70e9e below
+(0.032 against 0.010). fine2's tap and dco_out lie outside the ring. Their noise moves an edge of
+dco_out once and does not accumulate, so it is not counted.
 
 .. list-table:: Kicked nodes in band b
    :header-rows: 1
@@ -44,9 +46,9 @@ noise moves an edge of dco_out once and does not accumulate, so it is not counte
    * - ``xdco.ca``, ``xdco.xfine1.cb``
      - fine1's ramps
      - 60 fF, 50 fF
-   * - ``p1a``, ``p1b``
-     - fine1's mixing outputs
-     - 45 fF each
+   * - ``p1b``
+     - fine1's mixing outputs p1a and p1b (2 nodes)
+     - 45 fF
    * - ``xdco.xfine2.mix``, ``xdco.ring``
      - fine2's mixing node and its restoring inverter
      - 40 fF, 20 fF
@@ -62,26 +64,43 @@ Impulse sensitivity
 ``impulse_sensitivity(band, code, nodes=None, kicks=20, step=None, share=0.01,
 period_estimate=None, groups=1, label="isf")`` kicks every node in turn in one transient. A kick
 is a triangular current pulse of 10 ps base from a PWL current source, with a charge dq of 1 % of
-the node's q_max (0.24 fC on a coarse node at typ). The kicks are 2 + 1/20 periods apart, so
-that 20 of them step once round the period and the ring has settled for more than a period when
-it is read. The period for the kick times is the preset's, or a short ``code_periods`` run when
+the node's q_max (0.24 fC on a coarse node at typ). The kicks are 1 + 1/20 periods apart, so
+that 20 of them step once round the period, and each is read from half a period after it, when
+the ring has recovered (see Recovery below). The period for the kick times is the preset's, or a short ``code_periods`` run when
 none is given. The kicks alternate in sign, because a residual drift of the period (a few
 hundredths of a picosecond a period, from the bias's slow settling and from the step) adds the
 same advance to every kick and would otherwise read as gamma_dc.
 
 Six undisturbed periods before the first kick and six after the last give the period at both ends,
 and the expected edges of dco_out follow a period that moves linearly between them. After each
-kick, the last rise and the last fall of dco_out before the next kick, each at least a period after
-the kick, give the train's total advance (expected less actual time, positive when the edges come
-early). A kick's own advance dt is the difference from the total before it, and
+kick, every rise and fall of dco_out from half a period after the kick to the next kick (one or
+two edges) gives the train's total advance (expected less actual time, positive when the edges
+come early), and their mean is the kick's reading. A kick's own advance dt is the difference
+from the reading before it, and
 
 .. math::
 
    \Gamma(\varphi) = \pm \frac{2\pi\,dt}{T} \frac{q_{max}}{dq}
 
 with the kick's sign. The phase is measured from a rise of dco_out on the train as the kicks before
-it have moved it. The rise and the fall readings of one kick agree within ``mismatch_ps``, which
-is printed. Each node's kicks must leave no gap of more than 2.5 steps round the period.
+it have moved it. The edges of one reading agree within ``mismatch_ps`` (zero for a reading of
+one edge), which is printed. Each node's kicks must leave no gap of more than 2.5 steps round the
+period.
+
+Recovery
+--------
+
+A kick moves the edge that is passing the kicked node, and dco_out shows the move once that edge
+has reached it. In the model bench's kick run at typ with the kicks still 2 + 1/10 periods apart
+(band 5, code 21, schematic, the run "before" in :doc:`model_bench`), the reading of every edge
+after each kick was set against the mean of the last rise and fall before the next kick. The
+difference was 31 fs rms in the first eighth of a period, 22 to 26 fs up to half a period,
+19 to 23 fs from half a period to one period and 15 to 21 fs after one period, which is the
+scatter of a single edge's reading at the 10 ps step. Read again from half a period on with the
+edges up to 1 + 1/10 periods after the kick, that run gave a white period jitter of 358.1 fs
+against 343.2 fs and a flicker coefficient of 1.255e7 against 1.218e7 Hz^2, mostly from the
+larger scatter of one or two edges against two. Halving the wait from a period to half a period
+lets the kicks come one period and a step apart, 1.1 periods against 2.1 at 10 kicks a node.
 
 Bias points for .noise
 ----------------------
@@ -101,9 +120,13 @@ error), which gives the white part S_w (A^2/Hz) and the flicker coefficient K (A
 
 The holding sources are part of the measurement only. The noise runs use the sparse solver,
 because KLU breaks ``.noise``, and skip the direct iteration of the operating point
-(``option noopiter``), which fails on the divider's and the retiming's floating nodes before gmin
-stepping finds the same point. The noise densities were the same to all printed digits, in half
-the CPU time.
+(``option noopiter``), which fails on this deck, with or without the divider and the retiming,
+before gmin stepping finds the same point. The noise densities were the same to all printed digits, in half
+the CPU time. They skip gmin stepping too (``option gminsteps=0``), so that source stepping alone
+finds the point. On the deck of phase 0 at typ (band 5, code 21, eight analyses, from the model
+bench's run before its cuts, schematic) that took 11.7 CPU s against 17.7 s, with every noise
+density within 4e-7 of the run with gmin stepping. The same deck without the divider and the
+retiming found no point by either kind of stepping (:doc:`failures/ring-noise-bare-noise-deck`).
 
 Combination
 -----------
@@ -161,8 +184,10 @@ and linearity checks.
 Results
 -------
 
-Both runs are on the schematic, working tree on top of commit 5d70e9e, without mismatch, with
-other designers' runs sharing the machine:
+These runs, the step study and the linearity check below were made with the kicks 2 + 1/20
+periods apart, each read by the last rise and fall at least a period after it, and with p1a and
+p1b kicked apart. Both runs are on the schematic, working tree on top of commit 5d70e9e, without
+mismatch, with other designers' runs sharing the machine:
 ``SIGNOFF_CORNER=typ build/venv/bin/python -m cauvet.ring_noise --band 5 --code 21 --period 2000.06``
 and ``SIGNOFF_CORNER=slow build/venv/bin/python -m cauvet.ring_noise --band 2 --code 19 --period 2003.13``.
 The bands, codes and periods are those that the plain hand run (no options) found through the loop
@@ -425,4 +450,6 @@ estimates below beside those of the default run.
      - 862
 
 The white jitter reads 16 % higher and the flicker coefficient 2.7 dB lower with half the
-points. The flicker part rests on gamma_dc, which is known to a few dB only (see above).
+points. The flicker part rests on gamma_dc, which is known to a few dB only (see above). Going on
+to 8 kicks and 8 phases moved the white jitter by -26 % in the model bench at typ, so the bench
+stays at 10 (:doc:`failures/model-bench-eight-kicks`).

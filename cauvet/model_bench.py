@@ -136,7 +136,7 @@ def measure_blocks():
 
     def tdc_chain():
         say("step 1 of 5: PFD and TDC transfer with the loop's drivers, beside the DCO runs")
-        return model_blocks.tdc_transfer(delays=model_blocks.tdc_delays(near=model_blocks.ZERO_BIN_WALK))
+        return model_blocks.tdc_transfer()
 
     def divider_chain():
         say("step 1 of 5: the divider's highest counting frequency, beside the DCO runs")

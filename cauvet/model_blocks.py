@@ -309,26 +309,13 @@ def tdc_deck(delays, max_step, period=TDC_PERIOD, ratio=TDC_RATIO):
 # each side for tau
 TDC_NEAR = np.arange(-56e-12, 25e-12, 8e-12)
 TDC_FAR = (150e-12, 350e-12)
-# the model bench walks only from the last single count below the zero bin to the last above it
-# (-48 to 0 ps at typ), since the fit reproduces every row of two and three counts that the longer
-# walk measures; the loop bench keeps the longer walk
-ZERO_BIN_WALK = np.arange(-48e-12, 1e-12, 8e-12)
 
 
-def tdc_delays(corner=None, near=TDC_NEAR):
-    """Delays (s) that one sweep aims at the pfd's pins, in walking order, with the walk near
-    (s at typ) across the zero bin."""
-    try:
-        near = np.asarray(near, dtype=float)
-    except (TypeError, ValueError):
-        raise ValueError(f"the walk across the zero bin is not numeric: {near!r}") from None
-    far = np.array(TDC_FAR)
-    if near.ndim != 1 or near.size < 2 or not np.all(np.isfinite(near)) or np.any(np.diff(near) <= 0):
-        raise ValueError("the walk across the zero bin needs at least two finite delays in rising order")
-    if not (-far[0] < near[0] and near[-1] < far[0]):
-        raise ValueError("the walk across the zero bin must lie inside the far delays")
+def tdc_delays(corner=None):
+    """Delays (s) that one sweep aims at the pfd's pins, in walking order."""
     scale = dco_bench.CORNER_DELAY.get(corner or spice.corner(), 1.0)
-    return scale * np.concatenate([-far[::-1], near, far])
+    far = np.array(TDC_FAR)
+    return scale * np.concatenate([-far[::-1], TDC_NEAR, far])
 
 
 def tdc_rows(time, ref, fb, count, sign, supply, period=TDC_PERIOD):
@@ -424,7 +411,11 @@ def tdc_figures(measured):
     if tau <= 0:
         raise MeasureError(f"the fitted tau is {tau * 1e12:.2f} ps")
 
-    # a walk that ends inside the zero bin puts that edge halfway to a far point
+    # a walk that misses the sign change, or ends inside the zero bin, leaves the loop's lock
+    # point to the fit or puts a bin edge halfway to a far point
+    ones = measured[measured[:, 1] == 1]
+    if not (np.any(ones[:, 2] == 0) and np.any(ones[:, 2] == 1)):
+        raise MeasureError("the walk does not read one count of each sign")
     zeros = measured[measured[:, 1] == 0, 0]
     for edge in (low, high):
         if np.isfinite(edge) and np.min(np.abs(zeros - edge)) > tau / 2:

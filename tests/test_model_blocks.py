@@ -48,38 +48,12 @@ def test_tdc_delays_walk_up_and_scale_with_the_corner():
     assert slow == pytest.approx(1.5 * typ)
 
 
-def test_zero_bin_walk_lies_inside_the_long_walk():
-    short = model_blocks.tdc_delays("typ", near=model_blocks.ZERO_BIN_WALK)
-    long = model_blocks.tdc_delays("typ")
-    assert short.size == 11 and np.all(np.diff(short) > 0)
-    assert set(np.round(short * 1e12)) <= set(np.round(long * 1e12))
-    assert model_blocks.tdc_delays("slow", near=model_blocks.ZERO_BIN_WALK) == pytest.approx(1.5 * short)
-
-
-@pytest.mark.parametrize("near", [[], [-8e-12], [0.0, -8e-12], [-8e-12, np.nan], [[-8e-12, 0.0]], ["a", "b"],
-                                  [-8e-12, 200e-12]])
-def test_tdc_delays_rejects_a_garbled_walk(near):
-    with pytest.raises(ValueError):
-        model_blocks.tdc_delays("typ", near=near)
-
-
-def test_zero_bin_walk_reads_as_the_long_walk_in_any_row_order():
-    long = model_blocks.tdc_figures(sweep_table(model_blocks.tdc_delays("typ")))
-    rows = sweep_table(model_blocks.tdc_delays("typ", near=model_blocks.ZERO_BIN_WALK))
-    for order in (slice(None), slice(None, None, -1)):
-        short = model_blocks.tdc_figures(rows[order])
-        assert short["tau_s"] == pytest.approx(TAU, rel=0.05)
-        assert (short["zero_low_s"], short["zero_high_s"]) == pytest.approx((long["zero_low_s"], long["zero_high_s"]))
-        # the fit's rows just beyond the walk give the staircase's two and three counts, away from
-        # its steps by more than the fit's 5 ps offset error on this staircase
-        assert short["offset_s"] == pytest.approx(OFFSET - 5e-12, abs=0.5e-12)
-        delays = np.arange(-90e-12, 50e-12, 1e-12)
-        edges = OFFSET + TAU * (np.arange(-4, 5) + 0.5)
-        clear = np.min(np.abs(delays[:, None] - edges[None, :]), axis=1) > 6e-12
-        count, sign = staircase(delays)
-        want = np.where(count == 0, 0, np.where(sign == 1, count, -count))
-        words = np.array([model_blocks.bench_word(short["table"], delay) for delay in delays])
-        assert np.array_equal(words[clear], want[clear])
+def test_tdc_figures_refuses_a_walk_above_the_sign_change():
+    above = sweep_table(np.concatenate([[-350e-12, -150e-12], np.arange(-13e-12, 20e-12, 5e-12), [150e-12, 350e-12]]))
+    assert set(above[above[:, 1] == 1, 2]) == {1.0}
+    for rows in (above, above[::-1]):
+        with pytest.raises(MeasureError):
+            model_blocks.tdc_figures(rows)
 
 
 def test_tdc_figures_refuses_a_walk_that_ends_inside_the_zero_bin():

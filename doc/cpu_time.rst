@@ -424,14 +424,16 @@ minutes into the run and ended last. Starting all 21 at once (``-j`` of three a 
 remove that wait, but it has not been run in a whole sign-off, so the Makefile keeps 2.5 a core. The run of commit 3be6583 had stopped the model bench at typ and fast
 at its 20-minute time-out and took 46.3 minutes.
 
-The model bench's ngspice runs were cut in three steps on branch dr43 (DR-43), each compared
-once with the whole bench at typ (:doc:`model_bench`, ``signoff sim signoff/cauvet.toml model
---corner typ``, schematic blocks). The bench before the cuts (commit d1def8a) took 1,400 CPU s
-at typ: the kicks 671 s, the TDC transfer 272 s, the two DCO runs 203 s, the ``.noise`` run
-140 s, the divider's chirps 96 s and the Python 18 s. With the three cuts (commit 116bf23) it
-took 1,334 CPU s in a run with more load from other runs, about 930 s at the load of the run
-before by the decks' CPU times side by side. The plan's 6 minutes a corner is not reached, and
-the slow and fast corners were not run.
+Two cuts of the model bench's ngspice runs were kept on branch dr43 (DR-43), each compared once
+with the whole bench at typ (:doc:`model_bench`, ``signoff sim signoff/cauvet.toml model
+--corner typ``, schematic blocks): the ring's kicks one period and a step apart, and one mixing
+output for both with the ``.noise`` run's operating points by source stepping. Three more were
+taken back. The bench before the cuts (commit d1def8a) took 1,400 CPU s at typ: the kicks 671 s,
+the TDC transfer 272 s, the two DCO runs 203 s, the ``.noise`` run 140 s, the divider's chirps
+96 s and the Python 18 s. With the two cuts (commit 99f3b82) it took 1,326 CPU s in a run
+with more load from other runs, about 1,000 s at the load of the run before by the decks' CPU
+times side by side. The plan's 6 minutes a corner is not reached, and the slow and fast corners
+were not run.
 
 The control logic
 -----------------

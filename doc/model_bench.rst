@@ -27,8 +27,7 @@ Three chains run at once, one ngspice process each.
      - band, lock code and fine step at 400, 500 and 600 MHz; the ring's white period
        jitter and flicker coefficient
    * - PFD and TDC
-     - ``model_blocks.tdc_transfer`` with the loop's drivers at a 10 ps step, eleven
-       comparisons (``ZERO_BIN_WALK``, :doc:`model_blocks`)
+     - ``model_blocks.tdc_transfer`` with the loop's drivers at a 10 ps step
      - the transfer table (delay at the PFD's pins, count, sign) and its tau
    * - divider
      - ``model_blocks.divider_fmax``, one chirp a ratio
@@ -152,11 +151,13 @@ CPU time
 
 The plan gives the model bench 6 CPU minutes a corner (DR-43). The block runs take more, mainly
 the ring's kicks and the TDC transfer (:doc:`failures/ring-noise-cpu-time`,
-:doc:`failures/model-blocks-tdc-cost`). Three cuts were made, the largest run first, and each was
+:doc:`failures/model-blocks-tdc-cost`). Five cuts were tried, the largest run first, and each was
 compared once with the whole bench at typ (``signoff sim signoff/cauvet.toml model --corner
-typ``, schematic blocks, model figures) on branch dr43. Each run holds its cut and those above
-it. A fourth cut moved the ring's noise too far and was taken back
-(:doc:`failures/model-bench-eight-kicks`).
+typ``, schematic blocks, model figures) on branch dr43. Each run holds the cuts named in its
+column. Two cuts were kept, both in the ring's runs. The two shorter TDC walks were taken back,
+because the first missed the sign change at fast and the second moved the calibration's readings
+(:doc:`failures/model-blocks-short-walk`), and so were eight kicks and phases, which moved the
+ring's noise too far (:doc:`failures/model-bench-eight-kicks`).
 
 .. list-table:: Cuts of the block runs
    :header-rows: 1
@@ -166,23 +167,28 @@ it. A fourth cut moved the ring's noise too far and was taken back
      - Run of the figures
    * - before
      - kicks 2 + 1/10 periods apart (385 ns), 80 ``.noise`` analyses, 15 TDC comparisons
-       (90.8 ns)
+       (95.8 ns)
      - commit d1def8a
    * - 1: each kick read from half a period after it, the kicks 1 + 1/10 periods apart
        (:doc:`ring_noise`, Recovery)
      - kick run 225 ns
      - commit b1e9c99
-   * - 2: the TDC walk from -48 to 0 ps at typ (``ZERO_BIN_WALK``, :doc:`model_blocks`)
-     - 11 comparisons (65.8 ns)
-     - commit 0926f62, whose check that the walk reaches past the zero bin was added during
-       the run and moves no figure
+   * - 2a, taken back: the TDC walk from -48 to 0 ps at typ
+     - 11 comparisons (71.8 ns)
+     - commit 0926f62
    * - 3: p1b stands for p1a, and the ``.noise`` run finds its operating points by source
        stepping alone (:doc:`ring_noise`)
-     - kick run 201 ns with 7 nodes, 70 analyses
+     - kick run 203 ns with 7 nodes, 70 analyses
      - commit 116bf23
    * - 4, taken back: 8 kicks a node and 8 phases of the cycle in place of 10
      - kick run 175 ns, 56 analyses
      - working tree on top of commit 116bf23
+   * - 2b, taken back: the TDC walk from -56 to 0 ps at typ
+     - 12 comparisons (77.8 ns)
+     - working tree on top of commit 2d10a4f
+   * - 1 and 3 with the whole walk
+     - kick run 203 ns, 70 analyses, 15 TDC comparisons
+     - commit 99f3b82
 
 The figures of each run follow, with each ngspice run's CPU time (user and system).
 
@@ -192,10 +198,14 @@ The figures of each run follow, with each ngspice run's CPU time (user and syste
    * - Figure
      - before
      - 1
-     - 1 and 2
-     - 1 to 3
-     - 1 to 4
+     - 1, 2a
+     - 1, 2a, 3
+     - 1, 2a, 3, 4
+     - 1, 2b, 3
+     - 1, 3
    * - dco_band_400, _500, _600
+     - 7, 5, 3
+     - 7, 5, 3
      - 7, 5, 3
      - 7, 5, 3
      - 7, 5, 3
@@ -207,7 +217,11 @@ The figures of each run follow, with each ngspice run's CPU time (user and syste
      - 46.1735
      - 46.1735
      - 46.1735
+     - 46.1735
+     - 46.1735
    * - ``dco_lock_code_500``
+     - 20.9855
+     - 20.9855
      - 20.9855
      - 20.9855
      - 20.9855
@@ -219,7 +233,11 @@ The figures of each run follow, with each ngspice run's CPU time (user and syste
      - 30.3515
      - 30.3515
      - 30.3515
+     - 30.3515
+     - 30.3515
    * - ``dco_fine_step_400_ps``
+     - 6.1961
+     - 6.1961
      - 6.1961
      - 6.1961
      - 6.1961
@@ -231,7 +249,11 @@ The figures of each run follow, with each ngspice run's CPU time (user and syste
      - 4.8526
      - 4.8526
      - 4.8526
+     - 4.8526
+     - 4.8526
    * - ``dco_fine_step_600_ps``
+     - 5.9941
+     - 5.9941
      - 5.9941
      - 5.9941
      - 5.9941
@@ -243,7 +265,11 @@ The figures of each run follow, with each ngspice run's CPU time (user and syste
      - 18.898
      - 18.898
      - 18.898
+     - 18.873
+     - 18.861
    * - tdc_zero_low_ps to tdc_zero_high_ps
+     - -36.71 to -12.70
+     - -36.71 to -12.70
      - -36.71 to -12.70
      - -36.71 to -12.70
      - -36.71 to -12.70
@@ -255,31 +281,43 @@ The figures of each run follow, with each ngspice run's CPU time (user and syste
      - 362.626
      - 364.510
      - 269.625
+     - 364.510
+     - 364.510
    * - ``ring_flicker_phase_coefficient``
      - 1.218e+07
      - 1.285e+07
      - 1.285e+07
      - 1.288e+07
      - 7.816e+06
+     - 1.288e+07
+     - 1.288e+07
    * - ``bw_min_mhz``
      - 4.502
      - 4.502
      - 4.487
      - 4.487
      - 4.487
+     - 4.662
+     - 4.502
    * - ``bw_max_mhz``
      - 5.415
      - 5.415
      - 5.397
      - 5.397
      - 5.397
+     - 5.409
+     - 5.415
    * - bw_start_min_mhz to bw_start_max_mhz
      - 5.270 to 7.036
      - 5.270 to 7.036
      - 5.251 to 7.007
      - 5.251 to 7.007
      - 5.251 to 7.007
+     - 5.264 to 7.024
+     - 5.270 to 7.036
    * - ``lock_time_us``
+     - 7.58
+     - 7.58
      - 7.58
      - 7.58
      - 7.58
@@ -291,31 +329,43 @@ The figures of each run follow, with each ngspice run's CPU time (user and syste
      - 5.84, 6.21, 7.58
      - 5.84, 6.21, 7.58
      - 5.84, 6.21, 7.58
+     - 5.85, 6.51, 7.58
+     - 5.84, 6.21, 7.58
    * - ``jitter_rms_ps``
      - 6.239
      - 6.234
      - 6.234
      - 6.214
      - 5.855
+     - 6.214
+     - 6.214
    * - jitter_n4_taken_ps, _missed_ps
      - 6.099, 6.041
      - 6.183, 6.082
      - 6.183, 6.082
      - 6.208, 6.100
      - 5.855, 5.733
+     - 6.208, 6.100
+     - 6.208, 6.100
    * - jitter_n5_taken_ps, _missed_ps
      - 6.239, 6.110
      - 6.234, 6.129
      - 6.234, 6.129
      - 6.214, 6.166
      - 5.836, 5.690
+     - 6.214, 6.166
+     - 6.214, 6.166
    * - jitter_n6_taken_ps, _missed_ps
      - 4.866, 4.859
      - 4.952, 4.889
      - 4.952, 4.889
      - 5.014, 4.967
      - 4.492, 4.449
+     - 5.014, 4.967
+     - 5.014, 4.967
    * - jitter_quantization_n4_taken_ps, _missed_ps
+     - 4.129, 4.129
+     - 4.129, 4.129
      - 4.129, 4.129
      - 4.129, 4.129
      - 4.129, 4.129
@@ -327,7 +377,11 @@ The figures of each run follow, with each ngspice run's CPU time (user and syste
      - 4.655, 4.649
      - 4.655, 4.649
      - 4.655, 4.649
+     - 4.655, 4.649
+     - 4.655, 4.649
    * - jitter_quantization_n6_taken_ps, _missed_ps
+     - 3.156, 3.157
+     - 3.156, 3.157
      - 3.156, 3.157
      - 3.156, 3.157
      - 3.156, 3.157
@@ -339,95 +393,118 @@ The figures of each run follow, with each ngspice run's CPU time (user and syste
      - 2500
      - 2500
      - 2500
+     - 2500
+     - 2500
    * - ``cpu_s_model_ends``
      - 73
      - 82
      - 101
      - 95
      - 87
+     - 110
+     - 97
    * - ``cpu_s_model_codes``
      - 130
      - 155
      - 194
      - 205
      - 179
+     - 209
+     - 185
    * - ``cpu_s_isf_band5_code21``
      - 671
      - 498
      - 610
      - 594
      - 438
+     - 540
+     - 484
    * - ``cpu_s_noise_band5_code21``
      - 140
      - 177
      - 172
      - 53
      - 50
+     - 51
+     - 53
    * - ``cpu_s_tdc_10ps``
      - 272
      - 308
      - 284
      - 262
      - 263
+     - 319
+     - 362
    * - ``cpu_s_divider_4``
      - 31
      - 30
      - 41
      - 33
      - 34
+     - 44
+     - 47
    * - ``cpu_s_divider_5``
      - 31
      - 30
      - 42
      - 33
      - 35
+     - 48
+     - 38
    * - ``cpu_s_divider_6``
      - 34
      - 32
      - 38
      - 41
      - 37
+     - 42
+     - 40
    * - ``cpu_s_python``
      - 18
      - 18
      - 16
      - 17
      - 18
+     - 22
+     - 21
    * - ``cpu_s``
      - 1400
      - 1330
      - 1497
      - 1334
      - 1141
+     - 1385
+     - 1326
 
-The DCO codes and bands, the zero bin, the lock times, the quantization jitter and the divider
-are the same in every run. The TDC walk moves tau by +0.04 ps, because the fit now has only the
-far rows, and with it g and every bandwidth by -0.2 to -0.4 % and the median lock times by
-0.01 us. The kicks read from half a period raise the white period jitter by 5.7 % and the
+The DCO codes and bands, the zero bin, the quantization jitter and the divider are the same in
+every run. The kicks read from half a period raise the white period jitter by 5.7 % and the
 flicker coefficient by 5.5 %, mostly from the larger scatter of one or two edges against the two
 edges a period later (:doc:`ring_noise`), and one mixing output for both adds 0.5 % and 0.2 %.
-jitter_rms_ps moves by at most 0.03 ps over the three cuts, the jitter of each ratio and
-outcome by up to 0.15 ps (N = 6) and the device term alone by up to 0.12 ps
-(``jitter_device_linear_*``), well under a tenth of the 8.8 ps margin below the 15 ps limit.
+The TDC walk of cut 2a moved tau by +0.04 ps and with it g and every bandwidth by -0.2 to
+-0.4 %, and that of cut 2b moved bw_min_mhz by +0.16 MHz and lock_time_n5_us by +0.30 us. With
+the whole walk back, every TDC, bandwidth and lock figure equals the run before the cuts.
+jitter_rms_ps moves by -0.025 ps, the jitter of each ratio and outcome by up to +0.15 ps (N = 6)
+and the device term alone by up to +0.11 ps (``jitter_device_linear_*``), well under a tenth of
+the 8.8 ps margin below the 15 ps limit.
 
 The CPU time of a run on this machine depends on the load from other runs. The DCO runs, which
-no cut changed, took 203 s in the run before the cuts and 237 to 300 s in the runs after it, and
+no cut changed, took 203 s in the run before the cuts and 237 to 319 s in the runs after it, and
 the same kick deck took 498 s in the run of cut 1 and 610 s in the next. The kick, TDC and
 ``.noise`` decks before and after their cuts were therefore also run side by side, the two at
 once beside other designers' runs. The kick deck took 827.6 CPU s at 2 + 1/10 periods and
-506.6 s at 1 + 1/10 (0.61 times), the TDC deck 414.3 s with fifteen comparisons and 314.1 s with
-eleven (0.76 times), and the ``.noise`` deck 176.4 s for 80 analyses with gmin stepping and
-49.9 s for 70 by source stepping (0.28 times). At the load of the run before the cuts
-the bench would take about 930 CPU s with the three cuts: the DCO runs 203 s, the kicks
-about 370 s, the ``.noise`` run about 40 s, the TDC transfer about 206 s, the divider
-96 s and the Python 18 s. That is still more than twice the 360 s of the plan. The slow and fast
-corners were not run.
+506.6 s at 1 + 1/10 (0.61 times), and the ``.noise`` deck 176.4 s for 80 analyses with gmin
+stepping and 49.9 s for 70 by source stepping (0.28 times). The TDC deck took 414.3 s with
+fifteen comparisons and 314.1 s with eleven, a saving that was not kept. At the load of the run
+before the cuts the bench would take about 1,000 CPU s with cuts 1 and 3: the DCO runs 203 s,
+the kicks about 370 s, the ``.noise`` run about 40 s, the TDC transfer 272 s, the divider 96 s
+and the Python 18 s. That is still almost three times the 360 s of the plan. The slow and fast
+corners were not run with the whole bench.
 
 The runs that remain were looked at and left. The DCO runs measure only the codes next to each
 lock code after a start hold, and a longer step moves the ring's period (:doc:`step_study`). The
 kick run's start hold of 20 ns lets the bias settle. Its period still moved 0.024 ps over the
 first undisturbed train of the run before the cuts, and a shorter hold would leave an exponential
 drift that the linear drift of ``kick_response`` does not follow. The TDC transfer already runs
-at the longest step that holds, and a shorter reference period read a different count
-(:doc:`failures/model-blocks-tdc-cost`). The divider's chirp from 800 MHz checks every ratio over
-the whole range that band search can reach.
+at the longest step that holds, a shorter reference period read a different count
+(:doc:`failures/model-blocks-tdc-cost`), and a shorter walk failed. The divider's chirp from
+800 MHz checks every ratio over the whole range that band search can reach.

@@ -99,13 +99,11 @@ typ gives a tau about 1 ps longer (see the step study). Fifteen comparisons alre
 than the CPU budget (:doc:`failures/model-blocks-tdc-cost`), so the table is measured finely
 only across the zero bin.
 
-The model bench walks a shorter way, from -48 to 0 ps at typ (``ZERO_BIN_WALK``, eleven
-comparisons with the four far ones). On the rows below, that walk has two points of one count
-below the zero bin and two above it at typ, and one and two at slow, where its lowest point
-reads two. The rows of two and three counts that the longer walk measures beyond it are filled
-from the fit, which gave the same count at each of them at typ. A walk that ends inside the zero
-bin, whose edge would then lie halfway to a far point, fails the run. The loop bench keeps the
-longer walk.
+The model bench walks the same way. Two shorter walks were tried and taken back: one missed the
+sign change at fast, and the other moved the calibration's readings at typ
+(:doc:`failures/model-blocks-short-walk`). A table whose walk does not read one count of each
+sign, or ends inside the zero bin (whose edge would then lie halfway to a far point), fails the
+run.
 
 tau and the offset are the straight-line fit of ``measure.tdc_transfer`` to the measured rows
 with 2 to 30 counts. The zero bin is the run of zero counts nearest zero delay, each edge

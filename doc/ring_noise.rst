@@ -66,7 +66,8 @@ period_estimate=None, groups=1, label="isf")`` kicks every node in turn in one t
 is a triangular current pulse of 10 ps base from a PWL current source, with a charge dq of 1 % of
 the node's q_max (0.24 fC on a coarse node at typ). The kicks are 1 + 1/20 periods apart, so
 that 20 of them step once round the period, and each is read from half a period after it, when
-the ring has recovered (see Recovery below). The period for the kick times is the preset's, or a short ``code_periods`` run when
+the ring has recovered (see Recovery below). The period for the kick times is the preset's, or a
+short ``code_periods`` run when
 none is given. The kicks alternate in sign, because a residual drift of the period (a few
 hundredths of a picosecond a period, from the bias's slow settling and from the step) adds the
 same advance to every kick and would otherwise read as gamma_dc.
@@ -121,8 +122,8 @@ error), which gives the white part S_w (A^2/Hz) and the flicker coefficient K (A
 The holding sources are part of the measurement only. The noise runs use the sparse solver,
 because KLU breaks ``.noise``, and skip the direct iteration of the operating point
 (``option noopiter``), which fails on this deck, with or without the divider and the retiming,
-before gmin stepping finds the same point. The noise densities were the same to all printed digits, in half
-the CPU time. They skip gmin stepping too (``option gminsteps=0``), so that source stepping alone
+before gmin stepping finds the same point. The noise densities were the same to all printed
+digits, in half the CPU time. They skip gmin stepping too (``option gminsteps=0``), so that source stepping alone
 finds the point. On the deck of phase 0 at typ (band 5, code 21, eight analyses, from the model
 bench's run before its cuts, schematic) that took 11.7 CPU s against 17.7 s, with every noise
 density within 4e-7 of the run with gmin stepping. The same deck without the divider and the
@@ -184,9 +185,9 @@ and linearity checks.
 Results
 -------
 
-These runs, the step study and the linearity check below were made with the kicks 2 + 1/20
-periods apart, each read by the last rise and fall at least a period after it, and with p1a and
-p1b kicked apart. Both runs are on the schematic, working tree on top of commit 5d70e9e, without
+These runs, the step study, the linearity check and the model bench's estimate below were made
+with the kicks two periods and a step apart, each read by the last rise and fall at least a
+period after it, and with p1a and p1b kicked apart. Both runs are on the schematic, working tree on top of commit 5d70e9e, without
 mismatch, with other designers' runs sharing the machine:
 ``SIGNOFF_CORNER=typ build/venv/bin/python -m cauvet.ring_noise --band 5 --code 21 --period 2000.06``
 and ``SIGNOFF_CORNER=slow build/venv/bin/python -m cauvet.ring_noise --band 2 --code 19 --period 2003.13``.

@@ -19,3 +19,7 @@ This is not fixed. The module takes fewer nodes (``nodes``, each with its weight
 (``kicks``, at least 8), which cut the CPU in proportion and the resolution of gamma with it. The
 figures in :doc:`../ring_noise` are from the whole set. No set of nodes that stands for the whole
 ring fits in 120 s at this deck's cost, so the budget or the deck must change.
+
+The model bench's kick run now reads each kick from half a period after it, with the kicks one
+period and a step apart, and one mixing output stands for both, which takes its kick run from
+385 to 203 ns at typ (:doc:`../model_bench`).

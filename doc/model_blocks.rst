@@ -99,6 +99,12 @@ typ gives a tau about 1 ps longer (see the step study). Fifteen comparisons alre
 than the CPU budget (:doc:`failures/model-blocks-tdc-cost`), so the table is measured finely
 only across the zero bin.
 
+The model bench walks the same way. Two shorter walks were tried and taken back: one missed the
+sign change at fast, and the other moved the calibration's readings at typ
+(:doc:`failures/model-blocks-short-walk`). A table whose walk does not read one count of each
+sign, or ends inside the zero bin (whose edge would then lie halfway to a far point), fails the
+run.
+
 tau and the offset are the straight-line fit of ``measure.tdc_transfer`` to the measured rows
 with 2 to 30 counts. The zero bin is the run of zero counts nearest zero delay, each edge
 halfway between the last zero and the next point. ``range_s`` is the delay at which the fit

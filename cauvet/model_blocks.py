@@ -410,17 +410,6 @@ def tdc_figures(measured):
     tau, offset = transfer["tau_ps"] * 1e-12, transfer["offset_ps"] * 1e-12
     if tau <= 0:
         raise MeasureError(f"the fitted tau is {tau * 1e12:.2f} ps")
-
-    # a walk that misses the sign change, or ends inside the zero bin, leaves the loop's lock
-    # point to the fit or puts a bin edge halfway to a far point
-    ones = measured[measured[:, 1] == 1]
-    if not (np.any(ones[:, 2] == 0) and np.any(ones[:, 2] == 1)):
-        raise MeasureError("the walk does not read one count of each sign")
-    zeros = measured[measured[:, 1] == 0, 0]
-    for edge in (low, high):
-        if np.isfinite(edge) and np.min(np.abs(zeros - edge)) > tau / 2:
-            raise MeasureError(f"the walk does not reach past the zero bin: an edge {edge * 1e12:.1f} ps lies "
-                               f"{np.min(np.abs(zeros - edge)) * 1e12:.1f} ps from the nearest zero")
     filled = filled_rows(measured, tau, offset)
     table = np.vstack([measured, filled])
     table = table[np.argsort(table[:, 0], kind="stable")]

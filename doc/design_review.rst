@@ -535,8 +535,10 @@ model. The figures below come from that run, or from the model where they say so
        with the bench's own fine step and PFD and TDC transfer; pytest cases on the
        recorded typ run (``tests/cases/loop_step_typ.txt``): 16.5 % as measured, 41 to
        60 % with the DCO gain or tau doubled or halved, in either order of the records,
-       and a garbled record fails (``tests/test_loop_bench.py``). The row is unmet at
-       slow (``model_agreement`` in ``signoff/pending``).
+       and a garbled record fails (``tests/test_loop_bench.py``). The row missed at slow
+       until the bench took the quiet runs' period from clk_out over whole reference cycles
+       and the model's DCO gain from the step at the preset
+       (:doc:`failures/model-agreement-slow`, attempt 2).
 
 Findings of the review of the logic and the model
 -------------------------------------------------

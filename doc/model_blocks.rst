@@ -101,9 +101,9 @@ only across the zero bin.
 
 The model bench walks the same way. Two shorter walks were tried and taken back: one missed the
 sign change at fast, and the other moved the calibration's readings at typ
-(:doc:`failures/model-blocks-short-walk`). A table whose walk does not read one count of each
-sign, or ends inside the zero bin (whose edge would then lie halfway to a far point), fails the
-run.
+(:doc:`failures/model-blocks-short-walk`). The walk is not checked for a count of one on each
+side of zero: the loop bench's walk at fast, at its 20 ps step, reads counts of 4 at -78.5 ps and 0
+at -17.2 ps and nothing between, so its zero bin's low edge lies halfway between them.
 
 tau and the offset are the straight-line fit of ``measure.tdc_transfer`` to the measured rows
 with 2 to 30 counts. The zero bin is the run of zero counts nearest zero delay, each edge

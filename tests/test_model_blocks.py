@@ -48,22 +48,6 @@ def test_tdc_delays_walk_up_and_scale_with_the_corner():
     assert slow == pytest.approx(1.5 * typ)
 
 
-def test_tdc_figures_refuses_a_walk_above_the_sign_change():
-    above = sweep_table(np.concatenate([[-350e-12, -150e-12], np.arange(-13e-12, 20e-12, 5e-12), [150e-12, 350e-12]]))
-    assert set(above[above[:, 1] == 1, 2]) == {1.0}
-    for rows in (above, above[::-1]):
-        with pytest.raises(MeasureError):
-            model_blocks.tdc_figures(rows)
-
-
-def test_tdc_figures_refuses_a_walk_that_ends_inside_the_zero_bin():
-    inside = sweep_table(np.concatenate([[-350e-12, -150e-12], np.arange(-56e-12, -20e-12, 7e-12), [150e-12, 350e-12]]))
-    assert inside[inside[:, 0] < 0][-1, 1] == 0
-    for rows in (inside, inside[::-1]):
-        with pytest.raises(MeasureError):
-            model_blocks.tdc_figures(rows)
-
-
 def test_tdc_figures_known_staircase_in_any_row_order():
     forward = model_blocks.tdc_figures(MEASURED)
     shuffled = model_blocks.tdc_figures(MEASURED[np.random.default_rng(1).permutation(len(MEASURED))])

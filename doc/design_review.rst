@@ -611,4 +611,8 @@ for each N, does not reach them.
      - The circuit faults cannot be built within the CPU budget.
      - The model bench within 6 CPU minutes a corner, each cut compared once with the full
        run at typ.
-     - Not built yet (``fault-circuit-model`` in ``signoff/pending``).
+     - Partly built. Two cuts of the ring's runs, each compared with the whole bench at typ
+       (:doc:`model_bench`, :doc:`cpu_time`), took the bench from 1,400 to about 1,000 CPU s
+       at typ at equal load; three more moved figures and were taken back. The 6 minutes are
+       not reached, so the circuit faults are not built (``fault-circuit-model`` in
+       ``signoff/pending``).

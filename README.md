@@ -39,19 +39,23 @@ transistor PFD and TDC and the logic, and ten reference cycles with every block 
 transistors (`doc/loop_bench.rst`). The model figures come from that run's model bench, the
 loop model on the block figures that the bench measures at each corner (`doc/model_bench.rst`);
 its jitter is an estimate. The logic figures come from that run's logic bench, the RTL of
-`cauvet_ctrl` in Icarus with the model's plant (`doc/logic_bench.rst`).
+`cauvet_ctrl` in Icarus with the model's plant (`doc/logic_bench.rst`). The loop rows come
+from a hand run of the loop bench at the three corners on commit 819f1ff, which takes the quiet
+runs' period from clk_out and the model's DCO gain from the step at the preset, and the model
+and logic rows from the `.ci/run` of commit 720c197, as each row says; the dco rows, whose bench
+and circuits have not changed since, are those of the sign-off run of 610fad0.
 
 | figure | value | limit | run |
 |---|---|---|---|
-| loop.locked at typ, slow, fast | 1, 1, 1 | 1 | sign-off run, settling run and ten-cycle transistor run |
-| loop.phase_error_ps at typ, slow, fast | -1.06, 13.77, -2.63 | +-150 | sign-off run, settling runs (behavioural DCO and dividers, transistor PFD and TDC) |
-| ten-cycle run at typ, slow, fast: slope measured and replayed | -0.1770 and -0.1770; -0.1436 and -0.1436; -0.1350 and -0.1350 codes a TDC step; every code replayed: 1, 1, 1 | N = 5 edges, a negative slope, replay within a quarter, every code replayed | sign-off run, every block on transistors |
-| loop.model_error_pct at typ, slow, fast | 14.65, 24.22, 13.67 | at most 20 (pending) | sign-off run, ten-cycle transistor run against the model from the same start, with the bench's own fine step and PFD and TDC transfer |
-| loop.power_mw, typ | 1.7215 | 8 | sign-off run, ten-cycle run |
+| loop.locked at typ, slow, fast | 1, 1, 1 | 1 | loop bench on 819f1ff, settling run and ten-cycle transistor run |
+| loop.phase_error_ps at typ, slow, fast | -2.17, 14.75, -2.08 | +-150 | loop bench on 819f1ff, settling runs (behavioural DCO and dividers, transistor PFD and TDC) |
+| ten-cycle run at typ, slow, fast: slope measured and replayed | -0.1896 and -0.1896; -0.1289 and -0.1289; -0.1470 and -0.1470 codes a TDC step; every code replayed: 1, 1, 1 | N = 5 edges, a negative slope, replay within a quarter, every code replayed | loop bench on 819f1ff, every block on transistors |
+| loop.model_error_pct at typ, slow, fast | 12.36, 9.40, 10.52 | at most 20 | loop bench on 819f1ff, ten-cycle transistor run against the model from the same start, with the DCO's step at the preset and the bench's own PFD and TDC transfer |
+| loop.power_mw, typ | 1.7222 | 8 | loop bench on 819f1ff, ten-cycle run |
 | model.bw_min_mhz to model.bw_max_mhz at typ; slow; fast | 4.502 to 5.415; 4.648 to 5.724; 4.345 to 5.242 MHz | 3.75 to 6.25 | sign-off run, model bench: the model's calibration on each corner's block figures, N = 4, 5 and 6, both synchroniser outcomes, eight dith_clk phases |
 | model.jitter_rms_ps at typ, slow, fast (estimate) | 6.239, 9.956, 4.242 ps | at most 15 (stretch 12) | sign-off run, model bench: locked runs of 420 us with the ring's device noise (impulse sensitivity and .noise), the TDC's and the fine code's quantization, worst N and outcome |
 | model.lock_time_us at typ, slow, fast | 7.58, 7.92, 5.59 us; all 192 starts of each corner locked | at most 10 | sign-off run, model bench: the start-up model of `cauvet_ctrl` from reset on each corner's block figures, N = 4, 5 and 6, 8 DCO start phases, 4 dith_clk delays, both synchroniser outcomes |
-| logic.failures, logic.cases | 2 of 62 (pending) | 0, at least 8 | sign-off run, logic bench: `cauvet_ctrl` in Icarus under cocotb with the model's plant, and the reset test |
+| logic.failures, logic.cases | 3 of 74 (pending) | 0, at least 8 | `.ci/run` of 720c197, logic bench: `cauvet_ctrl` in Icarus under cocotb with the model's plant, and the reset test |
 | model.divider_fmax_mhz at typ, slow, fast | 2500 (the top of the search), 1722, 2500 (the top of the search) MHz | at least 900 | sign-off run, model bench: the divider clocked by a chirp from fine2's own output stage, every ratio |
 | code line margins, dco bench (fine1, fine2) | 20.3 to 73.2 ps, 82.8 to 162.4 ps | positive (plan) | sign-off run, dco bench, every change of the 64 codes and the N = 5 codes in the swept band through the retiming, 15 runs |
 | code line margins, loop bench (fine2; capture setup, hold) | 119.3, 1606.5, 353.3; 162.6, 1533.5, 408.9; 87.8, 1655.6, 314.6 ps at typ; slow; fast | positive (plan) | sign-off run, ten-cycle runs |
@@ -82,11 +86,13 @@ takes 2.4 times the sign-off's CPU budget a run, and `make dco-sweep` runs it ou
 (`doc/failures/dco-scope-attempt-3.rst`, `doc/dco_sweep.rst`). The ten-cycle run's replayed slope
 feeds the run's own TDC words through the filter, so it equals the measured slope by
 construction and checks the logic's arithmetic, not the plant; the model agreement
-compares edge errors (DR-37) and misses at slow, where the ten-cycle run drifts from its own
-preset error of 0.32 code (`doc/failures/model-agreement-slow.rst`). The model bench at the crossings
+compares edge errors (DR-37) and is met at every corner since the quiet runs' period and the
+model's DCO gain are measured at the preset (`doc/failures/model-agreement-slow.rst`). The model bench at the crossings
 misses the lock time at slow_cold and slow_bcs, where the TDC has no zero bin
 (`doc/model_bench.rst`). The logic's flow, the layout and
-the circuit faults are not built yet, and the logic bench fails two of its cases (`doc/logic_bench.rst`). The
+the circuit faults are not built yet, the loop is open inside the TDC's zero bin at some slow
+lock codes (DR-40, not built yet), and the logic bench fails three of its cases on the
+calibration's rounding and the coarse TDC of its cal_fail case (`doc/logic_bench.rst`). The
 phase noise by source (`doc/img/phase_noise.png`) is the model bench's at slow in the same
 sign-off run. The lock transient
 (`doc/img/lock_transient.png`) is the settling run at typ of the sign-off run of commit

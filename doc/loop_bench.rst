@@ -268,7 +268,27 @@ commit c7f34a9, whose output gates took their pmos release from p1b, locked near
 Results
 -------
 
-The table gives the bench at each corner on the schematic, from
+``signoff sim signoff/cauvet.toml loop --corner typ,slow,fast`` on the working tree of commit
+819f1ff (schematic, the three corners at once beside other benches) gave the figures below, with
+the preset's codes read after the start hold and the quiet runs' period taken from clk_out.
+
+======================================= ========= ========= =========
+figure                                  typ       slow      fast
+======================================= ========= ========= =========
+``mean_fine_step_ps``                   4.282     5.826     3.341
+``fine_step_ps`` (at the preset)        4.810     5.075     3.533
+kp, ki registers                        39, 5     40, 5     37, 5
+preset (code)                           20.4030   17.9802   14.5751
+``loop.phase_error_ps``                 -2.17     14.75     -2.08
+ten-cycle slope (codes a TDC step)      -0.1896   -0.1289   -0.1470
+``transistor_preset_error_codes``       -0.042    -0.072    -0.126
+``loop.model_error_pct``                12.36     9.40      10.52
+``loop.power_mw``                       1.7222    1.3476    2.2466
+``loop.locked``                         1         1         1
+``cpu_s``                               3,373     2,690     3,846
+======================================= ========= ========= =========
+
+The table below gives an earlier bench at each corner on the schematic, from
 ``SIGNOFF_CORNER=C nice -n 5 build/venv/bin/python -m cauvet.loop_bench`` with
 ``SIGNOFF_DIR=/tmp/wl2-loop-C`` on commit b873645, with the PFD, TDC and divider at
 0.2 fF/um. The three corners ran one after the other with other runs sharing the machine

@@ -86,7 +86,13 @@ slow       5.92 us      7.92 us      6.71 us      192 locked   4.248 to 6.005
 fast       4.80 us      5.59 us      4.93 us      192 locked   3.347 to 7.539
 ========== ============ ============ ============ ============ =========================
 
-The sign-off run of commit 610fad0 gave the same figures. The bandwidth, jitter and divider
+With the band's end and the calibration window read on the integrator (DR-38, DR-39), the
+``.ci/run`` of commit 720c197 gave 5.85, 6.53 and 7.81 us at typ and 5.92, 8.22 and 6.71 us at
+slow for N = 4, 5 and 6, every start locked with no cal_fail, and bw_start 5.270 to 7.036 and
+4.182 to 6.005 MHz. A hand run at slow on commit 01f1e43, before the ring's cuts, gave the same
+lock times.
+
+The sign-off run of commit 610fad0 gave the figures of the table. The bandwidth, jitter and divider
 figures of those runs equal the sign-off run of a7e1960, since no block changed. The bench's own Python, the start-ups included, took 10 to 12 CPU s a corner, and the bench 1,205 to
 1,351 CPU s in all.
 

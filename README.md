@@ -52,11 +52,11 @@ and circuits have not changed since, are those of the sign-off run of 610fad0.
 | ten-cycle run at typ, slow, fast: slope measured and replayed | -0.1896 and -0.1896; -0.1289 and -0.1289; -0.1470 and -0.1470 codes a TDC step; every code replayed: 1, 1, 1 | N = 5 edges, a negative slope, replay within a quarter, every code replayed | loop bench on 819f1ff, every block on transistors |
 | loop.model_error_pct at typ, slow, fast | 12.36, 9.40, 10.52 | at most 20 | loop bench on 819f1ff, ten-cycle transistor run against the model from the same start, with the DCO's step at the preset and the bench's own PFD and TDC transfer |
 | loop.power_mw, typ | 1.7222 | 8 | loop bench on 819f1ff, ten-cycle run |
-| model.bw_min_mhz to model.bw_max_mhz at typ; slow; fast | 4.502 to 5.415; 4.648 to 5.724; 4.345 to 5.242 MHz | 3.75 to 6.25 | sign-off run, model bench: the model's calibration on each corner's block figures, N = 4, 5 and 6, both synchroniser outcomes, eight dith_clk phases |
-| model.jitter_rms_ps at typ, slow, fast (estimate) | 6.239, 9.956, 4.242 ps | at most 15 (stretch 12) | sign-off run, model bench: locked runs of 420 us with the ring's device noise (impulse sensitivity and .noise), the TDC's and the fine code's quantization, worst N and outcome |
-| model.lock_time_us at typ, slow, fast | 7.58, 7.92, 5.59 us; all 192 starts of each corner locked | at most 10 | sign-off run, model bench: the start-up model of `cauvet_ctrl` from reset on each corner's block figures, N = 4, 5 and 6, 8 DCO start phases, 4 dith_clk delays, both synchroniser outcomes |
+| model.bw_min_mhz to model.bw_max_mhz at typ; slow; fast | 4.502 to 5.415; 4.648 to 5.724; 4.345 to 5.242 MHz | 3.75 to 6.25 | `.ci/run` of 720c197, model bench: the model's calibration on each corner's block figures, N = 4, 5 and 6, both synchroniser outcomes, eight dith_clk phases |
+| model.jitter_rms_ps at typ, slow, fast (estimate) | 6.214, 9.857, 4.688 ps | at most 15 (stretch 12) | `.ci/run` of 720c197, model bench: locked runs of 420 us with the ring's device noise (impulse sensitivity and .noise), the TDC's and the fine code's quantization, worst N and outcome |
+| model.lock_time_us at typ, slow, fast | 7.81, 8.22, 5.04 us; all 192 starts of each corner locked | at most 10 | `.ci/run` of 720c197, model bench: the start-up model of `cauvet_ctrl` from reset on each corner's block figures, N = 4, 5 and 6, 8 DCO start phases, 4 dith_clk delays, both synchroniser outcomes |
 | logic.failures, logic.cases | 3 of 74 (pending) | 0, at least 8 | `.ci/run` of 720c197, logic bench: `cauvet_ctrl` in Icarus under cocotb with the model's plant, and the reset test |
-| model.divider_fmax_mhz at typ, slow, fast | 2500 (the top of the search), 1722, 2500 (the top of the search) MHz | at least 900 | sign-off run, model bench: the divider clocked by a chirp from fine2's own output stage, every ratio |
+| model.divider_fmax_mhz at typ, slow, fast | 2500 (the top of the search), 1722, 2500 (the top of the search) MHz | at least 900 | `.ci/run` of 720c197, model bench: the divider clocked by a chirp from fine2's own output stage, every ratio |
 | code line margins, dco bench (fine1, fine2) | 20.3 to 73.2 ps, 82.8 to 162.4 ps | positive (plan) | sign-off run, dco bench, every change of the 64 codes and the N = 5 codes in the swept band through the retiming, 15 runs |
 | code line margins, loop bench (fine2; capture setup, hold) | 119.3, 1606.5, 353.3; 162.6, 1533.5, 408.9; 87.8, 1655.6, 314.6 ps at typ; slow; fast | positive (plan) | sign-off run, ten-cycle runs |
 | dco.t0_ps (band 0, code 0) | 951.5 to 964.9; 1351.6 to 1369.4; 688.9 to 698.6 at typ; slow; fast | 850 at typ (plan, pending) | sign-off run, dco bench |

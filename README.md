@@ -93,8 +93,8 @@ misses the lock time at slow_cold and slow_bcs, where the TDC has no zero bin
 the circuit faults are not built yet, the loop is open inside the TDC's zero bin at some slow
 lock codes (DR-40, not built yet), and the logic bench fails three of its cases on the
 calibration's rounding and the coarse TDC of its cal_fail case (`doc/logic_bench.rst`). The
-phase noise by source (`doc/img/phase_noise.png`) is the model bench's at slow in the same
-sign-off run. The lock transient
+phase noise by source (`doc/img/phase_noise.png`) is the model bench's at slow in the sign-off
+run of 610fad0, before the ring's runs were cut. The lock transient
 (`doc/img/lock_transient.png`) is the settling run at typ of the sign-off run of commit
 5496d0c with the model's prediction, `doc/img/lock_transient_whole.png` the whole
 transistor loop at typ on commit 65e4b4e, and `doc/img/tuning.png` the tuning curves at typ

@@ -63,3 +63,13 @@ each quiet run 2 ns longer (:doc:`loop_bench`). Its hand run at the three corner
 commit 819f1ff, beside other benches, took 3,373, 2,690 and 3,846 CPU s at typ, slow and fast.
 In the ``.ci/run`` of commit 720c197 the model bench took 1,650 and 1,491 CPU s at typ and slow,
 and the logic bench 27.3 CPU s for its 74 cases.
+
+The ``.ci/run`` of commit 720c197 in a clean clone with an empty HOME ended SIGNOFF FAIL after
+59.7 minutes of wall time and 21,295 CPU s (354.9 CPU minutes), because the fast loop bench (at
+90 % of its ten-cycle run) and every niced dco run (still in their band ends) passed the benches'
+55-minute time-out. Every other row it measured was met. Its decks took about 1.6 times their
+CPU time of the run of 610fad0: the loop bench's settling deck at slow, which has not changed,
+took 1,030 against 620 CPU s, and the loop bench took 3,936 and 3,146 CPU s at typ and slow and
+the model bench 1,650, 1,491 and 1,917 CPU s at typ, slow and fast. The time-outs of the loop,
+model and dco benches are now 100 minutes, and the sign-off's wall time on this machine is over
+the 60-minute limit until its CPU is brought back.

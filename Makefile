@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 VENV := build/venv
 PY := $(VENV)/bin/python
 
-.PHONY: all netlists logic venv test pytest signoff loop loop-whole dco dco-sweep model clean bench-tdc bench-divider bench-band-change crossings logic-bench
+.PHONY: all netlists logic venv test pytest signoff loop loop-whole dco dco-sweep model clean bench-tdc bench-divider bench-band-change crossings logic-bench drift-points drift
 
 all: netlists logic
 
@@ -95,3 +95,13 @@ bench-band-change: venv netlists
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
 crossings: venv netlists
 	$(PY) -m cauvet.crossings
+
+# the bare DCO's periods at each corner and where temperature and supply move from it, for the
+# drift bench (about 15 DCO runs, outside CI); writes tests/cases/drift_points.json
+drift-points: venv netlists
+	$(PY) -m cauvet.drift_points -j $(or $(JOBS),4)
+
+# the drift bench over every condition of tests/cases/drift_points.json (the sign-off runs the
+# two largest moves of each corner)
+drift: venv
+	$(PY) -m cauvet.drift_bench --all -j $(or $(JOBS),4)

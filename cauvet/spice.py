@@ -31,6 +31,24 @@ CROSSINGS = {
 }
 CORNERS.update(CROSSINGS)
 
+# where temperature and supply move from each corner after lock: to the ends of the
+# specification's ranges, with the corner's process and passives (make drift-points, outside CI)
+DRIFTS = {
+    "drift_typ_cold": ("tt", 1.2, -40, "typ"),
+    "drift_typ_hot": ("tt", 1.2, 125, "typ"),
+    "drift_typ_low": ("tt", 1.14, 25, "typ"),
+    "drift_typ_high": ("tt", 1.26, 25, "typ"),
+    "drift_typ_hot_low": ("tt", 1.14, 125, "typ"),
+    "drift_typ_cold_high": ("tt", 1.26, -40, "typ"),
+    "drift_slow_cold": ("ss", 1.14, -40, "wcs"),
+    "drift_slow_high": ("ss", 1.26, 125, "wcs"),
+    "drift_slow_cold_high": ("ss", 1.26, -40, "wcs"),
+    "drift_fast_hot": ("ff", 1.26, 125, "bcs"),
+    "drift_fast_low": ("ff", 1.14, -40, "bcs"),
+    "drift_fast_hot_low": ("ff", 1.14, 125, "bcs"),
+}
+CORNERS.update(DRIFTS)
+
 
 class SimulationError(RuntimeError):
     pass

@@ -50,8 +50,9 @@ def measure_condition(condition, bands):
 
 def commit():
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True)
+    # changes to the circuits or the code that runs them; documents do not move a period
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", "xschem", "spice",
+                            "cauvet", "bench", "Makefile"], cwd=ROOT, capture_output=True, text=True)
     if head.returncode:
         raise RuntimeError("git rev-parse failed: " + head.stderr.strip())
     return head.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")

@@ -162,3 +162,18 @@ def test_placement_reaches_the_window_end():
     out = drift_bench.run_case("typ", "none", 5, "high", lambda band, code: 1.0, case, ramp=200, hold=100,
                                placed=(dco, phase))
     assert out["band"] == band and out["code"] == pytest.approx(drift_bench.PLACES["high"], abs=0.5)
+
+
+def test_each_corner_moves_to_the_range_ends():
+    from cauvet import drift_points, spice
+    assert sorted(drift_points.moves("typ")) == sorted(f"drift_typ_{end}" for end in
+                                                       ("cold", "hot", "low", "high", "hot_low", "cold_high"))
+    assert sorted(drift_points.moves("slow")) == ["drift_slow_cold", "drift_slow_cold_high", "drift_slow_high"]
+    assert sorted(drift_points.moves("fast")) == ["drift_fast_hot", "drift_fast_hot_low", "drift_fast_low"]
+    for corner in ("typ", "slow", "fast"):
+        process, _, _, passives = spice.CORNERS[corner]
+        for name in drift_points.moves(corner):
+            moved = spice.CORNERS[name]
+            assert (moved[0], moved[3]) == (process, passives)
+            assert moved[1] in (1.14, 1.2, 1.26) and moved[2] in (-40, 25, 125)
+            assert moved[1:3] != spice.CORNERS[corner][1:3]

@@ -73,3 +73,6 @@ took 1,030 against 620 CPU s, and the loop bench took 3,936 and 3,146 CPU s at t
 the model bench 1,650, 1,491 and 1,917 CPU s at typ, slow and fast. The time-outs of the loop,
 model and dco benches are now 100 minutes, and the sign-off's wall time on this machine is over
 the 60-minute limit until its CPU is brought back.
+
+The drift bench (:doc:`drift_bench`) joins the sign-off after that run: 36 cases of the start-up
+model, four at once, about 180 CPU s by hand with eight at once on commit 5308fd3.

@@ -616,3 +616,22 @@ for each N, does not reach them.
        at typ at equal load; three more moved figures and were taken back. The 6 minutes are
        not reached, so the circuit faults are not built (``fault-circuit-model`` in
        ``signoff/pending``).
+
+Found by the benches
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - drift
+     - After lock, temperature and supply move the ring's period up to 29 %; past a band's
+       end lock is lost and en drops.
+     - Breaks lock in use.
+     - Not built yet.
+     - :doc:`drift_bench`, row ``drift_lock`` (pending).

@@ -12,6 +12,7 @@ Cauvet
    loop_bench
    ctrl
    logic_bench
+   drift_bench
    model
    model_bench
    model_blocks

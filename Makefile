@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 VENV := build/venv
 PY := $(VENV)/bin/python
 
-.PHONY: all netlists logic venv test pytest signoff loop loop-whole dco dco-sweep model clean bench-tdc bench-divider bench-band-change crossings logic-bench drift-points drift
+.PHONY: all netlists logic venv test pytest signoff loop loop-whole dco dco-sweep model clean bench-tdc bench-divider bench-band-change bench-band-step crossings logic-bench drift-points drift
 
 all: netlists logic
 
@@ -91,6 +91,10 @@ bench-divider: venv netlists
 
 bench-band-change: venv netlists
 	$(PY) -m cauvet.band_change_bench --corner $(CORNER)
+
+# band steps with en high on the bare DCO, as the logic's track steps make them
+bench-band-step: venv netlists
+	$(PY) -m cauvet.band_step_bench --corner $(CORNER)
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
 crossings: venv netlists

@@ -232,6 +232,10 @@ def run_case(corner, condition, N, place, ratio, case, ramp=RAMP_CYCLES, hold=HO
     if watch.integrators:
         words = np.array(watch.integrators) / (1 << model.INTEGRATOR_BITS)
         out["code_low"], out["code_high"] = round(float(words.min()), 2), round(float(words.max()), 2)
+    if locked:
+        # the phase error from the cycle after locked rose to the end, the worst a band step left
+        errors = result.errors[watch.locked_at + 1:]
+        out["worst_ps"] = round(float(np.max(np.abs(errors))) * 1e12, 1) if np.all(np.isfinite(errors)) else float("inf")
     return out
 
 
@@ -288,7 +292,8 @@ def main(argv=None):
             print(f"drift: {k} of {len(todo)}: {out['corner']} {out['condition']} N={out['N']} {out['place']} "
                   f"(band {out['band']} code {out['code']}, move {out['move_pct']:+.2f} %): "
                   f"{'locked' if out['locked'] else 'NOT LOCKED'}, {out['losses']} losses, {out['stops']} stops, "
-                  f"bands {out['bands']}{seen}; {time.time() - started:.0f} s", flush=True)
+                  f"bands {out['bands']}, worst phase error {out.get('worst_ps', float('nan')):.1f} ps{seen}; "
+                  f"{time.time() - started:.0f} s", flush=True)
 
     unlocked = sum(1 for out in results if not out["locked"])
     losses = sum(out["losses"] for out in results)
@@ -305,6 +310,9 @@ def main(argv=None):
         print(f"first_loss_min_pct = {min(lost):.2f}")
     if held:
         print(f"held_move_max_pct = {max(np.abs(held)):.2f}")
+    worst = [out["worst_ps"] for out in results if "worst_ps" in out]
+    if worst:
+        print(f"phase_error_max_ps = {max(worst):.1f}")
     print(f"cases = {len(results)}")
     print(f"unlocked = {unlocked}")
     print(f"failed_cases = {failed}")

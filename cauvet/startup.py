@@ -28,6 +28,13 @@ WIDE_KP = 4
 WIDE_KI = 8
 # calibration window on the integrator, 5.25 to 57.75 codes
 CAL_LOW_WORD, CAL_HIGH_WORD = 21504, 236544
+# track band steps past 61.5 and 2 codes, and the samples that a step settles
+STEP_HIGH_WORD, STEP_LOW_WORD = 251904, 8192
+SETTLE_STEP = 3
+# a track step shifts the integrator by 42.5 codes, between the band steps of the recorded plants
+# (41.3 to 43.3 codes) where acquisition's 43.5 leaves up to 2.2 codes to the loop
+TRACK_SHIFT = 174080
+BANDS = 16
 
 # calibration pair
 PAIR = 17
@@ -119,8 +126,11 @@ class Logic:
         self.lost = False
         self.step_toggle = 0
         self.step_down = False
-        # dith_clk side
-        self.words = [CODE_START >> 2] * 3
+        # track band steps, counted modulo 16, and the samples before en may drop
+        self.t = 0
+        self.settle = 0
+        # dith_clk side: hold words of (y, t)
+        self.words = [(CODE_START >> 2, 0)] * 3
         self.pointer = 0
         self.capture = 0
         self.synchronised = 0
@@ -131,6 +141,7 @@ class Logic:
         self.offset = 0
         self.offset_left = 0
         self.clipped = False
+        self.step_reg = 0
 
     # johnson pointer 000 001 011 111 110 100, slots 0 1 2 0 1 2
     @staticmethod
@@ -155,9 +166,16 @@ class Logic:
         if self.state == ACQUIRE:
             kp = min(kp * (WIDE_KP if widened else ACQUIRE_KP), model.REGISTER_MAX)
             ki = min(ki * (WIDE_KI if widened else ACQUIRE_KI), model.REGISTER_MAX)
+
         hold = self.gear.holds(error)
         y, integrator = model.filter_step(self.integrator, error, kp, ki, hold)
         load = None
+        keep_gear = False
+        # the hold word takes t as this edge finds it
+        t_written = self.t
+        settling = self.settle > 0
+        if settling:
+            self.settle -= 1
 
         # sequencer
         if self.state == OFF:
@@ -205,16 +223,19 @@ class Logic:
         elif self.state == CALIBRATE:
             load = self._calibration_sample(word, y)
         elif self.state in (TRACK, HOLD) and valid:
+            load = self._track_step(integrator, settling)
+            keep_gear = load is not None
             self._track_sample(word, integrator, saturated)
 
         if load is not None:
             integrator = load
-            self.gear = model.Gear(model.GEAR_CYCLES)
+            if not keep_gear:
+                self.gear = model.Gear(model.GEAR_CYCLES)
         self.integrator = integrator
 
         # hold words
         slot = self._slot(self._next_pointer(self.pointer))
-        self.words[slot] = y
+        self.words[slot] = (y, t_written)
         self.pointer = self._next_pointer(self.pointer)
         return y
 
@@ -300,6 +321,26 @@ class Logic:
         self.lock_run = self.lock_sum = self.saturated_run = 0
         self.high_run = self.low_run = 0
 
+    def _track_step(self, integrator, settling):
+        """A band step with en high once the integrator passes 61.5 or 2 codes in track: the
+        band and t move together and the integrator by the band's shift."""
+        if self.state != TRACK or settling:
+            return None
+        if integrator >= STEP_HIGH_WORD and self.band < BANDS - 1:
+            direction = +1
+        elif integrator <= STEP_LOW_WORD and self.band > 0:
+            direction = -1
+        else:
+            return None
+        self.band += direction
+        self.t = (self.t + direction) % BANDS
+        self.settle = SETTLE_STEP
+        return _clamp(integrator - direction * TRACK_SHIFT, 0, TOP)
+
+    def dco_band(self):
+        """The band on the coarse lines: band - t from the ref side plus t as the dith side took it."""
+        return (self.band - self.t + self.step_reg) % BANDS
+
     def _track_sample(self, word, integrator, saturated):
         self.saturated_run = self.saturated_run + 1 if saturated else 0
         self._end_runs(integrator)
@@ -320,7 +361,7 @@ class Logic:
 
     def dith_edge(self):
         """One rising dith_clk edge: the modulator's code and the calibration step, clipped to 0 to 63."""
-        word = self.words[self._slot(self.synchronised)]
+        word, self.step_reg = self.words[self._slot(self.synchronised)]
         total = self.accumulator + (word & (1 << model.OUTPUT_BITS) - 1)
         whole = word >> model.OUTPUT_BITS
         code_reg = model.CODE_MAX if whole == model.CODE_MAX else whole + (total >> model.OUTPUT_BITS)
@@ -376,7 +417,7 @@ def run(dco, tdc, N, samples=1000, dco_phase=0.0, dith_delay=0.0, outcome="taken
             # the next period waits for a dith_clk edge or a write that lands on this DCO edge
             now = last_edge + COINCIDENT
             if not (dith_pending and dith_pending[0] <= now or fall <= now or not rise_done and k * T <= now):
-                next_dco = last_edge + dco.period(logic.band, code) if logic.en else math.inf
+                next_dco = last_edge + dco.period(logic.dco_band(), code) if logic.en else math.inf
                 continue
         times = [(next_dco if next_dco is not None else math.inf, 2, "dco"), (fall, 1, "fall")]
         if not rise_done:
@@ -415,7 +456,7 @@ def run(dco, tdc, N, samples=1000, dco_phase=0.0, dith_delay=0.0, outcome="taken
             states.append(logic.state)
             if logic.en and not was_en:
                 code = logic.code()
-                next_dco = fall + dco_phase + RESTART_PERIODS * dco.period(logic.band, code)
+                next_dco = fall + dco_phase + RESTART_PERIODS * dco.period(logic.dco_band(), code)
             elif not logic.en:
                 next_dco = math.inf
             if disturb is not None:

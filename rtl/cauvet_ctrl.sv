@@ -192,6 +192,11 @@ module cauvet_ctrl (
   logic [7:0]  cal_kp;
   logic [7:0]  cal_ki;
 
+  logic [3:0]  track_steps;
+  logic [3:0]  band_base;
+  logic [3:0]  step;
+  logic        keep_gear;
+
   cauvet_seq seq (
     .ref_clk         (ref_clk),
     .rst_n           (rst_n),
@@ -221,11 +226,14 @@ module cauvet_ctrl (
     .en              (en),
     .clr             (clr),
     .band            (band),
+    .t               (track_steps),
+    .base            (band_base),
     .mark            (mark),
     .valid           (valid),
     .acquiring       (acquiring),
     .end_held        (end_held),
     .load            (load),
+    .keep_gear       (keep_gear),
     .load_value      (load_value),
     .kp              (auto_kp),
     .ki              (auto_ki),
@@ -319,6 +327,7 @@ module cauvet_ctrl (
     .ki              (ki_filter),
     .gear_cycles     (GEAR),
     .load            (load),
+    .keep_gear       (keep_gear),
     .load_value      (load_value),
     .y               (y),
     .integrator_next (integrator)
@@ -346,8 +355,10 @@ module cauvet_ctrl (
     .dith_clk    (dith_clk),
     .rst_n       (rst_n),
     .y           (word),
+    .t           (track_steps),
     .fine_preset (CENTRE),
-    .code        (modulated)
+    .code        (modulated),
+    .step        (step)
   );
 
   cauvet_calstep calstep (
@@ -362,7 +373,8 @@ module cauvet_ctrl (
   );
 
   cauvet_codemap codemap (
-    .band (band),
+    .band (band_base),
+    .step (step),
     .fine (code),
     .c    (c),
     .f1a  (f1a),

@@ -8,6 +8,7 @@ module cauvet_filter (
   input  logic [7:0]        ki,
   input  logic [5:0]        gear_cycles,
   input  logic              load,
+  input  logic              keep_gear,
   input  logic [17:0]       load_value,
   output logic [15:0]       y,
   output logic [17:0]       integrator_next
@@ -76,7 +77,7 @@ module cauvet_filter (
       size_1     <= '0;
       size_2     <= '0;
       ended      <= 1'b0;
-    end else if (load) begin
+    end else if (load && !keep_gear) begin
       // a load is a new release edge, so the gear window starts again from it
       integrator <= load_value;
       loaded     <= 1'b1;
@@ -84,6 +85,16 @@ module cauvet_filter (
       size_1     <= '0;
       size_2     <= '0;
       ended      <= 1'b0;
+    end else if (load) begin
+      // a track band step moves the integrator by the band's shift and leaves the gear as
+      // it is, because the loop stays locked through it
+      integrator <= load_value;
+      loaded     <= 1'b1;
+      size_1     <= size;
+      size_2     <= size_1;
+      ended      <= stop;
+      if (elapsed != 6'd63)
+        elapsed <= elapsed + 6'd1;
     end else begin
       integrator <= clamp(next_integrator);
       loaded     <= 1'b1;

@@ -50,6 +50,7 @@ module cauvet_loop (
     .ki              (ki),
     .gear_cycles     (gear_cycles),
     .load            (1'b0),
+    .keep_gear       (1'b0),
     .load_value      ('0),
     .y               (y),
     .integrator_next ()
@@ -60,12 +61,15 @@ module cauvet_loop (
     .dith_clk    (dith_clk),
     .rst_n       (rst_n),
     .y           (y),
+    .t           (4'd0),
     .fine_preset (fine_preset),
-    .code        (fine)
+    .code        (fine),
+    .step        ()
   );
 
   cauvet_codemap codemap (
     .band (band),
+    .step (4'd0),
     .fine (fine),
     .c    (c),
     .f1a  (f1a),

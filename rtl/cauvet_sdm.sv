@@ -3,8 +3,10 @@ module cauvet_sdm (
   input  logic        dith_clk,
   input  logic        rst_n,
   input  logic [15:0] y,
+  input  logic [3:0]  t,
   input  logic [15:0] fine_preset,
-  output logic [5:0]  code
+  output logic [5:0]  code,
+  output logic [3:0]  step
 );
 
   // johnson states 000 001 011 111 110 100 name slots 0 1 2 0 1 2
@@ -20,9 +22,11 @@ module cauvet_sdm (
   // Three hold words are written in turn on the falling edge, and the pointer names
   // the newest. A word is read until at most three dith_clk periods after the next
   // write (25 ns after its own at 200 MHz) and rewritten 30 ns after its own write.
-  logic [15:0] word_0;
-  logic [15:0] word_1;
-  logic [15:0] word_2;
+  // Each word carries y and the count of track band steps t, so that a band step and
+  // the fine code's shift reach the DCO from the same dith_clk edge.
+  logic [19:0] word_0;
+  logic [19:0] word_1;
+  logic [19:0] word_2;
   logic [2:0]  pointer;
   logic [2:0]  next_pointer;
 
@@ -36,9 +40,9 @@ module cauvet_sdm (
       pointer <= '0;
     end else begin
       case (slot_of(next_pointer))
-        2'd0:    word_0 <= y;
-        2'd1:    word_1 <= y;
-        default: word_2 <= y;
+        2'd0:    word_0 <= {t, y};
+        2'd1:    word_1 <= {t, y};
+        default: word_2 <= {t, y};
       endcase
       pointer <= next_pointer;
     end
@@ -49,6 +53,7 @@ module cauvet_sdm (
   logic [2:0]  capture;
   logic [2:0]  synchronised;
   logic [1:0]  read_slot;
+  logic [19:0] held;
   logic [15:0] word;
   logic [10:0] sum;
   logic [9:0]  accumulator;
@@ -59,10 +64,12 @@ module cauvet_sdm (
 
   always_comb
     case (read_slot)
-      2'd0:    word = word_0;
-      2'd1:    word = word_1;
-      default: word = word_2;
+      2'd0:    held = word_0;
+      2'd1:    held = word_1;
+      default: held = word_2;
     endcase
+
+  assign word = held[15:0];
 
   assign sum = {1'b0, accumulator} + {1'b0, word[9:0]};
 
@@ -72,12 +79,14 @@ module cauvet_sdm (
       synchronised <= '0;
       accumulator  <= '0;
       code_reg     <= '0;
+      step         <= '0;
       running      <= 1'b0;
     end else begin
       capture      <= pointer;
       synchronised <= capture;
       accumulator  <= sum[9:0];
       code_reg     <= (word[15:10] == 6'd63) ? 6'd63 : word[15:10] + {5'd0, sum[10]};
+      step         <= held[19:16];
       running      <= running | (|synchronised);
     end
 

@@ -27,11 +27,14 @@ module cauvet_seq (
   output logic        en,
   output logic        clr,
   output logic [3:0]  band,
+  output logic [3:0]  t,
+  output logic [3:0]  base,
   output logic        mark,
   output logic        valid,
   output logic        acquiring,
   output logic        end_held,
   output logic        load,
+  output logic        keep_gear,
   output logic [17:0] load_value,
   output logic [7:0]  kp,
   output logic [7:0]  ki,
@@ -69,6 +72,15 @@ module cauvet_seq (
   localparam logic [17:0] TOP_WORD  = 18'd262143;
   localparam logic [17:0] LOW_WORD  = 18'd21504;
   localparam logic [17:0] HIGH_WORD = 18'd236544;
+  // In track the band steps with en high once the integrator passes 61.5 or 2 codes,
+  // and lands 42.5 codes inward, 19 or 44.5 codes, far from the other threshold. 42.5
+  // codes lies between the band steps of the corners' plants (41.3 to 43.3 codes), where
+  // acquisition's 43.5 would leave up to 2.2 codes of frequency error to the loop.
+  localparam logic [17:0] STEP_HIGH   = 18'd251904;
+  localparam logic [17:0] STEP_LOW    = 18'd8192;
+  localparam logic [17:0] TRACK_SHIFT = 18'd174080;
+  // samples after a track step before en may drop, while the dith side takes the step
+  localparam logic [1:0]  SETTLE_STEP = 2'd3;
 
   localparam logic [15:0] GAIN_RESET = {8'd4, 8'd33};
 
@@ -83,9 +95,12 @@ module cauvet_seq (
   logic [3:0]  end_count;
   logic        end_top;
   logic [15:0] gain_stored;
+  logic [1:0]  settle;
 
   assign clr = ~released;
   assign band = ~band_n;
+  // the coarse lines take band - t plus t as the dith side has it, modulo 16
+  assign base = band - t;
   assign valid = released && !fine_override;
   assign acquiring = state == ACQUIRE;
   assign {ki, kp} = gain_stored ^ GAIN_RESET;
@@ -108,8 +123,13 @@ module cauvet_seq (
   logic override_now;
   logic finish;
   logic lose;
+  logic settling;
+  logic track_up;
+  logic track_down;
 
-  assign restart_now = restart && state != OFF && state != POWER_UP;
+  // a restart that comes while a track step settles waits for it in restart_held
+  logic restart_held;
+  assign restart_now = (restart || restart_held) && state != OFF && state != POWER_UP;
   assign steady      = enable && !restart_now;
   assign opening     = state == OFF || state == POWER_UP || state == SEARCH;
 
@@ -146,17 +166,26 @@ module cauvet_seq (
   // raises en.
   assign override_move = steady && band_override && band_field != band && move == 2'd0 &&
                          state != OFF && state != POWER_UP;
-  assign override_now  = band_override && (!enable || state == OFF ||
+  assign override_now  = band_override && !settling && (!enable || state == OFF ||
                                            (state == POWER_UP && count != POWER - 5'd1));
 
   assign finish = steady && state == CALIBRATE && cal_done;
   assign lose   = steady && state == TRACK && loss;
 
+  // Track band steps: the DCO keeps running and the loop stays locked, so a drift of the
+  // ring with temperature or supply is followed past a band's end. t counts the steps
+  // modulo 16 and travels with y to the dith side, where the coarse lines take it. While
+  // a step settles, en is not dropped, so the hold words that a restart reads carry t.
+  assign settling   = settle != 2'd0;
+  assign track_up   = steady && state == TRACK && counting && !settling && integrator >= STEP_HIGH && can_up;
+  assign track_down = steady && state == TRACK && counting && !settling && integrator <= STEP_LOW && can_down;
+  assign keep_gear  = track_up || track_down;
+
   // filter loads
   // Every load restarts the gear window. A band move shifts the integrator as this
   // sample leaves it, after the sample's own update.
   always_comb begin
-    load = fine_override || !enable || opening || move_up || move_down ||
+    load = fine_override || !enable || opening || move_up || move_down || track_up || track_down ||
            (steady && state == CALIBRATE && cal_load);
     if (fine_override)
       load_value = {fine_field, 3'd0};
@@ -166,6 +195,10 @@ module cauvet_seq (
       load_value = (integrator > BAND_STEP) ? integrator - BAND_STEP : '0;
     else if (move_down)
       load_value = (integrator < TOP_WORD - BAND_STEP) ? integrator + BAND_STEP : TOP_WORD;
+    else if (track_up)
+      load_value = integrator - TRACK_SHIFT;
+    else if (track_down)
+      load_value = integrator + TRACK_SHIFT;
     else
       load_value = cal_value;
   end
@@ -183,7 +216,7 @@ module cauvet_seq (
       count    <= '0;
       move     <= '0;
     end else begin
-      if (!enable) begin
+      if (!enable && !settling) begin
         state    <= OFF;
         bias_en  <= 1'b0;
         en       <= 1'b0;
@@ -191,7 +224,7 @@ module cauvet_seq (
         band_n   <= '0;
         count    <= '0;
         move     <= '0;
-      end else if (restart_now) begin
+      end else if (restart_now && !settling) begin
         // en drops for one sample before the search, as at a band change
         state    <= SEARCH;
         en       <= 1'b0;
@@ -199,7 +232,7 @@ module cauvet_seq (
         band_n   <= '0;
         count    <= RESTART;
         move     <= '0;
-      end else if (override_move) begin
+      end else if (override_move && !settling) begin
         state    <= ACQUIRE;
         en       <= 1'b0;
         released <= 1'b0;
@@ -270,6 +303,28 @@ module cauvet_seq (
 
       if (override_now)
         band_n <= ~band_field;
+      else if (track_up)
+        band_n <= band_n - 4'd1;
+      else if (track_down)
+        band_n <= band_n + 4'd1;
+    end
+
+  // track steps
+  always_ff @(negedge ref_clk or negedge rst_n)
+    if (!rst_n) begin
+      t            <= '0;
+      settle       <= '0;
+      restart_held <= 1'b0;
+    end else begin
+      restart_held <= (restart || restart_held) && settling;
+      if (track_up)
+        t <= t + 4'd1;
+      else if (track_down)
+        t <= t - 4'd1;
+      if (track_up || track_down)
+        settle <= SETTLE_STEP;
+      else if (settling)
+        settle <= settle - 2'd1;
     end
 
   // runs near zero and at an end

@@ -343,3 +343,72 @@ def test_ngspice_fails_without_a_deck(tmp_path, monkeypatch):
     assert code == 1 and "no such file" in log.lower()
     assert [name for name, _ in spice.CPU_TIMES] == ["missing"]
     assert not list(tmp_path.iterdir())
+
+
+# band steps with en high
+
+def alternating_edges(halves, start=1e-9, first="rise"):
+    times = start + np.concatenate([[0.0], np.cumsum(halves)])
+    other = "fall" if first == "rise" else "rise"
+    kinds = [first if k % 2 == 0 else other for k in range(times.size)]
+    return times, kinds
+
+
+def test_step_halves_around_an_edge():
+    from cauvet import band_step_bench
+    halves = [1.0e-9, 1.1e-9, 1.3e-9, 1.2e-9, 1.25e-9, 1.2e-9, 1.25e-9, 1.2e-9, 1.25e-9, 1.2e-9]
+    times, kinds = alternating_edges(halves)
+    before, held, after, alternating = band_step_bench.step_halves(times, kinds, times[2], before=2, after=6)
+    assert np.allclose(before, [1.0e-9, 1.1e-9])
+    assert held == pytest.approx(1.3e-9)
+    assert np.allclose(after, halves[3:9])
+    assert alternating
+    # the same edges named from falls first read alike
+    times_f, kinds_f = alternating_edges(halves, first="fall")
+    assert band_step_bench.step_halves(times_f, kinds_f, times_f[2])[1] == pytest.approx(1.3e-9)
+
+
+def test_step_halves_flags_a_lost_edge():
+    from cauvet import band_step_bench
+    times, kinds = alternating_edges([1e-9] * 10)
+    kinds[4] = kinds[3]
+    assert not band_step_bench.step_halves(times, kinds, times[2])[3]
+
+
+@pytest.mark.parametrize("case", ["unsorted", "nan", "kind", "no edge", "too few"])
+def test_step_halves_garbled(case):
+    from cauvet import band_step_bench, measure
+    times, kinds = alternating_edges([1e-9] * 10)
+    edge = times[2]
+    if case == "unsorted":
+        times = times[::-1]
+    elif case == "nan":
+        times[5] = np.nan
+    elif case == "kind":
+        kinds[3] = "up"
+    elif case == "no edge":
+        edge = times[2] + 0.3e-9
+    else:
+        edge = times[-2]
+    with pytest.raises(measure.MeasureError):
+        band_step_bench.step_halves(times, kinds, edge)
+
+
+@pytest.mark.parametrize("old, steps, new, excess", [
+    ([1.10e-9, 1.14e-9], [1.33e-9, 1.04e-9], [1.01e-9, 1.04e-9], 0.19e-9),
+    ([1.01e-9, 1.04e-9], [1.05e-9, 1.12e-9], [1.10e-9, 1.14e-9], 0.0),
+    ([1.10e-9, 1.14e-9], [0.95e-9, 1.10e-9], [1.01e-9, 1.04e-9], -0.06e-9),
+])
+def test_step_excess_known_answers(old, steps, new, excess):
+    from cauvet import band_step_bench
+    assert band_step_bench.step_excess(old, steps, new) == pytest.approx(excess, abs=1e-15)
+    # the bands in the other order give the same answer
+    assert band_step_bench.step_excess(new, steps[::-1], old) == pytest.approx(excess, abs=1e-15)
+
+
+@pytest.mark.parametrize("old, steps, new", [([], [1e-9], [1e-9]), ([1e-9], [], [1e-9]),
+                                             ([np.nan], [1e-9], [1e-9]), ([1e-9], [-1e-9], [1e-9])])
+def test_step_excess_garbled(old, steps, new):
+    from cauvet import band_step_bench, measure
+    with pytest.raises(measure.MeasureError):
+        band_step_bench.step_excess(old, steps, new)

@@ -214,3 +214,72 @@ def test_calibration_window_read_on_the_integrator(code, edge):
     assert result.locked and result.lock_verdict["locked"]
     word = result.code * (1 << model.INTEGRATOR_BITS)
     assert startup.CAL_LOW_WORD <= word <= startup.CAL_HIGH_WORD
+
+
+# track band steps
+
+class Scaled:
+    """A plant's DCO whose period is scaled by a factor that a test moves."""
+
+    def __init__(self, dco):
+        self.dco = dco
+        self.scale = 1.0
+
+    def period(self, band, code):
+        return self.dco.period(band, code) * self.scale
+
+
+@pytest.mark.parametrize("move, direction", [(0.12, -1), (-0.12, +1)])
+def test_track_steps_follow_a_drift_with_en_high(move, direction):
+    # a 12 % move over 150 us, more than a band (about 9.5 % at typ): the loop must step once or
+    # twice (the drift bench moves over 1 ms; a move over 30 us saturates the TDC before a step)
+    case = typ()
+    dco = Scaled(case.dco)
+    seen = {"bands": [], "en_falls": 0, "lost": False}
+    state = {}
+
+    def disturb(k, logic, pfd):
+        if logic.locked and "at" not in state:
+            state["at"], state["band"] = k, logic.band
+        if "at" in state:
+            dco.scale = 1.0 + move * min((k - state["at"]) / 15000, 1.0)
+            if state.get("en") and not logic.en:
+                seen["en_falls"] += 1
+            seen["lost"] = seen["lost"] or logic.lost
+            if not seen["bands"] or seen["bands"][-1] != logic.band:
+                seen["bands"].append(logic.band)
+        state["en"] = logic.en
+
+    result = startup.run(dco, case.tdc(), 5, samples=17000, disturb=disturb, after_lock=15600)
+    assert seen["en_falls"] == 0 and not seen["lost"] and result.locked
+    bands = seen["bands"]
+    assert len(bands) >= 2 and all(b - a == direction for a, b in zip(bands, bands[1:]))
+    # the period after the move sits at the new band's lock code
+    assert result.band == bands[-1]
+    assert 0 < result.code < 63
+
+
+def test_coarse_lines_take_the_step_with_the_fine_code():
+    logic = startup.Logic(5)
+    logic.state, logic.clr, logic.band = startup.TRACK, False, 6
+    logic.integrator = startup.STEP_HIGH_WORD + 100
+    logic.sample(0, 0)
+    # the band in use moves at once, the coarse lines only when the dith side reads the word
+    assert logic.band == 7 and logic.t == 1
+    assert logic.dco_band() == 6
+    assert logic.integrator == startup.STEP_HIGH_WORD + 100 - startup.TRACK_SHIFT
+    for _ in range(4):
+        logic.sample(0, 0)
+        logic.dith_edge()
+        logic.dith_edge()
+    assert logic.dco_band() == 7
+
+
+def test_no_step_past_the_last_band():
+    logic = startup.Logic(5)
+    logic.state, logic.clr, logic.band = startup.TRACK, False, 15
+    logic.integrator = model.TOP
+    for _ in range(startup.END_RUN):
+        logic.sample(0, 0)
+    assert logic.band == 15 and logic.t == 0
+    assert logic.lost and logic.state == startup.ACQUIRE

@@ -64,13 +64,21 @@ CASES["fine_override_track"] = dict(kind="fine_override", N=5, plant=dict(corner
 CASES["band_write_track"] = dict(kind="band_write", N=5, plant=dict(corner="typ"), cycles=200)
 # 0.19 code over the lock code holds the TDC near 1.5 steps with ki at 0
 CASES["held_offset"] = dict(kind="held_offset", N=5, plant=dict(corner="typ"), offset=0.19)
-# From lock at code 61 the lock code climbs past the band's end. At 0.001 codes a cycle the
-# integrator reaches its top word with the TDC unsaturated, and at 0.004 codes a cycle y is held
-# at 63 while the phase runs away, so that loss comes from saturation first.
-CASES["end_loss"] = dict(kind="end_loss", N=5, plant=dict(corner="typ", place=(5, 61.0)), codes_per_cycle=0.001,
+# From lock at code 61 of band 15, where no slower band is left, the lock code climbs past the
+# band's end. At 0.001 codes a cycle the integrator reaches its top word with the TDC unsaturated,
+# and at 0.004 codes a cycle y is held at 63 while the phase runs away, so that loss comes from
+# saturation first.
+CASES["end_loss"] = dict(kind="end_loss", N=5, plant=dict(corner="typ", place=(15, 61.0)), codes_per_cycle=0.001,
                          limit=4000, cause="end")
-CASES["drift_loss"] = dict(kind="end_loss", N=5, plant=dict(corner="typ", place=(5, 61.0)), codes_per_cycle=0.004,
+CASES["drift_loss"] = dict(kind="end_loss", N=5, plant=dict(corner="typ", place=(15, 61.0)), codes_per_cycle=0.004,
                            limit=1000, cause="saturation")
+# In track the lock code drifts past a band's end at 0.001 codes a cycle, up from code 61 of band
+# 5 and down from code 3: the band steps with en high, locked stays high, the TDC does not
+# saturate, and the last 32 cycles meet the lock definition again
+CASES["track_step_up"] = dict(kind="track_step", N=5, plant=dict(corner="typ", place=(5, 61.0)), codes_per_cycle=0.001,
+                              direction=+1, limit=1500)
+CASES["track_step_down"] = dict(kind="track_step", N=5, plant=dict(corner="typ", place=(5, 3.0)),
+                                codes_per_cycle=0.001, direction=-1, limit=1500)
 # band 0 at code 0 still runs under 500 MHz
 CASES["search_fail"] = dict(kind="search_fail", N=5, plant=dict(corner="typ", t0_ps=2150.0))
 

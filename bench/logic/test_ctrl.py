@@ -1,4 +1,5 @@
 import cocotb
+import numpy as np
 
 from cauvet import model
 from ctrl_bench import (ACQUIRE, BAND, BYPASS, CAL_SUM, CALIBRATE, CALRES, CTRL, DESIGN_KI, DESIGN_KP, FINE,
@@ -508,6 +509,43 @@ async def end_loss(bench, spec):
     assert status["lost"] and status["state"] == ACQUIRE, f"STATUS after the loss: {status}"
 
 
+async def track_step(bench, spec):
+    dut = bench.dut
+    N = bench.N
+    band, code = spec["plant"]["place"]
+    direction = spec["direction"]
+    await bench.start()
+    await preset(bench, code, DESIGN_KP[N] | DESIGN_KI[N] << 8, band=band)
+    await bench.lock(bench.cycles() + 150)
+
+    # the lock code moves past the band's end slowly; a step must come with en high and lock held
+    rate = -direction * spec["codes_per_cycle"] * bench.case.dco.fine_step * 1e12 / T
+    start_time = bench.loop.now()
+    bench.loop.drift = (start_time, rate)
+    changes = len(bench.band_changes)
+    en_lows = len(bench.en_lows)
+    held = await bench.stays(dut.locked, spec["limit"])
+    assert held, "locked fell while the lock code moved past the band's end"
+    steps = bench.band_changes[changes:]
+    assert steps, f"the band did not step within {spec['limit']} cycles"
+    assert all(en for _, en in steps), "a track step came with en low"
+    assert len(bench.en_lows) == en_lows and int(dut.en.value), "en dropped in track"
+    assert bench.loop.bands[-1] == band + direction, f"the loop ends in band {bench.loop.bands[-1]}"
+    step_time = steps[0][0]
+    bench.figures["step_cycles"] = round((step_time - start_time) / T)
+    errors = bench.loop.errors(step_time - T, round((bench.loop.now() - step_time) / T) - 2)
+    bench.figures["step_worst_ps"] = round(float(np.max(np.abs(errors))), 1)
+    words = [abs(word) for time, word in bench.loop.words if time > step_time]
+    assert max(words) < 32, "the TDC saturated after the step"
+    # back inside the lock definition over the last 32 cycles
+    verdict = bench.lock_verdict(bench.loop.now() - 35 * T)
+    assert verdict["locked"], (f"the last 32 cycles miss the lock definition: worst "
+                               f"{verdict['worst'] * 1e12:.1f} ps, drift {verdict['drift'] * 1e12:.1f} ps")
+    status = await bench.apb.status()
+    assert status["locked"] and not status["lost"] and status["state"] == TRACK, f"STATUS after the step: {status}"
+    assert (await bench.apb.read(BAND)) & 0xF == band + direction, "BAND does not read the band in use"
+
+
 async def search_fail(bench, spec):
     await bench.start()
     status = await bench.poll(lambda status: status["search_fail"], COLD_LIMIT)
@@ -522,7 +560,7 @@ async def search_fail(bench, spec):
 
 KINDS = dict(cold=cold, bands=bands, calibration=calibration, gain=gain, cal_fail=cal_fail, relock=relock,
              sweep=sweep, registers=registers, bench_preset=bench_preset, band_override=band_override, modes=modes,
-             held_offset=held_offset, end_loss=end_loss, search_fail=search_fail,
+             held_offset=held_offset, end_loss=end_loss, track_step=track_step, search_fail=search_fail,
              agreement=agreement, lock_code=lock_code_start, fine_override=fine_override, band_write=band_write)
 
 

@@ -36,7 +36,7 @@ module tb_logic;
   logic [7:0]  f1b;
   logic [7:0]  f2;
 
-  cauvet_codemap codemap (.band(band), .fine(fine), .c(c), .f1a(f1a), .f1b(f1b), .f2(f2));
+  cauvet_codemap codemap (.band(band), .step(4'd0), .fine(fine), .c(c), .f1a(f1a), .f1b(f1b), .f2(f2));
 
   // modulator, clocks at 100 MHz and 4.1 ns so that their phase walks
   logic        ref_clk = 1'b0;
@@ -51,7 +51,7 @@ module tb_logic;
 
   cauvet_sdm sdm (
     .ref_clk(ref_clk), .dith_clk(dith_clk), .rst_n(rst_n),
-    .y(y), .fine_preset(preset), .code(code)
+    .y(y), .t(4'd0), .fine_preset(preset), .code(code), .step()
   );
 
   // filter, checked against an integer model of y = I - Kp*e and I <= I - Ki*e
@@ -66,7 +66,7 @@ module tb_logic;
 
   cauvet_filter filter (
     .ref_clk(ref_clk), .rst_n(filter_rst_n), .valid(filter_valid), .e(filter_error),
-    .fine_preset(filter_preset), .kp(kp), .ki(ki), .gear_cycles(gear), .load(1'b0), .load_value('0),
+    .fine_preset(filter_preset), .kp(kp), .ki(ki), .gear_cycles(gear), .load(1'b0), .keep_gear(1'b0), .load_value('0),
     .y(filter_y), .integrator_next()
   );
 

@@ -28,10 +28,12 @@ BEFORE = 2
 AFTER = 6
 
 
-def step_halves(times, kinds, edge_time, before=BEFORE, after=AFTER):
-    """(halves before, the step's half, halves after, alternating) around the dco_out edge at
-    edge_time (s): the half periods of the before edges up to it, the one that starts at it, and
-    the after ones that follow. times must increase and kinds alternate "rise" and "fall"."""
+def step_halves(times, kinds, edge_time, before=BEFORE, after=AFTER, late=20e-12):
+    """(halves before, the step's half, halves after, alternating) around the dco_out edge found
+    at edge_time (s), which is the transient's first point past the edge, up to late after it
+    (and up to 1 ps before it, for the 6 digits in which ngspice prints the time):
+    the half periods of the before edges up to it, the one that starts at it, and the after ones
+    that follow. times must increase; alternating tells whether kinds alternate."""
     times = np.asarray(times, dtype=float)
     kinds = list(kinds)
     if times.ndim != 1 or times.size != len(kinds) or times.size < 2:
@@ -41,9 +43,10 @@ def step_halves(times, kinds, edge_time, before=BEFORE, after=AFTER):
     if any(kind not in ("rise", "fall") for kind in kinds):
         raise measure.MeasureError("an edge is a rise or a fall")
     edge_time = measure._scalar("edge_time", edge_time)
-    index = int(np.argmin(np.abs(times - edge_time)))
-    if abs(times[index] - edge_time) > 1e-12:
-        raise measure.MeasureError(f"no edge at {edge_time:g} s")
+    found = np.flatnonzero((times <= edge_time + 1e-12) & (times >= edge_time - late))
+    if found.size != 1:
+        raise measure.MeasureError(f"no single edge up to {late * 1e12:g} ps before {edge_time:g} s")
+    index = int(found[0])
     if index < before or index + after + 1 >= times.size:
         raise measure.MeasureError(f"too few edges around {edge_time:g} s")
     window = slice(index - before, index + after + 2)
@@ -91,6 +94,7 @@ def plan(control, half):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corner", help="a corner of cauvet.spice.CORNERS, in place of SIGNOFF_CORNER")
+    parser.add_argument("--measure-only", action="store_true", help="measure the waves of the last run again")
     args = parser.parse_args(argv)
     if args.corner:
         if args.corner not in spice.CORNERS:
@@ -105,7 +109,16 @@ def main(argv=None):
     control.start(START_BAND, dco_bench.start_hold(corner) / 2)
     labels = plan(control, HALF_TYP * delay)
     control.stop()
-    waves, marks = control.run("band_step", ["dco_out"], step)
+    if args.measure_only:
+        folder = spice.run_folder("dco/band_step")
+        waves = spice.read_wrdata(folder / "waves.txt", ["dco_out"])
+        marks = {}
+        for line in (folder / "band_step.log").read_text().splitlines():
+            if line.startswith("mark "):
+                *label, value = line.split()[1:]
+                marks[" ".join(label)] = float(value)
+    else:
+        waves, marks = control.run("band_step", ["dco_out"], step)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - start
 
     times, kinds = sorted_edges(waves["time"], waves["dco_out"], spice.vdd() / 2)

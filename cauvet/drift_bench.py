@@ -39,6 +39,12 @@ PLACE_TRIES = 14
 SIGNOFF_MOVES = ("hot_low", "cold_high")
 
 
+# the most that a band step with en high lengthened a half period of the bare DCO beyond the
+# longer band's, at typ, slow and fast (make bench-band-step on commit STEPRUN, schematic); each
+# track step in the model adds it to the period that starts with the new band
+STEP_DELAY = {"typ": 205.0e-12, "slow": 275.2e-12, "fast": 144.0e-12}
+
+
 class DriftError(ValueError):
     pass
 
@@ -218,7 +224,7 @@ def run_case(corner, condition, N, place, ratio, case, ramp=RAMP_CYCLES, hold=HO
     moving = MovingDco(dco, ratio)
     watch = Watch(moving, ramp)
     result = startup.run(moving, tdc, N, samples=LOCK_LIMIT + ramp + hold, dco_phase=phase, disturb=watch,
-                         after_lock=ramp + hold)
+                         after_lock=ramp + hold, step_delay=STEP_DELAY.get(corner, 0.0))
     locked = watch.locked_at is not None
     lock_band = watch.lock_band if locked else -1
     lock_code = watch.lock_code if locked else float("nan")

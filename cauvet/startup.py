@@ -391,8 +391,11 @@ class Logic:
 
 
 def run(dco, tdc, N, samples=1000, dco_phase=0.0, dith_delay=0.0, outcome="taken", skip_cal=False,
-        disturb=None, after_lock=LOCK_COUNT):
+        disturb=None, after_lock=LOCK_COUNT, step_delay=0.0):
     """Start-up from reset (rst_n rising at time 0) with the plant closing the loop.
+
+    A period that starts with the coarse lines at another band than the period before, with en
+    high (a track step), is step_delay (s) longer, the most that the ring's own transition adds.
 
     The DCO's first edge comes dco_phase (s) plus RESTART_PERIODS of its period after en rises,
     and dith_clk's rising edge follows every second DCO edge by dith_delay. A dith_clk edge within
@@ -407,6 +410,7 @@ def run(dco, tdc, N, samples=1000, dco_phase=0.0, dith_delay=0.0, outcome="taken
     dith_pending = []
     edges, dith_level = 0, 0
     last_edge, next_dco = 0.0, math.inf
+    last_band = None
     code = logic.code()
     locked_at = None
     k, rise_done = 0, False
@@ -417,7 +421,11 @@ def run(dco, tdc, N, samples=1000, dco_phase=0.0, dith_delay=0.0, outcome="taken
             # the next period waits for a dith_clk edge or a write that lands on this DCO edge
             now = last_edge + COINCIDENT
             if not (dith_pending and dith_pending[0] <= now or fall <= now or not rise_done and k * T <= now):
-                next_dco = last_edge + dco.period(logic.dco_band(), code) if logic.en else math.inf
+                band = logic.dco_band()
+                next_dco = last_edge + dco.period(band, code) if logic.en else math.inf
+                if band != last_band and last_band is not None and logic.en:
+                    next_dco += step_delay
+                last_band = band
                 continue
         times = [(next_dco if next_dco is not None else math.inf, 2, "dco"), (fall, 1, "fall")]
         if not rise_done:
@@ -457,6 +465,7 @@ def run(dco, tdc, N, samples=1000, dco_phase=0.0, dith_delay=0.0, outcome="taken
             if logic.en and not was_en:
                 code = logic.code()
                 next_dco = fall + dco_phase + RESTART_PERIODS * dco.period(logic.dco_band(), code)
+                last_band = logic.dco_band()
             elif not logic.en:
                 next_dco = math.inf
             if disturb is not None:

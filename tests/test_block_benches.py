@@ -363,9 +363,10 @@ def test_step_halves_around_an_edge():
     assert held == pytest.approx(1.3e-9)
     assert np.allclose(after, halves[3:9])
     assert alternating
-    # the same edges named from falls first read alike
+    # the same edges named from falls first read alike, and so does the edge found 5 ps late
     times_f, kinds_f = alternating_edges(halves, first="fall")
     assert band_step_bench.step_halves(times_f, kinds_f, times_f[2])[1] == pytest.approx(1.3e-9)
+    assert band_step_bench.step_halves(times, kinds, times[2] + 5e-12)[1] == pytest.approx(1.3e-9)
 
 
 def test_step_halves_flags_a_lost_edge():
@@ -375,7 +376,7 @@ def test_step_halves_flags_a_lost_edge():
     assert not band_step_bench.step_halves(times, kinds, times[2])[3]
 
 
-@pytest.mark.parametrize("case", ["unsorted", "nan", "kind", "no edge", "too few"])
+@pytest.mark.parametrize("case", ["unsorted", "nan", "kind", "no edge", "early", "too few"])
 def test_step_halves_garbled(case):
     from cauvet import band_step_bench, measure
     times, kinds = alternating_edges([1e-9] * 10)
@@ -388,6 +389,8 @@ def test_step_halves_garbled(case):
         kinds[3] = "up"
     elif case == "no edge":
         edge = times[2] + 0.3e-9
+    elif case == "early":
+        edge = times[2] - 5e-12
     else:
         edge = times[-2]
     with pytest.raises(measure.MeasureError):

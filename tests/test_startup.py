@@ -229,8 +229,9 @@ class Scaled:
         return self.dco.period(band, code) * self.scale
 
 
+@pytest.mark.parametrize("step_delay", [0.0, 275e-12])
 @pytest.mark.parametrize("move, direction", [(0.12, -1), (-0.12, +1)])
-def test_track_steps_follow_a_drift_with_en_high(move, direction):
+def test_track_steps_follow_a_drift_with_en_high(move, direction, step_delay):
     # a 12 % move over 150 us, more than a band (about 9.5 % at typ): the loop must step once or
     # twice (the drift bench moves over 1 ms; a move over 30 us saturates the TDC before a step)
     case = typ()
@@ -250,7 +251,8 @@ def test_track_steps_follow_a_drift_with_en_high(move, direction):
                 seen["bands"].append(logic.band)
         state["en"] = logic.en
 
-    result = startup.run(dco, case.tdc(), 5, samples=17000, disturb=disturb, after_lock=15600)
+    result = startup.run(dco, case.tdc(), 5, samples=17000, disturb=disturb, after_lock=15600,
+                         step_delay=step_delay)
     assert seen["en_falls"] == 0 and not seen["lost"] and result.locked
     bands = seen["bands"]
     assert len(bands) >= 2 and all(b - a == direction for a, b in zip(bands, bands[1:]))
@@ -273,6 +275,25 @@ def test_coarse_lines_take_the_step_with_the_fine_code():
         logic.dith_edge()
         logic.dith_edge()
     assert logic.dco_band() == 7
+
+
+def test_step_delay_lengthens_the_period_after_a_band_change_with_en_high():
+    # a step of band and t without the integrator's shift: the coarse lines move when the dith
+    # side reads the word, and only from there do the runs with and without the delay part
+    case = typ()
+
+    def disturb(k, logic, pfd):
+        if k == 700 and logic.state == startup.TRACK:
+            logic.t = (logic.t + 1) % 16
+            logic.band = (logic.band + 1) % 16
+
+    plain = startup.run(case.dco, case.tdc(), 5, samples=800, disturb=disturb, after_lock=10 ** 6)
+    delayed = startup.run(case.dco, case.tdc(), 5, samples=800, disturb=disturb, after_lock=10 ** 6,
+                          step_delay=100e-12)
+    # the two runs part at the step and not before
+    k = 650
+    assert np.allclose(plain.errors[:k], delayed.errors[:k], equal_nan=True)
+    assert not np.allclose(plain.errors[:760], delayed.errors[:760], equal_nan=True)
 
 
 def test_no_step_past_the_last_band():

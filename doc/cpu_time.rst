@@ -75,4 +75,4 @@ model and dco benches are now 100 minutes, and the sign-off's wall time on this 
 the 60-minute limit until its CPU is brought back.
 
 The drift bench (:doc:`drift_bench`) joins the sign-off after that run: 36 cases of the start-up
-model, four at once, about 180 CPU s by hand with eight at once on commit 5308fd3.
+model, four at once, 196.2 CPU s in ``signoff sim signoff/cauvet.toml drift`` on commit de737fe.

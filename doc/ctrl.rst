@@ -40,7 +40,8 @@ pready     out   always high
 q[31:0]    in    TDC taps
 sign       in    TDC sign (high when the feedback edge is late)
 bias_en    out   bias enable, high from power-up until the block is disabled
-en         out   DCO enable, dropped for one reference cycle at each band change
+en         out   DCO enable, dropped for one reference cycle at each band move of the
+                 search and of acquisition, high through track's band steps
 c[14:0]    out   coarse band, thermometer
 f1a, f1b   out   fine1 bank codes, 8 bits each
 f2         out   fine2 bank code, 8 bits
@@ -128,7 +129,8 @@ acquire          clr low, the filter released from 32.0 with the design gains an
                  the loop goes on to calibrate
 calibrate        eight pairs of steps and the divisions (below), 153 samples, then the gains
                  and the integrator are loaded
-track            the calibrated gains, the lock detector, the loss-of-lock detector
+track            the calibrated gains, the lock detector, the loss-of-lock detector, and band
+                 steps with en high that follow a drift of the ring past a band's end (below)
 hold             from track with mode hold: the filter frozen (e taken as 0), the modulator
                  running, locked low. Back to track, with the lock detector started again,
                  once mode is no longer hold
@@ -156,10 +158,41 @@ by the proportional term (DR-39). Samples with a saturated TDC count toward the 
 the others do: leaving them out made the moves wait for the phase to pass through the TDC's
 range, and the start-up model's lock time then reached 17.6 us (:doc:`failures/band-move-saturated-samples`).
 
+Track band steps
+^^^^^^^^^^^^^^^^
+
+Temperature and supply move the ring's period after lock by up to 29 % of it (the drift bench,
+:doc:`drift_bench`), and a band is about 9.5 %. In track, a valid sample whose integrator, after
+its own update, lies at 61.5 codes or above steps the band up by one (a longer period) and loads
+the integrator with its value less 42.5 codes; at 2 codes or below it steps the band down and
+adds 42.5 codes. en stays high, clr low, and neither the lock detector nor the gear window starts
+again. The step lands at 19 or 44.5 codes, 17 codes or more from the other threshold. No step is
+taken past band 0 or 15, in hold, or with FINE or BAND overridden; there the integrator's end still
+ends lock. 42.5 codes lies between the band steps of the corners' recorded plants (41.3 to 43.3
+codes), where acquisition's 43.5 leaves up to 2.2 codes of frequency error to the loop and
+doubles the phase error that a step leaves (:doc:`failures/drift-after-lock`).
+
+The coarse lines must move with the fine code's shift, which reaches the DCO through the hold
+words two or three ``dith_clk`` periods after the sample. The sequencer counts its track steps
+modulo 16 in t, and every hold word carries t beside y. The modulator's side takes t from the
+word it reads into a register, step, at the same ``dith_clk`` edge as the code, and the coarse
+lines are the thermometer of (band - t + step) modulo 16: band and t change together at a step,
+so the ref side's term holds still and the lines move when step does. band - t changes only in a
+band move, with en low, and t then equals step. For the same reason en is not dropped, a restart
+not taken and an override band not moved to for 3 samples after a step, so that the words that a
+restart reads all carry t; a restart written in that time waits for it. BAND reads the band in
+use.
+
+On transistors (the bare DCO, schematic) a step of one band with en high loses or adds no edge of
+the ring at any of eight points of its cycle at typ, slow and fast. A step to a faster band
+lengthens one half period past the longer band's by up to 205.0, 275.2 and 144.0 ps at typ, slow
+and fast, and no step shortens a half period under the shorter band's (:doc:`drift_bench`).
+
 The integrator is loaded with 32.0 at every sample of off, power-up and band search, with the
-shifted value at the first sample of a band move, and by the calibration (below). Every load
-starts the filter's gear window again, as the release edge does in ``cauvet_loop``, so the window
-opens at the sample at which the band search hands over to acquisition.
+shifted value at the first sample of a band move or at a track step, and by the calibration
+(below). Every load but a track step's starts the filter's gear window again, as the release edge
+does in ``cauvet_loop``, so the window opens at the sample at which the band search hands over to
+acquisition.
 
 A restart takes effect in band search, acquire, calibrate, track and hold. In off and power-up the
 sequence is on its way to the band search already, and a restart changes nothing there.

@@ -630,8 +630,8 @@ Found by the benches
      - Fix
      - Covered by
    * - drift
-     - After lock, temperature and supply move the ring's period up to 29 %; past a band's
-       end lock is lost and en drops.
+     - Temperature and supply move the ring up to 29 % after lock; past a band's end lock is
+       lost.
      - Breaks lock in use.
-     - Not built yet.
-     - :doc:`drift_bench`, row ``drift_lock`` (pending).
+     - Track band steps with en high.
+     - :doc:`drift_bench`, row ``drift_lock``.

@@ -27,7 +27,7 @@ none does it moves the code inward by 2 codes at a time (at slow the low end is 
 11.75 and 15.74 codes for N = 4, 5 and 6, and at typ N = 6 at 9.77). The sign-off runs the two
 moves of each corner that change the period most, temperature and supply together (typ to 125 C
 and 1.14 V and to -40 C and 1.26 V, slow to -40 C and 1.26 V, fast to 125 C and 1.14 V), 36
-cases in about 180 CPU s. ``make drift`` runs every condition of the points, 108 cases.
+cases in about 200 CPU s. ``make drift`` runs every condition of the points, 108 cases.
 
 Moves of the ring
 -----------------
@@ -59,32 +59,79 @@ but the cold ones from typ and slow spans more than a band.
 Results
 -------
 
-``make drift`` by hand on commit 5308fd3 (start-up model, periods from the transistor runs above).
-A case holds when it locks and has no loss of lock and no stop after it. The first loss is the
-period's move, in % of the period, at which locked first fell.
+``make drift`` by hand on commit de737fe (start-up model of the logic with track band steps,
+periods from the transistor runs above, every step lengthening a period by the band step bench's
+longest run at the corner, below). A case holds when it locks and has no loss of lock and
+no stop after it. The band steps are the bands visited after lock less one, and the phase error
+is the largest over every reference cycle from the one after locked rose to the end.
 
-========================= =============== ================= ===========================
-condition                 cases held      losses, stops     first loss
-========================= =============== ================= ===========================
-typ to -40 C              6 of 9          3, 3              1.05 to 1.58 %
-typ to 125 C              6 of 9          3, 3              1.06 to 2.85 %
-typ to 1.14 V             2 of 9          8, 8              1.07 to 11.65 %
-typ to 1.26 V             3 of 9          7, 7              1.06 to 8.96 %
-typ to 125 C and 1.14 V   2 of 9          9, 9              1.07 to 11.71 %
-typ to -40 C and 1.26 V   1 of 9          12, 12            1.06 to 11.62 %
-slow to -40 C             6 of 9          3, 3              1.44 to 2.14 %
-slow to 1.26 V            0 of 9          13, 13            1.47 to 15.41 %
-slow to -40 C and 1.26 V  0 of 9          23, 23            1.48 to 15.26 %
-fast to 125 C             2 of 9          9, 9              0.98 to 8.91 %
-fast to 1.14 V            0 of 9          22, 23            0.99 to 12.95 %
-fast to 125 C and 1.14 V  0 of 9          12, 27            1.00 to 13.01 %
-========================= =============== ================= ===========================
+========================= =============== ============ ==================
+condition                 cases held      band steps   worst phase error
+========================= =============== ============ ==================
+typ to -40 C              9 of 9          0 to 1       175.2 ps
+typ to 125 C              9 of 9          0 to 1       236.9 ps
+typ to 1.14 V             9 of 9          0 to 2       220.6 ps
+typ to 1.26 V             9 of 9          0 to 2       167.9 ps
+typ to 125 C and 1.14 V   9 of 9          0 to 2       251.6 ps
+typ to -40 C and 1.26 V   9 of 9          0 to 2       169.2 ps
+slow to -40 C             9 of 9          0 to 1       267.2 ps
+slow to 1.26 V            9 of 9          1 to 2       295.2 ps
+slow to -40 C and 1.26 V  9 of 9          2 to 4       266.0 ps
+fast to 125 C             9 of 9          0 to 2       213.7 ps
+fast to 1.14 V            9 of 9          1 to 4       211.4 ps
+fast to 125 C and 1.14 V  9 of 9          2 to 4       221.5 ps
+========================= =============== ============ ==================
 
-In all, 28 of the 108 cases hold, with 264 losses of lock and stops. The sign-off's 36 cases
-give ``drift.losses_and_stops`` = 127 (row ``drift_lock``, pending). After lock the loop follows
-a drift only with its fine code inside the band it locked in: it holds a move of the period as
-long as the lock code stays within 0 to 63, which is as little as 1.0 % of the period for a lock
-code at the calibration window's ends and at most 14.8 % (typ, N = 6, lock code 57.24, to 125 C
-and 1.14 V). Past a band's end the integrator sits at 0 or its top word for 16 samples, the
-detector clears locked and sets lost, and acquisition moves the band with en low, which stops the
-DCO for a reference cycle and runs the calibration again (:doc:`failures/drift-after-lock`).
+All 108 cases hold, with no loss of lock and no stop of the DCO (486.8 CPU s). The sign-off's 36
+cases give ``drift.losses_and_stops`` = 0 (row ``drift_lock``) and a worst phase error of
+266.0 ps (``signoff sim signoff/cauvet.toml drift`` on commit de737fe, 196.2 CPU s).
+
+The drift that the loop holds after lock is therefore the whole move of the specification's
+ranges from each corner: from -27.1 % (slow to -40 C and 1.26 V) to +29.2 % (fast to 125 C and
+1.14 V) of the period over 1 ms, at N = 4, 5 and 6 and lock codes from the calibration window's
+ends to its middle, within the bands 0 to 15 (start-up model of the logic, DCO periods from the
+schematic). In track the sequencer follows the drift past a band's end with a band step with en
+high (:doc:`ctrl`). The phase error after lock reaches 295.2 ps at slow, against the TDC's range
+of 31 steps of 27 ps there, and 221.5 ps at fast, against 31 steps of 13.5 ps, and the loop
+removes it without saturating the TDC. A move past band 0 or band 15 still ends lock. A much
+faster move is not held: in a hand run of the start-up model on commit c5b69d2 (typ plant,
+N = 5) a 12 % move over 30 us saturated the TDC for 4 samples with the integrator at 60.9 codes,
+short of the step at 61.5, and lock was lost.
+
+Band steps on transistors
+-------------------------
+
+``make bench-band-step CORNER=...`` (``cauvet.band_step_bench``) runs the bare DCO as the dco
+bench does (schematic), starts band 6 at code 32 and steps the band up and down by one between
+bands 5 and 7 with en high, 32 steps, each at one of 0, 0.25, 0.5 and 0.75 of a half period after
+a rise or a fall of dco_out. It reads whether dco_out's edges still alternate and how far the
+half periods that carry the step run past the longer band's half period (or under the shorter
+band's).
+
+``make bench-band-step`` at typ, slow and fast on commit c5b69d2 (schematic), the waves read again
+with ``--measure-only`` by the reader of commit de737fe:
+
+======== ====== ============ =============================== =====================================
+corner   steps  edges lost   longest run past the longer     the step that ran longest
+                or added     band (shortest under the
+                             shorter)
+======== ====== ============ =============================== =====================================
+typ      32     0            205.0 ps (-0.4 ps)              7 to 6, 0.25 of a half after a fall
+slow     32     0            275.2 ps (-1.0 ps)              7 to 6, 0.25 of a half after a fall
+fast     32     0            144.0 ps (-1.3 ps)              6 to 5, 0.25 of a half after a rise
+======== ====== ============ =============================== =====================================
+
+Steps to a faster band, which take a cell out of the ladder while the edge runs through it, carry
+the long half periods; steps to a slower band stay within 2 ps of the two bands' half periods.
+No step gives a half period shorter than the shorter band's, so a band step never shortens a
+cycle of the clock it makes. The start-up model lengthens the period that starts with a new band,
+with en high, by the corner's longest run here, and the results above include it.
+
+Before the mend
+---------------
+
+Before track band steps (``make drift`` on commit 5308fd3, the same periods), the loop followed a
+drift only with its fine code inside the band it locked in: 28 of the 108 cases held, with 264
+losses of lock and stops of the DCO, and the sign-off's 36 cases gave 127. The smallest move that
+lost lock was 0.98 % of the period, at a lock code at the calibration window's end
+(:doc:`failures/drift-after-lock`).

@@ -242,14 +242,23 @@ simulated time only guards against a case that hangs.
        is over 1 and their phase lies within ±150 ps; with ki 4 written, ``locked`` rises within
        400 cycles with the lock definition
    * - ``end_loss``, ``drift_loss``
-     - typ, N = 5, bench preset at band 5, code 61.0, then the plant's period falls 0.001
-       (``end_loss``) or 0.004 (``drift_loss``) fine steps each cycle, so that the lock code
-       climbs past 63 while the loop follows. At 0.004 the proportional term holds ``y`` at 63
-       while the integrator is still short of its end and the phase runs away
+     - typ, N = 5, bench preset at band 15, code 61.0, where no slower band is left for a track
+       step, then the plant's period falls 0.001 (``end_loss``) or 0.004 (``drift_loss``) fine
+       steps each cycle, so that the lock code climbs past 63 while the loop follows. At 0.004
+       the proportional term holds ``y`` at 63 while the integrator is still short of its end and
+       the phase runs away
      - ``locked`` falls within 4,000 or 1,000 cycles of the start of the drift with the code at
        63; the four words before the fall are all unsaturated for ``end_loss`` (the loss comes
        from the integrator held at its end) and all saturated for ``drift_loss``; lost set and
        the state acquire. ``loss_cycles`` counts from the start of the drift
+   * - ``track_step_up``, ``track_step_down``
+     - typ, N = 5, bench preset at band 5, code 61.0 (up) or 3.0 (down), then the lock code
+       moves 0.001 fine steps each cycle past the band's end
+     - within 1,500 cycles the band steps by one with en high and no drop of en, ``locked``
+       stays high, the TDC never saturates, the last 32 cycles meet the lock definition, STATUS
+       reads locked in track with lost clear, and BAND reads the new band. ``step_cycles``
+       counts from the start of the drift to the step and ``step_worst_ps`` is the largest phase
+       error after it
    * - ``search_fail``
      - typ plant with t0 at 2,150 ps, so that band 0 at code 0 runs under 500 MHz
      - search_fail rises within 10 us with the state acquire and ``locked`` low, and stays set
@@ -323,7 +332,9 @@ Results
 
 The tables give the last run of the logic bench on the RTL of ``rtl/`` with the model's plant,
 ``make logic-bench`` on a work tree on top of commit d1def8a with the logic and the bench of
-this page. 71 of the 74 cases passed. Lock times count from the release of ``rst_n``. The cases
+this page, 71 of its 74 cases passed; the rows of ``end_loss``, ``drift_loss`` and the two
+track step cases come from ``make logic-bench`` on commit c5b69d2, in which 73 of the 76 cases
+passed (the same three failures). Lock times count from the release of ``rst_n``. The cases
 that start from the bench preset give their own times instead.
 
 .. list-table::
@@ -510,6 +521,14 @@ that start from the bench preset give their own times instead.
      - pass
      - 1.332
      - phase -35.1, worst 41.6, drift 0.29 ps; loss 611 cycles into the drift
+   * - ``track_step_up``
+     - pass
+     - 1.332
+     - phase -35.1, worst 41.6, drift 0.29 ps; band 5 to 6 with en high 630 cycles into the drift, phase error after it at most 161.9 ps
+   * - ``track_step_down``
+     - pass
+     - 1.302
+     - phase -10.6, worst 13.2, drift 0.57 ps; band 5 to 4 with en high 1130 cycles into the drift, phase error after it at most 111.8 ps
    * - ``search_fail``
      - pass
      - 

@@ -227,7 +227,8 @@ Start-up
 at a time, with the modulator, the hold words and the calibration step on dith_clk's rising
 edge: power-up, the band search from band 15 with the fb edge count read through its
 synchroniser, acquisition on its own gains with the band moves of DR-2, the calibration's eight
-pairs, its division time and its load of the gains and the lock code, and the lock and
+pairs, its division time and its load of the gains and the lock code, track's band steps with en
+high, whose coarse lines follow the step count that the hold words carry, and the lock and
 loss-of-lock detectors. ``run`` places every event of the plant (``cauvet.plant``) in time
 order: the DCO's rising edges at ``Dco.period(band, code)`` from the code the lines carry, the
 divider's fb edge every N DCO edges and dith_clk's rising edge every second one, the tri-state

@@ -24,5 +24,27 @@ lost, and the only way on is acquisition's band move, which holds en low for a r
 ladder as built: the coarse lines are not retimed to the ring, and the cell that a band adds
 starts from its held level (DR-42).
 
-Fix: not built yet. The row ``drift_lock`` stands in ``signoff/pending`` with the sign-off's 36
-cases (127 losses and stops). No attempt at a mend has been made.
+Fix (attempt 1, commit c5b69d2): track band steps. In track the sequencer steps the band by one
+with en high once the integrator passes 61.5 or 2 codes and shifts the integrator by 42.5 codes,
+without starting the lock detector or the gear again. The step count t travels with y in the hold
+words, and the coarse lines take band - t plus t as the modulator's side read it, so the band
+moves at the same ``dith_clk`` edge as the fine code's shift (:doc:`../ctrl`). The same make
+drift then held all 108 cases, with 0 to 4 steps a case and a worst phase error of 227.9 ps
+after lock, and the sign-off's 36 cases gave 0 losses and stops (commit c5b69d2). With every step
+also lengthening a period by the band step bench's longest run at the corner (commit de737fe),
+all 108 cases still hold, at a worst phase error of 295.2 ps (:doc:`../drift_bench`).
+
+On the way, the shift was first acquisition's 43.5 codes. The start-up model then held every
+sign-off case too, but the worst phase error after lock was 315.1 ps, since the corners' plants
+step by 41.3 to 43.3 codes a band and the proportional path holds the rest of the frequency error
+until the slow integral path (ki/kp of 0.008) clears it. A window of eight times ki for 32
+to 128 samples after a step took it only to 275.3 ps; shifts of 42.0, 42.5 and 41.5 codes gave
+260.2, 174.1 and 363.5 ps (hand runs of ``cauvet.drift_bench`` on work trees on top of commit
+91fb7a7, start-up model). 42.5 codes was kept, and the ki window was not.
+
+A band change with en high had been kept out of the design because the coarse lines are not
+retimed to the ring (DR-42). On transistors (``make bench-band-step``, bare DCO, schematic) a step
+of one band with en high at eight points of the ring's cycle loses or adds no edge at typ, slow
+and fast; a step to a faster band about a quarter of a half period after a dco_out edge runs a
+half period up to 205.0, 275.2 and 144.0 ps past the longer band's, and no step runs under the
+shorter band's (:doc:`../drift_bench`).

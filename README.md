@@ -55,8 +55,8 @@ and circuits have not changed since, are those of the sign-off run of 610fad0.
 | model.bw_min_mhz to model.bw_max_mhz at typ; slow; fast | 4.502 to 5.415; 4.648 to 5.724; 4.345 to 5.242 MHz | 3.75 to 6.25 | `.ci/run` of 720c197, model bench: the model's calibration on each corner's block figures, N = 4, 5 and 6, both synchroniser outcomes, eight dith_clk phases |
 | model.jitter_rms_ps at typ, slow, fast (estimate) | 6.214, 9.857, 4.688 ps | at most 15 (stretch 12) | `.ci/run` of 720c197, model bench: locked runs of 420 us with the ring's device noise (impulse sensitivity and .noise), the TDC's and the fine code's quantization, worst N and outcome |
 | model.lock_time_us at typ, slow, fast | 7.81, 8.22, 5.04 us; all 192 starts of each corner locked | at most 10 | `.ci/run` of 720c197, model bench: the start-up model of `cauvet_ctrl` from reset on each corner's block figures, N = 4, 5 and 6, 8 DCO start phases, 4 dith_clk delays, both synchroniser outcomes |
-| logic.failures, logic.cases | 3 of 74 (pending) | 0, at least 8 | `.ci/run` of 720c197, logic bench: `cauvet_ctrl` in Icarus under cocotb with the model's plant, and the reset test |
-| drift.losses_and_stops | 127 in 36 cases (pending) | 0 | drift bench by hand on 5308fd3: the start-up model locked from reset on each corner's recorded plant, then the ring's period moved over 1 ms by the DCO's transistor periods at the ends of the temperature and supply ranges (`doc/drift_bench.rst`) |
+| logic.failures, logic.cases | 3 of 76 (pending) | 0, at least 8 | `make logic-bench` on c5b69d2, logic bench: `cauvet_ctrl` in Icarus under cocotb with the model's plant, and the reset test |
+| drift.losses_and_stops; worst phase error after lock | 0 in 36 cases; 266.0 ps | 0 | drift bench on de737fe (`signoff sim`): the start-up model locked from reset on each corner's recorded plant, N = 4, 5, 6, then the ring's period moved over 1 ms by the DCO's transistor periods to the ends of the temperature and supply ranges, -27.1 to +29.2 %, held by band steps in track, each lengthening a period by the transistor DCO's worst band step with en high (`doc/drift_bench.rst`) |
 | model.divider_fmax_mhz at typ, slow, fast | 2500 (the top of the search), 1722, 2500 (the top of the search) MHz | at least 900 | `.ci/run` of 720c197, model bench: the divider clocked by a chirp from fine2's own output stage, every ratio |
 | code line margins, dco bench (fine1, fine2) | 20.3 to 73.2 ps, 82.8 to 162.4 ps | positive (plan) | sign-off run, dco bench, every change of the 64 codes and the N = 5 codes in the swept band through the retiming, 15 runs |
 | code line margins, loop bench (fine2; capture setup, hold) | 119.3, 1606.5, 353.3; 162.6, 1533.5, 408.9; 87.8, 1655.6, 314.6 ps at typ; slow; fast | positive (plan) | sign-off run, ten-cycle runs |
@@ -94,9 +94,10 @@ misses the lock time at slow_cold and slow_bcs, where the TDC has no zero bin
 the circuit faults are not built yet, the loop is open inside the TDC's zero bin at some slow
 lock codes (DR-40, not built yet), and the logic bench fails three of its cases on the
 calibration's rounding and the coarse TDC of its cal_fail case (`doc/logic_bench.rst`). Once
-locked, the loop loses lock and stops the DCO for a band move when temperature or supply moves
-the ring's period past its band's end, from 1 % of the period at some lock codes; the DCO moves
-up to 29 % over the ranges (`doc/drift_bench.rst`, not mended yet). The
+locked, the loop follows temperature and supply over their whole ranges, which move the ring's
+period by -27.1 to +29.2 % at a fixed band and code, with band steps in track that keep en high
+and lock held, at a phase error of up to 295 ps after lock (start-up model, with the transistor
+DCO's band steps, `doc/drift_bench.rst`). The
 phase noise by source (`doc/img/phase_noise.png`) is the model bench's at slow in the sign-off
 run of 610fad0, before the ring's runs were cut. The lock transient
 (`doc/img/lock_transient.png`) is the settling run at typ of the sign-off run of commit
@@ -125,7 +126,9 @@ block's shortest bench at the crossings of the specification's ranges
 reference cycles with every block on transistors, outside the sign-off run, and draws
 `doc/img/lock_transient_whole.png`. `make drift-points` (about 40 CPU minutes) records the bare
 DCO's periods at each corner and where temperature and supply move from it, and `make drift` runs
-the drift bench over every one of those moves (about 9 CPU minutes).
+the drift bench over every one of those moves (about 8 CPU minutes). `make bench-band-step
+CORNER=typ` steps the bare DCO's band with en high at eight points of the ring's cycle, as the
+logic's track steps do.
 
 ## Tools
 

@@ -27,26 +27,30 @@ runs with other benches on the machine.
 Newest sign-off run
 -------------------
 
-The ``.ci/run`` of commit 610fad0 ran in a clean clone with an empty HOME in 42.6 minutes of
-wall time and 19,200 CPU s (320.0 CPU minutes: 19,124.5 s of user and 75.5 s of system time),
-SIGNOFF OPEN with 17 of 25 spec items passed. pytest took 116 s of it and the sign-off's spec
-runs 40.2 minutes.
+The ``.ci/run`` of commit 665ed7d ran in a clean clone with an empty HOME in 54.6 minutes of
+wall time and 24,210.6 CPU s (403.5 CPU minutes: 24,125.5 s of user and 85.2 s of system time),
+SIGNOFF OPEN with 19 of 26 spec items passed and every other one pending. pytest took 209 s of
+it and the sign-off's spec runs 50.5 minutes. The benches' own CPU times add up to 23,874 s,
+397.9 CPU minutes, at the sign-off's budget of 400.
 
 ======== ==================================== ======================================
-bench    CPU s (typ, slow, fast)              wall (start to end of the run)
+bench    CPU s (typ, slow, fast)              note
 ======== ==================================== ======================================
-loop     2,365; 1,912; 2,697                  from the start, 29.3, 22.7 and 34.5 minutes
-model    1,385; 1,305; 1,396                  21.4 and 19.8 minutes from the start; fast
-                                              waited 19.8 minutes for a slot and took 17.6
-dco      496 to 499; 523 to 534; 552 to 562   fifteen runs, niced, beside the others
-logic    11.6, once                           15 s, once the slow model bench ended
+loop     3,082; 2,403; 3,495                  all three finished, within the 100-minute
+                                              time-out
+model    1,345; 1,249; 1,492
+dco      646 to 667; 707 to 718; 752 to 759   fifteen runs, niced, beside the others
+logic    21.7, once                           76 cases
+drift    161.5, once                          36 cases, four at once
 ======== ==================================== ======================================
 
-The model bench misses its budget by about four times, and the loop bench's fast corner is the
-longest path. Earlier sign-off runs and their tables are kept in the history of this page.
+Every deck ran about 1.3 to 1.5 times its CPU time of the run of 610fad0 (42.6 minutes, 320.0
+CPU minutes then), the same rise with load that the run of 720c197 showed. The sign-off's CPU now
+stands at its budget, so the model bench's cut to its 6 minutes a corner (DR-43) is what frees
+room for more. Earlier sign-off runs and their tables are kept in the history of this page.
 
-Changes since that run
-----------------------
+Changes since the run of 610fad0
+--------------------------------
 
 The model bench's ring runs were cut (DR-43), each cut compared once with the whole bench at typ
 (:doc:`model_bench`, ``signoff sim signoff/cauvet.toml model --corner typ``, schematic blocks):
@@ -71,8 +75,8 @@ The ``.ci/run`` of commit 720c197 in a clean clone with an empty HOME ended SIGN
 CPU time of the run of 610fad0: the loop bench's settling deck at slow, which has not changed,
 took 1,030 against 620 CPU s, and the loop bench took 3,936 and 3,146 CPU s at typ and slow and
 the model bench 1,650, 1,491 and 1,917 CPU s at typ, slow and fast. The time-outs of the loop,
-model and dco benches are now 100 minutes, and the sign-off's wall time on this machine is over
-the 60-minute limit until its CPU is brought back.
+model and dco benches are now 100 minutes, and the run of 665ed7d above took 54.6 minutes of
+wall time with them.
 
-The drift bench (:doc:`drift_bench`) joins the sign-off after that run: 36 cases of the start-up
-model, four at once, 196.2 CPU s in ``signoff sim signoff/cauvet.toml drift`` on commit de737fe.
+The drift bench (:doc:`drift_bench`) joined the sign-off with commit c9857cd: 36 cases of the
+start-up model, four at once, 196.2 CPU s in ``signoff sim signoff/cauvet.toml drift`` on commit de737fe.

@@ -43,7 +43,10 @@ its jitter is an estimate. The logic figures come from that run's logic bench, t
 from a hand run of the loop bench at the three corners on commit 819f1ff, which takes the quiet
 runs' period from clk_out and the model's DCO gain from the step at the preset, and the model
 and logic rows from the `.ci/run` of commit 720c197, as each row says; the dco rows, whose bench
-and circuits have not changed since, are those of the sign-off run of 610fad0.
+and circuits have not changed since, are those of the sign-off run of 610fad0. The newest
+complete sign-off, the `.ci/run` of commit 665ed7d (54.6 minutes of wall time, 403.5 CPU minutes
+for the whole run, SIGNOFF OPEN with 19 of 26 spec items passed and every other one pending),
+gave the same loop and model figures as those rows (`doc/cpu_time.rst`).
 
 | figure | value | limit | run |
 |---|---|---|---|

@@ -77,32 +77,24 @@ module cauvet_filter (
       size_1     <= '0;
       size_2     <= '0;
       ended      <= 1'b0;
-    end else if (load && !keep_gear) begin
-      // a load is a new release edge, so the gear window starts again from it
-      integrator <= load_value;
-      loaded     <= 1'b1;
-      elapsed    <= 6'd1;
-      size_1     <= '0;
-      size_2     <= '0;
-      ended      <= 1'b0;
-    end else if (load) begin
-      // a track band step moves the integrator by the band's shift and leaves the gear as
-      // it is, because the loop stays locked through it
-      integrator <= load_value;
-      loaded     <= 1'b1;
-      size_1     <= size;
-      size_2     <= size_1;
-      ended      <= stop;
-      if (elapsed != 6'd63)
-        elapsed <= elapsed + 6'd1;
     end else begin
-      integrator <= clamp(next_integrator);
+      integrator <= load ? load_value : clamp(next_integrator);
       loaded     <= 1'b1;
-      size_1     <= size;
-      size_2     <= size_1;
-      ended      <= stop;
-      if (elapsed != 6'd63)
-        elapsed <= elapsed + 6'd1;
+      if (load && !keep_gear) begin
+        // a load is a new release edge, so the gear window starts again from it
+        elapsed <= 6'd1;
+        size_1  <= '0;
+        size_2  <= '0;
+        ended   <= 1'b0;
+      end else begin
+        // a track band step (keep_gear) shifts the integrator and leaves the gear running,
+        // because the loop stays locked through it
+        size_1 <= size;
+        size_2 <= size_1;
+        ended  <= stop;
+        if (elapsed != 6'd63)
+          elapsed <= elapsed + 6'd1;
+      end
     end
 
   assign output_clamped = clamp(output_value);

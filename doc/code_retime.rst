@@ -5,8 +5,9 @@ The fine code lines leave the logic a fixed delay after a rise of dco_out and re
 DCO through the retiming block in the macro (``spice/code_retime.spice``, one
 ``spice/retime_bit.spice`` a line). The block takes the logic's word as p1b rises and hands
 it to both fine stages as p1b falls, so each stage's lines change after the ring's rising
-edge has left that stage and before its falling edge arrives. The coarse lines and en change
-only while the ring is stopped and are not retimed.
+edge has left that stage and before its falling edge arrives. The coarse lines and en are not
+retimed. They change while the ring is stopped, except at a track band step, where the coarse
+lines change with the ring running at the same dith_clk edge as the fine code.
 
 Only 14 of the 24 lines carry information: f1a_7 and f2_7 are always low, f1b_0 is always
 high, and f1b_k equals f1a_(k-1). Seven bits therefore drive fine1 (each f1a_k bit also

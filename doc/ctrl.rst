@@ -186,7 +186,10 @@ use.
 On transistors (the bare DCO, schematic) a step of one band with en high loses or adds no edge of
 the ring at any of eight points of its cycle at typ, slow and fast. A step to a faster band
 lengthens one half period past the longer band's by up to 205.0, 275.2 and 144.0 ps at typ, slow
-and fast, and no step shortens a half period under the shorter band's (:doc:`drift_bench`).
+and fast, and no step shortens a half period under the shorter band's (:doc:`drift_bench`). In
+the loop the fine code's shift reaches the ring a period after the coarse lines, so a step to a
+faster band shortens the one or two clock periods in between, and a step to a slower band
+lengthens them.
 
 The integrator is loaded with 32.0 at every sample of off, power-up and band search, with the
 shifted value at the first sample of a band move or at a track step, and by the calibration

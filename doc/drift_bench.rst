@@ -91,9 +91,11 @@ ranges from each corner: from -27.1 % (slow to -40 C and 1.26 V) to +29.2 % (fas
 1.14 V) of the period over 1 ms, at N = 4, 5 and 6 and lock codes from the calibration window's
 ends to its middle, within the bands 0 to 15 (start-up model of the logic, DCO periods from the
 schematic). In track the sequencer follows the drift past a band's end with a band step with en
-high (:doc:`ctrl`). The phase error after lock reaches 295.2 ps at slow, against the TDC's range
-of 31 steps of 27 ps there, and 221.5 ps at fast, against 31 steps of 13.5 ps, and the loop
-removes it without saturating the TDC. A move past band 0 or band 15 still ends lock. A much
+high (:doc:`ctrl`). The phase error after lock reaches 295.2 ps at slow in the start-up model,
+whose plant is straight between codes 0, 32 and 63 of a band. Where the fine steps vary along the
+span, the 42.5-code shift misses the band step by more, and the error after a step is larger.
+In that model the TDC's range at slow is 31 steps of 27 ps, the error reaches 221.5 ps at fast,
+against 31 steps of 13.5 ps, and the loop removes it without saturating the TDC. A move past band 0 or band 15 still ends lock. A much
 faster move is not held: in a hand run of the start-up model on commit c5b69d2 (typ plant,
 N = 5) a 12 % move over 30 us saturated the TDC for 4 samples with the integrator at 60.9 codes,
 short of the step at 61.5, and lock was lost.
@@ -123,8 +125,9 @@ fast     32     0            144.0 ps (-1.3 ps)              6 to 5, 0.25 of a h
 
 Steps to a faster band, which take a cell out of the ladder while the edge runs through it, carry
 the long half periods; steps to a slower band stay within 2 ps of the two bands' half periods.
-No step gives a half period shorter than the shorter band's, so a band step never shortens a
-cycle of the clock it makes. The start-up model lengthens the period that starts with a new band,
+In the loop the fine code's shift reaches the ring a period after the coarse lines, so a step to
+a faster band shortens the one or two clock periods in between, and a step to a slower band
+lengthens them. The start-up model lengthens the period that starts with a new band,
 with en high, by the corner's longest run here, and the results above include it.
 
 Before the mend

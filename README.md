@@ -99,8 +99,10 @@ lock codes (DR-40, not built yet), and the logic bench fails three of its cases 
 calibration's rounding and the coarse TDC of its cal_fail case (`doc/logic_bench.rst`). Once
 locked, the loop follows temperature and supply over their whole ranges, which move the ring's
 period by -27.1 to +29.2 % at a fixed band and code, with band steps in track that keep en high
-and lock held, at a phase error of up to 295 ps after lock (start-up model, with the transistor
-DCO's band steps, `doc/drift_bench.rst`). The
+and lock held, at a phase error of up to 295 ps after lock in the start-up model, whose plant is
+straight between codes 0, 32 and 63 of a band (with the transistor DCO's band steps,
+`doc/drift_bench.rst`). Where the fine steps vary along the span, the 42.5-code shift misses
+the band step by more, and the error after a step is larger. The
 phase noise by source (`doc/img/phase_noise.png`) is the model bench's at slow in the sign-off
 run of 610fad0, before the ring's runs were cut. The lock transient
 (`doc/img/lock_transient.png`) is the settling run at typ of the sign-off run of commit

@@ -94,11 +94,12 @@ schematic). In track the sequencer follows the drift past a band's end with a ba
 high (:doc:`ctrl`). The phase error after lock reaches 295.2 ps at slow in the start-up model,
 whose plant is straight between codes 0, 32 and 63 of a band. Where the fine steps vary along the
 span, the 42.5-code shift misses the band step by more, and the error after a step is larger.
-In that model the TDC's range at slow is 31 steps of 27 ps, the error reaches 221.5 ps at fast,
-against 31 steps of 13.5 ps, and the loop removes it without saturating the TDC. A move past band 0 or band 15 still ends lock. A much
-faster move is not held: in a hand run of the start-up model on commit c5b69d2 (typ plant,
-N = 5) a 12 % move over 30 us saturated the TDC for 4 samples with the integrator at 60.9 codes,
-short of the step at 61.5, and lock was lost.
+At slow the TDC's range is 31 steps of 27 ps (the recorded plant's, from the model bench's TDC
+transfer on the schematic); at fast the model's error reaches 221.5 ps against 31 steps of 13.5 ps,
+and in the model the loop removes it without saturating the TDC. A move past band 0 or band 15 still
+ends lock. A much faster move is not held: in a hand run of the start-up model on commit c5b69d2
+(typ plant, N = 5) a 12 % move over 30 us saturated the TDC for 4 samples with the integrator at
+60.9 codes, short of the step at 61.5, and lock was lost.
 
 Band steps on transistors
 -------------------------
